@@ -1,0 +1,73 @@
+#-------------------------------------------------------------------------------
+# Makefile  Build, bench and test targets of the tile clock generator
+#-------------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIG  := signoff/pll.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt
+BENCHES := dco dac supply prescaler tdc postdiv
+
+.PHONY: setup all tables cosim behavioural benches $(BENCHES) loop loop-behavioural test signoff check clean
+
+all: cosim tables
+
+setup:
+	bash scripts/setup.sh
+
+#-------------------------------------------------------------------------------
+# sizing tables
+#-------------------------------------------------------------------------------
+TABLES := build/tables/summary.txt
+
+tables: $(TABLES)
+
+$(TABLES): $(wildcard sizing/*.py)
+	$(PYTHON) -m sizing.gmid
+	$(PYTHON) -m sizing.delay
+
+#-------------------------------------------------------------------------------
+# benches, one corner at a time
+#-------------------------------------------------------------------------------
+benches: $(BENCHES)
+
+$(BENCHES) loop: setup
+	$(MAKE) all
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+loop-behavioural: behavioural
+	$(PYTHON) -m benches.loop --behavioural
+
+#-------------------------------------------------------------------------------
+# tests and sign-off
+#-------------------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: setup
+	$(MAKE) all
+	$(MAKE) test
+	$(MAKE) signoff
+
+clean:
+	rm -rf build
+
+#-------------------------------------------------------------------------------
+# pll_ctrl for ngspice's d_cosim
+#-------------------------------------------------------------------------------
+COSIM := build/cosim/pll_ctrl_cosim.so
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/pll_ctrl.sv tb/cosim/pll_ctrl_cosim.v
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module pll_ctrl_cosim -Wno-fatal \
+	  $(CURDIR)/rtl/pll_ctrl.sv $(CURDIR)/tb/cosim/pll_ctrl_cosim.v > vlnggen.log 2>&1
+	test -f $(COSIM)
+
+#-------------------------------------------------------------------------------
+# behavioural stand-ins
+#-------------------------------------------------------------------------------
+behavioural: cosim

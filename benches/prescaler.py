@@ -1,0 +1,311 @@
+#-------------------------------------------------------------------------------
+# prescaler.py  Prescaler locking range against its design equations
+#-------------------------------------------------------------------------------
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from clockgen import measure, ngspice
+
+DECK = Path(__file__).with_suffix(".sp")
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CORE = "xcore.xpsc"
+
+FLOOR_MHZ   = 1.0
+ANCHOR_MHZ  = 800.0
+CEILING_MHZ = 3200.0
+HIGH_STEPS  = 5
+LOW_STEPS   = 5
+RESET       = 4      # input cycles with rst_n low
+RELOADS     = 5      # counter reloads seen after reset
+TOLERANCE   = 0.15   # of an input cycle, on every counted interval
+
+
+#-------------------------------------------------------------------------------
+# simulation
+#-------------------------------------------------------------------------------
+def kit_cells(text):
+    """Subcircuits of the kit's standard cells that text uses and the cell netlist lacks."""
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", "")).read_text().lower()
+    used = sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+", text.lower())))
+    library = KIT.read_text()
+    blocks = []
+    for cell in used:
+        if f".subckt {cell} " in netlist:
+            continue
+        found = re.search(rf"^\.subckt {cell} .*?^\.ends", library, re.M | re.S | re.I)
+        if not found:
+            raise ngspice.SimError(f"{cell} is not in {KIT}")
+        blocks.append(found.group(0))
+    return "\n".join(blocks)
+
+
+def deck():
+    lines = DECK.read_text().splitlines()
+    body = "\n".join(lines[1:])
+    return lines[0], body + "\n" + kit_cells(body)
+
+
+def transient(mhz, name, probes=()):
+    """Run the deck at mhz and return its waveforms.
+
+    The ring starts with one edge in flight (g1 to g5 = 1 0 1 0 1). With the
+    input low, the operating point has every stage high, and the first input
+    edge then makes all five fall at once, a balanced race that stopped ngspice
+    with a time step too small at ff -40 C.
+    """
+    vdd = ngspice.corner().vdd
+    period = 1e-6 / mhz
+    edge = min(0.05 * period, 50e-12)
+    release = RESET * period
+    # first div within 15 cycles, four reloads 54 cycles on, one more prescaler cycle
+    stop = release + 76 * period
+    saved = " ".join(f"v({net})" for net in ("psc_out", "div") + tuple(probes))
+    settled = " ".join(f"v({CORE}.g{k})={vdd if k % 2 else 0}" for k in range(1, 6))
+    title, body = deck()
+    text = f"""{body}
+.ic {settled}
+.param vdd     = {vdd}
+.param period  = {period:.6e}
+.param edge    = {edge:.6e}
+.param release = {release:.6e}
+.option method=trap
+.tran {period / 50:.6e} {stop:.6e} 0 {period / 50:.6e}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.dat {saved}
+.endc
+"""
+    ngspice.run(text, name, title)
+    data = ngspice.vectors(ngspice.folder() / f"{name}.dat")
+    data["period"] = period
+    data["release"] = release
+    return data
+
+
+#-------------------------------------------------------------------------------
+# division check
+#-------------------------------------------------------------------------------
+def counts(data):
+    """Input cycles between successive counter reloads, or None when the count is wrong."""
+    vdd = ngspice.corner().vdd
+    period, t = data["period"], data["time"]
+    pulses = measure.crossings(t, data["v(psc_out)"], vdd / 2)
+    divs = measure.crossings(t, data["v(div)"], vdd / 2)
+    divs = divs[divs > data["release"]]
+    if pulses.size:
+        divs = divs[divs < pulses[-1]]
+    if divs.size < RELOADS or pulses.size < 3 * RELOADS:
+        return None
+
+    # reload edge is the first prescaler edge after each div edge
+    # S steps every div period, so a div-to-div interval straddles two values
+    # of S; a reload-to-reload interval holds exactly one.
+    reloads = pulses[np.searchsorted(pulses, divs, side="right").clip(max=pulses.size - 1)]
+    if np.any(reloads <= divs):
+        return None
+    between = np.diff(np.searchsorted(pulses, divs, side="right"))
+    if np.any(between != 3):
+        return None
+
+    # every prescaler cycle is 4 or 5 input cycles
+    window = pulses[(pulses >= reloads[0]) & (pulses <= reloads[-1])]
+    cycles = np.diff(window) / period
+    if np.any(np.minimum(np.abs(cycles - 4), np.abs(cycles - 5)) > TOLERANCE):
+        return None
+
+    ratios = np.diff(reloads) / period
+    nearest = np.round(ratios)
+    if np.any(np.abs(ratios - nearest) > TOLERANCE):
+        return None
+    return nearest.astype(int)
+
+
+def divides(counted):
+    """True when the last four reloads count N = 12, 13, 14, 15 in cyclic order."""
+    if counted is None or counted.size < 4:
+        return False
+    last = counted[-4:]
+    if sorted(last) != [12, 13, 14, 15]:
+        return False
+    return all((b - 12) == (a - 12 + 1) % 4 for a, b in zip(last[:-1], last[1:]))
+
+
+class Search:
+    def __init__(self):
+        self.runs = 0
+
+    def works(self, mhz):
+        self.runs += 1
+        data = transient(mhz, f"prescaler_{self.runs:02d}")
+        return divides(counts(data))
+
+
+#-------------------------------------------------------------------------------
+# edge-time equation (24) and modulus timing
+#-------------------------------------------------------------------------------
+def edge_time(t, v, vdd, edge):
+    """Edge time from 0 to 70 % of the swing, extrapolated from 10-70 %."""
+    if edge == "rise":
+        start = measure.crossings(t, v, 0.1 * vdd, "rise")
+        end = measure.crossings(t, v, 0.7 * vdd, "rise")
+    else:
+        start = measure.crossings(t, v, 0.9 * vdd, "fall")
+        end = measure.crossings(t, v, 0.3 * vdd, "fall")
+    times = [e - start[start < e][-1] for e in end if np.any(start < e)]
+    if len(times) < 3:
+        raise measure.MeasureError(f"{len(times)} {edge} edges found")
+    return float(np.median(times)) * 70 / 60
+
+
+def modulus_margin(data, vdd):
+    """Least time from a settled mod to the input edge that opens the next modulus phase.
+
+    The modulus phase is the input-high half in which g1 falls; mod must not
+    move inside it. A move inside it counts as a negative margin.
+    """
+    t = data["time"]
+    clock = data[f"v({CORE}.ck)"]
+    rises = measure.crossings(t, clock, vdd / 2, "rise")
+    falls = measure.crossings(t, clock, vdd / 2, "fall")
+    g1 = measure.crossings(t, data[f"v({CORE}.g1)"], vdd / 2, "fall")
+    starts = np.array([rises[rises < x][-1] for x in g1 if np.any(rises < x)])
+    ends = np.array([falls[falls > s][0] for s in starts if np.any(falls > s)])
+    starts = starts[:ends.size]
+    moves = np.concatenate([measure.crossings(t, data["v(mod)"], level * vdd, "both")
+                            for level in (0.1, 0.9)])
+    moves = np.sort(moves[moves > data["release"]])
+    if moves.size == 0 or starts.size == 0:
+        raise measure.MeasureError("no modulus change or modulus phase found")
+    margins = []
+    for move in moves:
+        inside = (starts <= move) & (move <= ends)
+        if np.any(inside):
+            margins.append(-(move - starts[inside][0]))
+        elif np.any(starts > move):
+            margins.append(starts[starts > move][0] - move)
+    return float(min(margins))
+
+
+def div_phases(data, vdd):
+    t = data["time"]
+    up = measure.crossings(t, data["v(div)"], vdd / 2, "rise")
+    down = measure.crossings(t, data["v(div)"], vdd / 2, "fall")
+    up, down = up[up > data["release"]], down[down > data["release"]]
+    high = [d - up[up < d][-1] for d in down if np.any(up < d)]
+    low = [u - down[down < u][-1] for u in up if np.any(down < u)]
+    if not high or not low:
+        raise measure.MeasureError("div has no complete phase")
+    return min(high), min(low)
+
+
+#-------------------------------------------------------------------------------
+# leakage equation (23)
+#-------------------------------------------------------------------------------
+def leakage(vdd):
+    """DC leakage into stage 2's floating low output, its load and |Vtp|.
+
+    Stage 2 holds the modulus switch, whose off current adds to the header's,
+    so its output is the first to be lifted while the input is high in /5.
+    """
+    title, body = deck()
+    text = f"""{body}
+.param vdd = {vdd}
+.param low = {vdd}
+vforce_mod mod vss {vdd}
+vforce_g1  {CORE}.g1 vss 0
+vforce_g2  {CORE}.g2 vss dc 0 ac 1
+* replica of the ring PMOS for its threshold
+xvtp       vdd vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+.control
+set num_threads=1
+op
+let leak_a = i(vforce_g2)
+let vtp_v = abs(@m.xvtp.msky130_fd_pr__pfet_01v8[vth])
+print leak_a vtp_v
+ac lin 1 10meg 10meg
+let load_f = abs(imag(i(vforce_g2))) / (2 * pi * 10e6)
+print load_f
+.endc
+"""
+    _, values = ngspice.run(text, "prescaler_leakage", title)
+    for key in ("leak_a", "vtp_v", "load_f"):
+        if key not in values:
+            raise ngspice.SimError(f"prescaler_leakage: {key} was not printed")
+    if values["leak_a"] <= 0 or values["load_f"] <= 0 or values["vtp_v"] >= vdd:
+        raise ngspice.SimError(f"prescaler_leakage: leak, load or threshold out of range {values}")
+    return values["leak_a"], values["load_f"], values["vtp_v"]
+
+
+#-------------------------------------------------------------------------------
+# main
+#-------------------------------------------------------------------------------
+def main():
+    vdd = ngspice.corner().vdd
+    search = Search()
+
+    # anchor run at the top of the specified range, with the probes
+    anchor = transient(ANCHOR_MHZ, "prescaler_anchor",
+                       (f"{CORE}.ck", f"{CORE}.g1", f"{CORE}.g4", "mod"))
+    counted = counts(anchor)
+    if not divides(counted):
+        raise ngspice.SimError(f"no correct division at {ANCHOR_MHZ:g} MHz (reload counts {counted})")
+    t = anchor["time"]
+    t_fall = edge_time(t, anchor[f"v({CORE}.ck)"], vdd, "fall")
+    t_rise = edge_time(t, anchor[f"v({CORE}.g4)"], vdd, "rise")
+    high_equation = 1 / (2 * (t_fall + t_rise)) / 1e6
+    high, low = div_phases(anchor, vdd)
+
+    # upper limit
+    tried = []
+
+    def works(x):
+        tried.append(search.works(math.exp(x)))
+        return tried[-1]
+
+    highest = math.exp(measure.bisect(works, math.log(ANCHOR_MHZ), math.log(CEILING_MHZ), HIGH_STEPS))
+    if all(tried):
+        print(f"note: every trial up to {highest:.0f} MHz divided, so the limit may lie above it")
+
+    # lower limit
+    # The floor is tried first only where even five times the leakage equation
+    # lies below it, because a failing run at the floor is the slowest of all.
+    leak, load, vtp = leakage(vdd)
+    low_equation = leak / (2 * load * (vdd - vtp)) / 1e6
+    tried.clear()
+    floor = None
+    if 5 * low_equation < FLOOR_MHZ:
+        floor = search.works(FLOOR_MHZ)
+    if not floor:
+        lowest = math.exp(measure.bisect(works, math.log(ANCHOR_MHZ), math.log(FLOOR_MHZ), LOW_STEPS))
+        if floor is None and all(tried):
+            floor = search.works(FLOOR_MHZ)
+    found = not floor
+    if floor:
+        lowest = FLOOR_MHZ
+        print(f"note: divides at the {FLOOR_MHZ:g} MHz floor of the search, so no leakage limit lies above it")
+
+    ngspice.emit("lowest_mhz", lowest)
+    ngspice.emit("highest_mhz", highest)
+    ngspice.emit("high_vs_equation", highest / high_equation)
+    if found:
+        ngspice.emit("low_vs_equation", lowest / low_equation)
+    ngspice.emit("t_fall_ps", t_fall * 1e12)
+    ngspice.emit("t_rise_ps", t_rise * 1e12)
+    ngspice.emit("high_equation_mhz", high_equation)
+    ngspice.emit("leak_na", leak * 1e9)
+    ngspice.emit("load_ff", load * 1e15)
+    ngspice.emit("low_equation_mhz", low_equation)
+    ngspice.emit("mod_margin_ns", modulus_margin(anchor, vdd) * 1e9)
+    ngspice.emit("div_high_ns", high * 1e9)
+    ngspice.emit("div_low_ns", low * 1e9)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,277 @@
+#-------------------------------------------------------------------------------
+# tdc.py  TDC thresholds, linearity, sign and clock-to-output
+#-------------------------------------------------------------------------------
+import os
+import threading
+from pathlib import Path
+
+import numpy as np
+
+from clockgen import measure, ngspice
+
+DECK = Path(__file__).with_suffix(".sp")
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+#-------------------------------------------------------------------------------
+# stimulus
+#-------------------------------------------------------------------------------
+PERIOD = 25e-9                          # ref at 40 MHz
+START = 5e-9                            # first ref edge at the source
+EDGE = 50e-12                           # source edges
+SLOTS = 48                              # div pulses the deck can place
+SHORT = 2e-9                            # div high time where offsets reach a half period
+LONG = PERIOD / 2 + 0.2e-9              # div high time for thresholds, falls with ref
+CODES = 12
+SPAN = 100e-12                          # coarse offset spacing
+COARSE = np.arange(-0.2e-9, 0.7e-9 + SPAN / 2, SPAN)
+STEPS = 5                               # bisection steps per threshold
+DECISIVE = [None, -1e-9, 1e-9, -1e-9]   # clears the detector, then every output rises and falls
+SIGN = PERIOD * (np.arange(11) - 5) / 11  # -11.4 .. +11.4 ns, 0 included
+FREQUENCIES = (41e6, 39e6)
+FREQUENCY_CYCLES = 10
+FREQUENCY_START = 9e-9                  # |div lead| at the first judged edge of each run
+OUTPUTS = [f"q{k}" for k in range(CODES)] + ["lead"]
+
+# Thresholds move by up to 10 ps, and not monotonically, at the default
+# reltol of 1e-3; at 1e-4 they agree with 1e-5 within 1 ps. Runs that place
+# edges nanoseconds apart keep the default.
+ACCURATE = ".option reltol=1e-4"
+
+
+def deck(name, div_edges, div_high, stop, accurate):
+    lines = [f'.include "{CELLS}"', DECK.read_text().split("\n", 1)[1]]
+    if len(div_edges) > SLOTS:
+        raise measure.MeasureError(f"{len(div_edges)} div pulses asked for, the deck holds {SLOTS}")
+    parked = [stop + (k + 1) * 1e-9 for k in range(SLOTS - len(div_edges))]
+    lines.append(f".param div_high = {div_high:.6e}")
+    lines += [f".param d{k + 1} = {time:.6e}" for k, time in enumerate(list(div_edges) + parked)]
+    if accurate:
+        lines.append(ACCURATE)
+    lines += [".option bypass=1",
+              ".control",
+              "set num_threads=1",
+              f"tran 10p {stop:.6e} 0 2n",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata {name}.txt v(ref) v(div) " + " ".join(f"v({out})" for out in OUTPUTS),
+              ".endc"]
+    return "\n".join(lines)
+
+
+def simulate(name, leads, div_high, accurate, extra=(), cycles=None):
+    """One ref edge per lead, each with a div edge that leads it by that much.
+
+    A lead of None leaves its cycle without a div edge. extra holds further
+    div edges, at source times, for the cycles after the last lead's.
+    """
+    edges = [START + k * PERIOD - lead for k, lead in enumerate(leads) if lead is not None] + list(extra)
+    if np.any(np.diff(edges) < div_high + 1e-9):
+        raise measure.MeasureError(f"{name}: div pulses overlap")
+    cycles = cycles or len(leads)
+    stop = START + cycles * PERIOD
+    if edges[-1] > stop:
+        raise measure.MeasureError(f"{name}: a div edge falls after the last cycle")
+    ngspice.run(deck(name, edges, div_high, stop, accurate), name, title=DECK.read_text().split("\n", 1)[0])
+    return ngspice.vectors(ngspice.folder() / f"{name}.txt"), edges, cycles
+
+
+#-------------------------------------------------------------------------------
+# readings
+#-------------------------------------------------------------------------------
+def readings(wave, level, cycles):
+    """Code and lead held half a period after each ref edge, at the pins."""
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(ref)"], level, "rise")
+    if ref.size != cycles:
+        raise measure.MeasureError(f"{ref.size} ref edges seen, {cycles} applied")
+    sample = ref + PERIOD / 2
+    bits = np.array([np.interp(sample, t, wave[f"v({out})"]) > level for out in OUTPUTS])
+    return ref, bits[:CODES].sum(axis=0), bits[CODES].astype(int)
+
+
+def pin_skew(wave, level, edges):
+    """Lead at the pins minus lead at the sources, from the two driver delays."""
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(ref)"], level, "rise")
+    div = measure.crossings(t, wave["v(div)"], level, "rise")[:len(edges)]
+    if div.size != len(edges):
+        raise measure.MeasureError(f"{div.size} div edges seen, {len(edges)} applied")
+    ref_delay = np.mean(ref[:len(edges)] - (START + np.arange(len(edges)) * PERIOD + EDGE / 2))
+    div_delay = np.mean(div - (np.asarray(edges) + EDGE / 2))
+    return ref_delay - div_delay
+
+
+def clock_to_output(wave, level, ref):
+    """Delays from the given ref edges to the output changes that follow them."""
+    t = wave["time"]
+    delays = []
+    for out in OUTPUTS:
+        for time in measure.crossings(t, wave[f"v({out})"], level, "both"):
+            before = ref[ref <= time]
+            if before.size and time - before[-1] < PERIOD / 2:
+                delays.append(time - before[-1])
+    return np.array(delays)
+
+
+#-------------------------------------------------------------------------------
+# sign and frequency error
+#-------------------------------------------------------------------------------
+def sign_run(level):
+    """Sign over a period of offsets, two frequency errors and clock-to-output.
+
+    The detector's state at power-up is unknown, and a stray div-side state
+    would pair every div edge with the next ref edge. A first cycle without a
+    div edge clears it. Every offset cycle then holds exactly one div edge, so
+    the detector starts each cycle cleared and reads as it would at that
+    constant offset. Each frequency run starts from that cleared state with its
+    first div edge 9 ns from ref.
+    """
+    leads = DECISIVE + list(SIGN)
+    extra = []
+    judged = []
+    cycle = len(leads)
+    for frequency in FREQUENCIES:
+        fast = frequency > 1 / PERIOD
+        first = START + cycle * PERIOD + (-FREQUENCY_START if fast else FREQUENCY_START)
+        extra += [first + k / frequency for k in range(FREQUENCY_CYCLES)]
+        judged.append((cycle, int(fast)))
+        cycle += FREQUENCY_CYCLES
+    wave, _, cycles = simulate("sign", leads, SHORT, False, extra, cycle)
+    ref, _, lead = readings(wave, level, cycles)
+
+    signs = lead[len(DECISIVE):len(leads)]
+    sign_errors = int(np.sum(signs != (SIGN > 0)))
+    freq_errors = sum(int(np.sum(lead[first:first + FREQUENCY_CYCLES] != expected)) for first, expected in judged)
+
+    # Every output rises at the third edge and falls at the fourth.
+    delays = clock_to_output(wave, level, ref[2:4])
+    if delays.size != 2 * len(OUTPUTS):
+        raise measure.MeasureError(f"{delays.size} output changes after the decisive edges, {2 * len(OUTPUTS)} expected")
+    return sign_errors, freq_errors, delays
+
+
+#-------------------------------------------------------------------------------
+# thresholds by parallel bisection
+#-------------------------------------------------------------------------------
+class Batch:
+    """Runs one simulation for the offsets that every bisection asks for at a step."""
+
+    def __init__(self, count, level):
+        self.level = level
+        self.asked = {}
+        self.codes = {}
+        self.seen = []
+        self.step = 0
+        self.error = None
+        self.barrier = threading.Barrier(count, action=self.run)
+
+    def run(self):
+        try:
+            keys = sorted(self.asked)
+            wave, _, _ = simulate(f"step{self.step}", [self.asked[key] for key in keys], LONG, True)
+            _, codes, lead = readings(wave, self.level, len(keys))
+            self.codes = dict(zip(keys, codes))
+            self.seen += list(zip([self.asked[key] for key in keys], codes, lead))
+            self.step += 1
+        except Exception as error:
+            self.error = self.error or error
+            raise
+
+    def fail(self, error):
+        """Stops every search when one of them fails."""
+        self.error = self.error or error
+        self.barrier.abort()
+
+    def works(self, key):
+        def below(lead):
+            self.asked[key] = lead
+            self.barrier.wait()
+            return self.codes[key] < key
+        return below
+
+
+def coarse_run(level):
+    """Codes and sign readings on a coarse offset grid, and the pin skew."""
+    wave, edges, cycles = simulate("coarse", list(COARSE), LONG, True)
+    _, codes, lead = readings(wave, level, cycles)
+    return dict(zip(COARSE, codes)), list(zip(COARSE, codes, lead)), pin_skew(wave, level, edges)
+
+
+def flip_code(seen):
+    """Code read where the sign detector first reads lead, offsets rising."""
+    seen = sorted(seen)
+    for index, (_, code, lead) in enumerate(seen):
+        if all(later for _, _, later in seen[index:]):
+            return code
+    return CODES
+
+
+def thresholds(coarse, level):
+    """Source lead at which the code first reaches k, k = 1 .. 12."""
+    offsets = np.array(sorted(coarse))
+    codes = np.array([coarse[x] for x in offsets])
+    if np.any(np.diff(codes) < 0):
+        raise measure.MeasureError(f"coarse codes {codes.tolist()} fall with the offset")
+    brackets = {}
+    for k in range(1, CODES + 1):
+        below = offsets[codes < k]
+        above = offsets[codes >= k]
+        if not below.size or not above.size:
+            raise measure.MeasureError(f"coarse codes {codes.tolist()} do not bracket code {k}")
+        # The bracket starts an eighth of a spacing below the highest offset
+        # known to read below k, so that some step works even when the
+        # threshold lies just above that offset.
+        brackets[k] = (below.max() - SPAN / 8, above.min())
+
+    batch = Batch(CODES, level)
+    found = {}
+
+    def search(k):
+        low, high = brackets[k]
+        try:
+            found[k] = measure.bisect(batch.works(k), low, high, STEPS) + (high - low) / 2 ** (STEPS + 1)
+        except threading.BrokenBarrierError:
+            pass
+        except Exception as error:
+            batch.fail(error)
+
+    threads = [threading.Thread(target=search, args=(k,)) for k in range(1, CODES + 1)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if batch.error:
+        raise batch.error
+    if len(found) != CODES:
+        raise measure.MeasureError(f"{len(found)} of {CODES} thresholds found")
+    return np.array([found[k] for k in range(1, CODES + 1)]), batch.seen
+
+
+#-------------------------------------------------------------------------------
+# run
+#-------------------------------------------------------------------------------
+def main():
+    corner = ngspice.corner()
+    level = corner.vdd / 2
+
+    sign_errors, freq_errors, delays = sign_run(level)
+    coarse, seen, skew = coarse_run(level)
+    levels, trials = thresholds(coarse, level)
+    levels = levels + skew
+    widths = np.diff(levels)
+
+    for k, value in enumerate(levels, 1):
+        ngspice.emit(f"threshold{k}_ps", value * 1e12)
+    ngspice.emit("dnl_max_lsb", measure.tdc_dnl(levels))
+    ngspice.emit("tau_ps", widths.mean() * 1e12)
+    ngspice.emit("width_min_ps", widths.min() * 1e12)
+    ngspice.emit("width_max_ps", widths.max() * 1e12)
+    ngspice.emit("sign_flip_code", flip_code(seen + trials))
+    ngspice.emit("sign_errors", sign_errors)
+    ngspice.emit("sign_freq_errors", freq_errors)
+    ngspice.emit("clk_to_q_ps", delays.max() * 1e12)
+    ngspice.emit("clk_to_q_min_ps", delays.min() * 1e12)
+
+
+if __name__ == "__main__":
+    main()

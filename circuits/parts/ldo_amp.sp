@@ -1,0 +1,37 @@
+*------------------------------------------------------------------------------
+* ldo_amp.sp  LDO error amplifier, two stages
+*------------------------------------------------------------------------------
+.subckt ldo_amp vdd vss inp inn gate nbias enb
+
+* first stage, 5 uA a side
+* 8 um by 1 um for noise: the pair gives 46 nV/rtHz of the 55 at vdco at
+* 1 MHz at ss.
+xmn1  load inp   tail vss sky130_fd_pr__nfet_01v8     w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2  out1 inn   tail vss sky130_fd_pr__nfet_01v8     w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp1  load load  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmp2  out1 load  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmt   tail nbias vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2 ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* lag-lead network
+* 41.5 k sets the loop crossover near 13 MHz at 2.5 mA. With 1.9 pF the
+* zero falls at 2 MHz: 54 degrees or more at every corner and load, and a
+* 0.5 mA load step settles within 2 mV in 300 ns.
+xrz   out1 zc vss     sky130_fd_pr__res_high_po w=0.69 l=87
+xcz   vss  zc vss vss sky130_fd_pr__nfet_01v8   w=15   l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* second stage
+* 1.9 k of degeneration keeps the stage gain near 1 and lets out1 reach
+* the 160 uA that a 4 mA load needs at every corner.
+xmcs  gate out1 src vss sky130_fd_pr__nfet_01v8   w=16   l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrs   src  vss  vss     sky130_fd_pr__res_high_po w=0.69 l=3
+
+* disable
+xmoff out1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* wire loads
+cw_load  load vss 2f
+cw_tail  tail vss 2f
+cw_out1  out1 vss 2f
+cw_zc    zc   vss 2f
+cw_src   src  vss 2f
+.ends ldo_amp
