@@ -17,14 +17,18 @@ SEARCH_SETTLE = 3e-9
 SEARCH_WINDOW = 12e-9
 F_SEARCH = 1.3e9                # fastest searched band at the fast corner
 
-# Each carry is measured as 2^k - 1, 2^k, 2^k - 1 and its step taken against
-# the mean of the two outer codes. The LDO and the filtered mirror gate still
-# settle from the start of the run, and this cancels their drift to first
-# order, while every code change stays small. The carries run downwards, so
-# the small steps come last where the drift is least, and the last carry is
-# measured again at the end, which shows how well a step is resolved.
-CARRIES = [(2 ** k - 1, 2 ** k) for k in range(BITS - 1, -1, -1)]
-REPEATS = CARRIES[:1]
+# A binary DAC's step across bit k is the same wherever the bits below k all
+# flip, so each carry is measured at the code of that kind nearest mid-scale.
+# That keeps the code jumps between carries, and the LDO transients they
+# cause, small. Each carry is measured as A, B, A and its step taken against
+# the mean of the two A codes, which cancels the remaining drift of the LDO
+# and the filtered mirror gate to first order. The mid-scale carry comes last,
+# twice, which shows how well a step is resolved.
+MID = 128
+BELOW = {k: min(((x << k + 1) + (1 << k) - 1 for x in range(2 ** (BITS - k - 1))), key=lambda c: abs(c + 1 - MID))
+         for k in range(BITS)}
+CARRIES = {k: (below, below + 1) for k, below in BELOW.items()}
+ORDER = [6, 5, 4, 3, 2, 1, 0, 7, 7]
 OVERSAMPLE = 1.4                # about 77 time steps a period
 WARM = 250e-9                   # most of the start-up drift (LDO, mirror gate) passes first
 SETTLE = 4e-9
@@ -55,30 +59,29 @@ def main():
     nearest = int(np.argmin(np.abs(middle - TARGET)))
     band = int(bands[nearest])
 
-    # carries, then the first carry again
-    pairs = CARRIES + REPEATS
-    codes = [(band, code) for below, above in pairs for code in (below, above, below)]
+    # carries near mid-scale, the last one twice
+    codes = [(band, code) for k in ORDER for code in (CARRIES[k][0], CARRIES[k][1], CARRIES[k][0])]
     fastest = OVERSAMPLE * 1.1 * middle[nearest]
     found, _ = dco.frequencies("dac_carries", codes, corner, fastest, WINDOW, SETTLE, circuit=DECK,
                                cycle=dco.CYCLE, warm=WARM)
-    found = found.reshape(len(pairs), 3)
+    found = found.reshape(len(ORDER), 3)
     rises = found[:, 1] - 0.5 * (found[:, 0] + found[:, 2])
+    step = dict(zip(ORDER, rises))
 
-    # Only the step across each carry enters the DNL, so each code takes the
-    # value that gives its carry the measured step.
-    values = {}
-    for (below, above), rise, triple in sorted(zip(CARRIES, rises, found), key=lambda item: item[0]):
-        values.setdefault(below, 0.5 * (triple[0] + triple[2]))
-        values[above] = values[below] + rise
+    # The codes 2^k - 1 and 2^k take values that carry the measured steps.
+    values = {0: 0.0}
+    for k in range(BITS):
+        values.setdefault(2 ** k - 1, 0.0)
+        values[2 ** k] = values[2 ** k - 1] + step[k]
     dnl = measure.dnl_from_carries(values, BITS)
     _, lsb = steps_and_lsb(values)
-    repeat = abs(rises[-1] - rises[0]) / lsb
+    repeat = abs(rises[-1] - rises[-2]) / lsb
 
     ngspice.emit("dnl_max_lsb", dnl)
     ngspice.emit("lsb_mhz", lsb / 1e6)
     ngspice.emit("repeat_error_lsb", repeat)
     ngspice.emit("band", band)
-    ngspice.emit("f_mid_mhz", found[0, 1] / 1e6)
+    ngspice.emit("f_mid_mhz", found[-1, 1] / 1e6)
 
 
 if __name__ == "__main__":

@@ -18,14 +18,17 @@ N_RATIO     = 15
 F_TARGET    = N_RATIO / T_REF
 A_TARGET    = 0.19      # loop gain per reference cycle, Kp * g
 STEP        = 1e-9      # starting distance of the divided edge from lock
-SETTLE      = 40        # reference cycles after the loop closes
+SETTLE      = 50        # reference cycles after the loop closes
 PRESET_EDGE = 2         # reference edge at which the open loop takes the preset
 WINDOW      = 20        # reference cycles judged at the end
 TAPS_AT_LOCK = 6.5      # divided edge lead at lock, in stage delays
 
 # The ring sits at its metastable point at the operating point: hold one node
-# at vdco there, so that it starts at once. Holding it low would load vdco.
-KICK = ".ic v(xtop.xdco.n1)=1.5"
+# at vdco there, so that it starts at once (holding it low would load vdco).
+# The prescaler ring starts with one edge in flight, as in its own bench.
+def kick_lines(top, vdd):
+    prescaler = " ".join(f"v({top}xdco.xpsc.g{k})={vdd if k % 2 else 0}" for k in range(1, 6))
+    return f".ic v({top}xdco.n1)=1.5 {prescaler}"
 
 # The whole transistor loop takes longer than 30 minutes a corner, so it runs
 # at the typical corner alone; elsewhere the bench measures the blocks only.
@@ -135,7 +138,7 @@ def code_nodes(band, fine):
 
 def dco_frequency(band, fine, kick, vdd):
     names, sources = code_nodes(band, fine)
-    ngspice.run(DCO_DECK % {"codes": names, "sources": sources, "kick": kick.replace("xtop.", "")},
+    ngspice.run(DCO_DECK % {"codes": names, "sources": sources, "kick": kick("")},
                 f"dco_b{band}_f{fine}")
     wave = ngspice.vectors(ngspice.folder() / "dco.dat")
     late = wave["time"] > 20e-9
@@ -164,8 +167,8 @@ wrdata tdc.dat v(ref) v(div) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q
 
 
 def stage_delay(vdd):
-    """Mean stage delay from a vernier sweep: div slips 5 ps a cycle past ref."""
-    cycles, slip = 55, 8e-12
+    """Mean stage delay from a vernier sweep: div slips past ref a little each cycle."""
+    cycles, slip = 30, 14e-12
     ngspice.run(TDC_DECK % {"first": 4e-9 + 0.05e-9, "period": 5e-9 - slip, "stop": 4e-9 + cycles * 5e-9},
                 "tdc_sweep")
     wave = ngspice.vectors(ngspice.folder() / "tdc.dat")
@@ -180,7 +183,7 @@ def stage_delay(vdd):
         lead.append(edge - nearest)
     lead, codes = np.array(lead), np.array(codes)
     inside = (codes > 0) & (codes < 12)
-    if inside.sum() < 20:
+    if inside.sum() < 10:
         raise ngspice.SimError(f"only {inside.sum()} sweep points inside the TDC range")
     slope = np.polyfit(lead[inside], codes[inside], 1)[0]
     if slope <= 0:
@@ -254,10 +257,10 @@ def main():
 
     corner = ngspice.corner()
     vdd = corner.vdd
-    kick = "" if args.behavioural else KICK
+    kick = (lambda top: "") if args.behavioural else (lambda top: kick_lines(top, vdd))
 
     # codes and gains from this corner's own blocks
-    band, fine, kdco = (int(os.environ["LOOP_PRESET"].split(",")[0]), float(os.environ["LOOP_PRESET"].split(",")[1]), float(os.environ["LOOP_PRESET"].split(",")[2])) if "LOOP_PRESET" in os.environ else preset_codes(kick, vdd)
+    band, fine, kdco = preset_codes(kick, vdd)
     tau = args.tau or stage_delay(vdd)
     g = kdco / (F_TARGET / T_REF * tau)
     kp = A_TARGET / g
@@ -277,7 +280,7 @@ def main():
     # -f_reset/f_preset dt, where f_reset runs before the load.
     wanted = -TAPS_AT_LOCK * tau + STEP
     t_first = 20e-9
-    wave = run_loop(t_first, words, 1, kick, "loop_start")
+    wave = run_loop(t_first, words, 1, kick("xtop."), "loop_start")
     ref, found = offsets(wave, vdd)
     dco = measure.crossings(wave["time"], wave["v(xtop.dco)"], vdd / 2)
     load = ref[PRESET_EDGE]
@@ -291,7 +294,7 @@ def main():
     ngspice.emit("f_reset_mhz", f_reset / 1e6)
 
     # the whole run
-    wave = run_loop(t_ref, words, SETTLE, kick, "loop")
+    wave = run_loop(t_ref, words, SETTLE, kick("xtop."), "loop")
     ref, found = offsets(wave, vdd)
     ngspice.emit("start_offset_ps", found[edge] * 1e12)
     record_cycles(wave, ref, found, vdd)

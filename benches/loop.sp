@@ -106,4 +106,6 @@ cw_sel1  sel1  0 10f
 cw_sel0  sel0  0 10f
 cw_rst_n rst_n 0 10f
 
-.option method=trap
+* The dynamic nodes of the counters float at the operating point; a 10 Gohm
+* shunt on every node lets it converge and leaks 0.1 nA a volt.
+.option method=trap rshunt=1e10

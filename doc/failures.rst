@@ -44,3 +44,88 @@ XSPICE frequency dividers at a fixed ratio, which the settling runs need.
 The stand-in DCO integrates its frequency on a capacitor. At the operating
 point the capacitor is open, so the phase node went to 1e23 V and the run lost
 its accuracy. The integrating current is now held at zero until 1 ps.
+
+6. Post-divider too slow to simulate
+------------------------------------
+
+The first post-divider had about 620 transistors, with clock and clear
+inverters inside every static flop and a separate code register, and its bench
+took 15 minutes a corner. The clock phases and the clear are now shared, the
+flops running at the DCO rate are TSPC flops with weak keepers, and the code
+is held in two static latches, which leaves 164 transistors.
+
+7. Post-divider select bits resolving in different cycles
+----------------------------------------------------------
+
+During a change between 01 and 10 the two select bits can resolve one clock
+apart, and the code 00 in between would select /1 for a moment, above both
+rates. A code is now taken only when two synchroniser stages agree. The first
+bench changed the select at multiples of four clock periods, so every change
+met the same state of the /4 count and the agreement check went untested; the
+change times are now spread over four periods.
+
+8. Post-divider state lost with the clock stopped
+-------------------------------------------------
+
+The /4 flop was first clocked by the /2 output. With the clock stopped while
+/2 was high that flop sat in its dynamic phase, leaked and flipped within 2 us
+at ff and 125 C. Every flop now takes the same internal clock.
+
+9. LDO decoupling wired to ground
+---------------------------------
+
+The MOS decoupling capacitors were first written with their gates on vss,
+which left the LDO with no decoupling and a phase margin of -57 degrees. The
+gates are now on vdco.
+
+10. Bandgap stuck at zero current
+---------------------------------
+
+At tt and ff the bandgap settled at zero current because the branch that sets
+the cascode gate fed itself. The start-up circuit now pulls that gate down as
+well as the main PMOS gate.
+
+11. Reference current moved by the supply step
+----------------------------------------------
+
+With only the output sources cascoded, iref_dco moved 0.24% for the 50 mV
+step, and about 0.5% while the bias gates lagged vdd. The core is now
+cascoded too, the bias gates have capacitors to vdd, the output cascode has a
+gate of its own, and the filter resistor sits over an n-well on vdd.
+
+12. Prescaler divided by three
+------------------------------
+
+With the clocked header and footer at the rails, the 2 fF on the series node
+was shared onto settled stage outputs, and the ring divided by 3 instead of 5
+at 300 MHz. The clocked devices now sit next to the stage output.
+
+13. Prescaler lower limit set by PMOS leakage
+---------------------------------------------
+
+The dissertation's leakage limit comes from an NMOS discharging a high node.
+In this kit the pfet_01v8 leaks about 1,000 times more than the nfet_01v8 at
+ff and 125 C, so the lower limit comes from a floating low node charged by the
+header and the modulus PMOS. The bench's equation uses that current. The TSPC
+nodes of the counters would have failed first with standard PMOS, so the
+counters use high-threshold PMOS.
+
+14. TSPC hold race in the counters
+----------------------------------
+
+At ss and -40 C a captured 1-to-0 change of mod was undone, because the
+dynamic node rose 0.8 ns after the clock while the output was still rising
+slowly, which gave a false lower limit of 9 MHz. The pull-up was widened to
+1.68 um and the keeper on the inner node removed.
+
+15. Transistor loop longer than 30 minutes a corner
+---------------------------------------------------
+
+The whole loop holds about 1,300 transistors of the six blocks and 120 of the
+kit cells between the logic and the blocks, and it needs about 90 time points
+a nanosecond at 600 MHz. A first run took 594 s for the first 197 ns on a
+loaded machine, and a run of the whole loop was stopped by its 30-minute
+limit. The post-divider was cut from 352 to 164 transistors. The closed loop
+now runs at the typical corner alone, with a limit of 55 minutes; at ss and ff
+the loop bench measures the DCO and the TDC only, and lock_corners stays
+pending until the two-run form of the specification is built.

@@ -1,0 +1,65 @@
+#-------------------------------------------------------------------------------
+# plots.py  Draws the datasheet plots from a signoff run folder
+#-------------------------------------------------------------------------------
+import argparse
+import csv
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+OUT = Path(__file__).resolve().parent / "plots"
+
+
+def lock_transient(folder, label):
+    rows = list(csv.DictReader(open(folder / "loop_cycles.csv")))
+    edge = [int(row["edge"]) for row in rows]
+    offset = [float(row["offset_ps"]) for row in rows]
+    fine = [int(row["fine"]) for row in rows]
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    top.plot(edge, offset, ".-")
+    top.set_ylabel("div - ref (ps)")
+    top.grid(True)
+    bottom.step(edge, fine, where="post")
+    bottom.set_ylabel("fine code")
+    bottom.set_xlabel("reference edge")
+    bottom.grid(True)
+    top.set_title(f"Lock after a 1 ns phase step ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "lock_transient.png", dpi=90)
+
+
+def tuning(folder, label):
+    rows = list(csv.DictReader(open(folder / "dco_bands.csv")))
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for fine in sorted({row["fine"] for row in rows}, key=int):
+        picked = [row for row in rows if row["fine"] == fine]
+        axis.plot([int(row["band"]) for row in picked], [float(row["mhz"]) for row in picked], ".-",
+                  label=f"fine {fine}")
+    axis.axhspan(480, 600, color="0.9")
+    axis.set_xlabel("band code")
+    axis.set_ylabel("DCO frequency (MHz)")
+    axis.set_title(f"Band tuning curves ({label})", fontsize=9)
+    axis.grid(True)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "tuning.png", dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--loop", type=Path, help="run folder of the loop bench")
+    parser.add_argument("--dco", type=Path, help="run folder of the dco bench")
+    parser.add_argument("--label", required=True, help="the run, as named in the datasheet")
+    args = parser.parse_args()
+    OUT.mkdir(exist_ok=True)
+    if args.loop:
+        lock_transient(args.loop, args.label)
+    if args.dco:
+        tuning(args.dco, args.label)
+
+
+if __name__ == "__main__":
+    main()

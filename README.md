@@ -41,6 +41,17 @@ The DCO runs only at N times the reference, as Table 1 shows.
 | 2 | 14 | 560       | 560     | 280     | 140     |
 | 3 | 15 | 600       | 600     | 300     | 150     |
 
+## Results
+
+Table 2 holds every row of the specification's limits with the worst figure of
+the latest whole run, the corner that gave it, the run that made it and
+whether it comes from the schematic or the model. A row marked pending stands
+in signoff/pending with its reason. No layout is drawn yet, so no figure comes
+from an extracted layout.
+
+<!-- results: written by doc/results.py -->
+<!-- end of results -->
+
 ## Using it
 
 The project needs these tools on the machine: `signoff`, the sign-off
