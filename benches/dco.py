@@ -162,6 +162,10 @@ def main():
     if np.any(np.diff(low) <= 0) or np.any(np.diff(high) <= 0):
         raise measure.MeasureError("frequency does not rise with the band code")
 
+    rows = ["band,fine,mhz"] + [f"{b},{fine},{f / 1e6:.3f}" for b in range(BANDS)
+                                for fine, f in ((0, low[b]), (FINE_TOP, high[b]))]
+    (ngspice.folder() / "dco_bands.csv").write_text("\n".join(rows) + "\n")
+
     cover_low, cover_high = covered(low, high, CENTRE)
     overlap = overlap_min(low, high, RANGE)
     reach = (high >= STEP_RANGE[0]) & (low <= STEP_RANGE[1])

@@ -9,8 +9,9 @@
 *------------------------------------------------------------------------------
 * clock buffers
 *------------------------------------------------------------------------------
-* clki carries about 40 fF of flop and mux gates. Sized as the tapered pair of
-* the delay_inverter table (35 ps and 31 ps per stage at tt).
+* clki carries about 40 fF of flop and mux gates. The delay_inverter table
+* gives 35 ps a stage for wn 0.84 and 31 ps for wn 1.26 at tt and P/N 2; the
+* second stage is wider than its nearest row.
 xclkb   vdd vss clk   clkb  postdiv_inv wn=0.84 wp=1.68
 xclki   vdd vss clkb  clki  postdiv_inv wn=1.68 wp=3.36
 

@@ -149,7 +149,9 @@ xq11   vdd vss clk b12   a12   q11   tdc_saff
 * sign detector
 *------------------------------------------------------------------------------
 * div side from the middle tap, ref side from the sampling clock
-* The two buffers place the flip at code 6 at tt (lead 150 to 160 ps).
+* The two buffers place the flip at code 6 at tt (lead 150 to 160 ps). Each
+* inverter is 35.4 ps a stage at tt for Wn 0.84 and P/N 2 from the
+* delay_inverter table.
 xsd1    vdd vss ta6    sd1    tdc_inv   wn=0.84 wp=1.68
 xsd2    vdd vss sd1    sd2    tdc_inv   wn=0.84 wp=1.68
 xsd3    vdd vss sd2    sd3    tdc_inv   wn=0.84 wp=1.68

@@ -4,6 +4,7 @@
 .subckt bias_amp vdd vss inp inn out nbias
 
 * input pair, 2.5 uA a side
+* 0.6 uA/um, gm/ID 18.6 and gm/gds 169 at L 1 (nfet_01v8 table, tt)
 xmn1  load inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn2  out  inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -6,6 +6,7 @@
 * mult follows m so that the mismatch model sees the whole area.
 
 * iref_dco diode, one sink finger
+* 8 uA/um, near gm/ID 10 at L 0.5 (8.89 uA/um in the nfet_01v8 table, tt)
 xmd      iref   iref   vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=0.5                ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * gate low-pass

@@ -5,7 +5,7 @@
 
 * first stage, 5 uA a side
 * 8 um by 1 um for noise: the pair gives 46 nV/rtHz of the 55 at vdco at
-* 1 MHz at ss.
+* 1 MHz at ss. 0.6 uA/um, gm/ID 18.6 at L 1 (nfet_01v8 table, tt).
 xmn1  load inp   tail vss sky130_fd_pr__nfet_01v8     w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn2  out1 inn   tail vss sky130_fd_pr__nfet_01v8     w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp1  load load  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -20,6 +20,7 @@ xrz   out1 zc vss     sky130_fd_pr__res_high_po w=0.69 l=87
 xcz   vss  zc vss vss sky130_fd_pr__nfet_01v8   w=15   l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * second stage
+* 7.3 uA/um at 2.5 mA load, gm/ID 10.9 at L 0.5 (nfet_01v8 table, tt)
 * 1.9 k of degeneration keeps the stage gain near 1 and lets out1 reach
 * the 160 uA that a 4 mA load needs at every corner.
 xmcs  gate out1 src vss sky130_fd_pr__nfet_01v8   w=16   l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58

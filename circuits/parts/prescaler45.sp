@@ -71,6 +71,8 @@ xmn5    n5       g4       vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15
 xmno1   g4b      g4       vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xmpo1   g4b      g4       vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 * drives the counters' clock buffer and 10 fF of wire
+* Wn 1.26 at P/N 2, 31.3 ps a stage at tt and 40.7 ps at ss 1.71 V from the
+* delay_inverter table.
 xmno2   out      g4b      vss   vss  sky130_fd_pr__nfet_01v8      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xmpo2   out      g4b      vdd   vdd  sky130_fd_pr__pfet_01v8      w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 

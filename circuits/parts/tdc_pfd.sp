@@ -52,7 +52,9 @@ xan4  an     dn   vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 
 * reset delay
 * The pulse must outlast the slower flop's reset, otherwise the first flop
-* to clear ends it and the other one stays set.
+* to clear ends it and the other one stays set. The first three stages are
+* Wn 0.42 at P/N 1, 59.3 ps each at tt and 75.4 ps at ss 1.8 V from the
+* delay_inverter table.
 xd1   vdd vss both_n d1    tdc_inv   wn=0.42 wp=0.42
 xd2   vdd vss d1     d2    tdc_inv   wn=0.42 wp=0.42
 xd3   vdd vss d2     d3    tdc_inv   wn=0.42 wp=0.42

@@ -6,7 +6,8 @@
 * tail and input pair, evaluating while clk is high
 * The rails swing through the whole integration time, so a current mismatch
 * moves the decision in time, not only in voltage. Low-threshold 1 um inputs
-* shorten the integration and raise the overdrive; with 0.5 um nfet_01v8 one
+* shorten the integration and raise the overdrive (threshold 0.57 V against
+* 0.71 V at L 0.15, nfet tables, tt); with 0.5 um nfet_01v8 one
 * mismatch sample moved a threshold by 13 ps.
 xmt   tail  clk   vss  vss sky130_fd_pr__nfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi1  sp    inp   tail vss sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -72,3 +72,27 @@ Two commands do all the set-up on a fresh machine and run the work:
 `make dco`, `make tdc` and the other bench targets run one bench at one corner
 (`CORNER=ss` for another), and `make loop-behavioural` closes the loop on the
 behavioural stand-ins of tb/behavioural.
+
+## Repository
+
+The project is laid out as follows.
+
+| folder        | contents |
+|---------------|----------|
+| circuits/     | the six leaf cells (bias, ldo, dco_core, counters, tdc, postdiv), their parts, and pll_top.sp, which joins them |
+| rtl/          | pll_ctrl.sv, the loop logic on the reference clock |
+| benches/      | one ngspice deck and one Python driver for each bench of signoff/pll.toml |
+| clockgen/     | ngspice runner and the measurements that the benches share |
+| sizing/       | gm/ID and delay tables from ngspice sweeps on the kit (`make tables`) |
+| tb/           | behavioural stand-ins, the d_cosim wrapper of pll_ctrl and logic testbenches |
+| tests/        | pytest cases with known answers; inputs in tests/cases/ |
+| signoff/      | the sign-off configuration, the locked limits and the pending list |
+| doc/          | design review, design failures, and the scripts for the results table and plots |
+
+## Status
+
+This is the first cut. Every block is on transistors and the loop locks on
+transistors at the typical corner. The phase-domain model, the start-up
+sequencer with band search and gain trim, the logic's self-checking bench and
+flow, the drawn DCO core and the planted faults are not built yet, and stand
+in signoff/pending with the rows that they will serve.
