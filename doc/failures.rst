@@ -123,9 +123,12 @@ slowly, which gave a false lower limit of 9 MHz. The pull-up was widened to
 
 The whole loop holds about 1,300 transistors of the six blocks and 120 of the
 kit cells between the logic and the blocks, and it needs about 90 time points
-a nanosecond at 600 MHz. A first run took 594 s for the first 197 ns on a
-loaded machine, and a run of the whole loop was stopped by its 30-minute
-limit. The post-divider was cut from 352 to 164 transistors. The closed loop
+a nanosecond at 600 MHz. In the whole run of .ci/run the short run that sets
+the reference phase took 588 s for 197 ns (signoff run signoff/pll.toml,
+bench loop, tt, schematic), and the settling run of 1.43 us took over 40
+minutes. The operating point first failed to converge and fell back to a
+slow pseudo-transient, because dynamic nodes of the counters float with the
+clock stopped; a 10 Gohm shunt on every node fixed it. The post-divider was cut from 352 to 164 transistors. The closed loop
 now runs at the typical corner alone, with a limit of 55 minutes; at ss and ff
 the loop bench measures the DCO and the TDC only, and lock_corners stays
 pending until the two-run form of the specification is built.

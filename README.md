@@ -91,8 +91,9 @@ The project is laid out as follows.
 
 ## Status
 
-This is the first cut. Every block is on transistors and the loop locks on
-transistors at the typical corner. The phase-domain model, the start-up
+This is the first cut. Every block is on transistors, and the whole loop
+closes on transistors at the typical corner through d_cosim. That run takes
+over 40 minutes on one core, so the closed loop runs at tt alone for now. The phase-domain model, the start-up
 sequencer with band search and gain trim, the logic's self-checking bench and
 flow, the drawn DCO core and the planted faults are not built yet, and stand
 in signoff/pending with the rows that they will serve.
