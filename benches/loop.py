@@ -87,7 +87,7 @@ def run_loop(t_ref, words, cycles, kick, name):
     folder = ngspice.folder()
     (folder / "cfg.txt").write_text(cfg_text(t_ref, words))
     t_stop = t_ref + (closing_edge(words) + cycles) * T_REF + 2e-9
-    ngspice.run(loop_body(t_ref, t_stop, kick), name, title="Tile clock generator closed loop", minutes=55)
+    ngspice.run(loop_body(t_ref, t_stop, kick), name, title="Tile clock generator closed loop", minutes=100)
     return ngspice.vectors(folder / "loop.dat")
 
 
