@@ -13,15 +13,18 @@ from clockgen import measure, ngspice
 ROOT = ngspice.ROOT
 DECK = Path(__file__).with_suffix(".sp")
 
-T_REF       = 25e-9
-N_RATIO     = 15
-F_TARGET    = N_RATIO / T_REF
-A_TARGET    = 0.19      # loop gain per reference cycle, Kp * g
-STEP        = 1e-9      # starting distance of the divided edge from lock
-SETTLE      = 50        # reference cycles after the loop closes
-PRESET_EDGE = 2         # reference edge at which the open loop takes the preset
-WINDOW      = 20        # reference cycles judged at the end
-TAPS_AT_LOCK = 6.5      # divided edge lead at lock, in stage delays
+T_REF           = 25e-9
+N_RATIO         = 15
+F_TARGET        = N_RATIO / T_REF
+A_TARGET        = 0.19      # loop gain per reference cycle, Kp * g
+STEP            = 1e-9      # starting distance of the divided edge from lock
+SETTLE          = 50        # reference cycles after the loop closes
+PRESET_EDGE     = 2         # reference edge at which the open loop takes the preset
+WINDOW          = 20        # reference cycles judged at the end
+LOCK_CODE       = 6         # TDC code at which e is zero
+T_FIRST         = 100e-9    # first reference edge; vdco settles from the operating point by then
+SHORT_RUNS      = 4         # runs to the closing edge that set the preset and the phase
+PHASE_TOLERANCE = 25e-12    # start offset those runs settle for
 
 # The ring sits at its metastable point at the operating point: hold one node
 # at vdco there, so that it starts at once (holding it low would load vdco).
@@ -42,16 +45,22 @@ CTRL_ENABLE, CTRL_OPEN_LOOP, CTRL_GAIN_OVERRIDE = 1, 4, 8
 # register writes
 #-------------------------------------------------------------------------------
 def writes(band, fine, kp_code, ki_select, s, sel):
-    """Register words in order; the last one closes the loop."""
+    """Register words in order; the third one closes the loop.
+
+    FREQ comes after the loop has closed, so that the loop closes two cycles
+    sooner; its reset value already holds S for N = 15, and the post-divider
+    change that it makes is glitch-free and outside the loop.
+    """
     return [(ADDRESS["PRESET"], band << 8 | fine),
             (ADDRESS["GAIN"], ki_select << 13 | kp_code),
-            (ADDRESS["FREQ"], sel << 2 | s),
-            (ADDRESS["CTRL"], CTRL_ENABLE | CTRL_GAIN_OVERRIDE)]
+            (ADDRESS["CTRL"], CTRL_ENABLE | CTRL_GAIN_OVERRIDE),
+            (ADDRESS["FREQ"], sel << 2 | s)]
 
 
 def closing_edge(words):
-    """Index of the reference edge that takes the last byte."""
-    return 2 * len(words) - 1
+    """Index of the reference edge that takes the high byte of the CTRL write."""
+    order = [addr for addr, _ in words]
+    return 2 * order.index(ADDRESS["CTRL"]) + 1
 
 
 def cfg_text(t_ref, words):
@@ -83,12 +92,37 @@ def loop_body(t_ref, t_stop, kick):
                       "wrdata loop.dat v(ref) v(xtop.div) v(xtop.dco) i(vdd) " + " ".join(f"v(fine{k})" for k in range(8)), ".endc"])
 
 
-def run_loop(t_ref, words, cycles, kick, name):
+def run_loop(t_ref, words, cycles, kick, name, netlist=None):
     folder = ngspice.folder()
     (folder / "cfg.txt").write_text(cfg_text(t_ref, words))
     t_stop = t_ref + (closing_edge(words) + cycles) * T_REF + 2e-9
-    ngspice.run(loop_body(t_ref, t_stop, kick), name, title="Tile clock generator closed loop", minutes=100)
+    ngspice.run(loop_body(t_ref, t_stop, kick), name, title="Tile clock generator closed loop", minutes=100,
+                netlist=netlist)
     return ngspice.vectors(folder / "loop.dat")
+
+
+def input_stage_netlist():
+    """The bench's cells with the tdc cut down to the devices on its div input.
+
+    The TDC does not act before the loop closes, so the run that finds the
+    reference phase keeps only what div drives. That run takes half the time.
+    """
+    source = Path(os.environ["SIGNOFF_NETLIST"])
+    lines = source.read_text().split("\n")
+    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt tdc "))
+    end = next(k for k in range(start, len(lines)) if lines[k].lower().split()[:1] == [".ends"])
+    body = [line for line in lines[start + 1:end] if line and line[0] not in "*+"]
+    if any(line[0] == "+" for line in lines[start + 1:end] if line):
+        raise ngspice.SimError("the tdc cell has continued lines, which the input-stage cut can't follow")
+    driven = [line for line in body if line[0] in "xXmM" and "div" in line.split()[1:-1]]
+    if not driven:
+        raise ngspice.SimError("no device of the tdc cell takes div")
+    outputs = {node for line in driven for node in line.split()[1:] if "=" not in node} - {"div", "vdd", "vss"}
+    loads = [line for line in body if line[0] in "cC" and line.split()[1] in outputs]
+    kept = lines[:start + 1] + driven + loads + lines[end:]
+    path = ngspice.folder() / "cells_tdc_input.spice"
+    path.write_text("\n".join(kept))
+    return path
 
 
 def offsets(wave, vdd):
@@ -167,7 +201,10 @@ wrdata tdc.dat v(ref) v(div) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q
 
 
 def stage_delay(vdd):
-    """Mean stage delay from a vernier sweep: div slips past ref a little each cycle."""
+    """Mean stage delay and the div lead at lock, from a vernier sweep.
+
+    div slips past ref a little each cycle.
+    """
     cycles, slip = 30, 14e-12
     ngspice.run(TDC_DECK % {"first": 4e-9 + 0.05e-9, "period": 5e-9 - slip, "stop": 4e-9 + cycles * 5e-9},
                 "tdc_sweep")
@@ -185,10 +222,11 @@ def stage_delay(vdd):
     inside = (codes > 0) & (codes < 12)
     if inside.sum() < 10:
         raise ngspice.SimError(f"only {inside.sum()} sweep points inside the TDC range")
-    slope = np.polyfit(lead[inside], codes[inside], 1)[0]
+    slope, offset = np.polyfit(lead[inside], codes[inside], 1)
     if slope <= 0:
         raise ngspice.SimError("TDC code does not rise with the lead of div")
-    return 1 / slope
+    # The fitted line passes code k at the middle of code k's range.
+    return 1 / slope, (LOCK_CODE - offset) / slope
 
 
 def preset_codes(kick, vdd):
@@ -249,7 +287,6 @@ def behavioural_setup():
 #-------------------------------------------------------------------------------
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--tau", type=float, help="stage delay in s, in place of the sweep")
     parser.add_argument("--behavioural", action="store_true", help="run on the stand-ins of tb/behavioural")
     args = parser.parse_args()
     if args.behavioural:
@@ -261,37 +298,62 @@ def main():
 
     # codes and gains from this corner's own blocks
     band, fine, kdco = preset_codes(kick, vdd)
-    tau = args.tau or stage_delay(vdd)
+    tau, lock_lead = stage_delay(vdd)
     g = kdco / (F_TARGET / T_REF * tau)
     kp = A_TARGET / g
     kp_code = int(round(kp * 1024))
     for name, value in (("preset_band", band), ("preset_fine", fine), ("kdco_mhz", kdco / 1e6),
-                        ("tau_ps", tau * 1e12), ("kp", kp)):
+                        ("tau_ps", tau * 1e12), ("lock_lead_ps", lock_lead * 1e12), ("kp", kp)):
         ngspice.emit(name, value)
     if corner.name not in CLOSED_LOOP_CORNERS and not args.behavioural:
         print(f"note: the closed loop is not run at {corner.name}; it runs at {', '.join(CLOSED_LOOP_CORNERS)}")
         return
-    words = writes(band, int(round(fine)), kp_code, 0, N_RATIO - 12, 0)
-    edge = closing_edge(words)
 
-    # reference phase that puts the divided edge STEP from lock
-    # Moving the reference by dt moves the preset's load by dt too, so the
-    # divided edges move by (1 - f_reset/f_preset) dt and the offset by
-    # -f_reset/f_preset dt, where f_reset runs before the load.
-    wanted = -TAPS_AT_LOCK * tau + STEP
-    t_first = 20e-9
-    wave = run_loop(t_first, words, 1, kick("xtop."), "loop_start")
-    ref, found = offsets(wave, vdd)
-    dco = measure.crossings(wave["time"], wave["v(xtop.dco)"], vdd / 2)
-    load = ref[PRESET_EDGE]
-    f_reset = 1 / np.mean(np.diff(dco[(dco > load - 10e-9) & (dco < load)]))
-    f_preset = 1 / np.mean(np.diff(dco[dco > ref[edge] - 20e-9]))
-    slope = -f_reset / f_preset
-    period = N_RATIO / f_preset
-    shifts = [(wanted - found[edge] + m * period) / slope for m in range(-4, 5)]
-    shift = min((value for value in shifts if t_first + value >= 15e-9), key=lambda value: abs(value))
-    t_ref = t_first + shift
+    # preset and reference phase from short runs of the loop itself
+    # The DCO runs 1 to 2 % faster in the loop than in its own deck, so the
+    # fine code is corrected from the frequency that the loop's DCO shows at
+    # the preset. Moving the reference by dt moves the preset's load by dt
+    # too, so the divided edges move by (1 - f_reset/f_preset) dt and the
+    # offset by -f_reset/f_preset dt, where f_reset runs before the load.
+    wanted = -lock_lead + STEP
+    short = None if args.behavioural else input_stage_netlist()
+    fine_code, t_ref = int(round(fine)), T_FIRST
+    seen = []
+    for attempt in range(SHORT_RUNS):
+        words = writes(band, fine_code, kp_code, 0, N_RATIO - 12, 0)
+        edge = closing_edge(words)
+        wave = run_loop(t_ref, words, 1, kick("xtop."), f"loop_short{attempt}", netlist=short)
+        ref, found = offsets(wave, vdd)
+        dco = measure.crossings(wave["time"], wave["v(xtop.dco)"], vdd / 2)
+        load = ref[PRESET_EDGE]
+        f_reset = 1 / np.mean(np.diff(dco[(dco > load - 10e-9) & (dco < load)]))
+        f_preset = 1 / np.mean(np.diff(dco[dco > ref[edge] - 20e-9]))
+        ngspice.emit(f"short{attempt}_fine", fine_code)
+        ngspice.emit(f"short{attempt}_f_mhz", f_preset / 1e6)
+        ngspice.emit(f"short{attempt}_offset_ps", found[edge] * 1e12)
+        seen.append((fine_code, f_preset))
+        codes = sorted(dict(seen[-2:]).items())
+        step = (codes[-1][1] - codes[0][1]) / (codes[-1][0] - codes[0][0]) if len(codes) > 1 else kdco
+        error = (F_TARGET - f_preset) / step
+        if abs(error) <= 1 and abs(found[edge] - wanted) < PHASE_TOLERANCE:
+            break
+
+        # A new fine code moves the divided edge by the change of period
+        # since the load, before the reference is moved.
+        offset, f_next = found[edge], f_preset
+        if abs(error) > 1:
+            fine_code = int(round(fine_code + error))
+            if not 8 <= fine_code <= 247:
+                raise ngspice.SimError(f"the preset needs fine code {fine_code}, outside the band's range")
+            f_next = f_preset + round(error) * step
+            offset += (ref[edge] + found[edge] - load) * (f_preset / f_next - 1)
+        slope = -f_reset / f_next
+        period = N_RATIO / f_next
+        shifts = [(wanted - offset + m * period) / slope for m in range(-4, 5)]
+        t_ref += min((value for value in shifts if t_ref + value >= 15e-9), key=lambda value: abs(value))
     ngspice.emit("f_reset_mhz", f_reset / 1e6)
+    ngspice.emit("loop_fine", fine_code)
+    words = writes(band, fine_code, kp_code, 0, N_RATIO - 12, 0)
 
     # the whole run
     wave = run_loop(t_ref, words, SETTLE, kick("xtop."), "loop")

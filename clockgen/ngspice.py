@@ -45,15 +45,16 @@ def folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
-def run(body, name, title=None, minutes=30):
+def run(body, name, title=None, minutes=30, netlist=None):
     """Run one deck in the run folder with the corner's models and the bench's cells.
 
-    body holds the circuit and its analysis. Returns the log text and the
-    'name = value' figures that ngspice printed.
+    body holds the circuit and its analysis; netlist replaces the bench's
+    cells. Returns the log text and the 'name = value' figures that ngspice
+    printed.
     """
     work = folder()
     header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SimError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: run the bench through signoff")
     deck = work / f"{name}.sp"

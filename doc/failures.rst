@@ -132,3 +132,62 @@ clock stopped; a 10 Gohm shunt on every node fixed it. The post-divider was cut 
 now runs at the typical corner alone, with a limit of 55 minutes; at ss and ff
 the loop bench measures the DCO and the TDC only, and lock_corners stays
 pending until the two-run form of the specification is built.
+
+16. Preset 2.9 % fast in the loop
+---------------------------------
+
+The loop bench chose the preset from the DCO's own deck, measured from 20 to
+45 ns after the operating point. At that point the ring sits at its switching
+threshold, draws more than it does running, and vdco starts at 1.415 V. vdco
+recovers to 1.50 V in about 300 ns, and band 19 with fine code 130 settles at
+608.7 MHz, not the 600 MHz read early (1 us run of the DCO deck, tt,
+schematic). In the loop deck the same codes run at 618 MHz, so the loop closed
+with the DCO 85 fine steps fast, which it can't pull in within the run
+(signoff sim, bench loop, tt, schematic). The 10 Gohm node shunt that the
+loop deck needs explains 0.3 % of the difference: it lowers the bias
+circuit's filtered gate by 0.4 mV, which raises iref_dco. The rest is not yet
+explained and is listed as dco_deck_vs_loop. The bench now corrects the fine
+code from the frequency that the loop's own DCO shows at the preset in short
+runs of the loop, and the first reference edge moves to 100 ns, after vdco
+has settled.
+
+17. Start offset missed by 118 ps
+---------------------------------
+
+One short run predicted the reference phase for a 1 ns start from the ratio
+of the DCO frequencies before and after the preset. After a 17 ns shift of the
+reference the offset was 631 ps against 749 ps wanted, outside the bench's
+100 ps tolerance, because the DCO was still drifting as vdco settled. A
+further short run at the predicted phase now corrects the estimate, and the
+runs stop once the offset is within 25 ps and the frequency within one fine
+step.
+
+18. TDC too heavy for the loop
+------------------------------
+
+The first TDC held 600 of the loop's 1,400 transistors: two rails of 14
+stages with a cross-coupling pair and a tap load on every stage, and 13
+sense-amplifier flops of 25 devices. ngspice spends its time evaluating
+devices, so the TDC took half of the loop's run time. A single rail, with each
+flop comparing two adjacent taps, failed: adjacent taps cross near 0.2 V and
+1.5 V in turn, the flop's threshold follows the input common mode, and the
+code widths alternated between 7 and 45 ps (DNL 0.74 LSB). Complementary rails
+with no cross-coupling failed too, because the splitter left 19 ps of rail
+skew, which the flops read as a code shift of about 1.5 ps per ps, alternating
+in sign (DNL 0.64 LSB). The rails are now aligned by two cross-coupled pairs
+at the line input only; the tap loads and the dummy flop are gone, and the
+flop drops its NOR latch and inner precharge devices for 19 devices. A
+17-device flop without the output inverters showed 5 ps of hysteresis at ff,
+so they stay. The cell holds 379 transistors, and the tdc bench takes 129 to
+152 s of CPU a run, against 318 s before (signoff sim, bench tdc, tt, ss, ff
+and 10 mismatch samples, schematic).
+
+19. Sign detector stale after power-up
+--------------------------------------
+
+With the lighter TDC the operating point left the detector's ref-side flop
+set. Its output then gave no edge at the first reference edge, the capture
+flop clocked by it kept a stale sign, and the tdc bench counted one output
+change too few. The capture is now clocked by a copy of ref delayed through
+two inverters, which works from any power-up state and still samples the
+div-side flop before the delayed reset clears it.

@@ -61,9 +61,13 @@ xd3   vdd vss d2     d3    tdc_inv   wn=0.42 wp=0.42
 xd4   vdd vss d3     rst_n tdc_inv   wn=0.42 wp=0.84
 xd5   vdd vss rst_n  rst   tdc_inv   wn=0.84 wp=1.68
 
-* capture of the div side when ref has set its flop
-* dn rises once per ref edge, a delay after it, whatever the order of edges.
-xcap  vdd vss dn up up_n lead tdc_saff
+* capture of the div side, a flop delay after ref
+* A delayed copy of ref clocks the capture, not dn. A dn left set at power-up
+* gives no edge, so the first cycles kept a stale sign. The capture must
+* still sample up before the delayed reset clears it.
+xcd1  vdd vss ref    ref_n  tdc_inv   wn=0.42 wp=0.84
+xcd2  vdd vss ref_n  cap    tdc_inv   wn=0.84 wp=1.68
+xcap  vdd vss cap up up_n lead tdc_saff
 
 * wire loads
 cw_up     up     vss 2f
@@ -77,4 +81,6 @@ cw_d2     d2     vss 2f
 cw_d3     d3     vss 2f
 cw_rst_n  rst_n  vss 2f
 cw_rst    rst    vss 2f
+cw_ref_n  ref_n  vss 2f
+cw_cap    cap    vss 2f
 .ends tdc_pfd

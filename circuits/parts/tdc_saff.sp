@@ -1,5 +1,5 @@
 *------------------------------------------------------------------------------
-* tdc_saff.sp  Sense-amplifier flip-flop, StrongARM and SR latch
+* tdc_saff.sp  Sense-amplifier flip-flop, StrongARM and static latch
 *------------------------------------------------------------------------------
 .subckt tdc_saff vdd vss clk inp inn q
 
@@ -20,32 +20,33 @@ xmp1  out_p out_n vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 xmp2  out_n out_p vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * precharge high while clk is low
+* sp and sn have no precharge devices and charge through the latch pair to
+* about vdd - vt. Without them every threshold sits about 20 ps later at tt,
+* and the code after a 0 still matched the code after a 1 in 5 ps steps.
 xmr1  out_p clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmr2  out_n clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr3  sp    clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr4  sn    clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output inverters
 * They give both latch outputs the same load whatever the held state; with the
 * SR latch on these nodes the code after a 0 sat 10 ps away from the code after a 1.
+* Set and reset pfets gated straight from out_p and out_n did the same by
+* more than 5 ps at ff.
 xmsn  s     out_p vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsp  s     out_p vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrn  r     out_n vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrp  r     out_n vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* NOR SR latch, set by s
-xma1  ma    r     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xma2  set   hold  ma   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xma3  set   r     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xma4  set   hold  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmb1  mb    s     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmb2  hold  set   mb   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmb3  hold  s     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmb4  hold  set   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* set and reset pull-downs into a static latch
+* The reset device must win over the 0.84 um pfet of the q driver, so it is
+* 1.68 um.
+xmsd  q_n   s     vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmrd  q     r     vss  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* output buffer
-xmon  q     hold  vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmop  q     hold  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* latch, the q side drives the output pin
+xmqn  q     q_n   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmqp  q     q_n   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmkn  q_n   q     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkp  q_n   q     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads
 cw_tail   tail  vss 2f
@@ -55,8 +56,5 @@ cw_out_p  out_p vss 2f
 cw_out_n  out_n vss 2f
 cw_s      s     vss 2f
 cw_r      r     vss 2f
-cw_set    set   vss 2f
-cw_hold   hold  vss 2f
-cw_ma     ma    vss 2f
-cw_mb     mb    vss 2f
+cw_q_n    q_n   vss 2f
 .ends tdc_saff
