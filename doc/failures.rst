@@ -121,17 +121,24 @@ slowly, which gave a false lower limit of 9 MHz. The pull-up was widened to
 15. Transistor loop longer than 30 minutes a corner
 ---------------------------------------------------
 
-The whole loop holds about 1,300 transistors of the six blocks and 120 of the
+The whole loop holds about 1,010 transistors of the six blocks and 130 in the
 kit cells between the logic and the blocks, and it needs about 90 time points
-a nanosecond at 600 MHz. In the whole run of .ci/run the short run that sets
-the reference phase took 588 s for 197 ns (signoff run signoff/pll.toml,
-bench loop, tt, schematic), and the settling run of 1.43 us took over 40
-minutes. The operating point first failed to converge and fell back to a
-slow pseudo-transient, because dynamic nodes of the counters float with the
-clock stopped; a 10 Gohm shunt on every node fixed it. The post-divider was cut from 352 to 164 transistors. The closed loop
-now runs at the typical corner alone, with a limit of 55 minutes; at ss and ff
-the loop bench measures the DCO and the TDC only, and lock_corners stays
-pending until the two-run form of the specification is built.
+a nanosecond at 600 MHz, so it can't run in 30 minutes a corner. ngspice
+spends most of the time evaluating devices. The operating point first failed
+to converge and fell back to a slow pseudo-transient, because dynamic nodes of
+the counters float with the clock stopped; a 10 Gohm shunt on every node
+fixed it. The post-divider was cut from 352 to 164 transistors and the TDC
+from 600 to 379 (note 18). The runs that set the preset and the reference
+phase stop at the closing edge and keep only the TDC's input stage, which
+halves their cost, and the loop closes two cycles sooner by writing FREQ
+after CTRL. In the whole run of .ci/run on commit a43dff4 the loop bench took
+56 minutes at tt: three short runs of 168 to 189 s and a settling run of
+1.48 us in 2,741 s (signoff run signoff/pll.toml, bench loop, tt, schematic),
+and the whole of .ci/run took 78 minutes on 8 cores, against the 60 aimed
+at, because the loop bench starts only when the block benches are done. The
+closed loop runs at the typical corner alone; at ss and ff the loop bench
+measures the DCO and the TDC only, and lock_corners stays pending until the
+two-run form of the specification is built.
 
 16. Preset 2.9 % fast in the loop
 ---------------------------------

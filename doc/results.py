@@ -24,7 +24,12 @@ def limit_text(row):
 
 def worst(row, values):
     def margin(value):
-        return min([value - row["min"]] * ("min" in row) + [row["max"] - value] * ("max" in row))
+        room = []
+        if "min" in row:
+            room.append(value - row["min"])
+        if "max" in row:
+            room.append(row["max"] - value)
+        return min(room)
     return min(values, key=lambda pair: margin(pair[1]))
 
 
@@ -49,8 +54,8 @@ def table(values_csv, run):
             source = netlist or source
         else:
             where, figure, status = "", "not measured", "not built"
-        if row["name"] in pending and status != "met":
-            status += ", pending"
+        if row["name"] in pending:
+            status = "met where measured, pending" if status == "met" else status + ", pending"
         if row.get("stretch"):
             status += ", stretch"
         lines.append(f"| {row['name']} | {limit_text(row)} | {figure} | {where} | {run}, bench {bench} | {source} | {status} |")
