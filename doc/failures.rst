@@ -147,8 +147,8 @@ The loop bench chose the preset from the DCO's own deck, measured from 20 to
 45 ns after the operating point. At that point the ring sits at its switching
 threshold, draws more than it does running, and vdco starts at 1.415 V. vdco
 recovers to 1.50 V in about 300 ns, and band 19 with fine code 130 settles at
-608.7 MHz, not the 600 MHz read early (1 us run of the DCO deck, tt,
-schematic). In the loop deck the same codes run at 618 MHz, so the loop closed
+608.7 MHz, not the 600 MHz read early (the loop bench's DCO deck run by
+hand for 1 us, tt, schematic). In the loop deck the same codes run at 618 MHz, so the loop closed
 with the DCO 85 fine steps fast, which it can't pull in within the run
 (signoff sim, bench loop, tt, schematic). The 10 Gohm node shunt that the
 loop deck needs explains 0.3 % of the difference: it lowers the bias
@@ -163,7 +163,8 @@ has settled.
 
 One short run predicted the reference phase for a 1 ns start from the ratio
 of the DCO frequencies before and after the preset. After a 17 ns shift of the
-reference the offset was 631 ps against 749 ps wanted, outside the bench's
+reference the offset was 631 ps against 749 ps wanted (signoff sim, bench
+loop, tt, schematic, with a shortened settling run), outside the bench's
 100 ps tolerance, because the DCO was still drifting as vdco settled. A
 further short run at the predicted phase now corrects the estimate, and the
 runs stop once the offset is within 25 ps and the frequency within one fine
