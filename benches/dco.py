@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from clockgen import measure, ngspice
+from clockgen.bands import covered, overlap_min
 
 DECK = Path(__file__).with_suffix(".sp")
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -116,38 +117,6 @@ def frequencies(name, codes, corner, fastest, window, settle=SETTLE, circuit=DEC
 #-------------------------------------------------------------------------------
 # figures
 #-------------------------------------------------------------------------------
-def covered(low, high, centre):
-    """Connected union of the [low, high] intervals that holds centre."""
-    order = np.argsort(low)
-    spans = []
-    for lo, hi in zip(low[order], high[order]):
-        if spans and lo <= spans[-1][1]:
-            spans[-1][1] = max(spans[-1][1], hi)
-        else:
-            spans.append([lo, hi])
-    for lo, hi in spans:
-        if lo <= centre <= hi:
-            return lo, hi
-    raise measure.MeasureError(f"no band covers {centre / 1e6:.0f} MHz")
-
-
-def overlap_min(low, high, span):
-    """Least overlap of adjacent bands inside span, in % of the narrower width."""
-    worst = None
-    for band in range(len(low) - 1):
-        upper = band + 1
-        if not all(low[b] <= span[1] and high[b] >= span[0] for b in (band, upper)):
-            continue
-        width = min(high[band] - low[band], high[upper] - low[upper])
-        if width <= 0:
-            raise measure.MeasureError(f"band {band} or {upper} does not rise with the fine code")
-        share = 100 * (high[band] - low[upper]) / width
-        worst = share if worst is None else min(worst, share)
-    if worst is None:
-        raise measure.MeasureError("no adjacent bands reach the range")
-    return worst
-
-
 def main():
     corner = ngspice.corner()
 

@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from clockgen import measure, ngspice
+from clockgen.registers import ADDRESS, CTRL_ENABLE, CTRL_GAIN_OVERRIDE, CTRL_OPEN_LOOP, closing_edge, writes
+from clockgen.registers import cfg_text as register_text
 
 ROOT = ngspice.ROOT
 DECK = Path(__file__).with_suffix(".sp")
@@ -37,46 +39,11 @@ def kick_lines(top, vdd):
 # at the typical corner alone; elsewhere the bench measures the blocks only.
 CLOSED_LOOP_CORNERS = ("tt",)
 
-ADDRESS = {"CTRL": 0, "FREQ": 1, "PRESET": 3, "GAIN": 4}
-CTRL_ENABLE, CTRL_OPEN_LOOP, CTRL_GAIN_OVERRIDE = 1, 4, 8
-
-
 #-------------------------------------------------------------------------------
 # register writes
 #-------------------------------------------------------------------------------
-def writes(band, fine, kp_code, ki_select, s, sel):
-    """Register words in order; the third one closes the loop.
-
-    FREQ comes after the loop has closed, so that the loop closes two cycles
-    sooner; its reset value already holds S for N = 15, and the post-divider
-    change that it makes is glitch-free and outside the loop.
-    """
-    return [(ADDRESS["PRESET"], band << 8 | fine),
-            (ADDRESS["GAIN"], ki_select << 13 | kp_code),
-            (ADDRESS["CTRL"], CTRL_ENABLE | CTRL_GAIN_OVERRIDE),
-            (ADDRESS["FREQ"], sel << 2 | s)]
-
-
-def closing_edge(words):
-    """Index of the reference edge that takes the high byte of the CTRL write."""
-    order = [addr for addr, _ in words]
-    return 2 * order.index(ADDRESS["CTRL"]) + 1
-
-
 def cfg_text(t_ref, words):
-    """d_source vectors: rst_n, we, high, data[7:0], addr[3:0]."""
-    def line(time, rst_n, we, high, data, addr):
-        bits = [rst_n, we, high] + [data >> k & 1 for k in range(7, -1, -1)] + [addr >> k & 1 for k in range(3, -1, -1)]
-        return f"{time * 1e9:.4f}n " + " ".join(f"{bit}s" for bit in bits)
-
-    rows = [line(0.0, 1, 0, 0, 0, 0), line(0.1e-9, 0, 0, 0, 0, 0), line(2e-9, 1, 0, 0, 0, 0)]
-    edge = 0
-    for addr, word in words:
-        for high, data in ((0, word & 0xFF), (1, word >> 8)):
-            rows.append(line(t_ref + edge * T_REF - T_REF / 2, 1, 1, high, data, addr))
-            edge += 1
-    rows.append(line(t_ref + edge * T_REF - T_REF / 2, 1, 0, 0, 0, 0))
-    return "\n".join(rows) + "\n"
+    return register_text(t_ref, words, T_REF)
 
 
 #-------------------------------------------------------------------------------

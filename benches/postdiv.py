@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from clockgen import measure, ngspice
+from clockgen.ratios import changes as select_changes, settled_errors as ratio_errors
+from clockgen.ratios import switching_errors as glitch_errors
 
 DECK = Path(__file__).with_suffix(".sp")
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -64,53 +66,15 @@ def deck():
 # edge checks
 #-------------------------------------------------------------------------------
 def changes(t, level, sel1, sel0):
-    """Times at which the select reaching the post-divider changes."""
-    found = np.sort(np.concatenate([measure.crossings(t, sel1, level, "both"),
-                                    measure.crossings(t, sel0, level, "both")]))
-    # The bits of a two-bit change cross less than a period apart.
-    merged = [found[0]] if found.size else []
-    for time in found[1:]:
-        if time - merged[-1] > PERIOD:
-            merged.append(time)
-    if len(merged) != len(CHANGES):
-        raise measure.MeasureError(f"{len(merged)} select changes seen, {len(CHANGES)} applied")
-    return np.array(merged)
+    return select_changes(t, level, sel1, sel0, PERIOD, len(CHANGES))
 
 
 def settled_errors(rises, falls, start, stop, ratio, high_inside):
-    """Edges of a settled interval that differ from the selected ratio."""
-    rises = rises[(rises >= start) & (rises < stop)]
-    falls = falls[(falls >= start) & (falls < stop)]
-    if ratio == 0:
-        return rises.size + falls.size + int(high_inside)
-
-    wanted = (stop - start) / (ratio * PERIOD)
-    errors = 0
-    for edges in (rises, falls):
-        errors += int(np.sum(np.abs(np.diff(edges) - ratio * PERIOD) > PERIOD / 4))
-        short = np.floor(wanted) - edges.size
-        extra = edges.size - np.ceil(wanted)
-        errors += int(max(short, extra, 0))
-    return errors
+    return ratio_errors(rises, falls, start, stop, ratio, high_inside, PERIOD)
 
 
 def switching_errors(rises, falls, start, stop, old, new):
-    """Phases of a switching interval that are shorter than the glitch-free rule allows.
-
-    Every high and low phase must last at least half a period of the faster of
-    the two clocks, and no period may be shorter than the faster clock's.
-    """
-    fastest = min(ratio for ratio in (old, new) if ratio)
-    edges = np.sort(np.concatenate([rises, falls]))
-    inside = (edges >= start) & (edges < stop)
-    if not np.any(inside):
-        return 0
-    first, last = np.nonzero(inside)[0][[0, -1]]
-    phases = np.diff(edges[max(first - 1, 0):last + 1])
-    periods = np.diff(rises[(rises >= start - fastest * PERIOD) & (rises < stop)])
-    errors = int(np.sum(phases < fastest * PERIOD / 2 - PERIOD / 4))
-    errors += int(np.sum(periods < fastest * PERIOD - PERIOD / 4))
-    return errors
+    return glitch_errors(rises, falls, start, stop, old, new, PERIOD)
 
 
 #-------------------------------------------------------------------------------

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from clockgen import measure, ngspice
+from clockgen.counts import counts as reload_counts, divides, edge_time, modulus_margin as phase_margin
 
 DECK = Path(__file__).with_suffix(".sp")
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -93,48 +94,7 @@ wrdata {name}.dat {saved}
 # division check
 #-------------------------------------------------------------------------------
 def counts(data):
-    """Input cycles between successive counter reloads, or None when the count is wrong."""
-    vdd = ngspice.corner().vdd
-    period, t = data["period"], data["time"]
-    pulses = measure.crossings(t, data["v(psc_out)"], vdd / 2)
-    divs = measure.crossings(t, data["v(div)"], vdd / 2)
-    divs = divs[divs > data["release"]]
-    if pulses.size:
-        divs = divs[divs < pulses[-1]]
-    if divs.size < RELOADS or pulses.size < 3 * RELOADS:
-        return None
-
-    # reload edge is the first prescaler edge after each div edge
-    # S steps every div period, so a div-to-div interval straddles two values
-    # of S; a reload-to-reload interval holds exactly one.
-    reloads = pulses[np.searchsorted(pulses, divs, side="right").clip(max=pulses.size - 1)]
-    if np.any(reloads <= divs):
-        return None
-    between = np.diff(np.searchsorted(pulses, divs, side="right"))
-    if np.any(between != 3):
-        return None
-
-    # every prescaler cycle is 4 or 5 input cycles
-    window = pulses[(pulses >= reloads[0]) & (pulses <= reloads[-1])]
-    cycles = np.diff(window) / period
-    if np.any(np.minimum(np.abs(cycles - 4), np.abs(cycles - 5)) > TOLERANCE):
-        return None
-
-    ratios = np.diff(reloads) / period
-    nearest = np.round(ratios)
-    if np.any(np.abs(ratios - nearest) > TOLERANCE):
-        return None
-    return nearest.astype(int)
-
-
-def divides(counted):
-    """True when the last four reloads count N = 12, 13, 14, 15 in cyclic order."""
-    if counted is None or counted.size < 4:
-        return False
-    last = counted[-4:]
-    if sorted(last) != [12, 13, 14, 15]:
-        return False
-    return all((b - 12) == (a - 12 + 1) % 4 for a, b in zip(last[:-1], last[1:]))
+    return reload_counts(data, ngspice.corner().vdd, RELOADS, TOLERANCE)
 
 
 class Search:
@@ -150,47 +110,9 @@ class Search:
 #-------------------------------------------------------------------------------
 # edge-time equation (24) and modulus timing
 #-------------------------------------------------------------------------------
-def edge_time(t, v, vdd, edge):
-    """Edge time from 0 to 70 % of the swing, extrapolated from 10-70 %."""
-    if edge == "rise":
-        start = measure.crossings(t, v, 0.1 * vdd, "rise")
-        end = measure.crossings(t, v, 0.7 * vdd, "rise")
-    else:
-        start = measure.crossings(t, v, 0.9 * vdd, "fall")
-        end = measure.crossings(t, v, 0.3 * vdd, "fall")
-    times = [e - start[start < e][-1] for e in end if np.any(start < e)]
-    if len(times) < 3:
-        raise measure.MeasureError(f"{len(times)} {edge} edges found")
-    return float(np.median(times)) * 70 / 60
-
-
 def modulus_margin(data, vdd):
-    """Least time from a settled mod to the input edge that opens the next modulus phase.
-
-    The modulus phase is the input-high half in which g1 falls; mod must not
-    move inside it. A move inside it counts as a negative margin.
-    """
-    t = data["time"]
-    clock = data[f"v({CORE}.ck)"]
-    rises = measure.crossings(t, clock, vdd / 2, "rise")
-    falls = measure.crossings(t, clock, vdd / 2, "fall")
-    g1 = measure.crossings(t, data[f"v({CORE}.g1)"], vdd / 2, "fall")
-    starts = np.array([rises[rises < x][-1] for x in g1 if np.any(rises < x)])
-    ends = np.array([falls[falls > s][0] for s in starts if np.any(falls > s)])
-    starts = starts[:ends.size]
-    moves = np.concatenate([measure.crossings(t, data["v(mod)"], level * vdd, "both")
-                            for level in (0.1, 0.9)])
-    moves = np.sort(moves[moves > data["release"]])
-    if moves.size == 0 or starts.size == 0:
-        raise measure.MeasureError("no modulus change or modulus phase found")
-    margins = []
-    for move in moves:
-        inside = (starts <= move) & (move <= ends)
-        if np.any(inside):
-            margins.append(-(move - starts[inside][0]))
-        elif np.any(starts > move):
-            margins.append(starts[starts > move][0] - move)
-    return float(min(margins))
+    return phase_margin(data["time"], data[f"v({CORE}.ck)"], data[f"v({CORE}.g1)"], data["v(mod)"], vdd,
+                        data["release"])
 
 
 def div_phases(data, vdd):

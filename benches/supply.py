@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from clockgen import measure, ngspice
+from clockgen.supply_step import cycles as cycle_figures, step_figures
 
 DECK = Path(__file__).with_suffix(".sp")
 NOISE_DECK = Path(__file__).with_name("supply_noise.sp")
@@ -99,17 +100,7 @@ def search():
 # step
 #-------------------------------------------------------------------------------
 def cycles(wave):
-    """Rising edges of dco, the mean frequency over each AVERAGE cycles, and cycle means."""
-    edges = measure.crossings(wave["time"], wave["v(dco)"], LEVEL)
-    if edges.size < 4 * AVERAGE:
-        raise measure.MeasureError(f"dco gave {edges.size} rising edges")
-    rate = AVERAGE / (edges[AVERAGE:] - edges[:-AVERAGE])
-    means = {}
-    for key in ("v(vdco)", "i(vmeter)"):
-        area = np.concatenate([[0.0], np.cumsum(np.diff(wave["time"]) * 0.5 * (wave[key][1:] + wave[key][:-1]))])
-        total = np.interp(edges, wave["time"], area)
-        means[key] = np.diff(total) / np.diff(edges)
-    return edges, rate, means
+    return cycle_figures(wave, LEVEL, AVERAGE)
 
 
 def step(band, fine):
@@ -118,34 +109,7 @@ def step(band, fine):
     moved = cycles(transient("supply_step", STEP_STOP, save, vlow=VLOW, **common))
     still = cycles(transient("supply_flat", STEP_STOP, save, vlow=VHIGH, **common))
 
-    # Both runs are the same circuit up to the step, so cycle k of one is
-    # compared with cycle k of the other. This removes any slow settling
-    # of the DCO mirror filter that would otherwise read as a shift.
-    count = min(moved[0].size, still[0].size)
-    edges = still[0][:count]
-    early = edges < STEP_AT
-    if not np.allclose(moved[0][:count][early], edges[early], atol=1e-13, rtol=0):
-        raise ngspice.SimError("the stepped and the flat run differ before the step")
-
-    ends = edges[AVERAGE:]
-    before = (ends < STEP_AT) & (ends > STEP_AT - 50e-9)
-    after = ends > STEP_AT
-    if before.sum() < 4 or after.sum() < 20:
-        raise measure.MeasureError("too few cycles around the step")
-    rate = still[1][:count - AVERAGE]
-    f0 = rate[before].mean()
-    shift = np.abs(moved[1][:count - AVERAGE] - rate)[after].max() / f0
-
-    # cycle means: index k covers edges k to k+1
-    spans = edges[1:count]
-    during = spans > STEP_AT
-    settled = spans > STEP_AT + EDGE + 2 / f0
-    vdco = moved[2]["v(vdco)"][:count - 1] - still[2]["v(vdco)"][:count - 1]
-    iref = moved[2]["i(vmeter)"][:count - 1] - still[2]["i(vmeter)"][:count - 1]
-    i0 = still[2]["i(vmeter)"][:count - 1][spans < STEP_AT][-10:].mean()
-    v0 = still[2]["v(vdco)"][:count - 1][spans < STEP_AT][-10:].mean()
-    return dict(f0=f0, shift=shift, v0=v0, vdco=np.abs(vdco[during]).max(),
-                i0=i0, iref=np.abs(iref[settled]).max() / abs(i0), iref_edge=np.abs(iref[during]).max() / abs(i0))
+    return step_figures(moved, still, STEP_AT, EDGE, AVERAGE)
 
 
 #-------------------------------------------------------------------------------

@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from clockgen import measure, ngspice
+from clockgen.readings import clock_to_output as output_delays, flip_code as sign_flip_code
+from clockgen.readings import pin_skew as source_skew, readings as tdc_readings
 
 DECK = Path(__file__).with_suffix(".sp")
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -79,38 +81,15 @@ def simulate(name, leads, div_high, accurate, extra=(), cycles=None):
 # readings
 #-------------------------------------------------------------------------------
 def readings(wave, level, cycles):
-    """Code and lead held half a period after each ref edge, at the pins."""
-    t = wave["time"]
-    ref = measure.crossings(t, wave["v(ref)"], level, "rise")
-    if ref.size != cycles:
-        raise measure.MeasureError(f"{ref.size} ref edges seen, {cycles} applied")
-    sample = ref + PERIOD / 2
-    bits = np.array([np.interp(sample, t, wave[f"v({out})"]) > level for out in OUTPUTS])
-    return ref, bits[:CODES].sum(axis=0), bits[CODES].astype(int)
+    return tdc_readings(wave, level, cycles, PERIOD, OUTPUTS)
 
 
 def pin_skew(wave, level, edges):
-    """Lead at the pins minus lead at the sources, from the two driver delays."""
-    t = wave["time"]
-    ref = measure.crossings(t, wave["v(ref)"], level, "rise")
-    div = measure.crossings(t, wave["v(div)"], level, "rise")[:len(edges)]
-    if div.size != len(edges):
-        raise measure.MeasureError(f"{div.size} div edges seen, {len(edges)} applied")
-    ref_delay = np.mean(ref[:len(edges)] - (START + np.arange(len(edges)) * PERIOD + EDGE / 2))
-    div_delay = np.mean(div - (np.asarray(edges) + EDGE / 2))
-    return ref_delay - div_delay
+    return source_skew(wave, level, edges, START, PERIOD, EDGE)
 
 
 def clock_to_output(wave, level, ref):
-    """Delays from the given ref edges to the output changes that follow them."""
-    t = wave["time"]
-    delays = []
-    for out in OUTPUTS:
-        for time in measure.crossings(t, wave[f"v({out})"], level, "both"):
-            before = ref[ref <= time]
-            if before.size and time - before[-1] < PERIOD / 2:
-                delays.append(time - before[-1])
-    return np.array(delays)
+    return output_delays(wave, level, ref, PERIOD, OUTPUTS)
 
 
 #-------------------------------------------------------------------------------
@@ -198,12 +177,7 @@ def coarse_run(level):
 
 
 def flip_code(seen):
-    """Code read where the sign detector first reads lead, offsets rising."""
-    seen = sorted(seen)
-    for index, (_, code, lead) in enumerate(seen):
-        if all(later for _, _, later in seen[index:]):
-            return code
-    return CODES
+    return sign_flip_code(seen, CODES)
 
 
 def thresholds(coarse, level):

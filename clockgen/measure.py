@@ -20,6 +20,11 @@ def _trace(t, v):
     return t, v
 
 
+def trace(t, v):
+    """Time and value as float arrays, refused when they are not a usable trace."""
+    return _trace(t, v)
+
+
 def crossings(t, v, level, edge="rise"):
     """Times at which v crosses level, linearly interpolated."""
     t, v = _trace(t, v)

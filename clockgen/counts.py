@@ -1,0 +1,98 @@
+#-------------------------------------------------------------------------------
+# counts.py  Prescaler and counter division, edges and modulus timing
+#-------------------------------------------------------------------------------
+import numpy as np
+
+from clockgen import measure
+from clockgen.measure import MeasureError
+
+
+def counts(data, vdd, reloads, tolerance):
+    """Input cycles between successive counter reloads, or None when the count is wrong.
+
+    data holds time, v(psc_out), v(div), the input period and the release
+    time of reset; reloads is the least number of div edges to judge and
+    tolerance the allowed error of every interval, in input cycles.
+    """
+    if missing := [key for key in ("time", "v(psc_out)", "v(div)", "period", "release") if key not in data]:
+        raise MeasureError(f"the run gave no {', '.join(missing)}")
+    period, t = data["period"], data["time"]
+    pulses = measure.crossings(t, data["v(psc_out)"], vdd / 2)
+    divs = measure.crossings(t, data["v(div)"], vdd / 2)
+    divs = divs[divs > data["release"]]
+    if pulses.size:
+        divs = divs[divs < pulses[-1]]
+    if divs.size < reloads or pulses.size < 3 * reloads:
+        return None
+
+    # reload edge is the first prescaler edge after each div edge
+    # S steps every div period, so a div-to-div interval straddles two values
+    # of S; a reload-to-reload interval holds exactly one.
+    found = pulses[np.searchsorted(pulses, divs, side="right").clip(max=pulses.size - 1)]
+    if np.any(found <= divs):
+        return None
+    between = np.diff(np.searchsorted(pulses, divs, side="right"))
+    if np.any(between != 3):
+        return None
+
+    # every prescaler cycle is 4 or 5 input cycles
+    window = pulses[(pulses >= found[0]) & (pulses <= found[-1])]
+    cycles = np.diff(window) / period
+    if np.any(np.minimum(np.abs(cycles - 4), np.abs(cycles - 5)) > tolerance):
+        return None
+
+    ratios = np.diff(found) / period
+    nearest = np.round(ratios)
+    if np.any(np.abs(ratios - nearest) > tolerance):
+        return None
+    return nearest.astype(int)
+
+
+def divides(counted):
+    """True when the last four reloads count N = 12, 13, 14, 15 in cyclic order."""
+    if counted is None or counted.size < 4:
+        return False
+    last = counted[-4:]
+    if sorted(last) != [12, 13, 14, 15]:
+        return False
+    return all((b - 12) == (a - 12 + 1) % 4 for a, b in zip(last[:-1], last[1:]))
+
+
+def edge_time(t, v, vdd, edge):
+    """Edge time from 0 to 70 % of the swing, extrapolated from 10-70 %."""
+    if edge == "rise":
+        start = measure.crossings(t, v, 0.1 * vdd, "rise")
+        end = measure.crossings(t, v, 0.7 * vdd, "rise")
+    else:
+        start = measure.crossings(t, v, 0.9 * vdd, "fall")
+        end = measure.crossings(t, v, 0.3 * vdd, "fall")
+    times = [e - start[start < e][-1] for e in end if np.any(start < e)]
+    if len(times) < 3:
+        raise MeasureError(f"{len(times)} {edge} edges found")
+    return float(np.median(times)) * 70 / 60
+
+
+def modulus_margin(t, clock, g1, mod, vdd, release):
+    """Least time from a settled mod to the input edge that opens the next modulus phase.
+
+    The modulus phase is the input-high half in which g1 falls; mod must not
+    move inside it. A move inside it counts as a negative margin.
+    """
+    rises = measure.crossings(t, clock, vdd / 2, "rise")
+    falls = measure.crossings(t, clock, vdd / 2, "fall")
+    g1_falls = measure.crossings(t, g1, vdd / 2, "fall")
+    starts = np.array([rises[rises < x][-1] for x in g1_falls if np.any(rises < x)])
+    ends = np.array([falls[falls > s][0] for s in starts if np.any(falls > s)])
+    starts = starts[:ends.size]
+    moves = np.concatenate([measure.crossings(t, mod, level * vdd, "both") for level in (0.1, 0.9)])
+    moves = np.sort(moves[moves > release])
+    if moves.size == 0 or starts.size == 0:
+        raise MeasureError("no modulus change or modulus phase found")
+    margins = []
+    for move in moves:
+        inside = (starts <= move) & (move <= ends)
+        if np.any(inside):
+            margins.append(-(move - starts[inside][0]))
+        elif np.any(starts > move):
+            margins.append(starts[starts > move][0] - move)
+    return float(min(margins))
