@@ -1,18 +1,70 @@
 #-------------------------------------------------------------------------------
-# results.py  Writes the results table of README.md from a signoff run
+# results.py  Writes README's results table from a signoff run
 #-------------------------------------------------------------------------------
+import argparse
 import csv
-import sys
+import json
+import math
+import re
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
-PENDING = ROOT / "signoff" / "pending"
+README = ROOT / "README.md"
 BEGIN = "<!-- results: written by doc/results.py -->"
 END = "<!-- end of results -->"
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+# These benches simulate no transistors, so their figures come from the model.
+MODEL_BENCHES = ("model", "logic", "flow")
 
 
+class ResultsError(RuntimeError):
+    """The run's files are missing or can't be read."""
+
+
+#-------------------------------------------------------------------------------
+# signoff's files
+#-------------------------------------------------------------------------------
+def read_report(folder):
+    path = Path(folder) / "report.json"
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing: run signoff run first")
+    try:
+        report = json.loads(path.read_text())
+        spec = report["checks"]["spec"]
+        items = {item["name"]: item for item in spec["items"]}
+        notes = list(spec["notes"])
+        figures = dict(report["figures"])
+    except (ValueError, KeyError, TypeError) as garbled:
+        raise ResultsError(f"{path} can't be read: {garbled!r}") from None
+    return items, notes, figures
+
+
+def read_values(folder):
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing: run signoff run first")
+    values = {}
+    with path.open(newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames != COLUMNS:
+            raise ResultsError(f"{path} has columns {reader.fieldnames}, not {COLUMNS}")
+        for line, entry in enumerate(reader, 2):
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                raise ResultsError(f"{path} line {line}: value {entry['value']!r} is not a number") from None
+            if not math.isfinite(value) or not entry["row"] or not entry["where"]:
+                raise ResultsError(f"{path} line {line} can't be read")
+            values.setdefault(entry["row"], []).append((entry["where"], value, entry["unit"], entry["netlist"]))
+    return values
+
+
+#-------------------------------------------------------------------------------
+# table
+#-------------------------------------------------------------------------------
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -22,55 +74,92 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def worst(row, values):
-    def margin(value):
-        room = []
-        if "min" in row:
-            room.append(value - row["min"])
-        if "max" in row:
-            room.append(row["max"] - value)
-        return min(room)
-    return min(values, key=lambda pair: margin(pair[1]))
-
-
-def table(values_csv, run):
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
+def stretch_notes(notes):
+    """Status of each stretch row, as signoff's notes give it."""
     found = {}
-    with open(values_csv) as stream:
-        for entry in csv.DictReader(stream):
-            found.setdefault(entry["row"], []).append((entry["where"], float(entry["value"]), entry["netlist"]))
-    pending = {line.split()[0].split(":")[-1] for line in PENDING.read_text().splitlines()
-               if line.strip() and not line.startswith("#") and line.startswith("pll:spec:")}
+    for note in notes:
+        match = re.match(r"stretch row (\w+), ([a-z ]+?):", note)
+        if match:
+            found[match.group(1)] = match.group(2)
+    return found
+
+
+def worst_place(name, figure, text, values):
+    """Where the worst figure was measured: the value that equals it, and the one signoff names."""
+    places = [where for where, value, _, _ in values.get(name, []) if math.isclose(value, figure, rel_tol=1e-9)]
+    if not places:
+        raise ResultsError(f"{name}: the report's figure {figure:g} is not among the run's values")
+    named = re.search(r"\) at ([^;]+)", text or "")
+    if named and named.group(1) in places:
+        return named.group(1)
+    if named:
+        raise ResultsError(f"{name}: the report names {named.group(1)!r}, but the values give {figure:g} at {places}")
+    return places[0]
+
+
+def row_line(row, items, stretches, figures, values, run):
+    name = row["name"]
+    bench = row["figure"].split(".")[0]
+    if row.get("stretch"):
+        if name not in stretches:
+            raise ResultsError(f"{name}: the report has no note on this stretch row")
+        status, item = stretches[name] + ", stretch", None
+    else:
+        if name not in items:
+            raise ResultsError(f"{name}: the report has no item for this row")
+        item = items[name]
+        status = {"pass": "met", "fail": "missed", "error": "error"}.get(item["status"])
+        if status is None:
+            raise ResultsError(f"{name}: unknown status {item['status']!r}")
+
+    figure = figures.get(f"spec.{name}")
+    if figure is None:
+        if values.get(name):
+            raise ResultsError(f"{name}: the run has values but the report no figure")
+        shown, where = "not measured", ""
+        if status == "missed":
+            status = "not measured"
+        source = "model" if bench in MODEL_BENCHES else "schematic"
+    else:
+        shown = f"{figure:.4g}"
+        where = worst_place(name, figure, item["text"] if item else None, values)
+        netlist = next(entry[3] for entry in values[name] if entry[0] == where)
+        source = "model" if bench in MODEL_BENCHES else netlist
+    if item and item.get("pending"):
+        status += ", pending"
+    return f"| {name} | {limit_text(row)} | {shown} | {where} | {run}, bench {bench} | {source} | {status} |"
+
+
+def table(folder, run, limits=LIMITS):
+    rows = tomllib.loads(Path(limits).read_text())["spec"]
+    items, notes, figures = read_report(folder)
+    values = read_values(folder)
+    stretches = stretch_notes(notes)
     lines = ["| row | limit | figure | where | run | from | status |",
              "|-----|-------|--------|-------|-----|------|--------|"]
-    for row in rows:
-        bench = row["figure"].split(".")[0]
-        source = "model" if bench in ("model", "logic", "flow") else "schematic"
-        if row["name"] in found:
-            where, value, netlist = worst(row, found[row["name"]])
-            ok = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-            status = "met" if ok else "missed"
-            figure = f"{value:.4g}"
-            source = netlist or source
-        else:
-            where, figure, status = "", "not measured", "not built"
-        if row["name"] in pending:
-            status = "met where measured, pending" if status == "met" else status + ", pending"
-        if row.get("stretch"):
-            status += ", stretch"
-        lines.append(f"| {row['name']} | {limit_text(row)} | {figure} | {where} | {run}, bench {bench} | {source} | {status} |")
+    lines += [row_line(row, items, stretches, figures, values, run) for row in rows]
     return "\n".join(lines)
 
 
+def write_readme(readme, text):
+    readme = Path(readme)
+    content = readme.read_text()
+    if content.count(BEGIN) != 1 or content.count(END) != 1:
+        raise ResultsError(f"{readme} must hold each results marker once")
+    head, rest = content.split(BEGIN)
+    tail = rest.split(END)[1]
+    readme.write_text(head + BEGIN + "\n" + text + "\n" + END + tail)
+
+
 def main():
-    values_csv, run = sys.argv[1], sys.argv[2]
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        raise SystemExit("README.md has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
-    readme.write_text(head + BEGIN + "\n" + table(values_csv, run) + "\n" + END + tail)
+    parser = argparse.ArgumentParser(description="Write the results table of README.md from a signoff run")
+    parser.add_argument("folder", help="the run's folder, e.g. build/signoff/pll")
+    parser.add_argument("run", help="what made the run, e.g. 'signoff run signoff/pll.toml (whole run of .ci/run on commit X)'")
+    args = parser.parse_args()
+    try:
+        write_readme(README, table(args.folder, args.run))
+    except ResultsError as error:
+        raise SystemExit(f"results: {error}")
 
 
 if __name__ == "__main__":

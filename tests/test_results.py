@@ -1,0 +1,161 @@
+#-------------------------------------------------------------------------------
+# test_results.py  README's results table from a signoff run's files
+#-------------------------------------------------------------------------------
+import importlib.util
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+RUN   = CASES / "signoff_run"
+LIMITS = CASES / "results_limits.toml"
+NAMED = "signoff run signoff/pll.toml (whole run of .ci/run on commit 0123abc)"
+
+spec = importlib.util.spec_from_file_location("results", ROOT / "doc" / "results.py")
+results = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results)
+
+
+def copy_run(tmp_path):
+    folder = tmp_path / "pll"
+    shutil.copytree(RUN, folder)
+    return folder
+
+
+def edit_report(folder, change):
+    path = folder / "report.json"
+    report = json.loads(path.read_text())
+    change(report)
+    path.write_text(json.dumps(report, indent=1) + "\n")
+
+
+#-------------------------------------------------------------------------------
+# table
+#-------------------------------------------------------------------------------
+def test_table_from_a_run():
+    lines = results.table(RUN, NAMED, LIMITS).splitlines()
+    run = NAMED
+    assert lines[2:] == [
+        f"| band_cover_low | <= 480 MHz | 452.7 | ff | {run}, bench dco | schematic | met |",
+        f"| fine_dac_mismatch | <= 0.9 LSB | 0.9482 | tt sample 3 | {run}, bench dac | schematic | missed, pending |",
+        f"| prescaler_high | >= 800 MHz | 1090 | ss temp=125 | {run}, bench prescaler | schematic | met |",
+        f"| postdiv_ratio | <= 0 | 0 | ss | {run}, bench postdiv | schematic | met |",
+        f"| loop_peaking | <= 1.5 dB | not measured |  | {run}, bench model | model | not measured, pending |",
+        f"| jitter_stretch | <= 12 ps | not measured |  | {run}, bench model | model | not measured, stretch |",
+    ]
+
+
+def test_status_is_signoff_s_own(tmp_path):
+    # a verdict that the limits alone would not give shows as signoff gave it
+    folder = copy_run(tmp_path)
+
+    def fail_cover(report):
+        report["checks"]["spec"]["items"][0]["status"] = "fail"
+    edit_report(folder, fail_cover)
+    line = results.table(folder, NAMED, LIMITS).splitlines()[2]
+    assert line.endswith("| 452.7 | ff | " + NAMED + ", bench dco | schematic | missed |")
+
+
+def test_figure_is_the_report_s_worst(tmp_path):
+    # the worst figure and its corner come from the report, not from a search of the values
+    folder = copy_run(tmp_path)
+
+    def other_worst(report):
+        report["figures"]["spec.band_cover_low"] = 431.2
+        report["checks"]["spec"]["items"][0]["text"] = "431.2 MHz (at most 480) at tt; 3 values from 405.3 to 452.7"
+    edit_report(folder, other_worst)
+    assert "| band_cover_low | <= 480 MHz | 431.2 | tt |" in results.table(folder, NAMED, LIMITS)
+
+
+def test_extracted_netlist_is_stated(tmp_path):
+    folder = copy_run(tmp_path)
+    path = folder / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("band_cover_low,ff,452.7,MHz,schematic",
+                                             "band_cover_low,ff,452.7,MHz,extracted"))
+    assert results.table(folder, NAMED, LIMITS).splitlines()[2].endswith("| extracted | met |")
+
+
+#-------------------------------------------------------------------------------
+# files that can't be read
+#-------------------------------------------------------------------------------
+@pytest.mark.parametrize("missing", ["report.json", "spec/values.csv"])
+def test_missing_file_fails(tmp_path, missing):
+    folder = copy_run(tmp_path)
+    (folder / missing).unlink()
+    with pytest.raises(results.ResultsError, match="missing"):
+        results.table(folder, NAMED, LIMITS)
+
+
+def test_row_missing_from_the_report_fails(tmp_path):
+    folder = copy_run(tmp_path)
+
+    def drop(report):
+        del report["checks"]["spec"]["items"][2]
+    edit_report(folder, drop)
+    with pytest.raises(results.ResultsError, match="prescaler_high"):
+        results.table(folder, NAMED, LIMITS)
+
+
+def test_stretch_row_missing_from_the_notes_fails(tmp_path):
+    folder = copy_run(tmp_path)
+
+    def drop(report):
+        report["checks"]["spec"]["notes"] = report["checks"]["spec"]["notes"][1:]
+    edit_report(folder, drop)
+    with pytest.raises(results.ResultsError, match="jitter_stretch"):
+        results.table(folder, NAMED, LIMITS)
+
+
+def test_spec_check_not_run_fails(tmp_path):
+    folder = copy_run(tmp_path)
+
+    def drop(report):
+        del report["checks"]["spec"]
+    edit_report(folder, drop)
+    with pytest.raises(results.ResultsError, match="can't be read"):
+        results.table(folder, NAMED, LIMITS)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("band_cover_low,ff,452.7,MHz,schematic", "band_cover_low,ff,45x.7,MHz,schematic"),
+    ("band_cover_low,ff,452.7,MHz,schematic", "band_cover_low,ff,nan,MHz,schematic"),
+    ("band_cover_low,ff,452.7,MHz,schematic", "band_cover_low,ff,452.6,MHz,schematic"),
+    ("prescaler_high,ss temp=125,1090.0", "prescaler_high,ss temp=-125,1090.0"),
+    ("row,where,value,unit,netlist", "row,where,value,netlist"),
+], ids=["not a number", "nan", "worst not among values", "corner not the report's", "columns"])
+def test_garbled_values_fail(tmp_path, old, new):
+    folder = copy_run(tmp_path)
+    path = folder / "spec" / "values.csv"
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(results.ResultsError):
+        results.table(folder, NAMED, LIMITS)
+
+
+def test_garbled_report_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    path = folder / "report.json"
+    path.write_text(path.read_text()[:-40])
+    with pytest.raises(results.ResultsError, match="can't be read"):
+        results.table(folder, NAMED, LIMITS)
+
+
+#-------------------------------------------------------------------------------
+# README
+#-------------------------------------------------------------------------------
+def test_write_readme_between_the_markers(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# Title\n\nbefore\n\n{results.BEGIN}\nold table\n{results.END}\n\nafter\n")
+    results.write_readme(readme, "| new |")
+    assert readme.read_text() == f"# Title\n\nbefore\n\n{results.BEGIN}\n| new |\n{results.END}\n\nafter\n"
+
+
+def test_write_readme_needs_both_markers(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# Title\n\n{results.BEGIN}\nold table\n")
+    with pytest.raises(results.ResultsError, match="marker"):
+        results.write_readme(readme, "| new |")
+    assert readme.read_text() == f"# Title\n\n{results.BEGIN}\nold table\n"
+
