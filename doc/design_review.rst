@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it.
+The plan was reviewed before design work by reviewers who had no part in it,
+and the first whole loop and the plan revised after it were reviewed again.
 Each finding below came with a failing case. Table 1 gives the first review,
-Table 2 the second one, with the fix and the test or run that covers it. A
-cover that names a pending row is not built yet and stands in signoff/pending.
+Table 2 the second one, Table 3 the review of the first loop and Table 4 the
+review of the revised plan, each with the fix and the test or run that covers
+it. A cover that names a pending row is not built yet and stands in
+signoff/pending.
 
 Table 1 lists the findings of the first review.
 
@@ -145,3 +148,152 @@ the plan.
      - Time limit from the end of a search to lock, counted as a loss of
        lock.
      - Pending (pullin_timeout).
+
+Table 3 lists the findings of the review of the first loop, which read the
+netlists, benches, measurement code and lock transient of the first loop to
+close on transistors at tt, with short runs at the corners and crossings.
+
+.. list-table:: Table 3. Review of the first loop
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Over 12 mismatch samples at tt with 600 ohm on vdco, vdco spreads from
+       1.240 to 1.723 V. Nine samples fall outside 1.45 to 1.55 V and three
+       are in dropout, where a 50 mV supply step reaches vdco directly.
+     - serious
+     - Strong-inversion bias and LDO sources of large area, a larger
+       amplifier input pair without lift resistors, and VTRIM where matching
+       cannot hold the window. The repair is in progress.
+     - Row dco_supply_mismatch of the project's configuration (dac bench, 10
+       samples at tt, ss and ff), being added; pending (fine_dac_mismatch).
+   * - L2
+     - At ss, -40 C and 1.71 V the ring reaches 760 MHz on the schematic with
+       2 fF on each ring node, against 20 to 40 fF of wiring there, and the
+       sink sits 5.7% below its saturated current, so the drawn cell can lose
+       the 600 MHz end.
+     - serious
+     - Wire estimates on the ring nodes and the bank plates, less fixed MIM,
+       and a wider sink or ring NMOS so that vn stays at 0.35 V or more at ss
+       cold. The new estimates are being added.
+     - dco bench at every corner on the schematic with the new estimates;
+       ss cold in the crossings run (pending, crossings_run); extracted cell
+       (pending, layout_dco_core).
+   * - L3
+     - At the preset that the loop bench's DCO deck chose for 600 MHz, the
+       loop's DCO ran at 611 to 630 MHz. The sweeps change code every 4 ns,
+       while the LDO takes 150 to 300 ns to recover from a band change and
+       the mirror-gate filter about 5 us.
+     - serious
+     - Band table measured settled and checked with a repeated code; the
+       loop's preset taken from the dco bench's functions, with no tuning
+       runs on the loop itself.
+     - dco bench figure repeat_error_lsb and loop bench figure
+       preset_error_lsb at every corner (pending, dco_deck_vs_loop).
+   * - L4
+     - The loop bench took 56 to 62 minutes at tt on one core, and the whole
+       CI 73 to 84 minutes.
+     - moderate
+     - Start in lock from settled presets, a 1 ns reference step, a profiled
+       and cut deck; the whole CI within 60 minutes on 8 cores.
+     - Per-bench wall times of a whole run, in the README (pending,
+       lock_corners).
+   * - L5
+     - Changing overlap_min to pick the largest overlap, or the supply step
+       to pick the smallest shift, left every test passing, and the README
+       table judged the figures again instead of taking signoff's verdicts.
+     - moderate
+     - The benches' pure functions moved into clockgen (bands, supply_step,
+       counts, readings, ratios and registers) with known answers, both
+       orders where a worst is picked and garbled input; the README table
+       built from signoff's report and values.
+     - pytest: tests/test_bands.py, test_supply_step.py, test_counts.py,
+       test_readings.py, test_ratios.py, test_registers.py and
+       test_results.py.
+   * - L6
+     - The loop bench's DCO and TDC decks drove the codes from ideal sources
+       and left q unloaded, the prescaler deck fed the ring from an ideal
+       vdco and iref, and vdco_v was a mean that held a start-up overshoot.
+     - moderate
+     - Kit drivers on every input, next-stage loads on every output, and the
+       worst settled vdco in place of a mean.
+     - The benches themselves: the prescaler deck and the loop bench's DCO
+       and TDC decks are being reworked (pending, bench_stimuli).
+   * - L7
+     - At a crossing corner with a phase step of the other sign, the edge
+       offset drifted 3.9 ps a cycle past the TDC's range with e saturated,
+       and phase_pp_ps still read 74 ps against 150.
+     - serious
+     - Start from a settled oscillating state; fail unless every reading of
+       the judged window lies inside the line (abs(e) <= 2) and the offset
+       shows no trend.
+     - pytest known answers of the lock check on a drifting record (clockgen
+       lock check tests); the loop bench's own check at every corner
+       (pending, lock_corners).
+
+Table 4 lists the findings of the review of the revised plan, which were
+worked through with a difference equation of the plan's own loop and the
+first loop's lock transient.
+
+.. list-table:: Table 4. Review of the revised plan
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - After a 1 ns step the saturated proportional path corrects about
+       28.5 ps a cycle, so cycles 21 to 40 span 369 ps against 150.
+     - serious
+     - A saturated reading is weighted twice in the proportional path only
+       (Loop control, section 3), and the model copies it.
+     - Loop bench phase_pp_ps: lock_typical at tt; every corner (pending,
+       lock_corners).
+   * - P2
+     - A preset from the block decks, 2 to 5% off, is 60 to 150 fine LSBs
+       away, so the run never reaches lock.
+     - serious
+     - The disagreement removed as under L3, and the loop bench fails unless
+       abs(e) <= 2 before the step.
+     - Loop bench preset_error_lsb and its check before the step (pending,
+       dco_deck_vs_loop).
+   * - P3
+     - A ten-cycle fallback run cannot give the 40-cycle comparison, so
+       model_agreement would stay pending.
+     - serious
+     - The transistor step run is kept at every corner, with the corners in
+       parallel from the start of CI and the deck profiled and cut.
+     - Per-bench times of the whole run in the README; rows lock_corners and
+       model_agreement (pending).
+   * - P4
+     - VTRIM was only a register, so no port carried it and a trim written
+       after calibration moved the DCO by up to 5.4%.
+     - serious
+     - vtrim[3:0] from pll_ctrl to the LDO's divider taps, reset to mid-code,
+       and a trim search for each sample in the bench. A write while
+       en_analog is high restarts calibration from the wait (Loop control,
+       section 7).
+     - Row dco_supply_mismatch after trim (being added); a logic bench case
+       of a VTRIM write (pending, logic_bench).
+   * - P5
+     - sel reset to /4, so during the 100 us wait the tile received the
+       open-loop DCO divided by 4, up to 200 MHz for a tile at 120 MHz.
+     - moderate
+     - sel resets to the stop code and holds it until the first lock.
+     - Logic reset test (pending, logic_reset); a logic bench case of a
+       quiet clk_tile from reset to lock (pending, logic_bench).
+   * - P6
+     - With the sigma-delta on, comparing the change of fine with -sign(e)
+       gave the wrong sign in 116 of 565 cycles in lock.
+     - moderate
+     - The correction is judged by fine against the locked code.
+     - pytest known answers of the sign measure (clockgen correction sign
+       tests); loop bench row lock_correction_sign (pending).
