@@ -163,7 +163,7 @@ close on transistors at tt, with short runs at the corners and crossings.
      - Fix
      - Covered by
    * - L1
-     - Over 12 mismatch samples at tt with 600 ohm on vdco, vdco spreads from
+     - Over 12 mismatch samples at tt with a 600 ohm load, vdco spreads from
        1.240 to 1.723 V. Nine samples fall outside 1.45 to 1.55 V and three
        are in dropout, where a 50 mV supply step reaches vdco directly.
      - serious

@@ -16,8 +16,8 @@ BEGIN = "<!-- results: written by doc/results.py -->"
 END = "<!-- end of results -->"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
-# These benches simulate no transistors, so their figures come from the model.
-MODEL_BENCHES = ("model", "logic", "flow")
+# These benches simulate no transistors; every other row names its netlist.
+SOURCES = {"model": "model", "logic": "RTL and model", "flow": "logic flow"}
 
 
 class ResultsError(RuntimeError):
@@ -119,12 +119,12 @@ def row_line(row, items, stretches, figures, values, run):
         shown, where = "not measured", ""
         if status == "missed":
             status = "not measured"
-        source = "model" if bench in MODEL_BENCHES else "schematic"
+        source = SOURCES.get(bench, "schematic")
     else:
         shown = f"{figure:.4g}"
         where = worst_place(name, figure, item["text"] if item else None, values)
         netlist = next(entry[3] for entry in values[name] if entry[0] == where)
-        source = "model" if bench in MODEL_BENCHES else netlist
+        source = SOURCES.get(bench, netlist)
     if item and item.get("pending"):
         status += ", pending"
     return f"| {name} | {limit_text(row)} | {shown} | {where} | {run}, bench {bench} | {source} | {status} |"
