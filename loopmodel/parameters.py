@@ -1,0 +1,246 @@
+#-------------------------------------------------------------------------------
+# parameters.py  Block figures of one corner for the loop model
+#-------------------------------------------------------------------------------
+import math
+from dataclasses import MISSING, dataclass, field, fields
+
+import numpy as np
+
+BANDS = 32
+CODES = 12
+FINE_TOP = 255
+LOCK_CODE = 6
+
+
+class ParameterError(ValueError):
+    """A block figure is missing, garbled or out of its physical range."""
+
+
+#-------------------------------------------------------------------------------
+# fields
+#-------------------------------------------------------------------------------
+# Ring noise comes either from the impulse sensitivity function and the device
+# current noise at the ring nodes, or directly as phase-noise coefficients.
+RING_FROM_ISF = ("isf_rms", "isf_dc", "node_capacitance_f", "swing_v",
+                 "ring_current_noise_a2_hz", "ring_current_flicker_corner_hz")
+RING_FROM_PHASE_NOISE = ("ring_phase_noise_dbc_hz", "ring_flicker3_corner_hz")
+
+ARRAYS = {"band_low_hz": BANDS, "band_high_hz": BANDS, "kdco_hz": BANDS, "tdc_thresholds_s": CODES}
+
+
+@dataclass
+class Parameters:
+    corner:                 str
+    band_low_hz:            np.ndarray
+    band_high_hz:           np.ndarray
+    kdco_hz:                np.ndarray
+    tdc_thresholds_s:       np.ndarray
+    lock_lead_s:            float
+    sign_flip_s:            float
+    reload_latency_s:       float
+    kv_hz_per_v:            float
+    ki_hz_per_rel:          float
+    vdco_noise_v2_hz:       float
+    vdco_flicker_corner_hz: float
+    iref_noise_rel2_hz:     float
+    iref_flicker_corner_hz: float
+    divider_jitter_s:       float
+    reference_floor_dbc_hz: float
+    fref_hz:                float = 40e6
+    ring_stages:            int = 3
+
+    # ring, from the impulse sensitivity function
+    isf_rms:                        float | None = None
+    isf_dc:                         float | None = None
+    node_capacitance_f:             float | None = None
+    swing_v:                        float | None = None
+    ring_current_noise_a2_hz:       float | None = None
+    ring_current_flicker_corner_hz: float | None = None
+
+    # ring, as phase noise at 600 MHz: the 1/f^2 part at 1 MHz and its 1/f^3 corner
+    ring_phase_noise_dbc_hz: float | None = None
+    ring_flicker3_corner_hz: float | None = None
+
+    extra: dict = field(default_factory=dict, repr=False)
+
+    def __post_init__(self):
+        if self.extra:
+            raise ParameterError(f"unknown fields: {', '.join(sorted(self.extra))}")
+        for name, size in ARRAYS.items():
+            value = np.asarray(getattr(self, name), dtype=float)
+            if value.shape != (size,):
+                raise ParameterError(f"{name} must hold {size} values, got shape {value.shape}")
+            if not np.all(np.isfinite(value)):
+                raise ParameterError(f"{name} holds a value that is not finite")
+            setattr(self, name, value)
+        for item in fields(self):
+            if item.name in ARRAYS or item.name in ("corner", "extra"):
+                continue
+            value = getattr(self, item.name)
+            if value is None:
+                continue
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+                raise ParameterError(f"{item.name} must be a number, got {value!r}")
+            if not math.isfinite(value):
+                raise ParameterError(f"{item.name} is not finite")
+        if not isinstance(self.corner, str) or not self.corner:
+            raise ParameterError("corner must be a name")
+        self._check()
+
+    #---------------------------------------------------------------------------
+    # physical ranges
+    #---------------------------------------------------------------------------
+    def _check(self):
+        positive = ["fref_hz", "kv_hz_per_v", "ki_hz_per_rel", "reload_latency_s", "lock_lead_s"]
+        not_negative = ["vdco_noise_v2_hz", "vdco_flicker_corner_hz", "iref_noise_rel2_hz",
+                        "iref_flicker_corner_hz", "divider_jitter_s"]
+        for name in positive:
+            if getattr(self, name) <= 0:
+                raise ParameterError(f"{name} must be positive, got {getattr(self, name)}")
+        for name in not_negative:
+            if getattr(self, name) < 0:
+                raise ParameterError(f"{name} must not be negative, got {getattr(self, name)}")
+        if self.ring_stages < 1 or int(self.ring_stages) != self.ring_stages:
+            raise ParameterError(f"ring_stages must be a whole number, got {self.ring_stages}")
+        if self.reference_floor_dbc_hz > -60:
+            raise ParameterError(f"reference_floor_dbc_hz of {self.reference_floor_dbc_hz} is not a noise floor")
+
+        if np.any(self.band_low_hz <= 0) or np.any(self.band_high_hz <= self.band_low_hz):
+            raise ParameterError("each band must run from a positive band_low_hz up to a higher band_high_hz")
+        if np.any(np.diff(self.band_low_hz + self.band_high_hz) <= 0):
+            raise ParameterError("band frequencies must rise with the band code")
+
+        # The fine curve is a cubic through both ends with slope kdco at mid
+        # code, and it stays monotonic only inside these bounds.
+        chord = (self.band_high_hz - self.band_low_hz) / FINE_TOP
+        if np.any(self.kdco_hz <= 0) or np.any(self.kdco_hz >= 1.5 * chord):
+            raise ParameterError("kdco_hz must lie between 0 and 1.5 times each band's mean fine step")
+
+        thresholds = self.tdc_thresholds_s
+        if np.any(np.diff(thresholds) <= 0):
+            raise ParameterError("tdc_thresholds_s must rise strictly")
+        if not thresholds[LOCK_CODE - 1] < self.lock_lead_s < thresholds[LOCK_CODE]:
+            raise ParameterError(f"lock_lead_s must lie inside code {LOCK_CODE}, between thresholds "
+                                 f"{thresholds[LOCK_CODE - 1]:.4g} and {thresholds[LOCK_CODE]:.4g} s")
+        if not thresholds[0] < self.sign_flip_s < thresholds[-1]:
+            raise ParameterError("sign_flip_s must lie inside the delay line")
+        if not self.lock_lead_s <= self.reload_latency_s < 0.5 / self.fref_hz:
+            raise ParameterError("reload_latency_s must lie between lock_lead_s, since the reload makes the "
+                                 "divided edge, and half a reference period")
+
+        from_isf = [getattr(self, name) is not None for name in RING_FROM_ISF]
+        from_phase = [getattr(self, name) is not None for name in RING_FROM_PHASE_NOISE]
+        if all(from_isf) == all(from_phase) or (any(from_isf) and not all(from_isf)) \
+                or (any(from_phase) and not all(from_phase)):
+            raise ParameterError("give the ring noise either as all of " + ", ".join(RING_FROM_ISF)
+                                 + " or as all of " + ", ".join(RING_FROM_PHASE_NOISE))
+        if all(from_isf):
+            for name in RING_FROM_ISF:
+                if name != "isf_dc" and getattr(self, name) <= 0:
+                    raise ParameterError(f"{name} must be positive")
+            if not abs(self.isf_dc) < self.isf_rms:
+                raise ParameterError("isf_dc must be smaller than isf_rms")
+        else:
+            if self.ring_flicker3_corner_hz < 0:
+                raise ParameterError("ring_flicker3_corner_hz must not be negative")
+
+    #---------------------------------------------------------------------------
+    # derived figures
+    #---------------------------------------------------------------------------
+    @property
+    def period_s(self):
+        return 1 / self.fref_hz
+
+    @property
+    def tau_s(self):
+        """Mean TDC step over the line."""
+        thresholds = self.tdc_thresholds_s
+        return (thresholds[-1] - thresholds[0]) / (CODES - 1)
+
+    def to_dict(self):
+        out = {}
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if item.name == "extra" or value is None:
+                continue
+            out[item.name] = [float(v) for v in value] if item.name in ARRAYS else value
+        return out
+
+    @classmethod
+    def from_dict(cls, values):
+        if not isinstance(values, dict):
+            raise ParameterError(f"parameters must be a dict, got {type(values).__name__}")
+        names = {item.name for item in fields(cls)} - {"extra"}
+        known = {key: value for key, value in values.items() if key in names}
+        unknown = {key: value for key, value in values.items() if key not in names}
+        required = [item.name for item in fields(cls)
+                    if item.default is MISSING and item.default_factory is MISSING]
+        missing = [name for name in required if name not in known]
+        if missing:
+            raise ParameterError(f"missing fields: {', '.join(missing)}")
+        try:
+            return cls(**known, extra=unknown)
+        except (TypeError, ValueError) as error:
+            if isinstance(error, ParameterError):
+                raise
+            raise ParameterError(str(error)) from error
+
+
+#-------------------------------------------------------------------------------
+# DCO tuning curve
+#-------------------------------------------------------------------------------
+def dco_frequency(parameters, band, fine):
+    """DCO frequency at a band and a (possibly fractional) fine code.
+
+    A cubic through the band's two ends whose slope at mid code is kdco.
+    """
+    low = parameters.band_low_hz[band]
+    span = parameters.band_high_hz[band] - low
+    bow = 2 * (span - FINE_TOP * parameters.kdco_hz[band])
+    u = fine / FINE_TOP
+    return low + span * u + bow * u * (1 - u) * (1 - 2 * u)
+
+
+def dco_slope(parameters, band, fine):
+    """Hz per fine LSB at a code."""
+    low = parameters.band_low_hz[band]
+    span = parameters.band_high_hz[band] - low
+    bow = 2 * (span - FINE_TOP * parameters.kdco_hz[band])
+    u = fine / FINE_TOP
+    return (span + bow * (1 - 6 * u + 6 * u * u)) / FINE_TOP
+
+
+def ideal_code(parameters, band, target_hz):
+    """Fractional fine code at which a band runs at target_hz, None outside the band."""
+    low, high = dco_frequency(parameters, band, 0.0), dco_frequency(parameters, band, float(FINE_TOP))
+    if not low <= target_hz <= high:
+        return None
+    lower, upper = 0.0, float(FINE_TOP)
+    for _ in range(60):
+        middle = 0.5 * (lower + upper)
+        if dco_frequency(parameters, band, middle) < target_hz:
+            lower = middle
+        else:
+            upper = middle
+    return 0.5 * (lower + upper)
+
+
+def preset_codes(parameters, n):
+    """Band whose code for n times fref lies nearest mid code, with that code."""
+    target = n * parameters.fref_hz
+    best = None
+    for band in range(BANDS):
+        code = ideal_code(parameters, band, target)
+        if code is not None and (best is None or abs(code - 127.5) < abs(best[1] - 127.5)):
+            best = (band, code)
+    if best is None:
+        raise ParameterError(f"no band reaches {target / 1e6:.1f} MHz")
+    return best
+
+
+def loop_gain_g(parameters, n, band=None, code=None):
+    """Change of e per reference cycle for one fine LSB, at n times fref."""
+    if band is None:
+        band, code = preset_codes(parameters, n)
+    target = n * parameters.fref_hz
+    return dco_slope(parameters, band, code) / (target * parameters.fref_hz * parameters.tau_s)

@@ -1,0 +1,179 @@
+#-------------------------------------------------------------------------------
+# run.py  Loop figures of one corner from its block figures
+#-------------------------------------------------------------------------------
+import numpy as np
+
+from . import analysis, control, hop, noise
+from .control import Controller
+from .parameters import Parameters, dco_slope, loop_gain_g, preset_codes
+from .timestep import Loop
+
+CALIBRATION_LIMIT = 120000      # reference cycles, about twice a whole calibration
+RELOCK_LIMIT      = 4000
+HOP_WATCH         = 800         # cycles recorded after each hop
+JITTER_CYCLES     = 8192
+JITTER_SETTLE     = 512
+BANDWIDTH_CENTRE  = 2e6         # the specification's loop bandwidth
+
+
+class ModelError(RuntimeError):
+    """The model's loop did not reach the state a figure needs."""
+
+
+def as_parameters(parameters):
+    return parameters if isinstance(parameters, Parameters) else Parameters.from_dict(parameters)
+
+
+#-------------------------------------------------------------------------------
+# sequences
+#-------------------------------------------------------------------------------
+def freq_word(n, sel=0):
+    return sel << 2 | (n - 12)
+
+
+def calibrate(parameters, first_n=12, seed=None):
+    """Loop and controller after calibration, locked at first_n."""
+    controller = Controller()
+    loop = Loop(parameters, controller, seed=seed)
+    controller.write(control.CTRL, control.CTRL_ENABLE | control.CTRL_CALIBRATE)
+    loop.run(1)
+    controller.write(control.FREQ, freq_word(first_n))
+    loop.run(CALIBRATION_LIMIT, until=lambda _: controller.state in (control.RUN, control.FAILED)
+             and controller.s == first_n - 12)
+    if controller.state != control.RUN:
+        raise ModelError(f"calibration ended in state {control.STATE_NAMES[controller.state]}")
+    return loop, controller
+
+
+def hop_to(loop, controller, n):
+    """Hop to n and run until lock and HOP_WATCH cycles; the edge of the hop and the record."""
+    loop.forget()
+    controller.write(control.FREQ, freq_word(n))
+    loop.run(RELOCK_LIMIT, until=lambda _: controller.state == control.RUN and controller.s == n - 12
+             and len(loop.history["s"]) >= HOP_WATCH)
+    if controller.state != control.RUN or controller.s != n - 12:
+        raise ModelError(f"no lock after the hop to N = {n}")
+    record = loop.record()
+    return hop.hop_edge(record.s), record
+
+
+def hop_settle(parameters, loop=None, controller=None):
+    """Settling time (s) of the hops 12 to 15 and 15 to 12, each from stored bands."""
+    p = as_parameters(parameters)
+    if loop is None:
+        loop, controller = calibrate(p, first_n=12)
+        loop.run(1024)
+    times = {}
+    for old, new in ((12, 15), (15, 12)):
+        edge, record = hop_to(loop, controller, new)
+        times[(old, new)] = hop.settle_time(record.frequency_hz, new * p.fref_hz, edge, p.period_s)
+        loop.run(1024)
+    return times
+
+
+#-------------------------------------------------------------------------------
+# figures
+#-------------------------------------------------------------------------------
+def true_gain(parameters, controller, n):
+    """g at the stored band and code of n."""
+    band, value = controller.tables[n - 12]
+    return loop_gain_g(parameters, n, band, value / 8)
+
+
+def farthest_from_centre(values, centre=BANDWIDTH_CENTRE):
+    """The value farthest from centre; the worst against a window around it."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    return max(values, key=lambda value: abs(value - centre))
+
+
+def run(parameters, jitter_cycles=JITTER_CYCLES):
+    """Figures of the model at one corner, as a dict."""
+    p = as_parameters(parameters)
+    loop, controller = calibrate(p, first_n=12)
+    loop.run(1024)
+
+    # bandwidth and peaking after trim
+    ratio = 2.0 ** -(6 if controller.gain >> 13 & 1 else 5)
+    figures = {}
+    for n in range(12, 16):
+        a = controller.kp_trimmed[n - 12] / 1024 * true_gain(p, controller, n)
+        bandwidth, peaking = analysis.bandwidth_peaking(a, ratio, p.fref_hz)
+        figures[n] = {"a": a, "bandwidth_hz": bandwidth, "peaking_db": peaking}
+
+    # hops, with the noiseless locked run at 600 MHz between them
+    edge, record = hop_to(loop, controller, 15)
+    settle_up = hop.settle_time(record.frequency_hz, 15 * p.fref_hz, edge, p.period_s)
+    loop.run(JITTER_SETTLE)
+    loop.forget()
+    loop.run(jitter_cycles)
+    locked = loop.record()
+    if np.any(locked.state != control.RUN):
+        raise ModelError("the loop left lock during the jitter run")
+    offsets = locked.offsets()
+    deterministic = noise.deterministic_rms(offsets, p.fref_hz)
+    edge, record = hop_to(loop, controller, 12)
+    settle_down = hop.settle_time(record.frequency_hz, 12 * p.fref_hz, edge, p.period_s)
+
+    # random jitter at 600 MHz
+    band, value = controller.tables[3]
+    kdco = dco_slope(p, band, value / 8)
+    random = noise.jitter(p, figures[15]["a"], ratio, kdco)
+    total = np.hypot(random["random_s"], deterministic)
+
+    return {
+        "bandwidth_mhz":           farthest_from_centre(f["bandwidth_hz"] for f in figures.values()) / 1e6,
+        "bandwidth_min_mhz":       min(f["bandwidth_hz"] for f in figures.values()) / 1e6,
+        "bandwidth_max_mhz":       max(f["bandwidth_hz"] for f in figures.values()) / 1e6,
+        "peaking_db":              max(f["peaking_db"] for f in figures.values()),
+        "loop_gain_a":             {n: f["a"] for n, f in figures.items()},
+        "kp_trimmed":              {n: controller.kp_trimmed[n - 12] for n in range(12, 16)},
+        "hop_settle_us":           max(settle_up, settle_down) * 1e6,
+        "hop_settle_up_us":        settle_up * 1e6,
+        "hop_settle_down_us":      settle_down * 1e6,
+        "jitter_ps":               total * 1e12,
+        "jitter_random_ps":        random["random_s"] * 1e12,
+        "jitter_deterministic_ps": deterministic * 1e12,
+        "jitter_by_source_ps":     {name: value * 1e12 for name, value in random["rms_s"].items()},
+        "noise_offset_hz":         random["offset_hz"],
+        "noise_density_s2_hz":     random["densities"],
+        "locked_offsets_s":        offsets,
+    }
+
+
+#-------------------------------------------------------------------------------
+# phase step, for the transistor loop
+#-------------------------------------------------------------------------------
+def step_response(parameters, start_offset_s, step_s, cycles, n=15, step_edge=4, kp_code=None,
+                  ki_select=0, band=None, fine=None):
+    """Divided-edge offset (divided minus reference, s) at each reference edge.
+
+    The loop runs in direct mode from PRESET codes (by default the band and
+    rounded code for n times fref) with the divided edge start_offset_s from
+    the first reference edge, and every reference edge from step_edge on
+    comes step_s later. Kp defaults to 0.19 / g in Q10.
+    """
+    p = as_parameters(parameters)
+    if band is None:
+        band, code = preset_codes(p, n)
+        fine = int(round(code))
+    if kp_code is None:
+        kp_code = int(round(0.19 / loop_gain_g(p, n, band, fine) * 1024))
+    if not 0 <= step_edge < cycles:
+        raise ValueError(f"step edge {step_edge} outside {cycles} cycles")
+
+    controller = Controller()
+    controller.write(control.PRESET, band << 8 | fine)
+    controller.write(control.GAIN, ki_select << 13 | kp_code)
+    controller.write(control.FREQ, freq_word(n))
+    controller.write(control.CTRL, control.CTRL_ENABLE | control.CTRL_OPEN_LOOP)
+    controller.step(6, True, 0)
+    controller.write(control.CTRL, control.CTRL_ENABLE | control.CTRL_GAIN_OVERRIDE)
+    controller.step(6, True, 0)
+
+    loop = Loop(p, controller, start_offset_s=start_offset_s)
+    loop.run(step_edge)
+    loop.step_reference(step_s)
+    loop.run(cycles - step_edge)
+    return loop.record().offsets()
