@@ -160,8 +160,8 @@ def step_response(parameters, start_offset_s, step_s, cycles, n=15, step_edge=4,
         fine = int(round(code))
     if kp_code is None:
         kp_code = int(round(0.19 / loop_gain_g(p, n, band, fine) * 1024))
-    if not 0 <= step_edge < cycles:
-        raise ValueError(f"step edge {step_edge} outside {cycles} cycles")
+    if not 1 <= step_edge < cycles:
+        raise ValueError(f"step edge {step_edge} outside 1 to {cycles - 1}")
 
     controller = Controller()
     controller.write(control.PRESET, band << 8 | fine)
@@ -173,7 +173,7 @@ def step_response(parameters, start_offset_s, step_s, cycles, n=15, step_edge=4,
     controller.step(6, True, 0)
 
     loop = Loop(p, controller, start_offset_s=start_offset_s)
-    loop.run(step_edge)
+    loop.run(step_edge - 1)
     loop.step_reference(step_s)
-    loop.run(cycles - step_edge)
+    loop.run(cycles - step_edge + 1)
     return loop.record().offsets()

@@ -10,7 +10,7 @@ import numpy as np
 from scipy import signal
 
 from . import parameters as params
-from .noise import frequency_noise_coefficients
+from .noise import RING_NOISE_HZ, frequency_noise_coefficients
 
 BLOCK = 4096
 
@@ -22,7 +22,7 @@ FLICKER_POLES_HZ = 10.0 ** np.arange(2.0, 7.51, 0.5)
 # frequency noise of the DCO
 #-------------------------------------------------------------------------------
 class FrequencyNoise:
-    """Per-cycle DCO frequency noise (Hz) for a given run frequency.
+    """Per-cycle DCO frequency noise (Hz) at 600 MHz, scaled with the run frequency.
 
     White frequency noise of one-sided density W (Hz^2/Hz) held over a cycle
     has a variance of W fref / 2. Flicker density K/f is built from
@@ -171,7 +171,7 @@ class Loop:
         return self.curve[key] * (1 + self.frequency_offset)
 
     def step_reference(self, shift_s):
-        """Move every later reference edge by shift_s (positive: later)."""
+        """Move the reference edge that ends the coming cycle, and all later ones, by shift_s."""
         self.shift += shift_s
 
     #---------------------------------------------------------------------------
@@ -188,8 +188,8 @@ class Loop:
 
         f = self.frequency(out.band, out.fine)
         if self.noise is not None:
-            f += self.noise.next()
-        s_before, self.s = self.s, out.s
+            f += self.noise.next() * f / RING_NOISE_HZ
+        self.s = out.s
 
         # reloads inside the cycle; each divided edge follows its reload
         cursor = start
@@ -198,7 +198,7 @@ class Loop:
             reload = cursor + self.remaining / f
             available -= self.remaining
             cursor = reload
-            self.remaining = 12 + (self.s if reload >= start else s_before)
+            self.remaining = 12 + self.s
             self.pending.append(reload + self.reload_advance)
         self.remaining -= available
         while self.pending and self.pending[0] <= end:
