@@ -193,14 +193,13 @@ class Controller:
     #---------------------------------------------------------------------------
     # PI filter and sigma-delta
     #---------------------------------------------------------------------------
-    def filter(self, e, saturated, kp, integrate=True):
+    def filter(self, e, saturated, kp):
         """One edge of the filter: fine from control, integrator one step on."""
         e_proportional = 2 * e if saturated else e
         proportional = kp * e_proportional << KP_SHIFT
         integral_step = (kp * e << KP_SHIFT) >> self.ki_shift
         control = saturate(self.integrator - proportional)
-        if integrate:
-            self.integrator = saturate(self.integrator - integral_step)
+        self.integrator = saturate(self.integrator - integral_step)
         if self.sigma_delta:
             total = self.residue + (control & (ONE - 1))
             code = (control >> FRAC) + (total >> FRAC)
@@ -235,8 +234,8 @@ class Controller:
             if self.state != DIRECT:
                 self.state, self.locked = DIRECT, False
                 self.gear = self.mask = 0
-            kp = self.gain & 0x1FFF if self.gain_override else self.kp_default
-            self.filter(e, saturated, kp)
+            self.kp = self.gain & 0x1FFF if self.gain_override else self.kp_default
+            self.filter(e, saturated, self.kp)
             self.s, self.sel = self.freq & 3, self.freq >> 2
         else:
             if self.start_sequence:

@@ -57,20 +57,6 @@ def hop_to(loop, controller, n):
     return hop.hop_edge(record.s), record
 
 
-def hop_settle(parameters, loop=None, controller=None):
-    """Settling time (s) of the hops 12 to 15 and 15 to 12, each from stored bands."""
-    p = as_parameters(parameters)
-    if loop is None:
-        loop, controller = calibrate(p, first_n=12)
-        loop.run(1024)
-    times = {}
-    for old, new in ((12, 15), (15, 12)):
-        edge, record = hop_to(loop, controller, new)
-        times[(old, new)] = hop.settle_time(record.frequency_hz, new * p.fref_hz, edge, p.period_s)
-        loop.run(1024)
-    return times
-
-
 #-------------------------------------------------------------------------------
 # figures
 #-------------------------------------------------------------------------------

@@ -1,0 +1,293 @@
+Loop model
+==========
+
+The phase-domain model in loopmodel/ steps the loop once a reference cycle. It
+holds the DCO, the counters with their reload, the TDC with its measured
+thresholds and the sign detector, and a fixed-point copy of pll_ctrl
+(loopmodel/control.py) that runs the filter, sigma-delta, search, pull-in,
+trim, lock, table refresh and hops described in the loop control document.
+Beside the time-step model it computes the sampled closed loop and the phase
+noise of each source. It takes the block figures of one corner as a dict and
+returns the model rows of the specification: bandwidth_mhz, peaking_db,
+hop_settle_us and jitter_ps. Random jitter is an estimate from simulated
+sensitivities and device noise, and is always called one.
+
+1. Time step
+------------
+
+The logic registers band, fine and S on the rising edge of the reference, and
+the DCO holds the frequency of those codes for the whole cycle. Between two
+fine codes the frequency follows a cubic through the band's two measured ends
+whose slope at mid code is the band's Kdco, so a bench that gives only the
+ends and Kdco still gets a curve with the measured gain where the loop locks.
+
+The counters reload every N DCO cycles, and N comes from the S they hold at
+the reload. In lock the reload lies reload_latency_s before the reference
+edge, and the divided edge reaches the TDC a fixed time after the reload. A
+hop writes S at edge k and the band at edge k+1, so the reload just before
+edge k+1 already counts the new N while the DCO still runs at the old
+frequency for the last reload_latency_s of the cycle. The divided edge then
+moves by reload_latency_s (1 - f_old / f_new), 48 ps later for 12 to 15 and
+60 ps earlier for 15 to 12 at 0.24 ns.
+
+At each reference edge the TDC code is the number of thresholds below the
+lead of the latest divided edge. Codes 0 and 12 take their sign from the sign
+detector, two flops with a reset that see div delayed to the middle of the
+line (sign_flip_s), so a frequency error keeps one sign from cycle to cycle.
+The logic captures the code on the falling edge, so it acts on the sample of
+the previous edge, which is the loop's one cycle of latency.
+
+Random frequency noise may be added once a cycle from a seeded generator. Its
+white part has a variance of W fref / 2 for a one-sided density W (Hz^2/Hz).
+Flicker of density K/f is a sum of first-order processes, two poles a decade
+from 100 Hz to 30 MHz, each of variance K ln(sqrt(10)). Both are scaled with
+the run frequency from their values at 600 MHz.
+
+2. Block figures
+----------------
+
+Table 1 lists the fields of the parameter dict. Arrays are indexed by band
+code or by TDC code step. The ring noise is given either through the impulse
+sensitivity function or directly as phase noise, never both.
+
+.. list-table:: Table 1. Parameters
+   :header-rows: 1
+
+   * - field
+     - unit
+     - meaning
+   * - corner
+     -
+     - corner name
+   * - fref_hz
+     - Hz
+     - reference, 40e6 by default
+   * - band_low_hz, band_high_hz
+     - Hz
+     - 32 values, settled DCO frequency at fine 0 and 255
+   * - kdco_hz
+     - Hz
+     - 32 values, DCO step for one fine LSB near mid code
+   * - tdc_thresholds_s
+     - s
+     - 12 rising values, the div lead at which the code steps from k to k+1
+   * - lock_lead_s
+     - s
+     - div lead in lock, inside code 6
+   * - sign_flip_s
+     - s
+     - div lead at which the sign detector flips
+   * - reload_latency_s
+     - s
+     - time from the counters' reload to the reference edge in lock, at least
+       lock_lead_s
+   * - isf_rms, isf_dc
+     -
+     - rms and mean of the ring's impulse sensitivity function
+   * - node_capacitance_f, swing_v
+     - F, V
+     - ring node capacitance and swing, q_max = C V
+   * - ring_current_noise_a2_hz, ring_current_flicker_corner_hz
+     - A^2/Hz, Hz
+     - white current noise at one ring node and its flicker corner
+   * - ring_stages
+     -
+     - nodes that the noise is summed over, 3 by default
+   * - ring_phase_noise_dbc_hz, ring_flicker3_corner_hz
+     - dBc/Hz, Hz
+     - instead of the five above: the 1/f^2 phase noise at 1 MHz and its
+       1/f^3 corner, at 600 MHz
+   * - kv_hz_per_v, ki_hz_per_rel
+     - Hz/V, Hz
+     - DCO sensitivity to vdco and to a relative change of iref_dco
+   * - vdco_noise_v2_hz, vdco_flicker_corner_hz
+     - V^2/Hz, Hz
+     - white noise of vdco and its flicker corner
+   * - iref_noise_rel2_hz, iref_flicker_corner_hz
+     - 1/Hz, Hz
+     - white relative noise of iref_dco and its flicker corner
+   * - divider_jitter_s
+     - s
+     - rms jitter that the prescaler and counters add to each divided edge
+   * - reference_floor_dbc_hz
+     - dBc/Hz
+     - phase-noise floor of the 40 MHz reference
+
+Unknown, missing, non-numeric or non-finite fields fail, and so do figures
+outside their physical range: thresholds that do not rise, a lock lead outside
+code 6, bands that do not rise with the code, or a Kdco beyond 1.5 times a
+band's mean fine step, where the curve would stop rising.
+
+3. Sampled loop
+---------------
+
+With a = Kp g, g = Kdco / (f fref tau), and one cycle of latency, the loop gain
+of pll_ctrl, whose integral reaches fine one cycle after the proportional path,
+is
+
+    L(z) = a (1 + (Ki/Kp) / (z - 1)) z^-1 / (z - 1)
+
+and with the integral in the same cycle (the architecture's Table 3)
+
+    L(z) = a (1 + (Ki/Kp) z / (z - 1)) z^-1 / (z - 1).
+
+Bandwidth and peaking are read from H = L / (1 + L) up to half the reference.
+The model rows use the first form with the trimmed Kp of each N and the true g
+at the stored band and code. Table 2 gives the known answers that the tests
+hold.
+
+.. list-table:: Table 2. Closed loop
+   :header-rows: 1
+
+   * - a
+     - Ki
+     - integral
+     - -3 dB bandwidth
+     - peaking
+   * - 0.317
+     - Kp/16
+     - same cycle
+     - 4.97 MHz
+     - 1.63 dB
+   * - 0.19
+     - Kp/64
+     - same cycle
+     - 1.96 MHz
+     - 0.58 dB
+   * - 0.317
+     - Kp/16
+     - one cycle late
+     - 4.55 MHz
+     - 1.75 dB
+   * - 0.19
+     - Kp/64
+     - one cycle late
+     - 1.92 MHz
+     - 0.59 dB
+   * - 0.19
+     - Kp/32
+     - one cycle late
+     - 2.02 MHz
+     - 1.13 dB
+
+4. Jitter
+---------
+
+Each source is turned into a one-sided density of timing jitter at the DCO.
+Sources on the DCO side pass through 1 - H and those on the reference side
+through H, and the densities are integrated from 10 kHz to 20 MHz at 600 MHz.
+The ring's phase noise follows from the impulse sensitivity function,
+
+    L(f) = n Gamma_rms^2 (i^2/df) / (2 q_max^2 (2 pi f)^2) (1 + f_c (Gamma_dc/Gamma_rms)^2 / f),
+
+summed over the n ring nodes. vdco and iref_dco move the frequency through
+kv and ki, and the reference floor and the divider jitter form a small floor.
+The random part is the root sum of squares of these four.
+
+The quantised loop leaves limit cycles that device noise does not set. They are
+taken from a noiseless time-step run at N = 15 with the measured thresholds,
+integer codes and the sigma-delta: the divided-edge offset over 8192 locked
+cycles, detrended and windowed, integrated over the same band. A timing
+deviation of the divided edge in seconds is the DCO's own at that edge. This
+deterministic part is reported apart, and the total is the root sum of
+squares of both. The white estimates of TDC and fine DAC quantisation are
+returned for plots but kept out of the total, which would otherwise count the
+quantisation twice.
+
+5. Figures of the example set
+-----------------------------
+
+tests/model_typical.py holds an example set near the architecture's budgets:
+bands of 350 to 930 MHz at mid code, Kdco of 0.2 MHz near 600 MHz, a 27.5 ps
+TDC with up to 1.5 ps of DNL, a ring at -98 dBc/Hz at 1 MHz, vdco noise of
+60 nV per root hertz and iref_dco noise of 1.5e-8 per root hertz. It is not a
+bench measurement. Table 3 gives what loopmodel.run.run returns for it
+(model).
+
+.. list-table:: Table 3. Model figures of the example set
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - bandwidth after trim, N = 12 to 15
+     - 1.89 to 2.15 MHz
+   * - peaking, worst N
+     - 1.17 dB
+   * - trimmed a, N = 12 to 15
+     - 0.191, 0.190, 0.199, 0.181
+   * - hop settling to 0.1%, 12 to 15 and 15 to 12
+     - 0.025 us each (the cycle before the band loads)
+   * - jitter, ring (estimate)
+     - 6.5 ps
+   * - jitter, vdco and iref_dco (estimate)
+     - 2.0 and 2.6 ps
+   * - jitter, reference and divider floor (estimate)
+     - 0.3 ps
+   * - jitter, random (estimate)
+     - 7.3 ps
+   * - jitter, deterministic (noiseless time-step run)
+     - 5.3 ps
+   * - jitter, total (estimate)
+     - 9.0 ps
+
+As a check, the same set run in the time-step model with its random frequency
+noise switched on (seeds 11 and 12, 16384 locked cycles at N = 15) gives 9.1
+and 8.7 ps over the same band.
+
+6. Choices where the logic's description leaves room
+----------------------------------------------------
+
+The copy of pll_ctrl takes these readings of the loop control document. The
+logic and the model must agree on each of them before they are compared code
+for code.
+
+.. list-table:: Table 4. Readings of the loop control document
+   :header-rows: 1
+
+   * - point
+     - reading in the model
+   * - band counted after the five search bits
+     - the band on the far side of the target from the last trial: the band
+       below when its count exceeded 256, else the band above; ties keep the
+       last trial
+   * - locked code c0 of the trim
+     - the rounded integrator, taken again at the start of every pair
+   * - trim readings
+     - the samples of the edges where the code goes to c0 + D, to c0 - D and
+       back to the closed loop, each read one edge later; S sums
+       2 B - A - C over the pairs
+   * - failed trim
+     - fails the calibration and parks the DCO, as a failed search does
+   * - Kp after a hop
+     - the trimmed Kp of the new N
+   * - table store
+     - the integrator truncated to 8.3 bits, loaded back with a zero fraction
+       below
+   * - fine at the hop's load edge
+     - the integer part of the loaded value, with the sigma-delta cleared
+   * - lock after a hop
+     - declared again after 64 cycles with abs(e) <= 2, when sel takes the new
+       ratio and the entry is stored
+   * - end of calibration
+     - the FREQ value (pending or applied) is taken as a pending hop once N =
+       15 has locked
+   * - direct mode
+     - no lock detection, Kp and Ki as in GAIN with gain override, else the
+       default Kp and Ki = Kp/32
+   * - register writes
+     - taken at the edge they are given for, and seen by the sequencer one
+       edge later
+
+7. Tests
+--------
+
+tests/test_model.py holds the known answers: the closed-loop rows of Table 2
+and of the architecture's Table 3; a limit cycle without the sigma-delta whose
+12.5 ps peak to peak is derived in the test; the first design's limit cycle
+(19 cycles, about 52 ps); the phase step of a hop from the reload latency in
+both directions; integrals of known densities, the ring's phase noise from the
+impulse sensitivity function, white TDC noise through the loop against its
+impulse response, and white frequency noise accumulating in the divided edge;
+the trim at g/sqrt(3), g and sqrt(3) g; pull-in from +2.6% and -2.6% at every
+N; the band search at every N and a search that must fail; and garbled or
+missing parameters. The whole file runs in about 5 s.

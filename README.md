@@ -117,6 +117,7 @@ The project is laid out as follows.
 | rtl/          | pll_ctrl.sv, the loop logic on the reference clock |
 | benches/      | one ngspice deck and one Python driver for each bench of signoff/pll.toml |
 | clockgen/     | ngspice runner and the measurements that the benches share |
+| loopmodel/    | phase-domain time-step and noise model of the loop, with a fixed-point copy of pll_ctrl (doc/model.rst) |
 | sizing/       | gm/ID and delay tables from ngspice sweeps on the kit (`make tables`) |
 | tb/           | behavioural stand-ins, the d_cosim wrapper of pll_ctrl and logic testbenches |
 | tests/        | pytest cases with known answers; inputs in tests/cases/ |
