@@ -38,9 +38,9 @@ def calibrate(parameters, first_n=12, seed=None):
     controller.write(control.CTRL, control.CTRL_ENABLE | control.CTRL_CALIBRATE)
     loop.run(1)
     controller.write(control.FREQ, freq_word(first_n))
-    loop.run(CALIBRATION_LIMIT, until=lambda _: controller.state in (control.RUN, control.FAILED)
-             and controller.s == first_n - 12)
-    if controller.state != control.RUN:
+    loop.run(CALIBRATION_LIMIT, until=lambda _: controller.state == control.FAILED
+             or (controller.state == control.RUN and controller.n_index == first_n - 12))
+    if controller.state != control.RUN or controller.n_index != first_n - 12:
         raise ModelError(f"calibration ended in state {control.STATE_NAMES[controller.state]}")
     return loop, controller
 
@@ -108,20 +108,21 @@ def run(parameters, jitter_cycles=JITTER_CYCLES):
     random = noise.jitter(p, figures[15]["a"], ratio, kdco)
     total = np.hypot(random["random_s"], deterministic)
 
+    bandwidths = [f["bandwidth_hz"] for f in figures.values()]
     return {
-        "bandwidth_mhz":           farthest_from_centre(f["bandwidth_hz"] for f in figures.values()) / 1e6,
-        "bandwidth_min_mhz":       min(f["bandwidth_hz"] for f in figures.values()) / 1e6,
-        "bandwidth_max_mhz":       max(f["bandwidth_hz"] for f in figures.values()) / 1e6,
-        "peaking_db":              max(f["peaking_db"] for f in figures.values()),
-        "loop_gain_a":             {n: f["a"] for n, f in figures.items()},
+        "bandwidth_mhz":           float(farthest_from_centre(bandwidths)) / 1e6,
+        "bandwidth_min_mhz":       float(min(bandwidths)) / 1e6,
+        "bandwidth_max_mhz":       float(max(bandwidths)) / 1e6,
+        "peaking_db":              float(max(f["peaking_db"] for f in figures.values())),
+        "loop_gain_a":             {n: float(f["a"]) for n, f in figures.items()},
         "kp_trimmed":              {n: controller.kp_trimmed[n - 12] for n in range(12, 16)},
-        "hop_settle_us":           max(settle_up, settle_down) * 1e6,
-        "hop_settle_up_us":        settle_up * 1e6,
-        "hop_settle_down_us":      settle_down * 1e6,
-        "jitter_ps":               total * 1e12,
-        "jitter_random_ps":        random["random_s"] * 1e12,
-        "jitter_deterministic_ps": deterministic * 1e12,
-        "jitter_by_source_ps":     {name: value * 1e12 for name, value in random["rms_s"].items()},
+        "hop_settle_us":           float(max(settle_up, settle_down)) * 1e6,
+        "hop_settle_up_us":        float(settle_up) * 1e6,
+        "hop_settle_down_us":      float(settle_down) * 1e6,
+        "jitter_ps":               float(total) * 1e12,
+        "jitter_random_ps":        float(random["random_s"]) * 1e12,
+        "jitter_deterministic_ps": float(deterministic) * 1e12,
+        "jitter_by_source_ps":     {name: float(value) * 1e12 for name, value in random["rms_s"].items()},
         "noise_offset_hz":         random["offset_hz"],
         "noise_density_s2_hz":     random["densities"],
         "locked_offsets_s":        offsets,

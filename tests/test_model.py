@@ -389,6 +389,73 @@ def test_calibration_fails_where_no_band_reaches():
     assert (controller.band, controller.fine, controller.sel) == (0, 0, 3)
 
 
+def test_loss_of_lock_searches_again():
+    p = parameters()
+    loop, controller = run.calibrate(p, first_n=15)
+    band = controller.tables[3][0]
+    loop.frequency_offset = 0.03
+    loop.run(40000, until=lambda _: controller.lost_lock and controller.state == control.RUN)
+    assert controller.lost_lock and controller.locked and not controller.calibration_failed
+    assert controller.tables[3][0] < band
+
+
+def test_second_loss_at_one_n_fails():
+    # Each band's fine range is a tenth of the example's, so N = 12 falls
+    # between bands and every pull-in runs out of time.
+    values = typical()
+    low, high = np.array(values["band_low_hz"]), np.array(values["band_high_hz"])
+    middle, span = (low + high) / 2, (high - low) / 10
+    values.update(band_low_hz=(middle - span / 2).tolist(), band_high_hz=(middle + span / 2).tolist(),
+                  kdco_hz=(np.array(values["kdco_hz"]) / 10).tolist())
+    controller = Controller()
+    loop = Loop(Parameters.from_dict(values), controller)
+    controller.write(control.CTRL, control.CTRL_ENABLE | control.CTRL_CALIBRATE)
+    loop.run(60000, until=lambda _: controller.state == control.FAILED)
+    assert controller.calibration_failed and controller.lost_lock
+    assert controller.losses[0] == 2 and controller.tables[0] is None
+
+
+def test_refresh_moves_every_entry_by_the_drift():
+    p = parameters()
+    loop, controller = run.calibrate(p, first_n=15)
+    before = list(controller.tables)
+    loop.frequency_offset = 0.001
+    loop.run(control.REFRESH_CYCLES * 2 + 10)
+    drifts = [after[1] - start[1] for after, start in zip(controller.tables, before)]
+    # 0.1% fast is about 3 LSB low, in 8.3 bits
+    assert drifts[3] == pytest.approx(-0.001 * F0 / p.kdco_hz[before[3][0]] * 8, rel=0.2, abs=0)
+    assert drifts == [drifts[3]] * 4
+
+
+def test_entry_near_a_rail_goes_stale_and_its_hop_searches():
+    p = parameters()
+    loop, controller = run.calibrate(p, first_n=15)
+    controller.tables[0] = (controller.tables[0][0], 17 << 3)
+    loop.frequency_offset = 0.001
+    loop.run(control.REFRESH_CYCLES * 2 + 10)
+    assert controller.stale[0] and controller.tables[0][1] == 17 << 3
+    assert controller.read(control.STATUS) >> 5 & 1
+    controller.write(control.FREQ, 0)
+    loop.run(3)
+    assert controller.state == control.SEARCH and controller.s == 0
+
+
+def test_last_pending_freq_wins():
+    p = parameters()
+    controller = Controller()
+    loop = Loop(p, controller)
+    controller.write(control.CTRL, control.CTRL_ENABLE | control.CTRL_CALIBRATE)
+    loop.run(10)
+    assert controller.read(control.STATUS) >> 2 & 1 == 0
+    controller.write(control.FREQ, 1)
+    loop.run(10)
+    assert controller.read(control.STATUS) >> 2 & 1
+    controller.write(control.FREQ, 1 << 2 | 2)
+    loop.run(80000, until=lambda _: controller.state == control.RUN and controller.n_index == 2)
+    assert controller.locked and controller.calibration_done
+    assert (controller.s, controller.sel) == (2, 1)
+
+
 #-------------------------------------------------------------------------------
 # hops
 #-------------------------------------------------------------------------------
