@@ -239,7 +239,8 @@ and 8.7 ps over the same band.
 
 The copy of pll_ctrl takes these readings of the loop control document. The
 logic and the model must agree on each of them before they are compared code
-for code.
+for code. loopmodel.control.replay runs the copy on rows of TDC thermometer,
+lead, div8 and register writes, which is the form a shared case takes.
 
 .. list-table:: Table 4. Readings of the loop control document
    :header-rows: 1
@@ -278,7 +279,18 @@ for code.
      - taken at the edge they are given for, and seen by the sequencer one
        edge later
 
-7. Tests
+7. What the model leaves out
+----------------------------
+
+The TDC sees only the rising edge of div. When a falling edge of div lies
+inside the delay line at a reference edge, during cycle slips of a pull-in,
+the line holds a partial code that the model does not give. Band and fine
+changes act at once, with no settling of the fine DAC and no recovery of the
+LDO from the step of ring current at a band change (150 to 300 ns on the
+bench), so the hop settling covers the loop alone. The reference and divider
+floor is in the noise figures but not in the time-step runs.
+
+8. Tests
 --------
 
 tests/test_model.py holds the known answers: the closed-loop rows of Table 2

@@ -542,3 +542,28 @@ class Controller:
         self.locked = self.armed = False
         self.band, self.fine, self.sel = 0, 0, STOP_SEL
         self.gear = self.mask = 0
+
+
+#-------------------------------------------------------------------------------
+# replay
+#-------------------------------------------------------------------------------
+def ones(q):
+    """TDC code from the thermometer q[11:0] as an integer."""
+    if not 0 <= q < 1 << 12:
+        raise ValueError(f"q must be 12 bits, got {q}")
+    return bin(q).count("1")
+
+
+def replay(rows, controller=None):
+    """Outputs edge by edge for rows of (q, lead, div8, writes).
+
+    writes is a list of (address, value) given before that edge. This is the
+    form in which the logic's bench and the model can share a case.
+    """
+    controller = controller or Controller()
+    outputs = []
+    for q, lead, div8, writes in rows:
+        for address, value in writes:
+            controller.write(address, value)
+        outputs.append(controller.step(ones(q), bool(lead), bool(div8)))
+    return outputs

@@ -220,6 +220,26 @@ def test_filter_steps_in_q16():
     assert controller.fine == (128 * 65536 - 12 * 696 * 64) >> 16
 
 
+def test_replay_of_a_direct_start():
+    # Kp = 1 (1024), Ki = Kp/32, integrator from PRESET fine 128.
+    # e = +2: control 126, integrator 128 - 2/32 = 127.9375.
+    # e = 0: control 127.9375, the sigma-delta holds 0.9375 and gives 127,
+    # then carries on the next edge (1.875) and gives 128.
+    thermometer = {6: 0b000000111111, 8: 0b000011111111}
+    setup = [(control.PRESET, 16 << 8 | 128), (control.GAIN, 1024), (control.FREQ, 3),
+             (control.CTRL, control.CTRL_ENABLE | control.CTRL_OPEN_LOOP)]
+    rows = [(thermometer[6], 1, 0, setup),
+            (thermometer[6], 1, 0, [(control.CTRL, control.CTRL_ENABLE | control.CTRL_GAIN_OVERRIDE)]),
+            (thermometer[6], 1, 0, []),
+            (thermometer[8], 1, 0, []),
+            (thermometer[6], 1, 0, []),
+            (thermometer[6], 1, 0, [])]
+    fine = [out.fine for out in control.replay(rows)]
+    assert fine == [128, 128, 128, 126, 127, 128]
+    with pytest.raises(ValueError):
+        control.ones(1 << 12)
+
+
 def test_trimmed_gain_formula():
     assert (control.TRIM_NUMERATOR + 77 // 2) // 77 == 647
     assert control.TRIM_NUMERATOR == round(0.19 * 256 * 1024)
