@@ -267,8 +267,11 @@ lead, div8 and register writes, which is the form a shared case takes.
    * - fine at the hop's load edge
      - the integer part of the loaded value, with the sigma-delta cleared
    * - lock after a hop
-     - declared again after 64 cycles with abs(e) <= 2, when sel takes the new
-       ratio and the entry is stored
+     - declared again after 64 cycles with abs(e) <= 2, when the entry is
+       stored
+   * - sel at lock
+     - the select of the applied FREQ at every lock, so clk_tile runs again
+       after the search that follows a loss of lock
    * - end of calibration
      - the FREQ value (pending or applied) is taken as a pending hop once N =
        15 has locked

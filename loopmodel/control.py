@@ -118,7 +118,7 @@ class Controller:
         self.kp = self.kp_default
         self.gear = self.mask = 0
         self.pull_in_gear = False
-        self.hop_sel = self.hop_target = None
+        self.hop_target = None
         self.calibrating = False
         self.sync = [0, 0, 0]
         self.counter = 0
@@ -440,8 +440,7 @@ class Controller:
             if self.freq_pending is None:
                 self.freq_pending = self.freq
         self.state, self.locked = RUN, True
-        if self.hop_sel is not None:
-            self.sel, self.hop_sel = self.hop_sel, None
+        self.sel = self.freq >> 2
         self.take_pending()
 
     #---------------------------------------------------------------------------
@@ -490,7 +489,6 @@ class Controller:
         # edge k: S and the larger ratio
         self.s = new_s
         self.sel = max(self.sel, new_sel)
-        self.hop_sel = new_sel
         if self.stale[new_s] or self.tables[new_s] is None:
             self.begin_search(new_s)
             return

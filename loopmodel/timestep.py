@@ -9,6 +9,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import signal
 
+from clockgen import measure
+
 from . import parameters as params
 from .noise import RING_NOISE_HZ, frequency_noise_coefficients
 
@@ -102,7 +104,6 @@ class Record:
 
     def offsets(self):
         """Divided edge nearest each reference edge minus that edge."""
-        from clockgen import measure
         return measure.edge_offsets(self.reference_s, self.divided_s)
 
 

@@ -415,10 +415,14 @@ def test_loss_of_lock_searches_again():
     p = parameters()
     loop, controller = run.calibrate(p, first_n=15)
     band = controller.tables[3][0]
+    assert controller.sel == 0
     loop.frequency_offset = 0.03
-    loop.run(40000, until=lambda _: controller.lost_lock and controller.state == control.RUN)
-    assert controller.lost_lock and controller.locked and not controller.calibration_failed
+    loop.run(200, until=lambda _: controller.state == control.SEARCH)
+    assert controller.lost_lock and controller.sel == 3
+    loop.run(40000, until=lambda _: controller.state == control.RUN)
+    assert controller.locked and not controller.calibration_failed
     assert controller.tables[3][0] < band
+    assert controller.sel == 0
 
 
 def test_second_loss_at_one_n_fails():
