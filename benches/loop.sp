@@ -56,7 +56,7 @@ acfg [d_rst_n d_we d_high d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0 d_a3 d_a2 d_a1
 * Both vectors are listed most significant bit first.
 actl [d_we d_high d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0 d_a3 d_a2 d_a1 d_a0
 + d_div8 d_lead d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_rst_n d_ref]
-+ [d_locked d_en d_sel1 d_sel0 d_s1 d_s0 d_b4 d_b3 d_b2 d_b1 d_b0
++ [d_vt3 d_vt2 d_vt1 d_vt0 d_locked d_en d_sel1 d_sel0 d_s1 d_s0 d_b4 d_b3 d_b2 d_b1 d_b0
 + d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] pll_ctrl
 .model pll_ctrl d_cosim simulation="$ROOT/build/cosim/pll_ctrl_cosim.so"
 

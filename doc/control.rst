@@ -4,8 +4,10 @@ Loop control
 pll_ctrl runs on the 40 MHz reference clock. It starts the analog blocks,
 finds a band for each feedback ratio, trims the loop gain, closes the loop,
 watches the lock and applies frequency changes as hops between stored bands.
-The phase-domain model in loopmodel/ runs the same sequence with the same
-fixed-point arithmetic, so that the two agree code for code.
+The phase-domain model runs the same sequence with the same fixed-point
+arithmetic, so that the two agree code for code. Every count of cycles below
+is a count of rising edges of ref_clk, and edge k+1 is the rising edge that
+follows edge k.
 
 1. Modes
 --------
@@ -36,43 +38,59 @@ CTRL selects one of four modes, as Table 1 shows. Reset clears CTRL.
      - 1
      - calibrated: wait, search, pull-in, trim and lock at every N, then hops
 
-Open loop and direct mode serve test and the transistor runs. In these two
-modes a FREQ write takes effect at the next reference edge. In calibrated mode
-it is held as pending (section 6).
+A CTRL write takes effect at the edge that takes it. It clears the lost lock,
+calibration done and calibration failed flags and returns Kp to its default.
+Open loop and direct mode serve test and the transistor runs. In off, open
+loop and direct mode a FREQ write sets S and sel at the edge that takes it,
+and sel stays at the stop code in off mode. In calibrated mode a FREQ write is
+held as pending (section 6).
+
+In off and open loop mode the integrator follows the PRESET fine code with a
+zero fraction and the sigma-delta accumulator is cleared. A CTRL write that
+enters direct mode from another mode loads band, fine and the integrator from
+PRESET at its edge, so that the loop runs from the next edge. A CTRL write
+that leaves the mode at direct does not reload. In direct mode band follows
+PRESET every cycle, Kp is the default or that of GAIN, the gear is off and no
+lock or loss of lock is judged. Direct mode gives the first pll_ctrl's fine,
+band and S in every cycle until the first saturated reading, whose weight
+(section 3) the first pll_ctrl did not have.
 
 2. Phase error
 --------------
 
-tdc_q and tdc_lead are captured on the falling edge of ref_clk. The signed
-error is e = ones(q) - 6. A code of 0 or 12 is saturated, and then e = +6 when
+tdc_q and tdc_lead are captured on the falling edge of ref_clk, so that the
+TDC sample taken at edge k is used at edge k+1. The signed error is
+e = ones(q) - 6. A code with 0 or 12 ones is saturated, and then e = +6 when
 lead is high (the divided edge leads) and -6 otherwise. A positive e slows
-the DCO.
+the DCO. A reading with |e| <= 2 is called small below.
 
 3. Filter and sigma-delta
 -------------------------
 
-The proportional gain Kp carries 10 fractional bits (13 bits, reset 696). The
-integrator carries 8 integer and 16 fractional bits and saturates at 0 and
-255 + (1 - 2^-16). Ki is Kp shifted right by 5 or 6 (GAIN bit 13), or by 2
-while the gear is on. With e_p = 2e on a saturated reading and e_p = e
-otherwise, each rising edge of ref_clk computes
+The proportional gain Kp carries 10 fractional bits (13 bits, default 696).
+The integrator carries 8 integer and 16 fractional bits and saturates at 0 and
+255 + (1 - 2^-16). Ki is Kp shifted right by 5, or by 6 with GAIN bit 13 under
+gain override, or by 2 while the gear is on. Each shift is an arithmetic shift
+of the product Kp e in units of 2^-16, which rounds towards minus infinity.
+With e_p = 2e on a saturated reading and e_p = e otherwise, each rising edge of
+ref_clk computes
 
-    integrator[k+1] = integrator[k] - Ki * e[k]
-    control[k]      = integrator[k] - Kp * e_p[k]
+    integrator[k+1] = sat(integrator[k] - Ki * e[k])
+    control[k]      = sat(integrator[k] - Kp * e_p[k])
 
-so the integral path reaches fine one cycle after the proportional path.
-The saturated weight speeds the pull-back from a large phase error and
-acts on the proportional path alone. A first-order sigma-delta adds the carry
-of its 16-bit accumulator of the fraction of control to the integer part, and
-fine takes the sum, held at 255. In open loop and direct mode the integrator
-starts from the PRESET fine code with a zero fraction.
+so the integral path reaches fine one cycle after the proportional path. The
+saturated weight speeds the pull-back from a large phase error and acts on
+the proportional path alone. A first-order sigma-delta adds the carry of its
+16-bit accumulator of the fraction of control to the integer part, and fine
+takes the sum, held at 255.
 
 4. Calibration
 --------------
 
-A write of CTRL with enable and calibrate set starts the sequence below. It
-runs for N = 12, 13, 14 and 15 in turn, with clk_tile stopped (sel = 11)
-throughout.
+A CTRL write with enable and calibrate set, and open loop clear, starts the
+sequence of Table 2. It runs for N = 12, 13, 14 and 15 in turn, with clk_tile
+stopped (sel = 11) throughout. The codes of the states, which STATUS reads,
+are given in Table 4.
 
 .. list-table:: Table 2. Calibration steps
    :header-rows: 1
@@ -81,86 +99,132 @@ throughout.
      - action
      - end
    * - wait
-     - en_analog high, band 16, fine 128
+     - en_analog high, S = 0, band 16, fine 128, integrator 128
      - 4096 cycles (102 us), once
    * - search
-     - loop open, fine 128. For bit 4 down to 0 the bit is set, 32 cycles
-       pass, and div8 rising edges are counted over 2048 cycles; the bit is
-       cleared if the count exceeds 256, which is N fref in every N. The band
-       below or above the result is then counted as well and the one whose
-       count is nearer 256 is kept.
+     - loop open, fine 128, band trials as below
      - band found; fails at band 0 with a count above 256 or at band 31
        with a count below 256
    * - pull-in
-     - loop closed from fine 128 at the default Kp, gear on (Ki = Kp/4)
-       until 16 cycles in a row read |e| <= 2, then Ki = Kp/32
-     - 16 cycles with |e| <= 2
+     - loop closed from integrator 128 at the default Kp, gear on
+       (Ki = Kp/4) until 16 small readings in a row, then gear off
+     - 64 small readings in a row with the gear off
    * - trim
-     - 16 pairs (section 5)
+     - 16 pairs and a division (section 5); skipped under gain override
      - Kp for this N
    * - lock
-     - loop closed at the trimmed Kp
-     - 64 cycles in a row with |e| <= 2
+     - loop closed at the trimmed Kp, gear off
+     - 64 small readings in a row: lock is declared
    * - store
-     - TABLE[N] takes band and the integrator (8.3 bits)
+     - at the lock edge, TABLE[N] takes band and the integrator truncated
+       to 8.3 bits, and Kp for N is kept
      - next N
 
-Pull-in, trim and lock together must end within 2048 cycles of the end of the
-search, or the attempt counts as a loss of lock. After N = 15 the loop hops to
-the N of FREQ, sets calibration done and applies the post-divider select of
-FREQ once locked.
+The search begins at an entry edge that sets sel to 11 and S to the N being
+searched and leaves band and fine alone, so that the tile stops one edge
+before the band first moves. At the next edge band becomes 16, fine 128 and
+the integrator 128. Each trial then waits 32 cycles and counts the rising
+edges of the synchronised div8 over the next 2048 cycles, which gives 256 at
+N fref in every N. At the last counted edge the next trial's band is set, so
+a trial takes 2080 cycles. Bits 4 down to 0 are tried in turn: the bit is set
+on top of the bits kept, and is cleared again if the count exceeds 256.
+
+One more trial follows the trial of bit 0, on the band below it if that count
+exceeded 256 and on the band above it otherwise. The band whose count is
+nearer 256 is kept, and the trial of bit 0 wins a tie. When the trial of
+bit 0 ends at band 31 with a count of 256 or less, there is no extra trial.
+The last edge of a search thus comes 1 + 6 x 2080 = 12481 cycles (312 us)
+after its entry edge, or one trial sooner at band 31. At that edge band takes the kept band, fine 128, the
+integrator 128 and the sigma-delta accumulator clears, and the pull-in starts
+with the gear on.
+
+Lock must be declared within 2048 cycles of the edge that ends the search, or
+the attempt counts as a loss of lock (section 6). At the lock edge of N = 12,
+13 and 14 the search of the next N begins. At the lock edge of N = 15
+calibration done is set and a hop to the N of FREQ starts, the pending value
+if there is one, even when that N is 15. clk_tile starts with the select of
+FREQ once that hop has locked, so it stays stopped from reset to the first
+lock after calibration, and stays stopped while FREQ still holds its reset
+value.
 
 5. Gain trim
 ------------
 
 The trim measures g, the change of e per cycle for one fine LSB, with both
-filter paths frozen. With the locked code c0 (the rounded integrator), each
-of 16 pairs j runs
+filter paths frozen. At the edge that enters the trim the integrator is
+rounded to the nearest code, c0. The integrator then holds its value through
+the whole trim. Each of 16 pairs j takes 13 cycles, at edges P0 to P12:
 
-1. fine = c0 + (j mod 4) for one cycle, which spreads the start phases over
-   about one TDC code,
-2. fine = c0 + D for K cycles, then c0 - D for K cycles, with D = 4 and K = 2,
-3. the loop closed again for 8 cycles.
+1. at P0 fine = c0 + (j mod 4), which spreads the start phases over about one
+   TDC code,
+2. at P1 and P2 fine = c0 + D, and at P3 and P4 fine = c0 - D, with D = 4,
+3. at P5 to P12 fine comes from the filter, with the integrator held and the
+   sigma-delta running.
 
-The readings taken at the edges where the code changes give the rise r and
-the fall f of e, each from the reading of the edge that the code change
-reached. The sum S of r - f over the pairs is 2 D K 16 g = 256 g, and
+Forced codes are held to 0 to 255, and the sigma-delta accumulator holds
+while they are applied. With e(Pi) the TDC sample taken at edge Pi, which the
+logic reads at edge Pi+1, the rise over the two cycles at c0 + D is
+r = e(P3) - e(P1) and the fall over the two at c0 - D is f = e(P5) - e(P3).
+Saturated samples count as ±6 here, without the weight of section 3. The sum
 
-    Kp = a / g = round(0.19 * 256 * 1024 / S)        (Q10, 49807 / S)
+    S = sum over the pairs of (r - f) = 2 D K 16 g = 256 g     (K = 2)
 
-S outside 16 to 512 fails the trim, which keeps the default Kp and sets
-calibration failed.
+is independent of any offset between c0 and the locked code. The next pair's
+P0 follows P12 at once. After the last pair TRIM takes S, and S outside 16 to
+512 fails the calibration. Otherwise a restoring division over the next 17
+cycles, with the loop as at P5 to P12, gives
+
+    Kp = floor((2 x 49807 + S) / (2 S)) = round(49807 / S)
+
+with a half rounded up, where 49807 = round(0.19 x 256 x 1024), so that
+a = Kp g = 0.19. At the 17th of those edges Kp takes the result and the lock
+step begins. The trim takes 16 x 13 + 17 = 225 cycles.
 
 6. Lock, hops and loss of lock
 ------------------------------
 
-Lock is declared after 64 cycles in a row with |e| <= 2. While locked at N,
-TABLE[N] is refreshed from the integrator every 256 cycles, and the
-integrators of the other three entries move by the same drift. An entry that
-would come within 16 LSB of a rail is marked stale instead, and a hop to it
-runs a search first.
+In the locked state STATUS shows locked and the locked output is high. Every
+256 cycles in that state TABLE[N] of the current N is refreshed from the
+integrator (8.3 bits), and the change since its last value, the drift, is
+added to the integrator of each other entry. An entry whose integer part
+would leave 16 to 239 is left as it was and marked stale instead, and is not
+moved again. A hop to a stale entry runs a search first, whose lock clears
+the mark.
 
-A FREQ write in calibrated mode is held as pending. A later write replaces a
-pending one. Once locked, a pending FREQ with a new S is applied as a hop
+A FREQ write in calibrated mode is held as pending, and STATUS shows a hop
+pending. A later write replaces a pending one. In the locked state a pending
+FREQ whose S differs from the applied one starts a hop:
 
-1. edge k: S takes the new value, and sel takes the larger of the old and
-   new ratios, so that the tile never runs above the higher of its old and
-   new rates,
-2. edge k+1: band and integrator load from TABLE[new N], the sigma-delta
-   accumulator clears, and the gear and a loss-of-lock mask start for 32
-   cycles,
-3. at lock, sel takes the new ratio.
+1. edge k: FREQ takes the pending value, S takes the new value, locked falls,
+   and sel takes the larger of the old and new codes (00 below 01 below 10
+   below 11), so that the tile never runs above the higher of its old and new
+   rates,
+2. edge k+1: band and the integrator load from TABLE[new N], fine takes the
+   integer part of that entry, the sigma-delta accumulator clears, Kp takes
+   the value kept for the new N, and the gear and a loss-of-lock mask start
+   for the 32 edges k+2 to k+33,
+3. at 64 small readings in a row from edge k+2, lock is declared and sel
+   takes the new code.
 
-A FREQ write with the same S changes sel at once through the post-divider's
-glitch-free path.
+The counters take S at their reload just before edge k+1, so the new N and
+the new code start together. A hop to a stale entry sets sel to 11 at edge k
+and starts the search of the new N at that edge. A pending FREQ with the
+applied S sets sel at once, through the post-divider's glitch-free path. A
+write that arrives while a hop relocks stays pending until the lock.
 
-Loss of lock is armed once lock has been declared. It is declared after 32
-cycles in a row at saturation, or when the integer part of the integrator
-comes within 8 LSB of a rail, or when a pull-in runs past its time limit
-(armed or not). The sequencer then stops clk_tile and searches the current
-N again. A second loss at the same N before lock is declared again, or a
-failed search or trim, fails the calibration. The DCO is then parked at band 0
-and fine 0 with clk_tile stopped, and only a new CTRL write leaves that state.
+Loss of lock is judged in the locked state and in a hop's relock after its
+mask. It is declared at 32 saturated readings in a row within those cycles,
+or when the integer part of the integrator is below 8 or above 247. A
+pull-in, trim and lock step, or a hop's relock, that has not declared lock
+within 2048 cycles of its start counts as a loss of lock as well, at its
+2048th edge. At the edge of the loss STATUS shows lost lock, sel becomes 11,
+locked falls and the search of the current N begins. After that search the
+pull-in, trim and lock run again, and calibration then goes on with the next
+N, or the locked state returns with the sel of FREQ. A second loss at the
+same N before lock is declared again, a failed search or a failed trim fails
+the calibration. The DCO is then parked at band 0 and fine 0 with clk_tile
+stopped and en_analog high, and only a CTRL write, or a VTRIM write in
+calibrated mode, leaves that state.
 
 7. Registers
 ------------
@@ -186,8 +250,8 @@ listed read as zero.
    * - 2
      - STATUS
      - 0 locked, 1 lost lock (cleared by a CTRL write), 2 hop pending,
-       3 calibration done, 4 calibration failed, 5 table entry stale,
-       11:8 state
+       3 calibration done, 4 calibration failed, 5 a table entry stale,
+       11:8 state (Table 4)
      - 0
    * - 3
      - PRESET
@@ -195,20 +259,92 @@ listed read as zero.
      - band 16, fine 128
    * - 4
      - GAIN
-     - 12:0 Kp, 13 Ki = Kp/64 (else Kp/32); reads 14 gear on
-     - Kp 696, Ki = Kp/32
+     - 12:0 Kp, 13 Ki = Kp/64 under gain override (else Kp/32); reads
+       12:0 the Kp in use, 13 as written, 14 gear on
+     - Kp 696, bit 13 clear
    * - 5-8
      - TABLE0-3
      - 15:11 band, 10:0 integrator (8.3 bits); read only
      - 0
    * - 9
      - VTRIM
-     - 3:0 trim of the LDO output; a write with en_analog high restarts
-       calibration from the wait
+     - 3:0 vtrim, the trim of the LDO output; a write in calibrated mode
+       restarts calibration from the wait
      - 1000
    * - 10
      - TRIM
-     - 15:0 the sum S of the last trim; read only
+     - 15:0 S of the last trim, two's complement; read only
      - 0
 
-With gain override set, Kp and Ki come from GAIN and the trim is skipped.
+With gain override set, Kp and Ki come from GAIN at once and the trim is
+skipped. A VTRIM write in calibrated mode clears calibration done and
+calibration failed, returns Kp to its default and starts the wait again from
+any state. The pending FREQ survives CTRL and VTRIM writes. At reset band is
+16, fine 128, S 3, sel 11, en_analog and locked low and vtrim 1000.
+
+Table 4 gives the state codes that STATUS bits 11:8 read.
+
+.. list-table:: Table 4. States
+   :header-rows: 1
+
+   * - code
+     - state
+   * - 0
+     - off
+   * - 1
+     - open loop
+   * - 2
+     - direct
+   * - 3
+     - wait
+   * - 4
+     - search, from its entry edge to its last trial
+   * - 5
+     - pull-in
+   * - 6
+     - trim, with its division
+   * - 7
+     - lock step after the trim
+   * - 8
+     - hop, for the one cycle between edges k and k+1
+   * - 9
+     - relock after a hop
+   * - 10
+     - locked
+   * - 11
+     - calibration failed, DCO parked
+
+8. Verification
+---------------
+
+The tests of the logic run in Icarus and are listed in Table 5. None of them
+involves a transistor.
+
+.. list-table:: Table 5. Tests of the logic
+   :header-rows: 1
+
+   * - test
+     - what it shows
+   * - loop latency
+     - in direct mode fine answers a TDC step at the next edge
+   * - direct mode
+     - over eight resets with random PRESET, GAIN and TDC readings of 1 to 11
+       ones, and the loop bench's writes through the byte-wide bus, fine, band
+       and S equal those of the first pll_ctrl in every cycle; with saturated
+       readings they part, and a planted change of the integral shift parts
+       them too
+   * - reset
+     - from unknown inputs and registers, no output or register read is
+       unknown after reset: reset_unknown = 0 (signoff sim signoff/pll.toml
+       logic, Icarus); a planted copy with one flop left out of reset gives 8
+   * - calibration
+     - on a crude DCO, divider and TDC model: the wait of 4096 cycles,
+       one search, pull-in, trim and lock at each N with clk_tile stopped,
+       bands within one of the nearest, FREQ written twice during a search
+       with the last write applied, the stored entries following a drift,
+       a hop from 12 to 15 with S one edge before band and no reading above
+       |e| = 2, a loss of lock with the tile stopped and a new search, and a
+       VTRIM write that restarts the wait
+   * - time limit
+     - a DCO without fine range: two pull-ins reach their time limit and fail
+       the calibration with the DCO parked

@@ -20,63 +20,110 @@ module pll_ctrl #(
   output logic [1:0]  s,
   output logic [1:0]  sel,
   output logic        en_analog,
-  output logic        locked
+  output logic        locked,
+  output logic [3:0]  vtrim
 );
 
+  //----------------------------------------------------------------------------
+  // addresses
+  //----------------------------------------------------------------------------
   localparam logic [3:0] ADDR_CTRL   = 4'd0;
   localparam logic [3:0] ADDR_FREQ   = 4'd1;
+  localparam logic [3:0] ADDR_STATUS = 4'd2;
   localparam logic [3:0] ADDR_PRESET = 4'd3;
   localparam logic [3:0] ADDR_GAIN   = 4'd4;
+  localparam logic [3:0] ADDR_TABLE0 = 4'd5;
+  localparam logic [3:0] ADDR_TABLE1 = 4'd6;
+  localparam logic [3:0] ADDR_TABLE2 = 4'd7;
+  localparam logic [3:0] ADDR_TABLE3 = 4'd8;
+  localparam logic [3:0] ADDR_VTRIM  = 4'd9;
+  localparam logic [3:0] ADDR_TRIM   = 4'd10;
+
+  //----------------------------------------------------------------------------
+  // sequencer states, as STATUS reads them
+  //----------------------------------------------------------------------------
+  localparam logic [3:0] OFF     = 4'd0;
+  localparam logic [3:0] OPEN    = 4'd1;
+  localparam logic [3:0] DIRECT  = 4'd2;
+  localparam logic [3:0] WAIT    = 4'd3;
+  localparam logic [3:0] SEARCH  = 4'd4;
+  localparam logic [3:0] PULLIN  = 4'd5;
+  localparam logic [3:0] TRIM    = 4'd6;
+  localparam logic [3:0] LOCK    = 4'd7;
+  localparam logic [3:0] HOP     = 4'd8;
+  localparam logic [3:0] RELOCK  = 4'd9;
+  localparam logic [3:0] TRACK   = 4'd10;
+  localparam logic [3:0] FAILED  = 4'd11;
+
+  // search phases
+  localparam logic [1:0] START  = 2'd0;
+  localparam logic [1:0] SETTLE = 2'd1;
+  localparam logic [1:0] COUNT  = 2'd2;
+
+  //----------------------------------------------------------------------------
+  // timing and thresholds
+  //----------------------------------------------------------------------------
+  localparam int WAIT_CYCLES     = 4096;   // 102 us for bias, LDO and mirror gate
+  localparam int SETTLE_CYCLES   = 32;
+  localparam int COUNT_CYCLES    = 2048;
+  localparam int COUNT_TARGET    = 256;    // div8 edges in COUNT_CYCLES at N fref
+  localparam int LIMIT_CYCLES    = 2048;
+  localparam int GEAR_RUN        = 16;
+  localparam int LOCK_RUN        = 64;
+  localparam int HOP_CYCLES      = 32;
+  localparam int SATURATION_RUN  = 32;
+  localparam int RAIL_MARGIN     = 8;
+  localparam int STALE_MARGIN    = 16;
+  localparam int TRIM_PAIRS      = 16;
+  localparam int TRIM_STEP       = 4;      // D
+  localparam int PAIR_CYCLES     = 13;     // 1 spread, 2 up, 2 down, 8 closed
+  localparam int DIVIDE_CYCLES   = 17;
+  localparam int TRIM_SUM_MIN    = 16;
+  localparam int TRIM_SUM_MAX    = 512;
+  localparam int TRIM_NUMERATOR  = 49807;  // round(0.19 * 256 * 1024)
 
   localparam int WIDTH = FRAC + 10;
 
+  localparam logic signed [WIDTH-1:0] TOP = WIDTH'({8'hff, {FRAC{1'b1}}});
+  localparam logic signed [WIDTH-1:0] MID = WIDTH'({8'd128, FRAC'(0)});
+
   //----------------------------------------------------------------------------
-  // registers
+  // register state
   //----------------------------------------------------------------------------
-  logic        ctrl_enable, ctrl_open_loop, ctrl_gain_override;
-  logic [3:0]  freq;
+  logic        ctrl_enable, ctrl_calibrate, ctrl_open_loop, ctrl_gain_override;
+  logic [3:0]  freq_applied, freq_pending;
+  logic        pending;
   logic [12:0] preset;
   logic [13:0] gain;
+  logic [3:0]  vtrim_code;
+  logic [15:0] trim_sum;
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
-      ctrl_enable        <= 1'b1;
-      ctrl_open_loop     <= 1'b1;
-      ctrl_gain_override <= 1'b0;
-      freq               <= 4'b1011;
-      preset             <= {5'd16, 8'd128};
-      gain               <= {KI_DEFAULT, KP_DEFAULT};
-    end else if (cfg_we)
-      case (cfg_addr)
-        ADDR_CTRL:   {ctrl_gain_override, ctrl_open_loop, ctrl_enable} <= {cfg_wdata[3:2], cfg_wdata[0]};
-        ADDR_FREQ:   freq   <= cfg_wdata[3:0];
-        ADDR_PRESET: preset <= cfg_wdata[12:0];
-        ADDR_GAIN:   gain   <= cfg_wdata[13:0];
-        default: ;
-      endcase
+  logic [3:0][4:0]  table_band;
+  logic [3:0][10:0] table_integrator;
+  logic [3:0][12:0] table_kp;
+  logic [3:0]       stale;
 
-  always_comb
-    case (cfg_addr)
-      ADDR_CTRL:   cfg_rdata = {12'd0, ctrl_gain_override, ctrl_open_loop, 1'b0, ctrl_enable};
-      ADDR_FREQ:   cfg_rdata = {12'd0, freq};
-      ADDR_PRESET: cfg_rdata = {3'd0, preset};
-      ADDR_GAIN:   cfg_rdata = {2'd0, gain};
-      default:     cfg_rdata = 16'd0;
-    endcase
+  logic        lost_lock, cal_done, cal_failed, lost_once, gear;
+  logic [3:0]  state;
+  logic [1:0]  current;          // index of the current N, N = 12 + current
 
-  assign en_analog = ctrl_enable;
-  assign s         = freq[1:0];
-  assign sel       = freq[3:2];
-  assign locked    = 1'b0;
+  logic        calibrated_mode;
+
+  assign calibrated_mode = ctrl_enable && ctrl_calibrate && !ctrl_open_loop;
+  assign en_analog       = ctrl_enable;
+  assign vtrim           = vtrim_code;
 
   //----------------------------------------------------------------------------
-  // div8 synchroniser
+  // div8 synchroniser and edge detector
   //----------------------------------------------------------------------------
-  logic [1:0] div8_sync;
+  logic [2:0] div8_sync;
+  logic       div8_rise;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) div8_sync <= '0;
-    else        div8_sync <= {div8_sync[0], div8};
+    else        div8_sync <= {div8_sync[1:0], div8};
+
+  assign div8_rise = div8_sync[1] && !div8_sync[2];
 
   //----------------------------------------------------------------------------
   // TDC capture
@@ -101,6 +148,7 @@ module pll_ctrl #(
   //----------------------------------------------------------------------------
   logic [3:0]        ones;
   logic signed [4:0] error;
+  logic              saturated, small_error;
 
   always_comb begin
     ones = '0;
@@ -108,41 +156,42 @@ module pll_ctrl #(
   end
 
   // Outside the line's range the sign detector gives the sign.
+  assign saturated = ones == 4'd0 || ones == 4'd12;
+
   always_comb
-    if (ones == 4'd0 || ones == 4'd12) error = lead_held ? 5'sd6 : -5'sd6;
-    else                               error = $signed({1'b0, ones}) - 5'sd6;
+    if (saturated) error = lead_held ? 5'sd6 : -5'sd6;
+    else           error = $signed({1'b0, ones}) - 5'sd6;
+
+  assign small_error = error >= -5'sd2 && error <= 5'sd2;
 
   //----------------------------------------------------------------------------
   // PI filter
   //----------------------------------------------------------------------------
   // Kp carries ten fractional bits and the integrator FRAC. A positive error
-  // means the divided edge leads, so the DCO is slowed.
-  logic [12:0]              kp;
-  logic                     ki_select;
-  logic signed [WIDTH-1:0]  proportional, integral_step, integrator, control;
+  // means the divided edge leads, so the DCO is slowed. A saturated reading
+  // counts twice in the proportional path only.
+  logic [12:0]             kp, kp_active;
+  logic                    ki_select;
+  logic signed [WIDTH-1:0] kp_wide, error_wide, product, proportional, integral_step;
+  logic signed [WIDTH-1:0] integrator, integrator_next, control;
 
-  assign kp        = ctrl_gain_override ? gain[12:0] : KP_DEFAULT;
-  assign ki_select = ctrl_gain_override ? gain[13]   : KI_DEFAULT;
-
-  logic signed [WIDTH-1:0] kp_wide, error_wide;
-
+  assign kp         = ctrl_gain_override ? gain[12:0] : kp_active;
+  assign ki_select  = ctrl_gain_override ? gain[13]   : KI_DEFAULT;
   assign kp_wide    = WIDTH'(signed'({1'b0, kp}));
   assign error_wide = WIDTH'(error);
 
   always_comb begin
-    proportional  = (kp_wide * error_wide) <<< (FRAC - 10);
-    integral_step = ki_select ? proportional >>> 6 : proportional >>> 5;
+    product       = (kp_wide * error_wide) <<< (FRAC - 10);
+    proportional  = saturated ? product <<< 1 : product;
+    if (gear)           integral_step = product >>> 2;
+    else if (ki_select) integral_step = product >>> 6;
+    else                integral_step = product >>> 5;
   end
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n)              integrator <= WIDTH'({preset[7:0], FRAC'(0)});
-    else if (ctrl_open_loop) integrator <= WIDTH'({preset[7:0], FRAC'(0)});
-    else                     integrator <= saturate(integrator - integral_step);
-
-  assign control = saturate(integrator - proportional);
+  assign integrator_next = saturate(integrator - integral_step);
+  assign control         = saturate(integrator - proportional);
 
   function automatic logic signed [WIDTH-1:0] saturate(logic signed [WIDTH-1:0] value);
-    localparam logic signed [WIDTH-1:0] TOP = WIDTH'({8'hff, {FRAC{1'b1}}});
     if (value < 0)        return '0;
     else if (value > TOP) return TOP;
     else                  return value;
@@ -154,23 +203,593 @@ module pll_ctrl #(
   logic [FRAC-1:0] residue;
   logic [FRAC:0]   sum;
   logic [8:0]      code;
+  logic [7:0]      loop_fine;
 
-  assign sum  = {1'b0, residue} + {1'b0, control[FRAC-1:0]};
-  assign code = {1'b0, control[FRAC+7:FRAC]} + {8'd0, sum[FRAC]};
+  assign sum       = {1'b0, residue} + {1'b0, control[FRAC-1:0]};
+  assign code      = {1'b0, control[FRAC+7:FRAC]} + {8'd0, sum[FRAC]};
+  assign loop_fine = code[8] ? 8'hff : code[7:0];
+
+  //----------------------------------------------------------------------------
+  // integrator views
+  //----------------------------------------------------------------------------
+  logic [7:0]  integer_part;
+  logic [10:0] stored_integrator;
+  logic [8:0]  rounded;
+  logic [7:0]  locked_code;
+  logic        near_rail;
+
+  assign integer_part      = integrator[FRAC+7:FRAC];
+  assign stored_integrator = integrator[FRAC+7:FRAC-3];
+  assign rounded           = {1'b0, integer_part} + {8'd0, integrator[FRAC-1]};
+  assign locked_code       = rounded[8] ? 8'hff : rounded[7:0];
+  assign near_rail         = integer_part < 8'(RAIL_MARGIN) || integer_part > 8'(255 - RAIL_MARGIN);
+
+  //----------------------------------------------------------------------------
+  // table drift
+  //----------------------------------------------------------------------------
+  // Every entry moves by the drift of the current one since its last refresh;
+  // an entry that would come within STALE_MARGIN of a rail is left and marked.
+  logic signed [12:0] drift;
+  logic [3:0][10:0]   shifted;
+  logic [3:0]         shift_stale;
+
+  logic [4:0]  current_band;
+  logic [10:0] current_integrator;
+  logic [12:0] current_kp;
+
+  assign current_band       = table_band[current];
+  assign current_integrator = table_integrator[current];
+  assign current_kp         = table_kp[current];
+
+  assign drift = $signed({2'b0, stored_integrator}) - $signed({2'b0, current_integrator});
+
+  localparam logic signed [12:0] STALE_LOW  = 13'(8 * STALE_MARGIN);
+  localparam logic signed [12:0] STALE_HIGH = 13'(8 * (256 - STALE_MARGIN) - 1);
+
+  for (genvar n = 0; n < 4; n++) begin : entry
+    logic signed [12:0] moved;
+
+    assign moved          = $signed({2'b0, table_integrator[n]}) + drift;
+    assign shifted[n]     = moved[10:0];
+    assign shift_stale[n] = moved < STALE_LOW || moved > STALE_HIGH;
+  end
+
+  //----------------------------------------------------------------------------
+  // trim arithmetic
+  //----------------------------------------------------------------------------
+  // Kp = round(TRIM_NUMERATOR / S) = floor((2 TRIM_NUMERATOR + S) / 2 S), by
+  // restoring division over DIVIDE_CYCLES cycles.
+  logic [7:0]        trim_code;
+  logic [3:0]        pair, step;
+  logic signed [9:0] trim_accumulator;
+  logic [16:0]       quotient;
+  logic [10:0]       remainder;
+  logic [11:0]       partial;
+  logic [10:0]       divisor;
+  logic signed [9:0] trim_reading;
+
+  logic              quotient_bit;
+
+  assign divisor      = {trim_accumulator[9:0], 1'b0};
+  assign partial      = {remainder, quotient[16]};
+  assign quotient_bit = partial >= {1'b0, divisor};
+
+  always_comb
+    case (step)
+      4'd2:    trim_reading = -10'(error);
+      4'd4:    trim_reading = 10'(error) <<< 1;
+      4'd6:    trim_reading = -10'(error);
+      default: trim_reading = '0;
+    endcase
+
+  logic [7:0] trim_forced;
+
+  always_comb
+    case (step)
+      4'd0:       trim_forced = clamp_code(10'(trim_code) + 10'(pair[1:0]));
+      4'd1, 4'd2: trim_forced = clamp_code(10'(trim_code) + 10'(TRIM_STEP));
+      default:    trim_forced = clamp_code(10'(trim_code) - 10'(TRIM_STEP));
+    endcase
+
+  function automatic logic [7:0] clamp_code(logic signed [9:0] value);
+    if (value < 0)              return 8'd0;
+    else if (value > 10'sd255) return 8'hff;
+    else                        return value[7:0];
+  endfunction
+
+  //----------------------------------------------------------------------------
+  // search arithmetic
+  //----------------------------------------------------------------------------
+  logic [9:0]  edges, edges_total, last_count;
+  logic [4:0]  last_band, bit_mask, result_band;
+  logic [2:0]  trial;
+  logic [1:0]  search_phase;
+  logic        too_fast;
+  logic [10:0] distance_last, distance_extra;
+
+  assign edges_total    = edges + {9'd0, div8_rise};
+  assign too_fast       = edges_total > 10'(COUNT_TARGET);
+  assign bit_mask       = 5'b10000 >> trial;
+  assign result_band    = too_fast ? band & ~bit_mask : band;
+  assign distance_last  = distance(last_count);
+  assign distance_extra = distance(edges_total);
+
+  function automatic logic [10:0] distance(logic [9:0] edge_count);
+    return edge_count > 10'(COUNT_TARGET) ? 11'(edge_count) - 11'(COUNT_TARGET)
+                                          : 11'(COUNT_TARGET) - 11'(edge_count);
+  endfunction
+
+  // A band at either end whose count is still beyond the target
+  function automatic logic search_failed(logic [4:0] found, logic [9:0] edge_count);
+    return (found == 5'd0 && edge_count > 10'(COUNT_TARGET)) || (found == 5'd31 && edge_count < 10'(COUNT_TARGET));
+  endfunction
+
+  //----------------------------------------------------------------------------
+  // run counters
+  //----------------------------------------------------------------------------
+  logic [11:0] count, limit;
+  logic [6:0]  good, good_next;
+  logic [5:0]  saturated_run, saturated_run_next;
+  logic        armed, timed_out, lost;
+
+  assign good_next          = small_error ? (good == 7'(LOCK_RUN) ? good : good + 7'd1) : 7'd0;
+  assign armed              = state == TRACK || (state == RELOCK && count == 12'(HOP_CYCLES));
+  assign saturated_run_next = armed && saturated ? saturated_run + 6'd1 : 6'd0;
+  assign timed_out          = (state == PULLIN || state == TRIM || state == LOCK || state == RELOCK)
+                              && limit == 12'(LIMIT_CYCLES - 1);
+  assign lost               = armed && (saturated_run_next == 6'(SATURATION_RUN) || near_rail);
+
+  //----------------------------------------------------------------------------
+  // sequencer and datapath
+  //----------------------------------------------------------------------------
+  logic [3:0] target;
+
+  assign target = pending ? freq_pending : freq_applied;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      residue <= '0;
-      fine    <= 8'd128;
-      band    <= 5'd16;
-    end else if (ctrl_open_loop) begin
-      residue <= '0;
-      fine    <= preset[7:0];
-      band    <= preset[12:8];
+      ctrl_enable        <= 1'b0;
+      ctrl_calibrate     <= 1'b0;
+      ctrl_open_loop     <= 1'b0;
+      ctrl_gain_override <= 1'b0;
+      freq_applied       <= 4'b1111;
+      freq_pending       <= 4'b1111;
+      pending            <= 1'b0;
+      preset             <= {5'd16, 8'd128};
+      gain               <= {KI_DEFAULT, KP_DEFAULT};
+      vtrim_code         <= 4'b1000;
+      trim_sum           <= '0;
+      table_band         <= '0;
+      table_integrator   <= '0;
+      table_kp           <= {4{KP_DEFAULT}};
+      stale              <= '0;
+      lost_lock          <= 1'b0;
+      cal_done           <= 1'b0;
+      cal_failed         <= 1'b0;
+      lost_once          <= 1'b0;
+      gear               <= 1'b0;
+      state              <= OFF;
+      current            <= 2'd3;
+      kp_active          <= KP_DEFAULT;
+      integrator         <= MID;
+      residue            <= '0;
+      band               <= 5'd16;
+      fine               <= 8'd128;
+      s                  <= 2'd3;
+      sel                <= 2'b11;
+      locked             <= 1'b0;
+      count              <= '0;
+      limit              <= '0;
+      good               <= '0;
+      saturated_run      <= '0;
+      edges              <= '0;
+      last_count         <= '0;
+      last_band          <= '0;
+      trial              <= '0;
+      search_phase       <= START;
+      trim_code          <= '0;
+      pair               <= '0;
+      step               <= '0;
+      trim_accumulator   <= '0;
+      quotient           <= '0;
+      remainder          <= '0;
     end else begin
-      residue <= sum[FRAC-1:0];
-      fine    <= code[8] ? 8'hff : code[7:0];
-      band    <= preset[12:8];
+      good          <= good_next;
+      saturated_run <= saturated_run_next;
+
+      //------------------------------------------------------------------------
+      // states
+      //------------------------------------------------------------------------
+      case (state)
+        OFF, OPEN: begin
+          integrator <= WIDTH'({preset[7:0], FRAC'(0)});
+          residue    <= '0;
+          fine       <= preset[7:0];
+          band       <= preset[12:8];
+        end
+
+        DIRECT: begin
+          integrator <= integrator_next;
+          residue    <= sum[FRAC-1:0];
+          fine       <= loop_fine;
+          band       <= preset[12:8];
+        end
+
+        WAIT: begin
+          count <= count + 12'd1;
+          if (count == 12'(WAIT_CYCLES - 1)) enter_search();
+        end
+
+        SEARCH:
+          case (search_phase)
+            START: begin
+              integrator   <= MID;
+              residue      <= '0;
+              fine         <= 8'd128;
+              band         <= 5'b10000;
+              trial        <= '0;
+              count        <= '0;
+              search_phase <= SETTLE;
+            end
+
+            SETTLE: begin
+              count <= count + 12'd1;
+              edges <= '0;
+              if (count == 12'(SETTLE_CYCLES - 1)) begin
+                count        <= '0;
+                search_phase <= COUNT;
+              end
+            end
+
+            default: begin
+              count <= count + 12'd1;
+              edges <= edges_total;
+              if (count == 12'(COUNT_CYCLES - 1)) begin
+                count        <= '0;
+                search_phase <= SETTLE;
+                last_band    <= band;
+                last_count   <= edges_total;
+                if (trial < 3'd4) begin
+                  band  <= result_band | (bit_mask >> 1);
+                  trial <= trial + 3'd1;
+                end else if (trial == 3'd4) begin
+                  // one more trial on the far side of the last one
+                  if (too_fast) begin
+                    band  <= band - 5'd1;
+                    trial <= 3'd5;
+                  end else if (band != 5'd31) begin
+                    band  <= band + 5'd1;
+                    trial <= 3'd5;
+                  end else
+                    end_search(band, edges_total);
+                end else if (distance_extra < distance_last)
+                  end_search(band, edges_total);
+                else
+                  end_search(last_band, last_count);
+              end
+            end
+          endcase
+
+        PULLIN: begin
+          closed_loop();
+          if (gear && good_next == 7'(GEAR_RUN)) begin
+            gear <= 1'b0;
+            good <= '0;
+          end else if (!gear && good_next == 7'(LOCK_RUN)) begin
+            good <= '0;
+            if (ctrl_gain_override) state <= LOCK;
+            else                    enter_trim();
+          end
+        end
+
+        TRIM:
+          if (count == '0) begin
+            limit            <= limit + 12'd1;
+            trim_accumulator <= trim_accumulator + trim_reading;
+            if (step < 4'd5) fine <= trim_forced;
+            else             integrator_held_loop();
+            if (step != 4'(PAIR_CYCLES - 1))
+              step <= step + 4'd1;
+            else begin
+              step <= '0;
+              pair <= pair + 4'd1;
+              if (pair == 4'(TRIM_PAIRS - 1)) begin
+                trim_sum <= 16'(trim_accumulator);
+                if (trim_accumulator < $signed(10'(TRIM_SUM_MIN)) || 11'(trim_accumulator) > 11'(TRIM_SUM_MAX))
+                  fail();
+                else begin
+                  quotient  <= 17'(2 * TRIM_NUMERATOR) + 17'(trim_accumulator);
+                  remainder <= '0;
+                  count     <= 12'd1;
+                end
+              end
+            end
+          end else begin
+            // restoring division, one quotient bit a cycle
+            limit     <= limit + 12'd1;
+            count     <= count + 12'd1;
+            quotient  <= {quotient[15:0], quotient_bit};
+            remainder <= quotient_bit ? 11'(partial - {1'b0, divisor}) : partial[10:0];
+            integrator_held_loop();
+            if (count == 12'(DIVIDE_CYCLES)) begin
+              kp_active <= {quotient[11:0], quotient_bit};
+              good      <= '0;
+              state     <= LOCK;
+            end
+          end
+
+        LOCK: begin
+          closed_loop();
+          if (good_next == 7'(LOCK_RUN)) begin
+            table_band[current]       <= band;
+            table_integrator[current] <= stored_integrator;
+            table_kp[current]         <= kp_active;
+            stale[current]            <= 1'b0;
+            lost_once                 <= 1'b0;
+            if (!cal_done && current != 2'd3)
+              enter_search_at(current + 2'd1);
+            else if (!cal_done) begin
+              cal_done <= 1'b1;
+              start_hop(target);
+            end else
+              enter_track();
+          end
+        end
+
+        HOP: begin
+          band       <= current_band;
+          integrator <= WIDTH'({current_integrator, (FRAC-3)'(0)});
+          fine       <= current_integrator[10:3];
+          residue    <= '0;
+          kp_active  <= current_kp;
+          gear       <= 1'b1;
+          count      <= '0;
+          limit      <= '0;
+          good       <= '0;
+          state      <= RELOCK;
+        end
+
+        RELOCK: begin
+          closed_loop();
+          if (count != 12'(HOP_CYCLES)) count <= count + 12'd1;
+          if (count == 12'(HOP_CYCLES - 1)) gear <= 1'b0;
+          if (good_next == 7'(LOCK_RUN)) begin
+            lost_once <= 1'b0;
+            enter_track();
+          end
+        end
+
+        TRACK: begin
+          closed_loop();
+          count <= count + 12'd1;
+          if (count[7:0] == 8'hff) begin
+            table_integrator[current] <= stored_integrator;
+            for (int n = 0; n < 4; n++)
+              if (n != int'(current) && !stale[n]) begin
+                if (shift_stale[n]) stale[n] <= 1'b1;
+                else                table_integrator[n] <= shifted[n];
+              end
+          end
+          if (pending && !lost) begin
+            if (freq_pending[1:0] != freq_applied[1:0])
+              start_hop(freq_pending);
+            else begin
+              sel          <= freq_pending[3:2];
+              freq_applied <= freq_pending;
+              pending      <= 1'b0;
+            end
+          end
+        end
+
+        default: begin
+          integrator <= '0;
+          residue    <= '0;
+          band       <= '0;
+          fine       <= '0;
+          sel        <= 2'b11;
+          locked     <= 1'b0;
+        end
+      endcase
+
+      //------------------------------------------------------------------------
+      // loss of lock and the time limit
+      //------------------------------------------------------------------------
+      if ((lost || timed_out) && !(state == LOCK && good_next == 7'(LOCK_RUN))
+                              && !(state == RELOCK && good_next == 7'(LOCK_RUN))) begin
+        lost_lock <= 1'b1;
+        locked    <= 1'b0;
+        sel       <= 2'b11;
+        gear      <= 1'b0;
+        if (lost_once) fail();
+        else begin
+          lost_once <= 1'b1;
+          enter_search_at(current);
+        end
+      end
+
+      //------------------------------------------------------------------------
+      // register writes
+      //------------------------------------------------------------------------
+      if (cfg_we)
+        case (cfg_addr)
+          ADDR_CTRL: begin
+            {ctrl_gain_override, ctrl_open_loop, ctrl_calibrate, ctrl_enable} <= cfg_wdata[3:0];
+            lost_lock  <= 1'b0;
+            cal_done   <= 1'b0;
+            cal_failed <= 1'b0;
+            lost_once  <= 1'b0;
+            locked     <= 1'b0;
+            gear       <= 1'b0;
+            kp_active  <= KP_DEFAULT;
+            s          <= freq_applied[1:0];
+            if (!cfg_wdata[0]) begin
+              state <= OFF;
+              sel   <= 2'b11;
+            end else if (cfg_wdata[2]) begin
+              state <= OPEN;
+              sel   <= freq_applied[3:2];
+            end else if (!cfg_wdata[1]) begin
+              state <= DIRECT;
+              sel   <= freq_applied[3:2];
+              if (state != DIRECT) begin
+                integrator <= WIDTH'({preset[7:0], FRAC'(0)});
+                residue    <= '0;
+                fine       <= preset[7:0];
+                band       <= preset[12:8];
+              end
+            end else
+              enter_wait();
+          end
+
+          ADDR_FREQ:
+            if (calibrated_mode) begin
+              freq_pending <= cfg_wdata[3:0];
+              pending      <= 1'b1;
+            end else begin
+              freq_applied <= cfg_wdata[3:0];
+              pending      <= 1'b0;
+              s            <= cfg_wdata[1:0];
+              sel          <= ctrl_enable ? cfg_wdata[3:2] : 2'b11;
+            end
+
+          ADDR_PRESET: preset <= cfg_wdata[12:0];
+          ADDR_GAIN:   gain   <= cfg_wdata[13:0];
+
+          ADDR_VTRIM: begin
+            vtrim_code <= cfg_wdata[3:0];
+            if (calibrated_mode) begin
+              cal_done   <= 1'b0;
+              cal_failed <= 1'b0;
+              lost_once  <= 1'b0;
+              locked     <= 1'b0;
+              gear       <= 1'b0;
+              kp_active  <= KP_DEFAULT;
+              enter_wait();
+            end
+          end
+
+          default: ;
+        endcase
     end
+
+  //----------------------------------------------------------------------------
+  // sequencer steps
+  //----------------------------------------------------------------------------
+  task automatic closed_loop();
+    integrator <= integrator_next;
+    residue    <= sum[FRAC-1:0];
+    fine       <= loop_fine;
+    limit      <= limit + 12'd1;
+  endtask
+
+  // fine from the filter with the integrator held
+  task automatic integrator_held_loop();
+    residue <= sum[FRAC-1:0];
+    fine    <= loop_fine;
+  endtask
+
+  task automatic enter_wait();
+    state      <= WAIT;
+    current    <= 2'd0;
+    s          <= 2'd0;
+    sel        <= 2'b11;
+    count      <= '0;
+    integrator <= MID;
+    residue    <= '0;
+    band       <= 5'd16;
+    fine       <= 8'd128;
+  endtask
+
+  // The tile stops at this edge; the band first moves at the next.
+  task automatic enter_search();
+    state        <= SEARCH;
+    search_phase <= START;
+    sel          <= 2'b11;
+    locked       <= 1'b0;
+    gear         <= 1'b0;
+    count        <= '0;
+  endtask
+
+  task automatic enter_search_at(logic [1:0] index);
+    enter_search();
+    current <= index;
+    s       <= index;
+  endtask
+
+  task automatic end_search(logic [4:0] found, logic [9:0] found_count);
+    if (search_failed(found, found_count))
+      fail();
+    else begin
+      band       <= found;
+      fine       <= 8'd128;
+      integrator <= MID;
+      residue    <= '0;
+      kp_active  <= KP_DEFAULT;
+      gear       <= 1'b1;
+      good       <= '0;
+      limit      <= '0;
+      state      <= PULLIN;
+    end
+  endtask
+
+  task automatic enter_trim();
+    state            <= TRIM;
+    trim_code        <= locked_code;
+    pair             <= '0;
+    step             <= '0;
+    count            <= '0;
+    trim_accumulator <= '0;
+  endtask
+
+  task automatic enter_track();
+    state  <= TRACK;
+    locked <= 1'b1;
+    sel    <= freq_applied[3:2];
+    count  <= '0;
+  endtask
+
+  // S moves at this edge, band and integrator at the next.
+  task automatic start_hop(logic [3:0] next);
+    freq_applied <= next;
+    pending      <= 1'b0;
+    s            <= next[1:0];
+    current      <= next[1:0];
+    locked       <= 1'b0;
+    if (stale[next[1:0]]) begin
+      enter_search();
+    end else begin
+      sel   <= next[3:2] > sel ? next[3:2] : sel;
+      state <= HOP;
+    end
+  endtask
+
+  task automatic fail();
+    state      <= FAILED;
+    cal_failed <= 1'b1;
+    locked     <= 1'b0;
+    sel        <= 2'b11;
+    band       <= '0;
+    fine       <= '0;
+    gear       <= 1'b0;
+  endtask
+
+  //----------------------------------------------------------------------------
+  // register reads
+  //----------------------------------------------------------------------------
+  always_comb
+    case (cfg_addr)
+      ADDR_CTRL:   cfg_rdata = {12'd0, ctrl_gain_override, ctrl_open_loop, ctrl_calibrate, ctrl_enable};
+      ADDR_FREQ:   cfg_rdata = {12'd0, freq_applied};
+      ADDR_STATUS: cfg_rdata = {4'd0, state, 2'd0, |stale, cal_failed, cal_done, pending, lost_lock, locked};
+      ADDR_PRESET: cfg_rdata = {3'd0, preset};
+      ADDR_GAIN:   cfg_rdata = {1'b0, gear, gain[13], kp};
+      ADDR_TABLE0: cfg_rdata = {table_band[0], table_integrator[0]};
+      ADDR_TABLE1: cfg_rdata = {table_band[1], table_integrator[1]};
+      ADDR_TABLE2: cfg_rdata = {table_band[2], table_integrator[2]};
+      ADDR_TABLE3: cfg_rdata = {table_band[3], table_integrator[3]};
+      ADDR_VTRIM:  cfg_rdata = {12'd0, vtrim_code};
+      ADDR_TRIM:   cfg_rdata = trim_sum;
+      default:     cfg_rdata = 16'd0;
+    endcase
 
 endmodule

@@ -18,12 +18,13 @@ module tdc_latency_tb;
   logic [7:0]  fine;
   logic [1:0]  s, sel;
   logic        en_analog, locked;
+  logic [3:0]  vtrim;
   logic [15:0] cfg_rdata;
 
   pll_ctrl dut (
     .ref_clk, .rst_n, .tdc_q, .tdc_lead, .div8(1'b0),
     .cfg_addr, .cfg_wdata, .cfg_we, .cfg_rdata,
-    .band, .fine, .s, .sel, .en_analog, .locked
+    .band, .fine, .s, .sel, .en_analog, .locked, .vtrim
   );
 
   always #(PERIOD / 2) ref_clk = ~ref_clk;
