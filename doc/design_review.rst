@@ -40,7 +40,9 @@ Table 1 lists the findings of the first review.
      - serious
      - S at edge k, band and integrator at edge k+1, lost lock masked for 32
        cycles after a hop.
-     - Pending (logic_sequencer, hop_settle).
+     - tests/test_logic.py (Icarus, crude loop: S one edge before band in a
+       hop from 12 to 15, |e| within 2 after the load); model hop_settle
+       (pending).
    * - R4
      - TDC read on the edge that re-samples it, so the latency is 0, 1 or 2
        cycles depending on the clock tree.
@@ -55,13 +57,17 @@ Table 1 lists the findings of the first review.
      - serious
      - The post-divider has a glitch-free stop code (sel = 11); the sequencer
        forces /4 or stop before any search and fails after two losses.
-     - postdiv bench (every ratio change and the stop code); logic bench
-       (pending).
+     - postdiv bench (every ratio change and the stop code);
+       tests/test_logic.py (Icarus: clk_tile stopped before the band moves
+       after a loss of lock, two pull-in time limits fail the calibration);
+       logic bench around the model (pending).
    * - R6
      - Gain trim with the proportional path closed reads 0.23 to 0.62 of g.
      - serious
      - Both paths frozen, code held at the locked code +-D for K cycles.
-     - Pending (logic_sequencer, model_bench).
+     - tests/test_logic.py (Icarus, crude loop at g/sqrt(3), g and
+       sqrt(3) g: trim sum within 15% of 256 g, Kp = 49807/S); model bench
+       (pending).
    * - R7
      - An integer fine code and an undithered TDC form a limit cycle of about
        52 ps peak to peak.
@@ -85,7 +91,9 @@ Table 1 lists the findings of the first review.
      - A FREQ write during calibration or a hop corrupts the stored table.
      - moderate
      - FREQ held as pending and applied once locked.
-     - Pending (logic_sequencer, logic_bench).
+     - tests/test_logic.py (Icarus: two writes during a search, the last
+       applied after calibration); the full set of cases in the logic bench
+       (pending).
    * - R11
      - Full code sweeps cost the whole CI budget.
      - moderate
@@ -119,19 +127,22 @@ the plan.
      - serious
      - Hold the sequencer for 100 us after en_analog; model the bias
        settling in the logic bench's DCO.
-     - Pending (search_settle_wait).
+     - tests/test_logic.py (Icarus: wait of 4096 cycles, 102 us, before the
+       first band trial); bias settling in the logic bench's DCO (pending).
    * - S2
      - Stored entries of the other N go stale as the die warms, so a hop
        saturates and a search follows.
      - serious
      - Shift all four entries by the drift of the current one.
-     - Pending (table_drift_shift).
+     - tests/test_logic.py (Icarus, crude loop: a drift of 0.2% moves all
+       four entries by the same 6 codes).
    * - S3
      - A search after loss of lock at /4 overclocks a tile whose voltage was
        scaled down.
      - serious
      - Stop clk_tile with the spare code sel = 11 through every search.
-     - postdiv bench (stop code); pending (search_tile_stop).
+     - postdiv bench (stop code); tests/test_logic.py (Icarus: sel = 11
+       through every search and from reset to the first lock).
    * - S4
      - A sign detector that flips at zero lead reads +6 where -6 is right
        between 0 and 1 tau, a false lock point.
@@ -144,4 +155,5 @@ the plan.
      - serious
      - Time limit from the end of a search to lock, counted as a loss of
        lock.
-     - Pending (pullin_timeout).
+     - tests/test_logic.py (Icarus: a DCO without fine range reaches the
+       time limit of 2048 cycles twice and the calibration fails).

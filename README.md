@@ -132,7 +132,8 @@ reference cycles and holds 41.6 ps peak to peak over the last 20 (signoff run
 signoff/pll.toml, bench loop, tt, schematic), as doc/plots/lock_transient.png
 shows. The loop bench takes 56 minutes at tt on one core in the whole run, 46
 of them in the settling run, so the closed loop runs at tt alone for now; at
-ss and ff the bench measures the DCO and the TDC only. The phase-domain model,
-the start-up sequencer with band search and gain trim, the logic's
+ss and ff the bench measures the DCO and the TDC only. The logic now holds
+the start-up sequencer, band search, gain trim, lock, hops and loss of lock,
+tested in Icarus on a crude loop. The phase-domain model, the logic's
 self-checking bench and flow, the drawn DCO core and the planted faults are not
 built yet, and stand in signoff/pending with the rows that they will serve.
