@@ -345,6 +345,16 @@ involves a transistor.
        a hop from 12 to 15 with S one edge before band and no reading above
        |e| = 2, a loss of lock with the tile stopped and a new search, and a
        VTRIM write that restarts the wait
+   * - FREQ writes
+     - over 100 FREQ writes at random through a calibration, some on
+       consecutive edges and some two edges apart, leave the four entries as
+       an undisturbed run stores them, and the last write is applied
+   * - trim gain
+     - with the crude model's fine gain divided and multiplied by the square
+       root of 3, S stays within 15% of 256 g and Kp = round(49807 / S)
+   * - stale entry
+     - a slow drift marks an entry stale, and a hop to it stops clk_tile,
+       searches and locks with the mark cleared
    * - time limit
      - a DCO without fine range: two pull-ins reach their time limit and fail
        the calibration with the DCO parked

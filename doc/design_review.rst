@@ -91,9 +91,10 @@ Table 1 lists the findings of the first review.
      - A FREQ write during calibration or a hop corrupts the stored table.
      - moderate
      - FREQ held as pending and applied once locked.
-     - tests/test_logic.py (Icarus: two writes during a search, the last
-       applied after calibration); the full set of cases in the logic bench
-       (pending).
+     - tests/test_logic.py (Icarus: FREQ written at random through a
+       calibration, some on consecutive edges, leaves the stored entries of
+       an undisturbed run, and the last write is applied); the same cases in
+       the logic bench around the model (pending).
    * - R11
      - Full code sweeps cost the whole CI budget.
      - moderate

@@ -85,6 +85,26 @@ def test_calibration_wait_search_trim_lock_and_hop(tmp_path):
     assert logic.figure(out, "failures") == 0, out
 
 
+def stored_entries(out):
+    return [line for line in out.splitlines() if line.startswith("TABLE") and "band" in line]
+
+
+def test_freq_writes_during_calibration_leave_the_tables(tmp_path):
+    # writes at random through every step, some one or two cycles apart
+    calm = run_bench(tmp_path / "calm", "tb/logic/calibration_tb.sv")
+    storm = run_bench(tmp_path / "storm", "tb/logic/calibration_tb.sv", plusargs=["freq_storm"])
+    assert logic.figure(storm, "storm_writes") >= 50, storm
+    assert logic.figure(storm, "failures") == 0, storm
+    assert len(stored_entries(calm)) == 4
+    assert stored_entries(storm) == stored_entries(calm), storm
+
+
+def test_hop_to_stale_entry_searches_first(tmp_path):
+    out = run_bench(tmp_path, "tb/logic/calibration_tb.sv", plusargs=["stale"])
+    assert "stale: TABLE" in out, out
+    assert logic.figure(out, "failures") == 0, out
+
+
 @pytest.mark.parametrize("scale", [0.57735, 1.73205])
 def test_trim_follows_fine_gain(tmp_path, scale):
     # g / sqrt(3) and g sqrt(3): the trim sum stays within 15 % of 256 g

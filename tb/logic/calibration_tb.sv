@@ -96,6 +96,19 @@ module calibration_tb;
     cfg_addr  = 4'd2;
   endtask
 
+  // two words on consecutive edges
+  task automatic write_pair(input logic [3:0] addr, input logic [15:0] first, input logic [15:0] second);
+    @(negedge ref_clk);
+    cfg_addr  = addr;
+    cfg_wdata = first;
+    cfg_we    = 1'b1;
+    @(negedge ref_clk);
+    cfg_wdata = second;
+    @(negedge ref_clk);
+    cfg_we    = 1'b0;
+    cfg_addr  = 4'd2;
+  endtask
+
   task automatic read(input logic [3:0] addr, output logic [15:0] data);
     @(negedge ref_clk);
     cfg_addr = addr;
@@ -170,6 +183,10 @@ module calibration_tb;
   // scenarios
   //----------------------------------------------------------------------------
   logic [15:0] word, trim, status, entries [4], entries_after [4];
+  logic [3:0]  expected_freq = 4'b0000;
+  int          storm_writes = 0, current;
+  bit          storming;
+  logic [3:0]  first, second;
   int          hop_edge, band_edge, relock, worst_after_hop;
   real         g, trim_expected;
 
@@ -181,17 +198,44 @@ module calibration_tb;
     // enable with calibration
     write(4'd0, 16'h0003);
 
-    // FREQ written twice during the search at N = 13; the last one wins
-    wait_state(SEARCH, 5000);
-    while (s != 2'd1) @(negedge ref_clk);
-    repeat (700) @(negedge ref_clk);
-    write(4'd1, {12'd0, 2'b01, 2'd1});
-    write(4'd1, {12'd0, 2'b00, 2'd0});
-    read(4'd2, status);
-    check(status[2], "hop pending not shown during calibration");
-    check(s == 2'd1, "FREQ changed S during the search");
+    if ($test$plusargs("freq_storm")) begin
+      // FREQ at random through the calibration, some one or two cycles apart
+      storming = 1'b1;
+      while (storming) begin
+        repeat (100 + $urandom % 900) @(negedge ref_clk);
+        storming = !dut.cal_done && !(s == 2'd3 && (dut.state == TRIM || dut.state == LOCK));
+        if (storming) begin
+          first  = {2'($urandom % 3), 2'($urandom % 3)};
+          second = {2'($urandom % 3), 2'($urandom % 3)};
+          case ($urandom % 3)
+            0: write(4'd1, {12'd0, first});
+            1: write_pair(4'd1, {12'd0, first}, {12'd0, second});
+            default: begin
+              write(4'd1, {12'd0, first});
+              write(4'd1, {12'd0, second});
+            end
+          endcase
+          expected_freq = cfg_wdata[3:0];
+          storm_writes++;
+          read(4'd2, status);
+          check(status[2] && s == dut.current, "FREQ write not held as pending");
+        end
+      end
+      $display("storm_writes = %0d", storm_writes);
+    end else begin
+      // FREQ written twice during the search at N = 13; the last one wins
+      wait_state(SEARCH, 5000);
+      while (s != 2'd1) @(negedge ref_clk);
+      repeat (700) @(negedge ref_clk);
+      write(4'd1, {12'd0, 2'b01, 2'd1});
+      write(4'd1, {12'd0, 2'b00, 2'd0});
+      read(4'd2, status);
+      check(status[2], "hop pending not shown during calibration");
+      check(s == 2'd1, "FREQ changed S during the search");
+    end
 
     wait_state(TRACK, 80000);
+    current = s;
     $display("wait_cycles = %0d", wait_cycles);
     $display("first_band_move_cycle = %0d", first_band_move - enable_cycle);
     for (int n = 0; n < 4; n++)
@@ -204,7 +248,7 @@ module calibration_tb;
             $sformatf("N = %0d missed a step", 12 + n));
     check(!sel_open_in_search, "clk_tile ran during a search");
     check(!tile_ran_before_lock, "clk_tile ran before the first lock");
-    check(s == 2'd0 && sel == 2'b00, "last FREQ write not applied after calibration");
+    check({sel, s} == expected_freq, "last FREQ write not applied after calibration");
     read(4'd2, status);
     check(status[3] && !status[4] && !status[1] && !status[2], $sformatf("status %h after calibration", status));
 
@@ -228,10 +272,10 @@ module calibration_tb;
     for (int n = 0; n < 4; n++) read(4'd5 + 4'(n), entries_after[n]);
     for (int n = 0; n < 4; n++)
       $display("TABLE%0d moved by %0.3f", n, ($signed({1'b0, entries_after[n][10:0]}) - $signed({1'b0, entries[n][10:0]})) / 8.0);
-    check(entries_after[0][10:0] < entries[0][10:0] - 11'd24, "current entry did not follow a drift of -6 codes");
-    for (int n = 1; n < 4; n++)
-      check(entries_after[n][10:0] - entries[n][10:0] == entries_after[0][10:0] - entries[0][10:0],
-            $sformatf("TABLE%0d did not move with TABLE0", n));
+    check(entries_after[current][10:0] < entries[current][10:0] - 11'd24, "current entry did not follow a drift of -6 codes");
+    for (int n = 0; n < 4; n++)
+      check(entries_after[n][10:0] - entries[n][10:0] == entries_after[current][10:0] - entries[current][10:0],
+            $sformatf("TABLE%0d did not move with the current entry", n));
 
     // hop from 12 to 15
     write(4'd1, {12'd0, 2'b00, 2'd3});
@@ -298,6 +342,35 @@ module calibration_tb;
     check(band == 5'd0 && fine == 8'd0 && sel == 2'b11, "DCO not parked after the failure");
   endtask
 
+  task hop_to_stale_entry();
+    // a slow drift takes the highest other entry past 239, which marks it
+    int  highest, searches_before;
+    real shift;
+    highest = current == 0 ? 1 : 0;
+    for (int n = 0; n < 4; n++) begin
+      read(4'd5 + 4'(n), entries[n]);
+      if (n != current && entries[n][10:0] > entries[highest][10:0]) highest = n;
+    end
+    shift = 246.0 - entries[highest][10:0] / 8.0;
+    check(entries[current][10:0] / 8.0 + shift < 230.0, "no entry can be made stale with the current one in range");
+    for (int k = 0; k < 400; k++) begin
+      drift = drift - shift * k_fine / 400.0;
+      repeat (100) @(negedge ref_clk);
+    end
+    read(4'd2, status);
+    $display("stale: TABLE%0d, status %h", highest, status);
+    check(status[5] && locked, "no entry marked stale");
+
+    searches_before = searched[highest];
+    write(4'd1, {12'd0, 2'b00, 2'(highest)});
+    repeat (2) @(negedge ref_clk);
+    check(dut.state == SEARCH && sel == 2'b11, "hop to a stale entry did not search with clk_tile stopped");
+    wait_state(TRACK, 20000);
+    read(4'd2, status);
+    check(s == 2'(highest) && searched[highest] == searches_before + 1 && !status[5] && !status[1],
+          $sformatf("search for the stale entry did not lock cleanly, status %h", status));
+  endtask
+
   task vtrim_restarts();
     write(4'd9, 16'h0005);
     @(negedge ref_clk);
@@ -321,7 +394,14 @@ module calibration_tb;
       pull_in_times_out();
     end else begin
       calibrate_and_hop();
-      lose_lock();
+      if ($test$plusargs("stale")) begin
+        write(4'd1, {12'd0, 2'b00, 2'd0});
+        repeat (4) @(negedge ref_clk);
+        wait_state(TRACK, 20000);
+        current = s;
+        hop_to_stale_entry();
+      end else
+        lose_lock();
       vtrim_restarts();
     end
     $display("failures = %0d", failures);
