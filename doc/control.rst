@@ -106,8 +106,9 @@ are given in Table 4.
      - band found; fails at band 0 with a count above 256 or at band 31
        with a count below 256
    * - pull-in
-     - loop closed from integrator 128 at the default Kp, gear on
-       (Ki = Kp/4) until 16 small readings in a row, then gear off
+     - loop closed from integrator 128 at the default Kp (that of GAIN under
+       gain override), gear on (Ki = Kp/4) until 16 small readings in a
+       row, then gear off
      - 64 small readings in a row with the gear off
    * - trim
      - 16 pairs and a division (section 5); skipped under gain override
