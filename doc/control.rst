@@ -135,9 +135,9 @@ exceeded 256 and on the band above it otherwise. The band whose count is
 nearer 256 is kept, and the trial of bit 0 wins a tie. When the trial of
 bit 0 ends at band 31 with a count of 256 or less, there is no extra trial.
 The last edge of a search thus comes 1 + 6 x 2080 = 12481 cycles (312 us)
-after its entry edge, or one trial sooner at band 31. At that edge band takes the kept band, fine 128, the
-integrator 128 and the sigma-delta accumulator clears, and the pull-in starts
-with the gear on.
+after its entry edge, or one trial sooner at band 31. At that edge band takes
+the kept band, fine 128, the integrator 128 and the sigma-delta accumulator
+clears, and the pull-in starts with the gear on.
 
 Lock must be declared within 2048 cycles of the edge that ends the search, or
 the attempt counts as a loss of lock (section 6). At the lock edge of N = 12,
@@ -194,7 +194,8 @@ the mark.
 
 A FREQ write in calibrated mode is held as pending, and STATUS shows a hop
 pending. A later write replaces a pending one. In the locked state a pending
-FREQ whose S differs from the applied one starts a hop:
+FREQ whose S differs from the applied one starts a hop at edge k, the first
+edge at which it is pending (the edge after a write that lands while locked):
 
 1. edge k: FREQ takes the pending value, S takes the new value, locked falls,
    and sel takes the larger of the old and new codes (00 below 01 below 10
