@@ -14,15 +14,16 @@ CTRL_ENABLE, CTRL_CALIBRATE, CTRL_OPEN_LOOP, CTRL_GAIN_OVERRIDE = 1, 2, 4, 8
 FRAC        = 16
 ONE         = 1 << FRAC
 TOP         = (256 << FRAC) - 1
+MID         = 128 << FRAC
 TABLE_SHIFT = FRAC - 3          # table entries hold 8.3 bits
 KP_SHIFT    = FRAC - 10         # Kp is Q10
 
 KP_DEFAULT     = 696
 TRIM_NUMERATOR = 49807          # round(0.19 * 256 * 1024)
 TRIM_STEP      = 4              # D, fine LSB
-TRIM_HOLD      = 2              # K, cycles at each step
 TRIM_PAIRS     = 16
-TRIM_CLOSED    = 8
+PAIR_CYCLES    = 13             # 1 spread, 2 up, 2 down, 8 closed
+DIVIDE_CYCLES  = 17
 TRIM_SUM_LOW   = 16
 TRIM_SUM_HIGH  = 512
 
@@ -44,8 +45,12 @@ LOCK_CODE = 6
 STOP_SEL  = 3
 
 # state codes of STATUS bits 11:8
-OFF, OPEN, DIRECT, WAIT, SEARCH, PULL_IN, TRIM_STATE, LOCK, RUN, FAILED = range(10)
-STATE_NAMES = ("off", "open", "direct", "wait", "search", "pull_in", "trim", "lock", "run", "failed")
+OFF, OPEN, DIRECT, WAIT, SEARCH, PULL_IN, TRIM_STATE, LOCK, HOP, RELOCK, TRACK, FAILED = range(12)
+STATE_NAMES = ("off", "open", "direct", "wait", "search", "pull_in", "trim", "lock", "hop", "relock",
+               "track", "failed")
+
+# search phases
+START, SETTLE, COUNT = range(3)
 
 
 @dataclass
@@ -71,13 +76,22 @@ def saturate(value):
     return min(max(value, 0), TOP)
 
 
+def clamp_code(value):
+    return min(max(value, 0), 255)
+
+
+def distance(count):
+    return abs(count - SEARCH_TARGET)
+
+
 class Controller:
     """pll_ctrl on the reference clock, one call of step() per rising edge.
 
     step() takes the TDC code (ones of q) and lead captured on the falling edge
     before this rising edge, and div8 as it stands at this edge. Register writes
-    given before a step are taken at that edge, so the sequencer sees them one
-    edge later, as in the logic.
+    given before a step are taken at that edge, as the logic takes a write on
+    the bus; several writes before one step act in their order at that edge.
+    Every register is updated from the values it held before the edge.
     """
 
     def __init__(self, kp_default=KP_DEFAULT, sigma_delta=True):
@@ -90,456 +104,463 @@ class Controller:
     #---------------------------------------------------------------------------
     def reset(self):
         self.ctrl = 0
-        self.freq = 0b1111
-        self.freq_pending = None
+        self.freq_applied = 0b1111
+        self.freq_pending = 0b1111
+        self.pending = False
         self.preset = 16 << 8 | 128
         self.gain = self.kp_default
         self.vtrim = 0b1000
-        self.tables = [None] * 4
-        self.stale = [False] * 4
-        self.kp_trimmed = [None] * 4
         self.trim_sum = 0
+        self.table_band = [0] * 4
+        self.table_integrator = [0] * 4
+        self.table_kp = [self.kp_default] * 4
+        self.stale = [False] * 4
         self.writes = []
-        self.start_sequence = False
 
-        self.state = OFF
-        self.locked = False
         self.lost_lock = False
         self.calibration_done = False
         self.calibration_failed = False
-        self.armed = False
-        self.losses = [0] * 4
-
-        self.integrator = (self.preset & 0xFF) << FRAC
+        self.lost_once = False
+        self.gear = False
+        self.state = OFF
+        self.current = 3
+        self.kp_active = self.kp_default
+        self.integrator = MID
         self.residue = 0
-        self.band, self.fine = self.preset >> 8, self.preset & 0xFF
-        self.s, self.sel = self.freq & 3, self.freq >> 2
-        self.n_index = 3
-        self.kp = self.kp_default
-        self.gear = self.mask = 0
-        self.pull_in_gear = False
-        self.hop_target = None
-        self.calibrating = False
+        self.band, self.fine = 16, 128
+        self.s, self.sel = 3, STOP_SEL
+        self.locked = False
+
+        self.count = self.limit = self.good = self.saturated_run = 0
+        self.edges = self.last_count = self.last_band = self.trial = 0
+        self.search_phase = START
+        self.trim_code = self.pair = self.trim_cycle = self.trim_accumulator = 0
+        self.quotient = self.remainder = 0
         self.sync = [0, 0, 0]
-        self.counter = 0
 
     def write(self, address, value):
         self.writes.append((address, value & 0xFFFF))
-
-    def _take_writes(self):
-        for address, value in self.writes:
-            if address == CTRL:
-                self.ctrl = value & 0xF
-                self.lost_lock = False
-                if self.ctrl & CTRL_ENABLE and self.ctrl & CTRL_CALIBRATE and not self.ctrl & CTRL_OPEN_LOOP:
-                    self.start_sequence = True
-            elif address == FREQ:
-                if self.mode() == "calibrated":
-                    self.freq_pending = value & 0xF
-                else:
-                    self.freq = value & 0xF
-            elif address == PRESET:
-                self.preset = value & 0x1FFF
-            elif address == GAIN:
-                self.gain = value & 0x3FFF
-            elif address == VTRIM:
-                self.vtrim = value & 0xF
-                if self.ctrl & CTRL_ENABLE and self.mode() == "calibrated":
-                    self.start_sequence = True
-        self.writes = []
 
     def read(self, address):
         if address == CTRL:
             return self.ctrl
         if address == FREQ:
-            return self.freq
+            return self.freq_applied
         if address == STATUS:
-            bits = [self.locked, self.lost_lock, self.freq_pending is not None, self.calibration_done,
+            bits = [self.locked, self.lost_lock, self.pending, self.calibration_done,
                     self.calibration_failed, any(self.stale)]
             return sum(int(bit) << k for k, bit in enumerate(bits)) | self.state << 8
         if address == PRESET:
             return self.preset
         if address == GAIN:
-            return (self.kp & 0x1FFF) | (self.gain & 1 << 13) | (self.pull_in_gear or self.gear > 0) << 14
+            return self.kp | (self.gain & 1 << 13) | int(self.gear) << 14
         if TABLE0 <= address < TABLE0 + 4:
-            entry = self.tables[address - TABLE0]
-            return 0 if entry is None else entry[0] << 11 | entry[1]
+            n = address - TABLE0
+            return self.table_band[n] << 11 | self.table_integrator[n]
         if address == VTRIM:
             return self.vtrim
         if address == TRIM:
             return self.trim_sum & 0xFFFF
         return 0
 
-    def mode(self):
-        if not self.ctrl & CTRL_ENABLE:
-            return "off"
-        if self.ctrl & CTRL_OPEN_LOOP:
-            return "open"
-        return "calibrated" if self.ctrl & CTRL_CALIBRATE else "direct"
+    @property
+    def enabled(self):
+        return bool(self.ctrl & CTRL_ENABLE)
+
+    @property
+    def calibrated_mode(self):
+        return self.enabled and bool(self.ctrl & CTRL_CALIBRATE) and not self.ctrl & CTRL_OPEN_LOOP
 
     @property
     def gain_override(self):
         return bool(self.ctrl & CTRL_GAIN_OVERRIDE)
 
     @property
+    def kp(self):
+        return self.gain & 0x1FFF if self.gain_override else self.kp_active
+
+    @property
     def ki_shift(self):
-        if self.pull_in_gear or self.gear > 0:
+        if self.gear:
             return 2
-        return 6 if self.gain >> 13 & 1 else 5
+        ki_select = self.gain >> 13 & 1 if self.gain_override else 0
+        return 6 if ki_select else 5
+
+    @property
+    def tables(self):
+        """Stored entries as (band, integrator in 8.3 bits)."""
+        return list(zip(self.table_band, self.table_integrator))
+
+    @property
+    def target(self):
+        return self.freq_pending if self.pending else self.freq_applied
 
     def outputs(self):
-        return Outputs(self.band, self.fine, self.s, self.sel, self.mode() != "off", self.locked)
+        return Outputs(self.band, self.fine, self.s, self.sel, self.enabled, self.locked)
 
     #---------------------------------------------------------------------------
     # PI filter and sigma-delta
     #---------------------------------------------------------------------------
-    def filter(self, e, saturated, kp):
-        """One edge of the filter: fine from control, integrator one step on."""
-        e_proportional = 2 * e if saturated else e
-        proportional = kp * e_proportional << KP_SHIFT
-        integral_step = (kp * e << KP_SHIFT) >> self.ki_shift
+    def filter_values(self, e, saturated, kp):
+        """Integrator after this edge, the sigma-delta residue and the loop's fine code."""
+        product = kp * e << KP_SHIFT
+        proportional = product << 1 if saturated else product
+        integrator = saturate(self.integrator - (product >> self.ki_shift))
         control = saturate(self.integrator - proportional)
-        self.integrator = saturate(self.integrator - integral_step)
-        if self.sigma_delta:
-            total = self.residue + (control & (ONE - 1))
-            code = (control >> FRAC) + (total >> FRAC)
-            self.residue = total & (ONE - 1)
-        else:
-            code = control >> FRAC
-        self.fine = min(code, 255)
+        if not self.sigma_delta:
+            return integrator, self.residue, min(control >> FRAC, 255)
+        total = self.residue + (control & (ONE - 1))
+        return integrator, total & (ONE - 1), min((control >> FRAC) + (total >> FRAC), 255)
 
-    def load_preset(self):
-        self.band, self.fine = self.preset >> 8, self.preset & 0xFF
-        self.integrator = (self.preset & 0xFF) << FRAC
-        self.residue = 0
+    def filter(self, e, saturated, kp):
+        """One edge of the closed loop: fine from control, integrator one step on."""
+        self.integrator, self.residue, self.fine = self.filter_values(e, saturated, kp)
 
     #---------------------------------------------------------------------------
     # one rising edge
     #---------------------------------------------------------------------------
     def step(self, code, lead, div8):
         e, saturated = phase_error(code, lead)
+        small = abs(e) <= QUIET_ERROR
         div8_rise = bool(self.sync[1] and not self.sync[2])
         self.sync = [int(bool(div8)), self.sync[0], self.sync[1]]
 
-        mode = self.mode()
-        if mode == "off":
-            self.state, self.locked = OFF, False
-            self.load_preset()
-            self.sel = STOP_SEL
-        elif mode == "open":
-            self.state, self.locked = OPEN, False
-            self.load_preset()
-            self.s, self.sel = self.freq & 3, self.freq >> 2
-        elif mode == "direct":
-            if self.state != DIRECT:
-                self.state, self.locked = DIRECT, False
-                self.gear = self.mask = 0
-            self.kp = self.gain & 0x1FFF if self.gain_override else self.kp_default
-            self.filter(e, saturated, self.kp)
-            self.s, self.sel = self.freq & 3, self.freq >> 2
-        else:
-            if self.start_sequence:
-                self.start_sequence = False
-                self.begin_calibration()
-            else:
-                self.sequence(e, saturated, div8_rise)
+        # values of this edge, from the registers before it
+        loop = self.filter_values(e, saturated, self.kp)
+        good_next = (self.good if self.good == LOCK_QUIET else self.good + 1) if small else 0
+        armed = self.state == TRACK or (self.state == RELOCK and self.count == HOP_CYCLES)
+        saturated_run_next = (self.saturated_run + 1) & 0x3F if armed and saturated else 0
+        whole = self.integrator >> FRAC
+        near_rail = whole < RAIL_MARGIN or whole > 255 - RAIL_MARGIN
+        timed_out = self.state in (PULL_IN, TRIM_STATE, LOCK, RELOCK) and self.limit == CAPTURE_LIMIT - 1
+        lost = armed and (saturated_run_next == SATURATED_LIMIT or near_rail)
+        state, lock_now = self.state, good_next == LOCK_QUIET
 
-        self._take_writes()
+        self.good, self.saturated_run = good_next, saturated_run_next
+        self.sequence(e, saturated, div8_rise, loop, good_next, lost)
+
+        # loss of lock and the time limit
+        if (lost or timed_out) and not (state in (LOCK, RELOCK) and lock_now):
+            self.lost_lock, self.locked, self.sel, self.gear = True, False, STOP_SEL, False
+            if self.lost_once:
+                self.fail()
+            else:
+                self.lost_once = True
+                self.enter_search_at(self.current)
+
+        self.take_writes(state)
         return self.outputs()
 
     #---------------------------------------------------------------------------
-    # calibration sequence
+    # sequencer
     #---------------------------------------------------------------------------
-    def begin_calibration(self):
-        self.state, self.counter = WAIT, 0
-        self.locked = self.calibration_done = self.calibration_failed = False
-        self.armed = False
-        self.tables, self.stale, self.kp_trimmed = [None] * 4, [False] * 4, [None] * 4
-        self.losses = [0] * 4
-        self.calibrating = True
-        self.n_index = 0
-        self.band, self.fine, self.s, self.sel = 16, 128, 0, STOP_SEL
-        self.gear = self.mask = 0
-        self.pull_in_gear = False
-
-    def begin_search(self, n_index):
-        self.state = SEARCH
-        self.n_index = n_index
-        self.s, self.sel = n_index, STOP_SEL
-        self.locked = self.armed = False
-        self.search_bit = 4
-        self.search_result = 0
-        self.search_neighbour = None
-        self.band, self.fine = 1 << 4, 128
-        self.counter = self.count = 0
-
-    def begin_pull_in(self, n_index, band):
-        """Closed loop from fine 128 at the default gain, gear on."""
-        self.state = PULL_IN
-        self.n_index, self.s = n_index, n_index
-        self.band, self.fine = band, 128
-        self.integrator, self.residue = 128 << FRAC, 0
-        self.kp = self.gain & 0x1FFF if self.gain_override else self.kp_default
-        self.pull_in_gear = True
-        self.gear = self.mask = 0
-        self.quiet = 0
-        self.capture = 0
-
-    def sequence(self, e, saturated, div8_rise):
-        if self.state == WAIT:
-            self.counter += 1
-            if self.counter >= WAIT_CYCLES:
-                self.begin_search(0)
-        elif self.state == SEARCH:
+    def sequence(self, e, saturated, div8_rise, loop, good_next, lost):
+        state, integrator = self.state, self.integrator
+        if state in (OFF, OPEN):
+            self.load_preset()
+        elif state == DIRECT:
+            self.integrator, self.residue, self.fine = loop
+            self.band = self.preset >> 8
+        elif state == WAIT:
+            self.count += 1
+            if self.count == WAIT_CYCLES:
+                self.enter_search()
+        elif state == SEARCH:
             self.search_step(div8_rise)
-        elif self.state == PULL_IN:
-            self.pull_in_step(e, saturated)
-        elif self.state == TRIM_STATE:
-            self.trim_step(e, saturated)
-        elif self.state == LOCK:
-            self.lock_step(e, saturated)
-        elif self.state == RUN:
-            self.run_step(e, saturated)
-        elif self.state == FAILED:
-            self.band, self.fine, self.sel = 0, 0, STOP_SEL
+        elif state == PULL_IN:
+            self.closed_loop(loop)
+            if self.gear and good_next == PULL_IN_QUIET:
+                self.gear, self.good = False, 0
+            elif not self.gear and good_next == LOCK_QUIET:
+                self.good = 0
+                if self.gain_override:
+                    self.state = LOCK
+                else:
+                    self.enter_trim(integrator)
+        elif state == TRIM_STATE:
+            self.trim_step(e, loop)
+        elif state == LOCK:
+            self.closed_loop(loop)
+            if good_next == LOCK_QUIET:
+                self.store(integrator)
+        elif state == HOP:
+            self.load_hop()
+        elif state == RELOCK:
+            self.closed_loop(loop)
+            count = self.count
+            if count != HOP_CYCLES:
+                self.count += 1
+            if count == HOP_CYCLES - 1:
+                self.gear = False
+            if good_next == LOCK_QUIET:
+                self.lost_once = False
+                self.enter_track()
+        elif state == TRACK:
+            self.track_step(loop, lost, integrator)
+        else:
+            self.integrator = self.residue = self.band = self.fine = 0
+            self.sel, self.locked = STOP_SEL, False
+
+    def closed_loop(self, loop):
+        self.integrator, self.residue, self.fine = loop
+        self.limit = (self.limit + 1) & 0xFFF
+
+    def held_loop(self, loop):
+        """fine from the filter with the integrator held"""
+        _, self.residue, self.fine = loop
+
+    def load_preset(self):
+        self.integrator, self.residue = (self.preset & 0xFF) << FRAC, 0
+        self.band, self.fine = self.preset >> 8, self.preset & 0xFF
 
     #---------------------------------------------------------------------------
     # band search
     #---------------------------------------------------------------------------
     def search_step(self, div8_rise):
-        self.counter += 1
-        if self.counter > SEARCH_SETTLE and div8_rise:
-            self.count += 1
-        if self.counter < SEARCH_SETTLE + SEARCH_WINDOW:
+        phase = self.search_phase
+        if phase == START:
+            self.integrator, self.residue, self.fine, self.band = MID, 0, 128, 16
+            self.trial = self.count = 0
+            self.search_phase = SETTLE
+            return
+        count = self.count
+        self.count += 1
+        if phase == SETTLE:
+            self.edges = 0
+            if count == SEARCH_SETTLE - 1:
+                self.count, self.search_phase = 0, COUNT
             return
 
-        trial, count = self.band, self.count
-        self.counter = self.count = 0
-        if self.search_neighbour is None:
-            if count <= SEARCH_TARGET:
-                self.search_result = trial
-            if self.search_bit > 0:
-                self.search_bit -= 1
-                self.band = self.search_result | 1 << self.search_bit
-                return
-
-            # The last trial and the band on the far side of the target
-            # from it are compared.
-            self.search_neighbour = (trial, count)
-            if count > SEARCH_TARGET:
-                self.band = trial - 1
-                return
-            if trial < 31:
-                self.band = trial + 1
-                return
-            self.end_search(trial, count)
+        edges = self.edges + int(div8_rise)
+        self.edges = edges
+        if count != SEARCH_WINDOW - 1:
             return
-
-        first, first_count = self.search_neighbour
-        if abs(count - SEARCH_TARGET) < abs(first_count - SEARCH_TARGET):
-            self.end_search(trial, count)
-        else:
-            self.end_search(first, first_count)
-
-    def end_search(self, band, count):
-        if (band == 0 and count > SEARCH_TARGET) or (band == 31 and count < SEARCH_TARGET):
-            self.fail()
-            return
-        self.begin_pull_in(self.n_index, band)
-
-    #---------------------------------------------------------------------------
-    # pull-in, trim and lock
-    #---------------------------------------------------------------------------
-    def count_capture(self):
-        self.capture += 1
-        if self.capture >= CAPTURE_LIMIT:
-            self.lose_lock()
-            return False
-        return True
-
-    def pull_in_step(self, e, saturated):
-        self.filter(e, saturated, self.kp)
-        self.quiet = self.quiet + 1 if abs(e) <= QUIET_ERROR else 0
-        if not self.count_capture():
-            return
-        if self.quiet >= PULL_IN_QUIET:
-            self.pull_in_gear = False
-            if self.gain_override:
-                self.begin_lock()
+        band, trial, too_fast = self.band, self.trial, edges > SEARCH_TARGET
+        last_band, last_count = self.last_band, self.last_count
+        bit = 0b10000 >> trial
+        self.count, self.search_phase = 0, SETTLE
+        self.last_band, self.last_count = band, edges
+        if trial < 4:
+            self.band = (band & ~bit if too_fast else band) | bit >> 1
+            self.trial = trial + 1
+        elif trial == 4:
+            # one more trial on the far side of the last one
+            if too_fast:
+                self.band, self.trial = band - 1, 5
+            elif band != 31:
+                self.band, self.trial = band + 1, 5
             else:
-                self.state = TRIM_STATE
-                self.pair = self.pair_cycle = 0
-                self.trim_sum = 0
+                self.end_search(band, edges)
+        elif distance(edges) < distance(last_count):
+            self.end_search(band, edges)
+        else:
+            self.end_search(last_band, last_count)
 
-    def trim_step(self, e, saturated):
-        if not self.count_capture():
+    def end_search(self, found, count):
+        if (found == 0 and count > SEARCH_TARGET) or (found == 31 and count < SEARCH_TARGET):
+            self.fail()
+        else:
+            self.enter_pull_in(found)
+
+    def enter_pull_in(self, band):
+        """Closed loop from fine 128 at the default gain, gear on."""
+        self.band, self.fine, self.integrator, self.residue = band, 128, MID, 0
+        self.kp_active = self.kp_default
+        self.gear = True
+        self.good = self.limit = 0
+        self.state = PULL_IN
+
+    #---------------------------------------------------------------------------
+    # gain trim
+    #---------------------------------------------------------------------------
+    def enter_trim(self, integrator):
+        rounded = (integrator >> FRAC) + (integrator >> (FRAC - 1) & 1)
+        self.state = TRIM_STATE
+        self.trim_code = min(rounded, 255)
+        self.pair = self.trim_cycle = self.count = self.trim_accumulator = 0
+
+    def trim_step(self, e, loop):
+        self.limit = (self.limit + 1) & 0xFFF
+        if self.count != 0:
+            self.divide_step(loop)
             return
-        cycle, pair = self.pair_cycle, self.pair
 
-        # readings of the edges where the code changed
-        if cycle == 2:
-            self.reading_start = e
-        elif cycle == 4:
-            self.reading_high = e
-        elif cycle == 6:
-            self.trim_sum += 2 * self.reading_high - self.reading_start - e
-
+        cycle, pair, accumulator = self.trim_cycle, self.pair, self.trim_accumulator
+        reading = {2: -e, 4: 2 * e, 6: -e}.get(cycle, 0)
+        self.trim_accumulator = accumulator + reading
         if cycle == 0:
-            self.trim_code = (self.integrator + (ONE >> 1)) >> FRAC
-            self.fine = min(max(self.trim_code + pair % 4, 0), 255)
-        elif cycle <= 2 * TRIM_HOLD:
-            step = TRIM_STEP if cycle <= TRIM_HOLD else -TRIM_STEP
-            self.fine = min(max(self.trim_code + step, 0), 255)
+            self.fine = clamp_code(self.trim_code + (pair & 3))
+        elif cycle in (1, 2):
+            self.fine = clamp_code(self.trim_code + TRIM_STEP)
+        elif cycle in (3, 4):
+            self.fine = clamp_code(self.trim_code - TRIM_STEP)
         else:
-            self.filter(e, saturated, self.kp)
+            self.held_loop(loop)
 
-        self.pair_cycle += 1
-        if self.pair_cycle < 1 + 2 * TRIM_HOLD + TRIM_CLOSED:
+        if cycle != PAIR_CYCLES - 1:
+            self.trim_cycle = cycle + 1
             return
-        self.pair_cycle = 0
-        self.pair += 1
-        if self.pair < TRIM_PAIRS:
+        self.trim_cycle, self.pair = 0, (pair + 1) & 0xF
+        if pair != TRIM_PAIRS - 1:
             return
-
-        if not TRIM_SUM_LOW <= self.trim_sum <= TRIM_SUM_HIGH:
+        self.trim_sum = accumulator
+        if not TRIM_SUM_LOW <= accumulator <= TRIM_SUM_HIGH:
             self.fail()
             return
-        self.kp = (TRIM_NUMERATOR + self.trim_sum // 2) // self.trim_sum
-        self.begin_lock()
+        self.quotient, self.remainder, self.count = 2 * TRIM_NUMERATOR + accumulator, 0, 1
 
-    def begin_lock(self):
-        self.state = LOCK
-        self.quiet = 0
+    def divide_step(self, loop):
+        """Restoring division, one quotient bit a cycle: Kp = round(TRIM_NUMERATOR / S)."""
+        divisor = (self.trim_accumulator << 1) & 0x7FF
+        partial = self.remainder << 1 | self.quotient >> 16 & 1
+        bit = int(partial >= divisor)
+        count = self.count
+        self.count += 1
+        self.quotient = (self.quotient << 1 | bit) & 0x1FFFF
+        self.remainder = (partial - divisor if bit else partial) & 0x7FF
+        self.held_loop(loop)
+        if count == DIVIDE_CYCLES:
+            self.kp_active = self.quotient & 0x1FFF
+            self.good = 0
+            self.state = LOCK
 
-    def lock_step(self, e, saturated):
-        self.filter(e, saturated, self.kp)
-        self.tick_hop()
-        self.quiet = self.quiet + 1 if abs(e) <= QUIET_ERROR else 0
-        if self.armed:
-            if self.check_loss(saturated):
-                return
-        elif not self.count_capture():
-            return
-        if self.quiet < LOCK_QUIET:
-            return
-
-        n = self.n_index
-        self.tables[n] = (self.band, self.integrator >> TABLE_SHIFT)
+    #---------------------------------------------------------------------------
+    # lock, hops and tracking
+    #---------------------------------------------------------------------------
+    def store(self, integrator):
+        n = self.current
+        self.table_band[n] = self.band
+        self.table_integrator[n] = integrator >> TABLE_SHIFT
+        self.table_kp[n] = self.kp_active
         self.stale[n] = False
-        self.kp_trimmed[n] = self.kp
-        self.losses[n] = 0
-        self.armed = True
-        self.refresh = 0
-        self.saturated_run = 0
-        if self.calibrating and n < 3:
-            self.begin_search(n + 1)
-            return
-        if self.calibrating:
-            self.calibrating = False
+        self.lost_once = False
+        if not self.calibration_done and n != 3:
+            self.enter_search_at(n + 1)
+        elif not self.calibration_done:
             self.calibration_done = True
-            if self.freq_pending is None:
-                self.freq_pending = self.freq
-        self.state, self.locked = RUN, True
-        self.sel = self.freq >> 2
-        self.take_pending()
+            self.start_hop(self.target)
+        else:
+            self.enter_track()
 
-    #---------------------------------------------------------------------------
-    # locked: refresh, hops and loss of lock
-    #---------------------------------------------------------------------------
-    def run_step(self, e, saturated):
-        if self.hop_target is not None:
-            self.load_hop()
-            return
-        self.filter(e, saturated, self.kp)
-        self.tick_hop()
-        if self.check_loss(saturated):
-            return
-
-        self.refresh += 1
-        if self.refresh >= REFRESH_CYCLES:
-            self.refresh = 0
-            self.refresh_tables()
-        self.take_pending()
-
-    def refresh_tables(self):
-        n = self.n_index
-        value = self.integrator >> TABLE_SHIFT
-        drift = value - self.tables[n][1]
-        self.tables[n] = (self.band, value)
-        for m in range(4):
-            if m == n or self.tables[m] is None or self.stale[m]:
-                continue
-            band, moved = self.tables[m][0], self.tables[m][1] + drift
-            if not STALE_MARGIN << 3 <= moved <= (255 - STALE_MARGIN) << 3:
-                self.stale[m] = True
-            else:
-                self.tables[m] = (band, moved)
-
-    def take_pending(self):
-        """Apply a pending FREQ write: sel alone at once, a new S as a hop."""
-        if self.freq_pending is None:
-            return
-        target, self.freq_pending = self.freq_pending, None
-        new_s, new_sel = target & 3, target >> 2
-        self.freq = target
-        if new_s == self.s:
-            self.sel = new_sel
-            return
-
-        # edge k: S and the larger ratio
-        self.s = new_s
-        self.sel = max(self.sel, new_sel)
-        if self.stale[new_s] or self.tables[new_s] is None:
-            self.begin_search(new_s)
-            return
-        self.hop_target = new_s
+    def start_hop(self, word):
+        """S moves at this edge, band and integrator at the next."""
+        n = word & 3
+        self.freq_applied, self.pending = word, False
+        self.s = self.current = n
+        self.locked = False
+        if self.stale[n]:
+            self.enter_search()
+        else:
+            self.sel = max(word >> 2, self.sel)
+            self.state = HOP
 
     def load_hop(self):
-        """edge k+1: band and integrator of the new N."""
-        n, self.hop_target = self.hop_target, None
-        self.n_index = n
-        self.band = self.tables[n][0]
-        self.integrator = self.tables[n][1] << TABLE_SHIFT
+        n = self.current
+        self.band = self.table_band[n]
+        self.integrator = self.table_integrator[n] << TABLE_SHIFT
+        self.fine = self.table_integrator[n] >> 3
         self.residue = 0
-        self.fine = self.integrator >> FRAC
-        if self.kp_trimmed[n] is not None:
-            self.kp = self.kp_trimmed[n]
-        self.gear = self.mask = HOP_CYCLES
-        self.locked = False
-        self.saturated_run = 0
-        self.begin_lock()
+        self.kp_active = self.table_kp[n]
+        self.gear = True
+        self.count = self.limit = self.good = 0
+        self.state = RELOCK
 
-    def tick_hop(self):
-        if self.gear > 0:
-            self.gear -= 1
-        if self.mask > 0:
-            self.mask -= 1
+    def track_step(self, loop, lost, integrator):
+        self.closed_loop(loop)
+        count = self.count
+        self.count = (count + 1) & 0xFFF
+        if count & 0xFF == 0xFF:
+            self.refresh(integrator >> TABLE_SHIFT)
+        if self.pending and not lost:
+            if self.freq_pending & 3 != self.freq_applied & 3:
+                self.start_hop(self.freq_pending)
+            else:
+                self.sel = self.freq_pending >> 2
+                self.freq_applied, self.pending = self.freq_pending, False
 
-    def check_loss(self, saturated):
-        self.saturated_run = self.saturated_run + 1 if saturated and self.mask == 0 else 0
-        whole = self.integrator >> FRAC
-        if self.saturated_run >= SATURATED_LIMIT or whole < RAIL_MARGIN or whole > 255 - RAIL_MARGIN:
-            self.lose_lock()
-            return True
-        return False
+    def refresh(self, value):
+        """Every other entry moves by the drift of the current one since its last refresh."""
+        n = self.current
+        drift = value - self.table_integrator[n]
+        self.table_integrator[n] = value
+        for m in range(4):
+            if m == n or self.stale[m]:
+                continue
+            moved = self.table_integrator[m] + drift
+            if not STALE_MARGIN << 3 <= moved <= ((256 - STALE_MARGIN) << 3) - 1:
+                self.stale[m] = True
+            else:
+                self.table_integrator[m] = moved
 
-    def lose_lock(self):
-        self.lost_lock = True
-        self.locked = False
-        n = self.n_index
-        self.losses[n] += 1
-        if self.losses[n] >= 2:
-            self.fail()
-            return
-        self.begin_search(n)
+    #---------------------------------------------------------------------------
+    # sequencer steps
+    #---------------------------------------------------------------------------
+    def enter_wait(self):
+        self.state, self.current, self.s, self.sel, self.count = WAIT, 0, 0, STOP_SEL, 0
+        self.integrator, self.residue, self.band, self.fine = MID, 0, 16, 128
+
+    def enter_search(self):
+        """The tile stops at this edge; the band first moves at the next."""
+        self.state, self.search_phase = SEARCH, START
+        self.sel, self.locked, self.gear, self.count = STOP_SEL, False, False, 0
+
+    def enter_search_at(self, n):
+        self.enter_search()
+        self.current = self.s = n
+
+    def enter_track(self):
+        self.state, self.locked, self.sel, self.count = TRACK, True, self.freq_applied >> 2, 0
 
     def fail(self):
         self.state = FAILED
-        self.pull_in_gear = False
         self.calibration_failed = True
-        self.locked = self.armed = False
-        self.band, self.fine, self.sel = 0, 0, STOP_SEL
-        self.gear = self.mask = 0
+        self.locked, self.sel, self.band, self.fine, self.gear = False, STOP_SEL, 0, 0, False
+
+    #---------------------------------------------------------------------------
+    # register writes
+    #---------------------------------------------------------------------------
+    def take_writes(self, state):
+        calibrated = self.calibrated_mode
+        for address, value in self.writes:
+            if address == CTRL:
+                self.take_ctrl(value & 0xF, state)
+            elif address == FREQ:
+                word = value & 0xF
+                if calibrated:
+                    self.freq_pending, self.pending = word, True
+                else:
+                    self.freq_applied, self.pending = word, False
+                    self.s = word & 3
+                    self.sel = word >> 2 if self.enabled else STOP_SEL
+            elif address == PRESET:
+                self.preset = value & 0x1FFF
+            elif address == GAIN:
+                self.gain = value & 0x3FFF
+            elif address == VTRIM:
+                self.vtrim = value & 0xF
+                if calibrated:
+                    self.calibration_done = self.calibration_failed = self.lost_once = False
+                    self.locked = self.gear = False
+                    self.kp_active = self.kp_default
+                    self.enter_wait()
+        self.writes = []
+
+    def take_ctrl(self, value, state):
+        self.ctrl = value
+        self.lost_lock = self.calibration_done = self.calibration_failed = self.lost_once = False
+        self.locked = self.gear = False
+        self.kp_active = self.kp_default
+        self.s = self.freq_applied & 3
+        if not value & CTRL_ENABLE:
+            self.state, self.sel = OFF, STOP_SEL
+        elif value & CTRL_OPEN_LOOP:
+            self.state, self.sel = OPEN, self.freq_applied >> 2
+        elif not value & CTRL_CALIBRATE:
+            self.state, self.sel = DIRECT, self.freq_applied >> 2
+            if state != DIRECT:
+                self.load_preset()
+        else:
+            self.enter_wait()
 
 
 #-------------------------------------------------------------------------------

@@ -39,8 +39,8 @@ def calibrate(parameters, first_n=12, seed=None):
     loop.run(1)
     controller.write(control.FREQ, freq_word(first_n))
     loop.run(CALIBRATION_LIMIT, until=lambda _: controller.state == control.FAILED
-             or (controller.state == control.RUN and controller.n_index == first_n - 12))
-    if controller.state != control.RUN or controller.n_index != first_n - 12:
+             or (controller.state == control.TRACK and controller.current == first_n - 12))
+    if controller.state != control.TRACK or controller.current != first_n - 12:
         raise ModelError(f"calibration ended in state {control.STATE_NAMES[controller.state]}")
     return loop, controller
 
@@ -49,9 +49,9 @@ def hop_to(loop, controller, n):
     """Hop to n and run until lock and HOP_WATCH cycles; the edge of the hop and the record."""
     loop.forget()
     controller.write(control.FREQ, freq_word(n))
-    loop.run(RELOCK_LIMIT, until=lambda _: controller.state == control.RUN and controller.s == n - 12
+    loop.run(RELOCK_LIMIT, until=lambda _: controller.state == control.TRACK and controller.s == n - 12
              and len(loop.history["s"]) >= HOP_WATCH)
-    if controller.state != control.RUN or controller.s != n - 12:
+    if controller.state != control.TRACK or controller.s != n - 12:
         raise ModelError(f"no lock after the hop to N = {n}")
     record = loop.record()
     return hop.hop_edge(record.s), record
@@ -84,7 +84,7 @@ def run(parameters, jitter_cycles=JITTER_CYCLES):
     ratio = 2.0 ** -(6 if controller.gain >> 13 & 1 else 5)
     figures = {}
     for n in range(12, 16):
-        a = controller.kp_trimmed[n - 12] / 1024 * true_gain(p, controller, n)
+        a = controller.table_kp[n - 12] / 1024 * true_gain(p, controller, n)
         bandwidth, peaking = analysis.bandwidth_peaking(a, ratio, p.fref_hz)
         figures[n] = {"a": a, "bandwidth_hz": bandwidth, "peaking_db": peaking}
 
@@ -95,7 +95,7 @@ def run(parameters, jitter_cycles=JITTER_CYCLES):
     loop.forget()
     loop.run(jitter_cycles)
     locked = loop.record()
-    if np.any(locked.state != control.RUN):
+    if np.any(locked.state != control.TRACK):
         raise ModelError("the loop left lock during the jitter run")
     offsets = locked.offsets()
     deterministic = noise.deterministic_rms(offsets, p.fref_hz)
@@ -115,7 +115,7 @@ def run(parameters, jitter_cycles=JITTER_CYCLES):
         "bandwidth_max_mhz":       float(max(bandwidths)) / 1e6,
         "peaking_db":              float(max(f["peaking_db"] for f in figures.values())),
         "loop_gain_a":             {n: float(f["a"]) for n, f in figures.items()},
-        "kp_trimmed":              {n: controller.kp_trimmed[n - 12] for n in range(12, 16)},
+        "kp_trimmed":              {n: controller.table_kp[n - 12] for n in range(12, 16)},
         "hop_settle_us":           float(max(settle_up, settle_down)) * 1e6,
         "hop_settle_up_us":        float(settle_up) * 1e6,
         "hop_settle_down_us":      float(settle_down) * 1e6,

@@ -62,11 +62,17 @@ def direct(p, band, fine, kp_code, n=15, ki_select=0, sigma_delta=True, start_of
 
 
 def pull_in(p, n, error, seed=None):
-    """Controller entering pull-in at n, with the DCO at fine 128 off N fref by error."""
+    """Controller entering pull-in at n, with the DCO at fine 128 off N fref by error.
+
+    Calibration is marked done, as after a loss of lock, so that the lock
+    returns to the locked state and not to the search of the next N.
+    """
     controller = Controller()
     controller.ctrl = control.CTRL_ENABLE | control.CTRL_CALIBRATE
+    controller.calibration_done = True
     band, _ = preset_codes(p, n)
-    controller.begin_pull_in(n - 12, band)
+    controller.current = controller.s = n - 12
+    controller.enter_pull_in(band)
     offset = n * FREF * (1 + error) / dco_frequency(p, band, 128.0) - 1
     loop = Loop(p, controller, frequency_offset=offset, seed=seed)
     return loop, controller, offset
@@ -360,12 +366,12 @@ def test_deterministic_rms_inside_the_band():
 def test_trim_lands_the_gain(factor):
     p = scaled_gain(factor)
     loop, controller, offset = pull_in(p, 15, 0.0, seed=3)
-    loop.run(control.CAPTURE_LIMIT, until=lambda _: controller.state in (control.RUN, control.FAILED))
-    assert controller.state == control.RUN
+    loop.run(control.CAPTURE_LIMIT, until=lambda _: controller.state in (control.TRACK, control.FAILED))
+    assert controller.state == control.TRACK
     band, value = controller.tables[3]
     g = loop_gain_g(p, 15, band, value / 8) * (1 + offset)
     assert controller.trim_sum == pytest.approx(256 * g, rel=0.15, abs=0)
-    a = controller.kp_trimmed[3] / 1024 * g
+    a = controller.table_kp[3] / 1024 * g
     assert a == pytest.approx(0.19, rel=0.15, abs=0)
     bandwidth, peaking = analysis.bandwidth_peaking(a, 1 / 32)
     assert 1.5e6 <= bandwidth <= 2.5e6 and peaking <= 1.5
@@ -376,8 +382,8 @@ def test_trim_lands_the_gain(factor):
 def test_pull_in_reaches_lock(n, error):
     p = parameters()
     loop, controller, _ = pull_in(p, n, error)
-    loop.run(control.CAPTURE_LIMIT + 10, until=lambda _: controller.state in (control.RUN, control.FAILED))
-    assert controller.state == control.RUN and controller.locked
+    loop.run(control.CAPTURE_LIMIT + 10, until=lambda _: controller.state in (control.TRACK, control.FAILED))
+    assert controller.state == control.TRACK and controller.locked
     assert not controller.lost_lock
     assert 2 * 8 <= controller.tables[n - 12][1] >> 3 <= 255 - 16
     # the code moved the right way, against the error
@@ -392,7 +398,7 @@ def test_calibration_finds_the_nearest_band_at_every_n():
         errors = [abs(dco_frequency(p, band, 128.0) / (n * FREF) - 1) for band in range(32)]
         chosen = controller.tables[n - 12][0]
         assert errors[chosen] <= min(errors) + 0.004
-        assert controller.kp_trimmed[n - 12] is not None
+        assert controller.table_kp[n - 12] is not None
 
 
 def test_calibration_fails_where_no_band_reaches():
@@ -419,7 +425,7 @@ def test_loss_of_lock_searches_again():
     loop.frequency_offset = 0.03
     loop.run(200, until=lambda _: controller.state == control.SEARCH)
     assert controller.lost_lock and controller.sel == 3
-    loop.run(40000, until=lambda _: controller.state == control.RUN)
+    loop.run(40000, until=lambda _: controller.state == control.TRACK)
     assert controller.locked and not controller.calibration_failed
     assert controller.tables[3][0] < band
     assert controller.sel == 0
@@ -438,7 +444,7 @@ def test_second_loss_at_one_n_fails():
     controller.write(control.CTRL, control.CTRL_ENABLE | control.CTRL_CALIBRATE)
     loop.run(60000, until=lambda _: controller.state == control.FAILED)
     assert controller.calibration_failed and controller.lost_lock
-    assert controller.losses[0] == 2 and controller.tables[0] is None
+    assert controller.lost_once and controller.tables[0] == (0, 0)
 
 
 def test_refresh_moves_every_entry_by_the_drift():
@@ -456,7 +462,7 @@ def test_refresh_moves_every_entry_by_the_drift():
 def test_entry_near_a_rail_goes_stale_and_its_hop_searches():
     p = parameters()
     loop, controller = run.calibrate(p, first_n=15)
-    controller.tables[0] = (controller.tables[0][0], 17 << 3)
+    controller.table_integrator[0] = 17 << 3
     loop.frequency_offset = 0.001
     loop.run(control.REFRESH_CYCLES * 2 + 10)
     assert controller.stale[0] and controller.tables[0][1] == 17 << 3
@@ -477,7 +483,7 @@ def test_last_pending_freq_wins():
     loop.run(10)
     assert controller.read(control.STATUS) >> 2 & 1
     controller.write(control.FREQ, 1 << 2 | 2)
-    loop.run(80000, until=lambda _: controller.state == control.RUN and controller.n_index == 2)
+    loop.run(80000, until=lambda _: controller.state == control.TRACK and controller.current == 2)
     assert controller.locked and controller.calibration_done
     assert (controller.s, controller.sel) == (2, 1)
 
@@ -520,7 +526,9 @@ def test_hop_phase_step_from_reload_latency(old, new):
     controller.step(6, True, 0)
     loop = Loop(p, controller)
     loop.run(5)
-    loop.run(4, writes={0: [(control.FREQ, new - 12)], 1: [(control.PRESET, band_new << 8 | 100)]})
+    # In open loop S follows a FREQ write at its edge and the band a PRESET
+    # write one edge later, so both given at one edge lead S by one edge.
+    loop.run(4, writes={1: [(control.FREQ, new - 12), (control.PRESET, band_new << 8 | 100)]})
     loop.run(5)
     record = loop.record()
     edge = hop.hop_edge(record.s)
