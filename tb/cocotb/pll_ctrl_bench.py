@@ -1,0 +1,799 @@
+#-------------------------------------------------------------------------------
+# pll_ctrl_bench.py  Closed-loop cases of pll_ctrl around the loop model
+#-------------------------------------------------------------------------------
+import math
+import os
+import random
+import traceback
+from collections import deque
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from clockgen import logic_checks as checks
+from loopmodel import control
+from loopmodel.control import Controller, Outputs
+from loopmodel.parameters import Parameters, dco_frequency, dco_slope, loop_gain_g
+from plant import Plant, load_corner
+
+#-------------------------------------------------------------------------------
+# timing and limits
+#-------------------------------------------------------------------------------
+PERIOD_PS     = 25000
+SETTLE_PS     = 300         # register outputs and the TDC's sense flops after the edge
+EDGE_GUARD_PS = 2           # a div8 change this close to an edge is taken after it
+FREF_HZ       = 40e6
+
+CALIBRATION_LIMIT = 80000   # cycles, about 1.4 times a whole calibration
+HOP_LIMIT         = 2100
+RATE_MARGIN       = 0.005   # the locked loop's own ripple of a few fine codes
+BAND_RESOLUTION   = 0.004   # one count in 256
+GAIN_TOLERANCE    = 0.15
+STEP_TOLERANCE    = 2       # fine codes: sigma-delta carry and one integral step
+
+CASES = Path(os.environ.get("LOGIC_CASES", Path(__file__).resolve().parents[2] / "tests/cases"))
+THERMOMETER = [(1 << k) - 1 for k in range(13)]
+
+CTRL, FREQ, STATUS, PRESET, GAIN = 0, 1, 2, 3, 4
+TABLE0, VTRIM, TRIM = 5, 9, 10
+CALIBRATE = control.CTRL_ENABLE | control.CTRL_CALIBRATE
+
+RESET_OUTPUTS   = {"band": 16, "fine": 128, "s": 3, "sel": 3, "en_analog": 0, "locked": 0, "vtrim": 8}
+RESET_REGISTERS = {"CTRL": 0, "FREQ": 15, "STATUS": 0, "PRESET": 16 << 8 | 128, "GAIN": 696,
+                   "TABLE0": 0, "TABLE1": 0, "TABLE2": 0, "TABLE3": 0, "VTRIM": 8, "TRIM": 0}
+REGISTER_ADDRESSES = {"CTRL": CTRL, "FREQ": FREQ, "STATUS": STATUS, "PRESET": PRESET, "GAIN": GAIN,
+                      "TABLE0": 5, "TABLE1": 6, "TABLE2": 7, "TABLE3": 8, "VTRIM": VTRIM, "TRIM": TRIM}
+
+
+def word(n, sel):
+    return sel << 2 | (n - 12)
+
+
+def state_of(status):
+    return status >> 8 & 0xF
+
+
+def error_of(code, lead):
+    e, saturated = control.phase_error(code, lead)
+    return e, (2 * e if saturated else e)
+
+
+#-------------------------------------------------------------------------------
+# bench
+#-------------------------------------------------------------------------------
+class Bench:
+    """pll_ctrl in Verilator with the loop model's DCO, counters and TDC around it.
+
+    Each cycle runs in two halves. edge() waits for the rising edge, reads the
+    logic's outputs and STATUS and steps the model's copy of the logic for
+    comparison; finish() drives the next register write and the TDC sample of
+    this edge, advances the model by one reference cycle from the codes just
+    read and drives div8 at its modelled edge times. Cases act between the two.
+    """
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.plant = None
+        self.copy = Controller()
+        self.cycle = 0
+        self.open = False
+        self.bus_used = False
+        self.writes = deque()
+        self.taken = []
+        self.held = (6, True)
+        self.div8_level = 0
+        self.div8_at_edge = 0
+        self.late = []
+        self.out = Outputs(16, 128, 3, 3, False, False)
+        self.status = 0
+        self.edge_ps = 0
+        self.compared = 0
+        self.copy_faults = []
+        self.trace = []
+        self.trims = []
+        self.done_tables = None
+        self.words = [0b1111]
+        self.rate_faults = []
+        self.hooks = []
+        self.comparing = False
+
+    #---------------------------------------------------------------------------
+    # set-up
+    #---------------------------------------------------------------------------
+    async def power_on(self, parameters):
+        """Reset from unknown and a fresh plant at the corner."""
+        dut = self.dut
+        if self.open:
+            await self.finish()
+        self.plant = Plant(parameters)
+        self.comparing = False
+        dut.tdc_q.value = THERMOMETER[6]
+        dut.tdc_lead.value = 1
+        dut.div8.value = 0
+        dut.cfg_we.value = 0
+        dut.cfg_addr.value = STATUS
+        dut.cfg_wdata.value = 0
+        await self.edge()
+        await self.reset()
+        self.trace, self.trims, self.done_tables, self.hooks = [], [], None, []
+        self.rate_faults = []
+
+    async def reset(self):
+        """Assert rst_n between edges, at the read point, and release it before the falling edge."""
+        dut = self.dut
+        dut.rst_n.value = 0
+        await Timer(1, unit="ps")
+        outputs = {name: int(getattr(dut, name).value) for name in RESET_OUTPUTS}
+        registers = {}
+        for name, address in REGISTER_ADDRESSES.items():
+            registers[name] = await self.read(address)
+        await Timer(3000, unit="ps")
+        dut.rst_n.value = 1
+        self.copy.reset()
+        self.comparing = True
+        self.writes.clear()
+        self.taken = []
+        self.words = [0b1111]
+        self.out = Outputs(16, 128, 3, 3, False, False)
+        self.status = 0
+        return outputs, registers
+
+    async def read(self, address):
+        self.dut.cfg_addr.value = address
+        await Timer(1, unit="ps")
+        value = int(self.dut.cfg_rdata.value)
+        self.dut.cfg_addr.value = STATUS
+        self.bus_used = True
+        return value
+
+    def write(self, address, value):
+        self.writes.append((address, value))
+
+    #---------------------------------------------------------------------------
+    # one reference cycle
+    #---------------------------------------------------------------------------
+    async def edge(self):
+        dut = self.dut
+        await RisingEdge(dut.ref_clk)
+        self.edge_ps = get_sim_time(unit="ps")
+        await Timer(SETTLE_PS, unit="ps")
+        if self.bus_used:
+            dut.cfg_we.value = 0
+            dut.cfg_addr.value = STATUS
+            await Timer(1, unit="ps")
+            self.bus_used = False
+        out = Outputs(int(dut.band.value), int(dut.fine.value), int(dut.s.value), int(dut.sel.value),
+                      bool(int(dut.en_analog.value)), bool(int(dut.locked.value)))
+        status = int(dut.cfg_rdata.value)
+        previous = state_of(self.status)
+        self.out, self.status = out, status
+        self.cycle += 1
+        self.open = True
+
+        # the model's copy, on what the logic took at this edge
+        for address, value in self.taken:
+            self.copy.write(address, value)
+        self.taken = []
+        mine = self.copy.step(self.held[0], self.held[1], self.div8_at_edge)
+        self.compared += self.comparing
+        if self.comparing and (mine != out or self.copy.read(STATUS) != status) and len(self.copy_faults) < 5:
+            self.copy_faults.append(f"cycle {self.cycle}: logic {out} status {status:#x}, "
+                                    f"model {mine} status {self.copy.read(STATUS):#x}")
+
+        self.trace.append((self.cycle, out.band, out.fine, out.s, out.sel, out.locked, status,
+                           self.held[0], self.held[1]))
+        state = state_of(status)
+        if state != previous:
+            if previous == control.TRIM_STATE and state == control.LOCK:
+                kp = await self.read(GAIN) & 0x1FFF
+                self.trims.append((out.s, kp, await self.read(TRIM)))
+            for hook in self.hooks:
+                hook(self, previous, state)
+        if status >> 3 & 1 and self.done_tables is None:
+            self.done_tables = [await self.read(TABLE0 + n) for n in range(4)]
+        latest = self.words[-1]
+        if out.locked and out.s == latest & 3 and out.sel == latest >> 2:
+            self.words = [latest]
+
+    async def finish(self):
+        dut = self.dut
+        self.open = False
+        code, lead = self.plant.tdc()
+        dut.tdc_q.value = THERMOMETER[code]
+        dut.tdc_lead.value = int(lead)
+        self.held = (code, lead)
+        if self.writes:
+            address, value = self.writes.popleft()
+            dut.cfg_addr.value = address
+            dut.cfg_wdata.value = value
+            dut.cfg_we.value = 1
+            self.bus_used = True
+            self.taken = [(address, value)]
+            if address == FREQ:
+                self.words.append(value)
+        for level in self.late:
+            dut.div8.value = level
+            self.div8_level = level
+        self.late = []
+
+        toggles = self.plant.cycle(self.out)
+        tile = checks.tile_rate_hz(self.out.sel, self.plant.frequency_hz)
+        limit = checks.rate_limit_hz(self.words, FREF_HZ, RATE_MARGIN)
+        if tile > limit:
+            self.rate_faults.append((self.cycle, tile, limit))
+
+        last = self.edge_ps + PERIOD_PS - EDGE_GUARD_PS
+        for time_s, level in toggles:
+            at = self.edge_ps + round(time_s * 1e12)
+            if at >= last:
+                self.late.append(level)
+                continue
+            if at > get_sim_time(unit="ps"):
+                await Timer(at - get_sim_time(unit="ps"), unit="ps")
+            dut.div8.value = level
+            self.div8_level = level
+        self.div8_at_edge = self.div8_level
+
+    async def run(self, cycles, until=None):
+        """Up to cycles edges; True when until(bench) held at one of them."""
+        for _ in range(cycles):
+            if self.open:
+                await self.finish()
+            await self.edge()
+            if until is not None and until(self):
+                return True
+        return False
+
+    #---------------------------------------------------------------------------
+    # views
+    #---------------------------------------------------------------------------
+    @property
+    def state(self):
+        return state_of(self.status)
+
+    def flag(self, bit):
+        return bool(self.status >> bit & 1)
+
+    def column(self, index, start=0):
+        return [row[index] for row in self.trace[start:]]
+
+    def index_of(self, cycle):
+        return cycle - self.trace[0][0]
+
+    async def tables(self):
+        return [await self.read(TABLE0 + n) for n in range(4)]
+
+
+def locked_at(n, sel=None):
+    def test(bench):
+        out = bench.out
+        return (bench.state == control.TRACK and out.locked and out.s == n - 12
+                and (sel is None or out.sel == sel)) or bench.state == control.FAILED
+    return test
+
+
+def in_state(*states):
+    return lambda bench: bench.state in states
+
+
+#-------------------------------------------------------------------------------
+# judgements on a calibration
+#-------------------------------------------------------------------------------
+def nearest_bands(parameters, tables, offset=0.0):
+    """Whether each stored band is the nearest at mid code on the settled table."""
+    wrong = []
+    for n in range(12, 16):
+        errors = [dco_frequency(parameters, band, 128.0) * (1 + offset) / (n * FREF_HZ) - 1 for band in range(32)]
+        band = tables[n - 12] >> 11
+        if not checks.band_is_nearest(errors, band, BAND_RESOLUTION):
+            wrong.append(f"N = {n} band {band}")
+    return wrong
+
+
+def entries_text(tables):
+    return ", ".join(f"N{12 + n} band {entry >> 11} code {(entry & 0x7FF) / 8:.3f}" for n, entry in enumerate(tables))
+
+
+def calibration_verdict(bench, parameters, reached):
+    problems = []
+    if not reached or bench.state != control.TRACK:
+        problems.append(f"ended in state {control.STATE_NAMES[bench.state]}")
+    if not bench.flag(3) or bench.flag(4):
+        problems.append("calibration done not set or failed set")
+    tables = bench.done_tables
+    if tables is None:
+        problems.append("no tables at calibration done")
+    else:
+        problems += nearest_bands(parameters, tables, bench.plant.offset)
+        codes = [(entry & 0x7FF) >> 3 for entry in tables]
+        problems += [f"N = {12 + n} code {code} near a rail" for n, code in enumerate(codes) if not 16 <= code <= 239]
+    if bench.rate_faults:
+        cycle, tile, limit = bench.rate_faults[0]
+        problems.append(f"{len(bench.rate_faults)} cycles with clk_tile above its rate, first at cycle {cycle}: "
+                        f"{tile / 1e6:.1f} MHz against {limit / 1e6:.1f}")
+    return problems
+
+
+def gain_verdict(parameters, bench, fine_gain=1.0):
+    """a = Kp g of each N's trim, with g at its stored entry."""
+    problems, found = [], []
+    tables = bench.done_tables or [0] * 4
+    trims = {s: kp for s, kp, _ in bench.trims}
+    for n in range(12, 16):
+        if n - 12 not in trims:
+            problems.append(f"no trim at N = {n}")
+            continue
+        entry = tables[n - 12]
+        g = loop_gain_g(parameters, n, entry >> 11, (entry & 0x7FF) / 8) * fine_gain
+        error = checks.trimmed_gain_error(trims[n - 12], g)
+        found.append(f"{0.19 * (1 + error):.3f}")
+        if abs(error) > GAIN_TOLERANCE:
+            problems.append(f"N = {n}: a = {0.19 * (1 + error):.3f}")
+    return problems, "a = " + ", ".join(found)
+
+
+class Results:
+    def __init__(self):
+        self.items = []
+
+    def add(self, name, problems, detail=""):
+        passed = not problems
+        text = detail if passed else "; ".join(problems) + (f" ({detail})" if detail else "")
+        self.items.append((name, passed, text))
+        print(f"{'pass' if passed else 'FAIL'}  {name}: {text}", flush=True)
+
+
+#-------------------------------------------------------------------------------
+# scenarios
+#-------------------------------------------------------------------------------
+def corner(name):
+    return load_corner(CASES / f"logic_{name}.json")
+
+
+def scaled(parameters, factor):
+    """Every band's fine span and Kdco scaled about mid code."""
+    values = parameters.to_dict()
+    low, high = parameters.band_low_hz, parameters.band_high_hz
+    middle, span = (low + high) / 2, (high - low) * factor
+    values.update(band_low_hz=(middle - span / 2).tolist(), band_high_hz=(middle + span / 2).tolist(),
+                  kdco_hz=(parameters.kdco_hz * factor).tolist())
+    return Parameters.from_dict(values)
+
+
+def slowed(parameters, factor):
+    values = parameters.to_dict()
+    for name in ("band_low_hz", "band_high_hz", "kdco_hz"):
+        values[name] = (getattr(parameters, name) * factor).tolist()
+    return Parameters.from_dict(values)
+
+
+async def cold_start(bench, parameters, freq):
+    await bench.power_on(parameters)
+    bench.write(CTRL, CALIBRATE)
+    bench.write(FREQ, freq)
+    return await bench.run(CALIBRATION_LIMIT, until=locked_at(12 + (freq & 3), freq >> 2))
+
+
+async def hop(bench, n, sel):
+    """Hop to n; the edge at which S moved, or None, and whether the hop locked."""
+    start = len(bench.trace)
+    table = await bench.read(TABLE0 + n - 12)
+    bench.write(FREQ, word(n, sel))
+    reached = await bench.run(HOP_LIMIT, until=locked_at(n, sel))
+    s = bench.column(3, start)
+    k = checks.first_change(s)
+    return start, k, table, reached
+
+
+def hop_problems(bench, start, k, table, reached, n):
+    problems = []
+    if not reached or bench.state != control.TRACK:
+        return [f"no lock at N = {n} within {HOP_LIMIT} cycles"]
+    if k is None or k + 1 >= len(bench.trace) - start:
+        return ["S never changed"]
+    rows = bench.trace[start:]
+    band, fine = [row[1] for row in rows], [row[2] for row in rows]
+    if not checks.leads_by_one([row[3] for row in rows], band):
+        problems.append(f"band moved at edge {checks.first_change(band)} for S at edge {k}")
+    if band[k + 1] != table >> 11 or abs(fine[k + 1] - ((table & 0x7FF) >> 3)) > 1:
+        problems.append(f"band {band[k + 1]} fine {fine[k + 1]} loaded for entry {table >> 11}/{(table & 0x7FF) >> 3}")
+    errors = [abs(control.phase_error(row[7], row[8])[0]) for row in rows[k + 2:]]
+    if errors and max(errors) > 2:
+        problems.append(f"|e| reached {max(errors)} after the hop")
+    if bench.flag(1):
+        problems.append("lost lock")
+    return problems
+
+
+async def scenario_typical(bench, results, shared):
+    p = corner("tt")
+    reached = await cold_start(bench, p, word(12, 0))
+    shared["tables"] = bench.done_tables
+    results.add("cold start tt locks all four N and stores the tables, clk_tile within its rate",
+                calibration_verdict(bench, p, reached), entries_text(bench.done_tables or [0] * 4))
+
+    # clk_tile from reset to the first lock
+    results.add("clk_tile quiet from reset to the first lock (P5)",
+                [] if checks.quiet_until_lock(bench.column(4), bench.column(5)) else ["sel left 11 before lock"],
+                f"first lock at cycle {next((r[0] for r in bench.trace if r[5]), None)}")
+
+    # bias settling
+    rows = bench.trace
+    enabled = next(r[0] for r in rows if r[6] >> 8 & 0xF == control.WAIT)
+    searched = next(r[0] for r in rows if r[6] >> 8 & 0xF == control.SEARCH)
+    counted = (searched + 1 + control.SEARCH_SETTLE - enabled) * PERIOD_PS * 1e-12
+    residue = bench.plant.creep * math.exp(-counted / 30e-6)
+    problems = [] if counted >= 100e-6 else [f"first count {counted * 1e6:.1f} us after en_analog"]
+    problems += nearest_bands(p, bench.done_tables or [0] * 4)
+    results.add("bias settling over the first 100 us", problems,
+                f"first count window opens {counted * 1e6:.1f} us after en_analog with {residue * 100:.4f} % "
+                f"of the {bench.plant.creep * 100:.1f} % creep left; bands nearest on the settled table")
+
+    problems, detail = gain_verdict(p, bench)
+    shared["gain_typical"] = (problems, detail)
+
+    # TDC step
+    await bench.run(300)
+    kp = await bench.read(GAIN) & 0x1FFF
+    start = len(bench.trace) - 2
+    bench.plant.kick(0.3e-9)
+    await bench.run(40)
+    rows = bench.trace[start:]
+    fine = [r[2] for r in rows]
+    used = [error_of(r[7], r[8]) for r in rows]
+    first = next((k for k, (e, _) in enumerate(used) if abs(e) == 6), None)
+    problems, detail = [], ""
+    if first is None or first < 2:
+        problems.append("no saturated reading after the step")
+    else:
+        expected = -kp * (used[first][1] - used[first - 1][1]) / 1024
+        before = fine[first - 1] - fine[first - 2]
+        answer = fine[first] - fine[first - 1]
+        if abs(before) > STEP_TOLERANCE:
+            problems.append(f"fine moved by {before} at the edge of the sample")
+        if abs(answer - expected) > STEP_TOLERANCE:
+            problems.append(f"fine moved by {answer} one edge later, {expected:.1f} expected")
+        detail = (f"a 0.3 ns reference step saturates the sample; fine moved {before} at the edge that "
+                  f"took the sample and {answer} at the next ({expected:.1f} expected)")
+    results.add("TDC step answered exactly one cycle later (R4)", problems, detail)
+    await bench.run(400)
+
+    # hops 12 to 15 and back
+    problems = []
+    for n in (15, 12):
+        start, k, table, reached = await hop(bench, n, 0)
+        problems += [f"to {n}: {text}" for text in hop_problems(bench, start, k, table, reached, n)]
+        await bench.run(300)
+    results.add("hop 12 to 15 and back, S one edge before band and fine (R3)", problems,
+                "S at edge k, band and fine from the entry at k+1, |e| <= 2 after, no loss")
+
+    # temperature drift, then a hop
+    before = await bench.tables()
+    ramp = 4096
+    for k in range(0, ramp, 64):
+        bench.plant.offset = 0.004 * (k + 64) / ramp
+        await bench.run(64)
+    await bench.run(1024)
+    after = await bench.tables()
+    moved = [(a & 0x7FF) - (b & 0x7FF) for a, b in zip(after, before)]
+    entry = before[0]
+    slope = dco_slope(p, entry >> 11, (entry & 0x7FF) / 8)
+    expected = -0.004 * 12 * FREF_HZ / slope * 8
+    problems = []
+    if moved != [moved[0]] * 4:
+        problems.append(f"entries moved by {moved}")
+    if not abs(moved[0] - expected) <= 0.3 * abs(expected):
+        problems.append(f"entry of N = 12 moved by {moved[0] / 8:.2f} codes, {expected / 8:.2f} expected")
+    start, k, table, reached = await hop(bench, 15, 0)
+    problems += hop_problems(bench, start, k, table, reached, 15)
+    await bench.run(64)
+    settled = sum(bench.column(2, len(bench.trace) - 64)) / 64
+    if abs(settled - ((table & 0x7FF) / 8)) > 2:
+        problems.append(f"loop settled at {settled:.1f} against the entry's {(table & 0x7FF) / 8:.1f}")
+    results.add("temperature drift after calibration, then a hop", problems,
+                f"0.4 % drift moved every entry by {moved[0] / 8:.2f} codes; the hop to 15 loaded "
+                f"{(table & 0x7FF) / 8:.2f} against {(before[3] & 0x7FF) / 8:.2f} before the drift and settled "
+                f"at {settled:.2f}")
+
+    # loss of lock at /1 and N = 15, then a second loss
+    await bench.run(300)
+    start = len(bench.trace)
+    faults = len(bench.rate_faults)
+    bench.plant.offset = 0.004 - 0.03
+
+    def hold_fine(bench, previous, state):
+        if state == control.PULL_IN:
+            bench.plant.set_fine_gain(0.0)
+            bench.plant.offset += 0.01
+    bench.hooks.append(hold_fine)
+    await bench.run(200, until=lambda b: b.flag(1))
+    rows = bench.trace[start:]
+    lost = next((k for k, r in enumerate(rows) if r[6] >> 1 & 1), None)
+    problems = []
+    if lost is None:
+        problems.append("no loss of lock")
+    else:
+        await bench.run(50)
+        rows = bench.trace[start:]
+        band = [r[1] for r in rows]
+        moved = checks.first_change(band, lost)
+        if rows[lost][4] != 3:
+            problems.append(f"sel {rows[lost][4]} at the loss")
+        if moved is None or moved <= lost or any(r[4] != 3 for r in rows[lost:moved + 1]):
+            problems.append(f"band moved at {moved} for the loss at {lost} with the tile not stopped")
+    search = bench.trace[start:]
+    results.add("loss of lock at /1 and N = 15 stops clk_tile before the first band change (R5)",
+                problems + ([f"{len(bench.rate_faults) - faults} cycles above the tile rate"]
+                            if len(bench.rate_faults) > faults else []),
+                f"loss at edge {lost} after the 3 % step, sel 11 at that edge, band first moved at edge "
+                f"{checks.first_change([r[1] for r in search], lost or 0)}")
+
+    pulled = len(bench.trace)
+    await bench.run(20000, until=in_state(control.FAILED))
+    rows = bench.trace[pulled:]
+    entered = next((r[0] for r in rows if r[6] >> 8 & 0xF == control.PULL_IN), None)
+    problems = []
+    if bench.state != control.FAILED or not bench.flag(4):
+        problems.append(f"state {control.STATE_NAMES[bench.state]} without calibration failed")
+    out = bench.out
+    if (out.band, out.fine, out.sel, out.en_analog) != (0, 0, 3, True):
+        problems.append(f"not parked: {out}")
+    failed_at = bench.cycle
+    if entered is None or failed_at - entered != control.CAPTURE_LIMIT:
+        problems.append(f"failed {None if entered is None else failed_at - entered} edges after the pull-in began")
+    results.add("a second loss at the same N fails calibration (R5)", problems,
+                f"the pull-in after the search ran out at its {control.CAPTURE_LIMIT}th edge; DCO parked")
+    bench.hooks = []
+
+
+async def scenario_corners(bench, results, shared):
+    for name, freq in (("ss", word(15, 1)), ("ff", word(13, 2))):
+        p = corner(name)
+        reached = await cold_start(bench, p, freq)
+        problems = calibration_verdict(bench, p, reached)
+        results.add(f"cold start {name} locks all four N and stores the tables, clk_tile within its rate",
+                    problems, entries_text(bench.done_tables or [0] * 4))
+        if name != "ss":
+            continue
+
+        # VTRIM write while locked
+        await bench.run(300)
+        bench.done_tables = None
+        bench.plant.offset = 0.0034
+        bench.write(VTRIM, 0b1001)
+        start = len(bench.trace)
+        await bench.run(3)
+        rows = bench.trace[start:]
+        restart = next((k for k, r in enumerate(rows) if r[6] >> 8 & 0xF == control.WAIT), None)
+        problems = []
+        if restart is None:
+            problems.append("no wait after the VTRIM write")
+        else:
+            row = rows[restart]
+            if (row[1], row[2], row[4], row[6] >> 3 & 1) != (16, 128, 3, 0):
+                problems.append(f"wait entered with band {row[1]} fine {row[2]} sel {row[4]} status {row[6]:#x}")
+        if int(bench.dut.vtrim.value) != 0b1001:
+            problems.append(f"vtrim reads {int(bench.dut.vtrim.value)}")
+        reached = await bench.run(CALIBRATION_LIMIT, until=locked_at(15, 1))
+        rows = bench.trace[start:]
+        searched = next((k for k, r in enumerate(rows) if r[6] >> 8 & 0xF == control.SEARCH), None)
+        if restart is not None and (searched is None or searched - restart != control.WAIT_CYCLES):
+            problems.append(f"search began {None if searched is None else searched - restart} edges after the wait")
+        problems += calibration_verdict(bench, p, reached)
+        results.add("a VTRIM write while enabled restarts calibration from the wait (P4)", problems,
+                    f"wait of {control.WAIT_CYCLES} edges, then {entries_text(bench.done_tables or [0] * 4)}")
+
+
+async def scenario_freq_writes(bench, results, shared):
+    p = corner("tt")
+    rng = random.Random(5)
+    plan = {}
+    last = word(14, 1)
+
+    def storm(bench, previous, state):
+        now = bench.cycle
+        if state == control.SEARCH:
+            for trial in range(6):
+                plan[now + 1 + control.SEARCH_SETTLE + control.SEARCH_WINDOW // 2 + trial * 2080] = None
+        elif state == control.TRIM_STATE:
+            for offset in (40, 41, 43):
+                plan[now + offset] = None
+    await bench.power_on(p)
+    bench.hooks.append(storm)
+    bench.write(CTRL, CALIBRATE)
+    written = []
+
+    def until(bench):
+        if bench.cycle in plan:
+            value = rng.randrange(16)
+            bench.write(FREQ, value)
+            written.append(value)
+        return bench.done_tables is not None or bench.state == control.FAILED
+    await bench.run(CALIBRATION_LIMIT, until=until)
+    tables = bench.done_tables
+    # The last write lands during the hop that ends calibration and waits for its lock.
+    bench.write(FREQ, last)
+    written.append(last)
+    reached = await bench.run(2 * HOP_LIMIT, until=locked_at(14, 1))
+    applied = await bench.read(FREQ)
+    problems = []
+    if tables != shared.get("tables"):
+        problems.append(f"tables {entries_text(tables or [0] * 4)} against {entries_text(shared.get('tables') or [0] * 4)}")
+    if not reached or applied != last or bench.flag(2):
+        problems.append(f"applied FREQ {applied:#x}, pending {bench.flag(2)}, last written {last:#x}")
+    results.add("FREQ written in each search trial, during trim and one and two cycles apart (R10)", problems,
+                f"{len(written)} writes; tables match the undisturbed run and the last write is applied")
+    bench.hooks = []
+
+
+async def scenario_pull_in(bench, results, shared):
+    p = corner("tt")
+    for error in (0.026, -0.026):
+        def start_off(bench, previous, state, error=error):
+            if state == control.SEARCH:
+                bench.plant.offset = 0.0
+            elif state == control.PULL_IN:
+                n = 12 + bench.out.s
+                bench.plant.offset = n * FREF_HZ * (1 + error) / dco_frequency(p, bench.out.band, 128.0) - 1
+        await bench.power_on(p)
+        bench.hooks.append(start_off)
+        bench.write(CTRL, CALIBRATE)
+        bench.write(FREQ, word(15, 0))
+        reached = await bench.run(CALIBRATION_LIMIT, until=locked_at(15, 0))
+        problems = [text for text in calibration_verdict(bench, p, reached) if "band" not in text]
+        if bench.flag(1):
+            problems.append("lost lock")
+        codes = [((entry & 0x7FF) / 8) for entry in bench.done_tables or [0] * 4]
+        problems += [f"N = {12 + n} code {code:.1f} on the wrong side" for n, code in enumerate(codes)
+                     if (code - 128) * error >= 0]
+        results.add(f"pull-in from {error * 100:+.1f} % at every N reaches lock (R2)", problems,
+                    "codes " + ", ".join(f"{code:.1f}" for code in codes))
+        bench.hooks = []
+
+
+async def scenario_trim(bench, results, shared):
+    p = corner("tt")
+    problems, detail = shared.get("gain_typical", (["no typical run"], ""))
+    results.add("trim at g lands a within 15 % (R6)", problems, detail)
+    for label, factor in (("g/sqrt(3)", 1 / math.sqrt(3)), ("sqrt(3) g", math.sqrt(3))):
+        q = scaled(p, factor)
+        reached = await cold_start(bench, q, word(15, 0))
+        problems = calibration_verdict(bench, q, reached)
+        gains, detail = gain_verdict(q, bench)
+        results.add(f"trim at {label} lands a within 15 % (R6)", problems + gains, detail)
+
+
+async def scenario_failures(bench, results, shared):
+    p = corner("tt")
+
+    # no band reaches N fref
+    await bench.power_on(slowed(p, 0.6))
+    bench.write(CTRL, CALIBRATE)
+    await bench.run(20000, until=in_state(control.FAILED))
+    out, problems = bench.out, []
+    states = {r[6] >> 8 & 0xF for r in bench.trace}
+    if bench.state != control.FAILED or not bench.flag(4):
+        problems.append(f"ended in {control.STATE_NAMES[bench.state]}")
+    if (out.band, out.fine, out.sel, out.en_analog) != (0, 0, 3, True):
+        problems.append(f"not parked: {out}")
+    if control.PULL_IN in states:
+        problems.append("a pull-in began")
+    results.add("a calibration that can't succeed fails with the DCO parked", problems,
+                f"failed at cycle {bench.cycle}, at the end of the N = 12 search")
+
+    # stuck TDC
+    await bench.power_on(p)
+    bench.plant.stuck = (12, True)
+    bench.write(CTRL, CALIBRATE)
+    await bench.run(40000, until=in_state(control.FAILED))
+    rows = bench.trace
+    problems = []
+    pulls = [r[0] for r, prior in zip(rows[1:], rows) if r[6] >> 8 & 0xF == control.PULL_IN
+             and prior[6] >> 8 & 0xF != control.PULL_IN]
+    ends = [r[0] for r, prior in zip(rows[1:], rows) if prior[6] >> 8 & 0xF == control.PULL_IN
+            and r[6] >> 8 & 0xF != control.PULL_IN]
+    if len(pulls) != 2 or [end - start for start, end in zip(pulls, ends)] != [control.CAPTURE_LIMIT] * 2:
+        problems.append(f"pull-ins at {pulls} ended at {ends}")
+    if bench.state != control.FAILED or not bench.flag(4) or not bench.flag(1):
+        problems.append(f"ended in {control.STATE_NAMES[bench.state]} with status {bench.status:#x}")
+    if (bench.out.band, bench.out.fine, bench.out.sel) != (0, 0, 3):
+        problems.append(f"not parked: {bench.out}")
+    results.add("a stuck TDC ends each pull-in at its time limit and fails calibration", problems,
+                f"two pull-ins of {control.CAPTURE_LIMIT} edges, the second fails the calibration")
+
+
+async def scenario_resets(bench, results, shared):
+    p = corner("tt")
+    failing = slowed(p, 0.6)
+    problems = []
+    await bench.power_on(p)
+
+    async def check_reset(code):
+        outputs, registers = await bench.reset()
+        wrong = checks.differences(outputs, RESET_OUTPUTS) + checks.differences(registers, RESET_REGISTERS)
+        if wrong:
+            problems.append(f"reset in {control.STATE_NAMES[code]}: {', '.join(wrong)} not at reset value")
+        bench.trace = []
+
+    async def calibrate(code):
+        bench.done_tables = None
+        bench.write(CTRL, CALIBRATE)
+        bench.write(FREQ, word(13, 1))
+        reached = await bench.run(CALIBRATION_LIMIT, until=locked_at(13, 1))
+        if not reached or not bench.flag(3) or bench.state != control.TRACK:
+            problems.append(f"no calibration after the reset in {control.STATE_NAMES[code]}")
+
+    async def reach(code, after):
+        if not await bench.run(CALIBRATION_LIMIT, until=in_state(code)):
+            problems.append(f"state {control.STATE_NAMES[code]} not reached")
+            return False
+        await bench.run(after, until=lambda b: b.state != code)
+        if bench.state != code:
+            problems.append(f"state {control.STATE_NAMES[code]} left before the reset")
+        return True
+
+    for code, mode, after in ((control.OFF, None, 0), (control.OPEN, 0b0101, 0), (control.DIRECT, 0b0001, 0)):
+        if mode is not None:
+            bench.write(CTRL, mode)
+            await reach(code, 20)
+        await check_reset(code)
+        await calibrate(code)
+    for code, after in ((control.WAIT, 100), (control.SEARCH, 1000), (control.PULL_IN, 3),
+                        (control.TRIM_STATE, 50), (control.LOCK, 10)):
+        bench.write(CTRL, CALIBRATE)
+        await reach(code, after)
+        await check_reset(code)
+        await calibrate(code)
+    for code in (control.HOP, control.RELOCK):
+        bench.write(CTRL, CALIBRATE)
+        bench.write(FREQ, word(12, 0))
+        await reach(code, 0)
+        await check_reset(code)
+        await calibrate(code)
+    await check_reset(control.TRACK)
+    await calibrate(control.TRACK)
+    bench.plant.set_parameters(failing)
+    bench.write(CTRL, CALIBRATE)
+    await reach(control.FAILED, 5)
+    await check_reset(control.FAILED)
+    bench.plant.set_parameters(p)
+    await calibrate(control.FAILED)
+    results.add("reset in every state returns the outputs to reset and the next calibration succeeds",
+                problems, "states 0 to 11, each followed by a whole calibration")
+
+
+SCENARIOS = [scenario_typical, scenario_corners, scenario_freq_writes, scenario_pull_in, scenario_trim,
+             scenario_failures, scenario_resets]
+
+
+#-------------------------------------------------------------------------------
+# test
+#-------------------------------------------------------------------------------
+@cocotb.test()
+async def closed_loop(dut):
+    cocotb.start_soon(Clock(dut.ref_clk, PERIOD_PS, unit="ps").start())
+    dut.rst_n.value = 1
+    bench, results, shared = Bench(dut), Results(), {}
+    only = os.environ.get("LOGIC_SCENARIOS")
+    for scenario in SCENARIOS:
+        if only and scenario.__name__ not in only.split(","):
+            continue
+        try:
+            await scenario(bench, results, shared)
+        except Exception as problem:
+            traceback.print_exc()
+            results.add(f"{scenario.__name__} ran to its end", [f"bench error: {problem!r}"])
+            bench.hooks = []
+
+    copy = [] if not bench.copy_faults else bench.copy_faults
+    results.add("model copy matches pll_ctrl code for code", copy,
+                f"band, fine, s, sel, locked, en_analog and STATUS over {bench.compared} edges")
+    lines, failures = checks.summary(results.items)
+    print(f"compared_edges = {bench.compared}", flush=True)
+    print(lines[-1], flush=True)
+    failed = [name for name, passed, _ in results.items if not passed]
+    if failed:
+        print("failing cases: " + "; ".join(failed), flush=True)
