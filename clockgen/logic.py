@@ -3,6 +3,7 @@
 #-------------------------------------------------------------------------------
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 
@@ -28,6 +29,21 @@ def simulate(sources, folder, name, plusargs=(), minutes=10):
             raise LogicError(f"{command[0]} exited with {done.returncode}: {done.stderr.strip()[-400:]}")
         output = done.stdout
     return output
+
+
+def closed_loop(script, folder, minutes=10):
+    """Run the Verilator and cocotb bench script in folder; returns its output text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, str(script), str(folder / "closed_loop")]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=60 * minutes)
+    except (OSError, subprocess.TimeoutExpired) as problem:
+        raise LogicError(f"the closed-loop bench did not run: {problem}") from problem
+    (folder / "closed_loop.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise LogicError(f"the closed-loop bench exited with {done.returncode}: {done.stderr.strip()[-400:]}")
+    return done.stdout
 
 
 def figure(text, name):

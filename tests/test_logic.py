@@ -144,3 +144,19 @@ def test_simulate_fails_when_the_tool_is_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(LogicError):
         logic.simulate([RTL], tmp_path, "missing")
+
+
+#-------------------------------------------------------------------------------
+# closed-loop bench runner
+#-------------------------------------------------------------------------------
+def test_closed_loop_fails_when_the_script_fails(tmp_path):
+    script = tmp_path / "broken.py"
+    script.write_text("import sys\nprint('failures = 0')\nsys.exit(1)\n")
+    with pytest.raises(LogicError):
+        logic.closed_loop(script, tmp_path)
+
+
+def test_closed_loop_returns_the_script_output(tmp_path):
+    script = tmp_path / "bench.py"
+    script.write_text("print('failures = 3')\n")
+    assert logic.figure(logic.closed_loop(script, tmp_path), "failures") == 3

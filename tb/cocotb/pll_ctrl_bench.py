@@ -33,6 +33,7 @@ RATE_MARGIN       = 0.005   # the locked loop's own ripple of a few fine codes
 BAND_RESOLUTION   = 0.004   # one count in 256
 GAIN_TOLERANCE    = 0.15
 STEP_TOLERANCE    = 2       # fine codes: sigma-delta carry and one integral step
+NO_BAND           = 0.45    # band table scale at which band 31 stays below 12 fref
 
 CASES = Path(os.environ.get("LOGIC_CASES", Path(__file__).resolve().parents[2] / "tests/cases"))
 THERMOMETER = [(1 << k) - 1 for k in range(13)]
@@ -617,7 +618,8 @@ async def scenario_freq_writes(bench, results, shared):
     # The last write lands during the hop that ends calibration and waits for its lock.
     bench.write(FREQ, last)
     written.append(last)
-    reached = await bench.run(2 * HOP_LIMIT, until=locked_at(14, 1))
+    settled = locked_at(14, 1)
+    reached = await bench.run(2 * HOP_LIMIT, until=lambda b: settled(b) and not b.flag(2))
     applied = await bench.read(FREQ)
     problems = []
     if tables != shared.get("tables"):
@@ -625,7 +627,8 @@ async def scenario_freq_writes(bench, results, shared):
     if not reached or applied != last or bench.flag(2):
         problems.append(f"applied FREQ {applied:#x}, pending {bench.flag(2)}, last written {last:#x}")
     results.add("FREQ written in each search trial, during trim and one and two cycles apart (R10)", problems,
-                f"{len(written)} writes; tables match the undisturbed run and the last write is applied")
+                f"{len(written)} writes; tables at calibration done {entries_text(tables or [0] * 4)}; "
+                f"FREQ reads {applied:#x} after the last write {last:#x}")
     bench.hooks = []
 
 
@@ -670,7 +673,7 @@ async def scenario_failures(bench, results, shared):
     p = corner("tt")
 
     # no band reaches N fref
-    await bench.power_on(slowed(p, 0.6))
+    await bench.power_on(slowed(p, NO_BAND))
     bench.write(CTRL, CALIBRATE)
     await bench.run(20000, until=in_state(control.FAILED))
     out, problems = bench.out, []
@@ -707,7 +710,7 @@ async def scenario_failures(bench, results, shared):
 
 async def scenario_resets(bench, results, shared):
     p = corner("tt")
-    failing = slowed(p, 0.6)
+    failing = slowed(p, NO_BAND)
     problems = []
     await bench.power_on(p)
 
