@@ -199,3 +199,18 @@ flop clocked by it kept a stale sign, and the tdc bench counted one output
 change too few. The capture is now clocked by a copy of ref delayed through
 two inverters, which works from any power-up state and still samples the
 div-side flop before the delayed reset clears it.
+
+20. Gain trim off by a fifth at the lowest loop gain
+---------------------------------------------------
+
+The trim spread the start phases of its 16 pairs with fine offsets of 0 to 3,
+which covers about one TDC code at g = 0.3 but only half a code at g/sqrt(3).
+The quantised readings then no longer averaged out: in the closed-loop logic
+bench (pll_ctrl in Verilator around the loop model, typical parameter set with
+the fine gain divided by the square root of 3, model) the trimmed a came out at
+0.240, 0.222, 0.159 and 0.226 for N = 12 to 15 against 0.19 +-15 %, and the
+ss parameter set at its own g gave 0.223 and 0.220 at N = 12 and 15. The
+offsets now run from -4 to +3 in the interleaved order -4, 1, -2, 3, 0, -3, 2,
+-1, so that the start phases cover a code at the lowest g and the closed
+cycles between pairs carry no trend into the sum. The same bench then gives a
+within 0.175 to 0.210 at g/sqrt(3), g and sqrt(3) g.

@@ -389,7 +389,7 @@ class Controller:
         reading = {2: -e, 4: 2 * e, 6: -e}.get(cycle, 0)
         self.trim_accumulator = accumulator + reading
         if cycle == 0:
-            self.fine = clamp_code(self.trim_code + (pair & 3))
+            self.fine = clamp_code(self.trim_code + (pair * 5 & 7) - 4)
         elif cycle in (1, 2):
             self.fine = clamp_code(self.trim_code + TRIM_STEP)
         elif cycle in (3, 4):

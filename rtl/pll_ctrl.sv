@@ -282,11 +282,17 @@ module pll_ctrl #(
       default: trim_reading = '0;
     endcase
 
+  // Start offsets of -4 to +3 in the order -4 1 -2 3 0 -3 2 -1 spread the
+  // start phases over a TDC code at the lowest g, and the interleaving keeps
+  // the closed cycles between pairs from carrying a trend into the sum.
+  logic [2:0] spread;
   logic [7:0] trim_forced;
+
+  assign spread = pair[2:0] * 3'd5;
 
   always_comb
     case (step)
-      4'd0:       trim_forced = clamp_code(10'(trim_code) + 10'(pair[1:0]));
+      4'd0:       trim_forced = clamp_code(10'(trim_code) + 10'(spread) - 10'd4);
       4'd1, 4'd2: trim_forced = clamp_code(10'(trim_code) + 10'(TRIM_STEP));
       default:    trim_forced = clamp_code(10'(trim_code) - 10'(TRIM_STEP));
     endcase
