@@ -209,7 +209,8 @@ The quantised readings then no longer averaged out: in the closed-loop logic
 bench (pll_ctrl in Verilator around the loop model, typical parameter set with
 the fine gain divided by the square root of 3, model) the trimmed a came out at
 0.240, 0.222, 0.159 and 0.226 for N = 12 to 15 against 0.19 +-15 %, and the
-ss parameter set at its own g gave 0.223 and 0.220 at N = 12 and 15. The
+loop model's copy of the logic on the ss parameter set gave 0.223 and 0.220 at
+N = 12 and 15. The
 offsets now run from -4 to +3 in the interleaved order -4, 1, -2, 3, 0, -3, 2,
 -1, so that the start phases cover a code at the lowest g and the closed
 cycles between pairs carry no trend into the sum. The same bench then gives a

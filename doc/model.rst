@@ -234,53 +234,64 @@ As a check, the same set run in the time-step model with its random frequency
 noise switched on (seeds 11 and 12, 16384 locked cycles at N = 15) gives 9.1
 and 8.7 ps over the same band.
 
-6. Choices where the logic's description leaves room
-----------------------------------------------------
+6. The copy of pll_ctrl
+-----------------------
 
-The copy of pll_ctrl takes these readings of the loop control document. The
-logic and the model must agree on each of them before they are compared code
-for code. loopmodel.control.replay runs the copy on rows of TDC thermometer,
-lead, div8 and register writes, which is the form a shared case takes.
+loopmodel/control.py updates every register of pll_ctrl at each rising edge
+from the values that the registers held before the edge, in the order of the
+logic's sequencer, with the loss of lock and the register writes last, so that
+its outputs and STATUS equal the logic's code for code. The closed-loop logic
+bench steps it beside pll_ctrl in Verilator on the same TDC samples, div8
+levels and register writes, and compares band, fine, S, sel, locked,
+en_analog and STATUS at every edge of all its cases (loop control document,
+section 8). loopmodel.control.replay runs the copy on rows of TDC thermometer,
+lead, div8 and register writes.
 
-.. list-table:: Table 4. Readings of the loop control document
+The model was written before the logic was finished, and its earlier readings
+of the loop control document differed from the logic in the points of Table
+4. Each now follows the logic.
+
+.. list-table:: Table 4. Points where the copy now follows the logic
    :header-rows: 1
 
    * - point
-     - reading in the model
-   * - band counted after the five search bits
-     - the band on the far side of the target from the last trial: the band
-       below when its count exceeded 256, else the band above; ties keep the
-       last trial
+     - earlier reading in the model
+     - the logic, and the copy now
+   * - pull-in
+     - trim after 16 small readings with the gear on
+     - 16 small readings with the gear on, then 64 with it off, then the trim
    * - locked code c0 of the trim
-     - the rounded integrator, taken again at the start of every pair
-   * - trim readings
-     - the samples of the edges where the code goes to c0 + D, to c0 - D and
-       back to the closed loop, each read one edge later; S sums
-       2 B - A - C over the pairs
-   * - failed trim
-     - fails the calibration and parks the DCO, as a failed search does
-   * - Kp after a hop
-     - the trimmed Kp of the new N
-   * - table store
-     - the integrator truncated to 8.3 bits, loaded back with a zero fraction
-       below
-   * - fine at the hop's load edge
-     - the integer part of the loaded value, with the sigma-delta cleared
-   * - lock after a hop
-     - declared again after 64 cycles with abs(e) <= 2, when the entry is
-       stored
-   * - sel at lock
-     - the select of the applied FREQ at every lock, so clk_tile runs again
-       after the search that follows a loss of lock
+     - the rounded integrator, taken again at each pair
+     - the rounded integrator at the edge that enters the trim
+   * - integrator through the trim
+     - the filter ran in the closed cycles of each pair
+     - held from the trim's first edge to the end of its division
+   * - start offsets of the pairs
+     - 0 to 3
+     - -4 to +3 in the order -4, 1, -2, 3, 0, -3, 2, -1
+   * - Kp from the trim sum
+     - at the edge of the last pair
+     - a restoring division over 17 edges, then the lock step
+   * - time limits
+     - 2048 cycles for pull-in, trim and lock step together, none after a hop
+     - the same, and 2048 edges for a hop's relock
+   * - table refresh
+     - every 256 cycles from the lock, stale above entry 1912
+     - every 256 edges of the locked state, stale below 128 or above 1919
+       in 8.3 bits
    * - end of calibration
-     - the FREQ value (pending or applied) is taken as a pending hop once N =
-       15 has locked
-   * - direct mode
-     - no lock detection, Kp and Ki as in GAIN with gain override, else the
-       default Kp and Ki = Kp/32
+     - the FREQ value taken as a pending hop after N = 15 locked
+     - a hop to the FREQ target starts at the lock edge of N = 15, even when
+       that N is 15
+   * - lock after a hop
+     - stored the entry again
+     - the relock declares lock at 64 small readings and stores nothing
    * - register writes
-     - taken at the edge they are given for, and seen by the sequencer one
-       edge later
+     - taken at their edge and seen by the sequencer one edge later
+     - act at the edge that takes them, over the sequencer's own updates
+   * - state codes
+     - ten, with one code for the locked state
+     - the logic's twelve of the loop control document, Table 4
 
 7. What the model leaves out
 ----------------------------

@@ -633,9 +633,10 @@ async def scenario_freq_writes(bench, results, shared):
 
 
 async def scenario_pull_in(bench, results, shared):
-    p = corner("tt")
-    for error in (0.026, -0.026):
-        def start_off(bench, previous, state, error=error):
+    for name, error in ((name, error) for name in ("tt", "ss", "ff") for error in (0.026, -0.026)):
+        p = corner(name)
+
+        def start_off(bench, previous, state, error=error, p=p):
             if state == control.SEARCH:
                 bench.plant.offset = 0.0
             elif state == control.PULL_IN:
@@ -652,7 +653,7 @@ async def scenario_pull_in(bench, results, shared):
         codes = [((entry & 0x7FF) / 8) for entry in bench.done_tables or [0] * 4]
         problems += [f"N = {12 + n} code {code:.1f} on the wrong side" for n, code in enumerate(codes)
                      if (code - 128) * error >= 0]
-        results.add(f"pull-in from {error * 100:+.1f} % at every N reaches lock (R2)", problems,
+        results.add(f"pull-in from {error * 100:+.1f} % at every N reaches lock at {name} (R2)", problems,
                     "codes " + ", ".join(f"{code:.1f}" for code in codes))
         bench.hooks = []
 
@@ -674,6 +675,7 @@ async def scenario_failures(bench, results, shared):
 
     # no band reaches N fref
     await bench.power_on(slowed(p, NO_BAND))
+    began = bench.cycle
     bench.write(CTRL, CALIBRATE)
     await bench.run(20000, until=in_state(control.FAILED))
     out, problems = bench.out, []
@@ -685,7 +687,7 @@ async def scenario_failures(bench, results, shared):
     if control.PULL_IN in states:
         problems.append("a pull-in began")
     results.add("a calibration that can't succeed fails with the DCO parked", problems,
-                f"failed at cycle {bench.cycle}, at the end of the N = 12 search")
+                f"failed {bench.cycle - began} edges after the CTRL write, at the end of the N = 12 search")
 
     # stuck TDC
     await bench.power_on(p)
