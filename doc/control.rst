@@ -321,8 +321,9 @@ Table 4 gives the state codes that STATUS bits 11:8 read.
 8. Verification
 ---------------
 
-The tests of the logic run in Icarus and are listed in Table 5. None of them
-involves a transistor.
+The logic is tested in Icarus on a crude loop, and in a closed-loop bench that
+runs pll_ctrl in Verilator around the loop model. None of them involves a
+transistor. Table 5 lists the Icarus tests.
 
 .. list-table:: Table 5. Tests of the logic
    :header-rows: 1
@@ -362,3 +363,88 @@ involves a transistor.
    * - time limit
      - a DCO without fine range: two pull-ins reach their time limit and fail
        the calibration with the DCO parked
+
+The closed-loop bench (tb/cocotb, run by the logic bench of the sign-off
+configuration) drives pll_ctrl from Python through cocotb. At each rising edge
+of ref_clk it reads band, fine, S, sel, en_analog and STATUS, advances the loop
+model's DCO, counters with their reload latency, TDC and sign detector by one
+reference cycle from those codes, and drives tdc_q and tdc_lead 0.3 ns after
+the edge and div8 at its modelled edge times on a 1 ps grid, so the
+synchroniser sees real edges. The model's DCO starts 0.3 % slow when
+en_analog rises and settles with a time constant of 30 us, as bias, LDO and
+mirror gate do. The tile rate, the DCO frequency over the post-divider's
+ratio, is checked in every cycle against the highest rate of the FREQ values
+that may be in effect, with 0.5 % for the locked loop's own ripple. The
+model's copy of the logic runs beside it on the same inputs and is compared at
+every edge. The parameter sets of the three corners are written by
+tb/cocotb/make_cases.py to tests/cases, for now from the loop model's example
+set scaled to the corners. Table 6 lists its cases and what one run of the
+logic bench found (signoff sim signoff/pll.toml logic, no corner, model).
+
+.. list-table:: Table 6. Cases of the closed-loop bench
+   :header-rows: 1
+
+   * - case
+     - what it shows
+     - found
+   * - cold start at tt, ss and ff
+     - all four N lock, the stored bands are the nearest at mid code, and
+       clk_tile never runs above its rate
+     - met at each corner
+   * - quiet tile
+     - sel holds 11 from reset to the first lock
+     - met, first lock at edge 56,926 at tt
+   * - bias settling
+     - the first count opens after 100 us and every band is the nearest on
+       the settled table
+     - met, 103.2 us with 0.01 % of the creep left
+   * - pull-in from +-2.6 %
+     - the DCO is put 2.6 % off N fref at each pull-in, at every N and corner,
+       and every N locks with its code on the correct side
+     - met at tt, ss and ff
+   * - gain trim
+     - with the fine gain at g/sqrt(3), g and sqrt(3) g, a = Kp g lies within
+       15 % of 0.19 at every N
+     - met, a from 0.175 to 0.210
+   * - hop
+     - 12 to 15 and back: S at edge k, band and fine from the entry at k+1,
+       |e| <= 2 after, no loss
+     - met
+   * - FREQ writes
+     - 37 writes in each search trial, during trims and one and two edges
+       apart leave the tables of an undisturbed run, and the last one is
+       applied
+     - met
+   * - loss of lock
+     - a 3 % step at /1 and N = 15: sel 11 at the edge of the loss, the band
+       first moves at the next; a second loss before lock fails calibration
+       with the DCO parked
+     - met
+   * - VTRIM write
+     - a write while locked enters the wait at its edge, searches 4096 edges
+       later and calibrates again
+     - met
+   * - no band
+     - with the band table at 0.45 of the example the search fails and parks
+       the DCO
+     - met
+   * - stuck TDC
+     - with the TDC stuck at 12 ones each pull-in ends at its 2048th edge and
+       the second fails calibration
+     - met
+   * - temperature drift
+     - a 0.4 % drift after calibration moves every entry by the same amount,
+       and a hop then loads the moved entry
+     - met, -12.1 codes
+   * - TDC step
+     - a 0.3 ns reference step: fine moves at the edge after the one that
+       took the sample, by Kp times the change of e_p
+     - met, -8 against -7.7
+   * - reset in every state
+     - rst_n asserted in each of the twelve states returns every output and
+       register to its reset value, and a whole calibration follows
+     - met
+   * - model copy
+     - band, fine, S, sel, locked, en_analog and STATUS of loopmodel's copy
+       equal the logic's at every edge of all the cases
+     - met over about 1.7 million edges

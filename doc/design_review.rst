@@ -36,7 +36,8 @@ Table 1 lists the findings of the first review.
      - Phase-frequency sign detector beside the TDC, compared with the
        middle tap; saturated codes take its sign in pll_ctrl.
      - tdc bench (sign over -12.5 to +12.5 ns and under a frequency error);
-       pull-in cases at +-2.6% in the model and logic benches (pending).
+       pull-in cases at +-2.6% in the model (tests/test_model.py) and at
+       every N and corner in the closed-loop logic bench (row logic_bench).
    * - R3
      - A hop loads the new code before the divider takes the new N, so the
        TDC saturates for 36 to 71 cycles and a search follows.
@@ -44,8 +45,9 @@ Table 1 lists the findings of the first review.
      - S at edge k, band and integrator at edge k+1, lost lock masked for 32
        cycles after a hop.
      - tests/test_logic.py (Icarus, crude loop: S one edge before band in a
-       hop from 12 to 15, |e| within 2 after the load); model hop_settle
-       (pending).
+       hop from 12 to 15, |e| within 2 after the load); closed-loop logic
+       bench (hops 12 to 15 and back, and after a drift, row logic_bench);
+       model hop_settle (pending).
    * - R4
      - TDC read on the edge that re-samples it, so the latency is 0, 1 or 2
        cycles depending on the clock tree.
@@ -53,7 +55,8 @@ Table 1 lists the findings of the first review.
      - tdc_q and tdc_lead captured on the falling edge of ref_clk, fine
        registered on the next rising edge.
      - tests/test_logic.py (Icarus: fine answers a TDC step exactly one cycle
-       later); flow slack rows (pending).
+       later); the same in the closed loop in the logic bench (row
+       logic_bench); flow slack rows (pending).
    * - R5
      - The open-loop search overclocks the tile, and a failing pull-in
        repeats forever.
@@ -63,14 +66,16 @@ Table 1 lists the findings of the first review.
      - postdiv bench (every ratio change and the stop code);
        tests/test_logic.py (Icarus: clk_tile stopped before the band moves
        after a loss of lock, two pull-in time limits fail the calibration);
-       logic bench around the model (pending).
+       closed-loop logic bench (loss at /1 and N = 15 with the tile rate
+       checked every cycle, second loss, row logic_bench).
    * - R6
      - Gain trim with the proportional path closed reads 0.23 to 0.62 of g.
      - serious
      - Both paths frozen, code held at the locked code +-D for K cycles.
      - tests/test_logic.py (Icarus, crude loop at g/sqrt(3), g and
-       sqrt(3) g: trim sum within 15% of 256 g, Kp = 49807/S); model bench
-       (pending).
+       sqrt(3) g: trim sum within 15% of 256 g, Kp = 49807/S); closed-loop
+       logic bench at the same three gains, a within 15% at every N (row
+       logic_bench); model bench (pending).
    * - R7
      - An integer fine code and an undithered TDC form a limit cycle of about
        52 ps peak to peak.
@@ -97,7 +102,7 @@ Table 1 lists the findings of the first review.
      - tests/test_logic.py (Icarus: FREQ written at random through a
        calibration, some on consecutive edges, leaves the stored entries of
        an undisturbed run, and the last write is applied); the same cases in
-       the logic bench around the model (pending).
+       the closed-loop logic bench (row logic_bench).
    * - R11
      - Full code sweeps cost the whole CI budget.
      - moderate
@@ -294,8 +299,8 @@ first loop's lock transient.
        and a trim search for each sample in the bench. A write while
        en_analog is high restarts calibration from the wait (Loop control,
        section 7).
-     - Row dco_supply_mismatch after trim (being added); a logic bench case
-       of a VTRIM write (pending, logic_bench).
+     - Row dco_supply_mismatch after trim (being added); the closed-loop
+       logic bench's case of a VTRIM write (row logic_bench).
    * - P5
      - sel reset to /4, so during the 100 us wait the tile received the
        open-loop DCO divided by 4, up to 200 MHz for a tile at 120 MHz.
@@ -303,7 +308,7 @@ first loop's lock transient.
      - sel resets to the stop code and holds it until the first lock.
      - Logic reset test (logic bench, row logic_reset); tests/test_logic.py
        (Icarus: sel = 11 from reset to the first lock); the same case in the
-       logic bench around the model (pending, logic_bench).
+       closed-loop logic bench (row logic_bench).
    * - P6
      - With the sigma-delta on, comparing the change of fine with -sign(e)
        gave the wrong sign in 116 of 565 cycles in lock.

@@ -526,11 +526,12 @@ async def scenario_typical(bench, results, shared):
         if moved is None or moved <= lost or any(r[4] != 3 for r in rows[lost:moved + 1]):
             problems.append(f"band moved at {moved} for the loss at {lost} with the tile not stopped")
     search = bench.trace[start:]
+    above = len(bench.rate_faults) - faults
     results.add("loss of lock at /1 and N = 15 stops clk_tile before the first band change (R5)",
-                problems + ([f"{len(bench.rate_faults) - faults} cycles above the tile rate"]
-                            if len(bench.rate_faults) > faults else []),
-                f"loss at edge {lost} after the 3 % step, sel 11 at that edge, band first moved at edge "
-                f"{checks.first_change([r[1] for r in search], lost or 0)}")
+                problems + ([f"{above} cycles above the tile rate"] if above else []),
+                f"loss at edge {lost} after the 3 % step with sel {search[lost][4] if lost is not None else None} "
+                f"there, band first moved at edge {checks.first_change([r[1] for r in search], lost or 0)}, "
+                f"{above} cycles above the tile rate")
 
     pulled = len(bench.trace)
     await bench.run(20000, until=in_state(control.FAILED))
