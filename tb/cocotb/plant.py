@@ -1,5 +1,5 @@
 #-------------------------------------------------------------------------------
-# plant.py  Model DCO, counters and TDC around the logic under test
+# plant.py  Loop model's DCO, counters and TDC for the logic bench
 #-------------------------------------------------------------------------------
 import json
 import math

@@ -119,7 +119,7 @@ The project is laid out as follows.
 | clockgen/     | ngspice runner and the measurements that the benches share |
 | loopmodel/    | phase-domain time-step and noise model of the loop, with a fixed-point copy of pll_ctrl (doc/model.rst) |
 | sizing/       | gm/ID and delay tables from ngspice sweeps on the kit (`make tables`) |
-| tb/           | behavioural stand-ins, the d_cosim wrapper of pll_ctrl and logic testbenches |
+| tb/           | behavioural stand-ins, the d_cosim wrapper of pll_ctrl, logic testbenches and the closed-loop bench in cocotb |
 | tests/        | pytest cases with known answers; inputs in tests/cases/ |
 | signoff/      | the sign-off configuration, the locked limits and the pending list |
 | doc/          | design review, design failures, and the scripts for the results table and plots |
@@ -135,6 +135,10 @@ shows. The loop bench takes 56 minutes at tt on one core in the whole run, 46
 of them in the settling run, so the closed loop runs at tt alone for now; at
 ss and ff the bench measures the DCO and the TDC only. The logic now holds
 the start-up sequencer, band search, gain trim, lock, hops and loss of lock,
-tested in Icarus on a crude loop. The phase-domain model, the logic's
-self-checking bench and flow, the drawn DCO core and the planted faults are not
-built yet, and stand in signoff/pending with the rows that they will serve.
+tested in Icarus on a crude loop and in Verilator by a closed-loop bench
+around the loop model, whose 25 cases (calibration at three corners, pull-in,
+trim, hops, FREQ writes, loss of lock, failures and reset in every state) and
+code-for-code comparison with the model's copy of the logic all pass (signoff
+sim signoff/pll.toml logic, no corner, model). The phase-domain model's bench,
+the logic's flow, the drawn DCO core and the planted faults are not built yet,
+and stand in signoff/pending with the rows that they will serve.
