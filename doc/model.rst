@@ -249,7 +249,8 @@ lead, div8 and register writes.
 
 The model was written before the logic was finished, and its earlier readings
 of the loop control document differed from the logic in the points of Table
-4. Each now follows the logic.
+4. Each now follows the logic. A failed trim already parked the DCO, and a tie
+after the extra search trial already kept the trial of bit 0, as in the logic.
 
 .. list-table:: Table 4. Points where the copy now follows the logic
    :header-rows: 1

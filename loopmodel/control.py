@@ -469,7 +469,7 @@ class Controller:
         self.closed_loop(loop)
         count = self.count
         self.count = (count + 1) & 0xFFF
-        if count & 0xFF == 0xFF:
+        if count % REFRESH_CYCLES == REFRESH_CYCLES - 1:
             self.refresh(integrator >> TABLE_SHIFT)
         if self.pending and not lost:
             if self.freq_pending & 3 != self.freq_applied & 3:

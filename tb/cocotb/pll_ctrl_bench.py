@@ -261,9 +261,6 @@ class Bench:
     def column(self, index, start=0):
         return [row[index] for row in self.trace[start:]]
 
-    def index_of(self, cycle):
-        return cycle - self.trace[0][0]
-
     async def tables(self):
         return [await self.read(TABLE0 + n) for n in range(4)]
 
