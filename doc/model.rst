@@ -210,25 +210,25 @@ bench measurement. Table 3 gives what loopmodel.run.run returns for it
    * - figure
      - value
    * - bandwidth after trim, N = 12 to 15
-     - 1.89 to 2.15 MHz
+     - 2.04 to 2.13 MHz
    * - peaking, worst N
-     - 1.17 dB
+     - 1.13 dB
    * - trimmed a, N = 12 to 15
-     - 0.191, 0.190, 0.199, 0.181
+     - 0.197, 0.198, 0.191, 0.193
    * - hop settling to 0.1%, 12 to 15 and 15 to 12
      - 0.025 us each (the cycle before the band loads)
    * - jitter, ring (estimate)
-     - 6.5 ps
+     - 6.3 ps
    * - jitter, vdco and iref_dco (estimate)
-     - 2.0 and 2.6 ps
+     - 1.9 and 2.6 ps
    * - jitter, reference and divider floor (estimate)
      - 0.3 ps
    * - jitter, random (estimate)
-     - 7.3 ps
+     - 7.1 ps
    * - jitter, deterministic (noiseless time-step run)
-     - 5.3 ps
+     - 5.7 ps
    * - jitter, total (estimate)
-     - 9.0 ps
+     - 9.1 ps
 
 As a check, the same set run in the time-step model with its random frequency
 noise switched on (seeds 11 and 12, 16384 locked cycles at N = 15) gives 9.1
