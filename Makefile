@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/pll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
-BENCHES := dco dac supply prescaler tdc postdiv
+BENCHES := dco dac supply prescaler tdc postdiv model
 
 .PHONY: setup all tables cosim behavioural benches $(BENCHES) loop loop-behavioural test signoff check clean
 

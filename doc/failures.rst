@@ -199,3 +199,20 @@ flop clocked by it kept a stale sign, and the tdc bench counted one output
 change too few. The capture is now clocked by a copy of ref delayed through
 two inverters, which works from any power-up state and still samples the
 div-side flop before the delayed reset clears it.
+
+20. Ring node read through the supply
+-------------------------------------
+
+The model bench reads the ring's device noise and node capacitance with n1,
+n2, n3 and vn forced at voltages taken from one running period. Its first
+deck kept the LDO on vdco. At 10 MHz the node then read 3 to 126 pF, because
+the conducting PMOS or NMOS joined n1 to the vdco decoupling or to vn, and the
+current noise into n1 read 5.9e-10 A/√Hz at 1 MHz, ten times the devices'
+own, because vdco's noise drove current through the conducting PMOS and would
+have been counted again through the supply sensitivity (runs of the model
+bench's noise deck at tt, band 18, fine 150, schematic). The capacitance is
+now read at 5 GHz, near the rate of the ring's edges, where it lies between
+0.89 and 0.97 pF at every bias point, and vdco is forced for the ring's own
+noise, which then reads 2.6e-11 A/√Hz at 1 MHz with a flicker corner near
+1.4 MHz. The LDO, mirror and bias noise come from a second deck with the LDO
+running.
