@@ -5,7 +5,6 @@ import json
 import re
 import resource
 import time
-from pathlib import Path
 
 import numpy as np
 
@@ -21,7 +20,7 @@ KICKS = 24
 KICK_SPACING = 5                # DCO periods from one kick to the next
 KICK_SETTLE = 2                 # periods from a kick to its window
 KICK_SPAN = 2                   # periods in each window
-KICK_CHARGE = 10e-15            # about 1.5 % of the node's charge swing
+KICK_CHARGE = 10e-15            # about 1 % of the node's charge swing
 KICK_WIDTH = 20e-12
 KICK_STEPS = 100                # time steps per period
 KICK_WARM = 25e-9               # running before the first kick
@@ -42,10 +41,6 @@ SENSE_FROM = 14e-9
 SENSE_STEPS = 100
 
 RELOAD_MHZ = 600.0
-
-# band table windows, shorter than the dco bench's own
-LOW_WINDOW = 10e-9              # three periods at least at the slowest band
-HIGH_WINDOW = 8e-9
 
 
 #-------------------------------------------------------------------------------
@@ -91,13 +86,12 @@ def band_table(corner):
     """DCO frequency of every band at fine codes 0 and 255.
 
     This goes through the dco bench's own sweep, so that a change there
-    (settled readings, a preset) reaches the model unchanged. The windows are
-    shorter than the dco bench's, which saves about 90 s of its 270 s.
+    (settled readings, a preset) reaches the model unchanged.
     """
     lower = [(band, fine) for band in range(dco.SPLIT) for fine in (0, dco.FINE_TOP)]
     upper = [(band, fine) for band in range(dco.SPLIT, dco.BANDS) for fine in (0, dco.FINE_TOP)]
-    slow, _ = dco.frequencies("model_bands_lower", lower, corner, dco.F_LOW, LOW_WINDOW)
-    fast, _ = dco.frequencies("model_bands_upper", upper, corner, dco.F_HIGH, HIGH_WINDOW)
+    slow, _ = dco.frequencies("model_bands_lower", lower, corner, dco.F_LOW, dco.LOW_WINDOW)
+    fast, _ = dco.frequencies("model_bands_upper", upper, corner, dco.F_HIGH, dco.HIGH_WINDOW)
     found = np.concatenate([slow, fast])
     low, high = found[0::2], found[1::2]
     if np.any(np.diff(low) <= 0) or np.any(np.diff(high) <= 0) or np.any(high <= low):
@@ -154,8 +148,9 @@ def reload_figures(vdd):
     changes = np.sort(np.concatenate([measure.crossings(t, data[f"v({bit})"], level, "both") for bit in ("s0", "s1")]))
     rows = blocks.reloads(div, pulses, changes, data["period"])
 
-    # The div interval that holds a reload ends one prescaler cycle into the
-    # new count, so it loses the new count's last cycle and gains the old one's.
+    # div rises at the start of a count's last prescaler cycle, so the div
+    # interval that holds a reload gains the old count's last cycle and loses
+    # the new one's.
     reloaded = [round(r["reload_cycles"]) for r in rows]
     spans = [round(r["div_cycles"]) for r in rows]
     last = [5 if n == 15 else 4 for n in reloaded]
@@ -414,24 +409,26 @@ def measure_blocks():
     reload = reload_figures(vdd)
     start = lap("counters", start)
 
-    # impulse sensitivity, reference run first
+    # kicked and reference runs
     reference, kicked, starts = kicks(band, fine, corner, middle + (fine - dco.FINE_MID) * kdco)
-    edges, middle_level = ring_edges(reference)
+    edges, _ = ring_edges(reference)
     edges_kicked, _ = ring_edges(kicked)
-    period = float(np.median(np.diff(edges[edges > KICK_WARM / 2])))
     running = edges[edges > KICK_WARM / 2]
+    period = float(np.median(np.diff(running)))
     f_running = 1 / period
     late = reference["time"] > KICK_WARM / 2
     swing = float(reference["v(xdco.n1)"][late].max() - reference["v(xdco.n1)"][late].min())
+    vdco_level = float(np.mean(reference["v(vdco)"][late]))
+    vn_level = float(np.mean(reference["v(xdco.vn)"][late]))
     phases, points = bias_points(reference, edges)
     start = lap("kicks", start)
 
     # noise at the bias points, which also gives the node capacitance
-    vdco_level = float(np.mean(reference["v(vdco)"][late]))
-    vn_level = float(np.mean(reference["v(xdco.vn)"][late]))
     frequency, spectra, ring_op, op = noise_figures(band, fine, corner, points, vdco_level)
     capacitance = float(np.mean([ring_op[k]["node_c"] for k in ring_op]))
     charge_max = capacitance * swing
+
+    # impulse sensitivity, and the ring's noise seen through it
     kick_phases, shifts, period = noise.kick_shifts(running, edges_kicked[edges_kicked > KICK_WARM / 2],
                                                     starts + KICK_WIDTH / 2,
                                                     KICK_SETTLE * period, KICK_SPAN * period)
@@ -442,6 +439,7 @@ def measure_blocks():
     ring = noise.weighted_density(at_points, spectra["ring"])
     ring_white, ring_corner, ring_spread = noise.flicker_fit(frequency, ring, *RING_FIT)
 
+    # supply, bias and mirror, relative to their currents
     vdco_psd = spectra["vdco"].mean(axis=0)
     vdco_white, vdco_corner = noise.plateau(frequency, vdco_psd, *WHITE_BAND)
     iref_level = float(np.mean([abs(op[k]["iref_a"]) for k in op]))
@@ -509,7 +507,8 @@ def measure_blocks():
         "ring_current_noise_a2_per_hz": ring_white,
         "ring_flicker_corner_hz": ring_corner,
         "ring_current_noise_spots_a2_per_hz": spots(ring),
-        "ring_noise_note": ("drain current noise into node n1 with n1, n2, n3 and vn forced at the bias "
+        "ring_nodes": 3,
+        "ring_noise_note": ("per node, for each of the ring's three nodes: drain current noise into node n1 with n1, n2, n3 and vn forced at the bias "
                             "points, weighted by Gamma squared over the cycle; the sink's noise is in the "
                             "mirror figures"),
         "kv_hz_per_v": float(kv),
