@@ -216,3 +216,20 @@ now read at 5 GHz, near the rate of the ring's edges, where it lies between
 noise, which then reads 2.6e-11 A/√Hz at 1 MHz with a flicker corner near
 1.4 MHz. The LDO, mirror and bias noise come from a second deck with the LDO
 running.
+
+21. Counters take S a whole count before the code load
+------------------------------------------------------
+
+The loop design has the counters take a new S at their reload just before
+reference edge k+1, within about 1.3 ns of the band and integrator load at
+that edge. The counters reload on the first prescaler edge after a div edge
+instead: 6.4 to 6.5 ns after div edge k and 15.8 to 16.0 ns before edge k+1
+(signoff sim, bench model, tt and ss, schematic, 600 MHz input, S stepped on
+every div edge). The div interval that holds the reload then lasts
+N_k + c_(k-1) - c_k input cycles, where c is 5 after a count with S = 3 and 4
+otherwise. In a hop from N = 15 to N = 12 written at edge k, the interval up
+to edge k+1 is 13 cycles of the old 600 MHz, 21.7 ns, so the divided edge
+arrives about 3.3 ns early, far outside the TDC's 0.3 ns, and the loop must
+remove that phase through saturation. The model takes the measured reload
+timing and the interval rule; the hop sequence in the logic, or the reload
+point, needs to change so that the new N and the new code start together.
