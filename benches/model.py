@@ -135,9 +135,57 @@ def tdc_figures(corner):
 #-------------------------------------------------------------------------------
 # counters
 #-------------------------------------------------------------------------------
+PRESCALER_ONLY = """xcore  vdd vss psc_in mod psc_out prescaler_only
+.subckt prescaler_only vdd vss psc_in mod psc_out
+xpsc   vdd vss psc_in mod psc_out prescaler45
+.ends prescaler_only"""
+
+
+def reload_transient(vdd, mhz, name):
+    """The prescaler bench's deck with the prescaler alone in place of the stopped dco_core.
+
+    The ring, bank, DAC and level shifter sit idle in that deck and take most
+    of its time. The wrapper keeps the prescaler's path, xcore.xpsc, so the
+    start state is set as the prescaler bench sets it.
+    """
+    title, body = prescaler.deck()
+    body, found = re.subn(r"^xcore\s.*\n\+.*dco_core\s*$", PRESCALER_ONLY, body, flags=re.M)
+    if found != 1:
+        raise ngspice.SimError("the prescaler deck's dco_core instance was not found")
+    body, dropped = re.subn(r"^(vdco|iref|cw_dco|cw_iref_dco)\s.*$", "", body, flags=re.M)
+    if dropped != 4:
+        raise ngspice.SimError("the prescaler deck's core supplies were not found")
+    period = 1e-6 / mhz
+    edge = min(0.05 * period, 50e-12)
+    release = prescaler.RESET * period
+    stop = release + 76 * period
+    settled = " ".join(f"v({prescaler.CORE}.g{k})={vdd if k % 2 else 0}" for k in range(1, 6))
+    text = f"""{body}
+.ic {settled}
+.param vdd     = {vdd}
+.param period  = {period:.6e}
+.param edge    = {edge:.6e}
+.param release = {release:.6e}
+.option method=trap
+.tran {period / 50:.6e} {stop:.6e} 0 {period / 50:.6e}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.dat v(psc_out) v(div) v(s0) v(s1)
+.endc
+"""
+    ngspice.run(text, name, title)
+    data = ngspice.vectors(ngspice.folder() / f"{name}.dat")
+    data["period"] = period
+    data["release"] = release
+    return data
+
+
 def reload_figures(vdd):
     """Reload timing and division at 600 MHz, with S stepped on every div edge."""
-    data = prescaler.transient(RELOAD_MHZ, "model_reload", ("s0", "s1"))
+    data = reload_transient(vdd, RELOAD_MHZ, "model_reload")
     counted = prescaler.counts(data)
     if not prescaler.divides(counted):
         raise measure.MeasureError(f"the divider does not count N = 12 to 15 (reload counts {counted})")
