@@ -55,7 +55,7 @@ flops running at the DCO rate are TSPC flops with weak keepers, and the code
 is held in two static latches, which leaves 164 transistors.
 
 7. Post-divider select bits resolving in different cycles
-----------------------------------------------------------
+---------------------------------------------------------
 
 During a change between 01 and 10 the two select bits can resolve one clock
 apart, and the code 00 in between would select /1 for a moment, above both
@@ -201,7 +201,7 @@ two inverters, which works from any power-up state and still samples the
 div-side flop before the delayed reset clears it.
 
 20. Gain trim off by a fifth at the lowest loop gain
----------------------------------------------------
+----------------------------------------------------
 
 The trim spread the start phases of its 16 pairs with fine offsets of 0 to 3,
 which covers about one TDC code at g = 0.3 but only half a code at g/sqrt(3).
@@ -215,3 +215,37 @@ offsets now run from -4 to +3 in the interleaved order -4, 1, -2, 3, 0, -3, 2,
 -1, so that the start phases cover a code at the lowest g and the closed
 cycles between pairs carry no trend into the sum. The same bench then gives a
 within 0.175 to 0.210 at g/sqrt(3), g and sqrt(3) g.
+
+21. Ring node read through the supply
+-------------------------------------
+
+The model bench reads the ring's device noise and node capacitance with n1,
+n2, n3 and vn forced at voltages taken from one running period. Its first
+deck kept the LDO on vdco. At 10 MHz the node then read 3 to 126 pF, because
+the conducting PMOS or NMOS joined n1 to the vdco decoupling or to vn, and the
+current noise into n1 read 5.9e-10 A/√Hz at 1 MHz, ten times the devices'
+own, because vdco's noise drove current through the conducting PMOS and would
+have been counted again through the supply sensitivity (runs of the model
+bench's noise deck at tt, band 18, fine 150, schematic). The capacitance is
+now read at 5 GHz, near the rate of the ring's edges, where it lies between
+0.89 and 0.97 pF at every bias point, and vdco is forced for the ring's own
+noise, which then reads 2.6e-11 A/√Hz at 1 MHz with a flicker corner near
+1.4 MHz. The LDO, mirror and bias noise come from a second deck with the LDO
+running.
+
+22. Counters take S a whole count before the code load
+------------------------------------------------------
+
+The loop design has the counters take a new S at their reload just before
+reference edge k+1, within about 1.3 ns of the band and integrator load at
+that edge. The counters reload on the first prescaler edge after a div edge
+instead: 6.4 to 6.5 ns after div edge k and 15.8 to 16.0 ns before edge k+1
+(signoff sim, bench model, tt and ss, schematic, 600 MHz input, S stepped on
+every div edge). The div interval that holds the reload then lasts
+N_k + c_(k-1) - c_k input cycles, where c is 5 after a count with S = 3 and 4
+otherwise. In a hop from N = 15 to N = 12 written at edge k, the interval up
+to edge k+1 is 13 cycles of the old 600 MHz, 21.7 ns, so the divided edge
+arrives about 3.3 ns early, far outside the TDC's 0.3 ns, and the loop must
+remove that phase through saturation. The model takes the measured reload
+timing and the interval rule; the hop sequence in the logic, or the reload
+point, needs to change so that the new N and the new code start together.
