@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import dco
-from clockgen import measure, ngspice
+from clockgen import measure, ngspice, settle
 
 DECK = Path(__file__).with_suffix(".sp")
 
@@ -33,6 +33,8 @@ OVERSAMPLE = 1.4                # about 77 time steps a period
 WARM = 250e-9                   # most of the start-up drift (LDO, mirror gate) passes first
 SETTLE = 4e-9
 WINDOW = 14e-9
+VDCO_NOMINAL = 1.5
+VDCO_FROM = 300e-9              # the LDO's recovery from the operating point ends by then
 
 
 def steps_and_lsb(values):
@@ -42,6 +44,13 @@ def steps_and_lsb(values):
     for k in range(BITS):
         weights[k] = steps[k] + weights[:k].sum()
     return steps, weights.sum() / (2 ** BITS - 1)
+
+
+def settled_vdco(wave, codes):
+    """vdco furthest from nominal among the segments after the start-up recovery."""
+    starts, stop = dco.schedule(codes, WINDOW, SETTLE, WARM)
+    windows = settle.segments(starts, stop, SETTLE, WARM)
+    return settle.furthest(wave["time"], wave["v(vdco)"], windows, VDCO_NOMINAL, VDCO_FROM)
 
 
 def main():
@@ -62,8 +71,9 @@ def main():
     # carries near mid-scale, the last one twice
     codes = [(band, code) for k in ORDER for code in (CARRIES[k][0], CARRIES[k][1], CARRIES[k][0])]
     fastest = OVERSAMPLE * 1.1 * middle[nearest]
-    found, _ = dco.frequencies("dac_carries", codes, corner, fastest, WINDOW, SETTLE, circuit=DECK,
-                               cycle=dco.CYCLE, warm=WARM)
+    found, wave = dco.frequencies("dac_carries", codes, corner, fastest, WINDOW, SETTLE, circuit=DECK,
+                                  cycle=dco.CYCLE, warm=WARM)
+    vdco = settled_vdco(wave, codes)
     found = found.reshape(len(ORDER), 3)
     rises = found[:, 1] - 0.5 * (found[:, 0] + found[:, 2])
     step = dict(zip(ORDER, rises))
@@ -78,6 +88,7 @@ def main():
     repeat = abs(rises[-1] - rises[-2]) / lsb
 
     ngspice.emit("dnl_max_lsb", dnl)
+    ngspice.emit("vdco_v", vdco)
     ngspice.emit("lsb_mhz", lsb / 1e6)
     ngspice.emit("repeat_error_lsb", repeat)
     ngspice.emit("band", band)

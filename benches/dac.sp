@@ -52,11 +52,23 @@ xdco   vdd vdco 0 en iref_dco band4 band3 band2 band1 band0
 *------------------------------------------------------------------------------
 * next stages
 *------------------------------------------------------------------------------
-* postdiv clock input and counters clock input
-xpost  dco     0 0 vdrv vdrv post_in sky130_fd_sc_hd__inv_2
-xcnt   psc_out 0 0 vdrv vdrv cnt_in  sky130_fd_sc_hd__inv_2
-cl_post post_in 0 2f
-cl_cnt  cnt_in  0 2f
+* The first two clock inverters of postdiv and of counters, as drawn there,
+* so that dco and psc_out carry the gates that they drive in the tile.
+xpn1   post_b  dco     0   0   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpp1   post_b  dco     vdd vdd sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpn2   post_i  post_b  0   0   sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpp2   post_i  post_b  vdd vdd sky130_fd_pr__pfet_01v8     w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3  ps=7.3
+xcn1   cnt_b   psc_out 0   0   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcp1   cnt_b   psc_out vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcn2   cnt_k   cnt_b   0   0   sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+xcp2   cnt_k   cnt_b   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+
+* clock loads behind them: about 40 fF of postdiv flops and muxes and 20 fF
+* of counter flops
+cl_post post_i 0 40f
+cl_cnt  cnt_k  0 20f
+cw_post_b post_b 0 2f
+cw_cnt_b  cnt_b  0 2f
 
 *------------------------------------------------------------------------------
 * wires between blocks

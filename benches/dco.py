@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clockgen import measure, ngspice
+from clockgen import measure, ngspice, settle
 
 DECK = Path(__file__).with_suffix(".sp")
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -35,6 +35,8 @@ HIGH_WINDOW = 12e-9
 GAIN_WINDOW = 30e-9
 CYCLE = 4                       # DCO periods in one prescaler cycle with mod low
 PRE_RUN = 15e-9                 # short run that finds the running vn
+VDCO_NOMINAL = 1.5
+VDCO_FROM = 300e-9              # the LDO's recovery from the operating point ends by then
 
 
 #-------------------------------------------------------------------------------
@@ -148,6 +150,16 @@ def overlap_min(low, high, span):
     return worst
 
 
+def settled_vdco(runs):
+    """vdco furthest from nominal over the code segments of the runs, after the start-up recovery."""
+    worst = []
+    for run_wave, codes, window in runs:
+        starts, stop = schedule(codes, window, SETTLE)
+        windows = settle.segments(starts, stop, SETTLE, WARM)
+        worst.append(settle.furthest(run_wave["time"], run_wave["v(vdco)"], windows, VDCO_NOMINAL, VDCO_FROM))
+    return max(worst, key=lambda level: abs(level - VDCO_NOMINAL))
+
+
 def main():
     corner = ngspice.corner()
 
@@ -155,7 +167,8 @@ def main():
     lower = [(band, fine) for band in range(SPLIT) for fine in (0, FINE_TOP)]
     upper = [(16, FINE_MID)] + [(band, fine) for band in range(SPLIT, BANDS) for fine in (0, FINE_TOP)]
     slow, wave = frequencies("dco_lower", lower, corner, F_LOW, LOW_WINDOW)
-    fast, _ = frequencies("dco_upper", upper, corner, F_HIGH, HIGH_WINDOW)
+    fast, upper_wave = frequencies("dco_upper", upper, corner, F_HIGH, HIGH_WINDOW)
+    vdco = settled_vdco([(wave, lower, LOW_WINDOW), (upper_wave, upper, HIGH_WINDOW)])
     found = np.concatenate([slow, fast[1:]])
     middle = fast[0]
     low, high = found[0::2], found[1::2]
@@ -189,7 +202,7 @@ def main():
     ngspice.emit("cover_low_mhz", cover_low / 1e6)
     ngspice.emit("cover_high_mhz", cover_high / 1e6)
     ngspice.emit("overlap_min_pct", overlap)
-    ngspice.emit("vdco_v", np.mean(wave["v(vdco)"]))
+    ngspice.emit("vdco_v", vdco)
     ngspice.emit("band_step_max_pct", max(steps))
     ngspice.emit("fine_range_pct", fine_range)
     ngspice.emit("kdco_mhz_per_lsb", kdco / 1e6)

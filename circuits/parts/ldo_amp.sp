@@ -4,12 +4,16 @@
 .subckt ldo_amp vdd vss inp inn gate nbias enb
 
 * first stage, 5 uA a side
-* 8 um by 1 um for noise: the pair gives 46 nV/rtHz of the 55 at vdco at
-* 1 MHz at ss. 0.6 uA/um, gm/ID 18.6 at L 1 (nfet_01v8 table, tt).
-xmn1  load inp   tail vss sky130_fd_pr__nfet_01v8     w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn2  out1 inn   tail vss sky130_fd_pr__nfet_01v8     w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp1  load load  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmp2  out1 load  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+* 16 um by 2 um for noise and offset: 0.59 mV rms of threshold each
+* (nfet_01v8, 3.36 mV um), gm/ID 19 at 0.31 uA/um (simulated, tt).
+* The load is pfet_01v8 rather than lvt, whose 10.9 mV um at 4 um2 gave
+* 2.7 mV of input offset a side. At the same area and gm/ID 9.7 it gives
+* 1.5 mV, and the mirror pole stays far above the 13 MHz crossover; at
+* L 2 the pole halved the crossover.
+xmn1  load inp   tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2  out1 inn   tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp1  load load  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp2  out1 load  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmt   tail nbias vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * lag-lead network
