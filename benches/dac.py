@@ -34,7 +34,7 @@ WARM = 250e-9                   # most of the start-up drift (LDO, mirror gate) 
 SETTLE = 4e-9
 WINDOW = 14e-9
 VDCO_NOMINAL = 1.5
-VDCO_FROM = 300e-9              # the LDO's recovery from the operating point ends by then
+VDCO_FROM = 300e-9              # vdco is within about 1 mV of settled by then
 
 
 def steps_and_lsb(values):

@@ -36,7 +36,7 @@ GAIN_WINDOW = 30e-9
 CYCLE = 4                       # DCO periods in one prescaler cycle with mod low
 PRE_RUN = 15e-9                 # short run that finds the running vn
 VDCO_NOMINAL = 1.5
-VDCO_FROM = 300e-9              # the LDO's recovery from the operating point ends by then
+VDCO_FROM = 300e-9              # vdco is within about 1 mV of settled by then
 
 
 #-------------------------------------------------------------------------------

@@ -50,9 +50,7 @@ xmdiode  gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=40   l=0.35 nf=2  ad=5.8 as
 *------------------------------------------------------------------------------
 * feedback divider
 *------------------------------------------------------------------------------
-* 51.2 k over 200 k sets vdco at 1.253 vref with 6 uA. The ratio is 0.3 %
-* above 1.25 to make up the amplifier's systematic offset, which centres
-* vdco at 1.495 to 1.503 V over tt, ss and ff. The 5 pF across the top
+* 49.9 k over 200 k sets 1.250 vref at 6 uA. The 5 pF across the top
 * resistor makes the divider unity above 1 MHz, which cancels the pole of
 * the amplifier input and keeps the divider's noise and a fifth of the
 * amplifier's off vdco (48 nV/rtHz at 1 MHz at ss).

@@ -199,3 +199,57 @@ flop clocked by it kept a stale sign, and the tdc bench counted one output
 change too few. The capture is now clocked by a copy of ref delayed through
 two inverters, which works from any power-up state and still samples the
 div-side flop before the delayed reset clears it.
+
+20. vdco spread over mismatch
+-----------------------------
+
+vref follows the ratio of its own source to the bandgap's core sources one
+for one, and those were pfet_01v8_lvt of 48 um2 in weak inversion (10.9 mV um
+of threshold mismatch at gm/ID near 25, about 4 % of current each). The
+loop amplifier's 4/1 um NMOS pair read branches lifted by two resistors whose
+own mismatch acted as offset, and each 1 mV of offset moved vref by 0.94 %.
+The LDO amplifier's lvt load of 4 um2 added 2.4 mV of input offset a side.
+With a 2.5 mA load, vref spread from 0.99 to 1.41 V and vdco from 1.239 to
+1.734 V over kit mismatch seeds 1 to 10 at tt (operating point of bias and
+ldo alone, scratch deck, schematic). The core units are now strong-inversion
+pfet_01v8 of 450 um2 (gm/ID 7), the vref source has no cascode so that it
+keeps its overdrive at 1.71 V, the loop amplifier has a PMOS pair of 1,000
+um2 a side that reads the VBE nodes directly, the emitter ratio is 24, so
+1 mV of offset moves vref by 0.65 %, and the LDO pair is 16/2 um with an lvt
+load of 9 um2. The same deck gives vdco 1.486 to 1.516 V over seeds 1 to 10
+at tt, ss and ff.
+
+21. LDO pair pushed out of saturation by its load
+-------------------------------------------------
+
+A first try gave the LDO amplifier a pfet_01v8 load (4/1 um) for its better
+matching. Its 1.18 V of vsg put the diode node 0.13 V above the tail, so the
+input device on that side left saturation. vdco then dropped 6.8 mV in the
+supply step and stayed 4 to 5 mV low for microseconds (signoff sim, bench
+supply, tt, schematic: dco_shift_pct 0.151), and the amplifier's systematic
+offset moved vdco by 7 mV. A 2/2 um load, at 1.38 V of vsg, pushed the
+device further and halved the loop's crossover. The load is now pfet_01v8_lvt 6/1.5 um at 0.66 V of vsg, and
+the step dips vdco by 2.9 mV (scratch deck of bias and ldo, tt, schematic).
+
+22. Bandgap loop rang after a supply step
+-----------------------------------------
+
+With the PMOS pair's well on vdd, the supply step reached the branch nodes
+through about 8 pF of gate and pulled them 40 mV down. With the well on the
+tail, the branches and the tail still fell by half the step together, and
+because the two branches have different impedances the loop saw a few mV of
+error and rang for about 3 us, moving iref_dco by up to 0.15 % (scratch deck
+of bias and ldo with a 1.80 to 1.75 V step, tt, schematic). The pair's well
+is now on the tail, and the capacitor that holds vbp to vdd is four times
+larger (about 40 pF), which damps the loop and halves the excursion.
+
+23. Bias gate capacitors below threshold
+----------------------------------------
+
+With the lvt core units, vbp rested at 1.21 V, so the pfet_01v8 capacitors
+from vdd to vbp and to the output gates had 0.59 V of vsg against a 1.06 V
+threshold. The one on the output gates gave 6.6 pF instead of the 25 pF that
+it gives inverted (operating point of the device alone, tt), so the output
+filter's corner lay several times above the 5 kHz that it was drawn for.
+With the strong-inversion units vbp rests near 0.5 V and the capacitors are
+inverted.

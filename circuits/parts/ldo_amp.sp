@@ -6,10 +6,10 @@
 * first stage, 5 uA a side
 * 16 um by 2 um for noise and offset: 0.59 mV rms of threshold each
 * (nfet_01v8, 3.36 mV um), gm/ID 19 at 0.31 uA/um (simulated, tt).
-* The load is pfet_01v8 rather than lvt, whose 10.9 mV um at 4 um2 gave
-* 2.7 mV of input offset a side. At the same area and gm/ID 9.7 it gives
-* 1.5 mV, and the mirror pole stays far above the 13 MHz crossover; at
-* L 2 the pole halved the crossover.
+* The load is lvt, at vsg 0.66 V, so that the diode node stays well above
+* the tail and the pair saturated; pfet_01v8 loads matched better but put
+* that node within 0.13 V of the tail. At 9 um2 the load adds 1.6 mV of
+* input offset a side (10.9 mV um at gm/ID near 8.6), against 2.4 mV at 4 um2.
 xmn1  load inp   tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmn2  out1 inn   tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmp1  load load  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
