@@ -34,9 +34,10 @@ xm3   vref vbp  vdd vdd sky130_fd_pr__pfet_01v8     w=30 l=15  nf=2 ad=4.35 as=8
 * bandgap core
 *------------------------------------------------------------------------------
 * Each branch carries VT ln24 / R1 through its PNP and VBE / R2 through R2.
-* R2 / R1 = 6.8 cancels the slope of VBE. The amplifier reads the branches
-* directly, with no lift resistors. The emitter ratio of 24 makes 1 mV of
-* its offset move vref by 0.65 %, against 0.94 % at a ratio of 8.
+* R2 / R1 = 6.8 cancels the slope of VBE: vref 1.195 to 1.205 V from -40
+* to 125 C at tt. The amplifier reads the branches directly, with no lift
+* resistors. The emitter ratio of 24 makes 1 mV of its offset move vref by
+* 0.65 %, against 0.94 % at a ratio of 8.
 xr2a  na   vss vss sky130_fd_pr__res_high_po w=0.69 l=538
 xr2b  nb   vss vss sky130_fd_pr__res_high_po w=0.69 l=538
 xr1   nb   eb  vss sky130_fd_pr__res_high_po w=0.69 l=79
@@ -72,7 +73,7 @@ xq223  vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
 *------------------------------------------------------------------------------
 * loop amplifier and its bias
 *------------------------------------------------------------------------------
-* The tail is a core unit, so the amplifier runs whenever the core does.
+* The tail hangs on vbp, so the amplifier runs whenever the core does.
 xamp  vdd vss nb na vbp vbp bias_amp
 
 xm4   s4  vbp  vdd vdd sky130_fd_pr__pfet_01v8     w=30 l=15  nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
@@ -88,7 +89,7 @@ xcc  vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=20 nf=16 ad=34.8 as=39.15 p
 *------------------------------------------------------------------------------
 * cascode gate of the core
 *------------------------------------------------------------------------------
-* vsg 1.0 V at 5 uA leaves the core sources 0.5 V at tt
+* vsg 1.0 V at 5 uA leaves the core sources 0.43 to 0.47 V
 xm5   vbpc nbn  vss vss sky130_fd_pr__nfet_01v8     w=4  l=4       ad=1.16 as=1.16 pd=8.58  ps=8.58
 xmcb  vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=6       ad=1.16 as=1.16 pd=8.58  ps=8.58
 xccc  vdd  vbpc vdd vdd sky130_fd_pr__pfet_01v8     w=30 l=20 nf=2 ad=4.35 as=8.7  pd=30.58 ps=61.16
@@ -96,7 +97,7 @@ xccc  vdd  vbpc vdd vdd sky130_fd_pr__pfet_01v8     w=30 l=20 nf=2 ad=4.35 as=8.
 *------------------------------------------------------------------------------
 * cascode gate of the outputs
 *------------------------------------------------------------------------------
-* vsg 1.15 V at 5 uA leaves the output sources 0.42 to 0.55 V, above their
+* vsg 1.15 V at 5 uA leaves the output sources 0.37 to 0.42 V, above their
 * overdrive, so their current moves little in a 50 mV supply step.
 xm6   vbpo nbn  vss vss sky130_fd_pr__nfet_01v8     w=4  l=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
 xmob  vbpo vbpo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2  l=5  ad=0.58 as=0.58 pd=4.58  ps=4.58
@@ -112,8 +113,9 @@ xcob  vdd  vbpo vdd vdd sky130_fd_pr__pfet_01v8     w=20 l=20 ad=5.8  as=5.8  pd
 xrof  vbp vbpf vdd     sky130_fd_pr__res_xhigh_po w=0.69 l=317
 xcof  vdd vbpf vdd vdd sky130_fd_pr__pfet_01v8    w=180  l=20  nf=10 ad=26.1 as=31.32 pd=182.9 ps=219.5
 
-* 2 and 4 core units. The cascodes are small because their drain junction on the
-* vdd well couples a supply edge straight into iref.
+* 2 and 4 core units, 4 % wider, which holds iref_dco at its former 20.4 uA
+* at tt. The cascodes are small because their drain junction on the vdd
+* well couples a supply edge straight into iref.
 xmol   sl       vbpf vdd vdd sky130_fd_pr__pfet_01v8     w=62.5 l=15 nf=4 ad=9.06 as=13.59 pd=63.66 ps=95.49
 xmolc  iref_ldo vbpo sl  vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=1 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
 xmod   sd       vbpf vdd vdd sky130_fd_pr__pfet_01v8     w=125  l=15 nf=8 ad=18.13 as=22.66 pd=127.32 ps=159.15

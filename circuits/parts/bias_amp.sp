@@ -3,23 +3,24 @@
 *------------------------------------------------------------------------------
 .subckt bias_amp vdd vss inp inn out pbias
 
-* input pair, 2.5 uA a side
+* input pair, 19 uA a side at tt
 * The inputs sit on VBE (0.52 V at ss, 0.81 V at ff). Each 1 mV of offset
-* moves vref by about 8 mV, so the pair is large: 0.49 mV rms between the
-* two at 1,000 um2 each (pfet_01v8_lvt, 10.9 mV um). vsg 0.55 to 0.62 V
-* leaves the tail 0.45 V or more at every corner. The pair sits in a well
-* of its own on the tail, because a well on vdd couples a supply step
-* straight onto the branches through 8 pF of gate.
+* moves vref by 0.65 %, so the pair is large: 0.49 mV rms between the two
+* at 1,000 um2 each (pfet_01v8_lvt, 10.9 mV um). The pair sits in a well of
+* its own on the tail, because a well on vdd couples a supply step straight
+* onto the branches through 8 pF of gate.
 xmp1  load inp tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xmp2  out  inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * mirror load
-* Weak inversion, so it works down to the 0.4 V at which out rests; its
-* 800 um2 keep its share of the offset near 0.2 mV (nfet_01v8, 3.36 mV um).
+* Its gm equals the pair's, and its 800 um2 keep its share of the offset
+* near 0.17 mV (nfet_01v8, 3.36 mV um). out rests 0.3 V below the diode.
 xmn1  load load vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmn2  out  load vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* tail, 5 uA from pbias
+* tail
+* An lvt device on vbp: it carries about 38 uA at tt in triode, with 0.27 V
+* (ff) to 0.52 V (ss) across it, which leaves the pair saturated.
 xmt  tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wire load
