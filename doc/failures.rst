@@ -253,3 +253,15 @@ it gives inverted (operating point of the device alone, tt), so the output
 filter's corner lay several times above the 5 kHz that it was drawn for.
 With the strong-inversion units vbp rests near 0.5 V and the capacitors are
 inverted.
+
+24. No operating point at one mismatch sample
+---------------------------------------------
+
+At ff sample 9 the dac deck found no operating point: gmin and source
+stepping failed, and the pseudo-transient operating point ran for 16 minutes
+before it was stopped (signoff sim, bench dac, ff, 10 samples, schematic).
+With more gmin and source steps the pseudo-transient point finished but with
+vdco at 0 V, vref at 1.07 V and the bandgap's branches 5 mV apart, so not a
+working state. The other 32 runs of the three corners converged. Whether this
+sample holds a second stable state of the bias and LDO or only defeats the
+solver is not yet known, and dco_supply_mismatch stays pending until it is.
