@@ -265,3 +265,13 @@ vdco at 0 V, vref at 1.07 V and the bandgap's branches 5 mV apart, so not a
 working state. The other 32 runs of the three corners converged. Whether this
 sample holds a second stable state of the bias and LDO or only defeats the
 solver is not yet known, and dco_supply_mismatch stays pending until it is.
+
+25. Overflow in the supply deck's operating point at ff
+-------------------------------------------------------
+
+With the matched bias and LDO, the supply deck at ff printed "out of range
+for ^" during dynamic gmin stepping. True gmin stepping then converged, but
+the bench voids any run in which ngspice prints an error, so supply_step
+gave no value at ff (signoff sim, bench supply, ff, schematic). The same
+decks ran at tt and ss. The expression that overflows and the fix are not
+yet found.
