@@ -15,6 +15,10 @@ supply bench: bias, LDO and DCO core through a supply step
 * the LDO 0.35 V low.
 .ic v(xdco.n1)=1.5
 
+* The bias and the LDO reference filter start near their levels: from zero
+* ngspice's dynamic gmin stepping drives the kit's xhigh_po model out of range at ff.
+.nodeset v(vref)=1.2 v(xldo.vreff)=1.2
+
 *------------------------------------------------------------------------------
 * supply and logic levels
 *------------------------------------------------------------------------------
