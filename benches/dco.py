@@ -119,6 +119,16 @@ def frequencies(name, codes, corner, fastest, window, settle=SETTLE, circuit=DEC
 #-------------------------------------------------------------------------------
 # figures
 #-------------------------------------------------------------------------------
+def settled_vdco(runs):
+    """vdco furthest from nominal over the code segments of the runs, after the start-up recovery."""
+    worst = []
+    for run_wave, codes, window in runs:
+        starts, stop = schedule(codes, window, SETTLE)
+        windows = settle.segments(starts, stop, SETTLE, WARM)
+        worst.append(settle.furthest(run_wave["time"], run_wave["v(vdco)"], windows, VDCO_NOMINAL, VDCO_FROM))
+    return max(worst, key=lambda level: abs(level - VDCO_NOMINAL))
+
+
 def main():
     corner = ngspice.corner()
 
