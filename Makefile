@@ -4,10 +4,11 @@
 PYTHON  ?= python3
 CONFIG  := signoff/pll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := crossings/crossings.toml
 CORNER  ?= tt
 BENCHES := dco dac supply prescaler tdc postdiv
 
-.PHONY: setup all tables cosim behavioural benches $(BENCHES) loop loop-behavioural test signoff check clean
+.PHONY: setup all tables cosim behavioural benches $(BENCHES) loop loop-behavioural crossings test signoff check clean
 
 all: cosim tables
 
@@ -33,6 +34,11 @@ benches: $(BENCHES)
 $(BENCHES) loop: setup
 	$(MAKE) all
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# Every block bench at the crossing corners, outside CI.
+crossings: setup
+	$(MAKE) all
+	signoff run $(CROSSINGS)
 
 loop-behavioural: behavioural
 	$(PYTHON) -m benches.loop --behavioural
