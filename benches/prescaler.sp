@@ -8,13 +8,16 @@ prescaler bench: hybrid /4/5 prescaler in dco_core, counted through the counters
 .param release = 10n
 
 *------------------------------------------------------------------------------
-* supplies and bias at the bench edge
+* supplies, bias and LDO
 *------------------------------------------------------------------------------
+* The core's ring stays stopped (en low), fed by the bias and LDO as in the
+* loop, which are enabled through a kit buffer.
 vdd    vdd      0    {vdd}
 vss    vss      0    0
-vdco   vdco     vss  1.5
-iref   vdd      iref_dco 20u
 vrst   rst_src  vss  pwl(0 0 {release} 0 {release + edge} {vdd})
+xen    vdd      vss vss vdd vdd en_ana sky130_fd_sc_hd__buf_2
+xbias  vdd vss en_ana vref iref_ldo iref_dco bias
+xldo   vdd vss en_ana vref iref_ldo vdco ldo
 
 *------------------------------------------------------------------------------
 * input clock through a kit buffer
@@ -26,8 +29,10 @@ xrdrv  rst_src  vss vss vdd vdd rst_n  sky130_fd_sc_hd__buf_2
 *------------------------------------------------------------------------------
 * dco_core with its ring stopped, and the counters
 *------------------------------------------------------------------------------
-xcore  vdd vdco vss vss iref_dco vss vss vss vss vss
-+      vss vss vss vss vss vss vss vss dco psc_in mod psc_out dco_core
+* ring enable and codes held low by a kit tie cell
+xtie   vss vss vdd vdd tie_hi low sky130_fd_sc_hd__conb_1
+xcore  vdd vdco vss low iref_dco low low low low low
++      low low low low low low low low dco psc_in mod psc_out dco_core
 xcnt   vdd vss rst_n psc_out s1 s0 mod div div8 counters
 
 *------------------------------------------------------------------------------
@@ -60,3 +65,8 @@ cw_s1       s1       vss 10f
 cw_s0       s0       vss 10f
 cw_rst_n    rst_n    vss 10f
 cw_iref_dco iref_dco vss 10f
+cw_vref     vref     vss 10f
+cw_iref_ldo iref_ldo vss 10f
+cw_vdco     vdco     vss 10f
+cw_en_ana   en_ana   vss 10f
+cw_low      low      vss 10f

@@ -69,8 +69,15 @@ vmeter  iref_bias iref_dco 0
 *------------------------------------------------------------------------------
 * loads and wires
 *------------------------------------------------------------------------------
-xload   dco     0 0 vdd vdd dco_b  sky130_fd_sc_hd__inv_2
-xpscld  psc_out 0 0 vdd vdd psc_b  sky130_fd_sc_hd__inv_2
+* Input stages of the next blocks, copied from their netlists: the
+* post-divider's first clock inverter with its second stage's gates, and
+* the counters' clock inverter with its fan-out.
+xmpost_n post_b  dco     0    0    sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpost_p post_b  dco     vdd  vdd  sky130_fd_pr__pfet_01v8      w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmcnt_n  cnt_b   psc_out 0    0    sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcnt_p  cnt_b   psc_out vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cl_post  post_b  0 8f
+cl_cnt   cnt_b   0 6f
 
 cw_vref      vref      0 10f
 cw_iref_ldo  iref_ldo  0 10f
