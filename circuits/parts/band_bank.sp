@@ -27,6 +27,16 @@ xc0      node   b0     sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xms0     b0     on0    vss    vss   sky130_fd_pr__nfet_01v8      w=1.5 l=0.15               ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmp0     b0     on0    vdco   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.5               ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* bottom plates
+* The MIM model leaves out the metal3 bottom plate's capacitance to the
+* substrate. From the kit's Magic technology (nominal): 12.37 aF/um2 of
+* area and 40.99 aF/um of perimeter, for the 3 um wide plates.
+cbp_b4      b4       vss 6.23f
+cbp_b3      b3       vss 3.23f
+cbp_b2      b2       vss 1.73f
+cbp_b1      b1       vss 0.98f
+cbp_b0      b0       vss 0.60f
+
 * wire loads
 cw_b0       b0       vss 2f
 cw_b1       b1       vss 2f
@@ -50,19 +60,20 @@ xbank2   vdd vdco vss on4 on3 on2 on1 on0 n2 dco_band_node
 xbank3   vdd vdco vss on4 on3 on2 on1 on0 n3 dco_band_node
 
 * band current
-* Each band step adds 30 uA to the ring as well as taking capacitance
+* Each band step adds 40 uA to the ring as well as taking capacitance
 * away. The current share falls with the band and the capacitance share
-* rises, so the relative step stays at 3 to 4 % over the whole range.
+* rises, so the relative step stays at 3 to 4 % over the whole range. At
+* 30 uA a step, band 31 reached only 612 MHz at ss (bench dco, settled).
 * mult follows m so that the mismatch model sees the whole area.
-xmi4     i4     ngate  vss    vss   sky130_fd_pr__nfet_01v8      w=3.75 l=0.5 m=16 mult=16  ad=1.09 as=1.09 pd=8.08 ps=8.08
+xmi4     i4     ngate  vss    vss   sky130_fd_pr__nfet_01v8      w=5 l=0.5    m=16 mult=16  ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmw4     vn     band4  i4     vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15 m=16 mult=16    ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi3     i3     ngate  vss    vss   sky130_fd_pr__nfet_01v8      w=3.75 l=0.5 m=8 mult=8    ad=1.09 as=1.09 pd=8.08 ps=8.08
+xmi3     i3     ngate  vss    vss   sky130_fd_pr__nfet_01v8      w=5 l=0.5    m=8 mult=8    ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmw3     vn     band3  i3     vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15 m=8 mult=8      ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi2     i2     ngate  vss    vss   sky130_fd_pr__nfet_01v8      w=3.75 l=0.5 m=4 mult=4    ad=1.09 as=1.09 pd=8.08 ps=8.08
+xmi2     i2     ngate  vss    vss   sky130_fd_pr__nfet_01v8      w=5 l=0.5    m=4 mult=4    ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmw2     vn     band2  i2     vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15 m=4 mult=4      ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi1     i1     ngate  vss    vss   sky130_fd_pr__nfet_01v8      w=3.75 l=0.5 m=2 mult=2    ad=1.09 as=1.09 pd=8.08 ps=8.08
+xmi1     i1     ngate  vss    vss   sky130_fd_pr__nfet_01v8      w=5 l=0.5    m=2 mult=2    ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmw1     vn     band1  i1     vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15 m=2 mult=2      ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi0     i0     ngate  vss    vss   sky130_fd_pr__nfet_01v8      w=3.75 l=0.5               ad=1.09 as=1.09 pd=8.08 ps=8.08
+xmi0     i0     ngate  vss    vss   sky130_fd_pr__nfet_01v8      w=5 l=0.5                  ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmw0     vn     band0  i0     vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15                 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads

@@ -6,28 +6,34 @@
 * mult follows m so that the mismatch model sees the whole area.
 
 * stage 1, NAND with en
-* At L 0.3 the PMOS threshold is 0.94 V against 0.70 V at L 0.15 (pfet_01v8
-* table, tt), too little overdrive under 1.5 V, so it runs at L 0.15. With
-* the lvt NMOS at L 0.3 (threshold 0.55 V against 0.65 V for nfet_01v8,
-* tables at tt) this leaves vn near 0.45 V at 2 mA (simulated), the sink's
-* headroom.
-xmp1     n1     n3     vdco   vdco  sky130_fd_pr__pfet_01v8      w=5 l=0.15 m=30 mult=30    ad=1.45 as=1.45 pd=10.6 ps=10.6
+* PMOS: pfet_01v8 at L 0.3 passes 2.8 uA per 5 um at |vgs| 1.1 V and ss
+* -40 C against 40 uA at L 0.15 (threshold 1.08 V, simulated), so the
+* ring uses pfet_01v8_lvt at L 0.35, which passes 163 uA there and has
+* more than twice the length of the L 0.15 device against flicker. At
+* 100 um it passes 3.3 mA there, above the 2.9 mA of the full sink.
+* NMOS: lvt at L 0.3, 120 um, needed for the sink's headroom. vn averages
+* 0.355 V at band 31, fine 255, ss -40 C 1.71 V (bench dco, short run from
+* the band 16 state). nfet_01v8 would need twice the width and gate load.
+xmp1     n1     n3     vdco   vdco  sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 m=20 mult=20   ad=1.45 as=1.45 pd=10.6 ps=10.6
 xmpe     n1     en     vdco   vdco  sky130_fd_pr__pfet_01v8      w=1 l=0.15                 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn1     n1     n3     s1     vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.3 m=10 mult=10     ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmn1     n1     n3     s1     vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.3 m=24 mult=24     ad=1.45 as=1.45 pd=10.6 ps=10.6
 xmne     s1     en     vn     vss   sky130_fd_pr__nfet_01v8      w=10 l=0.15 m=10 mult=10   ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * stage 2
-xmp2     n2     n1     vdco   vdco  sky130_fd_pr__pfet_01v8      w=5 l=0.15 m=30 mult=30    ad=1.45 as=1.45 pd=10.6 ps=10.6
-xmn2     n2     n1     vn     vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.3 m=10 mult=10     ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmp2     n2     n1     vdco   vdco  sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 m=20 mult=20   ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmn2     n2     n1     vn     vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.3 m=24 mult=24     ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * stage 3
-xmp3     n3     n2     vdco   vdco  sky130_fd_pr__pfet_01v8      w=5 l=0.15 m=30 mult=30    ad=1.45 as=1.45 pd=10.6 ps=10.6
-xmn3     n3     n2     vn     vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.3 m=10 mult=10     ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmp3     n3     n2     vdco   vdco  sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 m=20 mult=20   ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmn3     n3     n2     vn     vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.3 m=24 mult=24     ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * fixed load, sets the top band
-xcf1     n1     vss    sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
-xcf2     n2     vss    sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
-xcf3     n3     vss    sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
+* 276 fF (11.75 um square at 2 fF/um2) puts band 0, fine 0 at 423 MHz at
+* ff and band 31, fine 255 at 698 MHz at ss, with the 30 fF of wire below
+* (bench dco, settled readings).
+xcf1     n1     vss    sky130_fd_pr__cap_mim_m3_1 w=11.75 l=11.75
+xcf2     n2     vss    sky130_fd_pr__cap_mim_m3_1 w=11.75 l=11.75
+xcf3     n3     vss    sky130_fd_pr__cap_mim_m3_1 w=11.75 l=11.75
 
 * vn decoupling
 * Holds vn against the ring's current pulses, so the fine DAC switch nodes
@@ -41,9 +47,11 @@ xcvn     vn     vdco   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xmsink   vn     ngate  vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=0.5 m=80 mult=80   ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * wire loads
-cw_n1       n1       vss 2f
-cw_n2       n2       vss 2f
-cw_n3       n3       vss 2f
+* Each ring node joins its stage's drains, the next stage's gates and the
+* bank's three MIM strips, about 30 fF of wire.
+cw_n1       n1       vss 30f
+cw_n2       n2       vss 30f
+cw_n3       n3       vss 30f
 cw_s1       s1       vss 2f
 cw_vn       vn       vss 10f
 .ends dco_ring
