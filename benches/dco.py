@@ -36,6 +36,23 @@ GAIN_WINDOW = 30e-9
 CYCLE = 4                       # DCO periods in one prescaler cycle with mod low
 PRE_RUN = 15e-9                 # short run that finds the running vn
 
+# settled readings, each code from its own running state
+STATE = {"vn": "xdco.vn", "vdco": "vdco", "pgate": "xdco.pgate", "ngate": "xdco.ngate",
+         "ldo_gate": "xldo.gate", "ldo_out1": "xldo.xamp.out1", "ldo_zc": "xldo.xamp.zc"}
+HELD = ("vn", "vdco", "pgate", "ldo_gate", "ldo_out1", "ldo_zc")
+GUESS = {"vn": 0.45, "vdco": 1.5}
+SETTLE_RUNS = (150e-9,) * 3     # chained runs that find the running state from a guess
+SETTLE_MORE = (150e-9,) * 2     # and from the state at another code
+STATE_WINDOW = 40e-9            # state averaged over the end of each of them
+VN_RUN = 14e-9                  # short run that finds a code's own running vn
+VN_WINDOW = 8e-9
+POINT_SETTLE = 5e-9
+POINT_PERIODS = 4               # one prescaler cycle with mod low
+VN_BAND_STEP = 2                # bands between the short runs that find vn
+POINT_STEPS = 50                # time steps a period at the code's frequency
+F_GUESS = 1.4e9                 # sets the step of the vn runs
+REPEAT_RUN = 150e-9             # the preset code held this long, read early and late
+
 
 #-------------------------------------------------------------------------------
 # deck
@@ -114,6 +131,173 @@ def frequencies(name, codes, corner, fastest, window, settle=SETTLE, circuit=DEC
 
 
 #-------------------------------------------------------------------------------
+# settled readings
+#-------------------------------------------------------------------------------
+# A code change or a start from the operating point moves vn, which couples
+# through the sinks' gate-drain capacitance into the filtered mirror gate
+# (0.7 to 1.5 % of the step) and takes the filter's 5 us to leave, and it
+# steps the LDO's load, which takes 150 ns or more to recover. Each code is
+# therefore read in a run of its own, started from the running state: the
+# LDO's nodes from chained runs at one code, and vn from a short run at the
+# code itself. The mirror gate starts at its operating point, which is its
+# settled value, because no current flows in the filter resistor.
+def average(t, v, start):
+    """Time average of v from start to the end of the trace."""
+    inside = t >= start
+    if np.count_nonzero(inside) < 3:
+        raise measure.MeasureError(f"no samples after {start:.3e} s")
+    t, v = t[inside], v[inside]
+    return float(np.sum(np.diff(t) * 0.5 * (v[1:] + v[:-1])) / (t[-1] - t[0]))
+
+
+def point_deck(codes, starts, stops, steps, vdd, name, held):
+    """One deck that runs every code from its own operating point and start state."""
+    lines = [f'.include "{CELLS}"', DECK.read_text().split("\n", 1)[1]]
+    lines.append(".param " + " ".join(f"{key}_start={starts[0][key]:.6f}" for key in held))
+    nodes = [f"v(xdco.n1)={{vdco_start}}" if "vdco" in held else "v(xdco.n1)=1.5"]
+    nodes += [f"v({STATE[key]})={{{key}_start}}" for key in held]
+    lines += [".ic " + " ".join(nodes), ".option method=trap", ".control", "set num_threads=1",
+              "set wr_singlescale", "set wr_vecnames"]
+    saved = " ".join(["v(dco)"] + [f"v({node})" for node in STATE.values()])
+    for index, ((band, fine), start, stop, step) in enumerate(zip(codes, starts, stops, steps)):
+        lines += [f"alterparam band={band}", f"alterparam fine={fine}"]
+        lines += [f"alterparam {key}_start={start[key]:.6f}" for key in held]
+        lines += ["reset", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {name}_{index}.txt {saved}"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def points(name, codes, corner, starts, stops, steps, held=HELD):
+    """Waves of every code, each run from its own start state."""
+    text = point_deck(codes, starts, stops, steps, corner.vdd, name, held)
+    ngspice.run(text, name, title=DECK.read_text().split("\n", 1)[0], minutes=40)
+    waves = []
+    for index in range(len(codes)):
+        wave = ngspice.vectors(ngspice.folder() / f"{name}_{index}.txt")
+        if abs(wave["time"][-1] - stops[index]) > 1e-12:
+            raise ngspice.SimError(f"{name}: code {codes[index]} stopped at {wave['time'][-1]:.3e} s")
+        waves.append(wave)
+    return waves
+
+
+def state_of(wave, start):
+    return {key: average(wave["time"], wave[f"v({node})"], start) for key, node in STATE.items()}
+
+
+def running_state(corner, band, fine, name="dco_state", start=None):
+    """Node voltages of the running DCO at one code, after chained settling runs.
+
+    Returns vn, vdco, pgate, ngate and the LDO's inner nodes, for starting
+    other decks at this code in a running state with .ic, and the frequency
+    over the last window.
+    """
+    state = dict(start or GUESS)
+    held = HELD if start else tuple(GUESS)
+    runs = SETTLE_MORE if start else SETTLE_RUNS
+    for index, stop in enumerate(runs):
+        step = 1 / (F_GUESS * 30)
+        wave = points(f"{name}_{index}", [(band, fine)], corner, [state], [stop], [step], held)[0]
+        state = state_of(wave, stop - STATE_WINDOW)
+        held = HELD
+    inside = wave["time"] >= runs[-1] - STATE_WINDOW
+    state["f"] = frequency(wave["time"][inside], wave["v(dco)"][inside], corner.vdd / 2, CYCLE)
+    return state
+
+
+def running_vn(name, codes, corner, base, exact=False):
+    """Running vn and a rough frequency of every code, from short runs.
+
+    exact runs each code. Otherwise the runs cover a grid of every
+    VN_BAND_STEP-th band at both fine ends, and the grid's values are
+    interpolated to the codes, which leaves up to 1 mV of error in vn at
+    the fine ends and more between them.
+    """
+    if exact:
+        waves = points(name, codes, corner, [base] * len(codes), [VN_RUN] * len(codes),
+                       [1 / (F_GUESS * 30)] * len(codes))
+        found = []
+        for wave in waves:
+            edges = measure.crossings(wave["time"], wave["v(dco)"], corner.vdd / 2)
+            if edges.size < 3:
+                raise measure.MeasureError(f"{name}: {edges.size} rising edges in {VN_RUN:.1e} s")
+            found.append((average(wave["time"], wave["v(xdco.vn)"], VN_RUN - VN_WINDOW),
+                          (edges.size - 1) / (edges[-1] - edges[0])))
+        return found
+
+    bands = sorted({code[0] for code in codes})
+    grid = sorted(set(range(bands[0], bands[-1] + 1, VN_BAND_STEP)) | {bands[-1]})
+    runs = [(band, fine) for band in grid for fine in (0, FINE_TOP)]
+    step = 1 / (F_GUESS * 30)
+    waves = points(name, runs, corner, [base] * len(runs), [VN_RUN] * len(runs), [step] * len(runs))
+    vn, rate = [], []
+    for wave in waves:
+        vn.append(average(wave["time"], wave["v(xdco.vn)"], VN_RUN - VN_WINDOW))
+        edges = measure.crossings(wave["time"], wave["v(dco)"], corner.vdd / 2)
+        if edges.size < 3:
+            raise measure.MeasureError(f"{name}: {edges.size} rising edges in {VN_RUN:.1e} s")
+        rate.append(np.log((edges.size - 1) / (edges[-1] - edges[0])))
+
+    def between(values, band, fine):
+        low, high = np.interp(band, grid, values[0::2]), np.interp(band, grid, values[1::2])
+        return float(low + (high - low) * fine / FINE_TOP)
+
+    vn, rate = np.array(vn), np.array(rate)
+    return [(between(vn, *code), float(np.exp(between(rate, *code)))) for code in codes]
+
+
+def settled(name, codes, corner, base, exact=False):
+    """Settled frequency of every code, each read in a run of its own from its running vn."""
+    starts, stops, steps = [], [], []
+    for vn, guess in running_vn(f"{name}_vn", codes, corner, base, exact):
+        state = dict(base)
+        state["vn"] = vn
+        starts.append(state)
+        stops.append(POINT_SETTLE + (POINT_PERIODS + 1.5) / (0.9 * guess))
+        steps.append(1 / (1.1 * guess * POINT_STEPS))
+    waves = points(name, codes, corner, starts, stops, steps)
+    found = []
+    for wave in waves:
+        inside = wave["time"] >= POINT_SETTLE
+        found.append(frequency(wave["time"][inside], wave["v(dco)"][inside], corner.vdd / 2, CYCLE))
+    return np.array(found), starts
+
+
+def gain_at(corner, band, base, name="dco_gain"):
+    """Fine LSB at a band from settled readings either side of mid code."""
+    codes = [(band, FINE_MID - KDCO_SPAN), (band, FINE_MID + KDCO_SPAN)]
+    found, _ = settled(name, codes, corner, base, exact=True)
+    return (found[1] - found[0]) / (2 * KDCO_SPAN)
+
+
+def preset(corner, target_hz, name="dco_preset"):
+    """Band, fine code and fine LSB (Hz) that give target_hz, from settled readings.
+
+    The band is the one whose mid code lies nearest the target, found by
+    bisection of the five band bits; fine follows from the gain there.
+    """
+    base = running_state(corner, 16, FINE_MID, f"{name}_state")
+    band = 0
+    for bit in (16, 8, 4, 2, 1):
+        found, _ = settled(f"{name}_b{band + bit}", [(band + bit, FINE_MID)], corner, base, exact=True)
+        if found[0] <= target_hz:
+            band += bit
+    pair = [(band, FINE_MID)] + ([(band + 1, FINE_MID)] if band < BANDS - 1 else [])
+    found, _ = settled(f"{name}_pair", pair, corner, base, exact=True)
+    if found.size == 2 and abs(found[1] - target_hz) < abs(found[0] - target_hz):
+        band, middle = band + 1, found[1]
+    else:
+        middle = found[0]
+    base = running_state(corner, band, FINE_MID, f"{name}_band", start=base)
+    kdco = gain_at(corner, band, base, f"{name}_gain")
+    if kdco <= 0:
+        raise measure.MeasureError(f"band {band}: frequency does not rise with the fine code")
+    fine = int(round(FINE_MID + (target_hz - base["f"]) / kdco))
+    if not 0 <= fine <= FINE_TOP:
+        raise measure.MeasureError(f"{target_hz / 1e6:.1f} MHz needs fine code {fine} in band {band}")
+    return band, fine, kdco
+
+
+#-------------------------------------------------------------------------------
 # figures
 #-------------------------------------------------------------------------------
 def covered(low, high, centre):
@@ -152,18 +336,15 @@ def main():
     corner = ngspice.corner()
 
     # every band at both fine ends, band 16 also at mid code
-    lower = [(band, fine) for band in range(SPLIT) for fine in (0, FINE_TOP)]
-    upper = [(16, FINE_MID)] + [(band, fine) for band in range(SPLIT, BANDS) for fine in (0, FINE_TOP)]
-    slow, wave = frequencies("dco_lower", lower, corner, F_LOW, LOW_WINDOW)
-    fast, _ = frequencies("dco_upper", upper, corner, F_HIGH, HIGH_WINDOW)
-    found = np.concatenate([slow, fast[1:]])
-    middle = fast[0]
-    low, high = found[0::2], found[1::2]
+    base = running_state(corner, 16, FINE_MID)
+    codes = [(band, fine) for band in range(BANDS) for fine in (0, FINE_TOP)] + [(16, FINE_MID)]
+    found, starts = settled("dco_bands", codes, corner, base)
+    low, high, middle = found[0:-1:2], found[1:-1:2], found[-1]
     if np.any(np.diff(low) <= 0) or np.any(np.diff(high) <= 0):
         raise measure.MeasureError("frequency does not rise with the band code")
 
-    rows = ["band,fine,mhz"] + [f"{b},{fine},{f / 1e6:.3f}" for b in range(BANDS)
-                                for fine, f in ((0, low[b]), (FINE_TOP, high[b]))]
+    rows = ["band,fine,mhz,vn_v"] + [f"{b},{fine},{f / 1e6:.3f},{start['vn']:.4f}"
+                                     for (b, fine), f, start in zip(codes, found, starts)]
     (ngspice.folder() / "dco_bands.csv").write_text("\n".join(rows) + "\n")
 
     cover_low, cover_high = covered(low, high, CENTRE)
@@ -178,23 +359,29 @@ def main():
     if holds.size == 0:
         raise measure.MeasureError("no band covers 600 MHz")
     band = holds[np.argmin(np.abs(0.5 * (low[holds] + high[holds]) - TARGET))]
+    state = running_state(corner, band, FINE_MID, "dco_state_600", start=base)
+    gain_codes = [(band, FINE_MID - KDCO_SPAN), (band, FINE_MID), (band, FINE_MID + KDCO_SPAN)]
+    gain, _ = settled("dco_gain", gain_codes, corner, state, exact=True)
+    kdco = (gain[2] - gain[0]) / (2 * KDCO_SPAN)
+    if kdco <= 0:
+        raise measure.MeasureError(f"band {band}: frequency does not rise with the fine code")
 
-    # Codes alternate so that the drift of the LDO and the mirror gate cancels.
-    below, above = (band, FINE_MID - KDCO_SPAN), (band, FINE_MID + KDCO_SPAN)
-    gain, _ = frequencies("dco_gain", [below, above, below, above, below], corner, 1.2 * high[band],
-                          GAIN_WINDOW, cycle=CYCLE)
-    rises = [gain[k] - 0.5 * (gain[k - 1] + gain[k + 1]) for k in (1, 3)]
-    kdco = np.mean(rises) / (2 * KDCO_SPAN)
+    # The mid code is read twice: at the end of the chained runs and in a run of its own.
+    repeat = abs(gain[1] - state["f"]) / kdco
+    fine = int(round(FINE_MID + (TARGET - gain[1]) / kdco))
 
     ngspice.emit("cover_low_mhz", cover_low / 1e6)
     ngspice.emit("cover_high_mhz", cover_high / 1e6)
     ngspice.emit("overlap_min_pct", overlap)
-    ngspice.emit("vdco_v", np.mean(wave["v(vdco)"]))
+    ngspice.emit("vdco_v", base["vdco"])
     ngspice.emit("band_step_max_pct", max(steps))
     ngspice.emit("fine_range_pct", fine_range)
     ngspice.emit("kdco_mhz_per_lsb", kdco / 1e6)
     ngspice.emit("f_mid_band16_mhz", middle / 1e6)
     ngspice.emit("band_600", band)
+    ngspice.emit("fine_600", fine)
+    ngspice.emit("repeat_error_lsb", repeat)
+    ngspice.emit("vn_least_v", min(start["vn"] for start in starts))
     ngspice.emit("f_band0_mhz", low[0] / 1e6)
     ngspice.emit("f_band31_mhz", high[-1] / 1e6)
 

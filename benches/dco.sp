@@ -4,14 +4,14 @@ dco bench: band table of the DCO core fed by the LDO
 *------------------------------------------------------------------------------
 
 *------------------------------------------------------------------------------
-* start-up state
+* codes
 *------------------------------------------------------------------------------
-* The run starts from the operating point with one ring node held low, so the
-* LDO and bias are not simulated through their start-up. vn is started at its
-* running level because a step there couples into the filtered mirror gate,
-* which then takes the filter's time constant (about 5 us) to recover.
-.param vn_start = 0.40
-.ic v(xdco.n1)=0 v(xdco.vn)={vn_start}
+* The script sets band and fine with alterparam, and starts each code from
+* the running state of the LDO, the ring's sink node and the DAC gate with
+* an .ic line of its own, so that no step at the start couples into the
+* filtered mirror gate.
+.param band = 16
+.param fine = 128
 
 *------------------------------------------------------------------------------
 * supplies and static controls
@@ -26,7 +26,20 @@ xmod   mod_src 0 0 vdrv vdrv mod  sky130_fd_sc_hd__buf_2
 *------------------------------------------------------------------------------
 * code drivers
 *------------------------------------------------------------------------------
-* The driver adds the band*_src and fine*_src sources.
+vband4  band4_src 0 {vdd*(floor(band/16)-2*floor(band/32))}
+vband3  band3_src 0 {vdd*(floor(band/8)-2*floor(band/16))}
+vband2  band2_src 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vband1  band1_src 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vband0  band0_src 0 {vdd*(floor(band/1)-2*floor(band/2))}
+vfine7  fine7_src 0 {vdd*(floor(fine/128)-2*floor(fine/256))}
+vfine6  fine6_src 0 {vdd*(floor(fine/64)-2*floor(fine/128))}
+vfine5  fine5_src 0 {vdd*(floor(fine/32)-2*floor(fine/64))}
+vfine4  fine4_src 0 {vdd*(floor(fine/16)-2*floor(fine/32))}
+vfine3  fine3_src 0 {vdd*(floor(fine/8)-2*floor(fine/16))}
+vfine2  fine2_src 0 {vdd*(floor(fine/4)-2*floor(fine/8))}
+vfine1  fine1_src 0 {vdd*(floor(fine/2)-2*floor(fine/4))}
+vfine0  fine0_src 0 {vdd*(floor(fine/1)-2*floor(fine/2))}
+
 xb4    band4_src 0 0 vdrv vdrv band4 sky130_fd_sc_hd__buf_2
 xb3    band3_src 0 0 vdrv vdrv band3 sky130_fd_sc_hd__buf_2
 xb2    band2_src 0 0 vdrv vdrv band2 sky130_fd_sc_hd__buf_2
@@ -52,11 +65,15 @@ xdco   vdd vdco 0 en iref_dco band4 band3 band2 band1 band0
 *------------------------------------------------------------------------------
 * next stages
 *------------------------------------------------------------------------------
-* postdiv clock input and counters clock input
-xpost  dco     0 0 vdrv vdrv post_in sky130_fd_sc_hd__inv_2
-xcnt   psc_out 0 0 vdrv vdrv cnt_in  sky130_fd_sc_hd__inv_2
-cl_post post_in 0 2f
-cl_cnt  cnt_in  0 2f
+* Input stages of the next blocks, copied from their netlists: the
+* post-divider's first clock inverter (0.84/1.68) with its second stage's
+* gates, and the counters' clock inverter (hvt 0.84/0.42) with its fan-out.
+xmpost_n post_b  dco     0    0    sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpost_p post_b  dco     vdrv vdrv sky130_fd_pr__pfet_01v8      w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmcnt_n  cnt_b   psc_out 0    0    sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcnt_p  cnt_b   psc_out vdrv vdrv sky130_fd_pr__pfet_01v8_hvt  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cl_post  post_b  0 8f
+cl_cnt   cnt_b   0 6f
 
 *------------------------------------------------------------------------------
 * wires between blocks
