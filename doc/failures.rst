@@ -199,3 +199,41 @@ flop clocked by it kept a stale sign, and the tdc bench counted one output
 change too few. The capture is now clocked by a copy of ref delayed through
 two inverters, which works from any power-up state and still samples the
 div-side flop before the delayed reset clears it.
+
+20. Band table read before the mirror gate settled
+--------------------------------------------------
+
+The dco bench swept every code in one run, 4 ns after each change, and the
+loop ran 2 to 5 % faster than it at the same codes. vn, the ring's sink node,
+falls by about 0.2 V from band 0 to band 31 and steps at every start from the
+operating point. Through the gate-drain capacitance of the sinks each step
+moves the filtered mirror gate by up to 1.5 % of its size, and the filter
+holds the error for its 5 us: a start with vn 0.28 V below its running level
+left the gate 4.3 mV high and the ring 3.8 % fast at band 31, fine 255
+(scratch run, ss -40 C 1.71 V, schematic). The LDO's load steps with the band
+as well, and vdco still crept by 2 mV in 20 ns 250 ns after a start. The bench
+now reads each code in a run of its own, started by .ic from the running
+state: the LDO's nodes and the DAC gate from three chained 150 ns runs at one
+code, vn from short runs at the code or, for the band table, at every other
+band, and the mirror gate at its operating point, which is its settled value.
+The code nearest 600 MHz, read at the end of the chained runs and again in a
+run of its own, differed by 0.6 to 2.6 fine LSB at ss -40 C 1.71 V, ff, tt and
+ff 125 C 1.71 V, and by 6.1 LSB at ss 125 C (bench dco, schematic). The ring's
+start from a held node still kicks the mirror gate by 0.1 to 0.4 mV, so that
+residue stays open as dco_repeat_error.
+
+21. Ring PMOS starved at L 0.3
+------------------------------
+
+The ring's pull-up stays near vn's level at the low end of its swing, so its
+PMOS sees about 1.1 V of gate drive. pfet_01v8 at L 0.3 has a threshold of
+1.08 V at ss -40 C and passed 2.8 uA per 5 um there against 40 uA at
+L 0.15 (DC operating point, schematic), too little to pull the ring up. The
+ring's PMOS are now pfet_01v8_lvt at L 0.35, which passes 163 uA per 5 um at
+the same bias, so 100 um do the work of the former 150 um at L 0.15 with more
+than twice the length. The freed speed went to 30 fF of wire on each ring
+node and the bank plates' bottom-plate capacitance. The first sizes with
+these loads reached only 612 MHz at band 31, fine 255 at ss 125 C (bench
+dco, ss, schematic), so the band step now adds 40 uA instead of 30 uA, the
+ring NMOS grew from 50 um to 120 um to keep vn at 0.355 V at ss -40 C with
+the larger current, and the fixed MIM fell from 307 fF to 276 fF.
