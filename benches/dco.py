@@ -204,6 +204,17 @@ def running_state(corner, band, fine, name="dco_state", start=None):
     return state
 
 
+def on_grid(values, grid, band, fine):
+    """Value at (band, fine) from values at fine 0 and FINE_TOP of each grid band, in that order."""
+    values = np.asarray(values, dtype=float)
+    if values.size != 2 * len(grid) or not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"{values.size} values for {len(grid)} grid bands")
+    if np.any(np.diff(grid) <= 0) or not grid[0] <= band <= grid[-1] or not 0 <= fine <= FINE_TOP:
+        raise measure.MeasureError(f"code ({band}, {fine}) lies off the grid {list(grid)}")
+    low, high = np.interp(band, grid, values[0::2]), np.interp(band, grid, values[1::2])
+    return float(low + (high - low) * fine / FINE_TOP)
+
+
 def running_vn(name, codes, corner, base, exact=False):
     """Running vn and a rough frequency of every code, from short runs.
 
@@ -237,12 +248,8 @@ def running_vn(name, codes, corner, base, exact=False):
             raise measure.MeasureError(f"{name}: {edges.size} rising edges in {VN_RUN:.1e} s")
         rate.append(np.log((edges.size - 1) / (edges[-1] - edges[0])))
 
-    def between(values, band, fine):
-        low, high = np.interp(band, grid, values[0::2]), np.interp(band, grid, values[1::2])
-        return float(low + (high - low) * fine / FINE_TOP)
-
     vn, rate = np.array(vn), np.array(rate)
-    return [(between(vn, *code), float(np.exp(between(rate, *code)))) for code in codes]
+    return [(on_grid(vn, grid, *code), float(np.exp(on_grid(rate, grid, *code)))) for code in codes]
 
 
 def settled(name, codes, corner, base, exact=False):

@@ -37,3 +37,33 @@ def test_average_needs_samples_after_start():
     t = np.linspace(0, 1.0, 11)
     with pytest.raises(measure.MeasureError):
         dco.average(t, t, 0.95)
+
+
+def test_grid_is_linear_in_band_and_fine():
+    grid = [0, 2, 4]
+    values = [0.50, 0.46, 0.48, 0.44, 0.46, 0.42]
+    assert dco.on_grid(values, grid, 0, 0) == pytest.approx(0.50)
+    assert dco.on_grid(values, grid, 4, 255) == pytest.approx(0.42)
+    assert dco.on_grid(values, grid, 1, 0) == pytest.approx(0.49)
+    assert dco.on_grid(values, grid, 3, 255) == pytest.approx(0.43)
+    assert dco.on_grid(values, grid, 2, 255 / 2) == pytest.approx(0.46)
+
+
+def test_grid_fine_ends_in_order():
+    # fine 0 comes first for each band; the swapped list must read differently
+    grid = [0, 2]
+    values = [0.50, 0.40, 0.50, 0.40]
+    swapped = [0.40, 0.50, 0.40, 0.50]
+    assert dco.on_grid(values, grid, 1, 255) == pytest.approx(0.40)
+    assert dco.on_grid(swapped, grid, 1, 255) == pytest.approx(0.50)
+
+
+def test_grid_refuses_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        dco.on_grid([0.5, 0.4, 0.5], [0, 2], 1, 0)
+    with pytest.raises(measure.MeasureError):
+        dco.on_grid([0.5, 0.4, 0.5, float("nan")], [0, 2], 1, 0)
+    with pytest.raises(measure.MeasureError):
+        dco.on_grid([0.5, 0.4, 0.5, 0.4], [0, 2], 3, 0)
+    with pytest.raises(measure.MeasureError):
+        dco.on_grid([0.5, 0.4, 0.5, 0.4], [0, 2], 1, 300)
