@@ -23,16 +23,10 @@ RANGE = (480e6, 600e6)          # bands judged for overlap
 STEP_RANGE = (440e6, 660e6)     # bands judged for step and fine range
 TARGET = 600e6                  # band used for the gain
 
-SPLIT = 16                      # bands below run with a longer time step
-F_LOW = 0.8e9                   # fastest of the lower bands at the fast corner
-F_HIGH = 1.4e9                  # fastest band at the fast corner
 STEPS = 50                      # time steps per period at the fastest frequency
 RAMP = 100e-12
 WARM = 20e-9                    # first code held longer while the ring starts
 SETTLE = 4e-9                   # after each code change
-LOW_WINDOW = 17e-9              # frequency is averaged over this, four periods at least
-HIGH_WINDOW = 12e-9
-GAIN_WINDOW = 30e-9
 CYCLE = 4                       # DCO periods in one prescaler cycle with mod low
 PRE_RUN = 15e-9                 # short run that finds the running vn
 
@@ -51,7 +45,6 @@ POINT_PERIODS = 4               # one prescaler cycle with mod low
 VN_BAND_STEP = 2                # bands between the short runs that find vn
 POINT_STEPS = 50                # time steps a period at the code's frequency
 F_GUESS = 1.4e9                 # sets the step of the vn runs
-REPEAT_RUN = 150e-9             # the preset code held this long, read early and late
 
 
 #-------------------------------------------------------------------------------
@@ -135,7 +128,7 @@ def frequencies(name, codes, corner, fastest, window, settle=SETTLE, circuit=DEC
 #-------------------------------------------------------------------------------
 # A code change or a start from the operating point moves vn, which couples
 # through the sinks' gate-drain capacitance into the filtered mirror gate
-# (0.7 to 1.5 % of the step) and takes the filter's 5 us to leave, and it
+# (up to 1.5 % of the step) and takes the filter's 5 us to leave, and it
 # steps the LDO's load, which takes 150 ns or more to recover. Each code is
 # therefore read in a run of its own, started from the running state: the
 # LDO's nodes from chained runs at one code, and vn from a short run at the
@@ -150,7 +143,7 @@ def average(t, v, start):
     return float(np.sum(np.diff(t) * 0.5 * (v[1:] + v[:-1])) / (t[-1] - t[0]))
 
 
-def point_deck(codes, starts, stops, steps, vdd, name, held):
+def point_deck(codes, starts, stops, steps, name, held):
     """One deck that runs every code from its own operating point and start state."""
     lines = [f'.include "{CELLS}"', DECK.read_text().split("\n", 1)[1]]
     lines.append(".param " + " ".join(f"{key}_start={starts[0][key]:.6f}" for key in held))
@@ -169,7 +162,7 @@ def point_deck(codes, starts, stops, steps, vdd, name, held):
 
 def points(name, codes, corner, starts, stops, steps, held=HELD):
     """Waves of every code, each run from its own start state."""
-    text = point_deck(codes, starts, stops, steps, corner.vdd, name, held)
+    text = point_deck(codes, starts, stops, steps, name, held)
     ngspice.run(text, name, title=DECK.read_text().split("\n", 1)[0], minutes=40)
     waves = []
     for index in range(len(codes)):
