@@ -10,6 +10,8 @@ import numpy as np
 
 from benches import dco, prescaler, tdc
 from clockgen import blocks, measure, ngspice, noise
+from loopmodel import measured
+from loopmodel import run as loop_run
 
 FREF = 40e6
 TARGET = 600e6
@@ -618,10 +620,44 @@ def emit_figures(found):
     ngspice.emit("mirror_flicker_corner_khz", found["mirror_flicker_corner_hz"] / 1e3)
 
 
+def emit_model(figures):
+    ngspice.emit("bandwidth_mhz", figures["bandwidth_mhz"])
+    ngspice.emit("bandwidth_min_mhz", figures["bandwidth_min_mhz"])
+    ngspice.emit("bandwidth_max_mhz", figures["bandwidth_max_mhz"])
+    ngspice.emit("peaking_db", figures["peaking_db"])
+
+    # A hop that never relocks prints the watched time, which it exceeds, so
+    # that the row fails on a figure and not on a missing line.
+    watched = figures["hop_watch_us"]
+    for name, hop_name, state in (("hop_settle_up_us", "N = 12 to 15", "hop_up_end_state"),
+                                  ("hop_settle_down_us", "N = 15 to 12", "hop_down_end_state")):
+        if not np.isfinite(figures[name]):
+            print(f"note: the hop from {hop_name} was not back in track after {watched:.0f} us "
+                  f"(state {figures[state]}); {name} is that watched time, a lower bound", flush=True)
+        ngspice.emit(name, figures[name] if np.isfinite(figures[name]) else watched)
+    ngspice.emit("hop_settle_us", figures["hop_settle_us"] if np.isfinite(figures["hop_settle_us"]) else watched)
+
+    ngspice.emit("jitter_ps", figures["jitter_ps"])
+    ngspice.emit("jitter_random_ps", figures["jitter_random_ps"])
+    ngspice.emit("jitter_deterministic_ps", figures["jitter_deterministic_ps"])
+    for name, value in figures["jitter_by_source_ps"].items():
+        ngspice.emit(f"jitter_{name}_ps", value)
+
+
 def main():
     found = measure_blocks()
     (ngspice.folder() / PARAMETERS).write_text(json.dumps(found, indent=1) + "\n")
     emit_figures(found)
+
+    # loop model on the measured figures
+    start = time.time()
+    figures = loop_run.run(measured.model_parameters(found))
+    figures["model_seconds"] = round(time.time() - start, 1)
+    kept = {key: value for key, value in figures.items() if key not in ("locked_offsets_s", "noise_density_s2_hz")}
+    (ngspice.folder() / "model_figures.json").write_text(json.dumps(kept, indent=1, default=str) + "\n")
+    print("note: random jitter and phase noise are estimates from .noise and the impulse sensitivity function; "
+          "divider jitter and the reference floor are assumed, not measured", flush=True)
+    emit_model(figures)
 
 
 if __name__ == "__main__":

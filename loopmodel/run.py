@@ -45,16 +45,29 @@ def calibrate(parameters, first_n=12, seed=None):
     return loop, controller
 
 
-def hop_to(loop, controller, n):
-    """Hop to n and run until lock and HOP_WATCH cycles; the edge of the hop and the record."""
+def hop_to(loop, controller, n, must_lock=True):
+    """Hop to n and run until lock and HOP_WATCH cycles; the edge of the hop and the record.
+
+    The edge is None when the loop is not back in track at n after
+    RELOCK_LIMIT cycles and must_lock is false.
+    """
     loop.forget()
     controller.write(control.FREQ, freq_word(n))
     loop.run(RELOCK_LIMIT, until=lambda _: controller.state == control.TRACK and controller.s == n - 12
              and len(loop.history["s"]) >= HOP_WATCH)
-    if controller.state != control.TRACK or controller.s != n - 12:
-        raise ModelError(f"no lock after the hop to N = {n}")
     record = loop.record()
+    if controller.state != control.TRACK or controller.s != n - 12:
+        if must_lock:
+            raise ModelError(f"no lock after the hop to N = {n}")
+        return None, record
     return hop.hop_edge(record.s), record
+
+
+def hop_settle(record, edge, target_hz, period_s):
+    """Settling time of a hop, infinite for a hop that did not relock."""
+    if edge is None:
+        return float("inf")
+    return hop.settle_time(record.frequency_hz, target_hz, edge, period_s)
 
 
 #-------------------------------------------------------------------------------
@@ -89,8 +102,16 @@ def run(parameters, jitter_cycles=JITTER_CYCLES):
         figures[n] = {"a": a, "bandwidth_hz": bandwidth, "peaking_db": peaking}
 
     # hops, with the noiseless locked run at 600 MHz between them
-    edge, record = hop_to(loop, controller, 15)
-    settle_up = hop.settle_time(record.frequency_hz, 15 * p.fref_hz, edge, p.period_s)
+    # A hop that does not relock is reported as such, and the loop is then
+    # left to find N = 15 again through its search for the jitter run.
+    edge, record = hop_to(loop, controller, 15, must_lock=False)
+    settle_up = hop_settle(record, edge, 15 * p.fref_hz, p.period_s)
+    up_state = control.STATE_NAMES[controller.state]
+    if edge is None:
+        loop.forget()
+        loop.run(CALIBRATION_LIMIT, until=lambda _: controller.state == control.TRACK and controller.s == 3)
+        if controller.state != control.TRACK or controller.s != 3:
+            raise ModelError("no lock at N = 15 after the hop to it and a search")
     loop.run(JITTER_SETTLE)
     loop.forget()
     loop.run(jitter_cycles)
@@ -99,8 +120,9 @@ def run(parameters, jitter_cycles=JITTER_CYCLES):
         raise ModelError("the loop left lock during the jitter run")
     offsets = locked.offsets()
     deterministic = noise.deterministic_rms(offsets, p.fref_hz)
-    edge, record = hop_to(loop, controller, 12)
-    settle_down = hop.settle_time(record.frequency_hz, 12 * p.fref_hz, edge, p.period_s)
+    edge, record = hop_to(loop, controller, 12, must_lock=False)
+    settle_down = hop_settle(record, edge, 12 * p.fref_hz, p.period_s)
+    down_state = control.STATE_NAMES[controller.state]
 
     # random jitter at 600 MHz
     band, value = controller.tables[3]
@@ -119,6 +141,9 @@ def run(parameters, jitter_cycles=JITTER_CYCLES):
         "hop_settle_us":           float(max(settle_up, settle_down)) * 1e6,
         "hop_settle_up_us":        float(settle_up) * 1e6,
         "hop_settle_down_us":      float(settle_down) * 1e6,
+        "hop_watch_us":            RELOCK_LIMIT * p.period_s * 1e6,
+        "hop_up_end_state":        up_state,
+        "hop_down_end_state":      down_state,
         "jitter_ps":               float(total) * 1e12,
         "jitter_random_ps":        float(random["random_s"]) * 1e12,
         "jitter_deterministic_ps": float(deterministic) * 1e12,

@@ -1,0 +1,211 @@
+#-------------------------------------------------------------------------------
+# test_measured.py  Model parameters from the model bench's figures
+#-------------------------------------------------------------------------------
+import copy
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from loopmodel import control, measured, run
+from loopmodel.parameters import ParameterError, Parameters, dco_frequency
+from loopmodel.timestep import Loop
+from model_typical import typical
+
+RECORDED = Path(__file__).parent / "cases" / "model_parameters_tt.json"
+
+
+def bench_figures():
+    """The example set written under the model bench's keys, with its notes."""
+    values = typical()
+    return {
+        "corner": values["corner"],
+        "kind": "schematic with wire estimates",
+        "fref_hz": values["fref_hz"],
+        "band_low_hz": values["band_low_hz"],
+        "band_high_hz": values["band_high_hz"],
+        "kdco_hz": values["kdco_hz"],
+        "tdc_thresholds_s": values["tdc_thresholds_s"],
+        "lock_lead_s": values["lock_lead_s"],
+        "sign_flip_s": values["sign_flip_s"],
+        "reload_latency_s": 15.8e-9,
+        "reload_after_div_s": 6.5e-9,
+        "div_interval_rule_holds": True,
+        "isf_rms": values["isf_rms"],
+        "isf_dc": values["isf_dc"],
+        "node_capacitance_f": values["node_capacitance_f"],
+        "swing_v": values["swing_v"],
+        "ring_current_noise_a2_per_hz": values["ring_current_noise_a2_hz"],
+        "ring_flicker_corner_hz": values["ring_current_flicker_corner_hz"],
+        "ring_nodes": 3,
+        "kv_hz_per_v": values["kv_hz_per_v"],
+        "ki_hz_per_rel": values["ki_hz_per_rel"],
+        "vdco_noise_v2_per_hz": values["vdco_noise_v2_hz"],
+        "vdco_flicker_corner_hz": values["vdco_flicker_corner_hz"],
+        "iref_noise_rel2_per_hz": 7e-15,
+        "iref_flicker_corner_hz": 4e5,
+        "mirror_noise_rel2_per_hz": values["iref_noise_rel2_hz"],
+        "mirror_flicker_corner_hz": values["iref_flicker_corner_hz"],
+        "mirror_note": "holds iref_dco's noise after the gate filter",
+    }
+
+
+#-------------------------------------------------------------------------------
+# mapping
+#-------------------------------------------------------------------------------
+def test_known_answers():
+    values = measured.model_parameters(bench_figures())
+    assert values["reload_latency_s"] == 15.8e-9
+    assert values["ring_current_noise_a2_hz"] == 1.55e-22
+    assert values["ring_current_flicker_corner_hz"] == 2e6
+    assert values["vdco_noise_v2_hz"] == pytest.approx(3.6e-15)
+    assert values["iref_noise_rel2_hz"] == pytest.approx(2.25e-16)
+    assert values["iref_flicker_corner_hz"] == 5e3
+    assert values["kv_hz_per_v"] == 90e6 and values["ki_hz_per_rel"] == 480e6
+    assert values["ring_stages"] == 3
+    assert values["reload_after_edge_cycles"] == [4, 4, 4, 5]
+    assert values["divider_jitter_s"] == 0.3e-12 and values["reference_floor_dbc_hz"] == -150.0
+    parameters = Parameters.from_dict(values)
+    assert parameters.reload_latency_s == 15.8e-9
+
+
+def test_mirror_and_not_iref_stands_for_iref_dco():
+    figures = bench_figures()
+    figures["iref_noise_rel2_per_hz"] = figures["mirror_noise_rel2_per_hz"]
+    figures["mirror_noise_rel2_per_hz"] = 7e-15
+    assert measured.model_parameters(figures)["iref_noise_rel2_hz"] == 7e-15
+
+
+@pytest.mark.parametrize("key", [key for _, key in measured.COPIED])
+def test_missing_field_fails(key):
+    figures = bench_figures()
+    del figures[key]
+    with pytest.raises(ParameterError, match=key):
+        measured.model_parameters(figures)
+
+
+@pytest.mark.parametrize("value", ["1e-9", None, float("nan"), True])
+def test_garbled_number_fails(value):
+    figures = bench_figures()
+    figures["kv_hz_per_v"] = value
+    with pytest.raises(ParameterError):
+        measured.model_parameters(figures)
+
+
+def test_unconfirmed_interval_rule_fails():
+    figures = bench_figures()
+    figures["div_interval_rule_holds"] = False
+    with pytest.raises(ParameterError, match="interval rule"):
+        measured.model_parameters(figures)
+    del figures["div_interval_rule_holds"]
+    with pytest.raises(ParameterError):
+        measured.model_parameters(figures)
+
+
+def test_not_a_dict_fails():
+    with pytest.raises(ParameterError):
+        measured.model_parameters([1, 2])
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5, 1e3, 1e-3])
+def test_scaled_figure_is_seen(scale):
+    figures = bench_figures()
+    figures["ring_current_noise_a2_per_hz"] *= scale
+    assert measured.model_parameters(figures)["ring_current_noise_a2_hz"] != 1.55e-22
+
+
+#-------------------------------------------------------------------------------
+# reload latency range
+#-------------------------------------------------------------------------------
+@pytest.mark.parametrize("latency, accepted", [(0.24e-9, True), (15.8e-9, True), (24.9e-9, True),
+                                               (25e-9, False), (30e-9, False), (0.1e-9, False)])
+def test_reload_latency_up_to_one_period(latency, accepted):
+    values = measured.model_parameters(bench_figures())
+    values["reload_latency_s"] = latency
+    if accepted:
+        Parameters.from_dict(values)
+    else:
+        with pytest.raises(ParameterError, match="reload_latency_s"):
+            Parameters.from_dict(values)
+
+
+@pytest.mark.parametrize("cycles", [[4, 4, 4], [4, 4, 4, 0], [4, 4, 4, 4.5], "4445", [4, 4, True, 5]])
+def test_garbled_reload_cycles_fail(cycles):
+    values = measured.model_parameters(bench_figures())
+    values["reload_after_edge_cycles"] = cycles
+    with pytest.raises(ParameterError, match="reload_after_edge_cycles"):
+        Parameters.from_dict(values)
+
+
+#-------------------------------------------------------------------------------
+# counted reload
+#-------------------------------------------------------------------------------
+class Fixed:
+    """Controller stand-in that holds band and fine and follows a list of S."""
+
+    def __init__(self, band, fine, s_values):
+        self.s_values = list(s_values)
+        self.edge = 0
+        self.state = control.TRACK
+        self.out = control.Outputs(band=band, fine=fine, s=self.s_values[0], sel=0, locked=True,
+                                   en_analog=True)
+
+    def outputs(self):
+        return self.out
+
+    def step(self, code, lead, div8):
+        self.out = control.Outputs(band=self.out.band, fine=self.out.fine,
+                                   s=self.s_values[min(self.edge, len(self.s_values) - 1)],
+                                   sel=0, locked=True, en_analog=True)
+        self.edge += 1
+        return self.out
+
+
+def counted_intervals(cycles, s_values):
+    values = measured.model_parameters(bench_figures())
+    values["reload_after_edge_cycles"] = cycles
+    p = Parameters.from_dict(values)
+    band, fine = 11, 128
+    f = float(dco_frequency(p, band, float(fine)))
+    loop = Loop(p, Fixed(band, fine, s_values))
+    loop.run(len(s_values) + 4)
+    return np.diff(loop.record().divided_s) * f
+
+
+@pytest.mark.parametrize("cycles, middle", [([4, 4, 4, 5], 14.0), ([4, 4, 4, 4], 15.0)])
+def test_new_s_sets_the_div_interval_that_holds_its_reload(cycles, middle):
+    # S steps from 0 to 3 at edge 6; the interval that holds the reload after
+    # edge 6 lasts N + c_old - c_new cycles at the old frequency
+    intervals = counted_intervals(cycles, [0] * 6 + [3] * 6)
+    steps = np.round(intervals, 6)
+    first = int(np.nonzero(steps != 12.0)[0][0])
+    assert steps[:first].tolist() == [12.0] * first
+    assert steps[first] == middle
+    assert set(steps[first + 1:].tolist()) == {15.0}
+
+
+def test_down_step_follows_the_rule():
+    intervals = np.round(counted_intervals([4, 4, 4, 5], [3] * 6 + [0] * 6), 6)
+    first = int(np.nonzero(intervals != 15.0)[0][0])
+    assert intervals[first] == 13.0
+    assert set(intervals[first + 1:].tolist()) == {12.0}
+
+
+def test_time_mode_is_unchanged_without_reload_cycles():
+    values = typical()
+    assert Parameters.from_dict(values).reload_after_edge_cycles is None
+    figures = run.run(values, jitter_cycles=2048)
+    assert figures["hop_settle_us"] == pytest.approx(0.025)
+
+
+#-------------------------------------------------------------------------------
+# recorded run
+#-------------------------------------------------------------------------------
+@pytest.mark.skipif(not RECORDED.exists(), reason="no recorded model bench run")
+def test_recorded_tt_set_is_accepted():
+    found = json.loads(RECORDED.read_text())
+    values = measured.model_parameters(copy.deepcopy(found))
+    assert values["reload_latency_s"] == found["reload_latency_s"]
+    assert values["iref_noise_rel2_hz"] == found["mirror_noise_rel2_per_hz"]
+    Parameters.from_dict(values)
