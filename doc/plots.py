@@ -3,14 +3,19 @@
 #-------------------------------------------------------------------------------
 import argparse
 import csv
+import json
+import math
+import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 OUT = Path(__file__).resolve().parent / "plots"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def lock_transient(folder, label):
@@ -48,10 +53,36 @@ def tuning(folder, label):
     figure.savefig(OUT / "tuning.png", dpi=90)
 
 
+def phase_noise(recorded, label):
+    sys.path.insert(0, str(ROOT))
+    from loopmodel import measured, noise, run
+
+    figures = run.run(measured.model_parameters(json.loads(Path(recorded).read_text())))
+    offset = np.asarray(figures["noise_offset_hz"])
+    scale = (2 * math.pi * noise.RING_NOISE_HZ) ** 2 / 2
+    figure, axis = plt.subplots(figsize=(6, 4))
+    total = sum(figures["noise_density_s2_hz"][name] for name in noise.RANDOM_SOURCES)
+    for name in noise.RANDOM_SOURCES:
+        axis.semilogx(offset, 10 * np.log10(figures["noise_density_s2_hz"][name] * scale), label=name)
+    for name in noise.ESTIMATES:
+        axis.semilogx(offset, 10 * np.log10(figures["noise_density_s2_hz"][name] * scale), "--",
+                      label=f"{name} quantisation (not in total)")
+    axis.semilogx(offset, 10 * np.log10(total * scale), "k:", linewidth=2,
+                  label=f"random total, {figures['jitter_random_ps']:.1f} ps rms")
+    axis.set_xlabel("offset from 600 MHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz), estimate")
+    axis.set_title(f"Phase noise by source at 600 MHz, estimate\n{label}", fontsize=9)
+    axis.grid(True, which="both", alpha=0.4)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "phase_noise.png", dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--loop", type=Path, help="run folder of the loop bench")
     parser.add_argument("--dco", type=Path, help="run folder of the dco bench")
+    parser.add_argument("--noise", type=Path, help="model_parameters.json of a model bench run")
     parser.add_argument("--label", required=True, help="the run, as named in the datasheet")
     args = parser.parse_args()
     OUT.mkdir(exist_ok=True)
@@ -59,6 +90,8 @@ def main():
         lock_transient(args.loop, args.label)
     if args.dco:
         tuning(args.dco, args.label)
+    if args.noise:
+        phase_noise(args.noise, args.label)
 
 
 if __name__ == "__main__":

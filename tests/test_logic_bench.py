@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb/cocotb"))
 
 import make_cases  # noqa: E402
+from test_measured import bench_figures  # noqa: E402
 from loopmodel.control import Outputs  # noqa: E402
 from loopmodel.parameters import Parameters, dco_frequency  # noqa: E402
 from model_typical import typical  # noqa: E402
@@ -107,14 +108,18 @@ def test_corner_files_round_trip_and_name_their_source(tmp_path):
 
 def test_recorded_run_must_hold_its_corner(tmp_path):
     recorded = tmp_path / "model_parameters.json"
-    recorded.write_text(json.dumps(typical()))
+    recorded.write_text(json.dumps(bench_figures()))
     assert make_cases.recorded_corner(recorded, "tt")["corner"] == "tt"
+    assert make_cases.recorded_corner(recorded, "tt")["reload_after_edge_cycles"] == [4, 4, 4, 5]
     with pytest.raises(SystemExit):
         make_cases.recorded_corner(recorded, "ss")
 
 
-def test_committed_corner_files_are_current(tmp_path):
-    make_cases.main(["--folder", str(tmp_path)])
+def test_committed_corner_files_are_current(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    recorded = [item for corner in make_cases.CORNERS
+                for item in (f"--{corner}", f"tests/cases/model_parameters_{corner}.json")]
+    make_cases.main([*recorded, "--folder", str(tmp_path)])
     for corner in make_cases.CORNERS:
         name = f"logic_{corner}.json"
         assert (tmp_path / name).read_text() == (ROOT / "tests/cases" / name).read_text(), name

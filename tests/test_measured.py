@@ -202,10 +202,17 @@ def test_time_mode_is_unchanged_without_reload_cycles():
 #-------------------------------------------------------------------------------
 # recorded run
 #-------------------------------------------------------------------------------
-@pytest.mark.skipif(not RECORDED.exists(), reason="no recorded model bench run")
 def test_recorded_tt_set_is_accepted():
     found = json.loads(RECORDED.read_text())
     values = measured.model_parameters(copy.deepcopy(found))
     assert values["reload_latency_s"] == found["reload_latency_s"]
     assert values["iref_noise_rel2_hz"] == found["mirror_noise_rel2_per_hz"]
     Parameters.from_dict(values)
+
+
+def test_recorded_tt_hops_do_not_relock():
+    # S taken a whole count before the code load: neither hop is back in track
+    figures = run.run(measured.model_parameters(json.loads(RECORDED.read_text())), jitter_cycles=2048)
+    assert figures["hop_settle_up_us"] == float("inf")
+    assert figures["hop_settle_down_us"] == float("inf")
+    assert 1.5 < figures["bandwidth_mhz"] < 2.5

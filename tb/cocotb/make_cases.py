@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT), str(ROOT / "tests")]
 
+from loopmodel.measured import model_parameters  # noqa: E402
 from loopmodel.parameters import Parameters  # noqa: E402
 from model_typical import typical  # noqa: E402
 
@@ -66,7 +67,7 @@ def recorded_corner(path, corner):
     values = json.loads(Path(path).read_text())
     if values.get("corner") != corner:
         raise SystemExit(f"{path} holds corner {values.get('corner')!r}, not {corner}")
-    return values
+    return model_parameters(values)
 
 
 #-------------------------------------------------------------------------------
