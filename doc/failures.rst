@@ -249,3 +249,32 @@ arrives about 3.3 ns early, far outside the TDC's 0.3 ns, and the loop must
 remove that phase through saturation. The model takes the measured reload
 timing and the interval rule; the hop sequence in the logic, or the reload
 point, needs to change so that the new N and the new code start together.
+
+23. Reload latency taken as a delay doubles the trimmed gain
+-------------------------------------------------------------
+
+The measured 15.8 ns from the counters' reload to the next div edge was first
+given to the model's original counters, which place the divided edge a fixed
+time after the reload. That form turns the 15.8 ns into a delay of the
+divided edge, so a code change at edge k reached edge k+1 only for the 9 ns
+after the reload. The trim read the loop gain as half, doubled Kp to 1038 at
+N = 12 and left a bandwidth of 5.3 to 6.2 MHz (model on the recorded tt
+figures of the model bench, schematic). The model now counts the counters as
+they are: the reload comes c cycles after a divided edge, and the count it
+starts makes the next divided edge after N - c cycles. The trimmed Kp is back
+to 498 and the bandwidth to 1.89 to 2.01 MHz.
+
+24. Hops lose lock with the counters' reload point
+--------------------------------------------------
+
+With the counters taking S a whole count before the code load (section 22),
+the model's hops from N = 12 to 15 and from 15 to 12 both put the divided
+edge 3 to 4 ns from the reference. The TDC reads saturated codes, the relock
+counts 32 saturated readings after its first 32 edges, declares the loss of
+lock and goes back to the search, and neither hop is in track after 100 us
+(signoff sim signoff/pll.toml, bench model, tt, ss and ff, model on the
+schematic block figures). With a reload 0.24 ns before the reference edge the
+same figures settle both hops in 0.025 us. The fix belongs to the logic or the
+counters: load S at edge k+1 together with the band and the integrator, or
+move the reload to the end of the count, so that the new N and the new code
+start together. hop_settle stays open until then.

@@ -22,13 +22,26 @@ whose slope at mid code is the band's Kdco, so a bench that gives only the
 ends and Kdco still gets a curve with the measured gain where the loop locks.
 
 The counters reload every N DCO cycles, and N comes from the S they hold at
-the reload. In lock the reload lies reload_latency_s before the reference
-edge, and the divided edge reaches the TDC a fixed time after the reload. A
-hop writes S at edge k and the band at edge k+1, so the reload just before
-edge k+1 already counts the new N while the DCO still runs at the old
-frequency for the last reload_latency_s of the cycle. The divided edge then
-moves by reload_latency_s (1 - f_old / f_new), 48 ps later for 12 to 15 and
-60 ps earlier for 15 to 12 at 0.24 ns.
+the reload. Two forms of the counters are held. In the first, the reload lies
+reload_latency_s before the reference edge in lock, and the divided edge
+reaches the TDC a fixed time after the reload. A hop writes S at edge k and
+the band at edge k+1, so the reload just before edge k+1 already counts the
+new N while the DCO still runs at the old frequency for the last
+reload_latency_s of the cycle. The divided edge then moves by
+reload_latency_s (1 - f_old / f_new), 48 ps later for 12 to 15 and 60 ps
+earlier for 15 to 12 at 0.24 ns. The example set uses this form.
+
+The second form is the counters as the model bench measures them, and it is
+taken whenever reload_after_edge_cycles is given. The counters reload c DCO
+cycles after a divided edge, with c = 5 after a count with S = 3 and 4
+otherwise, and the count that they start makes the next divided edge after
+N - c cycles. The S written at edge k is therefore taken about 6.5 ns after
+div edge k, 15.8 ns before edge k+1, and it sets the div interval from edge k
+to edge k+1, which runs wholly at the old frequency and lasts
+N_k + c_(k-1) - c_k cycles. reload_latency_s then holds the measured time
+from that reload to the next div edge, which may be up to one reference
+period, and the count itself sets the timing. The divided edge in a hop lands
+3 to 4 ns away from the reference, beyond the TDC's 0.3 ns.
 
 At each reference edge the TDC code is the number of thresholds below the
 lead of the latest divided edge. Codes 0 and 12 take their sign from the sign
@@ -79,8 +92,12 @@ sensitivity function or directly as phase noise, never both.
      - div lead at which the sign detector flips
    * - reload_latency_s
      - s
-     - time from the counters' reload to the reference edge in lock, at least
-       lock_lead_s
+     - time from the counters' reload to the reference edge in lock, from
+       lock_lead_s up to one reference period
+   * - reload_after_edge_cycles
+     -
+     - optional, 4 values: DCO cycles from a divided edge to the reload, for
+       S = 0 to 3; when given, the counters run as counted (section 1)
    * - isf_rms, isf_dc
      -
      - rms and mean of the ring's impulse sensitivity function
@@ -234,7 +251,98 @@ As a check, the same set run in the time-step model with its random frequency
 noise switched on (seeds 11 and 12, 16384 locked cycles at N = 15) gives 9.1
 and 8.7 ps over the same band.
 
-6. The copy of pll_ctrl
+6. Figures of the model bench
+-----------------------------
+
+The model bench measures the blocks at one corner and then runs the model on
+what it measured. loopmodel.measured maps the bench's figures onto Table 1.
+The ring noise comes through the impulse sensitivity function, and the
+relative noise of the sink replica stands for iref_dco, since it already holds
+iref_dco's noise after the gate filter and ki is the gain to a relative change
+of that same current. The counters run in the counted form with c = 4, 4, 4
+and 5, which the bench confirms on every div edge, and reload_latency_s is the
+measured time from the reload to the next div edge. The bench does not
+measure the divider jitter or the reference floor, so these keep the example
+set's 0.3 ps and -150 dBc/Hz. Random jitter and phase noise are estimates from
+.noise and the impulse sensitivity function.
+
+Table 5 gives the figures of three runs, one at each corner:
+signoff sim signoff/pll.toml, bench model, with --samples 0, model on the
+schematic block figures (schematic with wire estimates). Each run took 11 to
+13 minutes of one core, and the model itself under a second.
+
+.. list-table:: Table 5. Model figures from the schematic block figures
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - bandwidth after trim, N = 12 to 15 (MHz)
+     - 1.89 to 2.01
+     - 1.94 to 2.17
+     - 2.03 to 2.11
+   * - bandwidth_mhz, farthest from 2 MHz
+     - 1.89
+     - 2.17
+     - 2.11
+   * - peaking, worst N (dB)
+     - 1.17
+     - 1.16
+     - 1.13
+   * - hop settling, 12 to 15 and 15 to 12
+     - no relock in 100 us
+     - no relock in 100 us
+     - no relock in 100 us
+   * - jitter, ring (estimate, ps)
+     - 1.8
+     - 2.0
+     - 1.9
+   * - jitter, vdco (estimate, ps)
+     - 0.9
+     - 0.6
+     - 0.8
+   * - jitter, iref_dco through the mirror (estimate, ps)
+     - 8.0
+     - 7.5
+     - 8.5
+   * - jitter, reference and divider floor (assumed, ps)
+     - 0.3
+     - 0.3
+     - 0.3
+   * - jitter, random (estimate, ps)
+     - 8.2
+     - 7.8
+     - 8.8
+   * - jitter, deterministic (noiseless time-step run, ps)
+     - 5.1
+     - 6.5
+     - 3.7
+   * - jitter, total (estimate, ps)
+     - 9.7
+     - 10.1
+     - 9.6
+   * - run time of the bench (wall clock, three at once)
+     - 11 min 41 s
+     - 11 min 19 s
+     - 12 min 37 s
+
+Bandwidth, peaking and jitter meet their rows at every corner, and the jitter
+meets its 12 ps stretch at tt. The mirror carries most of the random jitter.
+Neither hop comes back to track. The divided edge after the hop lands 3 to
+4 ns from the reference, so the TDC reads saturated codes, the relock sees 32
+saturated readings after its first 32 edges, declares the loss of lock and
+searches again. The bench prints the 100 us that it watched as hop_settle_us,
+a lower bound, with a note that says so. The same run with the first form of
+the counters and a 0.24 ns latency settles both hops in 0.025 us, so the
+counters' reload point alone makes the difference (Design failures, sections
+22 and 24).
+
+The phase noise by source at 600 MHz at tt is in doc/plots/phase_noise.png,
+drawn by doc/plots.py from the recorded tt figures in tests/cases (an
+estimate, model on the schematic block figures of the tt run above).
+
+7. The copy of pll_ctrl
 -----------------------
 
 loopmodel/control.py updates every register of pll_ctrl at each rising edge
@@ -294,7 +402,7 @@ after the extra search trial already kept the trial of bit 0, as in the logic.
      - ten, with one code for the locked state
      - the logic's twelve of the loop control document, Table 4
 
-7. What the model leaves out
+8. What the model leaves out
 ----------------------------
 
 The TDC sees only the rising edge of div. When a falling edge of div lies
@@ -305,7 +413,7 @@ LDO from the step of ring current at a band change (150 to 300 ns on the
 bench), so the hop settling covers the loop alone. The reference and divider
 floor is in the noise figures but not in the time-step runs.
 
-8. Tests
+9. Tests
 --------
 
 tests/test_model.py holds the known answers: the closed-loop rows of Table 2
