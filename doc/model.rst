@@ -37,11 +37,12 @@ cycles after a divided edge, with c = 5 after a count with S = 3 and 4
 otherwise, and the count that they start makes the next divided edge after
 N - c cycles. The S written at edge k is therefore taken about 6.5 ns after
 div edge k, 15.8 ns before edge k+1, and it sets the div interval from edge k
-to edge k+1, which runs wholly at the old frequency and lasts
-N_k + c_(k-1) - c_k cycles. reload_latency_s then holds the measured time
-from that reload to the next div edge, which may be up to one reference
-period, and the count itself sets the timing. The divided edge in a hop lands
-3 to 4 ns away from the reference, beyond the TDC's 0.3 ns.
+to edge k+1, which runs at the old frequency up to edge k+1 and lasts
+N_k + c_(k-1) - c_k cycles. In this form reload_latency_s holds the measured
+time from that reload to the next div edge, up to one reference period, and
+is checked for its range only, since the count sets the timing. The divided
+edge in a hop lands 3 to 4 ns away from the reference, beyond the TDC's
+0.3 ns.
 
 At each reference edge the TDC code is the number of thresholds below the
 lead of the latest divided edge. Codes 0 and 12 take their sign from the sign
@@ -426,3 +427,11 @@ impulse response, and white frequency noise accumulating in the divided edge;
 the trim at g/sqrt(3), g and sqrt(3) g; pull-in from +2.6% and -2.6% at every
 N; the band search at every N and a search that must fail; and garbled or
 missing parameters. The whole file runs in about 5 s.
+
+tests/test_measured.py holds the mapping from the bench's figures: each field
+against its known value, the mirror and not iref_dco's own noise, every
+missing or garbled field, an unconfirmed interval rule, and the latency range
+up to one reference period. For the counted form it holds the div intervals
+of 12, 14 and 15 cycles when S steps from 0 to 3 and 15, 13 and 12 when it
+steps back, which a rule with c = 4 for every S fails, and the recorded tt
+run, whose hops do not relock.
