@@ -278,3 +278,7 @@ same figures settle both hops in 0.025 us. The fix belongs to the logic or the
 counters: load S at edge k+1 together with the band and the integrator, or
 move the reload to the end of the count, so that the new N and the new code
 start together. hop_settle stays open until then.
+A scratch run of the logic bench on the same figures with the reload 0.24 ns
+before the reference edge still read |e| of 3 to 4 codes after the hops of
+its two hop cases, against its bound of 2, so the hop's phase step needs a
+look at the 24.7 ps TDC step of the recorded tt figures as well.
