@@ -280,5 +280,5 @@ move the reload to the end of the count, so that the new N and the new code
 start together. hop_settle stays open until then.
 A scratch run of the logic bench on the same figures with the reload 0.24 ns
 before the reference edge still read |e| of 3 to 4 codes after the hops of
-its two hop cases, against its bound of 2, so the hop's phase step needs a
-look at the 24.7 ps TDC step of the recorded tt figures as well.
+its two hop cases, against its bound of 2, so the hop's phase step on these
+figures needs a look of its own as well; its cause was not traced.
