@@ -363,3 +363,36 @@ these loads reached only 612 MHz at band 31, fine 255 at ss 125 C (bench
 dco, ss, schematic), so the band step now adds 40 uA instead of 30 uA, the
 ring NMOS grew from 50 um to 120 um to keep vn at 0.355 V at ss -40 C with
 the larger current, and the fixed MIM fell from 307 fF to 276 fF.
+
+31. Reload latency taken as a delay doubles the trimmed gain
+------------------------------------------------------------
+
+The measured 15.8 ns from the counters' reload to the next div edge was first
+given to the model's original counters, which place the divided edge a fixed
+time after the reload. That form turns the 15.8 ns into a delay of the
+divided edge, so a code change at edge k reached edge k+1 only for the 9 ns
+after the reload. The trim read the loop gain as half, doubled Kp to 1038 at
+N = 12 and left a bandwidth of 5.3 to 6.2 MHz (model on the recorded tt
+figures of the model bench, schematic). The model now counts the counters as
+they are: the reload comes c cycles after a divided edge, and the count it
+starts makes the next divided edge after N - c cycles. The trimmed Kp is back
+to 498 and the bandwidth to 1.89 to 2.01 MHz.
+
+32. Hops lose lock with the counters' reload point
+--------------------------------------------------
+
+With the counters taking S a whole count before the code load (section 22),
+the model's hops from N = 12 to 15 and from 15 to 12 both put the divided
+edge 3 to 4 ns from the reference. The TDC reads saturated codes, the relock
+counts 32 saturated readings after its first 32 edges, declares the loss of
+lock and goes back to the search, and neither hop is in track after 100 us
+(signoff sim signoff/pll.toml, bench model, tt, ss and ff, model on the
+schematic block figures). With a reload 0.24 ns before the reference edge the
+same figures settle both hops in 0.025 us. The fix belongs to the logic or the
+counters: load S at edge k+1 together with the band and the integrator, or
+move the reload to the end of the count, so that the new N and the new code
+start together. hop_settle stays open until then.
+A scratch run of the logic bench on the same figures with the reload 0.24 ns
+before the reference edge still read |e| of 3 to 4 codes after the hops of
+its two hop cases, against its bound of 2, so the hop's phase step on these
+figures needs a look of its own as well; its cause was not traced.
