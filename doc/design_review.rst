@@ -28,7 +28,8 @@ Table 1 lists the findings of the first review.
        Ki = Kp/32 or Kp/64, Kp with ten fractional bits and an integrator
        with sixteen (rtl/pll_ctrl.sv).
      - Model bench rows loop_bandwidth_min, loop_bandwidth_max and
-       loop_peaking (pending, model not built).
+       loop_peaking at every corner; pytest known answers of the sampled
+       loop (tests/test_model.py).
    * - R2
      - The residual error of the band search saturates the TDC, whose reading
        then takes its sign from the level of div, and the loop runs away.
@@ -75,7 +76,7 @@ Table 1 lists the findings of the first review.
      - tests/test_logic.py (Icarus, crude loop at g/sqrt(3), g and
        sqrt(3) g: trim sum within 15% of 256 g, Kp = 49807/S); closed-loop
        logic bench at the same three gains, a within 15% at every N (row
-       logic_bench); model bench (pending).
+       logic_bench); model bench (bandwidth and peaking after trim).
    * - R7
      - An integer fine code and an undithered TDC form a limit cycle of about
        52 ps peak to peak.
@@ -89,7 +90,7 @@ Table 1 lists the findings of the first review.
      - serious
      - RC low-pass on the ring's mirror gate inside dco_core, RC filter on
        vref at the LDO input.
-     - .noise of bias, LDO and mirror in the model bench (pending).
+     - .noise of bias, LDO and mirror in the model bench, fed into its jitter estimate.
    * - R9
      - The supply-step split gives 0.25% against 0.2%.
      - moderate
@@ -185,11 +186,13 @@ close on transistors at tt, with short runs at the corners and crossings.
        1.240 to 1.723 V. Nine samples fall outside 1.45 to 1.55 V and three
        are in dropout, where a 50 mV supply step reaches vdco directly.
      - serious
-     - Strong-inversion bias and LDO sources of large area, a larger
-       amplifier input pair without lift resistors, and VTRIM where matching
-       cannot hold the window. The repair is in progress.
+     - Strong-inversion bias sources of large area, a PMOS-input bandgap
+       amplifier of 1,000 um2 a side without lift resistors, an emitter ratio
+       of 24 and a larger LDO pair. Matching holds the window, so VTRIM has
+       no port yet.
      - Row dco_supply_mismatch of the project's configuration (dac bench, 10
-       samples at tt, ss and ff), being added; pending (fine_dac_mismatch).
+       samples at tt, ss and ff); fine_dac_mismatch (dac bench, 10 samples
+       at tt).
    * - L2
      - At ss, -40 C and 1.71 V the ring reaches 760 MHz on the schematic with
        2 fF on each ring node, against 20 to 40 fF of wiring there, and the
@@ -198,7 +201,9 @@ close on transistors at tt, with short runs at the corners and crossings.
      - serious
      - Wire estimates on the ring nodes and the bank plates, less fixed MIM,
        and a wider sink or ring NMOS so that vn stays at 0.35 V or more at ss
-       cold. The new estimates are being added.
+       cold. The ring nodes carry 30 fF and the bank plates their bottom-plate
+       capacitance, the ring runs lvt devices at L 0.3 and 0.35, and the
+       fixed MIM fell to 276 fF.
      - dco bench at every corner on the schematic with the new estimates;
        ss cold in the crossings run (pending, crossings_run); extracted cell
        (pending, layout_dco_core).
@@ -211,8 +216,9 @@ close on transistors at tt, with short runs at the corners and crossings.
      - Band table measured settled and checked with a repeated code; the
        loop's preset taken from the dco bench's functions, with no tuning
        runs on the loop itself.
-     - dco bench figure repeat_error_lsb and loop bench figure
-       preset_error_lsb at every corner (pending, dco_deck_vs_loop).
+     - dco bench figure repeat_error_lsb at every corner (pending,
+       dco_repeat_error); the loop bench's preset from the dco bench's
+       functions (pending, loop_start_tuning and dco_deck_vs_loop).
    * - L4
      - The loop bench took 56 to 62 minutes at tt on one core, and the whole
        CI 73 to 84 minutes.
@@ -240,8 +246,11 @@ close on transistors at tt, with short runs at the corners and crossings.
      - moderate
      - Kit drivers on every input, next-stage loads on every output, and the
        worst settled vdco in place of a mean.
-     - The benches themselves: the prescaler deck and the loop bench's DCO
-       and TDC decks are being reworked (pending, bench_stimuli).
+     - The benches themselves. The dco, dac, supply and prescaler decks take
+       their codes through kit cells and load dco with the next stages'
+       first inverters, and the dac and dco benches print a settled vdco.
+       The loop bench's own DCO and TDC decks still drive codes from ideal
+       sources (pending, loop_start_tuning).
    * - L7
      - At a crossing corner with a phase step of the other sign, the edge
        offset drifted 3.9 ps a cycle past the TDC's range with e saturated,
@@ -295,11 +304,11 @@ first loop's lock transient.
      - VTRIM was only a register, so no port carried it and a trim written
        after calibration moved the DCO by up to 5.4%.
      - serious
-     - vtrim[3:0] from pll_ctrl to the LDO's divider taps, reset to mid-code,
-       and a trim search for each sample in the bench. A write while
-       en_analog is high restarts calibration from the wait (Loop control,
-       section 7).
-     - Row dco_supply_mismatch after trim (being added); the closed-loop
+     - VTRIM register and vtrim[3:0] output of pll_ctrl, reset to mid-code;
+       a write while en_analog is high restarts calibration from the wait
+       (Loop control, section 7). Matching alone now holds vdco, so the LDO
+       has no trim port.
+     - Row dco_supply_mismatch without trim; the closed-loop
        logic bench's case of a VTRIM write (row logic_bench).
    * - P5
      - sel reset to /4, so during the 100 us wait the tile received the
