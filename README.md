@@ -126,19 +126,26 @@ The project is laid out as follows.
 
 ## Status
 
-This is the first cut. Every block is on transistors, and the whole loop
-closes on transistors at the typical corner through d_cosim: from a start with
-the divided edge 1.0 ns behind its lock point it settles within about 35
-reference cycles and holds 41.6 ps peak to peak over the last 20 (signoff run
-signoff/pll.toml, bench loop, tt, schematic), as doc/plots/lock_transient.png
-shows. The loop bench takes 56 minutes at tt on one core in the whole run, 46
-of them in the settling run, so the closed loop runs at tt alone for now; at
-ss and ff the bench measures the DCO and the TDC only. The logic now holds
-the start-up sequencer, band search, gain trim, lock, hops and loss of lock,
-tested in Icarus on a crude loop and in Verilator by a closed-loop bench
-around the loop model, whose 25 cases (calibration at three corners, pull-in,
-trim, hops, FREQ writes, loss of lock, failures and reset in every state) and
-code-for-code comparison with the model's copy of the logic all pass (signoff
-sim signoff/pll.toml logic, no corner, model). The phase-domain model's bench,
-the logic's flow, the drawn DCO core and the planted faults are not built yet,
-and stand in signoff/pending with the rows that they will serve.
+Every block is on transistors, and the whole loop closes on transistors at the
+typical corner through d_cosim. The bias and LDO were rebuilt for matching
+(strong-inversion sources, a PMOS-input bandgap amplifier without lift
+resistors, a larger LDO pair), and the DCO ring carries its wire and
+bottom-plate loads with lvt devices at L 0.3 and 0.35. The dco bench reads each
+code settled from the ring's running state, and every block deck drives its
+codes through kit cells and loads the DCO with its next stages.
+
+The logic holds the whole controller of doc/control.rst: start-up wait, band
+search per N with clk_tile stopped, pull-in, gain trim with both paths frozen,
+lock, stored tables, hops and loss of lock. The phase-domain model in
+loopmodel/ runs a fixed-point copy of it that matches pll_ctrl code for code
+in the logic bench, and takes its block figures from the model bench at each
+corner. Bandwidth, peaking and jitter (an estimate) are met at tt, ss and ff.
+Hops do not settle, because the counters take a new S a whole count before
+the band changes, and the same cause fails three cases of the logic bench.
+
+The closed transistor loop runs at tt alone and still sets its start from
+short runs of the loop itself. A bench version started in lock, with the
+checks of clockgen/loopcheck.py, did not yet lock in its first runs at ss and
+ff. The logic's flow, the drawn DCO core, the planted faults and the datasheet
+are not built yet. Everything not met or not built stands in signoff/pending
+with its reason.
