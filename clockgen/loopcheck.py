@@ -1,0 +1,173 @@
+#-------------------------------------------------------------------------------
+# loopcheck.py  Count, sign and lock checks of the closed loop
+#-------------------------------------------------------------------------------
+import numpy as np
+
+from clockgen.measure import MeasureError
+
+LOCK_CODE   = 6     # TDC code at which e is zero
+TDC_BITS    = 12
+LINE        = 2     # |e| inside the lock line
+JUDGED_STEP = 2.0   # fine LSBs of proportional correction for a judged sign
+
+
+def _edges(times, name):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1:
+        raise MeasureError(f"{name} edges must be a 1-D array")
+    if not np.all(np.isfinite(times)):
+        raise MeasureError(f"a {name} edge time is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError(f"{name} edge times must rise strictly")
+    return times
+
+
+#-------------------------------------------------------------------------------
+# divider count
+#-------------------------------------------------------------------------------
+def cycle_counts(dco, div):
+    """DCO rising edges after each divided edge, up to and with the next one."""
+    dco, div = _edges(dco, "DCO"), _edges(div, "divided")
+    if div.size < 2:
+        raise MeasureError(f"{div.size} divided edges, 2 needed for one cycle")
+    if dco.size == 0 or dco[0] > div[0] or dco[-1] < div[-1]:
+        raise MeasureError("the DCO edges do not span the divided cycles")
+    return np.diff(np.searchsorted(dco, div, side="right"))
+
+
+def count_errors(dco, div, ratio):
+    """Divided cycles whose count of DCO periods is not ratio."""
+    return int(np.count_nonzero(cycle_counts(dco, div) != ratio))
+
+
+#-------------------------------------------------------------------------------
+# TDC readings
+#-------------------------------------------------------------------------------
+def readings(q, lead, lock_code=LOCK_CODE):
+    """Signed phase errors e as the logic forms them from q and the sign detector.
+
+    q holds one row a cycle of the twelve outputs as 0 or 1, in any bit
+    order, since the code is their count. A full or empty line gives
+    +-lock_code with the sign detector's sign; positive e means div leads.
+    """
+    q = np.asarray(q)
+    lead = np.asarray(lead)
+    if q.ndim != 2 or q.shape[1] != TDC_BITS or lead.shape != (q.shape[0],):
+        raise MeasureError(f"q must be cycles x {TDC_BITS} and lead one a cycle, got {q.shape} and {lead.shape}")
+    if not (np.isin(q, (0, 1)).all() and np.isin(lead, (0, 1)).all()):
+        raise MeasureError("q and lead must hold 0 and 1 only")
+    ones = q.sum(axis=1).astype(int)
+    saturated = (ones == 0) | (ones == TDC_BITS)
+    return np.where(saturated, np.where(lead == 1, lock_code, -lock_code), ones - lock_code)
+
+
+def bits(voltages, vdd):
+    """Logic levels of sampled outputs, refusing a level near the threshold."""
+    voltages = np.asarray(voltages, dtype=float)
+    if not np.all(np.isfinite(voltages)):
+        raise MeasureError("a sampled level is not finite")
+    unsure = (voltages > 0.3 * vdd) & (voltages < 0.7 * vdd)
+    if np.any(unsure):
+        raise MeasureError(f"{np.count_nonzero(unsure)} sampled levels lie between 0.3 and 0.7 of vdd")
+    return (voltages > vdd / 2).astype(int)
+
+
+#-------------------------------------------------------------------------------
+# correction sign
+#-------------------------------------------------------------------------------
+def sign_errors(errors, fines, locked, kp, start):
+    """Cycles of the pull-in after a phase step whose fine code moves the wrong way.
+
+    errors[k] is the reading of cycle k and fines[k + 1] the fine code that it
+    sets. From start until the first reading inside the lock line, the
+    integrator has moved only toward the correction, so the fine code must lie
+    on the correcting side of the locked code: below it for e > 0 (div leads,
+    the DCO slows) and above it for e < 0. The sigma-delta adds up to one LSB
+    either way, and the integrator wanders about a tenth of an LSB a cycle in
+    lock, so a cycle is judged only where kp |e| reaches JUDGED_STEP LSBs.
+    After the crossing the integrator still holds the step's frequency
+    excursion, and the fine code's side no longer tells the sign of the
+    correction, so those cycles are left to the lock check.
+
+    Returns the count of wrong cycles and the count judged.
+    """
+    errors = np.asarray(errors)
+    fines = np.asarray(fines, dtype=float)
+    if errors.ndim != 1 or fines.shape != errors.shape:
+        raise MeasureError(f"errors and fines must be equal 1-D arrays, got {errors.shape} and {fines.shape}")
+    if not (np.all(np.isfinite(fines)) and np.isfinite(locked) and np.isfinite(kp)) or kp <= 0:
+        raise MeasureError("fine codes, locked code and kp must be finite, kp positive")
+    if not 0 <= start < errors.size - 1:
+        raise MeasureError(f"step at cycle {start} of {errors.size}")
+    if abs(errors[start]) <= LINE:
+        raise MeasureError(f"the reading after the step is {errors[start]}, inside the lock line")
+    wrong = judged = 0
+    for k in range(start, errors.size - 1):
+        if abs(errors[k]) <= LINE:
+            break
+        if kp * abs(errors[k]) < JUDGED_STEP:
+            continue
+        judged += 1
+        if np.sign(fines[k + 1] - locked) != -np.sign(errors[k]):
+            wrong += 1
+    if judged == 0:
+        raise MeasureError("no cycle of the pull-in has a correction large enough to judge")
+    return wrong, judged
+
+
+#-------------------------------------------------------------------------------
+# lock
+#-------------------------------------------------------------------------------
+def drift(offsets):
+    """Least-squares slope of the offsets times their count: the trend across them."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 3 or not np.all(np.isfinite(offsets)):
+        raise MeasureError("a trend needs three finite offsets at least")
+    slope = np.polyfit(np.arange(offsets.size), offsets, 1)[0]
+    return float(slope * offsets.size)
+
+
+def lock_faults(errors, offsets, tau):
+    """Reasons why a run of cycles is not in lock; an empty list means locked.
+
+    Every reading must lie inside the lock line, and the offset's trend over
+    the cycles must stay within two TDC steps: a loop that drifts that far in
+    one window leaves the line within the next, whatever its peak-to-peak.
+    """
+    errors = np.asarray(errors)
+    offsets = np.asarray(offsets, dtype=float)
+    if errors.ndim != 1 or errors.shape != offsets.shape or errors.size < 3:
+        raise MeasureError(f"errors and offsets must be equal 1-D arrays of 3 or more, got {errors.shape} and {offsets.shape}")
+    if not (np.isfinite(tau) and tau > 0):
+        raise MeasureError("tau must be finite and positive")
+    faults = []
+    worst = int(np.max(np.abs(errors)))
+    if worst > LINE:
+        outside = np.count_nonzero(np.abs(errors) > LINE)
+        faults.append(f"{outside} readings outside |e| <= {LINE}, the worst {worst}")
+    trend = drift(offsets)
+    if abs(trend) > LINE * tau:
+        faults.append(f"the offset drifts {trend * 1e12:.0f} ps over {offsets.size} cycles, "
+                      f"more than {LINE * tau * 1e12:.0f} ps")
+    return faults
+
+
+#-------------------------------------------------------------------------------
+# edges
+#-------------------------------------------------------------------------------
+def paired_offsets(reference, divided, period):
+    """Divided edge minus reference edge for each reference edge, one divided edge each.
+
+    A reference edge with no divided edge within half a period fails.
+    """
+    reference, divided = _edges(reference, "reference"), _edges(divided, "divided")
+    if reference.size == 0 or divided.size == 0:
+        raise MeasureError("no edges to pair")
+    index = np.clip(np.searchsorted(divided, reference), 1, max(divided.size - 1, 1)) if divided.size > 1 \
+        else np.zeros(reference.size, int)
+    before = np.maximum(index - 1, 0)
+    nearer = np.where(np.abs(divided[before] - reference) <= np.abs(divided[index] - reference), before, index)
+    found = divided[nearer] - reference
+    if np.any(np.abs(found) >= period / 2) or np.unique(nearer).size != nearer.size:
+        raise MeasureError("a reference edge has no divided edge of its own within half a period")
+    return found

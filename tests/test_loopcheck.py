@@ -1,0 +1,204 @@
+#-------------------------------------------------------------------------------
+# test_loopcheck.py  Known answers of the closed-loop checks
+#-------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from clockgen import loopcheck
+from clockgen.measure import MeasureError
+
+TAU = 25e-12
+
+
+#-------------------------------------------------------------------------------
+# divider count
+#-------------------------------------------------------------------------------
+def divided_clock(counts, period=1.6e-9, delay=0.3e-9):
+    """DCO edges and the divided edges that a divider with these counts gives."""
+    total = sum(counts)
+    dco = 1e-9 + period * np.arange(total + 3)
+    div = dco[np.concatenate([[0], np.cumsum(counts)])] + delay
+    return dco, div
+
+
+def test_count_of_a_clean_divider():
+    dco, div = divided_clock([15] * 10)
+    assert list(loopcheck.cycle_counts(dco, div)) == [15] * 10
+    assert loopcheck.count_errors(dco, div, 15) == 0
+
+
+def test_count_finds_short_and_long_cycles():
+    dco, div = divided_clock([15, 15, 14, 15, 16, 15])
+    assert loopcheck.count_errors(dco, div, 15) == 2
+    assert loopcheck.count_errors(dco, div, 14) == 5
+
+
+def test_count_of_a_halved_divider_fails():
+    dco, div = divided_clock([15] * 6)
+    assert loopcheck.count_errors(dco, div, 30) == 6
+    assert loopcheck.count_errors(dco[::2], div, 15) == 6
+
+
+@pytest.mark.parametrize("dco, div", [
+    (np.arange(40) * 1e-9, np.array([5e-9])),
+    (np.arange(40) * 1e-9, np.array([5e-9, 4e-9, 20e-9])),
+    (np.arange(40) * 1e-9, np.array([5e-9, np.nan])),
+    (np.arange(10) * 1e-9, np.array([5e-9, 20e-9])),
+    (np.array([]), np.array([5e-9, 20e-9])),
+])
+def test_count_garbled_input_fails(dco, div):
+    with pytest.raises(MeasureError):
+        loopcheck.count_errors(dco, div, 15)
+
+
+#-------------------------------------------------------------------------------
+# TDC readings
+#-------------------------------------------------------------------------------
+def thermometer(code):
+    return [1 if k < code else 0 for k in range(12)]
+
+
+def test_readings_inside_the_line():
+    q = [thermometer(code) for code in (6, 7, 4, 11, 1)]
+    assert list(loopcheck.readings(q, [1, 0, 1, 0, 1])) == [0, 1, -2, 5, -5]
+
+
+def test_readings_saturate_with_the_sign_detector():
+    q = [thermometer(0), thermometer(12), thermometer(0), thermometer(12)]
+    assert list(loopcheck.readings(q, [1, 1, 0, 0])) == [6, 6, -6, -6]
+
+
+@pytest.mark.parametrize("q, lead", [
+    ([thermometer(6)], [1, 0]),
+    ([thermometer(6)[:11]], [1]),
+    ([[2] + thermometer(6)[1:]], [1]),
+    ([thermometer(6)], [0.5]),
+])
+def test_readings_garbled_input_fails(q, lead):
+    with pytest.raises(MeasureError):
+        loopcheck.readings(q, lead)
+
+
+def test_bits_refuse_a_level_near_the_threshold():
+    assert list(loopcheck.bits([0.05, 1.75, 0.4, 1.4], 1.8)) == [0, 1, 0, 1]
+    with pytest.raises(MeasureError):
+        loopcheck.bits([0.05, 0.9], 1.8)
+    with pytest.raises(MeasureError):
+        loopcheck.bits([0.05, np.nan], 1.8)
+
+
+#-------------------------------------------------------------------------------
+# correction sign
+#-------------------------------------------------------------------------------
+# Locked at fine 100.3; the reference steps at cycle 4, so div leads and the
+# DCO must slow, taking fine below the locked code until e re-enters the line.
+ERRORS = [0, 1, -1, 0, 6, 6, 6, 5, 3, 1, -3, -1, 0]
+FINES  = [100, 101, 100, 101, 100, 96, 95, 94, 97, 99, 100, 102, 101]
+
+
+def test_sign_of_a_correct_pull_in():
+    wrong, judged = loopcheck.sign_errors(ERRORS, FINES, 100.3, 0.68, 4)
+    assert (wrong, judged) == (0, 5)
+
+
+def test_sign_counts_a_swapped_correction():
+    swapped = [200.6 - fine for fine in FINES]
+    wrong, judged = loopcheck.sign_errors(ERRORS, swapped, 100.3, 0.68, 4)
+    assert (wrong, judged) == (5, 5)
+
+
+def test_sign_counts_a_code_on_the_locked_side():
+    fines = list(FINES)
+    fines[7] = 101
+    assert loopcheck.sign_errors(ERRORS, fines, 100.3, 0.68, 4) == (1, 5)
+
+
+def test_sign_of_a_step_the_other_way():
+    errors = [-e for e in ERRORS]
+    fines = [200.6 - fine for fine in FINES]
+    assert loopcheck.sign_errors(errors, fines, 100.3, 0.68, 4) == (0, 5)
+    assert loopcheck.sign_errors(errors, FINES, 100.3, 0.68, 4) == (5, 5)
+
+
+def test_sign_skips_readings_too_small_to_judge():
+    # kp |e| = 0.4 x 3 stays under two LSBs, so the reading of 3 is not judged.
+    assert loopcheck.sign_errors(ERRORS, FINES, 100.3, 0.4, 4) == (0, 4)
+
+
+@pytest.mark.parametrize("errors, fines, start, kp", [
+    (ERRORS, FINES[:-1], 4, 0.68),
+    (ERRORS, FINES, 2, 0.68),
+    (ERRORS, FINES, 40, 0.68),
+    (ERRORS, FINES, 4, -0.68),
+    (ERRORS, FINES[:-1] + [np.nan], 4, 0.68),
+    (ERRORS, FINES, 4, 0.2),
+])
+def test_sign_garbled_input_fails(errors, fines, start, kp):
+    with pytest.raises(MeasureError):
+        loopcheck.sign_errors(errors, fines, 100.3, kp, start)
+
+
+#-------------------------------------------------------------------------------
+# lock
+#-------------------------------------------------------------------------------
+def test_lock_of_a_settled_record():
+    rng = np.random.default_rng(3)
+    offsets = -224e-12 + rng.uniform(-20e-12, 20e-12, 20)
+    errors = rng.integers(-2, 3, 20)
+    assert loopcheck.lock_faults(errors, offsets, TAU) == []
+
+
+@pytest.mark.parametrize("rate", [3.9e-12, -3.9e-12])
+def test_lock_fails_a_drifting_record(rate):
+    # The first loop's failing case: 3.9 ps a cycle, 74 ps peak to peak.
+    offsets = -224e-12 + rate * np.arange(20)
+    faults = loopcheck.lock_faults(np.zeros(20, int), offsets, TAU)
+    assert len(faults) == 1 and "drifts" in faults[0]
+
+
+def test_lock_drift_has_the_right_size():
+    assert loopcheck.drift(1e-12 * np.arange(20)) == pytest.approx(20e-12)
+    assert loopcheck.drift(-2e-12 * np.arange(10)) == pytest.approx(-20e-12)
+
+
+@pytest.mark.parametrize("errors", [[0] * 19 + [3], [-3] + [0] * 19, [1, -3] + [0] * 16 + [4, 2]])
+def test_lock_fails_a_reading_outside_the_line(errors):
+    faults = loopcheck.lock_faults(errors, np.full(20, -224e-12), TAU)
+    assert len(faults) == 1 and "outside" in faults[0]
+
+
+def test_lock_names_the_worst_reading_in_both_orders():
+    errors = [0, -5, 3] + [0] * 17
+    assert "worst 5" in loopcheck.lock_faults(errors, np.zeros(20), TAU)[0]
+    assert "worst 5" in loopcheck.lock_faults(errors[::-1], np.zeros(20), TAU)[0]
+
+
+@pytest.mark.parametrize("errors, offsets, tau", [
+    ([0, 0], [0.0, 0.0], TAU),
+    ([0] * 20, np.zeros(19), TAU),
+    ([0] * 20, [0.0] * 19 + [np.nan], TAU),
+    ([0] * 20, np.zeros(20), 0.0),
+])
+def test_lock_garbled_input_fails(errors, offsets, tau):
+    with pytest.raises(MeasureError):
+        loopcheck.lock_faults(errors, offsets, tau)
+
+
+#-------------------------------------------------------------------------------
+# edges
+#-------------------------------------------------------------------------------
+def test_paired_offsets_sign_and_size():
+    reference = 25e-9 * np.arange(1, 6)
+    assert loopcheck.paired_offsets(reference, reference - 224e-12, 25e-9) == pytest.approx([-224e-12] * 5)
+    assert loopcheck.paired_offsets(reference, reference + 1e-9, 25e-9) == pytest.approx([1e-9] * 5)
+
+
+@pytest.mark.parametrize("divided", [
+    25e-9 * np.arange(1, 5) - 1e-10,
+    np.array([25e-9, 26e-9, 75e-9, 100e-9, 125e-9]),
+    25e-9 * np.arange(1, 6) + 13e-9,
+    np.array([]),
+])
+def test_paired_offsets_garbled_input_fails(divided):
+    with pytest.raises(MeasureError):
+        loopcheck.paired_offsets(25e-9 * np.arange(1, 6), divided, 25e-9)
