@@ -99,3 +99,31 @@ def emit(name, value):
     if not np.isfinite(value):
         raise SimError(f"{name} is {value}")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def raw_points(path):
+    """Names and rows of a binary ngspice raw file of real vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"{path} was not written")
+    data = path.read_bytes()
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        raise SimError(f"{path} is not a binary raw file")
+    header = data[:mark].decode(errors="replace").splitlines()
+    fields = {line.split(":", 1)[0].strip().lower(): line.split(":", 1)[1].strip() for line in header if ":" in line}
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+        start = next(k for k, line in enumerate(header) if line.lower().startswith("variables:"))
+    except (KeyError, ValueError, StopIteration):
+        raise SimError(f"{path}: header without variable and point counts") from None
+    if "complex" in fields.get("flags", ""):
+        raise SimError(f"{path} holds complex vectors")
+    names = [line.split()[1].lower() for line in header[start + 1:start + 1 + count]]
+    body = np.frombuffer(data[mark + len(b"Binary:\n"):], dtype="<f8")
+    if len(names) != count or points < 1 or body.size != count * points:
+        raise SimError(f"{path} holds {body.size} values for {count} vectors of {points} points")
+    rows = body.reshape(points, count)
+    if not np.all(np.isfinite(rows)):
+        raise SimError(f"{path} holds a value that is not finite")
+    return names, rows
