@@ -34,7 +34,7 @@ OPTIONS         = "klu reltol=2e-3"
 # settled, then from that state with the gate at its DC value
 DCO_EARLY       = 60e-9     # run that only picks the band
 DCO_SETTLE      = 300e-9
-DCO_HOLD        = 60e-9
+DCO_HOLD        = 120e-9
 DCO_WINDOW      = 40e-9     # stored end of each run
 CYCLE           = 4         # DCO periods in one prescaler cycle with mod low
 KDCO_SPAN       = 32        # fine codes either side of mid for the gain
@@ -269,15 +269,20 @@ def preset_codes(vdd, kick):
     kdco = (f_high - f_low) / (2 * KDCO_SPAN)
     if kdco <= 0:
         raise ngspice.SimError(f"band {band}: frequency does not rise with the fine code")
+    # The code nearest the target of those tried; a settled read scatters by
+    # a few tenths of an LSB, so the search stops at a code already tried.
     fine = int(round(128 + (F_TARGET - f_mid) / kdco))
-    for _ in range(2):
+    tried = {}
+    while fine not in tried and len(tried) < 3:
         if not 8 <= fine <= 247:
             raise ngspice.SimError(f"band {band} needs fine code {fine} for the target, outside 8 to 247")
-        f_preset, drift, seed = settled(band, fine, vdd, kick)
-        error = (f_preset - F_TARGET) / kdco
+        tried[fine] = settled(band, fine, vdd, kick)
+        error = (tried[fine][0] - F_TARGET) / kdco
         if abs(error) <= 0.5:
             break
         fine -= int(round(error))
+    fine = min(tried, key=lambda code: abs(tried[code][0] - F_TARGET))
+    f_preset, drift, seed = tried[fine]
     return band, fine, kdco, f_preset, drift, seed
 
 
@@ -495,10 +500,14 @@ def main():
     found = measure.edge_offsets(ref, div)
     load = ref[PRESET_EDGE]
     f_reset = 1 / np.mean(np.diff(dco[(dco > load - 10e-9) & (dco < load)]))
-    after = div[(div > load + T_REF) & (div <= ref[edge] + T_REF / 2)]
-    if after.size < 2:
+
+    # The loop's DCO is read over the last divided cycle before the loop
+    # closes, since the LDO is still recovering from the switch out of the
+    # logic's reset band at the preset's load.
+    last = dco[(dco > load) & (dco <= ref[edge])]
+    if last.size <= N_RATIO:
         raise ngspice.SimError("no whole divided cycle between the preset and the closing edge")
-    f_preset = N_RATIO / np.mean(np.diff(after))
+    f_preset = N_RATIO / (last[-1] - last[-1 - N_RATIO])
     error = (f_preset - F_TARGET) / kdco
     ngspice.emit("preset_error_lsb", error)
     ngspice.emit("short_f_mhz", f_preset / 1e6)

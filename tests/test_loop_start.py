@@ -99,3 +99,28 @@ def test_whole_cycles_averages_whole_prescaler_cycles():
     assert loop.whole_cycles(edges[:10]) == pytest.approx(1 / 1.65e-9)
     with pytest.raises(MeasureError):
         loop.whole_cycles(edges[:4])
+
+
+#-------------------------------------------------------------------------------
+# preset search
+#-------------------------------------------------------------------------------
+def fake_dco(monkeypatch, scatter):
+    """A DCO of 20 MHz a band and 0.2 MHz a fine LSB, whose settled reads add scatter."""
+    def frequency(band, fine):
+        return 240e6 + 20e6 * band + 0.2e6 * (fine - 128)
+
+    monkeypatch.setattr(loop, "early_frequency", lambda band, fine, vdd, kick: 0.98 * frequency(band, fine))
+    monkeypatch.setattr(loop, "settled", lambda band, fine, vdd, kick, state=None:
+                        (frequency(band, fine) + scatter.get(fine, 0.0), 0.0, {"fine": fine}))
+
+
+@pytest.mark.parametrize("scatter, best", [({128: 0.12e6, 127: -0.06e6}, 128),
+                                            ({128: 0.16e6, 127: 0.14e6}, 127)])
+def test_preset_takes_the_nearest_code_tried_with_its_own_state(monkeypatch, scatter, best):
+    # Fine 128 reads 0.6 or 0.8 LSB high; 127 then reads 1.3 LSB low or 0.3 LSB high.
+    fake_dco(monkeypatch, scatter)
+    band, fine, kdco, f_preset, drift, state = loop.preset_codes(1.8, lambda top: "")
+    assert (band, fine) == (18, best)
+    assert kdco == pytest.approx(0.2e6)
+    assert state == {"fine": best}
+    assert f_preset == pytest.approx(600e6 + 0.2e6 * (best - 128) + scatter[best])
