@@ -405,30 +405,6 @@ def run_loop(edges, words, t_stop, start, vdd, name, netlist=None, minutes=30):
     return ngspice.vectors(folder / "loop.dat")
 
 
-def input_stage_netlist():
-    """The bench's cells with the tdc cut down to the devices on its div input.
-
-    The TDC does not act before the loop closes, so the run that finds the
-    reference phase keeps only what div drives. That run takes half the time.
-    """
-    source = Path(os.environ["SIGNOFF_NETLIST"])
-    lines = source.read_text().split("\n")
-    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt tdc "))
-    end = next(k for k in range(start, len(lines)) if lines[k].lower().split()[:1] == [".ends"])
-    body = [line for line in lines[start + 1:end] if line and line[0] not in "*+"]
-    if any(line[0] == "+" for line in lines[start + 1:end] if line):
-        raise ngspice.SimError("the tdc cell has continued lines, which the input-stage cut can't follow")
-    driven = [line for line in body if line[0] in "xXmM" and "div" in line.split()[1:-1]]
-    if not driven:
-        raise ngspice.SimError("no device of the tdc cell takes div")
-    outputs = {node for line in driven for node in line.split()[1:] if "=" not in node} - {"div", "vdd", "vss"}
-    loads = [line for line in body if line[0] in "cC" and line.split()[1] in outputs]
-    kept = lines[:start + 1] + driven + loads + lines[end:]
-    path = ngspice.folder() / "cells_tdc_input.spice"
-    path.write_text("\n".join(kept))
-    return path
-
-
 def edges_of(wave, vector, vdd):
     return measure.crossings(wave["time"], wave[vector], vdd / 2)
 
@@ -490,12 +466,14 @@ def main():
     # Moving the reference by dt moves the preset's load by dt too, so the
     # divided edges move by (1 - f_reset/f_preset) dt and the offset by
     # -f_reset/f_preset dt, where f_reset runs before the load.
+    # The short run keeps the whole TDC: with the TDC cut to its input stage
+    # the operating point left the counters in another state, and the
+    # divided edges of the whole run then fell 6.7 ns from the prediction.
     wanted = -lock_lead
-    short = None if args.behavioural else input_stage_netlist()
     words = writes(band, fine, kp_code, 0, N_RATIO - 12, 0)
     edge = closing_edge(words)
     edges = reference_edges(T_FIRST, edge + 2)
-    wave = run_loop(edges, words, edges[-1] + 2e-9, start, vdd, "loop_short", netlist=short)
+    wave = run_loop(edges, words, edges[-1] + 2e-9, start, vdd, "loop_short")
     ref, div, dco = (edges_of(wave, name, vdd) for name in ("v(ref)", "v(xtop.div)", "v(xtop.dco)"))
     found = measure.edge_offsets(ref, div)
     load = ref[PRESET_EDGE]

@@ -199,3 +199,140 @@ flop clocked by it kept a stale sign, and the tdc bench counted one output
 change too few. The capture is now clocked by a copy of ref delayed through
 two inverters, which works from any power-up state and still samples the
 div-side flop before the delayed reset clears it.
+
+20. DCO faster in the loop than in its own deck
+-----------------------------------------------
+
+The loop bench chose its preset from short DCO runs read 20 to 60 ns after the
+operating point. Three things made that read low. vdco had only reached
+1.444 V of its settled 1.498 V. The start of the ring kicked the mirror gate
+1.1 mV below its DC value through the sink's gate capacitance, and the gate's
+480 kohm and 10 pF filter takes about 5 us to recover, so the DCO kept
+creeping upward long after vdco had settled. The deck also ran without the
+loop deck's 10 Gohm node shunt and time step. At band 19 and fine code 128 the
+early read gave 601.6 MHz, the same deck 300 ns after the operating point
+609.1 MHz, and a run started from that state with the mirror gate set to its
+diode's voltage 612.5 MHz, drifting by less than 0.1 LSB over 20 ns (the loop
+bench's DCO deck, tt, schematic). The gate's DC value equals the diode's
+because no current flows in its filter resistor, so this start removes the
+5 us creep without a long run. The DCO deck in the loop bench now drives
+enable, mod and the codes through kit buffers, loads dco and psc_out with the
+next stages' clock inputs, runs on the loop deck's settings, and takes the
+preset, Kdco and the loop's starting state from such settled runs. At the
+preset it gives (band 18, fine code 149) the deck reads 599.90 MHz and the
+loop's DCO 599.96 MHz, so preset_error_lsb is -0.21 (scratch run of the
+bench's DCO and short-loop decks on the signoff header and netlist, tt,
+schematic). The bench now fails when the loop's DCO at the preset is more
+than one fine LSB from the target (note 23 gives the corners where it still
+does), and the fine code is no longer tuned on the loop.
+
+21. Loop deck cost
+------------------
+
+Each simulator setting was tried on the same ten reference cycles of the old
+loop deck at tt (band 19, fine code 126, from the operating point), one
+change at a time, on a machine shared with other simulations. The result was
+judged by the DCO frequency over the last 100 ns and the divided edge's offset
+at each reference edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time (s)
+     - Time points
+     - DCO frequency (MHz)
+     - Kept
+   * - sparse solver, reltol 1e-3 (as before)
+     - 1,104
+     - 28,322
+     - 616.380
+     - reference
+   * - KLU
+     - 877
+     - 28,207
+     - 616.387
+     - yes
+   * - KLU, bypass
+     - 342
+     - 17,906
+     - 178.4
+     - no, the DCO runs at the wrong frequency
+   * - KLU, reltol 2e-3
+     - 605
+     - 20,710
+     - 616.329
+     - yes
+   * - KLU, reltol 2e-3, trtol 14
+     - 650
+     - 20,710
+     - 616.329
+     - no, no fewer points
+   * - KLU, reltol 5e-3
+     - 551
+     - 16,367
+     - 616.333
+     - no, kept to twice the default tolerance
+
+KLU and reltol 2e-3 together cut the deck's time by 45%. The frequency moves
+by 0.05 MHz (a quarter of a fine LSB) and the offsets by under 25 ps after
+250 ns of free running 16 MHz off the target, which is within what the loop
+resolves. The DCO and TDC decks of the loop bench use the same settings, so
+that the preset and the lock point are measured as the loop sees them. The
+rest of the cost is the devices, as the earlier profile showed, and no block
+is cut for speed. The bench also saves only the vectors it reads, starts the
+first reference edge at 20 ns instead of 100 ns, and needs one short run to
+the closing edge in place of up to four.
+
+22. Slow settling after a phase step
+------------------------------------
+
+After the 1 ns reference step the saturated proportional path corrects about
+28 ps a cycle, and the integrator gathers about 3 fine LSBs on the way. After
+the crossing the offset then sat 3 to 4 TDC steps past the lock point for
+about 20 cycles while the integrator unwound at Ki = Kp/32, so 55 cycles after
+the step still held readings of -3 and -4 in the last 20 (the loop bench on the
+behavioural stand-ins, make loop-behavioural, tt, with the logic as built). The lock check
+needs every reading of the judged window within |e| <= 2, so the run now lasts
+70 cycles after the step. A proportional path that weights a saturated
+reading twice shortens the pull-in and the integrator's overshoot, which a
+difference equation of the loop puts at about 57 cycles to settle.
+
+23. Loop closed while the LDO recovers from the reset band
+---------------------------------------------------------
+
+The logic holds band 16 and fine code 128 from reset until the open loop
+takes the preset at the third reference edge, and the loop closes three edges
+later. At ss the preset is band 25, so the ring current steps up at the load
+and vdco dips; the DCO ran 597.0 MHz in the first 20 ns after the load and
+599.9 MHz 60 ns later, still rising. At ff the preset is band 11 and the DCO
+overshoots instead. Read over the divided cycles from one reference period
+after the load to the closing edge, the loop's DCO lay -2.58 LSB from the
+target at ss and +1.55 LSB at ff, against -0.21 at tt, where the preset is band
+18 (signoff sim, bench loop, tt, ss and ff, schematic, commit 7d586c5). Those
+runs then moved the fine code by the same amount, which the loop must undo
+once the LDO has settled. The bench now reads the loop's DCO over the last
+divided cycle before the loop closes, which gives -0.26, -1.15 and +1.37 LSB
+on the same data, and it keeps the settled preset nearest the target among
+the codes tried (the ff run had kept a code whose own settled read was 0.6 LSB
+high while seeding the loop from its neighbour's state). The remaining error
+at ss and ff is the LDO's recovery, so the bench still fails there on
+preset_error_lsb. Waiting some eight reference cycles between the PRESET and
+CTRL writes would let the LDO settle before the loop closes; the write timing
+does not yet allow a gap.
+
+24. Start phase missed at ss
+----------------------------
+
+The run that sets the reference phase kept only the TDC's input stage, which
+halves its cost. At ss its first divided edge came 10.4 ns after the start,
+while the whole run with the same DCO state and the same reset came 32.8 ns
+after it, so the whole run started with the divided edge 6.96 ns ahead of the
+reference instead of 0.29 ns, every reading before the step saturated, and the
+loop was still pulling in at the end of the run (signoff sim, bench loop, ss,
+schematic, commit 7d586c5). The counters' dynamic nodes settle at the
+operating point to a state that depends on the rest of the netlist, and the
+reset does not fix the count of the first divided cycles. The same short deck
+with the whole TDC gave the first divided edge at 32.82 ns, as the whole run
+did (a 45 ns run of that deck, ss, schematic). The short run now keeps the
+whole TDC.
