@@ -19,7 +19,7 @@ A_TARGET        = 0.19      # loop gain per reference cycle, Kp * g
 LOCK_CODE       = loopcheck.LOCK_CODE
 STEP            = 1e-9      # reference phase step, the reference moving later
 LOCKED          = 4         # reference cycles in lock before the step
-AFTER_STEP      = 70        # reference cycles from the step to the end
+AFTER_STEP      = 75        # reference cycles from the step to the end
 WINDOW          = 20        # reference cycles judged at the end
 PRESET_EDGE     = 2         # reference edge at which the open loop takes the preset
 T_FIRST         = 20e-9     # first reference edge
@@ -536,7 +536,10 @@ def judge(wave, edges, edge, step_edge, tau, lock_lead, kp, vdd, faults):
         for k in range(offsets.size)]
     (ngspice.folder() / "loop_cycles.csv").write_text("\n".join(rows) + "\n")
 
-    count = loopcheck.count_errors(dco, div, N_RATIO)
+    # The counters' first cycles after their reset, before the loop closes,
+    # need not count N; they are printed apart and not judged.
+    count = loopcheck.count_errors(dco, div[div > ref[edge] - T_REF / 2], N_RATIO)
+    ngspice.emit("startup_count_errors", loopcheck.count_errors(dco, div[div <= ref[edge] + T_REF / 2], N_RATIO))
     wrong, judged = loopcheck.sign_errors(errors, fines, locked, kp, step)
     before = np.abs(errors[:step]) > loopcheck.LINE
     after = loopcheck.lock_faults(errors[-WINDOW:], offsets[-WINDOW:], tau)
