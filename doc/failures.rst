@@ -282,7 +282,12 @@ that the preset and the lock point are measured as the loop sees them. The
 rest of the cost is the devices, as the earlier profile showed, and no block
 is cut for speed. The bench also saves only the vectors it reads, starts the
 first reference edge at 20 ns instead of 100 ns, and needs one short run to
-the closing edge in place of up to four.
+the closing edge in place of up to four. In the whole bench the settling run
+of 80 reference cycles took 3,260 s at tt and 2,761 s at ss, about 41 s a
+reference cycle at tt against 46 to 53 s before, and the bench took 65 and 56
+minutes (signoff sim, bench loop, tt and ss, schematic, commit 7d586c5, three
+corners at once on a shared machine). That is still twice the 30 minutes aimed
+at, and the aim is listed as unmet.
 
 22. Slow settling after a phase step
 ------------------------------------
@@ -293,10 +298,14 @@ the crossing the offset then sat 3 to 4 TDC steps past the lock point for
 about 20 cycles while the integrator unwound at Ki = Kp/32, so 55 cycles after
 the step still held readings of -3 and -4 in the last 20 (the loop bench on the
 behavioural stand-ins, make loop-behavioural, tt, with the logic as built). The lock check
-needs every reading of the judged window within |e| <= 2, so the run now lasts
-70 cycles after the step. A proportional path that weights a saturated
-reading twice shortens the pull-in and the integrator's overshoot, which a
-difference equation of the loop puts at about 57 cycles to settle.
+needs every reading of the judged window within |e| <= 2. On transistors at
+tt the loop crossed the lock point 29 cycles after the step, overshot to four
+steps past it, and read -3 until 53 cycles after the step, so the last 20 of
+70 cycles held three readings of -3 while phase_pp_ps was 44.8 (signoff sim,
+bench loop, tt, schematic, commit 7d586c5). The run now lasts 75 cycles after
+the step. A proportional path that weights a saturated reading twice shortens
+the pull-in and the integrator's overshoot, which a difference equation of the
+loop puts at about 57 cycles to settle, so the count can come down with it.
 
 23. Loop closed while the LDO recovers from the reset band
 ---------------------------------------------------------
