@@ -300,7 +300,7 @@ the step still held readings of -3 and -4 in the last 20 (the loop bench on the
 behavioural stand-ins, make loop-behavioural, tt, with the logic as built). The lock check
 needs every reading of the judged window within |e| <= 2. On transistors at
 tt the loop crossed the lock point 29 cycles after the step, overshot to four
-steps past it, and read -3 until 53 cycles after the step, so the last 20 of
+steps past it, and read -3 until 52 cycles after the step, so the last 20 of
 70 cycles held three readings of -3 while phase_pp_ps was 44.8 (signoff sim,
 bench loop, tt, schematic, commit 7d586c5). The run now lasts 75 cycles after
 the step. A proportional path that weights a saturated reading twice shortens
