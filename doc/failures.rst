@@ -344,4 +344,24 @@ operating point to a state that depends on the rest of the netlist, and the
 reset does not fix the count of the first divided cycles. The same short deck
 with the whole TDC gave the first divided edge at 32.82 ns, as the whole run
 did (a 45 ns run of that deck, ss, schematic). The short run now keeps the
-whole TDC.
+whole TDC, and with it the divided edge at the closing edge lay at -294 ps
+against the -287 ps aimed at (the bench's steps up to the closing edge of the
+whole run, run by hand on the signoff header and netlist of ss, schematic,
+commit 1e47951). The ff run of commit 7d586c5 started 3.29 ns late for the
+same reason.
+
+25. Sign detector reads a late divided edge as leading
+------------------------------------------------------
+
+In the ff run that started with the divided edge 3.29 ns after the reference,
+every reading was +6, the sign detector's lead, so the loop slowed the DCO
+and the divided edge drifted on to 5.76 ns late by the end of the run (signoff
+sim, bench loop, ff, schematic, commit 7d586c5). A divided edge 1.2 ns early
+read +6 at tt and one 7 ns early read +6 at ss, as they should. The detector
+therefore takes a divided edge a few ns late as leading the next reference
+edge, so the loop pulls the wrong way until the edge has slipped by most of a
+reference period. The loop bench steps the reference later, which the
+detector reads correctly, and it now starts within a few tens of ps of lock,
+but a disturbance that leaves the divided edge late would show the first
+loop's drift again. The detector's range on the late side has not been
+measured yet.
