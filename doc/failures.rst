@@ -283,11 +283,13 @@ rest of the cost is the devices, as the earlier profile showed, and no block
 is cut for speed. The bench also saves only the vectors it reads, starts the
 first reference edge at 20 ns instead of 100 ns, and needs one short run to
 the closing edge in place of up to four. In the whole bench the settling run
-of 80 reference cycles took 3,260 s at tt and 2,761 s at ss, about 41 s a
-reference cycle at tt against 46 to 53 s before, and the bench took 65 and 56
-minutes (signoff sim, bench loop, tt and ss, schematic, commit 7d586c5, three
-corners at once on a shared machine). That is still twice the 30 minutes aimed
-at, and the aim is listed as unmet.
+of 80 reference cycles took 3,260 s at tt, 2,761 s at ss and 4,121 s at ff,
+about 41 s a reference cycle at tt against 46 to 53 s before, and the bench
+took 65, 56 and 81 minutes (signoff sim, bench loop, tt, ss and ff, schematic,
+commit 7d586c5, three corners at once on a shared machine). That is still two
+to three times the 30 minutes aimed at, and the aim is listed as unmet. The
+bench keeps its 110-minute time-out, since five more cycles and the whole TDC
+in the phase run add some 8 minutes a corner.
 
 22. Slow settling after a phase step
 ------------------------------------
