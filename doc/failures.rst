@@ -400,6 +400,12 @@ figures needs a look of its own as well; its cause was not traced.
 33. DCO faster in the loop than in its own deck
 -----------------------------------------------
 
+Notes 33 to 38 come from a version of the loop bench that starts in lock
+(commits 7d586c5 to 1106706). Its first whole runs did not pass at any
+corner, so the sign-off configuration still runs the loop bench that starts
+1 ns from lock after short runs of the loop, and "the bench" in these notes
+means the version started in lock.
+
 The loop bench chose its preset from short DCO runs read 20 to 60 ns after the
 operating point. Three things made that read low. vdco had only reached
 1.444 V of its settled 1.498 V. The start of the ring kicked the mirror gate
@@ -420,7 +426,7 @@ preset it gives (band 18, fine code 149) the deck reads 599.90 MHz and the
 loop's DCO 599.96 MHz, so preset_error_lsb is -0.21 (scratch run of the
 bench's DCO and short-loop decks on the signoff header and netlist, tt,
 schematic). The bench now fails when the loop's DCO at the preset is more
-than one fine LSB from the target (note 23 gives the corners where it still
+than one fine LSB from the target (note 36 gives the corners where it still
 does), and the fine code is no longer tuned on the loop.
 
 34. Loop deck cost
