@@ -103,9 +103,12 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `make loop` | the whole transistor loop at the typical corner, through `signoff sim` |
 | `make check`| the sizing tables, the logic build, the pytest cases and `signoff run` on every configuration in signoff/ (the command that .ci/run calls) |
 
-`make dco`, `make tdc` and the other bench targets run one bench at one corner
-(`CORNER=ss` for another), and `make loop-behavioural` closes the loop on the
-behavioural stand-ins of tb/behavioural.
+`make dco`, `make tdc`, `make model` and the other bench targets run one bench
+at one corner (`CORNER=ss` for another), `make loop-behavioural` closes the
+loop on the behavioural stand-ins of tb/behavioural, and `make crossings` runs
+the block benches at the four crossing corners of crossings/crossings.toml,
+outside CI. The logic bench (Icarus reset test and the closed-loop bench in
+cocotb around the model) runs as `signoff sim signoff/pll.toml logic`.
 
 ## Repository
 
@@ -122,7 +125,8 @@ The project is laid out as follows.
 | tb/           | behavioural stand-ins, the d_cosim wrapper of pll_ctrl, logic testbenches and the closed-loop bench in cocotb |
 | tests/        | pytest cases with known answers; inputs in tests/cases/ |
 | signoff/      | the sign-off configuration, the locked limits and the pending list |
-| doc/          | design review, design failures, and the scripts for the results table and plots |
+| crossings/    | a configuration of the crossing corners for the block benches, run outside CI |
+| doc/          | loop control, loop model, design review, design failures, and the scripts for the results table and plots |
 
 ## Status
 
