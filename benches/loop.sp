@@ -109,3 +109,8 @@ cw_rst_n rst_n 0 10f
 * The dynamic nodes of the counters float at the operating point; a 10 Gohm
 * shunt on every node lets it converge and leaks 0.1 nA a volt.
 .option method=trap rshunt=1e10
+
+* solver
+* KLU and a relative tolerance of 2e-3 cut the deck's time by 45% and move
+* the DCO by a quarter of a fine LSB on ten reference cycles at tt.
+.option klu reltol=2e-3
