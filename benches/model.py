@@ -5,6 +5,7 @@ import json
 import re
 import resource
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -44,13 +45,22 @@ SENSE_STEPS = 100
 
 RELOAD_MHZ = 600.0
 
+# band table sweep
+DECK = Path(__file__).with_suffix(".sp")
+SPLIT = 16                      # bands below run with a longer time step
+F_LOW = 0.8e9                   # fastest of the lower bands at the fast corner
+F_HIGH = 1.4e9                  # fastest band at the fast corner
+LOW_WINDOW = 17e-9              # frequency is averaged over this, four periods at least
+HIGH_WINDOW = 12e-9
+GAIN_WINDOW = 30e-9
+
 
 #-------------------------------------------------------------------------------
 # deck pieces
 #-------------------------------------------------------------------------------
 def dco_body():
     """The dco bench's circuit, with iref_dco read through an ammeter."""
-    body = dco.DECK.read_text().split("\n", 1)[1]
+    body = DECK.read_text().split("\n", 1)[1]
     body, found = re.subn(r"^(xbias\s+vdd\s+0\s+en\s+vref\s+iref_ldo\s+)iref_dco(\s+bias)\s*$",
                           r"\1iref_bias\2\nvmeter iref_bias iref_dco 0", body, flags=re.M)
     if found != 1:
@@ -90,10 +100,10 @@ def band_table(corner):
     This goes through the dco bench's own sweep, so that a change there
     (settled readings, a preset) reaches the model unchanged.
     """
-    lower = [(band, fine) for band in range(dco.SPLIT) for fine in (0, dco.FINE_TOP)]
-    upper = [(band, fine) for band in range(dco.SPLIT, dco.BANDS) for fine in (0, dco.FINE_TOP)]
-    slow, _ = dco.frequencies("model_bands_lower", lower, corner, dco.F_LOW, dco.LOW_WINDOW)
-    fast, _ = dco.frequencies("model_bands_upper", upper, corner, dco.F_HIGH, dco.HIGH_WINDOW)
+    lower = [(band, fine) for band in range(SPLIT) for fine in (0, dco.FINE_TOP)]
+    upper = [(band, fine) for band in range(SPLIT, dco.BANDS) for fine in (0, dco.FINE_TOP)]
+    slow, _ = dco.frequencies("model_bands_lower", lower, corner, F_LOW, LOW_WINDOW, circuit=DECK)
+    fast, _ = dco.frequencies("model_bands_upper", upper, corner, F_HIGH, HIGH_WINDOW, circuit=DECK)
     found = np.concatenate([slow, fast])
     low, high = found[0::2], found[1::2]
     if np.any(np.diff(low) <= 0) or np.any(np.diff(high) <= 0) or np.any(high <= low):
@@ -112,7 +122,7 @@ def gain(band, corner, fastest):
     """Kdco at one band, and its mid-code frequency, from alternating codes."""
     below, above = (band, dco.FINE_MID - dco.KDCO_SPAN), (band, dco.FINE_MID + dco.KDCO_SPAN)
     found, _ = dco.frequencies(f"model_gain_b{band}", [below, above, below, above, below], corner,
-                               1.2 * fastest, dco.GAIN_WINDOW, cycle=dco.CYCLE)
+                               1.2 * fastest, GAIN_WINDOW, circuit=DECK, cycle=dco.CYCLE)
     rises = [found[k] - 0.5 * (found[k - 1] + found[k + 1]) for k in (1, 3)]
     kdco = np.mean(rises) / (2 * dco.KDCO_SPAN)
     if kdco <= 0:
@@ -154,8 +164,10 @@ def reload_transient(vdd, mhz, name):
     body, found = re.subn(r"^xcore\s.*\n\+.*dco_core\s*$", PRESCALER_ONLY, body, flags=re.M)
     if found != 1:
         raise ngspice.SimError("the prescaler deck's dco_core instance was not found")
-    body, dropped = re.subn(r"^(vdco|iref|cw_dco|cw_iref_dco)\s.*$", "", body, flags=re.M)
-    if dropped != 4:
+    # The bias and LDO feed only the stopped core, so they go with it.
+    feeds = ("xbias", "xldo", "cw_dco", "cw_iref_dco", "cw_vref", "cw_iref_ldo", "cw_vdco")
+    body, dropped = re.subn(rf"^({'|'.join(feeds)})\s.*$", "", body, flags=re.M)
+    if dropped != len(feeds):
         raise ngspice.SimError("the prescaler deck's core supplies were not found")
     period = 1e-6 / mhz
     edge = min(0.05 * period, 50e-12)

@@ -52,38 +52,40 @@ from an extracted layout.
 <!-- results: written by doc/results.py -->
 | row | limit | figure | where | run | from | status |
 |-----|-------|--------|-------|-----|------|--------|
-| band_cover_low | <= 480 MHz | 405.3 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench dco | schematic | met |
-| band_cover_high | >= 600 MHz | 758.4 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench dco | schematic | met |
-| band_overlap | >= 10 % | 58.54 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench dco | schematic | met |
-| dco_supply | >= 1.45 and <= 1.55 V | 1.517 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench dco | schematic | met |
-| fine_dac_linearity | <= 0.9 LSB | 0.268 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench dac | schematic | met |
-| fine_dac_mismatch | <= 0.9 LSB | 0.9482 | tt sample 4 | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench dac | schematic | missed, pending |
-| supply_step | <= 0.2 % | 0.1012 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench supply | schematic | met |
-| prescaler_low | <= 300 MHz | 52.93 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench prescaler | schematic | met |
-| prescaler_high | >= 800 MHz | 1181 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench prescaler | schematic | met |
-| prescaler_edge_equation | >= 0.5 and <= 2 | 0.5177 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench prescaler | schematic | met |
-| prescaler_leakage_equation | >= 0.2 and <= 5 | 3.026 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench prescaler | schematic | met |
-| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench tdc | schematic | met |
-| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 10 | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench tdc | schematic | met |
-| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench postdiv | schematic | met |
-| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench postdiv | schematic | met |
-| loop_bandwidth_min | >= 1.5 MHz | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench model | model | not built, pending |
-| loop_bandwidth_max | <= 2.5 MHz | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench model | model | not built, pending |
-| loop_peaking | <= 1.5 dB | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench model | model | not built, pending |
-| hop_settle | <= 2 us | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench model | model | not built, pending |
-| hop_settle_stretch | <= 1 us | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench model | model | not built, stretch |
-| jitter | <= 15 ps | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench model | model | not built, pending |
-| jitter_stretch | <= 12 ps | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench model | model | not built, stretch |
-| lock_typical | <= 150 ps | 41.56 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench loop | schematic | met |
-| lock_corners | <= 150 ps | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench loop | schematic | not built, pending |
-| model_agreement | <= 20 % | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench loop | schematic | not built, pending |
-| reference_spur | <= -35 dBc | -64.93 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench loop | schematic | met |
-| power | <= 36 mW | 5.401 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench loop | schematic | met |
-| logic_bench | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench logic | model | not built, pending |
-| logic_reset | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench logic | model | not built, pending |
-| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench flow | model | not built, pending |
-| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench flow | model | not built, pending |
-| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit a43dff4), bench flow | model | not built, pending |
+| band_cover_low | <= 480 MHz | 423 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench dco | schematic | met |
+| band_cover_high | >= 600 MHz | 692.4 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench dco | schematic | met |
+| band_overlap | >= 10 % | 50.35 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench dco | schematic | met |
+| dco_supply | >= 1.45 and <= 1.55 V | 1.493 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench dco | schematic | met |
+| fine_dac_linearity | <= 0.9 LSB | 0.3737 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench dac | schematic | met |
+| fine_dac_mismatch | <= 0.9 LSB | 0.7342 | tt sample 9 | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench dac | schematic | met |
+| supply_step | <= 0.2 % | 0.1408 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench supply | schematic | met |
+| prescaler_low | <= 300 MHz | 52.93 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench prescaler | schematic | met |
+| prescaler_high | >= 800 MHz | 1181 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench prescaler | schematic | met |
+| prescaler_edge_equation | >= 0.5 and <= 2 | 0.5177 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench prescaler | schematic | met |
+| prescaler_leakage_equation | >= 0.2 and <= 5 | 3.051 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench prescaler | schematic | met |
+| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench tdc | schematic | met |
+| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 10 | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench tdc | schematic | met |
+| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench postdiv | schematic | met |
+| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench postdiv | schematic | met |
+| loop_bandwidth_min | >= 1.5 MHz | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench model | model | error |
+| loop_bandwidth_max | <= 2.5 MHz | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench model | model | error |
+| loop_peaking | <= 1.5 dB | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench model | model | error |
+| hop_settle | <= 2 us | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench model | model | error, pending |
+| hop_settle_stretch | <= 1 us | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench model | model | not measured, stretch |
+| jitter | <= 15 ps | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench model | model | error |
+| jitter_stretch | <= 12 ps | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench model | model | not measured, stretch |
+| lock_typical | <= 150 ps | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench loop | schematic | error |
+| lock_corners | <= 150 ps | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench loop | schematic | not measured, pending |
+| lock_count | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench loop | schematic | not measured, pending |
+| lock_correction_sign | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench loop | schematic | not measured, pending |
+| model_agreement | <= 20 % | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench loop | schematic | not measured, pending |
+| reference_spur | <= -35 dBc | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench loop | schematic | error |
+| power | <= 36 mW | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench loop | schematic | error |
+| logic_bench | <= 0 | 3 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench logic | RTL and model | missed, pending |
+| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench logic | RTL and model | met |
+| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench flow | logic flow | not measured, pending |
+| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench flow | logic flow | not measured, pending |
+| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench flow | logic flow | not measured, pending |
 <!-- end of results -->
 
 ## Using it
