@@ -570,3 +570,27 @@ detector reads correctly, and it now starts within a few tens of ps of lock,
 but a disturbance that leaves the divided edge late would show the first
 loop's drift again. The detector's range on the late side has not been
 measured yet.
+
+39. Model bench broken by the reworked dco bench
+------------------------------------------------
+
+The model bench swept the band table through the dco bench's deck and
+constants, and read the counters' reload from the prescaler deck with its
+ideal core supplies removed. The dco bench now reads each code settled with
+its codes held by parameters, and the prescaler deck feeds the core from the
+bias and LDO, so the model bench stopped on a missing constant in the whole
+run of .ci/run on commit 36ba945. The model bench now keeps its own swept DCO
+deck (benches/model.sp) and removes the bias and LDO with the stopped core,
+and it gives its rows again at tt, ss and ff (signoff sim signoff/pll.toml,
+bench model, schematic block figures).
+
+40. Loop settling run slower on the rebuilt circuits
+----------------------------------------------------
+
+With the matched bias and LDO and the DCO ring with its wire loads, the loop
+deck's settling run passed 60 minutes of one core at tt with the default
+solver, against 46 to 49 before, which with the block benches ahead of it in
+the queue would have taken the whole CI past 120 minutes. The loop deck now
+runs with KLU and a relative tolerance of 2e-3 (note 34), and the whole loop
+bench took 35 minutes at tt, holding 55.0 ps peak to peak (signoff sim
+signoff/pll.toml, bench loop, tt, schematic).

@@ -49,6 +49,21 @@ whether it comes from the schematic or the model. A row marked pending stands
 in signoff/pending with its reason. No layout is drawn yet, so no figure comes
 from an extracted layout.
 
+The latest whole run, of .ci/run on commit 36ba945, was stopped during the
+loop bench, so its model and loop rows read as errors. Its model bench failed
+on a constant that the dco bench had dropped, and its loop deck still ran with
+the default solver, whose settling run would have taken the whole CI past its
+limit. Both were mended afterwards. The model bench then gave a bandwidth of
+1.93 MHz, 1.16 dB of peaking and 9.3 ps of jitter (an estimate), with hops not
+settling (signoff sim signoff/pll.toml, bench model, tt, model on schematic
+block figures), 2.18 MHz, 1.14 dB and 9.9 ps at ss, and 1.89 MHz, 1.17 dB and
+9.2 ps at ff (the same bench at those corners).
+
+The loop bench, with KLU and a relative tolerance of 2e-3 in its deck, held
+55.0 ps peak to peak over the last 20 cycles after a start 1 ns from lock,
+with a reference spur of -72.0 dBc and 5.92 mW (signoff sim signoff/pll.toml,
+bench loop, tt, schematic).
+
 <!-- results: written by doc/results.py -->
 | row | limit | figure | where | run | from | status |
 |-----|-------|--------|-------|-----|------|--------|
@@ -87,6 +102,23 @@ from an extracted layout.
 | flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench flow | logic flow | not measured, pending |
 | flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench flow | logic flow | not measured, pending |
 <!-- end of results -->
+
+Table 3 gives each bench's time in that run on 8 cores, as the span of its
+run folders, and for the model and loop benches the times of their runs
+after the mending (signoff sim, tt). The block benches and the model bench
+run before the loop bench, because the locked rows are judged in order.
+
+| bench     | runs | longest run (min) | sum of runs (min) |
+|-----------|------|-------------------|-------------------|
+| dco       | 3    | 15.7 (ff)         | 38.0              |
+| dac       | 33   | 5.6               | 126.1             |
+| supply    | 3    | 4.9 (ff)          | 12.5              |
+| prescaler | 6    | 19.3 (ss 125 C)   | 89.8              |
+| tdc       | 13   | 5.9               | 65.0              |
+| postdiv   | 3    | 3.1 (ff)          | 9.2               |
+| logic     | 1    | 4.2               | 4.2               |
+| model     | 1    | 11.6 (tt, signoff sim) | 11.6         |
+| loop      | 1    | 35.1 (tt, signoff sim) | 35.1        |
 
 ## Using it
 
