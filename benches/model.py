@@ -97,8 +97,9 @@ def without_ldo(body, vdco_level, iref_level):
 def band_table(corner):
     """DCO frequency of every band at fine codes 0 and 255.
 
-    This goes through the dco bench's own sweep, so that a change there
-    (settled readings, a preset) reaches the model unchanged.
+    The sweep uses the dco bench's code sources and frequency reader on the
+    model's own deck, which still changes code every few nanoseconds, so the
+    table is not the settled one that the dco bench reads.
     """
     lower = [(band, fine) for band in range(SPLIT) for fine in (0, dco.FINE_TOP)]
     upper = [(band, fine) for band in range(SPLIT, dco.BANDS) for fine in (0, dco.FINE_TOP)]
