@@ -33,11 +33,14 @@ xmn7    sn2      s0       vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15
 *------------------------------------------------------------------------------
 * next state
 *------------------------------------------------------------------------------
-* The P counter runs q1 q0 = 00, 01, 10. At the reload (q1 high) the thermometer
-* takes mod = S > 0, t1 = S > 1 and t2 = S = 3, and it then shifts one place a
-* cycle, so mod is high for the first S of the three prescaler cycles. The
-* gates are at or near the least width, because the next state has a whole
-* prescaler cycle to settle.
+* The P counter runs q1 q0 = 00, 01, 10. At the reload the thermometer takes
+* mod = S > 0, t1 = S > 1 and t2 = S = 3, and it then shifts one place a cycle,
+* so mod is high for the first S of the three prescaler cycles. The reload is
+* the edge that leaves 01, at which q1 and div rise, so a count starts at its
+* own div edge and S written after div edge k sets the interval from div edge
+* k+1. The selects therefore take q0 and q0n, not q1. The gates are at or near
+* the least width, because the next state has a whole prescaler cycle to
+* settle.
 
 * d0 = !(q0 | q1)
 xmp8    pn1      q0       vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -45,32 +48,33 @@ xmp9    d0       q1       pn1   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15
 xmn8    d0       q0       vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xmn9    d0       q1       vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* dt2 = q1 & s1 & s0
-xmp10   tn1      q1n      vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+* dt2 = q0 & s1 & s0
+* The selects take q0n, so q1n drives div alone and div rises sooner.
+xmp10   tn1      q0n      vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xmp11   dt2      s_both_n tn1   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xmn10   dt2      q1n      vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xmn10   dt2      q0n      vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xmn11   dt2      s_both_n vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* dt1 = q1 ? s1 : t2
-xmp12   an1      q1       vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+* dt1 = q0 ? s1 : t2
+xmp12   an1      q0       vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xmp13   an1      s1       vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xmp14   y1       q1n      an1   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp14   y1       q0n      an1   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xmp15   y1       t2       an1   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xmn12   y1       q1       an2   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmn12   y1       q0       an2   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xmn13   an2      s1       vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xmn14   y1       q1n      an3   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmn14   y1       q0n      an3   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xmn15   an3      t2       vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xmp16   dt1      y1       vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xmn16   dt1      y1       vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* dm = q1 ? s_any : t1
-xmp17   bn1      q1       vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+* dm = q0 ? s_any : t1
+xmp17   bn1      q0       vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xmp18   bn1      s_any    vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xmp19   y2       q1n      bn1   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp19   y2       q0n      bn1   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xmp20   y2       t1       bn1   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xmn17   y2       q1       bn2   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmn17   y2       q0       bn2   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xmn18   bn2      s_any    vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xmn19   y2       q1n      bn3   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmn19   y2       q0n      bn3   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xmn20   bn3      t1       vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xmp21   dm       y2       vdd   vdd  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xmn21   dm       y2       vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42

@@ -25,14 +25,14 @@ def counts(data, vdd, reloads, tolerance):
     if divs.size < reloads or pulses.size < 3 * reloads:
         return None
 
-    # reload edge is the first prescaler edge after each div edge
-    # S steps every div period, so a div-to-div interval straddles two values
-    # of S; a reload-to-reload interval holds exactly one.
-    found = pulses[np.searchsorted(pulses, divs, side="right").clip(max=pulses.size - 1)]
-    if np.any(found <= divs):
+    # The reload is the prescaler edge that raises div, the last one before
+    # each div edge. S steps every div period and each count runs from its
+    # reload to the next, so a reload-to-reload interval holds exactly one S.
+    index = np.searchsorted(pulses, divs, side="right") - 1
+    if np.any(index < 0):
         return None
-    between = np.diff(np.searchsorted(pulses, divs, side="right"))
-    if np.any(between != 3):
+    found = pulses[index]
+    if np.any(np.diff(index) != 3):
         return None
 
     # every prescaler cycle is 4 or 5 input cycles

@@ -26,12 +26,13 @@ def grid(stop, extra=()):
     return np.union1d(np.arange(0, stop, RAMP / 4), extra)
 
 
-def divider_run(ratios, release=10e-9, lead=0.3, cycle_error=None):
+def divider_run(ratios, release=10e-9, lag=0.3, cycle_error=None, reload_after_div=False):
     """psc_out and div of a divider that counts the given N in turn.
 
     N = 4 P + S with P = 3: the first S prescaler cycles of each count take
-    five input cycles and the rest four. div rises lead input cycles before
-    the prescaler edge that reloads the counters.
+    five input cycles and the rest four. div rises lag input cycles after the
+    prescaler edge that reloads the counters, or with reload_after_div one
+    prescaler cycle before it, as the first counters did.
     """
     start = release + 2 * PERIOD
     lengths = []
@@ -42,8 +43,8 @@ def divider_run(ratios, release=10e-9, lead=0.3, cycle_error=None):
         index, error = cycle_error
         lengths[index] += error
     pulses = start + PERIOD * np.concatenate([[0.0], np.cumsum(lengths)])
-    reloads = pulses[0:-1:3]
-    divs = reloads - lead * PERIOD
+    launches = pulses[2:-1:3] if reload_after_div else pulses[0:-1:3]
+    divs = launches + lag * PERIOD
     stop = pulses[-1] + 8 * PERIOD
     t = grid(stop)
     return {"time": t, "v(psc_out)": square(t, pulses, PERIOD), "v(div)": square(t, divs, 2 * PERIOD),
@@ -69,6 +70,13 @@ def test_counts_start_anywhere_in_the_order():
 def test_counts_of_a_reversed_order_do_not_divide():
     found = counts(divider_run([15, 14, 13, 12, 15, 14, 13]), VDD, RELOADS, TOLERANCE)
     assert found.tolist() == [15, 14, 13, 12, 15, 14]
+    assert not divides(found)
+
+
+def test_counts_of_a_reload_after_div_do_not_divide():
+    # S steps at div, so the first counters' div intervals straddle two counts
+    found = counts(divider_run([12, 13, 14, 15, 12, 13, 14, 15], reload_after_div=True), VDD, RELOADS, TOLERANCE)
+    assert found.tolist() == [13, 14, 14, 13, 13, 14, 14]
     assert not divides(found)
 
 
