@@ -211,16 +211,15 @@ def reload_figures(vdd):
     changes = np.sort(np.concatenate([measure.crossings(t, data[f"v({bit})"], level, "both") for bit in ("s0", "s1")]))
     rows = blocks.reloads(div, pulses, changes, data["period"])
 
-    # div rises at the start of a count's last prescaler cycle, so the div
-    # interval that holds a reload gains the old count's last cycle and loses
-    # the new one's.
-    reloaded = [round(r["reload_cycles"]) for r in rows]
-    spans = [round(r["div_cycles"]) for r in rows]
-    last = [5 if n == 15 else 4 for n in reloaded]
-    rule = all(spans[k] == reloaded[k] + last[k - 1] - last[k] for k in range(1, len(rows)))
-    return dict(rule=rule, after_div=float(np.mean([r["after_div"] for r in rows])),
-                before_next=float(np.mean([r["before_next"] for r in rows])),
+    # Each count runs from its reload to the next and takes the S held at its
+    # reload, so the div interval that it makes is 12 + S.
+    held = blocks.held_codes(t, data["v(s1)"], data["v(s0)"], vdd, [r["reload"] for r in rows])
+    rule = all(round(r["div_cycles"]) == 12 + s and round(r["reload_cycles"]) == 12 + s
+               for r, s in zip(rows, held))
+    return dict(rule=rule, to_div=float(np.mean([r["to_div"] for r in rows])),
                 setup=float(min(r["setup"] for r in rows)),
+                hold=float(min(r["hold"] for r in rows)),
+                held=held,
                 div_cycles=[round(r["div_cycles"], 3) for r in rows],
                 reload_cycles=[round(r["reload_cycles"], 3) for r in rows],
                 counted=[int(n) for n in counted])
@@ -542,18 +541,18 @@ def measure_blocks():
         "sign_errors": int(tdc_found["sign_errors"]),
         "sign_frequency_errors": int(tdc_found["freq_errors"]),
         "tdc_clock_to_output_s": tdc_found["clk_to_q"],
-        "reload_latency_s": reload["before_next"],
-        "reload_after_div_s": reload["after_div"],
+        "reload_to_div_s": reload["to_div"],
         "reload_setup_s": reload["setup"],
-        "reload_note": ("the counters take S on the first prescaler edge after a div edge: reload_after_div_s "
-                        "after it and reload_latency_s before the next div edge; S was stepped 0, 1, 2, 3 on "
-                        "every div edge through a flop clocked by div, reload_setup_s is the least time from an "
-                        "S change to the reload that took it"),
+        "reload_hold_s": reload["hold"],
+        "reload_note": ("the counters take S on the prescaler edge that raises div, reload_to_div_s before the div "
+                        "edge; S was stepped 0, 1, 2, 3 on every div edge through a flop clocked by div, "
+                        "reload_setup_s is the least time from an S change to the reload that took it and "
+                        "reload_hold_s the least time from a reload to the next S change"),
         "divider_counts": reload["counted"],
         "div_interval_rule_holds": reload["rule"],
-        "div_interval_rule": ("the div interval that holds reload k lasts N_k + c_(k-1) - c_k input cycles, "
-                              "where N_k = 12 + S_k is the count that the reload starts and c is the length of a "
-                              "count's last prescaler cycle, 5 for S = 3 and 4 otherwise"),
+        "div_interval_rule": ("the count from reload k to reload k+1, and the div interval that it makes, last "
+                              "12 + S_k input cycles, where S_k is the S held at reload k"),
+        "reload_s_held": reload["held"],
         "div_interval_cycles": reload["div_cycles"],
         "reload_interval_cycles": reload["reload_cycles"],
         "dco_frequency_hz": f_running,
@@ -615,8 +614,9 @@ def emit_figures(found):
     ngspice.emit("tau_ps", found["tau_s"] * 1e12)
     ngspice.emit("lock_lead_ps", found["lock_lead_s"] * 1e12)
     ngspice.emit("sign_flip_ps", found["sign_flip_s"] * 1e12)
-    ngspice.emit("reload_latency_ns", found["reload_latency_s"] * 1e9)
-    ngspice.emit("reload_after_div_ns", found["reload_after_div_s"] * 1e9)
+    ngspice.emit("reload_to_div_ns", found["reload_to_div_s"] * 1e9)
+    ngspice.emit("reload_setup_ns", found["reload_setup_s"] * 1e9)
+    ngspice.emit("reload_hold_ns", found["reload_hold_s"] * 1e9)
     ngspice.emit("isf_rms", found["isf_rms"])
     ngspice.emit("isf_dc", found["isf_dc"])
     ngspice.emit("node_capacitance_ff", found["node_capacitance_f"] * 1e15)

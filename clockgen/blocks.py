@@ -40,10 +40,11 @@ def reloads(div, pulses, changes, period):
 
     div holds the rising edges of div, pulses the rising edges of the
     prescaler output and changes the times at which S moved. The counters
-    reload on the first prescaler edge after a div edge. For each div edge
-    that has a next one, the result holds the reload's delay after the edge,
-    its lead on the next div edge, the time from the last S change to it, and
-    the div interval and reload interval in input cycles.
+    reload on the prescaler edge that raises div, the last one before each div
+    edge. For each div edge that has a next one, the result holds the reload's
+    time, its lead on the div edge that it raises, the time from the last S
+    change to it and from it to the next S change, and the div interval and
+    reload interval in input cycles.
     """
     div = np.asarray(div, dtype=float)
     pulses = np.asarray(pulses, dtype=float)
@@ -53,17 +54,33 @@ def reloads(div, pulses, changes, period):
             raise MeasureError(f"{name} edges must be three or more finite rising times")
     if not np.all(np.isfinite(changes)) or period <= 0:
         raise MeasureError("S changes and the input period must be finite")
-    index = np.searchsorted(pulses, div, side="right")
-    valid = index < pulses.size
+    index = np.searchsorted(pulses, div, side="right") - 1
+    valid = index >= 0
     div, index = div[valid], index[valid]
     if div.size < 3:
-        raise MeasureError("fewer than three div edges have a reload after them")
+        raise MeasureError("fewer than three div edges have a reload before them")
     reload = pulses[index]
     rows = []
     for k in range(div.size - 1):
         before = changes[changes <= reload[k]]
-        rows.append(dict(after_div=reload[k] - div[k], before_next=div[k + 1] - reload[k],
+        after = changes[changes > reload[k]]
+        rows.append(dict(reload=reload[k], to_div=div[k] - reload[k],
                          setup=reload[k] - before[-1] if before.size else np.inf,
+                         hold=after[0] - reload[k] if after.size else np.inf,
                          div_cycles=(div[k + 1] - div[k]) / period,
                          reload_cycles=(reload[k + 1] - reload[k]) / period))
     return rows
+
+
+def held_codes(t, s1, s0, vdd, times):
+    """S held on s1 and s0 at each of the given times, from the middle of the swing."""
+    t = np.asarray(t, dtype=float)
+    levels = []
+    for trace in (s1, s0):
+        trace = np.asarray(trace, dtype=float)
+        if trace.shape != t.shape or not np.all(np.isfinite(trace)):
+            raise MeasureError("S traces must be finite and match the time axis")
+        levels.append(np.interp(times, t, trace) > vdd / 2)
+    if np.any(np.asarray(times) < t[0]) or np.any(np.asarray(times) > t[-1]):
+        raise MeasureError("S is read outside its trace")
+    return [int(2 * high + low) for high, low in zip(*levels)]

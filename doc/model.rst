@@ -22,27 +22,21 @@ whose slope at mid code is the band's Kdco, so a bench that gives only the
 ends and Kdco still gets a curve with the measured gain where the loop locks.
 
 The counters reload every N DCO cycles, and N comes from the S they hold at
-the reload. Two forms of the counters are held. In the first, the reload lies
-reload_latency_s before the reference edge in lock, and the divided edge
-reaches the TDC a fixed time after the reload. A hop writes S at edge k and
-the band at edge k+1, so the reload just before edge k+1 already counts the
-new N while the DCO still runs at the old frequency for the last
+the reload. The reload is the prescaler edge that raises div, so each count
+makes the divided edge that starts it, and that edge reaches the TDC a fixed
+time after the reload. In lock the reload lies reload_latency_s before the
+reference edge, the sum of the reload-to-div delay and the lock lead. A hop
+writes S at edge k and the band at edge k+1, so the reload just before edge
+k+1 takes the new N while the DCO still runs at the old frequency for the last
 reload_latency_s of the cycle. The divided edge then moves by
 reload_latency_s (1 - f_old / f_new), 48 ps later for 12 to 15 and 60 ps
-earlier for 15 to 12 at 0.24 ns. The example set uses this form.
+earlier for 15 to 12 at 0.24 ns, well inside the TDC's range.
 
-The second form is the counters as the model bench measures them, and it is
-taken whenever reload_after_edge_cycles is given. The counters reload c DCO
-cycles after a divided edge, with c = 5 after a count with S = 3 and 4
-otherwise, and the count that they start makes the next divided edge after
-N - c cycles. The S written at edge k is therefore taken about 6.5 ns after
-div edge k, 15.8 ns before edge k+1, and it sets the div interval from edge k
-to edge k+1, which runs at the old frequency up to edge k+1 and lasts
-N_k + c_(k-1) - c_k cycles. In this form reload_latency_s holds the measured
-time from that reload to the next div edge, up to one reference period, and
-is checked for its range only, since the count sets the timing. The divided
-edge in a hop lands 3 to 4 ns away from the reference, beyond the TDC's
-0.3 ns.
+The first counters took S one prescaler cycle after the divided edge, about
+6.5 ns after div edge k, so the S written at edge k already set the interval
+that ends at edge k+1 at the old frequency. A hop then landed 3 to 4 ns away
+from the reference and did not relock (Design failures, the hop fault). The
+model copies only the counters as they are now.
 
 At each reference edge the TDC code is the number of thresholds below the
 lead of the latest divided edge. Codes 0 and 12 take their sign from the sign
@@ -95,10 +89,6 @@ sensitivity function or directly as phase noise, never both.
      - s
      - time from the counters' reload to the reference edge in lock, from
        lock_lead_s up to one reference period
-   * - reload_after_edge_cycles
-     -
-     - optional, 4 values: DCO cycles from a divided edge to the reload, for
-       S = 0 to 3; when given, the counters run as counted (section 1)
    * - isf_rms, isf_dc
      -
      - rms and mean of the ring's impulse sensitivity function

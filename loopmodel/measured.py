@@ -12,10 +12,6 @@ ASSUMED = {
     "reference_floor_dbc_hz": -150.0,
 }
 
-# The counters reload on the first prescaler edge after a div edge, which is
-# the count's last prescaler cycle: 5 input cycles for S = 3 and 4 otherwise.
-RELOAD_AFTER_EDGE_CYCLES = (4, 4, 4, 5)
-
 # model field, bench key
 COPIED = (
     ("corner",                         "corner"),
@@ -26,7 +22,7 @@ COPIED = (
     ("tdc_thresholds_s",               "tdc_thresholds_s"),
     ("lock_lead_s",                    "lock_lead_s"),
     ("sign_flip_s",                    "sign_flip_s"),
-    ("reload_latency_s",               "reload_latency_s"),
+    ("reload_to_div_s",                "reload_to_div_s"),
     ("isf_rms",                        "isf_rms"),
     ("isf_dc",                         "isf_dc"),
     ("node_capacitance_f",             "node_capacitance_f"),
@@ -69,6 +65,8 @@ def model_parameters(found):
     # The counters' interval rule, which the bench checks on every div edge
     if found.get("div_interval_rule_holds") is not True:
         raise ParameterError("the bench did not confirm the counters' div interval rule")
-    values["reload_after_edge_cycles"] = list(RELOAD_AFTER_EDGE_CYCLES)
+    # The reload raises the div edge that leads the reference edge by the lock
+    # lead, so it lies the sum of the two before that reference edge.
+    values["reload_latency_s"] = values.pop("reload_to_div_s") + values["lock_lead_s"]
     values.update(ASSUMED)
     return values

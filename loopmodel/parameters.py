@@ -61,10 +61,6 @@ class Parameters:
     ring_phase_noise_dbc_hz: float | None = None
     ring_flicker3_corner_hz: float | None = None
 
-    # DCO cycles from a divided edge to the counters' reload, one value for
-    # each S; when given, the counters run as counted (see Loop)
-    reload_after_edge_cycles:       list | None = None
-
     extra: dict = field(default_factory=dict, repr=False)
 
     def __post_init__(self):
@@ -78,7 +74,7 @@ class Parameters:
                 raise ParameterError(f"{name} holds a value that is not finite")
             setattr(self, name, value)
         for item in fields(self):
-            if item.name in ARRAYS or item.name in ("corner", "extra", "reload_after_edge_cycles"):
+            if item.name in ARRAYS or item.name in ("corner", "extra"):
                 continue
             value = getattr(self, item.name)
             if value is None:
@@ -133,14 +129,6 @@ class Parameters:
         if not self.lock_lead_s <= self.reload_latency_s < 1 / self.fref_hz:
             raise ParameterError("reload_latency_s must lie between lock_lead_s, since the reload makes the "
                                  "divided edge, and one reference period")
-
-        if self.reload_after_edge_cycles is not None:
-            cycles = self.reload_after_edge_cycles
-            if not isinstance(cycles, (list, tuple)) or len(cycles) != 4 \
-                    or any(isinstance(c, bool) or not isinstance(c, int) or not 1 <= c < 12 for c in cycles):
-                raise ParameterError("reload_after_edge_cycles must hold a whole number of cycles from 1 to 11 "
-                                     "for each S from 0 to 3")
-            self.reload_after_edge_cycles = list(cycles)
 
         from_isf = [getattr(self, name) is not None for name in RING_FROM_ISF]
         from_phase = [getattr(self, name) is not None for name in RING_FROM_PHASE_NOISE]

@@ -112,9 +112,9 @@ class Loop:
 
     The DCO holds the frequency of its codes over each reference cycle. The
     counters reload every N DCO cycles, with N from the S that they hold at
-    the reload, and the divided edge reaches the TDC a fixed time later. The
-    reload lies reload_latency_s before the reference edge in lock, so a new S
-    takes effect at the reload just before edge k+1.
+    the reload, and the reload raises the divided edge that reaches the TDC a
+    fixed time later. The reload lies reload_latency_s before the reference
+    edge in lock, so a new S takes effect at the reload just before edge k+1.
     """
 
     def __init__(self, parameters, controller, start_offset_s=None, frequency_offset=0.0, seed=None,
@@ -136,22 +136,18 @@ class Loop:
         f = self.frequency(out.band, out.fine)
         offset = -parameters.lock_lead_s if start_offset_s is None else start_offset_s
         self.pending = deque()
-        self.after_edge = parameters.reload_after_edge_cycles
         reload = offset - self.reload_advance
-        if self.after_edge is not None:
-            self._start_counted(offset, n, f)
-        elif reload <= 0:
+        if reload <= 0:
             passed = (-reload * f) % n
             self.remaining = n - passed
             reload = -passed / f
         else:
             self.remaining = reload * f
             reload -= n / f
-        if self.after_edge is None:
-            self.last_edge = reload + self.reload_advance
-            if self.last_edge > 0:
-                self.pending.append(self.last_edge)
-                self.last_edge -= n / f
+        self.last_edge = reload + self.reload_advance
+        if self.last_edge > 0:
+            self.pending.append(self.last_edge)
+            self.last_edge -= n / f
         self.time = 0.0
         self.shift = 0.0
         self.divided_count = 0
@@ -163,53 +159,6 @@ class Loop:
         self.captured_code, self.captured_lead = self.code, self.lead
         self.div8 = True
         self._clear_record()
-
-    def _start_counted(self, offset, n, f):
-        """Counter state with a divided edge at offset from the first reference edge."""
-        c = self.after_edge[n - 12]
-        self.to_edge = None
-        if offset > 0:
-            self.to_edge = offset * f
-            self.remaining = offset * f + c
-            self.last_edge = offset - n / f
-            return
-        self.last_edge = offset
-        elapsed = -offset * f
-        if elapsed < c:
-            self.remaining = c - elapsed
-        else:
-            self.remaining = n - (elapsed - c)
-            self.to_edge = n - c - (elapsed - c)
-
-    def _count(self, start, end, f):
-        """Counted reloads and divided edges inside one cycle.
-
-        The counters take S at the reload, which lies after_edge cycles after a
-        divided edge, and the count that they start makes the next divided edge
-        after N - after_edge[S] cycles and the next reload after N, so the new
-        S sets the very next div interval.
-        """
-        cursor = start
-        available = f * (end - start)
-        while True:
-            step = self.remaining if self.to_edge is None else min(self.remaining, self.to_edge)
-            if step > available:
-                break
-            available -= step
-            cursor += step / f
-            self.remaining -= step
-            if self.to_edge is not None:
-                self.to_edge -= step
-                if self.to_edge <= 0:
-                    self.pending.append(cursor)
-                    self.to_edge = None
-            if self.remaining <= 0:
-                n = 12 + self.s
-                self.remaining = n
-                self.to_edge = n - self.after_edge[self.s]
-        self.remaining -= available
-        if self.to_edge is not None:
-            self.to_edge -= available
 
     def _clear_record(self):
         self.history = {name: [] for name in ("reference_s", "frequency_hz", "band", "fine", "s", "code",
@@ -244,18 +193,15 @@ class Loop:
         self.s = out.s
 
         # reloads inside the cycle; each divided edge follows its reload
-        if self.after_edge is not None:
-            self._count(start, end, f)
-        else:
-            cursor = start
-            available = f * (end - start)
-            while self.remaining <= available:
-                reload = cursor + self.remaining / f
-                available -= self.remaining
-                cursor = reload
-                self.remaining = 12 + self.s
-                self.pending.append(reload + self.reload_advance)
-            self.remaining -= available
+        cursor = start
+        available = f * (end - start)
+        while self.remaining <= available:
+            reload = cursor + self.remaining / f
+            available -= self.remaining
+            cursor = reload
+            self.remaining = 12 + self.s
+            self.pending.append(reload + self.reload_advance)
+        self.remaining -= available
         while self.pending and self.pending[0] <= end:
             edge = self.pending.popleft()
             self.last_edge = edge

@@ -49,13 +49,13 @@ def test_lock_lead():
 # reload timing
 #-------------------------------------------------------------------------------
 def divider(counts, offset=0.3):
-    """Prescaler and div edges of a divider that reloads one prescaler cycle after div."""
+    """Prescaler and div edges of a divider whose reload raises div offset input cycles later."""
     pulses, div, time = [], [], 0.0
     for n in counts:
-        cycles = [4] * (3 - (n - 12)) + [5] * (n - 12)
+        cycles = [5] * (n - 12) + [4] * (3 - (n - 12))
         for k, length in enumerate(cycles):
             pulses.append(time)
-            if k == 2:
+            if k == 0:
                 div.append(time + offset * PERIOD)
             time += length * PERIOD
     return np.array(pulses), np.array(div)
@@ -65,14 +65,35 @@ def test_reloads_known_timing():
     pulses, div = divider([12, 13, 14, 15, 12, 13])
     changes = div + 0.2e-9
     rows = blocks.reloads(div, pulses, changes, PERIOD)
-    assert len(rows) == 4
-    # div rises 0.3 input cycles after the third prescaler edge of each count
-    first = rows[0]
-    third_cycle = 4 + (12 >= 15)
-    assert first["after_div"] == pytest.approx((third_cycle - 0.3) * PERIOD)
-    assert first["before_next"] == pytest.approx(div[1] - div[0] - first["after_div"])
-    assert first["setup"] == pytest.approx(first["after_div"] - 0.2e-9)
-    assert [round(r["reload_cycles"]) for r in rows] == [13, 14, 15, 12]
+    assert len(rows) == 5
+    first, second = rows[0], rows[1]
+    assert first["reload"] == pytest.approx(0.0)
+    assert first["to_div"] == pytest.approx(0.3 * PERIOD)
+    assert first["setup"] == np.inf
+    assert first["hold"] == pytest.approx(0.3 * PERIOD + 0.2e-9)
+    # the S change after div edge 0 is the last one before reload 1
+    assert second["setup"] == pytest.approx(12 * PERIOD - 0.3 * PERIOD - 0.2e-9)
+    assert [round(r["div_cycles"]) for r in rows] == [12, 13, 14, 15, 12]
+    assert [round(r["reload_cycles"]) for r in rows] == [12, 13, 14, 15, 12]
+
+
+def test_reloads_take_the_edge_before_div():
+    # div raised a whole prescaler cycle after its reload reads a later edge
+    pulses, div = divider([12, 13, 14, 15, 12, 13], offset=4.3)
+    rows = blocks.reloads(div, pulses, div, PERIOD)
+    assert rows[0]["reload"] == pytest.approx(4 * PERIOD)
+    assert rows[0]["to_div"] == pytest.approx(0.3 * PERIOD)
+
+
+def test_held_codes():
+    t = np.linspace(0, 10e-9, 1001)
+    s1 = np.where(t > 4e-9, 1.8, 0.0)
+    s0 = np.where((t > 2e-9) & (t < 6e-9), 1.8, 0.0)
+    assert blocks.held_codes(t, s1, s0, 1.8, [1e-9, 3e-9, 5e-9, 7e-9]) == [0, 1, 3, 2]
+    with pytest.raises(MeasureError):
+        blocks.held_codes(t, s1, s0, 1.8, [11e-9])
+    with pytest.raises(MeasureError):
+        blocks.held_codes(t, s1[:-1], s0, 1.8, [1e-9])
 
 
 def test_reloads_refuses_garble():

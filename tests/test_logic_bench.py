@@ -110,7 +110,9 @@ def test_recorded_run_must_hold_its_corner(tmp_path):
     recorded = tmp_path / "model_parameters.json"
     recorded.write_text(json.dumps(bench_figures()))
     assert make_cases.recorded_corner(recorded, "tt")["corner"] == "tt"
-    assert make_cases.recorded_corner(recorded, "tt")["reload_after_edge_cycles"] == [4, 4, 4, 5]
+    figures = bench_figures()
+    assert make_cases.recorded_corner(recorded, "tt")["reload_latency_s"] == pytest.approx(
+        figures["reload_to_div_s"] + figures["lock_lead_s"], rel=1e-12)
     with pytest.raises(SystemExit):
         make_cases.recorded_corner(recorded, "ss")
 

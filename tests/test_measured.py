@@ -29,8 +29,7 @@ def bench_figures():
         "tdc_thresholds_s": values["tdc_thresholds_s"],
         "lock_lead_s": values["lock_lead_s"],
         "sign_flip_s": values["sign_flip_s"],
-        "reload_latency_s": 15.8e-9,
-        "reload_after_div_s": 6.5e-9,
+        "reload_to_div_s": 0.2e-9,
         "div_interval_rule_holds": True,
         "isf_rms": values["isf_rms"],
         "isf_dc": values["isf_dc"],
@@ -56,7 +55,8 @@ def bench_figures():
 #-------------------------------------------------------------------------------
 def test_known_answers():
     values = measured.model_parameters(bench_figures())
-    assert values["reload_latency_s"] == 15.8e-9
+    assert values["reload_latency_s"] == pytest.approx(0.2e-9 + typical()["lock_lead_s"], rel=1e-12)
+    assert "reload_to_div_s" not in values
     assert values["ring_current_noise_a2_hz"] == 1.55e-22
     assert values["ring_current_flicker_corner_hz"] == 2e6
     assert values["vdco_noise_v2_hz"] == pytest.approx(3.6e-15)
@@ -64,10 +64,9 @@ def test_known_answers():
     assert values["iref_flicker_corner_hz"] == 5e3
     assert values["kv_hz_per_v"] == 90e6 and values["ki_hz_per_rel"] == 480e6
     assert values["ring_stages"] == 3
-    assert values["reload_after_edge_cycles"] == [4, 4, 4, 5]
     assert values["divider_jitter_s"] == 0.3e-12 and values["reference_floor_dbc_hz"] == -150.0
     parameters = Parameters.from_dict(values)
-    assert parameters.reload_latency_s == 15.8e-9
+    assert parameters.reload_latency_s == values["reload_latency_s"]
 
 
 def test_mirror_and_not_iref_stands_for_iref_dco():
@@ -130,16 +129,16 @@ def test_reload_latency_up_to_one_period(latency, accepted):
             Parameters.from_dict(values)
 
 
-@pytest.mark.parametrize("cycles", [[4, 4, 4], [4, 4, 4, 0], [4, 4, 4, 4.5], "4445", [4, 4, True, 5]])
-def test_garbled_reload_cycles_fail(cycles):
-    values = measured.model_parameters(bench_figures())
-    values["reload_after_edge_cycles"] = cycles
-    with pytest.raises(ParameterError, match="reload_after_edge_cycles"):
-        Parameters.from_dict(values)
+@pytest.mark.parametrize("delay", [-0.05e-9, -1e-9, 30e-9])
+def test_reload_to_div_out_of_range_fails(delay):
+    figures = bench_figures()
+    figures["reload_to_div_s"] = delay
+    with pytest.raises(ParameterError, match="reload_latency_s"):
+        Parameters.from_dict(measured.model_parameters(figures))
 
 
 #-------------------------------------------------------------------------------
-# counted reload
+# reload at the divided edge
 #-------------------------------------------------------------------------------
 class Fixed:
     """Controller stand-in that holds band and fine and follows a list of S."""
@@ -162,40 +161,32 @@ class Fixed:
         return self.out
 
 
-def counted_intervals(cycles, s_values):
-    values = measured.model_parameters(bench_figures())
-    values["reload_after_edge_cycles"] = cycles
-    p = Parameters.from_dict(values)
+def divided_intervals(s_values):
+    """Div intervals in DCO cycles, and the reference and divided edges."""
+    p = Parameters.from_dict(measured.model_parameters(bench_figures()))
     band, fine = 11, 128
     f = float(dco_frequency(p, band, float(fine)))
     loop = Loop(p, Fixed(band, fine, s_values))
     loop.run(len(s_values) + 4)
-    return np.diff(loop.record().divided_s) * f
+    record = loop.record()
+    return np.round(np.diff(record.divided_s) * f, 6), record, p
 
 
-@pytest.mark.parametrize("cycles, middle", [([4, 4, 4, 5], 14.0), ([4, 4, 4, 4], 15.0)])
-def test_new_s_sets_the_div_interval_that_holds_its_reload(cycles, middle):
-    # S steps from 0 to 3 at edge 6; the interval that holds the reload after
-    # edge 6 lasts N + c_old - c_new cycles at the old frequency
-    intervals = counted_intervals(cycles, [0] * 6 + [3] * 6)
-    steps = np.round(intervals, 6)
-    first = int(np.nonzero(steps != 12.0)[0][0])
-    assert steps[:first].tolist() == [12.0] * first
-    assert steps[first] == middle
-    assert set(steps[first + 1:].tolist()) == {15.0}
+@pytest.mark.parametrize("old, new", [(0, 3), (3, 0)])
+def test_s_written_at_edge_k_sets_the_interval_from_div_edge_k_plus_1(old, new):
+    # S written at edge 6 is taken at the first reload after it, which raises
+    # the div edge that starts the first new interval; no interval holds
+    # parts of two counts
+    intervals, record, p = divided_intervals([old] * 6 + [new] * 6)
+    first = int(np.nonzero(intervals != 12 + old)[0][0])
+    assert intervals[:first].tolist() == [12.0 + old] * first
+    assert set(intervals[first:].tolist()) == {12.0 + new}
+    reloads = record.divided_s - (p.reload_latency_s - p.lock_lead_s)
+    assert reloads[first - 1] <= record.reference_s[6] < reloads[first]
 
 
-def test_down_step_follows_the_rule():
-    intervals = np.round(counted_intervals([4, 4, 4, 5], [3] * 6 + [0] * 6), 6)
-    first = int(np.nonzero(intervals != 15.0)[0][0])
-    assert intervals[first] == 13.0
-    assert set(intervals[first + 1:].tolist()) == {12.0}
-
-
-def test_time_mode_is_unchanged_without_reload_cycles():
-    values = typical()
-    assert Parameters.from_dict(values).reload_after_edge_cycles is None
-    figures = run.run(values, jitter_cycles=2048)
+def test_typical_set_hops_settle():
+    figures = run.run(typical(), jitter_cycles=2048)
     assert figures["hop_settle_us"] == pytest.approx(0.025)
 
 
@@ -205,14 +196,14 @@ def test_time_mode_is_unchanged_without_reload_cycles():
 def test_recorded_tt_set_is_accepted():
     found = json.loads(RECORDED.read_text())
     values = measured.model_parameters(copy.deepcopy(found))
-    assert values["reload_latency_s"] == found["reload_latency_s"]
+    assert values["reload_latency_s"] == found["reload_to_div_s"] + found["lock_lead_s"]
     assert values["iref_noise_rel2_hz"] == found["mirror_noise_rel2_per_hz"]
     Parameters.from_dict(values)
 
 
-def test_recorded_tt_hops_do_not_relock():
-    # S taken a whole count before the code load: neither hop is back in track
+def test_recorded_tt_hops_relock():
+    # S taken at the div edge just before the code load: both hops settle
     figures = run.run(measured.model_parameters(json.loads(RECORDED.read_text())), jitter_cycles=2048)
-    assert figures["hop_settle_up_us"] == float("inf")
-    assert figures["hop_settle_down_us"] == float("inf")
+    assert figures["hop_settle_up_us"] < 2.0
+    assert figures["hop_settle_down_us"] < 2.0
     assert 1.5 < figures["bandwidth_mhz"] < 2.5
