@@ -210,8 +210,19 @@ edge at which it is pending (the edge after a write that lands while locked):
 3. at 64 small readings in a row from edge k+2, lock is declared and sel
    takes the new code.
 
-The counters take S at their reload just before edge k+1, so the new N and
-the new code start together. A hop to a stale entry sets sel to 11 at edge k
+The counters take S at their reload, the prescaler edge that raises div. In
+lock the div edge leads the reference edge by the lock lead, so the S written
+at edge k is taken at the div edge just before edge k+1, and the new N and the
+new code start together. The DCO runs at the old frequency for the reload's
+lead on edge k+1, the reload-to-div delay and the lock lead, so the divided
+edge after a hop moves by that lead times (1 - f_old / f_new). At tt that is
+0.63 ns and 5 to 6 TDC codes, which the loop takes out as a phase step (loop
+model, section 1). In lock S changes after the reload by the reload-to-div
+delay and the lock lead, 0.63 ns at tt, plus the logic's clock-to-output, and
+the next reload comes about a reference period later. In a search the
+divided edge is free against the reference, so a reload may take S one edge
+early or, in a race, mix the old and new S in its thermometer for one count;
+either counts between 12 and 15 and only blurs one count of the search. A hop to a stale entry sets sel to 11 at edge k
 and starts the search of the new N at that edge. A pending FREQ with the
 applied S sets sel at once, through the post-divider's glitch-free path. A
 write that arrives while a hop relocks stays pending until the lock.

@@ -594,3 +594,33 @@ the queue would have taken the whole CI past 120 minutes. The loop deck now
 runs with KLU and a relative tolerance of 2e-3 (note 34), and the whole loop
 bench took 35 minutes at tt, holding 55.0 ps peak to peak (signoff sim
 signoff/pll.toml, bench loop, tt, schematic).
+
+41. Hops still lost lock with S one edge ahead of the code load
+---------------------------------------------------------------
+
+The logic writes S at edge k and loads band and integrator at edge k+1, on the
+assumption that the counters take S at a reload just before edge k+1 (section
+32). The counters took S at the clock edge that ends P state 10, one prescaler
+cycle, about 6.5 ns, after div edge k. The div interval that ended at edge
+k+1 therefore already counted the new N at the old band's frequency, the hop
+landed 3 to 4 ns off, the TDC saturated and the relock failed at tt, ss and ff.
+The thermometer now takes S at the clock edge that leaves state 01, where q1
+and div rise, by selecting on q0 in place of q1. Each count starts at its own
+div edge, and the S written at edge k is taken at the div edge just before
+edge k+1. At a fixed N the counts are the same, since the thermometer is only
+rotated. The prescaler bench divides at every corner and temperature, and the
+model bench reads the reload 0.41 ns before the div edge that it raises, with
+19.2 ns of setup and 0.70 ns of hold for S stepped on every div edge (signoff
+sim signoff/pll.toml, benches prescaler and model, tt, schematic). The model's
+hops now settle in 0.225 us at tt (bench model, tt, model on schematic block
+figures).
+
+The hop keeps a phase step. The DCO runs at the old frequency from the reload
+to edge k+1, 0.41 ns of reload-to-div delay plus the 0.22 ns lock lead, so the
+divided edge moves by 0.63 ns (1 - f_old / f_new): 5 codes late for 12 to 15
+and 6 codes early for 15 to 12 at tt, with an overshoot of up to 4 codes as
+the loop takes it out (time-step model on the recorded tt figures). The logic
+bench's two hop cases bound |e| to 2 after the hop, which the step alone
+exceeds, so they still fail. Removing the step takes a one-cycle correction in
+the logic at edge k+1, sized from the latency, N_old, N_new and the trimmed
+gain. It is not built.

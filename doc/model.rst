@@ -25,17 +25,20 @@ The counters reload every N DCO cycles, and N comes from the S they hold at
 the reload. The reload is the prescaler edge that raises div, so each count
 makes the divided edge that starts it, and that edge reaches the TDC a fixed
 time after the reload. In lock the reload lies reload_latency_s before the
-reference edge, the sum of the reload-to-div delay and the lock lead. A hop
+reference edge, the sum of the reload-to-div delay and the lock lead. The
+prescaler's own delay from the DCO edge that ends a count to the reload is
+not measured and not in it, so the hop's phase step below is a little low. A hop
 writes S at edge k and the band at edge k+1, so the reload just before edge
 k+1 takes the new N while the DCO still runs at the old frequency for the last
 reload_latency_s of the cycle. The divided edge then moves by
-reload_latency_s (1 - f_old / f_new), 48 ps later for 12 to 15 and 60 ps
-earlier for 15 to 12 at 0.24 ns, well inside the TDC's range.
+reload_latency_s (1 - f_old / f_new): 48 ps later for 12 to 15 and 60 ps
+earlier for 15 to 12 at the example set's 0.24 ns, and 125 ps later and 157 ps
+earlier, 5 and 6 codes, at the 0.63 ns measured at tt (section 6).
 
 The first counters took S one prescaler cycle after the divided edge, about
 6.5 ns after div edge k, so the S written at edge k already set the interval
 that ends at edge k+1 at the old frequency. A hop then landed 3 to 4 ns away
-from the reference and did not relock (Design failures, the hop fault). The
+from the reference and did not relock (Design failures, section 41). The
 model copies only the counters as they are now.
 
 At each reference edge the TDC code is the number of thresholds below the
@@ -250,9 +253,11 @@ what it measured. loopmodel.measured maps the bench's figures onto Table 1.
 The ring noise comes through the impulse sensitivity function, and the
 relative noise of the sink replica stands for iref_dco, since it already holds
 iref_dco's noise after the gate filter and ki is the gain to a relative change
-of that same current. The counters run in the counted form with c = 4, 4, 4
-and 5, which the bench confirms on every div edge, and reload_latency_s is the
-measured time from the reload to the next div edge. The bench does not
+of that same current. The bench steps S on every div edge and confirms that
+each count, from the reload that raises a div edge to the next, lasts 12 + S
+input cycles for the S held at its reload. reload_latency_s is the measured
+time from the reload to the div edge that it raises, plus the lock lead. The
+bench does not
 measure the divider jitter or the reference floor, so these keep the example
 set's 0.3 ps and -150 dBc/Hz. Random jitter and phase noise are estimates from
 .noise and the impulse sensitivity function.
@@ -421,7 +426,7 @@ missing parameters. The whole file runs in about 5 s.
 tests/test_measured.py holds the mapping from the bench's figures: each field
 against its known value, the mirror and not iref_dco's own noise, every
 missing or garbled field, an unconfirmed interval rule, and the latency range
-up to one reference period. For the counted form it holds the div intervals
-of 12, 14 and 15 cycles when S steps from 0 to 3 and 15, 13 and 12 when it
-steps back, which a rule with c = 4 for every S fails, and the recorded tt
-run, whose hops do not relock.
+up to one reference period. It holds an S written at edge k that sets every
+div interval from the div edge just before edge k+1, with no interval that
+mixes two counts, both from 0 to 3 and back, and the recorded tt run, whose
+hops relock.
