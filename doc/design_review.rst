@@ -44,11 +44,15 @@ Table 1 lists the findings of the first review.
        TDC saturates for 36 to 71 cycles and a search follows.
      - serious
      - S at edge k, band and integrator at edge k+1, lost lock masked for 32
-       cycles after a hop.
+       cycles after a hop; the counters take S at the prescaler edge that
+       raises div, so the reload just before edge k+1 takes it
+       (circuits/counters.sp).
      - tests/test_logic.py (Icarus, crude loop: S one edge before band in a
-       hop from 12 to 15, |e| within 2 after the load); closed-loop logic
-       bench (hops 12 to 15 and back, and after a drift, row logic_bench);
-       model hop_settle (pending).
+       hop from 12 to 15, |e| within 2 after the load); prescaler bench
+       (counts 12 + S for the S held at each reload); model hop_settle at
+       every corner; closed-loop logic bench (hops 12 to 15 and back, and
+       after a drift, row logic_bench, pending: the hop's phase step of 5 to
+       6 codes at tt exceeds its bound of 2).
    * - R4
      - TDC read on the edge that re-samples it, so the latency is 0, 1 or 2
        cycles depending on the clock tree.
