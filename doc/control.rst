@@ -388,9 +388,11 @@ ratio, is checked in every cycle against the highest rate of the FREQ values
 that may be in effect, with 0.5 % for the locked loop's own ripple. The
 model's copy of the logic runs beside it on the same inputs and is compared at
 every edge. The parameter sets of the three corners are written by
-tb/cocotb/make_cases.py to tests/cases, for now from the loop model's example
-set scaled to the corners. Table 6 lists its cases and what one run of the
-logic bench found (signoff sim signoff/pll.toml logic, no corner, model).
+tb/cocotb/make_cases.py to tests/cases from the recorded model bench runs at
+tt, ss and ff (bench model, schematic block figures, with the counters'
+reload at the div edge). Table 6 lists its cases and what one run of the
+logic bench found on those sets (signoff sim signoff/pll.toml logic, no
+corner, model).
 
 .. list-table:: Table 6. Cases of the closed-loop bench
    :header-rows: 1
@@ -404,7 +406,7 @@ logic bench found (signoff sim signoff/pll.toml logic, no corner, model).
      - met at each corner
    * - quiet tile
      - sel holds 11 from reset to the first lock
-     - met, first lock at edge 56,926 at tt
+     - met, first lock at edge 56,664 at tt
    * - bias settling
      - the first count opens after 100 us and every band is the nearest on
        the settled table
@@ -416,11 +418,12 @@ logic bench found (signoff sim signoff/pll.toml logic, no corner, model).
    * - gain trim
      - with the fine gain at g/sqrt(3), g and sqrt(3) g, a = Kp g lies within
        15 % of 0.19 at every N
-     - met, a from 0.175 to 0.210
+     - met, a from 0.186 to 0.209
    * - hop
      - 12 to 15 and back: S at edge k, band and fine from the entry at k+1,
        |e| <= 2 after, no loss
-     - met
+     - not met: |e| reaches 5 after the hop to 15 and 6 after the hop to 12,
+       the phase step of section 6, with no loss of lock
    * - FREQ writes
      - 37 writes in each search trial, during trims and one and two edges
        apart leave the tables of an undisturbed run, and the last one is
@@ -446,11 +449,13 @@ logic bench found (signoff sim signoff/pll.toml logic, no corner, model).
    * - temperature drift
      - a 0.4 % drift after calibration moves every entry by the same amount,
        and a hop then loads the moved entry
-     - met, -12.1 codes
+     - not met: every entry moved by -12.0 codes, but |e| reaches 4 after
+       the hop to 15 and the loop settles 2.2 codes below the moved entry,
+       since the drift is 0.4 % of 600 MHz there, 14.4 codes
    * - TDC step
      - a 0.3 ns reference step: fine moves at the edge after the one that
        took the sample, by Kp times the change of e_p
-     - met, -8 against -7.7
+     - met, -6 against -6.6
    * - reset in every state
      - rst_n asserted in each of the twelve states returns every output and
        register to its reset value, and a whole calibration follows
@@ -458,4 +463,4 @@ logic bench found (signoff sim signoff/pll.toml logic, no corner, model).
    * - model copy
      - band, fine, S, sel, locked, en_analog and STATUS of loopmodel's copy
        equal the logic's at every edge of all the cases
-     - met over about 1.7 million edges
+     - met over 1,671,018 edges

@@ -72,7 +72,8 @@ Table 1 lists the findings of the first review.
        tests/test_logic.py (Icarus: clk_tile stopped before the band moves
        after a loss of lock, two pull-in time limits fail the calibration);
        closed-loop logic bench (loss at /1 and N = 15 with the tile rate
-       checked every cycle, second loss, row logic_bench).
+       checked every cycle, second loss, row logic_bench), both met on the
+       corner sets from the recorded model bench runs.
    * - R6
      - Gain trim with the proportional path closed reads 0.23 to 0.62 of g.
      - serious

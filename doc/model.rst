@@ -263,9 +263,10 @@ set's 0.3 ps and -150 dBc/Hz. Random jitter and phase noise are estimates from
 .noise and the impulse sensitivity function.
 
 Table 5 gives the figures of three runs, one at each corner:
-signoff sim signoff/pll.toml, bench model, with --samples 0, model on the
-schematic block figures (schematic with wire estimates). Each run took 11 to
-13 minutes of one core, and the model itself under a second.
+signoff sim signoff/pll.toml, bench model, with the counters' reload at the
+div edge, model on the schematic block figures (schematic with wire
+estimates). Each run took 11 to 13 minutes of one core, two at once, and the
+model itself under a second.
 
 .. list-table:: Table 5. Model figures from the schematic block figures
    :header-rows: 1
@@ -275,64 +276,72 @@ schematic block figures (schematic with wire estimates). Each run took 11 to
      - ss
      - ff
    * - bandwidth after trim, N = 12 to 15 (MHz)
-     - 1.89 to 2.01
-     - 1.94 to 2.17
-     - 2.03 to 2.11
+     - 1.90 to 2.05
+     - 1.89 to 2.17
+     - 1.93 to 2.01
    * - bandwidth_mhz, farthest from 2 MHz
-     - 1.89
+     - 1.90
      - 2.17
-     - 2.11
+     - 1.93
    * - peaking, worst N (dB)
      - 1.17
+     - 1.17
      - 1.16
-     - 1.13
-   * - hop settling, 12 to 15 and 15 to 12
-     - no relock in 100 us
-     - no relock in 100 us
-     - no relock in 100 us
+   * - reload to div edge (ns)
+     - 0.41
+     - 0.56
+     - 0.32
+   * - hop settling, 12 to 15 (us)
+     - 0.225
+     - 0.500
+     - 0.150
+   * - hop settling, 15 to 12 (us)
+     - 0.175
+     - 0.225
+     - 0.175
    * - jitter, ring (estimate, ps)
-     - 1.8
-     - 2.0
-     - 1.9
+     - 1.1
+     - 1.1
+     - 1.2
    * - jitter, vdco (estimate, ps)
-     - 0.9
-     - 0.6
-     - 0.8
+     - 0.5
+     - 0.4
+     - 0.4
    * - jitter, iref_dco through the mirror (estimate, ps)
-     - 8.0
-     - 7.5
-     - 8.5
+     - 7.4
+     - 6.5
+     - 8.1
    * - jitter, reference and divider floor (assumed, ps)
      - 0.3
      - 0.3
      - 0.3
    * - jitter, random (estimate, ps)
+     - 7.5
+     - 6.6
      - 8.2
-     - 7.8
-     - 8.8
    * - jitter, deterministic (noiseless time-step run, ps)
-     - 5.1
-     - 6.5
-     - 3.7
+     - 5.0
+     - 3.1
+     - 4.0
    * - jitter, total (estimate, ps)
-     - 9.7
-     - 10.1
-     - 9.6
-   * - run time of the bench (wall clock, three at once)
-     - 11 min 41 s
-     - 11 min 19 s
-     - 12 min 37 s
+     - 9.0
+     - 7.3
+     - 9.1
+   * - run time of the bench (wall clock)
+     - 11 min 0 s
+     - 11 min 11 s
+     - 12 min 55 s
 
-Bandwidth, peaking and jitter meet their rows at every corner, and the jitter
-meets its 12 ps stretch at tt. The mirror carries most of the random jitter.
-Neither hop comes back to track. The divided edge after the hop lands 3 to
-4 ns from the reference, so the TDC reads saturated codes, the relock sees 32
-saturated readings after its first 32 edges, declares the loss of lock and
-searches again. The bench prints the 100 us that it watched as hop_settle_us,
-a lower bound, with a note that says so. The same run with the first form of
-the counters and a 0.24 ns latency settles both hops in 0.025 us, so the
-counters' reload point alone makes the difference (Design failures, sections
-22 and 24).
+Bandwidth, peaking, hop settling and jitter meet their rows at every corner,
+and hop settling and jitter meet their stretch goals of 1 us and 12 ps as
+well. The mirror carries most of the random jitter. Each hop keeps the phase
+step of section 1: reload_latency_s is 0.63, 0.84 and 0.49 ns at tt, ss and
+ff, and the TDC reads 5 codes late after a hop to 15 and 6 codes early after
+a hop to 12 at every corner, before the loop takes the step out with an
+overshoot of 3 to 4 codes (time-step runs on the recorded figures). The first
+counters, which took S one prescaler cycle after the div edge, put the
+divided edge 3 to 4 ns off and neither hop relocked within 100 us (Design
+failures, sections 32 and 41).
 
 The phase noise by source at 600 MHz at tt is in doc/plots/phase_noise.png,
 drawn by doc/plots.py from the recorded tt figures in tests/cases (an

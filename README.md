@@ -53,11 +53,12 @@ The latest whole run, of .ci/run on commit 36ba945, was stopped during the
 loop bench, so its model and loop rows read as errors. Its model bench failed
 on a constant that the dco bench had dropped, and its loop deck still ran with
 the default solver, whose settling run would have taken the whole CI past its
-limit. Both were mended afterwards. The model bench then gave a bandwidth of
-1.93 MHz, 1.16 dB of peaking and 9.3 ps of jitter (an estimate), with hops not
-settling (signoff sim signoff/pll.toml, bench model, tt, model on schematic
-block figures), 2.18 MHz, 1.14 dB and 9.9 ps at ss, and 1.89 MHz, 1.17 dB and
-9.2 ps at ff (the same bench at those corners).
+limit. Both were mended afterwards. With the counters' reload moved to the
+div edge, the model bench gives a bandwidth of 1.90 MHz, 1.17 dB of peaking,
+9.0 ps of jitter (an estimate) and hops from 12 to 15 and back that settle in
+0.225 us (signoff sim signoff/pll.toml, bench model, tt, model on schematic
+block figures), 2.17 MHz, 1.17 dB, 7.3 ps and 0.5 us at ss, and 1.93 MHz,
+1.16 dB, 9.1 ps and 0.175 us at ff (the same bench at those corners).
 
 The loop bench, with KLU and a relative tolerance of 2e-3 in its deck, held
 55.0 ps peak to peak over the last 20 cycles after a start 1 ns from lock,
@@ -177,9 +178,10 @@ search per N with clk_tile stopped, pull-in, gain trim with both paths frozen,
 lock, stored tables, hops and loss of lock. The phase-domain model in
 loopmodel/ runs a fixed-point copy of it that matches pll_ctrl code for code
 in the logic bench, and takes its block figures from the model bench at each
-corner. Bandwidth, peaking and jitter (an estimate) are met at tt, ss and ff.
-Hops do not settle, because the counters take a new S a whole count before
-the band changes, and the same cause fails three cases of the logic bench.
+corner. Bandwidth, peaking, hop settling and jitter (an estimate) are met at
+tt, ss and ff. A hop still moves the divided edge by 5 to 6 TDC codes, since
+the DCO runs at the old frequency from the reload to the reference edge, and
+this fails the two hop cases of the logic bench, whose bound is 2 codes.
 
 The closed transistor loop runs at tt alone and still sets its start from
 short runs of the loop itself. A bench version started in lock, with the
