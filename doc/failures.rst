@@ -624,3 +624,19 @@ bench's two hop cases bound |e| to 2 after the hop, which the step alone
 exceeds, so they still fail. Removing the step takes a one-cycle correction in
 the logic at edge k+1, sized from the latency, N_old, N_new and the trimmed
 gain. It is not built.
+
+42. Drift carried to other entries as the same number of codes
+--------------------------------------------------------------
+
+In the locked state the logic adds the drift of the current N's entry to
+every other entry as the same number of fine codes. A drift of the DCO is a
+fraction of its frequency, so it needs more codes at a higher N and where
+Kdco is lower. With the recorded tt figures the 0.4 % drift of the logic
+bench moved the N = 12 entry (band 10, 0.159 MHz a code) by -12.0 codes, while
+N = 15 (band 18, 0.167 MHz a code) needs -14.4. After the hop to 15 the loop
+settled 2.2 codes below the moved entry, against the case's bound of 2
+(signoff sim signoff/pll.toml logic, corner sets from the recorded model bench
+runs). The example set's tables had kept the gap to 1.3 codes. Scaling the
+drift by N_to / N_from and by the ratio of the two entries' slopes would close
+it. It is not built, and the hop's own phase step (section 41) fails the same
+case as well.

@@ -181,7 +181,9 @@ in the logic bench, and takes its block figures from the model bench at each
 corner. Bandwidth, peaking, hop settling and jitter (an estimate) are met at
 tt, ss and ff. A hop still moves the divided edge by 5 to 6 TDC codes, since
 the DCO runs at the old frequency from the reload to the reference edge, and
-this fails the two hop cases of the logic bench, whose bound is 2 codes.
+this fails the two hop cases of the logic bench, whose bound is 2 codes. The
+drift case also settles 2.2 codes from its moved entry (Design failures,
+section 42).
 
 The closed transistor loop runs at tt alone and still sets its start from
 short runs of the loop itself. A bench version started in lock, with the
