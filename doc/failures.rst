@@ -636,7 +636,8 @@ bench moved the N = 12 entry (band 10, 0.159 MHz a code) by -12.0 codes, while
 N = 15 (band 18, 0.167 MHz a code) needs -14.4. After the hop to 15 the loop
 settled 2.2 codes below the moved entry, against the case's bound of 2
 (signoff sim signoff/pll.toml logic, corner sets from the recorded model bench
-runs). The example set's tables had kept the gap to 1.3 codes. Scaling the
+runs). A scratch run of the logic bench on the earlier recorded figures, with
+a 0.25 ns reload-to-div delay put in, had left a gap of 1.3 codes. Scaling the
 drift by N_to / N_from and by the ratio of the two entries' slopes would close
 it. It is not built, and the hop's own phase step (section 41) fails the same
 case as well.
