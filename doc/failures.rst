@@ -608,10 +608,11 @@ The thermometer now takes S at the clock edge that leaves state 01, where q1
 and div rise, by selecting on q0 in place of q1. Each count starts at its own
 div edge, and the S written at edge k is taken at the div edge just before
 edge k+1. At a fixed N the counts are the same, since the thermometer is only
-rotated. The prescaler bench divides at every corner and temperature, and the
-model bench reads the reload 0.41 ns before the div edge that it raises, with
-19.2 ns of setup and 0.70 ns of hold for S stepped on every div edge (signoff
-sim signoff/pll.toml, benches prescaler and model, tt, schematic). The model's
+rotated. The prescaler bench divides at tt, ss and ff, at -40 and 125 C
+(signoff sim signoff/pll.toml, bench prescaler, schematic), and the model
+bench reads the reload 0.41 ns before the div edge that it raises, with
+19.2 ns of setup and 0.70 ns of hold for S stepped on every div edge (bench
+model, tt, schematic). The model's
 hops now settle in 0.225 us at tt (bench model, tt, model on schematic block
 figures).
 
