@@ -219,13 +219,14 @@ edge after a hop moves by that lead times (1 - f_old / f_new). At tt that is
 0.63 ns and 5 to 6 TDC codes, which the loop takes out as a phase step (loop
 model, section 1). In lock S changes after the reload by the reload-to-div
 delay and the lock lead, 0.63 ns at tt, plus the logic's clock-to-output, and
-the next reload comes about a reference period later. In a search the
-divided edge is free against the reference, so a reload may take S one edge
-early or, in a race, mix the old and new S in its thermometer for one count;
-either counts between 12 and 15 and only blurs one count of the search. A hop to a stale entry sets sel to 11 at edge k
-and starts the search of the new N at that edge. A pending FREQ with the
-applied S sets sel at once, through the post-divider's glitch-free path. A
-write that arrives while a hop relocks stays pending until the lock.
+the next reload comes about a reference period later. In a search the divided
+edge is free against the reference, so a reload may take S one edge early or,
+in a race, mix the old and new S in its thermometer for one count; either
+counts between 12 and 15 and only blurs one count of the search. A hop to a
+stale entry sets sel to 11 at edge k and starts the search of the new N at
+that edge. A pending FREQ with the applied S sets sel at once, through the
+post-divider's glitch-free path. A write that arrives while a hop relocks
+stays pending until the lock.
 
 Loss of lock is judged in the locked state and in a hop's relock after its
 mask. It is declared at 32 saturated readings in a row within those cycles,

@@ -48,8 +48,9 @@ Table 1 lists the findings of the first review.
        raises div, so the reload just before edge k+1 takes it
        (circuits/counters.sp).
      - tests/test_logic.py (Icarus, crude loop: S one edge before band in a
-       hop from 12 to 15, |e| within 2 after the load); prescaler bench
-       (counts 12 + S for the S held at each reload); model hop_settle at
+       hop from 12 to 15, |e| within 2 after the load); prescaler and model
+       benches (each count is 12 + S for the S held at its reload, with S
+       stepped on every div edge); model hop_settle at
        every corner; closed-loop logic bench (hops 12 to 15 and back, and
        after a drift, row logic_bench, pending: the hop's phase step of 5 to
        6 codes at tt exceeds its bound of 2).
