@@ -215,8 +215,8 @@ lock the div edge leads the reference edge by the lock lead, so the S written
 at edge k is taken at the div edge just before edge k+1, and the new N and the
 new code start together. The DCO runs at the old frequency for the reload's
 lead on edge k+1, the reload-to-div delay and the lock lead, so the divided
-edge after a hop moves by that lead times (1 - f_old / f_new). At tt that is
-0.63 ns and 5 to 6 TDC codes, which the loop takes out as a phase step (loop
+edge after a hop moves by that lead times (1 - f_old / f_new). At tt the lead
+is 0.63 ns and the step 5 to 6 TDC codes, which the loop takes out (Loop
 model, section 1). In lock S changes after the reload by the reload-to-div
 delay and the lock lead, 0.63 ns at tt, plus the logic's clock-to-output, and
 the next reload comes about a reference period later. In a search the divided
