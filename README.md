@@ -141,8 +141,9 @@ Two commands do all the set-up on a fresh machine and run the work:
 at one corner (`CORNER=ss` for another), `make loop-behavioural` closes the
 loop on the behavioural stand-ins of tb/behavioural, and `make crossings` runs
 the block benches at the four crossing corners of crossings/crossings.toml,
-outside CI. The logic bench (Icarus reset test and the closed-loop bench in
-cocotb around the model) runs as `signoff sim signoff/pll.toml logic`.
+outside CI (figures in the document Crossing corners). The logic bench (Icarus
+reset test and the closed-loop bench in cocotb around the model) runs as
+`signoff sim signoff/pll.toml logic`.
 
 ## Repository
 
@@ -160,7 +161,7 @@ The project is laid out as follows.
 | tests/        | pytest cases with known answers; inputs in tests/cases/ |
 | signoff/      | the sign-off configuration, the locked limits and the pending list |
 | crossings/    | a configuration of the crossing corners for the block benches, run outside CI |
-| doc/          | loop control, loop model, design review, design failures, and the scripts for the results table and plots |
+| doc/          | loop control, loop model, crossing corners, design review, design failures, and the scripts for the results table and plots |
 
 ## Status
 
@@ -180,6 +181,13 @@ in the logic bench, and takes its block figures from the model bench at each
 corner. Bandwidth, peaking and jitter (an estimate) are met at tt, ss and ff.
 Hops do not settle, because the counters take a new S a whole count before
 the band changes, and the same cause fails three cases of the logic bench.
+
+Every block bench has run once at the four crossing corners. All rows are met
+there except the DCO supply at ff, 125 °C and 1.71 V, where vdco sits at
+1.383 V because the bandgap amplifier's input pair runs out of headroom
+(signoff sim crossings/crossings.toml, bench dco, ff_hot_low, schematic). At
+ss and 125 °C the prescaler's lower limit is 9.76 times its leakage equation,
+whose row is judged at ff and 125 °C alone.
 
 The closed transistor loop runs at tt alone and still sets its start from
 short runs of the loop itself. A bench version started in lock, with the
