@@ -340,13 +340,17 @@ At ss and 125 °C the divider still divides correctly down to 4.32 MHz, far
 under the 300 MHz bar, but that limit is 9.76 times the 0.44 MHz of the
 leakage equation, whose window is 0.2 to 5. At 3.50 MHz every prescaler cycle
 lasted four input cycles and every divided interval twelve, so the /5
-modulus is what fails, as at ff_hot_low. The equation's leakage (15.7 nA
-into 15.7 fF on stage 2) is too small to lift that node in time at ss, so
-another path leaks more there, or the counters' modulus output fails first.
-The search runs save neither the modulus nor the stage nodes, so the two
-were not told apart. The configuration judges the row at ff_hot_low only,
-on the reason that leakage sets no measurable limit elsewhere, which
-ss_rc_low contradicts.
+modulus is what fails, as at ff_hot_low. A scratch rerun of that search run
+with mod and the ring nodes saved showed mod high through the cycles that
+should divide by five, so the counters ask for /5 on time and the prescaler
+loses the fifth cycle itself. In those cycles stage 2's low output rose by
+0.94 to 1.05 V within one input period, where the run at 4.32 MHz kept it
+under 0.1 V in the comparable cycle. The failing node is therefore the one of
+the equation, but its DC leakage (15.7 nA into 15.7 fF) and its limit of
+VDD - |Vtp| predict a failure only below 0.44 MHz. Why the equation falls
+short at ss and 125 °C was not found. The configuration judges the row at
+ff_hot_low only, on the reason that leakage sets no measurable limit
+elsewhere, which ss_rc_low contradicts.
 
 5. Observations
 ---------------
