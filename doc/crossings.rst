@@ -330,8 +330,8 @@ down to 0.62 V at ff and 125 °C. In the same sweep vref then stayed between
 1.182 and 1.199 V and vdco between 1.475 and 1.500 V from -40 to 125 °C at
 ff with low resistors, and vdco between 1.487 and 1.514 V at ss with high
 resistors (scratch copy of the cell netlist, operating points only, no
-mismatch). The circuit is not changed here, and the
-case stands in signoff/pending.
+mismatch). The circuit is not changed here, and the case stands in
+signoff/pending.
 
 4.2 Prescaler leakage limit at ss_rc_low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -339,18 +339,18 @@ case stands in signoff/pending.
 At ss and 125 °C the divider still divides correctly down to 4.32 MHz, far
 under the 300 MHz bar, but that limit is 9.76 times the 0.44 MHz of the
 leakage equation, whose window is 0.2 to 5. At 3.50 MHz every prescaler cycle
-lasted four input cycles and every divided interval twelve, so the /5
-modulus is what fails, as at ff_hot_low. A scratch rerun of that search run
-with mod and the ring nodes saved showed mod high through the cycles that
-should divide by five, so the counters ask for /5 on time and the prescaler
-loses the fifth cycle itself. In those cycles stage 2's low output rose by
-0.94 to 1.05 V within one input period, where the run at 4.32 MHz kept it
-under 0.1 V in the comparable cycle. The failing node is therefore the one of
-the equation, but its DC leakage (15.7 nA into 15.7 fF) and its limit of
-VDD - |Vtp| predict a failure only below 0.44 MHz. Why the equation falls
-short at ss and 125 °C was not found. The configuration judges the row at
-ff_hot_low only, on the reason that leakage sets no measurable limit
-elsewhere, which ss_rc_low contradicts.
+lasted four input cycles and every divided interval twelve, so the /5 modulus
+is what fails, as at ff_hot_low. A scratch rerun of that search run with mod
+and the ring nodes saved showed mod high through the cycles that should
+divide by five, so the counters ask for /5 on time and the prescaler loses
+the fifth cycle itself. In those cycles stage 2's low output rose by 0.94 to
+1.05 V within one input period, where the run at 4.32 MHz kept it under 0.1 V
+in the comparable cycle. The failing node is therefore the one of the
+equation, but its DC leakage (15.7 nA into 15.7 fF) and its switching level
+of VDD less the PMOS threshold predict a failure only below 0.44 MHz. Why the
+equation falls short at ss and 125 °C was not found. The configuration judges
+the row at ff_hot_low only, on the reason that leakage sets no measurable
+limit elsewhere, which ss_rc_low contradicts.
 
 5. Observations
 ---------------
