@@ -7,7 +7,7 @@ and passive corners pull against each other. The corners and the rows sit in
 crossings/crossings.toml, whose benches are those of signoff/pll.toml. Every
 figure below is from the schematic of commit 28a754a, with no mismatch
 samples. The prescaler bench ran on the counters as they stand at that
-commit, whose reload still follows the whole count and not the divided edge.
+commit, before their reload moves to the divided edge.
 
 1. Corners
 ----------
@@ -287,9 +287,9 @@ offset to balance its currents (scratch operating points of the supply
 bench's deck at ff, 1.71 V, 27 and 125 °C, schematic). Since 1 mV of offset
 moves vref by about 0.65%, vref falls by 86 mV from its level at 20 °C.
 
-Table 5 shows the fall setting in above 95 °C. The figures come from
-scratch temperature sweeps of the operating point of the same deck, with the
-ring held in its operating point.
+Table 5 shows the fall, which starts near 80 °C and grows fast above 95 °C.
+The figures come from scratch temperature sweeps of the operating point of
+the same deck, with the ring held in its operating point.
 
 .. list-table:: Table 5. Bandgap and LDO against temperature (scratch operating points, schematic)
    :header-rows: 1
