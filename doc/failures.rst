@@ -607,8 +607,8 @@ the diode side kept 0.30 V across it against 0.34 V of saturation voltage and
 fell into triode. The pair then balanced with its inputs 13.6 mV apart,
 against 2.5 mV at 20 °C (scratch operating points and temperature sweeps of
 the supply bench's deck, ff, schematic). The fall of vref starts near 80 °C,
-grows fast above 95 °C, and is smaller with high resistors at 1.89 V (1.462 V
-at 125 °C) and absent at ss. A mirror four times wider, which brings its
-diode to 0.62 V, held vdco within 1.475 to 1.514 V from -40 to 125 °C at ff
-and ss in the same scratch sweeps. The bias cell is not changed yet, and the
-case is listed as pending.
+grows fast above 95 °C, and is smaller with high resistors at 1.89 V (vdco
+1.462 V at 125 °C) and absent at ss. A mirror four times wider, which brings
+its diode to 0.62 V, held vdco within 1.475 to 1.514 V from -40 to 125 °C at
+ff and ss in the same scratch sweeps. The bias cell is not changed yet, and
+the case is listed as pending.
