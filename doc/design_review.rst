@@ -205,8 +205,9 @@ close on transistors at tt, with short runs at the corners and crossings.
        capacitance, the ring runs lvt devices at L 0.3 and 0.35, and the
        fixed MIM fell to 276 fF.
      - dco bench at every corner on the schematic with the new estimates;
-       ss cold in the crossings run (pending, crossings_run); extracted cell
-       (pending, layout_dco_core).
+       ss cold in the crossings run, 794 MHz at band 31 with vn at 0.362 V
+       (Crossing corners, section 3); extracted cell (pending,
+       layout_dco_core).
    * - L3
      - At the preset that the loop bench's DCO deck chose for 600 MHz, the
        loop's DCO ran at 611 to 630 MHz. The sweeps change code every 4 ns,
