@@ -27,6 +27,14 @@ DIVIDE_CYCLES  = 17
 TRIM_SUM_LOW   = 16
 TRIM_SUM_HIGH  = 512
 
+# hop phase step and drift scaling
+HOP_COEFFICIENT = (713, 658, 611, 570)   # round(2^16 * 25.4 / (0.19 * 1024 * N)), N = 12 to 15
+HOP_SHIFT       = 16
+HOP_LIMIT       = 255
+RATIO_FRAC      = 10                     # Kp_m / Kp_current in 2.10 bits
+RATIO_TOP       = 4095
+HALF_RATIO      = 1 << RATIO_FRAC - 1
+
 WAIT_CYCLES     = 4096
 SEARCH_SETTLE   = 32
 SEARCH_WINDOW   = 2048
@@ -84,6 +92,29 @@ def distance(count):
     return abs(count - SEARCH_TARGET)
 
 
+def hop_step_offset(source, target, kp):
+    """Fine offset of a hop's first cycle, 25.4 (N_new - N_old) / N_new codes over g = 0.19 / Kp."""
+    scaled = (kp * HOP_COEFFICIENT[target] * (target - source) + (1 << HOP_SHIFT - 1)) >> HOP_SHIFT
+    return min(max(scaled, -HOP_LIMIT), HOP_LIMIT)
+
+
+def kp_ratio(kp_entry, kp_current):
+    """Kp_entry / Kp_current in 2.10 bits, rounded to nearest, held at RATIO_TOP."""
+    numerator = (kp_entry << RATIO_FRAC) + (kp_current >> 1)
+    if numerator >> 12 >= kp_current:
+        return RATIO_TOP
+    return numerator // kp_current
+
+
+def scaled_drift(drift, ratio, residue=HALF_RATIO):
+    """drift times ratio in entry LSB, and the fraction left for the next refresh.
+
+    With the residue at a half this rounds to nearest with a half upward.
+    """
+    total = drift * ratio + residue
+    return total >> RATIO_FRAC, total & (1 << RATIO_FRAC) - 1
+
+
 class Controller:
     """pll_ctrl on the reference clock, one call of step() per rising edge.
 
@@ -115,6 +146,10 @@ class Controller:
         self.table_integrator = [0] * 4
         self.table_kp = [self.kp_default] * 4
         self.stale = [False] * 4
+        self.hop_offset = 0
+        self.drift_residue = [HALF_RATIO] * 4
+        self.drift_held = self.carry_step = self.carry_from = 0
+        self.carrying = False
         self.writes = []
 
         self.lost_lock = False
@@ -237,6 +272,9 @@ class Controller:
         state, lock_now = self.state, good_next == LOCK_QUIET
 
         self.good, self.saturated_run = good_next, saturated_run_next
+        self.carrying = self.carry_step != 0
+        if self.carrying:
+            self.carry()
         self.sequence(e, saturated, div8_rise, loop, good_next, lost)
 
         # loss of lock and the time limit
@@ -432,6 +470,7 @@ class Controller:
         self.table_band[n] = self.band
         self.table_integrator[n] = integrator >> TABLE_SHIFT
         self.table_kp[n] = self.kp_active
+        self.drift_residue[n] = HALF_RATIO
         self.stale[n] = False
         self.lost_once = False
         if not self.calibration_done and n != 3:
@@ -445,6 +484,8 @@ class Controller:
     def start_hop(self, word):
         """S moves at this edge, band and integrator at the next."""
         n = word & 3
+        kp = self.gain & 0x1FFF if self.gain_override else self.table_kp[n]
+        self.hop_offset = hop_step_offset(self.current, n, kp)
         self.freq_applied, self.pending = word, False
         self.s = self.current = n
         self.locked = False
@@ -458,7 +499,7 @@ class Controller:
         n = self.current
         self.band = self.table_band[n]
         self.integrator = self.table_integrator[n] << TABLE_SHIFT
-        self.fine = self.table_integrator[n] >> 3
+        self.fine = clamp_code((self.table_integrator[n] >> 3) + self.hop_offset)
         self.residue = 0
         self.kp_active = self.table_kp[n]
         self.gear = True
@@ -469,9 +510,10 @@ class Controller:
         self.closed_loop(loop)
         count = self.count
         self.count = (count + 1) & 0xFFF
-        if count % REFRESH_CYCLES == REFRESH_CYCLES - 1:
+        refresh = count % REFRESH_CYCLES == REFRESH_CYCLES - 1
+        if refresh:
             self.refresh(integrator >> TABLE_SHIFT)
-        if self.pending and not lost:
+        if self.pending and not lost and not (self.carrying or refresh):
             if self.freq_pending & 3 != self.freq_applied & 3:
                 self.start_hop(self.freq_pending)
             else:
@@ -479,18 +521,26 @@ class Controller:
                 self.freq_applied, self.pending = self.freq_pending, False
 
     def refresh(self, value):
-        """Every other entry moves by the drift of the current one since its last refresh."""
+        """The current entry takes the integrator, and the carry of its drift starts at the next edge."""
         n = self.current
-        drift = value - self.table_integrator[n]
+        self.drift_held = value - self.table_integrator[n]
         self.table_integrator[n] = value
-        for m in range(4):
-            if m == n or self.stale[m]:
-                continue
-            moved = self.table_integrator[m] + drift
-            if not STALE_MARGIN << 3 <= moved <= ((256 - STALE_MARGIN) << 3) - 1:
-                self.stale[m] = True
-            else:
-                self.table_integrator[m] = moved
+        self.drift_residue[n] = HALF_RATIO
+        self.carry_from, self.carry_step = n, 1
+
+    def carry(self):
+        """One entry a cycle moves by the held drift times Kp_m / Kp_current; hops wait for it."""
+        m, n = self.carry_step - 1, self.carry_from
+        self.carry_step = 0 if self.carry_step == 4 else self.carry_step + 1
+        if m == n or self.stale[m]:
+            return
+        move, residue = scaled_drift(self.drift_held, kp_ratio(self.table_kp[m], self.table_kp[n]),
+                                     self.drift_residue[m])
+        moved = self.table_integrator[m] + move
+        if not STALE_MARGIN << 3 <= moved <= ((256 - STALE_MARGIN) << 3) - 1:
+            self.stale[m] = True
+        else:
+            self.table_integrator[m], self.drift_residue[m] = moved, residue
 
     #---------------------------------------------------------------------------
     # sequencer steps

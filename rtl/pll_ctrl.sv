@@ -81,6 +81,10 @@ module pll_ctrl #(
   localparam int TRIM_SUM_MIN    = 16;
   localparam int TRIM_SUM_MAX    = 512;
   localparam int TRIM_NUMERATOR  = 49807;  // round(0.19 * 256 * 1024)
+  localparam int HOP_SHIFT       = 16;
+  localparam int HOP_LIMIT       = 255;
+  localparam int RATIO_FRAC      = 10;     // Kp_m / Kp_current in 2.10 bits
+  localparam int RATIO_TOP       = 4095;
 
   localparam int WIDTH = FRAC + 10;
 
@@ -101,11 +105,15 @@ module pll_ctrl #(
   logic [3:0][4:0]  table_band;
   logic [3:0][10:0] table_integrator;
   logic [3:0][12:0] table_kp;
+  logic [3:0][11:0] ratio;
+  logic [3:0][9:0]  drift_residue;
   logic [3:0]       stale;
+  logic signed [8:0] hop_offset;
 
   logic        lost_lock, cal_done, cal_failed, lost_once, gear;
   logic [3:0]  state;
   logic [1:0]  current;          // index of the current N, N = 12 + current
+  logic [11:0] count, limit;
 
   logic        calibrated_mode;
 
@@ -227,11 +235,14 @@ module pll_ctrl #(
   //----------------------------------------------------------------------------
   // table drift
   //----------------------------------------------------------------------------
-  // Every entry moves by the drift of the current one since its last refresh;
-  // an entry that would come within STALE_MARGIN of a rail is left and marked.
-  logic signed [12:0] drift;
-  logic [3:0][10:0]   shifted;
-  logic [3:0]         shift_stale;
+  // Each entry moves by the drift of the current one since its last refresh,
+  // scaled by Kp_m / Kp_current, which is the ratio of the relative frequency
+  // of one code at the two entries. An entry that would come within
+  // STALE_MARGIN of a rail is left and marked.
+  logic signed [12:0] drift, drift_held;
+  logic [2:0]         carry_step;
+  logic [1:0]         carry_entry, carry_from;
+  logic               carry_busy;
 
   logic [4:0]  current_band;
   logic [10:0] current_integrator;
@@ -243,16 +254,41 @@ module pll_ctrl #(
 
   assign drift = $signed({2'b0, stored_integrator}) - $signed({2'b0, current_integrator});
 
-  localparam logic signed [12:0] STALE_LOW  = 13'(8 * STALE_MARGIN);
-  localparam logic signed [12:0] STALE_HIGH = 13'(8 * (256 - STALE_MARGIN) - 1);
+  localparam logic signed [15:0] STALE_LOW  = 16'(8 * STALE_MARGIN);
+  localparam logic signed [15:0] STALE_HIGH = 16'(8 * (256 - STALE_MARGIN) - 1);
 
-  for (genvar n = 0; n < 4; n++) begin : entry
-    logic signed [12:0] moved;
+  // One entry a cycle in the four edges after a refresh, through one
+  // multiplier. A hop waits for the carry, so that it loads a moved entry.
+  // The scaled drift keeps the fraction below the entry's LSB for the next
+  // refresh, since rounding a steady drift of a few LSB a refresh would bias
+  // the entry. The fraction restarts at a half whenever the entry is written.
+  logic signed [26:0] shared_product;
+  logic signed [24:0] scaled_drift;
+  logic signed [15:0] moved;
+  logic               move_stale;
 
-    assign moved          = $signed({2'b0, table_integrator[n]}) + drift;
-    assign shifted[n]     = moved[10:0];
-    assign shift_stale[n] = moved < STALE_LOW || moved > STALE_HIGH;
-  end
+  assign carry_entry  = 2'(carry_step - 3'd1);
+  assign carry_busy   = carry_step != 3'd0 || count[7:0] == 8'hff;
+  assign scaled_drift = shared_product[24:0] + $signed({15'd0, drift_residue[carry_entry]});
+  assign moved        = $signed({5'b0, table_integrator[carry_entry]}) + 16'(scaled_drift >>> RATIO_FRAC);
+  assign move_stale   = moved < STALE_LOW || moved > STALE_HIGH;
+
+  // Kp ratios, one restoring division in each 16-cycle slot of the first 64
+  // cycles of every 256 in the locked state; the refresh at the 256th uses them.
+  logic [1:0]  ratio_entry;
+  logic [3:0]  ratio_step;
+  logic [23:0] ratio_numerator;
+  logic [12:0] ratio_divisor, ratio_remainder;
+  logic [13:0] ratio_partial;
+  logic [11:0] ratio_shift;
+  logic        ratio_over, ratio_bit;
+
+  assign ratio_entry     = count[5:4];
+  assign ratio_step      = count[3:0];
+  assign ratio_divisor   = current_kp;
+  assign ratio_numerator = {1'b0, table_kp[ratio_entry], 10'd0} + {12'd0, current_kp[12:1]};
+  assign ratio_partial   = {ratio_remainder, ratio_shift[11]};
+  assign ratio_bit       = ratio_partial >= {1'b0, ratio_divisor};
 
   //----------------------------------------------------------------------------
   // trim arithmetic
@@ -304,6 +340,42 @@ module pll_ctrl #(
   endfunction
 
   //----------------------------------------------------------------------------
+  // hop phase step
+  //----------------------------------------------------------------------------
+  // The DCO runs at the old frequency for the 25.4 codes from the reload to
+  // edge k+1, so the divided edge moves by 25.4 (N_new - N_old) / N_new codes.
+  // fine takes the entry plus that step over g = 0.19 / Kp for one cycle.
+  // Fine offset per unit of Kp and of N_new - N_old,
+  // round(2^16 * 25.4 / (0.19 * 1024 * N_new)). The reload leads edge k+1 by
+  // 25.4 TDC codes at every corner.
+  function automatic logic [9:0] hop_coefficient(logic [1:0] to);
+    case (to)
+      2'd0:    return 10'd713;
+      2'd1:    return 10'd658;
+      2'd2:    return 10'd611;
+      default: return 10'd570;
+    endcase
+  endfunction
+
+  // magnitude is Kp times the coefficient of N_new
+  function automatic logic signed [8:0] hop_step_offset(logic [1:0] from, logic [1:0] to, logic [22:0] magnitude);
+    logic [24:0]        times;
+    logic signed [26:0] scaled, shifted_offset;
+
+    case (to > from ? to - from : from - to)
+      2'd0:    times = '0;
+      2'd1:    times = {2'd0, magnitude};
+      2'd2:    times = {1'd0, magnitude, 1'b0};
+      default: times = {2'd0, magnitude} + {1'd0, magnitude, 1'b0};
+    endcase
+    scaled         = (to > from ? $signed({2'd0, times}) : -$signed({2'd0, times})) + 27'sd32768;
+    shifted_offset = scaled >>> HOP_SHIFT;
+    if (shifted_offset > 27'(HOP_LIMIT))       return 9'(HOP_LIMIT);
+    else if (shifted_offset < -27'(HOP_LIMIT)) return -9'(HOP_LIMIT);
+    else                                 return shifted_offset[8:0];
+  endfunction
+
+  //----------------------------------------------------------------------------
   // search arithmetic
   //----------------------------------------------------------------------------
   logic [9:0]  edges, edges_total, last_count;
@@ -333,7 +405,6 @@ module pll_ctrl #(
   //----------------------------------------------------------------------------
   // run counters
   //----------------------------------------------------------------------------
-  logic [11:0] count, limit;
   logic [6:0]  good, good_next;
   logic [5:0]  saturated_run, saturated_run_next;
   logic        armed, timed_out, lost;
@@ -352,6 +423,20 @@ module pll_ctrl #(
 
   assign target = pending ? freq_pending : freq_applied;
 
+  // The carry and a hop's offset share one multiplier, since a hop never
+  // starts while the carry runs.
+  logic [1:0]         hop_target;
+  logic [12:0]        hop_gain;
+  logic signed [13:0] multiplicand;
+  logic signed [12:0] multiplier_factor;
+
+  assign hop_target        = target[1:0];
+  assign hop_gain          = ctrl_gain_override ? gain[12:0] : table_kp[hop_target];
+  assign multiplicand      = carry_step != 3'd0 ? 14'(drift_held) : $signed({1'b0, hop_gain});
+  assign multiplier_factor = carry_step != 3'd0 ? $signed({1'b0, ratio[carry_entry]})
+                                                : $signed({3'b0, hop_coefficient(hop_target)});
+  assign shared_product    = multiplicand * multiplier_factor;
+
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       ctrl_enable        <= 1'b0;
@@ -368,6 +453,15 @@ module pll_ctrl #(
       table_band         <= '0;
       table_integrator   <= '0;
       table_kp           <= {4{KP_DEFAULT}};
+      ratio              <= {4{12'd1024}};
+      drift_residue      <= {4{10'd512}};
+      drift_held         <= '0;
+      carry_step         <= '0;
+      carry_from         <= '0;
+      ratio_remainder    <= '0;
+      ratio_shift        <= '0;
+      ratio_over         <= 1'b0;
+      hop_offset         <= '0;
       stale              <= '0;
       lost_lock          <= 1'b0;
       cal_done           <= 1'b0;
@@ -402,6 +496,20 @@ module pll_ctrl #(
     end else begin
       good          <= good_next;
       saturated_run <= saturated_run_next;
+
+      //------------------------------------------------------------------------
+      // drift carried to the other entries
+      //------------------------------------------------------------------------
+      if (carry_step != 3'd0) begin
+        carry_step <= carry_step == 3'd4 ? 3'd0 : carry_step + 3'd1;
+        if (carry_entry != carry_from && !stale[carry_entry]) begin
+          if (move_stale) stale[carry_entry] <= 1'b1;
+          else begin
+            table_integrator[carry_entry] <= moved[10:0];
+            drift_residue[carry_entry]    <= scaled_drift[RATIO_FRAC-1:0];
+          end
+        end
+      end
 
       //------------------------------------------------------------------------
       // states
@@ -530,6 +638,7 @@ module pll_ctrl #(
             table_band[current]       <= band;
             table_integrator[current] <= stored_integrator;
             table_kp[current]         <= kp_active;
+            drift_residue[current]    <= 10'd512;
             stale[current]            <= 1'b0;
             lost_once                 <= 1'b0;
             if (!cal_done && current != 2'd3)
@@ -545,7 +654,7 @@ module pll_ctrl #(
         HOP: begin
           band       <= current_band;
           integrator <= WIDTH'({current_integrator, (FRAC-3)'(0)});
-          fine       <= current_integrator[10:3];
+          fine       <= clamp_code($signed({2'b0, current_integrator[10:3]}) + 10'(hop_offset));
           residue    <= '0;
           kp_active  <= current_kp;
           gear       <= 1'b1;
@@ -568,15 +677,28 @@ module pll_ctrl #(
         TRACK: begin
           closed_loop();
           count <= count + 12'd1;
+          if (count[7:6] == 2'b00)
+            case (ratio_step)
+              4'd0: begin
+                ratio_remainder <= {1'b0, ratio_numerator[23:12]};
+                ratio_shift     <= ratio_numerator[11:0];
+                ratio_over      <= {1'b0, ratio_numerator[23:12]} >= ratio_divisor;
+              end
+              4'd13: ratio[ratio_entry] <= ratio_over ? 12'(RATIO_TOP) : ratio_shift;
+              4'd14, 4'd15: ;
+              default: begin
+                ratio_remainder <= ratio_bit ? 13'(ratio_partial - {1'b0, ratio_divisor}) : ratio_partial[12:0];
+                ratio_shift     <= {ratio_shift[10:0], ratio_bit};
+              end
+            endcase
           if (count[7:0] == 8'hff) begin
             table_integrator[current] <= stored_integrator;
-            for (int n = 0; n < 4; n++)
-              if (n != int'(current) && !stale[n]) begin
-                if (shift_stale[n]) stale[n] <= 1'b1;
-                else                table_integrator[n] <= shifted[n];
-              end
+            drift_residue[current]    <= 10'd512;
+            drift_held                <= drift;
+            carry_from                <= current;
+            carry_step                <= 3'd1;
           end
-          if (pending && !lost) begin
+          if (pending && !lost && !carry_busy) begin
             if (freq_pending[1:0] != freq_applied[1:0])
               start_hop(freq_pending);
             else begin
@@ -761,6 +883,7 @@ module pll_ctrl #(
     s            <= next[1:0];
     current      <= next[1:0];
     locked       <= 1'b0;
+    hop_offset   <= hop_step_offset(current, next[1:0], shared_product[22:0]);
     if (stale[next[1:0]]) begin
       enter_search();
     end else begin

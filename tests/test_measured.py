@@ -11,7 +11,7 @@ import pytest
 from loopmodel import control, measured, run
 from loopmodel.parameters import ParameterError, Parameters, dco_frequency
 from loopmodel.timestep import Loop
-from model_typical import typical
+from model_typical import TAU_S, typical
 
 RECORDED = Path(__file__).parent / "cases" / "model_parameters_tt.json"
 
@@ -186,8 +186,14 @@ def test_s_written_at_edge_k_sets_the_interval_from_div_edge_k_plus_1(old, new):
 
 
 def test_typical_set_hops_settle():
-    figures = run.run(typical(), jitter_cycles=2048)
-    assert figures["hop_settle_us"] == pytest.approx(0.025)
+    # The logic sizes the hop's first-cycle offset for a reload 25.4 TDC codes
+    # before the reference edge, as the circuits give. With that lead the hop
+    # settles after the offset cycle and one more; with the typical set's own
+    # 8.7 codes the offset overshoots and the loop takes nine cycles.
+    values = typical()
+    values["reload_latency_s"] = 25.4 * TAU_S
+    assert run.run(values, jitter_cycles=2048)["hop_settle_us"] == pytest.approx(0.05)
+    assert run.run(typical(), jitter_cycles=2048)["hop_settle_us"] == pytest.approx(0.225)
 
 
 #-------------------------------------------------------------------------------

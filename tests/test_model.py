@@ -456,7 +456,39 @@ def test_refresh_moves_every_entry_by_the_drift():
     drifts = [after[1] - start[1] for after, start in zip(controller.tables, before)]
     # 0.1% fast is about 3 LSB low, in 8.3 bits
     assert drifts[3] == pytest.approx(-0.001 * F0 / p.kdco_hz[before[3][0]] * 8, rel=0.2, abs=0)
-    assert drifts == [drifts[3]] * 4
+    kp = controller.table_kp
+    for n in range(3):
+        assert drifts[n] == pytest.approx(drifts[3] * kp[n] / kp[3], abs=1)
+
+
+def test_drift_scaling_known_answers():
+    assert control.kp_ratio(696, 696) == 1024
+    assert control.kp_ratio(835, 696) == 1229          # 1.19971 in 2.10 bits, 1228.51 rounded
+    assert control.kp_ratio(696, 835) == 854
+    assert control.kp_ratio(4 * 696, 696) == control.RATIO_TOP
+    assert control.kp_ratio(696, 0) == control.RATIO_TOP
+    # a half rounds up, and the fraction is kept for the next refresh
+    assert control.scaled_drift(-96, 1228) == (-115, 384)
+    assert control.scaled_drift(96, 1228) == (115, 640)
+    assert control.scaled_drift(1, 512) == (1, 0)
+    assert control.scaled_drift(-1, 512) == (0, 0)
+    total, residue = 0, control.HALF_RATIO
+    for _ in range(16):
+        move, residue = control.scaled_drift(-6, 1100, residue)
+        total += move
+    assert total == round(-6 * 16 * 1100 / 1024)
+
+
+def test_hop_offset_known_answers():
+    # 25.4 (N_new - N_old) / N_new TDC codes over g = 0.19 / (Kp / 1024)
+    assert control.hop_step_offset(0, 3, 700) == 18
+    assert control.hop_step_offset(3, 0, 700) == -23
+    assert control.hop_step_offset(1, 1, 700) == 0
+    assert control.hop_step_offset(0, 3, 1400) == 37
+    assert control.hop_step_offset(0, 3, 8191) == 214
+    assert control.hop_step_offset(3, 0, 8191) == -255
+    for target, n in enumerate(range(12, 16)):
+        assert control.HOP_COEFFICIENT[target] == round(2 ** 16 * 25.4 / (control.TRIM_NUMERATOR / 256) / n)
 
 
 def test_entry_near_a_rail_goes_stale_and_its_hop_searches():
@@ -568,6 +600,9 @@ def test_hop_loads_band_one_cycle_after_s():
     assert record.s[edge] == 3 and record.s[edge - 1] == 0
     assert record.band[edge] == controller.tables[0][0]
     assert record.band[edge + 1] == controller.tables[3][0]
+    offset = control.hop_step_offset(0, 3, controller.table_kp[3])
+    assert offset > 10
+    assert record.fine[edge + 1] == (controller.tables[3][1] >> 3) + offset
     assert not controller.lost_lock
 
 
