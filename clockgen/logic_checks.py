@@ -77,6 +77,19 @@ def trimmed_gain_error(kp_code, g):
     return kp_code / 1024 * g / TARGET_GAIN - 1
 
 
+def hop_offset(n_old, n_new, kp_code, lead_codes):
+    """Fine codes that cancel a hop's phase step in one cycle.
+
+    The step is lead_codes (N_new - N_old) / N_new TDC codes, and one fine
+    code moves the edge by g = 0.19 / Kp codes a cycle.
+    """
+    if not (12 <= n_old <= 15 and 12 <= n_new <= 15):
+        raise ValueError(f"N {n_old} to {n_new} is outside 12 to 15")
+    if kp_code <= 0 or not (math.isfinite(lead_codes) and lead_codes > 0):
+        raise ValueError(f"Kp {kp_code} or lead {lead_codes} is not usable")
+    return lead_codes * (n_new - n_old) / n_new * kp_code / 1024 / TARGET_GAIN
+
+
 def band_is_nearest(errors, chosen, resolution):
     """Whether the chosen band's relative error lies within resolution of the smallest."""
     errors = [abs(error) for error in errors]

@@ -80,6 +80,19 @@ def test_leads_by_one_in_both_directions():
     assert not checks.leads_by_one(s, [13] * 5)
 
 
+def test_hop_offset():
+    # 25.4 codes of lead: 3/15 of it over g = 0.19 / (700 / 1024) is 18.28 codes
+    assert checks.hop_offset(12, 15, 700, 25.4) == pytest.approx(18.277, abs=1e-3)
+    assert checks.hop_offset(15, 12, 700, 25.4) == pytest.approx(-22.846, abs=1e-3)
+    assert checks.hop_offset(13, 13, 700, 25.4) == 0
+    assert checks.hop_offset(12, 15, 1400, 25.4) == pytest.approx(2 * 18.277, abs=2e-3)
+    assert checks.hop_offset(12, 15, 700, 12.7) == pytest.approx(18.277 / 2, abs=1e-3)
+    for arguments in [(11, 15, 700, 25.4), (12, 16, 700, 25.4), (12, 15, 0, 25.4), (12, 15, 700, 0.0),
+                      (12, 15, 700, float("nan"))]:
+        with pytest.raises(ValueError):
+            checks.hop_offset(*arguments)
+
+
 def test_trimmed_gain_error():
     # Kp = 0.68 at g = 0.28 gives a = 0.19
     assert checks.trimmed_gain_error(round(0.19 / 0.28 * 1024), 0.28) == pytest.approx(0.0, abs=2e-3)

@@ -376,17 +376,29 @@ async def cold_start(bench, parameters, freq):
 
 
 async def hop(bench, n, sel):
-    """Hop to n; the edge at which S moved, or None, and whether the hop locked."""
+    """Hop to n; the edge at which S moved, or None, whether the hop locked, and the expected fine offset."""
     start = len(bench.trace)
+    old = 12 + bench.trace[-1][3]
     table = await bench.read(TABLE0 + n - 12)
     bench.write(FREQ, word(n, sel))
     reached = await bench.run(HOP_LIMIT, until=locked_at(n, sel))
     s = bench.column(3, start)
     k = checks.first_change(s)
-    return start, k, table, reached
+    p = bench.plant.p
+    lead = p.reload_latency_s / ((p.tdc_thresholds_s[-1] - p.tdc_thresholds_s[0]) / 11)
+    offset = checks.hop_offset(old, n, await bench.read(GAIN) & 0x1FFF, lead)
+    return start, k, table, reached, offset
 
 
-def hop_problems(bench, start, k, table, reached, n):
+def worst_after_hop(bench, start, k):
+    """Largest |e| read from edge k+2 of a hop on, or None."""
+    if k is None:
+        return None
+    errors = [abs(control.phase_error(row[7], row[8])[0]) for row in bench.trace[start + k + 2:]]
+    return max(errors, default=None)
+
+
+def hop_problems(bench, start, k, table, reached, n, offset):
     problems = []
     if not reached or bench.state != control.TRACK:
         return [f"no lock at N = {n} within {HOP_LIMIT} cycles"]
@@ -396,8 +408,10 @@ def hop_problems(bench, start, k, table, reached, n):
     band, fine = [row[1] for row in rows], [row[2] for row in rows]
     if not checks.leads_by_one([row[3] for row in rows], band):
         problems.append(f"band moved at edge {checks.first_change(band)} for S at edge {k}")
-    if band[k + 1] != table >> 11 or abs(fine[k + 1] - ((table & 0x7FF) >> 3)) > 1:
-        problems.append(f"band {band[k + 1]} fine {fine[k + 1]} loaded for entry {table >> 11}/{(table & 0x7FF) >> 3}")
+    expected = ((table & 0x7FF) >> 3) + offset
+    if band[k + 1] != table >> 11 or abs(fine[k + 1] - expected) > 1:
+        problems.append(f"band {band[k + 1]} fine {fine[k + 1]} loaded for entry {table >> 11}/{(table & 0x7FF) >> 3} "
+                        f"and an offset of {offset:.1f}")
     errors = [abs(control.phase_error(row[7], row[8])[0]) for row in rows[k + 2:]]
     if errors and max(errors) > 2:
         problems.append(f"|e| reached {max(errors)} after the hop")
@@ -460,13 +474,15 @@ async def scenario_typical(bench, results, shared):
     await bench.run(400)
 
     # hops 12 to 15 and back
-    problems = []
+    problems, found = [], []
     for n in (15, 12):
-        start, k, table, reached = await hop(bench, n, 0)
-        problems += [f"to {n}: {text}" for text in hop_problems(bench, start, k, table, reached, n)]
+        start, k, table, reached, offset = await hop(bench, n, 0)
+        problems += [f"to {n}: {text}" for text in hop_problems(bench, start, k, table, reached, n, offset)]
+        found.append(f"to {n}: offset {offset:.1f} codes, |e| at most {worst_after_hop(bench, start, k)}")
         await bench.run(300)
     results.add("hop 12 to 15 and back, S one edge before band and fine (R3)", problems,
-                "S at edge k, band and fine from the entry at k+1, |e| <= 2 after, no loss")
+                "S at edge k, band and fine from the entry and its phase-step offset at k+1, |e| <= 2 after, "
+                "no loss; " + "; ".join(found))
 
     # temperature drift, then a hop
     before = await bench.tables()
@@ -477,23 +493,26 @@ async def scenario_typical(bench, results, shared):
     await bench.run(1024)
     after = await bench.tables()
     moved = [(a & 0x7FF) - (b & 0x7FF) for a, b in zip(after, before)]
-    entry = before[0]
-    slope = dco_slope(p, entry >> 11, (entry & 0x7FF) / 8)
-    expected = -0.004 * 12 * FREF_HZ / slope * 8
+    expected = [-0.004 * (12 + n) * FREF_HZ / dco_slope(p, entry >> 11, (entry & 0x7FF) / 8) * 8
+                for n, entry in enumerate(before)]
     problems = []
-    if moved != [moved[0]] * 4:
-        problems.append(f"entries moved by {moved}")
-    if not abs(moved[0] - expected) <= 0.3 * abs(expected):
-        problems.append(f"entry of N = 12 moved by {moved[0] / 8:.2f} codes, {expected / 8:.2f} expected")
-    start, k, table, reached = await hop(bench, 15, 0)
-    problems += hop_problems(bench, start, k, table, reached, 15)
+    if not abs(moved[0] - expected[0]) <= 0.3 * abs(expected[0]):
+        problems.append(f"entry of N = 12 moved by {moved[0] / 8:.2f} codes, {expected[0] / 8:.2f} expected")
+    for n in range(1, 4):
+        if abs(moved[n] - expected[n]) > 8:
+            problems.append(f"entry of N = {12 + n} moved by {moved[n] / 8:.2f} codes, {expected[n] / 8:.2f} "
+                            "expected")
+    start, k, table, reached, offset = await hop(bench, 15, 0)
+    problems += hop_problems(bench, start, k, table, reached, 15, offset)
     await bench.run(64)
     settled = sum(bench.column(2, len(bench.trace) - 64)) / 64
     if abs(settled - ((table & 0x7FF) / 8)) > 2:
         problems.append(f"loop settled at {settled:.1f} against the entry's {(table & 0x7FF) / 8:.1f}")
     results.add("temperature drift after calibration, then a hop", problems,
-                f"0.4 % drift moved every entry by {moved[0] / 8:.2f} codes; the hop to 15 loaded "
-                f"{(table & 0x7FF) / 8:.2f} against {(before[3] & 0x7FF) / 8:.2f} before the drift and settled "
+                "0.4 % drift moved the entries by " + ", ".join(f"{m / 8:.2f}" for m in moved) + " codes against "
+                + ", ".join(f"{x / 8:.2f}" for x in expected) + "; the hop to 15 loaded "
+                f"{(table & 0x7FF) / 8:.2f} against {(before[3] & 0x7FF) / 8:.2f} before the drift, read |e| of "
+                f"at most {worst_after_hop(bench, start, k)} and settled "
                 f"at {settled:.2f}")
 
     # loss of lock at /1 and N = 15, then a second loss

@@ -14,6 +14,7 @@ module calibration_tb;
   localparam real STEP   = 1.03;     // band to band
   localparam real K_FINE = 3.3e-4;   // relative frequency a fine LSB
   localparam real TAU    = 30e-12;
+  localparam real RELOAD = 25.4 * TAU;  // reload to the next reference edge
 
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -43,8 +44,11 @@ module calibration_tb;
   //----------------------------------------------------------------------------
   // The divider takes S one cycle after the logic sets it, as the counters
   // take it at their reload; band and fine act in the cycle that follows
-  // their edge. The sign detector keeps its sign over a slip of one period.
+  // their edge. The reload comes RELOAD before that edge, so the first
+  // divided edge at the new N is late by RELOAD (1 - f_old / f_new). The sign
+  // detector keeps its sign over a slip of one period.
   real drift = 0.0;              // relative DCO drift
+  real f_reload = 0.0;           // DCO frequency over the reload, once
   real k_fine = K_FINE;
   real theta = 0.0;              // divided edge ahead of ref, seconds
   real div8_phase = 0.0;         // cycles of div8
@@ -60,6 +64,8 @@ module calibration_tb;
     int  ones;
     f = dco(band_now, fine_now);
     theta = theta + T_REF * (f / (n_now * F_REF) - 1.0);
+    if (f_reload > 0.0) theta = theta - RELOAD * (1.0 - f_reload / f);
+    f_reload = n_next != n_now ? f : 0.0;
     if (theta > T_REF) theta = T_REF;
     if (theta < -T_REF) theta = -T_REF;
     div8_phase = div8_phase + T_REF * f / (8.0 * n_now);
@@ -188,6 +194,8 @@ module calibration_tb;
   bit          storming;
   logic [3:0]  first, second;
   int          hop_edge, band_edge, relock, worst_after_hop;
+  int          moved [4];
+  real         scaled_move;
   real         g, trim_expected;
 
   task calibrate_and_hop();
@@ -266,16 +274,19 @@ module calibration_tb;
     $display("trim_sum = %0d (256 g = %0.1f)", $signed(trim), trim_expected);
     check($signed(trim) > 0.85 * trim_expected && $signed(trim) < 1.15 * trim_expected, "trim sum off 256 g");
 
-    // drift: every entry follows the current one
+    // drift: every entry follows the current one, scaled by Kp_n / Kp_current
     drift = 0.002;
     repeat (6000) @(negedge ref_clk);
     for (int n = 0; n < 4; n++) read(4'd5 + 4'(n), entries_after[n]);
     for (int n = 0; n < 4; n++)
-      $display("TABLE%0d moved by %0.3f", n, ($signed({1'b0, entries_after[n][10:0]}) - $signed({1'b0, entries[n][10:0]})) / 8.0);
-    check(entries_after[current][10:0] < entries[current][10:0] - 11'd24, "current entry did not follow a drift of -6 codes");
-    for (int n = 0; n < 4; n++)
-      check(entries_after[n][10:0] - entries[n][10:0] == entries_after[current][10:0] - entries[current][10:0],
+      moved[n] = $signed({1'b0, entries_after[n][10:0]}) - $signed({1'b0, entries[n][10:0]});
+    for (int n = 0; n < 4; n++) begin
+      scaled_move = moved[current] * real'(dut.table_kp[n]) / real'(dut.table_kp[current]);
+      $display("TABLE%0d moved by %0.3f, %0.3f scaled from the current entry", n, moved[n] / 8.0, scaled_move / 8.0);
+      check(moved[n] - scaled_move <= 8.0 && scaled_move - moved[n] <= 8.0,
             $sformatf("TABLE%0d did not move with the current entry", n));
+    end
+    check(moved[current] < -24, "current entry did not follow a drift of -6 codes");
 
     // hop from 12 to 15
     write(4'd1, {12'd0, 2'b00, 2'd3});
@@ -343,15 +354,20 @@ module calibration_tb;
   endtask
 
   task hop_to_stale_entry();
-    // a slow drift takes the highest other entry past 239, which marks it
+    // A slow drift takes one other entry past 239, which marks it. Entry n
+    // moves by the current one's drift times Kp_n / Kp_current.
     int  highest, searches_before;
-    real shift;
-    highest = current == 0 ? 1 : 0;
+    real shift, reach;
+    highest = -1;
+    shift = 1.0e9;
+    for (int n = 0; n < 4; n++) read(4'd5 + 4'(n), entries[n]);
     for (int n = 0; n < 4; n++) begin
-      read(4'd5 + 4'(n), entries[n]);
-      if (n != current && entries[n][10:0] > entries[highest][10:0]) highest = n;
+      reach = (246.0 - entries[n][10:0] / 8.0) * real'(dut.table_kp[current]) / real'(dut.table_kp[n]);
+      if (n != current && reach < shift) begin
+        shift = reach;
+        highest = n;
+      end
     end
-    shift = 246.0 - entries[highest][10:0] / 8.0;
     check(entries[current][10:0] / 8.0 + shift < 230.0, "no entry can be made stale with the current one in range");
     for (int k = 0; k < 400; k++) begin
       drift = drift - shift * k_fine / 400.0;
