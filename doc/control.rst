@@ -188,11 +188,12 @@ step begins. The trim takes 16 x 13 + 17 = 225 cycles.
 
 In the locked state STATUS shows locked and the locked output is high. Every
 256 cycles in that state TABLE[N] of the current N is refreshed from the
-integrator (8.3 bits), and the change since its last value, the drift, is
-added to the integrator of each other entry. An entry whose integer part
-would leave 16 to 239 is left as it was and marked stale instead, and is not
-moved again. A hop to a stale entry runs a search first, whose lock clears
-the mark.
+integrator (8.3 bits). The change since its last value, the drift d, is then
+carried to the other entries, one an edge over the four edges that follow,
+scaled for each entry as section 7 derives. An entry whose integer part would
+leave 16 to 239 is left as it was and marked stale instead, and is not moved
+again. A hop to a stale entry runs a search first, whose lock clears the
+mark.
 
 A FREQ write in calibrated mode is held as pending, and STATUS shows a hop
 pending. A later write replaces a pending one. In the locked state a pending
@@ -204,9 +205,10 @@ edge at which it is pending (the edge after a write that lands while locked):
    below 11), so that the tile never runs above the higher of its old and new
    rates,
 2. edge k+1: band and the integrator load from TABLE[new N], fine takes the
-   integer part of that entry, the sigma-delta accumulator clears, Kp takes
-   the value kept for the new N, and the gear and a loss-of-lock mask start
-   for the 32 edges k+2 to k+33,
+   integer part of that entry plus the hop offset h of section 7 for this one
+   edge, the sigma-delta accumulator clears, Kp takes the value kept for the
+   new N, and the gear and a loss-of-lock mask start for the 32 edges k+2 to
+   k+33,
 3. at 64 small readings in a row from edge k+2, lock is declared and sel
    takes the new code.
 
@@ -214,19 +216,19 @@ The counters take S at their reload, the prescaler edge that raises div. In
 lock the div edge leads the reference edge by the lock lead, so the S written
 at edge k is taken at the div edge just before edge k+1, and the new N and the
 new code start together. The DCO runs at the old frequency for the reload's
-lead on edge k+1, the reload-to-div delay and the lock lead, so the divided
-edge after a hop moves by that lead times (1 - f_old / f_new). At tt the lead
-is 0.63 ns and the step 5 to 6 TDC codes, which the loop takes out (Loop
-model, section 1). In lock S changes after the reload by the reload-to-div
-delay and the lock lead, 0.63 ns at tt, plus the logic's clock-to-output, and
-the next reload comes about a reference period later. In a search the divided
+lead on edge k+1, and h cancels the phase step that this leaves (section 7).
+In lock S changes after the reload by the reload-to-div delay and the lock
+lead, 0.63 ns at tt, plus the logic's clock-to-output, and the next reload
+comes about a reference period later. In a search the divided
 edge is free against the reference, so a reload may take S one edge early or,
 in a race, mix the old and new S in its thermometer for one count; either
 counts between 12 and 15 and only blurs one count of the search. A hop to a
 stale entry sets sel to 11 at edge k and starts the search of the new N at
 that edge. A pending FREQ with the applied S sets sel at once, through the
 post-divider's glitch-free path. A write that arrives while a hop relocks
-stays pending until the lock.
+stays pending until the lock. A pending FREQ also waits while a refresh
+carries its drift, from the refresh edge to the fourth edge after it, so that
+a hop never loads an entry that is still to move.
 
 Loss of lock is judged in the locked state and in a hop's relock after its
 mask. It is declared at 32 saturated readings in a row within those cycles,
@@ -242,7 +244,67 @@ the calibration. The DCO is then parked at band 0 and fine 0 with clk_tile
 stopped and en_analog high, and only a CTRL write, or a VTRIM write in
 calibrated mode, leaves that state.
 
-7. Registers
+7. Hop offset and drift scaling
+-------------------------------
+
+The reload that takes the new S lies L before edge k+1, where L is the
+reload-to-div delay plus the lock lead. Over L the DCO still runs at
+f_old = N_old fref, so the first divided edge at the new N comes late by
+
+    dt = L (1 - f_old / f_new) = L (N_new - N_old) / N_new
+
+which is 5 TDC codes late for 12 to 15 and 6 codes early for 15 to 12 at tt.
+Both L and the TDC stage tau are gate delays on the same supply, and L / tau
+is 25.36 at tt, 25.91 at ss and 25.31 at ff (reload_latency_s over the mean
+spacing of the TDC thresholds in the corner sets that tb/cocotb/make_cases.py
+wrote from the recorded model bench runs, schematic block figures). The logic
+takes L / tau = 25.4. One fine code held for one cycle moves the divided edge
+by g TDC codes, and the trim sets Kp g = 0.19 with Kp in units of 2^-10, so
+fine takes the entry plus
+
+    h = 25.4 (N_new - N_old) / N_new x Kp / (0.19 x 1024)
+
+at edge k+1 alone, with Kp the value kept for the new N, or that of GAIN under
+gain override. The DCO then gains back dt over the cycle to edge k+2, and at
+k+2 fine comes from the filter again. h reaches neither the integrator nor the
+sigma-delta. In fixed point
+
+    h = (Kp C(N_new) (N_new - N_old) + 2^15) >> 16
+
+with C(N) = round(2^16 x 25.4 x 256 / (49807 N)), which is 713, 658, 611 and
+570 for N = 12 to 15. The arithmetic shift rounds to nearest with a half
+upward, h is held to -255 to 255 and fine to 0 to 255. At Kp = 696, h is 18
+codes for 12 to 15 and -23 for 15 to 12. h is computed at edge k and held in a
+register until k+1. What it leaves is under a fifth of a code: the lock lead's
+share of the offset cycle (0.9 %) acts on the next divided edge instead, L /
+tau differs from 25.4 by 2 % at ss, and the trim sets Kp to a few percent.
+
+A drift of the DCO is a fraction of its frequency, not a number of codes.
+Since g = Kdco / (N fref^2 tau), the relative frequency of one code is
+g fref tau, and the drift d of the current entry n is a relative change of
+d g_n fref tau. Entry m then needs d g_n / g_m = d Kp_m / Kp_n codes, which
+holds the ratio N_m / N_n of the entries and the inverse ratio of their
+slopes, both taken from the stored gains. The ratio r_m = Kp_m / Kp_n is held
+in 2.10 bits,
+
+    r_m = min(floor((1024 Kp_m + floor(Kp_n / 2)) / Kp_n), 4095)
+
+which rounds to nearest, by a restoring division in each 16-edge slot of the
+first 64 edges of every 256 in the locked state. The refresh at the 256th edge
+uses the ratios of its own period, since the stored gains and the current N
+do not change in that state. Each entry keeps a 10-bit residue q_m, and its
+carry computes
+
+    x = d r_m + q_m,   entry_m += x >> 10,   q_m = x mod 1024
+
+so that a steady drift of a few LSB a refresh is not lost to rounding. q_m
+starts at a half, which makes each carry round to nearest with a half upward,
+whenever a lock or a refresh writes the entry. The carry and h share one
+multiplier, as no hop starts during a carry. Under gain override every stored
+Kp is the default, each ratio is 1, and the drift moves every entry by the
+same number of codes.
+
+8. Registers
 ------------
 
 Table 3 gives the register map. Every register is 16 bits wide. Bits not
@@ -330,7 +392,7 @@ Table 4 gives the state codes that STATUS bits 11:8 read.
    * - 11
      - calibration failed, DCO parked
 
-8. Verification
+9. Verification
 ---------------
 
 The logic is tested in Icarus on a crude loop, and in a closed-loop bench that
@@ -355,11 +417,13 @@ transistor. Table 5 lists the Icarus tests.
        unknown after reset: reset_unknown = 0 (signoff sim signoff/pll.toml
        logic, Icarus); a planted copy with one flop left out of reset gives 8
    * - calibration
-     - on a crude DCO, divider and TDC model: the wait of 4096 cycles,
-       one search, pull-in, trim and lock at each N with clk_tile stopped,
-       bands within one of the nearest, FREQ written twice during a search
-       with the last write applied, the stored entries following a drift,
-       a hop from 12 to 15 with S one edge before band and no reading above
+     - on a crude DCO, divider and TDC model whose reload leads the
+       reference edge by 25.4 TDC codes: the wait of 4096 cycles, one
+       search, pull-in, trim and lock at each N with clk_tile stopped, bands
+       within one of the nearest, FREQ written twice during a search with
+       the last write applied, the stored entries following a drift within
+       one code of the current entry's move times Kp_n / Kp_current, a hop
+       from 12 to 15 with S one edge before band and no reading above
        |e| = 2, a loss of lock with the tile stopped and a new search, and a
        VTRIM write that restarts the wait
    * - FREQ writes
@@ -370,8 +434,9 @@ transistor. Table 5 lists the Icarus tests.
      - with the crude model's fine gain divided and multiplied by the square
        root of 3, S stays within 15% of 256 g and Kp = round(49807 / S)
    * - stale entry
-     - a slow drift marks an entry stale, and a hop to it stops clk_tile,
-       searches and locks with the mark cleared
+     - a slow drift carried in the ratio of the stored gains takes one entry
+       past 239 and marks it stale, with no other entry marked, and a hop to
+       it stops clk_tile, searches and locks with the mark cleared
    * - time limit
      - a DCO without fine range: two pull-ins reach their time limit and fail
        the calibration with the DCO parked
@@ -407,7 +472,7 @@ corner, model).
      - met at each corner
    * - quiet tile
      - sel holds 11 from reset to the first lock
-     - met, first lock at edge 56,664 at tt
+     - met, first lock at edge 56,650 at tt
    * - bias settling
      - the first count opens after 100 us and every band is the nearest on
        the settled table
@@ -421,10 +486,9 @@ corner, model).
        15 % of 0.19 at every N
      - met, a from 0.186 to 0.209
    * - hop
-     - 12 to 15 and back: S at edge k, band and fine from the entry at k+1,
-       |e| <= 2 after, no loss
-     - not met: |e| reaches 5 after the hop to 15 and 6 after the hop to 12,
-       the phase step of section 6, with no loss of lock
+     - 12 to 15 and back: S at edge k, band from the entry and fine from the
+       entry plus the hop offset at k+1, |e| <= 2 after, no loss
+     - met: offsets of 17.8 and -18.4 codes, |e| at most 1 after each hop
    * - FREQ writes
      - 37 writes in each search trial, during trims and one and two edges
        apart leave the tables of an undisturbed run, and the last one is
@@ -448,15 +512,16 @@ corner, model).
        the second fails calibration
      - met
    * - temperature drift
-     - a 0.4 % drift after calibration moves every entry by the same amount,
-       and a hop then loads the moved entry
-     - not met: every entry moved by -12.0 codes, but |e| reaches 4 after
-       the hop to 15 and the loop settles 2.2 codes below the moved entry,
-       since the drift is 0.4 % of 600 MHz there, 14.4 codes
+     - a 0.4 % drift after calibration moves each entry within one code of
+       0.4 % of N fref over its slope, and a hop then loads the moved entry
+       and settles within 2 codes of it
+     - met: -12.00, -12.88, -14.25 and -14.50 codes against -12.05, -12.87,
+       -13.74 and -14.37; |e| at most 1 after the hop to 15, settled 0.35
+       codes above the entry
    * - TDC step
      - a 0.3 ns reference step: fine moves at the edge after the one that
        took the sample, by Kp times the change of e_p
-     - met, -6 against -6.6
+     - met, -7 against -6.6
    * - reset in every state
      - rst_n asserted in each of the twelve states returns every output and
        register to its reset value, and a whole calibration follows
@@ -464,4 +529,4 @@ corner, model).
    * - model copy
      - band, fine, S, sel, locked, en_analog and STATUS of loopmodel's copy
        equal the logic's at every edge of all the cases
-     - met over 1,671,018 edges
+     - met over 1,670,798 edges

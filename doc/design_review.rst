@@ -46,14 +46,16 @@ Table 1 lists the findings of the first review.
      - S at edge k, band and integrator at edge k+1, lost lock masked for 32
        cycles after a hop; the counters take S at the prescaler edge that
        raises div, so the reload just before edge k+1 takes it
-       (circuits/counters.sp).
-     - tests/test_logic.py (Icarus, crude loop: S one edge before band in a
-       hop from 12 to 15, |e| within 2 after the load); prescaler and model
-       benches (each count is 12 + S for the S held at its reload, with S
-       stepped on every div edge); model hop_settle at
-       every corner; closed-loop logic bench (hops 12 to 15 and back, and
-       after a drift, row logic_bench, pending: the hop's phase step of 5 to
-       6 codes at tt exceeds its bound of 2).
+       (circuits/counters.sp). A fine offset at edge k+1 alone, sized from
+       N_old, N_new and the trimmed Kp of the new N, cancels the phase step
+       that the reload's lead of 25.4 TDC codes leaves (Loop control,
+       section 7).
+     - tests/test_logic.py (Icarus, crude loop with the reload's lead: S one
+       edge before band in a hop from 12 to 15, |e| within 2 after the
+       load); prescaler and model benches (each count is 12 + S for the S
+       held at its reload, with S stepped on every div edge); model
+       hop_settle at every corner; closed-loop logic bench (hops 12 to 15
+       and back, and after a drift, |e| within 2, row logic_bench).
    * - R4
      - TDC read on the edge that re-samples it, so the latency is 0, 1 or 2
        cycles depending on the clock tree.
@@ -313,7 +315,7 @@ first loop's lock transient.
      - serious
      - VTRIM register and vtrim[3:0] output of pll_ctrl, reset to mid-code;
        a write while en_analog is high restarts calibration from the wait
-       (Loop control, section 7). Matching alone now holds vdco, so the LDO
+       (Loop control, section 8). Matching alone now holds vdco, so the LDO
        has no trim port.
      - Row dco_supply_mismatch without trim; the closed-loop
        logic bench's case of a VTRIM write (row logic_bench).

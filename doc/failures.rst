@@ -624,7 +624,16 @@ the loop takes it out (time-step model on the recorded tt figures). The logic
 bench's two hop cases bound |e| to 2 after the hop, which the step alone
 exceeds, so they still fail. Removing the step takes a one-cycle correction in
 the logic at edge k+1, sized from the latency, N_old, N_new and the trimmed
-gain. It is not built.
+gain.
+
+pll_ctrl now adds a hop offset to fine at edge k+1 alone, 25.4 (N_new - N_old)
+/ N_new TDC codes over g = 0.19 / Kp with the Kp kept for the new N, and the
+model's copy does the same (Loop control, section 7). L over the TDC stage is
+25.3 to 25.9 at the three corners, so one constant serves. Both hop cases of
+the logic bench now pass (signoff sim signoff/pll.toml logic, corner sets from
+the recorded model bench runs, model and RTL), and time-step runs on the
+recorded figures settle both hops in 0.05 us at tt, ss and ff (scratch runs of
+loopmodel.run, model on schematic block figures).
 
 42. Drift carried to other entries as the same number of codes
 --------------------------------------------------------------
@@ -643,6 +652,14 @@ drift by N_to / N_from and by the ratio of the two entries' slopes would close
 it. It is not built, and the hop's own phase step (section 41) fails the same
 case as well.
 
+pll_ctrl now carries the drift to entry m as d Kp_m / Kp_n, which is the same
+ratio taken from the trimmed gains, since g is proportional to Kdco / N
+(Loop control, section 7). In the logic bench the 0.4 % drift moved the
+entries by -12.00, -12.88, -14.25 and -14.50 codes against -12.05, -12.87,
+-13.74 and -14.37 from the DCO's slopes, and the loop settled within 0.35
+codes of the moved entry of N = 15 (signoff sim signoff/pll.toml logic, model
+and RTL).
+
 43. Bandgap amplifier in triode at ff and 125 °C
 ------------------------------------------------
 
@@ -660,3 +677,15 @@ grows fast above 95 °C, and is smaller with high resistors at 1.89 V (vdco
 its diode to 0.62 V, held vdco within 1.475 to 1.514 V from -40 to 125 °C at
 ff and ss in the same scratch sweeps. The bias cell is not changed yet, and
 the case is listed as pending.
+
+44. Drift lost to rounding at each refresh
+------------------------------------------
+
+The first scaled carry rounded d Kp_m / Kp_n to the entry's LSB at every
+refresh. The 0.4 % drift of the logic bench arrives over 16 refreshes of a
+few LSB each, and at a ratio of 1.07 a move of 6 LSB rounds to 6 every time,
+so the entry of N = 13 moved by -12.00 codes against the -12.87 that its slope
+asks (closed-loop bench, scratch run, model and RTL). Each entry now keeps the
+ten fractional bits of its product as a residue for the next refresh, which
+restarts at a half when the entry is written, and the same run moved it by
+-12.88 codes.

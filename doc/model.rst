@@ -33,7 +33,11 @@ k+1 takes the new N while the DCO still runs at the old frequency for the last
 reload_latency_s of the cycle. The divided edge then moves by
 reload_latency_s (1 - f_old / f_new): 48 ps later for 12 to 15 and 60 ps
 earlier for 15 to 12 at the example set's 0.24 ns, and 125 ps later and 157 ps
-earlier, 5 and 6 codes, at the 0.63 ns measured at tt (section 6).
+earlier, 5 and 6 codes, at the 0.63 ns measured at tt (section 6). The logic
+cancels the step with a fine offset at edge k+1 alone, sized for a reload 25.4
+TDC codes before the reference edge (loop control document, section 7), and
+the copy does the same. The example set's reload is 8.7 codes, so there the
+offset overshoots.
 
 The first counters took S one prescaler cycle after the divided edge, about
 6.5 ns after div edge k, so the S written at edge k already set the interval
@@ -227,7 +231,8 @@ bench measurement. Table 3 gives what loopmodel.run.run returns for it
    * - trimmed a, N = 12 to 15
      - 0.197, 0.198, 0.191, 0.193
    * - hop settling to 0.1%, 12 to 15 and 15 to 12
-     - 0.025 us each (the cycle before the band loads)
+     - 0.05 and 0.225 us (the logic's hop offset, sized for a reload 25.4
+       TDC codes before the reference edge, overshoots at this set's 8.7)
    * - jitter, ring (estimate)
      - 6.3 ps
    * - jitter, vdco and iref_dco (estimate)
@@ -334,14 +339,18 @@ model itself under a second.
 
 Bandwidth, peaking, hop settling and jitter meet their rows at every corner,
 and hop settling and jitter meet their stretch goals of 1 us and 12 ps as
-well. The mirror carries most of the random jitter. Each hop keeps the phase
-step of section 1: reload_latency_s is 0.63, 0.84 and 0.49 ns at tt, ss and
-ff, and the TDC reads 5 codes late after a hop to 15 and 6 codes early after
-a hop to 12 at every corner, before the loop takes the step out with an
-overshoot of 3 to 4 codes (time-step runs on the recorded figures). The first
-counters, which took S one prescaler cycle after the div edge, put the
-divided edge 3 to 4 ns off and neither hop relocked within 100 us (Design
-failures, sections 32 and 41).
+well. The mirror carries most of the random jitter. The hop figures of Table
+5 come from the logic before it had its hop offset, when each hop kept the
+phase step of section 1: reload_latency_s is 0.63, 0.84 and 0.49 ns at tt, ss
+and ff, and the TDC read 5 codes late after a hop to 15 and 6 codes early
+after a hop to 12 at every corner, before the loop took the step out with an
+overshoot of 3 to 4 codes (time-step runs on the recorded figures). With the
+offset, time-step runs of loopmodel.run on the same recorded figures settle
+both hops in 0.05 us at tt, ss and ff, the offset cycle and one more (scratch
+runs on the corner sets in tests/cases, model on schematic block figures).
+The model bench itself was not run again. The first counters, which took S
+one prescaler cycle after the div edge, put the divided edge 3 to 4 ns off
+and neither hop relocked within 100 us (Design failures, sections 32 and 41).
 
 The phase noise by source at 600 MHz at tt is in doc/plots/phase_noise.png,
 drawn by doc/plots.py from the recorded tt figures in tests/cases (an
@@ -357,7 +366,7 @@ its outputs and STATUS equal the logic's code for code. The closed-loop logic
 bench steps it beside pll_ctrl in Verilator on the same TDC samples, div8
 levels and register writes, and compares band, fine, S, sel, locked,
 en_analog and STATUS at every edge of all its cases (loop control document,
-section 8). loopmodel.control.replay runs the copy on rows of TDC thermometer,
+section 9). loopmodel.control.replay runs the copy on rows of TDC thermometer,
 lead, div8 and register writes.
 
 The model was written before the logic was finished, and its earlier readings
@@ -425,7 +434,8 @@ tests/test_model.py holds the known answers: the closed-loop rows of Table 2
 and of the architecture's Table 3; a limit cycle without the sigma-delta whose
 12.5 ps peak to peak is derived in the test; the first design's limit cycle
 (19 cycles, about 52 ps); the phase step of a hop from the reload latency in
-both directions; integrals of known densities, the ring's phase noise from the
+both directions; the hop offset, the ratio of the stored gains and the drift
+residue of the copy, and a hop that loads its entry plus the offset; integrals of known densities, the ring's phase noise from the
 impulse sensitivity function, white TDC noise through the loop against its
 impulse response, and white frequency noise accumulating in the divided edge;
 the trim at g/sqrt(3), g and sqrt(3) g; pull-in from +2.6% and -2.6% at every

@@ -180,11 +180,13 @@ lock, stored tables, hops and loss of lock. The phase-domain model in
 loopmodel/ runs a fixed-point copy of it that matches pll_ctrl code for code
 in the logic bench, and takes its block figures from the model bench at each
 corner. Bandwidth, peaking, hop settling and jitter (an estimate) are met at
-tt, ss and ff. A hop still moves the divided edge by 5 to 6 TDC codes, since
-the DCO runs at the old frequency from the reload to the reference edge, and
-this fails the two hop cases of the logic bench, whose bound is 2 codes. The
-drift case also settles 2.2 codes from its moved entry (Design failures,
-section 42).
+tt, ss and ff. The DCO runs at the old frequency from the reload to the
+reference edge of a hop, which moves the divided edge by 5 to 6 TDC codes, so
+the logic adds a one-cycle fine offset at that edge, sized from the two N and
+the trimmed gain. It carries a drift to each stored entry in the ratio of the
+entries' trimmed gains. Every case of the logic bench now passes, with |e| at
+most 1 after each hop (signoff sim signoff/pll.toml logic, model and RTL;
+Design failures, sections 41, 42 and 44).
 
 Every block bench has run once at the four crossing corners. All rows are met
 there except the DCO supply at ff, 125 °C and 1.71 V, where vdco sits at
