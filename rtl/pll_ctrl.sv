@@ -342,12 +342,12 @@ module pll_ctrl #(
   //----------------------------------------------------------------------------
   // hop phase step
   //----------------------------------------------------------------------------
-  // The DCO runs at the old frequency for the 25.4 codes from the reload to
-  // edge k+1, so the divided edge moves by 25.4 (N_new - N_old) / N_new codes.
-  // fine takes the entry plus that step over g = 0.19 / Kp for one cycle.
-  // Fine offset per unit of Kp and of N_new - N_old,
-  // round(2^16 * 25.4 / (0.19 * 1024 * N_new)). The reload leads edge k+1 by
-  // 25.4 TDC codes at every corner.
+  // The reload that takes the new S leads edge k+1 by 25.4 TDC codes at every
+  // corner, and the DCO still runs at the old frequency over that lead, so
+  // the divided edge moves by 25.4 (N_new - N_old) / N_new codes. fine takes
+  // the entry plus that step over g = 0.19 / Kp for one cycle.
+
+  // round(2^16 * 25.4 / (0.19 * 1024 * N_new)) for N_new = 12 to 15
   function automatic logic [9:0] hop_coefficient(logic [1:0] to);
     case (to)
       2'd0:    return 10'd713;
@@ -357,7 +357,7 @@ module pll_ctrl #(
     endcase
   endfunction
 
-  // magnitude is Kp times the coefficient of N_new
+  // magnitude is Kp times the coefficient of N_new; a half rounds upward
   function automatic logic signed [8:0] hop_step_offset(logic [1:0] from, logic [1:0] to, logic [22:0] magnitude);
     logic [24:0]        times;
     logic signed [26:0] scaled, shifted_offset;
@@ -372,7 +372,7 @@ module pll_ctrl #(
     shifted_offset = scaled >>> HOP_SHIFT;
     if (shifted_offset > 27'(HOP_LIMIT))       return 9'(HOP_LIMIT);
     else if (shifted_offset < -27'(HOP_LIMIT)) return -9'(HOP_LIMIT);
-    else                                 return shifted_offset[8:0];
+    else                                       return shifted_offset[8:0];
   endfunction
 
   //----------------------------------------------------------------------------
