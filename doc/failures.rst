@@ -628,9 +628,9 @@ gain.
 
 pll_ctrl now adds a hop offset to fine at edge k+1 alone, 25.4 (N_new - N_old)
 / N_new TDC codes over g = 0.19 / Kp with the Kp kept for the new N, and the
-model's copy does the same (Loop control, section 7). L over the TDC stage is
-25.3 to 25.9 at the three corners, so one constant serves. Both hop cases of
-the logic bench now pass (signoff sim signoff/pll.toml logic, corner sets from
+model's copy does the same (Loop control, section 7). The reload's lead is
+25.3 to 25.9 TDC stages at the three corners, so one constant serves. Both
+hop cases of the logic bench now pass (signoff sim signoff/pll.toml logic, corner sets from
 the recorded model bench runs, model and RTL), and time-step runs on the
 recorded figures settle both hops in 0.05 us at tt, ss and ff (scratch runs of
 loopmodel.run, model on schematic block figures).
