@@ -275,7 +275,7 @@ with C(N) = round(2^16 x 25.4 x 256 / (49807 N)), which is 713, 658, 611 and
 570 for N = 12 to 15. The arithmetic shift rounds to nearest with a half
 upward, h is held to -255 to 255 and fine to 0 to 255. At Kp = 696, h is 18
 codes for 12 to 15 and -23 for 15 to 12. h is computed at edge k and held in a
-register until k+1. What it leaves is under a fifth of a code: the lock lead's
+register until k+1. What it leaves is a few tenths of a code: the lock lead's
 share of the offset cycle (0.9 %) acts on the next divided edge instead, L /
 tau differs from 25.4 by 2 % at ss, and the trim sets Kp to a few percent.
 
