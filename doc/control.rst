@@ -254,8 +254,9 @@ f_old = N_old fref, so the first divided edge at the new N comes late by
     dt = L (1 - f_old / f_new) = L (N_new - N_old) / N_new
 
 which is 5 TDC codes late for 12 to 15 and 6 codes early for 15 to 12 at tt.
-Both L and the TDC stage tau are gate delays on the same supply, and L / tau
-is 25.36 at tt, 25.91 at ss and 25.31 at ff (reload_latency_s over the mean
+L and the TDC stage tau are gate delays that move together over the
+corners, and L / tau is 25.36 at tt, 25.91 at ss and 25.31 at ff
+(reload_latency_s over the mean
 spacing of the TDC thresholds in the corner sets that tb/cocotb/make_cases.py
 wrote from the recorded model bench runs, schematic block figures). The logic
 takes L / tau = 25.4. One fine code held for one cycle moves the divided edge
