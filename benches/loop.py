@@ -1,16 +1,19 @@
 #-------------------------------------------------------------------------------
-# loop.py  Closed loop on transistors from preset codes
+# loop.py  Closed loop on transistors, started in lock, with a phase step
 #-------------------------------------------------------------------------------
 import argparse
 import os
-import re
+import time
 from pathlib import Path
 
 import numpy as np
 
-from clockgen import measure, ngspice
-from clockgen.registers import ADDRESS, CTRL_ENABLE, CTRL_GAIN_OVERRIDE, CTRL_OPEN_LOOP, closing_edge, writes
-from clockgen.registers import cfg_text as register_text
+from benches import dco, model, tdc
+from clockgen import loopcheck, measure, ngspice
+from clockgen.registers import cfg_text as register_text, closing_edge, writes
+from loopmodel import measured
+from loopmodel.parameters import Parameters
+from loopmodel.run import step_response
 
 ROOT = ngspice.ROOT
 DECK = Path(__file__).with_suffix(".sp")
@@ -19,215 +22,128 @@ T_REF           = 25e-9
 N_RATIO         = 15
 F_TARGET        = N_RATIO / T_REF
 A_TARGET        = 0.19      # loop gain per reference cycle, Kp * g
-STEP            = 1e-9      # starting distance of the divided edge from lock
-SETTLE          = 50        # reference cycles after the loop closes
-PRESET_EDGE     = 2         # reference edge at which the open loop takes the preset
+KI_SELECT       = 0         # Ki = Kp/32
+STEP            = 1e-9      # reference phase step, the reference moving later
+LOCKED          = 4         # reference cycles in lock before the step
 WINDOW          = 20        # reference cycles judged at the end
-LOCK_CODE       = 6         # TDC code at which e is zero
-T_FIRST         = 100e-9    # first reference edge; vdco settles from the operating point by then
-SHORT_RUNS      = 4         # runs to the closing edge that set the preset and the phase
-PHASE_TOLERANCE = 25e-12    # start offset those runs settle for
+PRESET_EDGE     = 2         # reference edge at which the open loop takes the preset
+T_FIRST         = 20e-9     # first reference edge
+PRESET_LINE     = loopcheck.LINE
 
-# The ring sits at its metastable point at the operating point: hold one node
-# at vdco there, so that it starts at once (holding it low would load vdco).
-# The prescaler ring starts with one edge in flight, as in its own bench.
-def kick_lines(top, vdd):
-    prescaler = " ".join(f"v({top}xdco.xpsc.g{k})={vdd if k % 2 else 0}" for k in range(1, 6))
-    return f".ic v({top}xdco.n1)=1.5 {prescaler}"
+# The model's step response at the three corners' block figures (loopmodel
+# step_response, a = 0.19, Ki = Kp/32, the recorded model bench figures of
+# tt, ss and ff) crosses the lock point 18 to 20 cycles after the step and
+# overshoots by 2.6 to 3.6 TDC steps; its offset stays more than two steps
+# from the lock point until cycle 40 at tt, 32 at ss and 50 at ff. The run
+# therefore lasts 75 cycles after the step, so that the judged 20 begin five
+# cycles after the slowest corner has settled.
+AFTER_STEP      = 75
 
-# The whole transistor loop takes longer than 30 minutes a corner, so it runs
-# at the typical corner alone; elsewhere the bench measures the blocks only.
-CLOSED_LOOP_CORNERS = ("tt",)
+# The logic holds band 16 from reset until the preset loads, and the LDO
+# takes 150 to 300 ns to recover from that band change. Six idle edges
+# before the CTRL write keep the loop open for 225 ns at the preset.
+PAUSE           = 6
+
+# Late divided edges for the sign detector's range, from a cleared detector
+LATE            = np.array([0.2, 0.5, 1, 2, 3, 4, 5, 6, 8, 10, 12]) * 1e-9
+POWER_UP        = 4
+
+# time steps of the loop deck; its solver settings are in the deck
+TRAN_STEP       = 10e-12
+TRAN_MAX        = 25e-12
+
 
 #-------------------------------------------------------------------------------
-# register writes
+# running state
 #-------------------------------------------------------------------------------
-def cfg_text(t_ref, words):
-    return register_text(t_ref, words, T_REF)
+# The loop starts from the dco bench's running state at the preset code,
+# with the ring's first node at vdco so that it starts at once and the
+# prescaler ring with one edge in flight, as in its own bench. The mirror
+# gate is left to the operating point, which is its running value, because
+# no current flows in its filter resistor.
+def start_lines(state, top, vdd):
+    nodes = {f"{top}{dco.STATE[key]}": state[key] for key in dco.HELD}
+    nodes[f"{top}xdco.n1"] = state["vdco"]
+    nodes.update({f"{top}xdco.xpsc.g{k}": vdd if k % 2 else 0.0 for k in range(1, 6)})
+    items = [f"v({node})={value:.9g}" for node, value in sorted(nodes.items())]
+    return "\n".join(".ic " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
 
 
 #-------------------------------------------------------------------------------
-# decks
+# sign detector on late divided edges
 #-------------------------------------------------------------------------------
-def loop_body(t_ref, t_stop, kick):
+def late_signs(level):
+    """Sign readings of late divided edges, from a cleared detector and from power-up.
+
+    The cleared run's first cycle holds no divided edge and leaves the
+    detector waiting for one; each later cycle holds one edge, later than
+    its reference edge by the next value of LATE, and the reading at that
+    reference edge gives its sign. Returns the largest lateness up to which
+    every reading is lag, and the count of lead readings in POWER_UP cycles
+    of an edge 1 ns late from the operating point, where the detector may
+    start with a stale divided-edge state.
+    """
+    wave, _, cycles = tdc.simulate("sign_late", [None] + [-late for late in LATE], tdc.SHORT, False)
+    _, _, lead = tdc.readings(wave, level, cycles)
+    wrong = np.nonzero(lead[1:] != 0)[0]
+    largest = float(LATE[-1] if not wrong.size else (LATE[wrong[0] - 1] if wrong[0] else 0.0))
+    wave, _, cycles = tdc.simulate("sign_power_up", [-1e-9] * POWER_UP, tdc.SHORT, False)
+    _, _, lead = tdc.readings(wave, level, cycles)
+    return largest, int(np.count_nonzero(lead))
+
+
+#-------------------------------------------------------------------------------
+# loop deck
+#-------------------------------------------------------------------------------
+FINE_VECTORS = [f"v(fine{k})" for k in range(8)]
+Q_VECTORS    = [f"v(q{k})" for k in range(12)] + ["v(lead)"]
+SAVED        = ["v(ref)", "v(xtop.div)", "v(xtop.dco)"] + FINE_VECTORS + Q_VECTORS
+
+
+def reference_edges(t_ref, count, step_edge=None):
+    edges = t_ref + T_REF * np.arange(count)
+    if step_edge is not None:
+        edges[step_edge:] += STEP
+    return edges
+
+
+def reference_source(edges, vdd):
+    """The reference as a PWL clock through the given rising edges, 50 ps ramps."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + 50e-12, vdd), (edge + 12.5e-9, vdd), (edge + 12.55e-9, 0.0)]
+    text = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+    return f"vref_src ref_src 0 pwl({text})"
+
+
+def loop_body(edges, t_stop, start, vdd):
     text = DECK.read_text().split("\n", 1)[1]
     text = text.replace("$ROOT", str(ROOT))
-    return "\n".join([f'.include "{ROOT}/circuits/pll_top.sp"', text,
-                      f".param t_ref={t_ref:.6e} t_stop={t_stop:.6e}", kick,
-                      ".tran 10p {t_stop} 0 25p",
-                      ".control", "run", "rusage time totiter traniter tranpoints", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                      "wrdata loop.dat v(ref) v(xtop.div) v(xtop.dco) i(vdd) " + " ".join(f"v(fine{k})" for k in range(8)), ".endc"])
+    return "\n".join([f'.include "{ROOT}/circuits/pll_top.sp"', text, reference_source(edges, vdd), start,
+                      f".tran {TRAN_STEP:g} {t_stop:.6e} 0 {TRAN_MAX:g}",
+                      ".save " + " ".join(SAVED) + " vdd#branch",
+                      ".control", "set num_threads=1", "run", "rusage time totiter traniter tranpoints",
+                      "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                      "wrdata loop.dat " + " ".join(SAVED[:3]) + " i(vdd) " + " ".join(SAVED[3:]), ".endc"])
 
 
-def run_loop(t_ref, words, cycles, kick, name, netlist=None):
+def run_loop(edges, words, t_stop, start, vdd, name, minutes=30):
     folder = ngspice.folder()
-    (folder / "cfg.txt").write_text(cfg_text(t_ref, words))
-    t_stop = t_ref + (closing_edge(words) + cycles) * T_REF + 2e-9
-    ngspice.run(loop_body(t_ref, t_stop, kick), name, title="Tile clock generator closed loop", minutes=100,
-                netlist=netlist)
+    (folder / "cfg.txt").write_text(register_text(edges[0], words, T_REF))
+    begin = time.time()
+    ngspice.run(loop_body(edges, t_stop, start, vdd), name, title="Tile clock generator closed loop",
+                minutes=minutes)
+    print(f"note: {name}: {edges.size} reference edges in {time.time() - begin:.0f} s")
     return ngspice.vectors(folder / "loop.dat")
 
 
-def input_stage_netlist():
-    """The bench's cells with the tdc cut down to the devices on its div input.
-
-    The TDC does not act before the loop closes, so the run that finds the
-    reference phase keeps only what div drives. That run takes half the time.
-    """
-    source = Path(os.environ["SIGNOFF_NETLIST"])
-    lines = source.read_text().split("\n")
-    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt tdc "))
-    end = next(k for k in range(start, len(lines)) if lines[k].lower().split()[:1] == [".ends"])
-    body = [line for line in lines[start + 1:end] if line and line[0] not in "*+"]
-    if any(line[0] == "+" for line in lines[start + 1:end] if line):
-        raise ngspice.SimError("the tdc cell has continued lines, which the input-stage cut can't follow")
-    driven = [line for line in body if line[0] in "xXmM" and "div" in line.split()[1:-1]]
-    if not driven:
-        raise ngspice.SimError("no device of the tdc cell takes div")
-    outputs = {node for line in driven for node in line.split()[1:] if "=" not in node} - {"div", "vdd", "vss"}
-    loads = [line for line in body if line[0] in "cC" and line.split()[1] in outputs]
-    kept = lines[:start + 1] + driven + loads + lines[end:]
-    path = ngspice.folder() / "cells_tdc_input.spice"
-    path.write_text("\n".join(kept))
-    return path
+def edges_of(wave, vector, vdd):
+    return measure.crossings(wave["time"], wave[vector], vdd / 2)
 
 
-def offsets(wave, vdd):
-    ref = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2)
-    div = measure.crossings(wave["time"], wave["v(xtop.div)"], vdd / 2)
-    return ref, measure.edge_offsets(ref, div)
-
-
-#-------------------------------------------------------------------------------
-# DCO and TDC at this corner
-#-------------------------------------------------------------------------------
-DCO_DECK = """
-vdd   vdd 0 {vdd}
-ven   en  0 {vdd}
-xbias vdd 0 en vref iref_ldo iref_dco bias
-xldo  vdd 0 en vref iref_ldo vdco ldo
-xdco  vdd vdco 0 en iref_dco %(codes)s dco dco mod psc_out dco_core
-vmod  mod 0 0
-xload dco 0 0 vdd vdd load sky130_fd_sc_hd__buf_1
-cw_vref vref 0 10f
-cw_il   iref_ldo 0 10f
-cw_id   iref_dco 0 10f
-cw_vdco vdco 0 10f
-cw_dco  dco 0 10f
-cw_load load 0 10f
-cw_psc  psc_out 0 10f
-%(sources)s
-%(kick)s
-.option method=trap
-.tran 5p 45n 0 20p
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata dco.dat v(dco)
-.endc
-"""
-
-
-def code_nodes(band, fine):
-    names = [f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(7, -1, -1)]
-    bits = [band >> k & 1 for k in range(4, -1, -1)] + [fine >> k & 1 for k in range(7, -1, -1)]
-    sources = "\n".join(f"v{name} {name} 0 {'{vdd}' if bit else 0}" for name, bit in zip(names, bits))
-    return " ".join(names), sources
-
-
-def dco_frequency(band, fine, kick, vdd):
-    names, sources = code_nodes(band, fine)
-    ngspice.run(DCO_DECK % {"codes": names, "sources": sources, "kick": kick("")},
-                f"dco_b{band}_f{fine}")
-    wave = ngspice.vectors(ngspice.folder() / "dco.dat")
-    late = wave["time"] > 20e-9
-    return measure.frequency(wave["time"][late], wave["v(dco)"][late], vdd / 2)
-
-
-TDC_DECK = """
-vdd   vdd 0 {vdd}
-vref  ref_src 0 pulse(0 {vdd} 4n 50p 50p 2.45n 5n)
-vdiv  div_src 0 pulse(0 {vdd} %(first)g 50p 50p 2.45n %(period)g)
-xref  ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
-xdiv  div_src 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
-cw_ref ref 0 10f
-cw_div div 0 10f
-xtdc  vdd 0 ref div q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 lead tdc
-.option method=trap
-.tran 5p %(stop)g 0 20p
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata tdc.dat v(ref) v(div) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
-.endc
-"""
-
-
-def stage_delay(vdd):
-    """Mean stage delay and the div lead at lock, from a vernier sweep.
-
-    div slips past ref a little each cycle.
-    """
-    cycles, slip = 30, 14e-12
-    ngspice.run(TDC_DECK % {"first": 4e-9 + 0.05e-9, "period": 5e-9 - slip, "stop": 4e-9 + cycles * 5e-9},
-                "tdc_sweep")
-    wave = ngspice.vectors(ngspice.folder() / "tdc.dat")
-    time = wave["time"]
-    ref = measure.crossings(time, wave["v(ref)"], vdd / 2)
-    div = measure.crossings(time, wave["v(div)"], vdd / 2)
-    lead, codes = [], []
-    for edge in ref[1:-1]:
-        nearest = div[np.argmin(np.abs(div - edge))]
-        index = np.searchsorted(time, edge + 2e-9)
-        codes.append(sum(wave[f"v(q{k})"][index] > vdd / 2 for k in range(12)))
-        lead.append(edge - nearest)
-    lead, codes = np.array(lead), np.array(codes)
-    inside = (codes > 0) & (codes < 12)
-    if inside.sum() < 10:
-        raise ngspice.SimError(f"only {inside.sum()} sweep points inside the TDC range")
-    slope, offset = np.polyfit(lead[inside], codes[inside], 1)
-    if slope <= 0:
-        raise ngspice.SimError("TDC code does not rise with the lead of div")
-    # The fitted line passes code k at the middle of code k's range.
-    return 1 / slope, (LOCK_CODE - offset) / slope
-
-
-def preset_codes(kick, vdd):
-    """Band nearest the target at mid code, then the fine code by interpolation."""
-    low, high = 0, 31
-    while low < high:
-        band = (low + high) // 2
-        if dco_frequency(band, 128, kick, vdd) < F_TARGET:
-            low = band + 1
-        else:
-            high = band
-    bands = [b for b in (low - 1, low) if 0 <= b <= 31]
-    best = None
-    for band in bands:
-        f_low, f_high = dco_frequency(band, 64, kick, vdd), dco_frequency(band, 192, kick, vdd)
-        slope = (f_high - f_low) / 128
-        if slope <= 0:
-            raise ngspice.SimError(f"band {band}: frequency does not rise with the fine code")
-        fine = 64 + (F_TARGET - f_low) / slope
-        if 8 <= fine <= 247 and (best is None or abs(fine - 128) < abs(best[1] - 128)):
-            best = (band, fine, slope)
-    if best is None:
-        raise ngspice.SimError("no band reaches the target within the fine range")
-    return best
-
-
-def record_cycles(wave, ref, found, vdd):
-    """Offset and fine code at each reference edge, for plots and comparisons."""
-    index = np.searchsorted(wave["time"], ref + T_REF / 2)
-    index = np.minimum(index, wave["time"].size - 1)
-    codes = sum((wave[f"v(fine{k})"][index] > vdd / 2).astype(int) << k for k in range(8))
-    rows = ["edge,ref_ns,offset_ps,fine"] + [f"{k},{t * 1e9:.4f},{d * 1e12:.2f},{c}"
-                                              for k, (t, d, c) in enumerate(zip(ref, found, codes))]
-    (ngspice.folder() / "loop_cycles.csv").write_text("\n".join(rows) + "\n")
+def levels(wave, vectors, times, vdd):
+    """Logic levels of the vectors at the given times, one row a time."""
+    return np.stack([loopcheck.bits(np.interp(times, wave["time"], wave[name]), vdd) for name in vectors], axis=1)
 
 
 #-------------------------------------------------------------------------------
@@ -258,84 +174,120 @@ def main():
     args = parser.parse_args()
     if args.behavioural:
         behavioural_setup()
-
     corner = ngspice.corner()
     vdd = corner.vdd
-    kick = (lambda top: "") if args.behavioural else (lambda top: kick_lines(top, vdd))
+    begin = time.time()
 
-    # codes and gains from this corner's own blocks
-    band, fine, kdco = preset_codes(kick, vdd)
-    tau, lock_lead = stage_delay(vdd)
+    # TDC thresholds, lock point, sign flip and counters' reload at this corner
+    tdc_found = model.tdc_figures(corner)
+    thresholds, lock_lead, flip = tdc_found["thresholds"], tdc_found["lock"], tdc_found["flip"]
+    tau = float(np.mean(np.diff(thresholds)))
+    reload = model.reload_figures(vdd)
+    if not reload["rule"]:
+        raise ngspice.SimError(f"the counters do not follow their div interval rule: {reload['div_cycles']}")
+    late, power_up = late_signs(vdd / 2)
+
+    # settled preset, its gain and the running state there
+    band, fine, kdco = dco.preset(corner, F_TARGET, "loop_preset")
+    state = dco.running_state(corner, band, fine, "loop_state")
     g = kdco / (F_TARGET / T_REF * tau)
-    kp = A_TARGET / g
-    kp_code = int(round(kp * 1024))
+    kp_code = int(round(A_TARGET / g * 1024))
+    kp = kp_code / 1024
     for name, value in (("preset_band", band), ("preset_fine", fine), ("kdco_mhz", kdco / 1e6),
-                        ("tau_ps", tau * 1e12), ("lock_lead_ps", lock_lead * 1e12), ("kp", kp)):
+                        ("deck_error_lsb", (state["f"] - F_TARGET) / kdco), ("tau_ps", tau * 1e12),
+                        ("lock_lead_ps", lock_lead * 1e12), ("sign_flip_ps", flip * 1e12),
+                        ("sign_late_ns", late * 1e9), ("sign_power_up_leads", power_up),
+                        ("reload_latency_ns", reload["before_next"] * 1e9),
+                        ("kp", kp), ("blocks_minutes", (time.time() - begin) / 60)):
         ngspice.emit(name, value)
-    if corner.name not in CLOSED_LOOP_CORNERS and not args.behavioural:
-        print(f"note: the closed loop is not run at {corner.name}; it runs at {', '.join(CLOSED_LOOP_CORNERS)}")
-        return
+    start = start_lines(state, "xtop.", vdd)
 
-    # preset and reference phase from short runs of the loop itself
-    # The DCO runs 1 to 2 % faster in the loop than in its own deck, so the
-    # fine code is corrected from the frequency that the loop's DCO shows at
-    # the preset. Moving the reference by dt moves the preset's load by dt
-    # too, so the divided edges move by (1 - f_reset/f_preset) dt and the
-    # offset by -f_reset/f_preset dt, where f_reset runs before the load.
-    wanted = -lock_lead + STEP
-    short = None if args.behavioural else input_stage_netlist()
-    fine_code, t_ref = int(round(fine)), T_FIRST
-    seen = []
-    for attempt in range(SHORT_RUNS):
-        words = writes(band, fine_code, kp_code, 0, N_RATIO - 12, 0)
-        edge = closing_edge(words)
-        wave = run_loop(t_ref, words, 1, kick("xtop."), f"loop_short{attempt}", netlist=short)
-        ref, found = offsets(wave, vdd)
-        dco = measure.crossings(wave["time"], wave["v(xtop.dco)"], vdd / 2)
-        load = ref[PRESET_EDGE]
-        f_reset = 1 / np.mean(np.diff(dco[(dco > load - 10e-9) & (dco < load)]))
-        f_preset = 1 / np.mean(np.diff(dco[dco > ref[edge] - 20e-9]))
-        ngspice.emit(f"short{attempt}_fine", fine_code)
-        ngspice.emit(f"short{attempt}_f_mhz", f_preset / 1e6)
-        ngspice.emit(f"short{attempt}_offset_ps", found[edge] * 1e12)
-        seen.append((fine_code, f_preset))
-        codes = sorted(dict(seen[-2:]).items())
-        step = (codes[-1][1] - codes[0][1]) / (codes[-1][0] - codes[0][0]) if len(codes) > 1 else kdco
-        error = (F_TARGET - f_preset) / step
-        if abs(error) <= 1 and abs(found[edge] - wanted) < PHASE_TOLERANCE:
-            break
+    # reference phase for a start in lock, from one run to the closing edge
+    # Moving the reference by dt moves the preset's load by dt too, so the
+    # divided edges move by (1 - f_reset/f_preset) dt and the offset by
+    # -f_reset/f_preset dt, where f_reset runs before the load.
+    words = writes(band, fine, kp_code, KI_SELECT, N_RATIO - 12, 0, PAUSE)
+    edge = closing_edge(words)
+    edges = reference_edges(T_FIRST, edge + 2)
+    wave = run_loop(edges, words, edges[-1] + 2e-9, start, vdd, "loop_phase")
+    ref, div, ring = (edges_of(wave, name, vdd) for name in ("v(ref)", "v(xtop.div)", "v(xtop.dco)"))
+    found = measure.edge_offsets(ref, div)
+    load = ref[PRESET_EDGE]
+    f_reset = 1 / np.mean(np.diff(ring[(ring > load - 10e-9) & (ring < load)]))
+    last = ring[(ring > load) & (ring <= ref[edge])]
+    if last.size <= N_RATIO:
+        raise ngspice.SimError("no whole divided cycle between the preset and the closing edge")
+    f_preset = N_RATIO / (last[-1] - last[-1 - N_RATIO])
+    ngspice.emit("preset_error_lsb", (f_preset - F_TARGET) / kdco)
+    ngspice.emit("phase_run_offset_ps", found[edge] * 1e12)
+    slope = -f_reset / f_preset
+    period = N_RATIO / f_preset
+    shifts = [(-lock_lead - found[edge] + m * period) / slope for m in range(-4, 5)]
+    t_ref = T_FIRST + min((value for value in shifts if T_FIRST + value >= 15e-9), key=abs)
 
-        # A new fine code moves the divided edge by the change of period
-        # since the load, before the reference is moved.
-        offset, f_next = found[edge], f_preset
-        if abs(error) > 1:
-            fine_code = int(round(fine_code + error))
-            if not 8 <= fine_code <= 247:
-                raise ngspice.SimError(f"the preset needs fine code {fine_code}, outside the band's range")
-            f_next = f_preset + round(error) * step
-            offset += (ref[edge] + found[edge] - load) * (f_preset / f_next - 1)
-        slope = -f_reset / f_next
-        period = N_RATIO / f_next
-        shifts = [(wanted - offset + m * period) / slope for m in range(-4, 5)]
-        t_ref += min((value for value in shifts if t_ref + value >= 15e-9), key=lambda value: abs(value))
-    ngspice.emit("f_reset_mhz", f_reset / 1e6)
-    ngspice.emit("loop_fine", fine_code)
-    words = writes(band, fine_code, kp_code, 0, N_RATIO - 12, 0)
+    # the whole run: lock, then the reference steps by STEP
+    step_edge = edge + 1 + LOCKED
+    edges = reference_edges(t_ref, step_edge + AFTER_STEP, step_edge)
+    wave = run_loop(edges, words, edges[-1] + 12e-9, start, vdd, "loop", minutes=100)
 
-    # the whole run
-    wave = run_loop(t_ref, words, SETTLE, kick("xtop."), "loop")
-    ref, found = offsets(wave, vdd)
-    ngspice.emit("start_offset_ps", found[edge] * 1e12)
-    record_cycles(wave, ref, found, vdd)
-    if abs(found[edge] - wanted) > 100e-12:
-        raise ngspice.SimError(f"the run started {found[edge] * 1e12:.0f} ps from the reference, "
-                               f"not {wanted * 1e12:.0f} ps")
-    ngspice.emit("lock_offset_ps", np.mean(found[-WINDOW:]) * 1e12)
-    ngspice.emit("phase_pp_ps", measure.peak_to_peak(found, WINDOW) * 1e12)
+    # the model from this corner's figures, started where the run closed
+    parameters = Parameters.from_dict(measured.step_parameters(
+        corner.name, band, fine, state["f"], kdco, thresholds, lock_lead, flip, reload["before_next"], 1 / T_REF))
+    judge(wave, edges, edge, step_edge, tau, lock_lead, kp, kp_code, parameters, band, fine, vdd)
+    ngspice.emit("bench_minutes", (time.time() - begin) / 60)
+
+
+def judge(wave, edges, edge, step_edge, tau, lock_lead, kp, kp_code, parameters, band, fine, vdd):
+    """Figures of the whole run, and a failure for each check that it misses."""
+    ref, div, ring = (edges_of(wave, name, vdd) for name in ("v(ref)", "v(xtop.div)", "v(xtop.dco)"))
+    if ref.size != edges.size or np.any(np.abs(ref - edges) > 1e-9):
+        raise ngspice.SimError(f"{ref.size} reference edges found for {edges.size} driven")
+    offsets = loopcheck.paired_offsets(ref[edge:], div, T_REF)
+    errors = loopcheck.readings(levels(wave, Q_VECTORS[:12], ref[edge:] + 10.5e-9, vdd),
+                                levels(wave, Q_VECTORS[12:], ref[edge:] + 10.5e-9, vdd)[:, 0])
+    weights = 1 << np.arange(8)
+    fines = levels(wave, FINE_VECTORS, ref[edge:] + T_REF / 2, vdd) @ weights
+    step = step_edge - edge
+    locked = float(np.mean(fines[1:step + 1]))
+
+    # model over the same cycles, from the run's offset at the closing edge
+    cycles = offsets.size
+    predicted = step_response(parameters, offsets[0], STEP, cycles, n=N_RATIO, step_edge=step,
+                              kp_code=kp_code, ki_select=KI_SELECT, band=band, fine=fine)[:cycles]
+
+    rows = ["edge,ref_ns,offset_ps,model_ps,e,fine"] + [
+        f"{edge + k},{ref[edge + k] * 1e9:.4f},{offsets[k] * 1e12:.2f},{predicted[k] * 1e12:.2f},{errors[k]},{fines[k]}"
+        for k in range(offsets.size)]
+    (ngspice.folder() / "loop_cycles.csv").write_text("\n".join(rows) + "\n")
+
+    # The counters' first cycles after their reset, before the loop closes,
+    # need not count N; they are printed apart and not judged.
+    count = loopcheck.count_errors(ring, div[div > ref[edge] - T_REF / 2], N_RATIO)
+    ngspice.emit("startup_count_errors", loopcheck.count_errors(ring, div[div <= ref[edge] + T_REF / 2], N_RATIO))
+    wrong, judged = loopcheck.sign_errors(errors, fines, locked, kp, step)
+    before = np.abs(errors[:step]) > loopcheck.LINE
+    after = loopcheck.lock_faults(errors[-WINDOW:], offsets[-WINDOW:], tau)
+    ngspice.emit("start_offset_ps", (offsets[0] + lock_lead) * 1e12)
+    ngspice.emit("worst_e_before_step", np.max(np.abs(errors[:step])))
+    ngspice.emit("locked_fine", locked)
+    ngspice.emit("count_errors", count)
+    ngspice.emit("sign_errors", wrong)
+    ngspice.emit("sign_judged", judged)
+    ngspice.emit("lock_offset_ps", np.mean(offsets[-WINDOW:]) * 1e12)
+    ngspice.emit("drift_ps", loopcheck.drift(offsets[-WINDOW:]) * 1e12)
+    ngspice.emit("worst_e", np.max(np.abs(errors[-WINDOW:])))
+    ngspice.emit("phase_pp_ps", measure.peak_to_peak(offsets, WINDOW) * 1e12)
+    ngspice.emit("model_error_pct", loopcheck.model_error_pct(predicted[step:], offsets[step:], STEP))
 
     last = wave["time"] >= ref[-WINDOW]
     ngspice.emit("ref_spur_dbc", measure.spur_dbc(wave["time"][last], wave["v(xtop.dco)"][last], F_TARGET, 1 / T_REF))
     ngspice.emit("power_mw", measure.average_power(wave["time"][last], -wave["i(vdd)"][last], vdd) * 1e3)
+
+    faults = [f"judged window: {fault}" for fault in after]
+    if np.any(before):
+        faults.insert(0, f"before the step, readings {list(errors[:step])} leave |e| <= {PRESET_LINE}")
+    if faults:
+        raise ngspice.SimError("; ".join(faults))
 
 
 if __name__ == "__main__":

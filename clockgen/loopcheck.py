@@ -171,3 +171,29 @@ def paired_offsets(reference, divided, period):
     if np.any(np.abs(found) >= period / 2) or np.unique(nearer).size != nearer.size:
         raise MeasureError("a reference edge has no divided edge of its own within half a period")
     return found
+
+
+#-------------------------------------------------------------------------------
+# model agreement
+#-------------------------------------------------------------------------------
+AGREEMENT_CYCLES = 40
+
+
+def model_error_pct(model, run, step, cycles=AGREEMENT_CYCLES):
+    """Largest difference of the model's offsets from the run's, in % of the step.
+
+    model and run hold the divided-edge offset (s) at the reference edges
+    from the first edge after the step on, each at least cycles long; only
+    the first cycles are compared.
+    """
+    model = np.asarray(model, dtype=float)
+    run = np.asarray(run, dtype=float)
+    if model.ndim != 1 or run.ndim != 1:
+        raise MeasureError("model and run offsets must be 1-D arrays")
+    if model.size < cycles or run.size < cycles:
+        raise MeasureError(f"{cycles} cycles after the step needed, model has {model.size} and run {run.size}")
+    if not (np.all(np.isfinite(model[:cycles])) and np.all(np.isfinite(run[:cycles]))):
+        raise MeasureError("an offset is not finite")
+    if not (np.isfinite(step) and step != 0):
+        raise MeasureError("the step must be finite and non-zero")
+    return float(np.max(np.abs(model[:cycles] - run[:cycles])) / abs(step) * 100)

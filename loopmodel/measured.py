@@ -72,3 +72,61 @@ def model_parameters(found):
     values["reload_after_edge_cycles"] = list(RELOAD_AFTER_EDGE_CYCLES)
     values.update(ASSUMED)
     return values
+
+
+#-------------------------------------------------------------------------------
+# one band, for a phase step in direct mode
+#-------------------------------------------------------------------------------
+BAND_RATIO = 1.04       # spacing of the bands that the step never visits
+
+# Noise figures that a noiseless step never reads
+SILENT = {
+    "vdco_noise_v2_hz":        0.0,
+    "vdco_flicker_corner_hz":  0.0,
+    "iref_noise_rel2_hz":      0.0,
+    "iref_flicker_corner_hz":  0.0,
+    "divider_jitter_s":        0.0,
+    "reference_floor_dbc_hz":  -200.0,
+    "ring_phase_noise_dbc_hz": -200.0,
+    "ring_flicker3_corner_hz": 0.0,
+    "kv_hz_per_v":             1.0,
+    "ki_hz_per_rel":           1.0,
+}
+
+
+def step_parameters(corner, band, fine, frequency_hz, kdco_hz, thresholds_s, lock_lead_s, sign_flip_s,
+                    reload_latency_s, fref_hz):
+    """Parameter dict of the loop model around one settled code, for step_response.
+
+    The preset band runs linearly through frequency_hz at fine with slope
+    kdco_hz, which is all that direct mode uses, since the band never
+    changes. The other bands only satisfy the model's checks: each one is the
+    preset band scaled by BAND_RATIO a band.
+    """
+    figures = {"frequency_hz": frequency_hz, "kdco_hz": kdco_hz, "lock_lead_s": lock_lead_s,
+               "sign_flip_s": sign_flip_s, "reload_latency_s": reload_latency_s, "fref_hz": fref_hz}
+    for key, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0 \
+                and key != "sign_flip_s":
+            raise ParameterError(f"{key} is not a finite positive number: {value!r}")
+    if not (isinstance(band, int) and 0 <= band < 32 and isinstance(fine, int) and 0 <= fine <= 255):
+        raise ParameterError(f"code ({band!r}, {fine!r}) is not a band and fine code")
+    low = frequency_hz - kdco_hz * fine
+    high = low + kdco_hz * 255
+    if low <= 0:
+        raise ParameterError("the band's fine-code 0 end would not be a positive frequency")
+    scale = [BAND_RATIO ** (k - band) for k in range(32)]
+    values = {
+        "corner":                   corner,
+        "fref_hz":                  float(fref_hz),
+        "band_low_hz":              [low * x for x in scale],
+        "band_high_hz":             [high * x for x in scale],
+        "kdco_hz":                  [kdco_hz * x for x in scale],
+        "tdc_thresholds_s":         [float(x) for x in thresholds_s],
+        "lock_lead_s":              float(lock_lead_s),
+        "sign_flip_s":              float(sign_flip_s),
+        "reload_latency_s":         float(reload_latency_s),
+        "reload_after_edge_cycles": list(RELOAD_AFTER_EDGE_CYCLES),
+    }
+    values.update(SILENT)
+    return values

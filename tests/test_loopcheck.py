@@ -202,3 +202,63 @@ def test_paired_offsets_sign_and_size():
 def test_paired_offsets_garbled_input_fails(divided):
     with pytest.raises(MeasureError):
         loopcheck.paired_offsets(25e-9 * np.arange(1, 6), divided, 25e-9)
+
+
+#-------------------------------------------------------------------------------
+# model agreement
+#-------------------------------------------------------------------------------
+LOCK = -224e-12
+STEP = 1e-9
+PRE = np.array([LOCK] * 4)
+RESPONSE = LOCK - STEP * np.exp(-np.arange(60) / 8.0)
+
+
+def test_model_error_of_an_equal_run_is_zero():
+    assert loopcheck.model_error_pct(RESPONSE, RESPONSE.copy(), STEP) == 0.0
+
+
+def test_model_error_known_answer():
+    run = RESPONSE.copy()
+    run[7] += 150e-12
+    assert loopcheck.model_error_pct(RESPONSE, run, STEP) == pytest.approx(15.0)
+    assert loopcheck.model_error_pct(RESPONSE, run, -STEP) == pytest.approx(15.0)
+
+
+def test_model_error_compares_only_the_first_cycles():
+    run = RESPONSE.copy()
+    run[40:] += 500e-12
+    assert loopcheck.model_error_pct(RESPONSE, run, STEP) == 0.0
+    assert loopcheck.model_error_pct(RESPONSE, run, STEP, cycles=41) == pytest.approx(50.0)
+
+
+def test_model_error_of_a_doubled_response_fails():
+    doubled = LOCK + 2 * (RESPONSE - LOCK)
+    assert loopcheck.model_error_pct(RESPONSE, doubled, STEP) == pytest.approx(100.0)
+    assert loopcheck.model_error_pct(doubled, RESPONSE, STEP) > 20
+
+
+def test_model_error_of_a_sign_flip_fails():
+    flipped = LOCK - (RESPONSE - LOCK)
+    assert loopcheck.model_error_pct(RESPONSE, flipped, STEP) == pytest.approx(200.0)
+
+
+def test_model_error_of_a_one_cycle_shift():
+    late = np.concatenate([PRE, RESPONSE])[3:]
+    assert loopcheck.model_error_pct(RESPONSE, late, STEP) == pytest.approx(100.0)
+    early = RESPONSE[1:]
+    assert loopcheck.model_error_pct(RESPONSE[:-1], early, STEP) == pytest.approx(
+        100 * (RESPONSE[1] - RESPONSE[0]) / STEP)
+    assert loopcheck.model_error_pct(RESPONSE[:-1], early, STEP) > 10
+
+
+@pytest.mark.parametrize("model, run, step", [
+    (RESPONSE[:39], RESPONSE, STEP),
+    (RESPONSE, RESPONSE[:39], STEP),
+    (RESPONSE, np.where(np.arange(60) == 3, np.nan, RESPONSE), STEP),
+    (RESPONSE.reshape(6, 10), RESPONSE, STEP),
+    (RESPONSE, RESPONSE, 0.0),
+    (RESPONSE, RESPONSE, np.nan),
+])
+def test_model_error_garbled_input_fails(model, run, step):
+    with pytest.raises(MeasureError):
+        loopcheck.model_error_pct(model, run, step)

@@ -68,3 +68,23 @@ def test_cfg_text_closing_edge_matches_its_vector():
 def test_cfg_text_refuses_a_garbled_word(words):
     with pytest.raises(ValueError):
         cfg_text(100e-9, words, T_REF)
+
+
+def test_pause_delays_the_closing_edge():
+    words = writes(16, 128, 696, 0, 3, 0, pause=6)
+    assert [addr for addr, _ in words] == [3, 4, None, 0, 1]
+    assert closing_edge(words) == 11
+    rows = cfg_text(100e-9, words, T_REF).splitlines()
+    # PRESET and GAIN take edges 0 to 3, the pause edges 4 to 9, CTRL 10 and 11
+    assert rows[7].startswith(f"{(100e-9 + 4 * T_REF - T_REF / 2) * 1e9:.4f}n 1s 0s")
+    high_ctrl = rows[9]
+    assert high_ctrl.startswith(f"{(100e-9 + 11 * T_REF - T_REF / 2) * 1e9:.4f}n 1s 1s 1s")
+    assert writes(16, 128, 696, 0, 3, 0, pause=0) == writes(16, 128, 696, 0, 3, 0)
+
+
+@pytest.mark.parametrize("pause", [-1, 4096, 2.5])
+def test_garbled_pause_fails(pause):
+    with pytest.raises(ValueError):
+        writes(16, 128, 696, 0, 3, 0, pause=pause)
+    with pytest.raises(ValueError):
+        cfg_text(100e-9, [(3, 0x1080), (None, pause), (0, 9)], T_REF)
