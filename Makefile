@@ -8,7 +8,7 @@ CROSSINGS := crossings/crossings.toml
 CORNER  ?= tt
 BENCHES := dco dac supply prescaler tdc postdiv model
 
-.PHONY: setup all tables cosim behavioural benches $(BENCHES) loop loop-behavioural crossings test signoff check clean
+.PHONY: setup all tables cosim behavioural benches $(BENCHES) loop crossings test signoff check clean
 
 all: cosim tables
 
@@ -39,9 +39,6 @@ $(BENCHES) loop: setup
 crossings: setup
 	$(MAKE) all
 	signoff run $(CROSSINGS)
-
-loop-behavioural: behavioural
-	$(PYTHON) -m benches.loop --behavioural
 
 #-------------------------------------------------------------------------------
 # tests and sign-off

@@ -1,8 +1,6 @@
 #-------------------------------------------------------------------------------
 # loop.py  Closed loop on transistors, started in lock, with a phase step
 #-------------------------------------------------------------------------------
-import argparse
-import os
 import time
 from pathlib import Path
 
@@ -61,10 +59,15 @@ TRAN_MAX        = 25e-12
 # prescaler ring with one edge in flight, as in its own bench. The mirror
 # gate is left to the operating point, which is its running value, because
 # no current flows in its filter resistor.
-def start_lines(state, top, vdd):
+# The code nodes are held at the preset for the operating point too. The
+# logic's outputs are all low until its reset acts, and the bank's first
+# switch from band 0 then kicked the mirror gate 2.2 mV up for its 5 us.
+def start_lines(state, top, vdd, band, fine):
     nodes = {f"{top}{dco.STATE[key]}": state[key] for key in dco.HELD}
     nodes[f"{top}xdco.n1"] = state["vdco"]
     nodes.update({f"{top}xdco.xpsc.g{k}": vdd if k % 2 else 0.0 for k in range(1, 6)})
+    nodes.update({f"band{k}": vdd if band >> k & 1 else 0.0 for k in range(5)})
+    nodes.update({f"fine{k}": vdd if fine >> k & 1 else 0.0 for k in range(8)})
     items = [f"v({node})={value:.9g}" for node, value in sorted(nodes.items())]
     return "\n".join(".ic " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
 
@@ -147,33 +150,9 @@ def levels(wave, vectors, times, vdd):
 
 
 #-------------------------------------------------------------------------------
-# behavioural stand-ins
-#-------------------------------------------------------------------------------
-def behavioural_setup():
-    """Run folder, typical models and the stand-in cells, as signoff would give them."""
-    folder = ROOT / "build" / "behavioural" / "loop"
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A"
-    (folder / "header.spice").write_text("\n".join([
-        f".lib {kit}/libs.tech/combined/sky130.lib.spice tt", ".temp 27", ".param vdd=1.8", ""]))
-    stand_ins = sorted((ROOT / "tb" / "behavioural").glob("*.sp"))
-    (folder / "cells.spice").write_text("\n".join(
-        [f'.include "{kit}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"']
-        + [path.read_text().replace("$ROOT", str(ROOT)) for path in stand_ins]) + "\n")
-    os.environ.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
-                      SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_CORNER="tt",
-                      SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
-
-
-#-------------------------------------------------------------------------------
 # main
 #-------------------------------------------------------------------------------
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", action="store_true", help="run on the stand-ins of tb/behavioural")
-    args = parser.parse_args()
-    if args.behavioural:
-        behavioural_setup()
     corner = ngspice.corner()
     vdd = corner.vdd
     begin = time.time()
@@ -200,7 +179,7 @@ def main():
                         ("reload_latency_ns", reload["before_next"] * 1e9),
                         ("kp", kp), ("blocks_minutes", (time.time() - begin) / 60)):
         ngspice.emit(name, value)
-    start = start_lines(state, "xtop.", vdd)
+    start = start_lines(state, "xtop.", vdd, band, fine)
 
     # reference phase for a start in lock, from one run to the closing edge
     # Moving the reference by dt moves the preset's load by dt too, so the

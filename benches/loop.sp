@@ -2,7 +2,6 @@ Tile clock generator closed loop
 *------------------------------------------------------------------------------
 * loop.sp  Whole loop on transistors with pll_ctrl in d_cosim
 *------------------------------------------------------------------------------
-.param t_ref=10n t_stop=300n
 
 * supplies
 * The logic and its bridge cells sit on vdd_logic, so power excludes them.
@@ -10,7 +9,7 @@ vdd       vdd       0 {vdd}
 vlogic    vdd_logic 0 {vdd}
 
 * reference clock
-vref_src  ref_src 0 pulse(0 {vdd} {t_ref} 50p 50p 12.45n 25n)
+* The bench adds vref_src, a PWL clock whose edges move by the phase step.
 xref_buf  ref_src 0 0 vdd_logic vdd_logic ref sky130_fd_sc_hd__buf_2
 cw_ref    ref 0 10f
 

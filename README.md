@@ -138,8 +138,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `make check`| the sizing tables, the logic build, the pytest cases and `signoff run` on every configuration in signoff/ (the command that .ci/run calls) |
 
 `make dco`, `make tdc`, `make model` and the other bench targets run one bench
-at one corner (`CORNER=ss` for another), `make loop-behavioural` closes the
-loop on the behavioural stand-ins of tb/behavioural, and `make crossings` runs
+at one corner (`CORNER=ss` for another), and `make crossings` runs
 the block benches at the four crossing corners of crossings/crossings.toml,
 outside CI. The logic bench (Icarus reset test and the closed-loop bench in
 cocotb around the model) runs as `signoff sim signoff/pll.toml logic`.
