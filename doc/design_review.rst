@@ -217,16 +217,20 @@ close on transistors at tt, with short runs at the corners and crossings.
        loop's preset taken from the dco bench's functions, with no tuning
        runs on the loop itself.
      - dco bench figure repeat_error_lsb at every corner (pending,
-       dco_repeat_error); the loop bench's preset from the dco bench's
-       functions (pending, loop_start_tuning and dco_deck_vs_loop).
+       dco_repeat_error). The loop bench takes its preset from the dco
+       bench's functions with no tuning run, and the loop's DCO lay 0.81,
+       0.03 and 0.21 LSB from 600 MHz at tt, ss and ff (signoff sim signoff/pll.toml, bench loop, tt, ss and ff, schematic); its reference
+       phase still comes from one run of the loop deck (pending,
+       loop_start_tuning and dco_deck_vs_loop).
    * - L4
      - The loop bench took 56 to 62 minutes at tt on one core, and the whole
        CI 73 to 84 minutes.
      - moderate
      - Start in lock from settled presets, a 1 ns reference step, a profiled
        and cut deck; the whole CI within 60 minutes on 8 cores.
-     - Per-bench wall times of a whole run, in the README (pending,
-       lock_corners).
+     - Per-bench wall times in the README: the loop bench started in lock
+       took 59.4, 51.0 and 72.6 minutes at tt, ss and ff (signoff sim signoff/pll.toml, bench loop, tt, ss and ff, schematic), against the
+       30 aimed at (pending, loop_bench_time).
    * - L5
      - Changing overlap_min to pick the largest overlap, or the supply step
        to pick the smallest shift, left every test passing, and the README
@@ -249,8 +253,9 @@ close on transistors at tt, with short runs at the corners and crossings.
      - The benches themselves. The dco, dac, supply and prescaler decks take
        their codes through kit cells and load dco with the next stages'
        first inverters, and the dac and dco benches print a settled vdco.
-       The loop bench's own DCO and TDC decks still drive codes from ideal
-       sources (pending, loop_start_tuning).
+       The loop bench measures its preset through the dco bench's deck and
+       its TDC figures through the tdc bench's deck, and has no decks of its
+       own with ideal code sources.
    * - L7
      - At a crossing corner with a phase step of the other sign, the edge
        offset drifted 3.9 ps a cycle past the TDC's range with e saturated,
@@ -260,8 +265,9 @@ close on transistors at tt, with short runs at the corners and crossings.
        the judged window lies inside the line (abs(e) <= 2) and the offset
        shows no trend.
      - pytest known answers of the lock check on a drifting record (clockgen
-       lock check tests); the loop bench's own check at every corner
-       (pending, lock_corners).
+       lock check tests); the loop bench's own check, met at tt, ss and ff
+       with every judged reading within abs(e) <= 1 and trends of -15.8,
+       -2.3 and -7.5 ps (signoff sim signoff/pll.toml, bench loop, tt, ss and ff, schematic).
 
 Table 4 lists the findings of the review of the revised plan, which were
 worked through with a difference equation of the plan's own loop and the
@@ -282,24 +288,26 @@ first loop's lock transient.
      - serious
      - A saturated reading is weighted twice in the proportional path only
        (Loop control, section 3), and the model copies it.
-     - Loop bench phase_pp_ps: lock_typical at tt; every corner (pending,
-       lock_corners).
+     - Loop bench phase_pp_ps over the last 20 of 75 cycles after the step:
+       18.6, 16.2 and 15.7 ps at tt, ss and ff (signoff sim signoff/pll.toml, bench loop, tt, ss and ff, schematic).
    * - P2
      - A preset from the block decks, 2 to 5% off, is 60 to 150 fine LSBs
        away, so the run never reaches lock.
      - serious
      - The disagreement removed as under L3, and the loop bench fails unless
        abs(e) <= 2 before the step.
-     - Loop bench preset_error_lsb and its check before the step (pending,
-       dco_deck_vs_loop).
+     - Loop bench preset_error_lsb (0.81, 0.03 and 0.21 at tt, ss and ff)
+       and its check before the step, met with abs(e) <= 1 (signoff sim signoff/pll.toml, bench loop, tt, ss and ff, schematic); the decks
+       differ by 1.01 LSB at ss (pending, dco_deck_vs_loop).
    * - P3
      - A ten-cycle fallback run cannot give the 40-cycle comparison, so
        model_agreement would stay pending.
      - serious
      - The transistor step run is kept at every corner, with the corners in
        parallel from the start of CI and the deck profiled and cut.
-     - Per-bench times of the whole run in the README; rows lock_corners and
-       model_agreement (pending).
+     - Per-bench times in the README (pending, loop_bench_time); rows
+       lock_corners and model_agreement met at tt, ss and ff, the model
+       within 15.5, 18.2 and 9.4% of the step (signoff sim signoff/pll.toml, bench loop, tt, ss and ff, schematic).
    * - P4
      - VTRIM was only a register, so no port carried it and a trim written
        after calibration moved the DCO by up to 5.4%.
@@ -324,4 +332,5 @@ first loop's lock transient.
      - moderate
      - The correction is judged by fine against the locked code.
      - pytest known answers of the sign measure (clockgen correction sign
-       tests); loop bench row lock_correction_sign (pending).
+       tests); loop bench row lock_correction_sign, 0 wrong of 19, 14 and 20
+       judged cycles at tt, ss and ff (signoff sim signoff/pll.toml, bench loop, tt, ss and ff, schematic).

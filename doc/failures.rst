@@ -594,3 +594,71 @@ the queue would have taken the whole CI past 120 minutes. The loop deck now
 runs with KLU and a relative tolerance of 2e-3 (note 34), and the whole loop
 bench took 35 minutes at tt, holding 55.0 ps peak to peak (signoff sim
 signoff/pll.toml, bench loop, tt, schematic).
+
+41. Mirror gate kicked by the logic's first codes
+-------------------------------------------------
+
+The loop bench, rebuilt to start in lock from the dco bench's settled preset
+and running state, found the loop's DCO at 611.0 MHz at tt, 613.0 MHz at ss
+and 607.0 MHz at ff over the last divided cycle before the loop closed, where
+the dco bench's functions had read 600.0, 599.9 and 600.2 MHz at the same
+codes, and the loop's DCO was still falling by about 0.05 MHz every 20 ns
+(signoff sim, bench loop, tt, ss and ff, schematic; preset_error_lsb of 60.8,
+87.8 and 33.5). A scratch run of the loop deck at tt that saved the mirror
+gate showed the cause. The logic's outputs are all low at the operating point,
+before its reset acts, so the operating point held band 0 and fine code 0.
+When the reset code reached the bank 2 ns later, the mirror gate stepped from
+0.8028 to 0.8050 V and stayed there, to decay with the gate filter's 5 us. The
+dco bench's deck holds its codes from the operating point on and sees no such
+step. The loop deck's solver settings on the dco bench's deck moved the DCO by
+only 0.25 MHz, and the reset band's first 55 ns with the change to the preset
+by 1.3 MHz (scratch runs of both decks, tt, schematic).
+
+The loop deck now holds the code nodes at the preset for the operating point.
+The reset code then comes and goes within the first 70 ns, the mirror gate
+returns to its operating point, and the loop's DCO ran 600.1 MHz from 100 to
+140 ns (scratch run of the loop deck, tt, schematic). Every band change in
+operation kicks the mirror gate in the same way, by up to 0.7 mV for the step
+from the reset code to the preset at tt, which the hop and search sequences
+meet as a creep of the DCO over some microseconds.
+
+42. Sign detector paired with the wrong reference edge
+------------------------------------------------------
+
+The sign detector is a phase-frequency detector whose divided-side flop is
+captured a flop delay after each reference edge, so a divided edge reads as
+leading whenever that flop is set at the capture, whichever reference edge
+the divided edge belongs to. Started with the divided-side flop set, the
+detector pairs each divided edge with the next reference edge, and a
+divided edge a few ns late then reads as leading for as long as the edges
+keep that order, which is what the ff run of note 38 met. The loop bench now
+measures both cases with the TDC bench's deck at the corner. From a detector
+cleared by a cycle without a divided edge, divided edges 0.2 to 12 ns late
+all read as lagging at tt, ss and ff (sign_late_ns = 12, the largest lateness
+tried). From the operating point, with no clearing cycle, one of four cycles
+of a divided edge 1 ns late read as leading at ss and none at tt and ff
+(sign_power_up_leads; signoff sim, bench loop, tt, ss and ff, schematic).
+The late range is therefore not a limit of the detector but of its pairing,
+which only a cycle with no divided edge, or two in one reference period,
+resets. The loop bench starts with the divided edge leading by the lock
+point, 0.17 to 0.28 ns, and its 1 ns step moves it to lead by about 1.2 ns,
+so a correct pairing reads every saturated cycle of the pull-in as leading;
+the bench's sign_errors show whether the pairing at the closing edge was
+right.
+
+43. Loop closed before the LDO recovered, mended by a pause
+-----------------------------------------------------------
+
+Note 36 left the loop closing three reference edges after the preset loaded,
+while the LDO was still recovering from the change out of the reset band. The
+register writes now take a pause of six idle reference edges between the GAIN
+and CTRL writes, so that the DCO runs 225 ns at the preset with the loop open
+before it closes. With the code nodes held at the preset for the operating
+point (note 41), the loop's DCO over the last divided cycle before the loop
+closed lay 0.81, 0.03 and 0.21 fine LSB from 600 MHz at tt, ss and ff, against
+-0.26, -1.15 and +1.37 in note 36, and every TDC reading before the step had
+|e| of 1 or less. The run lasts 75 reference cycles after the step, which the
+model's step response at the recorded model bench figures put five cycles
+past the slowest corner's settling (note 35), and the last 20 held phase_pp_ps
+of 18.6, 16.2 and 15.7 ps with no reading beyond |e| = 1 (signoff sim
+signoff/pll.toml, bench loop, tt, ss and ff, schematic, commit a136a78).

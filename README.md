@@ -59,11 +59,6 @@ settling (signoff sim signoff/pll.toml, bench model, tt, model on schematic
 block figures), 2.18 MHz, 1.14 dB and 9.9 ps at ss, and 1.89 MHz, 1.17 dB and
 9.2 ps at ff (the same bench at those corners).
 
-The loop bench, with KLU and a relative tolerance of 2e-3 in its deck, held
-55.0 ps peak to peak over the last 20 cycles after a start 1 ns from lock,
-with a reference spur of -72.0 dBc and 5.92 mW (signoff sim signoff/pll.toml,
-bench loop, tt, schematic).
-
 <!-- results: written by doc/results.py -->
 | row | limit | figure | where | run | from | status |
 |-----|-------|--------|-------|-----|------|--------|
@@ -103,9 +98,37 @@ bench loop, tt, schematic).
 | flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench flow | logic flow | not measured, pending |
 <!-- end of results -->
 
-Table 3 gives each bench's time in that run on 8 cores, as the span of its
+The loop bench now starts the whole transistor loop in lock at tt, ss and ff,
+from the dco bench's settled preset and running state, and steps the reference
+by 1 ns after four cycles in lock. Its runs (signoff sim signoff/pll.toml,
+bench loop, schematic, commit a136a78) give the figures of Table 3, each of
+which met its row at all three corners. The loop's DCO lay within 0.81 LSB of
+600 MHz at the preset before the loop closed, and every reading before the
+step and in the judged window had |e| of 1 or less.
+
+Table 3 gives the loop bench's figures at each corner.
+
+| figure | tt | ss | ff |
+|--------|----|----|----|
+| preset error (fine LSB) | 0.81 | 0.03 | 0.21 |
+| start offset from the lock point (ps) | -15.0 | -0.6 | 4.6 |
+| count_errors | 0 | 0 | 0 |
+| sign_errors (judged cycles) | 0 (19) | 0 (14) | 0 (20) |
+| phase_pp_ps, last 20 of 75 cycles after the step | 18.6 | 16.2 | 15.7 |
+| offset trend over the last 20 cycles (ps) | -15.8 | -2.3 | -7.5 |
+| model_error_pct, 40 cycles after the step | 15.5 | 18.2 | 9.4 |
+| ref_spur_dbc | -69.7 | -69.8 | -59.9 |
+| power_mw | 5.91 | 5.37 | 6.34 |
+| bench time (min) | 59.4 | 51.0 | 72.6 |
+
+The bench times exceed the 30 minutes aimed at, which stays in signoff/pending
+(loop_bench_time), and the reference phase still comes from one run of the
+loop deck (loop_start_tuning).
+
+Table 4 gives each bench's time in that run on 8 cores, as the span of its
 run folders, and for the model and loop benches the times of their runs
-after the mending (signoff sim, tt). The block benches and the model bench
+after the mending (signoff sim, tt for the model bench, tt, ss and ff at once
+for the loop bench). The block benches and the model bench
 run before the loop bench, because the locked rows are judged in order.
 
 | bench     | runs | longest run (min) | sum of runs (min) |
@@ -118,7 +141,7 @@ run before the loop bench, because the locked rows are judged in order.
 | postdiv   | 3    | 3.1 (ff)          | 9.2               |
 | logic     | 1    | 4.2               | 4.2               |
 | model     | 1    | 11.6 (tt, signoff sim) | 11.6         |
-| loop      | 1    | 35.1 (tt, signoff sim) | 35.1        |
+| loop      | 3    | 72.6 (ff, signoff sim) | 183.0       |
 
 ## Using it
 
