@@ -166,6 +166,9 @@ def main():
         raise ngspice.SimError(f"the counters do not follow their div interval rule: {reload['div_cycles']}")
     late, power_up = late_signs(vdd / 2)
 
+    # The reload raises the div edge that leads the reference by the lock lead.
+    reload_latency = reload["to_div"] + lock_lead
+
     # settled preset, its gain and the running state there
     band, fine, kdco = dco.preset(corner, F_TARGET, "loop_preset")
     state = dco.running_state(corner, band, fine, "loop_state")
@@ -176,7 +179,7 @@ def main():
                         ("deck_error_lsb", (state["f"] - F_TARGET) / kdco), ("tau_ps", tau * 1e12),
                         ("lock_lead_ps", lock_lead * 1e12), ("sign_flip_ps", flip * 1e12),
                         ("sign_late_ns", late * 1e9), ("sign_power_up_leads", power_up),
-                        ("reload_latency_ns", reload["before_next"] * 1e9),
+                        ("reload_latency_ns", reload_latency * 1e9),
                         ("kp", kp), ("blocks_minutes", (time.time() - begin) / 60)):
         ngspice.emit(name, value)
     start = start_lines(state, "xtop.", vdd, band, fine)
@@ -211,7 +214,7 @@ def main():
 
     # the model from this corner's figures, started where the run closed
     parameters = Parameters.from_dict(measured.step_parameters(
-        corner.name, band, fine, state["f"], kdco, thresholds, lock_lead, flip, reload["before_next"], 1 / T_REF))
+        corner.name, band, fine, state["f"], kdco, thresholds, lock_lead, flip, reload_latency, 1 / T_REF))
     judge(wave, edges, edge, step_edge, tau, lock_lead, kp, kp_code, parameters, band, fine, vdd)
     ngspice.emit("bench_minutes", (time.time() - begin) / 60)
 

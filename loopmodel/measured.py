@@ -124,7 +124,6 @@ def step_parameters(corner, band, fine, frequency_hz, kdco_hz, thresholds_s, loc
         "lock_lead_s":              float(lock_lead_s),
         "sign_flip_s":              float(sign_flip_s),
         "reload_latency_s":         float(reload_latency_s),
-        "reload_after_edge_cycles": list(RELOAD_AFTER_EDGE_CYCLES),
     }
     values.update(SILENT)
     return values

@@ -223,7 +223,7 @@ from loopmodel.parameters import Parameters, dco_frequency, dco_slope
 
 THRESHOLDS = list(25e-12 * np.arange(12) + 80e-12)
 STEP_FIGURES = dict(corner="tt", band=18, fine=160, frequency_hz=600.1e6, kdco_hz=0.21e6, thresholds_s=THRESHOLDS,
-                    lock_lead_s=218e-12, sign_flip_s=190e-12, reload_latency_s=15.8e-9, fref_hz=40e6)
+                    lock_lead_s=218e-12, sign_flip_s=190e-12, reload_latency_s=0.63e-9, fref_hz=40e6)
 
 
 def test_step_parameters_run_through_the_settled_code():
@@ -232,7 +232,7 @@ def test_step_parameters_run_through_the_settled_code():
     assert dco_frequency(p, 18, 161) - dco_frequency(p, 18, 160) == pytest.approx(0.21e6)
     assert dco_slope(p, 18, 30) == pytest.approx(0.21e6)
     assert p.tau_s == pytest.approx(25e-12)
-    assert p.lock_lead_s == 218e-12 and p.reload_latency_s == 15.8e-9
+    assert p.lock_lead_s == 218e-12 and p.reload_latency_s == 0.63e-9
 
 
 @pytest.mark.parametrize("key, value", [("frequency_hz", float("nan")), ("kdco_hz", 0.0), ("band", 32),
