@@ -14,8 +14,14 @@ BITS = 8
 TARGET = 600e6
 SEARCH = range(6, 31, 2)        # every other band at mid code, the rest interpolated
 SEARCH_SETTLE = 3e-9
-SEARCH_WINDOW = 12e-9
+LEAST_PERIODS = 3               # in each code window
 F_SEARCH = 1.3e9                # fastest searched band at the fast corner
+F_SLOWEST = 250e6               # slowest searched band at the slow corner
+
+# Band 6 runs at 306 to 332 MHz at ss 125 C over mismatch, so a 12 ns window
+# held only three edges at some phases. The window now holds LEAST_PERIODS
+# periods at any phase down to F_SLOWEST, about 20% below that band.
+SEARCH_WINDOW = (LEAST_PERIODS + 1) / F_SLOWEST
 
 # A binary DAC's step across bit k is the same wherever the bits below k all
 # flip, so each carry is measured at the code of that kind nearest mid-scale.
@@ -46,6 +52,17 @@ def steps_and_lsb(values):
     return steps, weights.sum() / (2 ** BITS - 1)
 
 
+def frequencies(name, codes, corner, fastest, window, settling, cycle=1, warm=dco.WARM):
+    """DCO frequency of every code segment over whole cycles, with the waves."""
+    wave, starts, stop = dco.sweep(name, codes, corner, fastest, window, settling, DECK, warm)
+    t, v = wave["time"], wave["v(dco)"]
+    found = []
+    for begin, end in settle.segments(starts, stop, settling, warm):
+        inside = (t >= begin) & (t <= end)
+        found.append(measure.cycle_frequency(t[inside], v[inside], corner.vdd / 2, cycle, LEAST_PERIODS))
+    return np.array(found), wave
+
+
 def settled_vdco(wave, codes):
     """vdco furthest from nominal among the segments after the start-up recovery."""
     starts, stop = dco.schedule(codes, WINDOW, SETTLE, WARM)
@@ -58,8 +75,7 @@ def main():
 
     # band nearest 600 MHz at mid code
     search = [(band, dco.FINE_MID) for band in SEARCH]
-    found, _ = dco.frequencies("dac_search", search, corner, F_SEARCH, SEARCH_WINDOW, SEARCH_SETTLE,
-                               circuit=DECK)
+    found, _ = frequencies("dac_search", search, corner, F_SEARCH, SEARCH_WINDOW, SEARCH_SETTLE)
     if found[0] > TARGET or found[-1] < TARGET:
         raise measure.MeasureError(f"bands {SEARCH[0]} to {SEARCH[-1]} span {found[0] / 1e6:.0f} "
                                    f"to {found[-1] / 1e6:.0f} MHz, not 600")
@@ -71,8 +87,7 @@ def main():
     # carries near mid-scale, the last one twice
     codes = [(band, code) for k in ORDER for code in (CARRIES[k][0], CARRIES[k][1], CARRIES[k][0])]
     fastest = OVERSAMPLE * 1.1 * middle[nearest]
-    found, wave = dco.frequencies("dac_carries", codes, corner, fastest, WINDOW, SETTLE, circuit=DECK,
-                                  cycle=dco.CYCLE, warm=WARM)
+    found, wave = frequencies("dac_carries", codes, corner, fastest, WINDOW, SETTLE, dco.CYCLE, WARM)
     vdco = settled_vdco(wave, codes)
     found = found.reshape(len(ORDER), 3)
     rises = found[:, 1] - 0.5 * (found[:, 0] + found[:, 2])

@@ -107,13 +107,18 @@ def frequency(t, v, level, cycle=1):
     return periods / (edges[periods] - edges[0])
 
 
-def frequencies(name, codes, corner, fastest, window, settle=SETTLE, circuit=DECK, cycle=1, warm=WARM):
-    """Run one sweep and return the DCO frequency of every segment, with the waves."""
+def sweep(name, codes, corner, fastest, window, settle=SETTLE, circuit=DECK, warm=WARM):
+    """Run one sweep and return its waves, the segment starts and the stop time."""
     text, starts, stop = deck(codes, corner.vdd, f"{name}.txt", fastest, window, settle, circuit, warm)
     log, values = ngspice.run(text, name, title=circuit.read_text().split("\n", 1)[0])
     if "vn_running" not in values:
         raise ngspice.SimError(f"{name}: the running vn was not measured")
-    wave = ngspice.vectors(ngspice.folder() / f"{name}.txt")
+    return ngspice.vectors(ngspice.folder() / f"{name}.txt"), starts, stop
+
+
+def frequencies(name, codes, corner, fastest, window, settle=SETTLE, circuit=DECK, cycle=1, warm=WARM):
+    """Run one sweep and return the DCO frequency of every segment, with the waves."""
+    wave, starts, stop = sweep(name, codes, corner, fastest, window, settle, circuit, warm)
     t = wave["time"]
     ends = np.append(starts[1:], stop)
     found = []

@@ -47,6 +47,35 @@ def frequency(t, v, level, skip=0, least=3):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+GAP = 1.5                       # longest gap between edges, in median periods
+
+
+def cycle_frequency(t, v, level, cycle=1, least=3):
+    """Mean frequency over whole cycles of cycle periods in a window, least periods at least.
+
+    The window is the trace from its first to its last sample. A ring that
+    stops, starts late or drops an edge inside it leaves a gap of well over
+    one period, so any gap between rising edges, or from either end of the
+    window to the nearest edge, longer than GAP median periods is refused
+    rather than averaged.
+    """
+    t, v = _trace(t, v)
+    if cycle < 1 or least < 1:
+        raise MeasureError(f"cycle {cycle} and least {least} must be 1 or more")
+    edges = crossings(t, v, level)
+    periods = (edges.size - 1) // cycle * cycle
+    needed = -(-least // cycle) * cycle
+    if periods < needed:
+        raise MeasureError(f"{edges.size} rising edges in {t[-1] - t[0]:.3e} s, {needed + 1} needed "
+                           f"for {cycle}-period cycles")
+    typical = np.median(np.diff(edges))
+    gaps = np.concatenate([[edges[0] - t[0]], np.diff(edges), [t[-1] - edges[-1]]])
+    if gaps.max() > GAP * typical:
+        raise MeasureError(f"a gap of {gaps.max():.3e} s between edges {typical:.3e} s apart: "
+                           "an edge is missing or the ring stopped")
+    return periods / (edges[periods] - edges[0])
+
+
 def edge_offsets(reference, divided):
     """For each reference edge, the nearest divided edge time minus the reference edge.
 

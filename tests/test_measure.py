@@ -33,6 +33,14 @@ def clock(period, width, edge, cycles, delay=1e-9, seed=1):
     return t, np.interp(t, corners.ravel(), levels), starts
 
 
+def pulse_train(rises, width, edge, stop, step=20e-12):
+    """Trapezoid pulses from 0 to VDD that rise at the given times, sampled every step."""
+    rises = np.asarray(rises, dtype=float)
+    corners = np.stack([rises, rises + edge, rises + edge + width, rises + 2 * edge + width], axis=1)
+    t = np.arange(0.0, stop + step / 2, step)
+    return t, np.interp(t, corners.ravel(), np.tile([0.0, VDD, VDD, 0.0], rises.size))
+
+
 def sine_trace(frequency, cycles, points=64, phase=0.0):
     t = np.arange(int(cycles * points) + 1) / (frequency * points)
     return t, np.sin(2 * np.pi * frequency * t + phase)
@@ -108,6 +116,72 @@ def test_frequency_needs_enough_edges():
 
 
 #-------------------------------------------------------------------------------
+# frequency over whole cycles in a window
+#-------------------------------------------------------------------------------
+def test_cycle_frequency_of_square_wave():
+    period = 1 / 612.5e6
+    t, v, _ = clock(period=period, width=0.5 * period - 0.1e-9, edge=0.1e-9, cycles=9, delay=0.3e-9)
+    assert measure.cycle_frequency(t, v, VDD / 2) == pytest.approx(612.5e6, rel=1e-9)
+    assert measure.cycle_frequency(t, v, VDD / 2, cycle=4) == pytest.approx(612.5e6, rel=1e-9)
+
+
+def test_cycle_frequency_counts_rising_edges_only():
+    t, v, _ = clock(period=2e-9, width=0.3e-9, edge=0.1e-9, cycles=8, delay=0.5e-9)
+    assert measure.cycle_frequency(t, v, VDD / 2) == pytest.approx(500e6, rel=1e-9)
+
+
+def test_cycle_frequency_averages_whole_cycles():
+    # periods 1.6, 1.7, 1.6, 1.8 ns repeat, as a prescaler's states load the ring
+    pattern = np.array([1.6e-9, 1.7e-9, 1.6e-9, 1.8e-9])
+    rises = 0.4e-9 + np.concatenate([[0.0], np.cumsum(np.tile(pattern, 3))[:10]])
+    t, v = pulse_train(rises, 0.6e-9, 0.1e-9, rises[-1] + 1.0e-9)
+    assert measure.cycle_frequency(t, v, VDD / 2, cycle=4) == pytest.approx(4 / pattern.sum(), rel=1e-9)
+    assert measure.cycle_frequency(t, v, VDD / 2, cycle=1) == pytest.approx(10 / (rises[-1] - rises[0]),
+                                                                            rel=1e-9)
+
+
+def test_cycle_frequency_of_a_slow_window():
+    # three periods at 306 MHz in a 12 ns window: four edges at this phase, three at others
+    period = 1 / 306e6
+    rises = 0.2e-9 + period * np.arange(4)
+    t, v = pulse_train(rises, 0.5 * period, 0.1e-9, 12e-9)
+    assert measure.cycle_frequency(t, v, VDD / 2) == pytest.approx(306e6, rel=1e-9)
+    rises = 3.0e-9 + period * np.arange(4)
+    t, v = pulse_train(rises[rises < 12e-9], 0.5 * period, 0.1e-9, 12e-9)
+    with pytest.raises(MeasureError, match="3 rising edges"):
+        measure.cycle_frequency(t, v, VDD / 2)
+
+
+@pytest.mark.parametrize("dropped", [1, 4, 7, 9], ids=["second", "fifth", "eighth", "last"])
+def test_cycle_frequency_refuses_a_missing_edge(dropped):
+    rises = 0.5e-9 + 1.6e-9 * np.arange(10)
+    t, v = pulse_train(np.delete(rises, dropped), 0.7e-9, 0.1e-9, 16.5e-9)
+    with pytest.raises(MeasureError, match="missing"):
+        measure.cycle_frequency(t, v, VDD / 2)
+
+
+def test_cycle_frequency_refuses_a_ring_that_stops():
+    rises = 0.5e-9 + 1.6e-9 * np.arange(6)
+    t, v = pulse_train(rises, 0.7e-9, 0.1e-9, 16.5e-9)
+    with pytest.raises(MeasureError, match="stopped"):
+        measure.cycle_frequency(t, v, VDD / 2)
+
+
+def test_cycle_frequency_needs_whole_cycles():
+    rises = 0.3e-9 + 1.6e-9 * np.arange(4)
+    t, v = pulse_train(rises, 0.7e-9, 0.1e-9, 6.5e-9)
+    assert measure.cycle_frequency(t, v, VDD / 2) == pytest.approx(625e6, rel=1e-9)
+    with pytest.raises(MeasureError, match="5 needed"):
+        measure.cycle_frequency(t, v, VDD / 2, cycle=4)
+    with pytest.raises(MeasureError, match="5 needed"):
+        measure.cycle_frequency(t, v, VDD / 2, least=4)
+    with pytest.raises(MeasureError):
+        measure.cycle_frequency(t, np.zeros_like(v), VDD / 2)
+    with pytest.raises(MeasureError):
+        measure.cycle_frequency(t, v, VDD / 2, cycle=0)
+
+
+#-------------------------------------------------------------------------------
 # garbled traces
 #-------------------------------------------------------------------------------
 def garbled_traces():
@@ -135,6 +209,8 @@ def test_garbled_trace_fails(case):
         measure.crossings(t, v, 0.0)
     with pytest.raises(MeasureError):
         measure.frequency(t, v, 0.0)
+    with pytest.raises(MeasureError):
+        measure.cycle_frequency(t, v, 0.0)
     with pytest.raises(MeasureError):
         measure.average_power(t, v, VDD)
     with pytest.raises(MeasureError):
