@@ -18,7 +18,7 @@ LEAST_PERIODS = 3               # in each code window
 F_SEARCH = 1.3e9                # fastest searched band at the fast corner
 F_SLOWEST = 250e6               # slowest searched band at the slow corner
 
-# Band 6 runs at 306 to 332 MHz at ss 125 C over mismatch, so a 12 ns window
+# Band 6 runs at 306 to 334 MHz at ss 125 C over mismatch, so a 12 ns window
 # held only three edges at some phases. The window now holds LEAST_PERIODS
 # periods at any phase down to F_SLOWEST, about 20% below that band.
 SEARCH_WINDOW = (LEAST_PERIODS + 1) / F_SLOWEST
