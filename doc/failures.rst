@@ -594,3 +594,18 @@ the queue would have taken the whole CI past 120 minutes. The loop deck now
 runs with KLU and a relative tolerance of 2e-3 (note 34), and the whole loop
 bench took 35 minutes at tt, holding 55.0 ps peak to peak (signoff sim
 signoff/pll.toml, bench loop, tt, schematic).
+
+41. Dac bench search window too short at ss
+-------------------------------------------
+
+In the whole run of .ci/run on commit 36ba945, ss sample 4 of the dac bench
+gave no figures, so row dco_supply_mismatch had nine values at ss. The bench
+first reads the DCO at every other band from 6 to 30 at mid code, each over a
+12 ns window, and needs four rising edges in each. The ring ran normally, but
+band 6 ran at 306 MHz in that sample, so the window held 3.7 periods and, at
+that sample's phase, only three edges. The search window is now 16 ns, which
+holds three periods at any phase down to 250 MHz, and each code window is
+read over whole periods by a reader that also refuses a window with a missing
+edge or a stopped ring, where the old one would have averaged over the gap.
+Over ten samples at ss band 6 ran at 306 to 334 MHz, and sample 4 gave vdco
+1.494 V (signoff sim signoff/pll.toml, bench dac, ss, 10 samples, schematic).
