@@ -17,6 +17,7 @@ SEARCH_SETTLE = 3e-9
 LEAST_PERIODS = 3               # in each code window
 F_SEARCH = 1.3e9                # fastest searched band at the fast corner
 F_SLOWEST = 250e6               # slowest searched band at the slow corner
+AGREEMENT = 0.1                 # carries run against the search's estimate of its band
 
 # Band 6 runs at 306 to 334 MHz at ss 125 C over mismatch, so a 12 ns window
 # held only three edges at some phases. The window now holds LEAST_PERIODS
@@ -63,6 +64,20 @@ def frequencies(name, codes, corner, fastest, window, settling, cycle=1, warm=dc
     return np.array(found), wave
 
 
+def check_band(band, estimate, ran):
+    """Refuse a carries run far from the search's estimate of its band.
+
+    The two runs each solve their own operating point, and one that lands
+    off the regulated state sends the carries to the wrong band.
+    """
+    estimate, ran = float(estimate), float(ran)
+    if not (np.isfinite(estimate) and np.isfinite(ran)) or estimate <= 0 or ran <= 0:
+        raise measure.MeasureError(f"band {band}: frequencies {estimate:g} and {ran:g} Hz")
+    if abs(ran / estimate - 1) > AGREEMENT:
+        raise measure.MeasureError(f"band {band} ran at {ran / 1e6:.1f} MHz in the carries run against "
+                                   f"{estimate / 1e6:.1f} MHz in the search")
+
+
 def settled_vdco(wave, codes):
     """vdco furthest from nominal among the segments after the start-up recovery."""
     starts, stop = dco.schedule(codes, WINDOW, SETTLE, WARM)
@@ -88,8 +103,9 @@ def main():
     codes = [(band, code) for k in ORDER for code in (CARRIES[k][0], CARRIES[k][1], CARRIES[k][0])]
     fastest = OVERSAMPLE * 1.1 * middle[nearest]
     found, wave = frequencies("dac_carries", codes, corner, fastest, WINDOW, SETTLE, dco.CYCLE, WARM)
-    vdco = settled_vdco(wave, codes)
     found = found.reshape(len(ORDER), 3)
+    check_band(band, middle[nearest], found[-1, 1])
+    vdco = settled_vdco(wave, codes)
     rises = found[:, 1] - 0.5 * (found[:, 0] + found[:, 2])
     step = dict(zip(ORDER, rises))
 

@@ -93,3 +93,24 @@ def test_search_window_refuses_a_band_at_half_the_slowest(monkeypatch):
     monkeypatch.setattr(dco, "sweep", fake_sweep([0.5 * dac.F_SLOWEST, dac.F_SLOWEST], 0.5))
     with pytest.raises(MeasureError, match="rising edges"):
         dac.frequencies("dac_search", codes, CORNER, dac.F_SEARCH, dac.SEARCH_WINDOW, dac.SEARCH_SETTLE)
+
+
+#-------------------------------------------------------------------------------
+# search against carries
+#-------------------------------------------------------------------------------
+@pytest.mark.parametrize("estimate, ran", [(594.3e6, 600.1e6), (604.2e6, 591.0e6), (600e6, 654e6), (600e6, 546e6)])
+def test_carries_near_the_search_estimate_pass(estimate, ran):
+    dac.check_band(9, estimate, ran)
+
+
+@pytest.mark.parametrize("estimate, ran", [(594.3e6, 836.9e6), (836.9e6, 594.3e6), (600e6, 1200e6), (600e6, 300e6),
+                                           (600e6, 661e6), (600e6, 539e6)])
+def test_carries_off_the_search_estimate_fail(estimate, ran):
+    with pytest.raises(MeasureError, match="carries run"):
+        dac.check_band(9, estimate, ran)
+
+
+@pytest.mark.parametrize("estimate, ran", [(np.nan, 600e6), (600e6, np.inf), (0.0, 600e6), (600e6, -600e6)])
+def test_garbled_band_frequencies_fail(estimate, ran):
+    with pytest.raises(MeasureError):
+        dac.check_band(9, estimate, ran)
