@@ -609,3 +609,25 @@ read over whole periods by a reader that also refuses a window with a missing
 edge or a stopped ring, where the old one would have averaged over the gap.
 Over ten samples at ss band 6 ran at 306 to 334 MHz, and sample 4 gave vdco
 1.494 V (signoff sim signoff/pll.toml, bench dac, ss, 10 samples, schematic).
+
+42. Band search from an unsettled operating point
+-------------------------------------------------
+
+At ff sample 7 the dac bench chose band 20, and its carries ran at 837 MHz
+instead of near 600 MHz (signoff sim signoff/pll.toml, bench dac, ff, 10
+samples, schematic, commit f79c4c8). The search deck solves its operating
+point twice, the second time with vn held at its running level. In that
+sample gmin and source stepping failed on the second solve, and ngspice's
+transient operating point ended with vref at 1.127 V and vdco at 1.09 V,
+against 1.190 V and 1.48 V after the first. The search then read every band
+about 30% slow. The same deck run on for 3 us (scratch run, same sample and
+start-up file) showed vref and vdco still climbing, to 1.136 V and 1.148 V,
+so the point looks like one short of equilibrium that the bias leaves
+slowly rather than a second stable state; a run long enough to see it reach
+1.19 V was not made. The carries deck of the same sample solved normally and
+settled vdco at 1.488 V. The bench now refuses a carries run whose mid code
+lies more than 10% from the search's estimate for its band, against at most
+1.3% in the other runs at tt, ss and ff. The search does not yet start from
+the running state as the dco bench does. ff sample 9, which found no
+operating point with the earlier ring (note 27), now converges and settles
+vdco at 1.494 V.
