@@ -64,6 +64,17 @@ The loop bench, with KLU and a relative tolerance of 2e-3 in its deck, held
 with a reference spur of -72.0 dBc and 5.92 mW (signoff sim signoff/pll.toml,
 bench loop, tt, schematic).
 
+The project's own row dco_supply_mismatch holds the dac bench's settled vdco
+within 1.45 to 1.55 V over ten mismatch samples at tt, ss and ff. After the
+bench's band search window was lengthened, it read 1.4945 to 1.5115 V at tt,
+1.4944 to 1.5158 V at ss and 1.4840 to 1.5029 V at ff (signoff sim
+signoff/pll.toml, bench dac, 10 samples at each corner, schematic). The row
+stays pending, because at ff sample 7 the band search started from an
+unsettled operating point, and the bench now refuses that sample. Over the
+same samples fine_dac_mismatch, which the configuration judges at tt alone,
+read 0.09 to 0.68 LSB at tt, 0.17 to 0.76 LSB at ss and 0.22 to 1.02 LSB at
+ff.
+
 <!-- results: written by doc/results.py -->
 | row | limit | figure | where | run | from | status |
 |-----|-------|--------|-------|-----|------|--------|
