@@ -627,7 +627,9 @@ slowly rather than a second stable state; a run long enough to see it reach
 1.19 V was not made. The carries deck of the same sample solved normally and
 settled vdco at 1.488 V. The bench now refuses a carries run whose mid code
 lies more than 10% from the search's estimate for its band, against at most
-1.3% in the other runs at tt, ss and ff. The search does not yet start from
-the running state as the dco bench does. ff sample 9, which found no
+1.3% in the other runs at tt, ss and ff, and a scratch run of the bench on
+this sample (commit ecc5ffd) now stops with band 20 at 836.9 MHz against
+594.2 MHz. The search does not yet start from the running state as the dco
+bench does. ff sample 9, which found no
 operating point with the earlier ring (note 27), now converges and settles
 vdco at 1.494 V.
