@@ -757,3 +757,42 @@ model's step response at the recorded model bench figures put five cycles
 past the slowest corner's settling (note 35), and the last 20 held phase_pp_ps
 of 18.6, 16.2 and 15.7 ps with no reading beyond |e| = 1 (signoff sim
 signoff/pll.toml, bench loop, tt, ss and ff, schematic, commit a136a78).
+
+48. Dac bench search window too short at ss
+-------------------------------------------
+
+In the whole run of .ci/run on commit 36ba945, ss sample 4 of the dac bench
+gave no figures, so row dco_supply_mismatch had nine values at ss. The bench
+first reads the DCO at every other band from 6 to 30 at mid code, each over a
+12 ns window, and needs four rising edges in each. The ring ran normally, but
+band 6 ran at 306 MHz in that sample, so the window held 3.7 periods and, at
+that sample's phase, only three edges. The search window is now 16 ns, which
+holds three periods at any phase down to 250 MHz, and each code window is
+read over whole periods by a reader that also refuses a window with a missing
+edge or a stopped ring, where the old one would have averaged over the gap.
+Over ten samples at ss band 6 ran at 306 to 334 MHz, and sample 4 gave vdco
+1.494 V (signoff sim signoff/pll.toml, bench dac, ss, 10 samples, schematic).
+
+49. Band search from an unsettled operating point
+-------------------------------------------------
+
+At ff sample 7 the dac bench chose band 20, and its carries ran at 837 MHz
+instead of near 600 MHz (signoff sim signoff/pll.toml, bench dac, ff, 10
+samples, schematic, commit f79c4c8). The search deck solves its operating
+point twice, the second time with vn held at its running level. In that
+sample gmin and source stepping failed on the second solve, and ngspice's
+transient operating point ended with vref at 1.127 V and vdco at 1.09 V,
+against 1.190 V and 1.48 V after the first. The search then read every band
+about 30% slow. The same deck run on for 3 us (scratch run, same sample and
+start-up file) showed vref and vdco still climbing, to 1.136 V and 1.148 V,
+so the point looks like one short of equilibrium that the bias leaves
+slowly rather than a second stable state; a run long enough to see it reach
+1.19 V was not made. The carries deck of the same sample solved normally and
+settled vdco at 1.488 V. The bench now refuses a carries run whose mid code
+lies more than 10% from the search's estimate for its band, against at most
+1.3% in the other runs at tt, ss and ff, and a scratch run of the bench on
+this sample (commit ecc5ffd) now stops with band 20 at 836.9 MHz against
+594.2 MHz. The search does not yet start from the running state as the dco
+bench does. ff sample 9, which found no
+operating point with the earlier ring (note 27), now converges and settles
+vdco at 1.494 V.
