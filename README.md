@@ -228,9 +228,10 @@ there except the DCO supply at ff, 125 °C and 1.71 V, where vdco sits at
 ss and 125 °C the prescaler's lower limit is 9.76 times its leakage equation,
 whose row is judged at ff and 125 °C alone.
 
-The closed transistor loop runs at tt alone and still sets its start from
-short runs of the loop itself. A bench version started in lock, with the
-checks of clockgen/loopcheck.py, did not yet lock in its first runs at ss and
-ff. The logic's flow, the drawn DCO core, the planted faults and the datasheet
-are not built yet. Everything not met or not built stands in signoff/pending
-with its reason.
+The whole transistor loop starts in lock at tt, ss and ff from the dco
+bench's settled preset and running state, takes a 1 ns reference step and
+meets every loop row at the three corners (Table 3). Its reference phase still
+comes from one short run of the loop deck, and each corner takes 51 to 73
+minutes, over the 30 aimed at. The logic's flow, the drawn DCO core, the
+planted faults and the datasheet are not built yet. Everything not met or not
+built stands in signoff/pending with its reason.
