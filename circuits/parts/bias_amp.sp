@@ -4,19 +4,23 @@
 .subckt bias_amp vdd vss inp inn out pbias
 
 * input pair, 19 uA a side at tt
-* The inputs sit on VBE (0.52 V at ss, 0.81 V at ff). Each 1 mV of offset
-* moves vref by 0.65 %, so the pair is large: 0.49 mV rms between the two
-* at 1,000 um2 each (pfet_01v8_lvt, 10.9 mV um). The pair sits in a well of
-* its own on the tail, because a well on vdd couples a supply step straight
-* onto the branches through 8 pF of gate.
+* The inputs sit on VBE, 0.52 V at 125 C and 0.82 V at -40 C. Each 1 mV of
+* offset moves vref by 0.65 %, so the pair is large: 0.49 mV rms between
+* the two at 1,000 um2 each (pfet_01v8_lvt, 10.9 mV um). The pair sits in a
+* well of its own on the tail, because a well on vdd couples a supply step
+* straight onto the branches through 8 pF of gate.
 xmp1  load inp tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xmp2  out  inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * mirror load
-* Its gm equals the pair's, and its 800 um2 keep its share of the offset
-* near 0.17 mV (nfet_01v8, 3.36 mV um). out rests 0.3 V below the diode.
-xmn1  load load vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmn2  out  load vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* W/L 6 holds the diode at 0.64 to 0.71 V, so the input on its side keeps
+* 0.46 V from source to drain at ff 125 C, against 0.34 V of saturation
+* voltage. A diode near 0.8 V put that device in triode there and pulled
+* vref 86 mV low. The mirror's gm is 1.6 to 1.8 times the pair's, and its
+* 2,400 um2 keep its share of the offset near 0.17 mV (nfet_01v8,
+* 3.36 mV um).
+xmn1  load load vss vss sky130_fd_pr__nfet_01v8 w=120 l=20 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xmn2  out  load vss vss sky130_fd_pr__nfet_01v8 w=120 l=20 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
 * tail
 * An lvt device on vbp: it carries about 38 uA at tt in triode, with 0.27 V
