@@ -13,14 +13,15 @@ xmp1  load inp tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=14.5 as
 xmp2  out  inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * mirror load
-* W/L 6 holds the diode at 0.64 to 0.71 V, so the input on its side keeps
-* 0.46 V from source to drain at ff 125 C, against 0.34 V of saturation
+* W/L 5 holds the diode at 0.66 to 0.73 V, so the input on its side keeps
+* 0.44 V from source to drain at ff 125 C, against 0.34 V of saturation
 * voltage. A diode near 0.8 V put that device in triode there and pulled
-* vref 86 mV low. The mirror's gm is 1.6 to 1.8 times the pair's, and its
-* 2,400 um2 keep its share of the offset near 0.17 mV (nfet_01v8,
-* 3.36 mV um).
-xmn1  load load vss vss sky130_fd_pr__nfet_01v8 w=120 l=20 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
-xmn2  out  load vss vss sky130_fd_pr__nfet_01v8 w=120 l=20 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+* vref 86 mV low. The mirror's gm is 1.5 to 1.7 times the pair's, and its
+* 2,000 um2 keep its share of the offset near 0.17 mV (nfet_01v8,
+* 3.36 mV um). At W 120 the supply bench's operating point at ff, -40 C and
+* 1.89 V failed to converge, so the width is 100.
+xmn1  load load vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xmn2  out  load vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * tail
 * An lvt device on vbp: it carries about 38 uA at tt in triode, with 0.27 V
