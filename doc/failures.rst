@@ -610,5 +610,25 @@ the supply bench's deck, ff, schematic). The fall of vref starts near 80 °C,
 grows fast above 95 °C, and is smaller with high resistors at 1.89 V (vdco
 1.462 V at 125 °C) and absent at ss. A mirror four times wider, which brings
 its diode to 0.62 V, held vdco within 1.475 to 1.514 V from -40 to 125 °C at
-ff and ss in the same scratch sweeps. The bias cell is not changed yet, and
-the case is listed as pending.
+ff and ss in the same scratch sweeps.
+
+The mirror now runs at W 100 um and L 20 um, a W/L of 5 against 2. Its diode
+sits at 0.66 to 0.73 V, which leaves the input device 0.44 V from source to
+drain at ff and 125 °C, 0.11 V above its saturation voltage. With 2,000 um2 and
+a gm 1.5 to 1.7 times the pair's, its share of the offset stays near the
+former 0.17 mV. In scratch operating points of the supply bench's deck at
+the process, resistor and supply settings of tt and the four crossing corners,
+each at -40 and 125 °C and all but ss_rc_low at 27 °C, vdco then lay between
+1.476 and 1.544 V, against 1.383 to 1.511 V before (schematic, no mismatch).
+The dco bench read vdco at 1.488 V at ff_hot_low (signoff sim
+crossings/crossings.toml, bench dco, schematic, commit 30cde69).
+
+A width of 120 um was tried first. It held the dco rows at ff_hot_low and
+ss_cold (vdco 1.4925 and 1.4846 V, signoff sim crossings/crossings.toml,
+bench dco, schematic, commit 0deab5d), but the supply bench found no operating
+point at ff_rc_high for band 20. Gmin and source stepping failed, and
+ngspice's transient operating point settled with the ring stopped and vdco at
+1.03 V, so supply_step gave no value there. The same deck converged at widths
+of 80, 100, 140 and 160 um (scratch runs with signoff's start-up file). The
+operating point of these decks is thus fragile, and a bench that loses it
+reports a missing value, not a wrong one.
