@@ -221,10 +221,12 @@ entries' trimmed gains. Every case of the logic bench now passes, with |e| at
 most 1 after each hop (signoff sim signoff/pll.toml logic, model and RTL;
 Design failures, sections 41, 42 and 44).
 
-Every block bench has run once at the four crossing corners. All rows are met
-there except the DCO supply at ff, 125 °C and 1.71 V, where vdco sits at
-1.383 V because the bandgap amplifier's input pair runs out of headroom
-(signoff sim crossings/crossings.toml, bench dco, ff_hot_low, schematic). At
+Every block bench has run once at the four crossing corners. All rows were
+met there except the DCO supply at ff, 125 °C and 1.71 V, where vdco sat at
+1.383 V because the bandgap amplifier's input pair ran out of headroom. With
+the amplifier's mirror widened, the dco bench reads 1.488 V there (signoff sim
+crossings/crossings.toml, bench dco, ff_hot_low, schematic, commit 30cde69),
+and the other benches at the crossings have not run again on it. At
 ss and 125 °C the prescaler's lower limit is 9.76 times its leakage equation,
 whose row is judged at ff and 125 °C alone.
 
