@@ -7,7 +7,11 @@ and passive corners pull against each other. The corners and the rows sit in
 crossings/crossings.toml, whose benches are those of signoff/pll.toml. Every
 figure below is from the schematic of commit 28a754a, with no mismatch
 samples. The prescaler bench ran on the counters as they stand at that
-commit, before their reload moves to the divided edge.
+commit, before their reload moves to the divided edge. After the bandgap
+amplifier was mended (section 4.1), the dco bench at ff_hot_low and the supply
+bench at all four corners ran again on commit 30cde69. Tables 3 and 4 give
+those figures in the columns they replace, and Table 6 sets them beside the
+earlier ones.
 
 1. Corners
 ----------
@@ -62,7 +66,8 @@ Each bench ran at the four corners in one command,
 ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 2 --samples 0``, except the dco
 bench, which ran as two commands of two corners each (ss_rc_low and
 ff_rc_high, then ss_cold and ff_hot_low). Table 2 gives the wall time of each
-command on two cores of a machine shared with other simulations.
+command on two cores of a machine shared with other simulations. The reruns
+on commit 30cde69 took one core each.
 ``make crossings``, which calls ``signoff run`` on the same configuration,
 was not run.
 
@@ -93,13 +98,26 @@ was not run.
    * - prescaler
      - all four
      - 21.2
+   * - dco, commit 30cde69
+     - ff_hot_low
+     - 6.7
+   * - supply, commit 30cde69
+     - ff_rc_high, ss_cold
+     - 6.4
+   * - supply, commit 30cde69
+     - ff_hot_low, ss_rc_low
+     - 5.0
 
 3. Results
 ----------
 
 Table 3 holds every row of the configuration at each corner. Each figure
 comes from the command of Table 2 for its bench at the column's corner, on
-the schematic. Only dco_supply misses, at ff_hot_low.
+the schematic. The dco rows at ff_hot_low and supply_step come from the runs
+on commit 30cde69, and every other figure from commit 28a754a. The dco rows
+at ss_cold, ss_rc_low and ff_rc_high and every row of the dac and prescaler
+benches were not run again after the change. dco_supply at ff_hot_low, the
+one row that missed, is now met.
 
 .. list-table:: Table 3. Rows at the crossing corners (signoff sim crossings/crossings.toml, schematic)
    :header-rows: 1
@@ -115,28 +133,28 @@ the schematic. Only dco_supply misses, at ff_hot_low.
      - dco
      - <= 480 MHz
      - 257.6
-     - 303.2
+     - 319.8
      - 359.1
      - 284.3
    * - band_cover_high
      - dco
      - >= 600 MHz
      - 793.8
-     - 763.3
+     - 805.7
      - 885.3
      - 868.2
    * - band_overlap
      - dco
      - >= 10 %
      - 46.1
-     - 56.1
+     - 55.6
      - 57.4
      - 52.9
    * - dco_supply
      - dco
      - 1.45 to 1.55 V
      - 1.487
-     - 1.383 (missed)
+     - 1.488
      - 1.492
      - 1.500
    * - fine_dac_linearity
@@ -149,10 +167,10 @@ the schematic. Only dco_supply misses, at ff_hot_low.
    * - supply_step
      - supply
      - <= 0.2 %
-     - 0.174
-     - 0.117
-     - 0.145
-     - 0.120
+     - 0.168
+     - 0.151
+     - 0.153
+     - 0.132
    * - prescaler_low
      - prescaler
      - <= 300 MHz
@@ -223,33 +241,33 @@ Table 4 gives other figures of the same runs that the loop depends on.
    * - band for 600 MHz
      - dco
      - 23
-     - 22
+     - 20
      - 16
      - 20
    * - Kdco (MHz per fine LSB)
      - dco
      - 0.151
-     - 0.161
+     - 0.170
      - 0.177
      - 0.165
    * - repeat error (fine LSB)
      - dco
      - 1.04
-     - 3.07
+     - 3.35
      - 1.75
      - 0.78
    * - least vn (V)
      - dco
      - 0.362
-     - 0.453
+     - 0.524
      - 0.342
      - 0.502
    * - vdco, step bench at 1.80 V (V)
      - supply
      - 1.485
-     - 1.379
-     - 1.493
-     - 1.481
+     - 1.495
+     - 1.505
+     - 1.482
    * - TDC step tau (ps)
      - tdc
      - 29.8
@@ -325,13 +343,87 @@ the same deck, with the ring held in its operating point.
      - 1.9
      - 1.502
 
-A mirror four times wider (nfet_01v8, W 160 um, L 20 um) brings its diode
-down to 0.62 V at ff and 125 °C. In the same sweep vref then stayed between
-1.182 and 1.199 V and vdco between 1.475 and 1.500 V from -40 to 125 °C at
-ff with low resistors, and vdco between 1.487 and 1.514 V at ss with high
-resistors (scratch copy of the cell netlist, operating points only, no
-mismatch). The circuit is not changed here, and the case stands in
-signoff/pending.
+The mirror of the amplifier now runs at W 100 um and L 20 um, a W/L of 5
+against 2, and its diode sits at 0.66 to 0.73 V. The input device on its side
+keeps 0.44 V from source to drain at ff and 125 °C, 0.11 V above its
+saturation voltage, and the inputs stay within 3.0 mV of each other there.
+The mirror's 2,000 um2 and its gm of 1.5 to 1.7 times the pair's keep its
+share of the amplifier's offset near the former 0.17 mV. A width of 120 um
+met the dco rows as well, but with it the supply bench found no operating
+point at ff_rc_high (Design failures, note on the bandgap amplifier).
+
+Table 6 sets the figures of the runs on commit 30cde69 beside those of commit
+28a754a. vdco at ff_hot_low rose from 1.383 to 1.488 V in the dco bench.
+
+.. list-table:: Table 6. Figures before and after the change of the mirror (signoff sim crossings/crossings.toml, schematic)
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - corner
+     - commit 28a754a
+     - commit 30cde69
+   * - dco_supply (V)
+     - dco
+     - ff_hot_low
+     - 1.383
+     - 1.488
+   * - supply_step (%)
+     - supply
+     - ss_cold
+     - 0.174
+     - 0.168
+   * - supply_step (%)
+     - supply
+     - ff_hot_low
+     - 0.117
+     - 0.151
+   * - supply_step (%)
+     - supply
+     - ss_rc_low
+     - 0.145
+     - 0.153
+   * - supply_step (%)
+     - supply
+     - ff_rc_high
+     - 0.120
+     - 0.132
+   * - vdco, step bench at 1.80 V (V)
+     - supply
+     - ss_cold
+     - 1.485
+     - 1.485
+   * - vdco, step bench at 1.80 V (V)
+     - supply
+     - ff_hot_low
+     - 1.379
+     - 1.495
+   * - vdco, step bench at 1.80 V (V)
+     - supply
+     - ss_rc_low
+     - 1.493
+     - 1.505
+   * - vdco, step bench at 1.80 V (V)
+     - supply
+     - ff_rc_high
+     - 1.481
+     - 1.482
+
+At the sign-off corners of signoff/pll.toml the rows of the same two benches
+stay met on commit 30cde69. The dco bench read vdco at 1.506 V at tt,
+1.516 V at ss and 1.494 V at ff, and the supply bench read supply_step
+at 0.146 % at tt, 0.154 % at ss and 0.105 % at ff (signoff sim
+signoff/pll.toml, benches dco and supply, corners tt, ss and ff, no mismatch
+samples, schematic). The band rows there were met as well, with
+the covered interval at 324.6 to 896.9 MHz at tt, 247.4 to 695.5 MHz at ss
+and 423.3 to 1136 MHz at ff.
+
+Scratch operating points of the supply bench's deck give the spread over
+temperature. At the process, resistor and supply settings of tt and the four
+crossing corners, each at -40 and 125 °C and all but ss_rc_low at 27 °C,
+vdco lay between 1.476 and 1.544 V, against 1.383 to 1.511 V with the former
+mirror (schematic, no mismatch). The highest figure is at ff with high
+resistors, 1.89 V and 125 °C, which no corner of either configuration holds.
 
 4.2 Prescaler leakage limit at ss_rc_low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -359,5 +451,5 @@ The least vn of the ring's sink is 0.342 V at ss_rc_low, under the 0.35 V
 that the ring was sized for at ss cold, and 0.362 V at ss_cold itself.
 Neither band row is near its limit there. The TDC's step spans 19.5 ps at
 ff_rc_high to 32.4 ps at ss_rc_low, so its 12 steps cover 234 to 389 ps.
-The dco bench's repeat error reaches 3.07 fine LSB at ff_hot_low, within the
+The dco bench's repeat error reaches 3.35 fine LSB at ff_hot_low, within the
 0.6 to 6.1 LSB already listed for it.

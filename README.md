@@ -182,12 +182,13 @@ corner. Bandwidth, peaking and jitter (an estimate) are met at tt, ss and ff.
 Hops do not settle, because the counters take a new S a whole count before
 the band changes, and the same cause fails three cases of the logic bench.
 
-Every block bench has run once at the four crossing corners. All rows are met
-there except the DCO supply at ff, 125 °C and 1.71 V, where vdco sits at
-1.383 V because the bandgap amplifier's input pair runs out of headroom
-(signoff sim crossings/crossings.toml, bench dco, ff_hot_low, schematic). At
-ss and 125 °C the prescaler's lower limit is 9.76 times its leakage equation,
-whose row is judged at ff and 125 °C alone.
+Every block bench has run once at the four crossing corners, and all rows are
+met there. At ff, 125 °C and 1.71 V vdco first sat at 1.383 V because the
+bandgap amplifier's input pair ran out of headroom. With a wider mirror in the
+amplifier it reads 1.488 V (signoff sim crossings/crossings.toml, bench dco,
+ff_hot_low, schematic, commit 30cde69). At ss and 125 °C the prescaler's lower
+limit is 9.76 times its leakage equation, whose row is judged at ff and
+125 °C alone.
 
 The closed transistor loop runs at tt alone and still sets its start from
 short runs of the loop itself. A bench version started in lock, with the
