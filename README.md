@@ -226,8 +226,9 @@ met there except the DCO supply at ff, 125 °C and 1.71 V, where vdco sat at
 1.383 V because the bandgap amplifier's input pair ran out of headroom. With
 the amplifier's mirror widened, the dco bench reads 1.488 V there (signoff sim
 crossings/crossings.toml, bench dco, ff_hot_low, schematic, commit 30cde69),
-and the other benches at the crossings have not run again on it. At
-ss and 125 °C the prescaler's lower limit is 9.76 times its leakage equation,
+and the supply bench meets its row at all four crossings on it. The dac and
+prescaler benches, and the dco bench at the other three crossings, have not
+run again on the wider mirror. At ss and 125 °C the prescaler's lower limit is 9.76 times its leakage equation,
 whose row is judged at ff and 125 °C alone.
 
 The whole transistor loop starts in lock at tt, ss and ff from the dco
