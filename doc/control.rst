@@ -62,7 +62,7 @@ tdc_q and tdc_lead are captured on the falling edge of ref_clk, so that the
 TDC sample taken at edge k is used at edge k+1. The signed error is
 e = ones(q) - 6. A code with 0 or 12 ones is saturated, and then e = +6 when
 lead is high (the divided edge leads) and -6 otherwise. A positive e slows
-the DCO. A reading with |e| <= 2 is called small below.
+the DCO. A reading with ``|e|`` <= 2 is called small below.
 
 3. Filter and sigma-delta
 -------------------------
@@ -425,7 +425,7 @@ transistor. Table 5 lists the Icarus tests.
        the last write applied, the stored entries following a drift within
        one code of the current entry's move times Kp_n / Kp_current, a hop
        from 12 to 15 with S one edge before band and no reading above
-       |e| = 2, a loss of lock with the tile stopped and a new search, and a
+       ``|e|`` = 2, a loss of lock with the tile stopped and a new search, and a
        VTRIM write that restarts the wait
    * - FREQ writes
      - over 100 FREQ writes at random through a calibration, some on
@@ -488,8 +488,8 @@ corner, model).
      - met, a from 0.186 to 0.209
    * - hop
      - 12 to 15 and back: S at edge k, band from the entry and fine from the
-       entry plus the hop offset at k+1, |e| <= 2 after, no loss
-     - met: offsets of 17.8 and -18.4 codes, |e| at most 1 after each hop
+       entry plus the hop offset at k+1, ``|e|`` <= 2 after, no loss
+     - met: offsets of 17.8 and -18.4 codes, ``|e|`` at most 1 after each hop
    * - FREQ writes
      - 37 writes in each search trial, during trims and one and two edges
        apart leave the tables of an undisturbed run, and the last one is
@@ -517,7 +517,7 @@ corner, model).
        0.4 % of N fref over its slope, and a hop then loads the moved entry
        and settles within 2 codes of it
      - met: -12.00, -12.88, -14.25 and -14.50 codes against -12.05, -12.87,
-       -13.74 and -14.37; |e| at most 1 after the hop to 15, settled 0.35
+       -13.74 and -14.37; ``|e|`` at most 1 after the hop to 15, settled 0.35
        codes above the entry
    * - TDC step
      - a 0.3 ns reference step: fine moves at the edge after the one that

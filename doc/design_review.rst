@@ -51,11 +51,11 @@ Table 1 lists the findings of the first review.
        that the reload's lead of 25.4 TDC codes leaves (Loop control,
        section 7).
      - tests/test_logic.py (Icarus, crude loop with the reload's lead: S one
-       edge before band in a hop from 12 to 15, |e| within 2 after the
+       edge before band in a hop from 12 to 15, ``|e|`` within 2 after the
        load); prescaler and model benches (each count is 12 + S for the S
        held at its reload, with S stepped on every div edge); model
        hop_settle at every corner; closed-loop logic bench (hops 12 to 15
-       and back, and after a drift, |e| within 2, row logic_bench).
+       and back, and after a drift, ``|e|`` within 2, row logic_bench).
    * - R4
      - TDC read on the edge that re-samples it, so the latency is 0, 1 or 2
        cycles depending on the clock tree.

@@ -393,7 +393,7 @@ counters: load S at edge k+1 together with the band and the integrator, or
 move the reload to the end of the count, so that the new N and the new code
 start together. hop_settle stays open until then.
 A scratch run of the logic bench on the same figures with the reload 0.24 ns
-before the reference edge still read |e| of 3 to 4 codes after the hops of
+before the reference edge still read ``|e|`` of 3 to 4 codes after the hops of
 its two hop cases, against its bound of 2, so the hop's phase step on these
 figures needs a look of its own as well; its cause was not traced.
 
@@ -503,7 +503,7 @@ the crossing the offset then sat 3 to 4 TDC steps past the lock point for
 about 20 cycles while the integrator unwound at Ki = Kp/32, so 55 cycles after
 the step still held readings of -3 and -4 in the last 20 (the loop bench on the
 behavioural stand-ins, make loop-behavioural, tt, with the logic as built). The lock check
-needs every reading of the judged window within |e| <= 2. On transistors at
+needs every reading of the judged window within ``|e|`` <= 2. On transistors at
 tt the loop crossed the lock point 29 cycles after the step, overshot to four
 steps past it, and read -3 until 52 cycles after the step, so the last 20 of
 70 cycles held three readings of -3 while phase_pp_ps was 44.8 (signoff sim,
@@ -621,7 +621,7 @@ to edge k+1, 0.41 ns of reload-to-div delay plus the 0.22 ns lock lead, so the
 divided edge moves by 0.63 ns (1 - f_old / f_new): 5 codes late for 12 to 15
 and 6 codes early for 15 to 12 at tt, with an overshoot of up to 4 codes as
 the loop takes it out (time-step model on the recorded tt figures). The logic
-bench's two hop cases bound |e| to 2 after the hop, which the step alone
+bench's two hop cases bound ``|e|`` to 2 after the hop, which the step alone
 exceeds, so they still fail. Removing the step takes a one-cycle correction in
 the logic at edge k+1, sized from the latency, N_old, N_new and the trimmed
 gain.
@@ -772,10 +772,10 @@ before it closes. With the code nodes held at the preset for the operating
 point (note 45), the loop's DCO over the last divided cycle before the loop
 closed lay 0.81, 0.03 and 0.21 fine LSB from 600 MHz at tt, ss and ff, against
 -0.26, -1.15 and +1.37 in note 36, and every TDC reading before the step had
-|e| of 1 or less. The run lasts 75 reference cycles after the step, which the
+``|e|`` of 1 or less. The run lasts 75 reference cycles after the step, which the
 model's step response at the recorded model bench figures put five cycles
 past the slowest corner's settling (note 35), and the last 20 held phase_pp_ps
-of 18.6, 16.2 and 15.7 ps with no reading beyond |e| = 1 (signoff sim
+of 18.6, 16.2 and 15.7 ps with no reading beyond ``|e|`` = 1 (signoff sim
 signoff/pll.toml, bench loop, tt, ss and ff, schematic, commit a136a78).
 
 48. Dac bench search window too short at ss
