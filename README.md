@@ -49,65 +49,60 @@ whether it comes from the schematic or the model. A row marked pending stands
 in signoff/pending with its reason. No layout is drawn yet, so no figure comes
 from an extracted layout.
 
-The latest whole run, of .ci/run on commit 36ba945, was stopped during the
-loop bench, so its model and loop rows read as errors. Its model bench failed
-on a constant that the dco bench had dropped, and its loop deck still ran with
-the default solver, whose settling run would have taken the whole CI past its
-limit. Both were mended afterwards. With the counters' reload moved to the
-div edge, the model bench gives a bandwidth of 1.90 MHz, 1.17 dB of peaking,
-9.0 ps of jitter (an estimate) and hops from 12 to 15 and back that settle in
-0.225 us (signoff sim signoff/pll.toml, bench model, tt, model on schematic
-block figures), 2.17 MHz, 1.17 dB, 7.3 ps and 0.5 us at ss, and 1.93 MHz,
-1.16 dB, 9.1 ps and 0.175 us at ff (the same bench at those corners).
+The latest whole run, of .ci/run on commit 153d441 on a fresh clone with an
+empty HOME, took 98 minutes on 8 cores and ended SIGNOFF FAIL on two rows that
+were not yet listed, which now stand in signoff/pending: fine_dac_mismatch read
+1.075 LSB at tt sample 3 after the bandgap amplifier's mirror was widened,
+and model_agreement read 22.1 % at ss, where the model starts from the dco
+bench's reading of the preset, 2.31 fine LSB off the loop's own DCO. The
+commits after it change only documents and the pending list. Every other row
+of Table 2 is met or was listed. The model bench gave hops that settle in
+0.05 us at tt, ss and ff, and the logic bench passed every case.
 
 The project's own row dco_supply_mismatch holds the dac bench's settled vdco
-within 1.45 to 1.55 V over ten mismatch samples at tt, ss and ff. After the
-bench's band search window was lengthened, it read 1.4945 to 1.5115 V at tt,
-1.4944 to 1.5158 V at ss and 1.4840 to 1.5029 V at ff (signoff sim
-signoff/pll.toml, bench dac, 10 samples at each corner, schematic). The row
-stays pending, because at ff sample 7 the band search started from an
-unsettled operating point, and the bench now refuses that sample. Over the
-same samples fine_dac_mismatch, which the configuration judges at tt alone,
-read 0.09 to 0.68 LSB at tt, 0.17 to 0.76 LSB at ss and 0.22 to 1.02 LSB at
-ff.
+within 1.45 to 1.55 V over ten mismatch samples at tt, ss and ff. In the same
+run it read 1.4976 to 1.5146 V at tt, 1.5078 to 1.5260 V at ss and 1.4858 to
+1.5084 V at ff, where sample 8 gave no value because one band of the search
+showed no edge in its window, so the row stays pending. fine_dac_mismatch,
+which the configuration judges at tt alone, read 0.22 to 1.075 LSB there.
 
 <!-- results: written by doc/results.py -->
 | row | limit | figure | where | run | from | status |
 |-----|-------|--------|-------|-----|------|--------|
-| band_cover_low | <= 480 MHz | 423 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench dco | schematic | met |
-| band_cover_high | >= 600 MHz | 692.4 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench dco | schematic | met |
-| band_overlap | >= 10 % | 50.35 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench dco | schematic | met |
-| dco_supply | >= 1.45 and <= 1.55 V | 1.493 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench dco | schematic | met |
-| fine_dac_linearity | <= 0.9 LSB | 0.3737 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench dac | schematic | met |
-| fine_dac_mismatch | <= 0.9 LSB | 0.7342 | tt sample 9 | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench dac | schematic | met |
-| supply_step | <= 0.2 % | 0.1408 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench supply | schematic | met |
-| prescaler_low | <= 300 MHz | 52.93 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench prescaler | schematic | met |
-| prescaler_high | >= 800 MHz | 1181 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench prescaler | schematic | met |
-| prescaler_edge_equation | >= 0.5 and <= 2 | 0.5177 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench prescaler | schematic | met |
-| prescaler_leakage_equation | >= 0.2 and <= 5 | 3.051 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench prescaler | schematic | met |
-| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench tdc | schematic | met |
-| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 10 | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench tdc | schematic | met |
-| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench postdiv | schematic | met |
-| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench postdiv | schematic | met |
-| loop_bandwidth_min | >= 1.5 MHz | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench model | model | error |
-| loop_bandwidth_max | <= 2.5 MHz | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench model | model | error |
-| loop_peaking | <= 1.5 dB | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench model | model | error |
-| hop_settle | <= 2 us | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench model | model | error, pending |
-| hop_settle_stretch | <= 1 us | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench model | model | not measured, stretch |
-| jitter | <= 15 ps | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench model | model | error |
-| jitter_stretch | <= 12 ps | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench model | model | not measured, stretch |
-| lock_typical | <= 150 ps | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench loop | schematic | error |
-| lock_corners | <= 150 ps | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench loop | schematic | not measured, pending |
-| lock_count | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench loop | schematic | not measured, pending |
-| lock_correction_sign | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench loop | schematic | not measured, pending |
-| model_agreement | <= 20 % | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench loop | schematic | not measured, pending |
-| reference_spur | <= -35 dBc | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench loop | schematic | error |
-| power | <= 36 mW | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench loop | schematic | error |
-| logic_bench | <= 0 | 3 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench logic | RTL and model | missed, pending |
-| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench logic | RTL and model | met |
-| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench flow | logic flow | not measured, pending |
-| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench flow | logic flow | not measured, pending |
-| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 36ba945, stopped during the loop bench), bench flow | logic flow | not measured, pending |
+| band_cover_low | <= 480 MHz | 423.3 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench dco | schematic | met |
+| band_cover_high | >= 600 MHz | 695.5 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench dco | schematic | met |
+| band_overlap | >= 10 % | 52.84 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench dco | schematic | met |
+| dco_supply | >= 1.45 and <= 1.55 V | 1.516 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench dco | schematic | met |
+| fine_dac_linearity | <= 0.9 LSB | 0.4616 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench dac | schematic | met |
+| fine_dac_mismatch | <= 0.9 LSB | 1.075 | tt sample 3 | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench dac | schematic | missed, pending |
+| supply_step | <= 0.2 % | 0.1537 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench supply | schematic | met |
+| prescaler_low | <= 300 MHz | 52.93 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench prescaler | schematic | met |
+| prescaler_high | >= 800 MHz | 1181 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench prescaler | schematic | met |
+| prescaler_edge_equation | >= 0.5 and <= 2 | 0.5177 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench prescaler | schematic | met |
+| prescaler_leakage_equation | >= 0.2 and <= 5 | 3.051 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench prescaler | schematic | met |
+| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench tdc | schematic | met |
+| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 10 | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench tdc | schematic | met |
+| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench postdiv | schematic | met |
+| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench postdiv | schematic | met |
+| loop_bandwidth_min | >= 1.5 MHz | 1.872 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench model | model | met |
+| loop_bandwidth_max | <= 2.5 MHz | 2.282 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench model | model | met |
+| loop_peaking | <= 1.5 dB | 1.176 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench model | model | met |
+| hop_settle | <= 2 us | 0.05 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench model | model | met |
+| hop_settle_stretch | <= 1 us | 0.05 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench model | model | met on the schematic, stretch |
+| jitter | <= 15 ps | 9.846 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench model | model | met |
+| jitter_stretch | <= 12 ps | 8.743 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench model | model | met on the schematic, stretch |
+| lock_typical | <= 150 ps | 22.69 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench loop | schematic | met |
+| lock_corners | <= 150 ps | 22.69 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench loop | schematic | met |
+| lock_count | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench loop | schematic | met |
+| lock_correction_sign | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench loop | schematic | met |
+| model_agreement | <= 20 % | 22.08 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench loop | schematic | missed, pending |
+| reference_spur | <= -35 dBc | -75.19 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench loop | schematic | met |
+| power | <= 36 mW | 5.915 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench loop | schematic | met |
+| logic_bench | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench logic | RTL and model | met |
+| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench logic | RTL and model | met |
+| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench flow | logic flow | not measured, pending |
+| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench flow | logic flow | not measured, pending |
+| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench flow | logic flow | not measured, pending |
 <!-- end of results -->
 
 The loop bench now starts the whole transistor loop in lock at tt, ss and ff,
@@ -137,23 +132,23 @@ The bench times exceed the 30 minutes aimed at, which stays in signoff/pending
 (loop_bench_time), and the reference phase still comes from one run of the
 loop deck (loop_start_tuning).
 
-Table 4 gives each bench's time in that run on 8 cores, as the span of its
-run folders, and for the model and loop benches the times of their runs
-after the mending (signoff sim, tt for the model bench, tt, ss and ff at once
-for the loop bench). The block benches and the model bench
-run before the loop bench, because the locked rows are judged in order.
+Table 4 gives each bench's time in the whole run of .ci/run on commit
+153d441 on 8 cores, as the span of each run folder. The loop bench's three
+corners started 25 minutes into the run, after the block benches had started,
+since the locked rows are judged in order, and its ff corner set the end of
+the run at 98 minutes, over the 75 aimed at (loop_bench_time).
 
-| bench     | runs | longest run (min) | sum of runs (min) |
-|-----------|------|-------------------|-------------------|
-| dco       | 3    | 15.7 (ff)         | 38.0              |
-| dac       | 33   | 5.6               | 126.1             |
-| supply    | 3    | 4.9 (ff)          | 12.5              |
-| prescaler | 6    | 19.3 (ss 125 C)   | 89.8              |
-| tdc       | 13   | 5.9               | 65.0              |
-| postdiv   | 3    | 3.1 (ff)          | 9.2               |
-| logic     | 1    | 4.2               | 4.2               |
-| model     | 1    | 11.6 (tt, signoff sim) | 11.6         |
-| loop      | 3    | 72.6 (ff, signoff sim) | 183.0       |
+| bench     | runs | longest run (min)   | sum of runs (min) |
+|-----------|------|---------------------|-------------------|
+| dco       | 3    | 11.1 (ff)           | 23.3              |
+| dac       | 33   | 10.5 (ff sample 10) | 116.6             |
+| supply    | 3    | 4.8 (ff)            | 10.0              |
+| prescaler | 6    | 13.0 (ss 125 C)     | 63.7              |
+| tdc       | 13   | 3.9 (tt sample 4)   | 42.9              |
+| postdiv   | 3    | 2.3 (ff)            | 5.2               |
+| logic     | 1    | 3.2                 | 3.2               |
+| model     | 3    | 12.7 (ff)           | 34.0              |
+| loop      | 3    | 70.9 (ff)           | 178.6             |
 
 ## Using it
 
