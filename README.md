@@ -113,6 +113,13 @@ which met its row at all three corners. The loop's DCO lay within 0.81 LSB of
 600 MHz at the preset before the loop closed, and every reading before the
 step and in the judged window had |e| of 1 or less.
 
+In the whole run of .ci/run on commit 153d441, on the counters that take S at
+the div edge and the widened bandgap mirror, the same bench gave phase_pp_ps of
+22.7, 11.2 and 16.7 ps, no count or sign errors, reference spurs of -75.2,
+-72.0 and -70.5 dBc and 5.91, 5.38 and 6.34 mW at tt, ss and ff, and
+model_error_pct of 15.7, 22.1 and 11.8 %, so model_agreement missed at ss
+(bench loop, schematic).
+
 Table 3 gives the loop bench's figures at each corner.
 
 | figure | tt | ss | ff |
