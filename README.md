@@ -235,7 +235,8 @@ whose row is judged at ff and 125 °C alone.
 
 The whole transistor loop starts in lock at tt, ss and ff from the dco
 bench's settled preset and running state, takes a 1 ns reference step and
-meets every loop row at the three corners (Table 3). Its reference phase still
+meets every loop row at the three corners except model_agreement at ss in the
+latest whole run (Table 3 and the text after it). Its reference phase still
 comes from one short run of the loop deck, and each corner takes 51 to 73
 minutes, over the 30 aimed at. The logic's flow, the drawn DCO core, the
 planted faults and the datasheet are not built yet. Everything not met or not
