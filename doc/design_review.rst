@@ -199,8 +199,9 @@ close on transistors at tt, with short runs at the corners and crossings.
        of 24 and a larger LDO pair. Matching holds the window, so VTRIM has
        no port yet.
      - Row dco_supply_mismatch of the project's configuration (dac bench, 10
-       samples at tt, ss and ff); fine_dac_mismatch (dac bench, 10 samples
-       at tt).
+       samples at tt, ss and ff; pending for ff sample 8); fine_dac_mismatch
+       (dac bench, 10 samples at tt; pending at 1.075 LSB since the bandgap
+       mirror was widened, whole run of .ci/run on commit 153d441).
    * - L2
      - At ss, -40 C and 1.71 V the ring reaches 760 MHz on the schematic with
        2 fF on each ring node, against 20 to 40 fF of wiring there, and the
@@ -314,9 +315,11 @@ first loop's lock transient.
      - serious
      - The transistor step run is kept at every corner, with the corners in
        parallel from the start of CI and the deck profiled and cut.
-     - Per-bench times in the README (pending, loop_bench_time); rows
-       lock_corners and model_agreement met at tt, ss and ff, the model
-       within 15.5, 18.2 and 9.4% of the step (signoff sim signoff/pll.toml, bench loop, tt, ss and ff, schematic).
+     - Per-bench times in the README (pending, loop_bench_time); row
+       lock_corners met at tt, ss and ff; model_agreement 15.5, 18.2 and
+       9.4% of the step (signoff sim signoff/pll.toml, bench loop, tt, ss
+       and ff, schematic, commit a136a78), then 15.7, 22.1 and 11.8% in the
+       whole run of .ci/run on commit 153d441, so it is pending at ss.
    * - P4
      - VTRIM was only a register, so no port carried it and a trim written
        after calibration moved the DCO by up to 5.4%.
