@@ -816,3 +816,32 @@ this sample (commit ecc5ffd) now stops with band 20 at 836.9 MHz against
 bench does. ff sample 9, which found no
 operating point with the earlier ring (note 27), now converges and settles
 vdco at 1.494 V.
+
+50. Fine DAC mismatch missed after the bandgap mirror was widened
+-----------------------------------------------------------------
+
+With the bandgap amplifier's mirror widened from W 40 to W 100 um for the
+crossing at ff and 125 °C (note 43), the dac bench read a DNL of 1.075 LSB at
+tt sample 3 against the 0.9 of fine_dac_mismatch, with the other nine samples
+at 0.22 to 0.43 LSB (whole run of .ci/run on commit 153d441, bench dac, tt,
+10 samples, schematic). With the former mirror the same bench had read 0.09 to
+0.68 LSB over those samples (signoff sim, bench dac, tt, 10 samples, commits
+f79c4c8 and ecc5ffd). The mirror was checked at the crossings and at tt, ss
+and ff without mismatch, but its mismatch samples were not run before the
+whole run. The new devices change each sample's draw, and the bench's step
+resolution of 0.2 to 0.3 LSB (dac_bench_resolution) makes one sample's DNL
+move further. The mirror's size is to be chosen again against both the
+crossing and this row, and the row stands in signoff/pending until then.
+
+51. Model agreement missed at ss in the whole run
+-------------------------------------------------
+
+The loop bench's model starts from the dco bench's settled reading of the
+preset. In the whole run of .ci/run on commit 153d441 that reading lay 2.31
+fine LSB below the loop's own DCO at ss (deck_error_lsb) and 1.81 at tt, and
+model_error_pct read 22.1 % at ss against 20, with 15.7 % at tt and 11.8 % at
+ff (bench loop, schematic). The runs of commit a136a78 had given 18.2 % at ss
+with 1.01 LSB between the decks. The loop's frequency is measured in the
+bench's own phase run before the loop closes, and the model should start from
+that figure. The change is not made yet, and the row stands in
+signoff/pending.
