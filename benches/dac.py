@@ -55,13 +55,10 @@ def steps_and_lsb(values):
 
 def frequencies(name, codes, corner, fastest, window, settling, cycle=1, warm=dco.WARM):
     """DCO frequency of every code segment over whole cycles, with the waves."""
-    wave, starts, stop = dco.sweep(name, codes, corner, fastest, window, settling, DECK, warm)
-    t, v = wave["time"], wave["v(dco)"]
-    found = []
-    for begin, end in settle.segments(starts, stop, settling, warm):
-        inside = (t >= begin) & (t <= end)
-        found.append(measure.cycle_frequency(t[inside], v[inside], corner.vdd / 2, cycle, LEAST_PERIODS))
-    return np.array(found), wave
+    def read(t, v, level, periods):
+        return measure.cycle_frequency(t, v, level, periods, LEAST_PERIODS)
+
+    return dco.frequencies(name, codes, corner, fastest, window, settling, DECK, cycle, warm, read)
 
 
 def check_band(band, estimate, ran):

@@ -8,6 +8,7 @@ import numpy as np
 
 from clockgen import measure, ngspice
 from clockgen.bands import covered, overlap_min
+from clockgen.settle import segments
 
 DECK = Path(__file__).with_suffix(".sp")
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -116,16 +117,18 @@ def sweep(name, codes, corner, fastest, window, settle=SETTLE, circuit=DECK, war
     return ngspice.vectors(ngspice.folder() / f"{name}.txt"), starts, stop
 
 
-def frequencies(name, codes, corner, fastest, window, settle=SETTLE, circuit=DECK, cycle=1, warm=WARM):
-    """Run one sweep and return the DCO frequency of every segment, with the waves."""
+def frequencies(name, codes, corner, fastest, window, settle=SETTLE, circuit=DECK, cycle=1, warm=WARM,
+                read=frequency):
+    """Run one sweep and return the DCO frequency of every segment, with the waves.
+
+    read(t, v, level, cycle) gives one segment's frequency.
+    """
     wave, starts, stop = sweep(name, codes, corner, fastest, window, settle, circuit, warm)
-    t = wave["time"]
-    ends = np.append(starts[1:], stop)
+    t, v = wave["time"], wave["v(dco)"]
     found = []
-    for index, (start, end) in enumerate(zip(starts, ends)):
-        begin = start + settle + (warm if index == 0 else 0)
+    for begin, end in segments(starts, stop, settle, warm):
         inside = (t >= begin) & (t <= end)
-        found.append(frequency(t[inside], wave["v(dco)"][inside], corner.vdd / 2, cycle))
+        found.append(read(t[inside], v[inside], corner.vdd / 2, cycle))
     return np.array(found), wave
 
 
