@@ -166,8 +166,7 @@ def main():
         raise ngspice.SimError(f"the counters do not follow their div interval rule: {reload['div_cycles']}")
     late, power_up = late_signs(vdd / 2)
 
-    # The reload raises the div edge that leads the reference by the lock lead.
-    reload_latency = reload["to_div"] + lock_lead
+    reload_latency = measured.reload_latency(reload["to_div"], lock_lead)
 
     # settled preset, its gain and the running state there
     band, fine, kdco = dco.preset(corner, F_TARGET, "loop_preset")

@@ -42,6 +42,12 @@ COPIED = (
 )
 
 
+def reload_latency(reload_to_div_s, lock_lead_s):
+    """Reload to the reference edge: the reload raises the div edge that leads
+    the reference edge by the lock lead."""
+    return reload_to_div_s + lock_lead_s
+
+
 def model_parameters(found):
     """Parameter dict of the loop model from one corner's model_parameters.json."""
     if not isinstance(found, dict):
@@ -65,9 +71,7 @@ def model_parameters(found):
     # The counters' interval rule, which the bench checks on every div edge
     if found.get("div_interval_rule_holds") is not True:
         raise ParameterError("the bench did not confirm the counters' div interval rule")
-    # The reload raises the div edge that leads the reference edge by the lock
-    # lead, so it lies the sum of the two before that reference edge.
-    values["reload_latency_s"] = values.pop("reload_to_div_s") + values["lock_lead_s"]
+    values["reload_latency_s"] = reload_latency(values.pop("reload_to_div_s"), values["lock_lead_s"])
     values.update(ASSUMED)
     return values
 
