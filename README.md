@@ -55,7 +55,10 @@ were not yet listed, which now stand in signoff/pending: fine_dac_mismatch read
 1.075 LSB at tt sample 3 after the bandgap amplifier's mirror was widened,
 and model_agreement read 22.1 % at ss, where the model starts from the dco
 bench's reading of the preset, 2.31 fine LSB off the loop's own DCO. The
-commits after it change only documents and the pending list. Every other row
+commits after it change documents and the pending list, and two of them move
+bench code without changing what it computes (the dac bench's sweep reader and
+the reload latency now share the functions of the dco bench and the loop
+model), which no whole run has checked yet. Every other row
 of Table 2 is met or was listed. The model bench gave hops that settle in
 0.05 us at tt, ss and ff, and the logic bench passed every case.
 
