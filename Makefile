@@ -8,7 +8,7 @@ CROSSINGS := crossings/crossings.toml
 CORNER  ?= tt
 BENCHES := dco dac supply prescaler tdc postdiv model
 
-.PHONY: setup all tables cosim behavioural benches $(BENCHES) loop crossings test signoff check clean
+.PHONY: setup all tables cosim benches $(BENCHES) loop loop-whole crossings test signoff check clean
 
 all: cosim tables
 
@@ -34,6 +34,12 @@ benches: $(BENCHES)
 $(BENCHES) loop: setup
 	$(MAKE) all
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# The whole transistor loop through the settling after the step, in place of
+# the loop bench's two runs, outside CI.
+loop-whole: setup
+	$(MAKE) all
+	LOOP_RUN=whole signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
 
 # Every block bench at the crossing corners, outside CI.
 crossings: setup
@@ -70,7 +76,3 @@ $(COSIM): rtl/pll_ctrl.sv tb/cosim/pll_ctrl_cosim.v
 	  $(CURDIR)/rtl/pll_ctrl.sv $(CURDIR)/tb/cosim/pll_ctrl_cosim.v > vlnggen.log 2>&1
 	test -f $(COSIM)
 
-#-------------------------------------------------------------------------------
-# behavioural stand-ins
-#-------------------------------------------------------------------------------
-behavioural: cosim

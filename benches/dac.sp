@@ -6,12 +6,16 @@ dac bench: fine DAC steps at the carries, DCO fed by the LDO
 *------------------------------------------------------------------------------
 * start-up state
 *------------------------------------------------------------------------------
-* The run starts from the operating point with one ring node held low, so the
-* LDO and bias are not simulated through their start-up. vn is started at its
-* running level because a step there couples into the filtered mirror gate,
-* which then takes the filter's time constant (about 5 us) to recover.
+* The run starts from the operating point with one ring node held low and
+* vdco held at 1.5 V, so the LDO and bias are not simulated through their
+* start-up. With vdco free, the ring did not start at ff -40 C mismatch
+* sample 8 (vdco rose to 1.75 V in 60 ns), and with n1 held high instead,
+* gmin stepping overflowed in the LDO's feedback resistor model there. vn is
+* started at its running level because a step there couples into the
+* filtered mirror gate, which then takes the filter's time constant (about
+* 5 us) to recover.
 .param vn_start = 0.40
-.ic v(xdco.n1)=0 v(xdco.vn)={vn_start}
+.ic v(xdco.n1)=0 v(xdco.vn)={vn_start} v(vdco)=1.5
 
 *------------------------------------------------------------------------------
 * supplies and static controls

@@ -279,7 +279,7 @@ def gain_at(corner, band, base, name="dco_gain"):
 
 
 def preset(corner, target_hz, name="dco_preset"):
-    """Band, fine code and fine LSB (Hz) that give target_hz, from settled readings.
+    """Band, fine code, fine LSB (Hz) and the band's running state at mid code for target_hz.
 
     The band is the one whose mid code lies nearest the target, found by
     bisection of the five band bits; fine follows from the gain there.
@@ -303,7 +303,7 @@ def preset(corner, target_hz, name="dco_preset"):
     fine = int(round(FINE_MID + (target_hz - base["f"]) / kdco))
     if not 0 <= fine <= FINE_TOP:
         raise measure.MeasureError(f"{target_hz / 1e6:.1f} MHz needs fine code {fine} in band {band}")
-    return band, fine, kdco
+    return band, fine, kdco, base
 
 
 #-------------------------------------------------------------------------------

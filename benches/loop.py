@@ -1,7 +1,9 @@
 #-------------------------------------------------------------------------------
-# loop.py  Closed loop on transistors, started in lock, with a phase step
+# loop.py  Closed loop: transistor run in lock and settling run
 #-------------------------------------------------------------------------------
+import os
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +17,8 @@ from loopmodel.run import step_response
 
 ROOT = ngspice.ROOT
 DECK = Path(__file__).with_suffix(".sp")
+SETTLE_DECK = Path(__file__).with_name("loop_settle.sp")
+OSCILLATOR = ROOT / "tb/behavioural/dco_divider.sp"
 
 T_REF           = 25e-9
 N_RATIO         = 15
@@ -22,19 +26,35 @@ F_TARGET        = N_RATIO / T_REF
 A_TARGET        = 0.19      # loop gain per reference cycle, Kp * g
 KI_SELECT       = 0         # Ki = Kp/32
 STEP            = 1e-9      # reference phase step, the reference moving later
-LOCKED          = 4         # reference cycles in lock before the step
-WINDOW          = 20        # reference cycles judged at the end
+# The reference spur is read over the cycles in lock before the step. Over
+# eight of them it read -31 dBc at ff against -64 to -67 dBc over nine or ten
+# (readings of one transistor run): at that resolution the search around fref
+# reaches the skirt of the sidebands that the fine code's toggling at fref/2
+# makes. Twelve are held.
+LOCKED          = 12        # reference cycles in lock before the step
+WINDOW          = 20        # reference cycles judged at the end of the settling run
 PRESET_EDGE     = 2         # reference edge at which the open loop takes the preset
 T_FIRST         = 20e-9     # first reference edge
 PRESET_LINE     = loopcheck.LINE
+
+# The whole transistor loop would take 50 to 110 minutes a corner to settle
+# from the step, so two runs serve in its place. The transistor run lasts
+# PULL_IN cycles after the step, enough for the count and the correction's
+# sign; the settling run, with the DCO and divider behavioural and fitted at
+# the corner, lasts AFTER_STEP cycles after it.
+PULL_IN         = 4
+
+# make loop-whole sets LOOP_RUN=whole, for the whole transistor loop through
+# AFTER_STEP cycles in place of the two runs (outside CI).
+WHOLE           = os.environ.get("LOOP_RUN") == "whole"
 
 # The model's step response at the three corners' block figures (loopmodel
 # step_response, a = 0.19, Ki = Kp/32, the recorded model bench figures of
 # tt, ss and ff) crosses the lock point 18 to 20 cycles after the step and
 # overshoots by 2.6 to 3.6 TDC steps; its offset stays more than two steps
-# from the lock point until cycle 40 at tt, 32 at ss and 50 at ff. The run
-# therefore lasts 75 cycles after the step, so that the judged 20 begin five
-# cycles after the slowest corner has settled.
+# from the lock point until cycle 40 at tt, 32 at ss and 50 at ff. The
+# settling run therefore lasts 75 cycles after the step, so that the judged
+# 20 begin five cycles after the slowest corner has settled.
 AFTER_STEP      = 75
 
 # The logic holds band 16 from reset until the preset loads, and the LDO
@@ -49,6 +69,7 @@ POWER_UP        = 4
 # time steps of the loop deck; its solver settings are in the deck
 TRAN_STEP       = 10e-12
 TRAN_MAX        = 25e-12
+SETTLE_MAX      = 250e-12   # settling run: no ring, and the TDC is idle between edges
 
 
 #-------------------------------------------------------------------------------
@@ -96,11 +117,13 @@ def late_signs(level):
 
 
 #-------------------------------------------------------------------------------
-# loop deck
+# loop decks
 #-------------------------------------------------------------------------------
 FINE_VECTORS = [f"v(fine{k})" for k in range(8)]
+BAND_VECTORS = [f"v(band{k})" for k in range(5)]
 Q_VECTORS    = [f"v(q{k})" for k in range(12)] + ["v(lead)"]
-SAVED        = ["v(ref)", "v(xtop.div)", "v(xtop.dco)"] + FINE_VECTORS + Q_VECTORS
+LOOP_SAVED   = ["v(ref)", "v(xtop.div)", "v(xtop.dco)", "i(vdd)"] + FINE_VECTORS + BAND_VECTORS + Q_VECTORS
+SETTLE_SAVED = ["v(ref)", "v(div)"] + FINE_VECTORS + BAND_VECTORS + Q_VECTORS
 
 
 def reference_edges(t_ref, count, step_edge=None):
@@ -119,25 +142,41 @@ def reference_source(edges, vdd):
     return f"vref_src ref_src 0 pwl({text})"
 
 
-def loop_body(edges, t_stop, start, vdd):
-    text = DECK.read_text().split("\n", 1)[1]
-    text = text.replace("$ROOT", str(ROOT))
-    return "\n".join([f'.include "{ROOT}/circuits/pll_top.sp"', text, reference_source(edges, vdd), start,
-                      f".tran {TRAN_STEP:g} {t_stop:.6e} 0 {TRAN_MAX:g}",
-                      ".save " + " ".join(SAVED) + " vdd#branch",
-                      ".control", "set num_threads=1", "run", "rusage time totiter traniter tranpoints",
-                      "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                      "wrdata loop.dat " + " ".join(SAVED[:3]) + " i(vdd) " + " ".join(SAVED[3:]), ".endc"])
+def deck_body(deck, includes, edges, t_stop, start, vdd, name, saved, most=TRAN_MAX):
+    text = deck.read_text().split("\n", 1)[1]
+    text = text.replace("$ROOT", str(ROOT)).replace('input_file="cfg.txt"', f'input_file="{name}_cfg.txt"')
+    stored = [vector.replace("i(vdd)", "vdd#branch") for vector in saved]
+    return "\n".join([f'.include "{path}"' for path in includes] + [
+        text, reference_source(edges, vdd), start,
+        f".tran {TRAN_STEP:g} {t_stop:.6e} 0 {most:g}",
+        ".save " + " ".join(stored),
+        ".control", "set num_threads=1", "run", "rusage time totiter traniter tranpoints",
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+        f"wrdata {name}.dat " + " ".join(saved), ".endc"])
+
+
+def run_deck(deck, includes, edges, words, t_stop, start, vdd, name, saved, minutes=30, most=TRAN_MAX):
+    folder = ngspice.folder()
+    (folder / f"{name}_cfg.txt").write_text(register_text(edges[0], words, T_REF))
+    begin = time.time()
+    ngspice.run(deck_body(deck, includes, edges, t_stop, start, vdd, name, saved, most), name,
+                title="Tile clock generator closed loop", minutes=minutes)
+    print(f"note: {name}: {edges.size} reference edges in {time.time() - begin:.0f} s", flush=True)
+    return ngspice.vectors(folder / f"{name}.dat")
 
 
 def run_loop(edges, words, t_stop, start, vdd, name, minutes=30):
-    folder = ngspice.folder()
-    (folder / "cfg.txt").write_text(register_text(edges[0], words, T_REF))
-    begin = time.time()
-    ngspice.run(loop_body(edges, t_stop, start, vdd), name, title="Tile clock generator closed loop",
-                minutes=minutes)
-    print(f"note: {name}: {edges.size} reference edges in {time.time() - begin:.0f} s")
-    return ngspice.vectors(folder / "loop.dat")
+    """The whole loop on transistors."""
+    return run_deck(DECK, [ROOT / "circuits/pll_top.sp"], edges, words, t_stop, start, vdd, name, LOOP_SAVED,
+                    minutes)
+
+
+def run_settling(edges, words, t_stop, phase, vdd, name, oscillator):
+    """The loop with the behavioural DCO and divider, starting at the given phase in DCO cycles."""
+    params = " ".join(f"{key}={value:.10g}" for key, value in oscillator.items())
+    start = f".param {params}\n.ic v(xosc.phase)={phase:.12g}"
+    return run_deck(SETTLE_DECK, [OSCILLATOR], edges, words, t_stop, start, vdd, name, SETTLE_SAVED,
+                    most=SETTLE_MAX)
 
 
 def edges_of(wave, vector, vdd):
@@ -149,6 +188,45 @@ def levels(wave, vectors, times, vdd):
     return np.stack([loopcheck.bits(np.interp(times, wave["time"], wave[name]), vdd) for name in vectors], axis=1)
 
 
+def loop_readings(wave, ref, edge, vdd):
+    """TDC readings as the logic forms them, and the fine codes, from the closing edge on."""
+    errors = loopcheck.readings(levels(wave, Q_VECTORS[:12], ref[edge:] + 10.5e-9, vdd),
+                                levels(wave, Q_VECTORS[12:], ref[edge:] + 10.5e-9, vdd)[:, 0])
+    fines = levels(wave, FINE_VECTORS, ref[edge:] + T_REF / 2, vdd) @ (1 << np.arange(8))
+    return errors, fines
+
+
+def reference_of(wave, edges, vdd):
+    ref = edges_of(wave, "v(ref)", vdd)
+    if ref.size != edges.size or np.any(np.abs(ref - edges) > 1e-9):
+        raise ngspice.SimError(f"{ref.size} reference edges found for {edges.size} driven")
+    return ref
+
+
+#-------------------------------------------------------------------------------
+# block figures
+#-------------------------------------------------------------------------------
+# The state at the preset chains on from the band's state at mid code, as
+# the dco bench chains a code from another code's state.
+def settled_preset(corner):
+    band, fine, kdco, base = dco.preset(corner, F_TARGET, "loop_preset")
+    return band, fine, kdco, dco.running_state(corner, band, fine, "loop_state", start=base)
+
+
+def block_figures(corner):
+    """TDC, counter and DCO figures at this corner, three simulations at a time.
+
+    They are independent of each other, and running them side by side keeps
+    them off the loop bench's critical path.
+    """
+    vdd = corner.vdd
+    with ThreadPoolExecutor(3) as pool:
+        tdc_job = pool.submit(model.tdc_figures, corner)
+        reload_job = pool.submit(lambda: (model.reload_figures(vdd), late_signs(vdd / 2)))
+        dco_job = pool.submit(settled_preset, corner)
+        return tdc_job.result(), reload_job.result(), dco_job.result()
+
+
 #-------------------------------------------------------------------------------
 # main
 #-------------------------------------------------------------------------------
@@ -157,20 +235,13 @@ def main():
     vdd = corner.vdd
     begin = time.time()
 
-    # TDC thresholds, lock point, sign flip and counters' reload at this corner
-    tdc_found = model.tdc_figures(corner)
+    # TDC thresholds, lock point, sign flip, counters' reload and the settled preset
+    tdc_found, (reload, (late, power_up)), (band, fine, kdco, state) = block_figures(corner)
     thresholds, lock_lead, flip = tdc_found["thresholds"], tdc_found["lock"], tdc_found["flip"]
     tau = float(np.mean(np.diff(thresholds)))
-    reload = model.reload_figures(vdd)
     if not reload["rule"]:
         raise ngspice.SimError(f"the counters do not follow their div interval rule: {reload['div_cycles']}")
-    late, power_up = late_signs(vdd / 2)
-
     reload_latency = measured.reload_latency(reload["to_div"], lock_lead)
-
-    # settled preset, its gain and the running state there
-    band, fine, kdco = dco.preset(corner, F_TARGET, "loop_preset")
-    state = dco.running_state(corner, band, fine, "loop_state")
     g = kdco / (F_TARGET / T_REF * tau)
     kp_code = int(round(A_TARGET / g * 1024))
     kp = kp_code / 1024
@@ -183,7 +254,12 @@ def main():
         ngspice.emit(name, value)
     start = start_lines(state, "xtop.", vdd, band, fine)
 
-    # reference phase for a start in lock, from one run to the closing edge
+    # reference phase for a start in lock, from one run of the whole deck to
+    # the closing edge. A run with the TDC and the post-divider cut to their
+    # input stages costs 40% of it and agreed within 6 ps at ff, but the
+    # counters' dynamic nodes settle at the operating point to a state that
+    # depends on the rest of the netlist, and such a run once started 7 ns
+    # off at ss (the document Design failures, note 37).
     # Moving the reference by dt moves the preset's load by dt too, so the
     # divided edges move by (1 - f_reset/f_preset) dt and the offset by
     # -f_reset/f_preset dt, where f_reset runs before the load.
@@ -206,69 +282,139 @@ def main():
     shifts = [(-lock_lead - found[edge] + m * period) / slope for m in range(-4, 5)]
     t_ref = T_FIRST + min((value for value in shifts if T_FIRST + value >= 15e-9), key=abs)
 
-    # the whole run: lock, then the reference steps by STEP
+    # The transistor run and the settling run, side by side. The behavioural
+    # DCO runs at the frequency that the loop's own DCO ran at the preset in
+    # the phase run, with the dco bench's gain; the model takes the same two.
     step_edge = edge + 1 + LOCKED
-    edges = reference_edges(t_ref, step_edge + AFTER_STEP, step_edge)
-    wave = run_loop(edges, words, edges[-1] + 12e-9, start, vdd, "loop", minutes=100)
-
-    # the model from this corner's figures, started where the run closed
+    oscillator = dict(f_preset=f_preset, kdco=kdco, fine_preset=fine, ratio=N_RATIO)
     parameters = Parameters.from_dict(measured.step_parameters(
-        corner.name, band, fine, state["f"], kdco, thresholds, lock_lead, flip, reload_latency, 1 / T_REF))
-    judge(wave, edges, edge, step_edge, tau, lock_lead, kp, kp_code, parameters, band, fine, vdd)
+        corner.name, band, fine, f_preset, kdco, thresholds, lock_lead, flip, reload_latency, 1 / T_REF))
+    judged = dict(edge=edge, step_edge=step_edge, tau=tau, lock_lead=lock_lead, kp_code=kp_code,
+                  parameters=parameters, band=band, fine=fine, vdd=vdd)
+    if WHOLE:
+        print("note: the whole transistor loop through the settling, in place of the two runs", flush=True)
+        lock_edges = reference_edges(t_ref, step_edge + AFTER_STEP, step_edge)
+        lock_wave = run_loop(lock_edges, words, lock_edges[-1] + 12e-9, start, vdd, "loop_whole", 150)
+        faults, lock_offsets = judge_lock(lock_wave, lock_edges, edge, step_edge, lock_lead, kp, vdd)
+        faults += judge_settling(lock_wave, lock_edges, "v(xtop.div)", "whole", **judged)
+    else:
+        lock_edges = reference_edges(t_ref, step_edge + PULL_IN, step_edge)
+        with ThreadPoolExecutor(2) as pool:
+            lock_job = pool.submit(run_loop, lock_edges, words, lock_edges[-1] + 12e-9, start, vdd, "loop_lock", 60)
+            settle_job = pool.submit(settling_run, words, edge, step_edge, lock_lead, oscillator, vdd)
+            lock_wave, (settle_edges, settle_wave) = lock_job.result(), settle_job.result()
+        faults, lock_offsets = judge_lock(lock_wave, lock_edges, edge, step_edge, lock_lead, kp, vdd)
+        ngspice.emit("transistor_model_pct", model_error(parameters, lock_offsets, step_edge - edge, PULL_IN,
+                                                         kp_code, band, fine)[0])
+        faults += judge_settling(settle_wave, settle_edges, "v(div)", "settling", lock_offsets=lock_offsets,
+                                 **judged)
     ngspice.emit("bench_minutes", (time.time() - begin) / 60)
+    if faults:
+        raise ngspice.SimError("; ".join(faults))
 
 
-def judge(wave, edges, edge, step_edge, tau, lock_lead, kp, kp_code, parameters, band, fine, vdd):
-    """Figures of the whole run, and a failure for each check that it misses."""
-    ref, div, ring = (edges_of(wave, name, vdd) for name in ("v(ref)", "v(xtop.div)", "v(xtop.dco)"))
-    if ref.size != edges.size or np.any(np.abs(ref - edges) > 1e-9):
-        raise ngspice.SimError(f"{ref.size} reference edges found for {edges.size} driven")
+def settling_run(words, edge, step_edge, lock_lead, oscillator, vdd):
+    """The settling run, started in lock: a short run finds the phase that closes at the lock point.
+
+    A whole number of cycles added to the starting phase moves every divided
+    edge earlier by that many periods over f, and nothing before the loop
+    closes depends on the divided edges.
+    """
+    edges = reference_edges(T_FIRST, edge + 2)
+    wave = run_settling(edges, words, edges[-1] + 2e-9, 0.0, vdd, "settle_phase", oscillator)
+    found = measure.edge_offsets(reference_of(wave, edges, vdd), edges_of(wave, "v(div)", vdd))
+    phase = starting_phase(found[edge], lock_lead, oscillator["f_preset"], N_RATIO)
+    edges = reference_edges(T_FIRST, step_edge + AFTER_STEP, step_edge)
+    return edges, run_settling(edges, words, edges[-1] + 12e-9, phase, vdd, "settle", oscillator)
+
+
+def starting_phase(offset, lock_lead, frequency, ratio):
+    """Cycles added to the starting phase that move a divided edge at offset to -lock_lead.
+
+    Each added cycle brings every divided edge 1 / frequency earlier.
+    """
+    return (offset + lock_lead) * frequency % ratio
+
+
+def judge_lock(wave, edges, edge, step_edge, lock_lead, kp, vdd):
+    """Figures of the transistor run: count, correction sign, spur and power.
+
+    Returns the faults found and the run's offsets from the closing edge on.
+    """
+    ref = reference_of(wave, edges, vdd)
+    div, ring = (edges_of(wave, name, vdd) for name in ("v(xtop.div)", "v(xtop.dco)"))
     offsets = loopcheck.paired_offsets(ref[edge:], div, T_REF)
-    errors = loopcheck.readings(levels(wave, Q_VECTORS[:12], ref[edge:] + 10.5e-9, vdd),
-                                levels(wave, Q_VECTORS[12:], ref[edge:] + 10.5e-9, vdd)[:, 0])
-    weights = 1 << np.arange(8)
-    fines = levels(wave, FINE_VECTORS, ref[edge:] + T_REF / 2, vdd) @ weights
+    errors, fines = loop_readings(wave, ref, edge, vdd)
     step = step_edge - edge
     locked = float(np.mean(fines[1:step + 1]))
-
-    # model over the same cycles, from the run's offset at the closing edge
-    cycles = offsets.size
-    predicted = step_response(parameters, offsets[0], STEP, cycles, n=N_RATIO, step_edge=step,
-                              kp_code=kp_code, ki_select=KI_SELECT, band=band, fine=fine)[:cycles]
-
-    rows = ["edge,ref_ns,offset_ps,model_ps,e,fine"] + [
-        f"{edge + k},{ref[edge + k] * 1e9:.4f},{offsets[k] * 1e12:.2f},{predicted[k] * 1e12:.2f},{errors[k]},{fines[k]}"
+    rows = ["edge,ref_ns,offset_ps,e,fine"] + [
+        f"{edge + k},{ref[edge + k] * 1e9:.4f},{offsets[k] * 1e12:.2f},{errors[k]},{fines[k]}"
         for k in range(offsets.size)]
     (ngspice.folder() / "loop_cycles.csv").write_text("\n".join(rows) + "\n")
 
     # The counters' first cycles after their reset, before the loop closes,
     # need not count N; they are printed apart and not judged.
-    count = loopcheck.count_errors(ring, div[div > ref[edge] - T_REF / 2], N_RATIO)
     ngspice.emit("startup_count_errors", loopcheck.count_errors(ring, div[div <= ref[edge] + T_REF / 2], N_RATIO))
+    ngspice.emit("count_errors", loopcheck.count_errors(ring, div[div > ref[edge] - T_REF / 2], N_RATIO))
     wrong, judged = loopcheck.sign_errors(errors, fines, locked, kp, step)
-    before = np.abs(errors[:step]) > loopcheck.LINE
-    after = loopcheck.lock_faults(errors[-WINDOW:], offsets[-WINDOW:], tau)
+    ngspice.emit("sign_errors", wrong)
+    ngspice.emit("sign_judged", judged)
     ngspice.emit("start_offset_ps", (offsets[0] + lock_lead) * 1e12)
     ngspice.emit("worst_e_before_step", np.max(np.abs(errors[:step])))
     ngspice.emit("locked_fine", locked)
-    ngspice.emit("count_errors", count)
-    ngspice.emit("sign_errors", wrong)
-    ngspice.emit("sign_judged", judged)
+
+    # spur and power over the cycles in lock before the step
+    held = (wave["time"] >= ref[edge]) & (wave["time"] <= ref[step_edge])
+    ngspice.emit("ref_spur_dbc", measure.spur_dbc(wave["time"][held], wave["v(xtop.dco)"][held], F_TARGET, 1 / T_REF))
+    ngspice.emit("power_mw", measure.average_power(wave["time"][held], -wave["i(vdd)"][held], vdd) * 1e3)
+
+    faults = []
+    if np.any(np.abs(errors[:step]) > PRESET_LINE):
+        faults.append(f"transistor run before the step: readings {list(errors[:step])} leave |e| <= {PRESET_LINE}")
+    return faults, offsets
+
+
+def judge_settling(wave, edges, div, run, edge, step_edge, tau, lock_lead, kp_code, parameters, band, fine, vdd,
+                   lock_offsets=None):
+    """Figures of the run that settles after the step: lock and agreement with the model."""
+    ref = reference_of(wave, edges, vdd)
+    offsets = loopcheck.paired_offsets(ref[edge:], edges_of(wave, div, vdd), T_REF)
+    errors, fines = loop_readings(wave, ref, edge, vdd)
+    bands = levels(wave, BAND_VECTORS, ref[edge:] + T_REF / 2, vdd) @ (1 << np.arange(5))
+    if np.any(bands != band):
+        raise ngspice.SimError(f"the {run} run left band {band} for {sorted(set(bands.tolist()) - {band})}")
+    step = step_edge - edge
+
+    error, predicted = model_error(parameters, offsets, step, loopcheck.AGREEMENT_CYCLES, kp_code, band, fine)
+    rows = ["edge,ref_ns,offset_ps,model_ps,e,fine"] + [
+        f"{edge + k},{ref[edge + k] * 1e9:.4f},{offsets[k] * 1e12:.2f},{predicted[k] * 1e12:.2f},{errors[k]},{fines[k]}"
+        for k in range(offsets.size)]
+    (ngspice.folder() / f"{run}_cycles.csv").write_text("\n".join(rows) + "\n")
+
+    # the transistor run against the settling run over the cycles that both hold
+    if lock_offsets is not None:
+        shared = min(lock_offsets.size, offsets.size)
+        apart = (lock_offsets[:shared] - lock_offsets[0]) - (offsets[:shared] - offsets[0])
+        ngspice.emit("transistor_vs_settling_pct", np.max(np.abs(apart)) / STEP * 100)
+
+    faults = [f"{run} run, judged window: {fault}" for fault in loopcheck.lock_faults(
+        errors[-WINDOW:], offsets[-WINDOW:], tau)]
+    if np.any(np.abs(errors[:step]) > PRESET_LINE):
+        faults.insert(0, f"{run} run before the step: readings {list(errors[:step])} leave |e| <= {PRESET_LINE}")
+    ngspice.emit(f"{run}_start_offset_ps", (offsets[0] + lock_lead) * 1e12)
     ngspice.emit("lock_offset_ps", np.mean(offsets[-WINDOW:]) * 1e12)
     ngspice.emit("drift_ps", loopcheck.drift(offsets[-WINDOW:]) * 1e12)
     ngspice.emit("worst_e", np.max(np.abs(errors[-WINDOW:])))
     ngspice.emit("phase_pp_ps", measure.peak_to_peak(offsets, WINDOW) * 1e12)
-    ngspice.emit("model_error_pct", loopcheck.model_error_pct(predicted[step:], offsets[step:], STEP))
+    ngspice.emit("model_error_pct", error)
+    return faults
 
-    last = wave["time"] >= ref[-WINDOW]
-    ngspice.emit("ref_spur_dbc", measure.spur_dbc(wave["time"][last], wave["v(xtop.dco)"][last], F_TARGET, 1 / T_REF))
-    ngspice.emit("power_mw", measure.average_power(wave["time"][last], -wave["i(vdd)"][last], vdd) * 1e3)
 
-    faults = [f"judged window: {fault}" for fault in after]
-    if np.any(before):
-        faults.insert(0, f"before the step, readings {list(errors[:step])} leave |e| <= {PRESET_LINE}")
-    if faults:
-        raise ngspice.SimError("; ".join(faults))
+def model_error(parameters, offsets, step, cycles, kp_code, band, fine):
+    """The model over a run's cycles from its offset at the closing edge, and its error after the step (%)."""
+    predicted = step_response(parameters, offsets[0], STEP, offsets.size, n=N_RATIO, step_edge=step,
+                              kp_code=kp_code, ki_select=KI_SELECT, band=band, fine=fine)[:offsets.size]
+    return loopcheck.model_error_pct(predicted[step:], offsets[step:], STEP, cycles), predicted
 
 
 if __name__ == "__main__":

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from clockgen import measure, ngspice
-from clockgen.counts import counts as reload_counts, divides, edge_time, modulus_margin as phase_margin
+from clockgen.counts import (bracket, counts as reload_counts, divides, edge_time, modulus_margin as phase_margin,
+                             verdict)
 
 DECK = Path(__file__).with_suffix(".sp")
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -18,9 +19,14 @@ CORE = "xcore.xpsc"
 FLOOR_MHZ   = 1.0
 ANCHOR_MHZ  = 800.0
 CEILING_MHZ = 3200.0
-HIGH_STEPS  = 5
-LOW_STEPS   = 5
+STEPS       = 32     # geometric steps from the anchor to the ceiling or the floor
+HIGH_GUESS  = 0.66   # of the edge-time equation, middle of the guessed window
+HIGH_WINDOW = 16     # steps
+LOW_GUESS   = 4.9    # of the leakage equation
+LOW_WINDOW  = 16
 RESET       = 4      # input cycles with rst_n low
+CYCLES      = 76     # input cycles after reset, anchor and undecided trials
+TRIAL       = 66     # input cycles after reset, first run of each trial
 RELOADS     = 5      # counter reloads seen after reset
 TOLERANCE   = 0.15   # of an input cycle, on every counted interval
 
@@ -50,20 +56,24 @@ def deck():
     return lines[0], body + "\n" + kit_cells(body)
 
 
-def transient(mhz, name, probes=()):
+def transient(mhz, name, probes=(), cycles=CYCLES):
     """Run the deck at mhz and return its waveforms.
 
     The ring starts with one edge in flight (g1 to g5 = 1 0 1 0 1). With the
     input low, the operating point has every stage high, and the first input
     edge then makes all five fall at once, a balanced race that stopped ngspice
     with a time step too small at ff -40 C.
+
+    Bypass skips the stopped ring, bias and LDO while their nodes stand
+    still, which cuts the run by about half. At ss 125 C it moved the anchor run's edges
+    by less than 0.05 ps and left the outcome of the trials next to both
+    limits as it was. KLU gives the same waveforms as the sparse solver.
     """
     vdd = ngspice.corner().vdd
     period = 1e-6 / mhz
     edge = min(0.05 * period, 50e-12)
     release = RESET * period
-    # first div within 15 cycles, four reloads 54 cycles on, one more prescaler cycle
-    stop = release + 76 * period
+    stop = release + cycles * period
     saved = " ".join(f"v({net})" for net in ("psc_out", "div") + tuple(probes))
     settled = " ".join(f"v({CORE}.g{k})={vdd if k % 2 else 0}" for k in range(1, 6))
     title, body = deck()
@@ -73,7 +83,8 @@ def transient(mhz, name, probes=()):
 .param period  = {period:.6e}
 .param edge    = {edge:.6e}
 .param release = {release:.6e}
-.option method=trap
+.save {saved}
+.option method=trap klu bypass=1
 .tran {period / 50:.6e} {stop:.6e} 0 {period / 50:.6e}
 .control
 set num_threads=1
@@ -98,13 +109,27 @@ def counts(data):
 
 
 class Search:
+    """Division trials, each cut short where its first run already tells.
+
+    The whole run allows the first div 15 cycles after reset, four reloads 54
+    cycles on and one more prescaler cycle. In the run of commit f896acd every
+    trial that divided had seen that last prescaler edge 62.5 to 63.7 cycles
+    after reset, because the first div comes 4.5 to 6.5 cycles after it. The
+    first run of a trial therefore stops at 66 cycles. Its ten missing cycles
+    hold at most one more count, so verdict() says where that count could
+    still change the outcome, and only then is the whole run made.
+    """
+
     def __init__(self):
         self.runs = 0
 
     def works(self, mhz):
         self.runs += 1
-        data = transient(mhz, f"prescaler_{self.runs:02d}")
-        return divides(counts(data))
+        name = f"prescaler_{self.runs:02d}"
+        found = verdict(transient(mhz, name, cycles=TRIAL), ngspice.corner().vdd, RELOADS, TOLERANCE)
+        if found is None:
+            found = divides(counts(transient(mhz, f"{name}_whole")))
+        return found
 
 
 #-------------------------------------------------------------------------------
@@ -165,6 +190,11 @@ print load_f
     return values["leak_a"], values["load_f"], values["vtp_v"]
 
 
+def step_mhz(end, step):
+    """Input frequency at a step of the geometric grid from the anchor towards end."""
+    return ANCHOR_MHZ * (end / ANCHOR_MHZ)**(step / STEPS)
+
+
 #-------------------------------------------------------------------------------
 # main
 #-------------------------------------------------------------------------------
@@ -185,28 +215,44 @@ def main():
     high, low = div_phases(anchor, vdd)
 
     # upper limit
-    tried = []
+    # The guessed window spans a factor of two about 0.66 of the edge-time
+    # equation, which holds the ratios of every corner in the run of commit
+    # f896acd (0.52 to 0.81). A limit outside it costs more trials, not a
+    # wider bracket. The window lies on the steps of the whole range, so a
+    # limit is bracketed by the same two steps either way.
+    def upward(step):
+        return search.works(step_mhz(CEILING_MHZ, step))
 
-    def works(x):
-        tried.append(search.works(math.exp(x)))
-        return tried[-1]
-
-    highest = math.exp(measure.bisect(works, math.log(ANCHOR_MHZ), math.log(CEILING_MHZ), HIGH_STEPS))
-    if all(tried):
+    middle = round(STEPS * math.log(HIGH_GUESS * high_equation / ANCHOR_MHZ) / math.log(CEILING_MHZ / ANCHOR_MHZ))
+    worked, failed = bracket(upward, (middle - HIGH_WINDOW // 2, middle + HIGH_WINDOW // 2), STEPS)
+    if worked == 0:
+        raise ngspice.SimError(f"no trial above {ANCHOR_MHZ:g} MHz divided")
+    highest = step_mhz(CEILING_MHZ, worked)
+    if failed is None:
         print(f"note: every trial up to {highest:.0f} MHz divided, so the limit may lie above it")
 
     # lower limit
-    # The floor is tried first only where even five times the leakage equation
-    # lies below it, because a failing run at the floor is the slowest of all.
+    # The guessed window spans a factor of 28 about 4.9 times the leakage
+    # equation. The hot corners gave 3.1 (ff) and 4.8 (tt) in that run, and
+    # 9.8 (ss) in a later one, too far apart for a window of three trials.
+    # The floor is tried first only where the guess lies below it, because a
+    # failing run at the floor is the slowest of all.
+    def downward(step):
+        return search.works(step_mhz(FLOOR_MHZ, step))
+
     leak, load, vtp = leakage(vdd)
     low_equation = leak / (2 * load * (vdd - vtp)) / 1e6
-    tried.clear()
+    middle = round(STEPS * math.log(ANCHOR_MHZ / (LOW_GUESS * low_equation)) / math.log(ANCHOR_MHZ / FLOOR_MHZ))
+    window = (middle - LOW_WINDOW // 2, middle + LOW_WINDOW // 2)
     floor = None
-    if 5 * low_equation < FLOOR_MHZ:
+    if middle >= STEPS:
         floor = search.works(FLOOR_MHZ)
     if not floor:
-        lowest = math.exp(measure.bisect(works, math.log(ANCHOR_MHZ), math.log(FLOOR_MHZ), LOW_STEPS))
-        if floor is None and all(tried):
+        worked, failed = bracket(downward, window, STEPS)
+        if worked == 0:
+            raise ngspice.SimError(f"no trial below {ANCHOR_MHZ:g} MHz divided")
+        lowest = step_mhz(FLOOR_MHZ, worked)
+        if floor is None and failed is None:
             floor = search.works(FLOOR_MHZ)
     found = not floor
     if floor:

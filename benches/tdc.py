@@ -228,7 +228,11 @@ def main():
     corner = ngspice.corner()
     level = corner.vdd / 2
 
-    sign_errors, freq_errors, delays = sign_run(level)
+    # Mismatch samples are judged on the code widths alone, so they skip the
+    # sign run and its figures.
+    sample = bool(corner.seed)
+    if not sample:
+        sign_errors, freq_errors, delays = sign_run(level)
     coarse, seen, skew = coarse_run(level)
     levels, trials = thresholds(coarse, level)
     levels = levels + skew
@@ -241,6 +245,10 @@ def main():
     ngspice.emit("width_min_ps", widths.min() * 1e12)
     ngspice.emit("width_max_ps", widths.max() * 1e12)
     ngspice.emit("sign_flip_code", flip_code(seen + trials))
+    if sample:
+        print("note: mismatch sample: the sign run and its figures (sign_errors, sign_freq_errors, "
+              "clk_to_q_ps, clk_to_q_min_ps) are left out, as only the code widths are judged over samples")
+        return
     ngspice.emit("sign_errors", sign_errors)
     ngspice.emit("sign_freq_errors", freq_errors)
     ngspice.emit("clk_to_q_ps", delays.max() * 1e12)

@@ -17,6 +17,29 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) ab
                    r"\bfailed!", re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\b", re.M)
 
+# An operating point that Newton's method misses is tried again by dynamic
+# gmin stepping, then by true gmin or source stepping. Inside a dynamic gmin
+# attempt the nodes can stray far enough that a kit resistor's body-effect
+# expression overflows; ngspice prints that as an error, drops the attempt
+# and goes on. Such a line is set aside only where that attempt is reported
+# failed and a later stepping is reported completed; any other error stands.
+DROPPED = re.compile(r"^Note: Starting dynamic gmin stepping\n"
+                     r"(?P<inside>(?:(?!Note: |Warning: ).*\n)*?)"
+                     r"Warning: Dynamic gmin stepping failed\n"
+                     r"Note: Starting (?:true gmin|source) stepping\n"
+                     r"Note: (?:True gmin|Source) stepping completed$", re.M)
+OVERFLOW = re.compile(r"^\s*$|^Error: \S+, \d+ out of range for \^$|^\s+in line b\.\S+$")
+
+
+def screened(text):
+    """The log without the overflow lines of dynamic gmin attempts that ngspice dropped."""
+    def drop(found):
+        whole, begin, end = found.group(0), found.start("inside") - found.start(), found.end("inside") - found.start()
+        if all(OVERFLOW.match(line) for line in found.group("inside").splitlines()):
+            return whole[:begin] + whole[end:]
+        return whole
+    return DROPPED.sub(drop, text)
+
 
 class SimError(RuntimeError):
     """ngspice failed or printed an error, so none of its figures stand."""
@@ -68,7 +91,7 @@ def run(body, name, title=None, minutes=30, netlist=None):
         raise SimError(f"{name}: ngspice ran past {minutes} minutes") from None
     text = done.stdout + done.stderr
     log.write_text(text)
-    bad = ERROR.search(text)
+    bad = ERROR.search(screened(text))
     if done.returncode or bad:
         line = bad.group(0) if bad else f"exit {done.returncode}"
         raise SimError(f"{name}: ngspice: {line.strip()} (see {log})")

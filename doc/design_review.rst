@@ -199,9 +199,11 @@ close on transistors at tt, with short runs at the corners and crossings.
        of 24 and a larger LDO pair. Matching holds the window, so VTRIM has
        no port yet.
      - Row dco_supply_mismatch of the project's configuration (dac bench, 10
-       samples at tt, ss and ff; pending for ff sample 8); fine_dac_mismatch
-       (dac bench, 10 samples at tt; pending at 1.075 LSB since the bandgap
-       mirror was widened, whole run of .ci/run on commit 153d441).
+       samples at tt, ss and ff): every value within 1.45 to 1.55 V in the
+       whole run of .ci/run on commit 4569f80, ss sample 7 from its recorded
+       files read as in Design failures, note 52; fine_dac_mismatch (dac
+       bench, 10 samples at tt): pending at 0.901 LSB, its cause the fine
+       DAC's mid-scale carry (note 53).
    * - L2
      - At ss, -40 C and 1.71 V the ring reaches 760 MHz on the schematic with
        2 fF on each ring node, against 20 to 40 fF of wiring there, and the
@@ -240,7 +242,12 @@ close on transistors at tt, with short runs at the corners and crossings.
        and cut deck; the whole CI within 60 minutes on 8 cores.
      - Per-bench wall times in the README: the loop bench started in lock
        took 59.4, 51.0 and 72.6 minutes at tt, ss and ff (signoff sim signoff/pll.toml, bench loop, tt, ss and ff, schematic), against the
-       30 aimed at (pending, loop_bench_time).
+       30 aimed at. It now makes the specification's two runs, a short
+       transistor run in lock and a settling run with the DCO and divider
+       behavioural, and took 46.7, 42.0 and 54.0 minutes at tt, ss and ff
+       in the whole run of .ci/run on commit f896acd, which took 115
+       minutes (Design failures, note 55; pending, loop_bench_time and
+       loop_two_runs).
    * - L5
      - Changing overlap_min to pick the largest overlap, or the supply step
        to pick the smallest shift, left every test passing, and the README
@@ -299,7 +306,11 @@ first loop's lock transient.
      - A saturated reading is weighted twice in the proportional path only
        (Loop control, section 3), and the model copies it.
      - Loop bench phase_pp_ps over the last 20 of 75 cycles after the step:
-       18.6, 16.2 and 15.7 ps at tt, ss and ff (signoff sim signoff/pll.toml, bench loop, tt, ss and ff, schematic).
+       18.6, 16.2 and 15.7 ps at tt, ss and ff on the whole transistor loop
+       (signoff sim signoff/pll.toml, bench loop, tt, ss and ff, schematic),
+       and 40.4, 55.9 and 34.4 ps on the settling run that now takes its
+       place (whole run of .ci/run on commit f896acd, bench loop; Design
+       failures, note 55).
    * - P2
      - A preset from the block decks, 2 to 5% off, is 60 to 150 fine LSBs
        away, so the run never reaches lock.
@@ -308,7 +319,9 @@ first loop's lock transient.
        abs(e) <= 2 before the step.
      - Loop bench preset_error_lsb (0.81, 0.03 and 0.21 at tt, ss and ff)
        and its check before the step, met with abs(e) <= 1 (signoff sim signoff/pll.toml, bench loop, tt, ss and ff, schematic); the decks
-       differ by 1.01 LSB at ss (pending, dco_deck_vs_loop).
+       differ by 1.03 to 1.74 LSB at tt and ss in the whole runs of commits
+       153d441 and 4569f80 (pending, dco_deck_vs_loop), and the model now
+       starts from the loop's own frequency.
    * - P3
      - A ten-cycle fallback run cannot give the 40-cycle comparison, so
        model_agreement would stay pending.
@@ -319,7 +332,15 @@ first loop's lock transient.
        lock_corners met at tt, ss and ff; model_agreement 15.5, 18.2 and
        9.4% of the step (signoff sim signoff/pll.toml, bench loop, tt, ss
        and ff, schematic, commit a136a78), then 15.7, 22.1 and 11.8% in the
-       whole run of .ci/run on commit 153d441, so it is pending at ss.
+       whole run of .ci/run on commit 153d441; with the model started from
+       the loop's own preset frequency, 3.5 and 8.7% at tt and ss in the
+       whole run of commit 4569f80 and 16.8% at ff from the run of 153d441
+       judged again (Design failures, note 51). The step run on transistors
+       then took too long for the budget, and the bench now compares the
+       model with the settling run over 40 cycles (2.5, 4.1 and 1.4 %) and
+       with a four-cycle transistor run after the step (2.6, 4.6 and 1.7 %)
+       in the whole run of .ci/run on commit f896acd (Design failures, note
+       55), so this finding stands again in pending (loop_two_runs).
    * - P4
      - VTRIM was only a register, so no port carried it and a trim written
        after calibration moved the DCO by up to 5.4%.

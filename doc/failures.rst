@@ -842,6 +842,260 @@ fine LSB below the loop's own DCO at ss (deck_error_lsb) and 1.81 at tt, and
 model_error_pct read 22.1 % at ss against 20, with 15.7 % at tt and 11.8 % at
 ff (bench loop, schematic). The runs of commit a136a78 had given 18.2 % at ss
 with 1.01 LSB between the decks. The loop's frequency is measured in the
-bench's own phase run before the loop closes, and the model should start from
-that figure. The change is not made yet, and the row stands in
-signoff/pending.
+bench's own phase run before the loop closes, and the model now starts from
+that figure (commit c650b41). The recorded runs of commit 153d441 judged again
+with that start (their logs and waves read back through the bench's own
+judging, with no new simulation) gave 3.5, 8.8 and 16.8 % at tt, ss and ff.
+In the whole run of .ci/run on commit 4569f80 the bench gave 3.54 % at tt and
+8.75 % at ss, as judged again, and its ff corner ran past the bench's
+110-minute time-out on a machine about twice as slow (note 54), so ff rests
+on the 16.8 % judged again from the run of commit 153d441, whose loop deck is
+the same. The row is met at tt and ss, and is no longer listed.
+
+52. Ring stalled in the dac bench's search at ff sample 8
+---------------------------------------------------------
+
+The dac bench's decks start from the operating point with the ring's first
+node held low. At ff -40 °C mismatch sample 8 the ring did not start in the
+band search: no rising edge came in the first band's window, vdco rose to
+1.75 V within 60 ns, and the bench gave no value for dco_supply_mismatch
+(whole run of .ci/run on commit 153d441). With n1 held high instead, the ring
+ran, but the second operating point of the search, taken with vn at its
+running level, overflowed in the LDO's feedback resistor model during gmin
+stepping, which the bench reads as an error (signoff sim signoff/pll.toml,
+bench dac, ff, 8 samples, schematic, a trial of this change). Holding vdco
+at 1.5 V as well, as the dco bench's first settling run does, solved both
+points with no error and the search found every band, 533 MHz at band 6 to
+1,081 MHz at band 30 (that sample's search deck, run by hand on signoff's
+header, netlist and start-up file). The deck now holds n1 low and vdco at
+1.5 V for the operating point (commit c650b41). In the whole run of
+.ci/run on commit 4569f80 every ff sample then gave a value, but at ss sample
+7 the carries deck's second operating point printed the same overflow inside
+a dynamic gmin attempt, which ngspice dropped before true gmin stepping
+completed and the transient ran to its end with the ring at about 600 MHz.
+The bench's reading of ngspice's log now sets aside such an overflow line,
+and only where ngspice reports that attempt failed and a later stepping
+completed; any other error line still fails the run, as the known-answer
+cases of tests/test_ngspice.py check. Read that way, the recorded logs and
+waves of ss sample 7 give vdco 1.5169 V and a DNL of 0.286 LSB (the bench's
+judging run again on that run's files, with no new simulation). Holding vdco
+costs a start transient: released at 1.5 V, vdco at ss sample 7 rose to
+1.57 V and came back to 1.511 V over some 300 ns, so the carries start on a
+drifting supply. Starting the decks from the running state, as the dco bench
+does, would remove it and is not built yet.
+
+A trap met on the way: the same deck run by hand without signoff's start-up
+file, which selects ngspice's HSPICE compatibility, reads the kit's models
+differently. The loop's phase run gave the DCO 1.35 MHz (6.6 fine LSB)
+slower and the closing edge 793 ps earlier that way than under signoff, so a
+deck is rerun by hand only with SPICE_USERINIT_DIR pointing at the run's own
+start-up file.
+
+53. Fine DAC mismatch: the mid-scale carry of the binary array
+--------------------------------------------------------------
+
+The cause of the miss in note 50 is the fine DAC's own units, not the bias.
+Per-carry steps read back from the dac bench's carries runs at ff (signoff
+sim signoff/pll.toml, bench dac, ff, 8 samples, schematic, with the search's
+start of note 52 in its trial form; samples 1 to 7 and the nominal gave
+carries) show two parts. Without mismatch the step in LSB rises with the
+bit, from 0.95 at bit 0 to 1.22 and 1.30 at bit 7 (its two readings), a
+systematic 0.25 LSB of DNL at mid-scale. Over the samples the mid-scale carry
+reads 0.71 to 2.16 LSB, about 0.47 LSB rms, and sample 3, which gives the
+worst DNL at tt as well, reads 2.16 and 2.09 LSB, for a DNL of 1.09 LSB; the
+lower carries stay within 0.88 to 1.48 LSB. The units (W 2, L 4 um at 1 uA)
+were sized for 1.2 % current mismatch, which gives 0.19 LSB rms at the
+mid-scale carry, so the spread is about 2.5 times that figure: the bench's
+step resolution (dac_bench_resolution) adds 0.2 to 0.3 LSB, and the rest is
+unit mismatch above the sizing's figure at this bias. A cure is larger
+units (W 4, L 8 um halves the mismatch and quadruples the 19 pF on pgate, so
+the mirror's settling slows from about 0.1 to 0.4 us) or thermometer-coded
+upper bits.
+
+Attempt 1: units of W 4, L 8 um, with the mirror's 20 reference units the
+same, held fine_dac_mismatch at tt: 0.19 to 0.63 LSB over the ten samples,
+with sample 3 at 0.34 LSB and its mid-scale carry at 1.45 and 1.34 LSB
+(signoff sim signoff/pll.toml, bench dac, tt, 10 samples, schematic, on a
+scratch copy of commit 4569f80 with those sizes). The fine LSB at tt fell
+from 0.190 to 0.169 MHz and the pgate node carries four times the gate
+capacitance. On the same copy the dco bench at tt, ss and ff and the supply
+bench at the three corners met their rows: bands cover 425 to 696 MHz at
+their worst, fine LSB 0.173, 0.147 and 0.199 MHz at tt, ss and ff against
+0.172, 0.148 and 0.204 in the loop bench's figures of the current circuit,
+supply step at most 0.160 % (signoff sim signoff/pll.toml, benches dco and
+supply, tt, ss and ff, schematic). The model bench then ran on the same sizes
+(signoff sim signoff/pll.toml, bench model, tt, ss and ff, schematic, on a
+scratch copy of commit 1c6411c): peaking, hop settling and jitter were met
+(1.16 dB, 0.05 us and 9.9 ps at worst), but the trimmed bandwidth reached
+2.59 MHz at ss against the 2.5 MHz of loop_bandwidth_max (1.96 to 2.59 MHz
+over N = 12 to 15, against 2.28 MHz at most on the present units). The larger
+units therefore trade one row for another and are not in the circuit;
+fine_dac_mismatch stands in signoff/pending with this cause and this attempt.
+
+54. Whole run over its time budget
+----------------------------------
+
+The whole run of .ci/run must stay within 75 minutes on 8 cores, and the
+loop bench's corners should start first. signoff dispatches its runs to the
+workers in the order of the locked limits file's rows, mismatch samples in
+place, and the loop's rows come after those of every block bench and the
+model, so the loop's three corners start some 22 minutes into the run
+(seen with a scratch configuration in an earlier session and in the run
+folders' times of the whole run of commit 153d441). Its ff corner then took
+70.9 minutes, which set the end at 98 minutes. Three attempts at the loop
+bench's cost are recorded:
+
+1. Solver settings (note 34): KLU and reltol 2e-3 cut the deck's time by
+   45%, and are kept.
+2. More solver settings on the ff phase deck of 13 reference edges (scratch
+   runs of that deck in an earlier session): trtol 14 and a second reltol
+   changed nothing, abstol 1e-10 with vntol 1e-5 was slower, and chgtol
+   1e-13 took 29% fewer time points but only 4% less time. Device
+   evaluation and Newton iterations (4.2 an accepted point) set the cost,
+   not the step count. None was kept.
+3. The phase run on a deck with the TDC and the post-divider cut to their
+   input stages: 274 s against 712 s at ff, closing offset within 5.8 ps
+   and preset frequency within 0.07 fine LSB of the whole deck's (scratch
+   runs of this session). It was not kept, because the counters'
+   operating-point state depends on the rest of the netlist, and a cut
+   phase deck once started the loop 7 ns off at ss (note 37); it would save
+   about 4 minutes a corner.
+
+The judged run of 91 reference edges holds most of each corner's time, and
+its length is set by the settling after the 1 ns step (note 35).
+
+The whole run of .ci/run on commit 4569f80 ran on a machine that took 1.7 to
+2.2 times as long for each bench as the run of commit 153d441 (dco 50.5
+against 23.3 minutes of runs, prescaler 125.2 against 63.7, the loop at tt
+104.4 against 58.2). The loop's corners started 49 to 50 minutes in, its ff
+corner passed the bench's 110-minute time-out, and the run ended after 160
+minutes with SIGNOFF FAIL on the three loop rows at ff that gave no value, on
+fine_dac_mismatch (0.901 LSB, note 53) and on dco_supply_mismatch at ss sample
+7 (note 52). The budget stays unmet and stands in signoff/pending
+(loop_bench_time), with the dispatch order as a row of its own
+(loop_corners_first).
+
+55. Whole loop past 30 minutes a corner
+---------------------------------------
+
+The whole transistor loop, run from the closing edge through 75 cycles after
+the 1 ns step, took 58.2, 49.4 and 70.9 minutes at tt, ss and ff in the whole
+run of commit 153d441 and passed the bench's 110-minute time-out at ff on
+the slower machine of the run of commit 4569f80, and the landing run then
+stopped at 120 minutes. Each cycle of that deck costs about 55 s at ff, and
+the settling after the step, not the deck, sets the count of cycles (note 35).
+The specification puts two runs in place of such a loop, and the loop bench
+now makes them:
+
+- The transistor run starts in lock from the same phase run as before and
+  lasts 17 reference cycles from the closing edge: 12 in lock, then the step
+  and four cycles of pull-in. It gives count_errors, sign_errors (three or
+  four judged cycles), the spur and the power over the 12 cycles in lock, and
+  the model's error over the four cycles after the step (transistor_model_pct).
+- The settling run has the TDC on transistors and pll_ctrl in d_cosim, with
+  the DCO and divider behavioural (tb/behavioural/dco_divider.sp): the preset
+  band runs linearly through the frequency that the transistor DCO ran at in
+  the phase run, with the dco bench's gain, and div and div8 rise where the
+  phase passes whole multiples of N and 8N cycles. A short run to the closing
+  edge sets the starting phase so that the loop closes at the lock point. It
+  runs 75 cycles after the step and gives phase_pp_ps, the lock check and
+  model_error_pct. transistor_vs_settling_pct compares the two runs over the
+  cycles that both hold.
+- The TDC, counter and DCO figures that the bench needs first are three
+  independent groups of simulations, and run side by side.
+
+With eight cycles in lock, the bench took 44.3 minutes at ff against the 110
+before: blocks 10.2, phase run 13.2, then the transistor run (about 21
+minutes) beside the settling run (7.3). Every loop row was met: phase_pp_ps
+17.2 ps, no count or sign errors, model_error_pct 1.5 % against the settling
+run, transistor_vs_settling_pct 4.2 %, and the settling run closed 6.7 ps from
+the lock point (signoff sim signoff/pll.toml, bench loop, ff, schematic).
+The spur read -31.1 dBc there over the eight cycles in lock, and -61 to -67
+dBc over nine or ten cycles of the same run. The DCO's frequency alternated
+by about 0.17 MHz from cycle to cycle in that window, as the fine code
+toggled, and at eight cycles the search around fref reaches the skirt of the
+sidebands at fref/2 that this makes. The run now holds 12 cycles in lock.
+
+The settling run's largest time step is 250 ps, since it has no ring and its
+TDC is idle between edges. Its deck took 189 s for 40 reference cycles at ff
+against 391 s at the transistor deck's 25 ps. Over the first 27 cycles after
+the closing edge the two steps gave offsets within 6 ps of each other, except
+at three cycles where a TDC reading differed by one code (17 to 26 ps)
+(scratch runs of the settling deck at ff with the preset of the run above).
+
+The comparison with the model over 40 cycles after the step is now made
+against the settling run, not the transistors, which the review of the
+revised plan (P3) foresaw. The whole transistor loop through the settling
+stays as make loop-whole (the loop bench with LOOP_RUN=whole), outside CI,
+because a whole run that holds it cannot end within 120 minutes on the
+slower machine. Both stand in signoff/pending (loop_two_runs).
+
+In the whole run of .ci/run on commit f896acd the bench took 46.7, 42.0 and
+54.0 minutes at tt, ss and ff on a busy machine and met every loop row:
+phase_pp_ps 40.4, 55.9 and 34.4 ps on the settling run, model_error_pct 2.5,
+4.1 and 1.4 %, no count or sign errors and a spur of -69.0 dBc at tt on the
+transistor run. The whole run took 115 minutes and ended SIGNOFF FAIL on the
+prescaler bench at ss and 125 °C, which passed the default 30-minute time-out
+of a run (note 56).
+
+56. Bench runs past 30 minutes on a busy machine
+------------------------------------------------
+
+In the whole run of commit f896acd the machine took 35 % longer for the tdc
+bench than in the run of commit 4569f80, and the prescaler bench at ss and
+125 °C passed the 30 minutes that signoff allows a run by default, so its
+three rows gave no value there and the run failed. The model bench at ff took
+29.9 minutes and the dco bench at ff 22.6. The dco, prescaler and model
+benches now allow 45 minutes a run. No whole run has covered that change.
+
+57. Whole run past 120 minutes on the landing machine
+-----------------------------------------------------
+
+The whole run of .ci/run on commit 874a5d7 did not end within the 120
+minutes after which a run does not land. Its runs need about 780 minutes of
+one core, and the loop bench's side threads add about 60 more, so eight cores
+cannot end them much before 100 minutes even when the loop starts early, and
+this machine ran 1.4 to 1.7 times slower on some evenings than on others. Four
+benches were cut, each to the same figures:
+
+- The prescaler bench starts both searches from the design equations, on the
+  same 32 geometric steps as before, so a limit lands in the same bracket
+  (4.4 % upper, 23 % lower) with 6 trials at the cold corners and 9 at the hot
+  ones instead of 7 and 11. A trial first runs 66 input cycles, and only a
+  count that the ten missing cycles could still change is run again over 76.
+  Its decks use KLU and bypass. Bypass gave the loop deck a ring running at
+  178 MHz (note 34), but here the ring is stopped and the input drives every
+  edge, and it moved the anchor run's edges by less than 0.05 ps at ss and
+  125 °C. At ss and ff both limits came out exactly as in the run of commit
+  f896acd, and the equation ratios within 0.04 %, in 12 to 16 minutes a run against 19 to 40
+  for the same bench on the same evening (signoff sim, bench prescaler,
+  schematic).
+- The dac bench reads vdco alone at the ss and ff mismatch samples, where
+  no row judges the DNL, in one run at a fixed band near 600 MHz (26 at ss, 9
+  at ff). Two bands moved vdco by 0.24 to 0.38 mV at ss and ff, and the
+  readings of three samples at each corner lay 0.3 to 0.7 mV above the whole
+  bench's (signoff sim, bench dac, schematic). Such a run costs about a third
+  of the whole bench.
+- The tdc bench leaves out the sign run at its mismatch samples, which are
+  judged on the code widths alone.
+- The loop bench chains its state at the preset from the band's own state, in
+  two settling runs instead of three from a guess.
+
+A cut of the model bench's band table to the bands that the calibration's
+search reads saved about 14 of its 65 minutes of runs at three corners, but
+it copied the logic's search steps into the bench and left bands of the
+recorded tables empty, so it was not taken.
+
+The whole run of .ci/run on commit ec84621, with these cuts, ran on an
+evening when the machine took 1.4 to 1.7 times as long for each bench as in
+the run of commit f896acd (the dco bench 77.6 minutes of runs against 52.5,
+the tdc bench 117.6 against 100.8, the dac bench's tt runs 9 to 11 minutes
+against 6). The prescaler bench took 84.7 minutes of runs against 116 and a
+time-out, and the dac bench's twenty ss and ff samples 3.6 to 5.4 minutes
+each beside the loop against 5 to 9. The model bench at ff passed its
+45-minute time-out (the tt run had taken 42.1), so its rows gave no value
+there, and the loop's corners started 56 to 57 minutes into signoff's run,
+against 51 to 53. The dco, prescaler and model benches now allow 60, 60 and
+75 minutes a run. The loop met every loop
+row at ss in 59.5 minutes and at tt in 67.6, and at ff in 81.2, which ended signoff's run
+139 minutes in and the whole run at 146 minutes with SIGNOFF FAIL.

@@ -19,15 +19,20 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def lock_transient(folder, label):
-    rows = list(csv.DictReader(open(folder / "loop_cycles.csv")))
-    edge = [int(row["edge"]) for row in rows]
-    offset = [float(row["offset_ps"]) for row in rows]
-    fine = [int(row["fine"]) for row in rows]
+    def cycles(name):
+        rows = list(csv.DictReader(open(folder / name)))
+        return rows, [int(row["edge"]) for row in rows], [float(row["offset_ps"]) for row in rows]
+
+    settle, edge, offset = cycles("settling_cycles.csv")
+    _, lock_edge, lock_offset = cycles("loop_cycles.csv")
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
-    top.plot(edge, offset, ".-")
+    top.plot(edge, offset, ".-", label="settling run")
+    top.plot(edge, [float(row["model_ps"]) for row in settle], "--", label="model")
+    top.plot(lock_edge, lock_offset, "x", label="transistor run")
     top.set_ylabel("div - ref (ps)")
+    top.legend(fontsize=8)
     top.grid(True)
-    bottom.step(edge, fine, where="post")
+    bottom.step(edge, [int(row["fine"]) for row in settle], where="post")
     bottom.set_ylabel("fine code")
     bottom.set_xlabel("reference edge")
     bottom.grid(True)

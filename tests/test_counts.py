@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from clockgen.counts import counts, divides, edge_time, modulus_margin
+from clockgen.counts import bracket, counts, divides, edge_time, in_order, modulus_margin, verdict
+from clockgen import measure
 from clockgen.measure import MeasureError
 
 VDD       = 1.8
@@ -123,6 +124,43 @@ def test_counts_garbled_trace_fails():
 
 
 #-------------------------------------------------------------------------------
+# verdict of a run that may be cut short
+#-------------------------------------------------------------------------------
+@pytest.mark.parametrize("ratios, expected", [
+    ([12, 13, 14, 15, 12, 13, 14], True),
+    ([14, 15, 12, 13, 14], True),
+    ([14, 13, 14, 15, 12, 13], True),
+    ([12, 13, 14, 15], None),
+    ([14, 13, 14, 15, 12], None),
+    ([15, 14, 13, 12, 15, 14, 13], False),
+    ([15, 15, 15, 15], False),
+    ([12, 12, 12, 12, 12, 12], False),
+    ([12, 13, 14], False),
+], ids=["whole", "five reloads", "first count off", "three in order", "last three in order", "reversed",
+        "three repeats", "no five", "two counts"])
+def test_verdict(ratios, expected):
+    assert verdict(divider_run(ratios), VDD, RELOADS, TOLERANCE) is expected
+
+
+def test_verdict_refuses_a_wrong_cycle_at_once():
+    data = divider_run([12, 13, 14, 15], cycle_error=(2, 1))
+    assert verdict(data, VDD, RELOADS, TOLERANCE) is False
+
+
+def test_verdict_agrees_with_counts_on_a_whole_run():
+    for ratios in ([12, 13, 14, 15, 12, 13], [13, 12, 15, 14, 13, 12], [12, 13, 14, 15, 12, 13, 14]):
+        data = divider_run(ratios)
+        assert verdict(data, VDD, RELOADS, TOLERANCE) is divides(counts(data, VDD, RELOADS, TOLERANCE))
+
+
+@pytest.mark.parametrize("counted, expected", [
+    ([], True), ([14], True), ([15, 12, 13], True), ([12, 14], False), ([13, 13], False),
+])
+def test_in_order(counted, expected):
+    assert in_order(counted) is expected
+
+
+#-------------------------------------------------------------------------------
 # division order
 #-------------------------------------------------------------------------------
 @pytest.mark.parametrize("counted, expected", [
@@ -223,3 +261,75 @@ def test_modulus_margin_needs_a_move():
     t, clock, g1, mod = modulus_run([])
     with pytest.raises(MeasureError, match="modulus"):
         modulus_margin(t, clock, g1, mod, VDD, RELEASE)
+
+
+#-------------------------------------------------------------------------------
+# limit search
+#-------------------------------------------------------------------------------
+STEPS  = 32
+WINDOW = (7, 23)
+
+
+class Limit:
+    """Works below the limit, and keeps every step tried."""
+
+    def __init__(self, limit):
+        self.limit = limit
+        self.tried = []
+
+    def __call__(self, step):
+        self.tried.append(step)
+        return step < self.limit
+
+
+@pytest.mark.parametrize("limit", range(9, 23))
+def test_bracket_inside_the_window_takes_four_trials(limit):
+    works = Limit(limit)
+    assert bracket(works, WINDOW, STEPS) == (limit - 1, limit)
+    assert len(works.tried) == 4
+
+
+@pytest.mark.parametrize("limit", [1, 2, 5, 8, 23, 25, 30, 31])
+def test_bracket_outside_the_window_widens(limit):
+    works = Limit(limit)
+    assert bracket(works, WINDOW, STEPS) == (limit - 1, limit)
+    assert len(works.tried) <= 4 + 5
+
+
+@pytest.mark.parametrize("limit", range(1, 32))
+def test_bracket_without_a_window_tries_what_bisect_tries(limit):
+    works, halved = Limit(limit), Limit(limit)
+    found = bracket(works, (STEPS, STEPS), STEPS)
+    if limit > 1:
+        assert found[0] == measure.bisect(halved, 0, STEPS, 5)
+        assert works.tried == halved.tried
+    assert found == (limit - 1, limit)
+
+
+def test_bracket_without_a_failure_ends_next_to_the_far_end():
+    works = Limit(40)
+    assert bracket(works, WINDOW, STEPS) == (STEPS - 1, None)
+    assert max(works.tried) == STEPS - 1
+
+
+def test_bracket_without_a_success_returns_step_zero():
+    works = Limit(0)
+    assert bracket(works, WINDOW, STEPS) == (0, 1)
+
+
+def test_bracket_clips_the_window():
+    works = Limit(3)
+    assert bracket(works, (-4, 4), STEPS) == (2, 3)
+    assert all(0 < step < 4 for step in works.tried)
+    assert len(works.tried) == 2
+
+
+def test_bracket_with_a_window_beyond_the_far_end_halves_the_whole_range():
+    works = Limit(20)
+    assert bracket(works, (36, 44), STEPS) == (19, 20)
+    assert works.tried == [16, 24, 20, 18, 19]
+
+
+def test_bracket_needs_a_step():
+    with pytest.raises(MeasureError):
+        bracket(Limit(1), WINDOW, 0)

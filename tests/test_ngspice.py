@@ -165,6 +165,40 @@ def test_run_failure_raises(run_folder, monkeypatch, text, status):
         ngspice.run(DIVIDER_BODY, "divider")
 
 
+# A dynamic gmin attempt that overflowed, was dropped, and was followed by
+# true gmin stepping that completed (as printed at ss sample 7 of the dac bench)
+DROPPED_ATTEMPT = """Note: Starting dynamic gmin stepping
+
+Error: 3.37386e+277, 2 out of range for ^
+    in line b.xldo.xrf.brbody
+
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+half = 9.000000e-01
+"""
+
+
+def test_run_passes_dropped_gmin_attempt(run_folder, monkeypatch):
+    fake_ngspice(run_folder.parent, monkeypatch, DROPPED_ATTEMPT, 0)
+    _, figures = ngspice.run(DIVIDER_BODY, "divider")
+    assert figures == {"half": 0.9}
+    assert "out of range" in (run_folder / "divider.log").read_text()
+
+
+@pytest.mark.parametrize("text", [
+    DROPPED_ATTEMPT.replace("Note: True gmin stepping completed", "Warning: True gmin stepping failed"),
+    DROPPED_ATTEMPT.replace("Warning: Dynamic gmin stepping failed\n", ""),
+    DROPPED_ATTEMPT.replace("in line b.xldo.xrf.brbody", "in line b.xldo.xrf.brbody\nError: no convergence"),
+    DROPPED_ATTEMPT.replace("2 out of range for ^", "2 out of range for log"),
+    DROPPED_ATTEMPT + "Error: 1e+300, 2 out of range for ^\n",
+], ids=["stepping failed", "attempt not dropped", "second error", "other function", "error after"])
+def test_run_other_gmin_errors_fail(run_folder, monkeypatch, text):
+    fake_ngspice(run_folder.parent, monkeypatch, text, 0)
+    with pytest.raises(SimError):
+        ngspice.run(DIVIDER_BODY, "divider")
+
+
 #-------------------------------------------------------------------------------
 # run with ngspice
 #-------------------------------------------------------------------------------

@@ -159,3 +159,19 @@ def test_write_readme_needs_both_markers(tmp_path):
         results.write_readme(readme, "| new |")
     assert readme.read_text() == f"# Title\n\n{results.BEGIN}\nold table\n"
 
+
+
+#-------------------------------------------------------------------------------
+# loop rows name their run
+#-------------------------------------------------------------------------------
+@pytest.mark.parametrize("name, figure, source", [
+    ("lock_corners", "loop.phase_pp_ps", "settling run: TDC schematic, DCO and divider behavioural"),
+    ("model_agreement", "loop.model_error_pct", "settling run: TDC schematic, DCO and divider behavioural"),
+    ("lock_count", "loop.count_errors", "transistor run, schematic"),
+    ("band_cover_low", "dco.cover_low_mhz", "schematic"),
+])
+def test_loop_rows_name_their_run(name, figure, source):
+    row = {"name": name, "figure": figure, "max": 1}
+    items = {name: {"status": "error", "text": ""}}
+    line = results.row_line(row, items, {}, {}, {}, NAMED)
+    assert line.split(" | ")[5] == source

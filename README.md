@@ -44,121 +44,150 @@ The DCO runs only at N times the reference, as Table 1 shows.
 ## Results
 
 Table 2 holds every row of the specification's limits with the worst figure of
-the latest whole run, the corner that gave it, the run that made it and
+a whole run, the corner that gave it, the run that made it and
 whether it comes from the schematic or the model. A row marked pending stands
 in signoff/pending with its reason. No layout is drawn yet, so no figure comes
 from an extracted layout.
 
-The latest whole run, of .ci/run on commit 153d441 on a fresh clone with an
-empty HOME, took 98 minutes on 8 cores and ended SIGNOFF FAIL on two rows that
-were not yet listed, which now stand in signoff/pending: fine_dac_mismatch read
-1.075 LSB at tt sample 3 after the bandgap amplifier's mirror was widened,
-and model_agreement read 22.1 % at ss, where the model starts from the dco
-bench's reading of the preset, 2.31 fine LSB off the loop's own DCO. The
-commits after it change documents and the pending list, and two of them move
-bench code without changing what it computes (the dac bench's sweep reader and
-the reload latency now share the functions of the dco bench and the loop
-model), which no whole run has checked yet. Every other row
-of Table 2 is met or was listed. The model bench gave hops that settle in
-0.05 us at tt, ss and ff, and the logic bench passed every case.
+Table 2 comes from the whole run of .ci/run on commit f896acd, which took
+115 minutes on 8 cores and ended SIGNOFF FAIL: the prescaler bench at ss and
+125 °C passed the 30-minute time-out of a run, so the three prescaler rows
+that it holds gave no value there (marked error in Table 2), and
+fine_dac_mismatch read 0.901 LSB at tt sample 3, which stands in
+signoff/pending with its cause (Design failures, note 53). Every other row was
+met, the loop rows at tt, ss and ff included. The same commit's run on the
+landing machine did not end within 120 minutes.
+
+The prescaler, dac and tdc benches then cut their runs (Design failures, note
+57), and the whole run of .ci/run on commit ec84621 ran on an evening when the
+machine took 1.4 to 1.7 times as long for each bench. It did not end within
+120 minutes either. The model bench at ff passed its 45-minute time-out, so its
+rows gave no value there, and the loop's corners started 56 to 57 minutes into
+signoff's run. The benches that finished repeated the earlier figures: the
+prescaler's limits at all six points exactly, its equation ratios within
+0.04 %, fine_dac_mismatch 0.901 LSB at tt
+sample 3 again, and at ss the loop bench met every loop row (phase_pp_ps 38.3
+ps, model_error_pct 2.9 %, no count or sign errors, a spur of -79.5 dBc and 5.33
+mW in 59.5 minutes), and at tt as well (31.5 ps, 3.0 %, no count or sign
+errors, -69.5 dBc and 5.86 mW in 67.6 minutes, ending 124 minutes into
+signoff's run), and at ff (19.5 ps, 2.9 %, no count or sign errors, -65.4
+dBc and 6.28 mW in 81.2 minutes). The run took 146 minutes and ended SIGNOFF
+FAIL on the model rows at ff and on fine_dac_mismatch. The dco, prescaler and model benches now allow 60, 60 and 75
+minutes a run, which no whole run has covered.
 
 The project's own row dco_supply_mismatch holds the dac bench's settled vdco
-within 1.45 to 1.55 V over ten mismatch samples at tt, ss and ff. In the same
-run it read 1.4976 to 1.5146 V at tt, 1.5078 to 1.5260 V at ss and 1.4858 to
-1.5084 V at ff, where sample 8 gave no value because one band of the search
-showed no edge in its window, so the row stays pending. fine_dac_mismatch,
-which the configuration judges at tt alone, read 0.22 to 1.075 LSB there.
+within 1.45 to 1.55 V over ten mismatch samples at tt, ss and ff. In the run
+of commit ec84621 it read 1.4956 to 1.5175 V at tt, 1.5066 to 1.5289 V at ss
+and 1.4831 to 1.5065 V at ff, the ss and ff samples from a run of their own at
+a fixed band (Design failures, note 57). fine_dac_mismatch, which the
+configuration judges at tt alone, read 0.38 to 0.90 LSB there.
 
 <!-- results: written by doc/results.py -->
 | row | limit | figure | where | run | from | status |
 |-----|-------|--------|-------|-----|------|--------|
-| band_cover_low | <= 480 MHz | 423.3 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench dco | schematic | met |
-| band_cover_high | >= 600 MHz | 695.5 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench dco | schematic | met |
-| band_overlap | >= 10 % | 52.84 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench dco | schematic | met |
-| dco_supply | >= 1.45 and <= 1.55 V | 1.516 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench dco | schematic | met |
-| fine_dac_linearity | <= 0.9 LSB | 0.4616 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench dac | schematic | met |
-| fine_dac_mismatch | <= 0.9 LSB | 1.075 | tt sample 3 | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench dac | schematic | missed, pending |
-| supply_step | <= 0.2 % | 0.1537 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench supply | schematic | met |
-| prescaler_low | <= 300 MHz | 52.93 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench prescaler | schematic | met |
-| prescaler_high | >= 800 MHz | 1181 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench prescaler | schematic | met |
-| prescaler_edge_equation | >= 0.5 and <= 2 | 0.5177 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench prescaler | schematic | met |
-| prescaler_leakage_equation | >= 0.2 and <= 5 | 3.051 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench prescaler | schematic | met |
-| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench tdc | schematic | met |
-| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 10 | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench tdc | schematic | met |
-| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench postdiv | schematic | met |
-| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench postdiv | schematic | met |
-| loop_bandwidth_min | >= 1.5 MHz | 1.872 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench model | model | met |
-| loop_bandwidth_max | <= 2.5 MHz | 2.282 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench model | model | met |
-| loop_peaking | <= 1.5 dB | 1.176 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench model | model | met |
-| hop_settle | <= 2 us | 0.05 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench model | model | met |
-| hop_settle_stretch | <= 1 us | 0.05 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench model | model | met on the schematic, stretch |
-| jitter | <= 15 ps | 9.846 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench model | model | met |
-| jitter_stretch | <= 12 ps | 8.743 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench model | model | met on the schematic, stretch |
-| lock_typical | <= 150 ps | 22.69 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench loop | schematic | met |
-| lock_corners | <= 150 ps | 22.69 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench loop | schematic | met |
-| lock_count | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench loop | schematic | met |
-| lock_correction_sign | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench loop | schematic | met |
-| model_agreement | <= 20 % | 22.08 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench loop | schematic | missed, pending |
-| reference_spur | <= -35 dBc | -75.19 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench loop | schematic | met |
-| power | <= 36 mW | 5.915 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench loop | schematic | met |
-| logic_bench | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench logic | RTL and model | met |
-| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench logic | RTL and model | met |
-| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench flow | logic flow | not measured, pending |
-| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench flow | logic flow | not measured, pending |
-| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 153d441), bench flow | logic flow | not measured, pending |
+| band_cover_low | <= 480 MHz | 423.3 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench dco | schematic | met |
+| band_cover_high | >= 600 MHz | 695.5 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench dco | schematic | met |
+| band_overlap | >= 10 % | 52.84 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench dco | schematic | met |
+| dco_supply | >= 1.45 and <= 1.55 V | 1.516 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench dco | schematic | met |
+| fine_dac_linearity | <= 0.9 LSB | 0.2531 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench dac | schematic | met |
+| fine_dac_mismatch | <= 0.9 LSB | 0.9014 | tt sample 3 | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench dac | schematic | missed, pending |
+| supply_step | <= 0.2 % | 0.1537 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench supply | schematic | met |
+| prescaler_low | <= 300 MHz | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench prescaler | schematic | error |
+| prescaler_high | >= 800 MHz | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench prescaler | schematic | error |
+| prescaler_edge_equation | >= 0.5 and <= 2 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench prescaler | schematic | error |
+| prescaler_leakage_equation | >= 0.2 and <= 5 | 3.051 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench prescaler | schematic | met |
+| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench tdc | schematic | met |
+| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 10 | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench tdc | schematic | met |
+| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench postdiv | schematic | met |
+| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench postdiv | schematic | met |
+| loop_bandwidth_min | >= 1.5 MHz | 1.872 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench model | model | met |
+| loop_bandwidth_max | <= 2.5 MHz | 2.282 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench model | model | met |
+| loop_peaking | <= 1.5 dB | 1.176 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench model | model | met |
+| hop_settle | <= 2 us | 0.05 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench model | model | met |
+| hop_settle_stretch | <= 1 us | 0.05 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench model | model | met on the schematic, stretch |
+| jitter | <= 15 ps | 9.846 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench model | model | met |
+| jitter_stretch | <= 12 ps | 8.743 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench model | model | met on the schematic, stretch |
+| lock_typical | <= 150 ps | 40.37 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench loop | settling run: TDC schematic, DCO and divider behavioural | met |
+| lock_corners | <= 150 ps | 55.95 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench loop | settling run: TDC schematic, DCO and divider behavioural | met |
+| lock_count | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench loop | transistor run, schematic | met |
+| lock_correction_sign | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench loop | transistor run, schematic | met |
+| model_agreement | <= 20 % | 4.116 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench loop | settling run: TDC schematic, DCO and divider behavioural | met |
+| reference_spur | <= -35 dBc | -69.03 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench loop | transistor run, schematic | met |
+| power | <= 36 mW | 5.864 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench loop | transistor run, schematic | met |
+| logic_bench | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench logic | RTL and model | met |
+| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench logic | RTL and model | met |
+| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench flow | logic flow | not measured, pending |
+| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench flow | logic flow | not measured, pending |
+| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench flow | logic flow | not measured, pending |
 <!-- end of results -->
 
-The loop bench now starts the whole transistor loop in lock at tt, ss and ff,
-from the dco bench's settled preset and running state, and steps the reference
-by 1 ns after four cycles in lock. Its runs (signoff sim signoff/pll.toml,
-bench loop, schematic, commit a136a78) give the figures of Table 3, each of
-which met its row at all three corners. The loop's DCO lay within 0.81 LSB of
-600 MHz at the preset before the loop closed, and every reading before the
-step and in the judged window had |e| of 1 or less.
-
-In the whole run of .ci/run on commit 153d441, on the counters that take S at
-the div edge and the widened bandgap mirror, the same bench gave phase_pp_ps of
-22.7, 11.2 and 16.7 ps, no count or sign errors, reference spurs of -75.2,
--72.0 and -70.5 dBc and 5.91, 5.38 and 6.34 mW at tt, ss and ff, and
-model_error_pct of 15.7, 22.1 and 11.8 %, so model_agreement missed at ss
-(bench loop, schematic).
-
-Table 3 gives the loop bench's figures at each corner.
+The whole transistor loop takes 50 to over 110 minutes a corner to settle
+after the step, so the loop bench makes the specification's two runs in its
+place at tt, ss and ff. The transistor run starts the whole loop on
+transistors in lock, from the dco bench's settled preset and running state
+and a reference phase found by one run of the same deck to the closing edge,
+holds 12 cycles in lock, steps the reference by 1 ns and runs four more
+cycles. It gives the count, the correction's sign, the spur and the power. The
+settling run keeps the TDC on transistors and pll_ctrl in d_cosim, with the
+DCO and divider behavioural: the preset band runs linearly through the
+frequency that the transistor DCO ran at in the phase run, with the dco
+bench's gain. It takes the same step and runs 75 cycles after it, and gives
+phase_pp_ps, the lock check and the comparison with the model. `make
+loop-whole` runs the whole transistor loop in place of the two, outside CI.
+Table 3 gives the figures of the whole run of .ci/run on commit f896acd
+(bench loop, schematic, with the run named in each line).
 
 | figure | tt | ss | ff |
 |--------|----|----|----|
-| preset error (fine LSB) | 0.81 | 0.03 | 0.21 |
-| start offset from the lock point (ps) | -15.0 | -0.6 | 4.6 |
-| count_errors | 0 | 0 | 0 |
-| sign_errors (judged cycles) | 0 (19) | 0 (14) | 0 (20) |
-| phase_pp_ps, last 20 of 75 cycles after the step | 18.6 | 16.2 | 15.7 |
-| offset trend over the last 20 cycles (ps) | -15.8 | -2.3 | -7.5 |
-| model_error_pct, 40 cycles after the step | 15.5 | 18.2 | 9.4 |
-| ref_spur_dbc | -69.7 | -69.8 | -59.9 |
-| power_mw | 5.91 | 5.37 | 6.34 |
-| bench time (min) | 59.4 | 51.0 | 72.6 |
+| preset error, phase run (fine LSB) | -0.78 | -0.57 | -0.29 |
+| dco bench's reading against the loop's DCO at the preset (fine LSB) | -1.81 | -2.31 | 0.21 |
+| start offset from the lock point, transistor run (ps) | -19.7 | -2.9 | 14.5 |
+| largest abs(e) in lock before the step, transistor run | 1 | 1 | 2 |
+| count_errors, transistor run | 0 | 0 | 0 |
+| sign_errors (judged cycles), transistor run | 0 (3) | 0 (3) | 0 (3) |
+| ref_spur_dbc, transistor run, 12 cycles in lock | -69.0 | -71.9 | -65.6 |
+| power_mw, transistor run | 5.86 | 5.33 | 6.28 |
+| model against the transistor run, 4 cycles after the step (% of the step) | 2.6 | 4.6 | 1.7 |
+| transistor run against the settling run, 17 cycles (% of the step) | 2.0 | 4.6 | 3.9 |
+| start offset from the lock point, settling run (ps) | -9.4 | -2.9 | -6.7 |
+| phase_pp_ps, settling run, last 20 of 75 cycles after the step | 40.4 | 55.9 | 34.4 |
+| offset trend over the last 20 cycles, settling run (ps) | -16.2 | -24.8 | -21.3 |
+| model_error_pct, settling run, 40 cycles after the step | 2.5 | 4.1 | 1.4 |
+| bench time (min) | 46.7 | 42.0 | 54.0 |
 
-The bench times exceed the 30 minutes aimed at, which stays in signoff/pending
-(loop_bench_time), and the reference phase still comes from one run of the
-loop deck (loop_start_tuning).
+The whole transistor loop read phase_pp_ps of 22.7, 11.2 and 16.7 ps at
+tt, ss and ff in the whole runs of commits 4569f80 and 153d441, before the
+two runs; the settling run's last 20 readings at tt span e = -2 to 0 and its
+offsets 40 ps. The bench's time is its blocks (13 to 15
+minutes, three simulations side by side), the phase run (8 to 13 minutes)
+and the transistor run (21 to 25 minutes, beside the settling run's 9 to 10).
+Each corner still takes over the 30 minutes aimed at (loop_bench_time), the
+comparison with the model over 40 cycles is made on the settling run, not on
+transistors (loop_two_runs), and the reference phase still comes from one run
+of the loop deck (loop_start_tuning).
 
-Table 4 gives each bench's time in the whole run of .ci/run on commit
-153d441 on 8 cores, as the span of each run folder. The loop bench's three
-corners started 25 minutes into the run, after the block benches had started,
-since the locked rows are judged in order, and its ff corner set the end of
-the run at 98 minutes, over the 75 aimed at (loop_bench_time).
+Table 4 gives each bench's time in the whole runs of .ci/run on commits
+ec84621 and f896acd on 8 cores, as the span of each run folder. signoff starts
+the runs in the order of the locked rows, so the loop bench's three corners
+start after every block bench and the model have started (loop_corners_first):
+51 to 53 minutes into signoff's run of commit f896acd, whose ff corner ended
+the run 107 minutes in, and 56 to 57 minutes into that of commit ec84621, on a
+machine that took 1.4 to 1.7 times as long for each bench. The build and tests
+before signoff took 4 and 7 minutes. Both runs are over the 75 minutes of the
+budget and the run of commit ec84621 over the 120 after which a run does not
+land (loop_bench_time).
 
-| bench     | runs | longest run (min)   | sum of runs (min) |
-|-----------|------|---------------------|-------------------|
-| dco       | 3    | 11.1 (ff)           | 23.3              |
-| dac       | 33   | 10.5 (ff sample 10) | 116.6             |
-| supply    | 3    | 4.8 (ff)            | 10.0              |
-| prescaler | 6    | 13.0 (ss 125 C)     | 63.7              |
-| tdc       | 13   | 3.9 (tt sample 4)   | 42.9              |
-| postdiv   | 3    | 2.3 (ff)            | 5.2               |
-| logic     | 1    | 3.2                 | 3.2               |
-| model     | 3    | 12.7 (ff)           | 34.0              |
-| loop      | 3    | 70.9 (ff)           | 178.6             |
+| bench     | runs | longest run, ec84621 (min) | sum of runs, ec84621 (min) | sum of runs, f896acd (min) |
+|-----------|------|----------------------------|----------------------------|----------------------------|
+| dco       | 3    | 34.0 (ff)                  | 77.6                       | 52.6                       |
+| dac       | 33   | 11.3 (ff)                  | 199.6 (ss and ff samples 77.8) | 216.0                  |
+| supply    | 3    | 15.1 (ff)                  | 38.5                       | 24.7                       |
+| prescaler | 6    | 17.1 (tt 125 C)            | 84.7                       | 143.7 (ss 125 C at its time-out) |
+| tdc       | 13   | 10.8 (ff)                  | 117.6                      | 101.0                      |
+| postdiv   | 3    | 10.3 (ff)                  | 18.5                       | 10.8                       |
+| logic     | 1    | 9.3                        | 9.3                        | 8.9                        |
+| model     | 3    | 45 (ff, time-out)          | 128.4 (ff at its time-out) | 79.6                       |
+| loop      | 3    | 81.2 (ff)                  | 208.3                      | 142.9                      |
 
 ## Using it
 
@@ -174,11 +203,12 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | command     | what it does |
 |-------------|--------------|
-| `make loop` | the whole transistor loop at the typical corner, through `signoff sim` |
+| `make loop` | the loop bench at the typical corner, through `signoff sim`: the transistor run in lock and the settling run |
 | `make check`| the sizing tables, the logic build, the pytest cases and `signoff run` on every configuration in signoff/ (the command that .ci/run calls) |
 
 `make dco`, `make tdc`, `make model` and the other bench targets run one bench
-at one corner (`CORNER=ss` for another), and `make crossings` runs
+at one corner (`CORNER=ss` for another), `make loop-whole` runs the whole
+transistor loop through the settling after the step (70 to over 110 minutes), and `make crossings` runs
 the block benches at the four crossing corners of crossings/crossings.toml,
 outside CI (figures in the document Crossing corners). The logic bench (Icarus
 reset test and the closed-loop bench in cocotb around the model) runs as
@@ -196,7 +226,7 @@ The project is laid out as follows.
 | clockgen/     | ngspice runner and the measurements that the benches share |
 | loopmodel/    | phase-domain time-step and noise model of the loop, with a fixed-point copy of pll_ctrl (doc/model.rst) |
 | sizing/       | gm/ID and delay tables from ngspice sweeps on the kit (`make tables`) |
-| tb/           | behavioural stand-ins, the d_cosim wrapper of pll_ctrl, logic testbenches and the closed-loop bench in cocotb |
+| tb/           | the behavioural DCO and divider of the settling run, the d_cosim wrapper of pll_ctrl, logic testbenches and the closed-loop bench in cocotb |
 | tests/        | pytest cases with known answers; inputs in tests/cases/ |
 | signoff/      | the sign-off configuration, the locked limits and the pending list |
 | crossings/    | a configuration of the crossing corners for the block benches, run outside CI |
@@ -236,11 +266,22 @@ prescaler benches, and the dco bench at the other three crossings, have not
 run again on the wider mirror. At ss and 125 °C the prescaler's lower limit is 9.76 times its leakage equation,
 whose row is judged at ff and 125 °C alone.
 
-The whole transistor loop starts in lock at tt, ss and ff from the dco
-bench's settled preset and running state, takes a 1 ns reference step and
-meets every loop row at the three corners except model_agreement at ss in the
-latest whole run (Table 3 and the text after it). Its reference phase still
-comes from one short run of the loop deck, and each corner takes 51 to 73
-minutes, over the 30 aimed at. The logic's flow, the drawn DCO core, the
-planted faults and the datasheet are not built yet. Everything not met or not
-built stands in signoff/pending with its reason.
+The loop bench meets every loop row at tt, ss and ff with the
+specification's two runs in place of the whole transistor loop, which took
+too long for a whole run to end within 120 minutes: a transistor run started
+in lock that shows the count, the correction's sign, the spur and the power,
+and a settling run with the TDC on transistors, the logic in d_cosim and the
+DCO and divider behavioural, which shows the lock after a 1 ns step and the
+model's agreement (Table 3). The whole transistor loop stays as `make
+loop-whole`, outside CI, and the 40-cycle comparison with the model on
+transistors is no longer made in CI (loop_two_runs). Each corner still takes
+42 to 54 minutes, and the whole run 115 minutes on a busy machine, against
+the 75 of the budget, and on a slower evening the whole run of commit ec84621
+passed 120 minutes even with the block benches cut (Design failures, note
+57). The fine DAC misses fine_dac_mismatch at tt sample 3
+through its mid-scale carry; larger units mend it at tt and keep the dco and
+supply rows, but take loop_bandwidth_max to 2.59 MHz at ss in the model
+(Design failures, note 53), so they are not in the circuit. The logic's
+flow, the drawn DCO core, the planted faults and the datasheet are not built
+yet. Everything not met or not built stands in signoff/pending with its
+reason.
