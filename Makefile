@@ -8,7 +8,7 @@ CROSSINGS := crossings/crossings.toml
 CORNER  ?= tt
 BENCHES := dco dac supply prescaler tdc postdiv model
 
-.PHONY: setup all tables cosim benches $(BENCHES) loop loop-whole crossings test signoff check clean
+.PHONY: setup all tables cosim benches $(BENCHES) loop loop-long crossings test signoff check clean
 
 all: cosim tables
 
@@ -35,9 +35,9 @@ $(BENCHES) loop: setup
 	$(MAKE) all
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-# The whole transistor loop through the settling after the step, in place of
-# the loop bench's two runs, outside CI.
-loop-whole: setup
+# The whole transistor loop from a 1 ns phase step through 75 cycles after it,
+# outside CI.
+loop-long: setup
 	$(MAKE) all
 	LOOP_RUN=whole signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
 

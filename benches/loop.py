@@ -44,7 +44,7 @@ PRESET_LINE     = loopcheck.LINE
 # the corner, lasts AFTER_STEP cycles after it.
 PULL_IN         = 4
 
-# make loop-whole sets LOOP_RUN=whole, for the whole transistor loop through
+# make loop-long sets LOOP_RUN=whole, for the whole transistor loop through
 # AFTER_STEP cycles in place of the two runs (outside CI).
 WHOLE           = os.environ.get("LOOP_RUN") == "whole"
 
