@@ -19,8 +19,9 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 # These benches simulate no transistors; every other row names its netlist.
 SOURCES = {"model": "model", "logic": "RTL and model", "flow": "logic flow"}
 
-# The loop bench's rows come from one of its two runs.
-SETTLING = {"lock_typical", "lock_corners", "model_agreement"}
+# The specification's two runs: the settle bench is the settling run, the
+# loop bench the transistor run.
+RUNS = {"settle": "settling run: TDC {}, DCO and divider behavioural", "loop": "transistor run, {}"}
 
 
 class ResultsError(RuntimeError):
@@ -128,10 +129,8 @@ def row_line(row, items, stretches, figures, values, run):
         where = worst_place(name, figure, item["text"] if item else None, values)
         netlist = next(entry[3] for entry in values[name] if entry[0] == where)
         source = SOURCES.get(bench, netlist)
-    if name in SETTLING:
-        source = f"settling run: TDC {source}, DCO and divider behavioural"
-    elif bench == "loop":
-        source = f"transistor run, {source}"
+    if bench in RUNS:
+        source = RUNS[bench].format(source)
     if item and item.get("pending"):
         status += ", pending"
     return f"| {name} | {limit_text(row)} | {shown} | {where} | {run}, bench {bench} | {source} | {status} |"
