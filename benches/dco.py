@@ -186,23 +186,35 @@ def state_of(wave, start):
     return {key: average(wave["time"], wave[f"v({node})"], start) for key, node in STATE.items()}
 
 
-def running_state(corner, band, fine, name="dco_state", start=None):
+def settling_runs(corner, band, fine, name, start=None, runs=None):
+    """State and wave after each of the chained settling runs at one code."""
+    state = dict(start or GUESS)
+    held = HELD if start else tuple(GUESS)
+    runs = runs or (SETTLE_MORE if start else SETTLE_RUNS)
+    for index, stop in enumerate(runs):
+        step = 1 / (F_GUESS * 30)
+        wave = points(f"{name}_{index}", [(band, fine)], corner, [state], [stop], [step], held)[0]
+        state = state_of(wave, stop - STATE_WINDOW)
+        held = HELD
+        yield state, wave
+
+
+def last_window_frequency(wave, vdd):
+    """Frequency over the state window at the end of a settling run."""
+    inside = wave["time"] >= wave["time"][-1] - STATE_WINDOW
+    return frequency(wave["time"][inside], wave["v(dco)"][inside], vdd / 2, CYCLE)
+
+
+def running_state(corner, band, fine, name="dco_state", start=None, runs=None):
     """Node voltages of the running DCO at one code, after chained settling runs.
 
     Returns vn, vdco, pgate, ngate and the LDO's inner nodes, for starting
     other decks at this code in a running state with .ic, and the frequency
     over the last window.
     """
-    state = dict(start or GUESS)
-    held = HELD if start else tuple(GUESS)
-    runs = SETTLE_MORE if start else SETTLE_RUNS
-    for index, stop in enumerate(runs):
-        step = 1 / (F_GUESS * 30)
-        wave = points(f"{name}_{index}", [(band, fine)], corner, [state], [stop], [step], held)[0]
-        state = state_of(wave, stop - STATE_WINDOW)
-        held = HELD
-    inside = wave["time"] >= runs[-1] - STATE_WINDOW
-    state["f"] = frequency(wave["time"][inside], wave["v(dco)"][inside], corner.vdd / 2, CYCLE)
+    for state, wave in settling_runs(corner, band, fine, name, start, runs):
+        pass
+    state["f"] = last_window_frequency(wave, corner.vdd)
     return state
 
 
