@@ -48,15 +48,6 @@ VDCO_FROM = 300e-9              # start-up transient over
 # whole run of commit f896acd (schematic). The furthest window after
 # VDCO_FROM is then its first, which errs away from nominal.
 
-# The ss and ff mismatch samples are judged on vdco alone, which one run at
-# a fixed band reads. Over those samples the band nearest 600 MHz lay within
-# two of the nominal corner's, and two bands moved vdco by 0.24 to 0.38 mV
-# in supply runs at ss and ff, nominal and one sample each, on that run's
-# netlists (schematic).
-SUPPLY_BAND = {"ss": 26, "ff": 9}   # nearest 600 MHz at the nominal corner
-SUPPLY_SEGMENTS = 5                 # windows from 308 and 326 ns
-NEAR = 0.15                         # about five bands, under 1 mV of vdco
-
 
 def steps_and_lsb(values):
     """Carry steps and the LSB that superposition gives, from code -> frequency."""
@@ -96,52 +87,8 @@ def settled_vdco(wave, codes):
     return settle.furthest(wave["time"], wave["v(vdco)"], windows, VDCO_NOMINAL, VDCO_FROM)
 
 
-def supply_codes(band):
-    """Mid code at one band, held from the start through the vdco windows."""
-    return [(band, dco.FINE_MID)] * SUPPLY_SEGMENTS
-
-
-def check_near(band, ran):
-    """Refuse a supply run whose band at mid code lies far from 600 MHz."""
-    ran = float(ran)
-    if not np.isfinite(ran) or ran <= 0 or abs(ran / TARGET - 1) > NEAR:
-        raise measure.MeasureError(f"band {band} ran at {ran / 1e6:.1f} MHz at mid code, not near "
-                                   f"{TARGET / 1e6:.0f} MHz")
-
-
-def supply(corner, band):
-    """Settled vdco and the frequency at one band at mid code, from one run.
-
-    The time step is the carries run's at 600 MHz.
-    """
-    codes = supply_codes(band)
-    fastest = OVERSAMPLE * 1.1 * TARGET
-    found, wave = frequencies("dac_vdco", codes, corner, fastest, WINDOW, SETTLE, dco.CYCLE, WARM)
-    return settled_vdco(wave, codes), found[-1]
-
-
-def supply_sample(corner):
-    """vdco alone, at a mismatch sample of ss or ff."""
-    if corner.name not in SUPPLY_BAND:
-        raise measure.MeasureError(f"no supply band for corner {corner.name}")
-    band = SUPPLY_BAND[corner.name]
-    vdco, ran = supply(corner, band)
-    check_near(band, ran)
-
-    print(f"note: the DNL is judged over mismatch samples at tt only, so this {corner.name} sample "
-          f"reads vdco alone and its DNL was not measured", flush=True)
-    ngspice.emit("vdco_v", vdco)
-    ngspice.emit("band", band)
-    ngspice.emit("f_mid_mhz", ran / 1e6)
-
-
 def main():
     corner = ngspice.corner()
-
-    # ss and ff samples: vdco only
-    if corner.seed and corner.name != "tt":
-        supply_sample(corner)
-        return
 
     # band nearest 600 MHz at mid code
     search = [(band, dco.FINE_MID) for band in SEARCH]

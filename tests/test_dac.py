@@ -6,7 +6,7 @@ import pytest
 
 from benches import dac, dco
 from clockgen.measure import MeasureError
-from clockgen import ngspice, settle
+from clockgen import ngspice
 from clockgen.ngspice import Corner
 
 VDD    = 1.71
@@ -118,87 +118,22 @@ def test_garbled_band_frequencies_fail(estimate, ran):
 
 
 #-------------------------------------------------------------------------------
-# supply run at ss and ff samples
+# corners and samples
 #-------------------------------------------------------------------------------
-SAMPLE = Corner("ss", "ss", VDD, 125.0, "4")
-
-
-def creeping_sweep(rate, settled, start):
-    """Stand-in for dco.sweep: the ring runs at rate, vdco creeps from start to settled."""
-    def sweep(name, codes, corner, fastest, window, settling, circuit, warm):
-        starts, stop = dco.schedule(codes, window, settling, warm)
-        wave = wave_of(rises_of(np.full(len(codes), rate), starts, stop, 0.4), stop)
-        wave["v(vdco)"] = settled + (start - settled) * np.exp(-wave["time"] / 150e-9)
-        return wave, starts, stop
-    return sweep
-
-
-def test_supply_windows_start_where_the_carries_windows_do():
-    carries = [(26, code) for k in dac.ORDER for code in (dac.CARRIES[k][0], dac.CARRIES[k][1], dac.CARRIES[k][0])]
-    kept = []
-    for codes in (dac.supply_codes(26), carries):
-        starts, stop = dco.schedule(codes, dac.WINDOW, dac.SETTLE, dac.WARM)
-        windows = settle.segments(starts, stop, dac.SETTLE, dac.WARM)
-        kept.append([begin for begin, _ in windows if begin >= dac.VDCO_FROM])
-    assert len(kept[0]) == 2
-    assert kept[0] == pytest.approx(kept[1][:2], abs=1e-15)
-    assert set(dac.supply_codes(26)) == {(26, dco.FINE_MID)}
-
-
-def test_supply_reads_the_first_window_after_the_start_up(monkeypatch):
-    monkeypatch.setattr(dco, "sweep", creeping_sweep(590e6, 1.51, 1.53))
-    vdco, ran = dac.supply(SAMPLE, 26)
-    begin, end = 308e-9, 322e-9
-    tau = 150e-9
-    mean = 1.51 + 0.02 * tau * (np.exp(-begin / tau) - np.exp(-end / tau)) / (end - begin)
-    assert vdco == pytest.approx(mean, abs=2e-6)
-    assert ran == pytest.approx(590e6, rel=1e-9)
-
-
-@pytest.mark.parametrize("ran", [600e6, 561.4e6, 628.5e6, 515e6, 685e6])
-def test_bands_near_600_mhz_pass(ran):
-    dac.check_near(26, ran)
-
-
-@pytest.mark.parametrize("ran", [505e6, 695e6, 300e6, 1.2e9, 0.0, -600e6, np.nan, np.inf])
-def test_bands_far_from_600_mhz_fail(ran):
-    with pytest.raises(MeasureError, match="band 26"):
-        dac.check_near(26, ran)
-
-
-def run_main(monkeypatch, corner, vdco=1.52, ran=590e6):
-    """Run dac.main with the supply run stood in and the carries runs refused."""
+def run_main(monkeypatch, corner):
+    """Run dac.main with the carries runs refused."""
     def refuse(*args, **kwargs):
         raise AssertionError("carries bench ran")
 
     monkeypatch.setattr(ngspice, "corner", lambda: corner)
-    monkeypatch.setattr(dac, "supply", lambda corner, band: (vdco, ran))
     monkeypatch.setattr(dac, "frequencies", refuse)
     dac.main()
 
 
-@pytest.mark.parametrize("name, band", [("ss", 26), ("ff", 9)])
-def test_samples_off_tt_read_vdco_alone(monkeypatch, capsys, name, band):
-    run_main(monkeypatch, Corner(name, name, VDD, 125.0, "7"))
-    lines = capsys.readouterr().out.splitlines()
-    assert lines[0].startswith("note: the DNL is judged over mismatch samples at tt only")
-    assert lines[1:] == ["vdco_v = 1.52", f"band = {band}", "f_mid_mhz = 590"]
-
-
 @pytest.mark.parametrize("corner", [Corner("tt", "tt", 1.8, 27.0, "3"), Corner("ss", "ss", VDD, 125.0, ""),
-                                    Corner("ff", "ff", 1.89, -40.0, "")])
-def test_tt_samples_and_nominal_corners_run_the_carries(monkeypatch, corner):
+                                    Corner("ff", "ff", 1.89, -40.0, ""), Corner("ss", "ss", VDD, 125.0, "7"),
+                                    Corner("ff", "ff", 1.89, -40.0, "7")])
+def test_every_corner_and_sample_runs_the_carries(monkeypatch, capsys, corner):
     with pytest.raises(AssertionError, match="carries bench ran"):
         run_main(monkeypatch, corner)
-
-
-def test_a_sample_at_an_unknown_corner_fails(monkeypatch, capsys):
-    with pytest.raises(MeasureError, match="no supply band"):
-        run_main(monkeypatch, Corner("sf", "sf", 1.8, 27.0, "2"))
-    assert "vdco_v" not in capsys.readouterr().out
-
-
-def test_a_sample_far_from_600_mhz_prints_no_vdco(monkeypatch, capsys):
-    with pytest.raises(MeasureError, match="not near"):
-        run_main(monkeypatch, SAMPLE, ran=450e6)
     assert "vdco_v" not in capsys.readouterr().out
