@@ -6,7 +6,7 @@ CONFIG  := signoff/pll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := crossings/crossings.toml
 CORNER  ?= tt
-BENCHES := dco dac supply prescaler tdc postdiv model
+BENCHES := dco dac vdco supply prescaler tdc postdiv model
 
 .PHONY: setup all tables cosim benches $(BENCHES) loop loop-long crossings test signoff check clean
 

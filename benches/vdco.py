@@ -1,0 +1,52 @@
+#-------------------------------------------------------------------------------
+# vdco.py  Settled LDO output under the running DCO
+#-------------------------------------------------------------------------------
+import numpy as np
+
+from benches import dco
+from clockgen import measure, ngspice
+
+# The dco bench reads its vdco figure at this code.
+BAND = 16
+FINE = dco.FINE_MID
+
+# Three chained runs, as in the dco bench, leave vdco 0.9 mV (tt) and 4.4 mV
+# (ss) above the level that ten runs reach, because the LDO's compensation
+# node settles by only a fifth to a quarter of its error each run. The runs
+# therefore go on until vdco moves less than SETTLED_MV over one run, which
+# took five runs at tt and six at ss and left it within 0.05 mV of ten.
+RUN = dco.SETTLE_RUNS[0]
+MOST_RUNS = 8
+SETTLED_MV = 0.25
+
+
+def change_mv(readings):
+    """Change of vdco over the last chained run, in mV, from the readings in run order."""
+    readings = np.asarray(readings, dtype=float)
+    if readings.ndim != 1 or readings.size < 2:
+        raise measure.MeasureError(f"{readings.size} vdco readings, two at least")
+    if not np.all(np.isfinite(readings)) or np.any(readings <= 0):
+        raise measure.MeasureError(f"vdco readings {readings.tolist()} V")
+    return float(1e3 * (readings[-1] - readings[-2]))
+
+
+def main():
+    corner = ngspice.corner()
+
+    # chained runs from a guess until vdco holds
+    readings = []
+    for state, wave in dco.settling_runs(corner, BAND, FINE, "vdco_state", runs=(RUN,) * MOST_RUNS):
+        readings.append(state["vdco"])
+        if len(readings) >= 2 and abs(change_mv(readings)) < SETTLED_MV:
+            break
+    else:
+        raise measure.MeasureError(f"vdco still moved {change_mv(readings):.2f} mV over run {MOST_RUNS}")
+
+    ngspice.emit("vdco_v", readings[-1])
+    ngspice.emit("f_mhz", dco.last_window_frequency(wave, corner.vdd) / 1e6)
+    ngspice.emit("vdco_change_mv", change_mv(readings))
+    ngspice.emit("runs", len(readings))
+
+
+if __name__ == "__main__":
+    main()
