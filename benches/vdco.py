@@ -10,13 +10,14 @@ from clockgen import measure, ngspice
 BAND = 16
 FINE = dco.FINE_MID
 
-# Three chained runs, as in the dco bench, leave vdco 0.9 mV (tt) and 4.4 mV
-# (ss) above the level that ten runs reach, because the LDO's compensation
-# node settles by only a fifth to a quarter of its error each run. The runs
-# therefore go on until vdco moves less than SETTLED_MV over one run, which
-# took five runs at tt and six at ss and left it within 0.05 mV of ten.
+# Three chained runs, as in the dco bench, left vdco 0.3 to 6.1 mV from its
+# settled level at tt, ss and ff, because the LDO amplifier's zc node keeps
+# a fifth to a half of its error from one run to the next. The runs go on
+# until vdco moves less than SETTLED_MV over one run. That took three to six
+# runs at tt, ss and ff, and where ten runs were made for comparison the
+# reading lay within 0.02 mV of theirs.
 RUN = dco.SETTLE_RUNS[0]
-MOST_RUNS = 8
+MOST_RUNS = 10
 SETTLED_MV = 0.25
 
 
