@@ -10,7 +10,7 @@ from clockgen import measure, ngspice
 BAND = 16
 FINE = dco.FINE_MID
 
-# Three chained runs, as in the dco bench, left vdco 0.3 to 6.1 mV from its
+# Three chained runs, as in the dco bench, left vdco up to 6.1 mV from its
 # settled level at tt, ss and ff, because the LDO amplifier's zc node keeps
 # a fifth to a half of its error from one run to the next. The runs go on
 # until vdco moves less than SETTLED_MV over one run. That took three to six
