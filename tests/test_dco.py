@@ -67,3 +67,27 @@ def test_grid_refuses_garbled_input():
         dco.on_grid([0.5, 0.4, 0.5, 0.4], [0, 2], 3, 0)
     with pytest.raises(measure.MeasureError):
         dco.on_grid([0.5, 0.4, 0.5, 0.4], [0, 2], 1, 300)
+
+
+def square(rate, stop, still=None):
+    t = np.linspace(0, stop, 30001)
+    v = 1.8 * (np.sin(2 * np.pi * rate * t + 0.3) > 0)
+    if still is not None:
+        v[t >= still] = 0.0
+    return {"time": t, "v(dco)": v}
+
+
+def test_last_window_frequency_reads_the_state_window():
+    assert dco.last_window_frequency(square(500e6, 150e-9), 1.8) == pytest.approx(500e6, rel=1e-3)
+
+
+def test_last_window_frequency_ignores_the_start():
+    wave = square(500e6, 150e-9)
+    early = wave["time"] < 150e-9 - dco.STATE_WINDOW
+    wave["v(dco)"][early] = 0.0
+    assert dco.last_window_frequency(wave, 1.8) == pytest.approx(500e6, rel=1e-3)
+
+
+def test_last_window_frequency_fails_on_a_stopped_ring():
+    with pytest.raises(measure.MeasureError):
+        dco.last_window_frequency(square(500e6, 150e-9, still=150e-9 - dco.STATE_WINDOW + 3e-9), 1.8)
