@@ -106,36 +106,59 @@ def peak_to_peak(values, last):
     return float(tail.max() - tail.min())
 
 
-def spur_dbc(t, v, carrier, offset, points_per_period=16):
+def spur_dbc(t, v, carrier, offset):
     """Level of the sidebands at carrier +- offset against the carrier, in dBc.
 
-    The trace is resampled uniformly over a whole number of offset periods and
-    windowed (Blackman), and each tone is read as the peak of its bins.
+    The trace's last whole offset periods are weighted by a periodic Blackman
+    window, and the transform of the weighted trace, taken as linear between
+    its samples, is integrated in closed form at the carrier and at both
+    sidebands. The trace's own mean frequency must lie within one bin (the
+    offset over the periods) of the carrier.
     """
     t, v = _trace(t, v)
+    if not (np.isfinite(carrier) and np.isfinite(offset) and carrier > 0 and offset > 0):
+        raise MeasureError(f"carrier {carrier} and offset {offset} must be finite and positive")
 
-    # The carrier's main lobe reaches 3 bins out and each tone is searched 2.5
-    # bins either side, so a shorter trace reads the carrier's skirt as the spur.
-    periods = int((t[-1] - t[0]) * offset)
+    # The window's transform is zero at every whole bin from three bins out,
+    # so tones on the bins of the offset's harmonics (the carrier, and the
+    # sidebands at half the offset that a code toggling every cycle makes)
+    # add nothing to a reading taken at another such bin. Resampling would
+    # clip each fast edge differently and add a floor near -60 dBc.
+    periods = int((t[-1] - t[0]) * offset * (1 + 1e-9))
     if periods < 6:
         raise MeasureError(f"trace spans {periods} periods of the offset, 6 needed")
     span = periods / offset
-    count = int(2 ** np.ceil(np.log2(span * carrier * points_per_period)))
-    grid = t[-1] - span + np.arange(count) * span / count
-    samples = np.interp(grid, t, v)
-    samples = samples - samples.mean()
-    window = np.blackman(count)
-    spectrum = np.abs(np.fft.rfft(samples * window))
-    bins = np.fft.rfftfreq(count, span / count)
+    begin = t[-1] - span
+    inside = t > begin
+    times = np.concatenate([[0.0], t[inside] - begin])
+    values = np.concatenate([[np.interp(begin, t, v)], v[inside]])
+
+    # carrier of the trace
+    level = np.trapezoid(values, times) / span
+    edges = crossings(times, values, level)
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} rising crossings of the mean in the window")
+    found = (edges.size - 1) / (edges[-1] - edges[0])
+    if abs(found - carrier) > 1 / span:
+        raise MeasureError(f"the trace runs at {found:.6g} Hz, more than a bin from {carrier:.6g} Hz")
+
+    # windowed transform, exact for a trace linear between samples
+    phase = 2 * np.pi * times / span
+    weighted = (values - level) * (0.42 - 0.5 * np.cos(phase) + 0.08 * np.cos(2 * phase))
+    steps = np.diff(times)
+    used = steps > 0
+    slopes = np.diff(weighted)[used] / steps[used]
 
     def tone(frequency):
-        near = np.abs(bins - frequency) <= 2.5 / span
-        if not np.any(near):
-            raise MeasureError(f"no bin near {frequency:.4g} Hz")
-        return spectrum[near].max()
+        omega = 2 * np.pi * frequency
+        turn = np.exp(-1j * omega * times)
+        ends = 1j * (weighted[-1] * turn[-1] - weighted[0] * turn[0]) / omega
+        return np.abs(ends + np.sum(slopes * np.diff(turn)[used]) / omega ** 2)
 
     main = tone(carrier)
     side = max(tone(carrier - offset), tone(carrier + offset))
+    if main <= 0 or side <= 0:
+        raise MeasureError("the carrier or both sidebands read zero")
     return float(20 * np.log10(side / main))
 
 

@@ -321,6 +321,51 @@ def test_spur_needs_enough_offset_periods():
         measure.spur_dbc(t, v, CARRIER, OFFSET)
 
 
+def dco_clock(carrier, offset, periods, wobble, toggle, edge=30e-12, seed=3):
+    """Trapezoid clock whose edges move by wobble sin(2 pi offset t), and by
+    +-toggle in alternate offset periods, on a jittered grid that holds its corners."""
+    ratio = int(round(carrier / offset))
+    cycles = np.arange(int(periods * ratio) + 2)
+    starts = cycles / carrier
+    shift = wobble * np.sin(2 * np.pi * offset * starts + 0.4) + toggle * np.where(cycles // ratio % 2, -1.0, 1.0)
+    rises = starts + shift
+    falls = rises + 0.5 / carrier
+    corners = np.sort(np.concatenate([rises, rises + edge, falls, falls + edge]))
+    levels = np.tile([0.0, VDD, VDD, 0.0], rises.size)
+    rng = np.random.default_rng(seed)
+    grid = np.cumsum(rng.uniform(0.5, 1.0, int(periods / offset * carrier * 40)) / (carrier * 25))
+    t = np.union1d(grid, corners)
+    t = t[(t > 0) & (t <= periods / offset + 0.1e-9)]
+    return t, np.interp(t, corners, levels)
+
+
+@pytest.mark.parametrize("wobble", [2e-12, 0.5e-12])
+def test_spur_of_a_clock_over_eight_periods(wobble):
+    # a code toggling every reference cycle puts sidebands at half the
+    # offset some 25 dB above the spur, four bins from it
+    t, v = dco_clock(600e6, 40e6, 8, wobble, 20e-12)
+    index = 2 * np.pi * 600e6 * wobble
+    expected = 20 * np.log10(jv(1, index) / jv(0, index))
+    assert measure.spur_dbc(t, v, 600e6, 40e6) == pytest.approx(expected, abs=1.0)
+
+
+def test_spur_of_a_clock_with_a_toggle_alone():
+    t, v = dco_clock(600e6, 40e6, 8, 0.0, 20e-12)
+    assert measure.spur_dbc(t, v, 600e6, 40e6) < -90
+
+
+def test_spur_refuses_a_trace_at_another_carrier():
+    t, v = dco_clock(560e6, 40e6, 8, 2e-12, 0.0)
+    with pytest.raises(MeasureError, match="bin"):
+        measure.spur_dbc(t, v, 600e6, 40e6)
+
+
+def test_spur_refuses_a_flat_trace():
+    t = carrier_trace(8)
+    with pytest.raises(MeasureError, match="crossings"):
+        measure.spur_dbc(t, np.full(t.size, 0.9), CARRIER, OFFSET)
+
+
 #-------------------------------------------------------------------------------
 # power
 #-------------------------------------------------------------------------------
