@@ -5,8 +5,9 @@ PYTHON  ?= python3
 CONFIG  := signoff/pll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := crossings/crossings.toml
+WHOLE   := whole/loop.toml
 CORNER  ?= tt
-BENCHES := dco dac supply prescaler tdc postdiv model
+BENCHES := dco dac supply prescaler tdc postdiv model settle
 
 .PHONY: setup all tables cosim benches $(BENCHES) loop loop-long crossings test signoff check clean
 
@@ -36,10 +37,10 @@ $(BENCHES) loop: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # The whole transistor loop from a 1 ns phase step through 75 cycles after it,
-# outside CI.
+# outside CI, with its own time limit.
 loop-long: setup
 	$(MAKE) all
-	LOOP_RUN=whole signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
+	LOOP_RUN=whole signoff sim $(WHOLE) loop --corner $(CORNER) --samples 0
 
 # Every block bench at the crossing corners, outside CI.
 crossings: setup

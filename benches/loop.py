@@ -2,6 +2,7 @@
 # loop.py  Closed loop: transistor run in lock and settling run
 #-------------------------------------------------------------------------------
 import os
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,28 +26,19 @@ N_RATIO         = 15
 F_TARGET        = N_RATIO / T_REF
 A_TARGET        = 0.19      # loop gain per reference cycle, Kp * g
 KI_SELECT       = 0         # Ki = Kp/32
-STEP            = 1e-9      # reference phase step, the reference moving later
-# The reference spur is read over the cycles in lock before the step. Over
-# eight of them it read -31 dBc at ff against -64 to -67 dBc over nine or ten
-# (readings of one transistor run): at that resolution the search around fref
-# reaches the skirt of the sidebands that the fine code's toggling at fref/2
-# makes. Twelve are held.
-LOCKED          = 12        # reference cycles in lock before the step
-WINDOW          = 20        # reference cycles judged at the end of the settling run
 PRESET_EDGE     = 2         # reference edge at which the open loop takes the preset
 T_FIRST         = 20e-9     # first reference edge
 PRESET_LINE     = loopcheck.LINE
 
-# The whole transistor loop would take 50 to 110 minutes a corner to settle
-# from the step, so two runs serve in its place. The transistor run lasts
-# PULL_IN cycles after the step, enough for the count and the correction's
-# sign; the settling run, with the DCO and divider behavioural and fitted at
-# the corner, lasts AFTER_STEP cycles after it.
-PULL_IN         = 4
+# transistor run (bench loop)
+LOCKED          = 8         # reference cycles in lock before the step
+STEP_TAUS       = 16        # reference step in TDC steps, the reference moving later
+AFTER           = 10        # reference cycles after the step
+DECKS_APART     = 1.0       # fine LSB allowed between the dco deck and the loop deck
 
-# make loop-long sets LOOP_RUN=whole, for the whole transistor loop through
-# AFTER_STEP cycles in place of the two runs (outside CI).
-WHOLE           = os.environ.get("LOOP_RUN") == "whole"
+# settling run (bench settle)
+SETTLE_ERROR    = 1e-9      # phase error at the closing edge, the divided edge leading
+WINDOW          = 20        # reference cycles judged at the end of the settling run
 
 # The model's step response at the three corners' block figures (loopmodel
 # step_response, a = 0.19, Ki = Kp/32, the recorded model bench figures of
@@ -56,6 +48,12 @@ WHOLE           = os.environ.get("LOOP_RUN") == "whole"
 # settling run therefore lasts 75 cycles after the step, so that the judged
 # 20 begin five cycles after the slowest corner has settled.
 AFTER_STEP      = 75
+
+# make loop-long sets LOOP_RUN=whole: the whole transistor loop, in lock for
+# WHOLE_LOCKED cycles, then a 1 ns step and AFTER_STEP cycles (outside CI).
+WHOLE           = os.environ.get("LOOP_RUN") == "whole"
+WHOLE_LOCKED    = 12
+WHOLE_STEP      = 1e-9
 
 # The logic holds band 16 from reset until the preset loads, and the LDO
 # takes 150 to 300 ns to recover from that band change. Six idle edges
@@ -126,10 +124,11 @@ LOOP_SAVED   = ["v(ref)", "v(xtop.div)", "v(xtop.dco)", "i(vdd)"] + FINE_VECTORS
 SETTLE_SAVED = ["v(ref)", "v(div)"] + FINE_VECTORS + BAND_VECTORS + Q_VECTORS
 
 
-def reference_edges(t_ref, count, step_edge=None):
+def reference_edges(t_ref, count, step_edge=None, step=0.0):
+    """Reference edges every T_REF from t_ref, those from step_edge on later by step."""
     edges = t_ref + T_REF * np.arange(count)
     if step_edge is not None:
-        edges[step_edge:] += STEP
+        edges[step_edge:] += step
     return edges
 
 
@@ -203,6 +202,10 @@ def reference_of(wave, edges, vdd):
     return ref
 
 
+def minutes_since(begin):
+    return (time.time() - begin) / 60
+
+
 #-------------------------------------------------------------------------------
 # block figures
 #-------------------------------------------------------------------------------
@@ -213,46 +216,59 @@ def settled_preset(corner):
     return band, fine, kdco, dco.running_state(corner, band, fine, "loop_state", start=base)
 
 
-def block_figures(corner):
+def counter_figures(vdd, signs):
+    return model.reload_figures(vdd), (late_signs(vdd / 2) if signs else None)
+
+
+def block_figures(corner, signs):
     """TDC, counter and DCO figures at this corner, three simulations at a time.
 
     They are independent of each other, and running them side by side keeps
-    them off the loop bench's critical path.
+    them off the bench's critical path. signs adds the sign detector's runs
+    on late divided edges to the counters' share.
     """
-    vdd = corner.vdd
     with ThreadPoolExecutor(3) as pool:
         tdc_job = pool.submit(model.tdc_figures, corner)
-        reload_job = pool.submit(lambda: (model.reload_figures(vdd), late_signs(vdd / 2)))
+        counter_job = pool.submit(counter_figures, corner.vdd, signs)
         dco_job = pool.submit(settled_preset, corner)
-        return tdc_job.result(), reload_job.result(), dco_job.result()
+        return tdc_job.result(), counter_job.result(), dco_job.result()
 
 
-#-------------------------------------------------------------------------------
-# main
-#-------------------------------------------------------------------------------
-def main():
-    corner = ngspice.corner()
-    vdd = corner.vdd
+def fitted(corner, signs):
+    """Block figures at the corner, printed, with the loop gain's Kp from them."""
     begin = time.time()
-
-    # TDC thresholds, lock point, sign flip, counters' reload and the settled preset
-    tdc_found, (reload, (late, power_up)), (band, fine, kdco, state) = block_figures(corner)
-    thresholds, lock_lead, flip = tdc_found["thresholds"], tdc_found["lock"], tdc_found["flip"]
+    tdc_found, (reload, late), (band, fine, kdco, state) = block_figures(corner, signs)
+    thresholds, lock_lead = tdc_found["thresholds"], tdc_found["lock"]
     tau = float(np.mean(np.diff(thresholds)))
     if not reload["rule"]:
         raise ngspice.SimError(f"the counters do not follow their div interval rule: {reload['div_cycles']}")
     reload_latency = measured.reload_latency(reload["to_div"], lock_lead)
     g = kdco / (F_TARGET / T_REF * tau)
     kp_code = int(round(A_TARGET / g * 1024))
-    kp = kp_code / 1024
-    for name, value in (("preset_band", band), ("preset_fine", fine), ("kdco_mhz", kdco / 1e6),
-                        ("deck_error_lsb", (state["f"] - F_TARGET) / kdco), ("tau_ps", tau * 1e12),
-                        ("lock_lead_ps", lock_lead * 1e12), ("sign_flip_ps", flip * 1e12),
-                        ("sign_late_ns", late * 1e9), ("sign_power_up_leads", power_up),
-                        ("reload_latency_ns", reload_latency * 1e9),
-                        ("kp", kp), ("blocks_minutes", (time.time() - begin) / 60)):
+    found = dict(band=band, fine=fine, kdco=kdco, state=state, thresholds=thresholds, lock_lead=lock_lead,
+                 flip=tdc_found["flip"], tau=tau, to_div=reload["to_div"], reload_latency=reload_latency,
+                 kp_code=kp_code, kp=kp_code / 1024)
+    figures = [("preset_band", band), ("preset_fine", fine), ("kdco_mhz", kdco / 1e6),
+               ("deck_error_lsb", (state["f"] - F_TARGET) / kdco), ("tau_ps", tau * 1e12),
+               ("lock_lead_ps", lock_lead * 1e12), ("sign_flip_ps", found["flip"] * 1e12)]
+    if signs:
+        figures += [("sign_late_ns", late[0] * 1e9), ("sign_power_up_leads", late[1])]
+    figures += [("reload_latency_ns", reload_latency * 1e9), ("kp", found["kp"]),
+                ("blocks_minutes", minutes_since(begin))]
+    for name, value in figures:
         ngspice.emit(name, value)
-    start = start_lines(state, "xtop.", vdd, band, fine)
+    return found
+
+
+#-------------------------------------------------------------------------------
+# bench loop: the whole loop on transistors, started in lock
+#-------------------------------------------------------------------------------
+def loop_bench(corner):
+    vdd = corner.vdd
+    begin = time.time()
+    found = fitted(corner, signs=True)
+    band, fine, kdco = found["band"], found["fine"], found["kdco"]
+    start = start_lines(found["state"], "xtop.", vdd, band, fine)
 
     # reference phase for a start in lock, from one run of the whole deck to
     # the closing edge. A run with the TDC and the post-divider cut to their
@@ -263,12 +279,13 @@ def main():
     # Moving the reference by dt moves the preset's load by dt too, so the
     # divided edges move by (1 - f_reset/f_preset) dt and the offset by
     # -f_reset/f_preset dt, where f_reset runs before the load.
-    words = writes(band, fine, kp_code, KI_SELECT, N_RATIO - 12, 0, PAUSE)
+    phase_begin = time.time()
+    words = writes(band, fine, found["kp_code"], KI_SELECT, N_RATIO - 12, 0, PAUSE)
     edge = closing_edge(words)
     edges = reference_edges(T_FIRST, edge + 2)
     wave = run_loop(edges, words, edges[-1] + 2e-9, start, vdd, "loop_phase")
     ref, div, ring = (edges_of(wave, name, vdd) for name in ("v(ref)", "v(xtop.div)", "v(xtop.dco)"))
-    found = measure.edge_offsets(ref, div)
+    offsets = measure.edge_offsets(ref, div)
     load = ref[PRESET_EDGE]
     f_reset = 1 / np.mean(np.diff(ring[(ring > load - 10e-9) & (ring < load)]))
     last = ring[(ring > load) & (ring <= ref[edge])]
@@ -276,71 +293,111 @@ def main():
         raise ngspice.SimError("no whole divided cycle between the preset and the closing edge")
     f_preset = N_RATIO / (last[-1] - last[-1 - N_RATIO])
     ngspice.emit("preset_error_lsb", (f_preset - F_TARGET) / kdco)
-    ngspice.emit("phase_run_offset_ps", found[edge] * 1e12)
+    ngspice.emit("phase_run_offset_ps", offsets[edge] * 1e12)
     slope = -f_reset / f_preset
     period = N_RATIO / f_preset
-    shifts = [(-lock_lead - found[edge] + m * period) / slope for m in range(-4, 5)]
+    shifts = [(-found["lock_lead"] - offsets[edge] + m * period) / slope for m in range(-4, 5)]
     t_ref = T_FIRST + min((value for value in shifts if T_FIRST + value >= 15e-9), key=abs)
 
-    # The transistor run and the settling run, side by side. The behavioural
-    # DCO runs at the frequency that the loop's own DCO ran at the preset in
-    # the phase run, with the dco bench's gain; the model takes the same two.
-    step_edge = edge + 1 + LOCKED
-    oscillator = dict(f_preset=f_preset, kdco=kdco, fine_preset=fine, ratio=N_RATIO)
-    parameters = Parameters.from_dict(measured.step_parameters(
-        corner.name, band, fine, f_preset, kdco, thresholds, lock_lead, flip, reload_latency, 1 / T_REF))
-    judged = dict(edge=edge, step_edge=step_edge, tau=tau, lock_lead=lock_lead, kp_code=kp_code,
-                  parameters=parameters, band=band, fine=fine, vdd=vdd)
     if WHOLE:
-        print("note: the whole transistor loop through the settling, in place of the two runs", flush=True)
-        lock_edges = reference_edges(t_ref, step_edge + AFTER_STEP, step_edge)
-        lock_wave = run_loop(lock_edges, words, lock_edges[-1] + 12e-9, start, vdd, "loop_whole", 150)
-        faults, lock_offsets = judge_lock(lock_wave, lock_edges, edge, step_edge, lock_lead, kp, vdd)
-        faults += judge_settling(lock_wave, lock_edges, "v(xtop.div)", "whole", **judged)
+        faults = whole_run(corner, found, words, edge, start, t_ref, f_preset)
     else:
-        lock_edges = reference_edges(t_ref, step_edge + PULL_IN, step_edge)
-        with ThreadPoolExecutor(2) as pool:
-            lock_job = pool.submit(run_loop, lock_edges, words, lock_edges[-1] + 12e-9, start, vdd, "loop_lock", 60)
-            settle_job = pool.submit(settling_run, words, edge, step_edge, lock_lead, oscillator, vdd)
-            lock_wave, (settle_edges, settle_wave) = lock_job.result(), settle_job.result()
-        faults, lock_offsets = judge_lock(lock_wave, lock_edges, edge, step_edge, lock_lead, kp, vdd)
-        ngspice.emit("transistor_model_pct", model_error(parameters, lock_offsets, step_edge - edge, PULL_IN,
-                                                         kp_code, band, fine)[0])
-        faults += judge_settling(settle_wave, settle_edges, "v(div)", "settling", lock_offsets=lock_offsets,
-                                 **judged)
-    ngspice.emit("bench_minutes", (time.time() - begin) / 60)
+        apart = (f_preset - found["state"]["f"]) / kdco
+        ngspice.emit("decks_apart_lsb", apart)
+        ngspice.emit("phase_minutes", minutes_since(phase_begin))
+        faults = [] if abs(apart) <= DECKS_APART else [
+            f"the loop deck's DCO runs {apart:+.2f} fine LSB from the dco deck's reading at the preset, "
+            f"more than {DECKS_APART:g}"]
+        faults += transistor_run(corner, found, words, edge, start, t_ref)
+    ngspice.emit("bench_minutes", minutes_since(begin))
     if faults:
         raise ngspice.SimError("; ".join(faults))
 
 
-def settling_run(words, edge, step_edge, lock_lead, oscillator, vdd):
-    """The settling run, started in lock: a short run finds the phase that closes at the lock point.
+def transistor_run(corner, found, words, edge, start, t_ref):
+    """LOCKED cycles in lock, a step of STEP_TAUS TDC steps, AFTER cycles; returns the faults."""
+    vdd, tau, kp = corner.vdd, found["tau"], found["kp"]
+    step = STEP_TAUS * tau
+    step_edge = edge + 1 + LOCKED
+    steps = step_edge - edge
+    run_begin = time.time()
+    edges = reference_edges(t_ref, step_edge + AFTER + 1, step_edge, step)
+    wave = run_loop(edges, words, edges[-1] + 12e-9, start, vdd, "loop_lock", 60)
+    ref = reference_of(wave, edges, vdd)
+    div, ring = (edges_of(wave, name, vdd) for name in ("v(xtop.div)", "v(xtop.dco)"))
+    offsets = loopcheck.paired_offsets(ref[edge:], div, T_REF)
+    errors, fines = loop_readings(wave, ref, edge, vdd)
+    locked = float(np.mean(fines[1:steps + 1]))
+    ngspice.emit("step_ps", step * 1e12)
 
-    A whole number of cycles added to the starting phase moves every divided
-    edge earlier by that many periods over f, and nothing before the loop
-    closes depends on the divided edges.
+    # The counters' first cycles after their reset, before the loop closes,
+    # need not count N; they are printed apart and not judged.
+    ngspice.emit("startup_count_errors", loopcheck.count_errors(ring, div[div <= ref[edge] + T_REF / 2], N_RATIO))
+    ngspice.emit("count_errors", loopcheck.count_errors(ring, div[div > ref[edge] - T_REF / 2], N_RATIO))
+    wrong, judged = loopcheck.sign_errors(errors, fines, locked, kp, steps)
+    ngspice.emit("sign_errors", wrong)
+    ngspice.emit("sign_judged", judged)
+
+    # lock over the cycles before the step
+    faults = [f"transistor run, cycles in lock: {fault}" for fault in loopcheck.lock_faults(
+        errors[:steps], offsets[:steps], tau)]
+    ngspice.emit("start_offset_ps", (offsets[0] + found["lock_lead"]) * 1e12)
+    ngspice.emit("worst_e_before_step", np.max(np.abs(errors[:steps])))
+    ngspice.emit("drift_ps", loopcheck.drift(offsets[:steps]) * 1e12)
+    ngspice.emit("phase_pp_ps", measure.peak_to_peak(offsets[:steps], steps) * 1e12)
+    ngspice.emit("locked_fine", locked)
+
+    # spur and power over the whole reference periods in lock
+    held = (wave["time"] >= ref[edge]) & (wave["time"] <= ref[edge] + LOCKED * T_REF)
+    ngspice.emit("ref_spur_dbc", measure.spur_dbc(wave["time"][held], wave["v(xtop.dco)"][held], F_TARGET, 1 / T_REF))
+    ngspice.emit("power_mw", measure.average_power(wave["time"][held], -wave["i(vdd)"][held], vdd) * 1e3)
+
+    # model from the run's own state at the last edge before the step
+    offset, frequency = loopcheck.run_state(ref[edge:step_edge], div, errors[:steps], N_RATIO, found["kdco"], kp)
+    print("note: the model starts at the last reference edge before the step from this run's own state, "
+          "its edge offset there and the DCO frequency of its divided edges over the cycles in lock "
+          "less the proportional path's share, not from the dco deck's reading", flush=True)
+    ngspice.emit("model_start_offset_ps", (offset + found["lock_lead"]) * 1e12)
+    ngspice.emit("run_frequency_error_lsb", (frequency - F_TARGET) / found["kdco"])
+    parameters = Parameters.from_dict(measured.step_parameters(
+        corner.name, found["band"], found["fine"], frequency, found["kdco"], found["thresholds"],
+        found["lock_lead"], found["flip"], found["reload_latency"], 1 / T_REF))
+    predicted = step_response(parameters, offset, step, AFTER + 2, n=N_RATIO, step_edge=1,
+                              kp_code=found["kp_code"], ki_select=KI_SELECT, band=found["band"],
+                              fine=found["fine"])[1:AFTER + 2]
+    ngspice.emit("model_error_pct", loopcheck.model_error_pct(predicted, offsets[steps:], step, AFTER + 1))
+    model_column = np.concatenate([np.full(steps, np.nan), predicted])
+    rows = ["edge,ref_ns,offset_ps,model_ps,e,fine"] + [
+        f"{edge + k},{ref[edge + k] * 1e9:.4f},{offsets[k] * 1e12:.2f},{model_column[k] * 1e12:.2f},"
+        f"{errors[k]},{fines[k]}" for k in range(offsets.size)]
+    (ngspice.folder() / "loop_cycles.csv").write_text("\n".join(rows) + "\n")
+    ngspice.emit("run_minutes", minutes_since(run_begin))
+    return faults
+
+
+#-------------------------------------------------------------------------------
+# make loop-long: the whole transistor loop through the settling
+#-------------------------------------------------------------------------------
+def whole_run(corner, found, words, edge, start, t_ref, f_preset):
+    """WHOLE_LOCKED cycles in lock, a 1 ns step and AFTER_STEP cycles; returns the faults.
+
+    The model starts at the closing edge, at the frequency that the loop's
+    own DCO ran at the preset in the phase run.
     """
-    edges = reference_edges(T_FIRST, edge + 2)
-    wave = run_settling(edges, words, edges[-1] + 2e-9, 0.0, vdd, "settle_phase", oscillator)
-    found = measure.edge_offsets(reference_of(wave, edges, vdd), edges_of(wave, "v(div)", vdd))
-    phase = starting_phase(found[edge], lock_lead, oscillator["f_preset"], N_RATIO)
-    edges = reference_edges(T_FIRST, step_edge + AFTER_STEP, step_edge)
-    return edges, run_settling(edges, words, edges[-1] + 12e-9, phase, vdd, "settle", oscillator)
-
-
-def starting_phase(offset, lock_lead, frequency, ratio):
-    """Cycles added to the starting phase that move a divided edge at offset to -lock_lead.
-
-    Each added cycle brings every divided edge 1 / frequency earlier.
-    """
-    return (offset + lock_lead) * frequency % ratio
+    vdd = corner.vdd
+    print("note: the whole transistor loop through the settling, in place of the two runs", flush=True)
+    step_edge = edge + 1 + WHOLE_LOCKED
+    parameters = Parameters.from_dict(measured.step_parameters(
+        corner.name, found["band"], found["fine"], f_preset, found["kdco"], found["thresholds"],
+        found["lock_lead"], found["flip"], found["reload_latency"], 1 / T_REF))
+    edges = reference_edges(t_ref, step_edge + AFTER_STEP, step_edge, WHOLE_STEP)
+    wave = run_loop(edges, words, edges[-1] + 12e-9, start, vdd, "loop_whole", 150)
+    faults = judge_lock(wave, edges, edge, step_edge, found["lock_lead"], found["kp"], vdd)
+    return faults + judge_settling(wave, edges, edge, step_edge, found, parameters, vdd)
 
 
 def judge_lock(wave, edges, edge, step_edge, lock_lead, kp, vdd):
-    """Figures of the transistor run: count, correction sign, spur and power.
-
-    Returns the faults found and the run's offsets from the closing edge on.
-    """
+    """Count, correction sign, spur and power of the whole run."""
     ref = reference_of(wave, edges, vdd)
     div, ring = (edges_of(wave, name, vdd) for name in ("v(xtop.div)", "v(xtop.dco)"))
     offsets = loopcheck.paired_offsets(ref[edge:], div, T_REF)
@@ -371,51 +428,135 @@ def judge_lock(wave, edges, edge, step_edge, lock_lead, kp, vdd):
     faults = []
     if np.any(np.abs(errors[:step]) > PRESET_LINE):
         faults.append(f"transistor run before the step: readings {list(errors[:step])} leave |e| <= {PRESET_LINE}")
-    return faults, offsets
+    return faults
 
 
-def judge_settling(wave, edges, div, run, edge, step_edge, tau, lock_lead, kp_code, parameters, band, fine, vdd,
-                   lock_offsets=None):
-    """Figures of the run that settles after the step: lock and agreement with the model."""
+def judge_settling(wave, edges, edge, step_edge, found, parameters, vdd):
+    """Lock after the step and agreement with the model over AGREEMENT_CYCLES, whole run."""
     ref = reference_of(wave, edges, vdd)
+    offsets, errors, fines = settling_record(wave, ref, "v(xtop.div)", "whole", edge, found["band"], vdd)
+    step = step_edge - edge
+    predicted = step_response(parameters, offsets[0], WHOLE_STEP, offsets.size, n=N_RATIO, step_edge=step,
+                              kp_code=found["kp_code"], ki_select=KI_SELECT, band=found["band"],
+                              fine=found["fine"])[:offsets.size]
+    error = loopcheck.model_error_pct(predicted[step:], offsets[step:], WHOLE_STEP)
+    rows = ["edge,ref_ns,offset_ps,model_ps,e,fine"] + [
+        f"{edge + k},{ref[edge + k] * 1e9:.4f},{offsets[k] * 1e12:.2f},{predicted[k] * 1e12:.2f},{errors[k]},{fines[k]}"
+        for k in range(offsets.size)]
+    (ngspice.folder() / "whole_cycles.csv").write_text("\n".join(rows) + "\n")
+
+    faults, figures = settled_window(errors, offsets, found["tau"])
+    faults = [f"whole run, judged window: {fault}" for fault in faults]
+    if np.any(np.abs(errors[:step]) > PRESET_LINE):
+        faults.insert(0, f"whole run before the step: readings {list(errors[:step])} leave |e| <= {PRESET_LINE}")
+    ngspice.emit("whole_start_offset_ps", (offsets[0] + found["lock_lead"]) * 1e12)
+    for name, value in figures.items():
+        ngspice.emit(name, value)
+    ngspice.emit("model_error_pct", error)
+    return faults
+
+
+#-------------------------------------------------------------------------------
+# settling runs
+#-------------------------------------------------------------------------------
+def settling_record(wave, ref, div, run, edge, band, vdd):
+    """Offsets, readings and fine codes from the closing edge on; the band must hold."""
     offsets = loopcheck.paired_offsets(ref[edge:], edges_of(wave, div, vdd), T_REF)
     errors, fines = loop_readings(wave, ref, edge, vdd)
     bands = levels(wave, BAND_VECTORS, ref[edge:] + T_REF / 2, vdd) @ (1 << np.arange(5))
     if np.any(bands != band):
         raise ngspice.SimError(f"the {run} run left band {band} for {sorted(set(bands.tolist()) - {band})}")
-    step = step_edge - edge
+    return offsets, errors, fines
 
-    error, predicted = model_error(parameters, offsets, step, loopcheck.AGREEMENT_CYCLES, kp_code, band, fine)
-    rows = ["edge,ref_ns,offset_ps,model_ps,e,fine"] + [
-        f"{edge + k},{ref[edge + k] * 1e9:.4f},{offsets[k] * 1e12:.2f},{predicted[k] * 1e12:.2f},{errors[k]},{fines[k]}"
+
+def settled_window(errors, offsets, tau, window=WINDOW):
+    """Faults and figures of the last window cycles of a settling run.
+
+    Every reading there must lie inside the lock line and the offset must
+    show no trend (loopcheck.lock_faults); the figures are the mean offset,
+    its trend, the worst reading and phase_pp_ps, in ps where timed.
+    """
+    errors, offsets = np.asarray(errors), np.asarray(offsets, dtype=float)
+    if errors.shape != offsets.shape or errors.size < window:
+        raise measure.MeasureError(f"{window} cycles judged, the run holds {errors.size} readings "
+                                   f"and {offsets.size} offsets")
+    tail_errors, tail_offsets = errors[-window:], offsets[-window:]
+    faults = loopcheck.lock_faults(tail_errors, tail_offsets, tau)
+    return faults, {"lock_offset_ps": np.mean(tail_offsets) * 1e12,
+                    "drift_ps": loopcheck.drift(tail_offsets) * 1e12,
+                    "worst_e": np.max(np.abs(tail_errors)),
+                    "phase_pp_ps": measure.peak_to_peak(offsets, window) * 1e12}
+
+
+def starting_phase(offset, lock_lead, frequency, ratio):
+    """Cycles added to the starting phase that move a divided edge at offset to -lock_lead.
+
+    Each added cycle brings every divided edge 1 / frequency earlier.
+    """
+    return (offset + lock_lead) * frequency % ratio
+
+
+#-------------------------------------------------------------------------------
+# bench settle: behavioural DCO and divider, transistor TDC
+#-------------------------------------------------------------------------------
+def settle_bench(corner):
+    vdd = corner.vdd
+    begin = time.time()
+    found = fitted(corner, signs=False)
+    band, fine, lock_lead = found["band"], found["fine"], found["lock_lead"]
+    oscillator = dict(f_preset=found["state"]["f"], kdco=found["kdco"], fine_preset=fine, ratio=N_RATIO,
+                      latency=found["to_div"])
+    print("note: settling run: the DCO and the feedback divider are behavioural "
+          "(tb/behavioural/dco_divider.sp), fitted at this corner to the dco deck's settled frequency at the "
+          "preset code, its fine-code gain and the counters' reload-to-div delay; the TDC, the reference and "
+          "code buffers are transistors and pll_ctrl runs in d_cosim", flush=True)
+
+    # A short run finds the closing edge's offset. A whole number of cycles
+    # added to the starting phase moves every divided edge earlier by that
+    # many periods over f, and nothing before the loop closes depends on
+    # the divided edges.
+    phase_begin = time.time()
+    words = writes(band, fine, found["kp_code"], KI_SELECT, N_RATIO - 12, 0, PAUSE)
+    edge = closing_edge(words)
+    edges = reference_edges(T_FIRST, edge + 2)
+    wave = run_settling(edges, words, edges[-1] + 2e-9, 0.0, vdd, "settle_phase", oscillator)
+    offsets = measure.edge_offsets(reference_of(wave, edges, vdd), edges_of(wave, "v(div)", vdd))
+    phase = starting_phase(offsets[edge], lock_lead + SETTLE_ERROR, oscillator["f_preset"], N_RATIO)
+    ngspice.emit("phase_minutes", minutes_since(phase_begin))
+
+    # from the preset with the divided edge 1 ns ahead of the lock point
+    run_begin = time.time()
+    edges = reference_edges(T_FIRST, edge + 1 + AFTER_STEP)
+    wave = run_settling(edges, words, edges[-1] + 12e-9, phase, vdd, "settle", oscillator)
+    ref = reference_of(wave, edges, vdd)
+    offsets, errors, fines = settling_record(wave, ref, "v(div)", "settling", edge, band, vdd)
+    rows = ["edge,ref_ns,offset_ps,e,fine"] + [
+        f"{edge + k},{ref[edge + k] * 1e9:.4f},{offsets[k] * 1e12:.2f},{errors[k]},{fines[k]}"
         for k in range(offsets.size)]
-    (ngspice.folder() / f"{run}_cycles.csv").write_text("\n".join(rows) + "\n")
+    (ngspice.folder() / "settle_cycles.csv").write_text("\n".join(rows) + "\n")
 
-    # the transistor run against the settling run over the cycles that both hold
-    if lock_offsets is not None:
-        shared = min(lock_offsets.size, offsets.size)
-        apart = (lock_offsets[:shared] - lock_offsets[0]) - (offsets[:shared] - offsets[0])
-        ngspice.emit("transistor_vs_settling_pct", np.max(np.abs(apart)) / STEP * 100)
-
-    faults = [f"{run} run, judged window: {fault}" for fault in loopcheck.lock_faults(
-        errors[-WINDOW:], offsets[-WINDOW:], tau)]
-    if np.any(np.abs(errors[:step]) > PRESET_LINE):
-        faults.insert(0, f"{run} run before the step: readings {list(errors[:step])} leave |e| <= {PRESET_LINE}")
-    ngspice.emit(f"{run}_start_offset_ps", (offsets[0] + lock_lead) * 1e12)
-    ngspice.emit("lock_offset_ps", np.mean(offsets[-WINDOW:]) * 1e12)
-    ngspice.emit("drift_ps", loopcheck.drift(offsets[-WINDOW:]) * 1e12)
-    ngspice.emit("worst_e", np.max(np.abs(errors[-WINDOW:])))
-    ngspice.emit("phase_pp_ps", measure.peak_to_peak(offsets, WINDOW) * 1e12)
-    ngspice.emit("model_error_pct", error)
-    return faults
+    faults, figures = settled_window(errors, offsets, found["tau"])
+    ngspice.emit("start_offset_ps", (offsets[0] + lock_lead) * 1e12)
+    for name, value in figures.items():
+        ngspice.emit(name, value)
+    ngspice.emit("run_minutes", minutes_since(run_begin))
+    ngspice.emit("bench_minutes", minutes_since(begin))
+    if faults:
+        raise ngspice.SimError("; ".join(f"settling run, last {WINDOW} cycles: {fault}" for fault in faults))
 
 
-def model_error(parameters, offsets, step, cycles, kp_code, band, fine):
-    """The model over a run's cycles from its offset at the closing edge, and its error after the step (%)."""
-    predicted = step_response(parameters, offsets[0], STEP, offsets.size, n=N_RATIO, step_edge=step,
-                              kp_code=kp_code, ki_select=KI_SELECT, band=band, fine=fine)[:offsets.size]
-    return loopcheck.model_error_pct(predicted[step:], offsets[step:], STEP, cycles), predicted
+#-------------------------------------------------------------------------------
+# main
+#-------------------------------------------------------------------------------
+def main(arguments):
+    corner = ngspice.corner()
+    if arguments == ["settle"]:
+        settle_bench(corner)
+    elif not arguments:
+        loop_bench(corner)
+    else:
+        raise SystemExit(f"unknown run {' '.join(arguments)}: give settle or nothing")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -15,7 +15,8 @@ cw_ref    ref 0 10f
 * DCO and divider
 * The bench sets their parameters and the starting phase, v(xosc.phase).
 xosc vdd 0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 div div8 dco_divider
-+ f_preset={f_preset} kdco={kdco} fine_preset={fine_preset} ratio={ratio} vsupply={vdd}
++ f_preset={f_preset} kdco={kdco} fine_preset={fine_preset} ratio={ratio} latency={latency}
++ vsupply={vdd}
 cw_div    div  0 10f
 
 * TDC

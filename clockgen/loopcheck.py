@@ -179,6 +179,34 @@ def paired_offsets(reference, divided, period):
 AGREEMENT_CYCLES = 40
 
 
+def run_state(reference, divided, errors, ratio, kdco, kp):
+    """Edge offset at the last reference edge, and the DCO frequency at the preset code
+    that continues the run from it with the integrator cleared.
+
+    reference holds consecutive reference edges and errors the reading at
+    each. The frequency is the mean over the divided cycles from the second
+    edge to the last. The logic reads an edge's sample at the next edge, so
+    the fine code of each of those cycles is the integrator's less kp times
+    the reading two edges before its end (twice that when saturated), and
+    that part, kdco a code, is taken back out of the mean.
+    """
+    reference = _edges(reference, "reference")
+    errors = np.asarray(errors)
+    if reference.size < 3 or errors.shape != reference.shape:
+        raise MeasureError(f"3 or more reference edges with a reading each needed, got {reference.shape} "
+                           f"and {errors.shape}")
+    if not np.isin(errors, np.arange(-LOCK_CODE, LOCK_CODE + 1)).all():
+        raise MeasureError(f"readings must be whole numbers within +-{LOCK_CODE}")
+    if not all(np.isfinite(value) and value > 0 for value in (ratio, kdco, kp)):
+        raise MeasureError("ratio, kdco and kp must be finite and positive")
+    offsets = paired_offsets(reference, divided, np.mean(np.diff(reference)))
+    paired = reference + offsets
+    mean = ratio * (paired.size - 2) / (paired[-1] - paired[1])
+    acting = errors[:-2].astype(float)
+    acting = np.where(np.abs(acting) == LOCK_CODE, 2 * acting, acting)
+    return float(offsets[-1]), float(mean + kdco * kp * acting.mean())
+
+
 def model_error_pct(model, run, step, cycles=AGREEMENT_CYCLES):
     """Largest difference of the model's offsets from the run's, in % of the step.
 

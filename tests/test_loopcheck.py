@@ -262,3 +262,87 @@ def test_model_error_of_a_one_cycle_shift():
 def test_model_error_garbled_input_fails(model, run, step):
     with pytest.raises(MeasureError):
         loopcheck.model_error_pct(model, run, step)
+
+
+#-------------------------------------------------------------------------------
+# model start from a run's edges
+#-------------------------------------------------------------------------------
+RATIO    = 15
+KDCO     = 160e3
+KP       = 0.7
+HELD     = 599.93e6                         # frequency that the integrator holds
+READINGS = np.array([2, 2, 1, 0, -1, -2, -2, -1, 0])
+
+
+def locked_run(readings, held=HELD, first_offset=-230e-12):
+    """Reference and divided edges of a run whose fine code in each cycle is the
+    integrator's less KP times the reading two edges before the cycle's end."""
+    reference = 100e-9 + 25e-9 * np.arange(readings.size)
+    divided = [reference[0] + first_offset]
+    for k in range(readings.size - 1):
+        acting = readings[k - 1] if k else 0
+        divided.append(divided[-1] + RATIO / (held - KDCO * KP * acting))
+    return reference, np.array(divided)
+
+
+def test_run_state_known_answer():
+    reference, divided = locked_run(READINGS)
+    offset, frequency = loopcheck.run_state(reference, divided, READINGS, RATIO, KDCO, KP)
+    assert offset == pytest.approx(divided[-1] - reference[-1], abs=1e-16)
+    # the mean is over periods, so it differs from the cycles' mean frequency by some 100 Hz
+    assert frequency == pytest.approx(HELD, rel=1e-6)
+
+
+def test_run_state_takes_out_a_steady_reading():
+    # a loop held one step off the lock point runs at the reference's rate
+    readings = np.full(9, -1)
+    reference, divided = locked_run(readings, held=RATIO * 40e6 - KDCO * KP)
+    assert np.allclose(np.diff(divided)[1:], 25e-9, rtol=0, atol=1e-15)
+    _, frequency = loopcheck.run_state(reference, divided, readings, RATIO, KDCO, KP)
+    assert frequency == pytest.approx(RATIO * 40e6 - KDCO * KP, rel=1e-9)
+
+
+def test_run_state_doubles_a_saturated_reading():
+    readings = np.array([6, 6, 6, 6, 6, 6, 6, 6, 6])
+    reference = 100e-9 + 25e-9 * np.arange(9)
+    divided = reference - 1e-9
+    _, frequency = loopcheck.run_state(reference, divided, readings, RATIO, KDCO, KP)
+    assert frequency == pytest.approx(RATIO * 40e6 + KDCO * KP * 12, rel=1e-9)
+
+
+def test_run_state_of_swapped_edges_fails():
+    reference, divided = locked_run(READINGS)
+    offset, frequency = loopcheck.run_state(divided, reference, READINGS, RATIO, KDCO, KP)
+    assert offset == pytest.approx(reference[-1] - divided[-1], abs=1e-16)
+    assert offset != pytest.approx(divided[-1] - reference[-1], abs=10e-12)
+    assert frequency != pytest.approx(HELD, abs=KDCO / 10)
+
+
+def test_run_state_of_readings_one_edge_late_fails():
+    reference, divided = locked_run(READINGS)
+    late = np.concatenate([[0], READINGS[:-1]])
+    _, frequency = loopcheck.run_state(reference, divided, late, RATIO, KDCO, KP)
+    assert frequency != pytest.approx(HELD, abs=KDCO / 10)
+
+
+@pytest.mark.parametrize("case", ["reference nan", "short", "unequal", "reading outside", "reading not whole",
+                                  "missing divided edge", "zero gain"])
+def test_run_state_garbled_input_fails(case):
+    reference, divided = locked_run(READINGS)
+    errors, kdco = READINGS.astype(float), KDCO
+    if case == "reference nan":
+        reference = np.where(np.arange(9) == 4, np.nan, reference)
+    elif case == "short":
+        reference, divided, errors = reference[:2], divided[:2], errors[:2]
+    elif case == "unequal":
+        errors = errors[:-1]
+    elif case == "reading outside":
+        errors[3] = 7
+    elif case == "reading not whole":
+        errors[3] = 0.5
+    elif case == "missing divided edge":
+        divided = np.delete(divided, 5)
+    else:
+        kdco = 0.0
+    with pytest.raises(MeasureError):
+        loopcheck.run_state(reference, divided, errors, RATIO, kdco, KP)

@@ -3,9 +3,10 @@
 *------------------------------------------------------------------------------
 * The preset band runs linearly through f_preset at fine_preset with slope
 * kdco a code, as fitted at the corner. The phase is kept in DCO cycles, and
-* div and div8 rise where it passes a whole number of N and 8N cycles.
+* div and div8 rise latency after it passes a whole number of N and 8N
+* cycles, as the counters raise div after their reload.
 .subckt dco_divider vdd vss fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 div div8
-+ params: f_preset=600e6 kdco=0.17e6 fine_preset=128 ratio=15 vsupply=1.8
++ params: f_preset=600e6 kdco=0.17e6 fine_preset=128 ratio=15 latency=1.5e-9 vsupply=1.8
 
 * fine code
 * Read in proportion to each bit's level, so a bit's edge moves the frequency
@@ -23,8 +24,12 @@ rphase phase vss 1e15
 
 * edges
 * tanh(20 sin) gives edges of about 0.3 ns at div, sharpened by the buffers.
-bdiv  div_src  vss v = vsupply / 2 * (1 + tanh(20 * sin(6.283185307 * v(phase) / ratio)))
-bdiv8 div8_src vss v = vsupply / 2 * (1 + tanh(20 * sin(6.283185307 * v(phase) / (8 * ratio))))
+* The phase latency earlier is taken at the present rate, which errs only
+* while the code has changed within the last latency, by under 0.01 cycle.
+bdelay delayed vss v = v(phase) - latency * (f_preset + kdco * (v(code) - fine_preset))
+rdelay delayed vss 1meg
+bdiv  div_src  vss v = vsupply / 2 * (1 + tanh(20 * sin(6.283185307 * v(delayed) / ratio)))
+bdiv8 div8_src vss v = vsupply / 2 * (1 + tanh(20 * sin(6.283185307 * v(delayed) / (8 * ratio))))
 xbuf  div_src  vss vss vdd vdd div  sky130_fd_sc_hd__buf_2
 xbuf8 div8_src vss vss vdd vdd div8 sky130_fd_sc_hd__buf_1
 .ends dco_divider
