@@ -18,25 +18,25 @@ OUT = Path(__file__).resolve().parent / "plots"
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def lock_transient(folder, label):
-    def cycles(name):
+def lock_transient(loop_folder, settle_folder, label):
+    def cycles(folder, name):
         rows = list(csv.DictReader(open(folder / name)))
         return rows, [int(row["edge"]) for row in rows], [float(row["offset_ps"]) for row in rows]
 
-    settle, edge, offset = cycles("settling_cycles.csv")
-    _, lock_edge, lock_offset = cycles("loop_cycles.csv")
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
-    top.plot(edge, offset, ".-", label="settling run")
-    top.plot(edge, [float(row["model_ps"]) for row in settle], "--", label="model")
-    top.plot(lock_edge, lock_offset, "x", label="transistor run")
+    lock, lock_edge, lock_offset = cycles(loop_folder, "loop_cycles.csv")
+    settle, edge, offset = cycles(settle_folder, "settle_cycles.csv")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5))
+    top.plot(lock_edge, lock_offset, ".-", label="transistor run")
+    top.plot(lock_edge, [float(row["model_ps"]) for row in lock], "--", label="model from the run's state")
     top.set_ylabel("div - ref (ps)")
+    top.set_title(f"Transistor run in lock and its reference step ({label})", fontsize=9)
     top.legend(fontsize=8)
     top.grid(True)
-    bottom.step(edge, [int(row["fine"]) for row in settle], where="post")
-    bottom.set_ylabel("fine code")
+    bottom.plot(edge, offset, ".-", label="settling run")
+    bottom.set_ylabel("div - ref (ps)")
     bottom.set_xlabel("reference edge")
+    bottom.set_title(f"Settling run from a 1 ns phase error ({label})", fontsize=9)
     bottom.grid(True)
-    top.set_title(f"Lock after a 1 ns phase step ({label})", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "lock_transient.png", dpi=90)
 
@@ -86,13 +86,16 @@ def phase_noise(recorded, label):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--loop", type=Path, help="run folder of the loop bench")
+    parser.add_argument("--settle", type=Path, help="run folder of the settle bench, with --loop")
     parser.add_argument("--dco", type=Path, help="run folder of the dco bench")
     parser.add_argument("--noise", type=Path, help="model_parameters.json of a model bench run")
     parser.add_argument("--label", required=True, help="the run, as named in the datasheet")
     args = parser.parse_args()
     OUT.mkdir(exist_ok=True)
+    if bool(args.loop) != bool(args.settle):
+        parser.error("--loop and --settle go together")
     if args.loop:
-        lock_transient(args.loop, args.label)
+        lock_transient(args.loop, args.settle, args.label)
     if args.dco:
         tuning(args.dco, args.label)
     if args.noise:

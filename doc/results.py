@@ -19,9 +19,6 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 # These benches simulate no transistors; every other row names its netlist.
 SOURCES = {"model": "model", "logic": "RTL and model", "flow": "logic flow"}
 
-# The loop bench's rows come from one of its two runs.
-SETTLING = {"lock_typical", "lock_corners", "model_agreement"}
-
 
 class ResultsError(RuntimeError):
     """The run's files are missing or can't be read."""
@@ -128,7 +125,7 @@ def row_line(row, items, stretches, figures, values, run):
         where = worst_place(name, figure, item["text"] if item else None, values)
         netlist = next(entry[3] for entry in values[name] if entry[0] == where)
         source = SOURCES.get(bench, netlist)
-    if name in SETTLING:
+    if bench == "settle":
         source = f"settling run: TDC {source}, DCO and divider behavioural"
     elif bench == "loop":
         source = f"transistor run, {source}"

@@ -165,8 +165,9 @@ def test_write_readme_needs_both_markers(tmp_path):
 # loop rows name their run
 #-------------------------------------------------------------------------------
 @pytest.mark.parametrize("name, figure, source", [
-    ("lock_corners", "loop.phase_pp_ps", "settling run: TDC schematic, DCO and divider behavioural"),
-    ("model_agreement", "loop.model_error_pct", "settling run: TDC schematic, DCO and divider behavioural"),
+    ("lock_settling", "settle.phase_pp_ps", "settling run: TDC schematic, DCO and divider behavioural"),
+    ("lock_corners", "loop.phase_pp_ps", "transistor run, schematic"),
+    ("model_agreement", "loop.model_error_pct", "transistor run, schematic"),
     ("lock_count", "loop.count_errors", "transistor run, schematic"),
     ("band_cover_low", "dco.cover_low_mhz", "schematic"),
 ])
