@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 and the first whole loop and the plan revised after it were reviewed again.
 Each finding below came with a failing case. Table 1 gives the first review,
-Table 2 the second one, Table 3 the review of the first loop and Table 4 the
-review of the revised plan, each with the fix and the test or run that covers
-it. A cover that names a pending row is not built yet and stands in
+Table 2 the second one, Table 3 the review of the first loop, Table 4 the
+review of the revised plan, Table 5 the review of the self-calibrating loop
+and Table 6 that of the verification plan revised for CI's time limit, each
+with the fix and the test or run that covers it. A cover that names a pending row is not built yet and stands in
 signoff/pending.
 
 Table 1 lists the findings of the first review.
@@ -246,8 +247,8 @@ close on transistors at tt, with short runs at the corners and crossings.
        transistor run in lock and a settling run with the DCO and divider
        behavioural, and took 46.7, 42.0 and 54.0 minutes at tt, ss and ff
        in the whole run of .ci/run on commit f896acd, which took 115
-       minutes (Design failures, note 55; pending, loop_bench_time and
-       loop_two_runs).
+       minutes (Design failures, note 55). L10 and Q1 in Tables 5 and 6
+       took the whole transistor settling run out of CI.
    * - L5
      - Changing overlap_min to pick the largest overlap, or the supply step
        to pick the smallest shift, left every test passing, and the README
@@ -340,7 +341,9 @@ first loop's lock transient.
        model with the settling run over 40 cycles (2.5, 4.1 and 1.4 %) and
        with a four-cycle transistor run after the step (2.6, 4.6 and 1.7 %)
        in the whole run of .ci/run on commit f896acd (Design failures, note
-       55), so this finding stands again in pending (loop_two_runs).
+       55). Q1 in Table 6 replaced this fix, which the CI limit no longer
+       allows: the model meets the transistors over the 10 cycles after a
+       step of the loop bench, and over 40 cycles in make loop-long.
    * - P4
      - VTRIM was only a register, so no port carried it and a trim written
        after calibration moved the DCO by up to 5.4%.
@@ -367,3 +370,107 @@ first loop's lock transient.
      - pytest known answers of the sign measure (clockgen correction sign
        tests); loop bench row lock_correction_sign, 0 wrong of 19, 14 and 20
        judged cycles at tt, ss and ff (signoff sim signoff/pll.toml, bench loop, tt, ss and ff, schematic).
+
+Table 5 lists the findings of the review of the self-calibrating loop, which
+read its circuits and benches and ran a hop's code change on the project's
+own bias, ldo and dco_core cells. L8, L9, L11 and L12 are not built yet, and
+their covers stand in signoff/pending.
+
+.. list-table:: Table 5. Review of the self-calibrating loop
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L8
+     - A hop's band change at tt (band 10, fine 141 to band 18, fine 109)
+       kicks the mirror gate 0.93 mV, which decays over about 6 us, so the
+       DCO runs 0.30 to 0.62% fast for microseconds. The same memory gives
+       the dco bench's repeat errors of 0.6 to 6.1 LSB and the decks'
+       disagreement of 1 to 2.3 LSB.
+     - serious
+     - A current reference without that memory (more gate capacitance with a
+       smaller resistor, cascodes that keep vn and the band drains off the
+       sinks' gates), within 0.05% of the settled frequency 300 ns after a
+       hop's code change; what remains goes into the model's DCO.
+     - Not built yet: pending rows dco_hop_response, dco_repeat_error and
+       dco_deck_vs_loop.
+   * - L9
+     - At tt the bias and mirror line carries 7.2 ps of the model's 8.7 ps,
+       against the 3 ps of the budget, through the 480 kohm gate resistor.
+     - serious
+     - About 140 pF of gate capacitance with about 38 kohm keeps the 30 kHz
+       corner and cuts the kick and the resistor's jitter.
+     - Not built yet: pending row jitter_mirror_line.
+   * - L10
+     - CI took 100 minutes on 8 cores, and the next submission passed the
+       120-minute limit: the loop's corners started 25 minutes in, its 1 ns
+       step needed 75 cycles on transistors, and the vdco row ran 30
+       frequency sweeps of the dac bench.
+     - serious
+     - Loop rows first in the locked limits, the specification's two runs in
+       CI (Q1), the whole transistor settling run as make loop-long, the
+       vdco row on a short operating-point bench, and each bench's minutes
+       set with margin.
+     - Per-bench times and the whole run's time in the README (@RUN@).
+   * - L11
+     - From the operating point, one of four cycles with a divided edge 1 ns
+       late read as leading at ss, and all four did at one crossing corner.
+     - moderate
+     - Clear the sign detector with the logic's reset or when the loop
+       closes.
+     - Not built yet: pending row tdc_sign_late.
+   * - L12
+     - The model takes the mirror's noise as W (1 + fc / f), but the measured
+       density falls as filtered white noise, 46 times above the fit at
+       10 kHz, so the jitter at tt is about 11 ps rather than 8.7.
+     - serious
+     - Integrate the measured spectra of the ring, vdco, bias and mirror as
+       the benches give them.
+     - Not built yet: pending row model_noise_shape.
+
+Table 6 lists the findings of the review of the verification plan as revised
+for CI's time limit.
+
+.. list-table:: Table 6. Review of the verification plan revised for CI
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - At tt with an exact preset and a step of 16 TDC steps, the offset
+       moves 2.0 to 3.5 ps a cycle away from the lock point over cycles 9 to
+       20 and settles only after 43 to 56 cycles, so a short transistor run
+       cannot judge settling.
+     - serious
+     - The specification's two runs. The settle bench judges the last 20 of
+       75 cycles after a 1 ns phase error with the DCO and divider
+       behavioural, and the loop bench runs on transistors from lock, 8
+       cycles, a step of 16 TDC steps and 10 cycles. The whole transistor
+       settling run is make loop-long.
+     - Rows lock_settling, lock_typical, lock_corners, lock_count,
+       lock_correction_sign and model_agreement at tt, ss and ff (@RUN@);
+       make loop-long at tt, ss and ff (README).
+   * - Q2
+     - One LSB between the loop's DCO and the dco deck moves the edge 6.7 ps
+       a cycle, 15 to 16.5% of a 0.4 ns step by cycle 7, when the model
+       takes the dco deck as exact.
+     - serious
+     - The model starts from the transistor run's own state before the step,
+       its edge offset and its DCO frequency from the divided edges.
+     - model_agreement at tt, ss and ff (@RUN@); pytest known answers of the
+       run's state (clockgen loop check tests); decks_apart_lsb printed.
+   * - Q3
+     - With the loop holding three cores for 30 minutes, CI needs about 49
+       minutes with perfect packing, and a loop corner with 11 minutes of
+       block figures passes signoff's default time-out of 30 minutes.
+     - moderate
+     - The vdco row on a short bench, each bench's minutes set with margin.
+     - Per-bench times in the README (@RUN@).

@@ -1099,3 +1099,29 @@ against 51 to 53. The dco, prescaler and model benches now allow 60, 60 and
 75 minutes a run. The loop met every loop
 row at ss in 59.5 minutes and at tt in 67.6, and at ff in 81.2, which ended signoff's run
 139 minutes in and the whole run at 146 minutes with SIGNOFF FAIL.
+
+58. Fast DCO at the fine DAC's mid-scale carry
+----------------------------------------------
+
+The loop bench in its present form starts the whole loop on transistors in
+lock and steps the reference 16 TDC steps later, and the model, started from
+the run's own state, must follow the 10 cycles after the step within 20 % of
+the step. At ff the loop locks at fine 133, and the pull-back takes the code
+down to 127 and 128. The model missed by 23.0 % there (7.2 % at tt, 5.1 % at
+ss; signoff sim signoff/pll.toml, bench loop, schematic, commit 30e3f39).
+
+The record of make loop-long at ff (commit 30e3f39) shows the cause. Over
+cycles held at 127, or changing between 126 and 127, the divided edge moves
+by the static fine gain and the model follows within 3 ps a cycle. Every
+change between 127 and 128 leaves the edge 30 to 45 ps short of it in that
+cycle, in both directions, so the DCO runs fast for part of the cycle at the
+major carry. A loss of 45 ps is what about 1 ns at code 255 would give.
+At tt and ss the pull-back stays below 128 and the model meets the run. The
+earlier forms of the bench passed at ff because their settling run had a
+behavioural DCO, and their transistor run held only four cycles after the
+step.
+
+The cure is at the fine DAC, where the same carry already spreads the
+mismatch DNL (note 53): thermometer-coded upper bits, or bits retimed so that
+the MSB and the lower bits switch together. model_agreement stands in
+signoff/pending until then.

@@ -23,20 +23,27 @@ def lock_transient(loop_folder, settle_folder, label):
         rows = list(csv.DictReader(open(folder / name)))
         return rows, [int(row["edge"]) for row in rows], [float(row["offset_ps"]) for row in rows]
 
+    def fine_codes(axes, edges, rows):
+        codes = axes.twinx()
+        codes.step(edges, [int(row["fine"]) for row in rows], where="post", color="tab:gray", linewidth=0.8)
+        codes.set_ylabel("fine code", color="tab:gray")
+
     lock, lock_edge, lock_offset = cycles(loop_folder, "loop_cycles.csv")
     settle, edge, offset = cycles(settle_folder, "settle_cycles.csv")
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.5, 5.5))
     top.plot(lock_edge, lock_offset, ".-", label="transistor run")
     top.plot(lock_edge, [float(row["model_ps"]) for row in lock], "--", label="model from the run's state")
     top.set_ylabel("div - ref (ps)")
-    top.set_title(f"Transistor run in lock and its reference step ({label})", fontsize=9)
-    top.legend(fontsize=8)
+    top.set_title(f"Transistor run in lock and a reference step of 16 TDC steps ({label})", fontsize=9)
+    top.legend(fontsize=8, loc="lower left")
     top.grid(True)
+    fine_codes(top, lock_edge, lock)
     bottom.plot(edge, offset, ".-", label="settling run")
     bottom.set_ylabel("div - ref (ps)")
     bottom.set_xlabel("reference edge")
-    bottom.set_title(f"Settling run from a 1 ns phase error ({label})", fontsize=9)
+    bottom.set_title(f"Settling run from a 1 ns phase error, DCO and divider behavioural ({label})", fontsize=9)
     bottom.grid(True)
+    fine_codes(bottom, edge, settle)
     figure.tight_layout()
     figure.savefig(OUT / "lock_transient.png", dpi=90)
 
