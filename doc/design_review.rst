@@ -415,7 +415,8 @@ their covers stand in signoff/pending.
        CI (Q1), the whole transistor settling run as make loop-long, the
        vdco row on a short operating-point bench, and each bench's minutes
        set with margin.
-     - Per-bench times and the whole run's time in the README (@RUN@).
+     - Per-bench times and the whole run's time in the README, not yet
+       recorded for the two-run form (pending, loop_bench_time).
    * - L11
      - From the operating point, one of four cycles with a divided edge 1 ns
        late read as leading at ss, and all four did at one crossing corner.
@@ -456,7 +457,9 @@ for CI's time limit.
        cycles, a step of 16 TDC steps and 10 cycles. The whole transistor
        settling run is make loop-long.
      - Rows lock_settling, lock_typical, lock_corners, lock_count,
-       lock_correction_sign and model_agreement at tt, ss and ff (@RUN@);
+       lock_correction_sign and model_agreement at tt, ss and ff (signoff
+       sim, benches settle and loop, commit 30e3f39; model_agreement misses
+       at ff, pending);
        make loop-long at tt, ss and ff (README).
    * - Q2
      - One LSB between the loop's DCO and the dco deck moves the edge 6.7 ps
@@ -465,7 +468,8 @@ for CI's time limit.
      - serious
      - The model starts from the transistor run's own state before the step,
        its edge offset and its DCO frequency from the divided edges.
-     - model_agreement at tt, ss and ff (@RUN@); pytest known answers of the
+     - model_agreement at tt, ss and ff (commit 30e3f39, missed at ff,
+       pending); pytest known answers of the
        run's state (clockgen loop check tests); decks_apart_lsb printed.
    * - Q3
      - With the loop holding three cores for 30 minutes, CI needs about 49
@@ -473,4 +477,5 @@ for CI's time limit.
        block figures passes signoff's default time-out of 30 minutes.
      - moderate
      - The vdco row on a short bench, each bench's minutes set with margin.
-     - Per-bench times in the README (@RUN@).
+     - Per-bench times in the README, not yet recorded for the two-run
+       form (pending, loop_bench_time).
