@@ -49,6 +49,12 @@ class Parameters:
     fref_hz:                float = 40e6
     ring_stages:            int = 3
 
+    # DCO response to a code change
+    response_up:            float = 0.0
+    response_down:          float = 0.0
+    response_tau_s:         float = 0.0
+    code_delay_s:           float = 0.0
+
     # ring, from the impulse sensitivity function
     isf_rms:                        float | None = None
     isf_dc:                         float | None = None
@@ -102,6 +108,15 @@ class Parameters:
                 raise ParameterError(f"{name} must not be negative, got {getattr(self, name)}")
         if self.ring_stages < 1 or int(self.ring_stages) != self.ring_stages:
             raise ParameterError(f"ring_stages must be a whole number, got {self.ring_stages}")
+        if not 0 <= self.code_delay_s < self.period_s:
+            raise ParameterError(f"code_delay_s must lie from 0 up to one reference period, got {self.code_delay_s}")
+        if self.response_tau_s < 0:
+            raise ParameterError(f"response_tau_s must not be negative, got {self.response_tau_s}")
+        for name in ("response_up", "response_down"):
+            if not abs(getattr(self, name)) < 1:
+                raise ParameterError(f"{name} must lie between -1 and 1, got {getattr(self, name)}")
+            if getattr(self, name) != 0 and self.response_tau_s == 0:
+                raise ParameterError(f"{name} needs a positive response_tau_s")
         if self.reference_floor_dbc_hz > -60:
             raise ParameterError(f"reference_floor_dbc_hz of {self.reference_floor_dbc_hz} is not a noise floor")
 

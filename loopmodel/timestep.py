@@ -7,7 +7,7 @@ from collections import deque
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import signal
+from scipy import optimize, signal
 
 from clockgen import measure
 
@@ -61,6 +61,29 @@ class FrequencyNoise:
 
 
 #-------------------------------------------------------------------------------
+# DCO phase after a code change
+#-------------------------------------------------------------------------------
+# Between code changes the DCO runs at f (1 + x exp(-t / tau)), where f is the
+# settled frequency of its codes and x its relative deviation at t = 0.
+def phase_cycles(frequency_hz, deviation, tau_s, span_s):
+    """DCO cycles over span_s."""
+    if deviation == 0:
+        return frequency_hz * span_s
+    return frequency_hz * (span_s - deviation * tau_s * math.expm1(-span_s / tau_s))
+
+
+def time_to(frequency_hz, deviation, tau_s, cycles, span_s):
+    """Time at which the DCO has run cycles, inside span_s."""
+    if deviation == 0:
+        return cycles / frequency_hz
+    # Rounding can leave the last cycle a hair past the span's end.
+    if phase_cycles(frequency_hz, deviation, tau_s, span_s) <= cycles:
+        return span_s
+    return optimize.brentq(lambda t: phase_cycles(frequency_hz, deviation, tau_s, t) - cycles, 0.0, span_s,
+                           xtol=1e-24, rtol=4 * np.finfo(float).eps)
+
+
+#-------------------------------------------------------------------------------
 # phase-frequency sign detector
 #-------------------------------------------------------------------------------
 IDLE, REF_WAITING, DIV_WAITING = range(3)
@@ -94,7 +117,7 @@ class SignDetector:
 class Record:
     reference_s:  np.ndarray     # reference edges t_k
     divided_s:    np.ndarray     # divided edges at the TDC
-    frequency_hz: np.ndarray     # DCO frequency over [t_k, t_k+1)
+    frequency_hz: np.ndarray     # mean DCO frequency over [t_k, t_k+1)
     band:         np.ndarray
     fine:         np.ndarray
     s:            np.ndarray
@@ -110,11 +133,15 @@ class Record:
 class Loop:
     """DCO, counters, TDC and sign detector around a Controller.
 
-    The DCO holds the frequency of its codes over each reference cycle. The
-    counters reload every N DCO cycles, with N from the S that they hold at
-    the reload, and the reload raises the divided edge that reaches the TDC a
-    fixed time later. The reload lies reload_latency_s before the reference
-    edge in lock, so a new S takes effect at the reload just before edge k+1.
+    The codes given at a reference edge reach the DCO code_delay_s later, and
+    the old codes hold until then. Each code change moves the DCO to the
+    settled frequency of its new codes and adds a relative deviation of
+    response (f_new - f_old) / f_new, which decays with response_tau_s. The
+    deviations of all changes add up. The counters reload every N DCO cycles,
+    with N from the S that they hold at the reload, and the reload raises the
+    divided edge that reaches the TDC a fixed time later. The reload lies
+    reload_latency_s before the reference edge in lock, so a new S takes
+    effect at the reload just before edge k+1.
     """
 
     def __init__(self, parameters, controller, start_offset_s=None, frequency_offset=0.0, seed=None,
@@ -134,6 +161,8 @@ class Loop:
         self.s = out.s
         n = 12 + out.s
         f = self.frequency(out.band, out.fine)
+        self.settled_hz = f
+        self.deviation = 0.0
         offset = -parameters.lock_lead_s if start_offset_s is None else start_offset_s
         self.pending = deque()
         reload = offset - self.reload_advance
@@ -187,21 +216,22 @@ class Loop:
         end = start + self.period + self.shift
         self.shift = 0.0
 
-        f = self.frequency(out.band, out.fine)
+        scale = 1.0
         if self.noise is not None:
-            f += self.noise.next() * f / RING_NOISE_HZ
+            scale += self.noise.next() / RING_NOISE_HZ
         self.s = out.s
 
-        # reloads inside the cycle; each divided edge follows its reload
-        cursor = start
-        available = f * (end - start)
-        while self.remaining <= available:
-            reload = cursor + self.remaining / f
-            available -= self.remaining
-            cursor = reload
-            self.remaining = 12 + self.s
-            self.pending.append(reload + self.reload_advance)
-        self.remaining -= available
+        # old codes up to the code delay, then the new codes and their response
+        change = min(start + self.p.code_delay_s, end)
+        cycles = self._run_dco(start, change, self.settled_hz * scale)
+        settled = self.frequency(out.band, out.fine)
+        if settled != self.settled_hz:
+            response = self.p.response_up if settled > self.settled_hz else self.p.response_down
+            self.deviation += response * (settled - self.settled_hz) / settled
+            self.settled_hz = settled
+        cycles += self._run_dco(change, end, settled * scale)
+        f = cycles / (end - start)
+
         while self.pending and self.pending[0] <= end:
             edge = self.pending.popleft()
             self.last_edge = edge
@@ -228,6 +258,27 @@ class Loop:
         history["state"].append(self.controller.state)
         self.time = end
         return out
+
+    def _run_dco(self, begin, end, frequency_hz):
+        """Run the DCO from begin to end at fixed codes; the cycles that it ran.
+
+        Each count of 12 + S cycles ends in a reload, and the divided edge
+        follows the reload by a fixed time.
+        """
+        tau = self.p.response_tau_s
+        available = phase_cycles(frequency_hz, self.deviation, tau, end - begin)
+        ran = available
+        cursor = begin
+        while self.remaining <= available:
+            deviation = self.deviation * math.exp(-(cursor - begin) / tau) if self.deviation else 0.0
+            cursor += time_to(frequency_hz, deviation, tau, self.remaining, end - cursor)
+            available -= self.remaining
+            self.remaining = 12 + self.s
+            self.pending.append(cursor + self.reload_advance)
+        self.remaining -= available
+        if self.deviation:
+            self.deviation *= math.exp(-(end - begin) / tau)
+        return ran
 
     def run(self, cycles, writes=None, until=None):
         """Run up to cycles reference cycles.
