@@ -156,32 +156,45 @@ filter paths frozen. At the edge that enters the trim the integrator is
 rounded to the nearest code, c0. The integrator then holds its value through
 the whole trim. Each of 16 pairs j takes 13 cycles, at edges P0 to P12:
 
-1. at P0 fine = c0 + o(j) with o(j) = (5 j mod 8) - 4, which runs through -4,
-   1, -2, 3, 0, -3, 2 and -1 and spreads the start phases over at least one
-   TDC code at the lowest g; the interleaved order keeps the closed cycles
+1. at P0 fine = c0 - D + o(j) with o(j) = (3 j mod 8) - 4, which runs through
+   -4, -1, 2, -3, 0, 3, -2 and 1 and spreads the start phases over at least
+   one TDC code at the lowest g; the interleaved order keeps the closed cycles
    between pairs from carrying a trend into the sum,
 2. at P1 and P2 fine = c0 + D, and at P3 and P4 fine = c0 - D, with D = 4,
 3. at P5 to P12 fine comes from the filter, with the integrator held and the
    sigma-delta running.
 
+The divided edge thus moves from g (o - 4) to g (o + 4) codes about the lock
+point and back, an excursion centred on the lock point. The lock point does
+not sit at the middle of the line in time. At ff only 5.4 codes of line lie
+above it (tau 19.5 ps, top threshold 277 ps and lock lead 172 ps in the
+recorded ff set of the model bench, schematic block figures), so an excursion
+that ran only upward saturated the TDC and under-read g.
+
 Forced codes are held to 0 to 255, and the sigma-delta accumulator holds
 while they are applied. With e(Pi) the TDC sample taken at edge Pi, which the
 logic reads at edge Pi+1, the rise over the two cycles at c0 + D is
 r = e(P3) - e(P1) and the fall over the two at c0 - D is f = e(P5) - e(P3).
-Saturated samples count as ±6 here, without the weight of section 3. The sum
+The sum
 
     S = sum over the pairs of (r - f) = 2 D K 16 g = 256 g     (K = 2)
 
-is independent of any offset between c0 and the locked code. The next pair's
-P0 follows P12 at once. After the last pair TRIM takes S, and S outside 16 to
-512 fails the calibration. Otherwise a restoring division over the next 17
-cycles, with the loop as at P5 to P12, gives
+is independent of any offset between c0 and the locked code. A pair in which
+e(P1), e(P3) or e(P5) is saturated is void, since a saturated sample
+under-reads g. A void pair adds nothing to S and is repeated at once with
+o halved towards zero (-4 to -2 to -1 to 0, 3 to 1 to 0), and the count of
+pairs does not advance. The 32nd void pair of one trim fails the
+calibration, with TRIM holding the sum of the pairs taken so far. The next
+pair's P0 follows P12 at once. After the last pair TRIM takes S, and S
+outside 16 to 512 fails the calibration. Otherwise a restoring division over
+the next 17 cycles, with the loop as at P5 to P12, gives
 
     Kp = floor((2 x 49807 + S) / (2 S)) = round(49807 / S)
 
 with a half rounded up, where 49807 = round(0.19 x 256 x 1024), so that
 a = Kp g = 0.19. At the 17th of those edges Kp takes the result and the lock
-step begins. The trim takes 16 x 13 + 17 = 225 cycles.
+step begins. The trim takes 16 x 13 + 17 = 225 cycles and 13 more for each
+void pair, 641 at most.
 
 6. Lock, hops and loss of lock
 ------------------------------

@@ -23,6 +23,7 @@ TRIM_NUMERATOR = 49807          # round(0.19 * 256 * 1024)
 TRIM_STEP      = 4              # D, fine LSB
 TRIM_PAIRS     = 16
 PAIR_CYCLES    = 13             # 1 spread, 2 up, 2 down, 8 closed
+VOID_LIMIT     = 32
 DIVIDE_CYCLES  = 17
 TRIM_SUM_LOW   = 16
 TRIM_SUM_HIGH  = 512
@@ -170,6 +171,8 @@ class Controller:
         self.edges = self.last_count = self.last_band = self.trial = 0
         self.search_phase = START
         self.trim_code = self.pair = self.trim_cycle = self.trim_accumulator = 0
+        self.trim_offset = self.pair_sum = self.voids = 0
+        self.pair_void = False
         self.quotient = self.remainder = 0
         self.sync = [0, 0, 0]
 
@@ -316,7 +319,7 @@ class Controller:
                 else:
                     self.enter_trim(integrator)
         elif state == TRIM_STATE:
-            self.trim_step(e, loop)
+            self.trim_step(e, saturated, loop)
         elif state == LOCK:
             self.closed_loop(loop)
             if good_next == LOCK_QUIET:
@@ -416,18 +419,21 @@ class Controller:
         self.state = TRIM_STATE
         self.trim_code = min(rounded, 255)
         self.pair = self.trim_cycle = self.count = self.trim_accumulator = 0
+        self.trim_offset, self.pair_sum, self.pair_void, self.voids = -4, 0, False, 0
 
-    def trim_step(self, e, loop):
+    def trim_step(self, e, saturated, loop):
         self.limit = (self.limit + 1) & 0xFFF
         if self.count != 0:
             self.divide_step(loop)
             return
 
-        cycle, pair, accumulator = self.trim_cycle, self.pair, self.trim_accumulator
+        cycle, pair = self.trim_cycle, self.pair
         reading = {2: -e, 4: 2 * e, 6: -e}.get(cycle, 0)
-        self.trim_accumulator = accumulator + reading
+        pair_sum = self.pair_sum + reading
+        pair_void = self.pair_void or (saturated and cycle in (2, 4, 6))
+        self.pair_sum, self.pair_void = pair_sum, pair_void
         if cycle == 0:
-            self.fine = clamp_code(self.trim_code + (pair * 5 & 7) - 4)
+            self.fine = clamp_code(self.trim_code - TRIM_STEP + self.trim_offset)
         elif cycle in (1, 2):
             self.fine = clamp_code(self.trim_code + TRIM_STEP)
         elif cycle in (3, 4):
@@ -438,14 +444,28 @@ class Controller:
         if cycle != PAIR_CYCLES - 1:
             self.trim_cycle = cycle + 1
             return
-        self.trim_cycle, self.pair = 0, (pair + 1) & 0xF
+        self.trim_cycle, self.pair_sum, self.pair_void = 0, 0, False
+
+        # void pair: repeat it with its offset halved towards zero
+        if pair_void:
+            self.voids += 1
+            self.trim_offset = int(self.trim_offset / 2)
+            if self.voids == VOID_LIMIT:
+                self.trim_sum = self.trim_accumulator
+                self.fail()
+            return
+
+        total = self.trim_accumulator + pair_sum
+        self.trim_accumulator = total
+        self.trim_offset = ((pair + 1) * 3 & 7) - 4
+        self.pair = (pair + 1) & 0xF
         if pair != TRIM_PAIRS - 1:
             return
-        self.trim_sum = accumulator
-        if not TRIM_SUM_LOW <= accumulator <= TRIM_SUM_HIGH:
+        self.trim_sum = total
+        if not TRIM_SUM_LOW <= total <= TRIM_SUM_HIGH:
             self.fail()
             return
-        self.quotient, self.remainder, self.count = 2 * TRIM_NUMERATOR + accumulator, 0, 1
+        self.quotient, self.remainder, self.count = 2 * TRIM_NUMERATOR + total, 0, 1
 
     def divide_step(self, loop):
         """Restoring division, one quotient bit a cycle: Kp = round(TRIM_NUMERATOR / S)."""

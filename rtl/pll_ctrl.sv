@@ -77,6 +77,7 @@ module pll_ctrl #(
   localparam int TRIM_PAIRS      = 16;
   localparam int TRIM_STEP       = 4;      // D
   localparam int PAIR_CYCLES     = 13;     // 1 spread, 2 up, 2 down, 8 closed
+  localparam int VOID_LIMIT      = 32;
   localparam int DIVIDE_CYCLES   = 17;
   localparam int TRIM_SUM_MIN    = 16;
   localparam int TRIM_SUM_MAX    = 512;
@@ -297,7 +298,10 @@ module pll_ctrl #(
   // restoring division over DIVIDE_CYCLES cycles.
   logic [7:0]        trim_code;
   logic [3:0]        pair, step;
-  logic signed [9:0] trim_accumulator;
+  logic signed [9:0] trim_accumulator, trim_total;
+  logic signed [5:0] pair_sum, pair_sum_next;
+  logic              pair_void, pair_void_next;
+  logic [5:0]        voids;
   logic [16:0]       quotient;
   logic [10:0]       remainder;
   logic [11:0]       partial;
@@ -318,17 +322,27 @@ module pll_ctrl #(
       default: trim_reading = '0;
     endcase
 
-  // Start offsets of -4 to +3 in the order -4 1 -2 3 0 -3 2 -1 spread the
-  // start phases over a TDC code at the lowest g, and the interleaving keeps
-  // the closed cycles between pairs from carrying a trend into the sum.
-  logic [2:0] spread;
-  logic [7:0] trim_forced;
+  // A saturated reading under-reads g, so its pair is left out of the sum.
+  assign pair_sum_next  = pair_sum + 6'(trim_reading);
+  assign pair_void_next = pair_void || (saturated && (step == 4'd2 || step == 4'd4 || step == 4'd6));
+  assign trim_total     = trim_accumulator + 10'(pair_sum_next);
 
-  assign spread = pair[2:0] * 3'd5;
+  // Start offsets of -4 to +3 in the order -4 -1 2 -3 0 3 -2 1 spread the
+  // start phases over a TDC code at the lowest g, and the interleaving keeps
+  // the closed cycles between pairs from carrying a trend into the sum. The
+  // excursion runs from c0 - D + o to c0 + D + o, centred on the lock point,
+  // and a void pair is repeated with its offset halved towards zero.
+  logic signed [3:0] trim_offset, next_offset, halved_offset;
+  logic [2:0]        spread;
+  logic [7:0]        trim_forced;
+
+  assign spread        = (pair[2:0] + 3'd1) * 3'd3;
+  assign next_offset   = $signed({1'b0, spread}) - 4'sd4;
+  assign halved_offset = (trim_offset + $signed({3'd0, trim_offset[3]})) >>> 1;
 
   always_comb
     case (step)
-      4'd0:       trim_forced = clamp_code(10'(trim_code) + 10'(spread) - 10'd4);
+      4'd0:       trim_forced = clamp_code(10'(trim_code) - 10'(TRIM_STEP) + 10'(trim_offset));
       4'd1, 4'd2: trim_forced = clamp_code(10'(trim_code) + 10'(TRIM_STEP));
       default:    trim_forced = clamp_code(10'(trim_code) - 10'(TRIM_STEP));
     endcase
@@ -491,6 +505,10 @@ module pll_ctrl #(
       pair               <= '0;
       step               <= '0;
       trim_accumulator   <= '0;
+      trim_offset        <= '0;
+      pair_sum           <= '0;
+      pair_void          <= 1'b0;
+      voids              <= '0;
       quotient           <= '0;
       remainder          <= '0;
     end else begin
@@ -598,23 +616,39 @@ module pll_ctrl #(
 
         TRIM:
           if (count == '0) begin
-            limit            <= limit + 12'd1;
-            trim_accumulator <= trim_accumulator + trim_reading;
+            limit     <= limit + 12'd1;
+            pair_sum  <= pair_sum_next;
+            pair_void <= pair_void_next;
             if (step < 4'd5) fine <= trim_forced;
             else             integrator_held_loop();
             if (step != 4'(PAIR_CYCLES - 1))
               step <= step + 4'd1;
             else begin
-              step <= '0;
-              pair <= pair + 4'd1;
-              if (pair == 4'(TRIM_PAIRS - 1)) begin
-                trim_sum <= 16'(trim_accumulator);
-                if (trim_accumulator < $signed(10'(TRIM_SUM_MIN)) || 11'(trim_accumulator) > 11'(TRIM_SUM_MAX))
+              step      <= '0;
+              pair_sum  <= '0;
+              pair_void <= 1'b0;
+
+              // void pair: repeat it, up to VOID_LIMIT times in one trim
+              if (pair_void_next) begin
+                voids       <= voids + 6'd1;
+                trim_offset <= halved_offset;
+                if (voids == 6'(VOID_LIMIT - 1)) begin
+                  trim_sum <= 16'(trim_accumulator);
                   fail();
-                else begin
-                  quotient  <= 17'(2 * TRIM_NUMERATOR) + 17'(trim_accumulator);
-                  remainder <= '0;
-                  count     <= 12'd1;
+                end
+              end else begin
+                trim_accumulator <= trim_total;
+                trim_offset      <= next_offset;
+                pair             <= pair + 4'd1;
+                if (pair == 4'(TRIM_PAIRS - 1)) begin
+                  trim_sum <= 16'(trim_total);
+                  if (trim_total < $signed(10'(TRIM_SUM_MIN)) || 11'(trim_total) > 11'(TRIM_SUM_MAX))
+                    fail();
+                  else begin
+                    quotient  <= 17'(2 * TRIM_NUMERATOR) + 17'(trim_total);
+                    remainder <= '0;
+                    count     <= 12'd1;
+                  end
                 end
               end
             end
@@ -867,6 +901,10 @@ module pll_ctrl #(
     step             <= '0;
     count            <= '0;
     trim_accumulator <= '0;
+    trim_offset      <= -4'sd4;
+    pair_sum         <= '0;
+    pair_void        <= 1'b0;
+    voids            <= '0;
   endtask
 
   task automatic enter_track();

@@ -32,6 +32,7 @@ HOP_LIMIT         = 2100
 RATE_MARGIN       = 0.005   # the locked loop's own ripple of a few fine codes
 BAND_RESOLUTION   = 0.004   # one count in 256
 GAIN_TOLERANCE    = 0.15
+LINE_TOLERANCE    = 0.10    # trims at ff, where the excursion must stay inside the line
 STEP_TOLERANCE    = 2       # fine codes: sigma-delta carry and one integral step
 NO_BAND           = 0.45    # band table scale at which band 31 stays below 12 fref
 
@@ -47,6 +48,24 @@ RESET_REGISTERS = {"CTRL": 0, "FREQ": 15, "STATUS": 0, "PRESET": 16 << 8 | 128, 
                    "TABLE0": 0, "TABLE1": 0, "TABLE2": 0, "TABLE3": 0, "VTRIM": 8, "TRIM": 0}
 REGISTER_ADDRESSES = {"CTRL": CTRL, "FREQ": FREQ, "STATUS": STATUS, "PRESET": PRESET, "GAIN": GAIN,
                       "TABLE0": 5, "TABLE1": 6, "TABLE2": 7, "TABLE3": 8, "VTRIM": VTRIM, "TRIM": TRIM}
+
+
+class Copy(Controller):
+    """The model's copy of the logic, keeping each trim pair's saturated readings and whether the sum took them."""
+
+    def reset(self):
+        super().reset()
+        self.pairs, self.readings = [], []
+
+    def trim_step(self, e, saturated, loop):
+        cycle, taken = self.trim_cycle, self.count == 0
+        if taken and cycle in (2, 4, 6):
+            self.readings.append(saturated)
+        before = self.trim_accumulator, self.pair
+        super().trim_step(e, saturated, loop)
+        if taken and cycle == control.PAIR_CYCLES - 1:
+            self.pairs.append((any(self.readings), (self.trim_accumulator, self.pair) != before))
+            self.readings = []
 
 
 def word(n, sel):
@@ -78,7 +97,7 @@ class Bench:
     def __init__(self, dut):
         self.dut = dut
         self.plant = None
-        self.copy = Controller()
+        self.copy = Copy()
         self.cycle = 0
         self.open = False
         self.bus_used = False
@@ -315,7 +334,7 @@ def calibration_verdict(bench, parameters, reached):
     return problems
 
 
-def gain_verdict(parameters, bench, fine_gain=1.0):
+def gain_verdict(parameters, bench, fine_gain=1.0, tolerance=GAIN_TOLERANCE):
     """a = Kp g of each N's trim, with g at its stored entry."""
     problems, found = [], []
     tables = bench.done_tables or [0] * 4
@@ -328,7 +347,7 @@ def gain_verdict(parameters, bench, fine_gain=1.0):
         g = loop_gain_g(parameters, n, entry >> 11, (entry & 0x7FF) / 8) * fine_gain
         error = checks.trimmed_gain_error(trims[n - 12], g)
         found.append(f"{0.19 * (1 + error):.3f}")
-        if abs(error) > GAIN_TOLERANCE:
+        if abs(error) > tolerance:
             problems.append(f"N = {n}: a = {0.19 * (1 + error):.3f}")
     return problems, "a = " + ", ".join(found)
 
@@ -685,6 +704,21 @@ async def scenario_trim(bench, results, shared):
         problems = calibration_verdict(bench, q, reached)
         gains, detail = gain_verdict(q, bench)
         results.add(f"trim at {label} lands a within 15 % (R6)", problems + gains, detail)
+
+    # ff, where little of the line lies above the lock point
+    p = corner("ff")
+    for factor in (1.0, 1.3, 1.5):
+        q = scaled(p, factor)
+        bench.copy.pairs = []
+        reached = await cold_start(bench, q, word(15, 0))
+        problems = calibration_verdict(bench, q, reached)
+        gains, detail = gain_verdict(q, bench, tolerance=LINE_TOLERANCE)
+        used = [saturated for saturated, taken in bench.copy.pairs if taken]
+        void = sum(1 for _, taken in bench.copy.pairs if not taken)
+        if any(used):
+            problems.append(f"{sum(used)} pairs with a saturated reading in the sum")
+        results.add(f"trim at ff with the fine gain {factor:.1f} times uses no saturated reading and lands a "
+                    "within 10 % (D1)", problems + gains, f"{detail}; {len(used)} pairs used, {void} void")
 
 
 async def scenario_failures(bench, results, shared):
