@@ -156,10 +156,10 @@ filter paths frozen. At the edge that enters the trim the integrator is
 rounded to the nearest code, c0. The integrator then holds its value through
 the whole trim. Each of 16 pairs j takes 13 cycles, at edges P0 to P12:
 
-1. at P0 fine = c0 - D + o(j) with o(j) = (3 j mod 8) - 4, which runs through
-   -4, -1, 2, -3, 0, 3, -2 and 1 and spreads the start phases over at least
-   one TDC code at the lowest g; the interleaved order keeps the closed cycles
-   between pairs from carrying a trend into the sum,
+1. at P0 fine = c0 - D + o(j), where o(j) runs through -4, 3, -2, 1, 0, -3,
+   2 and -1 and spreads the start phases over at least one TDC code at the
+   lowest g; the signs alternate, so that neither a trend nor the phase that
+   one pair leaves unsettled in its closed cycles builds up in the sum,
 2. at P1 and P2 fine = c0 + D, and at P3 and P4 fine = c0 - D, with D = 4,
 3. at P5 to P12 fine comes from the filter, with the integrator held and the
    sigma-delta running.

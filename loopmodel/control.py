@@ -24,6 +24,7 @@ TRIM_STEP      = 4              # D, fine LSB
 TRIM_PAIRS     = 16
 PAIR_CYCLES    = 13             # 1 spread, 2 up, 2 down, 8 closed
 VOID_LIMIT     = 32
+SPREAD         = (-4, 3, -2, 1, 0, -3, 2, -1)   # start offsets o, alternating in sign
 DIVIDE_CYCLES  = 17
 TRIM_SUM_LOW   = 16
 TRIM_SUM_HIGH  = 512
@@ -70,6 +71,7 @@ class Outputs:
     sel:       int
     en_analog: bool
     locked:    bool
+    tdc_clear: bool = False     # high over the half cycles either side of this edge
 
 
 def phase_error(code, lead):
@@ -166,6 +168,7 @@ class Controller:
         self.band, self.fine = 16, 128
         self.s, self.sel = 3, STOP_SEL
         self.locked = False
+        self.clearing, self.tdc_clear = 0b11, True
 
         self.count = self.limit = self.good = self.saturated_run = 0
         self.edges = self.last_count = self.last_band = self.trial = 0
@@ -234,7 +237,7 @@ class Controller:
         return self.freq_pending if self.pending else self.freq_applied
 
     def outputs(self):
-        return Outputs(self.band, self.fine, self.s, self.sel, self.enabled, self.locked)
+        return Outputs(self.band, self.fine, self.s, self.sel, self.enabled, self.locked, self.tdc_clear)
 
     #---------------------------------------------------------------------------
     # PI filter and sigma-delta
@@ -259,13 +262,20 @@ class Controller:
     #---------------------------------------------------------------------------
     def step(self, code, lead, div8):
         e, saturated = phase_error(code, lead)
+
+        # sign detector clear: request in bit 1, skip in bit 0
+        skipped = bool(self.clearing & 1)
+        self.tdc_clear = bool(self.clearing & 2)
+        self.clearing >>= 1
+        if skipped:
+            e, saturated = 0, False
         small = abs(e) <= QUIET_ERROR
         div8_rise = bool(self.sync[1] and not self.sync[2])
         self.sync = [int(bool(div8)), self.sync[0], self.sync[1]]
 
         # values of this edge, from the registers before it
         loop = self.filter_values(e, saturated, self.kp)
-        good_next = (self.good if self.good == LOCK_QUIET else self.good + 1) if small else 0
+        good_next = (self.good if self.good == LOCK_QUIET or skipped else self.good + 1) if small else 0
         armed = self.state == TRACK or (self.state == RELOCK and self.count == HOP_CYCLES)
         saturated_run_next = (self.saturated_run + 1) & 0x3F if armed and saturated else 0
         whole = self.integrator >> FRAC
@@ -404,11 +414,12 @@ class Controller:
             self.enter_pull_in(found)
 
     def enter_pull_in(self, band):
-        """Closed loop from fine 128 at the default gain, gear on."""
+        """Closed loop from fine 128 at the default gain, gear on, and the sign detector cleared."""
         self.band, self.fine, self.integrator, self.residue = band, 128, MID, 0
         self.kp_active = self.kp_default
         self.gear = True
         self.good = self.limit = 0
+        self.clearing = 0b11
         self.state = PULL_IN
 
     #---------------------------------------------------------------------------
@@ -419,7 +430,7 @@ class Controller:
         self.state = TRIM_STATE
         self.trim_code = min(rounded, 255)
         self.pair = self.trim_cycle = self.count = self.trim_accumulator = 0
-        self.trim_offset, self.pair_sum, self.pair_void, self.voids = -4, 0, False, 0
+        self.trim_offset, self.pair_sum, self.pair_void, self.voids = SPREAD[0], 0, False, 0
 
     def trim_step(self, e, saturated, loop):
         self.limit = (self.limit + 1) & 0xFFF
@@ -457,7 +468,7 @@ class Controller:
 
         total = self.trim_accumulator + pair_sum
         self.trim_accumulator = total
-        self.trim_offset = ((pair + 1) * 3 & 7) - 4
+        self.trim_offset = SPREAD[pair + 1 & 7]
         self.pair = (pair + 1) & 0xF
         if pair != TRIM_PAIRS - 1:
             return
@@ -629,6 +640,7 @@ class Controller:
             self.state, self.sel = DIRECT, self.freq_applied >> 2
             if state != DIRECT:
                 self.load_preset()
+                self.clearing = 0b11
         else:
             self.enter_wait()
 

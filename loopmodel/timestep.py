@@ -93,18 +93,30 @@ class SignDetector:
     """Two flops with a reset, div taken from the middle of the line.
 
     lead is high at a reference edge when the (delayed) div edge came first.
+    While cleared both flops are held low, edges are lost and lead reads low.
     """
 
     def __init__(self, lead):
         self.state = DIV_WAITING if lead else IDLE
+        self.held = False
+
+    def clear(self):
+        self.state, self.held = IDLE, True
+
+    def release(self):
+        self.held = False
 
     def divided(self):
+        if self.held:
+            return
         if self.state == REF_WAITING:
             self.state = IDLE
         elif self.state == IDLE:
             self.state = DIV_WAITING
 
     def reference(self):
+        if self.held:
+            return False
         lead = self.state == DIV_WAITING
         self.state = IDLE if lead else REF_WAITING
         return lead
@@ -181,6 +193,7 @@ class Loop:
         self.shift = 0.0
         self.divided_count = 0
         self.pfd_queue = deque()
+        self.release_s = None
         lead_time = -self.last_edge
         self.detector = SignDetector(lead_time > parameters.sign_flip_s)
         self.code = bisect_right(self.thresholds, lead_time)
@@ -211,6 +224,13 @@ class Loop:
         # The logic captures the TDC on the falling edge, so it reads at edge
         # k the sample of edge k-1.
         out = self.controller.step(self.captured_code, self.captured_lead, self.div8)
+
+        # A clear covering this edge began half a cycle ago and ends half a
+        # cycle on; the sample of this edge is then meaningless.
+        if out.tdc_clear:
+            self.detector.clear()
+            self.lead = False
+            self.release_s = self.time + self.period / 2
         self.captured_code, self.captured_lead = self.code, self.lead
         start = self.time
         end = start + self.period + self.shift
@@ -241,8 +261,14 @@ class Loop:
 
         # sign detector, then the TDC sample at the next reference edge
         while self.pfd_queue and self.pfd_queue[0] < end:
-            self.pfd_queue.popleft()
+            edge = self.pfd_queue.popleft()
+            if self.release_s is not None and edge >= self.release_s:
+                self.detector.release()
+                self.release_s = None
             self.detector.divided()
+        if self.release_s is not None and self.release_s <= end:
+            self.detector.release()
+            self.release_s = None
         self.lead = self.detector.reference()
         self.code = bisect_right(self.thresholds, end - self.last_edge)
         self.div8 = self.divided_count % 8 < 4

@@ -21,7 +21,8 @@ module pll_ctrl #(
   output logic [1:0]  sel,
   output logic        en_analog,
   output logic        locked,
-  output logic [3:0]  vtrim
+  output logic [3:0]  vtrim,
+  output logic        tdc_clear
 );
 
   //----------------------------------------------------------------------------
@@ -153,6 +154,27 @@ module pll_ctrl #(
     end
 
   //----------------------------------------------------------------------------
+  // sign detector clear
+  //----------------------------------------------------------------------------
+  // A clear requested at edge c holds the detector from the falling edge
+  // after c, just after that edge's sample is captured, to the falling edge
+  // after c+1. Its first pairing is then right for a divided edge up to half
+  // a period either side of edge c+2. Ending the clear at a rising edge
+  // instead would let a divided edge that lags by more than the clock to
+  // output set the detector after the release and be read as a lead. The
+  // samples of edges c and c+1, read at c+1 and c+2, are skipped: the first
+  // comes from the detector before the clear and the second was taken while
+  // it was held. Bit 1 of clearing is the request, bit 0 marks a skip.
+  logic [1:0] clearing;
+  logic       skipped;
+
+  assign skipped = clearing[0];
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) tdc_clear <= 1'b1;
+    else        tdc_clear <= clearing[1];
+
+  //----------------------------------------------------------------------------
   // signed phase error
   //----------------------------------------------------------------------------
   logic [3:0]        ones;
@@ -164,12 +186,14 @@ module pll_ctrl #(
     for (int k = 0; k < 12; k++) ones += {3'd0, q_held[k]};
   end
 
-  // Outside the line's range the sign detector gives the sign.
-  assign saturated = ones == 4'd0 || ones == 4'd12;
+  // Outside the line's range the sign detector gives the sign. A skipped
+  // sample reads as zero error.
+  assign saturated = !skipped && (ones == 4'd0 || ones == 4'd12);
 
   always_comb
-    if (saturated) error = lead_held ? 5'sd6 : -5'sd6;
-    else           error = $signed({1'b0, ones}) - 5'sd6;
+    if (skipped)        error = '0;
+    else if (saturated) error = lead_held ? 5'sd6 : -5'sd6;
+    else                error = $signed({1'b0, ones}) - 5'sd6;
 
   assign small_error = error >= -5'sd2 && error <= 5'sd2;
 
@@ -327,18 +351,30 @@ module pll_ctrl #(
   assign pair_void_next = pair_void || (saturated && (step == 4'd2 || step == 4'd4 || step == 4'd6));
   assign trim_total     = trim_accumulator + 10'(pair_sum_next);
 
-  // Start offsets of -4 to +3 in the order -4 -1 2 -3 0 3 -2 1 spread the
-  // start phases over a TDC code at the lowest g, and the interleaving keeps
-  // the closed cycles between pairs from carrying a trend into the sum. The
-  // excursion runs from c0 - D + o to c0 + D + o, centred on the lock point,
-  // and a void pair is repeated with its offset halved towards zero.
+  // Start offsets of -4 to +3 in the order -4 3 -2 1 0 -3 2 -1 spread the
+  // start phases over a TDC code at the lowest g. Their signs alternate, so
+  // that neither a trend nor the phase that one pair leaves unsettled in its
+  // closed cycles builds up in the sum. The excursion runs from c0 - D + o to
+  // c0 + D + o, centred on the lock point, and a void pair is repeated with
+  // its offset halved towards zero.
   logic signed [3:0] trim_offset, next_offset, halved_offset;
-  logic [2:0]        spread;
   logic [7:0]        trim_forced;
 
-  assign spread        = (pair[2:0] + 3'd1) * 3'd3;
-  assign next_offset   = $signed({1'b0, spread}) - 4'sd4;
+  assign next_offset   = spread_offset(pair[2:0] + 3'd1);
   assign halved_offset = (trim_offset + $signed({3'd0, trim_offset[3]})) >>> 1;
+
+  function automatic logic signed [3:0] spread_offset(logic [2:0] index);
+    case (index)
+      3'd0:    return -4'sd4;
+      3'd1:    return  4'sd3;
+      3'd2:    return -4'sd2;
+      3'd3:    return  4'sd1;
+      3'd4:    return  4'sd0;
+      3'd5:    return -4'sd3;
+      3'd6:    return  4'sd2;
+      default: return -4'sd1;
+    endcase
+  endfunction
 
   always_comb
     case (step)
@@ -423,7 +459,7 @@ module pll_ctrl #(
   logic [5:0]  saturated_run, saturated_run_next;
   logic        armed, timed_out, lost;
 
-  assign good_next          = small_error ? (good == 7'(LOCK_RUN) ? good : good + 7'd1) : 7'd0;
+  assign good_next          = skipped ? good : small_error ? (good == 7'(LOCK_RUN) ? good : good + 7'd1) : 7'd0;
   assign armed              = state == TRACK || (state == RELOCK && count == 12'(HOP_CYCLES));
   assign saturated_run_next = armed && saturated ? saturated_run + 6'd1 : 6'd0;
   assign timed_out          = (state == PULLIN || state == TRIM || state == LOCK || state == RELOCK)
@@ -511,9 +547,11 @@ module pll_ctrl #(
       voids              <= '0;
       quotient           <= '0;
       remainder          <= '0;
+      clearing           <= 2'b11;
     end else begin
       good          <= good_next;
       saturated_run <= saturated_run_next;
+      clearing      <= {1'b0, clearing[1]};
 
       //------------------------------------------------------------------------
       // drift carried to the other entries
@@ -798,6 +836,7 @@ module pll_ctrl #(
                 residue    <= '0;
                 fine       <= preset[7:0];
                 band       <= preset[12:8];
+                clearing   <= 2'b11;
               end
             end else
               enter_wait();
@@ -890,6 +929,7 @@ module pll_ctrl #(
       gear       <= 1'b1;
       good       <= '0;
       limit      <= '0;
+      clearing   <= 2'b11;
       state      <= PULLIN;
     end
   endtask

@@ -43,7 +43,8 @@ CTRL, FREQ, STATUS, PRESET, GAIN = 0, 1, 2, 3, 4
 TABLE0, VTRIM, TRIM = 5, 9, 10
 CALIBRATE = control.CTRL_ENABLE | control.CTRL_CALIBRATE
 
-RESET_OUTPUTS   = {"band": 16, "fine": 128, "s": 3, "sel": 3, "en_analog": 0, "locked": 0, "vtrim": 8}
+RESET_OUTPUTS   = {"band": 16, "fine": 128, "s": 3, "sel": 3, "en_analog": 0, "locked": 0, "vtrim": 8,
+                   "tdc_clear": 1}
 RESET_REGISTERS = {"CTRL": 0, "FREQ": 15, "STATUS": 0, "PRESET": 16 << 8 | 128, "GAIN": 696,
                    "TABLE0": 0, "TABLE1": 0, "TABLE2": 0, "TABLE3": 0, "VTRIM": 8, "TRIM": 0}
 REGISTER_ADDRESSES = {"CTRL": CTRL, "FREQ": FREQ, "STATUS": STATUS, "PRESET": PRESET, "GAIN": GAIN,
@@ -186,7 +187,7 @@ class Bench:
             await Timer(1, unit="ps")
             self.bus_used = False
         out = Outputs(int(dut.band.value), int(dut.fine.value), int(dut.s.value), int(dut.sel.value),
-                      bool(int(dut.en_analog.value)), bool(int(dut.locked.value)))
+                      bool(int(dut.en_analog.value)), bool(int(dut.locked.value)), bool(int(dut.tdc_clear.value)))
         status = int(dut.cfg_rdata.value)
         previous = state_of(self.status)
         self.out, self.status = out, status
@@ -846,7 +847,7 @@ async def closed_loop(dut):
 
     copy = [] if not bench.copy_faults else bench.copy_faults
     results.add("model copy matches pll_ctrl code for code", copy,
-                f"band, fine, s, sel, locked, en_analog and STATUS over {bench.compared} edges")
+                f"band, fine, s, sel, locked, en_analog, tdc_clear and STATUS over {bench.compared} edges")
     lines, failures = checks.summary(results.items)
     print(f"compared_edges = {bench.compared}", flush=True)
     print(lines[-1], flush=True)

@@ -7,7 +7,7 @@
 `timescale 1ps/1ps
 module pll_ctrl_cosim (
   input  wire [29:0] din,
-  output wire [22:0] dout
+  output wire [23:0] dout
 );
 
   wire       ref_clk = din[0];
@@ -39,7 +39,8 @@ module pll_ctrl_cosim (
     .sel       (dout[16:15]),
     .en_analog (dout[17]),
     .locked    (dout[18]),
-    .vtrim     (dout[22:19])
+    .vtrim     (dout[22:19]),
+    .tdc_clear (dout[23])
   );
 
 endmodule

@@ -63,11 +63,13 @@ module direct_mode_tb;
     return q;
   endfunction
 
+  // The two samples that a sign detector clear makes the logic skip read
+  // as zero error in both, so they are given as six ones.
   always @(posedge ref_clk) begin
     int ones_wanted;
     #(CLOCK_TO_Q);
     ones_wanted = with_saturated ? $urandom % 13 : 1 + $urandom % 11;
-    tdc_q    = reading(ones_wanted);
+    tdc_q    = dut.clearing != 2'b00 ? 12'b000000111111 : reading(ones_wanted);
     tdc_lead = $urandom % 2;
     div8     = $urandom % 2;
   end

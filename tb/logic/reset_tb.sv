@@ -21,17 +21,17 @@ module reset_tb;
   logic [4:0]  band;
   logic [7:0]  fine;
   logic [1:0]  s, sel;
-  logic        en_analog, locked;
+  logic        en_analog, locked, tdc_clear;
   logic [3:0]  vtrim;
 
   pll_ctrl dut (
     .ref_clk, .rst_n, .tdc_q, .tdc_lead, .div8,
     .cfg_addr, .cfg_wdata, .cfg_we, .cfg_rdata,
-    .band, .fine, .s, .sel, .en_analog, .locked, .vtrim
+    .band, .fine, .s, .sel, .en_analog, .locked, .vtrim, .tdc_clear
   );
 
   // every output bit, with cfg_rdata for each address
-  localparam int PORT_BITS = 5 + 8 + 2 + 2 + 1 + 1 + 4;
+  localparam int PORT_BITS = 5 + 8 + 2 + 2 + 1 + 1 + 4 + 1;
 
   logic [PORT_BITS-1:0] seen_ports;
   logic [15:0]          seen_rdata [16];
@@ -51,7 +51,7 @@ module reset_tb;
   // An output bit counts once if it is unknown at any check after reset.
   task automatic sample();
     logic [PORT_BITS-1:0] now;
-    now = {band, fine, s, sel, en_analog, locked, vtrim};
+    now = {band, fine, s, sel, en_analog, locked, vtrim, tdc_clear};
     for (int k = 0; k < PORT_BITS; k++)
       if (now[k] !== 1'b0 && now[k] !== 1'b1) seen_ports[k] = 1'bx;
     for (int k = 0; k < 16; k++)
