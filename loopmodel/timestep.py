@@ -93,11 +93,13 @@ class SignDetector:
     """Two flops with a reset, div taken from the middle of the line.
 
     lead is high at a reference edge when the (delayed) div edge came first.
-    While cleared both flops are held low, edges are lost and lead reads low.
+    The detector starts just after a reference edge: paired with its divided
+    edge when that edge led, and waiting for it otherwise. While cleared both
+    flops are held low, edges are lost and lead reads low.
     """
 
     def __init__(self, lead):
-        self.state = DIV_WAITING if lead else IDLE
+        self.state = IDLE if lead else REF_WAITING
         self.held = False
 
     def clear(self):
@@ -194,10 +196,16 @@ class Loop:
         self.divided_count = 0
         self.pfd_queue = deque()
         self.release_s = None
-        lead_time = -self.last_edge
-        self.detector = SignDetector(lead_time > parameters.sign_flip_s)
-        self.code = bisect_right(self.thresholds, lead_time)
-        self.lead = lead_time > parameters.sign_flip_s
+
+        # The divided edge at the start offset pairs with the reference edge
+        # at zero; one that lags reaches the detector after the start.
+        flip = parameters.sign_flip_s
+        lead = offset + flip < 0
+        self.detector = SignDetector(lead)
+        if self.last_edge + flip > 0:
+            self.pfd_queue.append(self.last_edge + flip)
+        self.code = bisect_right(self.thresholds, -self.last_edge)
+        self.lead = lead
         self.captured_code, self.captured_lead = self.code, self.lead
         self.div8 = True
         self._clear_record()

@@ -119,6 +119,30 @@ def test_reset_holds_the_clear_until_the_falling_edge_after_the_first_edge():
 
 
 #-------------------------------------------------------------------------------
+# start state
+#-------------------------------------------------------------------------------
+def open_controller(parameters, n=15):
+    from loopmodel.parameters import preset_codes
+    band, code = preset_codes(parameters, n)
+    controller = Controller()
+    controller.write(control.PRESET, band << 8 | int(round(code)))
+    controller.write(control.FREQ, run.freq_word(n))
+    controller.write(control.CTRL, control.CTRL_ENABLE | control.CTRL_OPEN_LOOP)
+    for _ in range(3):
+        controller.step(6, True, 0)
+    return controller
+
+
+@pytest.mark.parametrize("offset_ns, lead", [(-1, True), (-0.3, True), (0.0, True), (0.4, False), (1, False)])
+def test_start_state_follows_the_start_offset(offset_ns, lead):
+    p = corner("tt")
+    loop = Loop(p, open_controller(p), start_offset_s=offset_ns * NS - p.lock_lead_s)
+    assert loop.lead is (offset_ns * NS - p.lock_lead_s + p.sign_flip_s < 0)
+    loop.cycle()
+    assert loop.lead is lead
+
+
+#-------------------------------------------------------------------------------
 # step response of both signs
 #-------------------------------------------------------------------------------
 # The two recoveries may part by the TDC's own asymmetry, two codes: the lock
@@ -139,3 +163,26 @@ def test_step_responses_of_both_signs_mirror_each_other(edge):
     assert abs(up[edge] - before + 0.4 * NS) < tau and abs(down[edge] - before - 0.4 * NS) < tau
     assert np.all(np.abs(up[edge + 20:] - before) <= 2 * tau)
     assert np.all(np.abs(down[edge + 20:] - before) <= 2 * tau)
+
+
+#-------------------------------------------------------------------------------
+# direct start, code for code
+#-------------------------------------------------------------------------------
+def test_replay_of_a_direct_start_skips_the_two_samples_around_the_clear():
+    # Kp = 1 (1024), Ki = Kp/32, integrator from PRESET fine 128. The samples
+    # read at the two edges after the CTRL write are skipped, so e = +2 at the
+    # third gives control 126 and integrator 127.9375; e = 0 then gives 127
+    # with 0.9375 in the sigma-delta, and 128 on its carry.
+    thermometer = {0: 0, 6: 0b000000111111, 8: 0b000011111111}
+    setup = [(control.PRESET, 16 << 8 | 128), (control.GAIN, 1024), (control.FREQ, 3),
+             (control.CTRL, control.CTRL_ENABLE | control.CTRL_OPEN_LOOP)]
+    rows = [(thermometer[6], 1, 0, setup),
+            (thermometer[6], 1, 0, [(control.CTRL, control.CTRL_ENABLE | control.CTRL_GAIN_OVERRIDE)]),
+            (thermometer[0], 1, 0, []),
+            (thermometer[8], 1, 0, []),
+            (thermometer[8], 1, 0, []),
+            (thermometer[6], 1, 0, []),
+            (thermometer[6], 1, 0, [])]
+    outputs = control.replay(rows)
+    assert [out.fine for out in outputs] == [128, 128, 128, 128, 126, 127, 128]
+    assert [out.tdc_clear for out in outputs] == [True, False, True, False, False, False, False]
