@@ -260,23 +260,30 @@ calibrated mode, leaves that state.
 7. Hop offset and drift scaling
 -------------------------------
 
-The reload that takes the new S lies L before edge k+1, where L is the
-reload-to-div delay plus the lock lead. Over L the DCO still runs at
-f_old = N_old fref, so the first divided edge at the new N comes late by
+The reload that takes the new S lies L_r before edge k+1, where L_r is the
+reload-to-div delay plus the lock lead, and the new band and fine reach the
+DCO L_c after edge k+1, the code delay of the logic's clock-to-output, the
+code drivers and the switching of the DAC and the bank. Over L = L_r + L_c
+the DCO still runs at f_old = N_old fref with the new N, so the first divided
+edge at the new N comes late by
 
     dt = L (1 - f_old / f_new) = L (N_new - N_old) / N_new
 
-which is 5 TDC codes late for 12 to 15 and 6 codes early for 15 to 12 at tt.
-L and the TDC stage tau are gate delays that move together over the
-corners, and L / tau is 25.36 at tt, 25.91 at ss and 25.31 at ff
-(reload_latency_s over the mean
-spacing of the TDC thresholds in the corner sets that tb/cocotb/make_cases.py
-wrote from the recorded model bench runs, schematic block figures). The logic
-takes L / tau = 25.4. One fine code held for one cycle moves the divided edge
+L_r, L_c and the TDC stage tau are gate delays that move together over the
+corners, so the logic holds L in TDC codes. L_r / tau is 25.36 at tt, 25.91
+at ss and 25.31 at ff (reload_latency_s over the mean spacing of the TDC
+thresholds in the corner sets that tb/cocotb/make_cases.py wrote from the
+recorded model bench runs, schematic block figures), and the logic takes
+25.4. L_c is 0.67 ns at tt (the estimate of the Design review of the
+architecture, section D3), 27.1 codes of tau = 24.72 ps. Both are constants
+of pll_ctrl in tenths of a code (RELOAD_LEAD = 254, CODE_DELAY = 271), from
+which the coefficients below follow, and the model's copy holds the same two
+constants. L = 52.5 codes leaves a step of 10.5 codes for 12 to 15 and 13.1
+codes for 15 to 12. One fine code held for one cycle moves the divided edge
 by g TDC codes, and the trim sets Kp g = 0.19 with Kp in units of 2^-10, so
 fine takes the entry plus
 
-    h = 25.4 (N_new - N_old) / N_new x Kp / (0.19 x 1024)
+    h = L (N_new - N_old) / N_new x Kp / (0.19 x 1024)
 
 at edge k+1 alone, with Kp the value kept for the new N, or that of GAIN under
 gain override. The DCO then gains back dt over the cycle to edge k+2, and at
@@ -285,13 +292,16 @@ sigma-delta. In fixed point
 
     h = (Kp C(N_new) (N_new - N_old) + 2^15) >> 16
 
-with C(N) = round(2^16 x 25.4 x 256 / (49807 N)), which is 713, 658, 611 and
-570 for N = 12 to 15. The arithmetic shift rounds to nearest with a half
-upward, h is held to -255 to 255 and fine to 0 to 255. At Kp = 696, h is 18
-codes for 12 to 15 and -23 for 15 to 12. h is computed at edge k and held in a
-register until k+1. What it leaves is a few tenths of a code: the lock lead's
-share of the offset cycle (0.9 %) acts on the next divided edge instead, L /
-tau differs from 25.4 by 2 % at ss, and the trim sets Kp to a few percent.
+with C(N) = round(640 x 10 L / (19 N)) = round(2^16 L / (0.19 x 1024 N)),
+which is 1474, 1360, 1263 and 1179 for N = 12 to 15. The arithmetic shift
+rounds to nearest with a half upward, h is held to -255 to 255 and fine to 0
+to 255. At Kp = 696, h is 38 codes for 12 to 15 and -47 for 15 to 12. h is
+computed at edge k and held in a register until k+1. The offset code itself
+reaches the DCO L_c late, so (L_c + lock lead) / T of it, 3.6 % at tt, acts on
+the next divided edge instead. What is left besides is a few tenths of a
+code: L_r / tau differs from 25.4 by 2 % at ss, and the trim sets Kp to a few
+percent. L_c is an estimate until the hop bench measures the code delay at
+each corner, and CODE_DELAY is then set from that measurement.
 
 A drift of the DCO is a fraction of its frequency, not a number of codes.
 Since g = Kdco / (N fref^2 tau), the relative frequency of one code is

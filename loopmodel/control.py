@@ -30,7 +30,18 @@ TRIM_SUM_LOW   = 16
 TRIM_SUM_HIGH  = 512
 
 # hop phase step and drift scaling
-HOP_COEFFICIENT = (713, 658, 611, 570)   # round(2^16 * 25.4 / (0.19 * 1024 * N)), N = 12 to 15
+# The DCO runs at the old frequency with the new N from the reload before the
+# hop's second edge until the new code reaches it, a code delay after that
+# edge. Both are held in tenths of a TDC code, as they track tau:
+#   RELOAD_LEAD  reload_latency_s over the mean threshold spacing, 25.36 at tt,
+#                25.91 at ss and 25.31 at ff (recorded model bench sets,
+#                schematic block figures)
+#   CODE_DELAY   0.67 ns at tt (the estimate of the Design review of the
+#                architecture, D3) over tau = 24.72 ps at tt: 27.1 codes
+RELOAD_LEAD     = 254
+CODE_DELAY      = 271
+HOP_LEAD        = RELOAD_LEAD + CODE_DELAY
+HOP_COEFFICIENT = tuple((1280 * HOP_LEAD + 19 * n) // (38 * n) for n in range(12, 16))
 HOP_SHIFT       = 16
 HOP_LIMIT       = 255
 RATIO_FRAC      = 10                     # Kp_m / Kp_current in 2.10 bits
@@ -96,7 +107,7 @@ def distance(count):
 
 
 def hop_step_offset(source, target, kp):
-    """Fine offset of a hop's first cycle, 25.4 (N_new - N_old) / N_new codes over g = 0.19 / Kp."""
+    """Fine offset of a hop's first cycle, HOP_LEAD (N_new - N_old) / N_new codes over g = 0.19 / Kp."""
     scaled = (kp * HOP_COEFFICIENT[target] * (target - source) + (1 << HOP_SHIFT - 1)) >> HOP_SHIFT
     return min(max(scaled, -HOP_LIMIT), HOP_LIMIT)
 

@@ -392,24 +392,45 @@ module pll_ctrl #(
   //----------------------------------------------------------------------------
   // hop phase step
   //----------------------------------------------------------------------------
-  // The reload that takes the new S leads edge k+1 by 25.4 TDC codes at every
-  // corner, and the DCO still runs at the old frequency over that lead, so
-  // the divided edge moves by 25.4 (N_new - N_old) / N_new codes. fine takes
-  // the entry plus that step over g = 0.19 / Kp for one cycle.
+  // The reload that takes the new S leads edge k+1, and the new band and
+  // fine reach the DCO a code delay after edge k+1. Over both the DCO runs at
+  // the old frequency with the new N, so the divided edge moves by
+  // HOP_LEAD (N_new - N_old) / N_new codes. fine takes the entry plus that
+  // step over g = 0.19 / Kp for one cycle. Both leads are gate delays that
+  // track tau over the corners, so they are held in tenths of a TDC code.
+  //   RELOAD_LEAD  reload_latency_s over the mean threshold spacing: 25.36 at
+  //                tt, 25.91 at ss, 25.31 at ff (recorded model bench sets,
+  //                schematic block figures)
+  //   CODE_DELAY   reference edge to the new code at the DCO (clock to output,
+  //                code drivers, DAC and bank switching), 0.67 ns at tt (the
+  //                estimate of the Design review of the architecture, D3)
+  //                over tau = 24.72 ps at tt: 27.1 codes
+  localparam int RELOAD_LEAD = 254;
+  localparam int CODE_DELAY  = 271;
+  localparam int HOP_LEAD    = RELOAD_LEAD + CODE_DELAY;
 
-  // round(2^16 * 25.4 / (0.19 * 1024 * N_new)) for N_new = 12 to 15
-  function automatic logic [9:0] hop_coefficient(logic [1:0] to);
+  // round(2^16 HOP_LEAD / 10 / (0.19 * 1024 N)) = round(640 HOP_LEAD / (19 N))
+  function automatic int coefficient_of(int n);
+    return (1280 * HOP_LEAD + 19 * n) / (38 * n);
+  endfunction
+
+  localparam logic [10:0] HOP_C12 = 11'(coefficient_of(12));
+  localparam logic [10:0] HOP_C13 = 11'(coefficient_of(13));
+  localparam logic [10:0] HOP_C14 = 11'(coefficient_of(14));
+  localparam logic [10:0] HOP_C15 = 11'(coefficient_of(15));
+
+  function automatic logic [10:0] hop_coefficient(logic [1:0] to);
     case (to)
-      2'd0:    return 10'd713;
-      2'd1:    return 10'd658;
-      2'd2:    return 10'd611;
-      default: return 10'd570;
+      2'd0:    return HOP_C12;
+      2'd1:    return HOP_C13;
+      2'd2:    return HOP_C14;
+      default: return HOP_C15;
     endcase
   endfunction
 
   // magnitude is Kp times the coefficient of N_new; a half rounds upward
-  function automatic logic signed [8:0] hop_step_offset(logic [1:0] from, logic [1:0] to, logic [22:0] magnitude);
-    logic [24:0]        times;
+  function automatic logic signed [8:0] hop_step_offset(logic [1:0] from, logic [1:0] to, logic [23:0] magnitude);
+    logic [25:0]        times;
     logic signed [26:0] scaled, shifted_offset;
 
     case (to > from ? to - from : from - to)
@@ -418,7 +439,7 @@ module pll_ctrl #(
       2'd2:    times = {1'd0, magnitude, 1'b0};
       default: times = {2'd0, magnitude} + {1'd0, magnitude, 1'b0};
     endcase
-    scaled         = (to > from ? $signed({2'd0, times}) : -$signed({2'd0, times})) + 27'sd32768;
+    scaled         = (to > from ? $signed({1'd0, times}) : -$signed({1'd0, times})) + 27'sd32768;
     shifted_offset = scaled >>> HOP_SHIFT;
     if (shifted_offset > 27'(HOP_LIMIT))       return 9'(HOP_LIMIT);
     else if (shifted_offset < -27'(HOP_LIMIT)) return -9'(HOP_LIMIT);
@@ -484,7 +505,7 @@ module pll_ctrl #(
   assign hop_gain          = ctrl_gain_override ? gain[12:0] : table_kp[hop_target];
   assign multiplicand      = carry_step != 3'd0 ? 14'(drift_held) : $signed({1'b0, hop_gain});
   assign multiplier_factor = carry_step != 3'd0 ? $signed({1'b0, ratio[carry_entry]})
-                                                : $signed({3'b0, hop_coefficient(hop_target)});
+                                                : $signed({2'b0, hop_coefficient(hop_target)});
   assign shared_product    = multiplicand * multiplier_factor;
 
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -961,7 +982,7 @@ module pll_ctrl #(
     s            <= next[1:0];
     current      <= next[1:0];
     locked       <= 1'b0;
-    hop_offset   <= hop_step_offset(current, next[1:0], shared_product[22:0]);
+    hop_offset   <= hop_step_offset(current, next[1:0], shared_product[23:0]);
     if (stale[next[1:0]]) begin
       enter_search();
     end else begin

@@ -367,8 +367,23 @@ class Results:
 #-------------------------------------------------------------------------------
 # scenarios
 #-------------------------------------------------------------------------------
+def tau_of(parameters):
+    thresholds = parameters.tdc_thresholds_s
+    return (thresholds[-1] - thresholds[0]) / (len(thresholds) - 1)
+
+
 def corner(name):
-    return load_corner(CASES / f"logic_{name}.json")
+    """A corner's set, with the logic's code delay when the set carries none.
+
+    The code delay is a gate delay like the TDC's stages, so it is taken as
+    the same number of TDC codes at every corner until a hop bench measures it.
+    """
+    parameters = load_corner(CASES / f"logic_{name}.json")
+    if parameters.code_delay_s == 0:
+        values = parameters.to_dict()
+        values["code_delay_s"] = control.CODE_DELAY / 10 * tau_of(parameters)
+        parameters = Parameters.from_dict(values)
+    return parameters
 
 
 def scaled(parameters, factor):
@@ -405,7 +420,7 @@ async def hop(bench, n, sel):
     s = bench.column(3, start)
     k = checks.first_change(s)
     p = bench.plant.p
-    lead = p.reload_latency_s / ((p.tdc_thresholds_s[-1] - p.tdc_thresholds_s[0]) / 11)
+    lead = (p.reload_latency_s + p.code_delay_s) / tau_of(p)
     offset = checks.hop_offset(old, n, await bench.read(GAIN) & 0x1FFF, lead)
     return start, k, table, reached, offset
 

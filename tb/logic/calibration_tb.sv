@@ -15,6 +15,7 @@ module calibration_tb;
   localparam real K_FINE = 3.3e-4;   // relative frequency a fine LSB
   localparam real TAU    = 30e-12;
   localparam real RELOAD = 25.4 * TAU;  // reload to the next reference edge
+  localparam real DELAY  = 27.1 * TAU;  // reference edge to the new code at the DCO
 
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -44,9 +45,10 @@ module calibration_tb;
   //----------------------------------------------------------------------------
   // The divider takes S one cycle after the logic sets it, as the counters
   // take it at their reload; band and fine act in the cycle that follows
-  // their edge. The reload comes RELOAD before that edge, so the first
-  // divided edge at the new N is late by RELOAD (1 - f_old / f_new). The sign
-  // detector keeps its sign over a slip of one period.
+  // their edge. The reload comes RELOAD before that edge and the new code
+  // reaches the DCO DELAY after it, so the first divided edge at the new N is
+  // late by (RELOAD + DELAY) (1 - f_old / f_new). The sign detector keeps its
+  // sign over a slip of one period.
   real drift = 0.0;              // relative DCO drift
   real f_reload = 0.0;           // DCO frequency over the reload, once
   real k_fine = K_FINE;
@@ -64,7 +66,7 @@ module calibration_tb;
     int  ones;
     f = dco(band_now, fine_now);
     theta = theta + T_REF * (f / (n_now * F_REF) - 1.0);
-    if (f_reload > 0.0) theta = theta - RELOAD * (1.0 - f_reload / f);
+    if (f_reload > 0.0) theta = theta - (RELOAD + DELAY) * (1.0 - f_reload / f);
     f_reload = n_next != n_now ? f : 0.0;
     if (theta > T_REF) theta = T_REF;
     if (theta < -T_REF) theta = -T_REF;
