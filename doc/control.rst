@@ -32,7 +32,8 @@ CTRL selects one of four modes, as Table 1 shows. Reset clears CTRL.
    * - 1
      - 0
      - 0
-     - direct: the loop closes at once from PRESET, with no wait, search or trim
+     - direct: the loop closes from PRESET after a sign detector clear, with no
+       wait, search or trim
    * - 1
      - 0
      - 1
@@ -48,12 +49,14 @@ held as pending (section 6).
 In off and open loop mode the integrator follows the PRESET fine code with a
 zero fraction and the sigma-delta accumulator is cleared. A CTRL write that
 enters direct mode from another mode loads band, fine and the integrator from
-PRESET at its edge, so that the loop runs from the next edge. A CTRL write
-that leaves the mode at direct does not reload. In direct mode band follows
+PRESET at its edge and clears the sign detector (section 2), so that the loop
+holds its codes at the next two edges and acts first at the third. A CTRL
+write that leaves the mode at direct does not reload. In direct mode band follows
 PRESET every cycle, Kp is the default or that of GAIN, the gear is off and no
 lock or loss of lock is judged. Direct mode gives the first pll_ctrl's fine,
 band and S in every cycle until the first saturated reading, whose weight
-(section 3) the first pll_ctrl did not have.
+(section 3) the first pll_ctrl did not have, when the two samples that the
+clear skips read as zero error.
 
 2. Phase error
 --------------
@@ -63,6 +66,82 @@ TDC sample taken at edge k is used at edge k+1. The signed error is
 e = ones(q) - 6. A code with 0 or 12 ones is saturated, and then e = +6 when
 lead is high (the divided edge leads) and -6 otherwise. A positive e slows
 the DCO. A reading with ``|e|`` <= 2 is called small below.
+
+The sign detector is cleared through tdc_clear, which holds both of its flops
+reset while high. A clear is requested at a rising edge c, and tdc_clear is
+driven by a flop on the falling edge of ref_clk, so that it rises just after
+the sample of edge c is captured and falls at the next falling edge, after
+the sample of edge c+1 is captured. The detector is thus held over edge c+1
+and released half a period before edge c+2, and its first pairing is right
+for a divided edge up to half a period before or after edge c+2. A clear
+released at a rising edge would let a divided edge that lags that edge by
+more than the logic's clock-to-output set the detector after the release,
+and the next reference edge would read a lead. The samples of edges c and
+c+1 are skipped: the first comes from the detector as it stood before the
+clear, and the second was taken while it was held. A skipped sample reads as
+e = 0, is not saturated and leaves the count of small readings where it was.
+The first sample used is that of edge c+2, read at edge c+3. Reset acts as a
+request at the edge before its release: tdc_clear is high while rst_n is low
+and until the falling edge after the first rising edge, whose sample and the
+next are skipped. Table 2 gives the timing.
+
+.. list-table:: Table 2. Timing of tdc_clear
+   :header-rows: 1
+
+   * - edge of ref_clk
+     - tdc_clear
+     - sample read at the edge
+   * - rising edge c
+     - low
+     - that of edge c-1, used
+   * - falling edge after c
+     - rises after the sample of edge c is captured
+     -
+   * - rising edge c+1
+     - high
+     - that of edge c, skipped
+   * - falling edge after c+1
+     - falls after the sample of edge c+1 is captured
+     -
+   * - rising edge c+2
+     - low
+     - that of edge c+1, skipped
+   * - rising edge c+3
+     - low
+     - that of edge c+2, the first used
+
+The detector is cleared where the loop closes after its pairing may have
+been lost, as Table 3 gives. The model's sign detector is held by the same
+output, over the half periods either side of the edge at which tdc_clear
+reads high, and it starts in the state that its start offset implies: paired
+after a divided edge that led the first reference edge, and waiting for the
+divided edge otherwise.
+
+.. list-table:: Table 3. Closings of the loop and the clear
+   :header-rows: 1
+
+   * - closing
+     - cleared
+     - reason
+   * - reset
+     - yes
+     - the detector's state is unknown at power-up
+   * - entry to direct mode
+     - yes
+     - the DCO may have just started, or ran open loop at the PRESET codes
+   * - pull-in after a search
+     - yes
+     - in the search the divided clock ran free at up to a band step off, so
+       the detector may pair a divided edge with the reference edge a period
+       away
+   * - lock step after the trim
+     - no
+     - the loop stays closed through the trim and its pairing holds
+   * - relock after a hop
+     - no
+     - the detector was paired in lock up to the hop, whose step of at most
+       13 codes (0.32 ns at tt) lies far inside half a period, and a clear
+       would skip the two samples that carry the hop offset's correction
 
 3. Filter and sigma-delta
 -------------------------
@@ -88,11 +167,11 @@ takes the sum, held at 255.
 --------------
 
 A CTRL write with enable and calibrate set, and open loop clear, starts the
-sequence of Table 2. It runs for N = 12, 13, 14 and 15 in turn, with clk_tile
+sequence of Table 4. It runs for N = 12, 13, 14 and 15 in turn, with clk_tile
 stopped (sel = 11) throughout. The codes of the states, which STATUS reads,
-are given in Table 4.
+are given in Table 6.
 
-.. list-table:: Table 2. Calibration steps
+.. list-table:: Table 4. Calibration steps
    :header-rows: 1
 
    * - step
@@ -106,9 +185,9 @@ are given in Table 4.
      - band found; fails at band 0 with a count above 256 or at band 31
        with a count below 256
    * - pull-in
-     - loop closed from integrator 128 at the default Kp (that of GAIN under
-       gain override), gear on (Ki = Kp/4) until 16 small readings in a
-       row, then gear off
+     - sign detector cleared (section 2) and loop closed from integrator 128
+       at the default Kp (that of GAIN under gain override), gear on
+       (Ki = Kp/4) until 16 small readings in a row, then gear off
      - 64 small readings in a row with the gear off
    * - trim
      - 16 pairs and a division (section 5); skipped under gain override
@@ -331,10 +410,10 @@ same number of codes.
 8. Registers
 ------------
 
-Table 3 gives the register map. Every register is 16 bits wide. Bits not
+Table 5 gives the register map. Every register is 16 bits wide. Bits not
 listed read as zero.
 
-.. list-table:: Table 3. Registers
+.. list-table:: Table 5. Registers
    :header-rows: 1
 
    * - addr
@@ -353,7 +432,7 @@ listed read as zero.
      - STATUS
      - 0 locked, 1 lost lock (cleared by a CTRL write), 2 hop pending,
        3 calibration done, 4 calibration failed, 5 a table entry stale,
-       11:8 state (Table 4)
+       11:8 state (Table 6)
      - 0
    * - 3
      - PRESET
@@ -382,11 +461,12 @@ With gain override set, Kp and Ki come from GAIN at once and the trim is
 skipped. A VTRIM write in calibrated mode clears calibration done and
 calibration failed, returns Kp to its default and starts the wait again from
 any state. The pending FREQ survives CTRL and VTRIM writes. At reset band is
-16, fine 128, S 3, sel 11, en_analog and locked low and vtrim 1000.
+16, fine 128, S 3, sel 11, en_analog and locked low, vtrim 1000 and
+tdc_clear high.
 
-Table 4 gives the state codes that STATUS bits 11:8 read.
+Table 6 gives the state codes that STATUS bits 11:8 read.
 
-.. list-table:: Table 4. States
+.. list-table:: Table 6. States
    :header-rows: 1
 
    * - code
@@ -421,9 +501,9 @@ Table 4 gives the state codes that STATUS bits 11:8 read.
 
 The logic is tested in Icarus on a crude loop, and in a closed-loop bench that
 runs pll_ctrl in Verilator around the loop model. None of them involves a
-transistor. Table 5 lists the Icarus tests.
+transistor. Table 7 lists the Icarus tests.
 
-.. list-table:: Table 5. Tests of the logic
+.. list-table:: Table 7. Tests of the logic
    :header-rows: 1
 
    * - test
@@ -433,16 +513,17 @@ transistor. Table 5 lists the Icarus tests.
    * - direct mode
      - over eight resets with random PRESET, GAIN and TDC readings of 1 to 11
        ones, and the loop bench's writes through the byte-wide bus, fine, band
-       and S equal those of the first pll_ctrl in every cycle; with saturated
-       readings they part, and a planted change of the integral shift parts
-       them too
+       and S equal those of the first pll_ctrl in every cycle, with the two
+       samples that a clear skips given as six ones; with saturated readings
+       they part, and a planted change of the integral shift parts them too
    * - reset
      - from unknown inputs and registers, no output or register read is
        unknown after reset: reset_unknown = 0 (signoff sim signoff/pll.toml
        logic, Icarus); a planted copy with one flop left out of reset gives 8
    * - calibration
      - on a crude DCO, divider and TDC model whose reload leads the
-       reference edge by 25.4 TDC codes: the wait of 4096 cycles, one
+       reference edge by 25.4 TDC codes and whose new code reaches the DCO
+       27.1 codes after the edge: the wait of 4096 cycles, one
        search, pull-in, trim and lock at each N with clk_tile stopped, bands
        within one of the nearest, FREQ written twice during a search with
        the last write applied, the stored entries following a drift within
@@ -467,9 +548,9 @@ transistor. Table 5 lists the Icarus tests.
 
 The closed-loop bench (tb/cocotb, run by the logic bench of the sign-off
 configuration) drives pll_ctrl from Python through cocotb. At each rising edge
-of ref_clk it reads band, fine, S, sel, en_analog and STATUS, advances the loop
-model's DCO, counters with their reload latency, TDC and sign detector by one
-reference cycle from those codes, and drives tdc_q and tdc_lead 0.3 ns after
+of ref_clk it reads band, fine, S, sel, en_analog, tdc_clear and STATUS,
+advances the loop model's DCO, counters with their reload latency, TDC and
+sign detector by one reference cycle from those codes, and drives tdc_q and tdc_lead 0.3 ns after
 the edge and div8 at its modelled edge times on a 1 ps grid, so the
 synchroniser sees real edges. The model's DCO starts 0.3 % slow when
 en_analog rises and settles with a time constant of 30 us, as bias, LDO and
@@ -480,11 +561,13 @@ model's copy of the logic runs beside it on the same inputs and is compared at
 every edge. The parameter sets of the three corners are written by
 tb/cocotb/make_cases.py to tests/cases from the recorded model bench runs at
 tt, ss and ff (bench model, schematic block figures, with the counters'
-reload at the div edge). Table 6 lists its cases and what one run of the
+reload at the div edge). The sets carry no code delay, so the bench gives the
+model's DCO the logic's CODE_DELAY of 27.1 codes of each set's tau (0.67 ns
+at tt), over which the old codes hold after each edge. Table 8 lists its cases and what one run of the
 logic bench found on those sets (signoff sim signoff/pll.toml logic, no
 corner, model).
 
-.. list-table:: Table 6. Cases of the closed-loop bench
+.. list-table:: Table 8. Cases of the closed-loop bench
    :header-rows: 1
 
    * - case
@@ -496,7 +579,7 @@ corner, model).
      - met at each corner
    * - quiet tile
      - sel holds 11 from reset to the first lock
-     - met, first lock at edge 56,650 at tt
+     - met, first lock at edge 56,248 at tt
    * - bias settling
      - the first count opens after 100 us and every band is the nearest on
        the settled table
@@ -508,11 +591,23 @@ corner, model).
    * - gain trim
      - with the fine gain at g/sqrt(3), g and sqrt(3) g, a = Kp g lies within
        15 % of 0.19 at every N
-     - met, a from 0.186 to 0.209
+     - met, a from 0.180 to 0.213
+   * - gain trim at ff
+     - with the fine gain at 1.0, 1.3 and 1.5 times, no pair with a saturated
+       reading enters S, and a lies within 10 % of 0.19 at every N
+     - met: a from 0.189 to 0.200, 0.193 to 0.202 and 0.191 to 0.194, with
+       0, 2 and 23 void pairs over the four trims
    * - hop
      - 12 to 15 and back: S at edge k, band from the entry and fine from the
        entry plus the hop offset at k+1, ``|e|`` <= 2 after, no loss
-     - met: offsets of 17.8 and -18.4 codes, ``|e|`` at most 1 after each hop
+     - met: offsets of 37.3 and -40.0 codes, ``|e|`` at most 1 after each hop
+   * - hop with a code-change response
+     - at tt, ss and ff, 12 to 15 and back with the DCO's deviation at each
+       code change at 0.25 % of the relative change (0.05 % for 480 to
+       600 MHz) and then at 0.2 % for either hop, decaying over 6 us: lock
+       without a search or a stop of clk_tile
+     - met: lock 1.62 to 1.85 us after S with the first and 1.82 to 1.95 us
+       with the second, at most 8 saturated readings
    * - FREQ writes
      - 37 writes in each search trial, during trims and one and two edges
        apart leave the tables of an undisturbed run, and the last one is
@@ -539,18 +634,18 @@ corner, model).
      - a 0.4 % drift after calibration moves each entry within one code of
        0.4 % of N fref over its slope, and a hop then loads the moved entry
        and settles within 2 codes of it
-     - met: -12.00, -12.88, -14.25 and -14.50 codes against -12.05, -12.87,
-       -13.74 and -14.37; ``|e|`` at most 1 after the hop to 15, settled 0.35
-       codes above the entry
+     - met: -12.00, -13.12, -13.25 and -14.00 codes against -12.05, -12.87,
+       -13.74 and -14.37; ``|e|`` at most 1 after the hop to 15, settled 0.17
+       codes below the entry
    * - TDC step
      - a 0.3 ns reference step: fine moves at the edge after the one that
        took the sample, by Kp times the change of e_p
-     - met, -7 against -6.6
+     - met, -6 against -6.9
    * - reset in every state
      - rst_n asserted in each of the twelve states returns every output and
        register to its reset value, and a whole calibration follows
      - met
    * - model copy
-     - band, fine, S, sel, locked, en_analog and STATUS of loopmodel's copy
-       equal the logic's at every edge of all the cases
-     - met over 1,670,798 edges
+     - band, fine, S, sel, locked, en_analog, tdc_clear and STATUS of
+       loopmodel's copy equal the logic's at every edge of all the cases
+     - met over 2,005,543 edges

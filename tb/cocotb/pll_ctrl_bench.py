@@ -36,6 +36,14 @@ LINE_TOLERANCE    = 0.10    # trims at ff, where the excursion must stay inside 
 STEP_TOLERANCE    = 2       # fine codes: sigma-delta carry and one integral step
 NO_BAND           = 0.45    # band table scale at which band 31 stays below 12 fref
 
+# DCO deviation at a code change over the relative settled change, decaying
+# with RESPONSE_TAU: the mended reference's 0.05 % at the 480 to 600 MHz hop,
+# and a DCO 0.2 % off after each hop's change
+MENDED_RESPONSE = 0.0005 / 0.2
+LARGE_UP        = 0.002 / 0.2
+LARGE_DOWN      = 0.002 / 0.25
+RESPONSE_TAU    = 6e-6
+
 CASES = Path(os.environ.get("LOGIC_CASES", Path(__file__).resolve().parents[2] / "tests/cases"))
 THERMOMETER = [(1 << k) - 1 for k in range(13)]
 
@@ -837,8 +845,52 @@ async def scenario_resets(bench, results, shared):
                 problems, "states 0 to 11, each followed by a whole calibration")
 
 
+async def scenario_hops(bench, results, shared):
+    cases = (("the mended response", MENDED_RESPONSE, MENDED_RESPONSE),
+             ("a DCO 0.2 % off after the change", LARGE_UP, LARGE_DOWN))
+    for name in ("tt", "ss", "ff"):
+        p = corner(name)
+        reached = await cold_start(bench, responding(p, *cases[0][1:]), word(12, 0))
+        if not reached or bench.state != control.TRACK:
+            results.add(f"hops at {name} relock without a search (L13)",
+                        [f"calibration ended in {control.STATE_NAMES[bench.state]}"])
+            continue
+        for label, up, down in cases:
+            q = responding(p, up, down)
+            bench.plant.p = bench.plant.loop.p = q
+            await bench.run(300)
+            problems, found = [], []
+            for n in (15, 12):
+                start, k, table, reached, offset = await hop(bench, n, 0)
+                rows = bench.trace[start:]
+                states = {row[6] >> 8 & 0xF for row in rows}
+                lock = next((j for j, row in enumerate(rows) if j > (k or 0) and row[6] >> 8 & 0xF == control.TRACK),
+                            None)
+                if not reached or k is None or lock is None:
+                    problems.append(f"to {n}: no lock within {HOP_LIMIT} cycles")
+                    continue
+                if control.SEARCH in states or bench.flag(1):
+                    problems.append(f"to {n}: a search or a loss of lock")
+                if any(row[4] == 3 for row in rows):
+                    problems.append(f"to {n}: clk_tile stopped")
+                after = [control.phase_error(row[7], row[8]) for row in rows[k + 2:lock + 1]]
+                saturated = sum(1 for _, flag in after if flag)
+                worst = max((abs(e) for e, _ in after), default=0)
+                found.append(f"to {n}: lock {(lock - k) * PERIOD_PS * 1e-6:.2f} us after S, |e| at most {worst}, "
+                             f"{saturated} saturated")
+                await bench.run(300)
+            results.add(f"hops 12 to 15 and back at {name} with {label} relock without a search (L13)", problems,
+                        "; ".join(found))
+
+
+def responding(parameters, up, down):
+    values = parameters.to_dict()
+    values.update(response_up=up, response_down=down, response_tau_s=RESPONSE_TAU)
+    return Parameters.from_dict(values)
+
+
 SCENARIOS = [scenario_typical, scenario_corners, scenario_freq_writes, scenario_pull_in, scenario_trim,
-             scenario_failures, scenario_resets]
+             scenario_failures, scenario_resets, scenario_hops]
 
 
 #-------------------------------------------------------------------------------
