@@ -1125,3 +1125,27 @@ The cure is at the fine DAC, where the same carry already spreads the
 mismatch DNL (note 53): thermometer-coded upper bits, or bits retimed so that
 the MSB and the lower bits switch together. model_agreement stands in
 signoff/pending until then.
+
+80. Gain trim set by the pattern of its start phases
+----------------------------------------------------
+
+With the trim's excursion centred on the lock point, the start offsets in
+the order of the earlier trim (5 j mod 8) or in the order (3 j mod 8) left
+one N at ss with a = 0.214 to 0.216, 13 % over its target, while ff at the
+fine gain of 1.0, 1.3 and 1.5 times met 10 % (tests of the gain trim on the
+recorded ss and ff sets, model without noise). Which N missed changed when
+the sign detector's clear moved the locked phase at the trim's entry by a
+few picoseconds. In a model without noise every pair starts from a phase
+fixed by the one before, and the eight offsets cover only 8 g of the line,
+1.5 codes at ss, so the quantised readings do not average over a whole code.
+The offsets now alternate in sign (-4, 3, -2, 1, 0, -3, 2, -1), so that the
+phase that one pair leaves unsettled in its closed cycles alternates as
+well. Every set then lands within 3.3 % without noise. With the model's
+noise (seeds 1 to 3) the ff trims at all three fine gains stay within 6.4 %
+and use no saturated reading, tt and ss reach 10.0 %, and tt with the fine
+gain at 1/sqrt(3) reaches 19.9 % at one N with seed 2, outside the 15 % of
+the bandwidth rows. The earlier trim, with the excursion above the lock
+point, gave 15.5 % and 21.5 % in the same case with seeds 2 and 3, so the
+spread at low g is not new. A wider spread at low g is the next attempt; it
+needs the void pairs that the centred excursion brought, since at ff with
+the fine gain 1.5 times 18 to 26 of the 64 pairs are void already.
