@@ -156,15 +156,11 @@ module pll_ctrl #(
   //----------------------------------------------------------------------------
   // sign detector clear
   //----------------------------------------------------------------------------
-  // A clear requested at edge c holds the detector from the falling edge
-  // after c, just after that edge's sample is captured, to the falling edge
-  // after c+1. Its first pairing is then right for a divided edge up to half
-  // a period either side of edge c+2. Ending the clear at a rising edge
-  // instead would let a divided edge that lags by more than the clock to
-  // output set the detector after the release and be read as a lead. The
-  // samples of edges c and c+1, read at c+1 and c+2, are skipped: the first
-  // comes from the detector before the clear and the second was taken while
-  // it was held. Bit 1 of clearing is the request, bit 0 marks a skip.
+  // A clear requested at edge c runs from the falling edge after c to the
+  // one after c+1, each just after a capture, so that the first pairing is
+  // right for a divided edge up to half a period either side of edge c+2. A
+  // clear ending on a rising edge would read a lag longer than the clock to
+  // output as a lead. The samples of edges c and c+1 are skipped.
   logic [1:0] clearing;
   logic       skipped;
 
@@ -962,7 +958,7 @@ module pll_ctrl #(
     step             <= '0;
     count            <= '0;
     trim_accumulator <= '0;
-    trim_offset      <= -4'sd4;
+    trim_offset      <= spread_offset(3'd0);
     pair_sum         <= '0;
     pair_void        <= 1'b0;
     voids            <= '0;
