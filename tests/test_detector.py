@@ -84,11 +84,12 @@ def direct_controller(parameters, n=15):
     return controller
 
 
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
 @pytest.mark.parametrize("offset_ns", [-12, -1, -0.2, 0.2, 1, 12])
-def test_first_reading_after_entering_direct_mode_has_the_right_sign(offset_ns):
+def test_first_reading_after_entering_direct_mode_has_the_right_sign(name, offset_ns):
     # The divided edge is placed offset_ns from the reference edge at the
     # detector, which sees it sign_flip_s after the TDC.
-    p = corner("tt")
+    p = corner(name)
     controller = direct_controller(p)
     loop = Loop(p, controller, start_offset_s=offset_ns * NS - p.sign_flip_s)
     signs, clears = [], []
