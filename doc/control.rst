@@ -76,14 +76,16 @@ and released half a period before edge c+2, and its first pairing is right
 for a divided edge up to half a period before or after edge c+2. A clear
 released at a rising edge would let a divided edge that lags that edge by
 more than the logic's clock-to-output set the detector after the release,
-and the next reference edge would read a lead. The samples of edges c and
-c+1 are skipped: the first comes from the detector as it stood before the
-clear, and the second was taken while it was held. A skipped sample reads as
-e = 0, is not saturated and leaves the count of small readings where it was.
-The first sample used is that of edge c+2, read at edge c+3. Reset acts as a
-request at the edge before its release: tdc_clear is high while rst_n is low
-and until the falling edge after the first rising edge, whose sample and the
-next are skipped. Table 2 gives the timing.
+and the next reference edge would read a lead.
+
+The samples of edges c and c+1 are skipped, since the first comes from the
+detector as it stood before the clear and the second was taken while it was
+held. A skipped sample reads as e = 0, is not saturated and leaves the count
+of small readings where it was. The first sample used is that of edge c+2,
+read at edge c+3. Reset acts as a request at the edge before its release.
+tdc_clear is high while rst_n is low and until the falling edge after the
+first rising edge, and the samples read at the first two rising edges are
+skipped. Table 2 gives the timing.
 
 .. list-table:: Table 2. Timing of tdc_clear
    :header-rows: 1
@@ -113,8 +115,8 @@ next are skipped. Table 2 gives the timing.
 The detector is cleared where the loop closes after its pairing may have
 been lost, as Table 3 gives. The model's sign detector is held by the same
 output, over the half periods either side of the edge at which tdc_clear
-reads high, and it starts in the state that its start offset implies: paired
-after a divided edge that led the first reference edge, and waiting for the
+reads high. It starts in the state that its start offset implies, paired
+after a divided edge that led the first reference edge and waiting for the
 divided edge otherwise.
 
 .. list-table:: Table 3. Closings of the loop and the clear
@@ -273,7 +275,7 @@ the next 17 cycles, with the loop as at P5 to P12, gives
 with a half rounded up, where 49807 = round(0.19 x 256 x 1024), so that
 a = Kp g = 0.19. At the 17th of those edges Kp takes the result and the lock
 step begins. The trim takes 16 x 13 + 17 = 225 cycles and 13 more for each
-void pair, 641 at most.
+void pair, so 628 at most when it ends in a Kp.
 
 6. Lock, hops and loss of lock
 ------------------------------
