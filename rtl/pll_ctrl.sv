@@ -326,7 +326,7 @@ module pll_ctrl #(
   logic [10:0]       remainder;
   logic [11:0]       partial;
   logic [10:0]       divisor;
-  logic signed [9:0] trim_reading;
+  logic signed [5:0] trim_reading;
 
   logic              quotient_bit;
 
@@ -336,14 +336,14 @@ module pll_ctrl #(
 
   always_comb
     case (step)
-      4'd2:    trim_reading = -10'(error);
-      4'd4:    trim_reading = 10'(error) <<< 1;
-      4'd6:    trim_reading = -10'(error);
+      4'd2:    trim_reading = -6'(error);
+      4'd4:    trim_reading = 6'(error) <<< 1;
+      4'd6:    trim_reading = -6'(error);
       default: trim_reading = '0;
     endcase
 
   // A saturated reading under-reads g, so its pair is left out of the sum.
-  assign pair_sum_next  = pair_sum + 6'(trim_reading);
+  assign pair_sum_next  = pair_sum + trim_reading;
   assign pair_void_next = pair_void || (saturated && (step == 4'd2 || step == 4'd4 || step == 4'd6));
   assign trim_total     = trim_accumulator + 10'(pair_sum_next);
 
