@@ -21,7 +21,7 @@ xen_buf   en_src 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__buf_1
 * clock generator
 xtop vdd 0 ref en rst_n
 + band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ s1 s0 sel1 sel0 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 lead div8 clk_tile pll_top
++ s1 s0 sel1 sel0 tdc_clear q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 lead div8 clk_tile pll_top
 
 * tile clock load
 xtile     clk_tile 0 0 vdd_logic vdd_logic tile_clk sky130_fd_sc_hd__clkbuf_16
@@ -55,16 +55,16 @@ acfg [d_rst_n d_we d_high d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0 d_a3 d_a2 d_a1
 * Both vectors are listed most significant bit first.
 actl [d_we d_high d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0 d_a3 d_a2 d_a1 d_a0
 + d_div8 d_lead d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_rst_n d_ref]
-+ [d_vt3 d_vt2 d_vt1 d_vt0 d_locked d_en d_sel1 d_sel0 d_s1 d_s0 d_b4 d_b3 d_b2 d_b1 d_b0
++ [d_clear d_vt3 d_vt2 d_vt1 d_vt0 d_locked d_en d_sel1 d_sel0 d_s1 d_s0 d_b4 d_b3 d_b2 d_b1 d_b0
 + d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] pll_ctrl
 .model pll_ctrl d_cosim simulation="$ROOT/build/cosim/pll_ctrl_cosim.so"
 
 * logic outputs through kit cells
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
 awrite [d_rst_n d_b4 d_b3 d_b2 d_b1 d_b0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
-+ d_s1 d_s0 d_sel1 d_sel0 d_en]
++ d_s1 d_s0 d_sel1 d_sel0 d_en d_clear]
 + [l_rst_n l_b4 l_b3 l_b2 l_b1 l_b0 l_f7 l_f6 l_f5 l_f4 l_f3 l_f2 l_f1 l_f0
-+ l_s1 l_s0 l_sel1 l_sel0 l_en] from_logic
++ l_s1 l_s0 l_sel1 l_sel0 l_en l_clear] from_logic
 xb_rst_n l_rst_n 0 0 vdd_logic vdd_logic rst_n sky130_fd_sc_hd__buf_1
 xb_b4    l_b4    0 0 vdd_logic vdd_logic band4 sky130_fd_sc_hd__buf_1
 xb_b3    l_b3    0 0 vdd_logic vdd_logic band3 sky130_fd_sc_hd__buf_1
@@ -83,6 +83,7 @@ xb_s1    l_s1    0 0 vdd_logic vdd_logic s1    sky130_fd_sc_hd__buf_1
 xb_s0    l_s0    0 0 vdd_logic vdd_logic s0    sky130_fd_sc_hd__buf_1
 xb_sel1  l_sel1  0 0 vdd_logic vdd_logic sel1  sky130_fd_sc_hd__buf_1
 xb_sel0  l_sel0  0 0 vdd_logic vdd_logic sel0  sky130_fd_sc_hd__buf_1
+xb_clear l_clear 0 0 vdd_logic vdd_logic tdc_clear sky130_fd_sc_hd__buf_1
 * en_analog is loaded like the others; the held enable above drives the blocks.
 xb_en    l_en    0 0 vdd_logic vdd_logic en_analog sky130_fd_sc_hd__buf_1
 cw_en_analog en_analog 0 10f
@@ -104,6 +105,7 @@ cw_s0    s0    0 10f
 cw_sel1  sel1  0 10f
 cw_sel0  sel0  0 10f
 cw_rst_n rst_n 0 10f
+cw_tdc_clear tdc_clear 0 10f
 
 * The dynamic nodes of the counters float at the operating point; a 10 Gohm
 * shunt on every node lets it converge and leaks 0.1 nA a volt.

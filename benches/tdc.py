@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clockgen import measure, ngspice
+from clockgen import blocks, clearing, measure, ngspice
 from clockgen.readings import clock_to_output as output_delays, flip_code as sign_flip_code
 from clockgen.readings import pin_skew as source_skew, readings as tdc_readings
 
@@ -34,14 +34,35 @@ FREQUENCY_CYCLES = 10
 FREQUENCY_START = 9e-9                  # |div lead| at the first judged edge of each run
 OUTPUTS = [f"q{k}" for k in range(CODES)] + ["lead"]
 
+# The clear falls CLEAR_DELAY after the ref falling edge at the sources, the
+# low end of the logic's clock-to-output. A later fall swallows a div edge
+# that leads the next ref edge by more than the half period less that delay.
+# The offsets of 0.2 ns are taken from the detector's zero, which the middle
+# tap puts 0.15 to 0.25 ns ahead of ref, so that they judge the pairing and
+# not the flip.
+CLEARED = np.array([-12, -1, -0.2, 0.2, 1, 12]) * 1e-9
+CLEAR_DELAY = 0.3e-9
+SETTING = 8e-9                          # two div edges this far apart set the div-side flop
+RESET = 0.1e-9                          # the logic's reset raises the clear, as in the loop decks
+POWER_UP = np.array([-1, 1]) * 1e-9
+POWER_UP_CYCLES = 3
+
 # Thresholds move by up to 10 ps, and not monotonically, at the default
 # reltol of 1e-3; at 1e-4 they agree with 1e-5 within 1 ps. Runs that place
 # edges nanoseconds apart keep the default.
 ACCURATE = ".option reltol=1e-4"
 
 
-def deck(name, div_edges, div_high, stop, accurate):
-    lines = [f'.include "{CELLS}"', DECK.read_text().split("\n", 1)[1]]
+def clear_line(pulses):
+    if not pulses:
+        return "vclear_src clear_src 0 0"
+    points = " ".join(f"{time:.6e} {'{vdd}' if high else 0}"
+                      for time, high in clearing.clear_source(pulses, EDGE))
+    return f"vclear_src clear_src 0 pwl({points})"
+
+
+def deck(name, div_edges, div_high, stop, accurate, pulses=()):
+    lines = [f'.include "{CELLS}"', DECK.read_text().split("\n", 1)[1], clear_line(pulses)]
     if len(div_edges) > SLOTS:
         raise measure.MeasureError(f"{len(div_edges)} div pulses asked for, the deck holds {SLOTS}")
     parked = [stop + (k + 1) * 1e-9 for k in range(SLOTS - len(div_edges))]
@@ -55,7 +76,7 @@ def deck(name, div_edges, div_high, stop, accurate):
               f"tran 10p {stop:.6e} 0 2n",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"wrdata {name}.txt v(ref) v(div) " + " ".join(f"v({out})" for out in OUTPUTS),
+              f"wrdata {name}.txt v(ref) v(div) v(clear) " + " ".join(f"v({out})" for out in OUTPUTS),
               ".endc"]
     return "\n".join(lines)
 
@@ -67,14 +88,20 @@ def simulate(name, leads, div_high, accurate, extra=(), cycles=None):
     div edges, at source times, for the cycles after the last lead's.
     """
     edges = [START + k * PERIOD - lead for k, lead in enumerate(leads) if lead is not None] + list(extra)
+    cycles = cycles or len(leads)
+    return place(name, edges, cycles, div_high, accurate), edges, cycles
+
+
+def place(name, edges, cycles, div_high, accurate, pulses=()):
+    """One run of the given div edges and clear pulses over cycles ref periods."""
     if np.any(np.diff(edges) < div_high + 1e-9):
         raise measure.MeasureError(f"{name}: div pulses overlap")
-    cycles = cycles or len(leads)
     stop = START + cycles * PERIOD
     if edges[-1] > stop:
         raise measure.MeasureError(f"{name}: a div edge falls after the last cycle")
-    ngspice.run(deck(name, edges, div_high, stop, accurate), name, title=DECK.read_text().split("\n", 1)[0])
-    return ngspice.vectors(ngspice.folder() / f"{name}.txt"), edges, cycles
+    ngspice.run(deck(name, edges, div_high, stop, accurate, pulses), name,
+                title=DECK.read_text().split("\n", 1)[0])
+    return ngspice.vectors(ngspice.folder() / f"{name}.txt")
 
 
 #-------------------------------------------------------------------------------
@@ -127,6 +154,42 @@ def sign_run(level):
     if delays.size != 2 * len(OUTPUTS):
         raise measure.MeasureError(f"{delays.size} output changes after the decisive edges, {2 * len(OUTPUTS)} expected")
     return sign_errors, freq_errors, delays
+
+
+#-------------------------------------------------------------------------------
+# clear
+#-------------------------------------------------------------------------------
+def cleared_run(level, zero):
+    """Wrong first readings after a clear, each case started from the wrong pairing.
+
+    zero is the div lead at the sources at which the correctly paired
+    detector flips.
+    """
+    plan = clearing.cleared_plan(CLEARED, START, PERIOD, CLEAR_DELAY, SETTING, zero)
+    wave = place("clear", plan.edges, plan.cycles, SHORT, False, plan.pulses)
+    _, _, lead = readings(wave, level, plan.cycles)
+    releases = clearing.clear_releases(wave["time"], wave["v(clear)"], wave["v(ref)"], level, PERIOD)
+    if releases.size != len(plan.pulses):
+        raise measure.MeasureError(f"the clear fell {releases.size} times for {len(plan.pulses)} pulses")
+    print(f"note: the 0.2 ns clear cases are placed about the detector's zero, a div lead of "
+          f"{zero * 1e12:.1f} ps at the sources", flush=True)
+    for offset, stale, judged in zip(CLEARED, plan.stale, plan.judged):
+        print(f"note: clear case {offset * 1e9:+.1f} ns: {'lead' if lead[stale] else 'lag'} before the clear, "
+              f"{'lead' if lead[judged] else 'lag'} first after it", flush=True)
+    return clearing.wrong_readings(lead, plan.judged, plan.expected), releases
+
+
+def power_up_run(level):
+    """Wrong readings from the operating point, with the clear released as the logic releases it."""
+    wrong = 0
+    for offset in POWER_UP:
+        plan = clearing.power_up_plan(offset, START, PERIOD, CLEAR_DELAY, RESET, POWER_UP_CYCLES)
+        name = f"power_up_{'lead' if offset < 0 else 'lag'}{abs(offset) * 1e9:g}"
+        wave = place(name, plan.edges, plan.cycles, SHORT, False, plan.pulses)
+        _, _, lead = readings(wave, level, plan.cycles)
+        clearing.clear_releases(wave["time"], wave["v(clear)"], wave["v(ref)"], level, PERIOD)
+        wrong += clearing.wrong_readings(lead, plan.judged, plan.expected)
+    return wrong
 
 
 #-------------------------------------------------------------------------------
@@ -233,8 +296,11 @@ def main():
     sample = bool(corner.seed)
     if not sample:
         sign_errors, freq_errors, delays = sign_run(level)
+        power_up_errors = power_up_run(level)
     coarse, seen, skew = coarse_run(level)
     levels, trials = thresholds(coarse, level)
+    if not sample:
+        clear_errors, releases = cleared_run(level, blocks.sign_flip(seen + trials))
     levels = levels + skew
     widths = np.diff(levels)
 
@@ -247,12 +313,16 @@ def main():
     ngspice.emit("sign_flip_code", flip_code(seen + trials))
     if sample:
         print("note: mismatch sample: the sign run and its figures (sign_errors, sign_freq_errors, "
-              "clk_to_q_ps, clk_to_q_min_ps) are left out, as only the code widths are judged over samples")
+              "clk_to_q_ps, clk_to_q_min_ps, clear_sign_errors, sign_power_up_errors, clear_release_ps) "
+              "are left out, as only the code widths are judged over samples")
         return
     ngspice.emit("sign_errors", sign_errors)
     ngspice.emit("sign_freq_errors", freq_errors)
     ngspice.emit("clk_to_q_ps", delays.max() * 1e12)
     ngspice.emit("clk_to_q_min_ps", delays.min() * 1e12)
+    ngspice.emit("clear_sign_errors", clear_errors)
+    ngspice.emit("sign_power_up_errors", power_up_errors)
+    ngspice.emit("clear_release_ps", releases.max() * 1e12)
 
 
 if __name__ == "__main__":

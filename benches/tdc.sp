@@ -77,11 +77,14 @@ vdiv   div_src 0  pwl(0 0
 + )
 
 * drivers
-xdref  ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
-xddiv  div_src 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
+* The bench adds vclear_src, held low or pulsed as the logic's clear. buf_1
+* drives the clear as it does in the loop decks.
+xdref  ref_src   0 0 vdd vdd ref   sky130_fd_sc_hd__buf_2
+xddiv  div_src   0 0 vdd vdd div   sky130_fd_sc_hd__buf_2
+xdclr  clear_src 0 0 vdd vdd clear sky130_fd_sc_hd__buf_1
 
 * device under test
-xdut   vdd 0 ref div q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 lead tdc
+xdut   vdd 0 ref div clear q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 lead tdc
 
 * next stage
 * inv_1 stands for the D pin of the logic's capture flop (dfxtp_1), 2.30 fF
@@ -114,7 +117,8 @@ cw_q0    q0   0 2f
 cw_lead  lead 0 2f
 
 * wire loads
-cw_ref  ref 0 10f
-cw_div  div 0 10f
+cw_ref    ref   0 10f
+cw_div    div   0 10f
+cw_clear  clear 0 10f
 
 .option method=trap

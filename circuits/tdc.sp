@@ -5,7 +5,7 @@
 .include parts/tdc_saff.sp
 .include parts/tdc_pfd.sp
 
-.subckt tdc vdd vss ref div q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 lead
+.subckt tdc vdd vss ref div clear q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 lead
 
 *------------------------------------------------------------------------------
 * clock and line input
@@ -95,7 +95,8 @@ xq11   vdd vss clk a12   b12   q11   tdc_saff
 xsd1    vdd vss a7     sd1    tdc_inv   wn=0.42 wp=0.42
 xref1   vdd vss clk    ref_1  tdc_inv   wn=0.84 wp=1.68
 xref2   vdd vss ref_1  ref_2  tdc_inv   wn=0.84 wp=1.68
-xpfd    vdd vss ref_2  sd1    lead tdc_pfd
+* clear is active high and holds both detector flops reset
+xpfd    vdd vss ref_2  sd1    clear  lead tdc_pfd
 
 *------------------------------------------------------------------------------
 * wire loads

@@ -38,7 +38,7 @@ cw_s    s    vss 2f
 *------------------------------------------------------------------------------
 * detector
 *------------------------------------------------------------------------------
-.subckt tdc_pfd vdd vss ref div lead
+.subckt tdc_pfd vdd vss ref div clear lead
 
 * flops
 xup   vdd vss div rst rst_n up up_n tdc_pfd_flop
@@ -58,7 +58,16 @@ xan4  an     dn   vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 xd1   vdd vss both_n d1    tdc_inv   wn=0.42 wp=0.42
 xd2   vdd vss d1     d2    tdc_inv   wn=0.42 wp=0.42
 xd3   vdd vss d2     d3    tdc_inv   wn=0.42 wp=0.42
-xd4   vdd vss d3     rst_n tdc_inv   wn=0.42 wp=0.84
+
+* reset or clear, rst_n = !(d3 | clear)
+* The clear holds both flops reset for as long as it is high, whatever ref
+* and div do. Each series PMOS is twice the 0.84 um of the inverter it
+* replaces, so the end of the self-reset pulse keeps its timing; clear's
+* PMOS sits at vdd, so d3 alone switches the output node in normal running.
+xd4n1 rst_n  d3     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd4n2 rst_n  clear  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd4p1 rst_n  d3     nor  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xd4p2 nor    clear  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xd5   vdd vss rst_n  rst   tdc_inv   wn=0.84 wp=1.68
 
 * capture of the div side, a flop delay after ref
@@ -79,6 +88,7 @@ cw_an     an     vss 2f
 cw_d1     d1     vss 2f
 cw_d2     d2     vss 2f
 cw_d3     d3     vss 2f
+cw_nor    nor    vss 2f
 cw_rst_n  rst_n  vss 2f
 cw_rst    rst    vss 2f
 cw_ref_n  ref_n  vss 2f
