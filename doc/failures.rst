@@ -1125,3 +1125,70 @@ The cure is at the fine DAC, where the same carry already spreads the
 mismatch DNL (note 53): thermometer-coded upper bits, or bits retimed so that
 the MSB and the lower bits switch together. model_agreement stands in
 signoff/pending until then.
+
+100. Sign detector clear released on the rising edge
+----------------------------------------------------
+
+The TDC's sign detector now has an input clear, active high, that holds both
+of its flops reset through the gate at the end of its reset delay, so that
+its first pairing no longer rests on the state the operating point leaves
+(Design review, L11). Where the clear ends decides whether that pairing is
+right. In a scratch run on the tdc bench's deck the divided edge came 1 ns
+late every cycle, and a clear was released 0.3 ns after a reference rising
+edge, the low end of the logic's clock-to-output. The next divided edge then
+set the divided-side flop after the release, and the next reference edge read
+lead at tt, ss and ff. At tt and ff the four readings after it read lead as
+well, since each late edge was paired with the reference edge after it; at ss
+the second reading was right again. The same clear released 0.3 ns after the
+reference's falling edge read lag from the first reading on. The logic's
+clear therefore ends on the falling edge, after the TDC is captured, and the
+rising-edge release is kept as a failing case only. With that release the tdc
+bench read every first reading right, from a wrong pairing and from the
+operating point (clear_sign_errors and sign_power_up_errors 0 at tt, ss and
+ff; signoff sim signoff/pll.toml, bench tdc, schematic, commit 8dabc98).
+
+The falling-edge release has a limit of its own. A divided edge that leads
+the next reference edge by nearly half a period arrives just after the
+release, and a later release swallows it, so that the first reading is lag.
+Table 100.1 gives the first reading of each case (scratch runs on the tdc
+bench's deck, tt, ss and ff, schematic, commit 8dabc98; release times at the
+sources, divided edge 12 ns early for the last three columns).
+
+.. list-table:: Table 100.1. First reading after a clear
+   :header-rows: 1
+
+   * - Corner
+     - Rising edge + 0.3 ns, 1 ns late
+     - Falling edge + 0.3 ns, 1 ns late
+     - Falling edge + 0.5 ns
+     - Falling edge + 0.7 ns
+     - Falling edge + 1.0 ns
+   * - tt
+     - lead, wrong
+     - lag, right
+     - lead, right
+     - lead, right
+     - lag, wrong
+   * - ss
+     - lead, wrong
+     - lag, right
+     - lead, right
+     - lead, right
+     - lag, wrong
+   * - ff
+     - lead, wrong
+     - lag, right
+     - lead, right
+     - lag, wrong
+     - lag, wrong
+
+The clear's own clock-to-output in the logic must therefore stay below
+0.5 ns for a divided edge 12 ns early to be read right; each nanosecond more
+takes the same from the early range.
+
+The tdc bench places its cases of 0.2 ns about the detector's zero, not about
+the reference edge. The middle tap puts that zero 193 ps ahead of ref at tt,
+251 ps at ss and 149 ps at ff (signoff sim signoff/pll.toml, bench tdc,
+schematic, commit 8dabc98), so a divided edge 0.2 ns ahead of ref read lag
+after the clear at tt in the bench's first form, which is the detector's
+designed reading and not a wrong pairing.
