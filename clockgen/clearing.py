@@ -41,13 +41,16 @@ def cleared_plan(offsets, start, period, delay, spacing, zero=0.0, near=1e-9):
     An offset is the div edge minus its ref edge, negative where div leads.
     An offset under near is taken from the detector's zero instead, the div
     lead zero at which its correctly paired reading flips, since the middle
-    tap puts that zero inside the line. Before a leading case, two ref edges with no div edge between them leave
+    tap puts that zero inside the line.
+
+    Before a leading case, two ref edges with no div edge between them leave
     the ref-side flop set, which pairs each early div edge with the ref edge
     before it. Before a lagging case, two div edges spacing apart about the
-    middle of one period leave the div-side flop set, which pairs each late div edge with
-    the ref edge after it. The clear then rises delay after a ref falling
-    edge and falls delay after the next one, and the reading at the ref edge
-    after that is judged. div keeps running at the offset through the clear.
+    middle of one period leave the div-side flop set, which pairs each late
+    div edge with the ref edge after it. The clear then rises delay after a
+    ref falling edge and falls delay after the next one, and the reading at
+    the ref edge after that is judged. div keeps running at the offset
+    through the clear.
     """
     offsets = _offsets(offsets, period)
     if not 0 <= delay < period / 2 or not 0 < spacing < period / 2:
