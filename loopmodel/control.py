@@ -23,12 +23,25 @@ TRIM_NUMERATOR = 49807          # round(0.19 * 256 * 1024)
 TRIM_STEP      = 4              # D, fine LSB
 TRIM_PAIRS     = 16
 PAIR_CYCLES    = 13             # 1 spread, 2 up, 2 down, 8 closed
+VOID_LIMIT     = 32
+SPREAD         = (-4, 3, -2, 1, 0, -3, 2, -1)   # start offsets o, alternating in sign
 DIVIDE_CYCLES  = 17
 TRIM_SUM_LOW   = 16
 TRIM_SUM_HIGH  = 512
 
 # hop phase step and drift scaling
-HOP_COEFFICIENT = (713, 658, 611, 570)   # round(2^16 * 25.4 / (0.19 * 1024 * N)), N = 12 to 15
+# The DCO runs at the old frequency with the new N from the reload before the
+# hop's second edge until the new code reaches it, a code delay after that
+# edge. Both are held in tenths of a TDC code, as they track tau:
+#   RELOAD_LEAD  reload_latency_s over the mean threshold spacing, 25.36 at tt,
+#                25.91 at ss and 25.31 at ff (recorded model bench sets,
+#                schematic block figures)
+#   CODE_DELAY   0.67 ns at tt (the estimate of the Design review of the
+#                architecture, D3) over tau = 24.72 ps at tt: 27.1 codes
+RELOAD_LEAD     = 254
+CODE_DELAY      = 271
+HOP_LEAD        = RELOAD_LEAD + CODE_DELAY
+HOP_COEFFICIENT = tuple((1280 * HOP_LEAD + 19 * n) // (38 * n) for n in range(12, 16))
 HOP_SHIFT       = 16
 HOP_LIMIT       = 255
 RATIO_FRAC      = 10                     # Kp_m / Kp_current in 2.10 bits
@@ -69,6 +82,7 @@ class Outputs:
     sel:       int
     en_analog: bool
     locked:    bool
+    tdc_clear: bool = False     # high over the half cycles either side of this edge
 
 
 def phase_error(code, lead):
@@ -93,7 +107,7 @@ def distance(count):
 
 
 def hop_step_offset(source, target, kp):
-    """Fine offset of a hop's first cycle, 25.4 (N_new - N_old) / N_new codes over g = 0.19 / Kp."""
+    """Fine offset of a hop's first cycle, HOP_LEAD (N_new - N_old) / N_new codes over g = 0.19 / Kp."""
     scaled = (kp * HOP_COEFFICIENT[target] * (target - source) + (1 << HOP_SHIFT - 1)) >> HOP_SHIFT
     return min(max(scaled, -HOP_LIMIT), HOP_LIMIT)
 
@@ -165,11 +179,14 @@ class Controller:
         self.band, self.fine = 16, 128
         self.s, self.sel = 3, STOP_SEL
         self.locked = False
+        self.clearing, self.tdc_clear = 0b11, True
 
         self.count = self.limit = self.good = self.saturated_run = 0
         self.edges = self.last_count = self.last_band = self.trial = 0
         self.search_phase = START
         self.trim_code = self.pair = self.trim_cycle = self.trim_accumulator = 0
+        self.trim_offset = self.pair_sum = self.voids = 0
+        self.pair_void = False
         self.quotient = self.remainder = 0
         self.sync = [0, 0, 0]
 
@@ -231,7 +248,7 @@ class Controller:
         return self.freq_pending if self.pending else self.freq_applied
 
     def outputs(self):
-        return Outputs(self.band, self.fine, self.s, self.sel, self.enabled, self.locked)
+        return Outputs(self.band, self.fine, self.s, self.sel, self.enabled, self.locked, self.tdc_clear)
 
     #---------------------------------------------------------------------------
     # PI filter and sigma-delta
@@ -256,13 +273,20 @@ class Controller:
     #---------------------------------------------------------------------------
     def step(self, code, lead, div8):
         e, saturated = phase_error(code, lead)
+
+        # sign detector clear: request in bit 1, skip in bit 0
+        skipped = bool(self.clearing & 1)
+        self.tdc_clear = bool(self.clearing & 2)
+        self.clearing >>= 1
+        if skipped:
+            e, saturated = 0, False
         small = abs(e) <= QUIET_ERROR
         div8_rise = bool(self.sync[1] and not self.sync[2])
         self.sync = [int(bool(div8)), self.sync[0], self.sync[1]]
 
         # values of this edge, from the registers before it
         loop = self.filter_values(e, saturated, self.kp)
-        good_next = (self.good if self.good == LOCK_QUIET else self.good + 1) if small else 0
+        good_next = (self.good if self.good == LOCK_QUIET or skipped else self.good + 1) if small else 0
         armed = self.state == TRACK or (self.state == RELOCK and self.count == HOP_CYCLES)
         saturated_run_next = (self.saturated_run + 1) & 0x3F if armed and saturated else 0
         whole = self.integrator >> FRAC
@@ -316,7 +340,7 @@ class Controller:
                 else:
                     self.enter_trim(integrator)
         elif state == TRIM_STATE:
-            self.trim_step(e, loop)
+            self.trim_step(e, saturated, loop)
         elif state == LOCK:
             self.closed_loop(loop)
             if good_next == LOCK_QUIET:
@@ -401,11 +425,12 @@ class Controller:
             self.enter_pull_in(found)
 
     def enter_pull_in(self, band):
-        """Closed loop from fine 128 at the default gain, gear on."""
+        """Closed loop from fine 128 at the default gain, gear on, and the sign detector cleared."""
         self.band, self.fine, self.integrator, self.residue = band, 128, MID, 0
         self.kp_active = self.kp_default
         self.gear = True
         self.good = self.limit = 0
+        self.clearing = 0b11
         self.state = PULL_IN
 
     #---------------------------------------------------------------------------
@@ -416,18 +441,21 @@ class Controller:
         self.state = TRIM_STATE
         self.trim_code = min(rounded, 255)
         self.pair = self.trim_cycle = self.count = self.trim_accumulator = 0
+        self.trim_offset, self.pair_sum, self.pair_void, self.voids = SPREAD[0], 0, False, 0
 
-    def trim_step(self, e, loop):
+    def trim_step(self, e, saturated, loop):
         self.limit = (self.limit + 1) & 0xFFF
         if self.count != 0:
             self.divide_step(loop)
             return
 
-        cycle, pair, accumulator = self.trim_cycle, self.pair, self.trim_accumulator
+        cycle, pair = self.trim_cycle, self.pair
         reading = {2: -e, 4: 2 * e, 6: -e}.get(cycle, 0)
-        self.trim_accumulator = accumulator + reading
+        pair_sum = self.pair_sum + reading
+        pair_void = self.pair_void or (saturated and cycle in (2, 4, 6))
+        self.pair_sum, self.pair_void = pair_sum, pair_void
         if cycle == 0:
-            self.fine = clamp_code(self.trim_code + (pair * 5 & 7) - 4)
+            self.fine = clamp_code(self.trim_code - TRIM_STEP + self.trim_offset)
         elif cycle in (1, 2):
             self.fine = clamp_code(self.trim_code + TRIM_STEP)
         elif cycle in (3, 4):
@@ -438,14 +466,28 @@ class Controller:
         if cycle != PAIR_CYCLES - 1:
             self.trim_cycle = cycle + 1
             return
-        self.trim_cycle, self.pair = 0, (pair + 1) & 0xF
+        self.trim_cycle, self.pair_sum, self.pair_void = 0, 0, False
+
+        # void pair: repeat it with its offset halved towards zero
+        if pair_void:
+            self.voids += 1
+            self.trim_offset = int(self.trim_offset / 2)
+            if self.voids == VOID_LIMIT:
+                self.trim_sum = self.trim_accumulator
+                self.fail()
+            return
+
+        total = self.trim_accumulator + pair_sum
+        self.trim_accumulator = total
+        self.trim_offset = SPREAD[pair + 1 & 7]
+        self.pair = (pair + 1) & 0xF
         if pair != TRIM_PAIRS - 1:
             return
-        self.trim_sum = accumulator
-        if not TRIM_SUM_LOW <= accumulator <= TRIM_SUM_HIGH:
+        self.trim_sum = total
+        if not TRIM_SUM_LOW <= total <= TRIM_SUM_HIGH:
             self.fail()
             return
-        self.quotient, self.remainder, self.count = 2 * TRIM_NUMERATOR + accumulator, 0, 1
+        self.quotient, self.remainder, self.count = 2 * TRIM_NUMERATOR + total, 0, 1
 
     def divide_step(self, loop):
         """Restoring division, one quotient bit a cycle: Kp = round(TRIM_NUMERATOR / S)."""
@@ -609,6 +651,7 @@ class Controller:
             self.state, self.sel = DIRECT, self.freq_applied >> 2
             if state != DIRECT:
                 self.load_preset()
+                self.clearing = 0b11
         else:
             self.enter_wait()
 

@@ -21,7 +21,8 @@ module pll_ctrl #(
   output logic [1:0]  sel,
   output logic        en_analog,
   output logic        locked,
-  output logic [3:0]  vtrim
+  output logic [3:0]  vtrim,
+  output logic        tdc_clear
 );
 
   //----------------------------------------------------------------------------
@@ -77,6 +78,7 @@ module pll_ctrl #(
   localparam int TRIM_PAIRS      = 16;
   localparam int TRIM_STEP       = 4;      // D
   localparam int PAIR_CYCLES     = 13;     // 1 spread, 2 up, 2 down, 8 closed
+  localparam int VOID_LIMIT      = 32;
   localparam int DIVIDE_CYCLES   = 17;
   localparam int TRIM_SUM_MIN    = 16;
   localparam int TRIM_SUM_MAX    = 512;
@@ -152,6 +154,27 @@ module pll_ctrl #(
     end
 
   //----------------------------------------------------------------------------
+  // sign detector clear
+  //----------------------------------------------------------------------------
+  // A clear requested at edge c holds the detector from the falling edge
+  // after c, just after that edge's sample is captured, to the falling edge
+  // after c+1. Its first pairing is then right for a divided edge up to half
+  // a period either side of edge c+2. Ending the clear at a rising edge
+  // instead would let a divided edge that lags by more than the clock to
+  // output set the detector after the release and be read as a lead. The
+  // samples of edges c and c+1, read at c+1 and c+2, are skipped: the first
+  // comes from the detector before the clear and the second was taken while
+  // it was held. Bit 1 of clearing is the request, bit 0 marks a skip.
+  logic [1:0] clearing;
+  logic       skipped;
+
+  assign skipped = clearing[0];
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) tdc_clear <= 1'b1;
+    else        tdc_clear <= clearing[1];
+
+  //----------------------------------------------------------------------------
   // signed phase error
   //----------------------------------------------------------------------------
   logic [3:0]        ones;
@@ -163,12 +186,14 @@ module pll_ctrl #(
     for (int k = 0; k < 12; k++) ones += {3'd0, q_held[k]};
   end
 
-  // Outside the line's range the sign detector gives the sign.
-  assign saturated = ones == 4'd0 || ones == 4'd12;
+  // Outside the line's range the sign detector gives the sign. A skipped
+  // sample reads as zero error.
+  assign saturated = !skipped && (ones == 4'd0 || ones == 4'd12);
 
   always_comb
-    if (saturated) error = lead_held ? 5'sd6 : -5'sd6;
-    else           error = $signed({1'b0, ones}) - 5'sd6;
+    if (skipped)        error = '0;
+    else if (saturated) error = lead_held ? 5'sd6 : -5'sd6;
+    else                error = $signed({1'b0, ones}) - 5'sd6;
 
   assign small_error = error >= -5'sd2 && error <= 5'sd2;
 
@@ -297,7 +322,10 @@ module pll_ctrl #(
   // restoring division over DIVIDE_CYCLES cycles.
   logic [7:0]        trim_code;
   logic [3:0]        pair, step;
-  logic signed [9:0] trim_accumulator;
+  logic signed [9:0] trim_accumulator, trim_total;
+  logic signed [5:0] pair_sum, pair_sum_next;
+  logic              pair_void, pair_void_next;
+  logic [5:0]        voids;
   logic [16:0]       quotient;
   logic [10:0]       remainder;
   logic [11:0]       partial;
@@ -318,17 +346,39 @@ module pll_ctrl #(
       default: trim_reading = '0;
     endcase
 
-  // Start offsets of -4 to +3 in the order -4 1 -2 3 0 -3 2 -1 spread the
-  // start phases over a TDC code at the lowest g, and the interleaving keeps
-  // the closed cycles between pairs from carrying a trend into the sum.
-  logic [2:0] spread;
-  logic [7:0] trim_forced;
+  // A saturated reading under-reads g, so its pair is left out of the sum.
+  assign pair_sum_next  = pair_sum + 6'(trim_reading);
+  assign pair_void_next = pair_void || (saturated && (step == 4'd2 || step == 4'd4 || step == 4'd6));
+  assign trim_total     = trim_accumulator + 10'(pair_sum_next);
 
-  assign spread = pair[2:0] * 3'd5;
+  // Start offsets of -4 to +3 in the order -4 3 -2 1 0 -3 2 -1 spread the
+  // start phases over a TDC code at the lowest g. Their signs alternate, so
+  // that neither a trend nor the phase that one pair leaves unsettled in its
+  // closed cycles builds up in the sum. The excursion runs from c0 - D + o to
+  // c0 + D + o, centred on the lock point, and a void pair is repeated with
+  // its offset halved towards zero.
+  logic signed [3:0] trim_offset, next_offset, halved_offset;
+  logic [7:0]        trim_forced;
+
+  assign next_offset   = spread_offset(pair[2:0] + 3'd1);
+  assign halved_offset = (trim_offset + $signed({3'd0, trim_offset[3]})) >>> 1;
+
+  function automatic logic signed [3:0] spread_offset(logic [2:0] index);
+    case (index)
+      3'd0:    return -4'sd4;
+      3'd1:    return  4'sd3;
+      3'd2:    return -4'sd2;
+      3'd3:    return  4'sd1;
+      3'd4:    return  4'sd0;
+      3'd5:    return -4'sd3;
+      3'd6:    return  4'sd2;
+      default: return -4'sd1;
+    endcase
+  endfunction
 
   always_comb
     case (step)
-      4'd0:       trim_forced = clamp_code(10'(trim_code) + 10'(spread) - 10'd4);
+      4'd0:       trim_forced = clamp_code(10'(trim_code) - 10'(TRIM_STEP) + 10'(trim_offset));
       4'd1, 4'd2: trim_forced = clamp_code(10'(trim_code) + 10'(TRIM_STEP));
       default:    trim_forced = clamp_code(10'(trim_code) - 10'(TRIM_STEP));
     endcase
@@ -342,24 +392,45 @@ module pll_ctrl #(
   //----------------------------------------------------------------------------
   // hop phase step
   //----------------------------------------------------------------------------
-  // The reload that takes the new S leads edge k+1 by 25.4 TDC codes at every
-  // corner, and the DCO still runs at the old frequency over that lead, so
-  // the divided edge moves by 25.4 (N_new - N_old) / N_new codes. fine takes
-  // the entry plus that step over g = 0.19 / Kp for one cycle.
+  // The reload that takes the new S leads edge k+1, and the new band and
+  // fine reach the DCO a code delay after edge k+1. Over both the DCO runs at
+  // the old frequency with the new N, so the divided edge moves by
+  // HOP_LEAD (N_new - N_old) / N_new codes. fine takes the entry plus that
+  // step over g = 0.19 / Kp for one cycle. Both leads are gate delays that
+  // track tau over the corners, so they are held in tenths of a TDC code.
+  //   RELOAD_LEAD  reload_latency_s over the mean threshold spacing: 25.36 at
+  //                tt, 25.91 at ss, 25.31 at ff (recorded model bench sets,
+  //                schematic block figures)
+  //   CODE_DELAY   reference edge to the new code at the DCO (clock to output,
+  //                code drivers, DAC and bank switching), 0.67 ns at tt (the
+  //                estimate of the Design review of the architecture, D3)
+  //                over tau = 24.72 ps at tt: 27.1 codes
+  localparam int RELOAD_LEAD = 254;
+  localparam int CODE_DELAY  = 271;
+  localparam int HOP_LEAD    = RELOAD_LEAD + CODE_DELAY;
 
-  // round(2^16 * 25.4 / (0.19 * 1024 * N_new)) for N_new = 12 to 15
-  function automatic logic [9:0] hop_coefficient(logic [1:0] to);
+  // round(2^16 HOP_LEAD / 10 / (0.19 * 1024 N)) = round(640 HOP_LEAD / (19 N))
+  function automatic int coefficient_of(int n);
+    return (1280 * HOP_LEAD + 19 * n) / (38 * n);
+  endfunction
+
+  localparam logic [10:0] HOP_C12 = 11'(coefficient_of(12));
+  localparam logic [10:0] HOP_C13 = 11'(coefficient_of(13));
+  localparam logic [10:0] HOP_C14 = 11'(coefficient_of(14));
+  localparam logic [10:0] HOP_C15 = 11'(coefficient_of(15));
+
+  function automatic logic [10:0] hop_coefficient(logic [1:0] to);
     case (to)
-      2'd0:    return 10'd713;
-      2'd1:    return 10'd658;
-      2'd2:    return 10'd611;
-      default: return 10'd570;
+      2'd0:    return HOP_C12;
+      2'd1:    return HOP_C13;
+      2'd2:    return HOP_C14;
+      default: return HOP_C15;
     endcase
   endfunction
 
   // magnitude is Kp times the coefficient of N_new; a half rounds upward
-  function automatic logic signed [8:0] hop_step_offset(logic [1:0] from, logic [1:0] to, logic [22:0] magnitude);
-    logic [24:0]        times;
+  function automatic logic signed [8:0] hop_step_offset(logic [1:0] from, logic [1:0] to, logic [23:0] magnitude);
+    logic [25:0]        times;
     logic signed [26:0] scaled, shifted_offset;
 
     case (to > from ? to - from : from - to)
@@ -368,7 +439,7 @@ module pll_ctrl #(
       2'd2:    times = {1'd0, magnitude, 1'b0};
       default: times = {2'd0, magnitude} + {1'd0, magnitude, 1'b0};
     endcase
-    scaled         = (to > from ? $signed({2'd0, times}) : -$signed({2'd0, times})) + 27'sd32768;
+    scaled         = (to > from ? $signed({1'd0, times}) : -$signed({1'd0, times})) + 27'sd32768;
     shifted_offset = scaled >>> HOP_SHIFT;
     if (shifted_offset > 27'(HOP_LIMIT))       return 9'(HOP_LIMIT);
     else if (shifted_offset < -27'(HOP_LIMIT)) return -9'(HOP_LIMIT);
@@ -409,7 +480,7 @@ module pll_ctrl #(
   logic [5:0]  saturated_run, saturated_run_next;
   logic        armed, timed_out, lost;
 
-  assign good_next          = small_error ? (good == 7'(LOCK_RUN) ? good : good + 7'd1) : 7'd0;
+  assign good_next          = skipped ? good : small_error ? (good == 7'(LOCK_RUN) ? good : good + 7'd1) : 7'd0;
   assign armed              = state == TRACK || (state == RELOCK && count == 12'(HOP_CYCLES));
   assign saturated_run_next = armed && saturated ? saturated_run + 6'd1 : 6'd0;
   assign timed_out          = (state == PULLIN || state == TRIM || state == LOCK || state == RELOCK)
@@ -434,7 +505,7 @@ module pll_ctrl #(
   assign hop_gain          = ctrl_gain_override ? gain[12:0] : table_kp[hop_target];
   assign multiplicand      = carry_step != 3'd0 ? 14'(drift_held) : $signed({1'b0, hop_gain});
   assign multiplier_factor = carry_step != 3'd0 ? $signed({1'b0, ratio[carry_entry]})
-                                                : $signed({3'b0, hop_coefficient(hop_target)});
+                                                : $signed({2'b0, hop_coefficient(hop_target)});
   assign shared_product    = multiplicand * multiplier_factor;
 
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -491,11 +562,17 @@ module pll_ctrl #(
       pair               <= '0;
       step               <= '0;
       trim_accumulator   <= '0;
+      trim_offset        <= '0;
+      pair_sum           <= '0;
+      pair_void          <= 1'b0;
+      voids              <= '0;
       quotient           <= '0;
       remainder          <= '0;
+      clearing           <= 2'b11;
     end else begin
       good          <= good_next;
       saturated_run <= saturated_run_next;
+      clearing      <= {1'b0, clearing[1]};
 
       //------------------------------------------------------------------------
       // drift carried to the other entries
@@ -598,23 +675,39 @@ module pll_ctrl #(
 
         TRIM:
           if (count == '0) begin
-            limit            <= limit + 12'd1;
-            trim_accumulator <= trim_accumulator + trim_reading;
+            limit     <= limit + 12'd1;
+            pair_sum  <= pair_sum_next;
+            pair_void <= pair_void_next;
             if (step < 4'd5) fine <= trim_forced;
             else             integrator_held_loop();
             if (step != 4'(PAIR_CYCLES - 1))
               step <= step + 4'd1;
             else begin
-              step <= '0;
-              pair <= pair + 4'd1;
-              if (pair == 4'(TRIM_PAIRS - 1)) begin
-                trim_sum <= 16'(trim_accumulator);
-                if (trim_accumulator < $signed(10'(TRIM_SUM_MIN)) || 11'(trim_accumulator) > 11'(TRIM_SUM_MAX))
+              step      <= '0;
+              pair_sum  <= '0;
+              pair_void <= 1'b0;
+
+              // void pair: repeat it, up to VOID_LIMIT times in one trim
+              if (pair_void_next) begin
+                voids       <= voids + 6'd1;
+                trim_offset <= halved_offset;
+                if (voids == 6'(VOID_LIMIT - 1)) begin
+                  trim_sum <= 16'(trim_accumulator);
                   fail();
-                else begin
-                  quotient  <= 17'(2 * TRIM_NUMERATOR) + 17'(trim_accumulator);
-                  remainder <= '0;
-                  count     <= 12'd1;
+                end
+              end else begin
+                trim_accumulator <= trim_total;
+                trim_offset      <= next_offset;
+                pair             <= pair + 4'd1;
+                if (pair == 4'(TRIM_PAIRS - 1)) begin
+                  trim_sum <= 16'(trim_total);
+                  if (trim_total < $signed(10'(TRIM_SUM_MIN)) || 11'(trim_total) > 11'(TRIM_SUM_MAX))
+                    fail();
+                  else begin
+                    quotient  <= 17'(2 * TRIM_NUMERATOR) + 17'(trim_total);
+                    remainder <= '0;
+                    count     <= 12'd1;
+                  end
                 end
               end
             end
@@ -764,6 +857,7 @@ module pll_ctrl #(
                 residue    <= '0;
                 fine       <= preset[7:0];
                 band       <= preset[12:8];
+                clearing   <= 2'b11;
               end
             end else
               enter_wait();
@@ -856,6 +950,7 @@ module pll_ctrl #(
       gear       <= 1'b1;
       good       <= '0;
       limit      <= '0;
+      clearing   <= 2'b11;
       state      <= PULLIN;
     end
   endtask
@@ -867,6 +962,10 @@ module pll_ctrl #(
     step             <= '0;
     count            <= '0;
     trim_accumulator <= '0;
+    trim_offset      <= -4'sd4;
+    pair_sum         <= '0;
+    pair_void        <= 1'b0;
+    voids            <= '0;
   endtask
 
   task automatic enter_track();
@@ -883,7 +982,7 @@ module pll_ctrl #(
     s            <= next[1:0];
     current      <= next[1:0];
     locked       <= 1'b0;
-    hop_offset   <= hop_step_offset(current, next[1:0], shared_product[22:0]);
+    hop_offset   <= hop_step_offset(current, next[1:0], shared_product[23:0]);
     if (stale[next[1:0]]) begin
       enter_search();
     end else begin

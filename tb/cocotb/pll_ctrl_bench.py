@@ -32,8 +32,17 @@ HOP_LIMIT         = 2100
 RATE_MARGIN       = 0.005   # the locked loop's own ripple of a few fine codes
 BAND_RESOLUTION   = 0.004   # one count in 256
 GAIN_TOLERANCE    = 0.15
+LINE_TOLERANCE    = 0.10    # trims at ff, where the excursion must stay inside the line
 STEP_TOLERANCE    = 2       # fine codes: sigma-delta carry and one integral step
 NO_BAND           = 0.45    # band table scale at which band 31 stays below 12 fref
+
+# DCO deviation at a code change over the relative settled change, decaying
+# with RESPONSE_TAU: the mended reference's 0.05 % at the 480 to 600 MHz hop,
+# and a DCO 0.2 % off after each hop's change
+MENDED_RESPONSE = 0.0005 / 0.2
+LARGE_UP        = 0.002 / 0.2
+LARGE_DOWN      = 0.002 / 0.25
+RESPONSE_TAU    = 6e-6
 
 CASES = Path(os.environ.get("LOGIC_CASES", Path(__file__).resolve().parents[2] / "tests/cases"))
 THERMOMETER = [(1 << k) - 1 for k in range(13)]
@@ -42,11 +51,30 @@ CTRL, FREQ, STATUS, PRESET, GAIN = 0, 1, 2, 3, 4
 TABLE0, VTRIM, TRIM = 5, 9, 10
 CALIBRATE = control.CTRL_ENABLE | control.CTRL_CALIBRATE
 
-RESET_OUTPUTS   = {"band": 16, "fine": 128, "s": 3, "sel": 3, "en_analog": 0, "locked": 0, "vtrim": 8}
+RESET_OUTPUTS   = {"band": 16, "fine": 128, "s": 3, "sel": 3, "en_analog": 0, "locked": 0, "vtrim": 8,
+                   "tdc_clear": 1}
 RESET_REGISTERS = {"CTRL": 0, "FREQ": 15, "STATUS": 0, "PRESET": 16 << 8 | 128, "GAIN": 696,
                    "TABLE0": 0, "TABLE1": 0, "TABLE2": 0, "TABLE3": 0, "VTRIM": 8, "TRIM": 0}
 REGISTER_ADDRESSES = {"CTRL": CTRL, "FREQ": FREQ, "STATUS": STATUS, "PRESET": PRESET, "GAIN": GAIN,
                       "TABLE0": 5, "TABLE1": 6, "TABLE2": 7, "TABLE3": 8, "VTRIM": VTRIM, "TRIM": TRIM}
+
+
+class Copy(Controller):
+    """The model's copy of the logic, keeping each trim pair's saturated readings and whether the sum took them."""
+
+    def reset(self):
+        super().reset()
+        self.pairs, self.readings = [], []
+
+    def trim_step(self, e, saturated, loop):
+        cycle, taken = self.trim_cycle, self.count == 0
+        if taken and cycle in (2, 4, 6):
+            self.readings.append(saturated)
+        before = self.trim_accumulator, self.pair
+        super().trim_step(e, saturated, loop)
+        if taken and cycle == control.PAIR_CYCLES - 1:
+            self.pairs.append((any(self.readings), (self.trim_accumulator, self.pair) != before))
+            self.readings = []
 
 
 def word(n, sel):
@@ -78,7 +106,7 @@ class Bench:
     def __init__(self, dut):
         self.dut = dut
         self.plant = None
-        self.copy = Controller()
+        self.copy = Copy()
         self.cycle = 0
         self.open = False
         self.bus_used = False
@@ -167,7 +195,7 @@ class Bench:
             await Timer(1, unit="ps")
             self.bus_used = False
         out = Outputs(int(dut.band.value), int(dut.fine.value), int(dut.s.value), int(dut.sel.value),
-                      bool(int(dut.en_analog.value)), bool(int(dut.locked.value)))
+                      bool(int(dut.en_analog.value)), bool(int(dut.locked.value)), bool(int(dut.tdc_clear.value)))
         status = int(dut.cfg_rdata.value)
         previous = state_of(self.status)
         self.out, self.status = out, status
@@ -315,7 +343,7 @@ def calibration_verdict(bench, parameters, reached):
     return problems
 
 
-def gain_verdict(parameters, bench, fine_gain=1.0):
+def gain_verdict(parameters, bench, fine_gain=1.0, tolerance=GAIN_TOLERANCE):
     """a = Kp g of each N's trim, with g at its stored entry."""
     problems, found = [], []
     tables = bench.done_tables or [0] * 4
@@ -328,7 +356,7 @@ def gain_verdict(parameters, bench, fine_gain=1.0):
         g = loop_gain_g(parameters, n, entry >> 11, (entry & 0x7FF) / 8) * fine_gain
         error = checks.trimmed_gain_error(trims[n - 12], g)
         found.append(f"{0.19 * (1 + error):.3f}")
-        if abs(error) > GAIN_TOLERANCE:
+        if abs(error) > tolerance:
             problems.append(f"N = {n}: a = {0.19 * (1 + error):.3f}")
     return problems, "a = " + ", ".join(found)
 
@@ -347,8 +375,23 @@ class Results:
 #-------------------------------------------------------------------------------
 # scenarios
 #-------------------------------------------------------------------------------
+def tau_of(parameters):
+    thresholds = parameters.tdc_thresholds_s
+    return (thresholds[-1] - thresholds[0]) / (len(thresholds) - 1)
+
+
 def corner(name):
-    return load_corner(CASES / f"logic_{name}.json")
+    """A corner's set, with the logic's code delay when the set carries none.
+
+    The code delay is a gate delay like the TDC's stages, so it is taken as
+    the same number of TDC codes at every corner until a hop bench measures it.
+    """
+    parameters = load_corner(CASES / f"logic_{name}.json")
+    if parameters.code_delay_s == 0:
+        values = parameters.to_dict()
+        values["code_delay_s"] = control.CODE_DELAY / 10 * tau_of(parameters)
+        parameters = Parameters.from_dict(values)
+    return parameters
 
 
 def scaled(parameters, factor):
@@ -385,7 +428,7 @@ async def hop(bench, n, sel):
     s = bench.column(3, start)
     k = checks.first_change(s)
     p = bench.plant.p
-    lead = p.reload_latency_s / ((p.tdc_thresholds_s[-1] - p.tdc_thresholds_s[0]) / 11)
+    lead = (p.reload_latency_s + p.code_delay_s) / tau_of(p)
     offset = checks.hop_offset(old, n, await bench.read(GAIN) & 0x1FFF, lead)
     return start, k, table, reached, offset
 
@@ -686,6 +729,21 @@ async def scenario_trim(bench, results, shared):
         gains, detail = gain_verdict(q, bench)
         results.add(f"trim at {label} lands a within 15 % (R6)", problems + gains, detail)
 
+    # ff, where little of the line lies above the lock point
+    p = corner("ff")
+    for factor in (1.0, 1.3, 1.5):
+        q = scaled(p, factor)
+        bench.copy.pairs = []
+        reached = await cold_start(bench, q, word(15, 0))
+        problems = calibration_verdict(bench, q, reached)
+        gains, detail = gain_verdict(q, bench, tolerance=LINE_TOLERANCE)
+        used = [saturated for saturated, taken in bench.copy.pairs if taken]
+        void = sum(1 for _, taken in bench.copy.pairs if not taken)
+        if any(used):
+            problems.append(f"{sum(used)} pairs with a saturated reading in the sum")
+        results.add(f"trim at ff with the fine gain {factor:.1f} times uses no saturated reading and lands a "
+                    "within 10 % (D1)", problems + gains, f"{detail}; {len(used)} pairs used, {void} void")
+
 
 async def scenario_failures(bench, results, shared):
     p = corner("tt")
@@ -787,8 +845,52 @@ async def scenario_resets(bench, results, shared):
                 problems, "states 0 to 11, each followed by a whole calibration")
 
 
+async def scenario_hops(bench, results, shared):
+    cases = (("the mended response", MENDED_RESPONSE, MENDED_RESPONSE),
+             ("a DCO 0.2 % off after the change", LARGE_UP, LARGE_DOWN))
+    for name in ("tt", "ss", "ff"):
+        p = corner(name)
+        reached = await cold_start(bench, responding(p, *cases[0][1:]), word(12, 0))
+        if not reached or bench.state != control.TRACK:
+            results.add(f"hops at {name} relock without a search (L13)",
+                        [f"calibration ended in {control.STATE_NAMES[bench.state]}"])
+            continue
+        for label, up, down in cases:
+            q = responding(p, up, down)
+            bench.plant.p = bench.plant.loop.p = q
+            await bench.run(300)
+            problems, found = [], []
+            for n in (15, 12):
+                start, k, table, reached, offset = await hop(bench, n, 0)
+                rows = bench.trace[start:]
+                states = {row[6] >> 8 & 0xF for row in rows}
+                lock = next((j for j, row in enumerate(rows) if j > (k or 0) and row[6] >> 8 & 0xF == control.TRACK),
+                            None)
+                if not reached or k is None or lock is None:
+                    problems.append(f"to {n}: no lock within {HOP_LIMIT} cycles")
+                    continue
+                if control.SEARCH in states or bench.flag(1):
+                    problems.append(f"to {n}: a search or a loss of lock")
+                if any(row[4] == 3 for row in rows):
+                    problems.append(f"to {n}: clk_tile stopped")
+                after = [control.phase_error(row[7], row[8]) for row in rows[k + 2:lock + 1]]
+                saturated = sum(1 for _, flag in after if flag)
+                worst = max((abs(e) for e, _ in after), default=0)
+                found.append(f"to {n}: lock {(lock - k) * PERIOD_PS * 1e-6:.2f} us after S, |e| at most {worst}, "
+                             f"{saturated} saturated")
+                await bench.run(300)
+            results.add(f"hops 12 to 15 and back at {name} with {label} relock without a search (L13)", problems,
+                        "; ".join(found))
+
+
+def responding(parameters, up, down):
+    values = parameters.to_dict()
+    values.update(response_up=up, response_down=down, response_tau_s=RESPONSE_TAU)
+    return Parameters.from_dict(values)
+
+
 SCENARIOS = [scenario_typical, scenario_corners, scenario_freq_writes, scenario_pull_in, scenario_trim,
-             scenario_failures, scenario_resets]
+             scenario_failures, scenario_resets, scenario_hops]
 
 
 #-------------------------------------------------------------------------------
@@ -812,7 +914,7 @@ async def closed_loop(dut):
 
     copy = [] if not bench.copy_faults else bench.copy_faults
     results.add("model copy matches pll_ctrl code for code", copy,
-                f"band, fine, s, sel, locked, en_analog and STATUS over {bench.compared} edges")
+                f"band, fine, s, sel, locked, en_analog, tdc_clear and STATUS over {bench.compared} edges")
     lines, failures = checks.summary(results.items)
     print(f"compared_edges = {bench.compared}", flush=True)
     print(lines[-1], flush=True)
