@@ -1216,3 +1216,11 @@ the reference edge. The middle tap puts that zero 193 ps ahead of ref at tt,
 schematic, commit 8dabc98), so a divided edge 0.2 ns ahead of ref read lag
 after the clear at tt in the bench's first form, which is the detector's
 designed reading and not a wrong pairing.
+
+The loop decks take the clear from pll_ctrl, which drives it from a flop on
+the falling edge through the co-simulation's bridge and a kit buffer. With it
+the transistor loop met every loop row at tt (phase_pp_ps 28.1, no count or
+sign error in 7 judged cycles, model_error_pct 7.75; signoff sim
+signoff/pll.toml, bench loop, tt, schematic, commit c8bd017), and the
+settling run from a divided edge 1 ns early gave phase_pp_ps 43.5 (bench
+settle, same run form and commit).
