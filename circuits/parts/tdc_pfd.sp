@@ -62,8 +62,8 @@ xd3   vdd vss d2     d3    tdc_inv   wn=0.42 wp=0.42
 * reset or clear, rst_n = !(d3 | clear)
 * The clear holds both flops reset for as long as it is high, whatever ref
 * and div do. Each series PMOS is twice the 0.84 um of the inverter it
-* replaces, so the end of the self-reset pulse keeps its timing; clear's
-* PMOS sits at vdd, so d3 alone switches the output node in normal running.
+* replaces, so the end of the self-reset pulse keeps its timing. Clear's
+* PMOS sits at vdd, so that d3 alone switches the output in normal running.
 xd4n1 rst_n  d3     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd4n2 rst_n  clear  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd4p1 rst_n  d3     nor  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
