@@ -1149,3 +1149,78 @@ point, gave 15.5 % and 21.5 % in the same case with seeds 2 and 3, so the
 spread at low g is not new. A wider spread at low g is the next attempt; it
 needs the void pairs that the centred excursion brought, since at ff with
 the fine gain 1.5 times 18 to 26 of the 64 pairs are void already.
+
+100. Sign detector clear released on the rising edge
+----------------------------------------------------
+
+The TDC's sign detector now has an input clear, active high, that holds both
+of its flops reset through the gate at the end of its reset delay, so that
+its first pairing no longer rests on the state the operating point leaves
+(Design review, L11). Where the clear ends decides whether that pairing is
+right. In a scratch run on the tdc bench's deck the divided edge came 1 ns
+late every cycle, and a clear was released 0.3 ns after a reference rising
+edge, the low end of the logic's clock-to-output. The next divided edge then
+set the divided-side flop after the release, and the next reference edge read
+lead at tt, ss and ff. At tt and ff the four readings after it read lead as
+well, since each late edge was paired with the reference edge after it; at ss
+the second reading was right again. The same clear released 0.3 ns after the
+reference's falling edge read lag from the first reading on. The logic's
+clear therefore ends on the falling edge, after the TDC is captured, and the
+rising-edge release is kept as a failing case only. With that release the tdc
+bench read every first reading right, from a wrong pairing and from the
+operating point (clear_sign_errors and sign_power_up_errors 0 at tt, ss and
+ff; signoff sim signoff/pll.toml, bench tdc, schematic, commit 8dabc98).
+
+The falling-edge release has a limit of its own. A divided edge that leads
+the next reference edge by nearly half a period arrives just after the
+release, and a later release swallows it, so that the first reading is lag.
+Table 100.1 gives the first reading of each case (scratch runs on the tdc
+bench's deck, tt, ss and ff, schematic, commit 8dabc98; release times at the
+sources, divided edge 12 ns early for the last three columns).
+
+.. list-table:: Table 100.1. First reading after a clear
+   :header-rows: 1
+
+   * - Corner
+     - Rising edge + 0.3 ns, 1 ns late
+     - Falling edge + 0.3 ns, 1 ns late
+     - Falling edge + 0.5 ns
+     - Falling edge + 0.7 ns
+     - Falling edge + 1.0 ns
+   * - tt
+     - lead, wrong
+     - lag, right
+     - lead, right
+     - lead, right
+     - lag, wrong
+   * - ss
+     - lead, wrong
+     - lag, right
+     - lead, right
+     - lead, right
+     - lag, wrong
+   * - ff
+     - lead, wrong
+     - lag, right
+     - lead, right
+     - lag, wrong
+     - lag, wrong
+
+The clear's own clock-to-output in the logic must therefore stay below
+0.5 ns for a divided edge 12 ns early to be read right; each nanosecond more
+takes the same from the early range.
+
+The tdc bench places its cases of 0.2 ns about the detector's zero, not about
+the reference edge. The middle tap puts that zero 193 ps ahead of ref at tt,
+251 ps at ss and 149 ps at ff (signoff sim signoff/pll.toml, bench tdc,
+schematic, commit 8dabc98), so a divided edge 0.2 ns ahead of ref read lag
+after the clear at tt in the bench's first form, which is the detector's
+designed reading and not a wrong pairing.
+
+The loop decks take the clear from pll_ctrl, which drives it from a flop on
+the falling edge through the co-simulation's bridge and a kit buffer. With it
+the transistor loop met every loop row at tt (phase_pp_ps 28.1, no count or
+sign error in 7 judged cycles, model_error_pct 7.75; signoff sim
+signoff/pll.toml, bench loop, tt, schematic, commit c8bd017), and the
+settling run from a divided edge 1 ns early gave phase_pp_ps 43.5 (bench
+settle, same run form and commit).
