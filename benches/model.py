@@ -639,17 +639,20 @@ def emit_model(figures):
     ngspice.emit("bandwidth_max_mhz", figures["bandwidth_max_mhz"])
     ngspice.emit("peaking_db", figures["peaking_db"])
 
-    # A hop that never relocks prints the watched time, which it exceeds, so
-    # that the row fails on a figure and not on a missing line.
-    watched = figures["hop_watch_us"]
-    for name, hop_name, state in (("hop_settle_up_us", "N = 12 to 15", "hop_up_end_state"),
-                                  ("hop_settle_down_us", "N = 15 to 12", "hop_down_end_state")):
-        if not np.isfinite(figures[name]):
-            print(f"note: the hop from {hop_name} was not back in track after {watched:.0f} us "
-                  f"(state {figures[state]}); {name} is that watched time, a lower bound", flush=True)
-        ngspice.emit(name, figures[name] if np.isfinite(figures[name]) else watched)
-    ngspice.emit("hop_settle_us", figures["hop_settle_us"] if np.isfinite(figures["hop_settle_us"]) else watched)
+    # hops, with the DCO's response that the model used
+    ngspice.emit("dco_response_up", figures["dco_response_up"])
+    ngspice.emit("dco_response_down", figures["dco_response_down"])
+    ngspice.emit("dco_response_tau_us", figures["dco_response_tau_us"])
+    ngspice.emit("code_delay_ns", figures["code_delay_ns"])
+    ngspice.emit("hop_settle_up_us", figures["hop_settle_up_us"])
+    ngspice.emit("hop_settle_down_us", figures["hop_settle_down_us"])
+    ngspice.emit("hop_settle_us", figures["hop_settle_us"])
 
+    if not figures["noise_from_spectra"]:
+        raise measure.MeasureError("the model's jitter did not integrate the measured spectra")
+    print("note: random jitter is an estimate, integrated from the .noise spectra and the impulse sensitivity "
+          "through the loop; jitter_bias_ps is iref_dco's noise ahead of the mirror-gate filter, which "
+          "jitter_mirror_ps already holds after it, and stays out of the total", flush=True)
     ngspice.emit("jitter_ps", figures["jitter_ps"])
     ngspice.emit("jitter_random_ps", figures["jitter_random_ps"])
     ngspice.emit("jitter_deterministic_ps", figures["jitter_deterministic_ps"])
@@ -657,15 +660,30 @@ def emit_model(figures):
         ngspice.emit(f"jitter_{name}_ps", value)
 
 
+def dco_response(corner):
+    """The DCO's code-change response and code delay at the corner, from the hop bench."""
+    from benches import hop
+    figures = hop.response(corner)
+    values = measured.dco_response(figures)
+    print(f"note: DCO response from the hop bench at {corner.name}: up {figures['up']:.4g}, "
+          f"down {figures['down']:.4g}, tau {figures['tau_s'] * 1e6:.3g} us, "
+          f"code delay {figures['code_delay_s'] * 1e9:.3g} ns", flush=True)
+    return figures, values
+
+
 def main():
+    # The response comes first, so that a missing hop bench stops the run at once.
+    response, response_fields = dco_response(ngspice.corner())
     found = measure_blocks()
+    found["dco_response"] = response
     (ngspice.folder() / PARAMETERS).write_text(json.dumps(found, indent=1) + "\n")
     emit_figures(found)
 
     # loop model on the measured figures
     start = time.time()
-    figures = loop_run.run(measured.model_parameters(found))
+    figures = loop_run.run({**measured.model_parameters(found), **response_fields})
     figures["model_seconds"] = round(time.time() - start, 1)
+    figures["estimate_note"] = "random jitter and phase noise are estimates"
     kept = {key: value for key, value in figures.items() if key not in ("locked_offsets_s", "noise_density_s2_hz")}
     (ngspice.folder() / "model_figures.json").write_text(json.dumps(kept, indent=1, default=str) + "\n")
     print("note: random jitter and phase noise are estimates from .noise and the impulse sensitivity function; "

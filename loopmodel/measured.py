@@ -39,6 +39,20 @@ COPIED = (
     # figures stand for iref_dco here and iref's own are not added again.
     ("iref_noise_rel2_hz",             "mirror_noise_rel2_per_hz"),
     ("iref_flicker_corner_hz",         "mirror_flicker_corner_hz"),
+    # spectra, which the jitter integrates; the fits above are table figures
+    ("noise_frequencies_hz",           "noise_spectrum_hz"),
+    ("ring_current_spectrum_a2_hz",    "ring_current_noise_spectrum_a2_per_hz"),
+    ("vdco_spectrum_v2_hz",            "vdco_noise_spectrum_v2_per_hz"),
+    ("bias_spectrum_rel2_hz",          "iref_noise_spectrum_rel2_per_hz"),
+    ("mirror_spectrum_rel2_hz",        "mirror_noise_spectrum_rel2_per_hz"),
+)
+
+# model field, key of the hop bench's response
+RESPONSE = (
+    ("response_up",    "up"),
+    ("response_down",  "down"),
+    ("response_tau_s", "tau_s"),
+    ("code_delay_s",   "code_delay_s"),
 )
 
 
@@ -60,7 +74,10 @@ def model_parameters(found):
     for name, key in COPIED:
         value = found[key]
         if isinstance(value, list):
-            value = [float(v) for v in value]
+            try:
+                value = [float(v) for v in value]
+            except (TypeError, ValueError) as error:
+                raise ParameterError(f"{key} holds a value that is not a number") from error
         elif name == "ring_stages":
             value = int(value)
         elif name != "corner":
@@ -74,6 +91,32 @@ def model_parameters(found):
     values["reload_latency_s"] = reload_latency(values.pop("reload_to_div_s"), values["lock_lead_s"])
     values.update(ASSUMED)
     return values
+
+
+def dco_response(figures):
+    """Parameter fields of the DCO's code-change response from the hop bench's figures at the corner."""
+    if not isinstance(figures, dict):
+        raise ParameterError(f"the DCO response must be a dict, got {type(figures).__name__}")
+    missing = [key for _, key in RESPONSE if key not in figures]
+    if missing:
+        raise ParameterError(f"the DCO response lacks {', '.join(missing)}")
+    values = {}
+    for name, key in RESPONSE:
+        value = figures[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ParameterError(f"DCO response {key} is not a finite number: {value!r}")
+        values[name] = float(value)
+    return values
+
+
+def peak_response(peak, old_n=12, new_n=15):
+    """response_up and response_down that give a relative deviation of peak after a hop each way.
+
+    A hop from old_n to new_n changes the settled frequency by
+    (new_n - old_n) / new_n relative to the new one, and the hop back by
+    (old_n - new_n) / old_n, so one peak takes two responses.
+    """
+    return {"response_up": peak * new_n / (new_n - old_n), "response_down": peak * old_n / (new_n - old_n)}
 
 
 #-------------------------------------------------------------------------------

@@ -27,6 +27,12 @@ RING_FROM_PHASE_NOISE = ("ring_phase_noise_dbc_hz", "ring_flicker3_corner_hz")
 
 ARRAYS = {"band_low_hz": BANDS, "band_high_hz": BANDS, "kdco_hz": BANDS, "tdc_thresholds_s": CODES}
 
+# Measured noise spectra, all on the offsets of noise_frequencies_hz. The
+# mirror's relative current noise holds iref_dco's after the gate filter.
+SPECTRA = ("ring_current_spectrum_a2_hz", "vdco_spectrum_v2_hz", "bias_spectrum_rel2_hz",
+           "mirror_spectrum_rel2_hz")
+SPECTRUM_BAND_HZ = (10e3, 20e6)
+
 
 @dataclass
 class Parameters:
@@ -55,6 +61,13 @@ class Parameters:
     response_tau_s:         float = 0.0
     code_delay_s:           float = 0.0
 
+    # measured noise spectra
+    noise_frequencies_hz:        np.ndarray | None = None
+    ring_current_spectrum_a2_hz: np.ndarray | None = None
+    vdco_spectrum_v2_hz:         np.ndarray | None = None
+    bias_spectrum_rel2_hz:       np.ndarray | None = None
+    mirror_spectrum_rel2_hz:     np.ndarray | None = None
+
     # ring, from the impulse sensitivity function
     isf_rms:                        float | None = None
     isf_dc:                         float | None = None
@@ -79,8 +92,10 @@ class Parameters:
             if not np.all(np.isfinite(value)):
                 raise ParameterError(f"{name} holds a value that is not finite")
             setattr(self, name, value)
+        self._read_spectra()
         for item in fields(self):
-            if item.name in ARRAYS or item.name in ("corner", "extra"):
+            if item.name in ARRAYS or item.name in SPECTRA or item.name in ("corner", "extra",
+                                                                             "noise_frequencies_hz"):
                 continue
             value = getattr(self, item.name)
             if value is None:
@@ -92,6 +107,34 @@ class Parameters:
         if not isinstance(self.corner, str) or not self.corner:
             raise ParameterError("corner must be a name")
         self._check()
+
+    def _read_spectra(self):
+        names = ("noise_frequencies_hz",) + SPECTRA
+        given = [getattr(self, name) is not None for name in names]
+        if not any(given):
+            return
+        if not all(given):
+            raise ParameterError("give all of " + ", ".join(names) + " or none")
+        frequency = np.asarray(self.noise_frequencies_hz, dtype=float)
+        if frequency.ndim != 1 or frequency.size < 2 or not np.all(np.isfinite(frequency)) \
+                or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+            raise ParameterError("noise_frequencies_hz must be positive, finite and rising")
+        low, high = SPECTRUM_BAND_HZ
+        if frequency[0] > low or frequency[-1] < high:
+            raise ParameterError(f"the noise spectra must cover {low:g} to {high:g} Hz, "
+                                 f"they cover {frequency[0]:g} to {frequency[-1]:g} Hz")
+        self.noise_frequencies_hz = frequency
+        for name in SPECTRA:
+            value = np.asarray(getattr(self, name), dtype=float)
+            if value.shape != frequency.shape:
+                raise ParameterError(f"{name} must hold one density for each of the {frequency.size} frequencies")
+            if not np.all(np.isfinite(value)) or np.any(value <= 0):
+                raise ParameterError(f"{name} must hold positive finite densities")
+            setattr(self, name, value)
+
+    @property
+    def measured_spectra(self):
+        return self.noise_frequencies_hz is not None
 
     #---------------------------------------------------------------------------
     # physical ranges
@@ -160,6 +203,9 @@ class Parameters:
         else:
             if self.ring_flicker3_corner_hz < 0:
                 raise ParameterError("ring_flicker3_corner_hz must not be negative")
+            if self.measured_spectra:
+                raise ParameterError("a measured ring current spectrum needs the ring's impulse sensitivity, "
+                                     "not its phase noise")
 
     #---------------------------------------------------------------------------
     # derived figures
@@ -180,7 +226,8 @@ class Parameters:
             value = getattr(self, item.name)
             if item.name == "extra" or value is None:
                 continue
-            out[item.name] = [float(v) for v in value] if item.name in ARRAYS else value
+            listed = item.name in ARRAYS or item.name in SPECTRA or item.name == "noise_frequencies_hz"
+            out[item.name] = [float(v) for v in value] if listed else value
         return out
 
     @classmethod

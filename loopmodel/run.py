@@ -45,28 +45,30 @@ def calibrate(parameters, first_n=12, seed=None):
     return loop, controller
 
 
-def hop_to(loop, controller, n, must_lock=True):
+def hop_to(loop, controller, n):
     """Hop to n and run until lock and HOP_WATCH cycles; the edge of the hop and the record.
 
-    The edge is None when the loop is not back in track at n after
-    RELOCK_LIMIT cycles and must_lock is false.
+    A hop must relock from its stored entry, so one that falls back to a band
+    search or is not back in track after RELOCK_LIMIT cycles fails the run.
     """
     loop.forget()
+    source = 12 + controller.s
     controller.write(control.FREQ, freq_word(n))
-    loop.run(RELOCK_LIMIT, until=lambda _: controller.state == control.TRACK and controller.s == n - 12
+    loop.run(RELOCK_LIMIT, until=lambda _: controller.state in (control.SEARCH, control.FAILED)
+             or controller.state == control.TRACK and controller.s == n - 12
              and len(loop.history["s"]) >= HOP_WATCH)
     record = loop.record()
+    if np.any(record.state == control.SEARCH) or controller.state in (control.SEARCH, control.FAILED):
+        raise ModelError(f"the hop from N = {source} to {n} fell back to a band search "
+                         f"(state {control.STATE_NAMES[controller.state]})")
     if controller.state != control.TRACK or controller.s != n - 12:
-        if must_lock:
-            raise ModelError(f"no lock after the hop to N = {n}")
-        return None, record
+        raise ModelError(f"the hop from N = {source} to {n} was not back in track after {RELOCK_LIMIT} cycles "
+                         f"(state {control.STATE_NAMES[controller.state]})")
     return hop.hop_edge(record.s), record
 
 
 def hop_settle(record, edge, target_hz, period_s):
-    """Settling time of a hop, infinite for a hop that did not relock."""
-    if edge is None:
-        return float("inf")
+    """Time from the hop edge until the DCO's mean frequency stays within 0.1 % of target_hz."""
     return hop.settle_time(record.frequency_hz, target_hz, edge, period_s)
 
 
@@ -102,16 +104,8 @@ def run(parameters, jitter_cycles=JITTER_CYCLES):
         figures[n] = {"a": a, "bandwidth_hz": bandwidth, "peaking_db": peaking}
 
     # hops, with the noiseless locked run at 600 MHz between them
-    # A hop that does not relock is reported as such, and the loop is then
-    # left to find N = 15 again through its search for the jitter run.
-    edge, record = hop_to(loop, controller, 15, must_lock=False)
+    edge, record = hop_to(loop, controller, 15)
     settle_up = hop_settle(record, edge, 15 * p.fref_hz, p.period_s)
-    up_state = control.STATE_NAMES[controller.state]
-    if edge is None:
-        loop.forget()
-        loop.run(CALIBRATION_LIMIT, until=lambda _: controller.state == control.TRACK and controller.s == 3)
-        if controller.state != control.TRACK or controller.s != 3:
-            raise ModelError("no lock at N = 15 after the hop to it and a search")
     loop.run(JITTER_SETTLE)
     loop.forget()
     loop.run(jitter_cycles)
@@ -120,9 +114,8 @@ def run(parameters, jitter_cycles=JITTER_CYCLES):
         raise ModelError("the loop left lock during the jitter run")
     offsets = locked.offsets()
     deterministic = noise.deterministic_rms(offsets, p.fref_hz)
-    edge, record = hop_to(loop, controller, 12, must_lock=False)
+    edge, record = hop_to(loop, controller, 12)
     settle_down = hop_settle(record, edge, 12 * p.fref_hz, p.period_s)
-    down_state = control.STATE_NAMES[controller.state]
 
     # random jitter at 600 MHz
     band, value = controller.tables[3]
@@ -141,13 +134,15 @@ def run(parameters, jitter_cycles=JITTER_CYCLES):
         "hop_settle_us":           float(max(settle_up, settle_down)) * 1e6,
         "hop_settle_up_us":        float(settle_up) * 1e6,
         "hop_settle_down_us":      float(settle_down) * 1e6,
-        "hop_watch_us":            RELOCK_LIMIT * p.period_s * 1e6,
-        "hop_up_end_state":        up_state,
-        "hop_down_end_state":      down_state,
+        "dco_response_up":         p.response_up,
+        "dco_response_down":       p.response_down,
+        "dco_response_tau_us":     p.response_tau_s * 1e6,
+        "code_delay_ns":           p.code_delay_s * 1e9,
         "jitter_ps":               float(total) * 1e12,
         "jitter_random_ps":        float(random["random_s"]) * 1e12,
         "jitter_deterministic_ps": float(deterministic) * 1e12,
         "jitter_by_source_ps":     {name: float(value) * 1e12 for name, value in random["rms_s"].items()},
+        "noise_from_spectra":      random["from_spectra"],
         "noise_offset_hz":         random["offset_hz"],
         "noise_density_s2_hz":     random["densities"],
         "locked_offsets_s":        offsets,

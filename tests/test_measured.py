@@ -3,11 +3,14 @@
 #-------------------------------------------------------------------------------
 import copy
 import json
+import sys
+import types
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import benches
 from loopmodel import control, measured, run
 from loopmodel.parameters import ParameterError, Parameters, dco_frequency
 from loopmodel.timestep import Loop
@@ -16,8 +19,15 @@ from model_typical import TAU_S, typical
 RECORDED = Path(__file__).parent / "cases" / "model_parameters_tt.json"
 
 
+NOISE_HZ = np.logspace(3, 8, 51)
+
+
+def white_and_flicker(white, corner):
+    return (white * (1 + corner / NOISE_HZ)).tolist()
+
+
 def bench_figures():
-    """The example set written under the model bench's keys, with its notes."""
+    """The example set written under the model bench's keys, with its notes and spectra."""
     values = typical()
     return {
         "corner": values["corner"],
@@ -47,6 +57,14 @@ def bench_figures():
         "mirror_noise_rel2_per_hz": values["iref_noise_rel2_hz"],
         "mirror_flicker_corner_hz": values["iref_flicker_corner_hz"],
         "mirror_note": "holds iref_dco's noise after the gate filter",
+        "noise_spectrum_hz": NOISE_HZ.tolist(),
+        "ring_current_noise_spectrum_a2_per_hz": white_and_flicker(values["ring_current_noise_a2_hz"],
+                                                                   values["ring_current_flicker_corner_hz"]),
+        "vdco_noise_spectrum_v2_per_hz": white_and_flicker(values["vdco_noise_v2_hz"],
+                                                           values["vdco_flicker_corner_hz"]),
+        "iref_noise_spectrum_rel2_per_hz": white_and_flicker(7e-15, 4e5),
+        "mirror_noise_spectrum_rel2_per_hz": white_and_flicker(values["iref_noise_rel2_hz"],
+                                                               values["iref_flicker_corner_hz"]),
     }
 
 
@@ -112,6 +130,93 @@ def test_scaled_figure_is_seen(scale):
     figures = bench_figures()
     figures["ring_current_noise_a2_per_hz"] *= scale
     assert measured.model_parameters(figures)["ring_current_noise_a2_hz"] != 1.55e-22
+
+
+def test_spectra_are_copied_in_their_roles():
+    figures = bench_figures()
+    values = measured.model_parameters(figures)
+    assert values["bias_spectrum_rel2_hz"] == figures["iref_noise_spectrum_rel2_per_hz"]
+    assert values["mirror_spectrum_rel2_hz"] == figures["mirror_noise_spectrum_rel2_per_hz"]
+    assert values["noise_frequencies_hz"] == figures["noise_spectrum_hz"]
+    assert Parameters.from_dict(values).measured_spectra
+
+
+@pytest.mark.parametrize("key, garble", [("mirror_noise_spectrum_rel2_per_hz", lambda s: s[:-1]),
+                                         ("vdco_noise_spectrum_v2_per_hz", lambda s: s[:3] + [float("nan")] + s[4:]),
+                                         ("ring_current_noise_spectrum_a2_per_hz", lambda s: ["x"] + s[1:]),
+                                         ("iref_noise_spectrum_rel2_per_hz", lambda s: [0.0] + s[1:]),
+                                         ("noise_spectrum_hz", lambda s: s[::-1]),
+                                         ("noise_spectrum_hz", lambda s: [f * 20 for f in s])])
+def test_garbled_spectrum_fails(key, garble):
+    figures = bench_figures()
+    figures[key] = garble(figures[key])
+    with pytest.raises(ParameterError):
+        Parameters.from_dict(measured.model_parameters(figures))
+
+
+#-------------------------------------------------------------------------------
+# DCO response from the hop bench
+#-------------------------------------------------------------------------------
+RESPONSE = {"up": 0.0025, "down": 0.002, "tau_s": 6e-6, "code_delay_s": 0.67e-9}
+
+
+def test_response_known_answers():
+    values = measured.dco_response(RESPONSE)
+    assert values == {"response_up": 0.0025, "response_down": 0.002, "response_tau_s": 6e-6,
+                      "code_delay_s": 0.67e-9}
+    p = Parameters.from_dict({**measured.model_parameters(bench_figures()), **values})
+    assert (p.response_up, p.response_down, p.response_tau_s, p.code_delay_s) == (0.0025, 0.002, 6e-6, 0.67e-9)
+
+
+@pytest.mark.parametrize("key, value", [("up", None), ("down", "0.2%"), ("tau_s", float("nan")),
+                                        ("code_delay_s", True), ("tau_s", [6e-6])])
+def test_garbled_response_fails(key, value):
+    with pytest.raises(ParameterError, match=key):
+        measured.dco_response({**RESPONSE, key: value})
+
+
+@pytest.mark.parametrize("key", list(RESPONSE))
+def test_missing_response_fails(key):
+    figures = dict(RESPONSE)
+    del figures[key]
+    with pytest.raises(ParameterError, match=key):
+        measured.dco_response(figures)
+
+
+def test_peak_response_gives_the_peak_both_ways():
+    # 12 to 15: (f_new - f_old) / f_new = 0.2; 15 to 12: -0.25
+    values = measured.peak_response(0.002)
+    assert values["response_up"] * 0.2 == pytest.approx(0.002)
+    assert values["response_down"] * 0.25 == pytest.approx(0.002)
+
+
+def test_model_bench_fails_without_the_hop_bench(monkeypatch):
+    from benches import model
+
+    class Corner:
+        name = "tt"
+
+    monkeypatch.setitem(sys.modules, "benches.hop", None)
+    with pytest.raises(ImportError):
+        model.dco_response(Corner())
+
+
+def test_model_bench_takes_the_hop_benchs_response(monkeypatch):
+    from benches import model
+
+    class Corner:
+        name = "ss"
+
+    seen = []
+    stand_in = types.ModuleType("benches.hop")
+    stand_in.response = lambda corner: seen.append(corner.name) or dict(RESPONSE)
+    monkeypatch.setitem(sys.modules, "benches.hop", stand_in)
+    monkeypatch.setattr(benches, "hop", stand_in, raising=False)
+    figures, values = model.dco_response(Corner())
+    assert seen == ["ss"] and figures == RESPONSE and values["response_down"] == 0.002
+    stand_in.response = lambda corner: {**RESPONSE, "up": float("nan")}
+    with pytest.raises(ParameterError):
+        model.dco_response(Corner())
 
 
 #-------------------------------------------------------------------------------

@@ -297,7 +297,7 @@ def test_source_densities_at_one_megahertz():
     expected = {
         "ring":  2 * ring / radians * e,
         "vdco":  90e6 ** 2 * 60e-9 ** 2 * (1 + 20e3 / f) / f ** 2 / radians * e,
-        "iref":  480e6 ** 2 * 1.5e-8 ** 2 * (1 + 5e3 / f) / f ** 2 / radians * e,
+        "mirror": 480e6 ** 2 * 1.5e-8 ** 2 * (1 + 5e3 / f) / f ** 2 / radians * e,
         "floor": (2 * 1e-15 / (2 * math.pi * FREF) ** 2 + 2 * 0.3e-12 ** 2 / FREF) * h,
         "tdc":   2 * p.tau_s ** 2 / 12 / FREF * h,
         "dac":   2 * (kdco / (F0 * FREF)) ** 2 / 12 / FREF * e,
