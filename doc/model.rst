@@ -15,8 +15,23 @@ sensitivities and device noise, and is always called one.
 1. Time step
 ------------
 
-The logic registers band, fine and S on the rising edge of the reference, and
-the DCO holds the frequency of those codes for the whole cycle. Between two
+The logic registers band, fine and S on the rising edge of the reference. The
+new band and fine code reach the DCO code_delay_s after the edge (clock to
+output, code drivers and the switching of DAC and bank), and the old codes
+hold until then. At each code change the DCO moves to the settled frequency of
+its new codes and carries a relative deviation from it that decays with
+response_tau_s,
+
+    f(t) = f_new (1 + x exp(-(t - t_c) / tau)),   x = r (f_new - f_old) / f_new,
+
+where t_c is the edge plus the code delay and r is response_up for a rise and
+response_down for a fall. A positive r overshoots past f_new in the direction
+of the change, as the mirror gate's kick does. The deviations of all changes
+add up, the sigma-delta's fine steps included. The phase is integrated
+exactly within each cycle, so every reload falls where the integrated phase
+reaches its count, and the frequency record holds the mean over each
+reference cycle. With the defaults (all four figures 0) a code change acts at
+the edge and at once. Between two
 fine codes the frequency follows a cubic through the band's two measured ends
 whose slope at mid code is the band's Kdco, so a bench that gives only the
 ends and Kdco still gets a curve with the measured gain where the loop locks.
@@ -127,11 +142,39 @@ sensitivity function or directly as phase noise, never both.
    * - reference_floor_dbc_hz
      - dBc/Hz
      - phase-noise floor of the 40 MHz reference
+   * - response_up, response_down
+     -
+     - the DCO's relative deviation from its settled frequency at the instant
+       of a code change, divided by (f_new - f_old) / f_new, for a rise and
+       for a fall, positive past f_new, 0 by default
+   * - response_tau_s
+     - s
+     - time constant of that deviation, positive where a response is given
+   * - code_delay_s
+     - s
+     - reference edge to the new code at the DCO, 0 up to one period; 0 by
+       default
+   * - noise_frequencies_hz
+     - Hz
+     - offsets of the measured spectra, covering 10 kHz to 20 MHz
+   * - ring_current_spectrum_a2_hz
+     - A^2/Hz
+     - ring drain current noise at one node, weighted by Gamma squared
+   * - vdco_spectrum_v2_hz
+     - V^2/Hz
+     - vdco noise with the LDO running
+   * - bias_spectrum_rel2_hz
+     - 1/Hz
+     - relative noise of iref_dco at the mirror's input
+   * - mirror_spectrum_rel2_hz
+     - 1/Hz
+     - relative noise of the ring sink current, after the gate filter
 
 Unknown, missing, non-numeric or non-finite fields fail, and so do figures
 outside their physical range: thresholds that do not rise, a lock lead outside
 code 6, bands that do not rise with the code, or a Kdco beyond 1.5 times a
-band's mean fine step, where the curve would stop rising.
+band's mean fine step, where the curve would stop rising. The five spectrum
+fields come all together or not at all, and each density must be positive.
 
 3. Sampled loop
 ---------------
@@ -198,6 +241,34 @@ The ring's phase noise follows from the impulse sensitivity function,
 summed over the n ring nodes. vdco and iref_dco move the frequency through
 kv and ki, and the reference floor and the divider jitter form a small floor.
 The random part is the root sum of squares of these four.
+
+Where the parameters hold measured spectra, and the model bench always gives
+them, the jitter integrates the spectra themselves, interpolated in log-log
+between the .noise points over 10 kHz to 20 MHz. A frequency noise S_f gives
+a phase noise S_f / f^2, so vdco contributes kv^2 S_v / f^2 and the mirror
+ki^2 S_m / f^2. The ring contributes
+
+    S_phi(f) = n (Gamma_rms^2 W + Gamma_dc^2 (S_i(f) - W)) / (q_max (2 pi f))^2,
+
+where the fitted white level W only divides the white part, which Gamma_rms
+weights, from the flicker that Gamma_dc brings up. The white levels and
+corners of vdco, iref_dco and the mirror are then table figures alone. The
+mirror line is the bias and mirror line of the jitter budget (3 ps), since
+the sink replica holds iref_dco's noise after the gate filter together with
+the filter resistor's and the sink's own. The bias line, iref_dco's noise at
+the mirror's input through ki, is printed beside it and kept out of the total.
+
+The mirror's filtered spectrum shows why the fit was dropped. It is white
+below the gate filter's corner and falls as 1/f^2 above it, down to the sink's
+own white floor, and W (1 + fc / f) fitted to the floor lies 46 times under it
+at 10 kHz at tt. A spectrum W / (1 + (f / fc)^2) through a first-order loop
+integrates to
+
+    sigma^2 = ki^2 W fc^2 / ((fb^2 - fc^2) (2 pi f0)^2) [atan(f / fc) / fc - atan(f / fb) / fb]
+
+from 10 kHz to 20 MHz, which the model meets within 0.2 % from the spectrum
+at the .noise points, while the fit of the same spectrum gives a tenth of it
+(fc = 30 kHz, fb = 2 MHz; tests/test_noise_spectra.py).
 
 The quantised loop leaves limit cycles that device noise does not set. They are
 taken from a noiseless time-step run at N = 15 with the measured thresholds,
@@ -421,11 +492,13 @@ after the extra search trial already kept the trial of bit 0, as in the logic.
 
 The TDC sees only the rising edge of div. When a falling edge of div lies
 inside the delay line at a reference edge, during cycle slips of a pull-in,
-the line holds a partial code that the model does not give. Band and fine
-changes act at once, with no settling of the fine DAC and no recovery of the
-LDO from the step of ring current at a band change (150 to 300 ns on the
-bench), so the hop settling covers the loop alone. The reference and divider
-floor is in the noise figures but not in the time-step runs.
+the line holds a partial code that the model does not give. A code change
+carries one first-order response, so the LDO's faster recovery from the step
+of ring current at a band change (150 to 300 ns on the bench) and any
+settling of the fine DAC count only as far as the hop bench's fit of the
+response holds them. The reference and divider floor is in the noise figures
+but not in the time-step runs, and the time-step runs' random frequency noise
+still takes the fitted white levels and corners.
 
 9. Tests
 --------
@@ -442,9 +515,28 @@ the trim at g/sqrt(3), g and sqrt(3) g; pull-in from +2.6% and -2.6% at every
 N; the band search at every N and a search that must fail; and garbled or
 missing parameters. The whole file runs in about 5 s.
 
+tests/test_dco_response.py holds the DCO's response and code delay: the
+settling time into 0.1 % after a step of 480 to 600 MHz and back with a
+first-order response, derived in the test from the cycle means, the sign of
+the overshoot in both directions (an undershoot must lie between the old and
+the new frequency), reloads that fall where the integrated phase puts them,
+two responses that add, the divided edge moved by exactly
+delay (f_new - f_old) / f_new by a code delay, and garbled figures.
+
+tests/test_noise_spectra.py holds the measured spectra: log-log
+interpolation, exact on power laws and refusing offsets outside the
+spectrum, unsorted, non-finite or zero input; the filtered white spectrum of
+section 4 through a first-order loop and free running against its analytic
+integral, and through the sampled loop against a quadrature, with the fit of
+the same spectrum failing; spectra of the fitted shape matching the fitted
+lines; the Gamma_dc weighting of the ring's flicker; the bias line kept out of
+the total; and the recorded mirror spectra at tt, ss and ff integrating to
+more than their fits.
+
 tests/test_measured.py holds the mapping from the bench's figures: each field
-against its known value, the mirror and not iref_dco's own noise, every
-missing or garbled field, an unconfirmed interval rule, and the latency range
+against its known value, the mirror and not iref_dco's own noise, the
+spectra in their roles, the hop bench's response and the model bench's
+failure where the hop bench is missing, every missing or garbled field, an unconfirmed interval rule, and the latency range
 up to one reference period. It holds an S written at edge k that sets every
 div interval from the div edge just before edge k+1, with no interval that
 mixes two counts, both from 0 to 3 and back, and the recorded tt run, whose

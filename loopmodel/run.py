@@ -1,9 +1,12 @@
 #-------------------------------------------------------------------------------
 # run.py  Loop figures of one corner from its block figures
 #-------------------------------------------------------------------------------
+import argparse
+import json
+
 import numpy as np
 
-from . import analysis, control, hop, noise
+from . import analysis, control, hop, measured, noise
 from .control import Controller
 from .parameters import Parameters, dco_slope, loop_gain_g, preset_codes
 from .timestep import Loop
@@ -184,3 +187,37 @@ def step_response(parameters, start_offset_s, step_s, cycles, n=15, step_edge=4,
     loop.step_reference(step_s)
     loop.run(cycles - step_edge + 1)
     return loop.record().offsets()
+
+
+#-------------------------------------------------------------------------------
+# command line
+#-------------------------------------------------------------------------------
+PRINTED = ("bandwidth_mhz", "bandwidth_min_mhz", "bandwidth_max_mhz", "peaking_db", "dco_response_up",
+           "dco_response_down", "dco_response_tau_us", "code_delay_ns", "hop_settle_up_us", "hop_settle_down_us",
+           "hop_settle_us", "jitter_ps", "jitter_random_ps", "jitter_deterministic_ps")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m loopmodel.run",
+                                     description="Model figures from a model bench's recorded parameter set")
+    parser.add_argument("figures", help="model_parameters.json of one corner")
+    parser.add_argument("--peak", type=float, required=True,
+                        help="DCO deviation right after a hop's code change, relative, the same both ways")
+    parser.add_argument("--tau", type=float, required=True, help="time constant of the response, s")
+    parser.add_argument("--code-delay", type=float, required=True, help="reference edge to new code at the DCO, s")
+    options = parser.parse_args(arguments)
+
+    found = json.loads(open(options.figures).read())
+    values = {**measured.model_parameters(found), **measured.peak_response(options.peak),
+              "response_tau_s": options.tau, "code_delay_s": options.code_delay}
+    figures = run(values)
+    for name in PRINTED:
+        print(f"{name} = {figures[name]:.6g}")
+    for name, value in figures["jitter_by_source_ps"].items():
+        print(f"jitter_{name}_ps = {value:.6g}")
+    print("note: random jitter is an estimate from the .noise spectra and the impulse sensitivity; "
+          "jitter_bias_ps is iref_dco ahead of the mirror-gate filter and stays out of the total")
+
+
+if __name__ == "__main__":
+    main()
