@@ -1125,3 +1125,24 @@ The cure is at the fine DAC, where the same carry already spreads the
 mismatch DNL (note 53): thermometer-coded upper bits, or bits retimed so that
 the MSB and the lower bits switch together. model_agreement stands in
 signoff/pending until then.
+
+90. Mirror noise under-read by its fit
+--------------------------------------
+
+The model took the relative noise of the ring's sink current as W (1 + fc / f),
+with the white level the median density from 5 to 20 MHz and the corner where
+the density doubles. The filtered mirror gate makes the measured density white
+below the filter's corner and fall as 1/f^2 above it, down to the sink's own
+floor, so at tt the fit lies 46 times under it at 10 kHz and 5.5 times at
+100 kHz (recorded model bench figures at tt, schematic, commit 01147fc).
+Through the trimmed loop the fit gave 7.05, 6.62 and 7.80 ps for the bias and
+mirror line at tt, ss and ff, and the measured spectra give 9.39, 7.96 and
+11.81 ps (model, recorded parameter sets with a 0.05 % response of 6 us and a
+0.67 ns code delay, commit 148550e). The total jitter estimate at ff rose to
+12.5 ps, past the 12 ps stretch goal.
+
+The model now integrates the measured spectra of the ring, vdco, bias and
+mirror, interpolated in log-log between the .noise points, and keeps the fits
+as table figures. A known answer of a filtered white spectrum through a
+first-order loop holds it, and the fit of the same spectrum fails that case by
+a factor of ten.

@@ -338,6 +338,19 @@ measure the divider jitter or the reference floor, so these keep the example
 set's 0.3 ps and -150 dBc/Hz. Random jitter and phase noise are estimates from
 .noise and the impulse sensitivity function.
 
+The model bench takes the DCO's code-change response and code delay at its
+corner from the hop bench's function (benches.hop.response, with up, down,
+tau_s and code_delay_s in the meanings of Table 1), before it measures
+anything, and fails where that function is missing or gives a garbled figure.
+It prints the response that it used (dco_response_up, dco_response_down,
+dco_response_tau_us, code_delay_ns) beside hop_settle_up_us,
+hop_settle_down_us and hop_settle_us. A hop that falls back to a band search,
+or is not back in track within 4000 cycles, fails the run. The bench keeps the
+spectra of its own .noise runs at the corner in its parameter set, and prints
+jitter_ps, jitter_random_ps and jitter_deterministic_ps with each line apart,
+the bias and mirror line as jitter_mirror_ps and iref_dco ahead of the gate
+filter as jitter_bias_ps, all estimates.
+
 Table 5 gives the figures of three runs, one at each corner:
 signoff sim signoff/pll.toml, bench model, with the counters' reload at the
 div edge, model on the schematic block figures (schematic with wire
@@ -422,6 +435,126 @@ runs on the corner sets in tests/cases, model on schematic block figures).
 The model bench itself was not run again. The first counters, which took S
 one prescaler cycle after the div edge, put the divided edge 3 to 4 ns off
 and neither hop relocked within 100 us (Design failures, sections 32 and 41).
+
+The jitter lines of Table 5 came from the W (1 + fc / f) fits. Table 6 gives
+the model on the same recorded parameter sets (tests/cases, model bench at
+tt, ss and ff, schematic with wire estimates, commit 01147fc) with the
+measured spectra integrated and a first-order response of 6 us at each code
+change, of a peak of 0.05 % (the mended reference's limit) and of 0.2 % after
+a hop in either direction. That is response_up = 5 peak and response_down =
+4 peak, from (f_new - f_old) / f_new of 0.2 and -0.25. The code delay is
+0.67 ns at every corner, the design review's figure for the code path at tt,
+and not a measurement. Each column is one run of
+python3 -m loopmodel.run tests/cases/model_parameters_CORNER.json
+--peak PEAK --tau 6e-6 --code-delay 0.67e-9 (model, commit 148550e), which
+takes about 3 s.
+
+.. list-table:: Table 6. Model figures with the DCO's response, recorded parameter sets
+   :header-rows: 1
+
+   * - figure
+     - tt 0.05 %
+     - tt 0.2 %
+     - ss 0.05 %
+     - ss 0.2 %
+     - ff 0.05 %
+     - ff 0.2 %
+   * - bandwidth after trim, N = 12 to 15 (MHz)
+     - 2.00 to 2.24
+     - 2.02 to 2.20
+     - 1.85 to 2.29
+     - 2.00 to 2.36
+     - 2.00 to 2.14
+     - 1.93 to 2.16
+   * - peaking, worst N (dB)
+     - 1.14
+     - 1.13
+     - 1.18
+     - 1.14
+     - 1.14
+     - 1.16
+   * - hop settling, 12 to 15 (us)
+     - 0.200
+     - 0.300
+     - 0.200
+     - 0.250
+     - 0.175
+     - 0.400
+   * - hop settling, 15 to 12 (us)
+     - 0.450
+     - 0.275
+     - 0.425
+     - 0.300
+     - 0.175
+     - 0.375
+   * - jitter, ring (estimate, ps)
+     - 1.16
+     - 1.20
+     - 1.15
+     - 1.13
+     - 1.25
+     - 1.28
+   * - jitter, vdco (estimate, ps)
+     - 0.45
+     - 0.46
+     - 0.40
+     - 0.39
+     - 0.35
+     - 0.37
+   * - jitter, bias and mirror line (estimate, ps)
+     - 9.39
+     - 9.84
+     - 7.96
+     - 7.69
+     - 11.81
+     - 12.38
+   * - jitter, iref_dco ahead of the gate filter, not in the total (estimate, ps)
+     - 10.36
+     - 10.57
+     - 12.11
+     - 11.92
+     - 9.23
+     - 9.41
+   * - jitter, random (estimate, ps)
+     - 9.48
+     - 9.92
+     - 8.06
+     - 7.79
+     - 11.88
+     - 12.45
+   * - jitter, deterministic (noiseless time-step run, ps)
+     - 5.17
+     - 5.86
+     - 7.08
+     - 7.25
+     - 3.87
+     - 4.43
+   * - jitter, total (estimate, ps)
+     - 10.8
+     - 11.5
+     - 10.7
+     - 10.6
+     - 12.5
+     - 13.2
+
+Every hop relocks from its stored entry, and none falls back to a band search.
+Hop settling, bandwidth and peaking meet their rows at every corner, and the
+jitter meets its 15 ps row, but at ff it passes the 12 ps stretch goal. The
+bias and mirror line is 2.6 to 4.1 times its 3 ps budget. Integrated from the
+measured spectra it is 1.33, 1.20 and 1.51 times the fit's 7.05, 6.62 and
+7.80 ps at tt, ss and ff (the same runs at 0.05 % without the spectra), so
+the fit under-read the largest line at every corner. These sets hold the
+reference before its mend. The design review (section L9) estimates that the
+mend's larger gate capacitance cuts the resistor's share of this line to 1.8
+to 2.7 ps.
+
+The response and the code delay also move the trim. The same runs with
+neither (--peak 0 --code-delay 0) give 1.90, 2.17 and 1.93 MHz farthest from
+2 MHz at tt, ss and ff, and hop settling of 0.05 us both ways at every
+corner, and with the code delay alone 2.15, 1.85 and 2.09 MHz and hop
+settling of 0.250, 0.250 and 0.175 us. The trim reads g from the change of e
+over a few cycles of stepped codes, and both the code delay and the response
+act on those cycles, so the trimmed gain moves with them.
 
 The phase noise by source at 600 MHz at tt is in doc/plots/phase_noise.png,
 drawn by doc/plots.py from the recorded tt figures in tests/cases (an

@@ -39,7 +39,7 @@ COPIED = (
     # figures stand for iref_dco here and iref's own are not added again.
     ("iref_noise_rel2_hz",             "mirror_noise_rel2_per_hz"),
     ("iref_flicker_corner_hz",         "mirror_flicker_corner_hz"),
-    # spectra, which the jitter integrates; the fits above are table figures
+    # measured spectra, which the jitter integrates
     ("noise_frequencies_hz",           "noise_spectrum_hz"),
     ("ring_current_spectrum_a2_hz",    "ring_current_noise_spectrum_a2_per_hz"),
     ("vdco_spectrum_v2_hz",            "vdco_noise_spectrum_v2_per_hz"),

@@ -16,11 +16,6 @@ BAND_HIGH_HZ = 20e6
 RANDOM_SOURCES = ("ring", "vdco", "mirror", "floor")
 ESTIMATES = ("tdc", "dac")
 
-# iref_dco's noise at the mirror's input, printed beside the mirror line. The
-# mirror's spectrum already holds it after the gate filter, so it stays out of
-# the total.
-APART = ("bias",)
-
 
 #-------------------------------------------------------------------------------
 # free-running DCO noise
@@ -96,7 +91,12 @@ def ring_phase_density(parameters, offset_hz):
 
 
 def frequency_densities(parameters, offset_hz):
-    """Frequency noise (Hz^2/Hz at 600 MHz) of vdco, the mirror and, with spectra, the bias."""
+    """Frequency noise (Hz^2/Hz at 600 MHz) of vdco, the mirror and, with spectra, the bias.
+
+    The bias line is iref_dco's noise at the mirror's input. The mirror's
+    spectrum already holds it after the gate filter, so it is printed beside
+    the mirror line and stays out of the total.
+    """
     p = parameters
     f = np.asarray(offset_hz, dtype=float)
     if not p.measured_spectra:

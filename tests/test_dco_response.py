@@ -1,12 +1,14 @@
 #-------------------------------------------------------------------------------
 # test_dco_response.py  DCO code-change response and code delay in the model
 #-------------------------------------------------------------------------------
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from loopmodel import control, hop
+from loopmodel import control, hop, measured, run
 from loopmodel.parameters import ParameterError, Parameters
 from loopmodel.timestep import Loop, phase_cycles, time_to
 from model_typical import typical
@@ -186,6 +188,41 @@ def test_defaults_leave_an_instant_change():
     assert record.frequency_hz[CHANGE] == pytest.approx(600e6, rel=1e-15)
     p = two_bands()
     assert (p.response_up, p.response_down, p.response_tau_s, p.code_delay_s) == (0, 0, 0, 0)
+
+
+#-------------------------------------------------------------------------------
+# hops with the response
+#-------------------------------------------------------------------------------
+RECORDED = Path(__file__).parent / "cases"
+
+
+def recorded(corner, peak, delay=0.67e-9):
+    found = json.loads((RECORDED / f"model_parameters_{corner}.json").read_text())
+    return {**measured.model_parameters(found), **measured.peak_response(peak), "response_tau_s": 6e-6,
+            "code_delay_s": delay}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_hops_relock_with_a_response_of_0_2_percent(corner):
+    # Neither hop searches, and each settles within the 1 us stretch goal,
+    # later than without the response and the delay, at 0.05 us.
+    figures = run.run(recorded(corner, 0.002), jitter_cycles=2048)
+    plain = run.run(recorded(corner, 0.0, delay=0.0), jitter_cycles=2048)
+    assert plain["hop_settle_up_us"] == pytest.approx(0.05) and plain["hop_settle_down_us"] == pytest.approx(0.05)
+    for name in ("hop_settle_up_us", "hop_settle_down_us"):
+        assert 0.05 < figures[name] < 1.0, name
+    assert figures["dco_response_up"] == pytest.approx(0.01) and figures["dco_response_down"] == pytest.approx(0.008)
+
+
+def test_hop_that_searches_fails_the_run():
+    p = Parameters.from_dict(typical())
+    loop, controller = run.calibrate(p, first_n=15)
+    controller.table_integrator[0] = 17 << 3
+    loop.frequency_offset = 0.001
+    loop.run(control.REFRESH_CYCLES * 2 + 10)
+    assert controller.stale[0]
+    with pytest.raises(run.ModelError, match="band search"):
+        run.hop_to(loop, controller, 12)
 
 
 #-------------------------------------------------------------------------------
