@@ -681,7 +681,7 @@ def main():
 
     # loop model on the measured figures
     start = time.time()
-    figures = loop_run.run({**measured.model_parameters(found), **response_fields})
+    figures = loop_run.run({**measured.model_parameters(found), **measured.noise_spectra(found), **response_fields})
     figures["model_seconds"] = round(time.time() - start, 1)
     figures["estimate_note"] = "random jitter and phase noise are estimates"
     kept = {key: value for key, value in figures.items() if key not in ("locked_offsets_s", "noise_density_s2_hz")}

@@ -39,7 +39,10 @@ COPIED = (
     # figures stand for iref_dco here and iref's own are not added again.
     ("iref_noise_rel2_hz",             "mirror_noise_rel2_per_hz"),
     ("iref_flicker_corner_hz",         "mirror_flicker_corner_hz"),
-    # measured spectra, which the jitter integrates
+)
+
+# model field, bench key of the measured spectra, which the jitter integrates
+SPECTRA = (
     ("noise_frequencies_hz",           "noise_spectrum_hz"),
     ("ring_current_spectrum_a2_hz",    "ring_current_noise_spectrum_a2_per_hz"),
     ("vdco_spectrum_v2_hz",            "vdco_noise_spectrum_v2_per_hz"),
@@ -74,10 +77,7 @@ def model_parameters(found):
     for name, key in COPIED:
         value = found[key]
         if isinstance(value, list):
-            try:
-                value = [float(v) for v in value]
-            except (TypeError, ValueError) as error:
-                raise ParameterError(f"{key} holds a value that is not a number") from error
+            value = [float(v) for v in value]
         elif name == "ring_stages":
             value = int(value)
         elif name != "corner":
@@ -90,6 +90,26 @@ def model_parameters(found):
         raise ParameterError("the bench did not confirm the counters' div interval rule")
     values["reload_latency_s"] = reload_latency(values.pop("reload_to_div_s"), values["lock_lead_s"])
     values.update(ASSUMED)
+    return values
+
+
+def noise_spectra(found):
+    """Spectrum fields of the loop model from one corner's model_parameters.json.
+
+    The fits that model_parameters copies stay table figures, and the jitter
+    integrates these.
+    """
+    if not isinstance(found, dict):
+        raise ParameterError(f"bench figures must be a dict, got {type(found).__name__}")
+    missing = [key for _, key in SPECTRA if key not in found]
+    if missing:
+        raise ParameterError(f"bench figures lack {', '.join(missing)}")
+    values = {}
+    for name, key in SPECTRA:
+        try:
+            values[name] = [float(v) for v in found[key]]
+        except (TypeError, ValueError) as error:
+            raise ParameterError(f"{key} is not a list of numbers") from error
     return values
 
 

@@ -208,8 +208,9 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     found = json.loads(open(options.figures).read())
-    values = {**measured.model_parameters(found), **measured.peak_response(options.peak),
-              "response_tau_s": options.tau, "code_delay_s": options.code_delay}
+    values = {**measured.model_parameters(found), **measured.noise_spectra(found),
+              **measured.peak_response(options.peak), "response_tau_s": options.tau,
+              "code_delay_s": options.code_delay}
     figures = run(values)
     for name in PRINTED:
         print(f"{name} = {figures[name]:.6g}")

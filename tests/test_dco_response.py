@@ -198,8 +198,8 @@ RECORDED = Path(__file__).parent / "cases"
 
 def recorded(corner, peak, delay=0.67e-9):
     found = json.loads((RECORDED / f"model_parameters_{corner}.json").read_text())
-    return {**measured.model_parameters(found), **measured.peak_response(peak), "response_tau_s": 6e-6,
-            "code_delay_s": delay}
+    return {**measured.model_parameters(found), **measured.noise_spectra(found), **measured.peak_response(peak),
+            "response_tau_s": 6e-6, "code_delay_s": delay}
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])

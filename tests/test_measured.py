@@ -134,11 +134,20 @@ def test_scaled_figure_is_seen(scale):
 
 def test_spectra_are_copied_in_their_roles():
     figures = bench_figures()
-    values = measured.model_parameters(figures)
+    values = measured.noise_spectra(figures)
     assert values["bias_spectrum_rel2_hz"] == figures["iref_noise_spectrum_rel2_per_hz"]
     assert values["mirror_spectrum_rel2_hz"] == figures["mirror_noise_spectrum_rel2_per_hz"]
     assert values["noise_frequencies_hz"] == figures["noise_spectrum_hz"]
-    assert Parameters.from_dict(values).measured_spectra
+    assert Parameters.from_dict({**measured.model_parameters(figures), **values}).measured_spectra
+    assert not Parameters.from_dict(measured.model_parameters(figures)).measured_spectra
+
+
+@pytest.mark.parametrize("key", [key for _, key in measured.SPECTRA])
+def test_missing_spectrum_fails(key):
+    figures = bench_figures()
+    del figures[key]
+    with pytest.raises(ParameterError, match=key):
+        measured.noise_spectra(figures)
 
 
 @pytest.mark.parametrize("key, garble", [("mirror_noise_spectrum_rel2_per_hz", lambda s: s[:-1]),
@@ -151,7 +160,7 @@ def test_garbled_spectrum_fails(key, garble):
     figures = bench_figures()
     figures[key] = garble(figures[key])
     with pytest.raises(ParameterError):
-        Parameters.from_dict(measured.model_parameters(figures))
+        Parameters.from_dict({**measured.model_parameters(figures), **measured.noise_spectra(figures)})
 
 
 #-------------------------------------------------------------------------------

@@ -188,10 +188,7 @@ def test_recorded_mirror_spectrum_exceeds_its_fit(corner):
     # The filtered mirror lies far above W (1 + fc / f) at 10 to 100 kHz.
     found = json.loads((RECORDED / f"model_parameters_{corner}.json").read_text())
     values = measured.model_parameters(found)
-    spectra = Parameters.from_dict(values)
-    for name in ("noise_frequencies_hz", "ring_current_spectrum_a2_hz", "vdco_spectrum_v2_hz",
-                 "bias_spectrum_rel2_hz", "mirror_spectrum_rel2_hz"):
-        values.pop(name)
+    spectra = Parameters.from_dict({**values, **measured.noise_spectra(found)})
     fit = Parameters.from_dict(values)
     assert mirror_line(spectra) > 1.2 * mirror_line(fit)
 
