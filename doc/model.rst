@@ -31,10 +31,12 @@ add up, the sigma-delta's fine steps included. The phase is integrated
 exactly within each cycle, so every reload falls where the integrated phase
 reaches its count, and the frequency record holds the mean over each
 reference cycle. With the defaults (all four figures 0) a code change acts at
-the edge and at once. Between two
-fine codes the frequency follows a cubic through the band's two measured ends
-whose slope at mid code is the band's Kdco, so a bench that gives only the
-ends and Kdco still gets a curve with the measured gain where the loop locks.
+the edge and at once.
+
+Between two fine codes the settled frequency follows a cubic through the
+band's two measured ends whose slope at mid code is the band's Kdco, so a
+bench that gives only the ends and Kdco still gets a curve with the measured
+gain where the loop locks.
 
 The counters reload every N DCO cycles, and N comes from the S they hold at
 the reload. The reload is the prescaler edge that raises div, so each count
@@ -555,6 +557,43 @@ corner, and with the code delay alone 2.15, 1.85 and 2.09 MHz and hop
 settling of 0.250, 0.250 and 0.175 us. The trim reads g from the change of e
 over a few cycles of stepped codes, and both the code delay and the response
 act on those cycles, so the trimmed gain moves with them.
+
+Table 7 gives one run of the model bench at tt as it now stands
+(signoff sim signoff/pll.toml model --corner tt --samples 0 -j 1, schematic
+with wire estimates, commit 6062b28, model). benches.hop.response was not yet
+on this branch, so the run took place in a scratch copy whose stand-in for it
+gave a 0.05 % peak each way (up 0.0025, down 0.002), 6 us and a 0.67 ns code
+delay. The model on that run's own parameter set at commit 2409a7c gives the
+same figures. The bench took 11 min 58 s of wall clock and 705 s of one core,
+while other simulations shared the machine, and the model 1.7 s of it.
+
+.. list-table:: Table 7. Model bench at tt with a stand-in response
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - bandwidth after trim, N = 12 to 15
+     - 1.88 to 2.15 MHz
+   * - peaking, worst N
+     - 1.17 dB
+   * - hop settling, 12 to 15 and 15 to 12
+     - 0.200 and 0.175 us
+   * - jitter, ring and vdco (estimate)
+     - 1.17 and 0.45 ps
+   * - jitter, bias and mirror line (estimate)
+     - 9.57 ps
+   * - jitter, iref_dco ahead of the gate filter, not in the total (estimate)
+     - 10.43 ps
+   * - jitter, random (estimate)
+     - 9.65 ps
+   * - jitter, deterministic (noiseless time-step run)
+     - 1.86 ps
+   * - jitter, total (estimate)
+     - 9.83 ps
+
+Every model row of the bench is met at tt, the stretch goals included, but
+the bias and mirror line is 3.2 times its budget, on the reference before its
+mend.
 
 The phase noise by source at 600 MHz at tt is in doc/plots/phase_noise.png,
 drawn by doc/plots.py from the recorded tt figures in tests/cases (an
