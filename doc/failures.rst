@@ -1137,7 +1137,7 @@ floor, so at tt the fit lies 46 times under it at 10 kHz and 5.5 times at
 100 kHz (recorded model bench figures at tt, schematic, commit 01147fc).
 Through the trimmed loop the fit gave 7.05, 6.62 and 7.80 ps for the bias and
 mirror line at tt, ss and ff, and the measured spectra give 9.39, 7.96 and
-11.81 ps (model, recorded parameter sets with a 0.05 % response of 6 us and a
+11.81 ps (estimates, model, recorded parameter sets with a 0.05 % response of 6 us and a
 0.67 ns code delay, commit 148550e). The total jitter estimate at ff rose to
 12.5 ps, past the 12 ps stretch goal.
 

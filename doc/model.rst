@@ -443,8 +443,9 @@ the model on the same recorded parameter sets (tests/cases, model bench at
 tt, ss and ff, schematic with wire estimates, commit 01147fc) with the
 measured spectra integrated and a first-order response of 6 us at each code
 change, of a peak of 0.05 % (the mended reference's limit) and of 0.2 % after
-a hop in either direction. That is response_up = 5 peak and response_down =
-4 peak, from (f_new - f_old) / f_new of 0.2 and -0.25. The code delay is
+a hop in either direction, each overshooting in the direction of its change.
+That is response_up = 5 peak and response_down = 4 peak, from
+(f_new - f_old) / f_new of 0.2 and -0.25. The code delay is
 0.67 ns at every corner, the design review's figure for the code path at tt,
 and not a measurement. Each column is one run of
 python3 -m loopmodel.run tests/cases/model_parameters_CORNER.json
