@@ -270,7 +270,7 @@ integrates to
 
 from 10 kHz to 20 MHz, which the model meets within 0.2 % from the spectrum
 at the .noise points, while the fit of the same spectrum gives a tenth of it
-(fc = 30 kHz, fb = 2 MHz; tests/test_noise_spectra.py).
+(fc = 30 kHz and fb = 2 MHz, in tests/test_noise_spectra.py).
 
 The quantised loop leaves limit cycles that device noise does not set. They are
 taken from a noiseless time-step run at N = 15 with the measured thresholds,
