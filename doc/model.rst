@@ -15,11 +15,28 @@ sensitivities and device noise, and is always called one.
 1. Time step
 ------------
 
-The logic registers band, fine and S on the rising edge of the reference, and
-the DCO holds the frequency of those codes for the whole cycle. Between two
-fine codes the frequency follows a cubic through the band's two measured ends
-whose slope at mid code is the band's Kdco, so a bench that gives only the
-ends and Kdco still gets a curve with the measured gain where the loop locks.
+The logic registers band, fine and S on the rising edge of the reference. The
+new band and fine code reach the DCO code_delay_s after the edge (clock to
+output, code drivers and the switching of DAC and bank), and the old codes
+hold until then. At each code change the DCO moves to the settled frequency of
+its new codes and carries a relative deviation from it that decays with
+response_tau_s,
+
+    f(t) = f_new (1 + x exp(-(t - t_c) / tau)),   x = r (f_new - f_old) / f_new,
+
+where t_c is the edge plus the code delay and r is response_up for a rise and
+response_down for a fall. A positive r overshoots past f_new in the direction
+of the change, as the mirror gate's kick does. The deviations of all changes
+add up, the sigma-delta's fine steps included. The phase is integrated
+exactly within each cycle, so every reload falls where the integrated phase
+reaches its count, and the frequency record holds the mean over each
+reference cycle. With the defaults (all four figures 0) a code change acts at
+the edge and at once.
+
+Between two fine codes the settled frequency follows a cubic through the
+band's two measured ends whose slope at mid code is the band's Kdco, so a
+bench that gives only the ends and Kdco still gets a curve with the measured
+gain where the loop locks.
 
 The counters reload every N DCO cycles, and N comes from the S they hold at
 the reload. The reload is the prescaler edge that raises div, so each count
@@ -127,11 +144,39 @@ sensitivity function or directly as phase noise, never both.
    * - reference_floor_dbc_hz
      - dBc/Hz
      - phase-noise floor of the 40 MHz reference
+   * - response_up, response_down
+     -
+     - the DCO's relative deviation from its settled frequency at the instant
+       of a code change, divided by (f_new - f_old) / f_new, for a rise and
+       for a fall, positive past f_new, 0 by default
+   * - response_tau_s
+     - s
+     - time constant of that deviation, positive where a response is given
+   * - code_delay_s
+     - s
+     - reference edge to the new code at the DCO, 0 up to one period; 0 by
+       default
+   * - noise_frequencies_hz
+     - Hz
+     - offsets of the measured spectra, covering 10 kHz to 20 MHz
+   * - ring_current_spectrum_a2_hz
+     - A^2/Hz
+     - ring drain current noise at one node, weighted by Gamma squared
+   * - vdco_spectrum_v2_hz
+     - V^2/Hz
+     - vdco noise with the LDO running
+   * - bias_spectrum_rel2_hz
+     - 1/Hz
+     - relative noise of iref_dco at the mirror's input
+   * - mirror_spectrum_rel2_hz
+     - 1/Hz
+     - relative noise of the ring sink current, after the gate filter
 
 Unknown, missing, non-numeric or non-finite fields fail, and so do figures
 outside their physical range: thresholds that do not rise, a lock lead outside
 code 6, bands that do not rise with the code, or a Kdco beyond 1.5 times a
-band's mean fine step, where the curve would stop rising.
+band's mean fine step, where the curve would stop rising. The five spectrum
+fields come all together or not at all, and each density must be positive.
 
 3. Sampled loop
 ---------------
@@ -198,6 +243,34 @@ The ring's phase noise follows from the impulse sensitivity function,
 summed over the n ring nodes. vdco and iref_dco move the frequency through
 kv and ki, and the reference floor and the divider jitter form a small floor.
 The random part is the root sum of squares of these four.
+
+Where the parameters hold measured spectra, and the model bench always gives
+them, the jitter integrates the spectra themselves, interpolated in log-log
+between the .noise points over 10 kHz to 20 MHz. A frequency noise S_f gives
+a phase noise S_f / f^2, so vdco contributes kv^2 S_v / f^2 and the mirror
+ki^2 S_m / f^2. The ring contributes
+
+    S_phi(f) = n (Gamma_rms^2 W + Gamma_dc^2 (S_i(f) - W)) / (q_max (2 pi f))^2,
+
+where the fitted white level W only divides the white part, which Gamma_rms
+weights, from the flicker that Gamma_dc brings up. The white levels and
+corners of vdco, iref_dco and the mirror are then table figures alone. The
+mirror line is the bias and mirror line of the jitter budget (3 ps), since
+the sink replica holds iref_dco's noise after the gate filter together with
+the filter resistor's and the sink's own. The bias line, iref_dco's noise at
+the mirror's input through ki, is printed beside it and kept out of the total.
+
+The mirror's filtered spectrum shows why the fit was dropped. It is white
+below the gate filter's corner and falls as 1/f^2 above it, down to the sink's
+own white floor, and W (1 + fc / f) fitted to the floor lies 46 times under it
+at 10 kHz at tt. A spectrum W / (1 + (f / fc)^2) through a first-order loop
+integrates to
+
+    sigma^2 = ki^2 W fc^2 / ((fb^2 - fc^2) (2 pi f0)^2) [atan(f / fc) / fc - atan(f / fb) / fb]
+
+from 10 kHz to 20 MHz, which the model meets within 0.2 % from the spectrum
+at the .noise points, while the fit of the same spectrum gives a tenth of it
+(fc = 30 kHz and fb = 2 MHz, in tests/test_noise_spectra.py).
 
 The quantised loop leaves limit cycles that device noise does not set. They are
 taken from a noiseless time-step run at N = 15 with the measured thresholds,
@@ -266,6 +339,19 @@ bench does not
 measure the divider jitter or the reference floor, so these keep the example
 set's 0.3 ps and -150 dBc/Hz. Random jitter and phase noise are estimates from
 .noise and the impulse sensitivity function.
+
+The model bench takes the DCO's code-change response and code delay at its
+corner from the hop bench's function (benches.hop.response, with up, down,
+tau_s and code_delay_s in the meanings of Table 1), before it measures
+anything, and fails where that function is missing or gives a garbled figure.
+It prints the response that it used (dco_response_up, dco_response_down,
+dco_response_tau_us, code_delay_ns) beside hop_settle_up_us,
+hop_settle_down_us and hop_settle_us. A hop that falls back to a band search,
+or is not back in track within 4000 cycles, fails the run. The bench keeps the
+spectra of its own .noise runs at the corner in its parameter set, and prints
+jitter_ps, jitter_random_ps and jitter_deterministic_ps with each line apart,
+the bias and mirror line as jitter_mirror_ps and iref_dco ahead of the gate
+filter as jitter_bias_ps, all estimates.
 
 Table 5 gives the figures of three runs, one at each corner:
 signoff sim signoff/pll.toml, bench model, with the counters' reload at the
@@ -352,6 +438,164 @@ The model bench itself was not run again. The first counters, which took S
 one prescaler cycle after the div edge, put the divided edge 3 to 4 ns off
 and neither hop relocked within 100 us (Design failures, sections 32 and 41).
 
+The jitter lines of Table 5 came from the W (1 + fc / f) fits. Table 6 gives
+the model on the same recorded parameter sets (tests/cases, model bench at
+tt, ss and ff, schematic with wire estimates, commit 01147fc) with the
+measured spectra integrated and a first-order response of 6 us at each code
+change, of a peak of 0.05 % (the mended reference's limit) and of 0.2 % after
+a hop in either direction, each overshooting in the direction of its change.
+That is response_up = 5 peak and response_down = 4 peak, from
+(f_new - f_old) / f_new of 0.2 and -0.25. The code delay is
+0.67 ns at every corner, the design review's figure for the code path at tt,
+and not a measurement. Each column is one run of
+python3 -m loopmodel.run tests/cases/model_parameters_CORNER.json
+--peak PEAK --tau 6e-6 --code-delay 0.67e-9 (model, commit 148550e), which
+takes about 3 s.
+
+.. list-table:: Table 6. Model figures with the DCO's response, recorded parameter sets
+   :header-rows: 1
+
+   * - figure
+     - tt 0.05 %
+     - tt 0.2 %
+     - ss 0.05 %
+     - ss 0.2 %
+     - ff 0.05 %
+     - ff 0.2 %
+   * - bandwidth after trim, N = 12 to 15 (MHz)
+     - 2.00 to 2.24
+     - 2.02 to 2.20
+     - 1.85 to 2.29
+     - 2.00 to 2.36
+     - 2.00 to 2.14
+     - 1.93 to 2.16
+   * - peaking, worst N (dB)
+     - 1.14
+     - 1.13
+     - 1.18
+     - 1.14
+     - 1.14
+     - 1.16
+   * - hop settling, 12 to 15 (us)
+     - 0.200
+     - 0.300
+     - 0.200
+     - 0.250
+     - 0.175
+     - 0.400
+   * - hop settling, 15 to 12 (us)
+     - 0.450
+     - 0.275
+     - 0.425
+     - 0.300
+     - 0.175
+     - 0.375
+   * - jitter, ring (estimate, ps)
+     - 1.16
+     - 1.20
+     - 1.15
+     - 1.13
+     - 1.25
+     - 1.28
+   * - jitter, vdco (estimate, ps)
+     - 0.45
+     - 0.46
+     - 0.40
+     - 0.39
+     - 0.35
+     - 0.37
+   * - jitter, bias and mirror line (estimate, ps)
+     - 9.39
+     - 9.84
+     - 7.96
+     - 7.69
+     - 11.81
+     - 12.38
+   * - jitter, iref_dco ahead of the gate filter, not in the total (estimate, ps)
+     - 10.36
+     - 10.57
+     - 12.11
+     - 11.92
+     - 9.23
+     - 9.41
+   * - jitter, random (estimate, ps)
+     - 9.48
+     - 9.92
+     - 8.06
+     - 7.79
+     - 11.88
+     - 12.45
+   * - jitter, deterministic (noiseless time-step run, ps)
+     - 5.17
+     - 5.86
+     - 7.08
+     - 7.25
+     - 3.87
+     - 4.43
+   * - jitter, total (estimate, ps)
+     - 10.8
+     - 11.5
+     - 10.7
+     - 10.6
+     - 12.5
+     - 13.2
+
+Every hop relocks from its stored entry, and none falls back to a band search.
+Hop settling, bandwidth and peaking meet their rows at every corner, and the
+jitter meets its 15 ps row, but at ff it passes the 12 ps stretch goal. The
+bias and mirror line is 2.6 to 4.1 times its 3 ps budget. Integrated from the
+measured spectra it is 1.33, 1.20 and 1.51 times the fit's 7.05, 6.62 and
+7.80 ps at tt, ss and ff (the same runs at 0.05 % without the spectra), so
+the fit under-read the largest line at every corner. These sets hold the
+reference before its mend. The design review (section L9) estimates that the
+mend's larger gate capacitance cuts the resistor's share of this line to 1.8
+to 2.7 ps.
+
+The response and the code delay also move the trim. The same runs with
+neither (--peak 0 --code-delay 0) give 1.90, 2.17 and 1.93 MHz farthest from
+2 MHz at tt, ss and ff, and hop settling of 0.05 us both ways at every
+corner, and with the code delay alone 2.15, 1.85 and 2.09 MHz and hop
+settling of 0.250, 0.250 and 0.175 us. The trim reads g from the change of e
+over a few cycles of stepped codes, and both the code delay and the response
+act on those cycles, so the trimmed gain moves with them.
+
+Table 7 gives one run of the model bench at tt as it now stands
+(signoff sim signoff/pll.toml model --corner tt --samples 0 -j 1, schematic
+with wire estimates, commit 6062b28, model). benches.hop.response was not yet
+on this branch, so the run took place in a scratch copy whose stand-in for it
+gave a 0.05 % peak each way (up 0.0025, down 0.002), 6 us and a 0.67 ns code
+delay. The model on that run's own parameter set at commit 2409a7c gives the
+same figures. The bench took 11 min 58 s of wall clock and 705 s of one core,
+while other simulations shared the machine, and the model 1.7 s of it.
+
+.. list-table:: Table 7. Model bench at tt with a stand-in response
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - bandwidth after trim, N = 12 to 15
+     - 1.88 to 2.15 MHz
+   * - peaking, worst N
+     - 1.17 dB
+   * - hop settling, 12 to 15 and 15 to 12
+     - 0.200 and 0.175 us
+   * - jitter, ring and vdco (estimate)
+     - 1.17 and 0.45 ps
+   * - jitter, bias and mirror line (estimate)
+     - 9.57 ps
+   * - jitter, iref_dco ahead of the gate filter, not in the total (estimate)
+     - 10.43 ps
+   * - jitter, random (estimate)
+     - 9.65 ps
+   * - jitter, deterministic (noiseless time-step run)
+     - 1.86 ps
+   * - jitter, total (estimate)
+     - 9.83 ps
+
+Every model row of the bench is met at tt, the stretch goals included, but
+the bias and mirror line is 3.2 times its budget, on the reference before its
+mend.
+
 The phase noise by source at 600 MHz at tt is in doc/plots/phase_noise.png,
 drawn by doc/plots.py from the recorded tt figures in tests/cases (an
 estimate, model on the schematic block figures of the tt run above).
@@ -421,11 +665,13 @@ after the extra search trial already kept the trial of bit 0, as in the logic.
 
 The TDC sees only the rising edge of div. When a falling edge of div lies
 inside the delay line at a reference edge, during cycle slips of a pull-in,
-the line holds a partial code that the model does not give. Band and fine
-changes act at once, with no settling of the fine DAC and no recovery of the
-LDO from the step of ring current at a band change (150 to 300 ns on the
-bench), so the hop settling covers the loop alone. The reference and divider
-floor is in the noise figures but not in the time-step runs.
+the line holds a partial code that the model does not give. A code change
+carries one first-order response, so the LDO's faster recovery from the step
+of ring current at a band change (150 to 300 ns on the bench) and any
+settling of the fine DAC count only as far as the hop bench's fit of the
+response holds them. The reference and divider floor is in the noise figures
+but not in the time-step runs, and the time-step runs' random frequency noise
+still takes the fitted white levels and corners.
 
 9. Tests
 --------
@@ -442,9 +688,28 @@ the trim at g/sqrt(3), g and sqrt(3) g; pull-in from +2.6% and -2.6% at every
 N; the band search at every N and a search that must fail; and garbled or
 missing parameters. The whole file runs in about 5 s.
 
+tests/test_dco_response.py holds the DCO's response and code delay: the
+settling time into 0.1 % after a step of 480 to 600 MHz and back with a
+first-order response, derived in the test from the cycle means, the sign of
+the overshoot in both directions (an undershoot must lie between the old and
+the new frequency), reloads that fall where the integrated phase puts them,
+two responses that add, the divided edge moved by exactly
+delay (f_new - f_old) / f_new by a code delay, and garbled figures.
+
+tests/test_noise_spectra.py holds the measured spectra: log-log
+interpolation, exact on power laws and refusing offsets outside the
+spectrum, unsorted, non-finite or zero input; the filtered white spectrum of
+section 4 through a first-order loop and free running against its analytic
+integral, and through the sampled loop against a quadrature, with the fit of
+the same spectrum failing; spectra of the fitted shape matching the fitted
+lines; the Gamma_dc weighting of the ring's flicker; the bias line kept out of
+the total; and the recorded mirror spectra at tt, ss and ff integrating to
+more than their fits.
+
 tests/test_measured.py holds the mapping from the bench's figures: each field
-against its known value, the mirror and not iref_dco's own noise, every
-missing or garbled field, an unconfirmed interval rule, and the latency range
+against its known value, the mirror and not iref_dco's own noise, the
+spectra in their roles, the hop bench's response and the model bench's
+failure where the hop bench is missing, every missing or garbled field, an unconfirmed interval rule, and the latency range
 up to one reference period. It holds an S written at edge k that sets every
 div interval from the div edge just before edge k+1, with no interval that
 mixes two counts, both from 0 to 3 and back, and the recorded tt run, whose
