@@ -1,0 +1,153 @@
+#-------------------------------------------------------------------------------
+# hop.py  DCO response to a hop's code change, both directions
+#-------------------------------------------------------------------------------
+import numpy as np
+
+from benches import dco
+from clockgen import hop, measure, ngspice
+
+DECK = dco.DECK.with_name("hop.sp")
+
+#-------------------------------------------------------------------------------
+# run
+#-------------------------------------------------------------------------------
+LOW, HIGH = 480e6, 600e6        # the hop's two preset codes
+EDGE = 100e-9                   # reference edge that loads the new code
+RECORD = 2.5e-6                 # kept after the change
+JUDGED = 300e-9                 # deviation judged from here on
+WINDOW = 25e-9                  # frequency windows of whole prescaler cycles
+BEFORE = 40e-9                  # window before the edge that checks the old code
+STEPS = 50                      # time steps a period at the faster code
+SAVED = ("v(dco)", "v(vdco)", "v(xdco.vn)", "v(xdco.ngate)")
+BITS = [("band", bit) for bit in range(4, -1, -1)] + [("fine", bit) for bit in range(7, -1, -1)]
+
+
+def levels(code, vdd):
+    band, fine = code
+    return {f"{name}{bit}": vdd * ((band if name == "band" else fine) >> bit & 1) for name, bit in BITS}
+
+
+def deck(old, new, state, vdd, step, name):
+    """The hop deck from the running state at old, loading new at the reference edge."""
+    before, after = levels(old, vdd), levels(new, vdd)
+    changed = [key for key in before if before[key] != after[key]]
+    lines = [f'.include "{dco.CELLS}"', DECK.read_text().split("\n", 1)[1],
+             f".param band={new[0]} fine={new[1]} tedge={EDGE:.4e}"]
+    nodes = [f"v(xdco.n1)={state['vdco']:.6f}"]
+    nodes += [f"v({dco.STATE[key]})={state[key]:.6f}" for key in dco.HELD]
+    nodes += [f"v({key}_q)={level:g}" for key, level in before.items()]
+    lines += [".ic " + " ".join(nodes), ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", f"tran {step:.4e} {EDGE + RECORD:.4e} 0 {step:.4e}",
+              f"meas tran t_ref when v(ref)={vdd / 2:g} rise=1"]
+
+    # switch gates: the core's code pins, and the band bank's own inverters
+    for key in changed:
+        edge = "rise" if after[key] > before[key] else "fall"
+        lines.append(f"meas tran t_{key} when v({key})={vdd / 2:g} {edge}=1")
+        if key.startswith("band"):
+            inverted = "fall" if edge == "rise" else "rise"
+            lines.append(f"meas tran t_on{key[-1]} when v(xdco.xbank.on{key[-1]})={vdd / 2:g} {inverted}=1")
+    lines += [f"wrdata {name}.txt {' '.join(SAVED)}", ".endc"]
+    return "\n".join(lines), changed
+
+
+def change(corner, old, new, state, f_fast, name):
+    """Wave and code delay of one change from the running state at old."""
+    text, changed = deck(old, new, state, corner.vdd, 1 / (1.1 * f_fast * STEPS), name)
+    log, values = ngspice.run(text, name, title=DECK.read_text().split("\n", 1)[0], minutes=40)
+    wave = ngspice.vectors(ngspice.folder() / f"{name}.txt")
+    if abs(wave["time"][-1] - EDGE - RECORD) > 1e-12:
+        raise ngspice.SimError(f"{name}: stopped at {wave['time'][-1]:.3e} s")
+    arrivals = []
+    for key in changed:
+        arrivals.append(values[f"t_{key}"])
+        if key.startswith("band"):
+            arrivals.append(values[f"t_on{key[-1]}"])
+    return wave, hop.code_delay(values["t_ref"], arrivals), values["t_ref"]
+
+
+def record(wave, reference, f_old, f_new, vdd):
+    """Deviation record after the change, checked against both codes' levels."""
+    t, v = wave["time"], wave["v(dco)"]
+    early = (t >= EDGE - BEFORE) & (t <= EDGE)
+    before = dco.frequency(t[early], v[early], vdd / 2, dco.CYCLE)
+    centres, found = hop.windows(t, v, vdd / 2, reference, WINDOW, dco.CYCLE)
+    hop.check_levels(before, found[-1], f_old, f_new)
+    return hop.deviations(centres, found, reference, f_new)
+
+
+#-------------------------------------------------------------------------------
+# response
+#-------------------------------------------------------------------------------
+def measured(corner):
+    """Codes, settled frequencies, records and code delays of both changes at the corner."""
+    codes, states, settled = [], [], []
+    for target in (LOW, HIGH):
+        tag = f"hop_{target / 1e6:.0f}"
+        band, fine, _, base = dco.preset(corner, target, f"{tag}_preset")
+        state = dco.running_state(corner, band, fine, f"{tag}_state", start=base)
+        found, _ = dco.settled(f"{tag}_settled", [(band, fine)], corner, state, exact=True)
+        codes.append((band, fine))
+        states.append(state)
+        settled.append(float(found[0]))
+
+    runs = {}
+    for direction, old, new in (("up", 0, 1), ("down", 1, 0)):
+        wave, delay, reference = change(corner, codes[old], codes[new], states[old], max(settled),
+                                        f"hop_{direction}")
+        times, deviation = record(wave, reference, settled[old], settled[new], corner.vdd)
+        rows = ["time_s,deviation"] + [f"{time:.6e},{value:.6e}" for time, value in zip(times, deviation)]
+        (ngspice.folder() / f"hop_{direction}.csv").write_text("\n".join(rows) + "\n")
+        runs[direction] = dict(times=times, deviation=deviation, delay=delay,
+                               f_old=settled[old], f_new=settled[new])
+    return codes, settled, runs
+
+
+def fitted(runs):
+    """Normalised fitted response per direction, the shared tau and each direction's own."""
+    records = [(runs[key]["times"], runs[key]["deviation"]) for key in ("up", "down")]
+    amplitudes, tau = hop.fit(records, JUDGED)
+    result = {key: hop.normalised(amplitude, runs[key]["f_old"], runs[key]["f_new"])
+              for key, amplitude in zip(("up", "down"), amplitudes)}
+    result["tau_s"] = tau
+    for key, single in zip(("up", "down"), records):
+        result[f"tau_{key}_s"] = hop.fit([single], JUDGED)[1]
+    result["code_delay_s"] = max(runs[key]["delay"] for key in ("up", "down"))
+    return result
+
+
+def response(corner):
+    """The DCO's code-change response at the corner, for the model.
+
+    up and down are the fitted deviations at the change over the relative
+    settled change, positive for an overshoot. tau_s is shared by both, and
+    tau_up_s and tau_down_s are each direction's own.
+    """
+    return fitted(measured(corner)[2])
+
+
+#-------------------------------------------------------------------------------
+# figures
+#-------------------------------------------------------------------------------
+def main():
+    corner = ngspice.corner()
+    codes, settled, runs = measured(corner)
+    result = fitted(runs)
+
+    ngspice.emit("deviation_pct", 100 * max(hop.worst(runs[key]["times"], runs[key]["deviation"], JUDGED)
+                                            for key in ("up", "down")))
+    ngspice.emit("code_delay_ns", 1e9 * result["code_delay_s"])
+    for key in ("up", "down"):
+        ngspice.emit(f"deviation_{key}_pct", 100 * hop.worst(runs[key]["times"], runs[key]["deviation"], JUDGED))
+        ngspice.emit(f"response_{key}", result[key])
+        ngspice.emit(f"tau_{key}_us", 1e6 * result[f"tau_{key}_s"])
+        ngspice.emit(f"code_delay_{key}_ns", 1e9 * runs[key]["delay"])
+    ngspice.emit("tau_us", 1e6 * result["tau_s"])
+    for (band, fine), frequency, tag in zip(codes, settled, ("low", "high")):
+        ngspice.emit(f"band_{tag}", band)
+        ngspice.emit(f"fine_{tag}", fine)
+        ngspice.emit(f"f_{tag}_mhz", frequency / 1e6)
+
+
+if __name__ == "__main__":
+    main()
