@@ -35,7 +35,12 @@ def deck(old, new, state, vdd, step, name):
              f".param band={new[0]} fine={new[1]} tedge={EDGE:.4e}"]
     nodes = [f"v(xdco.n1)={state['vdco']:.6f}"]
     nodes += [f"v({dco.STATE[key]})={state[key]:.6f}" for key in dco.HELD]
-    nodes += [f"v({key}_q)={level:g}" for key, level in before.items()]
+
+    # An .ic on a flop's output alone let the slave latch settle to either
+    # state, so the latch's own two nodes are set as well.
+    for key, level in before.items():
+        nodes += [f"v({key}_q)={level:g}", f"v(xq_{key}.a_891_413#)={level:g}",
+                  f"v(xq_{key}.a_1059_315#)={vdd - level:g}"]
     lines += [".ic " + " ".join(nodes), ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", f"tran {step:.4e} {EDGE + RECORD:.4e} 0 {step:.4e}",
               f"meas tran t_ref when v(ref)={vdd / 2:g} rise=1"]

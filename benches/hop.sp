@@ -7,8 +7,8 @@ hop bench: DCO response to a hop's code change
 * codes
 *------------------------------------------------------------------------------
 * The flops hold the old code from the operating point through an .ic on
-* their outputs, which the script writes with the running state, and take
-* the new code at the one reference edge at tedge.
+* their slave latches, which the script writes with the running state, and
+* take the new code at the one reference edge at tedge.
 .param band = 18
 .param fine = 109
 .param tedge = 100n
