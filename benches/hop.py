@@ -13,7 +13,7 @@ DECK = dco.DECK.with_name("hop.sp")
 #-------------------------------------------------------------------------------
 LOW, HIGH = 480e6, 600e6        # the hop's two preset codes
 EDGE = 100e-9                   # reference edge that loads the new code
-RECORD = 2.5e-6                 # kept after the change
+RECORD = 2.2e-6                 # kept after the change
 JUDGED = 300e-9                 # deviation judged from here on
 WINDOW = 25e-9                  # frequency windows of whole prescaler cycles
 BEFORE = 40e-9                  # window before the edge that checks the old code
@@ -90,11 +90,15 @@ def measured(corner):
     for target in (LOW, HIGH):
         tag = f"hop_{target / 1e6:.0f}"
         band, fine, _, base = dco.preset(corner, target, f"{tag}_preset")
+
+        # The settled frequency is the dco bench's reading at the end of its
+        # chained runs. Its reading 5 ns into a run of its own lay 0.05 % low
+        # at tt, inside the ring's start, which the hop record would take
+        # for a kick.
         state = dco.running_state(corner, band, fine, f"{tag}_state", start=base)
-        found, _ = dco.settled(f"{tag}_settled", [(band, fine)], corner, state, exact=True)
         codes.append((band, fine))
         states.append(state)
-        settled.append(float(found[0]))
+        settled.append(state["f"])
 
     runs = {}
     for direction, old, new in (("up", 0, 1), ("down", 1, 0)):
@@ -116,7 +120,10 @@ def fitted(runs):
               for key, amplitude in zip(("up", "down"), amplitudes)}
     result["tau_s"] = tau
     for key, single in zip(("up", "down"), records):
-        result[f"tau_{key}_s"] = hop.fit([single], JUDGED)[1]
+        try:
+            result[f"tau_{key}_s"] = hop.fit([single], JUDGED)[1]
+        except measure.MeasureError as missed:
+            print(f"tau_{key}: {missed}", flush=True)
     result["code_delay_s"] = max(runs[key]["delay"] for key in ("up", "down"))
     return result
 
@@ -137,21 +144,24 @@ def response(corner):
 def main():
     corner = ngspice.corner()
     codes, settled, runs = measured(corner)
-    result = fitted(runs)
-
-    ngspice.emit("deviation_pct", 100 * max(hop.worst(runs[key]["times"], runs[key]["deviation"], JUDGED)
-                                            for key in ("up", "down")))
-    ngspice.emit("code_delay_ns", 1e9 * result["code_delay_s"])
-    for key in ("up", "down"):
-        ngspice.emit(f"deviation_{key}_pct", 100 * hop.worst(runs[key]["times"], runs[key]["deviation"], JUDGED))
-        ngspice.emit(f"response_{key}", result[key])
-        ngspice.emit(f"tau_{key}_us", 1e6 * result[f"tau_{key}_s"])
-        ngspice.emit(f"code_delay_{key}_ns", 1e9 * runs[key]["delay"])
-    ngspice.emit("tau_us", 1e6 * result["tau_s"])
     for (band, fine), frequency, tag in zip(codes, settled, ("low", "high")):
         ngspice.emit(f"band_{tag}", band)
         ngspice.emit(f"fine_{tag}", fine)
         ngspice.emit(f"f_{tag}_mhz", frequency / 1e6)
+    ngspice.emit("deviation_pct", 100 * max(hop.worst(runs[key]["times"], runs[key]["deviation"], JUDGED)
+                                            for key in ("up", "down")))
+    ngspice.emit("code_delay_ns", 1e9 * max(runs[key]["delay"] for key in ("up", "down")))
+    for key in ("up", "down"):
+        ngspice.emit(f"deviation_{key}_pct", 100 * hop.worst(runs[key]["times"], runs[key]["deviation"], JUDGED))
+
+    # fitted response
+    result = fitted(runs)
+    for key in ("up", "down"):
+        ngspice.emit(f"response_{key}", result[key])
+        if f"tau_{key}_s" in result:
+            ngspice.emit(f"tau_{key}_us", 1e6 * result[f"tau_{key}_s"])
+        ngspice.emit(f"code_delay_{key}_ns", 1e9 * runs[key]["delay"])
+    ngspice.emit("tau_us", 1e6 * result["tau_s"])
 
 
 if __name__ == "__main__":
