@@ -72,13 +72,18 @@ def change(corner, old, new, state, f_fast, name):
 
 
 def record(wave, reference, f_old, f_new, vdd):
-    """Deviation record after the change, checked against both codes' levels."""
+    """Windows after the change, checked against both codes' levels, with the gate's level."""
     t, v = wave["time"], wave["v(dco)"]
     early = (t >= EDGE - BEFORE) & (t <= EDGE)
     before = dco.frequency(t[early], v[early], vdd / 2, dco.CYCLE)
     centres, found = hop.windows(t, v, vdd / 2, reference, WINDOW, dco.CYCLE)
     hop.check_levels(before, found[-1], f_old, f_new)
-    return hop.deviations(centres, found, reference, f_new)
+
+    # the gate averaged over each window, and before the edge
+    gate = wave["v(xdco.ngate)"]
+    means = [dco.average(t[t <= centre + WINDOW / 2], gate[t <= centre + WINDOW / 2], centre - WINDOW / 2)
+             for centre in centres]
+    return centres, found, np.array(means), dco.average(t[early], gate[early], EDGE - BEFORE)
 
 
 #-------------------------------------------------------------------------------
@@ -91,10 +96,9 @@ def measured(corner):
         tag = f"hop_{target / 1e6:.0f}"
         band, fine, _, base = dco.preset(corner, target, f"{tag}_preset")
 
-        # The settled frequency is the dco bench's reading at the end of its
-        # chained runs. Its reading 5 ns into a run of its own lay 0.05 % low
-        # at tt, inside the ring's start, which the hop record would take
-        # for a kick.
+        # The dco bench's settled reading is the one at the end of its chained
+        # runs. Its reading 5 ns into a run of its own lay 0.05 % low at tt,
+        # inside the ring's start, which the record would take for a kick.
         state = dco.running_state(corner, band, fine, f"{tag}_state", start=base)
         codes.append((band, fine))
         states.append(state)
@@ -104,11 +108,23 @@ def measured(corner):
     for direction, old, new in (("up", 0, 1), ("down", 1, 0)):
         wave, delay, reference = change(corner, codes[old], codes[new], states[old], max(settled),
                                         f"hop_{direction}")
-        times, deviation = record(wave, reference, settled[old], settled[new], corner.vdd)
+        centres, found, gate, gate_before = record(wave, reference, settled[old], settled[new], corner.vdd)
+
+        # The chained reading still lay 0.024 % above the level that the
+        # record reaches with the gate at its DC value (tt), so the record
+        # is judged against both and fitted against the second.
+        judged = centres - reference >= JUDGED
+        level, gain = hop.gate_settled(found[judged], gate[judged], gate_before)
+        times, deviation = hop.deviations(centres, found, reference, level)
+        _, chained = hop.deviations(centres, found, reference, settled[new])
         rows = ["time_s,deviation"] + [f"{time:.6e},{value:.6e}" for time, value in zip(times, deviation)]
         (ngspice.folder() / f"hop_{direction}.csv").write_text("\n".join(rows) + "\n")
-        runs[direction] = dict(times=times, deviation=deviation, delay=delay,
-                               f_old=settled[old], f_new=settled[new])
+        runs[direction] = dict(times=times, deviation=deviation, chained=chained, delay=delay, level=level,
+                               gain=gain, kick=gate[judged][0] - gate_before)
+
+    # each direction's settled level is the other's old one
+    runs["up"]["f_old"], runs["up"]["f_new"] = runs["down"]["level"], runs["up"]["level"]
+    runs["down"]["f_old"], runs["down"]["f_new"] = runs["up"]["level"], runs["down"]["level"]
     return codes, settled, runs
 
 
@@ -148,11 +164,16 @@ def main():
         ngspice.emit(f"band_{tag}", band)
         ngspice.emit(f"fine_{tag}", fine)
         ngspice.emit(f"f_{tag}_mhz", frequency / 1e6)
-    ngspice.emit("deviation_pct", 100 * max(hop.worst(runs[key]["times"], runs[key]["deviation"], JUDGED)
-                                            for key in ("up", "down")))
+    worst = {key: [hop.worst(runs[key]["times"], runs[key][record], JUDGED) for record in ("deviation", "chained")]
+             for key in ("up", "down")}
+    ngspice.emit("deviation_pct", 100 * max(max(pair) for pair in worst.values()))
     ngspice.emit("code_delay_ns", 1e9 * max(runs[key]["delay"] for key in ("up", "down")))
     for key in ("up", "down"):
-        ngspice.emit(f"deviation_{key}_pct", 100 * hop.worst(runs[key]["times"], runs[key]["deviation"], JUDGED))
+        ngspice.emit(f"deviation_{key}_pct", 100 * worst[key][0])
+        ngspice.emit(f"deviation_{key}_chained_pct", 100 * worst[key][1])
+        ngspice.emit(f"f_{key}_gate_mhz", runs[key]["level"] / 1e6)
+        ngspice.emit(f"gate_kick_{key}_mv", 1e3 * runs[key]["kick"])
+        ngspice.emit(f"gate_gain_{key}_pct_per_mv", 100 * 1e-3 * runs[key]["gain"])
 
     # fitted response
     result = fitted(runs)

@@ -127,3 +127,25 @@ def code_delay(reference, arrivals):
     if np.any(arrivals <= reference):
         raise MeasureError("a code bit changed before the reference edge")
     return delay
+
+
+def gate_settled(found, gate, gate_before):
+    """Frequency at the mirror gate's value before the change, and the relative gain to it.
+
+    The gate's DC value is the diode's and does not depend on the code, so
+    the frequency that each window would have with the kick gone follows
+    from a straight line of frequency against gate voltage.
+    """
+    found, gate = np.asarray(found, dtype=float), np.asarray(gate, dtype=float)
+    if found.ndim != 1 or found.shape != gate.shape or not (np.all(np.isfinite(found)) and np.all(np.isfinite(gate))):
+        raise MeasureError("frequency and gate windows must be equal 1-D finite arrays")
+    if found.size < 4 or not np.isfinite(gate_before):
+        raise MeasureError(f"{found.size} windows for the gate fit, four at least")
+    swing = gate - gate_before
+    if np.ptp(swing) < 1e-7:
+        return float(np.mean(found)), 0.0
+    design = np.vstack([np.ones(found.size), swing]).T
+    (level, slope), *_ = np.linalg.lstsq(design, found, rcond=None)
+    if not level > 0:
+        raise MeasureError(f"gate fit gives {level:g} Hz")
+    return float(level), float(slope / level)

@@ -123,3 +123,20 @@ def test_code_delay():
         hop.code_delay(100e-9, [])
     with pytest.raises(MeasureError):
         hop.code_delay(100e-9, [99e-9, 101e-9])
+
+
+# settled level from the gate
+def test_gate_level_recovered():
+    times = np.arange(300e-9, 2.2e-6, 25e-9)
+    gate = 0.8027 + 4.3e-5 * np.exp(-times / 6.7e-6)
+    found = F_NEW * (1 + 7.0 * (gate - 0.8027))
+    level, gain = hop.gate_settled(found, gate, 0.8027)
+    assert level == pytest.approx(F_NEW, rel=1e-7)
+    assert gain == pytest.approx(7.0, rel=1e-4)
+
+
+def test_gate_level_refuses_garbled_windows():
+    with pytest.raises(MeasureError):
+        hop.gate_settled(np.full(3, F_NEW), np.full(3, 0.8), 0.8)
+    with pytest.raises(MeasureError):
+        hop.gate_settled(np.array([F_NEW, np.nan, F_NEW, F_NEW]), np.full(4, 0.8), 0.8)
