@@ -1125,3 +1125,48 @@ The cure is at the fine DAC, where the same carry already spreads the
 mismatch DNL (note 53): thermometer-coded upper bits, or bits retimed so that
 the MSB and the lower bits switch together. model_agreement stands in
 signoff/pending until then.
+
+59. The DCO's current reference remembered every code change
+-------------------------------------------------------------
+
+A hop's change from the 480 MHz preset (band 10, fine 146) to the 600 MHz
+preset (band 18, fine 96) at tt kicked the mirror gate up by 0.93 mV,
+and the DCO ran 0.66 % above its settled level 300 ns after the change and
+0.48 % above it 2.15 us after, decaying with 6.1 us (hop bench, up run at
+commit ef24e08 with the filter of commit 1cc1630, tt, schematic). The sinks'
+and band sources' gate-drain capacitance couples the swings of vn and of the
+band sources' drains into ngate, and the 480 kohm and 11 pF filter held the
+charge. The filter now has 234 pF of MOS capacitor under its 10 pF MIM and
+22 kohm, so the same charge moves the gate by 0.043 mV, 0.030 % at 300 ns at
+tt (the same bench and commit with the mended filter), and the resistor's
+thermal noise falls with it. The DC level of the gate is the diode's, so the
+band table and the ring's headroom are unchanged. The rows of the hop bench
+at tt, ss and ff are in the DCO core document, section 3.
+
+60. Hop bench's flops lost the old code at the start
+----------------------------------------------------
+
+The first hop deck set the old code on the output flops through an .ic on
+their Q nodes. The slave latches settled to 0 in the operating point, every
+bit that should have held 1 fell within 0.6 ns of the start, and the bench
+stopped on a code bit that changed before the reference edge (bench hop, tt,
+commit 1cc1630). The deck now sets both nodes of each slave latch as well.
+
+61. Settled readings taken inside the ring's start
+--------------------------------------------------
+
+After the mend of note 59 the dco bench's repeat error stayed at 1.52 LSB at
+tt, 5.94 at ss and 1.22 at ff (bench dco, schematic, commits 9c7adda, ef24e08
+and d4ae8f7, one circuit), against an aim of 0.3, while the mirror gate held
+within 10 uV through every chained and point run. A point run reads its code
+from 5 ns after its start, and the ring's start is not over by then: from
+its own running state the 600 MHz code at ss rose from 601.0 MHz at 7 ns to
+603.0 at 34 ns and 603.28 at 140 ns, with vdco and vn creeping by 2 mV. The
+hop bench's first reading of the 600 MHz code at tt, from a point run, lay
+0.05 % low, which the record took for a kick, and even the reading at the end
+of the chained runs lay 0.024 % above the level that the record reaches with
+the gate back at its DC value. The hop bench now judges its record against
+both of the latter. The point runs are unchanged, and so are the chained runs
+(SETTLE_RUNS, SETTLE_MORE), which the LDO still needs (3 to 6 runs of 150 ns
+in the vdco bench at tt, ss and ff); a point run that reads from about
+100 ns on would cost the dco bench about five times its point runs.

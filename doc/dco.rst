@@ -1,0 +1,131 @@
+DCO core
+========
+
+The DCO core is a three-stage current-starved ring on the LDO's output vdco.
+One sink under the ring's NMOS carries a mirror of iref_dco (20.4 uA from the
+bias cell). The five-bit band bank switches MIM capacitance off each ring node
+and adds 40 uA of ring current a band step, and the eight-bit binary fine DAC
+steers PMOS unit currents away from the ring. A level shifter brings one ring
+node to vdd for the post-divider and the hybrid /4/5 prescaler.
+
+1. Current reference
+--------------------
+
+iref_dco enters a diode-connected nfet_01v8 (W 2.5, L 0.5 um) at about gm/ID
+10. The diode's gate drives ngate through a low-pass filter, and ngate is the
+gate of every current source of the core: the ring's sink (80 diode units),
+the band sources (two units a band step) and the fine DAC's reference, which
+turns the current into pgate for the DAC's PMOS units. The filter keeps the
+bias cell's noise off the ring current above its corner.
+
+Table 1 gives the filter.
+
+.. list-table:: Table 1. Mirror gate filter
+   :header-rows: 1
+
+   * - element
+     - device
+     - value
+   * - resistor
+     - res_high_po_0p35, L 21 um
+     - 21.9 kohm
+   * - MOS capacitor
+     - nfet_01v8, W 10, L 10 um, 320 fingers
+     - 234 pF
+   * - MIM capacitor, over the MOS capacitor
+     - cap_mim_m3_1, 70.6 um square
+     - 10 pF
+   * - sink and band source gates
+     -
+     - about 1.5 pF
+   * - diode, 1/gm
+     -
+     - about 5 kohm
+   * - time constant, (R + 1/gm) C
+     -
+     - 6.7 us (24 kHz)
+
+The MOS capacitor sits in inversion at ngate (0.79 to 0.85 V) and keeps 7.2
+to 7.5 fF/um2 at tt, ss 125 C, ff -40 C and ss -40 C (scratch ac runs,
+schematic). No current flows in the resistor in steady state, so ngate is the
+diode's voltage, and neither the ring's headroom nor the band coverage
+depends on the filter.
+
+2. Code-change memory
+---------------------
+
+A code change moves vn, the ring's sink node, and the drains of the band
+sources, which fall to ground when a band bit turns off and rise to vn when
+it turns on. Their gate-drain capacitance couples a charge into ngate at each
+change, and the filter holds the kick for its time constant, which is far
+longer than the 300 ns after which a hop's DCO must lie within 0.05 % of its
+settled frequency. The kick falls as 1/C, and at a fixed corner frequency the
+resistor's noise falls as 1/sqrt(C), so the filter was mended by its
+capacitance and not by a faster RC. The kick reaches the ring current through
+the sinks' gm/ID, which is highest cold, so the capacitance was sized with
+margin over the 140 pF that would read about 0.055 % at ff and at ss -40 C.
+
+Table 2 gives the kick of the hop's band change at tt before and after the
+mend (up direction, 480 MHz code to 600 MHz code).
+
+.. list-table:: Table 2. Mirror gate kick at tt
+   :header-rows: 1
+
+   * - filter
+     - gate kick
+     - DCO gain to the gate
+     - deviation at 300 ns
+     - fitted time constant
+   * - 480 kohm, 11 pF
+     - 0.93 mV
+     - 0.71 %/mV
+     - 0.66 %
+     - 6.1 us
+   * - 22 kohm, 246 pF
+     - 0.043 mV
+     - 0.69 %/mV
+     - 0.030 %
+     - 6.6 us
+
+Both rows re-read the up run's wave of the hop bench at commit ef24e08
+(signoff sim signoff/pll.toml, bench hop, tt, schematic), the first with the
+filter of commit 1cc1630 and the second with the mended one, through the
+functions of the committed bench over the first 2.2 us. Against the dco
+bench's settled reading they read 0.63 % and 0.006 % at 300 ns. The time
+constants are those of the fit, against 5.3 us and 6.7 us from the filters'
+elements. Section 3 gives whole runs of the bench.
+
+3. Response to a hop's code change
+----------------------------------
+
+The hop bench drives the preset codes of 480 MHz and 600 MHz (the dco bench's
+preset) through dfxtp_1 flops clocked by one reference edge through a buf_2,
+each bit leaving through a buf_1 as in the loop deck. The core runs on the
+bias cell and the LDO and is loaded with the post-divider's and the counters'
+input stages. Each direction starts from the running state at its old code,
+with the flops' latches set to the old code, and 2.2 us are kept after the
+edge. The frequency is read over windows of whole prescaler cycles, about
+25 ns long.
+
+Two settled levels are used. The first is the dco bench's reading at the end
+of its chained runs at the code. The second is the level that the record
+itself reaches with the mirror gate back at its value before the edge, found
+by a straight line of window frequency against the window's gate voltage
+from 300 ns on. The gate's DC value is the diode's and does not depend on the
+code, and at tt the line left a residue of 4e-7 of the frequency, so the
+second level holds the record's whole slow part. deviation_pct is the
+largest deviation from 300 ns after the change on, over both directions and
+against both levels. The record against the second level is fitted with
+a exp(-t / tau) from 300 ns on, one tau for both directions, and a is divided
+by the relative settled change (f_new - f_old) / f_new, so that a positive
+response overshoots past the new frequency. code_delay_ns runs from the
+reference edge at the flops' clock to the last changed bit at the switch
+gates, which are the core's band and fine pins and the band bank's own
+inverted bits.
+
+RESULTS
+
+4. Figures at the corners
+-------------------------
+
+FIGURES
