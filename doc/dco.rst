@@ -128,4 +128,87 @@ RESULTS
 4. Figures at the corners
 -------------------------
 
-FIGURES
+Table 4 gives the DCO core's other rows on the mended filter (signoff sim
+signoff/pll.toml, benches dco, supply and vdco, nominal, schematic, commits
+9c7adda to d4ae8f7, whose circuits are one). The filter carries no current
+in steady state, and the worst corners' band figures match those of the
+former filter in the whole run of .ci/run on commit f896acd (423.3 and
+695.5 MHz, 52.84 % and 1.516 V).
+
+.. list-table:: Table 4. DCO core figures
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - tt
+     - ss
+     - ff
+   * - band-covered interval (MHz)
+     - dco
+     - 324.6 to 896.8
+     - 247.4 to 695.8
+     - 423.3 to 1136.0
+   * - least band overlap (%)
+     - dco
+     - 55.4
+     - 52.8
+     - 60.6
+   * - largest band step (%)
+     - dco
+     - 3.86
+     - 3.34
+     - 3.87
+   * - fine range (%)
+     - dco
+     - 6.93
+     - 5.97
+     - 8.18
+   * - Kdco (MHz per fine LSB)
+     - dco
+     - 0.172
+     - 0.148
+     - 0.205
+   * - code for 600 MHz (band, fine)
+     - dco
+     - 18, 98
+     - 27, 112
+     - 9, 135
+   * - least running vn (V)
+     - dco
+     - 0.424
+     - 0.442
+     - 0.426
+   * - repeat error (fine LSB)
+     - dco
+     - 1.52
+     - 5.94
+     - 1.22
+   * - vdco after three chained runs (V)
+     - dco
+     - 1.5064
+     - 1.5156
+     - 1.4944
+   * - vdco settled (V)
+     - vdco
+     - 1.5055
+     - 1.5113
+     - 1.4947
+   * - chained runs until vdco held
+     - vdco
+     - 5
+     - 6
+     - 5
+   * - DCO shift for the 1.80 to 1.75 V step (%)
+     - supply
+     - 0.115
+     - 0.138
+     - 0.089
+   * - iref_dco shift for the step (%)
+     - supply
+     - 0.037
+     - 0.016
+     - 0.081
+
+The repeat error is not the filter's: the mirror gate held within 10 uV
+through every run, and the error is that of a reading taken 5 ns after a
+run's start, inside the ring's own start (Design failures, note 61).
