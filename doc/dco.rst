@@ -123,7 +123,69 @@ reference edge at the flops' clock to the last changed bit at the switch
 gates, which are the core's band and fine pins and the band bank's own
 inverted bits.
 
-RESULTS
+Table 3 gives the bench's figures (signoff sim signoff/pll.toml, bench hop,
+schematic, commit bbb58d9). The deviations against the gate's level are the
+filter's kick, 0.043 to 0.045 mV at the gate. The larger deviations against
+the dco bench's reading come from that reading's own error at the 480 MHz
+code (Design failures, note 61), and they set deviation_pct.
+
+.. list-table:: Table 3. Response to the hop's code change
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - 480 MHz code (band, fine)
+     - 10, 146
+     - 19, 148
+     - FF_LOW
+   * - 600 MHz code (band, fine)
+     - 18, 97
+     - 27, 106
+     - FF_HIGH
+   * - gate kick, up and down (mV)
+     - 0.043, -0.043
+     - 0.045, -0.045
+     - FF_KICK
+   * - deviation from 300 ns against the gate's level, up and down (%)
+     - 0.033, 0.032
+     - 0.026, 0.031
+     - FF_GATE
+   * - deviation from 300 ns against the dco bench's reading, up and down (%)
+     - 0.009, 0.042
+     - 0.006, 0.048
+     - FF_CHAINED
+   * - deviation_pct (%)
+     - 0.042
+     - 0.048
+     - FF_DEV
+   * - fitted response, up and down
+     - 0.0016, 0.0013
+     - 0.0012, 0.0012
+     - FF_RESPONSE
+   * - fitted tau, shared (us)
+     - 6.60
+     - 7.95
+     - FF_TAU
+   * - fitted tau, up and down (us)
+     - 6.60, 6.60
+     - 7.33, 8.41
+     - FF_TAUS
+   * - code_delay_ns, up and down
+     - 1.30, 1.25
+     - 1.17, 1.06
+     - FF_DELAY
+   * - bench time beside six other simulations (minutes)
+     - 45.1
+     - 42.9
+     - FF_TIME
+
+The response is a small overshoot in both directions, about a seventh of a
+per cent of the code's step. Its time constant is the filter's, longer at ss
+where the resistor is high. The code delay is set by the band4 bit, whose
+buf_1 drives the sixteen switches of the largest band source, and the bank's
+inverter after it.
 
 4. Figures at the corners
 -------------------------
@@ -208,6 +270,11 @@ former filter in the whole run of .ci/run on commit f896acd (423.3 and
      - 0.037
      - 0.016
      - 0.081
+
+At ss, -40 C and 1.71 V the least running vn over the band table is 0.359 V,
+above the 0.35 V that keeps the sink saturated, and the bands cover 257.2 to
+793.2 MHz (signoff sim signoff/pll.toml, bench dco, ss with temp=-40, nominal,
+schematic, commit 1153fa3, whose circuit is that of 9c7adda).
 
 The repeat error is not the filter's: the mirror gate held within 10 uV
 through every run, and the error is that of a reading taken 5 ns after a
