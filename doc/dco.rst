@@ -125,7 +125,7 @@ inverted bits.
 
 Table 3 gives the bench's figures (signoff sim signoff/pll.toml, bench hop,
 schematic, commit bbb58d9). The deviations against the gate's level are the
-filter's kick, 0.043 to 0.045 mV at the gate. The larger deviations against
+filter's kick, 0.037 to 0.045 mV at the gate. The larger deviations against
 the dco bench's reading come from that reading's own error at the 480 MHz
 code (Design failures, note 61), and they set deviation_pct.
 
@@ -139,51 +139,52 @@ code (Design failures, note 61), and they set deviation_pct.
    * - 480 MHz code (band, fine)
      - 10, 146
      - 19, 148
-     - FF_LOW
+     - 2, 130
    * - 600 MHz code (band, fine)
      - 18, 97
      - 27, 106
-     - FF_HIGH
+     - 9, 133
    * - gate kick, up and down (mV)
      - 0.043, -0.043
      - 0.045, -0.045
-     - FF_KICK
+     - 0.037, -0.037
    * - deviation from 300 ns against the gate's level, up and down (%)
      - 0.033, 0.032
      - 0.026, 0.031
-     - FF_GATE
+     - 0.035, 0.037
    * - deviation from 300 ns against the dco bench's reading, up and down (%)
      - 0.009, 0.042
      - 0.006, 0.048
-     - FF_CHAINED
+     - 0.023, 0.038
    * - deviation_pct (%)
      - 0.042
      - 0.048
-     - FF_DEV
+     - 0.038
    * - fitted response, up and down
      - 0.0016, 0.0013
      - 0.0012, 0.0012
-     - FF_RESPONSE
+     - 0.0018, 0.0014
    * - fitted tau, shared (us)
      - 6.60
      - 7.95
-     - FF_TAU
+     - 5.64
    * - fitted tau, up and down (us)
      - 6.60, 6.60
      - 7.33, 8.41
-     - FF_TAUS
+     - 5.69, 5.60
    * - code_delay_ns, up and down
      - 1.30, 1.25
      - 1.17, 1.06
-     - FF_DELAY
+     - 0.70, 0.69
    * - bench time beside six other simulations (minutes)
      - 45.1
      - 42.9
-     - FF_TIME
+     - 61
 
-The response is a small overshoot in both directions, about a seventh of a
-per cent of the code's step. Its time constant is the filter's, longer at ss
-where the resistor is high. The code delay is set by the band4 bit, whose
+The response is a small overshoot in both directions, 0.12 to 0.18 % of the
+code's relative step, and largest at ff, where the DCO's gain to the gate is
+0.89 to 0.93 %/mV against 0.70 to 0.74 at tt. Its time constant is the
+filter's, longer at ss, where the resistor corner is high. The code delay is set by the band4 bit, whose
 buf_1 drives the sixteen switches of the largest band source, and the bank's
 inverter after it.
 

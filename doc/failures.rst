@@ -1140,8 +1140,12 @@ charge. The filter now has 234 pF of MOS capacitor under its 10 pF MIM and
 22 kohm, so the same charge moves the gate by 0.043 mV, 0.030 % at 300 ns at
 tt (the same bench and commit with the mended filter), and the resistor's
 thermal noise falls with it. The DC level of the gate is the diode's, so the
-band table and the ring's headroom are unchanged. The rows of the hop bench
-at tt, ss and ff are in the DCO core document, section 3.
+band table and the ring's headroom are unchanged. The hop bench's deviation_pct
+now reads 0.042, 0.048 and 0.038 % at tt, ss and ff against the 0.05 % row,
+set by the dco bench's settled reading at the 480 MHz code (note 61), and
+0.033, 0.031 and 0.037 % against the level with the gate settled (signoff
+sim signoff/pll.toml, bench hop, schematic, commit bbb58d9; the DCO core
+document, section 3).
 
 60. Hop bench's flops lost the old code at the start
 ----------------------------------------------------
