@@ -1,0 +1,282 @@
+DCO core
+========
+
+The DCO core is a three-stage current-starved ring on the LDO's output vdco.
+One sink under the ring's NMOS carries a mirror of iref_dco (20.4 uA from the
+bias cell). The five-bit band bank switches MIM capacitance off each ring node
+and adds 40 uA of ring current a band step, and the eight-bit binary fine DAC
+steers PMOS unit currents away from the ring. A level shifter brings one ring
+node to vdd for the post-divider and the hybrid /4/5 prescaler.
+
+1. Current reference
+--------------------
+
+iref_dco enters a diode-connected nfet_01v8 (W 2.5, L 0.5 um) at about gm/ID
+10. The diode's gate drives ngate through a low-pass filter, and ngate is the
+gate of every current source of the core: the ring's sink (80 diode units),
+the band sources (two units a band step) and the fine DAC's reference, which
+turns the current into pgate for the DAC's PMOS units. The filter keeps the
+bias cell's noise off the ring current above its corner.
+
+Table 1 gives the filter.
+
+.. list-table:: Table 1. Mirror gate filter
+   :header-rows: 1
+
+   * - element
+     - device
+     - value
+   * - resistor
+     - res_high_po_0p35, L 21 um
+     - 21.9 kohm
+   * - MOS capacitor
+     - nfet_01v8, W 10, L 10 um, 320 fingers
+     - 234 pF
+   * - MIM capacitor, over the MOS capacitor
+     - cap_mim_m3_1, 70.6 um square
+     - 10 pF
+   * - sink and band source gates
+     -
+     - about 1.5 pF
+   * - diode, 1/gm
+     -
+     - about 5 kohm
+   * - time constant, (R + 1/gm) C
+     -
+     - 6.7 us (24 kHz)
+
+The MOS capacitor sits in inversion at ngate (0.79 to 0.85 V) and keeps 7.2
+to 7.5 fF/um2 at tt, ss 125 C, ff -40 C and ss -40 C (scratch ac runs,
+schematic). No current flows in the resistor in steady state, so ngate is the
+diode's voltage, and neither the ring's headroom nor the band coverage
+depends on the filter.
+
+2. Code-change memory
+---------------------
+
+A code change moves vn, the ring's sink node, and the drains of the band
+sources, which fall to ground when a band bit turns off and rise to vn when
+it turns on. Their gate-drain capacitance couples a charge into ngate at each
+change, and the filter holds the kick for its time constant, which is far
+longer than the 300 ns after which a hop's DCO must lie within 0.05 % of its
+settled frequency. The kick falls as 1/C, and at a fixed corner frequency the
+resistor's noise falls as 1/sqrt(C), so the filter was mended by its
+capacitance and not by a faster RC. The kick reaches the ring current through
+the sinks' gm/ID, which is highest cold, so the capacitance was sized with
+margin over the 140 pF that would read about 0.055 % at ff and at ss -40 C.
+
+Table 2 gives the kick of the hop's band change at tt before and after the
+mend (up direction, 480 MHz code to 600 MHz code).
+
+.. list-table:: Table 2. Mirror gate kick at tt
+   :header-rows: 1
+
+   * - filter
+     - gate kick
+     - DCO gain to the gate
+     - deviation at 300 ns
+     - fitted time constant
+   * - 480 kohm, 11 pF
+     - 0.93 mV
+     - 0.71 %/mV
+     - 0.66 %
+     - 6.1 us
+   * - 22 kohm, 246 pF
+     - 0.043 mV
+     - 0.69 %/mV
+     - 0.030 %
+     - 6.6 us
+
+Both rows re-read the up run's wave of the hop bench at commit ef24e08
+(signoff sim signoff/pll.toml, bench hop, tt, schematic), the first with the
+filter of commit 1cc1630 and the second with the mended one, through the
+functions of the committed bench over the first 2.2 us. Against the dco
+bench's settled reading they read 0.63 % and 0.006 % at 300 ns. The time
+constants are those of the fit, against 5.3 us and 6.7 us from the filters'
+elements. Section 3 gives whole runs of the bench.
+
+3. Response to a hop's code change
+----------------------------------
+
+The hop bench drives the preset codes of 480 MHz and 600 MHz (the dco bench's
+preset) through dfxtp_1 flops clocked by one reference edge through a buf_2,
+each bit leaving through a buf_1 as in the loop deck. The core runs on the
+bias cell and the LDO and is loaded with the post-divider's and the counters'
+input stages. Each direction starts from the running state at its old code,
+with the flops' latches set to the old code, and 2.2 us are kept after the
+edge. The frequency is read over windows of whole prescaler cycles, about
+25 ns long.
+
+Two settled levels are used. The first is the dco bench's reading at the end
+of its chained runs at the code. The second is the level that the record
+itself reaches with the mirror gate back at its value before the edge, found
+by a straight line of window frequency against the window's gate voltage
+from 300 ns on. The gate's DC value is the diode's and does not depend on the
+code, and at tt the line left a residue of 4e-7 of the frequency, so the
+second level holds the record's whole slow part. deviation_pct is the
+largest deviation from 300 ns after the change on, over both directions and
+against both levels. The record against the second level is fitted with
+a exp(-t / tau) from 300 ns on, one tau for both directions, and a is divided
+by the relative settled change (f_new - f_old) / f_new, so that a positive
+response overshoots past the new frequency. code_delay_ns runs from the
+reference edge at the flops' clock to the last changed bit at the switch
+gates, which are the core's band and fine pins and the band bank's own
+inverted bits.
+
+Table 3 gives the bench's figures (signoff sim signoff/pll.toml, bench hop,
+schematic, commit bbb58d9). The deviations against the gate's level are the
+filter's kick, 0.037 to 0.045 mV at the gate. The larger deviations against
+the dco bench's reading come from that reading's own error at the 480 MHz
+code (Design failures, note 61), and they set deviation_pct.
+
+.. list-table:: Table 3. Response to the hop's code change
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - 480 MHz code (band, fine)
+     - 10, 146
+     - 19, 148
+     - 2, 130
+   * - 600 MHz code (band, fine)
+     - 18, 97
+     - 27, 106
+     - 9, 133
+   * - gate kick, up and down (mV)
+     - 0.043, -0.043
+     - 0.045, -0.045
+     - 0.037, -0.037
+   * - deviation from 300 ns against the gate's level, up and down (%)
+     - 0.033, 0.032
+     - 0.026, 0.031
+     - 0.035, 0.037
+   * - deviation from 300 ns against the dco bench's reading, up and down (%)
+     - 0.009, 0.042
+     - 0.006, 0.048
+     - 0.023, 0.038
+   * - deviation_pct (%)
+     - 0.042
+     - 0.048
+     - 0.038
+   * - fitted response, up and down
+     - 0.0016, 0.0013
+     - 0.0012, 0.0012
+     - 0.0018, 0.0014
+   * - fitted tau, shared (us)
+     - 6.60
+     - 7.95
+     - 5.64
+   * - fitted tau, up and down (us)
+     - 6.60, 6.60
+     - 7.33, 8.41
+     - 5.69, 5.60
+   * - code_delay_ns, up and down
+     - 1.30, 1.25
+     - 1.17, 1.06
+     - 0.70, 0.69
+   * - bench time beside six other simulations (minutes)
+     - 45.1
+     - 42.9
+     - 61
+
+The response is a small overshoot in both directions, 0.12 to 0.18 % of the
+code's relative step, and largest at ff, where the DCO's gain to the gate is
+0.89 to 0.93 %/mV against 0.70 to 0.74 at tt. Its time constant is the
+filter's, longer at ss, where the resistor corner is high. The code delay is set by the band4 bit, whose
+buf_1 drives the sixteen switches of the largest band source, and the bank's
+inverter after it.
+
+4. Figures at the corners
+-------------------------
+
+Table 4 gives the DCO core's other rows on the mended filter (signoff sim
+signoff/pll.toml, benches dco, supply and vdco, nominal, schematic, commits
+9c7adda to d4ae8f7, whose circuits are one). The filter carries no current
+in steady state, and the worst corners' band figures match those of the
+former filter in the whole run of .ci/run on commit f896acd (423.3 and
+695.5 MHz, 52.84 % and 1.516 V).
+
+.. list-table:: Table 4. DCO core figures
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - tt
+     - ss
+     - ff
+   * - band-covered interval (MHz)
+     - dco
+     - 324.6 to 896.8
+     - 247.4 to 695.8
+     - 423.3 to 1136.0
+   * - least band overlap (%)
+     - dco
+     - 55.4
+     - 52.8
+     - 60.6
+   * - largest band step (%)
+     - dco
+     - 3.86
+     - 3.34
+     - 3.87
+   * - fine range (%)
+     - dco
+     - 6.93
+     - 5.97
+     - 8.18
+   * - Kdco (MHz per fine LSB)
+     - dco
+     - 0.172
+     - 0.148
+     - 0.205
+   * - code for 600 MHz (band, fine)
+     - dco
+     - 18, 98
+     - 27, 112
+     - 9, 135
+   * - least running vn (V)
+     - dco
+     - 0.424
+     - 0.442
+     - 0.426
+   * - repeat error (fine LSB)
+     - dco
+     - 1.52
+     - 5.94
+     - 1.22
+   * - vdco after three chained runs (V)
+     - dco
+     - 1.5064
+     - 1.5156
+     - 1.4944
+   * - vdco settled (V)
+     - vdco
+     - 1.5055
+     - 1.5113
+     - 1.4947
+   * - chained runs until vdco held
+     - vdco
+     - 5
+     - 6
+     - 5
+   * - DCO shift for the 1.80 to 1.75 V step (%)
+     - supply
+     - 0.115
+     - 0.138
+     - 0.089
+   * - iref_dco shift for the step (%)
+     - supply
+     - 0.037
+     - 0.016
+     - 0.081
+
+At ss, -40 C and 1.71 V the least running vn over the band table is 0.359 V,
+above the 0.35 V that keeps the sink saturated, and the bands cover 257.2 to
+793.2 MHz (signoff sim signoff/pll.toml, bench dco, ss with temp=-40, nominal,
+schematic, commit 1153fa3, whose circuit is that of 9c7adda).
+
+The repeat error is not the filter's: the mirror gate held within 10 uV
+through every run, and the error is that of a reading taken 5 ns after a
+run's start, inside the ring's own start (Design failures, note 61).
