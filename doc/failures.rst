@@ -1125,3 +1125,35 @@ The cure is at the fine DAC, where the same carry already spreads the
 mismatch DNL (note 53): thermometer-coded upper bits, or bits retimed so that
 the MSB and the lower bits switch together. model_agreement stands in
 signoff/pending until then.
+
+70. Charge taken from vn at the fine DAC's mid-scale carry
+----------------------------------------------------------
+
+Failing case: fine_dac_mismatch read 0.901 LSB at tt sample 3 against 0.9,
+where the mid-scale carry read 1.55 and 1.90 LSB in its two readings, and
+model_agreement read 23.0 % at ff, where every change between 127 and 128
+left the divided edge 30 to 45 ps short of the static fine gain (notes 53 and
+58).
+
+Cause: dynamic, in the DAC's switches. Each unit's cascode fed a node d that
+an NMOS switch took to vn (bit at 0) or to vss (bit at 1). A bit moving to vn
+charged d from vss to vn's 0.4 V out of vn, and a bit moving to vss shorted vn
+to vss through both of its switches for the delay of the inverter that drove
+its steering switch (133 ps for bit 7 at tt). At the carry all eight bits
+move, so both happen in either direction. In a scratch deck of the DAC alone
+with vn held at 0.4 V the carry took 91 fC (127->128) and 70 fC (128->127)
+from vn at tt, 87 and 71 fC at ss and 70 fC (128->127) at ff, against about
+1 fC for a change of bit 0 (schematic, commit 0f76ff0). In the core (bias,
+LDO and dco_core, band 18, 608 MHz, tt, schematic, scratch deck, commit
+0f76ff0) the DCO jumped 28.4 ps ahead at 127->128 and 27.3 ps at 128->127,
+while the frequency step read 1.054, 1.026 and 1.065 LSB at 300 ns, 1 us and
+3 us after the change and the mirror gate moved 0.013 mV: a phase jump at the
+change, with no memory in the current reference.
+
+Fix: each unit now feeds a pair of PMOS switches to vn and vss whose
+conducting one serves as its cascode, so no node that follows the code hangs
+on vn; the bits' drivers scale with their weight so that all bits switch
+together, and each bit's dump switch turns on before and off after its
+steering switch. The weights stay binary and the units keep their size. The
+same scratch deck reads +2.2 and -1.1 fC at tt, +1.0 and +1.1 fC at ss and
+-1.6 fC (128->127) at ff (commit cb452f8).

@@ -1,0 +1,173 @@
+Fine DAC
+========
+
+The fine DAC trims the ring current of the DCO between band steps. It is an
+eight-bit binary-weighted current-steering array of PMOS units fed from vdco
+and biased from pgate, the gate that the mirror's 20 reference units set. A
+unit whose bit is 0 steers its current into vn, where the ring's sink takes it
+in place of ring current. A bit at 1 dumps its units' current to vss, so more
+of the sink's current flows through the ring and the frequency rises with the
+code.
+
+1. Circuit
+----------
+
+Each unit (W 2, L 4 um, 1 uA) feeds a pair of PMOS switches (W 2, L 0.5 um
+each, per unit), one to vn and one to vss. A switch is on with its gate at
+vss and off with its gate at vdd. The switch that conducts is saturated and
+serves as the unit's cascode, so the unit's drain (u) stays at one voltage in
+both states, and no node whose voltage follows the code hangs on vn. Table 1
+lists the bits.
+
+.. list-table:: Table 1. Bits
+   :header-rows: 1
+
+   * - bit
+     - units (m)
+     - switch pair, per switch
+     - final driver of the steering gate, n / p
+     - final driver of the dump gate, n / p
+   * - 7
+     - 128
+     - 128 x W 2, L 0.5 um
+     - 16 / 32 um
+     - 32 / 4 um
+   * - 6
+     - 64
+     - 64 x W 2, L 0.5 um
+     - 8 / 16 um
+     - 16 / 2 um
+   * - 5
+     - 32
+     - 32 x W 2, L 0.5 um
+     - 4 / 8 um
+     - 8 / 1 um
+   * - 4
+     - 16
+     - 16 x W 2, L 0.5 um
+     - 2 / 4 um
+     - 4 / 0.5 um
+   * - 3 to 0
+     - 8 to 1
+     - 8 to 1 x W 2, L 0.5 um
+     - 1 to 0.42 / 2 to 0.42 um
+     - 2 to 0.42 / 0.42 um
+
+The units and the mirror's reference units are the same device, so the LSB
+follows the reference current. The units keep the size that gives 1.2 %
+current mismatch at 1 uA.
+
+2. Switch drivers
+-----------------
+
+Each bit drives its two switch gates from local drivers whose sizes scale
+with the bit's weight, so that bit 7's switches (1.2 pF of gate each) and
+bit 0's switches move together. The code line sees one small inverter per
+bit. Its output drives two branches with matched delay: an inverter to the
+steering gate's driver and a pass gate to the dump gate's driver. The
+steering gate's driver has balanced edges. The dump gate's driver has a
+pull-up of a quarter of its pull-down's width, so a bit's dump switch turns
+on quickly and off late. A bit moving from vn to vss therefore conducts into
+both for a moment, which only shares the unit's current between them, and a
+bit moving from vss to vn is left without a path for tens of picoseconds at
+most.
+
+The DAC adds about 0.35 ns from the code line to the switches at tt against
+about 0.13 ns before, through three driver stages in place of one inverter.
+
+3. The mid-scale carry
+----------------------
+
+At the carry between 127 and 128 every bit switches. In the earlier cell each
+unit fed a cascode with its gate at vss, and an NMOS switch took the cascode's
+drain (d) to vn and another to vss, the first driven through an inverter
+(inv_1) from the code and the second by the code itself. Two dynamic faults
+took charge from vn at every carry, whatever its direction.
+
+- A bit moving from vss to vn took its node d from vss up to vn (about
+  0.4 V), and the charge came from vn. The nodes of bits 0 to 6 (127->128)
+  and of bit 7 (128->127) hold about the same capacitance.
+- Both NMOS switches of a bit moving from vn to vss conducted for an inverter
+  delay, 133 ps for bit 7 at tt, and shorted vn to vss through d.
+
+Table 2 gives the charge that the carry delivered into vn beyond an ideal
+step, in a scratch deck of the DAC alone: pgate from 20 reference units at
+20 uA, vn held at 0.4 V by a source, vdco at 1.5 V, and the code from kit
+flops (dfxtp_1) through buf_1 (schematic; the earlier cell at commit 0f76ff0,
+the present one at commit cb452f8). A negative figure is charge taken from
+vn, which the ring must make up, so the DCO gains phase.
+
+.. list-table:: Table 2. Charge into vn at a code change (fC), DAC cell alone
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - 127->128
+     - 128->127
+   * - earlier
+     - tt
+     - -90.8
+     - -69.7
+   * - earlier
+     - ss
+     - -87.2
+     - -70.6
+   * - earlier
+     - ff
+     - (not read)
+     - -69.5
+   * - present
+     - tt
+     - +2.2
+     - -1.1
+   * - present
+     - ss
+     - +1.0
+     - +1.1
+   * - present
+     - ff
+     - (not read)
+     - -1.6
+
+At about 2.5 mA of ring current, 70 to 91 fC is 28 to 36 ps of DCO phase,
+which matches the 30 to 45 ps that each 127 <-> 128 change took from the
+divided edge in the transistor loop at ff. A change of bit 0 alone moves about
+1 fC in either cell.
+
+The full core shows the same. Table 3 compares a run that changes the code
+from 127 to 128 at 300 ns and back 3.1 us later with a run held at 127, both
+from the same start (bias, LDO and dco_core, band 18, 608 MHz, codes from kit
+flops, scratch deck, tt, schematic, commit 0f76ff0). The phase jump is the
+step in the changed run's lead over the held run between straight fits of
+the 40 ns before the change and the 60 ns after it. The frequency step is
+read over 100 ns windows centred 300 ns, 1 us and 3 us after the change, in
+the LSB of the dac bench at the same corner (0.1896 MHz).
+
+.. list-table:: Table 3. The carry of the earlier cell in the core, tt
+   :header-rows: 1
+
+   * - quantity
+     - 127->128
+     - 128->127
+   * - phase jump, DCO edge
+     - +28.4 ps
+     - +27.3 ps
+   * - frequency step at 300 ns
+     - 1.054 LSB
+     -
+   * - frequency step at 1 us
+     - 1.026 LSB
+     -
+   * - frequency step at 3 us
+     - 1.065 LSB
+     -
+   * - vn 0.5 ns after the change
+     - -2.1 mV
+     -
+   * - mirror gate (ngate) 0.5 ns after the change
+     - -0.013 mV
+     -
+
+The carry's excess is therefore a phase jump at the change, not a frequency
+error. The step is the same at 300 ns, 1 us and 3 us, so the filtered mirror
+gate keeps no memory of the carry that the dac bench's windows could read.
