@@ -1157,3 +1157,15 @@ together, and each bit's dump switch turns on before and off after its
 steering switch. The weights stay binary and the units keep their size. The
 same scratch deck reads +2.2 and -1.1 fC at tt, +1.0 and +1.1 fC at ss and
 -1.6 fC (128->127) at ff (commit cb452f8).
+
+Run: fine_dac_mismatch was met at tt, 0.251 to 0.577 LSB over the ten
+samples with sample 4 the worst and sample 3 at 0.417, whose carry read 1.41
+and 1.36 LSB; the carry's two readings in one run differed by 0.037 to 0.189
+LSB (signoff sim signoff/pll.toml, bench dac, tt, 10 samples, schematic,
+commit 42cbae1). With the code toggled between 127 and 128 every 25 ns from
+kit flops at ff, the DCO's phase jump at each change fell from +24.8 to +37.1
+ps to -1.2 to +1.0 ps (scratch deck of bias, LDO and dco_core, schematic). The
+dco bench's rows and supply_step held at tt with Kdco 0.177 MHz per LSB and
+a fine range of 7.11 % (signoff sim signoff/pll.toml, benches dco and supply,
+tt, schematic, commit 42cbae1). model_agreement waits for the transistor
+loop at ff.

@@ -114,7 +114,7 @@ vn, which the ring must make up, so the DCO gains phase.
      - -70.6
    * - earlier
      - ff
-     - (not read)
+     - not read
      - -69.5
    * - present
      - tt
@@ -126,7 +126,7 @@ vn, which the ring must make up, so the DCO gains phase.
      - +1.1
    * - present
      - ff
-     - (not read)
+     - not read
      - -1.6
 
 At about 2.5 mA of ring current, 70 to 91 fC is 28 to 36 ps of DCO phase,
@@ -171,3 +171,96 @@ the LSB of the dac bench at the same corner (0.1896 MHz).
 The carry's excess is therefore a phase jump at the change, not a frequency
 error. The step is the same at 300 ns, 1 us and 3 us, so the filtered mirror
 gate keeps no memory of the carry that the dac bench's windows could read.
+
+In the closed loop the carry is crossed cycle by cycle. Table 4 gives the
+phase jump at each of ten changes, 127 to 128 and back every 25 ns from kit
+flops, against a run held at 127 (bias, LDO and dco_core, band 18, 657 MHz,
+ff, schematic, scratch deck; the jump from fits of the 20 ns before and after
+each change, the step in the ff LSB of 0.204 MHz).
+
+.. list-table:: Table 4. Phase jump at the carry, toggled every 25 ns, ff
+   :header-rows: 1
+
+   * - cell
+     - commit
+     - 127->128 (five changes)
+     - 128->127 (five changes)
+     - frequency step
+   * - earlier
+     - 0f76ff0
+     - +31.1 to +37.1 ps
+     - +24.8 to +29.2 ps
+     - 1.02 to 1.19 LSB
+   * - present
+     - cb452f8
+     - -1.2 to -0.2 ps
+     - -0.3 to +1.0 ps
+     - 0.85 to 1.01 LSB
+
+4. Static error
+---------------
+
+With the charge gone, what remains at the carry is the units' mismatch, which
+grows as the unit's times the square root of 255 (0.19 LSB rms at 1.2 %). At
+tt sample 3 the mid-scale carry now reads 1.41 and 1.36 LSB, against 1.55 and
+1.90 LSB with the earlier cell, so about 0.4 LSB of that sample's carry is
+static. The earlier readings (whole run of commit 4569f80) differed by 0.35
+LSB between themselves, which points to the charge of section 3 for the
+rest. The units keep their size: the static part meets the
+0.9 LSB row over the ten samples at tt without the larger units (W 4, L 8 um)
+that moved the model's trimmed bandwidth (Design failures, note 53).
+
+5. Measured figures
+-------------------
+
+Table 5 gives the bench figures of the present cell (signoff sim
+signoff/pll.toml, schematic of bias, ldo and dco_core; dac at tt nominal on
+commit cb452f8, the other runs on commit 42cbae1, which holds the same
+circuit). The repeat error is the difference between the two readings of the
+mid-scale carry in one run.
+
+.. list-table:: Table 5. Bench figures
+   :header-rows: 1
+
+   * - bench, corner, samples
+     - figure
+     - value
+   * - dac, tt, nominal
+     - dnl_max_lsb
+     - 0.211 LSB
+   * - dac, tt, nominal
+     - lsb_mhz at band 18, 604.0 MHz
+     - 0.184 MHz
+   * - dac, tt, nominal
+     - repeat_error_lsb
+     - 0.005 LSB
+   * - dac, tt, 10 samples
+     - dnl_max_lsb (fine_dac_mismatch)
+     - 0.251 to 0.577 LSB, worst at sample 4
+   * - dac, tt, 10 samples
+     - repeat_error_lsb
+     - 0.037 to 0.189 LSB
+   * - dco, tt, nominal
+     - kdco_mhz_per_lsb
+     - 0.177 MHz
+   * - dco, tt, nominal
+     - fine_range_pct
+     - 7.11 %
+   * - dco, tt, nominal
+     - band_step_max_pct
+     - 3.81 %
+   * - dco, tt, nominal
+     - cover_low_mhz, cover_high_mhz
+     - 324.2, 897.4 MHz
+   * - dco, tt, nominal
+     - overlap_min_pct
+     - 56.5 %
+   * - dco, tt, nominal
+     - vdco_v
+     - 1.506 V
+   * - supply, tt, nominal
+     - dco_shift_pct
+     - 0.152 %
+
+The fine range at tt is 1.87 times the largest band step, above the 1.5
+times that the range needs.
