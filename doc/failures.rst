@@ -1148,7 +1148,10 @@ LDO and dco_core, band 18, 608 MHz, tt, schematic, scratch deck, commit
 0f76ff0) the DCO jumped 28.4 ps ahead at 127->128 and 27.3 ps at 128->127,
 while the frequency step read 1.054, 1.026 and 1.065 LSB at 300 ns, 1 us and
 3 us after the change and the mirror gate moved 0.013 mV: a phase jump at the
-change, with no memory in the current reference.
+change, with no memory in the current reference. A scratch copy of the
+mirror with a 200 pF MOS capacitor and 27 kohm on its gate gave jumps of
++29.4 and +25.5 ps and steps of 1.065 and 1.067 LSB at 300 ns and 1 us, the
+same as the present mirror.
 
 Fix: each unit now feeds a pair of PMOS switches to vn and vss whose
 conducting one serves as its cascode, so no node that follows the code hangs

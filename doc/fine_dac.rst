@@ -143,34 +143,42 @@ the 40 ns before the change and the 60 ns after it. The frequency step is
 read over 100 ns windows centred 300 ns, 1 us and 3 us after the change, in
 the LSB of the dac bench at the same corner (0.1896 MHz).
 
+The same pair of runs was made with a scratch copy of the mirror whose gate
+filter is a 200 pF MOS capacitor with 27 kohm, in place of 11 pF with 480
+kohm, changing back after 1.1 us (605 MHz, same deck and commit).
+
 .. list-table:: Table 3. The carry of the earlier cell in the core, tt
    :header-rows: 1
 
    * - quantity
-     - 127->128
-     - 128->127
-   * - phase jump, DCO edge
+     - present mirror
+     - mirror with 200 pF, 27 kohm
+   * - phase jump at 127->128, DCO edge
      - +28.4 ps
+     - +29.4 ps
+   * - phase jump at 128->127, DCO edge
      - +27.3 ps
+     - +25.5 ps
    * - frequency step at 300 ns
      - 1.054 LSB
-     -
+     - 1.065 LSB
    * - frequency step at 1 us
      - 1.026 LSB
-     -
+     - 1.067 LSB
    * - frequency step at 3 us
      - 1.065 LSB
-     -
-   * - vn 0.5 ns after the change
+     - not run
+   * - vn 0.5 ns after 127->128
      - -2.1 mV
      -
-   * - mirror gate (ngate) 0.5 ns after the change
+   * - mirror gate (ngate) 0.5 ns after 127->128
      - -0.013 mV
      -
 
 The carry's excess is therefore a phase jump at the change, not a frequency
-error. The step is the same at 300 ns, 1 us and 3 us, so the filtered mirror
-gate keeps no memory of the carry that the dac bench's windows could read.
+error. The step is the same at 300 ns, 1 us and 3 us, and a mended current reference
+leaves both the jump and the step as they were, so the filtered mirror gate
+keeps no memory of the carry and is not its cause.
 
 In the closed loop the carry is crossed cycle by cycle. Table 4 gives the
 phase jump at each of ten changes, 127 to 128 and back every 25 ns from kit
