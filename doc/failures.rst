@@ -1156,8 +1156,8 @@ same as the present mirror.
 Fix: each unit now feeds a pair of PMOS switches to vn and vss whose
 conducting one serves as its cascode, so no node that follows the code hangs
 on vn; the bits' drivers scale with their weight so that all bits switch
-together, and each bit's dump switch turns on before and off after its
-steering switch. The weights stay binary and the units keep their size. The
+together, and a bit moving to vn turns its dump switch off only after its
+steering switch is on. The weights stay binary and the units keep their size. The
 same scratch deck reads +2.2 and -1.1 fC at tt, +1.0 and +1.1 fC at ss and
 -1.6 fC (128->127) at ff (commit cb452f8).
 

@@ -61,16 +61,18 @@ current mismatch at 1 uA.
 -----------------
 
 Each bit drives its two switch gates from local drivers whose sizes scale
-with the bit's weight, so that bit 7's switches (1.2 pF of gate each) and
-bit 0's switches move together. The code line sees one small inverter per
-bit. Its output drives two branches with matched delay: an inverter to the
-steering gate's driver and a pass gate to the dump gate's driver. The
-steering gate's driver has balanced edges. The dump gate's driver has a
-pull-up of a quarter of its pull-down's width, so a bit's dump switch turns
-on quickly and off late. A bit moving from vn to vss therefore conducts into
-both for a moment, which only shares the unit's current between them, and a
-bit moving from vss to vn is left without a path for tens of picoseconds at
-most.
+with the bit's weight, so that bit 7's switches (about 1.1 pF of gate each,
+estimated from the gate area) and bit 0's switches move together. The code
+line sees one small inverter per bit, which drives a larger one, and that
+drives two branches of matched delay: an inverter to the steering gate's
+driver and a pass gate to the dump gate's driver. The steering gate's driver
+has balanced edges. The dump gate's driver has a pull-up of a quarter of its
+pull-down's width, so a bit moving from vss to vn turns its dump switch off
+only after its steering switch is on. For that moment the unit's current is
+shared between the two, which costs nothing. A bit moving from vn to vss is
+left without a path for about 30 ps (bit 7 at tt, in the scratch deck of
+Table 2), in which its node u rises by about 60 mV, and that charge goes to
+vss with the current that follows it.
 
 The DAC adds about 0.35 ns from the code line to the switches at tt against
 about 0.13 ns before, through three driver stages in place of one inverter.

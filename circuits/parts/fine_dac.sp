@@ -15,9 +15,10 @@
 * inverter delay. At the mid-scale carry that took 70 to 91 fC from vn.
 *
 * Each bit's drivers scale with its weight, so every bit switches at the
-* same time. The dump gate's pull-up is weak, so a bit's dump switch turns
-* on before and off after its steering switch; the overlap only shares a
-* unit's current, while a gap would leave u without a path.
+* same time. The dump gate's pull-up is weak, so a bit moving to vn turns its
+* dump switch off only after its steering switch is on. That overlap only
+* shares a unit's current. A bit moving to vss is left without a path for
+* about 30 ps at tt.
 
 * bit 7
 * unit, 1.2 % at 1 uA as before
