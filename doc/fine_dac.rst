@@ -274,3 +274,44 @@ mid-scale carry in one run.
 
 The fine range at tt is 1.87 times the largest band step, above the 1.5
 times that the range needs.
+
+At ff the systematic excess of the carry is gone too. The nominal mid-scale
+carry reads 0.99 and 1.11 LSB against 1.22 and 1.30 with the earlier cell,
+and sample 3, whose carry read 2.16 and 2.09 LSB before, reads 1.36 and 1.42
+LSB (Design failures, note 53; signoff sim signoff/pll.toml, bench dac, ff,
+10 samples, schematic, commit 42cbae1). Table 6 gives the ff and ss figures
+that this run and the ss run had reached when this document was written;
+both runs were still going.
+
+.. list-table:: Table 6. dac bench at ff and ss, runs not finished
+   :header-rows: 1
+
+   * - corner, sample
+     - dnl_max_lsb
+     - lsb_mhz
+     - repeat_error_lsb
+   * - ff, nominal
+     - 0.111
+     - 0.205
+     - 0.124
+   * - ff, sample 1
+     - 0.351
+     - 0.204
+     - 0.010
+   * - ff, sample 2
+     - 0.382
+     - 0.216
+     - 0.000
+   * - ff, sample 3
+     - 0.422
+     - 0.204
+     - 0.067
+
+6. Verification
+---------------
+
+Two rows judge the DAC through the dac bench, both at 0.9 LSB of DNL at
+most: fine_dac_linearity at tt and fine_dac_mismatch over ten samples at tt.
+The carry's phase jump has no row of its own. It shows in the loop bench's
+model_agreement at ff, where the transistor loop crosses the carry, and in
+the scratch toggle of Table 4, which serves while designing.
