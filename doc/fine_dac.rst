@@ -280,8 +280,9 @@ carry reads 0.99 and 1.11 LSB against 1.22 and 1.30 with the earlier cell,
 and sample 3, whose carry read 2.16 and 2.09 LSB before, reads 1.36 and 1.42
 LSB (Design failures, note 53; signoff sim signoff/pll.toml, bench dac, ff,
 10 samples, schematic, commit 42cbae1). Table 6 gives the ff and ss figures
-that this run and the ss run had reached when this document was written;
-both runs were still going.
+that this run and the ss run (signoff sim signoff/pll.toml, bench dac, ss,
+10 samples, schematic, commit dd577c3, which holds the same circuit) had
+reached when they were stopped.
 
 .. list-table:: Table 6. dac bench at ff and ss, runs not finished
    :header-rows: 1
@@ -306,6 +307,18 @@ both runs were still going.
      - 0.422
      - 0.204
      - 0.067
+   * - ff, sample 4
+     - 0.227
+     - 0.204
+     - 0.017
+   * - ss, nominal
+     - 0.072
+     - 0.148
+     - 0.119
+   * - ss, sample 1
+     - 0.367
+     - 0.156
+     - 0.076
 
 6. Verification
 ---------------
