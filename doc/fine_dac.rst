@@ -281,7 +281,7 @@ and sample 3, whose carry read 2.16 and 2.09 LSB before, reads 1.36 and 1.42
 LSB (Design failures, note 53; signoff sim signoff/pll.toml, bench dac, ff,
 10 samples, schematic, commit 42cbae1). Table 6 gives the ff and ss figures
 that this run and the ss run (signoff sim signoff/pll.toml, bench dac, ss,
-10 samples, schematic, commit dd577c3, which holds the same circuit) had
+10 samples, schematic, commit f74721b, which holds the same circuit) had
 reached when they were stopped.
 
 .. list-table:: Table 6. dac bench at ff and ss, runs not finished
