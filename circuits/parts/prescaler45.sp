@@ -38,6 +38,10 @@ xmn1    n1       g5       vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15
 * through xmp2 and xmc in series. 2.1 and 3.36 hold /4 to 1.6 GHz at ss 125 C
 * for the prescaler alone, where 1.26 and 2.52 failed at 1.4 GHz (simulated).
 * Their off current charges a low g2 in /5 and sets the low limit at ff 125 C.
+* No keeper is fitted on g2. A weak inverter from g3 (0.42/0.15 under g3 in
+* series with 0.42/1.5 on a rail, each side) lowered the ss 125 C limit from
+* 4.32 to 1.87 MHz, but either half alone stopped /5 at 1181 MHz at ss -40 C,
+* where the bare ring divides (simulated, bench deck).
 xmp2    p2       g1       vdd   vdd  sky130_fd_pr__pfet_01v8      w=2.1   l=0.15 ad=0.609  as=0.609  pd=4.78  ps=4.78
 xmh2    g2       ck       p2    vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 xmc     g2       mod      p2    vdd  sky130_fd_pr__pfet_01v8      w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
@@ -52,19 +56,6 @@ xmh3    g3       ck       p3    vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15
 xmf3    g3       ck       n3    vss  sky130_fd_pr__nfet_01v8      w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 xmn3    n3       g2       s3    vss  sky130_fd_pr__nfet_01v8      w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 xms3    s3       g2       vss   vss  sky130_fd_pr__nfet_01v8      w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-
-* keeper on g2
-* A weak inverter from g3 holds g2 in both states. Without it, at ss 125 C
-* and 3.5 MHz the header shared p2 onto a low g2 (0 to 0.56 V), xmp2 with
-* its gate at 1.49 V lifted it to 0.95 V, and stage 3 then discharged g3 in
-* 14 ns (simulated). Each side is a minimum device under g3, so g3 sees
-* little load, in series with a long device on a rail that sets the current.
-* L 1.5 holds /5 at 1.52 MHz, where L 2 failed, and L 1 broke /5 at 1.0 GHz
-* at ss -40 C (prescaler alone, simulated).
-xmkn2   g2       g3       kn2   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xmln2   kn2      vdd      vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xmkp2   g2       g3       kp2   vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xmlp2   kp2      vss      vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=1.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * stage 4, drives the output buffer
 xmp4    p4       g3       vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
@@ -112,6 +103,4 @@ cw_n3   n3   vss 2f
 cw_n4   n4   vss 2f
 cw_n5   n5   vss 2f
 cw_s3   s3   vss 2f
-cw_kn2  kn2  vss 2f
-cw_kp2  kp2  vss 2f
 .ends prescaler45
