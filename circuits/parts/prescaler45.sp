@@ -40,8 +40,8 @@ xmn1    n1       g5       vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15
 * Their off current charges a low g2 in /5 and sets the low limit at ff 125 C.
 * No keeper is fitted on g2. A weak inverter from g3 (0.42/0.15 under g3 in
 * series with 0.42/1.5 on a rail, each side) lowered the ss 125 C limit from
-* 4.32 to 1.87 MHz, but either half alone stopped /5 at 1181 MHz at ss -40 C,
-* where the bare ring divides (simulated, bench deck).
+* 4.32 to 1.87 MHz, but either half alone stopped the division at 1181 MHz
+* at ss -40 C, where the bare ring divides (simulated, bench deck).
 xmp2    p2       g1       vdd   vdd  sky130_fd_pr__pfet_01v8      w=2.1   l=0.15 ad=0.609  as=0.609  pd=4.78  ps=4.78
 xmh2    g2       ck       p2    vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 xmc     g2       mod      p2    vdd  sky130_fd_pr__pfet_01v8      w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
