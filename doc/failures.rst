@@ -1125,3 +1125,32 @@ The cure is at the fine DAC, where the same carry already spreads the
 mismatch DNL (note 53): thermometer-coded upper bits, or bits retimed so that
 the MSB and the lower bits switch together. model_agreement stands in
 signoff/pending until then.
+
+110. Prescaler lower limit at ss and 125 C set by charge sharing
+----------------------------------------------------------------
+
+At ss and 125 °C the prescaler divided down to 4.32 MHz, 9.76 times the
+0.44 MHz of the leakage equation, against a window of 0.2 to 5 (whole run of
+.ci/run on commit a7a0ee2, bench prescaler, schematic). The /5 modulus
+failed with mod high in time.
+
+The bench's deck at 3.5 MHz with the ring nodes saved (ss, 125 °C,
+schematic, commit 0f76ff0) showed the cause. At each rising ck the high g1 is
+joined to its footer node n1 and falls from 1.71 to 1.35 V. With its gate
+there, xmp2 recharges p2, and at the falling ck the header joins p2 to the
+low g2, which jumps from 0 to 0.56 V. In the low phase xmp2 (gate at 1.49 V)
+then charges g2 through the header to 0.95 V, about 64 nA into g2 and p2
+together, against 15.7 nA in the equation. When g1 falls, g2 floats at
+0.63 V, the NMOS stack of stage 3 opens, and g3 falls from 1.71 to 0.13 V in
+14 ns. The equation counts neither the charge-sharing step nor the partly
+open xmp2, and it puts the failure at VDD - |Vtp| (1.14 V) where stage 3
+fails at about 0.6 V. It was left as it is, because at ss and 125 °C the
+step alone nearly reaches stage 3's switching level, which no leakage term
+can express.
+
+A weak keeper on g2, driven by g3, lowered the limit to 1.87 MHz and the
+ratio to 5.46, still a miss, and it lowered the upper limit at ss and -40 °C
+from 1181 to 1131 MHz, so that prescaler_edge_equation read 0.480 against
+0.5 (signoff sim signoff/pll.toml prescaler, schematic, commit f285de4). It
+was removed (attempt 1). The figures and the trials toward a second attempt
+are in the document Prescaler, sections 4 to 6.

@@ -1,0 +1,275 @@
+Prescaler
+=========
+
+The prescaler divides the DCO clock by 4 or 5 ahead of the TSPC P and S
+counters. It is a ring of five dynamic inverting stages whose clocked headers
+and footers are switched by the buffered input (ck). A modulus switch in stage
+2 removes two half-cycles from the ring's period for /4, and a series NMOS in
+stage 3 lowers that stage's leakage. A two-inverter buffer drives the
+counters from stage 4. The prescaler is part of dco_core
+(circuits/parts/prescaler45.sp).
+
+1. Ports
+--------
+
+The ports of prescaler45 are listed in Table 1.
+
+.. list-table:: Table 1. Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.8 V digital supply and ground
+   * - in
+     - input
+     - DCO clock, 480 to 600 MHz in the loop
+   * - mod
+     - input
+     - modulus: high divides by 5, low divides by 4
+   * - out
+     - output
+     - divided clock to the counters, rising once per prescaler cycle
+
+2. Operation
+------------
+
+Each stage inverts its input. While ck is low only its header conducts, so an
+output can rise. While ck is high only its footer conducts, so an output can
+fall. One edge therefore travels round the ring, one stage per half-cycle of
+the input, and returns with the same polarity after ten half-cycles, which
+divides by 5. Between its own transitions each output is held for part of
+the time only by the charge on its node.
+
+With mod low, the modulus switch xmc conducts in parallel with the header of
+stage 2. Stage 2's output g2 then rises in the same high phase in which g1
+falls, and g3 falls in that phase as well. The ring skips two half-cycles
+once per cycle and divides by 4. With mod high, xmc is off and stage 2
+behaves as the other stages. mod is sampled by the ring at the input edge
+that opens the phase in which g1 falls.
+
+Stage 3 has a series NMOS under its pull-down input device. No stage has a
+keeper (section 5).
+
+3. Locking limits
+-----------------
+
+The prescaler bench drives the core's input through a kit buffer, counts the
+division through the counters with S stepping every reload, and searches the
+highest and lowest input frequencies at which both moduli divide correctly.
+The search steps geometrically from 800 MHz to 3.2 GHz and down to 1 MHz, 32
+steps each way. Each limit is compared with a design equation.
+
+The upper limit is compared with the edge-time equation
+
+    f_high = 1 / (2 (t_fall + t_rise))
+
+where t_fall is the fall time of ck and t_rise the rise time of g4, each from
+0 to 70 % of the swing, extrapolated from 10 to 70 %, in the run at 800 MHz.
+
+The lower limit is compared with the leakage equation
+
+    f_low = I_leak / (2 C (VDD - |Vtp|))
+
+where I_leak is the DC current into g2 held at 0 V with ck high, g1 low and
+mod high, C is the load of g2 at 10 MHz in the same state, and |Vtp| is the
+threshold of a ring PMOS (1.26/0.15 um) at the corner. The equation describes
+a low g2 that floats through one half-cycle, is charged by the off current of
+its header and of xmc, and fails when it reaches the point where stage 3's
+PMOS turns off.
+
+The rows that judge the prescaler are listed in Table 2.
+
+.. list-table:: Table 2. Rows of the prescaler bench
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - temperatures
+   * - prescaler_low
+     - lowest_mhz
+     - at most 300 MHz
+     - -40 and 125 °C
+   * - prescaler_high
+     - highest_mhz
+     - at least 800 MHz
+     - -40 and 125 °C
+   * - prescaler_edge_equation
+     - high_vs_equation
+     - 0.5 to 2
+     - -40 and 125 °C
+   * - prescaler_leakage_equation
+     - low_vs_equation
+     - 0.2 to 5
+     - 125 °C
+
+4. Lower limit at ss and 125 °C
+-------------------------------
+
+Before the keeper of section 5, the bench measured a lower limit of 4.32 MHz
+at ss and 125 °C against 0.44 MHz from the leakage equation (ratio 9.76, from
+15.7 nA into 15.7 fF), where tt and 125 °C gave 4.81. The /5 modulus failed,
+with mod high in time.
+
+The bench's own deck was run at 3.5 MHz with the ring nodes saved (ss,
+1.71 V, 125 °C, schematic, prescaler of commit 0f76ff0). Table 3 follows the
+cycle that should have divided by five. The failing node is g3, and the
+sequence starts at stage 1.
+
+.. list-table:: Table 3. Failing /5 cycle at 3.5 MHz, ss and 125 °C
+   :header-rows: 1
+
+   * - phase
+     - event
+     - node voltages
+   * - ck rises
+     - g1 is high and floats, its footer joins it to n1, which stands at 0 V
+     - g1 1.71 to 1.35 V, n1 0 to 1.2 V
+   * - ck high
+     - xmp2, gate at 1.33 V, recharges p2 while the header is off
+     - p2 0.73 to 1.71 V
+   * - ck falls
+     - the header joins p2 to the low g2
+     - g2 0 to 0.56 V
+   * - ck low, 143 ns
+     - xmp2, gate at 1.49 V, charges g2 through the header
+     - g2 0.56 to 0.95 V
+   * - ck rises
+     - g1 falls, g2 floats at 0.63 V, stage 3's footer opens
+     - g3 1.71 to 0.13 V in 14 ns
+
+The high g3 is lost, so the edge overtakes itself and the cycle counts four.
+In a scratch deck of the prescaler alone (kit buffer input, mod tied high,
+4 MHz, ss and 125 °C, schematic, same commit) the device currents were saved.
+xmp2 carried 3.4 nA with its gate at 1.71 V and 40 to 60 nA with it at
+1.50 V, and the stack of xmf3, xmn3 and xms3 carried 0.3 uA with its gates at
+g2's 0.56 V.
+
+The equation leaves out three effects, all present in the circuit:
+
+- Charge sharing at the header. p2 carries the junctions of xmp2 (2.1 um)
+  and of xmc (3.36 um), so each falling ck lifts a low g2 to 0.56 V, a third
+  of VDD, before any leakage acts. The step depends on capacitance alone.
+- A partly open pull-up. The high g1 is lowered by its own footer node at
+  every rising ck, so xmp2 conducts 15 times its off current in the
+  following low phase, and the open header passes that current to g2. The
+  equation takes the off current of the header and of xmc with g1 low only.
+- The switching level. Stage 3 loses its high output once g2 opens the NMOS
+  stack, at about 0.6 V, well before g2 reaches VDD - |Vtp| (1.14 V).
+
+The charge-sharing step does not scale with leakage, so it weighs most where
+leakage is least, at ss. The failing path was not traced at tt and ff.
+
+5. Stage 2 keeper, attempt 1
+----------------------------
+
+The first attempt at the ss miss held g2 with a weak inverter driven by g3,
+so that g2 is pulled low while g3 is high and high while g3 is low. Each side
+was a minimum device (0.42/0.15 um) under g3, in series with a long device
+(0.42/1.5 um) whose gate was tied to a rail and set the current. The long
+devices kept g3's added load at two minimum gates. Such a keeper fights g2's
+own transitions only until g3 follows, and sets a ratioed level meanwhile.
+
+The length was chosen from single division trials of the bench deck at ss
+and 125 °C and from the prescaler alone at ss and -40 °C (schematic). Table 4
+lists them.
+
+.. list-table:: Table 4. Keeper trials at ss
+   :header-rows: 1
+
+   * - keeper on g2
+     - bench deck, 125 °C
+     - prescaler alone, -40 °C
+   * - none
+     - fails at 3.50 MHz
+     - /5 divides to 1.2 GHz
+   * - 0.42/1 single device each side
+     - divides at 1.52 MHz, fails at 1.0 MHz
+     - /5 fails at 0.9 GHz
+   * - 0.42/0.15 with 0.42/1
+     - divides at 1.52 MHz, fails at 1.23 MHz
+     - /5 fails at 1.0 GHz
+   * - 0.42/0.15 with 0.42/1.5
+     - divides at 1.52 MHz, fails at 1.0 MHz
+     - /5 divides to 1.1 GHz
+   * - 0.42/0.15 with 0.42/2
+     - divides at 1.87 MHz, fails at 1.52 MHz
+     - /5 divides to 1.2 GHz
+
+The bench was then run at every corner with the 1.5 um keeper (signoff sim
+signoff/pll.toml prescaler, --samples 0 -j 1, one corner or temperature at a
+time, schematic, commit f285de4). Table 5 gives its figures.
+
+.. list-table:: Table 5. Prescaler bench with the stage 2 keeper
+   :header-rows: 1
+
+   * - corner
+     - lowest (MHz)
+     - highest (MHz)
+     - high_vs_equation
+     - low_vs_equation
+     - minutes
+   * - ss, 125 °C
+     - 1.87
+     - 1405
+     - 0.558
+     - 5.46
+     - 4.4
+   * - ss, -40 °C
+     - 1 (floor)
+     - 1131
+     - 0.480
+     - not judged
+     - 9.3
+   * - tt, 125 °C
+     - 4.32
+     - 1822
+     - 0.593
+     - 2.20
+     - 5.7
+   * - tt, -40 °C
+     - 1 (floor)
+     - 1671
+     - 0.553
+     - not judged
+     - 10.5
+   * - ff, 125 °C
+     - 28.3
+     - 2263
+     - 0.659
+     - 2.15
+     - 6.4
+   * - ff, -40 °C
+     - 1 (floor)
+     - 2263
+     - 0.667
+     - not judged
+     - 10.6
+
+At ss and 125 °C the lower limit fell from 4.32 to 1.87 MHz. The keeper's
+parts on g2 also raised the equation's load from 15.7 to 20.9 fF, with
+16.2 nA of leakage, so the equation fell to 0.343 MHz and the ratio read
+5.46, still outside the window. The trial at 1.52 MHz that divided alone
+failed inside the bench's search, so the limit lies near that step.
+
+At ss and -40 °C the upper limit fell by one step of the search, from
+1181 MHz to 1131 MHz, and prescaler_edge_equation read 0.480 against its
+minimum of 0.5. In single trials at 1181 MHz and ss -40 °C the bare ring
+divided, and the keeper's NMOS half alone and its PMOS half alone each
+failed. The keeper was therefore removed, and the circuit is that of commit
+0f76ff0 again.
+
+At -40 °C the bench printed a leakage of 3 to 4.7 uA into g2 with the keeper
+in place, because the operating point leaves g3 floating and a low g3 turns
+the keeper's PMOS on. The row is not judged at -40 °C, but that figure
+steered the cold search's first trials far above the limit.
+
+RESULTS
+
+6. Next attempt
+---------------
+
+NEXT
