@@ -1152,5 +1152,7 @@ A weak keeper on g2, driven by g3, lowered the limit to 1.87 MHz and the
 ratio to 5.46, still a miss, and it lowered the upper limit at ss and -40 °C
 from 1181 to 1131 MHz, so that prescaler_edge_equation read 0.480 against
 0.5 (signoff sim signoff/pll.toml prescaler, schematic, commit f285de4). It
-was removed (attempt 1). The figures and the trials toward a second attempt
-are in the document Prescaler, sections 4 to 6.
+was removed (attempt 1), and the bench at ss read the former figures again:
+4.32 MHz and 9.76 at 125 °C, 1181 MHz and 0.518 at -40 °C (signoff sim,
+bench prescaler, schematic, commit bd1f5dd). The figures and the trials
+toward a second attempt are in the document Prescaler, sections 4 to 6.

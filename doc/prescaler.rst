@@ -6,8 +6,8 @@ counters. It is a ring of five dynamic inverting stages whose clocked headers
 and footers are switched by the buffered input (ck). A modulus switch in stage
 2 removes two half-cycles from the ring's period for /4, and a series NMOS in
 stage 3 lowers that stage's leakage. A two-inverter buffer drives the
-counters from stage 4. The prescaler is part of dco_core
-(circuits/parts/prescaler45.sp).
+counters from stage 4. The prescaler is the subcircuit prescaler45 inside
+dco_core.
 
 1. Ports
 --------
@@ -47,8 +47,8 @@ With mod low, the modulus switch xmc conducts in parallel with the header of
 stage 2. Stage 2's output g2 then rises in the same high phase in which g1
 falls, and g3 falls in that phase as well. The ring skips two half-cycles
 once per cycle and divides by 4. With mod high, xmc is off and stage 2
-behaves as the other stages. mod is sampled by the ring at the input edge
-that opens the phase in which g1 falls.
+behaves as the other stages. mod must be settled before the input edge that
+opens the high phase in which g1 falls.
 
 Stage 3 has a series NMOS under its pull-down input device. No stage has a
 keeper (section 5).
@@ -109,10 +109,10 @@ The rows that judge the prescaler are listed in Table 2.
 4. Lower limit at ss and 125 °C
 -------------------------------
 
-Before the keeper of section 5, the bench measured a lower limit of 4.32 MHz
-at ss and 125 °C against 0.44 MHz from the leakage equation (ratio 9.76, from
-15.7 nA into 15.7 fF), where tt and 125 °C gave 4.81. The /5 modulus failed,
-with mod high in time.
+The bench measured a lower limit of 4.32 MHz at ss and 125 °C against
+0.44 MHz from the leakage equation (ratio 9.76, from 15.7 nA into 15.7 fF),
+where tt and 125 °C gave 4.81 (whole run of .ci/run on commit a7a0ee2, bench
+prescaler, schematic). The /5 modulus failed, with mod high in time.
 
 The bench's own deck was run at 3.5 MHz with the ring nodes saved (ss,
 1.71 V, 125 °C, schematic, prescaler of commit 0f76ff0). Table 3 follows the
@@ -142,6 +142,10 @@ sequence starts at stage 1.
      - g3 1.71 to 0.13 V in 14 ns
 
 The high g3 is lost, so the edge overtakes itself and the cycle counts four.
+The rise of 0.39 V in 143 ns on g2 and p2 together (15.7 fF and an estimated
+7.6 fF, from the 0.56 V step) takes about 64 nA, four times the equation's
+15.7 nA.
+
 In a scratch deck of the prescaler alone (kit buffer input, mod tied high,
 4 MHz, ss and 125 °C, schematic, same commit) the device currents were saved.
 xmp2 carried 3.4 nA with its gate at 1.71 V and 40 to 60 nA with it at
@@ -154,7 +158,7 @@ The equation leaves out three effects, all present in the circuit:
   and of xmc (3.36 um), so each falling ck lifts a low g2 to 0.56 V, a third
   of VDD, before any leakage acts. The step depends on capacitance alone.
 - A partly open pull-up. The high g1 is lowered by its own footer node at
-  every rising ck, so xmp2 conducts 15 times its off current in the
+  every rising ck, so xmp2 conducts 12 to 18 times its off current in the
   following low phase, and the open header passes that current to g2. The
   equation takes the off current of the header and of xmc with g1 low only.
 - The switching level. Stage 3 loses its high output once g2 opens the NMOS
@@ -267,9 +271,85 @@ in place, because the operating point leaves g3 floating and a low g3 turns
 the keeper's PMOS on. The row is not judged at -40 °C, but that figure
 steered the cold search's first trials far above the limit.
 
-RESULTS
+The bench was run again at ss on the circuit without the keeper (signoff
+sim signoff/pll.toml prescaler --corner ss --samples 0 -j 1, schematic,
+commit bd1f5dd). Table 6 gives its figures, which are those of the prescaler
+today.
+
+.. list-table:: Table 6. Prescaler bench at ss without the keeper
+   :header-rows: 1
+
+   * - corner
+     - lowest (MHz)
+     - highest (MHz)
+     - high_vs_equation
+     - low_vs_equation
+     - minutes
+   * - ss, 125 °C
+     - 4.32
+     - 1532
+     - 0.619
+     - 9.76
+     - 4.5
+   * - ss, -40 °C
+     - 1 (floor)
+     - 1181
+     - 0.518
+     - not judged
+     - 3.6
+
+The leakage equation read 0.442 MHz there, from 15.7 nA into 15.7 fF. The
+keeper had also lowered the upper limit at ss and 125 °C from 1532 to
+1405 MHz.
 
 6. Next attempt
 ---------------
 
-NEXT
+Every trial toward a second attempt is bound by the upper limit at ss and
+-40 °C, where the bare ring divides at 1181 MHz and high_vs_equation reads
+0.518, one step of the search above the row's minimum. A run of the bench
+deck at 1181 MHz and ss -40 °C with the ring saved showed that each half of
+the keeper breaks the /5 cycles, which last 5.85 to 6.02 input cycles, while
+the /4 cycles still last four. The keeper slows g2's transitions in /5 by
+more than the half-cycle allows.
+
+Table 7 lists the single trials made after the keeper was removed, with the
+same trial decks as Table 4.
+
+.. list-table:: Table 7. Trials toward a second attempt
+   :header-rows: 1
+
+   * - change
+     - bench deck, ss 125 °C
+     - bench deck, ss -40 °C
+   * - xmc fed by its own PMOS (2.1 um, gate g1), so that p2 holds no
+       junction of xmc in /5
+     - fails at 1.87 MHz
+     - divides at 1181 MHz
+   * - PMOS keeper on g1, driven by g2 (0.42/0.15 with 0.42/1.5)
+     - fails at 2.31 MHz
+     - divides at 1181 MHz
+   * - the two changes above together
+     - fails at 1.52 MHz
+     - not run
+   * - NMOS keeper from n2 to vss, driven by g3 (0.42/0.15 with 0.42/1.5),
+       which acts through the footer while ck is high
+     - fails at 2.31 MHz
+     - divides at 1181 MHz
+   * - the n2 keeper and the g1 keeper together
+     - fails at 1.87 MHz
+     - not run
+
+The changes that leave the upper limit in place do not cut the step on g2
+far enough, and the keeper that does cut it costs the /5 phase at speed. A
+second attempt would have to do both at once. The likeliest route is to
+take the lift out of p2 rather than hold g2 against it. The step is VDD
+times the share of p2 in the capacitance of p2 and g2, a third today, and
+p2's estimate of 7.6 fF is mostly the separate junctions of xmp2, xmh2 and
+xmc. Drawn with p2 as one shared diffusion, those junctions would shrink
+without any load on the ring, and stage 2's /5 path would then be sized
+again from the layout's figures. That needs the drawn cell, which does not
+exist yet. With any keeper the row's target at ss is narrow as well. The equation
+then falls to about 0.34 MHz, so the limit must lie at the 1.52 or 1.23 MHz
+step, and a ring that divides at the bench's 1 MHz floor prints no ratio at
+all.
