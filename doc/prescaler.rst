@@ -28,7 +28,7 @@ The ports of prescaler45 are listed in Table 1.
      - DCO clock, 480 to 600 MHz in the loop
    * - mod
      - input
-     - modulus: high divides by 5, low divides by 4
+     - modulus select, high divides by 5 and low by 4
    * - out
      - output
      - divided clock to the counters, rising once per prescaler cycle
@@ -62,20 +62,20 @@ highest and lowest input frequencies at which both moduli divide correctly.
 The search steps geometrically from 800 MHz to 3.2 GHz and down to 1 MHz, 32
 steps each way. Each limit is compared with a design equation.
 
-The upper limit is compared with the edge-time equation
+The upper limit is compared with the edge-time equation::
 
     f_high = 1 / (2 (t_fall + t_rise))
 
 where t_fall is the fall time of ck and t_rise the rise time of g4, each from
 0 to 70 % of the swing, extrapolated from 10 to 70 %, in the run at 800 MHz.
 
-The lower limit is compared with the leakage equation
+The lower limit is compared with the leakage equation::
 
     f_low = I_leak / (2 C (VDD - |Vtp|))
 
 where I_leak is the DC current into g2 held at 0 V with ck high, g1 low and
-mod high, C is the load of g2 at 10 MHz in the same state, and |Vtp| is the
-threshold of a ring PMOS (1.26/0.15 um) at the corner. The equation describes
+mod high, C is the load of g2 at 10 MHz in the same state, and Vtp is the
+threshold magnitude of a ring PMOS (1.26/0.15 um) at the corner. The equation describes
 a low g2 that floats through one half-cycle, is charged by the off current of
 its header and of xmc, and fails when it reaches the point where stage 3's
 PMOS turns off.
@@ -162,7 +162,7 @@ The equation leaves out three effects, all present in the circuit:
   following low phase, and the open header passes that current to g2. The
   equation takes the off current of the header and of xmc with g1 low only.
 - The switching level. Stage 3 loses its high output once g2 opens the NMOS
-  stack, at about 0.6 V, well before g2 reaches VDD - |Vtp| (1.14 V).
+  stack, at about 0.6 V, well before g2 reaches VDD less Vtp (1.14 V).
 
 The charge-sharing step does not scale with leakage, so it weighs most where
 leakage is least, at ss. The failing path was not traced at tt and ff.
