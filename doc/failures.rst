@@ -1144,10 +1144,9 @@ together, against 15.7 nA in the equation. When g1 falls, g2 floats at
 0.63 V, the NMOS stack of stage 3 opens, and g3 falls from 1.71 to 0.13 V in
 14 ns. The equation counts neither the charge-sharing step nor the partly
 open xmp2, and it puts the failure at VDD less the PMOS threshold (1.14 V),
-where stage 3
-fails at about 0.6 V. It was left as it is, because at ss and 125 °C the
-step alone nearly reaches stage 3's switching level, which no leakage term
-can express.
+where stage 3 fails at about 0.6 V. It was left as it is, because at ss and
+125 °C the step alone nearly reaches stage 3's switching level, which no
+leakage term can express.
 
 A weak keeper on g2, driven by g3, lowered the limit to 1.87 MHz and the
 ratio to 5.46, still a miss, and it lowered the upper limit at ss and -40 °C
