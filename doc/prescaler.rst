@@ -271,12 +271,12 @@ in place, because the operating point leaves g3 floating and a low g3 turns
 the keeper's PMOS on. The row is not judged at -40 °C, but that figure
 steered the cold search's first trials far above the limit.
 
-The bench was run again at ss on the circuit without the keeper (signoff
-sim signoff/pll.toml prescaler --corner ss --samples 0 -j 1, schematic,
-commit bd1f5dd). Table 6 gives its figures, which are those of the prescaler
-today.
+The bench was run again at every corner on the circuit without the keeper
+(signoff sim signoff/pll.toml prescaler, --samples 0 -j 1, one corner at a
+time, schematic, commit bd1f5dd). Table 6 gives its figures, which are those
+of the prescaler today.
 
-.. list-table:: Table 6. Prescaler bench at ss without the keeper
+.. list-table:: Table 6. Prescaler bench without the keeper
    :header-rows: 1
 
    * - corner
@@ -297,10 +297,34 @@ today.
      - 0.518
      - not judged
      - 3.6
+   * - tt, 125 °C
+     - 12.3
+     - 2075
+     - 0.685
+     - 4.81
+     - 5.0
+   * - tt, -40 °C
+     - 1 (floor)
+     - 1745
+     - 0.596
+     - not judged
+     - 3.5
+   * - ff, 125 °C
+     - 52.9
+     - 2468
+     - 0.727
+     - 3.05
+     - 5.8
+   * - ff, -40 °C
+     - 1 (floor)
+     - 2691
+     - 0.812
+     - not judged
+     - 3.8
 
-The leakage equation read 0.442 MHz there, from 15.7 nA into 15.7 fF. The
-keeper had also lowered the upper limit at ss and 125 °C from 1532 to
-1405 MHz.
+The leakage equation read 0.442 MHz at ss (15.7 nA into 15.7 fF), 2.55 MHz
+at tt and 17.3 MHz at ff, all at 125 °C. Against Table 5, the keeper lowered
+the upper limit at every corner and temperature, by 4 to 16 %.
 
 6. Next attempt
 ---------------
