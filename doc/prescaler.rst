@@ -267,9 +267,10 @@ failed. The keeper was therefore removed, and the circuit is that of commit
 0f76ff0 again.
 
 At -40 °C the bench printed a leakage of 3 to 4.7 uA into g2 with the keeper
-in place, because the operating point leaves g3 floating and a low g3 turns
-the keeper's PMOS on. The row is not judged at -40 °C, but that figure
-steered the cold search's first trials far above the limit.
+in place, against nanoamperes without it. The operating point leaves g3
+floating, and a low g3 would turn the keeper's PMOS on. That is the likely
+source, but g3's value was not printed. The row is not judged at -40 °C,
+but that figure steered the cold search's first trials far above the limit.
 
 The bench was run again at every corner on the circuit without the keeper
 (signoff sim signoff/pll.toml prescaler, --samples 0 -j 1, one corner at a
