@@ -267,7 +267,7 @@ failed. The keeper was therefore removed, and the circuit is that of commit
 0f76ff0 again.
 
 At -40 °C the bench printed a leakage of 3 to 4.7 uA into g2 with the keeper
-in place, against nanoamperes without it. The operating point leaves g3
+in place, against 0.005 to 0.18 nA without it. The operating point leaves g3
 floating, and a low g3 would turn the keeper's PMOS on. That is the likely
 source, but g3's value was not printed. The row is not judged at -40 °C,
 but that figure steered the cold search's first trials far above the limit.
