@@ -127,7 +127,7 @@ Table 3 gives the bench's figures (signoff sim signoff/pll.toml, bench hop,
 schematic, commit bbb58d9). The deviations against the gate's level are the
 filter's kick, 0.037 to 0.045 mV at the gate. The larger deviations against
 the dco bench's reading come from that reading's own error at the 480 MHz
-code (Design failures, note 61), and they set deviation_pct.
+code (Design failures, note 64), and they set deviation_pct.
 
 .. list-table:: Table 3. Response to the hop's code change
    :header-rows: 1
@@ -279,4 +279,4 @@ schematic, commit 1153fa3, whose circuit is that of 9c7adda).
 
 The repeat error is not the filter's: the mirror gate held within 10 uV
 through every run, and the error is that of a reading taken 5 ns after a
-run's start, inside the ring's own start (Design failures, note 61).
+run's start, inside the ring's own start (Design failures, note 64).

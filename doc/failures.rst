@@ -1126,7 +1126,7 @@ mismatch DNL (note 53): thermometer-coded upper bits, or bits retimed so that
 the MSB and the lower bits switch together. model_agreement stands in
 signoff/pending until then.
 
-80. Gain trim set by the pattern of its start phases
+59. Gain trim set by the pattern of its start phases
 ----------------------------------------------------
 
 With the trim's excursion centred on the lock point, the start offsets in
@@ -1150,8 +1150,8 @@ spread at low g is not new. A wider spread at low g is the next attempt; it
 needs the void pairs that the centred excursion brought, since at ff with
 the fine gain 1.5 times 18 to 26 of the 64 pairs are void already.
 
-100. Sign detector clear released on the rising edge
-----------------------------------------------------
+60. Sign detector clear released on the rising edge
+---------------------------------------------------
 
 The TDC's sign detector now has an input clear, active high, that holds both
 of its flops reset through the gate at the end of its reset delay, so that
@@ -1225,7 +1225,7 @@ signoff/pll.toml, bench loop, tt, schematic, commit c8bd017), and the
 settling run from a divided edge 1 ns early gave phase_pp_ps 43.5 (bench
 settle, same run form and commit).
 
-90. Mirror noise under-read by its fit
+61. Mirror noise under-read by its fit
 --------------------------------------
 
 The model took the relative noise of the ring's sink current as W (1 + fc / f),
@@ -1246,8 +1246,8 @@ as table figures. A known answer of a filtered white spectrum through a
 first-order loop holds it, and the fit of the same spectrum fails that case by
 a factor of ten.
 
-59. The DCO's current reference remembered every code change
--------------------------------------------------------------
+62. The DCO's current reference remembered every code change
+------------------------------------------------------------
 
 A hop's change from the 480 MHz preset (band 10, fine 146) to the 600 MHz
 preset (band 18, fine 96) at tt kicked the mirror gate up by 0.93 mV,
@@ -1262,12 +1262,12 @@ tt (the same bench and commit with the mended filter), and the resistor's
 thermal noise falls with it. The DC level of the gate is the diode's, so the
 band table and the ring's headroom are unchanged. The hop bench's deviation_pct
 now reads 0.042, 0.048 and 0.038 % at tt, ss and ff against the 0.05 % row,
-set by the dco bench's settled reading at the 480 MHz code (note 61), and
+set by the dco bench's settled reading at the 480 MHz code (note 64), and
 0.033, 0.031 and 0.037 % against the level with the gate settled (signoff
 sim signoff/pll.toml, bench hop, schematic, commit bbb58d9; the DCO core
 document, section 3).
 
-60. Hop bench's flops lost the old code at the start
+63. Hop bench's flops lost the old code at the start
 ----------------------------------------------------
 
 The first hop deck set the old code on the output flops through an .ic on
@@ -1276,10 +1276,10 @@ bit that should have held 1 fell within 0.6 ns of the start, and the bench
 stopped on a code bit that changed before the reference edge (bench hop, tt,
 commit 1cc1630). The deck now sets both nodes of each slave latch as well.
 
-61. Settled readings taken inside the ring's start
+64. Settled readings taken inside the ring's start
 --------------------------------------------------
 
-After the mend of note 59 the dco bench's repeat error stayed at 1.52 LSB at
+After the mend of note 62 the dco bench's repeat error stayed at 1.52 LSB at
 tt, 5.94 at ss and 1.22 at ff (bench dco, schematic, commits 9c7adda, ef24e08
 and d4ae8f7, one circuit), against an aim of 0.3, while the mirror gate held
 within 10 uV through every chained and point run. A point run reads its code
@@ -1295,7 +1295,7 @@ both of the latter. The point runs are unchanged, and so are the chained runs
 in the vdco bench at tt, ss and ff); a point run that reads from about
 100 ns on would cost the dco bench about five times its point runs.
 
-70. Charge taken from vn at the fine DAC's mid-scale carry
+65. Charge taken from vn at the fine DAC's mid-scale carry
 ----------------------------------------------------------
 
 Failing case: fine_dac_mismatch read 0.901 LSB at tt sample 3 against 0.9,
@@ -1342,8 +1342,8 @@ a fine range of 7.11 % (signoff sim signoff/pll.toml, benches dco and supply,
 tt, schematic, commit 42cbae1). model_agreement waits for the transistor
 loop at ff.
 
-110. Prescaler lower limit at ss and 125 C set by charge sharing
-----------------------------------------------------------------
+66. Prescaler lower limit at ss and 125 C set by charge sharing
+---------------------------------------------------------------
 
 At ss and 125 °C the prescaler divided down to 4.32 MHz, 9.76 times the
 0.44 MHz of the leakage equation, against a window of 0.2 to 5 (whole run of
