@@ -6,10 +6,11 @@ CONFIG  := signoff/pll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := crossings/crossings.toml
 WHOLE   := whole/loop.toml
+HOP     := whole/hop.toml
 CORNER  ?= tt
 BENCHES := dco dac vdco supply prescaler tdc postdiv model settle
 
-.PHONY: setup all tables cosim benches $(BENCHES) loop loop-long crossings test signoff check clean
+.PHONY: setup all tables cosim benches $(BENCHES) loop loop-long hop crossings test signoff check clean
 
 all: cosim tables
 
@@ -41,6 +42,12 @@ $(BENCHES) loop: setup
 loop-long: setup
 	$(MAKE) all
 	LOOP_RUN=whole signoff sim $(WHOLE) loop --corner $(CORNER) --samples 0
+
+# The DCO's response to a hop's code change over 2.2 us each way, outside CI;
+# the model bench reads the same deck over 1.1 us in CI.
+hop: setup
+	$(MAKE) all
+	signoff sim $(HOP) hop --corner $(CORNER) --samples 0
 
 # Every block bench at the crossing corners, outside CI.
 crossings: setup

@@ -13,7 +13,8 @@ DECK = dco.DECK.with_name("hop.sp")
 #-------------------------------------------------------------------------------
 LOW, HIGH = 480e6, 600e6        # the hop's two preset codes
 EDGE = 100e-9                   # reference edge that loads the new code
-RECORD = 2.2e-6                 # kept after the change
+RECORD = 1.0e-6                 # kept after the change in CI
+RECORD_LONG = 2.2e-6            # kept by the bench of its own, outside CI
 JUDGED = 300e-9                 # deviation judged from here on
 WINDOW = 25e-9                  # frequency windows of whole prescaler cycles
 BEFORE = 40e-9                  # window before the edge that checks the old code
@@ -27,7 +28,7 @@ def levels(code, vdd):
     return {f"{name}{bit}": vdd * ((band if name == "band" else fine) >> bit & 1) for name, bit in BITS}
 
 
-def deck(old, new, state, vdd, step, name):
+def deck(old, new, state, vdd, step, name, record):
     """The hop deck from the running state at old, loading new at the reference edge."""
     before, after = levels(old, vdd), levels(new, vdd)
     changed = [key for key in before if before[key] != after[key]]
@@ -42,7 +43,7 @@ def deck(old, new, state, vdd, step, name):
         nodes += [f"v({key}_q)={level:g}", f"v(xq_{key}.a_891_413#)={level:g}",
                   f"v(xq_{key}.a_1059_315#)={vdd - level:g}"]
     lines += [".ic " + " ".join(nodes), ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", f"tran {step:.4e} {EDGE + RECORD:.4e} 0 {step:.4e}",
+              "set wr_vecnames", f"tran {step:.4e} {EDGE + record:.4e} 0 {step:.4e}",
               f"meas tran t_ref when v(ref)={vdd / 2:g} rise=1"]
 
     # switch gates: the core's code pins, and the band bank's own inverters
@@ -56,12 +57,12 @@ def deck(old, new, state, vdd, step, name):
     return "\n".join(lines), changed
 
 
-def change(corner, old, new, state, f_fast, name):
+def change(corner, old, new, state, f_fast, name, record):
     """Wave and code delay of one change from the running state at old."""
-    text, changed = deck(old, new, state, corner.vdd, 1 / (1.1 * f_fast * STEPS), name)
+    text, changed = deck(old, new, state, corner.vdd, 1 / (1.1 * f_fast * STEPS), name, record)
     log, values = ngspice.run(text, name, title=DECK.read_text().split("\n", 1)[0], minutes=40)
     wave = ngspice.vectors(ngspice.folder() / f"{name}.txt")
-    if abs(wave["time"][-1] - EDGE - RECORD) > 1e-12:
+    if abs(wave["time"][-1] - EDGE - record) > 1e-12:
         raise ngspice.SimError(f"{name}: stopped at {wave['time'][-1]:.3e} s")
     arrivals = []
     for key in changed:
@@ -89,7 +90,7 @@ def record(wave, reference, f_old, f_new, vdd):
 #-------------------------------------------------------------------------------
 # response
 #-------------------------------------------------------------------------------
-def measured(corner):
+def measured(corner, record=RECORD):
     """Codes, settled frequencies, records and code delays of both changes at the corner."""
     codes, states, settled = [], [], []
     for target in (LOW, HIGH):
@@ -107,7 +108,7 @@ def measured(corner):
     runs = {}
     for direction, old, new in (("up", 0, 1), ("down", 1, 0)):
         wave, delay, reference = change(corner, codes[old], codes[new], states[old], max(settled),
-                                        f"hop_{direction}")
+                                        f"hop_{direction}", record)
         centres, found, gate, gate_before = record(wave, reference, settled[old], settled[new], corner.vdd)
 
         # The chained reading still lay 0.024 % above the level that the
@@ -144,45 +145,45 @@ def fitted(runs):
     return result
 
 
-def response(corner):
-    """The DCO's code-change response at the corner, for the model.
+def response(corner, record=RECORD, prefix=""):
+    """The DCO's code-change response at the corner, with its figures printed.
 
     up and down are the fitted deviations at the change over the relative
     settled change, positive for an overshoot. tau_s is shared by both, and
     tau_up_s and tau_down_s are each direction's own.
     """
-    return fitted(measured(corner)[2])
+    codes, settled, runs = measured(corner, record)
+    for (band, fine), frequency, tag in zip(codes, settled, ("low", "high")):
+        ngspice.emit(f"{prefix}band_{tag}", band)
+        ngspice.emit(f"{prefix}fine_{tag}", fine)
+        ngspice.emit(f"{prefix}f_{tag}_mhz", frequency / 1e6)
+    worst = {key: [hop.worst(runs[key]["times"], runs[key][kind], JUDGED) for kind in ("deviation", "chained")]
+             for key in ("up", "down")}
+    ngspice.emit(f"{prefix}deviation_pct", 100 * max(max(pair) for pair in worst.values()))
+    for key in ("up", "down"):
+        ngspice.emit(f"{prefix}deviation_{key}_pct", 100 * worst[key][0])
+        ngspice.emit(f"{prefix}deviation_{key}_chained_pct", 100 * worst[key][1])
+        ngspice.emit(f"{prefix}f_{key}_gate_mhz", runs[key]["level"] / 1e6)
+        ngspice.emit(f"{prefix}gate_kick_{key}_mv", 1e3 * runs[key]["kick"])
+        ngspice.emit(f"{prefix}gate_gain_{key}_pct_per_mv", 100 * 1e-3 * runs[key]["gain"])
+
+    # fitted response
+    result = fitted(runs)
+    for key in ("up", "down"):
+        ngspice.emit(f"{prefix}response_{key}", result[key])
+        if f"tau_{key}_s" in result:
+            ngspice.emit(f"{prefix}tau_{key}_us", 1e6 * result[f"tau_{key}_s"])
+        ngspice.emit(f"{prefix}code_delay_{key}_ns", 1e9 * runs[key]["delay"])
+    ngspice.emit(f"{prefix}tau_us", 1e6 * result["tau_s"])
+    return result
 
 
 #-------------------------------------------------------------------------------
 # figures
 #-------------------------------------------------------------------------------
 def main():
-    corner = ngspice.corner()
-    codes, settled, runs = measured(corner)
-    for (band, fine), frequency, tag in zip(codes, settled, ("low", "high")):
-        ngspice.emit(f"band_{tag}", band)
-        ngspice.emit(f"fine_{tag}", fine)
-        ngspice.emit(f"f_{tag}_mhz", frequency / 1e6)
-    worst = {key: [hop.worst(runs[key]["times"], runs[key][record], JUDGED) for record in ("deviation", "chained")]
-             for key in ("up", "down")}
-    ngspice.emit("deviation_pct", 100 * max(max(pair) for pair in worst.values()))
-    ngspice.emit("code_delay_ns", 1e9 * max(runs[key]["delay"] for key in ("up", "down")))
-    for key in ("up", "down"):
-        ngspice.emit(f"deviation_{key}_pct", 100 * worst[key][0])
-        ngspice.emit(f"deviation_{key}_chained_pct", 100 * worst[key][1])
-        ngspice.emit(f"f_{key}_gate_mhz", runs[key]["level"] / 1e6)
-        ngspice.emit(f"gate_kick_{key}_mv", 1e3 * runs[key]["kick"])
-        ngspice.emit(f"gate_gain_{key}_pct_per_mv", 100 * 1e-3 * runs[key]["gain"])
-
-    # fitted response
-    result = fitted(runs)
-    for key in ("up", "down"):
-        ngspice.emit(f"response_{key}", result[key])
-        if f"tau_{key}_s" in result:
-            ngspice.emit(f"tau_{key}_us", 1e6 * result[f"tau_{key}_s"])
-        ngspice.emit(f"code_delay_{key}_ns", 1e9 * runs[key]["delay"])
-    ngspice.emit("tau_us", 1e6 * result["tau_s"])
+    result = response(ngspice.corner(), RECORD_LONG)
+    ngspice.emit("code_delay_ns", 1e9 * result["code_delay_s"])
 
 
 if __name__ == "__main__":

@@ -661,9 +661,9 @@ def emit_model(figures):
 
 
 def dco_response(corner):
-    """The DCO's code-change response and code delay at the corner, from the hop bench."""
+    """The DCO's code-change response and code delay at the corner, from the hop deck."""
     from benches import hop
-    figures = hop.response(corner)
+    figures = hop.response(corner, prefix="hop_")
     values = measured.dco_response(figures)
     print(f"note: DCO response from the hop bench at {corner.name}: up {figures['up']:.4g}, "
           f"down {figures['down']:.4g}, tau {figures['tau_s'] * 1e6:.3g} us, "

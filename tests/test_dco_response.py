@@ -205,9 +205,9 @@ def recorded(corner, peak, delay=0.67e-9):
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_hops_relock_with_a_response_of_0_2_percent(corner):
     # Neither hop searches, and each settles within the 1 us stretch goal,
-    # later than without the response and the delay, at 0.05 us.
+    # later than without the response, at 0.05 us.
     figures = run.run(recorded(corner, 0.002), jitter_cycles=2048)
-    plain = run.run(recorded(corner, 0.0, delay=0.0), jitter_cycles=2048)
+    plain = run.run(recorded(corner, 0.0), jitter_cycles=2048)
     assert plain["hop_settle_up_us"] == pytest.approx(0.05) and plain["hop_settle_down_us"] == pytest.approx(0.05)
     for name in ("hop_settle_up_us", "hop_settle_down_us"):
         assert 0.05 < figures[name] < 1.0, name

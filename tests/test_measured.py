@@ -218,12 +218,12 @@ def test_model_bench_takes_the_hop_benchs_response(monkeypatch):
 
     seen = []
     stand_in = types.ModuleType("benches.hop")
-    stand_in.response = lambda corner: seen.append(corner.name) or dict(RESPONSE)
+    stand_in.response = lambda corner, prefix: seen.append((corner.name, prefix)) or dict(RESPONSE)
     monkeypatch.setitem(sys.modules, "benches.hop", stand_in)
     monkeypatch.setattr(benches, "hop", stand_in, raising=False)
     figures, values = model.dco_response(Corner())
-    assert seen == ["ss"] and figures == RESPONSE and values["response_down"] == 0.002
-    stand_in.response = lambda corner: {**RESPONSE, "up": float("nan")}
+    assert seen == [("ss", "hop_")] and figures == RESPONSE and values["response_down"] == 0.002
+    stand_in.response = lambda corner, prefix: {**RESPONSE, "up": float("nan")}
     with pytest.raises(ParameterError):
         model.dco_response(Corner())
 
@@ -301,13 +301,15 @@ def test_s_written_at_edge_k_sets_the_interval_from_div_edge_k_plus_1(old, new):
 
 def test_typical_set_hops_settle():
     # The logic sizes the hop's first-cycle offset for a reload 25.4 TDC codes
-    # before the reference edge, as the circuits give. With that lead the hop
-    # settles after the offset cycle and one more; with the typical set's own
-    # 8.7 codes the offset overshoots and the loop takes nine cycles.
+    # before the reference edge and a code delay of 27.1 codes after it. With
+    # both the hop settles after the offset cycle and one more; with the
+    # typical set's own 8.7 codes and no delay the offset overshoots and the
+    # loop takes nineteen cycles.
     values = typical()
     values["reload_latency_s"] = 25.4 * TAU_S
+    values["code_delay_s"] = 27.1 * TAU_S
     assert run.run(values, jitter_cycles=2048)["hop_settle_us"] == pytest.approx(0.05)
-    assert run.run(typical(), jitter_cycles=2048)["hop_settle_us"] == pytest.approx(0.225)
+    assert run.run(typical(), jitter_cycles=2048)["hop_settle_us"] == pytest.approx(0.475)
 
 
 #-------------------------------------------------------------------------------

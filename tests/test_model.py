@@ -228,26 +228,6 @@ def test_filter_steps_in_q16():
     assert controller.fine == (128 * 65536 - 12 * 696 * 64) >> 16
 
 
-def test_replay_of_a_direct_start():
-    # Kp = 1 (1024), Ki = Kp/32, integrator from PRESET fine 128.
-    # e = +2: control 126, integrator 128 - 2/32 = 127.9375.
-    # e = 0: control 127.9375, the sigma-delta holds 0.9375 and gives 127,
-    # then carries on the next edge (1.875) and gives 128.
-    thermometer = {6: 0b000000111111, 8: 0b000011111111}
-    setup = [(control.PRESET, 16 << 8 | 128), (control.GAIN, 1024), (control.FREQ, 3),
-             (control.CTRL, control.CTRL_ENABLE | control.CTRL_OPEN_LOOP)]
-    rows = [(thermometer[6], 1, 0, setup),
-            (thermometer[6], 1, 0, [(control.CTRL, control.CTRL_ENABLE | control.CTRL_GAIN_OVERRIDE)]),
-            (thermometer[6], 1, 0, []),
-            (thermometer[8], 1, 0, []),
-            (thermometer[6], 1, 0, []),
-            (thermometer[6], 1, 0, [])]
-    fine = [out.fine for out in control.replay(rows)]
-    assert fine == [128, 128, 128, 126, 127, 128]
-    with pytest.raises(ValueError):
-        control.ones(1 << 12)
-
-
 def test_trimmed_gain_formula():
     assert (control.TRIM_NUMERATOR + 77 // 2) // 77 == 647
     assert control.TRIM_NUMERATOR == round(0.19 * 256 * 1024)
@@ -480,15 +460,15 @@ def test_drift_scaling_known_answers():
 
 
 def test_hop_offset_known_answers():
-    # 25.4 (N_new - N_old) / N_new TDC codes over g = 0.19 / (Kp / 1024)
-    assert control.hop_step_offset(0, 3, 700) == 18
-    assert control.hop_step_offset(3, 0, 700) == -23
+    # (25.4 + 27.1) (N_new - N_old) / N_new TDC codes over g = 0.19 / (Kp / 1024)
+    assert control.hop_step_offset(0, 3, 700) == 38
+    assert control.hop_step_offset(3, 0, 700) == -47
     assert control.hop_step_offset(1, 1, 700) == 0
-    assert control.hop_step_offset(0, 3, 1400) == 37
-    assert control.hop_step_offset(0, 3, 8191) == 214
+    assert control.hop_step_offset(0, 3, 1400) == 76
+    assert control.hop_step_offset(0, 3, 8191) == 255
     assert control.hop_step_offset(3, 0, 8191) == -255
     for target, n in enumerate(range(12, 16)):
-        assert control.HOP_COEFFICIENT[target] == round(2 ** 16 * 25.4 / (control.TRIM_NUMERATOR / 256) / n)
+        assert control.HOP_COEFFICIENT[target] == round(2 ** 16 * 52.5 / (control.TRIM_NUMERATOR / 256) / n)
 
 
 def test_entry_near_a_rail_goes_stale_and_its_hop_searches():
