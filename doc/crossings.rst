@@ -439,10 +439,13 @@ the fifth cycle itself. In those cycles stage 2's low output rose by 0.94 to
 1.05 V within one input period, where the run at 4.32 MHz kept it under 0.1 V
 in the comparable cycle. The failing node is therefore the one of the
 equation, but its DC leakage (15.7 nA into 15.7 fF) and its switching level
-of VDD less the PMOS threshold predict a failure only below 0.44 MHz. Why the
-equation falls short at ss and 125 °C was not found. The configuration judges
-the row at ff_hot_low only, on the reason that leakage sets no measurable
-limit elsewhere, which ss_rc_low contradicts.
+of VDD less the PMOS threshold predict a failure only below 0.44 MHz. The
+cause was found later at the ss corner, which has the same process, supply
+and temperature. When the header opens, charge shared from p2 lifts g2 by
+about 0.56 V at once, the partly open xmp2 then charges it at about 64 nA,
+and stage 3's stack opens near 0.6 V. The equation counts none of the three
+(the document Prescaler). The locked limits now judge the row at 125 °C at
+every corner, and its miss at ss stands in signoff/pending.
 
 5. Observations
 ---------------

@@ -123,8 +123,16 @@ reference edge at the flops' clock to the last changed bit at the switch
 gates, which are the core's band and fine pins and the band bank's own
 inverted bits.
 
+The bench of its own keeps 2.2 us and runs outside CI (make hop, through
+whole/hop.toml), because it takes 43 to 61 minutes a corner. In CI the model
+bench runs the same deck with 1.0 us kept after the edge, prints its figures
+with the prefix hop_ (hop_deviation_pct is the figure of the row
+dco_hop_response) and gives the fitted response and the code delay to the
+model. Re-read over the first 1.1 us, the tt records of Table 3 give the same
+deviation_pct, a tau of 6.65 us in place of 6.60 and responses within 15 %.
+
 Table 3 gives the bench's figures (signoff sim signoff/pll.toml, bench hop,
-schematic, commit bbb58d9). The deviations against the gate's level are the
+schematic, commit bbb58d9, with the fine DAC of that time). The deviations against the gate's level are the
 filter's kick, 0.037 to 0.045 mV at the gate. The larger deviations against
 the dco bench's reading come from that reading's own error at the 480 MHz
 code (Design failures, note 64), and they set deviation_pct.

@@ -5,9 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it,
 and the first whole loop and the plan revised after it were reviewed again.
 Each finding below came with a failing case. Table 1 gives the first review,
 Table 2 the second one, Table 3 the review of the first loop, Table 4 the
-review of the revised plan, Table 5 the review of the self-calibrating loop
-and Table 6 that of the verification plan revised for CI's time limit, each
-with the fix and the test or run that covers it. A cover that names a pending row is not built yet and stands in
+review of the revised plan, Table 5 the review of the self-calibrating loop,
+Table 6 that of the verification plan revised for CI's time limit, Table 7
+that of the two-run loop and Table 8 that of the plan for the DCO core's
+dynamics, each with the fix and the test or run that covers it. A cover that names a pending row is not built yet and stands in
 signoff/pending.
 
 Table 1 lists the findings of the first review.
@@ -373,8 +374,7 @@ first loop's lock transient.
 
 Table 5 lists the findings of the review of the self-calibrating loop, which
 read its circuits and benches and ran a hop's code change on the project's
-own bias, ldo and dco_core cells. L8, L9, L11 and L12 are not built yet, and
-their covers stand in signoff/pending.
+own bias, ldo and dco_core cells.
 
 .. list-table:: Table 5. Review of the self-calibrating loop
    :header-rows: 1
@@ -396,15 +396,26 @@ their covers stand in signoff/pending.
        smaller resistor, cascodes that keep vn and the band drains off the
        sinks' gates), within 0.05% of the settled frequency 300 ns after a
        hop's code change; what remains goes into the model's DCO.
-     - Not built yet: pending rows dco_hop_response, dco_repeat_error and
-       dco_deck_vs_loop.
+     - The mirror gate's filter is 246 pF (a MOS capacitor under the MIM)
+       with 22 kohm (Design failures, note 62). The project's row
+       dco_hop_response at tt, ss and ff, read by the model bench over 300 ns
+       to 1.1 us; the hop bench of its own over 2.2 us (make hop) read 0.042,
+       0.048 and 0.038 % (commit bbb58d9, the document DCO core). The
+       model's DCO carries the measured response, and hop_settle includes
+       it. The dco bench prints repeat_error_lsb and the loop bench
+       decks_apart_lsb; both stand in signoff/pending (dco_repeat_error,
+       dco_deck_vs_loop) with their new cause.
    * - L9
      - At tt the bias and mirror line carries 7.2 ps of the model's 8.7 ps,
        against the 3 ps of the budget, through the 480 kohm gate resistor.
      - serious
      - About 140 pF of gate capacitance with about 38 kohm keeps the 30 kHz
        corner and cuts the kick and the resistor's jitter.
-     - Not built yet: pending row jitter_mirror_line.
+     - The model bench prints the bias and mirror line apart
+       (jitter_mirror_ps). It reads 9.6 to 9.7 ps at tt with the mended
+       filter as with the former one, so the resistor does not set it; the
+       line stands in signoff/pending (jitter_mirror_line). The jitter row
+       itself is met at every corner.
    * - L10
      - CI took 100 minutes on 8 cores, and the next submission passed the
        120-minute limit: the loop's corners started 25 minutes in, its 1 ns
@@ -423,7 +434,11 @@ their covers stand in signoff/pending.
      - moderate
      - Clear the sign detector with the logic's reset or when the loop
        closes.
-     - Not built yet: pending row tdc_sign_late.
+     - The logic's tdc_clear ends on the reference's falling edge (the
+       document Loop control); the tdc bench's clear_sign_errors and
+       sign_power_up_errors read 0 at tt, ss and ff (commit 8dabc98); the
+       release's latest time stands in signoff/pending
+       (tdc_clear_release).
    * - L12
      - The model takes the mirror's noise as W (1 + fc / f), but the measured
        density falls as filtered white noise, 46 times above the fit at
@@ -431,7 +446,10 @@ their covers stand in signoff/pending.
      - serious
      - Integrate the measured spectra of the ring, vdco, bias and mirror as
        the benches give them.
-     - Not built yet: pending row model_noise_shape.
+     - The model integrates the measured spectra interpolated in log-log;
+       a known answer of a filtered white spectrum through the loop, which
+       the fitted form fails (tests/test_noise_spectra.py); the jitter row
+       at tt, ss and ff.
 
 Table 6 lists the findings of the review of the verification plan as revised
 for CI's time limit.
@@ -479,3 +497,126 @@ for CI's time limit.
      - The vdco row on a short bench, each bench's minutes set with margin.
      - Per-bench times in the README, not yet recorded for the two-run
        form (pending, loop_bench_time).
+
+Table 7 lists the findings of the review of the two-run loop, which read its
+benches and ran a whole .ci/run on a clean clone of commit a7a0ee2.
+
+.. list-table:: Table 7. Review of the two-run loop
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L13
+     - With a first-order response of 0.6 % decaying over 6 us on the
+       model's DCO, the hop from N = 12 to 15 and back does not relock at two
+       of three corners and falls back to a band search.
+     - serious
+     - The mended current reference (L8); the model's DCO carries the
+       measured response; a hop that searches fails the model's run.
+     - hop_settle at tt, ss and ff with the measured response (model
+       bench); logic bench hop cases with the mended response and with
+       0.2 % decaying over 6 us at each corner, all relocking without a
+       search (signoff sim signoff/pll.toml, bench logic).
+   * - L14
+     - fine_dac_mismatch read 0.901 LSB at tt sample 3, and model_agreement
+       23.0 % at ff, where each 127 to 128 change left the divided edge 30
+       to 45 ps short of the static gain.
+     - serious
+     - The carry took about 70 to 90 fC from vn, by charge sharing and by
+       a short through both switches of a bit (Design failures, note 65).
+       Each unit now feeds a pair of PMOS switches that serve as its
+       cascode, with drivers scaled by weight; the weights stay binary.
+     - fine_dac_mismatch at tt over ten samples, 0.25 to 0.58 LSB (signoff
+       sim, bench dac, commit 42cbae1); a 127 to 128 toggle at ff now jumps
+       -1.2 to +1.0 ps (the document Fine DAC); model_agreement at tt, ss
+       and ff.
+   * - L15
+     - The pending row loop_corners_first said that signoff starts the
+       loop's corners late, while a whole run showed them started first.
+     - moderate
+     - Row removed.
+     - Per-bench start times of the whole run in the README.
+   * - L16
+     - The README's results table came from an earlier commit's run and had
+       no lock_settling row.
+     - moderate
+     - Table rebuilt by doc/results.py from a whole run of the present
+       benches.
+     - README Table 2, naming the bench of each row.
+   * - L17
+     - The model started at the step's edge runs away after a step that
+       makes the divided edge lag, because its detector starts as if the
+       reference edge had not come.
+     - serious
+     - The model's detector starts in the state that the start offset
+       implies.
+     - pytest known answers: steps of +0.4 and -0.4 ns at the first and the
+       fourth edge recover in mirror image within two TDC codes
+       (tests/test_detector.py).
+   * - L18
+     - prescaler_leakage_equation was judged at ff alone, while the
+       prescaler bench measured lower limits at tt and ss at 125 °C, with
+       ratios of 4.81 and 9.76.
+     - moderate
+     - The row holds at 125 °C at every corner. The cause at ss is charge
+       shared from p2 into g2 (Design failures, note 66); attempt 1, a
+       keeper on g2, broke the edge equation at ss -40 °C and is not in the
+       circuit.
+     - The row at tt, ss and ff at 125 °C; the miss at ss in
+       signoff/pending with its attempt.
+
+Table 8 lists the findings of the review of the plan for the DCO core's
+dynamics.
+
+.. list-table:: Table 8. Review of the plan for the DCO core's dynamics
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ff a trim pair runs the phase 0 to 11 g codes above the lock point
+       with 5.4 codes of line there, so the trim reads the TDC saturated and
+       under-reads g; at 1.5 times the fine gain the bandwidth reaches
+       2.62 MHz.
+     - serious
+     - The excursion is centred on the lock point, and a pair with a
+       saturated reading is void and repeated with its offset halved, in
+       pll_ctrl and the model's copy.
+     - pytest known answers at ff with the fine gain at 1.0, 1.3 and 1.5
+       times, a within 10 % and no saturated reading used
+       (tests/test_trim.py); the same cases in the logic bench. The spread
+       with noise stands in signoff/pending (trim_noise_spread).
+   * - D2
+     - A clear of the sign detector that ends on the rising edge reads any
+       lag longer than the logic's clock-to-output as a lead.
+     - serious
+     - tdc_clear ends on the falling edge after the TDC is captured, and
+       the two samples around it are skipped; the model's detector starts
+       the same way.
+     - tdc bench at tt, ss and ff (clear_sign_errors 0, divided edge at
+       -12 to +12 ns); pytest known answers of the model's detector; the
+       settling run from a 1 ns lag is not run yet (pending,
+       settle_from_lag).
+   * - D3
+     - The hop offset left out about 0.67 ns of code path delay, so the
+       first two readings after a hop saturate.
+     - moderate
+     - The offset counts the reload lead and a code delay; the model holds
+       the old codes for the delay measured at its corner.
+     - The model bench's hop_settle with the measured code delay; the
+       logic's constant is still the estimate (pending, hop_code_delay).
+   * - D4
+     - 140 pF with 38 kohm keeps 95 % of the kick 300 ns after a change,
+       about 0.055 % at ff and at ss -40 °C.
+     - moderate
+     - 246 pF with 22 kohm.
+     - dco_hop_response at tt, ss and ff; the code-change bench at the
+       crossings is not run yet (pending, dco_hop_response).
