@@ -145,6 +145,45 @@ divided edge otherwise.
        13 codes (0.32 ns at tt) lies far inside half a period, and a clear
        would skip the two samples that carry the hop offset's correction
 
+The falling-edge release has a limit of its own. A divided edge that leads
+the next reference edge by nearly half a period arrives just after the
+release, and a later release swallows it, so that the first reading is lag.
+Table 4 gives the first reading of each case (scratch runs on the tdc
+bench's deck, tt, ss and ff, schematic, commit 8dabc98; release times at the
+sources, divided edge 12 ns early for the last three columns).
+
+.. list-table:: Table 4. First reading after a clear
+   :header-rows: 1
+
+   * - Corner
+     - Rising edge + 0.3 ns, 1 ns late
+     - Falling edge + 0.3 ns, 1 ns late
+     - Falling edge + 0.5 ns
+     - Falling edge + 0.7 ns
+     - Falling edge + 1.0 ns
+   * - tt
+     - lead, wrong
+     - lag, right
+     - lead, right
+     - lead, right
+     - lag, wrong
+   * - ss
+     - lead, wrong
+     - lag, right
+     - lead, right
+     - lead, right
+     - lag, wrong
+   * - ff
+     - lead, wrong
+     - lag, right
+     - lead, right
+     - lag, wrong
+     - lag, wrong
+
+The clear's own clock-to-output in the logic must therefore stay below
+0.5 ns for a divided edge 12 ns early to be read right; each nanosecond more
+takes the same from the early range.
+
 3. Filter and sigma-delta
 -------------------------
 
@@ -169,11 +208,11 @@ takes the sum, held at 255.
 --------------
 
 A CTRL write with enable and calibrate set, and open loop clear, starts the
-sequence of Table 4. It runs for N = 12, 13, 14 and 15 in turn, with clk_tile
+sequence of Table 5. It runs for N = 12, 13, 14 and 15 in turn, with clk_tile
 stopped (sel = 11) throughout. The codes of the states, which STATUS reads,
-are given in Table 6.
+are given in Table 7.
 
-.. list-table:: Table 4. Calibration steps
+.. list-table:: Table 5. Calibration steps
    :header-rows: 1
 
    * - step
@@ -412,10 +451,10 @@ same number of codes.
 8. Registers
 ------------
 
-Table 5 gives the register map. Every register is 16 bits wide. Bits not
+Table 6 gives the register map. Every register is 16 bits wide. Bits not
 listed read as zero.
 
-.. list-table:: Table 5. Registers
+.. list-table:: Table 6. Registers
    :header-rows: 1
 
    * - addr
@@ -434,7 +473,7 @@ listed read as zero.
      - STATUS
      - 0 locked, 1 lost lock (cleared by a CTRL write), 2 hop pending,
        3 calibration done, 4 calibration failed, 5 a table entry stale,
-       11:8 state (Table 6)
+       11:8 state (Table 7)
      - 0
    * - 3
      - PRESET
@@ -466,9 +505,9 @@ any state. The pending FREQ survives CTRL and VTRIM writes. At reset band is
 16, fine 128, S 3, sel 11, en_analog and locked low, vtrim 1000 and
 tdc_clear high.
 
-Table 6 gives the state codes that STATUS bits 11:8 read.
+Table 7 gives the state codes that STATUS bits 11:8 read.
 
-.. list-table:: Table 6. States
+.. list-table:: Table 7. States
    :header-rows: 1
 
    * - code
@@ -503,9 +542,9 @@ Table 6 gives the state codes that STATUS bits 11:8 read.
 
 The logic is tested in Icarus on a crude loop, and in a closed-loop bench that
 runs pll_ctrl in Verilator around the loop model. None of them involves a
-transistor. Table 7 lists the Icarus tests.
+transistor. Table 8 lists the Icarus tests.
 
-.. list-table:: Table 7. Tests of the logic
+.. list-table:: Table 8. Tests of the logic
    :header-rows: 1
 
    * - test
@@ -565,11 +604,11 @@ tb/cocotb/make_cases.py to tests/cases from the recorded model bench runs at
 tt, ss and ff (bench model, schematic block figures, with the counters'
 reload at the div edge). The sets carry no code delay, so the bench gives the
 model's DCO the logic's CODE_DELAY of 27.1 codes of each set's tau (0.67 ns
-at tt), over which the old codes hold after each edge. Table 8 lists its cases and what one run of the
+at tt), over which the old codes hold after each edge. Table 9 lists its cases and what one run of the
 logic bench found on those sets (signoff sim signoff/pll.toml logic, no
 corner, model).
 
-.. list-table:: Table 8. Cases of the closed-loop bench
+.. list-table:: Table 9. Cases of the closed-loop bench
    :header-rows: 1
 
    * - case

@@ -1171,44 +1171,11 @@ bench read every first reading right, from a wrong pairing and from the
 operating point (clear_sign_errors and sign_power_up_errors 0 at tt, ss and
 ff; signoff sim signoff/pll.toml, bench tdc, schematic, commit 8dabc98).
 
-The falling-edge release has a limit of its own. A divided edge that leads
-the next reference edge by nearly half a period arrives just after the
-release, and a later release swallows it, so that the first reading is lag.
-Table 100.1 gives the first reading of each case (scratch runs on the tdc
-bench's deck, tt, ss and ff, schematic, commit 8dabc98; release times at the
-sources, divided edge 12 ns early for the last three columns).
-
-.. list-table:: Table 100.1. First reading after a clear
-   :header-rows: 1
-
-   * - Corner
-     - Rising edge + 0.3 ns, 1 ns late
-     - Falling edge + 0.3 ns, 1 ns late
-     - Falling edge + 0.5 ns
-     - Falling edge + 0.7 ns
-     - Falling edge + 1.0 ns
-   * - tt
-     - lead, wrong
-     - lag, right
-     - lead, right
-     - lead, right
-     - lag, wrong
-   * - ss
-     - lead, wrong
-     - lag, right
-     - lead, right
-     - lead, right
-     - lag, wrong
-   * - ff
-     - lead, wrong
-     - lag, right
-     - lead, right
-     - lag, wrong
-     - lag, wrong
-
-The clear's own clock-to-output in the logic must therefore stay below
-0.5 ns for a divided edge 12 ns early to be read right; each nanosecond more
-takes the same from the early range.
+The falling-edge release has a limit of its own: a later release swallows a
+divided edge that leads by nearly half a period. For an edge 12 ns early the
+first reading stays right up to a release 0.7 ns after the falling edge at
+tt and ss and 0.5 ns at ff (the document Loop control, section 2), so the
+clear's clock-to-output in the logic must stay below about 0.5 ns.
 
 The tdc bench places its cases of 0.2 ns about the detector's zero, not about
 the reference edge. The middle tap puts that zero 193 ps ahead of ref at tt,

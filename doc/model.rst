@@ -658,7 +658,7 @@ after the extra search trial already kept the trial of bit 0, as in the logic.
      - act at the edge that takes them, over the sequencer's own updates
    * - state codes
      - ten, with one code for the locked state
-     - the logic's twelve of the loop control document, Table 4
+     - the logic's twelve of the loop control document, Table 7
 
 8. What the model leaves out
 ----------------------------
