@@ -187,10 +187,17 @@ def levels(wave, vectors, times, vdd):
     return np.stack([loopcheck.bits(np.interp(times, wave["time"], wave[name]), vdd) for name in vectors], axis=1)
 
 
+# The logic captures q and lead on the reference's falling edge, 12.5 ns
+# after the rising edge. They are read 0.5 ns before it: a sense-amplifier
+# flop whose divided edge lies at its decision point resolves late, and one
+# at ss 125 °C still lay between the rails 10.5 ns after the edge.
+CAPTURE         = T_REF / 2 - 0.5e-9
+
+
 def loop_readings(wave, ref, edge, vdd):
     """TDC readings as the logic forms them, and the fine codes, from the closing edge on."""
-    errors = loopcheck.readings(levels(wave, Q_VECTORS[:12], ref[edge:] + 10.5e-9, vdd),
-                                levels(wave, Q_VECTORS[12:], ref[edge:] + 10.5e-9, vdd)[:, 0])
+    errors = loopcheck.readings(levels(wave, Q_VECTORS[:12], ref[edge:] + CAPTURE, vdd),
+                                levels(wave, Q_VECTORS[12:], ref[edge:] + CAPTURE, vdd)[:, 0])
     fines = levels(wave, FINE_VECTORS, ref[edge:] + T_REF / 2, vdd) @ (1 << np.arange(8))
     return errors, fines
 

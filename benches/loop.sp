@@ -107,9 +107,10 @@ cw_sel0  sel0  0 10f
 cw_rst_n rst_n 0 10f
 cw_tdc_clear tdc_clear 0 10f
 
-* The dynamic nodes of the counters float at the operating point; a 10 Gohm
-* shunt on every node lets it converge and leaks 0.1 nA a volt.
-.option method=trap rshunt=1e10
+* No shunt on the nodes: a 10 Gohm rshunt on every node moved the DCO 3.6
+* fine LSB fast at ss through the bias cell (Design failures, note 67), and
+* the operating point converges without it.
+.option method=trap
 
 * solver
 * KLU and a relative tolerance of 2e-3 cut the deck's time by 45% and move

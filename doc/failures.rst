@@ -1339,3 +1339,44 @@ was removed (attempt 1), and the bench at ss read the former figures again:
 4.32 MHz and 9.76 at 125 °C, 1181 MHz and 0.518 at -40 °C (signoff sim,
 bench prescaler, schematic, commit bd1f5dd). The figures and the trials
 toward a second attempt are in the document Prescaler, sections 4 to 6.
+
+67. The loop deck's DCO moved by a solver shunt
+-----------------------------------------------
+
+Failing case: the loop bench's DCO ran 2.26 and 2.88 fine LSB from the dco
+bench's reading at the preset at tt and ss, against the one LSB that the
+bench allows (decks_apart_lsb, whole run of .ci/run on commit f692aa7, bench
+loop, schematic), and at ss the loop then drifted 122 ps over its 9 cycles
+in lock.
+
+Cause: the loop deck set rshunt=1e10, a 10 Gohm resistor from every node to
+ground, so that the counters' dynamic nodes would converge at the operating
+point. With the loop held open at the preset for 1.1 us at ss, its DCO sat
+at +3.0 LSB from 300 ns on and did not decay, so no memory was at work, and
+the dco deck with the loop's code history (band 0, then 16, then the preset)
+came back to its own reading within 0.03 LSB. The dco deck alone moved by
++3.57 LSB with rshunt=1e10 and by none with KLU or reltol=2e-3. Shunts on
+single nodes placed most of it on the bias cell's vbpf, which hangs on the
+0.9 Mohm of its noise filter: 0.1 nA there moves the PMOS sources' gate by
+about 90 uV, +1.05 LSB (scratch decks of bias, LDO and dco_core, ss,
+schematic, commit ade7a4c).
+
+Fix: the loop deck sets no shunt; its operating point converges without it
+at tt, ss and ff. The loop deck held open at the preset then ran 0.54,
+0.57 and 0.56 LSB below the dco deck's reading at tt, ss and ff, from 300 to
+500 ns (scratch runs of the loop deck, schematic, commit ade7a4c).
+
+68. A TDC reading sampled before its flop had resolved
+------------------------------------------------------
+
+Failing case: the settle bench at ss stopped with "1 sampled levels lie
+between 0.3 and 0.7 of vdd" (whole run of .ci/run on commit f692aa7, bench
+settle, ss). The bench read q and lead 10.5 ns after each reference edge, and
+a sense-amplifier flop whose divided edge fell at its decision point still
+lay between the rails there at ss and 125 °C; it had resolved by 12 ns.
+
+Cause: the bench read the outputs 2 ns before the logic takes them, on the
+reference's falling edge 12.5 ns after the rising one.
+
+Fix: the benches read q and lead 0.5 ns before the falling edge, where the
+logic takes them, and still refuse a level between the rails.
