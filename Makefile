@@ -10,7 +10,7 @@ HOP     := whole/hop.toml
 CORNER  ?= tt
 BENCHES := dco dac vdco supply prescaler tdc postdiv model settle
 
-.PHONY: setup all tables cosim benches $(BENCHES) loop loop-long hop crossings test signoff check clean
+.PHONY: setup all tables cosim benches $(BENCHES) loop loop-long settle-lag hop crossings test signoff check clean
 
 all: cosim tables
 
@@ -42,6 +42,11 @@ $(BENCHES) loop: setup
 loop-long: setup
 	$(MAKE) all
 	LOOP_RUN=whole signoff sim $(WHOLE) loop --corner $(CORNER) --samples 0
+
+# The settling run from a divided edge 1 ns late, outside CI.
+settle-lag: setup
+	$(MAKE) all
+	SETTLE_FROM=lag signoff sim $(CONFIG) settle --corner $(CORNER) --samples 0
 
 # The DCO's response to a hop's code change over 2.2 us each way, outside CI;
 # the model bench reads the same deck over 1.1 us in CI.

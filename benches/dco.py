@@ -290,13 +290,14 @@ def gain_at(corner, band, base, name="dco_gain"):
     return (found[1] - found[0]) / (2 * KDCO_SPAN)
 
 
-def preset(corner, target_hz, name="dco_preset"):
+def preset(corner, target_hz, name="dco_preset", base=None):
     """Band, fine code, fine LSB (Hz) and the band's running state at mid code for target_hz.
 
     The band is the one whose mid code lies nearest the target, found by
-    bisection of the five band bits; fine follows from the gain there.
+    bisection of the five band bits; fine follows from the gain there. base
+    is the running state at band 16 and mid code, found here if not given.
     """
-    base = running_state(corner, 16, FINE_MID, f"{name}_state")
+    base = base or running_state(corner, 16, FINE_MID, f"{name}_state")
     band = 0
     for bit in (16, 8, 4, 2, 1):
         found, _ = settled(f"{name}_b{band + bit}", [(band + bit, FINE_MID)], corner, base, exact=True)

@@ -1,6 +1,8 @@
 #-------------------------------------------------------------------------------
 # hop.py  DCO response to a hop's code change, both directions
 #-------------------------------------------------------------------------------
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from benches import dco
@@ -28,7 +30,7 @@ def levels(code, vdd):
     return {f"{name}{bit}": vdd * ((band if name == "band" else fine) >> bit & 1) for name, bit in BITS}
 
 
-def deck(old, new, state, vdd, step, name, record):
+def deck(old, new, state, vdd, step, name, length):
     """The hop deck from the running state at old, loading new at the reference edge."""
     before, after = levels(old, vdd), levels(new, vdd)
     changed = [key for key in before if before[key] != after[key]]
@@ -43,7 +45,7 @@ def deck(old, new, state, vdd, step, name, record):
         nodes += [f"v({key}_q)={level:g}", f"v(xq_{key}.a_891_413#)={level:g}",
                   f"v(xq_{key}.a_1059_315#)={vdd - level:g}"]
     lines += [".ic " + " ".join(nodes), ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", f"tran {step:.4e} {EDGE + record:.4e} 0 {step:.4e}",
+              "set wr_vecnames", f"tran {step:.4e} {EDGE + length:.4e} 0 {step:.4e}",
               f"meas tran t_ref when v(ref)={vdd / 2:g} rise=1"]
 
     # switch gates: the core's code pins, and the band bank's own inverters
@@ -57,12 +59,12 @@ def deck(old, new, state, vdd, step, name, record):
     return "\n".join(lines), changed
 
 
-def change(corner, old, new, state, f_fast, name, record):
+def change(corner, old, new, state, f_fast, name, length):
     """Wave and code delay of one change from the running state at old."""
-    text, changed = deck(old, new, state, corner.vdd, 1 / (1.1 * f_fast * STEPS), name, record)
+    text, changed = deck(old, new, state, corner.vdd, 1 / (1.1 * f_fast * STEPS), name, length)
     log, values = ngspice.run(text, name, title=DECK.read_text().split("\n", 1)[0], minutes=40)
     wave = ngspice.vectors(ngspice.folder() / f"{name}.txt")
-    if abs(wave["time"][-1] - EDGE - record) > 1e-12:
+    if abs(wave["time"][-1] - EDGE - length) > 1e-12:
         raise ngspice.SimError(f"{name}: stopped at {wave['time'][-1]:.3e} s")
     arrivals = []
     for key in changed:
@@ -90,38 +92,50 @@ def record(wave, reference, f_old, f_new, vdd):
 #-------------------------------------------------------------------------------
 # response
 #-------------------------------------------------------------------------------
-def measured(corner, record=RECORD):
-    """Codes, settled frequencies, records and code delays of both changes at the corner."""
-    codes, states, settled = [], [], []
-    for target in (LOW, HIGH):
-        tag = f"hop_{target / 1e6:.0f}"
-        band, fine, _, base = dco.preset(corner, target, f"{tag}_preset")
+def settled_code(corner, target, base):
+    """Code, running state and settled frequency of the preset nearest target."""
+    tag = f"hop_{target / 1e6:.0f}"
+    band, fine, _, band_state = dco.preset(corner, target, f"{tag}_preset", base)
 
-        # The dco bench's settled reading is the one at the end of its chained
-        # runs. Its reading 5 ns into a run of its own lay 0.05 % low at tt,
-        # inside the ring's start, which the record would take for a kick.
-        state = dco.running_state(corner, band, fine, f"{tag}_state", start=base)
-        codes.append((band, fine))
-        states.append(state)
-        settled.append(state["f"])
+    # The dco bench's settled reading is the one at the end of its chained
+    # runs. Its reading 5 ns into a run of its own lay 0.05 % low at tt,
+    # inside the ring's start, which the record would take for a kick.
+    state = dco.running_state(corner, band, fine, f"{tag}_state", start=band_state)
+    return (band, fine), state, state["f"]
 
-    runs = {}
-    for direction, old, new in (("up", 0, 1), ("down", 1, 0)):
-        wave, delay, reference = change(corner, codes[old], codes[new], states[old], max(settled),
-                                        f"hop_{direction}", record)
-        centres, found, gate, gate_before = record(wave, reference, settled[old], settled[new], corner.vdd)
 
-        # The chained reading still lay 0.024 % above the level that the
-        # record reaches with the gate at its DC value (tt), so the record
-        # is judged against both and fitted against the second.
-        judged = centres - reference >= JUDGED
-        level, gain = hop.gate_settled(found[judged], gate[judged], gate_before)
-        times, deviation = hop.deviations(centres, found, reference, level)
-        _, chained = hop.deviations(centres, found, reference, settled[new])
-        rows = ["time_s,deviation"] + [f"{time:.6e},{value:.6e}" for time, value in zip(times, deviation)]
-        (ngspice.folder() / f"hop_{direction}.csv").write_text("\n".join(rows) + "\n")
-        runs[direction] = dict(times=times, deviation=deviation, chained=chained, delay=delay, level=level,
-                               gain=gain, kick=gate[judged][0] - gate_before)
+def one_change(corner, direction, old, new, codes, states, settled, length):
+    """Deviation record, code delay and the gate's settled level of one change."""
+    wave, delay, reference = change(corner, codes[old], codes[new], states[old], max(settled),
+                                    f"hop_{direction}", length)
+    centres, found, gate, gate_before = record(wave, reference, settled[old], settled[new], corner.vdd)
+
+    # The chained reading still lay 0.024 % above the level that the
+    # record reaches with the gate at its DC value (tt), so the record
+    # is judged against both and fitted against the second.
+    judged = centres - reference >= JUDGED
+    level, gain = hop.gate_settled(found[judged], gate[judged], gate_before)
+    times, deviation = hop.deviations(centres, found, reference, level)
+    _, chained = hop.deviations(centres, found, reference, settled[new])
+    rows = ["time_s,deviation"] + [f"{time:.6e},{value:.6e}" for time, value in zip(times, deviation)]
+    (ngspice.folder() / f"hop_{direction}.csv").write_text("\n".join(rows) + "\n")
+    return dict(times=times, deviation=deviation, chained=chained, delay=delay, level=level,
+                gain=gain, kick=gate[judged][0] - gate_before)
+
+
+def measured(corner, length=RECORD):
+    """Codes, settled frequencies, records and code delays of both changes at the corner.
+
+    The two presets share the running state at band 16, and each pair of
+    independent runs goes side by side, a simulation a thread.
+    """
+    base = dco.running_state(corner, 16, dco.FINE_MID, "hop_base")
+    with ThreadPoolExecutor(2) as pool:
+        found = list(pool.map(lambda target: settled_code(corner, target, base), (LOW, HIGH)))
+        codes, states, settled = (list(column) for column in zip(*found))
+        jobs = {direction: pool.submit(one_change, corner, direction, old, new, codes, states, settled, length)
+                for direction, old, new in (("up", 0, 1), ("down", 1, 0))}
+        runs = {direction: job.result() for direction, job in jobs.items()}
 
     # each direction's settled level is the other's old one
     runs["up"]["f_old"], runs["up"]["f_new"] = runs["down"]["level"], runs["up"]["level"]
@@ -145,14 +159,14 @@ def fitted(runs):
     return result
 
 
-def response(corner, record=RECORD, prefix=""):
+def response(corner, length=RECORD, prefix=""):
     """The DCO's code-change response at the corner, with its figures printed.
 
     up and down are the fitted deviations at the change over the relative
     settled change, positive for an overshoot. tau_s is shared by both, and
     tau_up_s and tau_down_s are each direction's own.
     """
-    codes, settled, runs = measured(corner, record)
+    codes, settled, runs = measured(corner, length)
     for (band, fine), frequency, tag in zip(codes, settled, ("low", "high")):
         ngspice.emit(f"{prefix}band_{tag}", band)
         ngspice.emit(f"{prefix}fine_{tag}", fine)

@@ -37,7 +37,11 @@ AFTER           = 10        # reference cycles after the step
 DECKS_APART     = 1.0       # fine LSB allowed between the dco deck and the loop deck
 
 # settling run (bench settle)
-SETTLE_ERROR    = 1e-9      # phase error at the closing edge, the divided edge leading
+# make settle-lag sets SETTLE_FROM=lag: the divided edge then starts 1 ns
+# behind the lock point, which a cleared sign detector must read as a lag
+# (outside CI, run once a change of the detector or its clear).
+SETTLE_FROM_LAG = os.environ.get("SETTLE_FROM") == "lag"
+SETTLE_ERROR    = -1e-9 if SETTLE_FROM_LAG else 1e-9    # phase error at the closing edge, + leading
 WINDOW          = 20        # reference cycles judged at the end of the settling run
 
 # The model's step response at the three corners' block figures (loopmodel
@@ -531,7 +535,10 @@ def settle_bench(corner):
     phase = starting_phase(offsets[edge], lock_lead + SETTLE_ERROR, oscillator["f_preset"], N_RATIO)
     ngspice.emit("phase_minutes", minutes_since(phase_begin))
 
-    # from the preset with the divided edge 1 ns ahead of the lock point
+    # from the preset with the divided edge 1 ns ahead of the lock point,
+    # or 1 ns behind it for make settle-lag
+    print(f"note: the settling run starts with the divided edge {abs(SETTLE_ERROR) * 1e9:g} ns "
+          f"{'behind' if SETTLE_ERROR < 0 else 'ahead of'} the lock point", flush=True)
     run_begin = time.time()
     edges = reference_edges(T_FIRST, edge + 1 + AFTER_STEP)
     wave = run_settling(edges, words, edges[-1] + 12e-9, phase, vdd, "settle", oscillator)

@@ -5,6 +5,7 @@ import json
 import re
 import resource
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -436,7 +437,11 @@ def sensitivity(band, fine, corner, vdco_level, iref_level, vn_level, estimate):
 # run
 #-------------------------------------------------------------------------------
 def cpu():
-    """CPU seconds of this process and the simulations it has waited for."""
+    """CPU seconds of this process and the simulations it has waited for.
+
+    The hop deck's runs, which go beside the block figures, count in the
+    laps in which they end.
+    """
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return time.process_time() + usage.ru_utime + usage.ru_stime
 
@@ -672,9 +677,12 @@ def dco_response(corner):
 
 
 def main():
-    # The response comes first, so that a missing hop bench stops the run at once.
-    response, response_fields = dco_response(ngspice.corner())
-    found = measure_blocks()
+    # The DCO's response, two simulations at a time, runs beside the block
+    # figures, which run one at a time.
+    with ThreadPoolExecutor(1) as pool:
+        response_job = pool.submit(dco_response, ngspice.corner())
+        found = measure_blocks()
+        response, response_fields = response_job.result()
     found["dco_response"] = response
     (ngspice.folder() / PARAMETERS).write_text(json.dumps(found, indent=1) + "\n")
     emit_figures(found)

@@ -656,6 +656,24 @@ class Controller:
             self.enter_wait()
 
 
+class TrimRecorder(Controller):
+    """The controller, keeping for each trim pair its N, its saturated readings and whether the sum took it."""
+
+    def reset(self):
+        super().reset()
+        self.pairs, self.readings = [], []
+
+    def trim_step(self, e, saturated, loop):
+        cycle, taken = self.trim_cycle, self.count == 0
+        if taken and cycle in (2, 4, 6):
+            self.readings.append(saturated)
+        before = self.trim_accumulator, self.pair
+        super().trim_step(e, saturated, loop)
+        if taken and cycle == PAIR_CYCLES - 1:
+            self.pairs.append((self.current, tuple(self.readings), (self.trim_accumulator, self.pair) != before))
+            self.readings = []
+
+
 #-------------------------------------------------------------------------------
 # replay
 #-------------------------------------------------------------------------------

@@ -65,6 +65,13 @@ def reload_latency(reload_to_div_s, lock_lead_s):
     return reload_to_div_s + lock_lead_s
 
 
+def finite(what, value):
+    """value as a float, refusing anything but a finite number."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"{what} is not a finite number: {value!r}")
+    return float(value)
+
+
 def model_parameters(found):
     """Parameter dict of the loop model from one corner's model_parameters.json."""
     if not isinstance(found, dict):
@@ -81,9 +88,7 @@ def model_parameters(found):
         elif name == "ring_stages":
             value = int(value)
         elif name != "corner":
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ParameterError(f"{key} is not a finite number: {value!r}")
-            value = float(value)
+            value = finite(key, value)
         values[name] = value
     # The counters' interval rule, which the bench checks on every div edge
     if found.get("div_interval_rule_holds") is not True:
@@ -122,10 +127,7 @@ def dco_response(figures):
         raise ParameterError(f"the DCO response lacks {', '.join(missing)}")
     values = {}
     for name, key in RESPONSE:
-        value = figures[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ParameterError(f"DCO response {key} is not a finite number: {value!r}")
-        values[name] = float(value)
+        values[name] = finite(f"DCO response {key}", figures[key])
     return values
 
 

@@ -250,6 +250,16 @@ class Parameters:
             raise ParameterError(str(error)) from error
 
 
+def fine_gain_scaled(parameters, factor):
+    """The same parameters with every band's fine span and Kdco scaled about mid code."""
+    values = parameters.to_dict()
+    low, high = parameters.band_low_hz, parameters.band_high_hz
+    middle, span = (low + high) / 2, (high - low) * factor
+    values.update(band_low_hz=(middle - span / 2).tolist(), band_high_hz=(middle + span / 2).tolist(),
+                  kdco_hz=(parameters.kdco_hz * factor).tolist())
+    return Parameters.from_dict(values)
+
+
 #-------------------------------------------------------------------------------
 # DCO tuning curve
 #-------------------------------------------------------------------------------

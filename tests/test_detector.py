@@ -69,8 +69,8 @@ def test_held_detector_reads_low_and_loses_edges():
 #-------------------------------------------------------------------------------
 # clear in the loop
 #-------------------------------------------------------------------------------
-def direct_controller(parameters, n=15):
-    """A controller just past the CTRL write that enters direct mode from open loop."""
+def open_controller(parameters, n=15):
+    """A controller three edges into open loop at the preset codes of n."""
     from loopmodel.parameters import preset_codes
     band, code = preset_codes(parameters, n)
     controller = Controller()
@@ -79,6 +79,12 @@ def direct_controller(parameters, n=15):
     controller.write(control.CTRL, control.CTRL_ENABLE | control.CTRL_OPEN_LOOP)
     for _ in range(3):
         controller.step(6, True, 0)
+    return controller
+
+
+def direct_controller(parameters, n=15):
+    """A controller just past the CTRL write that enters direct mode from open loop."""
+    controller = open_controller(parameters, n)
     controller.write(control.CTRL, control.CTRL_ENABLE)
     controller.step(6, True, 0)
     return controller
@@ -122,18 +128,6 @@ def test_reset_holds_the_clear_until_the_falling_edge_after_the_first_edge():
 #-------------------------------------------------------------------------------
 # start state
 #-------------------------------------------------------------------------------
-def open_controller(parameters, n=15):
-    from loopmodel.parameters import preset_codes
-    band, code = preset_codes(parameters, n)
-    controller = Controller()
-    controller.write(control.PRESET, band << 8 | int(round(code)))
-    controller.write(control.FREQ, run.freq_word(n))
-    controller.write(control.CTRL, control.CTRL_ENABLE | control.CTRL_OPEN_LOOP)
-    for _ in range(3):
-        controller.step(6, True, 0)
-    return controller
-
-
 @pytest.mark.parametrize("offset_ns, lead", [(-1, True), (-0.3, True), (0.0, True), (0.4, False), (1, False)])
 def test_start_state_follows_the_start_offset(offset_ns, lead):
     p = corner("tt")

@@ -7,9 +7,9 @@ from pathlib import Path
 import pytest
 
 from loopmodel import control, run
-from loopmodel.control import Controller
+from loopmodel.control import Controller, TrimRecorder
 from loopmodel.measured import model_parameters
-from loopmodel.parameters import Parameters
+from loopmodel.parameters import fine_gain_scaled as scaled
 from loopmodel.timestep import Loop
 
 CASES = Path(__file__).parent / "cases"
@@ -21,36 +21,8 @@ def corner(name):
     return run.as_parameters(model_parameters(json.loads((CASES / f"model_parameters_{name}.json").read_text())))
 
 
-def scaled(parameters, factor):
-    """Every band's fine span and Kdco scaled about mid code."""
-    values = parameters.to_dict()
-    low, high = parameters.band_low_hz, parameters.band_high_hz
-    middle, span = (low + high) / 2, (high - low) * factor
-    values.update(band_low_hz=(middle - span / 2).tolist(), band_high_hz=(middle + span / 2).tolist(),
-                  kdco_hz=(parameters.kdco_hz * factor).tolist())
-    return Parameters.from_dict(values)
-
-
-class Recorder(Controller):
-    """Controller that keeps the readings of every pair and whether the sum took them."""
-
-    def reset(self):
-        super().reset()
-        self.pairs, self.readings = [], []
-
-    def trim_step(self, e, saturated, loop):
-        cycle, taken = self.trim_cycle, self.count == 0
-        if taken and cycle in (2, 4, 6):
-            self.readings.append(saturated)
-        before = self.trim_accumulator, self.pair
-        super().trim_step(e, saturated, loop)
-        if taken and cycle == control.PAIR_CYCLES - 1:
-            self.pairs.append((self.current, tuple(self.readings), (self.trim_accumulator, self.pair) != before))
-            self.readings = []
-
-
 def trimmed(parameters):
-    controller = Recorder()
+    controller = TrimRecorder()
     loop = Loop(parameters, controller)
     controller.write(control.CTRL, control.CTRL_ENABLE | control.CTRL_CALIBRATE)
     loop.run(1)

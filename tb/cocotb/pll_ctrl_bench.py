@@ -15,8 +15,8 @@ from cocotb.utils import get_sim_time
 
 from clockgen import logic_checks as checks
 from loopmodel import control
-from loopmodel.control import Controller, Outputs
-from loopmodel.parameters import Parameters, dco_frequency, dco_slope, loop_gain_g
+from loopmodel.control import Outputs
+from loopmodel.parameters import Parameters, dco_frequency, dco_slope, fine_gain_scaled as scaled, loop_gain_g
 from plant import Plant, load_corner
 
 #-------------------------------------------------------------------------------
@@ -59,24 +59,6 @@ REGISTER_ADDRESSES = {"CTRL": CTRL, "FREQ": FREQ, "STATUS": STATUS, "PRESET": PR
                       "TABLE0": 5, "TABLE1": 6, "TABLE2": 7, "TABLE3": 8, "VTRIM": VTRIM, "TRIM": TRIM}
 
 
-class Copy(Controller):
-    """The model's copy of the logic, keeping each trim pair's saturated readings and whether the sum took them."""
-
-    def reset(self):
-        super().reset()
-        self.pairs, self.readings = [], []
-
-    def trim_step(self, e, saturated, loop):
-        cycle, taken = self.trim_cycle, self.count == 0
-        if taken and cycle in (2, 4, 6):
-            self.readings.append(saturated)
-        before = self.trim_accumulator, self.pair
-        super().trim_step(e, saturated, loop)
-        if taken and cycle == control.PAIR_CYCLES - 1:
-            self.pairs.append((any(self.readings), (self.trim_accumulator, self.pair) != before))
-            self.readings = []
-
-
 def word(n, sel):
     return sel << 2 | (n - 12)
 
@@ -106,7 +88,7 @@ class Bench:
     def __init__(self, dut):
         self.dut = dut
         self.plant = None
-        self.copy = Copy()
+        self.copy = control.TrimRecorder()
         self.cycle = 0
         self.open = False
         self.bus_used = False
@@ -392,16 +374,6 @@ def corner(name):
         values["code_delay_s"] = control.CODE_DELAY / 10 * tau_of(parameters)
         parameters = Parameters.from_dict(values)
     return parameters
-
-
-def scaled(parameters, factor):
-    """Every band's fine span and Kdco scaled about mid code."""
-    values = parameters.to_dict()
-    low, high = parameters.band_low_hz, parameters.band_high_hz
-    middle, span = (low + high) / 2, (high - low) * factor
-    values.update(band_low_hz=(middle - span / 2).tolist(), band_high_hz=(middle + span / 2).tolist(),
-                  kdco_hz=(parameters.kdco_hz * factor).tolist())
-    return Parameters.from_dict(values)
 
 
 def slowed(parameters, factor):
@@ -737,8 +709,8 @@ async def scenario_trim(bench, results, shared):
         reached = await cold_start(bench, q, word(15, 0))
         problems = calibration_verdict(bench, q, reached)
         gains, detail = gain_verdict(q, bench, tolerance=LINE_TOLERANCE)
-        used = [saturated for saturated, taken in bench.copy.pairs if taken]
-        void = sum(1 for _, taken in bench.copy.pairs if not taken)
+        used = [any(readings) for _, readings, taken in bench.copy.pairs if taken]
+        void = sum(1 for _, _, taken in bench.copy.pairs if not taken)
         if any(used):
             problems.append(f"{sum(used)} pairs with a saturated reading in the sum")
         results.add(f"trim at ff with the fine gain {factor:.1f} times uses no saturated reading and lands a "
