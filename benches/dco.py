@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clockgen import measure, ngspice
+from clockgen import measure, ngspice, shared
 from clockgen.bands import covered, overlap_min
 from clockgen.settle import segments
 
@@ -290,14 +290,14 @@ def gain_at(corner, band, base, name="dco_gain"):
     return (found[1] - found[0]) / (2 * KDCO_SPAN)
 
 
-def preset(corner, target_hz, name="dco_preset", base=None):
+def preset(corner, target_hz, name="dco_preset"):
     """Band, fine code, fine LSB (Hz) and the band's running state at mid code for target_hz.
 
     The band is the one whose mid code lies nearest the target, found by
-    bisection of the five band bits; fine follows from the gain there. base
-    is the running state at band 16 and mid code, found here if not given.
+    bisection of the five band bits from the running state at band 16 and
+    mid code; fine follows from the gain there.
     """
-    base = base or running_state(corner, 16, FINE_MID, f"{name}_state")
+    base = shared.once(corner, "dco_base", lambda: running_state(corner, 16, FINE_MID, f"{name}_state"))
     band = 0
     for bit in (16, 8, 4, 2, 1):
         found, _ = settled(f"{name}_b{band + bit}", [(band + bit, FINE_MID)], corner, base, exact=True)
@@ -317,6 +317,18 @@ def preset(corner, target_hz, name="dco_preset", base=None):
     if not 0 <= fine <= FINE_TOP:
         raise measure.MeasureError(f"{target_hz / 1e6:.1f} MHz needs fine code {fine} in band {band}")
     return band, fine, kdco, base
+
+
+def settled_preset(corner, target_hz, name):
+    """Band, fine code, fine LSB and running state at the preset for target_hz, once a signoff run.
+
+    The state at the preset chains on from the band's state at mid code, as
+    a code is chained from another code's state.
+    """
+    def simulated():
+        band, fine, kdco, base = preset(corner, target_hz, f"{name}_preset")
+        return band, fine, kdco, running_state(corner, band, fine, f"{name}_state", start=base)
+    return shared.once(corner, f"preset_{target_hz / 1e6:.0f}MHz", simulated)
 
 
 #-------------------------------------------------------------------------------

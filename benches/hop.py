@@ -92,15 +92,14 @@ def record(wave, reference, f_old, f_new, vdd):
 #-------------------------------------------------------------------------------
 # response
 #-------------------------------------------------------------------------------
-def settled_code(corner, target, base):
-    """Code, running state and settled frequency of the preset nearest target."""
-    tag = f"hop_{target / 1e6:.0f}"
-    band, fine, _, band_state = dco.preset(corner, target, f"{tag}_preset", base)
+def settled_code(corner, target):
+    """Code, running state and settled frequency of the preset nearest target.
 
-    # The dco bench's settled reading is the one at the end of its chained
-    # runs. Its reading 5 ns into a run of its own lay 0.05 % low at tt,
-    # inside the ring's start, which the record would take for a kick.
-    state = dco.running_state(corner, band, fine, f"{tag}_state", start=band_state)
+    The dco bench's settled reading is the one at the end of its chained
+    runs. Its reading 5 ns into a run of its own lay 0.05 % low at tt,
+    inside the ring's start, which the record would take for a kick.
+    """
+    band, fine, _, state = dco.settled_preset(corner, target, f"hop_{target / 1e6:.0f}")
     return (band, fine), state, state["f"]
 
 
@@ -126,12 +125,12 @@ def one_change(corner, direction, old, new, codes, states, settled, length):
 def measured(corner, length=RECORD):
     """Codes, settled frequencies, records and code delays of both changes at the corner.
 
-    The two presets share the running state at band 16, and each pair of
-    independent runs goes side by side, a simulation a thread.
+    The two presets, and then the two changes, run side by side, a
+    simulation a thread. The 600 MHz preset is the loop bench's, shared in a
+    signoff run.
     """
-    base = dco.running_state(corner, 16, dco.FINE_MID, "hop_base")
     with ThreadPoolExecutor(2) as pool:
-        found = list(pool.map(lambda target: settled_code(corner, target, base), (LOW, HIGH)))
+        found = list(pool.map(lambda target: settled_code(corner, target), (LOW, HIGH)))
         codes, states, settled = (list(column) for column in zip(*found))
         jobs = {direction: pool.submit(one_change, corner, direction, old, new, codes, states, settled, length)
                 for direction, old, new in (("up", 0, 1), ("down", 1, 0))}

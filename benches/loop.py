@@ -223,12 +223,11 @@ def minutes_since(begin):
 # The state at the preset chains on from the band's state at mid code, as
 # the dco bench chains a code from another code's state.
 def settled_preset(corner):
-    band, fine, kdco, base = dco.preset(corner, F_TARGET, "loop_preset")
-    return band, fine, kdco, dco.running_state(corner, band, fine, "loop_state", start=base)
+    return dco.settled_preset(corner, F_TARGET, "loop")
 
 
-def counter_figures(vdd, signs):
-    return model.reload_figures(vdd), (late_signs(vdd / 2) if signs else None)
+def counter_figures(corner, signs):
+    return model.reload_figures(corner), (late_signs(corner.vdd / 2) if signs else None)
 
 
 def block_figures(corner, signs):
@@ -240,7 +239,7 @@ def block_figures(corner, signs):
     """
     with ThreadPoolExecutor(3) as pool:
         tdc_job = pool.submit(model.tdc_figures, corner)
-        counter_job = pool.submit(counter_figures, corner.vdd, signs)
+        counter_job = pool.submit(counter_figures, corner, signs)
         dco_job = pool.submit(settled_preset, corner)
         return tdc_job.result(), counter_job.result(), dco_job.result()
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import dco, prescaler, tdc
-from clockgen import blocks, measure, ngspice, noise
+from clockgen import blocks, measure, ngspice, noise, shared
 from loopmodel import measured
 from loopmodel import run as loop_run
 
@@ -136,6 +136,11 @@ def gain(band, corner, fastest):
 # TDC
 #-------------------------------------------------------------------------------
 def tdc_figures(corner):
+    """TDC thresholds, sign flip, lock lead and clock-to-output at the corner, once a signoff run."""
+    return shared.once(corner, "tdc_figures", lambda: simulated_tdc_figures(corner))
+
+
+def simulated_tdc_figures(corner):
     level = corner.vdd / 2
     sign_errors, freq_errors, delays = tdc.sign_run(level)
     coarse, seen, skew = tdc.coarse_run(level)
@@ -199,8 +204,12 @@ wrdata {name}.dat v(psc_out) v(div) v(s0) v(s1)
     return data
 
 
-def reload_figures(vdd):
-    """Reload timing and division at 600 MHz, with S stepped on every div edge."""
+def reload_figures(corner):
+    """Reload timing and division at 600 MHz, with S stepped on every div edge, once a signoff run."""
+    return shared.once(corner, "reload_figures", lambda: simulated_reload_figures(corner.vdd))
+
+
+def simulated_reload_figures(vdd):
     data = reload_transient(vdd, RELOAD_MHZ, "model_reload")
     counted = prescaler.counts(data)
     if not prescaler.divides(counted):
@@ -473,7 +482,7 @@ def measure_blocks():
     start = lap("tdc", start)
 
     # counters
-    reload = reload_figures(vdd)
+    reload = reload_figures(corner)
     start = lap("counters", start)
 
     # kicked and reference runs

@@ -1,0 +1,62 @@
+#-------------------------------------------------------------------------------
+# shared.py  Block figures computed once a corner and shared by the benches
+#-------------------------------------------------------------------------------
+# The loop, settle and model benches start side by side at each corner and
+# need the same block figures: the TDC's thresholds, the counters' reload
+# timing and the DCO's settled preset. The first bench to ask for one takes
+# its lock and simulates it; the others wait on the lock and read its file.
+# The files lie beside the benches' run folders, in the tree of one signoff
+# run, which signoff empties before each run; their names carry the corner
+# and a digest of the sources that make them, so that a folder reused by
+# signoff sim never serves figures of other sources. Outside signoff every
+# call simulates its own.
+import fcntl
+import hashlib
+import os
+import pickle
+from pathlib import Path
+
+from clockgen import ngspice
+
+SOURCES = ("circuits", "benches", "clockgen", "tb/behavioural")
+
+
+def digest():
+    """Digest of every source file that the shared figures follow from."""
+    sha = hashlib.sha256()
+    for folder in SOURCES:
+        for path in sorted((ngspice.ROOT / folder).rglob("*")):
+            if path.is_file() and path.suffix in (".sp", ".py"):
+                sha.update(str(path.relative_to(ngspice.ROOT)).encode())
+                sha.update(path.read_bytes())
+    return sha.hexdigest()[:16]
+
+
+def folder():
+    """The shared folder of this signoff run, or None outside signoff."""
+    run = os.environ.get("SIGNOFF_DIR")
+    return Path(run).resolve().parent.parent / "shared" if run else None
+
+
+def once(corner, key, compute):
+    """compute() for this corner and key, simulated once a signoff run.
+
+    A bench that fails while it holds the lock leaves no file, and the next
+    bench to ask simulates the figures itself.
+    """
+    place = folder()
+    if place is None:
+        return compute()
+    place.mkdir(parents=True, exist_ok=True)
+    name = f"{corner.name}_{corner.seed or 'nominal'}_{corner.vdd:g}V_{corner.temp:g}C_{key}_{digest()}"
+    data, lock = place / f"{name}.pickle", place / f"{name}.lock"
+    with lock.open("w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        if data.is_file():
+            print(f"note: {key} at {corner.name} read from the run's shared figures ({data.name})", flush=True)
+            return pickle.loads(data.read_bytes())
+        value = compute()
+        part = data.with_suffix(".part")
+        part.write_bytes(pickle.dumps(value))
+        part.replace(data)
+        return value
