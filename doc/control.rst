@@ -394,12 +394,20 @@ corners, so the logic holds L in TDC codes. L_r / tau is 25.36 at tt, 25.91
 at ss and 25.31 at ff (reload_latency_s over the mean spacing of the TDC
 thresholds in the corner sets that tb/cocotb/make_cases.py wrote from the
 recorded model bench runs, schematic block figures), and the logic takes
-25.4. L_c is 0.67 ns at tt (the estimate of the Design review of the
-architecture, section D3), 27.1 codes of tau = 24.72 ps. Both are constants
-of pll_ctrl in tenths of a code (RELOAD_LEAD = 254, CODE_DELAY = 271), from
-which the coefficients below follow, and the model's copy holds the same two
-constants. L = 52.5 codes leaves a step of 10.5 codes for 12 to 15 and 13.1
-codes for 15 to 12. One fine code held for one cycle moves the divided edge
+25.4. L_c, from the reference edge to the last code bit at the DCO's
+switches, is 1.30 ns at tt (the model bench's hop deck, schematic), 1.17 ns
+at ss and 0.70 ns at ff (the hop bench, schematic): 52.7, 36.1 and 36.0
+codes of tau = 24.72, 32.39 and 19.46 ps. The clock-to-output and the code
+drivers do not track the TDC stage as the reload does, so no one constant
+fits all three. The logic takes 36.0: with each corner's measured delay in
+the model, the hops of the three corner sets settle within 0.15 us (0.275 us
+with a 0.2 % code-change response), against 0.175 us (0.35 us) with the
+middle figure 44.4 and 0.175 us (0.30 us) with the former estimate of 27.1
+(loopmodel.run.run on the corner sets in tests/cases with these delays and
+2048 jitter cycles, model). Both are constants of pll_ctrl in tenths of a code
+(RELOAD_LEAD = 254, CODE_DELAY = 360), from which the coefficients below
+follow, and the model's copy holds the same two constants. L = 61.4 codes
+leaves a step of 12.3 codes for 12 to 15 and 15.4 codes for 15 to 12. One fine code held for one cycle moves the divided edge
 by g TDC codes, and the trim sets Kp g = 0.19 with Kp in units of 2^-10, so
 fine takes the entry plus
 
@@ -564,7 +572,7 @@ transistor. Table 8 lists the Icarus tests.
    * - calibration
      - on a crude DCO, divider and TDC model whose reload leads the
        reference edge by 25.4 TDC codes and whose new code reaches the DCO
-       27.1 codes after the edge: the wait of 4096 cycles, one
+       36.0 codes after the edge: the wait of 4096 cycles, one
        search, pull-in, trim and lock at each N with clk_tile stopped, bands
        within one of the nearest, FREQ written twice during a search with
        the last write applied, the stored entries following a drift within
@@ -603,10 +611,10 @@ every edge. The parameter sets of the three corners are written by
 tb/cocotb/make_cases.py to tests/cases from the recorded model bench runs at
 tt, ss and ff (bench model, schematic block figures, with the counters'
 reload at the div edge). The sets carry no code delay, so the bench gives the
-model's DCO the logic's CODE_DELAY of 27.1 codes of each set's tau (0.67 ns
+model's DCO the logic's CODE_DELAY of 36.0 codes of each set's tau (0.89 ns
 at tt), over which the old codes hold after each edge. Table 9 lists its cases and what one run of the
 logic bench found on those sets (signoff sim signoff/pll.toml logic, no
-corner, model).
+corner, model, with CODE_DELAY = 360).
 
 .. list-table:: Table 9. Cases of the closed-loop bench
    :header-rows: 1
@@ -620,7 +628,7 @@ corner, model).
      - met at each corner
    * - quiet tile
      - sel holds 11 from reset to the first lock
-     - met, first lock at edge 56,248 at tt
+     - met, first lock at edge 56,249 at tt
    * - bias settling
      - the first count opens after 100 us and every band is the nearest on
        the settled table
@@ -632,16 +640,16 @@ corner, model).
    * - gain trim
      - with the fine gain at g/sqrt(3), g and sqrt(3) g, a = Kp g lies within
        15 % of 0.19 at every N
-     - met, a from 0.180 to 0.213
+     - met, a from 0.185 to 0.203
    * - gain trim at ff
      - with the fine gain at 1.0, 1.3 and 1.5 times, no pair with a saturated
        reading enters S, and a lies within 10 % of 0.19 at every N
-     - met: a from 0.189 to 0.200, 0.193 to 0.202 and 0.191 to 0.194, with
-       0, 2 and 23 void pairs over the four trims
+     - met: a from 0.187 to 0.194, 0.194 to 0.204 and 0.191 to 0.201, with
+       0, 2 and 27 void pairs over the four trims
    * - hop
      - 12 to 15 and back: S at edge k, band from the entry and fine from the
        entry plus the hop offset at k+1, ``|e|`` <= 2 after, no loss
-     - met: offsets of 37.3 and -40.0 codes, ``|e|`` at most 1 after each hop
+     - met: offsets of 44.9 and -46.2 codes, ``|e|`` at most 1 after each hop
    * - hop with a code-change response
      - at tt, ss and ff, 12 to 15 and back with the DCO's deviation at each
        code change at 0.25 % of the relative change (0.05 % for 480 to
@@ -675,9 +683,9 @@ corner, model).
      - a 0.4 % drift after calibration moves each entry within one code of
        0.4 % of N fref over its slope, and a hop then loads the moved entry
        and settles within 2 codes of it
-     - met: -12.00, -13.12, -13.25 and -14.00 codes against -12.05, -12.87,
-       -13.74 and -14.37; ``|e|`` at most 1 after the hop to 15, settled 0.17
-       codes below the entry
+     - met: -12.00, -12.62, -13.75 and -14.62 codes against -12.05, -12.87,
+       -13.74 and -14.37; ``|e|`` at most 1 after the hop to 15, settled 0.47
+       codes above the entry
    * - TDC step
      - a 0.3 ns reference step: fine moves at the edge after the one that
        took the sample, by Kp times the change of e_p
@@ -689,4 +697,4 @@ corner, model).
    * - model copy
      - band, fine, S, sel, locked, en_analog, tdc_clear and STATUS of
        loopmodel's copy equal the logic's at every edge of all the cases
-     - met over 2,005,543 edges
+     - met over 2,005,404 edges

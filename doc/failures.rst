@@ -1380,3 +1380,26 @@ reference's falling edge 12.5 ns after the rising one.
 
 Fix: the benches read q and lead 0.5 ns before the falling edge, where the
 logic takes them, and still refuse a level between the rails.
+
+69. CI past its time with the DCO's response in the model bench
+---------------------------------------------------------------
+
+Failing case: in the whole run of .ci/run on commit 16f0722 the model bench
+stopped at every corner on a parameter of benches/hop.py that hid the
+function of the same name, 17 to 20 minutes into its hop deck, and signoff's
+run still took 47.7 minutes of the run's 51; with the model bench whole, the
+benches would have needed about 55 minutes of signoff's run, against the 50
+minutes of the whole. The run was bound by the machine's eight cores, not by
+one long bench: the loop, settle and model benches each simulated the same
+TDC thresholds, reload timing and DCO preset at their corner (16 minutes of
+one core each), and the hop deck found its two presets and ran its two
+changes one after another (26 minutes at tt).
+
+Fix: the parameter is renamed. The block figures of a corner are simulated
+once in a signoff run by the first bench that asks and read from a file by
+the others (clockgen/shared.py); the hop deck runs its presets, then its
+changes, two at a time beside the model's block figures, and takes the
+600 MHz preset from the loop bench's. At tt the three benches side by side
+then took 21.4, 9.6 and 13.5 minutes, the model bench against about 38
+before (signoff sim signoff/pll.toml loop settle model, tt, schematic,
+commit 41474d0).

@@ -36,10 +36,15 @@ TRIM_SUM_HIGH  = 512
 #   RELOAD_LEAD  reload_latency_s over the mean threshold spacing, 25.36 at tt,
 #                25.91 at ss and 25.31 at ff (recorded model bench sets,
 #                schematic block figures)
-#   CODE_DELAY   0.67 ns at tt (the estimate of the Design review of the
-#                architecture, D3) over tau = 24.72 ps at tt: 27.1 codes
+#   CODE_DELAY   reference edge to the new code at the DCO, 36.0 codes: 52.7
+#                at tt (1.30 ns over tau = 24.72 ps, the model bench's hop
+#                deck), 36.1 at ss (1.17 ns over 32.39 ps) and 36.0 at ff
+#                (0.70 ns over 19.46 ps, the hop bench), schematic. With
+#                those delays in the model, the corners' hops settle within
+#                0.15 us, or 0.275 us with a 0.2 % response, against 0.175
+#                and 0.35 us with 44.4 codes, the middle of the three
 RELOAD_LEAD     = 254
-CODE_DELAY      = 271
+CODE_DELAY      = 360
 HOP_LEAD        = RELOAD_LEAD + CODE_DELAY
 HOP_COEFFICIENT = tuple((1280 * HOP_LEAD + 19 * n) // (38 * n) for n in range(12, 16))
 HOP_SHIFT       = 16

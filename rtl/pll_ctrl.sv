@@ -398,11 +398,12 @@ module pll_ctrl #(
   //                tt, 25.91 at ss, 25.31 at ff (recorded model bench sets,
   //                schematic block figures)
   //   CODE_DELAY   reference edge to the new code at the DCO (clock to output,
-  //                code drivers, DAC and bank switching), 0.67 ns at tt (the
-  //                estimate of the Design review of the architecture, D3)
-  //                over tau = 24.72 ps at tt: 27.1 codes
+  //                code drivers, DAC and bank switching): 52.7 codes at tt,
+  //                36.1 at ss and 36.0 at ff (1.30, 1.17 and 0.70 ns over
+  //                tau, schematic); 36.0 settles the model's hops soonest
+  //                over the three corners
   localparam int RELOAD_LEAD = 254;
-  localparam int CODE_DELAY  = 271;
+  localparam int CODE_DELAY  = 360;
   localparam int HOP_LEAD    = RELOAD_LEAD + CODE_DELAY;
 
   // round(2^16 HOP_LEAD / 10 / (0.19 * 1024 N)) = round(640 HOP_LEAD / (19 N))

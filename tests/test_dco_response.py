@@ -196,21 +196,27 @@ def test_defaults_leave_an_instant_change():
 RECORDED = Path(__file__).parent / "cases"
 
 
-def recorded(corner, peak, delay=0.67e-9):
+# reference edge to the new code at the DCO, from the hop deck (schematic)
+CODE_DELAY_S = {"tt": 1.30e-9, "ss": 1.17e-9, "ff": 0.70e-9}
+
+
+def recorded(corner, peak):
     found = json.loads((RECORDED / f"model_parameters_{corner}.json").read_text())
     return {**measured.model_parameters(found), **measured.noise_spectra(found), **measured.peak_response(peak),
-            "response_tau_s": 6e-6, "code_delay_s": delay}
+            "response_tau_s": 6e-6, "code_delay_s": CODE_DELAY_S[corner]}
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_hops_relock_with_a_response_of_0_2_percent(corner):
     # Neither hop searches, and each settles within the 1 us stretch goal,
-    # later than without the response, at 0.05 us.
+    # later than without the response. Without it each settles within 0.2
+    # us: the logic's code delay is the one of ss and ff, 16.7 codes short
+    # of the delay at tt.
     figures = run.run(recorded(corner, 0.002), jitter_cycles=2048)
     plain = run.run(recorded(corner, 0.0), jitter_cycles=2048)
-    assert plain["hop_settle_up_us"] == pytest.approx(0.05) and plain["hop_settle_down_us"] == pytest.approx(0.05)
     for name in ("hop_settle_up_us", "hop_settle_down_us"):
-        assert 0.05 < figures[name] < 1.0, name
+        assert plain[name] <= 0.2, name
+        assert plain[name] < figures[name] < 1.0, name
     assert figures["dco_response_up"] == pytest.approx(0.01) and figures["dco_response_down"] == pytest.approx(0.008)
 
 

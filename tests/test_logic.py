@@ -169,7 +169,8 @@ def test_hop_coefficients_count_the_reload_lead_and_the_code_delay():
     from loopmodel import control
 
     lead = (control.RELOAD_LEAD + control.CODE_DELAY) / 10
-    assert control.HOP_LEAD / 10 == pytest.approx(25.4 + 0.67e-9 / 24.72e-12, abs=0.05)
+    # the code delay is the one measured at ff, 0.70 ns over tau = 19.46 ps
+    assert control.HOP_LEAD / 10 == pytest.approx(25.4 + 0.70e-9 / 19.46e-12, abs=0.05)
     assert control.HOP_COEFFICIENT == tuple(round(2 ** 16 * lead / (0.19 * 1024 * n)) for n in range(12, 16))
     assert control.hop_step_offset(0, 3, 696) == round(lead * 3 / 15 * 696 / (0.19 * 1024))
     assert control.hop_step_offset(3, 0, 696) == round(-lead * 3 / 12 * 696 / (0.19 * 1024))

@@ -301,13 +301,13 @@ def test_s_written_at_edge_k_sets_the_interval_from_div_edge_k_plus_1(old, new):
 
 def test_typical_set_hops_settle():
     # The logic sizes the hop's first-cycle offset for a reload 25.4 TDC codes
-    # before the reference edge and a code delay of 27.1 codes after it. With
+    # before the reference edge and a code delay of 36.0 codes after it. With
     # both the hop settles after the offset cycle and one more; with the
     # typical set's own 8.7 codes and no delay the offset overshoots and the
-    # loop takes nineteen cycles.
+    # loop takes longer.
     values = typical()
     values["reload_latency_s"] = 25.4 * TAU_S
-    values["code_delay_s"] = 27.1 * TAU_S
+    values["code_delay_s"] = 36.0 * TAU_S
     assert run.run(values, jitter_cycles=2048)["hop_settle_us"] == pytest.approx(0.05)
     assert run.run(typical(), jitter_cycles=2048)["hop_settle_us"] == pytest.approx(0.475)
 

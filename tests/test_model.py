@@ -460,15 +460,16 @@ def test_drift_scaling_known_answers():
 
 
 def test_hop_offset_known_answers():
-    # (25.4 + 27.1) (N_new - N_old) / N_new TDC codes over g = 0.19 / (Kp / 1024)
-    assert control.hop_step_offset(0, 3, 700) == 38
-    assert control.hop_step_offset(3, 0, 700) == -47
+    # (25.4 + 36.0) (N_new - N_old) / N_new TDC codes over g = 0.19 / (Kp / 1024):
+    # 44.2, -55.2 and 88.4
+    assert control.hop_step_offset(0, 3, 700) == 44
+    assert control.hop_step_offset(3, 0, 700) == -55
     assert control.hop_step_offset(1, 1, 700) == 0
-    assert control.hop_step_offset(0, 3, 1400) == 76
+    assert control.hop_step_offset(0, 3, 1400) == 88
     assert control.hop_step_offset(0, 3, 8191) == 255
     assert control.hop_step_offset(3, 0, 8191) == -255
     for target, n in enumerate(range(12, 16)):
-        assert control.HOP_COEFFICIENT[target] == round(2 ** 16 * 52.5 / (control.TRIM_NUMERATOR / 256) / n)
+        assert control.HOP_COEFFICIENT[target] == round(2 ** 16 * 61.4 / (control.TRIM_NUMERATOR / 256) / n)
 
 
 def test_entry_near_a_rail_goes_stale_and_its_hop_searches():
