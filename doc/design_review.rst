@@ -404,7 +404,10 @@ own bias, ldo and dco_core cells.
        model's DCO carries the measured response, and hop_settle includes
        it. The dco bench prints repeat_error_lsb and the loop bench
        decks_apart_lsb; both stand in signoff/pending (dco_repeat_error,
-       dco_deck_vs_loop) with their new cause.
+       dco_deck_vs_loop) with their new causes: the dco bench's reading
+       inside the ring's start (Design failures, note 64), and a solver
+       shunt in the loop deck, now removed (note 67), after which the decks
+       lie 0.5 to 0.7 LSB apart.
    * - L9
      - At tt the bias and mirror line carries 7.2 ps of the model's 8.7 ps,
        against the 3 ps of the budget, through the 480 kohm gate resistor.
@@ -603,16 +606,21 @@ dynamics.
        the same way.
      - tdc bench at tt, ss and ff (clear_sign_errors 0, divided edge at
        -12 to +12 ns); pytest known answers of the model's detector; the
-       settling run from a 1 ns lag is not run yet (pending,
-       settle_from_lag).
+       settling run from a 1 ns lag (make settle-lag) at tt, ss and ff
+       settled with phase_pp_ps of 38.9, 34.6 and 30.9 ps and every reading
+       of the first cycles a lag (signoff sim signoff/pll.toml settle,
+       SETTLE_FROM=lag, schematic TDC, commit 73a47a8; README).
    * - D3
      - The hop offset left out about 0.67 ns of code path delay, so the
        first two readings after a hop saturate.
      - moderate
      - The offset counts the reload lead and a code delay; the model holds
        the old codes for the delay measured at its corner.
-     - The model bench's hop_settle with the measured code delay; the
-       logic's constant is still the estimate (pending, hop_code_delay).
+     - The model bench's hop_settle with the measured code delay at each
+       corner. The logic's CODE_DELAY is now 36.0 codes, from the hop deck's
+       1.30, 1.17 and 0.70 ns at tt, ss and ff (52.7, 36.1 and 36.0 codes;
+       the document Loop control), with pytest known answers of the
+       offsets and the logic bench's hop cases at every corner.
    * - D4
      - 140 pF with 38 kohm keeps 95 % of the kick 300 ns after a change,
        about 0.055 % at ff and at ss -40 °C.

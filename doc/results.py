@@ -14,6 +14,8 @@ LIMITS = ROOT / "signoff" / "pll.limits.toml"
 README = ROOT / "README.md"
 BEGIN = "<!-- results: written by doc/results.py -->"
 END = "<!-- end of results -->"
+TIMES_BEGIN = "<!-- bench times: written by doc/results.py -->"
+TIMES_END = "<!-- end of bench times -->"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 # These benches simulate no transistors; every other row names its netlist.
@@ -147,14 +149,47 @@ def table(folder, run, limits=LIMITS):
     return "\n".join(lines)
 
 
-def write_readme(readme, text):
+#-------------------------------------------------------------------------------
+# bench times
+#-------------------------------------------------------------------------------
+# Each run folder of spec/BENCH/CORNER holds command.log.cmd, written as the
+# run starts, and command.log, written last as it ends.
+def run_times(folder):
+    """(bench, run, start s, end s) of every run, from the files' times."""
+    runs = []
+    for cmd in sorted((Path(folder) / "spec").glob("*/*/command.log.cmd")):
+        log = cmd.with_suffix("")
+        if not log.is_file():
+            raise ResultsError(f"{log} is missing: the run did not end")
+        runs.append((cmd.parent.parent.name, cmd.parent.name, cmd.stat().st_mtime, log.stat().st_mtime))
+    if not runs:
+        raise ResultsError(f"no bench runs under {folder}/spec")
+    return runs
+
+
+def times_table(folder):
+    """Each bench's runs, first start, longest run and last end, in minutes from the first start."""
+    runs = run_times(folder)
+    zero = min(start for _, _, start, _ in runs)
+    lines = ["| bench | runs | first start (min) | longest run (min) | last end (min) |",
+             "|-------|------|-------------------|-------------------|----------------|"]
+    order = sorted({bench for bench, *_ in runs}, key=lambda b: max(end for n, _, _, end in runs if n == b))
+    for bench in order:
+        own = [(run, start, end) for name, run, start, end in runs if name == bench]
+        longest = max(own, key=lambda entry: entry[2] - entry[1])
+        lines.append(f"| {bench} | {len(own)} | {(min(s for _, s, _ in own) - zero) / 60:.1f} | "
+                     f"{(longest[2] - longest[1]) / 60:.1f} ({longest[0]}) | {(max(e for _, _, e in own) - zero) / 60:.1f} |")
+    return "\n".join(lines)
+
+
+def write_readme(readme, text, begin=BEGIN, end=END):
     readme = Path(readme)
     content = readme.read_text()
-    if content.count(BEGIN) != 1 or content.count(END) != 1:
-        raise ResultsError(f"{readme} must hold each results marker once")
-    head, rest = content.split(BEGIN)
-    tail = rest.split(END)[1]
-    readme.write_text(head + BEGIN + "\n" + text + "\n" + END + tail)
+    if content.count(begin) != 1 or content.count(end) != 1:
+        raise ResultsError(f"{readme} must hold each marker {begin} and {end} once")
+    head, rest = content.split(begin)
+    tail = rest.split(end)[1]
+    readme.write_text(head + begin + "\n" + text + "\n" + end + tail)
 
 
 def main():
@@ -164,6 +199,7 @@ def main():
     args = parser.parse_args()
     try:
         write_readme(README, table(args.folder, args.run))
+        write_readme(README, times_table(args.folder), TIMES_BEGIN, TIMES_END)
     except ResultsError as error:
         raise SystemExit(f"results: {error}")
 

@@ -1,6 +1,7 @@
 #-------------------------------------------------------------------------------
 # test_results.py  README's results table from a signoff run's files
 #-------------------------------------------------------------------------------
+import os
 import importlib.util
 import json
 import shutil
@@ -176,3 +177,32 @@ def test_loop_rows_name_their_run(name, figure, source):
     items = {name: {"status": "error", "text": ""}}
     line = results.row_line(row, items, {}, {}, {}, NAMED)
     assert line.split(" | ")[5] == source
+
+
+#-------------------------------------------------------------------------------
+# bench times
+#-------------------------------------------------------------------------------
+def timed_run(folder, bench, corner, start, end):
+    run = folder / "spec" / bench / corner
+    run.mkdir(parents=True)
+    for name, stamp in (("command.log.cmd", start), ("command.log", end)):
+        (run / name).write_text("")
+        os.utime(run / name, (stamp, stamp))
+
+
+def test_times_table_gives_each_bench_from_the_first_start(tmp_path):
+    timed_run(tmp_path, "loop", "tt", 1000, 1000 + 21 * 60)
+    timed_run(tmp_path, "loop", "ff", 1000, 1000 + 29.4 * 60)
+    timed_run(tmp_path, "vdco", "tt_sample_1", 1000 + 40 * 60, 1000 + 42 * 60)
+    lines = results.times_table(tmp_path).splitlines()
+    assert lines[2] == "| loop | 2 | 0.0 | 29.4 (ff) | 29.4 |"
+    assert lines[3] == "| vdco | 1 | 40.0 | 2.0 (tt_sample_1) | 42.0 |"
+
+
+def test_times_table_refuses_a_run_that_did_not_end(tmp_path):
+    timed_run(tmp_path, "loop", "tt", 1000, 2000)
+    (tmp_path / "spec" / "loop" / "tt" / "command.log").unlink()
+    with pytest.raises(results.ResultsError):
+        results.times_table(tmp_path)
+    with pytest.raises(results.ResultsError):
+        results.times_table(tmp_path / "empty")
