@@ -1,8 +1,8 @@
 #-------------------------------------------------------------------------------
 # test_results.py  README's results table from a signoff run's files
 #-------------------------------------------------------------------------------
-import os
 import importlib.util
+import os
 import json
 import shutil
 from pathlib import Path
