@@ -429,8 +429,10 @@ own bias, ldo and dco_core cells.
        CI (Q1), the whole transistor settling run as make loop-long, the
        vdco row on a short operating-point bench, and each bench's minutes
        set with margin.
-     - Per-bench times and the whole run's time in the README, not yet
-       recorded for the two-run form (pending, loop_bench_time).
+     - Per-bench times and the whole run's time in the README (Table 5),
+       from the whole run of .ci/run on commit 367d14c: 51.4 minutes, 1.4
+       over the 50 (pending, ci_time), with the loop bench at ff 32.5
+       minutes (pending, loop_bench_time).
    * - L11
      - From the operating point, one of four cycles with a divided edge 1 ns
        late read as leading at ss, and all four did at one crossing corner.
@@ -498,8 +500,9 @@ for CI's time limit.
        block figures passes signoff's default time-out of 30 minutes.
      - moderate
      - The vdco row on a short bench, each bench's minutes set with margin.
-     - Per-bench times in the README, not yet recorded for the two-run
-       form (pending, loop_bench_time).
+     - Per-bench times in the README (Table 5); the loop bench at ff took
+       32.5 minutes and the whole run 51.4 (pending, loop_bench_time and
+       ci_time).
 
 Table 7 lists the findings of the review of the two-run loop, which read its
 benches and ran a whole .ci/run on a clean clone of commit a7a0ee2.
@@ -533,10 +536,11 @@ benches and ran a whole .ci/run on a clean clone of commit a7a0ee2.
        a short through both switches of a bit (Design failures, note 65).
        Each unit now feeds a pair of PMOS switches that serve as its
        cascode, with drivers scaled by weight; the weights stay binary.
-     - fine_dac_mismatch at tt over ten samples, 0.25 to 0.58 LSB (signoff
-       sim, bench dac, commit 42cbae1); a 127 to 128 toggle at ff now jumps
-       -1.2 to +1.0 ps (the document Fine DAC); model_agreement at tt, ss
-       and ff.
+     - fine_dac_mismatch at tt over ten samples, 0.19 to 0.40 LSB, and
+       model_agreement 2.1, 7.9 and 11.5 % at tt, ss and ff (whole run of
+       .ci/run on commit 367d14c); ten samples at ss and at ff, 0.10 to
+       0.46 LSB (signoff sim, bench dac, commit a2e1ef4); a 127 to 128
+       toggle at ff now jumps -1.2 to +1.0 ps (the document Fine DAC).
    * - L15
      - The pending row loop_corners_first said that signoff starts the
        loop's corners late, while a whole run showed them started first.
@@ -549,7 +553,8 @@ benches and ran a whole .ci/run on a clean clone of commit a7a0ee2.
      - moderate
      - Table rebuilt by doc/results.py from a whole run of the present
        benches.
-     - README Table 2, naming the bench of each row.
+     - README Table 2, built from the whole run of .ci/run on commit
+       367d14c, naming the bench of each row.
    * - L17
      - The model started at the step's edge runs away after a step that
        makes the divided edge lag, because its detector starts as if the

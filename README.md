@@ -44,82 +44,63 @@ The DCO runs only at N times the reference, as Table 1 shows.
 ## Results
 
 Table 2 holds every row of the specification's limits with the worst figure of
-a whole run, the corner that gave it, the run that made it and
-whether it comes from the schematic or the model. A row marked pending stands
-in signoff/pending with its reason. No layout is drawn yet, so no figure comes
+a whole run, the corner that gave it, the run that made it and whether it
+comes from the schematic or the model. A row marked pending stands in
+signoff/pending with its reason. No layout is drawn yet, so no figure comes
 from an extracted layout.
 
-Table 2 comes from the whole run of .ci/run on commit f896acd, which took
-115 minutes on 8 cores and ended SIGNOFF FAIL: the prescaler bench at ss and
-125 °C passed the 30-minute time-out of a run, so the three prescaler rows
-that it holds gave no value there (marked error in Table 2), and
-fine_dac_mismatch read 0.901 LSB at tt sample 3, which stands in
-signoff/pending with its cause (Design failures, note 53). Every other row was
-met, the loop rows at tt, ss and ff included. The same commit's run on the
-landing machine did not end within 120 minutes.
-
-The prescaler, dac and tdc benches then cut their runs (Design failures, note
-57), and the whole run of .ci/run on commit ec84621 ran on an evening when the
-machine took 1.4 to 1.7 times as long for each bench. It did not end within
-120 minutes either. The model bench at ff passed its 45-minute time-out, so its
-rows gave no value there, and the loop's corners started 56 to 57 minutes into
-signoff's run. The benches that finished repeated the earlier figures: the
-prescaler's limits at all six points exactly, its equation ratios within
-0.04 %, fine_dac_mismatch 0.901 LSB at tt
-sample 3 again, and at ss the loop bench met every loop row (phase_pp_ps 38.3
-ps, model_error_pct 2.9 %, no count or sign errors, a spur of -79.5 dBc and 5.33
-mW in 59.5 minutes), and at tt as well (31.5 ps, 3.0 %, no count or sign
-errors, -69.5 dBc and 5.86 mW in 67.6 minutes, ending 124 minutes into
-signoff's run), and at ff (19.5 ps, 2.9 %, no count or sign errors, -65.4
-dBc and 6.28 mW in 81.2 minutes). The run took 146 minutes and ended SIGNOFF
-FAIL on the model rows at ff and on fine_dac_mismatch. The dco, prescaler and model benches now allow 60, 60 and 75
-minutes a run, which no whole run has covered.
-
-The project's own row dco_supply_mismatch holds the settled vdco within 1.45
-to 1.55 V over ten mismatch samples at tt, ss and ff, now read by the vdco
-bench, an operating-point bench of bias, ldo and dco_core at band 16 and mid
-code. In the run of commit ec84621, on the dac bench, it read 1.4956 to 1.5175 V at tt, 1.5066 to 1.5289 V at ss
-and 1.4831 to 1.5065 V at ff, the ss and ff samples from a run of their own at
-a fixed band (Design failures, note 57). fine_dac_mismatch, which the
-configuration judges at tt alone, read 0.38 to 0.90 LSB there.
+Table 2 comes from the whole run of .ci/run on a clean clone of commit
+367d14c with an empty HOME, which took 51.4 minutes on 8 cores, signoff's run
+of the benches 49.2 of them, and ended SIGNOFF FAIL on one row that was not
+yet listed: loop_bandwidth_max read 2.757 MHz at ss, where the gain trim at
+N = 15 landed a at 0.234 against 0.19 (signoff/pending gives its analysis).
+With that row now listed, the open rows are loop_bandwidth_max at ss,
+prescaler_leakage_equation at ss and 125 °C (9.76 against a window of 0.2 to
+5) and the three rows of the logic's flow, which is not built. The run took
+1.4 minutes over the 50 that CI must keep (signoff/pending, ci_time). The
+project's own rows were met: dco_supply_mismatch held vdco within 1.485 to
+1.520 V over ten samples at each of tt, ss and ff (bench vdco), and
+dco_hop_response read 0.043, 0.048 and 0.042 % at tt, ss and ff against
+0.05 % (bench model).
 
 <!-- results: written by doc/results.py -->
 | row | limit | figure | where | run | from | status |
 |-----|-------|--------|-------|-----|------|--------|
-| band_cover_low | <= 480 MHz | 423.3 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench dco | schematic | met |
-| band_cover_high | >= 600 MHz | 695.5 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench dco | schematic | met |
-| band_overlap | >= 10 % | 52.84 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench dco | schematic | met |
-| dco_supply | >= 1.45 and <= 1.55 V | 1.516 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench dco | schematic | met |
-| fine_dac_linearity | <= 0.9 LSB | 0.2531 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench dac | schematic | met |
-| fine_dac_mismatch | <= 0.9 LSB | 0.9014 | tt sample 3 | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench dac | schematic | missed, pending |
-| supply_step | <= 0.2 % | 0.1537 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench supply | schematic | met |
-| prescaler_low | <= 300 MHz | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench prescaler | schematic | error |
-| prescaler_high | >= 800 MHz | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench prescaler | schematic | error |
-| prescaler_edge_equation | >= 0.5 and <= 2 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench prescaler | schematic | error |
-| prescaler_leakage_equation | >= 0.2 and <= 5 | 3.051 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench prescaler | schematic | met |
-| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench tdc | schematic | met |
-| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 10 | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench tdc | schematic | met |
-| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench postdiv | schematic | met |
-| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench postdiv | schematic | met |
-| loop_bandwidth_min | >= 1.5 MHz | 1.872 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench model | model | met |
-| loop_bandwidth_max | <= 2.5 MHz | 2.282 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench model | model | met |
-| loop_peaking | <= 1.5 dB | 1.176 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench model | model | met |
-| hop_settle | <= 2 us | 0.05 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench model | model | met |
-| hop_settle_stretch | <= 1 us | 0.05 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench model | model | met on the schematic, stretch |
-| jitter | <= 15 ps | 9.846 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench model | model | met |
-| jitter_stretch | <= 12 ps | 8.743 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench model | model | met on the schematic, stretch |
-| lock_typical | <= 150 ps | 40.37 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench loop | settling run: TDC schematic, DCO and divider behavioural | met |
-| lock_corners | <= 150 ps | 55.95 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench loop | settling run: TDC schematic, DCO and divider behavioural | met |
-| lock_count | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench loop | transistor run, schematic | met |
-| lock_correction_sign | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench loop | transistor run, schematic | met |
-| model_agreement | <= 20 % | 4.116 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench loop | settling run: TDC schematic, DCO and divider behavioural | met |
-| reference_spur | <= -35 dBc | -69.03 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench loop | transistor run, schematic | met |
-| power | <= 36 mW | 5.864 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench loop | transistor run, schematic | met |
-| logic_bench | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench logic | RTL and model | met |
-| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench logic | RTL and model | met |
-| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench flow | logic flow | not measured, pending |
-| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench flow | logic flow | not measured, pending |
-| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit f896acd), bench flow | logic flow | not measured, pending |
+| lock_typical | <= 150 ps | 3.461 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench loop | transistor run, schematic | met |
+| lock_corners | <= 150 ps | 24.04 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench loop | transistor run, schematic | met |
+| lock_settling | <= 150 ps | 41.54 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench settle | settling run: TDC schematic, DCO and divider behavioural | met |
+| lock_count | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench loop | transistor run, schematic | met |
+| lock_correction_sign | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench loop | transistor run, schematic | met |
+| model_agreement | <= 20 % | 11.51 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench loop | transistor run, schematic | met |
+| reference_spur | <= -35 dBc | -72.86 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench loop | transistor run, schematic | met |
+| power | <= 36 mW | 5.817 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench loop | transistor run, schematic | met |
+| loop_bandwidth_min | >= 1.5 MHz | 2.137 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench model | model | met |
+| loop_bandwidth_max | <= 2.5 MHz | 2.757 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench model | model | missed |
+| loop_peaking | <= 1.5 dB | 1.147 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench model | model | met |
+| hop_settle | <= 2 us | 0.225 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench model | model | met |
+| hop_settle_stretch | <= 1 us | 0.225 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench model | model | met on the schematic, stretch |
+| jitter | <= 15 ps | 12 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench model | model | met |
+| jitter_stretch | <= 12 ps | 11.13 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench model | model | met on the schematic, stretch |
+| band_cover_low | <= 480 MHz | 422.8 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench dco | schematic | met |
+| band_cover_high | >= 600 MHz | 696.1 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench dco | schematic | met |
+| band_overlap | >= 10 % | 53.58 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench dco | schematic | met |
+| dco_supply | >= 1.45 and <= 1.55 V | 1.516 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench dco | schematic | met |
+| fine_dac_linearity | <= 0.9 LSB | 0.3883 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench dac | schematic | met |
+| fine_dac_mismatch | <= 0.9 LSB | 0.4012 | tt sample 6 | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench dac | schematic | met |
+| supply_step | <= 0.2 % | 0.1405 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench supply | schematic | met |
+| prescaler_low | <= 300 MHz | 52.93 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench prescaler | schematic | met |
+| prescaler_high | >= 800 MHz | 1181 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench prescaler | schematic | met |
+| prescaler_edge_equation | >= 0.5 and <= 2 | 0.5179 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench prescaler | schematic | met |
+| prescaler_leakage_equation | >= 0.2 and <= 5 | 9.756 | ss temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench prescaler | schematic | missed, pending |
+| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench tdc | schematic | met |
+| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 3 | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench tdc | schematic | met |
+| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench postdiv | schematic | met |
+| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench postdiv | schematic | met |
+| logic_bench | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench logic | RTL and model | met |
+| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench logic | RTL and model | met |
+| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench flow | logic flow | not measured, pending |
+| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench flow | logic flow | not measured, pending |
+| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench flow | logic flow | not measured, pending |
 <!-- end of results -->
 
 The whole transistor loop needs about 75 cycles after a 1 ns phase error to
@@ -137,52 +118,70 @@ closing edge. It holds 8 cycles in lock, steps the reference 16 TDC steps
 later and runs 10 cycles more. The model starts from the run's own state at
 the last edge before the step, its edge offset and the DCO frequency of its
 divided edges, not from the dco deck's reading. Table 3 gives both benches'
-figures (signoff sim signoff/pll.toml, benches settle and loop, schematic,
-commit 30e3f39, beside four to five other simulations).
+figures from the whole run of .ci/run on commit 367d14c (schematic), and the
+settling run from a divided edge 1 ns late from make settle-lag (signoff sim
+signoff/pll.toml settle with SETTLE_FROM=lag, commit 73a47a8, schematic TDC),
+in which every reading of the first cycles was a lag.
 
 | figure | tt | ss | ff |
 |--------|----|----|----|
-| phase_pp_ps, settling run, last 20 of 75 cycles | 25.0 | 58.1 | 17.0 |
-| offset trend over those 20 cycles, settling run (ps) | -2.7 | -23.2 | -8.6 |
+| phase_pp_ps, settling run, last 20 of 75 cycles | 41.4 | 41.5 | 37.1 |
+| offset trend over those 20 cycles, settling run (ps) | -16.9 | -16.6 | -23.7 |
 | largest abs(e) over those 20 cycles, settling run | 2 | 1 | 2 |
-| decks apart at the preset, transistor run (fine LSB) | 0.37 | 0.80 | -0.15 |
-| phase_pp_ps, transistor run, 8 cycles in lock | 30.6 | 12.7 | 24.6 |
+| phase_pp_ps, settling run from a 1 ns lag | 38.9 | 34.6 | 30.9 |
+| decks apart at the preset, transistor run (fine LSB) | -0.51 | -0.68 | -0.57 |
+| phase_pp_ps, transistor run, 8 cycles in lock | 3.5 | 24.0 | 23.2 |
 | count_errors, transistor run | 0 | 0 | 0 |
-| sign_errors (judged cycles), transistor run | 0 (6) | 0 (8) | 0 (8) |
-| ref_spur_dbc, transistor run | -70.4 | -80.7 | -73.9 |
-| power_mw, transistor run | 5.82 | 5.29 | 6.23 |
-| model_error_pct, 10 cycles after the step | 7.2 | 5.1 | 23.0 |
-| settle bench time (min) | 7.5 | 4.8 | 6.8 |
-| loop bench time (min) | 19.5 | 13.0 | 18.6 |
+| sign_errors (judged cycles), transistor run | 0 (7) | 0 (7) | 0 (6) |
+| ref_spur_dbc, transistor run | -72.9 | -69.6 | -73.6 |
+| power_mw, transistor run | 5.82 | 5.30 | 6.23 |
+| model_error_pct, 10 cycles after the step | 2.1 | 7.9 | 11.5 |
+| settle bench time (min) | 10.5 | 8.2 | 12.1 |
+| loop bench time (min) | 29.3 | 24.5 | 32.5 |
 
-model_agreement misses at ff. The pull-back after the step takes the fine
-code across the DAC's mid-scale carry, and each change between 127 and 128
-leaves the divided edge 30 to 45 ps short of the static gain, a glitch that
-the model's DCO does not hold (Design failures, note 58). The row stands in
-signoff/pending until the fine DAC is mended. doc/plots/lock_transient.png
-shows both runs at ff.
+The fine DAC's mended carry brought model_agreement at ff from 23.0 % to
+11.5 %. The loop bench at ff took 32.5 minutes beside the other benches, over
+the 30 a corner (signoff/pending, loop_bench_time). doc/plots/lock_transient.png
+shows both runs at ff from the same whole run.
 
 `make loop-long` runs the whole transistor loop from lock through a 1 ns
 reference step and 75 cycles after it, outside CI. Table 4 gives its figures
-(make loop-long at tt, ss and ff, commit 30e3f39, schematic, the three
-corners side by side).
+(make loop-long at tt, ss and ff, commit 73a47a8, schematic, the three
+corners side by side beside three settle-lag runs).
 
 | figure | tt | ss | ff |
 |--------|----|----|----|
-| phase_pp_ps, last 20 of 75 cycles | 22.6 | 17.4 | 25.6 |
-| offset trend over those 20 cycles (ps) | -22.1 | -4.3 | -19.2 |
+| phase_pp_ps, last 20 of 75 cycles | 30.3 | 11.5 | 19.1 |
+| offset trend over those 20 cycles (ps) | -29.3 | -2.1 | -15.3 |
 | count_errors | 0 | 0 | 0 |
-| sign_errors (judged cycles) | 0 (15) | 0 (14) | 0 (22) |
-| model_error_pct, 40 cycles after the step | 4.2 | 8.8 | 17.3 |
-| ref_spur_dbc | -70.7 | -81.3 | -70.8 |
+| sign_errors (judged cycles) | 0 (16) | 0 (13) | 0 (19) |
+| model_error_pct, 40 cycles after the step | 3.0 | 4.7 | 1.1 |
+| ref_spur_dbc | -73.4 | -86.1 | -82.6 |
 | power_mw | 5.86 | 5.33 | 6.28 |
-| minutes | 38.2 | 33.6 | 45.9 |
+| minutes | 49.8 | 38.8 | 58.9 |
 
-No whole run of .ci/run has been made on this form of the benches, so no
-per-bench time of a whole run is recorded for it. The last whole runs, of
-commits f896acd and ec84621 with the former loop bench, took 115 and 146
-minutes (Design failures, note 57). The block benches' times in runs of their
-own are in signoff/pending (loop_bench_time).
+Table 5 gives each bench's runs in the same whole run of .ci/run on commit
+367d14c, in minutes from the start of signoff's run of the benches, which
+began 2.2 minutes into .ci/run (written by doc/results.py). signoff starts
+the loop's corners first, with the settle and model benches; the loop bench
+at ff is the longest run, and the vdco bench's 30 samples, started when cores
+came free, set the end.
+
+<!-- bench times: written by doc/results.py -->
+| bench | runs | first start (min) | longest run (min) | last end (min) |
+|-------|------|-------------------|-------------------|----------------|
+| settle | 3 | 0.0 | 12.1 (ff) | 12.1 |
+| model | 3 | 0.0 | 18.3 (ff) | 26.6 |
+| dco | 3 | 10.5 | 15.9 (ff) | 29.7 |
+| loop | 3 | 0.0 | 32.5 (ff) | 32.5 |
+| dac | 13 | 16.8 | 4.6 (tt) | 32.6 |
+| supply | 3 | 29.7 | 3.7 (ff) | 33.8 |
+| prescaler | 6 | 31.0 | 6.1 (tt_temp_-40) | 37.1 |
+| tdc | 13 | 32.6 | 3.0 (ff) | 39.5 |
+| postdiv | 3 | 38.3 | 1.7 (ff) | 40.1 |
+| logic | 1 | 38.4 | 3.5 (tt) | 41.9 |
+| vdco | 30 | 39.0 | 3.0 (ff_sample_2) | 49.2 |
+<!-- end of bench times -->
 
 ## Using it
 
@@ -202,12 +201,21 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `make check`| the sizing tables, the logic build, the pytest cases and `signoff run` on every configuration in signoff/ (the command that .ci/run calls) |
 
 `make dco`, `make tdc`, `make model` and the other bench targets run one bench
-at one corner (`CORNER=ss` for another), `make settle` runs the settling run, `make loop-long` runs the whole
-transistor loop through the settling after a 1 ns step (34 to 46 minutes a corner), and `make crossings` runs
-the block benches at the four crossing corners of crossings/crossings.toml,
-outside CI (figures in the document Crossing corners). The logic bench (Icarus
-reset test and the closed-loop bench in cocotb around the model) runs as
-`signoff sim signoff/pll.toml logic`.
+at one corner (`CORNER=ss` for another), and `make settle` runs the settling
+run. Outside CI, `make loop-long` runs the whole transistor loop through the
+settling after a 1 ns step (39 to 59 minutes a corner), `make settle-lag` the
+settling run from a divided edge 1 ns late, `make hop` the DCO's response to a
+hop's code change over 2.2 us each way (43 to 61 minutes a corner), and
+`make crossings` the block benches at the four crossing corners of
+crossings/crossings.toml (figures in the document Crossing corners). The logic
+bench (Icarus reset test and the closed-loop bench in cocotb around the model)
+runs as `signoff sim signoff/pll.toml logic`.
+
+In a signoff run, the loop, settle and model benches of one corner share the
+block figures that they all need (the TDC's thresholds, the counters' reload
+timing and the DCO's settled 600 MHz preset): the first bench to ask
+simulates them and the others read its file from the run's folder
+(clockgen/shared.py). Outside signoff each bench simulates its own.
 
 ## Repository
 
@@ -229,47 +237,45 @@ The project is laid out as follows.
 
 ## Status
 
-Every block is on transistors, and the whole loop closes on transistors at the
-typical corner through d_cosim. The bias and LDO were rebuilt for matching
+Every block is on transistors, and the whole loop closes on transistors at
+tt, ss and ff through d_cosim. The bias and LDO were rebuilt for matching
 (strong-inversion sources, a PMOS-input bandgap amplifier without lift
 resistors, a larger LDO pair), and the DCO ring carries its wire and
 bottom-plate loads with lvt devices at L 0.3 and 0.35. The dco bench reads each
 code settled from the ring's running state, and every block deck drives its
 codes through kit cells and loads the DCO with its next stages.
 
+The DCO core's current reference no longer remembers a code change: its
+mirror gate is filtered by 246 pF (a MOS capacitor under the MIM) with
+22 kohm, and a hop's code change from the 480 MHz preset to the 600 MHz one
+and back leaves the DCO within the project's row dco_hop_response (0.05 %)
+from 300 ns on at tt, ss and ff. The binary fine DAC steers each unit through a
+pair of PMOS switches that serve as its cascode, with drivers scaled by
+weight, so its mid-scale carry no longer takes charge from the ring's sink
+node: fine_dac_mismatch and model_agreement are met (Table 2), and ten
+samples at ss and at ff, run once outside CI, stay within 0.46 LSB.
+
 The logic holds the whole controller of doc/control.rst: start-up wait, band
-search per N with clk_tile stopped, pull-in, gain trim with both paths frozen,
-lock, stored tables, hops and loss of lock. The phase-domain model in
-loopmodel/ runs a fixed-point copy of it that matches pll_ctrl code for code
-in the logic bench, and takes its block figures from the model bench at each
-corner. Bandwidth, peaking, hop settling and jitter (an estimate) are met at
-tt, ss and ff. The DCO runs at the old frequency from the reload to the
-reference edge of a hop, which moves the divided edge by 5 to 6 TDC codes, so
-the logic adds a one-cycle fine offset at that edge, sized from the two N and
-the trimmed gain. It carries a drift to each stored entry in the ratio of the
-entries' trimmed gains. Every case of the logic bench now passes, with |e| at
-most 1 after each hop (signoff sim signoff/pll.toml logic, model and RTL;
-Design failures, sections 41, 42 and 44).
+search per N with clk_tile stopped, pull-in, gain trim with both paths frozen
+and centred on the lock point, lock, stored tables, hops and loss of lock. It
+clears the TDC's sign detector on the reference's falling edge when the loop
+closes. A hop's first cycle carries a fine offset for the reload lead and the
+measured code delay. The phase-domain model in loopmodel/ runs a fixed-point
+copy of it that matches pll_ctrl code for code in the logic bench, carries
+the DCO's measured code-change response and code delay at each corner, and
+takes its block figures from the model bench. Peaking, hop settling and
+jitter (an estimate) are met at tt, ss and ff, and the bandwidth at tt and
+ff; at ss the gain trim at N = 15 lands 23 % high and the bandwidth reaches
+2.76 MHz against 2.5 (signoff/pending). No hop falls back to a band search at
+any corner, with the measured response or with a 0.2 % one (logic bench).
 
-Every block bench has run once at the four crossing corners. All rows were
-met there except the DCO supply at ff, 125 °C and 1.71 V, where vdco sat at
-1.383 V because the bandgap amplifier's input pair ran out of headroom. With
-the amplifier's mirror widened, the dco bench reads 1.488 V there (signoff sim
-crossings/crossings.toml, bench dco, ff_hot_low, schematic, commit 30cde69),
-and the supply bench meets its row at all four crossings on it. The dac and
-prescaler benches, and the dco bench at the other three crossings, have not
-run again on the wider mirror. At ss and 125 °C the prescaler's lower limit is 9.76 times its leakage equation,
-whose row is judged at ff and 125 °C alone.
+Every block bench has run once at the four crossing corners, on an earlier
+form of the bias cell for some of them (signoff/pending, crossings_run). At ss
+and 125 °C the prescaler's lower limit lies 9.76 times over its leakage
+equation, against the window of 0.2 to 5 that prescaler_leakage_equation now
+holds at every corner; its cause, charge shared into a dynamic node, and a
+first attempt stand in signoff/pending and the document Prescaler.
 
-The loop is judged in CI by the specification's two runs, the settle bench
-with the DCO and divider behavioural and the loop bench on transistors from
-lock (Table 3), and the whole transistor settling run is `make loop-long`,
-which met every loop row at tt, ss and ff (Table 4). model_agreement misses
-at ff on the transistor run through the fine DAC's mid-scale carry (Design
-failures, note 58). The fine DAC misses fine_dac_mismatch at tt sample 3
-through its mid-scale carry; larger units mend it at tt and keep the dco and
-supply rows, but take loop_bandwidth_max to 2.59 MHz at ss in the model
-(Design failures, note 53), so they are not in the circuit. The logic's
-flow, the drawn DCO core, the planted faults and the datasheet are not built
-yet. Everything not met or not built stands in signoff/pending with its
-reason.
+The logic's flow, the drawn DCO core, the planted faults and the datasheet
+are not built yet. Everything not met or not built stands in signoff/pending
+with its reason.
