@@ -430,8 +430,8 @@ own bias, ldo and dco_core cells.
        vdco row on a short operating-point bench, and each bench's minutes
        set with margin.
      - Per-bench times and the whole run's time in the README (Table 5),
-       from the whole run of .ci/run on commit 367d14c: 51.4 minutes, 1.4
-       over the 50 (pending, ci_time), with the loop bench at ff 32.5
+       from the whole run of .ci/run on commit 35cd672: 52.4 minutes, 2.4
+       over the 50 (pending, ci_time), with the loop bench at ff 31.3
        minutes (pending, loop_bench_time).
    * - L11
      - From the operating point, one of four cycles with a divided edge 1 ns
@@ -501,8 +501,8 @@ for CI's time limit.
      - moderate
      - The vdco row on a short bench, each bench's minutes set with margin.
      - Per-bench times in the README (Table 5); the loop bench at ff took
-       32.5 minutes and the whole run 51.4 (pending, loop_bench_time and
-       ci_time).
+       31.3 minutes and the whole run 52.4 (whole run of .ci/run on commit
+       35cd672; pending, loop_bench_time and ci_time).
 
 Table 7 lists the findings of the review of the two-run loop, which read its
 benches and ran a whole .ci/run on a clean clone of commit a7a0ee2.
@@ -554,7 +554,7 @@ benches and ran a whole .ci/run on a clean clone of commit a7a0ee2.
      - Table rebuilt by doc/results.py from a whole run of the present
        benches.
      - README Table 2, built from the whole run of .ci/run on commit
-       367d14c, naming the bench of each row.
+       35cd672, naming the bench of each row.
    * - L17
      - The model started at the step's edge runs away after a step that
        makes the divided edge lag, because its detector starts as if the

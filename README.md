@@ -50,14 +50,16 @@ signoff/pending with its reason. No layout is drawn yet, so no figure comes
 from an extracted layout.
 
 Table 2 comes from the whole run of .ci/run on a clean clone of commit
-367d14c with an empty HOME, which took 51.4 minutes on 8 cores, signoff's run
-of the benches 49.2 of them, and ended SIGNOFF FAIL on one row that was not
-yet listed: loop_bandwidth_max read 2.757 MHz at ss, where the gain trim at
-N = 15 landed a at 0.234 against 0.19 (signoff/pending gives its analysis).
-With that row now listed, the open rows are loop_bandwidth_max at ss,
-prescaler_leakage_equation at ss and 125 °C (9.76 against a window of 0.2 to
-5) and the three rows of the logic's flow, which is not built. The run took
-1.4 minutes over the 50 that CI must keep (signoff/pending, ci_time). The
+35cd672 with an empty HOME, which took 52.4 minutes on 8 cores, signoff's run
+of the benches 50.2 of them, and ended SIGNOFF OPEN. The run of commit
+367d14c, the same benches before signoff/pending listed loop_bandwidth_max,
+gave the same figures in 51.4 minutes and ended SIGNOFF FAIL on that row.
+loop_bandwidth_max reads 2.757 MHz at ss, where the gain trim at N = 15 lands
+a at 0.234 against 0.19 (signoff/pending gives its analysis). The open rows
+are loop_bandwidth_max at ss, prescaler_leakage_equation at ss and 125 °C
+(9.76 against a window of 0.2 to 5) and the three rows of the logic's flow,
+which is not built. Both runs passed the 50 minutes that CI must keep, by 1.4
+and 2.4 minutes (signoff/pending, ci_time). The
 project's own rows were met: dco_supply_mismatch held vdco within 1.485 to
 1.520 V over ten samples at each of tt, ss and ff (bench vdco), and
 dco_hop_response read 0.043, 0.048 and 0.042 % at tt, ss and ff against
@@ -66,41 +68,41 @@ dco_hop_response read 0.043, 0.048 and 0.042 % at tt, ss and ff against
 <!-- results: written by doc/results.py -->
 | row | limit | figure | where | run | from | status |
 |-----|-------|--------|-------|-----|------|--------|
-| lock_typical | <= 150 ps | 3.461 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench loop | transistor run, schematic | met |
-| lock_corners | <= 150 ps | 24.04 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench loop | transistor run, schematic | met |
-| lock_settling | <= 150 ps | 41.54 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench settle | settling run: TDC schematic, DCO and divider behavioural | met |
-| lock_count | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench loop | transistor run, schematic | met |
-| lock_correction_sign | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench loop | transistor run, schematic | met |
-| model_agreement | <= 20 % | 11.51 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench loop | transistor run, schematic | met |
-| reference_spur | <= -35 dBc | -72.86 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench loop | transistor run, schematic | met |
-| power | <= 36 mW | 5.817 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench loop | transistor run, schematic | met |
-| loop_bandwidth_min | >= 1.5 MHz | 2.137 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench model | model | met |
-| loop_bandwidth_max | <= 2.5 MHz | 2.757 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench model | model | missed |
-| loop_peaking | <= 1.5 dB | 1.147 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench model | model | met |
-| hop_settle | <= 2 us | 0.225 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench model | model | met |
-| hop_settle_stretch | <= 1 us | 0.225 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench model | model | met on the schematic, stretch |
-| jitter | <= 15 ps | 12 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench model | model | met |
-| jitter_stretch | <= 12 ps | 11.13 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench model | model | met on the schematic, stretch |
-| band_cover_low | <= 480 MHz | 422.8 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench dco | schematic | met |
-| band_cover_high | >= 600 MHz | 696.1 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench dco | schematic | met |
-| band_overlap | >= 10 % | 53.58 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench dco | schematic | met |
-| dco_supply | >= 1.45 and <= 1.55 V | 1.516 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench dco | schematic | met |
-| fine_dac_linearity | <= 0.9 LSB | 0.3883 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench dac | schematic | met |
-| fine_dac_mismatch | <= 0.9 LSB | 0.4012 | tt sample 6 | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench dac | schematic | met |
-| supply_step | <= 0.2 % | 0.1405 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench supply | schematic | met |
-| prescaler_low | <= 300 MHz | 52.93 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench prescaler | schematic | met |
-| prescaler_high | >= 800 MHz | 1181 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench prescaler | schematic | met |
-| prescaler_edge_equation | >= 0.5 and <= 2 | 0.5179 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench prescaler | schematic | met |
-| prescaler_leakage_equation | >= 0.2 and <= 5 | 9.756 | ss temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench prescaler | schematic | missed, pending |
-| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench tdc | schematic | met |
-| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 3 | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench tdc | schematic | met |
-| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench postdiv | schematic | met |
-| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench postdiv | schematic | met |
-| logic_bench | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench logic | RTL and model | met |
-| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench logic | RTL and model | met |
-| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench flow | logic flow | not measured, pending |
-| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench flow | logic flow | not measured, pending |
-| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 367d14c), bench flow | logic flow | not measured, pending |
+| lock_typical | <= 150 ps | 3.461 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench loop | transistor run, schematic | met |
+| lock_corners | <= 150 ps | 24.04 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench loop | transistor run, schematic | met |
+| lock_settling | <= 150 ps | 41.54 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench settle | settling run: TDC schematic, DCO and divider behavioural | met |
+| lock_count | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench loop | transistor run, schematic | met |
+| lock_correction_sign | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench loop | transistor run, schematic | met |
+| model_agreement | <= 20 % | 11.51 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench loop | transistor run, schematic | met |
+| reference_spur | <= -35 dBc | -72.86 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench loop | transistor run, schematic | met |
+| power | <= 36 mW | 5.817 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench loop | transistor run, schematic | met |
+| loop_bandwidth_min | >= 1.5 MHz | 2.137 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench model | model | met |
+| loop_bandwidth_max | <= 2.5 MHz | 2.757 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench model | model | missed, pending |
+| loop_peaking | <= 1.5 dB | 1.147 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench model | model | met |
+| hop_settle | <= 2 us | 0.225 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench model | model | met |
+| hop_settle_stretch | <= 1 us | 0.225 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench model | model | met on the schematic, stretch |
+| jitter | <= 15 ps | 12 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench model | model | met |
+| jitter_stretch | <= 12 ps | 11.13 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench model | model | met on the schematic, stretch |
+| band_cover_low | <= 480 MHz | 422.8 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench dco | schematic | met |
+| band_cover_high | >= 600 MHz | 696.1 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench dco | schematic | met |
+| band_overlap | >= 10 % | 53.58 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench dco | schematic | met |
+| dco_supply | >= 1.45 and <= 1.55 V | 1.516 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench dco | schematic | met |
+| fine_dac_linearity | <= 0.9 LSB | 0.3883 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench dac | schematic | met |
+| fine_dac_mismatch | <= 0.9 LSB | 0.4012 | tt sample 6 | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench dac | schematic | met |
+| supply_step | <= 0.2 % | 0.1405 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench supply | schematic | met |
+| prescaler_low | <= 300 MHz | 52.93 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench prescaler | schematic | met |
+| prescaler_high | >= 800 MHz | 1181 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench prescaler | schematic | met |
+| prescaler_edge_equation | >= 0.5 and <= 2 | 0.5179 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench prescaler | schematic | met |
+| prescaler_leakage_equation | >= 0.2 and <= 5 | 9.756 | ss temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench prescaler | schematic | missed, pending |
+| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench tdc | schematic | met |
+| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 3 | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench tdc | schematic | met |
+| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench postdiv | schematic | met |
+| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench postdiv | schematic | met |
+| logic_bench | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench logic | RTL and model | met |
+| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench logic | RTL and model | met |
+| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench flow | logic flow | not measured, pending |
+| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench flow | logic flow | not measured, pending |
+| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench flow | logic flow | not measured, pending |
 <!-- end of results -->
 
 The whole transistor loop needs about 75 cycles after a 1 ns phase error to
@@ -118,7 +120,7 @@ closing edge. It holds 8 cycles in lock, steps the reference 16 TDC steps
 later and runs 10 cycles more. The model starts from the run's own state at
 the last edge before the step, its edge offset and the DCO frequency of its
 divided edges, not from the dco deck's reading. Table 3 gives both benches'
-figures from the whole run of .ci/run on commit 367d14c (schematic), and the
+figures from the whole run of .ci/run on commit 35cd672 (schematic), and the
 settling run from a divided edge 1 ns late from make settle-lag (signoff sim
 signoff/pll.toml settle with SETTLE_FROM=lag, commit 73a47a8, schematic TDC),
 in which every reading of the first cycles was a lag.
@@ -136,11 +138,11 @@ in which every reading of the first cycles was a lag.
 | ref_spur_dbc, transistor run | -72.9 | -69.6 | -73.6 |
 | power_mw, transistor run | 5.82 | 5.30 | 6.23 |
 | model_error_pct, 10 cycles after the step | 2.1 | 7.9 | 11.5 |
-| settle bench time (min) | 10.5 | 8.2 | 12.1 |
-| loop bench time (min) | 29.3 | 24.5 | 32.5 |
+| settle bench time (min) | 9.5 | 7.6 | 11.2 |
+| loop bench time (min) | 27.0 | 23.7 | 31.3 |
 
 The fine DAC's mended carry brought model_agreement at ff from 23.0 % to
-11.5 %. The loop bench at ff took 32.5 minutes beside the other benches, over
+11.5 %. The loop bench at ff took 31.3 minutes beside the other benches, over
 the 30 a corner (signoff/pending, loop_bench_time). doc/plots/lock_transient.png
 shows both runs at ff from the same whole run.
 
@@ -161,7 +163,7 @@ corners side by side beside three settle-lag runs).
 | minutes | 49.8 | 38.8 | 58.9 |
 
 Table 5 gives each bench's runs in the same whole run of .ci/run on commit
-367d14c, in minutes from the start of signoff's run of the benches, which
+35cd672, in minutes from the start of signoff's run of the benches, which
 began 2.2 minutes into .ci/run (written by doc/results.py). signoff starts
 the loop's corners first, with the settle and model benches; the loop bench
 at ff is the longest run, and the vdco bench's 30 samples, started when cores
@@ -170,17 +172,17 @@ came free, set the end.
 <!-- bench times: written by doc/results.py -->
 | bench | runs | first start (min) | longest run (min) | last end (min) |
 |-------|------|-------------------|-------------------|----------------|
-| settle | 3 | 0.0 | 12.1 (ff) | 12.1 |
-| model | 3 | 0.0 | 18.3 (ff) | 26.6 |
-| dco | 3 | 10.5 | 15.9 (ff) | 29.7 |
-| loop | 3 | 0.0 | 32.5 (ff) | 32.5 |
-| dac | 13 | 16.8 | 4.6 (tt) | 32.6 |
-| supply | 3 | 29.7 | 3.7 (ff) | 33.8 |
-| prescaler | 6 | 31.0 | 6.1 (tt_temp_-40) | 37.1 |
-| tdc | 13 | 32.6 | 3.0 (ff) | 39.5 |
-| postdiv | 3 | 38.3 | 1.7 (ff) | 40.1 |
-| logic | 1 | 38.4 | 3.5 (tt) | 41.9 |
-| vdco | 30 | 39.0 | 3.0 (ff_sample_2) | 49.2 |
+| settle | 3 | 0.0 | 11.2 (ff) | 11.2 |
+| model | 3 | 0.0 | 17.5 (ff) | 25.2 |
+| dco | 3 | 9.5 | 15.6 (ff) | 28.6 |
+| dac | 13 | 16.5 | 4.6 (tt) | 31.3 |
+| loop | 3 | 0.0 | 31.3 (ff) | 31.3 |
+| supply | 3 | 28.6 | 3.7 (ff) | 32.4 |
+| prescaler | 6 | 30.1 | 6.5 (tt_temp_-40) | 36.6 |
+| tdc | 13 | 31.6 | 3.2 (ff) | 38.9 |
+| postdiv | 3 | 37.2 | 1.9 (ff) | 39.9 |
+| logic | 1 | 38.0 | 4.1 (tt) | 42.1 |
+| vdco | 30 | 38.4 | 3.1 (ff_sample_2) | 50.2 |
 <!-- end of bench times -->
 
 ## Using it
