@@ -186,16 +186,22 @@ def state_of(wave, start):
     return {key: average(wave["time"], wave[f"v({node})"], start) for key, node in STATE.items()}
 
 
-def settling_runs(corner, band, fine, name, start=None, runs=None):
-    """State and wave after each of the chained settling runs at one code."""
+def settling_runs(corner, band, fine, name, start=None, runs=None, period_steps=None):
+    """State and wave after each of the chained settling runs at one code.
+
+    With period_steps, every run after the first takes that many time steps
+    a period of the frequency that the run before it found.
+    """
     state = dict(start or GUESS)
     held = HELD if start else tuple(GUESS)
     runs = runs or (SETTLE_MORE if start else SETTLE_RUNS)
+    step = 1 / (F_GUESS * 30)
     for index, stop in enumerate(runs):
-        step = 1 / (F_GUESS * 30)
         wave = points(f"{name}_{index}", [(band, fine)], corner, [state], [stop], [step], held)[0]
         state = state_of(wave, stop - STATE_WINDOW)
         held = HELD
+        if period_steps:
+            step = 1 / (1.1 * last_window_frequency(wave, corner.vdd) * period_steps)
         yield state, wave
 
 
@@ -338,7 +344,7 @@ def main():
     corner = ngspice.corner()
 
     # every band at both fine ends, band 16 also at mid code
-    base = running_state(corner, 16, FINE_MID)
+    base = shared.once(corner, "dco_base", lambda: running_state(corner, 16, FINE_MID))
     codes = [(band, fine) for band in range(BANDS) for fine in (0, FINE_TOP)] + [(16, FINE_MID)]
     found, starts = settled("dco_bands", codes, corner, base)
     low, high, middle = found[0:-1:2], found[1:-1:2], found[-1]

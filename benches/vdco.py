@@ -20,6 +20,12 @@ RUN = dco.SETTLE_RUNS[0]
 MOST_RUNS = 10
 SETTLED_MV = 0.25
 
+# The runs after the first step at PERIOD_STEPS a period of the running
+# frequency, where the dco bench's fixed step gives 57 to 96. At tt sample 1
+# the second run's vdco, zc and vn then read within 0.01, 0.01 and 0.3 mV of
+# the fixed step's in 3191 time points against 6323.
+PERIOD_STEPS = 30
+
 
 def change_mv(readings):
     """Change of vdco over the last chained run, in mV, from the readings in run order."""
@@ -36,7 +42,8 @@ def main():
 
     # chained runs from a guess until vdco holds
     readings = []
-    for state, wave in dco.settling_runs(corner, BAND, FINE, "vdco_state", runs=(RUN,) * MOST_RUNS):
+    for state, wave in dco.settling_runs(corner, BAND, FINE, "vdco_state", runs=(RUN,) * MOST_RUNS,
+                                          period_steps=PERIOD_STEPS):
         readings.append(state["vdco"])
         if len(readings) >= 2 and abs(change_mv(readings)) < SETTLED_MV:
             break

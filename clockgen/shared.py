@@ -3,7 +3,8 @@
 #-------------------------------------------------------------------------------
 # The loop, settle and model benches start side by side at each corner and
 # need the same block figures: the TDC's thresholds, the counters' reload
-# timing and the DCO's settled preset. The first bench to ask for one takes
+# timing and the DCO's settled preset, whose running state at band 16 the
+# dco bench starts from as well. The first bench to ask for one takes
 # its lock and simulates it; the others wait on the lock and read its file.
 # The files lie beside the benches' run folders, in the tree of one signoff
 # run, which signoff empties before each run; their names carry the corner

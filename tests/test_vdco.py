@@ -42,8 +42,8 @@ def run_main(monkeypatch, readings, rate=500e6):
     """Run vdco.main on stand-in settling runs; returns the runs taken."""
     taken = []
 
-    def settling_runs(corner, band, fine, name, start=None, runs=None):
-        assert (band, fine) == (16, 128)
+    def settling_runs(corner, band, fine, name, start=None, runs=None, period_steps=None):
+        assert (band, fine, period_steps) == (16, 128, vdco.PERIOD_STEPS)
         for stop, level in zip(runs, readings):
             taken.append(stop)
             t = np.linspace(0, stop, 20001)

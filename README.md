@@ -213,11 +213,12 @@ crossings/crossings.toml (figures in the document Crossing corners). The logic
 bench (Icarus reset test and the closed-loop bench in cocotb around the model)
 runs as `signoff sim signoff/pll.toml logic`.
 
-In a signoff run, the loop, settle and model benches of one corner share the
-block figures that they all need (the TDC's thresholds, the counters' reload
-timing and the DCO's settled 600 MHz preset): the first bench to ask
-simulates them and the others read its file from the run's folder
-(clockgen/shared.py). Outside signoff each bench simulates its own.
+In a signoff run, the loop, settle, model and dco benches of one corner share
+the block figures that they all need (the TDC's thresholds, the counters'
+reload timing, the DCO's running state at band 16 and its settled 600 MHz
+preset): the first bench to ask simulates them and the others read its file
+from the run's folder (clockgen/shared.py). Outside signoff each bench
+simulates its own.
 
 ## Repository
 
