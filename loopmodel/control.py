@@ -22,7 +22,8 @@ KP_DEFAULT     = 696
 TRIM_NUMERATOR = 49807          # round(0.19 * 256 * 1024)
 TRIM_STEP      = 4              # D, fine LSB
 TRIM_PAIRS     = 16
-PAIR_CYCLES    = 13             # 1 spread, 2 up, 2 down, 8 closed
+PAIR_CYCLES    = 13             # 1 lead-in, 5 forced, 7 closed
+TRIM_SAMPLES   = (3, 5, 7)      # cycles that read the samples after each forced c0
 VOID_LIMIT     = 32
 SPREAD         = (-4, 3, -2, 1, 0, -3, 2, -1)   # start offsets o, alternating in sign
 DIVIDE_CYCLES  = 17
@@ -455,16 +456,13 @@ class Controller:
             return
 
         cycle, pair = self.trim_cycle, self.pair
-        reading = {2: -e, 4: 2 * e, 6: -e}.get(cycle, 0)
+        first, middle, last = TRIM_SAMPLES
+        reading = {first: -e, middle: 2 * e, last: -e}.get(cycle, 0)
         pair_sum = self.pair_sum + reading
-        pair_void = self.pair_void or (saturated and cycle in (2, 4, 6))
+        pair_void = self.pair_void or (saturated and cycle in TRIM_SAMPLES)
         self.pair_sum, self.pair_void = pair_sum, pair_void
-        if cycle == 0:
-            self.fine = clamp_code(self.trim_code - TRIM_STEP + self.trim_offset)
-        elif cycle in (1, 2):
-            self.fine = clamp_code(self.trim_code + TRIM_STEP)
-        elif cycle in (3, 4):
-            self.fine = clamp_code(self.trim_code - TRIM_STEP)
+        if cycle < 6:
+            self.fine = self.trim_forced(cycle)
         else:
             self.held_loop(loop)
 
@@ -493,6 +491,11 @@ class Controller:
             self.fail()
             return
         self.quotient, self.remainder, self.count = 2 * TRIM_NUMERATOR + total, 0, 1
+
+    def trim_forced(self, cycle):
+        """Forced code of a pair's cycle: lead-in, c0, up, c0, down, c0."""
+        step = {0: self.trim_offset - TRIM_STEP, 2: 2 * TRIM_STEP, 4: -2 * TRIM_STEP}.get(cycle, 0)
+        return clamp_code(self.trim_code + step)
 
     def divide_step(self, loop):
         """Restoring division, one quotient bit a cycle: Kp = round(TRIM_NUMERATOR / S)."""
@@ -670,7 +673,7 @@ class TrimRecorder(Controller):
 
     def trim_step(self, e, saturated, loop):
         cycle, taken = self.trim_cycle, self.count == 0
-        if taken and cycle in (2, 4, 6):
+        if taken and cycle in TRIM_SAMPLES:
             self.readings.append(saturated)
         before = self.trim_accumulator, self.pair
         super().trim_step(e, saturated, loop)

@@ -77,7 +77,7 @@ module pll_ctrl #(
   localparam int STALE_MARGIN    = 16;
   localparam int TRIM_PAIRS      = 16;
   localparam int TRIM_STEP       = 4;      // D
-  localparam int PAIR_CYCLES     = 13;     // 1 spread, 2 up, 2 down, 8 closed
+  localparam int PAIR_CYCLES     = 13;     // 1 lead-in, 5 forced, 7 closed
   localparam int VOID_LIMIT      = 32;
   localparam int DIVIDE_CYCLES   = 17;
   localparam int TRIM_SUM_MIN    = 16;
@@ -327,6 +327,7 @@ module pll_ctrl #(
   logic [11:0]       partial;
   logic [10:0]       divisor;
   logic signed [5:0] trim_reading;
+  logic              trim_sampled;
 
   logic              quotient_bit;
 
@@ -334,25 +335,27 @@ module pll_ctrl #(
   assign partial      = {remainder, quotient[16]};
   assign quotient_bit = partial >= {1'b0, divisor};
 
+  assign trim_sampled = step == 4'd3 || step == 4'd5 || step == 4'd7;
+
   always_comb
     case (step)
-      4'd2:    trim_reading = -6'(error);
-      4'd4:    trim_reading = 6'(error) <<< 1;
-      4'd6:    trim_reading = -6'(error);
+      4'd3:    trim_reading = -6'(error);
+      4'd5:    trim_reading = 6'(error) <<< 1;
+      4'd7:    trim_reading = -6'(error);
       default: trim_reading = '0;
     endcase
 
   // A saturated reading under-reads g, so its pair is left out of the sum.
   assign pair_sum_next  = pair_sum + trim_reading;
-  assign pair_void_next = pair_void || (saturated && (step == 4'd2 || step == 4'd4 || step == 4'd6));
+  assign pair_void_next = pair_void || (saturated && trim_sampled);
   assign trim_total     = trim_accumulator + 10'(pair_sum_next);
 
   // Start offsets of -4 to +3 in the order -4 3 -2 1 0 -3 2 -1 spread the
   // start phases over a TDC code at the lowest g. Their signs alternate, so
   // that neither a trend nor the phase that one pair leaves unsettled in its
-  // closed cycles builds up in the sum. The excursion runs from c0 - D + o to
-  // c0 + D + o, centred on the lock point, and a void pair is repeated with
-  // its offset halved towards zero.
+  // closed cycles builds up in the sum. The lead-in at c0 - D + o centres the
+  // excursion on the lock point, and a void pair is repeated with its offset
+  // halved towards zero.
   logic signed [3:0] trim_offset, next_offset, halved_offset;
   logic [7:0]        trim_forced;
 
@@ -372,11 +375,15 @@ module pll_ctrl #(
     endcase
   endfunction
 
+  // The code delay and the reload lead carry part of each cycle's code into
+  // the next sample. Every sampled edge follows a cycle at c0, so that part
+  // adds nothing to the rise or the fall.
   always_comb
     case (step)
-      4'd0:       trim_forced = clamp_code(10'(trim_code) - 10'(TRIM_STEP) + 10'(trim_offset));
-      4'd1, 4'd2: trim_forced = clamp_code(10'(trim_code) + 10'(TRIM_STEP));
-      default:    trim_forced = clamp_code(10'(trim_code) - 10'(TRIM_STEP));
+      4'd0:    trim_forced = clamp_code(10'(trim_code) - 10'(TRIM_STEP) + 10'(trim_offset));
+      4'd2:    trim_forced = clamp_code(10'(trim_code) + 10'(2 * TRIM_STEP));
+      4'd4:    trim_forced = clamp_code(10'(trim_code) - 10'(2 * TRIM_STEP));
+      default: trim_forced = trim_code;
     endcase
 
   function automatic logic [7:0] clamp_code(logic signed [9:0] value);
@@ -675,7 +682,7 @@ module pll_ctrl #(
             limit     <= limit + 12'd1;
             pair_sum  <= pair_sum_next;
             pair_void <= pair_void_next;
-            if (step < 4'd5) fine <= trim_forced;
+            if (step < 4'd6) fine <= trim_forced;
             else             integrator_held_loop();
             if (step != 4'(PAIR_CYCLES - 1))
               step <= step + 4'd1;
