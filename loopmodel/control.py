@@ -19,16 +19,17 @@ TABLE_SHIFT = FRAC - 3          # table entries hold 8.3 bits
 KP_SHIFT    = FRAC - 10         # Kp is Q10
 
 KP_DEFAULT     = 696
-TRIM_NUMERATOR = 49807          # round(0.19 * 256 * 1024)
-TRIM_STEP      = 4              # D, fine LSB
+TRIM_NUMERATOR = 99615          # round(0.19 * 512 * 1024)
+TRIM_STEP      = 8              # D of the first range, fine LSB
+TRIM_RANGES    = 3              # D = 8, 4 and 2
 TRIM_PAIRS     = 16
 PAIR_CYCLES    = 13             # 1 lead-in, 5 forced, 7 closed
 TRIM_SAMPLES   = (3, 5, 7)      # cycles that read the samples after each forced c0
 VOID_LIMIT     = 32
 SPREAD         = (-4, 3, -2, 1, 0, -3, 2, -1)   # start offsets o, alternating in sign
-DIVIDE_CYCLES  = 17
-TRIM_SUM_LOW   = 16
-TRIM_SUM_HIGH  = 512
+DIVIDE_CYCLES  = 18
+TRIM_SUM_LOW   = 32
+TRIM_SUM_HIGH  = 1024
 
 # hop phase step and drift scaling
 # The DCO runs at the old frequency with the new N from the reload before the
@@ -191,7 +192,7 @@ class Controller:
         self.edges = self.last_count = self.last_band = self.trial = 0
         self.search_phase = START
         self.trim_code = self.pair = self.trim_cycle = self.trim_accumulator = 0
-        self.trim_offset = self.pair_sum = self.voids = 0
+        self.trim_offset = self.pair_sum = self.voids = self.trim_range = 0
         self.pair_void = False
         self.quotient = self.remainder = 0
         self.sync = [0, 0, 0]
@@ -446,7 +447,7 @@ class Controller:
         rounded = (integrator >> FRAC) + (integrator >> (FRAC - 1) & 1)
         self.state = TRIM_STATE
         self.trim_code = min(rounded, 255)
-        self.pair = self.trim_cycle = self.count = self.trim_accumulator = 0
+        self.pair = self.trim_cycle = self.count = self.trim_accumulator = self.trim_range = 0
         self.trim_offset, self.pair_sum, self.pair_void, self.voids = SPREAD[0], 0, False, 0
 
     def trim_step(self, e, saturated, loop):
@@ -471,16 +472,19 @@ class Controller:
             return
         self.trim_cycle, self.pair_sum, self.pair_void = 0, 0, False
 
-        # void pair: repeat it with its offset halved towards zero
+        # void pair: repeat it at half the excursion, or with its offset halved at the last range
         if pair_void:
             self.voids += 1
-            self.trim_offset = int(self.trim_offset / 2)
+            if self.trim_range != TRIM_RANGES - 1:
+                self.trim_range += 1
+            else:
+                self.trim_offset = int(self.trim_offset / 2)
             if self.voids == VOID_LIMIT:
                 self.trim_sum = self.trim_accumulator
                 self.fail()
             return
 
-        total = self.trim_accumulator + pair_sum
+        total = self.trim_accumulator + (pair_sum << self.trim_range)
         self.trim_accumulator = total
         self.trim_offset = SPREAD[pair + 1 & 7]
         self.pair = (pair + 1) & 0xF
@@ -494,18 +498,19 @@ class Controller:
 
     def trim_forced(self, cycle):
         """Forced code of a pair's cycle: lead-in, c0, up, c0, down, c0."""
-        step = {0: self.trim_offset - TRIM_STEP, 2: 2 * TRIM_STEP, 4: -2 * TRIM_STEP}.get(cycle, 0)
+        d = TRIM_STEP >> self.trim_range
+        step = {0: self.trim_offset - d, 2: 2 * d, 4: -2 * d}.get(cycle, 0)
         return clamp_code(self.trim_code + step)
 
     def divide_step(self, loop):
         """Restoring division, one quotient bit a cycle: Kp = round(TRIM_NUMERATOR / S)."""
-        divisor = (self.trim_accumulator << 1) & 0x7FF
-        partial = self.remainder << 1 | self.quotient >> 16 & 1
+        divisor = (self.trim_accumulator << 1) & 0xFFF
+        partial = self.remainder << 1 | self.quotient >> 17 & 1
         bit = int(partial >= divisor)
         count = self.count
         self.count += 1
-        self.quotient = (self.quotient << 1 | bit) & 0x1FFFF
-        self.remainder = (partial - divisor if bit else partial) & 0x7FF
+        self.quotient = (self.quotient << 1 | bit) & 0x3FFFF
+        self.remainder = (partial - divisor if bit else partial) & 0xFFF
         self.held_loop(loop)
         if count == DIVIDE_CYCLES:
             self.kp_active = self.quotient & 0x1FFF

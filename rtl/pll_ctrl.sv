@@ -76,13 +76,14 @@ module pll_ctrl #(
   localparam int RAIL_MARGIN     = 8;
   localparam int STALE_MARGIN    = 16;
   localparam int TRIM_PAIRS      = 16;
-  localparam int TRIM_STEP       = 4;      // D
+  localparam int TRIM_STEP       = 8;      // D of the first range
+  localparam int TRIM_RANGES     = 3;      // D = 8, 4, 2
   localparam int PAIR_CYCLES     = 13;     // 1 lead-in, 5 forced, 7 closed
   localparam int VOID_LIMIT      = 32;
-  localparam int DIVIDE_CYCLES   = 17;
-  localparam int TRIM_SUM_MIN    = 16;
-  localparam int TRIM_SUM_MAX    = 512;
-  localparam int TRIM_NUMERATOR  = 49807;  // round(0.19 * 256 * 1024)
+  localparam int DIVIDE_CYCLES   = 18;
+  localparam int TRIM_SUM_MIN    = 32;
+  localparam int TRIM_SUM_MAX    = 1024;
+  localparam int TRIM_NUMERATOR  = 99615;  // round(0.19 * 512 * 1024)
   localparam int HOP_SHIFT       = 16;
   localparam int HOP_LIMIT       = 255;
   localparam int RATIO_FRAC      = 10;     // Kp_m / Kp_current in 2.10 bits
@@ -316,23 +317,25 @@ module pll_ctrl #(
   //----------------------------------------------------------------------------
   // Kp = round(TRIM_NUMERATOR / S) = floor((2 TRIM_NUMERATOR + S) / 2 S), by
   // restoring division over DIVIDE_CYCLES cycles.
-  logic [7:0]        trim_code;
-  logic [3:0]        pair, step;
-  logic signed [9:0] trim_accumulator, trim_total;
-  logic signed [5:0] pair_sum, pair_sum_next;
-  logic              pair_void, pair_void_next;
-  logic [5:0]        voids;
-  logic [16:0]       quotient;
-  logic [10:0]       remainder;
-  logic [11:0]       partial;
-  logic [10:0]       divisor;
-  logic signed [5:0] trim_reading;
-  logic              trim_sampled;
+  logic [7:0]         trim_code;
+  logic [3:0]         pair, step;
+  logic [1:0]         trim_range;
+  logic [3:0]         excursion;
+  logic signed [11:0] trim_accumulator, trim_total;
+  logic signed [5:0]  pair_sum, pair_sum_next;
+  logic               pair_void, pair_void_next;
+  logic [5:0]         voids;
+  logic [17:0]        quotient;
+  logic [11:0]        remainder;
+  logic [12:0]        partial;
+  logic [11:0]        divisor;
+  logic signed [5:0]  trim_reading;
+  logic               trim_sampled;
 
-  logic              quotient_bit;
+  logic               quotient_bit;
 
-  assign divisor      = {trim_accumulator[9:0], 1'b0};
-  assign partial      = {remainder, quotient[16]};
+  assign divisor      = {trim_accumulator[10:0], 1'b0};
+  assign partial      = {remainder, quotient[17]};
   assign quotient_bit = partial >= {1'b0, divisor};
 
   assign trim_sampled = step == 4'd3 || step == 4'd5 || step == 4'd7;
@@ -346,16 +349,17 @@ module pll_ctrl #(
     endcase
 
   // A saturated reading under-reads g, so its pair is left out of the sum.
+  // Each pair adds in units of D = 2, so that S = 512 g at every range.
   assign pair_sum_next  = pair_sum + trim_reading;
   assign pair_void_next = pair_void || (saturated && trim_sampled);
-  assign trim_total     = trim_accumulator + 10'(pair_sum_next);
+  assign trim_total     = trim_accumulator + (12'(pair_sum_next) <<< trim_range);
 
   // Start offsets of -4 to +3 in the order -4 3 -2 1 0 -3 2 -1 spread the
   // start phases over a TDC code at the lowest g. Their signs alternate, so
   // that neither a trend nor the phase that one pair leaves unsettled in its
   // closed cycles builds up in the sum. The lead-in at c0 - D + o centres the
-  // excursion on the lock point, and a void pair is repeated with its offset
-  // halved towards zero.
+  // excursion on the lock point. A void pair is repeated at half the
+  // excursion, and at D = 2 with its offset halved towards zero.
   logic signed [3:0] trim_offset, next_offset, halved_offset;
   logic [7:0]        trim_forced;
 
@@ -378,11 +382,13 @@ module pll_ctrl #(
   // The code delay and the reload lead carry part of each cycle's code into
   // the next sample. Every sampled edge follows a cycle at c0, so that part
   // adds nothing to the rise or the fall.
+  assign excursion = 4'(TRIM_STEP) >> trim_range;
+
   always_comb
     case (step)
-      4'd0:    trim_forced = clamp_code(10'(trim_code) - 10'(TRIM_STEP) + 10'(trim_offset));
-      4'd2:    trim_forced = clamp_code(10'(trim_code) + 10'(2 * TRIM_STEP));
-      4'd4:    trim_forced = clamp_code(10'(trim_code) - 10'(2 * TRIM_STEP));
+      4'd0:    trim_forced = clamp_code(10'(trim_code) - 10'(excursion) + 10'(trim_offset));
+      4'd2:    trim_forced = clamp_code(10'(trim_code) + 10'({excursion, 1'b0}));
+      4'd4:    trim_forced = clamp_code(10'(trim_code) - 10'({excursion, 1'b0}));
       default: trim_forced = trim_code;
     endcase
 
@@ -566,6 +572,7 @@ module pll_ctrl #(
       pair               <= '0;
       step               <= '0;
       trim_accumulator   <= '0;
+      trim_range         <= '0;
       trim_offset        <= '0;
       pair_sum           <= '0;
       pair_void          <= 1'b0;
@@ -693,8 +700,9 @@ module pll_ctrl #(
 
               // void pair: repeat it, up to VOID_LIMIT times in one trim
               if (pair_void_next) begin
-                voids       <= voids + 6'd1;
-                trim_offset <= halved_offset;
+                voids <= voids + 6'd1;
+                if (trim_range != 2'(TRIM_RANGES - 1)) trim_range  <= trim_range + 2'd1;
+                else                                   trim_offset <= halved_offset;
                 if (voids == 6'(VOID_LIMIT - 1)) begin
                   trim_sum <= 16'(trim_accumulator);
                   fail();
@@ -705,10 +713,10 @@ module pll_ctrl #(
                 pair             <= pair + 4'd1;
                 if (pair == 4'(TRIM_PAIRS - 1)) begin
                   trim_sum <= 16'(trim_total);
-                  if (trim_total < $signed(10'(TRIM_SUM_MIN)) || 11'(trim_total) > 11'(TRIM_SUM_MAX))
+                  if (trim_total < $signed(12'(TRIM_SUM_MIN)) || trim_total > $signed(12'(TRIM_SUM_MAX)))
                     fail();
                   else begin
-                    quotient  <= 17'(2 * TRIM_NUMERATOR) + 17'(trim_total);
+                    quotient  <= 18'(2 * TRIM_NUMERATOR) + 18'(trim_total);
                     remainder <= '0;
                     count     <= 12'd1;
                   end
@@ -719,8 +727,8 @@ module pll_ctrl #(
             // restoring division, one quotient bit a cycle
             limit     <= limit + 12'd1;
             count     <= count + 12'd1;
-            quotient  <= {quotient[15:0], quotient_bit};
-            remainder <= quotient_bit ? 11'(partial - {1'b0, divisor}) : partial[10:0];
+            quotient  <= {quotient[16:0], quotient_bit};
+            remainder <= quotient_bit ? 12'(partial - {1'b0, divisor}) : partial[11:0];
             integrator_held_loop();
             if (count == 12'(DIVIDE_CYCLES)) begin
               kp_active <= {quotient[11:0], quotient_bit};
@@ -966,6 +974,7 @@ module pll_ctrl #(
     step             <= '0;
     count            <= '0;
     trim_accumulator <= '0;
+    trim_range       <= '0;
     trim_offset      <= spread_offset(3'd0);
     pair_sum         <= '0;
     pair_void        <= 1'b0;

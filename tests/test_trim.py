@@ -65,11 +65,17 @@ def trim_from_lock(code, lead, pairs):
     return controller
 
 
-def test_a_void_pair_leaves_the_sum_and_halves_its_offset():
+def test_a_void_pair_leaves_the_sum_and_halves_its_excursion():
     controller = trim_from_lock(12, True, 1)
     assert (controller.pair, controller.trim_accumulator, controller.voids) == (0, 0, 1)
-    assert controller.trim_offset == -2
+    assert (controller.trim_range, controller.trim_offset) == (1, -4)
     assert controller.state == control.TRIM_STATE
+
+
+def test_void_pairs_at_the_last_range_halve_the_offset():
+    controller = trim_from_lock(12, True, control.TRIM_RANGES)
+    assert controller.voids == control.TRIM_RANGES
+    assert (controller.trim_range, controller.trim_offset) == (control.TRIM_RANGES - 1, -2)
 
 
 def test_a_trim_that_saturates_throughout_fails_at_the_void_limit():
@@ -81,6 +87,6 @@ def test_a_trim_that_saturates_throughout_fails_at_the_void_limit():
 def test_first_forced_codes_centre_the_excursion():
     controller = trim_from_lock(6, True, 0)
     codes = []
-    for _ in range(5):
+    for _ in range(6):
         codes.append(controller.step(6, True, 0).fine)
-    assert codes == [128 - 4 - 4, 132, 132, 124, 124]
+    assert codes == [128 - 8 - 4, 128, 144, 128, 112, 128]
