@@ -19,17 +19,17 @@ TABLE_SHIFT = FRAC - 3          # table entries hold 8.3 bits
 KP_SHIFT    = FRAC - 10         # Kp is Q10
 
 KP_DEFAULT     = 696
-TRIM_NUMERATOR = 99615          # round(0.19 * 512 * 1024)
-TRIM_STEP      = 8              # D of the first range, fine LSB
-TRIM_RANGES    = 3              # D = 8, 4 and 2
-TRIM_PAIRS     = 16
+TRIM_NUMERATOR = 1195377        # round(0.19 * 6144 * 1024)
+TRIM_STEPS     = (16, 12, 8, 6, 4, 3, 2)        # D of each rung, fine LSB
+TRIM_WEIGHTS   = (3, 4, 6, 8, 12, 16, 24)       # 48 / D
+TRIM_PAIRS     = 32
 PAIR_CYCLES    = 13             # 1 lead-in, 5 forced, 7 closed
 TRIM_SAMPLES   = (3, 5, 7)      # cycles that read the samples after each forced c0
 VOID_LIMIT     = 32
-SPREAD         = (-4, 3, -2, 1, 0, -3, 2, -1)   # start offsets o, alternating in sign
-DIVIDE_CYCLES  = 18
-TRIM_SUM_LOW   = 32
-TRIM_SUM_HIGH  = 1024
+SPREAD         = (-3, 4, -1, 2, 1, -2, 3, 0)    # start offsets o, alternating in sign
+DIVIDE_CYCLES  = 22
+TRIM_SUM_LOW   = 384            # S = 6144 g for g from 1/16 to 2
+TRIM_SUM_HIGH  = 12288
 
 # hop phase step and drift scaling
 # The DCO runs at the old frequency with the new N from the reload before the
@@ -192,7 +192,7 @@ class Controller:
         self.edges = self.last_count = self.last_band = self.trial = 0
         self.search_phase = START
         self.trim_code = self.pair = self.trim_cycle = self.trim_accumulator = 0
-        self.trim_offset = self.pair_sum = self.voids = self.trim_range = 0
+        self.trim_offset = self.pair_sum = self.voids = self.trim_rung = 0
         self.pair_void = False
         self.quotient = self.remainder = 0
         self.sync = [0, 0, 0]
@@ -447,7 +447,7 @@ class Controller:
         rounded = (integrator >> FRAC) + (integrator >> (FRAC - 1) & 1)
         self.state = TRIM_STATE
         self.trim_code = min(rounded, 255)
-        self.pair = self.trim_cycle = self.count = self.trim_accumulator = self.trim_range = 0
+        self.pair = self.trim_cycle = self.count = self.trim_accumulator = self.trim_rung = 0
         self.trim_offset, self.pair_sum, self.pair_void, self.voids = SPREAD[0], 0, False, 0
 
     def trim_step(self, e, saturated, loop):
@@ -459,11 +459,13 @@ class Controller:
         cycle, pair = self.trim_cycle, self.pair
         first, middle, last = TRIM_SAMPLES
         reading = {first: -e, middle: 2 * e, last: -e}.get(cycle, 0)
+        forced = self.trim_forced(cycle)
+        outside = cycle < 6 and not 0 <= forced <= 255
         pair_sum = self.pair_sum + reading
-        pair_void = self.pair_void or (saturated and cycle in TRIM_SAMPLES)
+        pair_void = self.pair_void or (saturated and cycle in TRIM_SAMPLES) or outside
         self.pair_sum, self.pair_void = pair_sum, pair_void
         if cycle < 6:
-            self.fine = self.trim_forced(cycle)
+            self.fine = clamp_code(forced)
         else:
             self.held_loop(loop)
 
@@ -472,11 +474,11 @@ class Controller:
             return
         self.trim_cycle, self.pair_sum, self.pair_void = 0, 0, False
 
-        # void pair: repeat it at half the excursion, or with its offset halved at the last range
+        # void pair: repeat it one rung down, or with its offset halved at the last rung
         if pair_void:
             self.voids += 1
-            if self.trim_range != TRIM_RANGES - 1:
-                self.trim_range += 1
+            if self.trim_rung != len(TRIM_STEPS) - 1:
+                self.trim_rung += 1
             else:
                 self.trim_offset = int(self.trim_offset / 2)
             if self.voids == VOID_LIMIT:
@@ -484,10 +486,10 @@ class Controller:
                 self.fail()
             return
 
-        total = self.trim_accumulator + (pair_sum << self.trim_range)
+        total = self.trim_accumulator + pair_sum * TRIM_WEIGHTS[self.trim_rung]
         self.trim_accumulator = total
         self.trim_offset = SPREAD[pair + 1 & 7]
-        self.pair = (pair + 1) & 0xF
+        self.pair = (pair + 1) & 0x1F
         if pair != TRIM_PAIRS - 1:
             return
         self.trim_sum = total
@@ -497,20 +499,20 @@ class Controller:
         self.quotient, self.remainder, self.count = 2 * TRIM_NUMERATOR + total, 0, 1
 
     def trim_forced(self, cycle):
-        """Forced code of a pair's cycle: lead-in, c0, up, c0, down, c0."""
-        d = TRIM_STEP >> self.trim_range
+        """Forced code of a pair's cycle before the clamp: lead-in, c0, up, c0, down, c0."""
+        d = TRIM_STEPS[self.trim_rung]
         step = {0: self.trim_offset - d, 2: 2 * d, 4: -2 * d}.get(cycle, 0)
-        return clamp_code(self.trim_code + step)
+        return self.trim_code + step
 
     def divide_step(self, loop):
         """Restoring division, one quotient bit a cycle: Kp = round(TRIM_NUMERATOR / S)."""
-        divisor = (self.trim_accumulator << 1) & 0xFFF
-        partial = self.remainder << 1 | self.quotient >> 17 & 1
+        divisor = (self.trim_accumulator << 1) & 0x7FFF
+        partial = self.remainder << 1 | self.quotient >> 21 & 1
         bit = int(partial >= divisor)
         count = self.count
         self.count += 1
-        self.quotient = (self.quotient << 1 | bit) & 0x3FFFF
-        self.remainder = (partial - divisor if bit else partial) & 0xFFF
+        self.quotient = (self.quotient << 1 | bit) & 0x3FFFFF
+        self.remainder = (partial - divisor if bit else partial) & 0x7FFF
         self.held_loop(loop)
         if count == DIVIDE_CYCLES:
             self.kp_active = self.quotient & 0x1FFF

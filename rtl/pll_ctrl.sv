@@ -75,15 +75,14 @@ module pll_ctrl #(
   localparam int SATURATION_RUN  = 32;
   localparam int RAIL_MARGIN     = 8;
   localparam int STALE_MARGIN    = 16;
-  localparam int TRIM_PAIRS      = 16;
-  localparam int TRIM_STEP       = 8;      // D of the first range
-  localparam int TRIM_RANGES     = 3;      // D = 8, 4, 2
-  localparam int PAIR_CYCLES     = 13;     // 1 lead-in, 5 forced, 7 closed
+  localparam int TRIM_PAIRS      = 32;
+  localparam int TRIM_RUNGS      = 7;        // D = 16, 12, 8, 6, 4, 3, 2
+  localparam int PAIR_CYCLES     = 13;       // 1 lead-in, 5 forced, 7 closed
   localparam int VOID_LIMIT      = 32;
-  localparam int DIVIDE_CYCLES   = 18;
-  localparam int TRIM_SUM_MIN    = 32;
-  localparam int TRIM_SUM_MAX    = 1024;
-  localparam int TRIM_NUMERATOR  = 99615;  // round(0.19 * 512 * 1024)
+  localparam int DIVIDE_CYCLES   = 22;
+  localparam int TRIM_SUM_MIN    = 384;      // S = 6144 g for g from 1/16 to 2
+  localparam int TRIM_SUM_MAX    = 12288;
+  localparam int TRIM_NUMERATOR  = 1195377;  // round(0.19 * 6144 * 1024)
   localparam int HOP_SHIFT       = 16;
   localparam int HOP_LIMIT       = 255;
   localparam int RATIO_FRAC      = 10;     // Kp_m / Kp_current in 2.10 bits
@@ -318,24 +317,25 @@ module pll_ctrl #(
   // Kp = round(TRIM_NUMERATOR / S) = floor((2 TRIM_NUMERATOR + S) / 2 S), by
   // restoring division over DIVIDE_CYCLES cycles.
   logic [7:0]         trim_code;
-  logic [3:0]         pair, step;
-  logic [1:0]         trim_range;
-  logic [3:0]         excursion;
-  logic signed [11:0] trim_accumulator, trim_total;
+  logic [4:0]         pair;
+  logic [3:0]         step;
+  logic [2:0]         trim_rung;
+  logic [4:0]         excursion, weight;
+  logic signed [15:0] trim_accumulator, trim_total, trim_weighted;
   logic signed [5:0]  pair_sum, pair_sum_next;
   logic               pair_void, pair_void_next;
   logic [5:0]         voids;
-  logic [17:0]        quotient;
-  logic [11:0]        remainder;
-  logic [12:0]        partial;
-  logic [11:0]        divisor;
+  logic [21:0]        quotient;
+  logic [14:0]        remainder;
+  logic [15:0]        partial;
+  logic [14:0]        divisor;
   logic signed [5:0]  trim_reading;
-  logic               trim_sampled;
+  logic               trim_sampled, trim_outside;
 
   logic               quotient_bit;
 
-  assign divisor      = {trim_accumulator[10:0], 1'b0};
-  assign partial      = {remainder, quotient[17]};
+  assign divisor      = {trim_accumulator[13:0], 1'b0};
+  assign partial      = {remainder, quotient[21]};
   assign quotient_bit = partial >= {1'b0, divisor};
 
   assign trim_sampled = step == 4'd3 || step == 4'd5 || step == 4'd7;
@@ -348,19 +348,35 @@ module pll_ctrl #(
       default: trim_reading = '0;
     endcase
 
-  // A saturated reading under-reads g, so its pair is left out of the sum.
-  // Each pair adds in units of D = 2, so that S = 512 g at every range.
-  assign pair_sum_next  = pair_sum + trim_reading;
-  assign pair_void_next = pair_void || (saturated && trim_sampled);
-  assign trim_total     = trim_accumulator + (12'(pair_sum_next) <<< trim_range);
+  // excursion D and weight 48 / D of each rung
+  always_comb
+    case (trim_rung)
+      3'd0:    begin excursion = 5'd16; weight = 5'd3;  end
+      3'd1:    begin excursion = 5'd12; weight = 5'd4;  end
+      3'd2:    begin excursion = 5'd8;  weight = 5'd6;  end
+      3'd3:    begin excursion = 5'd6;  weight = 5'd8;  end
+      3'd4:    begin excursion = 5'd4;  weight = 5'd12; end
+      3'd5:    begin excursion = 5'd3;  weight = 5'd16; end
+      default: begin excursion = 5'd2;  weight = 5'd24; end
+    endcase
 
-  // Start offsets of -4 to +3 in the order -4 3 -2 1 0 -3 2 -1 spread the
+  // A saturated reading under-reads g, and so does a forced code held at a
+  // rail, so either pair is left out of the sum. The weight makes S = 6144 g
+  // on every rung.
+  assign pair_sum_next  = pair_sum + trim_reading;
+  assign pair_void_next = pair_void || (saturated && trim_sampled) || trim_outside;
+  assign trim_weighted  = 16'(pair_sum_next) * $signed(16'(weight));
+  assign trim_total     = trim_accumulator + trim_weighted;
+
+  // Start offsets of -3 to +4 in the order -3 4 -1 2 1 -2 3 0 spread the
   // start phases over a TDC code at the lowest g. Their signs alternate, so
   // that neither a trend nor the phase that one pair leaves unsettled in its
-  // closed cycles builds up in the sum. The lead-in at c0 - D + o centres the
-  // excursion on the lock point. A void pair is repeated at half the
-  // excursion, and at D = 2 with its offset halved towards zero.
+  // closed cycles builds up in the sum. The closed cycles leave the phase at
+  // the lower edge of the lock code, so the offsets centre on +1/2. A void
+  // pair is repeated one rung down, and on the last rung with its offset
+  // halved towards zero.
   logic signed [3:0] trim_offset, next_offset, halved_offset;
+  logic signed [9:0] forced_wide;
   logic [7:0]        trim_forced;
 
   assign next_offset   = spread_offset(pair[2:0] + 3'd1);
@@ -368,29 +384,30 @@ module pll_ctrl #(
 
   function automatic logic signed [3:0] spread_offset(logic [2:0] index);
     case (index)
-      3'd0:    return -4'sd4;
-      3'd1:    return  4'sd3;
-      3'd2:    return -4'sd2;
-      3'd3:    return  4'sd1;
-      3'd4:    return  4'sd0;
-      3'd5:    return -4'sd3;
-      3'd6:    return  4'sd2;
-      default: return -4'sd1;
+      3'd0:    return -4'sd3;
+      3'd1:    return  4'sd4;
+      3'd2:    return -4'sd1;
+      3'd3:    return  4'sd2;
+      3'd4:    return  4'sd1;
+      3'd5:    return -4'sd2;
+      3'd6:    return  4'sd3;
+      default: return  4'sd0;
     endcase
   endfunction
 
   // The code delay and the reload lead carry part of each cycle's code into
   // the next sample. Every sampled edge follows a cycle at c0, so that part
   // adds nothing to the rise or the fall.
-  assign excursion = 4'(TRIM_STEP) >> trim_range;
-
   always_comb
     case (step)
-      4'd0:    trim_forced = clamp_code(10'(trim_code) - 10'(excursion) + 10'(trim_offset));
-      4'd2:    trim_forced = clamp_code(10'(trim_code) + 10'({excursion, 1'b0}));
-      4'd4:    trim_forced = clamp_code(10'(trim_code) - 10'({excursion, 1'b0}));
-      default: trim_forced = trim_code;
+      4'd0:    forced_wide = 10'(trim_code) - 10'(excursion) + 10'(trim_offset);
+      4'd2:    forced_wide = 10'(trim_code) + 10'({excursion, 1'b0});
+      4'd4:    forced_wide = 10'(trim_code) - 10'({excursion, 1'b0});
+      default: forced_wide = 10'(trim_code);
     endcase
+
+  assign trim_outside = forced_wide < 0 || forced_wide > 10'sd255;
+  assign trim_forced  = clamp_code(forced_wide);
 
   function automatic logic [7:0] clamp_code(logic signed [9:0] value);
     if (value < 0)              return 8'd0;
@@ -572,7 +589,7 @@ module pll_ctrl #(
       pair               <= '0;
       step               <= '0;
       trim_accumulator   <= '0;
-      trim_range         <= '0;
+      trim_rung          <= '0;
       trim_offset        <= '0;
       pair_sum           <= '0;
       pair_void          <= 1'b0;
@@ -701,22 +718,22 @@ module pll_ctrl #(
               // void pair: repeat it, up to VOID_LIMIT times in one trim
               if (pair_void_next) begin
                 voids <= voids + 6'd1;
-                if (trim_range != 2'(TRIM_RANGES - 1)) trim_range  <= trim_range + 2'd1;
-                else                                   trim_offset <= halved_offset;
+                if (trim_rung != 3'(TRIM_RUNGS - 1)) trim_rung   <= trim_rung + 3'd1;
+                else                                 trim_offset <= halved_offset;
                 if (voids == 6'(VOID_LIMIT - 1)) begin
-                  trim_sum <= 16'(trim_accumulator);
+                  trim_sum <= trim_accumulator;
                   fail();
                 end
               end else begin
                 trim_accumulator <= trim_total;
                 trim_offset      <= next_offset;
-                pair             <= pair + 4'd1;
-                if (pair == 4'(TRIM_PAIRS - 1)) begin
-                  trim_sum <= 16'(trim_total);
-                  if (trim_total < $signed(12'(TRIM_SUM_MIN)) || trim_total > $signed(12'(TRIM_SUM_MAX)))
+                pair             <= pair + 5'd1;
+                if (pair == 5'(TRIM_PAIRS - 1)) begin
+                  trim_sum <= trim_total;
+                  if (trim_total < $signed(16'(TRIM_SUM_MIN)) || trim_total > $signed(16'(TRIM_SUM_MAX)))
                     fail();
                   else begin
-                    quotient  <= 18'(2 * TRIM_NUMERATOR) + 18'(trim_total);
+                    quotient  <= 22'(2 * TRIM_NUMERATOR) + 22'(trim_total);
                     remainder <= '0;
                     count     <= 12'd1;
                   end
@@ -727,8 +744,8 @@ module pll_ctrl #(
             // restoring division, one quotient bit a cycle
             limit     <= limit + 12'd1;
             count     <= count + 12'd1;
-            quotient  <= {quotient[16:0], quotient_bit};
-            remainder <= quotient_bit ? 12'(partial - {1'b0, divisor}) : partial[11:0];
+            quotient  <= {quotient[20:0], quotient_bit};
+            remainder <= quotient_bit ? 15'(partial - {1'b0, divisor}) : partial[14:0];
             integrator_held_loop();
             if (count == 12'(DIVIDE_CYCLES)) begin
               kp_active <= {quotient[11:0], quotient_bit};
@@ -974,7 +991,7 @@ module pll_ctrl #(
     step             <= '0;
     count            <= '0;
     trim_accumulator <= '0;
-    trim_range       <= '0;
+    trim_rung        <= '0;
     trim_offset      <= spread_offset(3'd0);
     pair_sum         <= '0;
     pair_void        <= 1'b0;

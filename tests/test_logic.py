@@ -107,7 +107,7 @@ def test_hop_to_stale_entry_searches_first(tmp_path):
 
 @pytest.mark.parametrize("scale", [0.57735, 1.73205])
 def test_trim_follows_fine_gain(tmp_path, scale):
-    # g / sqrt(3) and g sqrt(3): the trim sum stays within 15 % of 512 g
+    # g / sqrt(3) and g sqrt(3): the trim sum stays within 15 % of 6144 g
     out = run_bench(tmp_path, "tb/logic/calibration_tb.sv", plusargs=[f"fine_scale={scale}"])
     assert logic.figure(out, "failures") == 0, out
 

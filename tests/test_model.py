@@ -229,8 +229,8 @@ def test_filter_steps_in_q16():
 
 
 def test_trimmed_gain_formula():
-    assert (control.TRIM_NUMERATOR + 154 // 2) // 154 == 647
-    assert control.TRIM_NUMERATOR == round(0.19 * 512 * 1024)
+    assert (control.TRIM_NUMERATOR + 1848 // 2) // 1848 == 647
+    assert control.TRIM_NUMERATOR == round(0.19 * 6144 * 1024)
 
 
 #-------------------------------------------------------------------------------
@@ -350,7 +350,7 @@ def test_trim_lands_the_gain(factor):
     assert controller.state == control.TRACK
     band, value = controller.tables[3]
     g = loop_gain_g(p, 15, band, value / 8) * (1 + offset)
-    assert controller.trim_sum == pytest.approx(512 * g, rel=0.15, abs=0)
+    assert controller.trim_sum == pytest.approx(6144 * g, rel=0.15, abs=0)
     a = controller.table_kp[3] / 1024 * g
     assert a == pytest.approx(0.19, rel=0.15, abs=0)
     bandwidth, peaking = analysis.bandwidth_peaking(a, 1 / 32)
@@ -469,7 +469,7 @@ def test_hop_offset_known_answers():
     assert control.hop_step_offset(0, 3, 8191) == 255
     assert control.hop_step_offset(3, 0, 8191) == -255
     for target, n in enumerate(range(12, 16)):
-        assert control.HOP_COEFFICIENT[target] == round(2 ** 16 * 61.4 / (control.TRIM_NUMERATOR / 512) / n)
+        assert control.HOP_COEFFICIENT[target] == round(2 ** 16 * 61.4 / (control.TRIM_NUMERATOR / 6144) / n)
 
 
 def test_entry_near_a_rail_goes_stale_and_its_hop_searches():

@@ -65,17 +65,28 @@ def trim_from_lock(code, lead, pairs):
     return controller
 
 
-def test_a_void_pair_leaves_the_sum_and_halves_its_excursion():
+def test_a_void_pair_leaves_the_sum_and_steps_one_rung_down():
     controller = trim_from_lock(12, True, 1)
     assert (controller.pair, controller.trim_accumulator, controller.voids) == (0, 0, 1)
-    assert (controller.trim_range, controller.trim_offset) == (1, -4)
+    assert (controller.trim_rung, controller.trim_offset) == (1, -3)
     assert controller.state == control.TRIM_STATE
 
 
-def test_void_pairs_at_the_last_range_halve_the_offset():
-    controller = trim_from_lock(12, True, control.TRIM_RANGES)
-    assert controller.voids == control.TRIM_RANGES
-    assert (controller.trim_range, controller.trim_offset) == (control.TRIM_RANGES - 1, -2)
+def test_void_pairs_on_the_last_rung_halve_the_offset():
+    rungs = len(control.TRIM_STEPS)
+    controller = trim_from_lock(12, True, rungs)
+    assert controller.voids == rungs
+    assert (controller.trim_rung, controller.trim_offset) == (rungs - 1, -1)
+
+
+def test_a_forced_code_past_a_rail_voids_its_pair():
+    controller = Controller()
+    controller.integrator = 20 << control.FRAC
+    controller.enter_trim(controller.integrator)
+    for _ in range(3 * control.PAIR_CYCLES):
+        controller.step(6, True, 0)
+    # D = 16 and 12 would force codes below 0; D = 8 stays inside
+    assert (controller.voids, controller.trim_rung, controller.pair) == (2, 2, 1)
 
 
 def test_a_trim_that_saturates_throughout_fails_at_the_void_limit():
@@ -89,4 +100,4 @@ def test_first_forced_codes_centre_the_excursion():
     codes = []
     for _ in range(6):
         codes.append(controller.step(6, True, 0).fine)
-    assert codes == [128 - 8 - 4, 128, 144, 128, 112, 128]
+    assert codes == [128 - 16 - 3, 128, 160, 128, 96, 128]

@@ -272,9 +272,9 @@ module calibration_tb;
     end
     read(4'd10, trim);
     g = T_REF * dco(entries[3][15:11], entries[3][10:3]) * k_fine / (15 * F_REF) / TAU;
-    trim_expected = 512.0 * g;
-    $display("trim_sum = %0d (512 g = %0.1f)", $signed(trim), trim_expected);
-    check($signed(trim) > 0.85 * trim_expected && $signed(trim) < 1.15 * trim_expected, "trim sum off 512 g");
+    trim_expected = 6144.0 * g;
+    $display("trim_sum = %0d (6144 g = %0.1f)", $signed(trim), trim_expected);
+    check($signed(trim) > 0.85 * trim_expected && $signed(trim) < 1.15 * trim_expected, "trim sum off 6144 g");
 
     // drift: every entry follows the current one, scaled by Kp_n / Kp_current
     drift = 0.002;
@@ -318,8 +318,8 @@ module calibration_tb;
 
     // TRIM holds the sum of N = 15, the last trimmed
     read(4'd4, word);
-    $display("kp = %0d at N = 15 (99615 / S = %0.2f)", word[12:0], 99615.0 / $signed(trim));
-    check(word[12:0] == $rtoi($floor(99615.0 / $signed(trim) + 0.5)), "Kp is not 99615 / S rounded");
+    $display("kp = %0d at N = 15 (1195377 / S = %0.2f)", word[12:0], 1195377.0 / $signed(trim));
+    check(word[12:0] == $rtoi($floor(1195377.0 / $signed(trim) + 0.5)), "Kp is not 1195377 / S rounded");
   endtask
 
   task lose_lock();
