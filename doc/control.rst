@@ -231,7 +231,7 @@ are given in Table 7.
        (Ki = Kp/4) until 16 small readings in a row, then gear off
      - 64 small readings in a row with the gear off
    * - trim
-     - 16 pairs and a division (section 5); skipped under gain override
+     - 32 pairs and a division (section 5); skipped under gain override
      - Kp for this N
    * - lock
      - loop closed at the trimmed Kp, gear off
@@ -274,47 +274,75 @@ value.
 The trim measures g, the change of e per cycle for one fine LSB, with both
 filter paths frozen. At the edge that enters the trim the integrator is
 rounded to the nearest code, c0. The integrator then holds its value through
-the whole trim. Each of 16 pairs j takes 13 cycles, at edges P0 to P12:
+the whole trim. Each of 32 pairs j takes 13 cycles, at edges P0 to P12:
 
-1. at P0 fine = c0 - D + o(j), where o(j) runs through -4, 3, -2, 1, 0, -3,
-   2 and -1 and spreads the start phases over at least one TDC code at the
-   lowest g; the signs alternate, so that neither a trend nor the phase that
-   one pair leaves unsettled in its closed cycles builds up in the sum,
-2. at P1 and P2 fine = c0 + D, and at P3 and P4 fine = c0 - D, with D = 4,
-3. at P5 to P12 fine comes from the filter, with the integrator held and the
+1. at P0 fine = c0 - D + o(j), the lead-in, where o(j) runs through -3, 4,
+   -1, 2, 1, -2, 3 and 0,
+2. at P1, P3 and P5 fine = c0, at P2 fine = c0 + 2D and at P4
+   fine = c0 - 2D,
+3. at P6 to P12 fine comes from the filter, with the integrator held and the
    sigma-delta running.
 
-The divided edge thus moves from g (o - 4) to g (o + 4) codes about the lock
-point and back, an excursion centred on the lock point. The lock point does
-not sit at the middle of the line in time. At ff only 5.4 codes of line lie
-above it (tau 19.5 ps, top threshold 277 ps and lock lead 172 ps in the
-recorded ff set of the model bench, schematic block figures), so an excursion
-that ran only upward saturated the TDC and under-read g.
+The divided edge thus moves from g (o - D) to g (o + D) codes about the
+phase at which the pair starts and back. The offsets spread the start phases
+over at least one TDC code at the lowest g. Their signs alternate, so that
+neither a trend nor the phase that one pair leaves unsettled in its closed
+cycles builds up in the sum. The closed cycles bring the phase back from
+below and leave it near the lower edge of the lock code, so the offsets are
+centred on +1/2. The lead-in centres the excursion on the lock point, which
+does not sit at the middle of the line in time. At ff only 5.4 codes of line
+lie above it (tau 19.5 ps, top threshold 277 ps and lock lead 172 ps in the
+recorded ff set of the model bench, schematic block figures), so an
+excursion that ran only upward saturated the TDC and under-read g.
+
+Every sampled edge follows a cycle at c0. A divided edge is made by a reload
+L_r before its reference edge, and a new code reaches the DCO L_c after its
+own edge (section 7), so each sample takes the code of the cycle before it
+for only T - L_r - L_c. At c0 that cycle carries no excursion, and the rise
+and the fall keep the whole of g. A pattern that held c0 + D and c0 - D for
+two cycles each lost (L_r + L_c) / T of g, 7.7 % at tt, 8.0 % at ss and
+4.8 % at ff on the sets of the model bench in the whole run of commit
+35cd672 (model, schematic block figures).
+
+D steps down a ladder of seven rungs, 16, 12, 8, 6, 4, 3 and 2 fine LSB, and
+each trim starts on the first. A pair is void when e(P2), e(P4) or e(P6) is
+saturated, since a saturated sample under-reads g, or when one of its forced
+codes would pass 0 or 255, since a code held at a rail under-reads g as
+well. A void pair adds nothing to S and is repeated at once one rung down,
+and on the last rung with o halved towards zero (-3 to -1 to 0, 4 to 2 to 1
+to 0). The count of pairs does not advance. The trim thus settles on the
+widest excursion that the line holds at the corner's g, 2Dg of about 3 to 6
+codes, and the quantisation of the readings weighs less in the sum than with
+D fixed at 4. The 32nd void pair of one trim fails the calibration, with TRIM
+holding the sum of the pairs taken so far. The next pair's P0 follows P12 at
+once.
 
 Forced codes are held to 0 to 255, and the sigma-delta accumulator holds
 while they are applied. With e(Pi) the TDC sample taken at edge Pi, which the
-logic reads at edge Pi+1, the rise over the two cycles at c0 + D is
-r = e(P3) - e(P1) and the fall over the two at c0 - D is f = e(P5) - e(P3).
-The sum
+logic reads at edge Pi+1, the rise over the cycles at c0 + 2D and c0 is
+r = e(P4) - e(P2) and the fall over those at c0 - 2D and c0 is
+f = e(P6) - e(P4). Each pair adds (r - f) w, where the weight w = 48 / D is
+3, 4, 6, 8, 12, 16 and 24 on the seven rungs, so that on every rung
 
-    S = sum over the pairs of (r - f) = 2 D K 16 g = 256 g     (K = 2)
+    S = sum over the pairs of (r - f) w = 32 x 4 D g x 48 / D = 6144 g
 
-is independent of any offset between c0 and the locked code. A pair in which
-e(P1), e(P3) or e(P5) is saturated is void, since a saturated sample
-under-reads g. A void pair adds nothing to S and is repeated at once with
-o halved towards zero (-4 to -2 to -1 to 0, 3 to 1 to 0), and the count of
-pairs does not advance. The 32nd void pair of one trim fails the
-calibration, with TRIM holding the sum of the pairs taken so far. The next
-pair's P0 follows P12 at once. After the last pair TRIM takes S, and S
-outside 16 to 512 fails the calibration. Otherwise a restoring division over
-the next 17 cycles, with the loop as at P5 to P12, gives
+independent of any offset between c0 and the locked code. After the last
+pair TRIM takes S, and S outside 384 to 12288 (g from 1/16 to 2) fails the
+calibration. Otherwise a restoring division over the next 22 cycles, with
+the loop as at P6 to P12, gives
 
-    Kp = floor((2 x 49807 + S) / (2 S)) = round(49807 / S)
+    Kp = floor((2 x 1195377 + S) / (2 S)) = round(1195377 / S)
 
-with a half rounded up, where 49807 = round(0.19 x 256 x 1024), so that
-a = Kp g = 0.19. At the 17th of those edges Kp takes the result and the lock
-step begins. The trim takes 16 x 13 + 17 = 225 cycles and 13 more for each
-void pair, so 628 at most when it ends in a Kp.
+with a half rounded up, where 1195377 = round(0.19 x 6144 x 1024), so that
+a = Kp g = 0.19. At the 22nd of those edges Kp takes the result and the lock
+step begins. The trim takes 32 x 13 + 22 = 438 cycles and 13 more for each
+void pair, so 841 at most when it ends in a Kp.
+
+On the sets of the model bench in the whole run of commit 35cd672 the trim
+lands a at 0.175 to 0.191 at tt, ss and ff, without noise and with the
+model's noise seeds 1 to 3 (loopmodel.run.calibrate, model, schematic block
+figures), where the trim of 16 pairs at D = 4 gave 0.187 to 0.234. Design
+failures, note 70, gives the cause and the attempts.
 
 6. Lock, hops and loss of lock
 ------------------------------
@@ -586,7 +614,7 @@ transistor. Table 8 lists the Icarus tests.
        an undisturbed run stores them, and the last write is applied
    * - trim gain
      - with the crude model's fine gain divided and multiplied by the square
-       root of 3, S stays within 15% of 256 g and Kp = round(49807 / S)
+       root of 3, S stays within 15% of 6144 g and Kp = round(1195377 / S)
    * - stale entry
      - a slow drift carried in the ratio of the stored gains takes one entry
        past 239 and marks it stale, with no other entry marked, and a hop to
@@ -614,7 +642,7 @@ reload at the div edge). The sets carry no code delay, so the bench gives the
 model's DCO the logic's CODE_DELAY of 36.0 codes of each set's tau (0.89 ns
 at tt), over which the old codes hold after each edge. Table 9 lists its cases and what one run of the
 logic bench found on those sets (signoff sim signoff/pll.toml logic, no
-corner, model, with CODE_DELAY = 360).
+corner, model, with CODE_DELAY = 360, commit 90fce37).
 
 .. list-table:: Table 9. Cases of the closed-loop bench
    :header-rows: 1
@@ -628,7 +656,7 @@ corner, model, with CODE_DELAY = 360).
      - met at each corner
    * - quiet tile
      - sel holds 11 from reset to the first lock
-     - met, first lock at edge 56,249 at tt
+     - met, first lock at edge 57,192 at tt
    * - bias settling
      - the first count opens after 100 us and every band is the nearest on
        the settled table
@@ -640,23 +668,23 @@ corner, model, with CODE_DELAY = 360).
    * - gain trim
      - with the fine gain at g/sqrt(3), g and sqrt(3) g, a = Kp g lies within
        15 % of 0.19 at every N
-     - met, a from 0.185 to 0.203
+     - met, a from 0.180 to 0.193
    * - gain trim at ff
      - with the fine gain at 1.0, 1.3 and 1.5 times, no pair with a saturated
        reading enters S, and a lies within 10 % of 0.19 at every N
-     - met: a from 0.187 to 0.194, 0.194 to 0.204 and 0.191 to 0.201, with
-       0, 2 and 27 void pairs over the four trims
+     - met: a from 0.181 to 0.187, 0.180 to 0.191 and 0.178 to 0.189, with
+       15, 21 and 39 void pairs over the four trims
    * - hop
      - 12 to 15 and back: S at edge k, band from the entry and fine from the
        entry plus the hop offset at k+1, ``|e|`` <= 2 after, no loss
-     - met: offsets of 44.9 and -46.2 codes, ``|e|`` at most 1 after each hop
+     - met: offsets of 41.7 and -44.6 codes, ``|e|`` at most 1 after each hop
    * - hop with a code-change response
      - at tt, ss and ff, 12 to 15 and back with the DCO's deviation at each
        code change at 0.25 % of the relative change (0.05 % for 480 to
        600 MHz) and then at 0.2 % for either hop, decaying over 6 us: lock
        without a search or a stop of clk_tile
-     - met: lock 1.62 to 1.85 us after S with the first and 1.82 to 1.95 us
-       with the second, at most 8 saturated readings
+     - met: lock 1.62 to 1.88 us after S with the first and 1.90 to 1.95 us
+       with the second, at most 9 saturated readings
    * - FREQ writes
      - 37 writes in each search trial, during trims and one and two edges
        apart leave the tables of an undisturbed run, and the last one is
@@ -683,13 +711,13 @@ corner, model, with CODE_DELAY = 360).
      - a 0.4 % drift after calibration moves each entry within one code of
        0.4 % of N fref over its slope, and a hop then loads the moved entry
        and settles within 2 codes of it
-     - met: -12.00, -12.62, -13.75 and -14.62 codes against -12.05, -12.87,
-       -13.74 and -14.37; ``|e|`` at most 1 after the hop to 15, settled 0.47
-       codes above the entry
+     - met: -12.00, -12.75, -13.62 and -14.00 codes against -12.05, -12.87,
+       -13.74 and -14.37; ``|e|`` at most 1 after the hop to 15, settled 0.15
+       codes below the entry
    * - TDC step
      - a 0.3 ns reference step: fine moves at the edge after the one that
        took the sample, by Kp times the change of e_p
-     - met, -6 against -6.9
+     - met, -6 against -6.6
    * - reset in every state
      - rst_n asserted in each of the twelve states returns every output and
        register to its reset value, and a whole calibration follows
@@ -697,4 +725,4 @@ corner, model, with CODE_DELAY = 360).
    * - model copy
      - band, fine, S, sel, locked, en_analog, tdc_clear and STATUS of
        loopmodel's copy equal the logic's at every edge of all the cases
-     - met over 2,005,404 edges
+     - met over 2,037,491 edges

@@ -84,7 +84,7 @@ Table 1 lists the findings of the first review.
      - serious
      - Both paths frozen, code held at the locked code +-D for K cycles.
      - tests/test_logic.py (Icarus, crude loop at g/sqrt(3), g and
-       sqrt(3) g: trim sum within 15% of 256 g, Kp = 49807/S); closed-loop
+       sqrt(3) g: trim sum within 15% of 6144 g, Kp = 1195377/S); closed-loop
        logic bench at the same three gains, a within 15% at every N (row
        logic_bench); model bench (bandwidth and peaking after trim).
    * - R7

@@ -1403,3 +1403,95 @@ changes, two at a time beside the model's block figures, and takes the
 then took 21.4, 9.6 and 13.5 minutes, the model bench against about 38
 before (signoff sim signoff/pll.toml loop settle model, tt, schematic,
 commit 41474d0).
+
+70. Gain trim under-read g at ss and N = 15
+-------------------------------------------
+
+Failing case: in the whole run of .ci/run on commit 35cd672 loop_bandwidth_max
+read 2.757 MHz at ss against 2.5 (bench model, ss, model on schematic block
+figures). The trim set Kp to 958, 940, 940 and 1245 for N = 12 to 15, so that
+a read 0.212, 0.198, 0.194 and 0.234 against 0.19. With the model's noise
+seeds 1, 2 and 3 the trim at N = 15 landed a at 0.229, 0.218 and 0.195.
+
+Cause: two parts, found by printing the three readings of every pair beside
+the phases that the model's TDC sampled (loopmodel.run.calibrate on the ss,
+tt and ff sets of that run, model).
+
+1. Each sample takes the code of the cycle before it only for T - L_r - L_c,
+   since the reload that makes the divided edge leads the reference edge and
+   the new code reaches the DCO a code delay after its own edge. With c0 + D
+   and c0 - D held for two cycles each, the rise and the fall lost
+   (L_r + L_c) / T of g. The sum over the unquantised phases was 0.918 to
+   0.923 of 256 g at tt and ss and 0.952 at ff, so every trim read g 5 to 8 %
+   low.
+2. At ss g is only 0.19 to 0.23 TDC codes per fine LSB, and the excursion of
+   a pair 1.5 codes. The closed cycles leave each pair's start near the lower
+   edge of the lock code, and the second eight pairs repeat the phases of the
+   first, so the quantisation errors of the readings did not average. The
+   quantised sum was 0.882 of the unquantised one at N = 15 (40 against
+   45.4) and 0.976 at N = 12, while 1.047 and 1.065 at N = 13 and 14 made up
+   for the first part there.
+
+No pair was void. At N = 15 the forced codes ran from 98 to 110, away from
+the mid-scale carry, and the model's DCO has a smooth curve. The thresholds
+near the lock point lie 31.6 to 33.2 ps apart at ss against their mean of
+32.4 ps, which moves the readings by less than 2.5 %.
+
+Fix: every sampled edge now follows a cycle at c0 (lead-in at c0 - D + o,
+then c0, c0 + 2D, c0, c0 - 2D, c0), and the trim runs 32 pairs on a ladder of
+excursions D = 16, 12, 8, 6, 4, 3 and 2, one rung down for each void pair. A
+forced code past 0 or 255 voids its pair, and the start offsets run from -3
+to +4 (the document Loop control, section 5).
+
+Table 1 gives the three attempts, in pll_ctrl and the model's copy, on the
+ss, tt and ff parameter sets of the whole run of commit 35cd672 (model on
+schematic block figures, loopmodel.run.calibrate without noise and with
+seeds 1 to 3, bandwidth from the trimmed a). The ratio column counts the
+calibrations in which a at some N differs by more than 7 % from a at N = 12,
+which the logic bench's drift case cannot absorb. They are 73 calibrations:
+those sets without noise and with seeds 1 to 16, the logic bench's sets
+without noise and with seeds 1 to 3, and the fine gain scaled by 1.3 and 1.5
+at ff and by 1/sqrt(3) and sqrt(3) at tt (model).
+
+.. list-table:: Table 1. Attempts at the gain trim
+   :header-rows: 1
+
+   * - attempt
+     - a at tt, ss and ff, no noise and seeds 1 to 3
+     - bandwidth
+     - ratio off by 7 %
+     - tests
+   * - trim of commit 35cd672: 16 pairs, D = 4
+     - 0.189 to 0.217, 0.189 to 0.234, 0.187 to 0.200
+     - 1.97 to 2.76 MHz
+     - 25 of 73
+     - met
+   * - 1, commit 1b84424: c0 before every sample, 16 pairs, D = 4
+     - 0.172 to 0.190, 0.181 to 0.210, 0.180 to 0.194
+     - 1.77 to 2.33 MHz
+     - 27 of 72
+     - pytest failed: the tests' ff set at 1.5 times the fine gain reached
+       32 void pairs at N = 13
+   * - 2, commit 5dd78fe: as 1, with D = 8, 4 and 2
+     - 0.182 to 0.190, 0.179 to 0.198, 0.176 to 0.192
+     - 1.82 to 2.13 MHz
+     - 9 of 73
+     - pytest met; logic bench failed the drift case, the entry of N = 13
+       moving -14.12 codes against -12.87 after trims of a = 0.174 and
+       0.191 at N = 12 and 13
+   * - 3, commit 90fce37: as 2, with 32 pairs, D = 16 to 2 in seven rungs,
+       rail voids and offsets -3 to +4
+     - 0.175 to 0.190, 0.183 to 0.188, 0.182 to 0.191
+     - 1.81 to 2.03 MHz
+     - 0 of 73
+     - pytest met (867 tests); logic bench met every case
+
+The third is kept. Over the 73 calibrations its a lies within 8.4 % of 0.19,
+against 24.6 % for the trim of commit 35cd672, and on the run's sets the
+peaking stays at 1.20 dB or less. With seeds 1 to 3, tt at g/sqrt(3) now
+lands within 4.8 % (it reached 19.9 % before, note 59) and every ff case
+within 6.9 %, with no saturated reading in the sum. The trim takes 438 cycles and 13 more for each
+void pair, against 225, and the first lock of the logic bench's cold start at
+tt comes at edge 57,192 against 56,249 (signoff sim signoff/pll.toml logic,
+model, commit 90fce37). The model bench has not been run on this trim, so
+loop_bandwidth_max at ss waits for its run.
