@@ -1493,5 +1493,11 @@ lands within 4.8 % (it reached 19.9 % before, note 59) and every ff case
 within 6.9 %, with no saturated reading in the sum. The trim takes 438 cycles and 13 more for each
 void pair, against 225, and the first lock of the logic bench's cold start at
 tt comes at edge 57,192 against 56,249 (signoff sim signoff/pll.toml logic,
-model, commit 90fce37). The model bench has not been run on this trim, so
-loop_bandwidth_max at ss waits for its run.
+model, commit 90fce37). loopmodel.run.run on the run's sets and the hop
+bench's responses, as the model bench calls it, gives a bandwidth of at most
+2.02, 1.97 and 2.00 MHz at tt, ss and ff, peaking of at most 1.16 dB, hop
+settling of 0.200, 0.075 and 0.075 us and jitter of 11.42, 11.48 and
+12.48 ps, an estimate, against 11.13, 10.71 and 12.00 ps in the run, as the
+loop is narrower where a was high (model on schematic block figures). The
+model bench has not been run on this trim, so loop_bandwidth_max at ss waits
+for its run.
