@@ -449,9 +449,9 @@ sigma-delta. In fixed point
     h = (Kp C(N_new) (N_new - N_old) + 2^15) >> 16
 
 with C(N) = round(640 x 10 L / (19 N)) = round(2^16 L / (0.19 x 1024 N)),
-which is 1474, 1360, 1263 and 1179 for N = 12 to 15. The arithmetic shift
+which is 1724, 1591, 1477 and 1379 for N = 12 to 15. The arithmetic shift
 rounds to nearest with a half upward, h is held to -255 to 255 and fine to 0
-to 255. At Kp = 696, h is 38 codes for 12 to 15 and -47 for 15 to 12. h is
+to 255. At Kp = 696, h is 44 codes for 12 to 15 and -55 for 15 to 12. h is
 computed at edge k and held in a register until k+1. The offset code itself
 reaches the DCO L_c late, so (L_c + lock lead) / T of it, 3.6 % at tt, acts on
 the next divided edge instead. What is left besides is a few tenths of a

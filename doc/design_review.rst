@@ -600,8 +600,10 @@ dynamics.
        pll_ctrl and the model's copy.
      - pytest known answers at ff with the fine gain at 1.0, 1.3 and 1.5
        times, a within 10 % and no saturated reading used
-       (tests/test_trim.py); the same cases in the logic bench. The spread
-       with noise stands in signoff/pending (trim_noise_spread).
+       (tests/test_trim.py); the same cases in the logic bench. With the
+       trim of 32 pairs on a ladder of excursions the case of g over the
+       square root of 3 lands within 4.8 % at tt with noise seeds 1 to 3
+       (model, the document Design failures, note 70).
    * - D2
      - A clear of the sign detector that ends on the rising edge reads any
        lag longer than the logic's clock-to-output as a lead.

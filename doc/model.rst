@@ -635,10 +635,10 @@ after the extra search trial already kept the trial of bit 0, as in the logic.
      - held from the trim's first edge to the end of its division
    * - start offsets of the pairs
      - 0 to 3
-     - -4 to +3 in the order -4, 1, -2, 3, 0, -3, 2, -1
+     - -3 to +4 in the order -3, 4, -1, 2, 1, -2, 3, 0
    * - Kp from the trim sum
      - at the edge of the last pair
-     - a restoring division over 17 edges, then the lock step
+     - a restoring division over 22 edges, then the lock step
    * - time limits
      - 2048 cycles for pull-in, trim and lock step together, none after a hop
      - the same, and 2048 edges for a hop's relock
