@@ -1,0 +1,995 @@
+Tile clock generator datasheet
+==============================
+
+1. Description
+--------------
+
+The tile clock generator is an integer-N all-digital PLL on SKY130 that gives
+one compute tile its clock, 120 to 600 MHz, from a shared 40 MHz reference. A
+12-stage delay-line TDC with a phase-frequency sign detector compares the
+reference with the divided DCO clock. The logic, pll_ctrl, runs on the
+reference clock and filters the phase error with a digital PI filter and a
+first-order sigma-delta modulator on its fractional bits. It steers a
+three-stage current-starved ring DCO through a 5-bit switched-capacitor band
+bank and an 8-bit binary-weighted current-steering fine DAC. An LDO with a
+PMOS pass device holds the DCO at 1.5 V from the 1.8 V supply, and a bandgap
+bias cell feeds the LDO and the DCO.
+
+The feedback divider starts with a hybrid /4/5 prescaler, a ring of five
+dynamic stages whose headers and footers are switched by the DCO clock. A
+modulus switch bypasses one stage for /4, and a series NMOS in the third stage
+limits its leakage. TSPC P and S counters follow, so that N = 4P + S with
+P = 3 and S = 0 to 3. A glitch-free /1, /2, /4 post-divider drives the tile.
+The loop bandwidth is set to 2 MHz, a twentieth of the reference, by a gain
+trim at each N.
+
+The IP consists of six analog cells (bias, ldo, dco_core, counters, tdc and
+postdiv), which the analog top level pll_top joins, and of the synthesisable
+SystemVerilog logic pll_ctrl. The DCO ring, band bank, fine DAC, level
+shifter and prescaler form the one cell dco_core, which is the cell to be
+drawn. The blocks and their connections are shown below.
+
+::
+
+                                      vdd 1.8 V
+                                          |
+         +--------+  vref, iref_ldo   +-------+  vdco 1.5 V
+         |  bias  |------------------>|  ldo  |---------------------+
+         +--------+                   +-------+                     |
+             |                                                      v
+             |  iref_dco                                 +---------------------+
+             +------------------------------------------>|      dco_core       |  dco
+                          band[4:0], fine[7:0]     +---->| ring, band bank,    |----+----> postdiv ----> clk_tile
+                                                   |     | fine DAC, level     |    |      /1 /2 /4
+       ref 40 MHz ---+----------------+            |     | shifter, prescaler  |<---+        ^
+                     |                v            |     +---------------------+ psc_in      |
+                     |        +--------------+     |         | psc_out     ^ mod             | sel[1:0]
+       cfg bus <-----|------->|   pll_ctrl   |-----+---------|-------------|-----------------+
+       rst_n --------|------->|   (logic)    |  s[1:0]   +---v-------------+---+
+       locked <------|--------|              |---------->|  counters (TSPC)  |
+                     |        +--------------+           |  P = 3, S = 0..3  |
+                     |          ^        ^               +-------------------+
+                     |          | div8   | q[11:0], lead    |  div     | div8
+                     |          |     +--+----+             |          |
+                     +----------|---->|  tdc  |<------------+          |
+                                |     +-------+                        |
+                                +--------------------------------------+
+
+The DCO runs only at N times the reference. Table 1 gives the frequency plan.
+
+.. list-table:: Table 1. Frequency plan
+   :header-rows: 1
+
+   * - S
+     - N
+     - DCO (MHz)
+     - tile /1 (MHz)
+     - tile /2 (MHz)
+     - tile /4 (MHz)
+   * - 0
+     - 12
+     - 480
+     - 480
+     - 240
+     - 120
+   * - 1
+     - 13
+     - 520
+     - 520
+     - 260
+     - 130
+   * - 2
+     - 14
+     - 560
+     - 560
+     - 280
+     - 140
+   * - 3
+     - 15
+     - 600
+     - 600
+     - 300
+     - 150
+
+1.1 Operation
+~~~~~~~~~~~~~
+
+After reset the analog blocks are off and clk_tile is stopped. A write of
+CTRL with enable and calibrate set raises en_analog and starts calibration.
+The sequencer waits 4096 reference cycles (102 us) for bias, LDO and the
+mirror gate of the DCO to settle. It then runs, for N = 12, 13, 14 and 15 in turn,
+a band search with the loop open (12481 cycles, 312 us), a pull-in, the gain
+trim and a lock step, and stores the locked band and integrator value of each
+N in TABLE0 to TABLE3. Lock is declared after 64 consecutive readings with
+an error of at most 2 TDC codes. clk_tile stays stopped through the
+glitch-free stop code of the post-divider until the first lock after calibration
+at the N that FREQ selects, and while FREQ holds its reset value, whose sel
+is the stop code (the document Loop control, section 4).
+
+The power manager of the tile changes the rate by writing FREQ. In
+calibrated mode the write is held as pending and applied as a hop once the
+loop is locked. A hop writes the new S at one reference edge and loads the
+stored band and integrator value of the new N at the next, with a one-cycle
+fine offset that cancels the phase step left by the reload of the counters.
+The post-divider ratio is raised before N goes up and lowered only after
+lock, so the tile runs at most at the higher of its old and new rates (the
+document Loop control, section 6).
+
+Loss of lock is declared after 32 consecutive saturated readings, when the
+integrator comes within 8 codes of a rail, or when a pull-in, trim or relock
+has not locked within 2048 cycles. The sequencer then stops clk_tile and
+searches the band of the current N again. A second loss at the same N before
+lock, a failed search or a failed trim sets calibration failed in STATUS, and
+the DCO is parked at band 0 and fine 0 with clk_tile stopped.
+
+2. Pins
+-------
+
+The pins of the IP are vdd, vss, ref, rst_n, the register bus, locked and
+clk_tile. The ports of the analog top level pll_top are listed in Table 2.
+Buses are written bit by bit in the netlist, most significant bit first.
+Every port other than vdd, vss, ref, rst_n and clk_tile connects to
+pll_ctrl, and ref and rst_n also reach pll_ctrl as ref_clk and rst_n.
+
+.. list-table:: Table 2. Ports of pll_top
+   :header-rows: 1
+
+   * - port
+     - direction
+     - domain
+     - description
+   * - vdd
+     - supply
+     - 
+     - 1.8 V supply of every cell and input of the LDO
+   * - vss
+     - supply
+     - 
+     - ground
+   * - ref
+     - input
+     - reference clock
+     - 40 MHz reference, sampling clock of the TDC
+   * - en
+     - input
+     - ref_clk
+     - enable of bias, LDO and DCO ring, driven by en_analog. Low pulls vdco
+       to vss.
+   * - rst_n
+     - input
+     - asynchronous
+     - active-low reset of the counters and post-divider. While it is low
+       the prescaler divides by 4 and the post-divider holds its stop code.
+   * - band[4:0]
+     - input
+     - ref_clk
+     - band bank code, frequency rising with the code
+   * - fine[7:0]
+     - input
+     - ref_clk
+     - fine DAC code, frequency rising with the code
+   * - s[1:0]
+     - input
+     - ref_clk
+     - S of N = 12 + S, taken by the counters at their reload
+   * - sel[1:0]
+     - input
+     - ref_clk
+     - post-divider select, 00 for /1, 01 for /2, 10 for /4 and 11 to stop
+       clk_tile
+   * - clear
+     - input
+     - ref_clk, falling edge
+     - active-high clear of the TDC's sign detector, driven by tdc_clear
+   * - q[11:0]
+     - output
+     - ref_clk
+     - thermometer code of the TDC, sampled at the rising edge of ref
+   * - lead
+     - output
+     - ref_clk
+     - sign detector output, high when the divided edge leads the reference
+   * - div8
+     - output
+     - asynchronous
+     - divided clock over 8, 5 MHz in lock, counted by the band search
+   * - clk_tile
+     - output
+     - DCO clock
+     - tile clock, 120 to 600 MHz, from the driver of the post-divider
+
+The ports of pll_ctrl are listed in Table 3. Every registered output of the
+logic changes on the rising edge of ref_clk except tdc_clear, which changes
+on the falling edge. The benches place the logic on a separate supply, so the
+power of Table 8 excludes it.
+
+.. list-table:: Table 3. Ports of pll_ctrl
+   :header-rows: 1
+
+   * - port
+     - direction
+     - domain
+     - description
+   * - ref_clk
+     - input
+     - reference clock
+     - 40 MHz reference, the same clock as ref
+   * - rst_n
+     - input
+     - asynchronous
+     - active-low reset, which returns every output and register to its
+       reset value
+   * - tdc_q[11:0]
+     - input
+     - ref_clk, falling edge
+     - TDC code from q, captured on the falling edge, which gives the loop
+       one cycle of latency
+   * - tdc_lead
+     - input
+     - ref_clk, falling edge
+     - sign detector output from lead, captured with tdc_q
+   * - div8
+     - input
+     - asynchronous
+     - div8 of the counters, through a synchroniser
+   * - cfg_addr[3:0]
+     - input
+     - ref_clk
+     - register address
+   * - cfg_wdata[15:0]
+     - input
+     - ref_clk
+     - write data
+   * - cfg_we
+     - input
+     - ref_clk
+     - write enable, the register is written at the rising edge
+   * - cfg_rdata[15:0]
+     - output
+     - ref_clk
+     - read data of the addressed register, combinational from cfg_addr
+   * - band[4:0]
+     - output
+     - ref_clk
+     - to band[4:0] of pll_top
+   * - fine[7:0]
+     - output
+     - ref_clk
+     - to fine[7:0] of pll_top
+   * - s[1:0]
+     - output
+     - ref_clk
+     - to s[1:0] of pll_top
+   * - sel[1:0]
+     - output
+     - ref_clk
+     - to sel[1:0] of pll_top
+   * - en_analog
+     - output
+     - ref_clk
+     - to en of pll_top, high while CTRL enable is set
+   * - locked
+     - output
+     - ref_clk
+     - high while the loop is declared locked
+   * - vtrim[3:0]
+     - output
+     - ref_clk
+     - value of VTRIM. The LDO has no trim input, so vtrim is not connected
+       in pll_top.
+   * - tdc_clear
+     - output
+     - ref_clk, falling edge
+     - to clear of pll_top, high in reset and for one cycle when the loop
+       closes after reset, a band search or an entry to direct mode
+
+The clear of the sign detector must end within about 0.5 ns of the
+reference's falling edge, so that a divided edge 12 ns early is still read
+with the right sign (the document Loop control, section 2).
+
+3. Register map
+---------------
+
+Every register is 16 bits wide, and bits not listed read as zero. Addresses
+11 to 15 read as zero and ignore writes. The registers are listed in Table 4.
+
+.. list-table:: Table 4. Registers
+   :header-rows: 1
+
+   * - address
+     - name
+     - fields
+     - reset
+     - access
+   * - 0
+     - CTRL
+     - 0 enable, 1 calibrate, 2 open loop, 3 gain override
+     - 0x0000
+     - read and write
+   * - 1
+     - FREQ
+     - 1:0 S, 3:2 sel. A read gives the applied value, not the pending one.
+     - 0x000F
+     - read and write
+   * - 2
+     - STATUS
+     - 0 locked, 1 lost lock, 2 hop pending, 3 calibration done,
+       4 calibration failed, 5 a table entry stale, 11:8 state (Table 5)
+     - 0x0000
+     - read only
+   * - 3
+     - PRESET
+     - 12:8 band, 7:0 fine, loaded in open loop and direct mode
+     - 0x1080 (band 16, fine 128)
+     - read and write
+   * - 4
+     - GAIN
+     - 12:0 Kp in units of 2^-10, 13 Ki = Kp/64 under gain override (else
+       Kp/32). A read gives the Kp in use in 12:0, bit 13 as written and the
+       gear in 14.
+     - 0x02B8 (Kp 696)
+     - read and write
+   * - 5 to 8
+     - TABLE0 to TABLE3
+     - 15:11 band, 10:0 integrator in 8.3 bits, for N = 12 to 15
+     - 0x0000
+     - read only
+   * - 9
+     - VTRIM
+     - 3:0 vtrim. A write in calibrated mode restarts calibration from the
+       wait.
+     - 0x0008
+     - read and write
+   * - 10
+     - TRIM
+     - 15:0 sum S of the last gain trim, two's complement
+     - 0x0000
+     - read only
+
+CTRL selects the mode. With enable clear the IP is off. With enable and open
+loop set, band and fine follow PRESET. With enable set and open loop and
+calibrate clear (direct mode), the loop closes from PRESET without wait,
+search or trim. With enable and calibrate set and open loop clear, the
+calibrated mode of section 1.1 runs. A CTRL write clears lost lock,
+calibration done and calibration failed and returns Kp to its default. With
+gain override set, Kp and Ki come from GAIN and the trim is skipped. Table 5
+gives the state codes that STATUS bits 11:8 read.
+
+.. list-table:: Table 5. States
+   :header-rows: 1
+
+   * - code
+     - state
+   * - 0
+     - off
+   * - 1
+     - open loop
+   * - 2
+     - direct
+   * - 3
+     - wait
+   * - 4
+     - band search
+   * - 5
+     - pull-in
+   * - 6
+     - gain trim
+   * - 7
+     - lock step after the trim
+   * - 8
+     - hop, for one cycle
+   * - 9
+     - relock after a hop
+   * - 10
+     - locked
+   * - 11
+     - calibration failed, DCO parked
+
+4. Operating conditions
+-----------------------
+
+The specification sets the operating conditions given in Table 6.
+
+.. list-table:: Table 6. Operating conditions
+   :header-rows: 1
+
+   * - parameter
+     - condition
+   * - supply vdd
+     - 1.8 V, plus or minus 5 % (1.71 to 1.89 V)
+   * - temperature
+     - -40 to 125 °C
+   * - reference
+     - 40 MHz
+   * - DCO frequency
+     - 480, 520, 560 and 600 MHz (N = 12 to 15)
+   * - tile clock
+     - 120 to 600 MHz
+   * - DCO supply vdco
+     - 1.5 V from the internal LDO, not a pin
+   * - supply step at a fixed code
+     - vdd from 1.80 to 1.75 V with 10 ns edges
+
+Every row of the specification is judged at the three corners of Table 7.
+The prescaler rows are judged at -40 and 125 °C with the process and supply
+of each corner, the leakage-equation row at 125 °C alone. The supply step
+runs with the process and temperature of each corner. The DAC and TDC
+mismatch rows take ten samples at tt, and the project row for vdco over
+mismatch takes ten at each corner.
+
+.. list-table:: Table 7. Corners
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - vdd (V)
+     - temperature (°C)
+     - resistors
+     - capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - nominal
+     - nominal
+   * - ss
+     - ss
+     - 1.71
+     - 125
+     - high
+     - high
+   * - ff
+     - ff
+     - 1.89
+     - -40
+     - low
+     - low
+
+The block benches have also run once at four crossing corners, which pair
+slow and cold, fast and hot at low supply, and the passives against the
+transistors, some of them on an earlier form of the bias cell (the document
+Crossing corners, sections 1 and 3).
+
+5. Electrical characteristics
+-----------------------------
+
+Table 8 holds each row of the specification with the worst figure of one
+signoff run, signoff run signoff/pll.toml in the whole run of .ci/run on
+commit 35cd672, which ended SIGNOFF OPEN. The run column names the commit
+and the bench that made each figure, and the limits are those of the
+specification. No layout is drawn yet, so no figure comes from an extracted
+layout. The band and prescaler rows, which the specification judges on the
+extracted layout, have schematic figures only. Jitter figures are estimates
+from simulated sensitivities and device noise.
+
+.. list-table:: Table 8. Results
+   :header-rows: 1
+
+   * - row
+     - parameter
+     - limit
+     - figure
+     - corner
+     - run
+     - source
+     - status
+   * - lock_typical
+     - peak-to-peak phase offset in lock
+     - at most 150 ps
+     - 3.461 ps
+     - tt
+     - 35cd672, bench loop
+     - transistor run, schematic
+     - met
+   * - lock_corners
+     - peak-to-peak phase offset in lock
+     - at most 150 ps
+     - 24.04 ps
+     - ss
+     - 35cd672, bench loop
+     - transistor run, schematic
+     - met
+   * - lock_settling
+     - peak-to-peak phase offset over the last 20 cycles after a 1 ns
+       phase error
+     - at most 150 ps
+     - 41.54 ps
+     - ss
+     - 35cd672, bench settle
+     - settling run, TDC schematic, DCO and divider behavioural
+     - met
+   * - lock_count
+     - divided cycles that do not count N
+     - at most 0
+     - 0
+     - tt
+     - 35cd672, bench loop
+     - transistor run, schematic
+     - met
+   * - lock_correction_sign
+     - cycles whose correction has the wrong sign
+     - at most 0
+     - 0
+     - tt
+     - 35cd672, bench loop
+     - transistor run, schematic
+     - met
+   * - model_agreement
+     - model against transistors after a phase step, in % of the step
+     - at most 20 %
+     - 11.51 %
+     - ff
+     - 35cd672, bench loop
+     - transistor run, schematic
+     - met
+   * - reference_spur
+     - reference spur at 600 MHz
+     - at most -35 dBc
+     - -72.86 dBc
+     - tt
+     - 35cd672, bench loop
+     - transistor run, schematic
+     - met
+   * - power
+     - supply power at 600 MHz, logic excluded
+     - at most 36 mW
+     - 5.817 mW
+     - tt
+     - 35cd672, bench loop
+     - transistor run, schematic
+     - met
+   * - loop_bandwidth_min
+     - -3 dB bandwidth after gain trim
+     - at least 1.5 MHz
+     - 2.137 MHz
+     - tt
+     - 35cd672, bench model
+     - model
+     - met
+   * - loop_bandwidth_max
+     - -3 dB bandwidth after gain trim
+     - at most 2.5 MHz
+     - 2.757 MHz
+     - ss
+     - 35cd672, bench model
+     - model
+     - not met in this run
+   * - loop_peaking
+     - peaking after gain trim
+     - at most 1.5 dB
+     - 1.147 dB
+     - ff
+     - 35cd672, bench model
+     - model
+     - met
+   * - hop_settle
+     - hop N = 12 to 15 and back to within 0.1 %
+     - at most 2 us
+     - 0.225 us
+     - ss
+     - 35cd672, bench model
+     - model
+     - met
+   * - hop_settle_stretch
+     - the same hop, stretch goal
+     - at most 1 us
+     - 0.225 us
+     - ss
+     - 35cd672, bench model
+     - model
+     - met, stretch
+   * - jitter
+     - integrated jitter, 10 kHz to 20 MHz at 600 MHz
+     - at most 15 ps rms
+     - 12 ps
+     - ff
+     - 35cd672, bench model
+     - model, estimate
+     - met
+   * - jitter_stretch
+     - integrated jitter at tt, stretch goal
+     - at most 12 ps rms
+     - 11.13 ps
+     - tt
+     - 35cd672, bench model
+     - model, estimate
+     - met, stretch
+   * - band_cover_low
+     - lowest frequency of the band-covered interval
+     - at most 480 MHz
+     - 422.8 MHz
+     - ff
+     - 35cd672, bench dco
+     - schematic
+     - met
+   * - band_cover_high
+     - highest frequency of the band-covered interval
+     - at least 600 MHz
+     - 696.1 MHz
+     - ss
+     - 35cd672, bench dco
+     - schematic
+     - met
+   * - band_overlap
+     - least overlap of adjacent bands, in % of band width
+     - at least 10 %
+     - 53.58 %
+     - ss
+     - 35cd672, bench dco
+     - schematic
+     - met
+   * - dco_supply
+     - vdco feeding the running DCO
+     - 1.45 to 1.55 V
+     - 1.516 V
+     - ss
+     - 35cd672, bench dco
+     - schematic
+     - met
+   * - fine_dac_linearity
+     - largest fine DAC step error
+     - at most 0.9 LSB
+     - 0.3883 LSB
+     - tt
+     - 35cd672, bench dac
+     - schematic
+     - met
+   * - fine_dac_mismatch
+     - largest fine DAC step error over 10 mismatch samples
+     - at most 0.9 LSB
+     - 0.4012 LSB
+     - tt, sample 6
+     - 35cd672, bench dac
+     - schematic
+     - met
+   * - supply_step
+     - DCO shift at a fixed code for the supply step
+     - at most 0.2 %
+     - 0.1405 %
+     - ss
+     - 35cd672, bench supply
+     - schematic
+     - met
+   * - prescaler_low
+     - lowest input frequency dividing in both moduli
+     - at most 300 MHz
+     - 52.93 MHz
+     - ff, 125 °C
+     - 35cd672, bench prescaler
+     - schematic
+     - met
+   * - prescaler_high
+     - highest input frequency dividing in both moduli
+     - at least 800 MHz
+     - 1181 MHz
+     - ss, -40 °C
+     - 35cd672, bench prescaler
+     - schematic
+     - met
+   * - prescaler_edge_equation
+     - upper limit over the edge-time equation's
+     - 0.5 to 2
+     - 0.5179
+     - ss, -40 °C
+     - 35cd672, bench prescaler
+     - schematic
+     - met
+   * - prescaler_leakage_equation
+     - lower limit over the leakage equation's, at 125 °C
+     - 0.2 to 5
+     - 9.756
+     - ss, 125 °C
+     - 35cd672, bench prescaler
+     - schematic
+     - not met
+   * - tdc_linearity
+     - largest TDC code width error
+     - at most 0.9 LSB
+     - 0.2646 LSB
+     - ff
+     - 35cd672, bench tdc
+     - schematic
+     - met
+   * - tdc_mismatch
+     - largest TDC code width error over 10 mismatch samples
+     - at most 0.9 LSB
+     - 0.4667 LSB
+     - tt, sample 3
+     - 35cd672, bench tdc
+     - schematic
+     - met
+   * - postdiv_ratio
+     - output edges off the selected ratio
+     - at most 0
+     - 0
+     - tt
+     - 35cd672, bench postdiv
+     - schematic
+     - met
+   * - postdiv_glitch
+     - shortest tile clock phase through every ratio change at 600 MHz
+     - at least 600 ps
+     - 808.8 ps
+     - ss
+     - 35cd672, bench postdiv
+     - schematic
+     - met
+   * - logic_bench
+     - failed checks of the closed-loop logic bench
+     - at most 0
+     - 0
+     - tt
+     - 35cd672, bench logic
+     - RTL and model
+     - met
+   * - logic_reset
+     - outputs unknown after reset
+     - at most 0
+     - 0
+     - tt
+     - 35cd672, bench logic
+     - RTL and model
+     - met
+   * - flow_routing
+     - routing violations of the logic
+     - at most 0
+     - not measured
+     - 
+     - none
+     - logic flow
+     - not built
+   * - flow_setup
+     - worst setup slack at the slow and fast corners, 5 % derate
+     - at least 0 ns
+     - not measured
+     - 
+     - none
+     - logic flow
+     - not built
+   * - flow_hold
+     - worst hold slack at the slow and fast corners, 5 % derate
+     - at least 0 ns
+     - not measured
+     - 
+     - none
+     - logic flow
+     - not built
+
+Two project rows, given in Table 9, come from the same run. Their limits
+are set by the project, not by the specification.
+
+.. list-table:: Table 9. Project rows
+   :header-rows: 1
+
+   * - row
+     - parameter
+     - limit
+     - figure
+     - run
+     - source
+     - status
+   * - dco_supply_mismatch
+     - vdco feeding the running DCO over ten mismatch samples at tt, ss and ff
+     - 1.45 to 1.55 V
+     - 1.485 to 1.520 V
+     - 35cd672, bench vdco
+     - schematic
+     - met
+   * - dco_hop_response
+     - largest DCO deviation from 300 ns to 1.1 us after a hop's code change
+     - at most 0.05 %
+     - 0.043, 0.048 and 0.042 % at tt, ss and ff
+     - 35cd672, bench model
+     - schematic
+     - met
+
+loop_bandwidth_max was not met in this run. At ss the gain trim at N = 15
+set a = 0.234 against its target of 0.19, and the bandwidth reached
+2.757 MHz (the document Design failures, note 70). The trim was then changed
+to 32 pairs on a ladder of excursions (the document Loop control, section
+5). On the ss, tt and ff parameter sets of the same run, the model with the
+new trim gives a bandwidth of at most 2.02, 1.97 and 2.00 MHz at tt, ss and
+ff, peaking of at most 1.16 dB, hop settling of 0.200, 0.075 and 0.075 us and
+jitter of 11.42, 11.48 and 12.48 ps, an estimate (loopmodel.run.run with the
+trim of commit 90fce37, model on schematic block figures). The model bench
+has not run on the new trim, so no signoff run has judged the row on it
+yet.
+
+prescaler_leakage_equation is not met at ss and 125 °C. The prescaler
+divides correctly down to 4.32 MHz there, where the leakage equation gives
+0.44 MHz, so its lower limit lies far below the 300 MHz of prescaler_low but
+9.76 times over the equation. The ratio is met at tt (4.81) and ff (3.05)
+(signoff sim signoff/pll.toml, bench prescaler, schematic, commit bd1f5dd).
+The cause is charge shared from the header node p2 into the low output g2 in
+a /5 cycle, which the equation does not count (the document Prescaler,
+section 4). A weak keeper on g2 read 5.46 but took prescaler_edge_equation at
+ss and -40 °C to 0.480 (same bench, commit f285de4), so it is not in the
+circuit. The second attempt draws p2 as one shared diffusion in the drawn
+cell, which is not drawn yet.
+
+The three rows of the logic flow have no figure, because the OpenROAD flow
+script of the logic is not built. The drawn DCO core with its DRC, LVS and
+extraction, its configuration of kind analog with the extracted rows, and
+the four planted faults are not built either. The jitter estimate takes the
+divider jitter (0.3 ps) and the reference's phase-noise floor
+(-150 dBc/Hz) as assumptions, not measurements.
+
+6. Plots
+--------
+
+The plots below were drawn from recorded bench runs. Two of them predate
+later changes to the DCO core and are marked as such.
+
+Figure 1 shows the band tuning curves at fine codes 0 and 255 at tt (signoff
+sim signoff/pll.toml dco, corner tt, schematic). The plot was drawn on
+commit 93cc2d8, before the ring was rebuilt with its wire loads, the mirror
+gate filter was enlarged and the fine DAC was changed, so it does not show
+the present DCO core. The schematic range of the present core at each
+corner is given in Table 10.
+
+.. figure:: plots/tuning.png
+
+   Figure 1. Band tuning curves at tt, schematic, drawn on commit 93cc2d8
+
+Figure 2 shows both lock runs at ff from the whole run of .ci/run on commit
+367d14c (schematic). The upper plot is the transistor run in lock with the
+reference step of 16 TDC steps, beside the model started from the state of
+the run. The lower plot is the settling run from a 1 ns phase error, with the
+DCO and divider behavioural and the TDC on transistors. The grey steps are
+the fine code.
+
+.. figure:: plots/lock_transient.png
+
+   Figure 2. Transistor run and settling run at ff, whole run of commit
+   367d14c, schematic
+
+Figure 3 shows the phase noise at 600 MHz by source, an estimate from the
+impulse sensitivity function and the .noise runs in the recorded tt set of
+the model bench (bench model, tt, model on schematic block figures). The
+plot was drawn on commit 67ef984, before the mirror gate filter was enlarged
+and before the model integrated the measured spectra. Its random total of 7.5 ps rms is
+therefore an older estimate than the jitter figures of Table 8. TDC and DAC
+quantisation are drawn for reference and are not in the total.
+
+.. figure:: plots/phase_noise.png
+
+   Figure 3. Phase noise by source at 600 MHz and tt, estimate, drawn on
+   commit 67ef984
+
+7. Drawn cell
+-------------
+
+The DCO core and the prescaler will be drawn as the one cell dco_core by a
+gdstk script, checked by Magic for DRC and extraction and by netgen for LVS,
+and the extracted netlist will replace the schematic in the benches. The
+cell is not drawn yet, so none of the figures of this section is measured.
+
+7.1 Tuning range, extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Table 10 will set the extracted band-covered interval and band overlap
+beside its schematic figures at each corner, together with the extracted
+tuning curves in place of Figure 1. The schematic figures come from the
+document DCO core, Table 4 (signoff sim signoff/pll.toml, bench dco,
+nominal, schematic, commits 9c7adda to d4ae8f7). The extracted figures are
+not yet measured.
+
+.. list-table:: Table 10. DCO range, schematic and extracted
+   :header-rows: 1
+
+   * - corner
+     - band-covered interval, schematic (MHz)
+     - band-covered interval, extracted (MHz)
+     - least band overlap, schematic (%)
+     - least band overlap, extracted (%)
+   * - tt
+     - 324.6 to 896.8
+     - not yet measured
+     - 55.4
+     - not yet measured
+   * - ss
+     - 247.4 to 695.8
+     - not yet measured
+     - 52.8
+     - not yet measured
+   * - ff
+     - 423.3 to 1136.0
+     - not yet measured
+     - 60.6
+     - not yet measured
+
+The extracted tuning curves at tt, ss and ff will appear here as Figure 4.
+They are not yet measured.
+
+7.2 Layout
+~~~~~~~~~~
+
+A plot of the drawn dco_core, with the ring, band bank, fine DAC, level
+shifter and prescaler marked, will appear here as Figure 5. The cell is not
+drawn yet.
+
+7.3 DCO supply through a hop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vdco through a hop from N = 12 to 15 and back, on the extracted cell fed by
+the LDO, will appear here as Figure 6, with its largest excursion from
+1.5 V in Table 11. It is not yet measured.
+
+.. list-table:: Table 11. vdco through a hop
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - largest excursion of vdco, 12 to 15 (mV)
+     - not yet measured
+     - not yet measured
+     - not yet measured
+   * - largest excursion of vdco, 15 to 12 (mV)
+     - not yet measured
+     - not yet measured
+     - not yet measured
+
+7.4 Area
+~~~~~~~~
+
+The area of the drawn cell will be read from its layout and is not yet
+measured. The area of the logic awaits its flow, which is not built. For the
+other five analog cells, Table 12 gives an estimate from their device areas,
+the sum of W x L over every transistor, MIM capacitor, poly resistor and PNP
+emitter in their schematics, times the multiplier of each device, with a MIM
+capacitor placed over a MOS capacitor counted once. It counts no diffusion
+beyond the gate, well spacing or wiring, so the drawn area will be larger,
+most of all for the counters, TDC and post-divider, whose devices are near
+the least size.
+
+.. list-table:: Table 12. Device area of the cells outside the drawn cell (estimate, um2)
+   :header-rows: 1
+
+   * - cell
+     - MOS gates
+     - MIM
+     - poly resistors
+     - PNP emitters
+     - total
+   * - bias
+     - 20 179
+     - 0
+     - 1 372
+     - 289
+     - 21 840
+   * - ldo
+     - 33 096
+     - 2 500
+     - 648
+     - 0
+     - 36 244
+   * - counters
+     - 23
+     - 0
+     - 0
+     - 0
+     - 23
+   * - tdc
+     - 112
+     - 0
+     - 0
+     - 0
+     - 112
+   * - postdiv
+     - 27
+     - 0
+     - 0
+     - 0
+     - 27
+   * - total
+     - 53 437
+     - 2 500
+     - 2 020
+     - 289
+     - 58 246
+
+The output decoupling of the LDO (30 000 um2 of MOS capacitor under
+30 000 um2 of MIM) and the filter and compensation capacitors of the bias
+cell (9 400 um2 of PMOS gate) take most of the estimate.
