@@ -41,6 +41,10 @@ The DCO runs only at N times the reference, as Table 1 shows.
 | 2 | 14 | 560       | 560     | 280     | 140     |
 | 3 | 15 | 600       | 600     | 300     | 150     |
 
+The datasheet, doc/datasheet.rst, gives the pins, registers, operating
+conditions and results of the IP, and the sections that wait for the drawn
+cell.
+
 ## Results
 
 Table 2 holds every row of the specification's limits with the worst figure of
