@@ -319,7 +319,7 @@ Every register is 16 bits wide, and bits not listed read as zero. Addresses
      - read only
    * - 3
      - PRESET
-     - 12:8 band, 7:0 fine, loaded in open loop and direct mode
+     - 12:8 band, 7:0 fine, used in off, open loop and direct mode
      - 0x1080 (band 16, fine 128)
      - read and write
    * - 4
