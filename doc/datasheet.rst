@@ -462,298 +462,9 @@ layout. The band and prescaler rows, which the specification judges on the
 extracted layout, have schematic figures only. Jitter figures are estimates
 from simulated sensitivities and device noise.
 
-.. list-table:: Table 8. Results
-   :header-rows: 1
+.. results: written by doc/results.py
 
-   * - row
-     - parameter
-     - limit
-     - figure
-     - corner
-     - run
-     - source
-     - status
-   * - lock_typical
-     - peak-to-peak phase offset in lock
-     - at most 150 ps
-     - 3.461 ps
-     - tt
-     - 35cd672, bench loop
-     - transistor run, schematic
-     - met
-   * - lock_corners
-     - peak-to-peak phase offset in lock
-     - at most 150 ps
-     - 24.04 ps
-     - ss
-     - 35cd672, bench loop
-     - transistor run, schematic
-     - met
-   * - lock_settling
-     - peak-to-peak phase offset over the last 20 cycles after a 1 ns
-       phase error
-     - at most 150 ps
-     - 41.54 ps
-     - ss
-     - 35cd672, bench settle
-     - settling run, TDC schematic, DCO and divider behavioural
-     - met
-   * - lock_count
-     - divided cycles that do not count N
-     - at most 0
-     - 0
-     - tt
-     - 35cd672, bench loop
-     - transistor run, schematic
-     - met
-   * - lock_correction_sign
-     - cycles whose correction has the wrong sign
-     - at most 0
-     - 0
-     - tt
-     - 35cd672, bench loop
-     - transistor run, schematic
-     - met
-   * - model_agreement
-     - model against transistors after a phase step, in % of the step
-     - at most 20 %
-     - 11.51 %
-     - ff
-     - 35cd672, bench loop
-     - transistor run, schematic
-     - met
-   * - reference_spur
-     - reference spur at 600 MHz
-     - at most -35 dBc
-     - -72.86 dBc
-     - tt
-     - 35cd672, bench loop
-     - transistor run, schematic
-     - met
-   * - power
-     - supply power at 600 MHz, logic excluded
-     - at most 36 mW
-     - 5.817 mW
-     - tt
-     - 35cd672, bench loop
-     - transistor run, schematic
-     - met
-   * - loop_bandwidth_min
-     - -3 dB bandwidth after gain trim
-     - at least 1.5 MHz
-     - 2.137 MHz
-     - tt
-     - 35cd672, bench model
-     - model
-     - met
-   * - loop_bandwidth_max
-     - -3 dB bandwidth after gain trim
-     - at most 2.5 MHz
-     - 2.757 MHz
-     - ss
-     - 35cd672, bench model
-     - model
-     - not met in this run
-   * - loop_peaking
-     - peaking after gain trim
-     - at most 1.5 dB
-     - 1.147 dB
-     - ff
-     - 35cd672, bench model
-     - model
-     - met
-   * - hop_settle
-     - hop N = 12 to 15 and back to within 0.1 %
-     - at most 2 us
-     - 0.225 us
-     - ss
-     - 35cd672, bench model
-     - model
-     - met
-   * - hop_settle_stretch
-     - the same hop, stretch goal
-     - at most 1 us
-     - 0.225 us
-     - ss
-     - 35cd672, bench model
-     - model
-     - met, stretch
-   * - jitter
-     - integrated jitter, 10 kHz to 20 MHz at 600 MHz
-     - at most 15 ps rms
-     - 12 ps
-     - ff
-     - 35cd672, bench model
-     - model, estimate
-     - met
-   * - jitter_stretch
-     - integrated jitter at tt, stretch goal
-     - at most 12 ps rms
-     - 11.13 ps
-     - tt
-     - 35cd672, bench model
-     - model, estimate
-     - met, stretch
-   * - band_cover_low
-     - lowest frequency of the band-covered interval
-     - at most 480 MHz
-     - 422.8 MHz
-     - ff
-     - 35cd672, bench dco
-     - schematic
-     - met
-   * - band_cover_high
-     - highest frequency of the band-covered interval
-     - at least 600 MHz
-     - 696.1 MHz
-     - ss
-     - 35cd672, bench dco
-     - schematic
-     - met
-   * - band_overlap
-     - least overlap of adjacent bands, in % of band width
-     - at least 10 %
-     - 53.58 %
-     - ss
-     - 35cd672, bench dco
-     - schematic
-     - met
-   * - dco_supply
-     - vdco feeding the running DCO
-     - 1.45 to 1.55 V
-     - 1.516 V
-     - ss
-     - 35cd672, bench dco
-     - schematic
-     - met
-   * - fine_dac_linearity
-     - largest fine DAC step error
-     - at most 0.9 LSB
-     - 0.3883 LSB
-     - tt
-     - 35cd672, bench dac
-     - schematic
-     - met
-   * - fine_dac_mismatch
-     - largest fine DAC step error over 10 mismatch samples
-     - at most 0.9 LSB
-     - 0.4012 LSB
-     - tt, sample 6
-     - 35cd672, bench dac
-     - schematic
-     - met
-   * - supply_step
-     - DCO shift at a fixed code for the supply step
-     - at most 0.2 %
-     - 0.1405 %
-     - ss
-     - 35cd672, bench supply
-     - schematic
-     - met
-   * - prescaler_low
-     - lowest input frequency dividing in both moduli
-     - at most 300 MHz
-     - 52.93 MHz
-     - ff, 125 °C
-     - 35cd672, bench prescaler
-     - schematic
-     - met
-   * - prescaler_high
-     - highest input frequency dividing in both moduli
-     - at least 800 MHz
-     - 1181 MHz
-     - ss, -40 °C
-     - 35cd672, bench prescaler
-     - schematic
-     - met
-   * - prescaler_edge_equation
-     - upper limit over the edge-time equation's
-     - 0.5 to 2
-     - 0.5179
-     - ss, -40 °C
-     - 35cd672, bench prescaler
-     - schematic
-     - met
-   * - prescaler_leakage_equation
-     - lower limit over the leakage equation's, at 125 °C
-     - 0.2 to 5
-     - 9.756
-     - ss, 125 °C
-     - 35cd672, bench prescaler
-     - schematic
-     - not met
-   * - tdc_linearity
-     - largest TDC code width error
-     - at most 0.9 LSB
-     - 0.2646 LSB
-     - ff
-     - 35cd672, bench tdc
-     - schematic
-     - met
-   * - tdc_mismatch
-     - largest TDC code width error over 10 mismatch samples
-     - at most 0.9 LSB
-     - 0.4667 LSB
-     - tt, sample 3
-     - 35cd672, bench tdc
-     - schematic
-     - met
-   * - postdiv_ratio
-     - output edges off the selected ratio
-     - at most 0
-     - 0
-     - tt
-     - 35cd672, bench postdiv
-     - schematic
-     - met
-   * - postdiv_glitch
-     - shortest tile clock phase through every ratio change at 600 MHz
-     - at least 600 ps
-     - 808.8 ps
-     - ss
-     - 35cd672, bench postdiv
-     - schematic
-     - met
-   * - logic_bench
-     - failed checks of the closed-loop logic bench
-     - at most 0
-     - 0
-     - tt
-     - 35cd672, bench logic
-     - RTL and model
-     - met
-   * - logic_reset
-     - outputs unknown after reset
-     - at most 0
-     - 0
-     - tt
-     - 35cd672, bench logic
-     - RTL and model
-     - met
-   * - flow_routing
-     - routing violations of the logic
-     - at most 0
-     - not measured
-     - 
-     - none
-     - logic flow
-     - not built
-   * - flow_setup
-     - worst setup slack at the slow and fast corners, 5 % derate
-     - at least 0 ns
-     - not measured
-     - 
-     - none
-     - logic flow
-     - not built
-   * - flow_hold
-     - worst hold slack at the slow and fast corners, 5 % derate
-     - at least 0 ns
-     - not measured
-     - 
-     - none
-     - logic flow
-     - not built
+.. end of results
 
 Two project rows, given in Table 9, come from the same run. Their limits
 are set by the project, not by the specification.

@@ -1,5 +1,5 @@
 #-------------------------------------------------------------------------------
-# results.py  Writes README's results table from a signoff run
+# results.py  Results tables of README and datasheet from a run
 #-------------------------------------------------------------------------------
 import argparse
 import csv
@@ -12,8 +12,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
 README = ROOT / "README.md"
+DATASHEET = ROOT / "doc" / "datasheet.rst"
 BEGIN = "<!-- results: written by doc/results.py -->"
 END = "<!-- end of results -->"
+SHEET_BEGIN = ".. results: written by doc/results.py"
+SHEET_END = ".. end of results"
 TIMES_BEGIN = "<!-- bench times: written by doc/results.py -->"
 TIMES_END = "<!-- end of bench times -->"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -103,7 +106,8 @@ def worst_place(name, figure, text, values):
     return places[0]
 
 
-def row_line(row, items, stretches, figures, values, run):
+def row_fields(row, items, stretches, figures, values, run):
+    """Row, limit, figure, where, run, source and status of one row of the limits."""
     name = row["name"]
     bench = row["figure"].split(".")[0]
     if row.get("stretch"):
@@ -135,17 +139,31 @@ def row_line(row, items, stretches, figures, values, run):
         source = RUNS[bench].format(source)
     if item and item.get("pending"):
         status += ", pending"
-    return f"| {name} | {limit_text(row)} | {shown} | {where} | {run}, bench {bench} | {source} | {status} |"
+    return [name, limit_text(row), shown, where, f"{run}, bench {bench}", source, status]
 
 
-def table(folder, run, limits=LIMITS):
+def rows_of(folder, run, limits=LIMITS):
+    """Each row of the limits with its fields, and the row as the limits give it."""
     rows = tomllib.loads(Path(limits).read_text())["spec"]
     items, notes, figures = read_report(folder)
     values = read_values(folder)
     stretches = stretch_notes(notes)
+    return [(row, row_fields(row, items, stretches, figures, values, run)) for row in rows]
+
+
+def table(folder, run, limits=LIMITS):
     lines = ["| row | limit | figure | where | run | from | status |",
              "|-----|-------|--------|-------|-----|------|--------|"]
-    lines += [row_line(row, items, stretches, figures, values, run) for row in rows]
+    lines += ["| " + " | ".join(fields) + " |" for _, fields in rows_of(folder, run, limits)]
+    return "\n".join(lines)
+
+
+def sheet_table(folder, run, limits=LIMITS):
+    """The same rows as a list-table of the datasheet, with each row's parameter."""
+    lines = [".. list-table:: Table 8. Results", "   :header-rows: 1", ""]
+    heads = ["row", "parameter", "limit", "figure", "corner", "run", "source", "status"]
+    for fields in [heads] + [[f[0], row.get("about", "")] + f[1:] for row, f in rows_of(folder, run, limits)]:
+        lines += [f"   {'*' if column == 0 else ' '} - {value}".rstrip() for column, value in enumerate(fields)]
     return "\n".join(lines)
 
 
@@ -200,6 +218,7 @@ def main():
     try:
         write_readme(README, table(args.folder, args.run))
         write_readme(README, times_table(args.folder), TIMES_BEGIN, TIMES_END)
+        write_readme(DATASHEET, "\n" + sheet_table(args.folder, args.run) + "\n", SHEET_BEGIN, SHEET_END)
     except ResultsError as error:
         raise SystemExit(f"results: {error}")
 

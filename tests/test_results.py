@@ -1,5 +1,5 @@
 #-------------------------------------------------------------------------------
-# test_results.py  README's results table from a signoff run's files
+# test_results.py  Results tables from a signoff run's files
 #-------------------------------------------------------------------------------
 import importlib.util
 import os
@@ -47,6 +47,17 @@ def test_table_from_a_run():
         f"| loop_peaking | <= 1.5 dB | not measured |  | {run}, bench model | model | not measured, pending |",
         f"| jitter_stretch | <= 12 ps | not measured |  | {run}, bench model | model | not measured, stretch |",
     ]
+
+
+def test_datasheet_table_holds_the_same_rows():
+    lines = results.sheet_table(RUN, NAMED, LIMITS).splitlines()
+    assert lines[:3] == [".. list-table:: Table 8. Results", "   :header-rows: 1", ""]
+    rows = [lines[k:k + 8] for k in range(3, len(lines), 8)]
+    assert [row[0] for row in rows] == ["   * - " + name for name in
+                                        ("row", "band_cover_low", "fine_dac_mismatch", "prescaler_high",
+                                         "postdiv_ratio", "loop_peaking", "jitter_stretch")]
+    assert [value.strip("* -") for value in rows[2]][2:] == [
+        "<= 0.9 LSB", "0.9482", "tt sample 3", f"{NAMED}, bench dac", "schematic", "missed, pending"]
 
 
 def test_status_is_signoff_s_own(tmp_path):
@@ -175,8 +186,7 @@ def test_write_readme_needs_both_markers(tmp_path):
 def test_loop_rows_name_their_run(name, figure, source):
     row = {"name": name, "figure": figure, "max": 1}
     items = {name: {"status": "error", "text": ""}}
-    line = results.row_line(row, items, {}, {}, {}, NAMED)
-    assert line.split(" | ")[5] == source
+    assert results.row_fields(row, items, {}, {}, {}, NAMED)[5] == source
 
 
 #-------------------------------------------------------------------------------
