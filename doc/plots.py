@@ -69,7 +69,9 @@ def phase_noise(recorded, label):
     sys.path.insert(0, str(ROOT))
     from loopmodel import measured, noise, run
 
-    figures = run.run(measured.model_parameters(json.loads(Path(recorded).read_text())))
+    found = json.loads(Path(recorded).read_text())
+    figures = run.run({**measured.model_parameters(found), **measured.noise_spectra(found),
+                       **measured.dco_response(found["dco_response"])})
     offset = np.asarray(figures["noise_offset_hz"])
     scale = (2 * math.pi * noise.RING_NOISE_HZ) ** 2 / 2
     figure, axis = plt.subplots(figsize=(6, 4))
