@@ -455,7 +455,8 @@ Crossing corners, sections 1 and 3).
 
 Table 8 holds each row of the specification with the worst figure of one
 signoff run, signoff run signoff/pll.toml in the whole run of .ci/run on
-commit 35cd672, which ended SIGNOFF OPEN. The run column names the commit
+commit 64bc5f3, which ended SIGNOFF OPEN. Table 8 is written by
+doc/results.py from that run's files. The run column names the commit
 and the bench that made each figure, and the limits are those of the
 specification. No layout is drawn yet, so no figure comes from an extracted
 layout. The band and prescaler rows, which the specification judges on the
@@ -463,6 +464,298 @@ extracted layout, have schematic figures only. Jitter figures are estimates
 from simulated sensitivities and device noise.
 
 .. results: written by doc/results.py
+
+.. list-table:: Table 8. Results
+   :header-rows: 1
+
+   * - row
+     - parameter
+     - limit
+     - figure
+     - corner
+     - run
+     - source
+     - status
+   * - lock_typical
+     - peak-to-peak divider-to-reference edge offset over the cycles in lock before the phase step, in the transistor run started in lock
+     - <= 150 ps
+     - 3.461
+     - tt
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop
+     - transistor run, schematic
+     - met
+   * - lock_corners
+     - peak-to-peak divider-to-reference edge offset over the cycles in lock before the phase step, in the transistor run started in lock
+     - <= 150 ps
+     - 24.04
+     - ss
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop
+     - transistor run, schematic
+     - met
+   * - lock_settling
+     - peak-to-peak edge offset over the last 20 cycles of the settling run from a 1 ns phase error, with the oscillator and dividers behavioural and fitted at the corner
+     - <= 150 ps
+     - 41.54
+     - ss
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench settle
+     - settling run: TDC schematic, DCO and divider behavioural
+     - met
+   * - lock_count
+     - divider cycles that do not count N in the transistor run started in lock
+     - <= 0
+     - 0
+     - tt
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop
+     - transistor run, schematic
+     - met
+   * - lock_correction_sign
+     - reference cycles of the transistor run started in lock whose fine-code correction has the wrong sign
+     - <= 0
+     - 0
+     - tt
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop
+     - transistor run, schematic
+     - met
+   * - model_agreement
+     - largest difference of model and transistor phase-step responses over the cycles after the step of the transistor run, in % of the step
+     - <= 20 %
+     - 11.51
+     - ff
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop
+     - transistor run, schematic
+     - met
+   * - reference_spur
+     - reference spur of the locked DCO output at 600 MHz
+     - <= -35 dBc
+     - -72.86
+     - tt
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop
+     - transistor run, schematic
+     - met
+   * - power
+     - supply power at 600 MHz, logic excluded
+     - <= 36 mW
+     - 5.817
+     - tt
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop
+     - transistor run, schematic
+     - met
+   * - loop_bandwidth_min
+     - closed-loop -3 dB bandwidth after gain trim
+     - >= 1.5 MHz
+     - 1.913
+     - ff
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model
+     - model
+     - met
+   * - loop_bandwidth_max
+     - closed-loop -3 dB bandwidth after gain trim
+     - <= 2.5 MHz
+     - 1.942
+     - ss
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model
+     - model
+     - met
+   * - loop_peaking
+     - closed-loop peaking after gain trim
+     - <= 1.5 dB
+     - 1.164
+     - ff
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model
+     - model
+     - met
+   * - hop_settle
+     - hop N=12 to 15 and back from stored bands, to within 0.1% of target
+     - <= 2 us
+     - 0.2
+     - tt
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model
+     - model
+     - met
+   * - hop_settle_stretch
+     - hop settling, stretch goal
+     - <= 1 us
+     - 0.2
+     - tt
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model
+     - model
+     - met on the schematic, stretch
+   * - jitter
+     - integrated rms jitter 10 kHz-20 MHz at 600 MHz (estimate from sensitivities and device noise)
+     - <= 15 ps
+     - 12.48
+     - ff
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model
+     - model
+     - met
+   * - jitter_stretch
+     - integrated jitter at typical, stretch goal
+     - <= 12 ps
+     - 11.42
+     - tt
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model
+     - model
+     - met on the schematic, stretch
+   * - band_cover_low
+     - lowest frequency of the band-covered interval around 540 MHz
+     - <= 480 MHz
+     - 422.8
+     - ff
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dco
+     - schematic
+     - met
+   * - band_cover_high
+     - highest frequency of the band-covered interval around 540 MHz
+     - >= 600 MHz
+     - 696.1
+     - ss
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dco
+     - schematic
+     - met
+   * - band_overlap
+     - least overlap of adjacent band codes reaching 480-600 MHz, in % of the narrower band's width
+     - >= 10 %
+     - 53.58
+     - ss
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dco
+     - schematic
+     - met
+   * - dco_supply
+     - LDO output feeding the running DCO
+     - >= 1.45 and <= 1.55 V
+     - 1.516
+     - ss
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dco
+     - schematic
+     - met
+   * - fine_dac_linearity
+     - largest fine DAC step error; below 1 LSB the DAC is monotonic
+     - <= 0.9 LSB
+     - 0.3883
+     - tt
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dac
+     - schematic
+     - met
+   * - fine_dac_mismatch
+     - fine DAC step error over mismatch samples
+     - <= 0.9 LSB
+     - 0.4012
+     - tt sample 6
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dac
+     - schematic
+     - met
+   * - supply_step
+     - peak DCO frequency shift at a fixed code, supply stepped 1.80 to 1.75 V with 10 ns edges
+     - <= 0.2 %
+     - 0.1405
+     - ss
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench supply
+     - schematic
+     - met
+   * - prescaler_low
+     - lowest input frequency at which both moduli divide correctly
+     - <= 300 MHz
+     - 52.93
+     - ff temp=125
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench prescaler
+     - schematic
+     - met
+   * - prescaler_high
+     - highest input frequency at which both moduli divide correctly
+     - >= 800 MHz
+     - 1181
+     - ss temp=-40
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench prescaler
+     - schematic
+     - met
+   * - prescaler_edge_equation
+     - simulated upper limit over the edge-time equation's
+     - >= 0.5 and <= 2
+     - 0.5179
+     - ss temp=-40
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench prescaler
+     - schematic
+     - met
+   * - prescaler_leakage_equation
+     - simulated lower limit over the leakage equation's
+     - >= 0.2 and <= 5
+     - 9.756
+     - ss temp=125
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench prescaler
+     - schematic
+     - missed, pending
+   * - tdc_linearity
+     - largest TDC code width error; below 1 LSB no code is missing
+     - <= 0.9 LSB
+     - 0.2646
+     - ff
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench tdc
+     - schematic
+     - met
+   * - tdc_mismatch
+     - TDC code width error over mismatch samples
+     - <= 0.9 LSB
+     - 0.4667
+     - tt sample 3
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench tdc
+     - schematic
+     - met
+   * - postdiv_ratio
+     - output edges that differ from the selected ratio 1, 2 or 4
+     - <= 0
+     - 0
+     - tt
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench postdiv
+     - schematic
+     - met
+   * - postdiv_glitch
+     - shortest high or low phase of the tile clock through every ratio change at 600 MHz
+     - >= 600 ps
+     - 808.8
+     - ss
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench postdiv
+     - schematic
+     - met
+   * - logic_bench
+     - failed checks of the self-checking logic bench
+     - <= 0
+     - 0
+     - tt
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench logic
+     - RTL and model
+     - met
+   * - logic_reset
+     - outputs unknown after reset
+     - <= 0
+     - 0
+     - tt
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench logic
+     - RTL and model
+     - met
+   * - flow_routing
+     - routing violations of the logic after the stock flow
+     - <= 0
+     - not measured
+     -
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench flow
+     - logic flow
+     - not measured, pending
+   * - flow_setup
+     - worst setup slack at the slow and fast corners with a 5% derate
+     - >= 0 ns
+     - not measured
+     -
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench flow
+     - logic flow
+     - not measured, pending
+   * - flow_hold
+     - worst hold slack at the slow and fast corners with a 5% derate
+     - >= 0 ns
+     - not measured
+     -
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench flow
+     - logic flow
+     - not measured, pending
 
 .. end of results
 
@@ -483,28 +776,22 @@ are set by the project, not by the specification.
      - vdco feeding the running DCO over ten mismatch samples at tt, ss and ff
      - 1.45 to 1.55 V
      - 1.485 to 1.520 V
-     - 35cd672, bench vdco
+     - 64bc5f3, bench vdco
      - schematic
      - met
    * - dco_hop_response
      - largest DCO deviation from 300 ns to 1.1 us after a hop's code change
      - at most 0.05 %
      - 0.043, 0.048 and 0.042 % at tt, ss and ff
-     - 35cd672, bench model
+     - 64bc5f3, bench model
      - schematic
      - met
 
-loop_bandwidth_max was not met in this run. At ss the gain trim at N = 15
-set a = 0.234 against its target of 0.19, and the bandwidth reached
-2.757 MHz (the document Design failures, note 70). The trim was then changed
-to 32 pairs on a ladder of excursions (the document Loop control, section
-5). On the ss, tt and ff parameter sets of the same run, the model with the
-new trim gives a bandwidth of at most 2.02, 1.97 and 2.00 MHz at tt, ss and
-ff, peaking of at most 1.16 dB, hop settling of 0.200, 0.075 and 0.075 us and
-jitter of 11.42, 11.48 and 12.48 ps, an estimate (loopmodel.run.run with the
-trim of commit 90fce37, model on schematic block figures). The model bench
-has not run on the new trim, so no signoff run has judged the row on it
-yet.
+The gain trim at each N sets the loop gain a within 0.183 to 0.190 of its
+target 0.19 on the three corners' block figures, so the bandwidth lies within
+1.91 to 2.02 MHz and the peaking at 1.16 dB or less (bench model, tt, ss and
+ff, model on schematic block figures). The former trim took the bandwidth at
+ss to 2.757 MHz (the document Design failures, note 70).
 
 prescaler_leakage_equation is not met at ss and 125 °C. The prescaler
 divides correctly down to 4.32 MHz there, where the leakage equation gives
@@ -528,22 +815,18 @@ divider jitter (0.3 ps) and the reference's phase-noise floor
 6. Plots
 --------
 
-The plots below were drawn from recorded bench runs. Two of them predate
-later changes to the DCO core and are marked as such.
+The plots below were drawn by doc/plots.py from the tt runs of the whole run
+of .ci/run on commit 64bc5f3.
 
-Figure 1 shows the band tuning curves at fine codes 0 and 255 at tt (signoff
-sim signoff/pll.toml dco, corner tt, schematic). The plot was drawn on
-commit 93cc2d8, before the ring was rebuilt with its wire loads, the mirror
-gate filter was enlarged and the fine DAC was changed, so it does not show
-the present DCO core. The schematic range of the present core at each
-corner is given in Table 10.
+Figure 1 shows the band tuning curves at fine codes 0 and 255 and band 16 at
+mid code (bench dco, tt, schematic). The schematic range at each corner is
+given in Table 10.
 
 .. figure:: plots/tuning.png
 
-   Figure 1. Band tuning curves at tt, schematic, drawn on commit 93cc2d8
+   Figure 1. Band tuning curves at tt, schematic, whole run of commit 64bc5f3
 
-Figure 2 shows both lock runs at ff from the whole run of .ci/run on commit
-367d14c (schematic). The upper plot is the transistor run in lock with the
+Figure 2 shows both lock runs at tt from the same run (schematic). The upper plot is the transistor run in lock with the
 reference step of 16 TDC steps, beside the model started from the state of
 the run. The lower plot is the settling run from a 1 ns phase error, with the
 DCO and divider behavioural and the TDC on transistors. The grey steps are
@@ -551,21 +834,20 @@ the fine code.
 
 .. figure:: plots/lock_transient.png
 
-   Figure 2. Transistor run and settling run at ff, whole run of commit
-   367d14c, schematic
+   Figure 2. Transistor run and settling run at tt, whole run of commit
+   64bc5f3, schematic
 
 Figure 3 shows the phase noise at 600 MHz by source, an estimate from the
 impulse sensitivity function and the .noise runs in the recorded tt set of
-the model bench (bench model, tt, model on schematic block figures). The
-plot was drawn on commit 67ef984, before the mirror gate filter was enlarged
-and before the model integrated the measured spectra. Its random total of 7.5 ps rms is
-therefore an older estimate than the jitter figures of Table 8. TDC and DAC
-quantisation are drawn for reference and are not in the total.
+the model bench, run through the model as the bench runs it (bench model,
+tt, model on schematic block figures). Its random total is 10.2 ps rms, of
+which the mirror's line is most. TDC and DAC quantisation are drawn for
+reference and are not in the total.
 
 .. figure:: plots/phase_noise.png
 
-   Figure 3. Phase noise by source at 600 MHz and tt, estimate, drawn on
-   commit 67ef984
+   Figure 3. Phase noise by source at 600 MHz and tt, estimate, whole run of
+   commit 64bc5f3
 
 7. Drawn cell
 -------------

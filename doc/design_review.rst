@@ -330,7 +330,7 @@ first loop's lock transient.
      - serious
      - The transistor step run is kept at every corner, with the corners in
        parallel from the start of CI and the deck profiled and cut.
-     - Per-bench times in the README (pending, loop_bench_time); row
+     - Per-bench times in the README (Table 5); row
        lock_corners met at tt, ss and ff; model_agreement 15.5, 18.2 and
        9.4% of the step (signoff sim signoff/pll.toml, bench loop, tt, ss
        and ff, schematic, commit a136a78), then 15.7, 22.1 and 11.8% in the
@@ -430,9 +430,9 @@ own bias, ldo and dco_core cells.
        vdco row on a short operating-point bench, and each bench's minutes
        set with margin.
      - Per-bench times and the whole run's time in the README (Table 5),
-       from the whole run of .ci/run on commit 35cd672: 52.4 minutes, 2.4
-       over the 50 (pending, ci_time), with the loop bench at ff 31.3
-       minutes (pending, loop_bench_time).
+       from the whole run of .ci/run on commit 64bc5f3: 44.4 minutes, with
+       the loop bench at ff 27.3 minutes (the run of commit 35cd672 took
+       52.4, Design failures, note 69).
    * - L11
      - From the operating point, one of four cycles with a divided edge 1 ns
        late read as leading at ss, and all four did at one crossing corner.
@@ -501,8 +501,8 @@ for CI's time limit.
      - moderate
      - The vdco row on a short bench, each bench's minutes set with margin.
      - Per-bench times in the README (Table 5); the loop bench at ff took
-       31.3 minutes and the whole run 52.4 (whole run of .ci/run on commit
-       35cd672; pending, loop_bench_time and ci_time).
+       27.3 minutes and the whole run 44.4 (whole run of .ci/run on commit
+       64bc5f3).
 
 Table 7 lists the findings of the review of the two-run loop, which read its
 benches and ran a whole .ci/run on a clean clone of commit a7a0ee2.

@@ -1404,6 +1404,15 @@ then took 21.4, 9.6 and 13.5 minutes, the model bench against about 38
 before (signoff sim signoff/pll.toml loop settle model, tt, schematic,
 commit 41474d0).
 
+The whole run of commit 35cd672 still took 52.4 minutes, the vdco bench's
+30 samples ending it. The dco bench now takes the running state at band 16
+from the shared figures, and the vdco bench's chained runs after the first
+step at 30 a period of the running frequency, where the fixed step gave 57 to
+96. Ten ss samples then read the same vdco within 0.01 mV in the same number
+of runs, at 1.5 minutes a sample against 2.5 (signoff sim signoff/pll.toml
+vdco, ss, schematic, commit 5cad902), and the whole run of commit 64bc5f3
+took 44.4 minutes.
+
 70. Gain trim under-read g at ss and N = 15
 -------------------------------------------
 
@@ -1499,5 +1508,6 @@ bench's responses, as the model bench calls it, gives a bandwidth of at most
 settling of 0.200, 0.075 and 0.075 us and jitter of 11.42, 11.48 and
 12.48 ps, an estimate, against 11.13, 10.71 and 12.00 ps in the run, as the
 loop is narrower where a was high (model on schematic block figures). The
-model bench has not been run on this trim, so loop_bandwidth_max at ss waits
-for its run.
+model bench on this trim gave a bandwidth of 1.92 to 2.02, 1.94 to 1.97 and
+1.91 to 2.00 MHz at tt, ss and ff (whole run of .ci/run on commit 64bc5f3,
+model on schematic block figures), so loop_bandwidth_max is met again.

@@ -54,59 +54,55 @@ signoff/pending with its reason. No layout is drawn yet, so no figure comes
 from an extracted layout.
 
 Table 2 comes from the whole run of .ci/run on a clean clone of commit
-35cd672 with an empty HOME, which took 52.4 minutes on 8 cores, signoff's run
-of the benches 50.2 of them, and ended SIGNOFF OPEN. The run of commit
-367d14c, the same benches before signoff/pending listed loop_bandwidth_max,
-gave the same figures in 51.4 minutes and ended SIGNOFF FAIL on that row.
-loop_bandwidth_max reads 2.757 MHz at ss, where the gain trim at N = 15 lands
-a at 0.234 against 0.19 (signoff/pending gives its analysis). The open rows
-are loop_bandwidth_max at ss, prescaler_leakage_equation at ss and 125 °C
-(9.76 against a window of 0.2 to 5) and the three rows of the logic's flow,
-which is not built. Both runs passed the 50 minutes that CI must keep, by 1.4
-and 2.4 minutes (signoff/pending, ci_time). The
-project's own rows were met: dco_supply_mismatch held vdco within 1.485 to
-1.520 V over ten samples at each of tt, ss and ff (bench vdco), and
-dco_hop_response read 0.043, 0.048 and 0.042 % at tt, ss and ff against
-0.05 % (bench model).
+64bc5f3 with an empty HOME, which took 44.4 minutes on 8 cores, signoff's run
+of the benches 42.4 of them, and ended SIGNOFF OPEN. The open rows are
+prescaler_leakage_equation at ss and 125 °C (9.76 against a window of 0.2 to
+5) and the three rows of the logic's flow, which is not built. With the gain
+trim of 32 pairs on a ladder of excursions (the document Loop control,
+section 5) the bandwidth lies within 1.91 to 2.02 MHz at tt, ss and ff, where
+the former trim took it to 2.757 MHz at ss. The project's own rows were met:
+dco_supply_mismatch held vdco within 1.485 to 1.520 V over ten samples at
+each of tt, ss and ff (bench vdco), and dco_hop_response read 0.043, 0.048 and
+0.042 % at tt, ss and ff against 0.05 % (bench model).
 
 <!-- results: written by doc/results.py -->
 | row | limit | figure | where | run | from | status |
 |-----|-------|--------|-------|-----|------|--------|
-| lock_typical | <= 150 ps | 3.461 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench loop | transistor run, schematic | met |
-| lock_corners | <= 150 ps | 24.04 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench loop | transistor run, schematic | met |
-| lock_settling | <= 150 ps | 41.54 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench settle | settling run: TDC schematic, DCO and divider behavioural | met |
-| lock_count | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench loop | transistor run, schematic | met |
-| lock_correction_sign | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench loop | transistor run, schematic | met |
-| model_agreement | <= 20 % | 11.51 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench loop | transistor run, schematic | met |
-| reference_spur | <= -35 dBc | -72.86 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench loop | transistor run, schematic | met |
-| power | <= 36 mW | 5.817 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench loop | transistor run, schematic | met |
-| loop_bandwidth_min | >= 1.5 MHz | 2.137 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench model | model | met |
-| loop_bandwidth_max | <= 2.5 MHz | 2.757 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench model | model | missed, pending |
-| loop_peaking | <= 1.5 dB | 1.147 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench model | model | met |
-| hop_settle | <= 2 us | 0.225 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench model | model | met |
-| hop_settle_stretch | <= 1 us | 0.225 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench model | model | met on the schematic, stretch |
-| jitter | <= 15 ps | 12 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench model | model | met |
-| jitter_stretch | <= 12 ps | 11.13 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench model | model | met on the schematic, stretch |
-| band_cover_low | <= 480 MHz | 422.8 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench dco | schematic | met |
-| band_cover_high | >= 600 MHz | 696.1 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench dco | schematic | met |
-| band_overlap | >= 10 % | 53.58 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench dco | schematic | met |
-| dco_supply | >= 1.45 and <= 1.55 V | 1.516 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench dco | schematic | met |
-| fine_dac_linearity | <= 0.9 LSB | 0.3883 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench dac | schematic | met |
-| fine_dac_mismatch | <= 0.9 LSB | 0.4012 | tt sample 6 | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench dac | schematic | met |
-| supply_step | <= 0.2 % | 0.1405 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench supply | schematic | met |
-| prescaler_low | <= 300 MHz | 52.93 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench prescaler | schematic | met |
-| prescaler_high | >= 800 MHz | 1181 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench prescaler | schematic | met |
-| prescaler_edge_equation | >= 0.5 and <= 2 | 0.5179 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench prescaler | schematic | met |
-| prescaler_leakage_equation | >= 0.2 and <= 5 | 9.756 | ss temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench prescaler | schematic | missed, pending |
-| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench tdc | schematic | met |
-| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 3 | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench tdc | schematic | met |
-| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench postdiv | schematic | met |
-| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench postdiv | schematic | met |
-| logic_bench | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench logic | RTL and model | met |
-| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench logic | RTL and model | met |
-| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench flow | logic flow | not measured, pending |
-| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench flow | logic flow | not measured, pending |
-| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 35cd672), bench flow | logic flow | not measured, pending |
+| lock_typical | <= 150 ps | 3.461 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop | transistor run, schematic | met |
+| lock_corners | <= 150 ps | 24.04 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop | transistor run, schematic | met |
+| lock_settling | <= 150 ps | 41.54 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench settle | settling run: TDC schematic, DCO and divider behavioural | met |
+| lock_count | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop | transistor run, schematic | met |
+| lock_correction_sign | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop | transistor run, schematic | met |
+| model_agreement | <= 20 % | 11.51 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop | transistor run, schematic | met |
+| reference_spur | <= -35 dBc | -72.86 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop | transistor run, schematic | met |
+| power | <= 36 mW | 5.817 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop | transistor run, schematic | met |
+| loop_bandwidth_min | >= 1.5 MHz | 1.913 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model | model | met |
+| loop_bandwidth_max | <= 2.5 MHz | 1.942 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model | model | met |
+| loop_peaking | <= 1.5 dB | 1.164 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model | model | met |
+| hop_settle | <= 2 us | 0.2 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model | model | met |
+| hop_settle_stretch | <= 1 us | 0.2 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model | model | met on the schematic, stretch |
+| jitter | <= 15 ps | 12.48 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model | model | met |
+| jitter_stretch | <= 12 ps | 11.42 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model | model | met on the schematic, stretch |
+| band_cover_low | <= 480 MHz | 422.8 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dco | schematic | met |
+| band_cover_high | >= 600 MHz | 696.1 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dco | schematic | met |
+| band_overlap | >= 10 % | 53.58 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dco | schematic | met |
+| dco_supply | >= 1.45 and <= 1.55 V | 1.516 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dco | schematic | met |
+| fine_dac_linearity | <= 0.9 LSB | 0.3883 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dac | schematic | met |
+| fine_dac_mismatch | <= 0.9 LSB | 0.4012 | tt sample 6 | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dac | schematic | met |
+| supply_step | <= 0.2 % | 0.1405 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench supply | schematic | met |
+| prescaler_low | <= 300 MHz | 52.93 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench prescaler | schematic | met |
+| prescaler_high | >= 800 MHz | 1181 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench prescaler | schematic | met |
+| prescaler_edge_equation | >= 0.5 and <= 2 | 0.5179 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench prescaler | schematic | met |
+| prescaler_leakage_equation | >= 0.2 and <= 5 | 9.756 | ss temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench prescaler | schematic | missed, pending |
+| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench tdc | schematic | met |
+| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 3 | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench tdc | schematic | met |
+| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench postdiv | schematic | met |
+| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench postdiv | schematic | met |
+| logic_bench | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench logic | RTL and model | met |
+| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench logic | RTL and model | met |
+| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench flow | logic flow | not measured, pending |
+| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench flow | logic flow | not measured, pending |
+| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench flow | logic flow | not measured, pending |
 <!-- end of results -->
 
 The whole transistor loop needs about 75 cycles after a 1 ns phase error to
@@ -124,7 +120,7 @@ closing edge. It holds 8 cycles in lock, steps the reference 16 TDC steps
 later and runs 10 cycles more. The model starts from the run's own state at
 the last edge before the step, its edge offset and the DCO frequency of its
 divided edges, not from the dco deck's reading. Table 3 gives both benches'
-figures from the whole run of .ci/run on commit 35cd672 (schematic), and the
+figures from the whole run of .ci/run on commit 64bc5f3 (schematic), and the
 settling run from a divided edge 1 ns late from make settle-lag (signoff sim
 signoff/pll.toml settle with SETTLE_FROM=lag, commit 73a47a8, schematic TDC),
 in which every reading of the first cycles was a lag.
@@ -142,13 +138,13 @@ in which every reading of the first cycles was a lag.
 | ref_spur_dbc, transistor run | -72.9 | -69.6 | -73.6 |
 | power_mw, transistor run | 5.82 | 5.30 | 6.23 |
 | model_error_pct, 10 cycles after the step | 2.1 | 7.9 | 11.5 |
-| settle bench time (min) | 9.5 | 7.6 | 11.2 |
-| loop bench time (min) | 27.0 | 23.7 | 31.3 |
+| settle bench time (min) | 9.1 | 6.5 | 10.2 |
+| loop bench time (min) | 25.0 | 20.6 | 27.3 |
 
 The fine DAC's mended carry brought model_agreement at ff from 23.0 % to
-11.5 %. The loop bench at ff took 31.3 minutes beside the other benches, over
-the 30 a corner (signoff/pending, loop_bench_time). doc/plots/lock_transient.png
-shows both runs at ff from the same whole run.
+11.5 %. The loop bench took at most 27.3 minutes a corner beside the other
+benches, inside the 30 a corner. doc/plots/lock_transient.png shows both runs
+at tt from the same whole run.
 
 `make loop-long` runs the whole transistor loop from lock through a 1 ns
 reference step and 75 cycles after it, outside CI. Table 4 gives its figures
@@ -167,26 +163,29 @@ corners side by side beside three settle-lag runs).
 | minutes | 49.8 | 38.8 | 58.9 |
 
 Table 5 gives each bench's runs in the same whole run of .ci/run on commit
-35cd672, in minutes from the start of signoff's run of the benches, which
-began 2.2 minutes into .ci/run (written by doc/results.py). signoff starts
+64bc5f3, in minutes from the start of signoff's run of the benches, which
+began 2.0 minutes into .ci/run (written by doc/results.py). signoff starts
 the loop's corners first, with the settle and model benches; the loop bench
 at ff is the longest run, and the vdco bench's 30 samples, started when cores
-came free, set the end.
+came free, set the end. The dco bench takes the running state at band 16
+that the loop bench's preset has already simulated, and the vdco bench's
+chained runs after the first step at 30 a period of the running frequency,
+which took 8 minutes off the run of commit 35cd672 (52.4 minutes).
 
 <!-- bench times: written by doc/results.py -->
 | bench | runs | first start (min) | longest run (min) | last end (min) |
 |-------|------|-------------------|-------------------|----------------|
-| settle | 3 | 0.0 | 11.2 (ff) | 11.2 |
-| model | 3 | 0.0 | 17.5 (ff) | 25.2 |
-| dco | 3 | 9.5 | 15.6 (ff) | 28.6 |
-| dac | 13 | 16.5 | 4.6 (tt) | 31.3 |
-| loop | 3 | 0.0 | 31.3 (ff) | 31.3 |
-| supply | 3 | 28.6 | 3.7 (ff) | 32.4 |
-| prescaler | 6 | 30.1 | 6.5 (tt_temp_-40) | 36.6 |
-| tdc | 13 | 31.6 | 3.2 (ff) | 38.9 |
-| postdiv | 3 | 37.2 | 1.9 (ff) | 39.9 |
-| logic | 1 | 38.0 | 4.1 (tt) | 42.1 |
-| vdco | 30 | 38.4 | 3.1 (ff_sample_2) | 50.2 |
+| settle | 3 | 0.0 | 10.2 (ff) | 10.2 |
+| model | 3 | 0.0 | 15.8 (ff) | 22.3 |
+| dco | 3 | 9.1 | 12.4 (ff) | 24.3 |
+| loop | 3 | 0.0 | 27.4 (ff) | 27.4 |
+| dac | 13 | 14.9 | 4.1 (tt) | 27.8 |
+| supply | 3 | 25.1 | 3.3 (ff) | 28.9 |
+| prescaler | 6 | 26.4 | 5.2 (tt_temp_-40) | 31.6 |
+| tdc | 13 | 27.9 | 2.8 (ff) | 34.3 |
+| postdiv | 3 | 32.5 | 1.7 (ff) | 34.6 |
+| logic | 1 | 33.0 | 3.6 (tt) | 36.6 |
+| vdco | 30 | 33.3 | 2.9 (ff_sample_2) | 42.4 |
 <!-- end of bench times -->
 
 ## Using it
@@ -270,11 +269,12 @@ closes. A hop's first cycle carries a fine offset for the reload lead and the
 measured code delay. The phase-domain model in loopmodel/ runs a fixed-point
 copy of it that matches pll_ctrl code for code in the logic bench, carries
 the DCO's measured code-change response and code delay at each corner, and
-takes its block figures from the model bench. Peaking, hop settling and
-jitter (an estimate) are met at tt, ss and ff, and the bandwidth at tt and
-ff; at ss the gain trim at N = 15 lands 23 % high and the bandwidth reaches
-2.76 MHz against 2.5 (signoff/pending). No hop falls back to a band search at
-any corner, with the measured response or with a 0.2 % one (logic bench).
+takes its block figures from the model bench. Its gain trim runs 32 pairs
+on a ladder of excursions, each sample after a cycle at the locked code, so
+that the code delay and the TDC's quantisation no longer bias it. Bandwidth,
+peaking, hop settling and jitter (an estimate) are met at tt, ss and ff. No
+hop falls back to a band search at any corner, with the measured response or
+with a 0.2 % one (logic bench).
 
 Every block bench has run once at the four crossing corners, on an earlier
 form of the bias cell for some of them (signoff/pending, crossings_run). At ss
@@ -283,6 +283,6 @@ equation, against the window of 0.2 to 5 that prescaler_leakage_equation now
 holds at every corner; its cause, charge shared into a dynamic node, and a
 first attempt stand in signoff/pending and the document Prescaler.
 
-The logic's flow, the drawn DCO core, the planted faults and the datasheet
-are not built yet. Everything not met or not built stands in signoff/pending
+The logic's flow, the drawn DCO core and the planted faults are not built
+yet, and the datasheet lacks the sections that need the drawn cell. Everything not met or not built stands in signoff/pending
 with its reason.
