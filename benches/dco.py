@@ -47,6 +47,7 @@ POINT_PERIODS = 4               # one prescaler cycle with mod low
 VN_BAND_STEP = 2                # bands between the short runs that find vn
 POINT_STEPS = 50                # time steps a period at the code's frequency
 F_GUESS = 1.4e9                 # sets the step of the vn runs
+RUNNING_CELLS = ("bias", "ldo", "dco_core")     # what the running state depends on
 
 
 #-------------------------------------------------------------------------------
@@ -303,7 +304,7 @@ def preset(corner, target_hz, name="dco_preset"):
     bisection of the five band bits from the running state at band 16 and
     mid code; fine follows from the gain there.
     """
-    base = shared.once(corner, "dco_base", lambda: running_state(corner, 16, FINE_MID, f"{name}_state"))
+    base = shared.once(corner, "dco_base", RUNNING_CELLS, lambda: running_state(corner, 16, FINE_MID, f"{name}_state"))
     band = 0
     for bit in (16, 8, 4, 2, 1):
         found, _ = settled(f"{name}_b{band + bit}", [(band + bit, FINE_MID)], corner, base, exact=True)
@@ -334,7 +335,7 @@ def settled_preset(corner, target_hz, name):
     def simulated():
         band, fine, kdco, base = preset(corner, target_hz, f"{name}_preset")
         return band, fine, kdco, running_state(corner, band, fine, f"{name}_state", start=base)
-    return shared.once(corner, f"preset_{target_hz / 1e6:.0f}MHz", simulated)
+    return shared.once(corner, f"preset_{target_hz / 1e6:.0f}MHz", RUNNING_CELLS, simulated)
 
 
 #-------------------------------------------------------------------------------
@@ -344,7 +345,7 @@ def main():
     corner = ngspice.corner()
 
     # every band at both fine ends, band 16 also at mid code
-    base = shared.once(corner, "dco_base", lambda: running_state(corner, 16, FINE_MID))
+    base = shared.once(corner, "dco_base", RUNNING_CELLS, lambda: running_state(corner, 16, FINE_MID))
     codes = [(band, fine) for band in range(BANDS) for fine in (0, FINE_TOP)] + [(16, FINE_MID)]
     found, starts = settled("dco_bands", codes, corner, base)
     low, high, middle = found[0:-1:2], found[1:-1:2], found[-1]

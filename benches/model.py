@@ -45,6 +45,8 @@ SENSE_FROM = 14e-9
 SENSE_STEPS = 100
 
 RELOAD_MHZ = 600.0
+RELOAD_CELLS = ("counters", "prescaler45")
+TDC_CELLS = ("tdc",)
 
 # band table sweep
 DECK = Path(__file__).with_suffix(".sp")
@@ -137,7 +139,7 @@ def gain(band, corner, fastest):
 #-------------------------------------------------------------------------------
 def tdc_figures(corner):
     """TDC thresholds, sign flip, lock lead and clock-to-output at the corner, once a signoff run."""
-    return shared.once(corner, "tdc_figures", lambda: simulated_tdc_figures(corner))
+    return shared.once(corner, "tdc_figures", TDC_CELLS, lambda: simulated_tdc_figures(corner))
 
 
 def simulated_tdc_figures(corner):
@@ -206,7 +208,7 @@ wrdata {name}.dat v(psc_out) v(div) v(s0) v(s1)
 
 def reload_figures(corner):
     """Reload timing and division at 600 MHz, with S stepped on every div edge, once a signoff run."""
-    return shared.once(corner, "reload_figures", lambda: simulated_reload_figures(corner.vdd))
+    return shared.once(corner, "reload_figures", RELOAD_CELLS, lambda: simulated_reload_figures(corner.vdd))
 
 
 def simulated_reload_figures(vdd):
