@@ -7,10 +7,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := crossings/crossings.toml
 WHOLE   := whole/loop.toml
 HOP     := whole/hop.toml
+CORE    := whole/core.toml
 CORNER  ?= tt
 BENCHES := dco dac vdco supply prescaler tdc postdiv model settle
 
-.PHONY: setup all tables cosim benches $(BENCHES) loop loop-long settle-lag hop crossings test signoff check clean
+.PHONY: setup all tables cosim benches $(BENCHES) loop loop-long settle-lag hop core crossings test signoff check clean
 
 all: cosim tables
 
@@ -53,6 +54,12 @@ settle-lag: setup
 hop: setup
 	$(MAKE) all
 	signoff sim $(HOP) hop --corner $(CORNER) --samples 0
+
+# The DCO core's prescaler on its schematic at both temperatures of its row,
+# until the drawn cell has a configuration of its own.
+core: setup
+	$(MAKE) all
+	signoff sim $(CORE) core --corner $(CORNER)
 
 # Every block bench at the crossing corners, outside CI.
 crossings: setup
