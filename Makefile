@@ -10,7 +10,7 @@ HOP     := whole/hop.toml
 CORNER  ?= tt
 BENCHES := dco dac vdco supply prescaler tdc postdiv model settle
 
-.PHONY: setup all tables cosim benches $(BENCHES) loop loop-long settle-lag hop crossings test signoff check clean
+.PHONY: setup all tables cosim layout benches $(BENCHES) loop loop-long settle-lag hop crossings test signoff check clean
 
 all: cosim tables
 
@@ -65,7 +65,7 @@ crossings: setup
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: setup
@@ -75,6 +75,28 @@ check: setup
 
 clean:
 	rm -rf build
+
+#-------------------------------------------------------------------------------
+# layout of the DCO core
+#-------------------------------------------------------------------------------
+LAYOUT      := build/gds/dco_core.gds
+LVS_PARTS   := dco_mirror dco_ring band_bank fine_dac level_shifter prescaler45
+LVS_NETLIST := build/lvs/dco_core.sp
+
+layout: $(LAYOUT) $(LVS_NETLIST)
+
+$(LAYOUT): layout/dco_core.py
+	$(PYTHON) layout/dco_core.py
+
+# LVS reads a copy of the schematic without the estimated wire loads (cw_) and
+# the band bank's bottom-plate estimates (cbp_): they are ideal capacitors,
+# which fail LVS, while the benches still simulate circuits/ with them.
+$(LVS_NETLIST): circuits/dco_core.sp $(LVS_PARTS:%=circuits/parts/%.sp)
+	mkdir -p build/lvs/parts
+	grep -v -E '^(cw|cbp)_' circuits/dco_core.sp > $@
+	for part in $(LVS_PARTS); do \
+	  grep -v -E '^(cw|cbp)_' circuits/parts/$$part.sp > build/lvs/parts/$$part.sp; \
+	done
 
 #-------------------------------------------------------------------------------
 # pll_ctrl for ngspice's d_cosim
