@@ -1,0 +1,643 @@
+#-------------------------------------------------------------------------------
+# dco_core.py  Draws the DCO core layout on sky130A
+#-------------------------------------------------------------------------------
+import os
+import sys
+
+import gdstk
+
+GRID = 0.005
+
+LAYERS = {
+    "nwell":   (64, 20),
+    "diff":    (65, 20),
+    "tap":     (65, 44),
+    "poly":    (66, 20),
+    "polyres": (66, 13),
+    "licon":   (66, 44),
+    "li":      (67, 20),
+    "mcon":    (67, 44),
+    "m1":      (68, 20),
+    "via1":    (68, 44),
+    "m2":      (69, 20),
+    "via2":    (69, 44),
+    "m3":      (70, 20),
+    "via3":    (70, 44),
+    "m4":      (71, 20),
+    "capm":    (89, 44),
+    "rpm":     (86, 20),
+    "nsdm":    (93, 44),
+    "psdm":    (94, 20),
+    "npc":     (95, 20),
+    "lvtn":    (125, 44),
+    "hvtp":    (78, 44),
+}
+TEXT = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+
+# contacted pitch
+SD     = 0.29     # source or drain strip between gates
+TRACK  = 0.50     # m2 track pitch
+SPINE  = 0.70     # m3 riser pitch
+GAP    = 1.00     # between devices of a row
+
+#-------------------------------------------------------------------------------
+# shapes
+#-------------------------------------------------------------------------------
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    number, kind = LAYERS[layer]
+    cell.add(gdstk.rectangle((snap(min(x1, x2)), snap(min(y1, y2))),
+                             (snap(max(x1, x2)), snap(max(y1, y2))),
+                             layer=number, datatype=kind))
+
+
+def box(cell, layer, x, y, width, height):
+    rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def label(cell, layer, x, y, text):
+    number, kind = TEXT[layer]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
+
+
+def via1(cell, x, y):
+    box(cell, "via1", x, y, 0.15, 0.15)
+    box(cell, "m1", x, y, 0.32, 0.32)
+    box(cell, "m2", x, y, 0.32, 0.30)
+
+
+def via2(cell, x, y):
+    box(cell, "via2", x, y, 0.20, 0.20)
+    box(cell, "m2", x, y, 0.38, 0.30)
+    box(cell, "m3", x, y, 0.34, 0.34)
+
+
+def via3(cell, x, y):
+    box(cell, "via3", x, y, 0.20, 0.20)
+    box(cell, "m3", x, y, 0.40, 0.40)
+    box(cell, "m4", x, y, 0.40, 0.40)
+
+
+def stack(cell, x, y, top):
+    """m1 up to m2, m3 or m4 at one point"""
+    via1(cell, x, y)
+    if top >= 3:
+        via2(cell, x, y)
+    if top >= 4:
+        via3(cell, x, y)
+
+
+def column(y1, y2, size, pitch, enclosure):
+    """centres of a column of cuts between y1 and y2"""
+    room = y2 - y1 - 2 * enclosure
+    count = max(1, int((room - size) / pitch + 1e-6) + 1)
+    span = (count - 1) * pitch
+    start = (y1 + y2) / 2 - span / 2
+    return [start + i * pitch for i in range(count)]
+
+
+def contacts(cell, x, y1, y2, metal=True):
+    """licon, li and mcon strip over a diffusion or tap from y1 to y2"""
+    for y in column(y1, y2, 0.17, 0.34, 0.06):
+        box(cell, "licon", x, y, 0.17, 0.17)
+    low, high = y1 - 0.02, y2 + 0.02
+    if high - low < 0.40:
+        middle = (low + high) / 2
+        low, high = middle - 0.20, middle + 0.20
+    rect(cell, "li", x - 0.085, low, x + 0.085, high)
+    if not metal:
+        return low, high
+    cuts = column(low, high, 0.17, 0.36, 0.0)
+    for y in cuts:
+        box(cell, "mcon", x, y, 0.17, 0.17)
+    return cuts[0] - 0.145, cuts[-1] + 0.145
+
+#-------------------------------------------------------------------------------
+# transistor row
+#-------------------------------------------------------------------------------
+def mos(cell, x, y, kind, w, l, nf, ys, yd, yg, tapped=False):
+    """fingers of one device; S strips drop to track ys, D strips and the gate rise to yd and yg"""
+    width = nf * l + (nf + 1) * SD
+    rect(cell, "diff", x, y, x + width, y + w)
+    rect(cell, "nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, x + width + 0.125, y + w + 0.125)
+
+    # gates and their bar
+    bar = y + w + 0.30
+    centres = [x + SD + i * (l + SD) + l / 2 for i in range(nf)]
+    for centre in centres:
+        rect(cell, "poly", centre - l / 2, y - 0.13, centre + l / 2, bar + 0.35)
+    pad = x - 0.60
+    right = max(centres[-1] + l / 2, centres[-1] + 0.17)
+    rect(cell, "poly", pad - 0.16, bar, right, bar + 0.35)
+    for centre in [pad] + centres:
+        box(cell, "licon", centre, bar + 0.175, 0.17, 0.17)
+    rect(cell, "npc", pad - 0.185, bar - 0.01, right + 0.02, bar + 0.36)
+    rect(cell, "li", pad - 0.165, bar + 0.05, right, bar + 0.30)
+    box(cell, "mcon", pad, bar + 0.175, 0.17, 0.17)
+    rect(cell, "m1", pad - 0.115, bar + 0.03, pad + 0.115, yg)
+    via1(cell, pad, yg)
+
+    # source and drain strips
+    for j in range(nf + 1):
+        centre = x + j * (l + SD) + SD / 2
+        low, high = contacts(cell, centre, y, y + w)
+        if j % 2 == 0:
+            rect(cell, "m1", centre - 0.115, ys, centre + 0.115, high)
+            if not tapped:
+                via1(cell, centre, ys)
+        else:
+            rect(cell, "m1", centre - 0.115, low, centre + 0.115, yd)
+            via1(cell, centre, yd)
+    return x + width
+
+
+def tap_strip(cell, kind, x1, x2, y):
+    """substrate or well tap centred on y, joined up to m2"""
+    rect(cell, "tap", x1, y - 0.205, x2, y + 0.205)
+    rect(cell, "psdm" if kind == "n" else "nsdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
+    centres = column(x1, x2, 0.17, 0.34, 0.12)
+    for x in centres:
+        box(cell, "licon", x, y, 0.17, 0.17)
+    rect(cell, "li", x1 + 0.04, y - 0.085, x2 - 0.04, y + 0.085)
+    for x in column(x1 + 0.04, x2 - 0.04, 0.17, 0.36, 0.0):
+        box(cell, "mcon", x, y, 0.17, 0.17)
+    rect(cell, "m1", x1 + 0.01, y - 0.16, x2 - 0.01, y + 0.16)
+    for x in column(x1 + 0.04, x2 - 0.04, 0.15, 2.0, 0.1):
+        via1(cell, x, y)
+    rect(cell, "m2", x1 + 0.01, y - 0.15, x2 - 0.01, y + 0.15)
+
+
+class Row:
+    """devices of one kind side by side over m2 tracks, with a tap strip below"""
+
+    def __init__(self, cell, x, y, kind, w, devices, below, above, flavour="", tap="vss"):
+        self.cell = cell
+        self.tracks = {}
+        self.bottom = y
+        # layout of the row, bottom up
+        tap_y = y + 0.40
+        first = tap_y + 0.60
+        for k, net in enumerate(reversed(below)):
+            self.tracks.setdefault(net, []).append(first + k * TRACK)
+        diff_y = first + len(below) * TRACK + 0.40
+        above_y = diff_y + w + 1.00
+        for k, net in enumerate(above):
+            self.tracks.setdefault(net, []).append(above_y + k * TRACK)
+        self.top = above_y + len(above) * TRACK
+        self.tap = tap
+        self.tracks.setdefault(tap, []).append(tap_y)
+
+        # devices
+        cursor = x + 1.0
+        for l, nf, s, g, d, *own in devices:
+            ys = self.tracks[s][0] if s != tap else tap_y
+            cursor = mos(cell, cursor, diff_y, kind, own[0] if own else w, l, nf, ys,
+                         self.track(d, above_y), self.track(g, above_y), tapped=s == tap) + GAP
+        self.left, self.right = x, cursor
+        tap_strip(cell, kind, x + 0.3, cursor - 0.3, tap_y)
+        self.extend(x + 0.3, cursor - 0.3)
+        if flavour:
+            rect(cell, flavour, x + 0.5, diff_y - 0.30, cursor - 0.5, diff_y + w + 0.30)
+        if kind == "p":
+            rect(cell, "nwell", x, y, cursor, self.top)
+
+    def track(self, net, start):
+        return [t for t in self.tracks[net] if t >= start][0]
+
+    def extend(self, left, right):
+        """m2 tracks out to the risers"""
+        for net, ys in self.tracks.items():
+            for y in ys:
+                rect(self.cell, "m2", left, y - 0.15, right, y + 0.15)
+
+
+def riser(cell, x, ys, reach=()):
+    """m3 line joining m2 tracks at heights ys"""
+    every = list(ys) + list(reach)
+    low, high = min(every) - 0.17, max(every) + 0.17
+    if high - low < 1.0:
+        low, high = (low + high) / 2 - 0.5, (low + high) / 2 + 0.5
+    rect(cell, "m3", x - 0.17, low, x + 0.17, high)
+    for y in ys:
+        via2(cell, x, y)
+
+#-------------------------------------------------------------------------------
+# capacitor, resistor and inverter
+#-------------------------------------------------------------------------------
+def mim(cell, x, y, w, l, drop=1.0, rise=1.0):
+    """MIM with its bottom plate out to a via2 below and its top plate out on m4 above"""
+    rect(cell, "capm", x, y, x + w, y + l)
+    rect(cell, "m3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
+    middle = x + w / 2
+    rect(cell, "m3", middle - 0.3, y - drop - 0.3, middle + 0.3, y)
+    via2(cell, middle, y - drop)
+    for cx in column(x, x + w, 0.2, 1.0, 0.3):
+        for cy in column(y, y + l, 0.2, 1.0, 0.3):
+            box(cell, "via3", cx, cy, 0.2, 0.2)
+    rect(cell, "m4", x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1)
+    rect(cell, "m4", middle - 0.3, y + l - 0.1, middle + 0.3, y + l + rise + 0.3)
+    return (middle, y - drop), (middle, y + l + rise)
+
+
+def resistor(cell, x, y, length):
+    """res_high_po_0p35 body of the given length from (x, y) upward, ends on m1"""
+    w, end = 0.35, 2.16
+    rect(cell, "poly", x, y - end, x + w, y + length + end)
+    rect(cell, "polyres", x, y, x + w, y + length)
+    for layer in ("rpm", "psdm", "npc"):
+        rect(cell, layer, x + w / 2 - 0.64, y - end - 0.3, x + w / 2 + 0.64, y + length + end + 0.3)
+    ends = []
+    for y1, y2 in ((y - end, y - 0.0), (y + length, y + length + end)):
+        middle = (y1 + y2) / 2
+        box(cell, "licon", x + w / 2, middle, 0.19, 2.0)
+        box(cell, "li", x + w / 2, middle, 0.35, 2.16)
+        for cy in column(middle - 1.08, middle + 1.08, 0.17, 0.36, 0.0):
+            box(cell, "mcon", x + w / 2, cy, 0.17, 0.17)
+        box(cell, "m1", x + w / 2, middle, 0.32, 2.16)
+        ends.append((x + w / 2, middle))
+    return ends
+
+#-------------------------------------------------------------------------------
+# part frame
+#-------------------------------------------------------------------------------
+class Part:
+    """rows of one part joined by m3 risers at its left edge"""
+
+    def __init__(self, name, nets):
+        self.cell = gdstk.Cell(name)
+        self.nets = nets
+        self.rows = []
+        self.below = {net: [] for net in nets}
+        self.above = {net: [] for net in nets}
+        self.left = -1.0 - len(nets) * SPINE
+        self.top = 0.0
+        self.spans = {}
+
+    def x(self, net):
+        return self.left + 0.6 + self.nets.index(net) * SPINE
+
+    def row(self, *args, gap=0.0, **options):
+        row = Row(self.cell, 0.0, self.top + gap, *args, **options)
+        self.rows.append(row)
+        self.top = row.top
+        return row
+
+    def join(self, net, x, y, layer):
+        """a wire on m2 or m4 from (x, y) to the riser of net"""
+        spine = self.x(net)
+        if layer == "m2":
+            rect(self.cell, "m2", spine, y - 0.15, x, y + 0.15)
+            self.below[net].append(y)
+        else:
+            rect(self.cell, "m4", spine - 0.2, y - 0.2, x + 0.3, y + 0.2)
+            self.above[net].append(y)
+
+    def finish(self, labels, ports):
+        self.ports = ports
+        for row in self.rows:
+            row.extend(self.left + 0.3, row.left + 0.3)
+        for net in self.nets:
+            ys = [y for row in self.rows for y in row.tracks.get(net, [])] + self.below[net]
+            tops = self.above[net]
+            if not ys and not tops:
+                continue
+            spine = self.x(net)
+            riser(self.cell, spine, ys, tops)
+            self.spans[net] = min(ys + tops)
+            for y in tops:
+                via3(self.cell, spine, y)
+            if labels and net in ports:
+                label(self.cell, "m3", spine, (min(ys + tops) + max(ys + tops)) / 2, net)
+        return self.cell
+
+#-------------------------------------------------------------------------------
+# capacitor field
+#-------------------------------------------------------------------------------
+def capacitors(part, specs, x=2.0, spacing=2.0):
+    """MIMs side by side with their tops aligned, each plate out to its riser"""
+    tallest = max(l for w, l, top, bottom in specs)
+    base = part.top + 1.0 + 0.5 * len(specs)
+    y_top = base + 1.0 + tallest
+    for j, (w, l, top, bottom) in enumerate(specs):
+        line = base - 0.5 * j
+        rise = 1.0 + 0.8 * j
+        low, high = mim(part.cell, x, y_top - l, w, l, drop=y_top - l - line, rise=rise)
+        part.join(bottom, low[0], low[1], "m2")
+        part.join(top, high[0], high[1], "m4")
+        x += w + spacing
+    part.top = y_top + 1.0 + 0.8 * len(specs) + 1.0
+
+
+#-------------------------------------------------------------------------------
+# ring and band bank
+#-------------------------------------------------------------------------------
+BITS = (4, 3, 2, 1, 0)
+NODES = ("n1", "n2", "n3")
+STRIP = {4: 50.25, 3: 25.05, 2: 12.45, 1: 6.15, 0: 3.0}
+
+
+def ring_bank(labels):
+    plates = [f"{node}b{k}" for node in NODES for k in BITS]
+    band = [f"band{k}" for k in BITS]
+    on = [f"on{k}" for k in BITS]
+    sink = [f"i{k}" for k in BITS]
+    part = Part("dco_ring_bank", ["vss", "vdd", "vdco", "en", "ngate", "vn", "s1", "n1", "n2", "n3"]
+                + band + on + sink + plates)
+
+    # ring sink and enable
+    part.row("n", 2.5, [(0.5, 80, "vss", "ngate", "vn")], [], ["vn", "ngate"])
+    part.row("n", 10, [(0.15, 10, "vn", "en", "s1")], ["vn"], ["s1", "en"])
+
+    # ring stages
+    stages = [(0.3, 24, "s1", "n3", "n1"), (0.3, 24, "vn", "n1", "n2"), (0.3, 24, "vn", "n2", "n3")]
+    part.row("n", 5, stages, ["vn", "s1"], ["n1", "n2", "n3"], flavour="lvtn")
+    stages = [(0.35, 20, "vdco", "n3", "n1"), (0.35, 20, "vdco", "n1", "n2"), (0.35, 20, "vdco", "n2", "n3")]
+    part.row("p", 5, stages, [], ["n1", "n2", "n3"], flavour="lvtn", tap="vdco")
+    part.row("p", 1, [(0.15, 1, "vdco", "en", "n1")], [], ["n1", "en"], tap="vdco")
+
+    # band current
+    current = [(0.5, 2 ** k, "vss", "ngate", f"i{k}", 5) for k in BITS]
+    current += [(0.15, 2 ** k, f"i{k}", f"band{k}", "vn", 2) for k in BITS]
+    part.row("n", 5, current, sink, sink + ["ngate", "vn"] + band, gap=1.0)
+
+    # plate switches and bit drivers
+    switches = [(0.15, 1, "vss", f"band{k}", f"on{k}", 0.65) for k in BITS]
+    switches += [(0.15, 2 ** k, "vss", f"on{k}", f"{node}b{k}", 1.5) for node in NODES for k in BITS]
+    part.row("n", 1.5, switches, [], on + band + plates)
+    holds = [(0.5, 1, "vdco", f"on{k}", f"{node}b{k}") for node in NODES for k in BITS]
+    part.row("p", 0.42, holds, ["vdco"], on + plates, tap="vdd", gap=1.0)
+    drivers = [(0.15, 1, "vdd", f"band{k}", f"on{k}") for k in BITS]
+    part.row("p", 1.0, drivers, [], on + band, flavour="hvtp", tap="vdd")
+
+    # ring loads, vn decoupling and the bank's plates
+    fixed = [(11.75, 11.75, node, "vss") for node in NODES] + [(31.5, 31.5, "vn", "vdco")]
+    capacitors(part, fixed)
+    capacitors(part, [(3.0, STRIP[k], node, f"{node}b{k}") for node in NODES for k in BITS])
+    part.finish(labels, ["vss", "vdd", "vdco", "en", "ngate", "vn", "n1", "n2", "n3"] + band)
+    return part
+
+
+#-------------------------------------------------------------------------------
+# mirror and filter
+#-------------------------------------------------------------------------------
+def mirror(labels):
+    part = Part("dco_mirror", ["vss", "vdco", "iref", "ngate", "pgate", "uref"])
+    part.row("n", 2.5, [(0.5, 1, "vss", "iref", "iref"), (0.5, 1, "vss", "ngate", "pgate")], [],
+             ["iref", "ngate", "pgate"])
+    gate = [part.row("n", 10, [(10, 20, "vss", "ngate", "vss")], [], ["vss", "ngate"]) for _ in range(16)]
+    part.row("p", 2, [(4, 20, "vdco", "pgate", "uref"), (0.5, 20, "uref", "vss", "pgate")], ["uref"],
+             ["uref", "pgate", "vss"], tap="vdco", gap=1.0)
+
+    # filter MIM over the gate capacitor
+    # Its bottom plate drops onto a vss track and its top plate onto an ngate
+    # track of the row below it, so the MIM needs no wires of its own.
+    below = gate[1]
+    x, y, size = 8.0, below.top + 0.5, 70.6
+    (low_x, low_y), (high_x, high_y) = mim(part.cell, x, y, size, size, drop=y - below.tracks["vss"][-1], rise=0.0)
+    reach = x + size + 2.5
+    rect(part.cell, "m4", x + size - 1.0, y + 1.0, reach + 0.2, y + 1.6)
+    track = below.tracks["ngate"][-1]
+    rect(part.cell, "m4", reach - 0.2, track, reach + 0.2, y + 1.6)
+    via3(part.cell, reach, track)
+    via2(part.cell, reach, track)
+    box(part.cell, "m3", reach, track, 0.6, 0.6)
+
+    # gate resistor
+    y = part.top + 4.0
+    low, high = resistor(part.cell, 2.0, y, 21.0)
+    for (x, y_end), net in ((low, "iref"), (high, "ngate")):
+        via1(part.cell, x, y_end)
+        part.join(net, x, y_end, "m2")
+
+    capacitors(part, [(20.0, 20.0, "pgate", "vdco")], x=6.0)
+    part.finish(labels, ["vdco", "vss", "iref", "ngate", "pgate"])
+    return part
+
+
+#-------------------------------------------------------------------------------
+# fine DAC
+#-------------------------------------------------------------------------------
+DRIVER = {
+    # bit: a, x, y, z, steer and dump widths, NMOS then PMOS
+    7: ((0.84, 6, 4, 4, 16, 32), (1.68, 12, 8, 8, 32, 4)),
+    6: ((0.42, 3, 2, 2, 8, 16), (0.84, 6, 4, 4, 16, 2)),
+    5: ((0.42, 1.5, 1, 1, 4, 8), (0.42, 3, 2, 2, 8, 1)),
+    4: ((0.42, 0.75, 0.5, 0.5, 2, 4), (0.42, 1.5, 1, 1, 4, 0.5)),
+    3: ((0.42, 0.42, 0.42, 0.42, 1, 2), (0.42, 0.75, 0.5, 0.5, 2, 0.42)),
+    2: ((0.42, 0.42, 0.42, 0.42, 0.5, 1), (0.42, 0.42, 0.42, 0.42, 1, 0.42)),
+    1: ((0.42, 0.42, 0.42, 0.42, 0.42, 0.5), (0.42, 0.42, 0.42, 0.42, 0.5, 0.42)),
+    0: ((0.42, 0.42, 0.42, 0.42, 0.42, 0.42), (0.42, 0.42, 0.42, 0.42, 0.42, 0.42)),
+}
+
+
+def fingers(w):
+    """fingers of at most 4 um for a wide driver"""
+    count = max(1, -int(-w // 4))
+    return count, w / count
+
+
+def fine_dac(labels):
+    bits = range(7, -1, -1)
+    local = [f"{name}{k}" for k in bits for name in ("a", "x", "y", "z", "steer", "dump", "u")]
+    part = Part("dco_fine_dac", ["vss", "vdd", "vdco", "vn", "pgate"] + [f"fine{k}" for k in bits] + local)
+
+    # bit drivers
+    for k in bits:
+        names = [f"a{k}", f"x{k}", f"y{k}", f"z{k}", f"steer{k}", f"dump{k}", f"fine{k}"]
+        n, p = DRIVER[k]
+        gates = (f"fine{k}", f"a{k}", f"x{k}", None, f"y{k}", f"z{k}")
+        outs = (f"a{k}", f"x{k}", f"y{k}", f"z{k}", f"steer{k}", f"dump{k}")
+        for kind, widths, rail, other in (("n", n, "vss", "vdd"), ("p", p, "vdd", "vss")):
+            devices = []
+            for gate, out, w in zip(gates, outs, widths):
+                count, each = fingers(w)
+                source = f"x{k}" if gate is None else rail
+                devices.append((0.15, count, source, gate or other, out, each))
+            part.row(kind, max(d[5] for d in devices), devices, [f"x{k}"], names + [other],
+                     flavour="", tap=rail)
+
+    # steering and dump switches
+    groups = [[(7, "s")], [(7, "d")], [(6, "s"), (6, "d")],
+              [(k, side) for k in range(5, -1, -1) for side in ("s", "d")]]
+    first = True
+    for group in groups:
+        devices = []
+        for k, side in group:
+            if side == "s":
+                devices.append((0.5, 2 ** k, f"u{k}", f"steer{k}", "vn"))
+            else:
+                devices.append((0.5, 2 ** k, f"u{k}", f"dump{k}", "vss"))
+        bits_here = sorted({k for k, side in group}, reverse=True)
+        gates = [f"{'steer' if side == 's' else 'dump'}{k}" for k, side in group]
+        part.row("p", 2, devices, [f"u{k}" for k in bits_here], ["vn", "vss"] + gates,
+                 tap="vdco", gap=3.0 if first else 0.0)
+        first = False
+
+    # units, dummies at both ends of every row
+    dummy = (4, 1, "vdco", "vdco", "vdco")
+    rows = [[7], [7], [7], [7], [6], [6], [5], [4, 3, 2, 1, 0]]
+    for row in rows:
+        devices = [dummy]
+        for k in row:
+            devices.append((4, min(2 ** k, 32), "vdco", "pgate", f"u{k}"))
+        devices.append(dummy)
+        part.row("p", 2, devices, [], [f"u{k}" for k in row] + ["pgate", "vdco"], tap="vdco")
+    part.finish(labels, ["vdd", "vdco", "vss", "vn", "pgate"] + [f"fine{k}" for k in bits])
+    return part
+
+
+#-------------------------------------------------------------------------------
+# level shifter
+#-------------------------------------------------------------------------------
+def level_shifter(labels):
+    part = Part("dco_level_shifter", ["vss", "vdd", "vdco", "n1", "n2", "n3", "a1", "a2", "a3", "b", "out"])
+    ring_side = [(0.15, 1, "vss", "n1", "a1"), (0.15, 1, "vss", "n2", "a2"), (0.15, 1, "vss", "n3", "a3")]
+    vdd_side = [(0.15, 2, "vss", "a1", "b", 0.65), (0.15, 4, "vss", "b", "out", 0.65)]
+    part.row("n", 1, ring_side + vdd_side, [], ["a1", "a2", "a3", "b", "out", "n1", "n2", "n3"])
+    ring_side = [(0.15, 1, "vdco", "n1", "a1"), (0.15, 1, "vdco", "n2", "a2"), (0.15, 1, "vdco", "n3", "a3")]
+    part.row("p", 8, ring_side, [], ["a1", "a2", "a3", "n1", "n2", "n3"], tap="vdco")
+    vdd_side = [(0.15, 2, "vdd", "a1", "b"), (0.15, 4, "vdd", "b", "out")]
+    part.row("p", 1, vdd_side, [], ["b", "out", "a1"], flavour="hvtp", tap="vdd", gap=2.0)
+    part.finish(labels, ["vdd", "vdco", "vss", "n1", "n2", "n3", "out"])
+    return part
+
+
+#-------------------------------------------------------------------------------
+# prescaler
+#-------------------------------------------------------------------------------
+def prescaler(labels):
+    nets = ["vss", "vdd", "in", "mod", "out", "inb", "ck", "g1", "g2", "g3", "g4", "g5", "g4b",
+            "n1", "n2", "n3", "n4", "n5", "s3", "p1", "p2", "p3", "p4", "p5"]
+    part = Part("prescaler45", nets)
+    footers = [
+        (0.15, 1, "vss", "in",  "inb", 1.26),
+        (0.15, 1, "vss", "inb", "ck",  2.10),
+        (0.15, 1, "n1",  "ck",  "g1",  1.26),
+        (0.15, 1, "vss", "g5",  "n1",  0.84),
+        (0.15, 1, "n2",  "ck",  "g2",  1.26),
+        (0.15, 1, "vss", "g1",  "n2",  0.84),
+        (0.15, 1, "n3",  "ck",  "g3",  1.68),
+        (0.15, 1, "s3",  "g2",  "n3",  1.68),
+        (0.15, 1, "vss", "g2",  "s3",  1.68),
+        (0.15, 1, "n4",  "ck",  "g4",  1.26),
+        (0.15, 1, "vss", "g3",  "n4",  0.84),
+        (0.15, 1, "n5",  "ck",  "g5",  1.26),
+        (0.15, 1, "vss", "g4",  "n5",  0.84),
+        (0.15, 1, "vss", "g4",  "g4b", 0.42),
+        (0.15, 1, "vss", "g4b", "out", 1.26),
+    ]
+    part.row("n", 2.1, footers, ["n1", "n2", "n3", "n4", "n5", "s3"],
+             ["inb", "ck", "g1", "g2", "g3", "g4", "g5", "g4b", "out", "n1", "n2", "n3", "n4", "n5", "s3", "in"])
+    headers = [
+        (0.15, 1, "vdd", "in",  "inb", 1.26),
+        (0.15, 1, "vdd", "inb", "ck",  4.20),
+        (0.15, 1, "vdd", "g5",  "p1",  1.26),
+        (0.15, 1, "p1",  "ck",  "g1",  1.68),
+        (0.15, 1, "vdd", "g1",  "p2",  2.10),
+        (0.15, 1, "p2",  "ck",  "g2",  1.68),
+        (0.15, 1, "p2",  "mod", "g2",  3.36),
+        (0.15, 1, "vdd", "g2",  "p3",  1.26),
+        (0.15, 1, "p3",  "ck",  "g3",  1.68),
+        (0.15, 1, "vdd", "g3",  "p4",  1.26),
+        (0.15, 1, "p4",  "ck",  "g4",  1.68),
+        (0.15, 1, "vdd", "g4",  "p5",  1.26),
+        (0.15, 1, "p5",  "ck",  "g5",  1.68),
+        (0.15, 1, "vdd", "g4",  "g4b", 0.84),
+        (0.15, 1, "vdd", "g4b", "out", 2.52),
+    ]
+    part.row("p", 4.2, headers, ["p1", "p2", "p3", "p4", "p5"],
+             ["inb", "ck", "g1", "g2", "g3", "g4", "g5", "g4b", "out", "p1", "p2", "p3", "p4", "p5", "in", "mod"],
+             tap="vdd", gap=1.0)
+    part.finish(labels, ["vdd", "vss", "in", "mod", "out"])
+    return part
+
+
+#-------------------------------------------------------------------------------
+# guard ring and top cell
+#-------------------------------------------------------------------------------
+def guard(cell, x1, y1, x2, y2):
+    """substrate tap ring on m1 around a box"""
+    for a, b, c, d in ((x1, y1, x2, y1), (x1, y2, x2, y2), (x1, y1, x1, y2), (x2, y1, x2, y2)):
+        rect(cell, "tap", a - 0.205, b - 0.205, c + 0.205, d + 0.205)
+        rect(cell, "psdm", a - 0.33, b - 0.33, c + 0.33, d + 0.33)
+        rect(cell, "li", a - 0.085, b - 0.085, c + 0.085, d + 0.085)
+        rect(cell, "m1", a - 0.145, b - 0.145, c + 0.145, d + 0.145)
+        horizontal = b == d
+        for t in column(a if horizontal else b, c if horizontal else d, 0.17, 0.5, 0.4):
+            px, py = (t, b) if horizontal else (a, t)
+            box(cell, "licon", px, py, 0.17, 0.17)
+            box(cell, "mcon", px, py, 0.17, 0.17)
+
+
+PORTS = ["vdd", "vdco", "vss", "en", "iref_dco", "band4", "band3", "band2", "band1", "band0",
+         "fine7", "fine6", "fine5", "fine4", "fine3", "fine2", "fine1", "fine0", "dco", "psc_in", "mod", "psc_out"]
+INNER = ["ngate", "pgate", "vn", "n1", "n2", "n3"]
+
+
+def top():
+    cell = gdstk.Cell("dco_core")
+    parts = [
+        (mirror(False),        {"iref": "iref_dco"}),
+        (fine_dac(False),      {}),
+        (ring_bank(False),     {}),
+        (level_shifter(False), {"out": "dco"}),
+        (prescaler(False),     {"in": "psc_in", "out": "psc_out"}),
+    ]
+    lines = PORTS + INNER
+    line_y = {net: -2.0 - 0.5 * j for j, net in enumerate(lines)}
+    reach = {net: [] for net in lines}
+    x = 0.0
+    for part, rename in parts:
+        (left, bottom), (right, high) = part.cell.bounding_box()
+        origin = x - left + 3.0
+        cell.add(gdstk.Reference(part.cell, (origin, 0.0)))
+        if part.cell.name in ("dco_ring_bank", "dco_mirror"):
+            guard(cell, origin + left - 1.5, -0.8, origin + right + 1.5, high + 1.5)
+            spine = origin + part.x("vss")
+            via1(cell, spine, -0.8)
+            via2(cell, spine, -0.8)
+        for net in part.ports:
+            low, name = part.spans[net], rename.get(net, net)
+            spine = origin + part.x(net)
+            rect(cell, "m3", spine - 0.17, line_y[name] - 0.17, spine + 0.17, low)
+            via2(cell, spine, line_y[name])
+            reach[name].append(spine)
+        x = origin + right + 3.0
+
+    # channel below the parts
+    for net in lines:
+        if not reach[net]:
+            continue
+        y = line_y[net]
+        start = min(reach[net]) - 0.4
+        rect(cell, "m2", start, y - 0.15, max(reach[net]) + 0.4, y + 0.15)
+        if net in PORTS:
+            label(cell, "m2", start + 0.2, y, net)
+    return cell
+
+
+#-------------------------------------------------------------------------------
+# output
+#-------------------------------------------------------------------------------
+def main():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    folder = os.path.join(root, "build", "gds")
+    os.makedirs(os.path.join(folder, "parts"), exist_ok=True)
+    for draw in (ring_bank, mirror, fine_dac, level_shifter, prescaler):
+        cell = draw(True).cell
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell)
+        library.write_gds(os.path.join(folder, "parts", cell.name + ".gds"))
+    cell = top()
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    library.write_gds(os.path.join(folder, "dco_core.gds"))
+    (left, bottom), (right, high) = cell.bounding_box()
+    print(f"dco_core {right - left:.1f} x {high - bottom:.1f} um")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
