@@ -208,8 +208,10 @@ class Row:
         return [t for t in self.tracks[net] if t >= start][0]
 
     def extend(self, left, right):
-        """m2 tracks out to the risers"""
+        """m2 tracks along the row"""
         for net, ys in self.tracks.items():
+            if not net:
+                continue
             for y in ys:
                 rect(self.cell, "m2", left, y - 0.15, right, y + 0.15)
 
@@ -298,8 +300,11 @@ class Part:
     def finish(self, labels, ports):
         self.ports = ports
         for row in self.rows:
-            row.extend(self.left + 0.3, row.left + 0.3)
-        for net in self.nets:
+            for net, ys in row.tracks.items():
+                if net:
+                    for y in ys:
+                        rect(self.cell, "m2", self.x(net) - 0.3, y - 0.15, row.left + 0.3, y + 0.15)
+        for net in filter(None, self.nets):
             ys = [y for row in self.rows for y in row.tracks.get(net, [])] + self.below[net]
             tops = self.above[net]
             if not ys and not tops:
@@ -336,6 +341,10 @@ def capacitors(part, specs, x=2.0, spacing=2.0):
 #-------------------------------------------------------------------------------
 BITS = (4, 3, 2, 1, 0)
 NODES = ("n1", "n2", "n3")
+
+# Blank names leave a free track or riser between the ring nodes, which keeps
+# the coupling from one phase to the next low.
+SPACED = ["n1", "", "", "n2", "", "", "n3"]
 STRIP = {4: 50.25, 3: 25.05, 2: 12.45, 1: 6.15, 0: 3.0}
 
 
@@ -344,7 +353,7 @@ def ring_bank(labels):
     band = [f"band{k}" for k in BITS]
     on = [f"on{k}" for k in BITS]
     sink = [f"i{k}" for k in BITS]
-    part = Part("dco_ring_bank", ["vss", "vdd", "vdco", "en", "ngate", "vn", "s1", "n1", "n2", "n3"]
+    part = Part("dco_ring_bank", ["vss", "vdd", "vdco", "en", "ngate", "vn", "s1"] + SPACED
                 + band + on + sink + plates)
 
     # ring sink and enable
@@ -353,9 +362,9 @@ def ring_bank(labels):
 
     # ring stages
     stages = [(0.3, 24, "s1", "n3", "n1"), (0.3, 24, "vn", "n1", "n2"), (0.3, 24, "vn", "n2", "n3")]
-    part.row("n", 5, stages, ["vn", "s1"], ["n1", "n2", "n3"], flavour="lvtn")
+    part.row("n", 5, stages, ["vn", "s1"], SPACED, flavour="lvtn")
     stages = [(0.35, 20, "vdco", "n3", "n1"), (0.35, 20, "vdco", "n1", "n2"), (0.35, 20, "vdco", "n2", "n3")]
-    part.row("p", 5, stages, [], ["n1", "n2", "n3"], flavour="lvtn", tap="vdco")
+    part.row("p", 5, stages, [], SPACED, flavour="lvtn", tap="vdco")
     part.row("p", 1, [(0.15, 1, "vdco", "en", "n1")], [], ["n1", "en"], tap="vdco")
 
     # band current
@@ -493,12 +502,12 @@ def fine_dac(labels):
 # level shifter
 #-------------------------------------------------------------------------------
 def level_shifter(labels):
-    part = Part("dco_level_shifter", ["vss", "vdd", "vdco", "n1", "n2", "n3", "a1", "a2", "a3", "b", "out"])
+    part = Part("dco_level_shifter", ["vss", "vdd", "vdco"] + SPACED + ["a1", "a2", "a3", "b", "out"])
     ring_side = [(0.15, 1, "vss", "n1", "a1"), (0.15, 1, "vss", "n2", "a2"), (0.15, 1, "vss", "n3", "a3")]
     vdd_side = [(0.15, 2, "vss", "a1", "b", 0.65), (0.15, 4, "vss", "b", "out", 0.65)]
-    part.row("n", 1, ring_side + vdd_side, [], ["a1", "a2", "a3", "b", "out", "n1", "n2", "n3"])
+    part.row("n", 1, ring_side + vdd_side, [], ["a1", "a2", "a3", "b", "out", ""] + SPACED)
     ring_side = [(0.15, 1, "vdco", "n1", "a1"), (0.15, 1, "vdco", "n2", "a2"), (0.15, 1, "vdco", "n3", "a3")]
-    part.row("p", 8, ring_side, [], ["a1", "a2", "a3", "n1", "n2", "n3"], tap="vdco")
+    part.row("p", 8, ring_side, [], ["a1", "a2", "a3", ""] + SPACED, tap="vdco")
     vdd_side = [(0.15, 2, "vdd", "a1", "b"), (0.15, 4, "vdd", "b", "out")]
     part.row("p", 1, vdd_side, [], ["b", "out", "a1"], flavour="hvtp", tap="vdd", gap=2.0)
     part.finish(labels, ["vdd", "vdco", "vss", "n1", "n2", "n3", "out"])
@@ -574,7 +583,7 @@ def guard(cell, x1, y1, x2, y2):
 
 PORTS = ["vdd", "vdco", "vss", "en", "iref_dco", "band4", "band3", "band2", "band1", "band0",
          "fine7", "fine6", "fine5", "fine4", "fine3", "fine2", "fine1", "fine0", "dco", "psc_in", "mod", "psc_out"]
-INNER = ["ngate", "pgate", "vn", "n1", "n2", "n3"]
+INNER = ["ngate", "pgate", "vn", ""] + SPACED
 
 
 def top():
