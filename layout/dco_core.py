@@ -34,7 +34,7 @@ LAYERS = {
 }
 TEXT = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
-# contacted pitch
+# pitches and gaps
 SD     = 0.29     # source or drain strip between gates
 TRACK  = 0.50     # m2 track pitch
 SPINE  = 0.70     # m3 riser pitch
@@ -118,15 +118,15 @@ def contacts(cell, x, y1, y2, metal=True):
 #-------------------------------------------------------------------------------
 # transistor row
 #-------------------------------------------------------------------------------
-def mos(cell, x, y, kind, w, l, nf, ys, yd, yg, tapped=False):
-    """fingers of one device; S strips drop to track ys, D strips and the gate rise to yd and yg"""
-    width = nf * l + (nf + 1) * SD
+def mos(cell, x, y, kind, w, l, count, source_y, drain_y, gate_y, tapped=False):
+    """fingers of one device; sources drop to their track, drains and the gate rise to theirs"""
+    width = count * l + (count + 1) * SD
     rect(cell, "diff", x, y, x + width, y + w)
     rect(cell, "nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, x + width + 0.125, y + w + 0.125)
 
     # gates and their bar
     bar = y + w + 0.30
-    centres = [x + SD + i * (l + SD) + l / 2 for i in range(nf)]
+    centres = [x + SD + i * (l + SD) + l / 2 for i in range(count)]
     for centre in centres:
         rect(cell, "poly", centre - l / 2, y - 0.13, centre + l / 2, bar + 0.35)
     pad = x - 0.60
@@ -137,20 +137,20 @@ def mos(cell, x, y, kind, w, l, nf, ys, yd, yg, tapped=False):
     rect(cell, "npc", pad - 0.185, bar - 0.01, right + 0.02, bar + 0.36)
     rect(cell, "li", pad - 0.165, bar + 0.05, right, bar + 0.30)
     box(cell, "mcon", pad, bar + 0.175, 0.17, 0.17)
-    rect(cell, "m1", pad - 0.115, bar + 0.03, pad + 0.115, yg)
-    via1(cell, pad, yg)
+    rect(cell, "m1", pad - 0.115, bar + 0.03, pad + 0.115, gate_y)
+    via1(cell, pad, gate_y)
 
     # source and drain strips
-    for j in range(nf + 1):
+    for j in range(count + 1):
         centre = x + j * (l + SD) + SD / 2
         low, high = contacts(cell, centre, y, y + w)
         if j % 2 == 0:
-            rect(cell, "m1", centre - 0.115, ys, centre + 0.115, high)
+            rect(cell, "m1", centre - 0.115, source_y, centre + 0.115, high)
             if not tapped:
-                via1(cell, centre, ys)
+                via1(cell, centre, source_y)
         else:
-            rect(cell, "m1", centre - 0.115, low, centre + 0.115, yd)
-            via1(cell, centre, yd)
+            rect(cell, "m1", centre - 0.115, low, centre + 0.115, drain_y)
+            via1(cell, centre, drain_y)
     return x + width
 
 
@@ -192,10 +192,10 @@ class Row:
 
         # devices
         cursor = x + 1.0
-        for l, nf, s, g, d, *own in devices:
-            ys = self.tracks[s][0] if s != tap else tap_y
-            cursor = mos(cell, cursor, diff_y, kind, own[0] if own else w, l, nf, ys,
-                         self.track(d, above_y), self.track(g, above_y), tapped=s == tap) + GAP
+        for l, count, source, gate, drain, *own in devices:
+            source_y = self.tracks[source][0] if source != tap else tap_y
+            cursor = mos(cell, cursor, diff_y, kind, own[0] if own else w, l, count, source_y,
+                         self.track(drain, above_y), self.track(gate, above_y), tapped=source == tap) + GAP
         self.left, self.right = x, cursor
         tap_strip(cell, kind, x + 0.3, cursor - 0.3, tap_y)
         self.extend(x + 0.3, cursor - 0.3)
@@ -209,21 +209,21 @@ class Row:
 
     def extend(self, left, right):
         """m2 tracks along the row"""
-        for net, ys in self.tracks.items():
+        for net, heights in self.tracks.items():
             if not net:
                 continue
-            for y in ys:
+            for y in heights:
                 rect(self.cell, "m2", left, y - 0.15, right, y + 0.15)
 
 
-def riser(cell, x, ys, reach=()):
-    """m3 line joining m2 tracks at heights ys"""
-    every = list(ys) + list(reach)
+def riser(cell, x, heights, reach=()):
+    """m3 line joining m2 tracks at heights heights"""
+    every = list(heights) + list(reach)
     low, high = min(every) - 0.17, max(every) + 0.17
     if high - low < 1.0:
         low, high = (low + high) / 2 - 0.5, (low + high) / 2 + 0.5
     rect(cell, "m3", x - 0.17, low, x + 0.17, high)
-    for y in ys:
+    for y in heights:
         via2(cell, x, y)
 
 #-------------------------------------------------------------------------------
@@ -236,9 +236,9 @@ def mim(cell, x, y, w, l, drop=1.0, rise=1.0):
     middle = x + w / 2
     rect(cell, "m3", middle - 0.3, y - drop - 0.3, middle + 0.3, y)
     via2(cell, middle, y - drop)
-    for cx in column(x, x + w, 0.2, 1.0, 0.3):
-        for cy in column(y, y + l, 0.2, 1.0, 0.3):
-            box(cell, "via3", cx, cy, 0.2, 0.2)
+    for across in column(x, x + w, 0.2, 1.0, 0.3):
+        for along in column(y, y + l, 0.2, 1.0, 0.3):
+            box(cell, "via3", across, along, 0.2, 0.2)
     rect(cell, "m4", x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1)
     rect(cell, "m4", middle - 0.3, y + l - 0.1, middle + 0.3, y + l + rise + 0.3)
     return (middle, y - drop), (middle, y + l + rise)
@@ -256,8 +256,8 @@ def resistor(cell, x, y, length):
         middle = (y1 + y2) / 2
         box(cell, "licon", x + w / 2, middle, 0.19, 2.0)
         box(cell, "li", x + w / 2, middle, 0.35, 2.16)
-        for cy in column(middle - 1.08, middle + 1.08, 0.17, 0.36, 0.0):
-            box(cell, "mcon", x + w / 2, cy, 0.17, 0.17)
+        for along in column(middle - 1.08, middle + 1.08, 0.17, 0.36, 0.0):
+            box(cell, "mcon", x + w / 2, along, 0.17, 0.17)
         box(cell, "m1", x + w / 2, middle, 0.32, 2.16)
         ends.append((x + w / 2, middle))
     return ends
@@ -300,22 +300,22 @@ class Part:
     def finish(self, labels, ports):
         self.ports = ports
         for row in self.rows:
-            for net, ys in row.tracks.items():
+            for net, heights in row.tracks.items():
                 if net:
-                    for y in ys:
+                    for y in heights:
                         rect(self.cell, "m2", self.x(net) - 0.3, y - 0.15, row.left + 0.3, y + 0.15)
         for net in filter(None, self.nets):
-            ys = [y for row in self.rows for y in row.tracks.get(net, [])] + self.below[net]
+            heights = [y for row in self.rows for y in row.tracks.get(net, [])] + self.below[net]
             tops = self.above[net]
-            if not ys and not tops:
+            if not heights and not tops:
                 continue
             spine = self.x(net)
-            riser(self.cell, spine, ys, tops)
-            self.spans[net] = min(ys + tops)
+            riser(self.cell, spine, heights, tops)
+            self.spans[net] = min(heights + tops)
             for y in tops:
                 via3(self.cell, spine, y)
             if labels and net in ports:
-                label(self.cell, "m3", spine, (min(ys + tops) + max(ys + tops)) / 2, net)
+                label(self.cell, "m3", spine, (min(heights + tops) + max(heights + tops)) / 2, net)
         return self.cell
 
 #-------------------------------------------------------------------------------
@@ -569,16 +569,18 @@ def prescaler(labels):
 #-------------------------------------------------------------------------------
 def guard(cell, x1, y1, x2, y2):
     """substrate tap ring on m1 around a box"""
-    for a, b, c, d in ((x1, y1, x2, y1), (x1, y2, x2, y2), (x1, y1, x1, y2), (x2, y1, x2, y2)):
-        rect(cell, "tap", a - 0.205, b - 0.205, c + 0.205, d + 0.205)
-        rect(cell, "psdm", a - 0.33, b - 0.33, c + 0.33, d + 0.33)
-        rect(cell, "li", a - 0.085, b - 0.085, c + 0.085, d + 0.085)
-        rect(cell, "m1", a - 0.145, b - 0.145, c + 0.145, d + 0.145)
-        horizontal = b == d
-        for t in column(a if horizontal else b, c if horizontal else d, 0.17, 0.5, 0.4):
-            px, py = (t, b) if horizontal else (a, t)
-            box(cell, "licon", px, py, 0.17, 0.17)
-            box(cell, "mcon", px, py, 0.17, 0.17)
+    for left, low, right, high in ((x1, y1, x2, y1), (x1, y2, x2, y2), (x1, y1, x1, y2), (x2, y1, x2, y2)):
+        rect(cell, "tap", left - 0.205, low - 0.205, right + 0.205, high + 0.205)
+        rect(cell, "psdm", left - 0.33, low - 0.33, right + 0.33, high + 0.33)
+        rect(cell, "li", left - 0.085, low - 0.085, right + 0.085, high + 0.085)
+        rect(cell, "m1", left - 0.145, low - 0.145, right + 0.145, high + 0.145)
+        if low == high:
+            cuts = [(x, low) for x in column(left, right, 0.17, 0.5, 0.4)]
+        else:
+            cuts = [(left, y) for y in column(low, high, 0.17, 0.5, 0.4)]
+        for x, y in cuts:
+            box(cell, "licon", x, y, 0.17, 0.17)
+            box(cell, "mcon", x, y, 0.17, 0.17)
 
 
 PORTS = ["vdd", "vdco", "vss", "en", "iref_dco", "band4", "band3", "band2", "band1", "band0",
