@@ -118,7 +118,7 @@ def contacts(cell, x, y1, y2, metal=True):
 #-------------------------------------------------------------------------------
 # transistor row
 #-------------------------------------------------------------------------------
-def mos(cell, x, y, kind, w, l, count, source_y, drain_y, gate_y, tapped=False):
+def mos(cell, x, y, kind, w, l, count, source_y, drain_y, gate_y, tapped=False, vias=None):
     """fingers of one device; sources drop to their track, drains and the gate rise to theirs"""
     width = count * l + (count + 1) * SD
     rect(cell, "diff", x, y, x + width, y + w)
@@ -139,6 +139,7 @@ def mos(cell, x, y, kind, w, l, count, source_y, drain_y, gate_y, tapped=False):
     box(cell, "mcon", pad, bar + 0.175, 0.17, 0.17)
     rect(cell, "m1", pad - 0.115, bar + 0.03, pad + 0.115, gate_y)
     via1(cell, pad, gate_y)
+    landed = [(pad, gate_y)]
 
     # source and drain strips
     for j in range(count + 1):
@@ -148,9 +149,13 @@ def mos(cell, x, y, kind, w, l, count, source_y, drain_y, gate_y, tapped=False):
             rect(cell, "m1", centre - 0.115, source_y, centre + 0.115, high)
             if not tapped:
                 via1(cell, centre, source_y)
+                landed.append((centre, source_y))
         else:
             rect(cell, "m1", centre - 0.115, low, centre + 0.115, drain_y)
             via1(cell, centre, drain_y)
+            landed.append((centre, drain_y))
+    if vias is not None:
+        vias.extend(landed)
     return x + width
 
 
@@ -192,13 +197,21 @@ class Row:
 
         # devices
         cursor = x + 1.0
+        vias = []
         for l, count, source, gate, drain, *own in devices:
             source_y = self.tracks[source][0] if source != tap else tap_y
             cursor = mos(cell, cursor, diff_y, kind, own[0] if own else w, l, count, source_y,
-                         self.track(drain, above_y), self.track(gate, above_y), tapped=source == tap) + GAP
+                         self.track(drain, above_y), self.track(gate, above_y), tapped=source == tap, vias=vias) + GAP
         self.left, self.right = x, cursor
         tap_strip(cell, kind, x + 0.3, cursor - 0.3, tap_y)
-        self.extend(x + 0.3, cursor - 0.3)
+        # each track ends at its last via
+        for net, heights in self.tracks.items():
+            for height in heights:
+                ends = [via_x for via_x, via_y in vias if abs(via_y - height) < 1e-6]
+                if height == tap_y:
+                    rect(cell, "m2", x + 0.3, height - 0.15, cursor - 0.3, height + 0.15)
+                elif net and ends:
+                    rect(cell, "m2", x + 0.3, height - 0.15, max(ends) + 0.16, height + 0.15)
         if flavour:
             rect(cell, flavour, x + 0.5, diff_y - 0.30, cursor - 0.5, diff_y + w + 0.30)
         if kind == "p":
@@ -206,14 +219,6 @@ class Row:
 
     def track(self, net, start):
         return [t for t in self.tracks[net] if t >= start][0]
-
-    def extend(self, left, right):
-        """m2 tracks along the row"""
-        for net, heights in self.tracks.items():
-            if not net:
-                continue
-            for y in heights:
-                rect(self.cell, "m2", left, y - 0.15, right, y + 0.15)
 
 
 def riser(cell, x, heights, reach=()):
@@ -409,6 +414,7 @@ def mirror(labels):
     reach = x + size + 2.5
     rect(part.cell, "m4", x + size - 1.0, y + 1.0, reach + 0.2, y + 1.6)
     track = below.tracks["ngate"][-1]
+    rect(part.cell, "m2", below.left + 0.3, track - 0.15, reach + 0.3, track + 0.15)
     rect(part.cell, "m4", reach - 0.2, track, reach + 0.2, y + 1.6)
     via3(part.cell, reach, track)
     via2(part.cell, reach, track)
