@@ -204,14 +204,15 @@ class Row:
                          self.track(drain, above_y), self.track(gate, above_y), tapped=source == tap, vias=vias) + GAP
         self.left, self.right = x, cursor
         tap_strip(cell, kind, x + 0.3, cursor - 0.3, tap_y)
-        # each track ends at its last via
+        # where each track's vias lie
+        self.ends = {}
         for net, heights in self.tracks.items():
             for height in heights:
                 ends = [via_x for via_x, via_y in vias if abs(via_y - height) < 1e-6]
                 if height == tap_y:
                     rect(cell, "m2", x + 0.3, height - 0.15, cursor - 0.3, height + 0.15)
                 elif net and ends:
-                    rect(cell, "m2", x + 0.3, height - 0.15, max(ends) + 0.16, height + 0.15)
+                    self.ends[height] = (min(ends) - 0.16, max(ends) + 0.16)
         if flavour:
             rect(cell, flavour, x + 0.5, diff_y - 0.30, cursor - 0.5, diff_y + w + 0.30)
         if kind == "p":
@@ -304,12 +305,25 @@ class Part:
 
     def finish(self, labels, ports):
         self.ports = ports
+
+        # A net on one track of one row that is no port needs no riser: its
+        # track runs from its first via to its last.
+        count = {net: sum(len(row.tracks.get(net, [])) for row in self.rows) for net in self.nets}
+        local = {net for net in filter(None, self.nets)
+                 if count[net] == 1 and net not in ports and not self.below[net] and not self.above[net]}
         for row in self.rows:
             for net, heights in row.tracks.items():
-                if net:
-                    for y in heights:
-                        rect(self.cell, "m2", self.x(net) - 0.3, y - 0.15, row.left + 0.3, y + 0.15)
+                for y in heights:
+                    if not net or y not in row.ends:
+                        if net and net not in local and y not in row.ends:
+                            rect(self.cell, "m2", self.x(net) - 0.3, y - 0.15, row.left + 0.3, y + 0.15)
+                        continue
+                    first, last = row.ends[y]
+                    start = first if net in local else self.x(net) - 0.3
+                    rect(self.cell, "m2", start, y - 0.15, last, y + 0.15)
         for net in filter(None, self.nets):
+            if net in local:
+                continue
             heights = [y for row in self.rows for y in row.tracks.get(net, [])] + self.below[net]
             tops = self.above[net]
             if not heights and not tops:
@@ -527,44 +541,48 @@ def prescaler(labels):
     nets = ["vss", "vdd", "in", "mod", "out", "inb", "ck", "g1", "g2", "g3", "g4", "g5", "g4b",
             "n1", "n2", "n3", "n4", "n5", "s3", "p1", "p2", "p3", "p4", "p5"]
     part = Part("prescaler45", nets)
+
+    # Series nodes land on one track with both of their devices, the rail
+    # ends of the stacks rising to a rail track instead, so that each series
+    # node is a short local wire.
     footers = [
         (0.15, 1, "vss", "in",  "inb", 1.26),
         (0.15, 1, "vss", "inb", "ck",  2.10),
         (0.15, 1, "n1",  "ck",  "g1",  1.26),
-        (0.15, 1, "vss", "g5",  "n1",  0.84),
+        (0.15, 1, "n1",  "g5",  "vss", 0.84),
         (0.15, 1, "n2",  "ck",  "g2",  1.26),
-        (0.15, 1, "vss", "g1",  "n2",  0.84),
+        (0.15, 1, "n2",  "g1",  "vss", 0.84),
         (0.15, 1, "n3",  "ck",  "g3",  1.68),
-        (0.15, 1, "s3",  "g2",  "n3",  1.68),
+        (0.15, 1, "n3",  "g2",  "s3",  1.68),
         (0.15, 1, "vss", "g2",  "s3",  1.68),
         (0.15, 1, "n4",  "ck",  "g4",  1.26),
-        (0.15, 1, "vss", "g3",  "n4",  0.84),
+        (0.15, 1, "n4",  "g3",  "vss", 0.84),
         (0.15, 1, "n5",  "ck",  "g5",  1.26),
-        (0.15, 1, "vss", "g4",  "n5",  0.84),
+        (0.15, 1, "n5",  "g4",  "vss", 0.84),
         (0.15, 1, "vss", "g4",  "g4b", 0.42),
         (0.15, 1, "vss", "g4b", "out", 1.26),
     ]
-    part.row("n", 2.1, footers, ["n1", "n2", "n3", "n4", "n5", "s3"],
-             ["inb", "ck", "g1", "g2", "g3", "g4", "g5", "g4b", "out", "n1", "n2", "n3", "n4", "n5", "s3", "in"])
+    part.row("n", 2.1, footers, ["n1", "n2", "n3", "n4", "n5"],
+             ["s3", "inb", "ck", "g1", "g2", "g3", "g4", "g5", "g4b", "out", "in", "vss"])
     headers = [
         (0.15, 1, "vdd", "in",  "inb", 1.26),
         (0.15, 1, "vdd", "inb", "ck",  4.20),
-        (0.15, 1, "vdd", "g5",  "p1",  1.26),
+        (0.15, 1, "p1",  "g5",  "vdd", 1.26),
         (0.15, 1, "p1",  "ck",  "g1",  1.68),
-        (0.15, 1, "vdd", "g1",  "p2",  2.10),
+        (0.15, 1, "p2",  "g1",  "vdd", 2.10),
         (0.15, 1, "p2",  "ck",  "g2",  1.68),
         (0.15, 1, "p2",  "mod", "g2",  3.36),
-        (0.15, 1, "vdd", "g2",  "p3",  1.26),
+        (0.15, 1, "p3",  "g2",  "vdd", 1.26),
         (0.15, 1, "p3",  "ck",  "g3",  1.68),
-        (0.15, 1, "vdd", "g3",  "p4",  1.26),
+        (0.15, 1, "p4",  "g3",  "vdd", 1.26),
         (0.15, 1, "p4",  "ck",  "g4",  1.68),
-        (0.15, 1, "vdd", "g4",  "p5",  1.26),
+        (0.15, 1, "p5",  "g4",  "vdd", 1.26),
         (0.15, 1, "p5",  "ck",  "g5",  1.68),
         (0.15, 1, "vdd", "g4",  "g4b", 0.84),
         (0.15, 1, "vdd", "g4b", "out", 2.52),
     ]
     part.row("p", 4.2, headers, ["p1", "p2", "p3", "p4", "p5"],
-             ["inb", "ck", "g1", "g2", "g3", "g4", "g5", "g4b", "out", "p1", "p2", "p3", "p4", "p5", "in", "mod"],
+             ["inb", "ck", "g1", "g2", "g3", "g4", "g5", "g4b", "out", "in", "mod", "vdd"],
              tap="vdd", gap=1.0)
     part.finish(labels, ["vdd", "vss", "in", "mod", "out"])
     return part
