@@ -242,10 +242,14 @@ def mim(cell, x, y, w, l, drop=1.0, rise=1.0):
     middle = x + w / 2
     rect(cell, "m3", middle - 0.3, y - drop - 0.3, middle + 0.3, y)
     via2(cell, middle, y - drop)
-    for across in column(x, x + w, 0.2, 1.0, 0.3):
-        for along in column(y, y + l, 0.2, 1.0, 0.3):
+    # top plate on m4 stripes
+    # Stripes rather than a sheet of m4 keep the top plate's wire over the
+    # bottom plate small.
+    for across in column(x, x + w, 0.2, 2.0, 0.3):
+        rect(cell, "m4", across - 0.25, y + 0.1, across + 0.25, y + l - 0.1)
+        for along in column(y, y + l, 0.2, 2.0, 0.3):
             box(cell, "via3", across, along, 0.2, 0.2)
-    rect(cell, "m4", x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1)
+    rect(cell, "m4", x + 0.1, y + l - 0.6, x + w - 0.1, y + l - 0.1)
     rect(cell, "m4", middle - 0.3, y + l - 0.1, middle + 0.3, y + l + rise + 0.3)
     return (middle, y - drop), (middle, y + l + rise)
 
@@ -426,7 +430,8 @@ def mirror(labels):
     x, y, size = 8.0, below.top + 0.5, 70.6
     (low_x, low_y), (high_x, high_y) = mim(part.cell, x, y, size, size, drop=y - below.tracks["vss"][-1], rise=0.0)
     reach = x + size + 2.5
-    rect(part.cell, "m4", x + size - 1.0, y + 1.0, reach + 0.2, y + 1.6)
+    last = column(x, x + size, 0.2, 2.0, 0.3)[-1]
+    rect(part.cell, "m4", last - 0.25, y + 1.0, reach + 0.2, y + 1.6)
     track = below.tracks["ngate"][-1]
     rect(part.cell, "m2", below.left + 0.3, track - 0.15, reach + 0.3, track + 0.15)
     rect(part.cell, "m4", reach - 0.2, track, reach + 0.2, y + 1.6)
