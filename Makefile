@@ -10,7 +10,7 @@ HOP     := whole/hop.toml
 CORNER  ?= tt
 BENCHES := dco dac vdco supply prescaler tdc postdiv model settle
 
-.PHONY: setup all tables cosim layout layout-plot benches $(BENCHES) loop loop-long settle-lag hop crossings test signoff check clean
+.PHONY: setup all tables cosim layout layout-parts layout-plot benches $(BENCHES) loop loop-long settle-lag hop crossings test signoff check clean
 
 all: cosim tables
 
@@ -87,6 +87,10 @@ layout: $(LAYOUT) $(LVS_NETLIST)
 
 $(LAYOUT): layout/dco_core.py
 	$(PYTHON) layout/dco_core.py
+
+# DRC and LVS of each part alone, outside CI
+layout-parts: layout
+	signoff run layout/parts.toml --only drc,lvs -j 2
 
 # KLayout's Python module draws the plot, outside CI.
 layout-plot: $(LAYOUT)
