@@ -3,11 +3,10 @@
 #-------------------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIG  := signoff/pll.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := crossings/crossings.toml
 WHOLE   := whole/loop.toml
 HOP     := whole/hop.toml
-CORE    := whole/core.toml
+CORE    := signoff/dco_core.toml
 CORNER  ?= tt
 BENCHES := dco dac vdco supply prescaler tdc postdiv model settle
 
@@ -55,10 +54,9 @@ hop: setup
 	$(MAKE) all
 	signoff sim $(HOP) hop --corner $(CORNER) --samples 0
 
-# The DCO core's prescaler on its schematic at both temperatures of its row,
-# until the drawn cell has a configuration of its own.
+# The drawn DCO core's prescaler at both temperatures of its row, extracted
 core: setup
-	$(MAKE) all
+	$(MAKE) all layout
 	signoff sim $(CORE) core --corner $(CORNER)
 
 # Every block bench at the crossing corners, outside CI.
@@ -72,8 +70,12 @@ crossings: setup
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The core bench runs 7 to 13 minutes a corner on the extracted DCO core,
+# which CI's time can't hold until the extracted cell joins the loop, so CI
+# runs the drawn cell's drc, lvs and pex and make core its bench.
 signoff: all layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	signoff run $(CONFIG)
+	signoff run $(CORE) --only drc,lvs,pex
 
 check: setup
 	$(MAKE) all

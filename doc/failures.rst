@@ -1511,3 +1511,50 @@ loop is narrower where a was high (model on schematic block figures). The
 model bench on this trim gave a bandwidth of 1.92 to 2.02, 1.94 to 1.97 and
 1.91 to 2.00 MHz at tt, ss and ff (whole run of .ci/run on commit 64bc5f3,
 model on schematic block figures), so loop_bandwidth_max is met again.
+
+71. First drawing of the DCO core against DRC and LVS
+----------------------------------------------------
+
+Failing cases, met while layout/dco_core.py was drawn part by part
+(make layout-parts, then signoff run signoff/dco_core.toml --only drc,lvs,pex):
+
+1. Each source on the tap net had a via1 of its own onto the tap's m2, beside
+   the tap's own via1 every 2 um. Where they fell together they made cuts too
+   large or too close (KLayout via.1a_b and via.2, Magic's via1 spacing), and
+   via pads of 0.32 um on the 0.29 um tap m1 left 15 nm notches (m1.2).
+   Sources on the tap net now end on the tap's m1 without a via, and the tap
+   m1 is as tall as a via pad.
+2. The via3 over via2 drop to the filter MIM's top plate left a lone m3 pad
+   of 0.16 um2 against the 0.24 um2 minimum (m3.6). It has a 0.6 um pad.
+3. LVS found 131 nets against the schematic's 134. The top cell joined every
+   riser whose name matched a channel line, and the prescaler's inner nodes
+   n1 to n3 share their names with the ring's nodes, so they were shorted to
+   the ring. The top cell now joins only each part's ports.
+4. Cutting tracks back to their last via also cut the tap net's and left
+   lone via pads 0.12 um apart (m2.2) and p-rows without a tap, and the
+   filter MIM's drop lost its ngate track. The tap strip alone is left out of
+   the cut, and the ngate track runs to the drop.
+5. The filter MIM's m4 link stopped 50 nm short of its last stripe, which
+   left ngate open and broke m4.2. The link now starts on the last stripe.
+
+The cell passes drc in Magic's full rules and the kit's KLayout deck, lvs
+(254 devices after merging, 22 ports, unique match) and pex, with 8,634 fF of
+wiring, 612.8 by 275.7 um (signoff run signoff/dco_core.toml, extracted).
+
+72. Drawn prescaler slower than its schematic
+---------------------------------------------
+
+Failing case: on the extracted cell the core bench's prescaler missed at
+800 MHz in /4. psc_out gave 27, 29, 19 and 24 of 32 cycles at tt -40 C,
+tt 125 C, ss -40 C and ss 125 C, counted all 32 cycles wrong at ff -40 C,
+and at ff 125 C the bench could not read its input clock. At 300 MHz /4 every
+corner counted 0 (signoff run signoff/dco_core.toml, bench core, extracted
+with parasitics c). On the schematic every corner and temperature counted 0
+in both moduli at 300 and 800 MHz (bench core, schematic, commit b7fb595).
+
+Cause, as far as the extraction shows: the dynamic nodes g1 to g5 carry 16 to
+24 fF of wire and the clock 26.7 fF, against the schematic's estimates of
+2 and 4 fF, so every stage's delay grows several times. Not yet mended; the
+prescaler part must be drawn compact, with its five stages abutted and its
+clock on one short track, and the ring's nodes (169 to 195 fF against 30)
+need the same before the extracted cell can join the loop.
