@@ -852,10 +852,10 @@ reference and are not in the total.
 7. Drawn cell
 -------------
 
-The DCO core and the prescaler will be drawn as the one cell dco_core by a
-gdstk script, checked by Magic for DRC and extraction and by netgen for LVS,
-and the extracted netlist will replace the schematic in the benches. The
-cell is not drawn yet, so none of the figures of this section is measured.
+The DCO core and the prescaler are drawn as the one cell dco_core by a gdstk
+script, checked by Magic for DRC and extraction and by netgen for LVS. The
+extracted netlist is not yet in the loop's benches, so the extracted range,
+tuning curves and the supply through a hop are not yet measured.
 
 7.1 Tuning range, extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -897,9 +897,20 @@ They are not yet measured.
 7.2 Layout
 ~~~~~~~~~~
 
-A plot of the drawn dco_core, with the ring, band bank, fine DAC, level
-shifter and prescaler marked, will appear here as Figure 5. The cell is not
-drawn yet.
+Figure 5 shows the drawn dco_core, 612.8 by 275.7 um, drawn from the GDS of
+layout/dco_core.py by layout/plot.py. From the left it holds the mirror with
+its MOS filter capacitor under the MIM, the fine DAC's array of 255 units
+with dummies at the row ends, the ring and band bank with the three stages
+side by side, and the level shifter beside the prescaler. The cell passes DRC
+in Magic's full rules and the kit's KLayout deck, LVS and extraction
+(signoff run signoff/dco_core.toml). The floorplan is
+still loose, and its extracted wiring lies far above the schematic's
+estimates (169 to 195 fF on the ring's nodes against 30), so the extracted
+cell is not yet in the loop's benches.
+
+.. figure:: plots/dco_core_layout.png
+
+   Figure 5. Layout of dco_core
 
 7.3 DCO supply through a hop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -927,8 +938,9 @@ the LDO, will appear here as Figure 6, with its largest excursion from
 7.4 Area
 ~~~~~~~~
 
-The area of the drawn cell will be read from its layout and is not yet
-measured. The area of the logic awaits its flow, which is not built. For the
+The drawn cell covers 168,933 um2 (signoff's dco_core.area_um2, signoff run
+signoff/dco_core.toml, extracted), with its devices filling about a quarter
+of it. The area of the logic awaits its flow, which is not built. For the
 other five analog cells, Table 12 gives an estimate from their device areas,
 the sum of W x L over every transistor, MIM capacitor, poly resistor and PNP
 emitter in their schematics, times the multiplier of each device, with a MIM

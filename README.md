@@ -50,8 +50,9 @@ cell.
 Table 2 holds every row of the specification's limits with the worst figure of
 a whole run, the corner that gave it, the run that made it and whether it
 comes from the schematic or the model. A row marked pending stands in
-signoff/pending with its reason. No layout is drawn yet, so no figure comes
-from an extracted layout.
+signoff/pending with its reason. The DCO core is drawn, but the benches of
+Table 2 still simulate its schematic, so no figure of Table 2 comes from an
+extracted layout.
 
 Table 2 comes from the whole run of .ci/run on a clean clone of commit
 64bc5f3 with an empty HOME, which took 44.4 minutes on 8 cores, signoff's run
@@ -203,7 +204,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 | command     | what it does |
 |-------------|--------------|
 | `make loop` | the loop bench at the typical corner, through `signoff sim`: the transistor run in lock |
-| `make check`| the sizing tables, the logic build, the pytest cases and `signoff run` on every configuration in signoff/ (the command that .ci/run calls) |
+| `make check`| the sizing tables, the logic build, the DCO core's layout, the pytest cases, `signoff run` on signoff/pll.toml and the drawn cell's drc, lvs and pex in signoff/dco_core.toml (the command that .ci/run calls) |
 
 `make dco`, `make tdc`, `make model` and the other bench targets run one bench
 at one corner (`CORNER=ss` for another), and `make settle` runs the settling
@@ -215,6 +216,14 @@ hop's code change over 2.2 us each way (43 to 61 minutes a corner), and
 crossings/crossings.toml (figures in the document Crossing corners). The logic
 bench (Icarus reset test and the closed-loop bench in cocotb around the model)
 runs as `signoff sim signoff/pll.toml logic`.
+
+`make layout` draws the DCO core with layout/dco_core.py into
+build/gds/dco_core.gds and writes the schematic that LVS reads, without the
+estimated wire loads. `make core` runs the core bench on the extracted cell
+(the prescaler in both moduli at 300 and 800 MHz, 7 to 13 minutes a corner),
+which CI leaves out for its time, and `make layout-parts` checks each part of
+the cell alone. `make layout-plot` draws doc/plots/dco_core_layout.png through
+KLayout's Python module.
 
 In a signoff run, the loop, settle, model and dco benches of one corner share
 the block figures that they all need (the TDC's thresholds, the counters'
@@ -237,7 +246,8 @@ The project is laid out as follows.
 | sizing/       | gm/ID and delay tables from ngspice sweeps on the kit (`make tables`) |
 | tb/           | the behavioural DCO and divider of the settling run, the d_cosim wrapper of pll_ctrl, logic testbenches and the closed-loop bench in cocotb |
 | tests/        | pytest cases with known answers; inputs in tests/cases/ |
-| signoff/      | the sign-off configuration, the locked limits and the pending list |
+| signoff/      | the sign-off configurations of the IP and of the drawn DCO core, the locked limits and the pending list |
+| layout/       | the gdstk script that draws the DCO core, its parts' check configuration and the layout plot script |
 | crossings/    | a configuration of the crossing corners for the block benches, run outside CI |
 | doc/          | loop control, loop model, crossing corners, design review, design failures, and the scripts for the results table and plots |
 
@@ -283,6 +293,13 @@ equation, against the window of 0.2 to 5 that prescaler_leakage_equation now
 holds at every corner; its cause, charge shared into a dynamic node, and a
 first attempt stand in signoff/pending and the document Prescaler.
 
-The logic's flow, the drawn DCO core and the planted faults are not built
-yet, and the datasheet lacks the sections that need the drawn cell. Everything not met or not built stands in signoff/pending
+The DCO core is drawn as one cell by layout/dco_core.py, 612.8 by 275.7 um,
+and passes DRC in Magic's full rules and the kit's KLayout deck, LVS and
+extraction (signoff run signoff/dco_core.toml). Its extracted wiring lies far
+above the schematic's estimates (169 to 195 fF on the ring's nodes against
+30), and on the extracted cell the prescaler misses at 800 MHz, so the cell
+is not yet in the loop's benches and the core bench's row stands in
+signoff/pending. The logic's flow and the planted faults are not built yet,
+and the datasheet lacks the sections that need the extracted cell in the
+loop. Everything not met or not built stands in signoff/pending
 with its reason.
