@@ -10,7 +10,7 @@ HOP     := whole/hop.toml
 CORNER  ?= tt
 BENCHES := dco dac vdco supply prescaler tdc postdiv model settle
 
-.PHONY: setup all tables cosim benches $(BENCHES) loop loop-long settle-lag hop crossings test signoff check clean
+.PHONY: setup all tables cosim benches $(BENCHES) loop loop-long settle-lag hop hop-loop crossings test signoff check clean
 
 all: cosim tables
 
@@ -54,6 +54,12 @@ hop: setup
 	$(MAKE) all
 	signoff sim $(HOP) hop --corner $(CORNER) --samples 0
 
+# A hop from N = 12 to 15 in the whole transistor loop, started in lock,
+# outside CI.
+hop-loop: setup
+	$(MAKE) all
+	signoff sim $(WHOLE) hop --corner $(CORNER) --samples 0
+
 # Every block bench at the crossing corners, outside CI.
 crossings: setup
 	$(MAKE) all
@@ -79,9 +85,10 @@ clean:
 #-------------------------------------------------------------------------------
 # pll_ctrl for ngspice's d_cosim
 #-------------------------------------------------------------------------------
-COSIM := build/cosim/pll_ctrl_cosim.so
+COSIM     := build/cosim/pll_ctrl_cosim.so
+HOP_COSIM := build/cosim_hop/pll_ctrl_hop.vvp
 
-cosim: $(COSIM)
+cosim: $(COSIM) $(HOP_COSIM)
 
 $(COSIM): rtl/pll_ctrl.sv tb/cosim/pll_ctrl_cosim.v
 	rm -rf build/cosim && mkdir -p build/cosim
@@ -89,3 +96,9 @@ $(COSIM): rtl/pll_ctrl.sv tb/cosim/pll_ctrl_cosim.v
 	  $(CURDIR)/rtl/pll_ctrl.sv $(CURDIR)/tb/cosim/pll_ctrl_cosim.v > vlnggen.log 2>&1
 	test -f $(COSIM)
 
+# Icarus build with the stored-table load, for the hop run
+$(HOP_COSIM): rtl/pll_ctrl.sv tb/cosim/pll_ctrl_hop_cosim.v
+	rm -rf build/cosim_hop && mkdir -p build/cosim_hop
+	iverilog -g2012 -s pll_ctrl_hop_cosim -o $(HOP_COSIM) rtl/pll_ctrl.sv tb/cosim/pll_ctrl_hop_cosim.v \
+	  > build/cosim_hop/iverilog.log 2>&1
+	test -f $(HOP_COSIM)

@@ -11,7 +11,8 @@ import numpy as np
 
 from benches import dco, model, tdc
 from clockgen import loopcheck, measure, ngspice
-from clockgen.registers import cfg_text as register_text, closing_edge, writes
+from clockgen.registers import ADDRESS, CTRL_ENABLE, CTRL_GAIN_OVERRIDE, IDLE
+from clockgen.registers import cfg_text as register_text, closing_edge, edges_of as edges_of_entry, writes
 from loopmodel import measured
 from loopmodel.parameters import Parameters
 from loopmodel.run import step_response
@@ -67,6 +68,20 @@ PAUSE           = 6
 # Late divided edges for the sign detector's range, from a cleared detector
 LATE            = np.array([0.2, 0.5, 1, 2, 3, 4, 5, 6, 8, 10, 12]) * 1e-9
 POWER_UP        = 4
+
+# hop run (bench hop)
+# TABLE0-3 are read only, so the hop build of the logic takes the stored
+# entries from a write to LOAD_ADDRESS, which pll_ctrl itself ignores.
+HOP_FROM        = 12
+HOP_TO          = 15
+F_HOP_FROM      = HOP_FROM / T_REF
+HOP_AFTER       = 11        # reference cycles after the hop's edge
+HOP_FIRST       = 2         # first reading judged for hop_e_max, in edges after the hop's edge
+LOAD_ADDRESS    = 15
+HOP_LOGIC       = ROOT / "build/cosim_hop/pll_ctrl_hop.vvp"
+VDCO_AVERAGE    = 2e-9      # about one DCO period
+VDCO_BAND       = 1e-3
+VDCO_BEFORE     = 2         # reference periods of vdco's level before the band change
 
 # time steps of the loop deck; its solver settings are in the deck
 TRAN_STEP       = 10e-12
@@ -126,6 +141,7 @@ BAND_VECTORS = [f"v(band{k})" for k in range(5)]
 Q_VECTORS    = [f"v(q{k})" for k in range(12)] + ["v(lead)"]
 LOOP_SAVED   = ["v(ref)", "v(xtop.div)", "v(xtop.dco)", "i(vdd)"] + FINE_VECTORS + BAND_VECTORS + Q_VECTORS
 SETTLE_SAVED = ["v(ref)", "v(div)"] + FINE_VECTORS + BAND_VECTORS + Q_VECTORS
+HOP_SAVED    = LOOP_SAVED + ["v(xtop.vdco)"]
 
 
 def reference_edges(t_ref, count, step_edge=None, step=0.0):
@@ -145,9 +161,14 @@ def reference_source(edges, vdd):
     return f"vref_src ref_src 0 pwl({text})"
 
 
-def deck_body(deck, includes, edges, t_stop, start, vdd, name, saved, most=TRAN_MAX):
+def deck_body(deck, includes, edges, t_stop, start, vdd, name, saved, most=TRAN_MAX, logic=None):
     text = deck.read_text().split("\n", 1)[1]
     text = text.replace("$ROOT", str(ROOT)).replace('input_file="cfg.txt"', f'input_file="{name}_cfg.txt"')
+    if logic is not None:
+        verilated = f'simulation="{ROOT}/build/cosim/pll_ctrl_cosim.so"'
+        if verilated not in text:
+            raise ngspice.SimError(f"{deck.name} names no Verilator build of pll_ctrl to replace")
+        text = text.replace(verilated, f'simulation="ivlng" sim_args=["{logic}"]')
     stored = [vector.replace("i(vdd)", "vdd#branch") for vector in saved]
     return "\n".join([f'.include "{path}"' for path in includes] + [
         text, reference_source(edges, vdd), start,
@@ -158,20 +179,21 @@ def deck_body(deck, includes, edges, t_stop, start, vdd, name, saved, most=TRAN_
         f"wrdata {name}.dat " + " ".join(saved), ".endc"])
 
 
-def run_deck(deck, includes, edges, words, t_stop, start, vdd, name, saved, minutes=30, most=TRAN_MAX):
+def run_deck(deck, includes, edges, words, t_stop, start, vdd, name, saved, minutes=30, most=TRAN_MAX,
+             logic=None):
     folder = ngspice.folder()
     (folder / f"{name}_cfg.txt").write_text(register_text(edges[0], words, T_REF))
     begin = time.time()
-    ngspice.run(deck_body(deck, includes, edges, t_stop, start, vdd, name, saved, most), name,
+    ngspice.run(deck_body(deck, includes, edges, t_stop, start, vdd, name, saved, most, logic), name,
                 title="Tile clock generator closed loop", minutes=minutes)
     print(f"note: {name}: {edges.size} reference edges in {time.time() - begin:.0f} s", flush=True)
     return ngspice.vectors(folder / f"{name}.dat")
 
 
-def run_loop(edges, words, t_stop, start, vdd, name, minutes=30):
+def run_loop(edges, words, t_stop, start, vdd, name, minutes=30, saved=LOOP_SAVED, logic=None):
     """The whole loop on transistors."""
-    return run_deck(DECK, [ROOT / "circuits/pll_top.sp"], edges, words, t_stop, start, vdd, name, LOOP_SAVED,
-                    minutes)
+    return run_deck(DECK, [ROOT / "circuits/pll_top.sp"], edges, words, t_stop, start, vdd, name, saved,
+                    minutes, logic=logic)
 
 
 def run_settling(edges, words, t_stop, phase, vdd, name, oscillator):
@@ -294,20 +316,9 @@ def loop_bench(corner):
     edge = closing_edge(words)
     edges = reference_edges(T_FIRST, edge + 2)
     wave = run_loop(edges, words, edges[-1] + 2e-9, start, vdd, "loop_phase")
-    ref, div, ring = (edges_of(wave, name, vdd) for name in ("v(ref)", "v(xtop.div)", "v(xtop.dco)"))
-    offsets = measure.edge_offsets(ref, div)
-    load = ref[PRESET_EDGE]
-    f_reset = 1 / np.mean(np.diff(ring[(ring > load - 10e-9) & (ring < load)]))
-    last = ring[(ring > load) & (ring <= ref[edge])]
-    if last.size <= N_RATIO:
-        raise ngspice.SimError("no whole divided cycle between the preset and the closing edge")
-    f_preset = N_RATIO / (last[-1] - last[-1 - N_RATIO])
+    t_ref, f_preset, offset = locked_start(wave, edge, found["lock_lead"], N_RATIO, vdd)
     ngspice.emit("preset_error_lsb", (f_preset - F_TARGET) / kdco)
-    ngspice.emit("phase_run_offset_ps", offsets[edge] * 1e12)
-    slope = -f_reset / f_preset
-    period = N_RATIO / f_preset
-    shifts = [(-found["lock_lead"] - offsets[edge] + m * period) / slope for m in range(-4, 5)]
-    t_ref = T_FIRST + min((value for value in shifts if T_FIRST + value >= 15e-9), key=abs)
+    ngspice.emit("phase_run_offset_ps", offset * 1e12)
 
     if WHOLE:
         faults = whole_run(corner, found, words, edge, start, t_ref, f_preset)
@@ -322,6 +333,27 @@ def loop_bench(corner):
     ngspice.emit("bench_minutes", minutes_since(begin))
     if faults:
         raise ngspice.SimError("; ".join(faults))
+
+
+def locked_start(wave, edge, lock_lead, ratio, vdd):
+    """First reference edge that starts the run in lock, from the phase run's wave.
+
+    Returns it with the DCO frequency at the preset and the closing edge's
+    divided-edge offset in the phase run.
+    """
+    ref, div, ring = (edges_of(wave, name, vdd) for name in ("v(ref)", "v(xtop.div)", "v(xtop.dco)"))
+    offsets = measure.edge_offsets(ref, div)
+    load = ref[PRESET_EDGE]
+    f_reset = 1 / np.mean(np.diff(ring[(ring > load - 10e-9) & (ring < load)]))
+    last = ring[(ring > load) & (ring <= ref[edge])]
+    if last.size <= ratio:
+        raise ngspice.SimError("no whole divided cycle between the preset and the closing edge")
+    f_preset = ratio / (last[-1] - last[-1 - ratio])
+    slope = -f_reset / f_preset
+    period = ratio / f_preset
+    shifts = [(-lock_lead - offsets[edge] + m * period) / slope for m in range(-4, 5)]
+    t_ref = T_FIRST + min((value for value in shifts if T_FIRST + value >= 15e-9), key=abs)
+    return t_ref, f_preset, float(offsets[edge])
 
 
 def transistor_run(corner, found, words, edge, start, t_ref):
@@ -559,16 +591,161 @@ def settle_bench(corner):
 
 
 #-------------------------------------------------------------------------------
+# bench hop: a hop from N = 12 to N = 15 on transistors, started in lock
+#-------------------------------------------------------------------------------
+def hop_blocks(corner):
+    """TDC figures and the dco bench's settled presets at both ratios, three simulations at a time."""
+    with ThreadPoolExecutor(3) as pool:
+        tdc_job = pool.submit(model.tdc_figures, corner)
+        from_job = pool.submit(dco.settled_preset, corner, F_HOP_FROM, "hop")
+        to_job = pool.submit(settled_preset, corner)
+        return tdc_job.result(), from_job.result(), to_job.result()
+
+
+def hop_words(band, fine, kp_code):
+    """Register words to the closing edge in direct mode at N = 12.
+
+    FREQ goes before CTRL here: the reset value holds S for N = 15, and the
+    CTRL write takes S from the applied FREQ at the closing edge.
+    """
+    return [(ADDRESS["PRESET"], band << 8 | fine),
+            (ADDRESS["GAIN"], KI_SELECT << 13 | kp_code),
+            (ADDRESS["FREQ"], HOP_FROM - 12),
+            (IDLE, PAUSE),
+            (ADDRESS["CTRL"], CTRL_ENABLE | CTRL_GAIN_OVERRIDE)]
+
+
+def hop_count_errors(ring, div, ref, hop):
+    """Divided cycles that do not count their N, with S taken at the reload before edge hop + 1."""
+    counts = loopcheck.cycle_counts(ring, div)
+    taken = np.count_nonzero(div <= ref[hop + 1] - T_REF / 2)
+    expected = np.where(np.arange(counts.size) < taken, HOP_FROM, HOP_TO)
+    return int(np.count_nonzero(counts != expected))
+
+
+def hop_bench(corner):
+    vdd = corner.vdd
+    begin = time.time()
+    if not HOP_LOGIC.is_file():
+        raise ngspice.SimError(f"{HOP_LOGIC} is missing: make cosim builds it")
+
+    # block figures at both ratios
+    tdc_found, (band, fine, kdco, state), (band_to, fine_to, kdco_to, _) = hop_blocks(corner)
+    tau, lock_lead = float(np.mean(np.diff(tdc_found["thresholds"]))), tdc_found["lock"]
+    g_from = kdco / (F_HOP_FROM / T_REF * tau)
+    g_to = kdco_to / (F_TARGET / T_REF * tau)
+    kp_code = int(round(A_TARGET / g_to * 1024))
+    for name, value in [("preset_band", band), ("preset_fine", fine), ("kdco_mhz", kdco / 1e6),
+                        ("deck_error_lsb", (state["f"] - F_HOP_FROM) / kdco), ("hop_band", band_to),
+                        ("hop_fine", fine_to), ("hop_kdco_mhz", kdco_to / 1e6), ("tau_ps", tau * 1e12),
+                        ("lock_lead_ps", lock_lead * 1e12), ("kp", kp_code / 1024),
+                        ("a_before", kp_code / 1024 * g_from), ("a_after", kp_code / 1024 * g_to),
+                        ("blocks_minutes", minutes_since(begin))]:
+        ngspice.emit(name, value)
+    print(f"note: GAIN holds the Kp of N = {HOP_TO} for both ratios; the hop offset takes it as the Kp of "
+          f"the new N", flush=True)
+    start = start_lines(state, "xtop.", vdd, band, fine)
+
+    # reference phase for a start in lock, as the loop bench finds it
+    phase_begin = time.time()
+    words = hop_words(band, fine, kp_code)
+    edge = closing_edge(words)
+    edges = reference_edges(T_FIRST, edge + 2)
+    wave = run_loop(edges, words, edges[-1] + 2e-9, start, vdd, "hop_phase", logic=HOP_LOGIC)
+    t_ref, f_preset, offset = locked_start(wave, edge, lock_lead, HOP_FROM, vdd)
+    ngspice.emit("preset_error_lsb", (f_preset - F_HOP_FROM) / kdco)
+    ngspice.emit("decks_apart_lsb", (f_preset - state["f"]) / kdco)
+    ngspice.emit("phase_run_offset_ps", offset * 1e12)
+    ngspice.emit("phase_minutes", minutes_since(phase_begin))
+
+    # entries, then the hop through FREQ
+    print(f"note: the hop build of pll_ctrl (Icarus) loads entry 0 from the running band and integrator and "
+          f"entry 3 from band {band_to}, fine {fine_to} at the write to address {LOAD_ADDRESS}, and enters "
+          f"the tracking state at N = {HOP_FROM} in calibrated mode; TABLE0-3 have no write", flush=True)
+    words = words + [(LOAD_ADDRESS, band_to << 8 | fine_to), (ADDRESS["FREQ"], HOP_TO - 12)]
+    hop = sum(edges_of_entry(entry) for entry in words)
+    run_begin = time.time()
+    edges = reference_edges(t_ref, hop + HOP_AFTER + 1)
+    wave = run_loop(edges, words, edges[-1] + 12e-9, start, vdd, "hop_run", 60, HOP_SAVED, HOP_LOGIC)
+    faults = judge_hop(wave, edges, edge, hop, band, band_to, lock_lead, vdd)
+    ngspice.emit("run_minutes", minutes_since(run_begin))
+    ngspice.emit("bench_minutes", minutes_since(begin))
+    if faults:
+        raise ngspice.SimError("; ".join(faults))
+
+
+def judge_hop(wave, edges, edge, hop, band, band_to, lock_lead, vdd):
+    """Figures of the hop run from the closing edge on; returns the faults."""
+    ref = reference_of(wave, edges, vdd)
+    div, ring = (edges_of(wave, name, vdd) for name in ("v(xtop.div)", "v(xtop.dco)"))
+    offsets = loopcheck.paired_offsets(ref[edge:], div, T_REF)
+    errors, fines = loop_readings(wave, ref, edge, vdd)
+    bands = levels(wave, BAND_VECTORS, ref[edge:] + T_REF / 2, vdd) @ (1 << np.arange(5))
+    at = hop - edge
+    faults = []
+
+    # counts and bands
+    ngspice.emit("startup_count_errors", loopcheck.count_errors(ring, div[div <= ref[edge] + T_REF / 2], HOP_FROM))
+    count_errors = hop_count_errors(ring, div[div > ref[edge] - T_REF / 2], ref, hop)
+    ngspice.emit("count_errors", count_errors)
+    if count_errors:
+        faults.append(f"{count_errors} divided cycles do not count their N")
+    held = np.concatenate([np.full(at + 1, band), np.full(bands.size - at - 1, band_to)])
+    if np.any(bands != held):
+        faults.append(f"bands at the edges from the closing edge: {bands.tolist()}, "
+                      f"band {band} to the hop's edge and {band_to} after it expected")
+
+    # readings
+    ngspice.emit("start_offset_ps", (offsets[0] + lock_lead) * 1e12)
+    ngspice.emit("worst_e_before_hop", np.max(np.abs(errors[:at + 1])))
+    ngspice.emit("hop_e_max", loopcheck.hop_e_max(errors, at, HOP_FIRST))
+    cycles = loopcheck.hop_cycles(errors, at)
+    if cycles is None:
+        faults.append(f"|e| is still above {loopcheck.LINE} at the last of {HOP_AFTER} cycles after the hop")
+        print(f"note: hop_cycles: |e| is not within {loopcheck.LINE} at the end of the run", flush=True)
+    else:
+        ngspice.emit("hop_cycles", cycles)
+    rows = ["edge,ref_ns,offset_ps,e,fine,band"] + [
+        f"{edge + k},{ref[edge + k] * 1e9:.4f},{offsets[k] * 1e12:.2f},{errors[k]},{fines[k]},{bands[k]}"
+        for k in range(offsets.size)]
+    (ngspice.folder() / "hop_cycles.csv").write_text("\n".join(rows) + "\n")
+
+    # vdco through the band change
+    print(f"note: vdco averaged over {VDCO_AVERAGE * 1e9:g} ns; recovery is to within "
+          f"{VDCO_BAND * 1e3:g} mV of its mean over the {VDCO_BEFORE} reference periods before the band "
+          f"change at edge {hop + 1}", flush=True)
+    times, vdco = wave["time"], wave["v(xtop.vdco)"]
+    change = ref[hop + 1]
+    dip, recovery = loopcheck.vdco_dip(times, vdco, change, (change - VDCO_BEFORE * T_REF, change),
+                                       VDCO_AVERAGE, VDCO_BAND)
+    ngspice.emit("vdco_dip_mv", dip * 1e3)
+    if recovery is None:
+        last = (times >= ref[-1] - T_REF) & (times <= ref[-1])
+        before = (times >= change - VDCO_BEFORE * T_REF) & (times < change)
+        ngspice.emit("vdco_shift_mv", (np.mean(vdco[last]) - np.mean(vdco[before])) * 1e3)
+        print(f"note: vdco_recovery_ns: vdco is not within {VDCO_BAND * 1e3:g} mV of its level before the hop "
+              f"at the end of the run", flush=True)
+    else:
+        ngspice.emit("vdco_recovery_ns", recovery * 1e9)
+    shown = times >= ref[hop] - 2 * T_REF
+    rows = ["time_ns,vdco_v"] + [f"{t * 1e9:.4f},{v:.6f}" for t, v in zip(times[shown], vdco[shown])]
+    (ngspice.folder() / "hop_vdco.csv").write_text("\n".join(rows) + "\n")
+    return faults
+
+
+#-------------------------------------------------------------------------------
 # main
 #-------------------------------------------------------------------------------
 def main(arguments):
     corner = ngspice.corner()
     if arguments == ["settle"]:
         settle_bench(corner)
+    elif arguments == ["hop"]:
+        hop_bench(corner)
     elif not arguments:
         loop_bench(corner)
     else:
-        raise SystemExit(f"unknown run {' '.join(arguments)}: give settle or nothing")
+        raise SystemExit(f"unknown run {' '.join(arguments)}: give settle, hop or nothing")
 
 
 if __name__ == "__main__":

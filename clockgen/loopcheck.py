@@ -225,3 +225,89 @@ def model_error_pct(model, run, step, cycles=AGREEMENT_CYCLES):
     if not (np.isfinite(step) and step != 0):
         raise MeasureError("the step must be finite and non-zero")
     return float(np.max(np.abs(model[:cycles] - run[:cycles])) / abs(step) * 100)
+
+
+#-------------------------------------------------------------------------------
+# hop
+#-------------------------------------------------------------------------------
+def _hop_readings(errors, hop):
+    errors = np.asarray(errors)
+    if errors.ndim != 1 or not np.isin(errors, np.arange(-LOCK_CODE, LOCK_CODE + 1)).all():
+        raise MeasureError(f"readings must be a 1-D record of whole numbers within +-{LOCK_CODE}")
+    if int(hop) != hop or not 0 <= hop < errors.size:
+        raise MeasureError(f"the hop's edge {hop} lies outside the record of {errors.size} readings")
+    return errors.astype(int), int(hop)
+
+
+def hop_e_max(errors, hop, first=2):
+    """Largest |e| from the reading first edges after the hop's edge on."""
+    errors, hop = _hop_readings(errors, hop)
+    window = errors[hop + first:]
+    if window.size == 0:
+        raise MeasureError(f"no reading {first} edges or more after the hop's edge {hop}")
+    return int(np.max(np.abs(window)))
+
+
+def hop_cycles(errors, hop, line=LINE):
+    """Cycles from the hop's edge to the reading from which every |e| stays within line.
+
+    None when the last reading is still outside the line.
+    """
+    errors, hop = _hop_readings(errors, hop)
+    after = np.abs(errors[hop + 1:])
+    if after.size == 0:
+        raise MeasureError(f"no reading after the hop's edge {hop}")
+    outside = np.nonzero(after > line)[0]
+    if not outside.size:
+        return 1
+    if outside[-1] == after.size - 1:
+        return None
+    return int(outside[-1]) + 2
+
+
+def vdco_dip(time, vdco, change, before, average=2e-9, band=1e-3):
+    """Dip of vdco below its level before a band change, and the time to recover.
+
+    The level is the mean of vdco over the interval before, a (start, end)
+    pair ending at or before the change. vdco is averaged over a sliding
+    window of length average, about one DCO period, so that the ring's own
+    ripple is left out. The dip is the level less the lowest average after
+    the change; the recovery is the time from the change to the average's
+    last exit from level +- band, None when it is outside at the end.
+    Returns (dip, recovery) in V and s.
+    """
+    time, vdco = np.asarray(time, dtype=float), np.asarray(vdco, dtype=float)
+    if time.ndim != 1 or time.shape != vdco.shape or time.size < 3:
+        raise MeasureError("time and vdco must be 1-D arrays of one length, 3 points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vdco))):
+        raise MeasureError("a time or vdco value is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("times must rise strictly")
+    start, end = before
+    if not (time[0] <= start < end <= change < time[-1] - average):
+        raise MeasureError(f"the level's interval {start:.4g} to {end:.4g} s and the change at {change:.4g} s "
+                           f"do not fit the wave's {time[0]:.4g} to {time[-1]:.4g} s")
+
+    # running mean on a uniform grid
+    step = float(np.min(np.diff(time)))
+    grid = np.arange(time[0], time[-1], max(step, average / 200))
+    wave = np.interp(grid, time, vdco)
+    width = int(round(average / (grid[1] - grid[0])))
+    if width < 2:
+        raise MeasureError("the averaging window holds fewer than two points")
+    sums = np.concatenate([[0.0], np.cumsum(wave)])
+    mean = (sums[width:] - sums[:-width]) / width
+    centre = grid[:mean.size] + (grid[1] - grid[0]) * (width - 1) / 2
+
+    held = (centre >= start + average / 2) & (centre <= end - average / 2)
+    if not held.any():
+        raise MeasureError("the level's interval is shorter than the averaging window")
+    level = float(np.mean(mean[held]))
+    after = centre >= change
+    dip = level - float(np.min(mean[after]))
+    outside = np.nonzero(np.abs(mean[after] - level) > band)[0]
+    if not outside.size:
+        return dip, 0.0
+    if outside[-1] == np.count_nonzero(after) - 1:
+        return dip, None
+    return dip, float(centre[after][outside[-1] + 1] - change)

@@ -174,3 +174,13 @@ def test_hop_coefficients_count_the_reload_lead_and_the_code_delay():
     assert control.HOP_COEFFICIENT == tuple(round(2 ** 16 * lead / (0.19 * 1024 * n)) for n in range(12, 16))
     assert control.hop_step_offset(0, 3, 696) == round(lead * 3 / 15 * 696 / (0.19 * 1024))
     assert control.hop_step_offset(3, 0, 696) == round(-lead * 3 / 12 * 696 / (0.19 * 1024))
+
+
+#-------------------------------------------------------------------------------
+# hop build for the transistor loop
+#-------------------------------------------------------------------------------
+def test_hop_build_loads_the_entries_and_hops(tmp_path):
+    out = logic.simulate([RTL, ROOT / "tb/cosim/pll_ctrl_hop_cosim.v", ROOT / "tb/logic/hop_load_tb.sv"],
+                         tmp_path, "hop_load_tb")
+    assert logic.figure(out, "failures") == 0, out
+    assert logic.figure(out, "hop_offset") == 44, out

@@ -1,5 +1,5 @@
 #-------------------------------------------------------------------------------
-# test_loop_bench.py  Settling run start and judgment, reference edges
+# test_loop_bench.py  Settling run, hop run and reference edges
 #-------------------------------------------------------------------------------
 import numpy as np
 import pytest
@@ -109,3 +109,48 @@ def test_settled_window_garbled_input_fails(case):
         offsets[-3] = np.nan
     with pytest.raises(MeasureError):
         loop.settled_window(errors, offsets, TAU)
+
+
+#-------------------------------------------------------------------------------
+# hop run
+#-------------------------------------------------------------------------------
+def test_hop_words_close_the_loop_at_n_12():
+    words = loop.hop_words(10, 141, 700)
+    assert loop.closing_edge(words) == 6 + loop.PAUSE + 1
+    assert (loop.ADDRESS["FREQ"], 0) in words
+    assert words[-1] == (loop.ADDRESS["CTRL"], loop.CTRL_ENABLE | loop.CTRL_GAIN_OVERRIDE)
+
+
+def hopped_clock(counts, hop_after, period=25e-9, lead=0.2e-9):
+    """DCO, divided and reference edges of a divider with these counts.
+
+    The reference edge hop_after + 1 follows the divided edge that ends
+    the first hop_after cycles by lead.
+    """
+    div_index = np.concatenate([[0], np.cumsum(counts)])
+    dco = np.concatenate([1e-9 + np.arange(sum(counts[:hop_after]) + 1) * period / 12])
+    dco = np.concatenate([dco, dco[-1] + np.arange(1, sum(counts[hop_after:]) + 3) * period / 15])
+    div = dco[div_index] + 0.3e-9
+    ref = div + lead
+    return dco, div, ref
+
+
+def test_hop_counts_twelve_then_fifteen():
+    dco, div, ref = hopped_clock([12] * 5 + [15] * 6, 5)
+    assert loop.hop_count_errors(dco, div, ref, 4) == 0
+
+
+def test_hop_count_finds_a_late_or_early_ratio():
+    dco, div, ref = hopped_clock([12] * 5 + [15] * 6, 5)
+    assert loop.hop_count_errors(dco, div, ref, 3) == 1
+    assert loop.hop_count_errors(dco, div, ref, 5) == 1
+    dco, div, ref = hopped_clock([12] * 5 + [14] + [15] * 5, 5)
+    assert loop.hop_count_errors(dco, div, ref, 4) == 1
+
+
+def test_hop_count_of_garbled_edges_fails():
+    dco, div, ref = hopped_clock([12] * 5 + [15] * 6, 5)
+    with pytest.raises(MeasureError):
+        loop.hop_count_errors(dco[::-1], div, ref, 4)
+    with pytest.raises(MeasureError):
+        loop.hop_count_errors(dco[:50], div, ref, 4)

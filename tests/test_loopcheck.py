@@ -346,3 +346,96 @@ def test_run_state_garbled_input_fails(case):
         kdco = 0.0
     with pytest.raises(MeasureError):
         loopcheck.run_state(reference, divided, errors, RATIO, kdco, KP)
+
+
+#-------------------------------------------------------------------------------
+# hop
+#-------------------------------------------------------------------------------
+HOP_RECORD = [0, 1, -1, 0, 0, 6, 4, 3, -3, 2, 1, -1, 0, 1, 0]   # hop at index 4
+
+
+def test_hop_e_max_from_the_second_edge_after_the_hop():
+    assert loopcheck.hop_e_max(HOP_RECORD, 4) == 4
+    assert loopcheck.hop_e_max(HOP_RECORD, 4, first=1) == 6
+    assert loopcheck.hop_e_max(HOP_RECORD, 4, first=5) == 2
+
+
+def test_hop_cycles_to_the_last_reading_outside_the_line():
+    assert loopcheck.hop_cycles(HOP_RECORD, 4) == 5
+    assert loopcheck.hop_cycles([0, 1, 0, -2, 2, 1], 1) == 1
+
+
+def test_hop_cycles_of_a_run_that_ends_outside_the_line():
+    assert loopcheck.hop_cycles([0, 0, 4, 1, 3], 1) is None
+
+
+@pytest.mark.parametrize("record, hop", [
+    ([0, 1, 0.5, 0, 0], 1),
+    ([0, 1, 7, 0, 0], 1),
+    ([0, 1, np.nan, 0, 0], 1),
+    ([[0, 1], [0, 0]], 0),
+    ([0, 1, 0, 0], 4),
+    ([0, 1, 0, 0], -1),
+])
+def test_hop_readings_garbled(record, hop):
+    with pytest.raises(MeasureError):
+        loopcheck.hop_e_max(record, hop)
+    with pytest.raises(MeasureError):
+        loopcheck.hop_cycles(record, hop)
+
+
+def test_hop_e_max_needs_a_reading_in_its_window():
+    with pytest.raises(MeasureError):
+        loopcheck.hop_e_max([0, 0, 0, 1], 2)
+
+
+def dipped_vdco(depth=8e-3, recovery=200e-9, ripple=5e-3, shift=0.0):
+    """vdco at 1.5 V with a ring ripple, a triangular dip at 100 ns back to 1.5 V + shift."""
+    time = np.arange(0, 600e-9, 10e-12)
+    level = np.full(time.size, 1.5)
+    falling = (time >= 100e-9) & (time < 120e-9)
+    rising = (time >= 120e-9) & (time < 100e-9 + recovery)
+    level[falling] -= depth * (time[falling] - 100e-9) / 20e-9
+    level[rising] -= depth * (1 - (time[rising] - 120e-9) / (recovery - 20e-9))
+    level[time >= 100e-9 + recovery] += shift
+    return time, level + ripple * np.sin(2 * np.pi * time / 2e-9)
+
+
+def test_vdco_dip_and_recovery():
+    time, vdco = dipped_vdco()
+    dip, recovery = loopcheck.vdco_dip(time, vdco, 100e-9, (50e-9, 100e-9))
+    assert dip == pytest.approx(8e-3, abs=0.1e-3)
+    # the averaged dip climbs back to within 1 mV at 7/8 of its rise
+    assert recovery == pytest.approx(20e-9 + 180e-9 * 7 / 8, abs=2e-9)
+
+
+def test_vdco_that_stays_low_has_no_recovery():
+    time, vdco = dipped_vdco(shift=-2e-3)
+    dip, recovery = loopcheck.vdco_dip(time, vdco, 100e-9, (50e-9, 100e-9))
+    assert dip == pytest.approx(8e-3, abs=0.1e-3)
+    assert recovery is None
+
+
+def test_vdco_without_a_dip():
+    time, vdco = dipped_vdco(depth=0.0)
+    dip, recovery = loopcheck.vdco_dip(time, vdco, 100e-9, (50e-9, 100e-9))
+    assert abs(dip) < 0.1e-3
+    assert recovery == 0.0
+
+
+def test_vdco_dip_garbled():
+    time, vdco = dipped_vdco()
+    broken = vdco.copy()
+    broken[5000] = np.nan
+    with pytest.raises(MeasureError):
+        loopcheck.vdco_dip(time, broken, 100e-9, (50e-9, 100e-9))
+    with pytest.raises(MeasureError):
+        loopcheck.vdco_dip(time, vdco[:-1], 100e-9, (50e-9, 100e-9))
+    with pytest.raises(MeasureError):
+        loopcheck.vdco_dip(time[::-1], vdco, 100e-9, (50e-9, 100e-9))
+    with pytest.raises(MeasureError):
+        loopcheck.vdco_dip(time, vdco, 100e-9, (50e-9, 120e-9))
+    with pytest.raises(MeasureError):
+        loopcheck.vdco_dip(time, vdco, 700e-9, (50e-9, 100e-9))
+    with pytest.raises(MeasureError):
+        loopcheck.vdco_dip(time, vdco, 100e-9, (99e-9, 100e-9))
