@@ -83,6 +83,14 @@ VDCO_AVERAGE    = 2e-9      # about one DCO period
 VDCO_BAND       = 1e-3
 VDCO_BEFORE     = 2         # reference periods of vdco's level before the band change
 
+# The FREQ write of N = 12 lands in the open loop, and the counters take its S
+# at the first reload after the write's edge plus SWITCH_DELAY. Started in
+# lock, that reload would lie the lock lead before a reference edge, so the
+# start keeps it SWITCH_MARGIN inside its window, or one run took S a cycle
+# late and started 6.25 ns off.
+SWITCH_DELAY    = 1.5e-9
+SWITCH_MARGIN   = 2e-9
+
 # time steps of the loop deck; its solver settings are in the deck
 TRAN_STEP       = 10e-12
 TRAN_MAX        = 25e-12
@@ -615,6 +623,53 @@ def hop_words(band, fine, kp_code):
             (ADDRESS["CTRL"], CTRL_ENABLE | CTRL_GAIN_OVERRIDE)]
 
 
+def hop_start(wave, edge, freq_edge, lock_lead, vdd):
+    """First reference edge that starts the hop run in lock, from the phase run's wave.
+
+    The reloads up to the one that takes S count N = 15 and the later ones
+    N = 12; that reload lies x after the FREQ write's edge, x0 in the phase
+    run, and a reference moved by dt moves it by -r dt, r = f_reset / f_preset,
+    as locked_start moves the divided edges. Of the x that put the closing
+    edge's divided edge at the lock lead, those whose reload keeps
+    SWITCH_MARGIN inside its window give the start; the least move wins.
+    Returns it with f_preset, the closing edge's offset, x0 and x.
+    """
+    ref, div, ring = (edges_of(wave, name, vdd) for name in ("v(ref)", "v(xtop.div)", "v(xtop.dco)"))
+    offsets = measure.edge_offsets(ref, div)
+    load = ref[PRESET_EDGE]
+    f_reset = 1 / np.mean(np.diff(ring[(ring > load - 10e-9) & (ring < load)]))
+    last = ring[(ring > load) & (ring <= ref[edge])]
+    if last.size <= HOP_FROM:
+        raise ngspice.SimError("no whole divided cycle between the preset and the closing edge")
+    f_preset = HOP_FROM / (last[-1] - last[-1 - HOP_FROM])
+    ratio = f_reset / f_preset
+
+    # reload that took S in the phase run
+    t_freq = ref[freq_edge]
+    taken = np.nonzero(div > t_freq + SWITCH_DELAY)[0]
+    if not taken.size or taken[0] == 0:
+        raise ngspice.SimError("no reload around the FREQ write in the phase run")
+    counts = loopcheck.cycle_counts(ring, div)
+    if counts.size <= taken[0] or counts[taken[0] - 1] != HOP_TO or counts[taken[0]] != HOP_FROM:
+        raise ngspice.SimError(f"the phase run's counts around the FREQ write are {counts.tolist()}, "
+                               f"{HOP_TO} then {HOP_FROM} expected at the first reload after its edge")
+    x0 = div[taken[0]] - t_freq
+
+    # reload position that starts in lock
+    p_old, p_new, span = HOP_TO / f_preset, HOP_FROM / f_preset, ref[edge] - t_freq
+    low, high = SWITCH_DELAY + SWITCH_MARGIN, SWITCH_DELAY + p_old - SWITCH_MARGIN
+    moves = []
+    for k in range(int(span / p_new) + 2):
+        x = span - lock_lead - k * p_new
+        if low <= x <= high:
+            moves += [((x0 + j * p_old - x) / ratio, x) for j in range(-2, 3)]
+    moves = [(dt, x) for dt, x in moves if T_FIRST + dt >= 15e-9]
+    if not moves:
+        raise ngspice.SimError("no start in lock keeps the reload that takes S clear of the FREQ write")
+    dt, x = min(moves, key=lambda move: abs(move[0]))
+    return T_FIRST + dt, f_preset, float(offsets[edge]), float(x0), float(x)
+
+
 def hop_count_errors(ring, div, ref, hop):
     """Divided cycles that do not count their N, with S taken at the reload before edge hop + 1."""
     counts = loopcheck.cycle_counts(ring, div)
@@ -652,10 +707,13 @@ def hop_bench(corner):
     edge = closing_edge(words)
     edges = reference_edges(T_FIRST, edge + 2)
     wave = run_loop(edges, words, edges[-1] + 2e-9, start, vdd, "hop_phase", logic=HOP_LOGIC)
-    t_ref, f_preset, offset = locked_start(wave, edge, lock_lead, HOP_FROM, vdd)
+    freq_edge = sum(edges_of_entry(entry) for entry in words[:words.index((ADDRESS["FREQ"], HOP_FROM - 12))]) + 1
+    t_ref, f_preset, offset, switch, planned = hop_start(wave, edge, freq_edge, lock_lead, vdd)
     ngspice.emit("preset_error_lsb", (f_preset - F_HOP_FROM) / kdco)
     ngspice.emit("decks_apart_lsb", (f_preset - state["f"]) / kdco)
     ngspice.emit("phase_run_offset_ps", offset * 1e12)
+    ngspice.emit("phase_run_switch_ns", switch * 1e9)
+    ngspice.emit("hop_run_switch_ns", planned * 1e9)
     ngspice.emit("phase_minutes", minutes_since(phase_begin))
 
     # entries, then the hop through FREQ

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from benches import loop
+from clockgen import measure, ngspice
 from clockgen.measure import MeasureError
 
 
@@ -154,3 +155,48 @@ def test_hop_count_of_garbled_edges_fails():
         loop.hop_count_errors(dco[::-1], div, ref, 4)
     with pytest.raises(MeasureError):
         loop.hop_count_errors(dco[:50], div, ref, 4)
+
+
+def open_loop_wave(t_ref, f_reset=571e6, f_preset=480e6, step=10e-12, vdd=1.8):
+    """Reference, DCO and divided clocks of the hop run's open loop, made up.
+
+    The DCO runs at f_reset from time zero and at f_preset from reference
+    edge PRESET_EDGE; the divider counts 15 up to the first reload
+    SWITCH_DELAY after edge 5, the FREQ write's, and 12 after it.
+    """
+    ref = loop.reference_edges(t_ref, 16)
+    load = ref[loop.PRESET_EDGE]
+    before = np.arange(1, int(f_reset * load) + 1) / f_reset
+    after = load + (np.arange(before.size + 1, before.size + 400) - f_reset * load) / f_preset
+    dco = np.concatenate([before, after])
+    div, index = [], 3
+    while index < dco.size and dco[index] < ref[-1] + 5e-9:
+        div.append(dco[index])
+        index += 15 if dco[index] <= ref[5] + loop.SWITCH_DELAY else 12
+    time = np.arange(0, ref[-1] + 5e-9, step)
+
+    def square(edges, high):
+        later = np.searchsorted(edges, time, side="right") - 1
+        return np.where((later >= 0) & (time - edges[np.maximum(later, 0)] < high), vdd, 0.0)
+
+    return {"time": time, "v(ref)": square(ref, loop.T_REF / 2), "v(xtop.dco)": square(dco, 0.5 / f_preset),
+            "v(xtop.div)": square(np.array(div), 5e-9)}
+
+
+def test_hop_start_puts_the_closing_edge_at_the_lock_lead():
+    lead = 0.22e-9
+    t_ref, f_preset, offset, switch, planned = loop.hop_start(open_loop_wave(loop.T_FIRST), 13, 5, lead, 1.8)
+    assert f_preset == pytest.approx(480e6, rel=1e-3)
+    assert loop.SWITCH_DELAY + loop.SWITCH_MARGIN <= planned
+    wave = open_loop_wave(t_ref)
+    ref, div = (loop.edges_of(wave, name, 1.8) for name in ("v(ref)", "v(xtop.div)"))
+    started = measure.edge_offsets(ref, div)[13]
+    assert started == pytest.approx(-lead, abs=30e-12)
+    taken = div[div > ref[5] + loop.SWITCH_DELAY][0] - ref[5]
+    assert taken == pytest.approx(planned, abs=30e-12)
+
+
+def test_hop_start_without_a_switch_fails():
+    wave = open_loop_wave(loop.T_FIRST)
+    with pytest.raises(ngspice.SimError):
+        loop.hop_start(wave, 13, 14, 0.22e-9, 1.8)
