@@ -162,6 +162,25 @@ corners side by side beside three settle-lag runs).
 | power_mw | 5.86 | 5.33 | 6.28 |
 | minutes | 49.8 | 38.8 | 58.9 |
 
+`make hop-loop` starts the whole transistor loop in lock at N = 12 (480 MHz)
+and hops to N = 15 through a FREQ write, outside CI. TABLE0-3 have no write,
+so the run's pll_ctrl is an Icarus build in which a write to the unused
+address 15 loads entry 0 from the running band and integrator and entry 3
+from the dco bench's 600 MHz preset, and enters the tracking state in
+calibrated mode; the hop itself runs through pll_ctrl's HOP and RELOCK states
+as they are. At tt (make hop-loop, commit bcc6db8, schematic, 18.3 minutes) the
+run started 6 ps from the lock point with `|e|` at most 1 before the hop and
+no count error after the loop closed. The hop loaded band 18 and fine 98 plus
+an offset of 41, and vdco dipped 12.6 mV (vdco_dip_mv), lowest 27 ns after the
+band change and about 9 mV low on average over each of the two reference
+periods that follow it. The divided edge reached the second edge after the
+hop 0.52 ns behind the lock point, the TDC read a saturated lag at eight edges
+in a row, and `|e|` was 1 at the ninth and 3 at the eleventh and last, so
+hop_e_max is 6 and the run gives no hop_cycles. vdco ended 1.35 mV below its
+level before the hop, within 1 mV of its final level from 159 ns after the
+change, so the run holds no recovery to within 1 mV of the level before.
+The run writes vdco through the hop to hop_vdco.csv in its folder.
+
 Table 5 gives each bench's runs in the same whole run of .ci/run on commit
 64bc5f3, in minutes from the start of signoff's run of the benches, which
 began 2.0 minutes into .ci/run (written by doc/results.py). signoff starts
@@ -210,7 +229,9 @@ at one corner (`CORNER=ss` for another), and `make settle` runs the settling
 run. Outside CI, `make loop-long` runs the whole transistor loop through the
 settling after a 1 ns step (39 to 59 minutes a corner), `make settle-lag` the
 settling run from a divided edge 1 ns late, `make hop` the DCO's response to a
-hop's code change over 2.2 us each way (43 to 61 minutes a corner), and
+hop's code change over 2.2 us each way (43 to 61 minutes a corner),
+`make hop-loop` the whole transistor loop through a hop from N = 12 to 15
+(18 minutes at tt), and
 `make crossings` the block benches at the four crossing corners of
 crossings/crossings.toml (figures in the document Crossing corners). The logic
 bench (Icarus reset test and the closed-loop bench in cocotb around the model)
