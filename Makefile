@@ -10,7 +10,7 @@ CORE    := signoff/dco_core.toml
 CORNER  ?= tt
 BENCHES := dco dac vdco supply prescaler tdc postdiv model settle
 
-.PHONY: setup all tables cosim layout layout-parts layout-plot benches $(BENCHES) loop loop-long settle-lag hop core crossings test signoff check clean
+.PHONY: setup all tables cosim layout layout-parts layout-plot benches $(BENCHES) loop loop-long settle-lag hop hop-loop core crossings test signoff check clean
 
 all: cosim tables
 
@@ -58,6 +58,12 @@ hop: setup
 core: setup
 	$(MAKE) all layout
 	signoff sim $(CORE) core --corner $(CORNER)
+
+# A hop from N = 12 to 15 in the whole transistor loop, started in lock,
+# outside CI.
+hop-loop: setup
+	$(MAKE) all
+	signoff sim $(WHOLE) hop --corner $(CORNER) --samples 0
 
 # Every block bench at the crossing corners, outside CI.
 crossings: setup
@@ -118,9 +124,10 @@ $(LVS_NETLIST): circuits/dco_core.sp $(LVS_PARTS:%=circuits/parts/%.sp)
 #-------------------------------------------------------------------------------
 # pll_ctrl for ngspice's d_cosim
 #-------------------------------------------------------------------------------
-COSIM := build/cosim/pll_ctrl_cosim.so
+COSIM     := build/cosim/pll_ctrl_cosim.so
+HOP_COSIM := build/cosim_hop/pll_ctrl_hop.vvp
 
-cosim: $(COSIM)
+cosim: $(COSIM) $(HOP_COSIM)
 
 $(COSIM): rtl/pll_ctrl.sv tb/cosim/pll_ctrl_cosim.v
 	rm -rf build/cosim && mkdir -p build/cosim
@@ -128,3 +135,9 @@ $(COSIM): rtl/pll_ctrl.sv tb/cosim/pll_ctrl_cosim.v
 	  $(CURDIR)/rtl/pll_ctrl.sv $(CURDIR)/tb/cosim/pll_ctrl_cosim.v > vlnggen.log 2>&1
 	test -f $(COSIM)
 
+# Icarus build with the stored-table load, for the hop run
+$(HOP_COSIM): rtl/pll_ctrl.sv tb/cosim/pll_ctrl_hop_cosim.v
+	rm -rf build/cosim_hop && mkdir -p build/cosim_hop
+	iverilog -g2012 -s pll_ctrl_hop_cosim -o $(HOP_COSIM) rtl/pll_ctrl.sv tb/cosim/pll_ctrl_hop_cosim.v \
+	  > build/cosim_hop/iverilog.log 2>&1
+	test -f $(HOP_COSIM)

@@ -1,10 +1,11 @@
 #-------------------------------------------------------------------------------
-# test_loop_bench.py  Settling run start and judgment, reference edges
+# test_loop_bench.py  Settling run, hop run and reference edges
 #-------------------------------------------------------------------------------
 import numpy as np
 import pytest
 
 from benches import loop
+from clockgen import measure, ngspice
 from clockgen.measure import MeasureError
 
 
@@ -109,3 +110,93 @@ def test_settled_window_garbled_input_fails(case):
         offsets[-3] = np.nan
     with pytest.raises(MeasureError):
         loop.settled_window(errors, offsets, TAU)
+
+
+#-------------------------------------------------------------------------------
+# hop run
+#-------------------------------------------------------------------------------
+def test_hop_words_close_the_loop_at_n_12():
+    words = loop.hop_words(10, 141, 700)
+    assert loop.closing_edge(words) == 6 + loop.PAUSE + 1
+    assert (loop.ADDRESS["FREQ"], 0) in words
+    assert words[-1] == (loop.ADDRESS["CTRL"], loop.CTRL_ENABLE | loop.CTRL_GAIN_OVERRIDE)
+
+
+def hopped_clock(counts, hop_after, period=25e-9, lead=0.2e-9):
+    """DCO, divided and reference edges of a divider with these counts.
+
+    The reference edge hop_after + 1 follows the divided edge that ends
+    the first hop_after cycles by lead.
+    """
+    div_index = np.concatenate([[0], np.cumsum(counts)])
+    dco = np.concatenate([1e-9 + np.arange(sum(counts[:hop_after]) + 1) * period / 12])
+    dco = np.concatenate([dco, dco[-1] + np.arange(1, sum(counts[hop_after:]) + 3) * period / 15])
+    div = dco[div_index] + 0.3e-9
+    ref = div + lead
+    return dco, div, ref
+
+
+def test_hop_counts_twelve_then_fifteen():
+    dco, div, ref = hopped_clock([12] * 5 + [15] * 6, 5)
+    assert loop.hop_count_errors(dco, div, ref, 4) == 0
+
+
+def test_hop_count_finds_a_late_or_early_ratio():
+    dco, div, ref = hopped_clock([12] * 5 + [15] * 6, 5)
+    assert loop.hop_count_errors(dco, div, ref, 3) == 1
+    assert loop.hop_count_errors(dco, div, ref, 5) == 1
+    dco, div, ref = hopped_clock([12] * 5 + [14] + [15] * 5, 5)
+    assert loop.hop_count_errors(dco, div, ref, 4) == 1
+
+
+def test_hop_count_of_garbled_edges_fails():
+    dco, div, ref = hopped_clock([12] * 5 + [15] * 6, 5)
+    with pytest.raises(MeasureError):
+        loop.hop_count_errors(dco[::-1], div, ref, 4)
+    with pytest.raises(MeasureError):
+        loop.hop_count_errors(dco[:50], div, ref, 4)
+
+
+def open_loop_wave(t_ref, f_reset=571e6, f_preset=480e6, step=10e-12, vdd=1.8):
+    """Reference, DCO and divided clocks of the hop run's open loop, made up.
+
+    The DCO runs at f_reset from time zero and at f_preset from reference
+    edge PRESET_EDGE; the divider counts 15 up to the first reload
+    SWITCH_DELAY after edge 5, the FREQ write's, and 12 after it.
+    """
+    ref = loop.reference_edges(t_ref, 16)
+    load = ref[loop.PRESET_EDGE]
+    before = np.arange(1, int(f_reset * load) + 1) / f_reset
+    after = load + (np.arange(before.size + 1, before.size + 400) - f_reset * load) / f_preset
+    dco = np.concatenate([before, after])
+    div, index = [], 3
+    while index < dco.size and dco[index] < ref[-1] + 5e-9:
+        div.append(dco[index])
+        index += 15 if dco[index] <= ref[5] + loop.SWITCH_DELAY else 12
+    time = np.arange(0, ref[-1] + 5e-9, step)
+
+    def square(edges, high):
+        later = np.searchsorted(edges, time, side="right") - 1
+        return np.where((later >= 0) & (time - edges[np.maximum(later, 0)] < high), vdd, 0.0)
+
+    return {"time": time, "v(ref)": square(ref, loop.T_REF / 2), "v(xtop.dco)": square(dco, 0.5 / f_preset),
+            "v(xtop.div)": square(np.array(div), 5e-9)}
+
+
+def test_hop_start_puts_the_closing_edge_at_the_lock_lead():
+    lead = 0.22e-9
+    t_ref, f_preset, offset, switch, planned = loop.hop_start(open_loop_wave(loop.T_FIRST), 13, 5, lead, 1.8)
+    assert f_preset == pytest.approx(480e6, rel=1e-3)
+    assert loop.SWITCH_DELAY + loop.SWITCH_MARGIN <= planned
+    wave = open_loop_wave(t_ref)
+    ref, div = (loop.edges_of(wave, name, 1.8) for name in ("v(ref)", "v(xtop.div)"))
+    started = measure.edge_offsets(ref, div)[13]
+    assert started == pytest.approx(-lead, abs=30e-12)
+    taken = div[div > ref[5] + loop.SWITCH_DELAY][0] - ref[5]
+    assert taken == pytest.approx(planned, abs=30e-12)
+
+
+def test_hop_start_without_a_switch_fails():
+    wave = open_loop_wave(loop.T_FIRST)
+    with pytest.raises(ngspice.SimError):
+        loop.hop_start(wave, 13, 14, 0.22e-9, 1.8)
