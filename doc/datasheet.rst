@@ -917,7 +917,11 @@ cell is not yet in the loop's benches.
 
 vdco through a hop from N = 12 to 15 and back, on the extracted cell fed by
 the LDO, will appear here as Figure 6, with its largest excursion from
-1.5 V in Table 11. It is not yet measured.
+1.5 V in Table 11. It is not yet measured on the extracted cell. On the
+schematic at tt, vdco dipped 12.6 mV at the band change of a hop from 12 to
+15, lowest 27 ns after it (make hop-loop, commit bcc6db8, schematic), and
+that hop did not settle within the run's 11 cycles (the document Design
+failures, note 73).
 
 .. list-table:: Table 11. vdco through a hop
    :header-rows: 1

@@ -1558,3 +1558,21 @@ Cause, as far as the extraction shows: the dynamic nodes g1 to g5 carry 16 to
 prescaler part must be drawn compact, with its five stages abutted and its
 clock on one short track, and the ring's nodes (169 to 195 fF against 30)
 need the same before the extracted cell can join the loop.
+
+73. A hop in the transistor loop not settled in eleven cycles
+-------------------------------------------------------------
+
+Failing case: the whole transistor loop, started in lock at N = 12 and hopped
+to N = 15 through FREQ, did not settle within the run's 11 cycles at tt. The
+hop loaded band 18 and fine 98 with an offset of 41, the divided edge reached
+the second edge after the hop 0.52 ns behind the lock point, the TDC read a
+saturated lag at eight edges in a row, and |e| was 3 at the last edge
+(make hop-loop, commit bcc6db8, schematic). The model gives 0.200 us, eight
+cycles, for the same hop at tt.
+
+Cause, not yet shown: vdco dipped 12.6 mV at the band change, lowest 27 ns
+after it and about 9 mV low over each of the next two reference periods, and
+the hop offset holds no term for the slower DCO while the LDO recovers; about
+0.3 ns of the 0.52 ns is what the offset is meant to cancel. Not yet mended.
+A longer run, the model with the LDO's recovery, and a run at ss and ff come
+next.
