@@ -343,12 +343,8 @@ def loop_bench(corner):
         raise ngspice.SimError("; ".join(faults))
 
 
-def locked_start(wave, edge, lock_lead, ratio, vdd):
-    """First reference edge that starts the run in lock, from the phase run's wave.
-
-    Returns it with the DCO frequency at the preset and the closing edge's
-    divided-edge offset in the phase run.
-    """
+def phase_run_edges(wave, edge, ratio, vdd):
+    """Edges, divided-edge offsets and the DCO's frequencies before and after the preset, from a phase run."""
     ref, div, ring = (edges_of(wave, name, vdd) for name in ("v(ref)", "v(xtop.div)", "v(xtop.dco)"))
     offsets = measure.edge_offsets(ref, div)
     load = ref[PRESET_EDGE]
@@ -357,6 +353,16 @@ def locked_start(wave, edge, lock_lead, ratio, vdd):
     if last.size <= ratio:
         raise ngspice.SimError("no whole divided cycle between the preset and the closing edge")
     f_preset = ratio / (last[-1] - last[-1 - ratio])
+    return ref, div, ring, offsets, f_reset, f_preset
+
+
+def locked_start(wave, edge, lock_lead, ratio, vdd):
+    """First reference edge that starts the run in lock, from the phase run's wave.
+
+    Returns it with the DCO frequency at the preset and the closing edge's
+    divided-edge offset in the phase run.
+    """
+    _, _, _, offsets, f_reset, f_preset = phase_run_edges(wave, edge, ratio, vdd)
     slope = -f_reset / f_preset
     period = ratio / f_preset
     shifts = [(-lock_lead - offsets[edge] + m * period) / slope for m in range(-4, 5)]
@@ -634,14 +640,7 @@ def hop_start(wave, edge, freq_edge, lock_lead, vdd):
     SWITCH_MARGIN inside its window give the start; the least move wins.
     Returns it with f_preset, the closing edge's offset, x0 and x.
     """
-    ref, div, ring = (edges_of(wave, name, vdd) for name in ("v(ref)", "v(xtop.div)", "v(xtop.dco)"))
-    offsets = measure.edge_offsets(ref, div)
-    load = ref[PRESET_EDGE]
-    f_reset = 1 / np.mean(np.diff(ring[(ring > load - 10e-9) & (ring < load)]))
-    last = ring[(ring > load) & (ring <= ref[edge])]
-    if last.size <= HOP_FROM:
-        raise ngspice.SimError("no whole divided cycle between the preset and the closing edge")
-    f_preset = HOP_FROM / (last[-1] - last[-1 - HOP_FROM])
+    ref, div, ring, offsets, f_reset, f_preset = phase_run_edges(wave, edge, HOP_FROM, vdd)
     ratio = f_reset / f_preset
 
     # reload that took S in the phase run

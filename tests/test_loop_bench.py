@@ -200,3 +200,37 @@ def test_hop_start_without_a_switch_fails():
     wave = open_loop_wave(loop.T_FIRST)
     with pytest.raises(ngspice.SimError):
         loop.hop_start(wave, 13, 14, 0.22e-9, 1.8)
+
+
+def preset_wave(t_ref, f_reset=571e6, f_preset=600e6, step=10e-12, vdd=1.8):
+    """Reference, DCO and divided clocks of the loop run's open loop, made up, dividing by 15 throughout."""
+    ref = loop.reference_edges(t_ref, 16)
+    load = ref[loop.PRESET_EDGE]
+    before = np.arange(1, int(f_reset * load) + 1) / f_reset
+    after = load + (np.arange(before.size + 1, before.size + 500) - f_reset * load) / f_preset
+    dco = np.concatenate([before, after])
+    div = dco[3::15]
+    div = div[div < ref[-1] + 5e-9]
+    time = np.arange(0, ref[-1] + 5e-9, step)
+
+    def square(edges, high):
+        later = np.searchsorted(edges, time, side="right") - 1
+        return np.where((later >= 0) & (time - edges[np.maximum(later, 0)] < high), vdd, 0.0)
+
+    return {"time": time, "v(ref)": square(ref, loop.T_REF / 2), "v(xtop.dco)": square(dco, 0.5 / f_preset),
+            "v(xtop.div)": square(div, 5e-9)}
+
+
+def test_locked_start_puts_the_closing_edge_at_the_lock_lead():
+    lead = 0.22e-9
+    t_ref, f_preset, _ = loop.locked_start(preset_wave(loop.T_FIRST), 13, lead, 15, 1.8)
+    assert f_preset == pytest.approx(600e6, rel=1e-3)
+    wave = preset_wave(t_ref)
+    ref, div = (loop.edges_of(wave, name, 1.8) for name in ("v(ref)", "v(xtop.div)"))
+    assert measure.edge_offsets(ref, div)[13] == pytest.approx(-lead, abs=30e-12)
+
+
+def test_locked_start_without_a_whole_cycle_fails():
+    wave = preset_wave(loop.T_FIRST)
+    with pytest.raises(ngspice.SimError):
+        loop.locked_start(wave, 3, 0.22e-9, 15, 1.8)
