@@ -455,7 +455,7 @@ Crossing corners, sections 1 and 3).
 
 Table 8 holds each row of the specification with the worst figure of one
 signoff run, signoff run signoff/pll.toml in the whole run of .ci/run on
-commit 64bc5f3, which ended SIGNOFF OPEN. Table 8 is written by
+commit 34c9bb1, which ended SIGNOFF OPEN. Table 8 is written by
 doc/results.py from that run's files. The run column names the commit
 and the bench that made each figure, and the limits are those of the
 specification. No layout is drawn yet, so no figure comes from an extracted
@@ -481,7 +481,7 @@ from simulated sensitivities and device noise.
      - <= 150 ps
      - 3.461
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop
      - transistor run, schematic
      - met
    * - lock_corners
@@ -489,7 +489,7 @@ from simulated sensitivities and device noise.
      - <= 150 ps
      - 24.04
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop
      - transistor run, schematic
      - met
    * - lock_settling
@@ -497,7 +497,7 @@ from simulated sensitivities and device noise.
      - <= 150 ps
      - 41.54
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench settle
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench settle
      - settling run: TDC schematic, DCO and divider behavioural
      - met
    * - lock_count
@@ -505,7 +505,7 @@ from simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop
      - transistor run, schematic
      - met
    * - lock_correction_sign
@@ -513,7 +513,7 @@ from simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop
      - transistor run, schematic
      - met
    * - model_agreement
@@ -521,7 +521,7 @@ from simulated sensitivities and device noise.
      - <= 20 %
      - 11.51
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop
      - transistor run, schematic
      - met
    * - reference_spur
@@ -529,7 +529,7 @@ from simulated sensitivities and device noise.
      - <= -35 dBc
      - -72.86
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop
      - transistor run, schematic
      - met
    * - power
@@ -537,7 +537,7 @@ from simulated sensitivities and device noise.
      - <= 36 mW
      - 5.817
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop
      - transistor run, schematic
      - met
    * - loop_bandwidth_min
@@ -545,7 +545,7 @@ from simulated sensitivities and device noise.
      - >= 1.5 MHz
      - 1.913
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model
      - model
      - met
    * - loop_bandwidth_max
@@ -553,7 +553,7 @@ from simulated sensitivities and device noise.
      - <= 2.5 MHz
      - 1.942
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model
      - model
      - met
    * - loop_peaking
@@ -561,7 +561,7 @@ from simulated sensitivities and device noise.
      - <= 1.5 dB
      - 1.164
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model
      - model
      - met
    * - hop_settle
@@ -569,7 +569,7 @@ from simulated sensitivities and device noise.
      - <= 2 us
      - 0.2
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model
      - model
      - met
    * - hop_settle_stretch
@@ -577,7 +577,7 @@ from simulated sensitivities and device noise.
      - <= 1 us
      - 0.2
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model
      - model
      - met on the schematic, stretch
    * - jitter
@@ -585,7 +585,7 @@ from simulated sensitivities and device noise.
      - <= 15 ps
      - 12.48
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model
      - model
      - met
    * - jitter_stretch
@@ -593,7 +593,7 @@ from simulated sensitivities and device noise.
      - <= 12 ps
      - 11.42
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model
      - model
      - met on the schematic, stretch
    * - band_cover_low
@@ -601,7 +601,7 @@ from simulated sensitivities and device noise.
      - <= 480 MHz
      - 422.8
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dco
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dco
      - schematic
      - met
    * - band_cover_high
@@ -609,7 +609,7 @@ from simulated sensitivities and device noise.
      - >= 600 MHz
      - 696.1
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dco
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dco
      - schematic
      - met
    * - band_overlap
@@ -617,7 +617,7 @@ from simulated sensitivities and device noise.
      - >= 10 %
      - 53.58
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dco
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dco
      - schematic
      - met
    * - dco_supply
@@ -625,7 +625,7 @@ from simulated sensitivities and device noise.
      - >= 1.45 and <= 1.55 V
      - 1.516
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dco
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dco
      - schematic
      - met
    * - fine_dac_linearity
@@ -633,7 +633,7 @@ from simulated sensitivities and device noise.
      - <= 0.9 LSB
      - 0.3883
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dac
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dac
      - schematic
      - met
    * - fine_dac_mismatch
@@ -641,7 +641,7 @@ from simulated sensitivities and device noise.
      - <= 0.9 LSB
      - 0.4012
      - tt sample 6
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dac
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dac
      - schematic
      - met
    * - supply_step
@@ -649,7 +649,7 @@ from simulated sensitivities and device noise.
      - <= 0.2 %
      - 0.1405
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench supply
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench supply
      - schematic
      - met
    * - prescaler_low
@@ -657,7 +657,7 @@ from simulated sensitivities and device noise.
      - <= 300 MHz
      - 52.93
      - ff temp=125
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench prescaler
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench prescaler
      - schematic
      - met
    * - prescaler_high
@@ -665,7 +665,7 @@ from simulated sensitivities and device noise.
      - >= 800 MHz
      - 1181
      - ss temp=-40
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench prescaler
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench prescaler
      - schematic
      - met
    * - prescaler_edge_equation
@@ -673,7 +673,7 @@ from simulated sensitivities and device noise.
      - >= 0.5 and <= 2
      - 0.5179
      - ss temp=-40
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench prescaler
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench prescaler
      - schematic
      - met
    * - prescaler_leakage_equation
@@ -681,7 +681,7 @@ from simulated sensitivities and device noise.
      - >= 0.2 and <= 5
      - 9.756
      - ss temp=125
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench prescaler
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench prescaler
      - schematic
      - missed, pending
    * - tdc_linearity
@@ -689,7 +689,7 @@ from simulated sensitivities and device noise.
      - <= 0.9 LSB
      - 0.2646
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench tdc
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench tdc
      - schematic
      - met
    * - tdc_mismatch
@@ -697,7 +697,7 @@ from simulated sensitivities and device noise.
      - <= 0.9 LSB
      - 0.4667
      - tt sample 3
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench tdc
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench tdc
      - schematic
      - met
    * - postdiv_ratio
@@ -705,7 +705,7 @@ from simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench postdiv
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench postdiv
      - schematic
      - met
    * - postdiv_glitch
@@ -713,7 +713,7 @@ from simulated sensitivities and device noise.
      - >= 600 ps
      - 808.8
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench postdiv
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench postdiv
      - schematic
      - met
    * - logic_bench
@@ -721,7 +721,7 @@ from simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench logic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench logic
      - RTL and model
      - met
    * - logic_reset
@@ -729,7 +729,7 @@ from simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench logic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench logic
      - RTL and model
      - met
    * - flow_routing
@@ -737,7 +737,7 @@ from simulated sensitivities and device noise.
      - <= 0
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench flow
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench flow
      - logic flow
      - not measured, pending
    * - flow_setup
@@ -745,7 +745,7 @@ from simulated sensitivities and device noise.
      - >= 0 ns
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench flow
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench flow
      - logic flow
      - not measured, pending
    * - flow_hold
@@ -753,7 +753,7 @@ from simulated sensitivities and device noise.
      - >= 0 ns
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench flow
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench flow
      - logic flow
      - not measured, pending
 
@@ -776,21 +776,21 @@ are set by the project, not by the specification.
      - vdco feeding the running DCO over ten mismatch samples at tt, ss and ff
      - 1.45 to 1.55 V
      - 1.485 to 1.520 V
-     - 64bc5f3, bench vdco
+     - 34c9bb1, bench vdco
      - schematic
      - met
    * - dco_hop_response
      - largest DCO deviation from 300 ns to 1.1 us after a hop's code change
      - at most 0.05 %
      - 0.043, 0.048 and 0.042 % at tt, ss and ff
-     - 64bc5f3, bench model
+     - 34c9bb1, bench model
      - schematic
      - met
 
 The gain trim at each N sets the loop gain a within 0.183 to 0.190 of its
 target 0.19 on the three corners' block figures, so the bandwidth lies within
 1.91 to 2.02 MHz and the peaking at 1.16 dB or less (bench model, tt, ss and
-ff, model on schematic block figures). The former trim took the bandwidth at
+ff, model on schematic block figures, whole run of commit 34c9bb1). The former trim took the bandwidth at
 ss to 2.757 MHz (the document Design failures, note 70).
 
 prescaler_leakage_equation is not met at ss and 125 °C. The prescaler

@@ -430,8 +430,8 @@ own bias, ldo and dco_core cells.
        vdco row on a short operating-point bench, and each bench's minutes
        set with margin.
      - Per-bench times and the whole run's time in the README (Table 5),
-       from the whole run of .ci/run on commit 64bc5f3: 44.4 minutes, with
-       the loop bench at ff 27.3 minutes (the run of commit 35cd672 took
+       from the whole run of .ci/run on commit 34c9bb1: 47.8 minutes, with
+       the loop bench at ff 29.8 minutes (the run of commit 35cd672 took
        52.4, Design failures, note 69).
    * - L11
      - From the operating point, one of four cycles with a divided edge 1 ns
@@ -501,8 +501,8 @@ for CI's time limit.
      - moderate
      - The vdco row on a short bench, each bench's minutes set with margin.
      - Per-bench times in the README (Table 5); the loop bench at ff took
-       27.3 minutes and the whole run 44.4 (whole run of .ci/run on commit
-       64bc5f3).
+       29.8 minutes and the whole run 47.8 (whole run of .ci/run on commit
+       34c9bb1).
 
 Table 7 lists the findings of the review of the two-run loop, which read its
 benches and ran a whole .ci/run on a clean clone of commit a7a0ee2.

@@ -55,8 +55,10 @@ Table 2 still simulate its schematic, so no figure of Table 2 comes from an
 extracted layout.
 
 Table 2 comes from the whole run of .ci/run on a clean clone of commit
-64bc5f3 with an empty HOME, which took 44.4 minutes on 8 cores, signoff's run
-of the benches 42.4 of them, and ended SIGNOFF OPEN. The open rows are
+34c9bb1 with an empty HOME, which took 47.8 minutes on 8 cores, signoff's run
+of the benches 45.4 of them, and ended SIGNOFF OPEN for signoff/pll.toml and
+SIGNOFF PARTIAL for the drawn cell's drc, lvs and pex, which passed. The run
+of commit 64bc5f3 gave the same figures in 44.4 minutes. The open rows are
 prescaler_leakage_equation at ss and 125 °C (9.76 against a window of 0.2 to
 5) and the three rows of the logic's flow, which is not built. With the gain
 trim of 32 pairs on a ladder of excursions (the document Loop control,
@@ -69,41 +71,41 @@ each of tt, ss and ff (bench vdco), and dco_hop_response read 0.043, 0.048 and
 <!-- results: written by doc/results.py -->
 | row | limit | figure | where | run | from | status |
 |-----|-------|--------|-------|-----|------|--------|
-| lock_typical | <= 150 ps | 3.461 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop | transistor run, schematic | met |
-| lock_corners | <= 150 ps | 24.04 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop | transistor run, schematic | met |
-| lock_settling | <= 150 ps | 41.54 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench settle | settling run: TDC schematic, DCO and divider behavioural | met |
-| lock_count | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop | transistor run, schematic | met |
-| lock_correction_sign | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop | transistor run, schematic | met |
-| model_agreement | <= 20 % | 11.51 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop | transistor run, schematic | met |
-| reference_spur | <= -35 dBc | -72.86 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop | transistor run, schematic | met |
-| power | <= 36 mW | 5.817 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench loop | transistor run, schematic | met |
-| loop_bandwidth_min | >= 1.5 MHz | 1.913 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model | model | met |
-| loop_bandwidth_max | <= 2.5 MHz | 1.942 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model | model | met |
-| loop_peaking | <= 1.5 dB | 1.164 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model | model | met |
-| hop_settle | <= 2 us | 0.2 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model | model | met |
-| hop_settle_stretch | <= 1 us | 0.2 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model | model | met on the schematic, stretch |
-| jitter | <= 15 ps | 12.48 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model | model | met |
-| jitter_stretch | <= 12 ps | 11.42 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench model | model | met on the schematic, stretch |
-| band_cover_low | <= 480 MHz | 422.8 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dco | schematic | met |
-| band_cover_high | >= 600 MHz | 696.1 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dco | schematic | met |
-| band_overlap | >= 10 % | 53.58 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dco | schematic | met |
-| dco_supply | >= 1.45 and <= 1.55 V | 1.516 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dco | schematic | met |
-| fine_dac_linearity | <= 0.9 LSB | 0.3883 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dac | schematic | met |
-| fine_dac_mismatch | <= 0.9 LSB | 0.4012 | tt sample 6 | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench dac | schematic | met |
-| supply_step | <= 0.2 % | 0.1405 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench supply | schematic | met |
-| prescaler_low | <= 300 MHz | 52.93 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench prescaler | schematic | met |
-| prescaler_high | >= 800 MHz | 1181 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench prescaler | schematic | met |
-| prescaler_edge_equation | >= 0.5 and <= 2 | 0.5179 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench prescaler | schematic | met |
-| prescaler_leakage_equation | >= 0.2 and <= 5 | 9.756 | ss temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench prescaler | schematic | missed, pending |
-| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench tdc | schematic | met |
-| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 3 | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench tdc | schematic | met |
-| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench postdiv | schematic | met |
-| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench postdiv | schematic | met |
-| logic_bench | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench logic | RTL and model | met |
-| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench logic | RTL and model | met |
-| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench flow | logic flow | not measured, pending |
-| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench flow | logic flow | not measured, pending |
-| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 64bc5f3), bench flow | logic flow | not measured, pending |
+| lock_typical | <= 150 ps | 3.461 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop | transistor run, schematic | met |
+| lock_corners | <= 150 ps | 24.04 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop | transistor run, schematic | met |
+| lock_settling | <= 150 ps | 41.54 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench settle | settling run: TDC schematic, DCO and divider behavioural | met |
+| lock_count | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop | transistor run, schematic | met |
+| lock_correction_sign | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop | transistor run, schematic | met |
+| model_agreement | <= 20 % | 11.51 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop | transistor run, schematic | met |
+| reference_spur | <= -35 dBc | -72.86 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop | transistor run, schematic | met |
+| power | <= 36 mW | 5.817 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop | transistor run, schematic | met |
+| loop_bandwidth_min | >= 1.5 MHz | 1.913 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model | model | met |
+| loop_bandwidth_max | <= 2.5 MHz | 1.942 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model | model | met |
+| loop_peaking | <= 1.5 dB | 1.164 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model | model | met |
+| hop_settle | <= 2 us | 0.2 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model | model | met |
+| hop_settle_stretch | <= 1 us | 0.2 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model | model | met on the schematic, stretch |
+| jitter | <= 15 ps | 12.48 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model | model | met |
+| jitter_stretch | <= 12 ps | 11.42 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model | model | met on the schematic, stretch |
+| band_cover_low | <= 480 MHz | 422.8 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dco | schematic | met |
+| band_cover_high | >= 600 MHz | 696.1 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dco | schematic | met |
+| band_overlap | >= 10 % | 53.58 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dco | schematic | met |
+| dco_supply | >= 1.45 and <= 1.55 V | 1.516 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dco | schematic | met |
+| fine_dac_linearity | <= 0.9 LSB | 0.3883 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dac | schematic | met |
+| fine_dac_mismatch | <= 0.9 LSB | 0.4012 | tt sample 6 | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dac | schematic | met |
+| supply_step | <= 0.2 % | 0.1405 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench supply | schematic | met |
+| prescaler_low | <= 300 MHz | 52.93 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench prescaler | schematic | met |
+| prescaler_high | >= 800 MHz | 1181 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench prescaler | schematic | met |
+| prescaler_edge_equation | >= 0.5 and <= 2 | 0.5179 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench prescaler | schematic | met |
+| prescaler_leakage_equation | >= 0.2 and <= 5 | 9.756 | ss temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench prescaler | schematic | missed, pending |
+| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench tdc | schematic | met |
+| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 3 | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench tdc | schematic | met |
+| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench postdiv | schematic | met |
+| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench postdiv | schematic | met |
+| logic_bench | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench logic | RTL and model | met |
+| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench logic | RTL and model | met |
+| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench flow | logic flow | not measured, pending |
+| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench flow | logic flow | not measured, pending |
+| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench flow | logic flow | not measured, pending |
 <!-- end of results -->
 
 The whole transistor loop needs about 75 cycles after a 1 ns phase error to
@@ -121,7 +123,7 @@ closing edge. It holds 8 cycles in lock, steps the reference 16 TDC steps
 later and runs 10 cycles more. The model starts from the run's own state at
 the last edge before the step, its edge offset and the DCO frequency of its
 divided edges, not from the dco deck's reading. Table 3 gives both benches'
-figures from the whole run of .ci/run on commit 64bc5f3 (schematic), and the
+figures from the whole run of .ci/run on commit 34c9bb1 (schematic), and the
 settling run from a divided edge 1 ns late from make settle-lag (signoff sim
 signoff/pll.toml settle with SETTLE_FROM=lag, commit 73a47a8, schematic TDC),
 in which every reading of the first cycles was a lag.
@@ -139,12 +141,13 @@ in which every reading of the first cycles was a lag.
 | ref_spur_dbc, transistor run | -72.9 | -69.6 | -73.6 |
 | power_mw, transistor run | 5.82 | 5.30 | 6.23 |
 | model_error_pct, 10 cycles after the step | 2.1 | 7.9 | 11.5 |
-| settle bench time (min) | 9.1 | 6.5 | 10.2 |
-| loop bench time (min) | 25.0 | 20.6 | 27.3 |
+| settle bench time (min) | 9.9 | 7.2 | 11.6 |
+| loop bench time (min) | 25.6 | 21.2 | 29.8 |
 
 The fine DAC's mended carry brought model_agreement at ff from 23.0 % to
-11.5 %. The loop bench took at most 27.3 minutes a corner beside the other
-benches, inside the 30 a corner. doc/plots/lock_transient.png shows both runs
+11.5 %. The loop bench took at most 29.8 minutes a corner beside the other
+benches, inside the 30 a corner by little (27.3 in the run of commit
+64bc5f3). doc/plots/lock_transient.png shows both runs
 at tt from the same whole run.
 
 `make loop-long` runs the whole transistor loop from lock through a 1 ns
@@ -183,8 +186,9 @@ change, so the run holds no recovery to within 1 mV of the level before.
 The run writes vdco through the hop to hop_vdco.csv in its folder.
 
 Table 5 gives each bench's runs in the same whole run of .ci/run on commit
-64bc5f3, in minutes from the start of signoff's run of the benches, which
-began 2.0 minutes into .ci/run (written by doc/results.py). signoff starts
+34c9bb1, in minutes from the start of signoff's run of the benches, which
+began 2.0 minutes into .ci/run and was followed by 0.4 minutes of the drawn
+cell's checks (written by doc/results.py). signoff starts
 the loop's corners first, with the settle and model benches; the loop bench
 at ff is the longest run, and the vdco bench's 30 samples, started when cores
 came free, set the end. The dco bench takes the running state at band 16
@@ -195,17 +199,17 @@ which took 8 minutes off the run of commit 35cd672 (52.4 minutes).
 <!-- bench times: written by doc/results.py -->
 | bench | runs | first start (min) | longest run (min) | last end (min) |
 |-------|------|-------------------|-------------------|----------------|
-| settle | 3 | 0.0 | 10.2 (ff) | 10.2 |
-| model | 3 | 0.0 | 15.8 (ff) | 22.3 |
-| dco | 3 | 9.1 | 12.4 (ff) | 24.3 |
-| loop | 3 | 0.0 | 27.4 (ff) | 27.4 |
-| dac | 13 | 14.9 | 4.1 (tt) | 27.8 |
-| supply | 3 | 25.1 | 3.3 (ff) | 28.9 |
-| prescaler | 6 | 26.4 | 5.2 (tt_temp_-40) | 31.6 |
-| tdc | 13 | 27.9 | 2.8 (ff) | 34.3 |
-| postdiv | 3 | 32.5 | 1.7 (ff) | 34.6 |
-| logic | 1 | 33.0 | 3.6 (tt) | 36.6 |
-| vdco | 30 | 33.3 | 2.9 (ff_sample_2) | 42.4 |
+| settle | 3 | 0.0 | 11.7 (ff) | 11.7 |
+| model | 3 | 0.0 | 16.0 (ff) | 23.2 |
+| dco | 3 | 9.9 | 13.5 (ff) | 26.3 |
+| dac | 13 | 15.5 | 4.1 (ff) | 29.3 |
+| loop | 3 | 0.0 | 29.8 (ff) | 29.8 |
+| supply | 3 | 26.5 | 3.4 (ff) | 30.6 |
+| prescaler | 6 | 27.8 | 5.6 (tt_temp_-40) | 33.5 |
+| tdc | 13 | 29.8 | 3.1 (ff) | 36.5 |
+| postdiv | 3 | 35.1 | 1.7 (ff) | 36.9 |
+| logic | 1 | 35.3 | 3.9 (tt) | 39.2 |
+| vdco | 30 | 35.5 | 3.1 (ff_sample_6) | 45.4 |
 <!-- end of bench times -->
 
 ## Using it
