@@ -136,8 +136,9 @@ $(COSIM): rtl/pll_ctrl.sv tb/cosim/pll_ctrl_cosim.v
 	test -f $(COSIM)
 
 # Icarus build with the stored-table load, for the hop run
-$(HOP_COSIM): rtl/pll_ctrl.sv tb/cosim/pll_ctrl_hop_cosim.v
+$(HOP_COSIM): rtl/pll_ctrl.sv tb/cosim/pll_ctrl_cosim.v tb/cosim/pll_ctrl_hop_cosim.v
 	rm -rf build/cosim_hop && mkdir -p build/cosim_hop
-	iverilog -g2012 -s pll_ctrl_hop_cosim -o $(HOP_COSIM) rtl/pll_ctrl.sv tb/cosim/pll_ctrl_hop_cosim.v \
+	iverilog -g2012 -s pll_ctrl_hop_cosim -o $(HOP_COSIM) rtl/pll_ctrl.sv tb/cosim/pll_ctrl_cosim.v \
+	  tb/cosim/pll_ctrl_hop_cosim.v \
 	  > build/cosim_hop/iverilog.log 2>&1
 	test -f $(HOP_COSIM)

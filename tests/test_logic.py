@@ -180,7 +180,8 @@ def test_hop_coefficients_count_the_reload_lead_and_the_code_delay():
 # hop build for the transistor loop
 #-------------------------------------------------------------------------------
 def test_hop_build_loads_the_entries_and_hops(tmp_path):
-    out = logic.simulate([RTL, ROOT / "tb/cosim/pll_ctrl_hop_cosim.v", ROOT / "tb/logic/hop_load_tb.sv"],
+    out = logic.simulate([RTL, ROOT / "tb/cosim/pll_ctrl_cosim.v", ROOT / "tb/cosim/pll_ctrl_hop_cosim.v",
+                          ROOT / "tb/logic/hop_load_tb.sv"],
                          tmp_path, "hop_load_tb")
     assert logic.figure(out, "failures") == 0, out
     assert logic.figure(out, "hop_offset") == 44, out

@@ -1,7 +1,7 @@
 //------------------------------------------------------------------------------
 // pll_ctrl_hop_cosim.v  pll_ctrl for Icarus with a stored-table load
 //------------------------------------------------------------------------------
-// The same vectors as pll_ctrl_cosim. TABLE0-3 are read only and only a
+// pll_ctrl_cosim behind the same vectors. TABLE0-3 are read only and only a
 // calibration fills them, which is far too long for a transistor run, so a
 // word written to address 15 stands in for it: at the next falling edge of
 // ref_clk entry 0 takes the running band and integrator, entry 3 takes the
@@ -23,14 +23,9 @@ module pll_ctrl_hop_cosim (
   wire       high    = din[28];
   wire       write   = din[29];
 
-  reg  [7:0] low_byte;
   reg        load;
   reg  [4:0] load_band;
   reg  [7:0] load_fine;
-
-  always @(posedge ref_clk or negedge rst_n)
-    if (!rst_n)              low_byte <= 8'd0;
-    else if (write && !high) low_byte <= data;
 
   // load request
   always @(posedge ref_clk or negedge rst_n)
@@ -38,7 +33,7 @@ module pll_ctrl_hop_cosim (
     else if (write && high && addr == ADDR_LOAD) begin
       load      <= 1'b1;
       load_band <= data[4:0];
-      load_fine <= low_byte;
+      load_fine <= cosim.low_byte;
     end else
       load <= 1'b0;
 
@@ -47,39 +42,24 @@ module pll_ctrl_hop_cosim (
   // pll_ctrl is assigned twice in one time step.
   always @(negedge ref_clk)
     if (load) begin
-      ctrl.table_band[0]       = ctrl.band;
-      ctrl.table_integrator[0] = ctrl.stored_integrator;
-      ctrl.table_band[3]       = load_band;
-      ctrl.table_integrator[3] = {load_fine, 3'b000};
-      ctrl.stale               = 4'b0000;
-      ctrl.current             = 2'd0;
-      ctrl.ctrl_calibrate      = 1'b1;
-      ctrl.cal_done            = 1'b1;
-      ctrl.lost_once           = 1'b0;
-      ctrl.locked              = 1'b1;
-      ctrl.count               = 12'd0;
-      ctrl.limit               = 12'd0;
-      ctrl.state               = TRACK;
+      cosim.ctrl.table_band[0]       = cosim.ctrl.band;
+      cosim.ctrl.table_integrator[0] = cosim.ctrl.stored_integrator;
+      cosim.ctrl.table_band[3]       = load_band;
+      cosim.ctrl.table_integrator[3] = {load_fine, 3'b000};
+      cosim.ctrl.stale               = 4'b0000;
+      cosim.ctrl.current             = 2'd0;
+      cosim.ctrl.ctrl_calibrate      = 1'b1;
+      cosim.ctrl.cal_done            = 1'b1;
+      cosim.ctrl.lost_once           = 1'b0;
+      cosim.ctrl.locked              = 1'b1;
+      cosim.ctrl.count               = 12'd0;
+      cosim.ctrl.limit               = 12'd0;
+      cosim.ctrl.state               = TRACK;
     end
 
-  pll_ctrl ctrl (
-    .ref_clk   (ref_clk),
-    .rst_n     (rst_n),
-    .tdc_q     (din[13:2]),
-    .tdc_lead  (din[14]),
-    .div8      (din[15]),
-    .cfg_addr  (addr),
-    .cfg_wdata ({data, low_byte}),
-    .cfg_we    (write && high),
-    .cfg_rdata (),
-    .fine      (dout[7:0]),
-    .band      (dout[12:8]),
-    .s         (dout[14:13]),
-    .sel       (dout[16:15]),
-    .en_analog (dout[17]),
-    .locked    (dout[18]),
-    .vtrim     (dout[22:19]),
-    .tdc_clear (dout[23])
+  pll_ctrl_cosim cosim (
+    .din  (din),
+    .dout (dout)
   );
 
 endmodule

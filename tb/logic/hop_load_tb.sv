@@ -70,10 +70,10 @@ module hop_load_tb;
     // entries and the tracking state
     put(4'd15, 16'(BAND_TO << 8 | FINE_TO));
     @(posedge ref_clk); #1;
-    expect_that(locked && dut.ctrl.state == 4'd10, "tracking after the load");
-    expect_that(dut.ctrl.table_band[0] == BAND_FROM && dut.ctrl.table_integrator[0][10:3] == fine,
+    expect_that(locked && dut.cosim.ctrl.state == 4'd10, "tracking after the load");
+    expect_that(dut.cosim.ctrl.table_band[0] == BAND_FROM && dut.cosim.ctrl.table_integrator[0][10:3] == fine,
                 "entry 0 from the running codes");
-    expect_that(dut.ctrl.table_band[3] == BAND_TO && dut.ctrl.table_integrator[3] == 11'(FINE_TO << 3),
+    expect_that(dut.cosim.ctrl.table_band[3] == BAND_TO && dut.cosim.ctrl.table_integrator[3] == 11'(FINE_TO << 3),
                 "entry 3 from the word");
 
     // hop through FREQ
