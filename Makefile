@@ -97,11 +97,17 @@ clean:
 LAYOUT      := build/gds/dco_core.gds
 LVS_PARTS   := dco_mirror dco_ring band_bank fine_dac level_shifter prescaler45
 LVS_NETLIST := build/lvs/dco_core.sp
+EXTRACTED   := build/extracted/dco_core.merged.spice
 
-layout: $(LAYOUT) $(LVS_NETLIST)
+layout: $(LAYOUT) $(LVS_NETLIST) $(EXTRACTED)
 
 $(LAYOUT): layout/dco_core.py
 	$(PYTHON) layout/dco_core.py
+
+# Magic's netlist with its parallel fingers merged, which the benches simulate
+$(EXTRACTED): $(LAYOUT) $(LVS_NETLIST) layout/fingers.py
+	signoff extract $(CORE) dco_core
+	$(PYTHON) layout/fingers.py build/extracted/dco_core.spice $@
 
 # DRC and LVS of each part alone, outside CI
 layout-parts: layout

@@ -1407,8 +1407,8 @@ commit 41474d0).
 The whole run of commit 35cd672 still took 52.4 minutes, the vdco bench's
 30 samples ending it. The dco bench now takes the running state at band 16
 from the shared figures, and the vdco bench's chained runs after the first
-step at 30 a period of the running frequency, where the fixed step gave 57 to
-96. Ten ss samples then read the same vdco within 0.01 mV in the same number
+step at 30 a period of the running frequency, where the fixed step gave
+57 to 96. Ten ss samples then read the same vdco within 0.01 mV in the same number
 of runs, at 1.5 minutes a sample against 2.5 (signoff sim signoff/pll.toml
 vdco, ss, schematic, commit 5cad902), and the whole run of commit 64bc5f3
 took 44.4 minutes.
