@@ -54,7 +54,7 @@ hop: setup
 	$(MAKE) all
 	signoff sim $(HOP) hop --corner $(CORNER) --samples 0
 
-# The drawn DCO core's prescaler at both temperatures of its row, extracted
+# The drawn DCO core's prescaler at both temperatures of its row
 core: setup
 	$(MAKE) all layout
 	signoff sim $(CORE) core --corner $(CORNER)
@@ -76,12 +76,9 @@ crossings: setup
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The core bench runs 7 to 13 minutes a corner on the extracted DCO core,
-# which CI's time can't hold until the extracted cell joins the loop, so CI
-# runs the drawn cell's drc, lvs and pex and make core its bench.
 signoff: all layout
 	signoff run $(CONFIG)
-	signoff run $(CORE) --only drc,lvs,pex
+	signoff run $(CORE)
 
 check: setup
 	$(MAKE) all
@@ -106,7 +103,7 @@ $(LAYOUT): layout/dco_core.py
 
 # Magic's netlist with its parallel fingers merged, which the benches simulate
 $(EXTRACTED): $(LAYOUT) $(LVS_NETLIST) layout/fingers.py
-	signoff extract $(CORE) dco_core
+	signoff extract layout/extract.toml dco_core
 	$(PYTHON) layout/fingers.py build/extracted/dco_core.spice $@
 
 # DRC and LVS of each part alone, outside CI
