@@ -860,36 +860,13 @@ tuning curves and the supply through a hop are not yet measured.
 7.1 Tuning range, extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Table 10 will set the extracted band-covered interval and band overlap
-beside its schematic figures at each corner, together with the extracted
-tuning curves in place of Figure 1. The schematic figures come from the
-document DCO core, Table 4 (signoff sim signoff/pll.toml, bench dco,
-nominal, schematic, commits 9c7adda to d4ae8f7). The extracted figures are
-not yet measured.
+Table 10 sets the band-covered interval and the least band overlap of the
+extracted cell beside those of its schematic at each corner, with the factor
+by which the extraction moves each end of the interval. Both come from the dco
+bench, the schematic figures from a run with signoff's --schematic option.
 
-.. list-table:: Table 10. DCO range, schematic and extracted
-   :header-rows: 1
-
-   * - corner
-     - band-covered interval, schematic (MHz)
-     - band-covered interval, extracted (MHz)
-     - least band overlap, schematic (%)
-     - least band overlap, extracted (%)
-   * - tt
-     - 324.6 to 896.8
-     - not yet measured
-     - 55.4
-     - not yet measured
-   * - ss
-     - 247.4 to 695.8
-     - not yet measured
-     - 52.8
-     - not yet measured
-   * - ff
-     - 423.3 to 1136.0
-     - not yet measured
-     - 60.6
-     - not yet measured
+.. range: written by doc/results.py
+.. end of range
 
 The extracted tuning curves at tt, ss and ff will appear here as Figure 4.
 They are not yet measured.

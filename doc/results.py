@@ -19,6 +19,9 @@ SHEET_BEGIN = ".. results: written by doc/results.py"
 SHEET_END = ".. end of results"
 TIMES_BEGIN = "<!-- bench times: written by doc/results.py -->"
 TIMES_END = "<!-- end of bench times -->"
+RANGE_BEGIN = ".. range: written by doc/results.py"
+RANGE_END = ".. end of range"
+CORNERS = ("tt", "ss", "ff")
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 # These benches simulate no transistors; every other row names its netlist.
@@ -168,6 +171,37 @@ def sheet_table(folder, run, limits=LIMITS):
 
 
 #-------------------------------------------------------------------------------
+# DCO range, extracted against schematic
+#-------------------------------------------------------------------------------
+def corner_value(values, row, corner, folder):
+    found = [value for where, value, _, _ in values.get(row, []) if where == corner]
+    if len(found) != 1:
+        raise ResultsError(f"{folder}: {len(found)} values of {row} at {corner}, not one")
+    return found[0]
+
+
+def range_table(extracted, extracted_run, schematic, schematic_run):
+    """Band-covered interval and least overlap at each corner, with the extracted cell's factor."""
+    drawn, bare = read_values(extracted), read_values(schematic)
+    lines = [f"Extracted: {extracted_run}. Schematic: {schematic_run}.", "",
+             ".. list-table:: Table 10. DCO range, schematic and extracted", "   :header-rows: 1", ""]
+    heads = ["corner", "interval, schematic (MHz)", "interval, extracted (MHz)",
+             "factor, low and high end", "least overlap, schematic (%)", "least overlap, extracted (%)"]
+    rows = [heads]
+    for corner in CORNERS:
+        figures = {}
+        for name, values, folder in (("schematic", bare, schematic), ("extracted", drawn, extracted)):
+            figures[name] = [corner_value(values, row, corner, folder)
+                             for row in ("band_cover_low", "band_cover_high", "band_overlap")]
+        (low, high, overlap), (low_x, high_x, overlap_x) = figures["schematic"], figures["extracted"]
+        rows.append([corner, f"{low:.1f} to {high:.1f}", f"{low_x:.1f} to {high_x:.1f}",
+                     f"{low_x / low:.3f} and {high_x / high:.3f}", f"{overlap:.1f}", f"{overlap_x:.1f}"])
+    for fields in rows:
+        lines += [f"   {'*' if column == 0 else ' '} - {value}".rstrip() for column, value in enumerate(fields)]
+    return "\n".join(lines)
+
+
+#-------------------------------------------------------------------------------
 # bench times
 #-------------------------------------------------------------------------------
 # Each run folder of spec/BENCH/CORNER holds command.log.cmd, written as the
@@ -214,11 +248,16 @@ def main():
     parser = argparse.ArgumentParser(description="Write the results table of README.md from a signoff run")
     parser.add_argument("folder", help="the run's folder, e.g. build/signoff/pll")
     parser.add_argument("run", help="what made the run, e.g. 'signoff run signoff/pll.toml (whole run of .ci/run on commit X)'")
+    parser.add_argument("--schematic", nargs=2, metavar=("FOLDER", "RUN"),
+                        help="a dco run on the schematic at tt, ss and ff, for the datasheet's range table")
     args = parser.parse_args()
     try:
         write_readme(README, table(args.folder, args.run))
         write_readme(README, times_table(args.folder), TIMES_BEGIN, TIMES_END)
         write_readme(DATASHEET, "\n" + sheet_table(args.folder, args.run) + "\n", SHEET_BEGIN, SHEET_END)
+        if args.schematic:
+            text = range_table(args.folder, args.run, *args.schematic)
+            write_readme(DATASHEET, "\n" + text + "\n", RANGE_BEGIN, RANGE_END)
     except ResultsError as error:
         raise SystemExit(f"results: {error}")
 

@@ -216,3 +216,24 @@ def test_times_table_refuses_a_run_that_did_not_end(tmp_path):
         results.times_table(tmp_path)
     with pytest.raises(results.ResultsError):
         results.times_table(tmp_path / "empty")
+
+
+#-------------------------------------------------------------------------------
+# DCO range
+#-------------------------------------------------------------------------------
+def test_range_table_gives_each_corner_and_its_factor():
+    lines = results.range_table(CASES / "range_extracted", "run x", CASES / "range_schematic", "run s").splitlines()
+    assert lines[0] == "Extracted: run x. Schematic: run s."
+    rows = [lines[k:k + 6] for k in range(5, len(lines), 6)]
+    assert [row[0] for row in rows] == ["   * - corner", "   * - tt", "   * - ss", "   * - ff"]
+    assert [value.strip("* -") for value in rows[1]] == [
+        "tt", "324.6 to 896.8", "300.0 to 800.0", "0.924 and 0.892", "55.4", "50.0"]
+
+
+def test_range_table_needs_every_corner(tmp_path):
+    folder = tmp_path / "extracted"
+    shutil.copytree(CASES / "range_extracted", folder)
+    values = folder / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines() if ",ff," not in line) + "\n")
+    with pytest.raises(results.ResultsError, match="0 values of band_cover_low at ff"):
+        results.range_table(folder, "run x", CASES / "range_schematic", "run s")
