@@ -111,7 +111,7 @@ SETTLE_MAX      = 250e-12   # settling run: no ring, and the TDC is idle between
 def start_lines(state, top, vdd, band, fine):
     nodes = {f"{top}{dco.STATE[key]}": state[key] for key in dco.HELD}
     nodes[f"{top}xdco.n1"] = state["vdco"]
-    nodes.update({f"{top}xdco.xpsc.g{k}": vdd if k % 2 else 0.0 for k in range(1, 6)})
+    nodes.update({top + ngspice.net(f"xdco.xpsc.g{k}"): vdd if k % 2 else 0.0 for k in range(1, 6)})
     nodes.update({f"band{k}": vdd if band >> k & 1 else 0.0 for k in range(5)})
     nodes.update({f"fine{k}": vdd if fine >> k & 1 else 0.0 for k in range(8)})
     items = [f"v({node})={value:.9g}" for node, value in sorted(nodes.items())]

@@ -45,7 +45,7 @@ SENSE_FROM = 14e-9
 SENSE_STEPS = 100
 
 RELOAD_MHZ = 600.0
-RELOAD_CELLS = ("counters", "prescaler45")
+RELOAD_CELLS = ("counters", "prescaler45")      # dco_core where it is extracted flat
 TDC_CELLS = ("tdc",)
 
 # band table sweep
@@ -167,22 +167,24 @@ def reload_transient(vdd, mhz, name):
 
     The ring, bank, DAC and level shifter sit idle in that deck and take most
     of its time. The wrapper keeps the prescaler's path, xcore.xpsc, so the
-    start state is set as the prescaler bench sets it.
+    start state is set as the prescaler bench sets it. The extracted cell is
+    flat, so there the deck keeps the whole stopped core.
     """
     title, body = prescaler.deck()
-    body, found = re.subn(r"^xcore\s.*\n\+.*dco_core\s*$", PRESCALER_ONLY, body, flags=re.M)
-    if found != 1:
-        raise ngspice.SimError("the prescaler deck's dco_core instance was not found")
-    # The bias and LDO feed only the stopped core, so they go with it.
-    feeds = ("xbias", "xldo", "cw_dco", "cw_iref_dco", "cw_vref", "cw_iref_ldo", "cw_vdco")
-    body, dropped = re.subn(rf"^({'|'.join(feeds)})\s.*$", "", body, flags=re.M)
-    if dropped != len(feeds):
-        raise ngspice.SimError("the prescaler deck's core supplies were not found")
+    if prescaler.nested():
+        body, found = re.subn(r"^xcore\s.*\n\+.*dco_core\s*$", PRESCALER_ONLY, body, flags=re.M)
+        if found != 1:
+            raise ngspice.SimError("the prescaler deck's dco_core instance was not found")
+        # The bias and LDO feed only the stopped core, so they go with it.
+        feeds = ("xbias", "xldo", "cw_dco", "cw_iref_dco", "cw_vref", "cw_iref_ldo", "cw_vdco")
+        body, dropped = re.subn(rf"^({'|'.join(feeds)})\s.*$", "", body, flags=re.M)
+        if dropped != len(feeds):
+            raise ngspice.SimError("the prescaler deck's core supplies were not found")
     period = 1e-6 / mhz
     edge = min(0.05 * period, 50e-12)
     release = prescaler.RESET * period
     stop = release + 76 * period
-    settled = " ".join(f"v({prescaler.CORE}.g{k})={vdd if k % 2 else 0}" for k in range(1, 6))
+    settled = " ".join(f"v({prescaler.node(f'g{k}')})={vdd if k % 2 else 0}" for k in range(1, 6))
     text = f"""{body}
 .ic {settled}
 .param vdd     = {vdd}
@@ -208,7 +210,8 @@ wrdata {name}.dat v(psc_out) v(div) v(s0) v(s1)
 
 def reload_figures(corner):
     """Reload timing and division at 600 MHz, with S stepped on every div edge, once a signoff run."""
-    return shared.once(corner, "reload_figures", RELOAD_CELLS, lambda: simulated_reload_figures(corner.vdd))
+    cells = RELOAD_CELLS if prescaler.nested() else ("counters", "dco_core")
+    return shared.once(corner, "reload_figures", cells, lambda: simulated_reload_figures(corner.vdd))
 
 
 def simulated_reload_figures(vdd):

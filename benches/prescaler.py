@@ -50,6 +50,19 @@ def kit_cells(text):
     return "\n".join(blocks)
 
 
+def nested():
+    """Whether the bench's netlist holds the prescaler as a cell of its own, as the schematic does."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise ngspice.SimError("SIGNOFF_NETLIST is not set: run the bench through signoff")
+    return bool(re.search(r"(?im)^\.subckt\s+prescaler45\s", Path(netlist).read_text()))
+
+
+def node(name):
+    """A net of the prescaler, nested in the schematic and flat in the extracted cell."""
+    return ngspice.net(f"{CORE}.{name}")
+
+
 def deck():
     lines = DECK.read_text().splitlines()
     body = "\n".join(lines[1:])
@@ -75,7 +88,7 @@ def transient(mhz, name, probes=(), cycles=CYCLES):
     release = RESET * period
     stop = release + cycles * period
     saved = " ".join(f"v({net})" for net in ("psc_out", "div") + tuple(probes))
-    settled = " ".join(f"v({CORE}.g{k})={vdd if k % 2 else 0}" for k in range(1, 6))
+    settled = " ".join(f"v({node(f'g{k}')})={vdd if k % 2 else 0}" for k in range(1, 6))
     title, body = deck()
     text = f"""{body}
 .ic {settled}
@@ -136,7 +149,7 @@ class Search:
 # edge-time equation (24) and modulus timing
 #-------------------------------------------------------------------------------
 def modulus_margin(data, vdd):
-    return phase_margin(data["time"], data[f"v({CORE}.ck)"], data[f"v({CORE}.g1)"], data["v(mod)"], vdd,
+    return phase_margin(data["time"], data[f"v({node('ck')})"], data[f"v({node('g1')})"], data["v(mod)"], vdd,
                         data["release"])
 
 
@@ -166,8 +179,8 @@ def leakage(vdd):
 .param vdd = {vdd}
 .param low = {vdd}
 vforce_mod mod vss {vdd}
-vforce_g1  {CORE}.g1 vss 0
-vforce_g2  {CORE}.g2 vss dc 0 ac 1
+vforce_g1  {node("g1")} vss 0
+vforce_g2  {node("g2")} vss dc 0 ac 1
 * replica of the ring PMOS for its threshold
 xvtp       vdd vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 .control
@@ -204,13 +217,13 @@ def main():
 
     # anchor run at the top of the specified range, with the probes
     anchor = transient(ANCHOR_MHZ, "prescaler_anchor",
-                       (f"{CORE}.ck", f"{CORE}.g1", f"{CORE}.g4", "mod"))
+                       (node("ck"), node("g1"), node("g4"), "mod"))
     counted = counts(anchor)
     if not divides(counted):
         raise ngspice.SimError(f"no correct division at {ANCHOR_MHZ:g} MHz (reload counts {counted})")
     t = anchor["time"]
-    t_fall = edge_time(t, anchor[f"v({CORE}.ck)"], vdd, "fall")
-    t_rise = edge_time(t, anchor[f"v({CORE}.g4)"], vdd, "rise")
+    t_fall = edge_time(t, anchor[f"v({node('ck')})"], vdd, "fall")
+    t_rise = edge_time(t, anchor[f"v({node('g4')})"], vdd, "rise")
     high_equation = 1 / (2 * (t_fall + t_rise)) / 1e6
     high, low = div_phases(anchor, vdd)
 

@@ -68,6 +68,25 @@ def folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
+def net(path, netlist=None):
+    """A net inside a cell, as the bench's netlist names it.
+
+    An extracted cell is flat, so the schematic's xcore.xpsc.g1 is its
+    xcore.xpsc_g1. The path stays nested where the netlist holds an instance
+    of the first level below the deck's own, here xpsc.
+    """
+    top, *inside = path.split(".")
+    if len(inside) < 2:
+        return path
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise SimError("SIGNOFF_NETLIST is not set: run the bench through signoff")
+    text = Path(netlist).read_text()
+    if re.search(rf"(?im)^{re.escape(inside[0])}\s", text):
+        return path
+    return top + "." + "_".join(inside)
+
+
 def run(body, name, title=None, minutes=30, netlist=None):
     """Run one deck in the run folder with the corner's models and the bench's cells.
 

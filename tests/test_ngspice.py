@@ -209,3 +209,37 @@ def test_run_divider_deck_in_ngspice(run_folder):
 
     with pytest.raises(SimError):
         ngspice.run(DIVIDER_BODY.replace("divider", "no_such_cell"), "broken")
+
+
+#-------------------------------------------------------------------------------
+# nets inside a cell
+#-------------------------------------------------------------------------------
+NESTED = Path(__file__).parent / "cases" / "netlist_nested.spice"
+FLAT   = Path(__file__).parent / "cases" / "netlist_flat.spice"
+
+
+def test_net_stays_nested_in_the_schematic():
+    assert ngspice.net("xcore.xpsc.g1", NESTED) == "xcore.xpsc.g1"
+
+
+def test_net_is_flat_in_the_extracted_cell():
+    assert ngspice.net("xcore.xpsc.g1", FLAT) == "xcore.xpsc_g1"
+    assert ngspice.net("xdco.xbank.xbank1.b2", FLAT) == "xdco.xbank_xbank1_b2"
+
+
+def test_net_at_the_cell_s_own_level_is_kept():
+    assert ngspice.net("xdco.vn", FLAT) == "xdco.vn"
+
+
+def test_net_needs_the_netlist(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(ngspice.SimError):
+        ngspice.net("xcore.xpsc.g1")
+
+
+def test_prescaler_nested_reads_the_netlist(monkeypatch):
+    from benches import prescaler
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(NESTED))
+    assert prescaler.nested() and prescaler.node("g1") == "xcore.xpsc.g1"
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(FLAT))
+    assert not prescaler.nested() and prescaler.node("g1") == "xcore.xpsc_g1"
