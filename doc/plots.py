@@ -48,21 +48,37 @@ def lock_transient(loop_folder, settle_folder, label):
     figure.savefig(OUT / "lock_transient.png", dpi=90)
 
 
-def tuning(folder, label):
-    rows = list(csv.DictReader(open(folder / "dco_bands.csv")))
+def tuning(folders, label):
     figure, axis = plt.subplots(figsize=(6, 4))
-    for fine in sorted({row["fine"] for row in rows}, key=int):
-        picked = [row for row in rows if row["fine"] == fine]
-        axis.plot([int(row["band"]) for row in picked], [float(row["mhz"]) for row in picked], ".-",
-                  label=f"fine {fine}")
+    styles = ("-", "--", ":")
+    for folder, style in zip(folders, styles):
+        rows = list(csv.DictReader(open(folder / "dco_bands.csv")))
+        for fine in sorted({row["fine"] for row in rows}, key=int):
+            picked = [row for row in rows if row["fine"] == fine]
+            axis.plot([int(row["band"]) for row in picked], [float(row["mhz"]) for row in picked], style,
+                      marker=".", label=f"{folder.name}, fine {fine}")
     axis.axhspan(480, 600, color="0.9")
     axis.set_xlabel("band code")
     axis.set_ylabel("DCO frequency (MHz)")
     axis.set_title(f"Band tuning curves ({label})", fontsize=9)
     axis.grid(True)
-    axis.legend()
+    axis.legend(fontsize=7, ncol=len(folders))
     figure.tight_layout()
     figure.savefig(OUT / "tuning.png", dpi=90)
+
+
+def dvfs(folder, label):
+    rows = list(csv.DictReader(open(folder / "hop_vdco.csv")))
+    if len(rows) < 2:
+        raise SystemExit(f"plots: {folder / 'hop_vdco.csv'} holds no waveform")
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot([float(row["time_ns"]) for row in rows], [float(row["vdco_v"]) * 1e3 for row in rows], lw=0.8)
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("vdco (mV)")
+    axis.set_title(f"vdco through a hop from N = 12 to 15 ({label})", fontsize=9)
+    axis.grid(True)
+    figure.tight_layout()
+    figure.savefig(OUT / "dvfs_vdco.png", dpi=90)
 
 
 def phase_noise(recorded, label):
@@ -96,7 +112,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--loop", type=Path, help="run folder of the loop bench")
     parser.add_argument("--settle", type=Path, help="run folder of the settle bench, with --loop")
-    parser.add_argument("--dco", type=Path, help="run folder of the dco bench")
+    parser.add_argument("--dco", type=Path, nargs="+", help="run folders of the dco bench, up to three corners")
+    parser.add_argument("--hop", type=Path, help="run folder of the hop bench")
     parser.add_argument("--noise", type=Path, help="model_parameters.json of a model bench run")
     parser.add_argument("--label", required=True, help="the run, as named in the datasheet")
     args = parser.parse_args()
@@ -107,6 +124,8 @@ def main():
         lock_transient(args.loop, args.settle, args.label)
     if args.dco:
         tuning(args.dco, args.label)
+    if args.hop:
+        dvfs(args.hop, args.label)
     if args.noise:
         phase_noise(args.noise, args.label)
 
