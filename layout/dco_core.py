@@ -178,7 +178,7 @@ def tap_strip(cell, kind, x1, x2, y):
 class Row:
     """devices of one kind side by side over m2 tracks, with a tap strip below"""
 
-    def __init__(self, cell, x, y, kind, w, devices, below, above, flavour="", tap="vss"):
+    def __init__(self, cell, x, y, kind, w, devices, below, above, flavour="", tap="vss", starts=None):
         self.cell = cell
         self.tracks = {}
         self.bottom = y
@@ -198,7 +198,9 @@ class Row:
         # devices
         cursor = x + 1.0
         vias = []
-        for l, count, source, gate, drain, *own in devices:
+        for index, (l, count, source, gate, drain, *own) in enumerate(devices):
+            if starts and starts[index] is not None:
+                cursor = max(cursor, x + starts[index])
             source_y = self.tracks[source][0] if source != tap else tap_y
             cursor = mos(cell, cursor, diff_y, kind, own[0] if own else w, l, count, source_y,
                          self.track(drain, above_y), self.track(gate, above_y), tapped=source == tap, vias=vias) + GAP
@@ -235,7 +237,7 @@ def riser(cell, x, heights, reach=()):
 #-------------------------------------------------------------------------------
 # capacitor, resistor and inverter
 #-------------------------------------------------------------------------------
-def mim(cell, x, y, w, l, drop=1.0, rise=1.0):
+def mim(cell, x, y, w, l, drop=1.0, rise=1.0, down=False):
     """MIM with its bottom plate out to a via2 below and its top plate out on m4 above"""
     rect(cell, "capm", x, y, x + w, y + l)
     rect(cell, "m3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
@@ -249,6 +251,11 @@ def mim(cell, x, y, w, l, drop=1.0, rise=1.0):
         rect(cell, "m4", across - 0.25, y + 0.1, across + 0.25, y + l - 0.1)
         for along in column(y, y + l, 0.2, 2.0, 0.3):
             box(cell, "via3", across, along, 0.2, 0.2)
+    if down:
+        first = column(x, x + w, 0.2, 2.0, 0.3)[0]
+        rect(cell, "m4", x + 0.1, y + 0.1, x + w - 0.1, y + 0.6)
+        rect(cell, "m4", first - 0.3, y - rise - 0.3, first + 0.3, y + 0.1)
+        return (middle, y - drop), (first, y - rise)
     rect(cell, "m4", x + 0.1, y + l - 0.6, x + w - 0.1, y + l - 0.1)
     rect(cell, "m4", middle - 0.3, y + l - 0.1, middle + 0.3, y + l + rise + 0.3)
     return (middle, y - drop), (middle, y + l + rise)
@@ -278,18 +285,23 @@ def resistor(cell, x, y, length):
 class Part:
     """rows of one part joined by m3 risers at its left edge"""
 
-    def __init__(self, name, nets):
+    def __init__(self, name, nets, spines=None):
         self.cell = gdstk.Cell(name)
         self.nets = nets
+        self.spines = spines or {}
+        self.edge = [net for net in nets if net not in self.spines]
         self.rows = []
         self.below = {net: [] for net in nets}
         self.above = {net: [] for net in nets}
-        self.left = -1.0 - len(nets) * SPINE
+        self.reach = {net: [] for net in nets}
+        self.left = -1.0 - len(self.edge) * SPINE
         self.top = 0.0
         self.spans = {}
 
     def x(self, net):
-        return self.left + 0.6 + self.nets.index(net) * SPINE
+        if net in self.spines:
+            return self.spines[net]
+        return self.left + 0.6 + self.edge.index(net) * SPINE
 
     def row(self, *args, gap=0.0, **options):
         row = Row(self.cell, 0.0, self.top + gap, *args, **options)
@@ -314,10 +326,22 @@ class Part:
         # track runs from its first via to its last.
         count = {net: sum(len(row.tracks.get(net, [])) for row in self.rows) for net in self.nets}
         local = {net for net in filter(None, self.nets)
-                 if count[net] == 1 and net not in ports and not self.below[net] and not self.above[net]}
+                 if count[net] == 1 and net not in ports and not self.below[net] and not self.above[net]
+                 and net not in self.spines}
+
+        # A net with a spine of its own joins only the tracks that it uses,
+        # each from its spine to its farthest via.
+        used = {net: [] for net in self.spines}
         for row in self.rows:
             for net, heights in row.tracks.items():
                 for y in heights:
+                    if net in self.spines:
+                        if y in row.ends and net != row.tap:
+                            first, last = row.ends[y]
+                            spine = self.spines[net]
+                            rect(self.cell, "m2", min(first, spine - 0.3), y - 0.15, max(last, spine + 0.3), y + 0.15)
+                            used[net].append(y)
+                        continue
                     if not net or y not in row.ends:
                         if net and net not in local and y not in row.ends:
                             rect(self.cell, "m2", self.x(net) - 0.3, y - 0.15, row.left + 0.3, y + 0.15)
@@ -328,12 +352,15 @@ class Part:
         for net in filter(None, self.nets):
             if net in local:
                 continue
-            heights = [y for row in self.rows for y in row.tracks.get(net, [])] + self.below[net]
+            if net in self.spines:
+                heights = used[net] + self.below[net]
+            else:
+                heights = [y for row in self.rows for y in row.tracks.get(net, [])] + self.below[net]
             tops = self.above[net]
             if not heights and not tops:
                 continue
             spine = self.x(net)
-            riser(self.cell, spine, heights, tops)
+            riser(self.cell, spine, heights, tops + self.reach[net])
             self.spans[net] = min(heights + tops)
             for y in tops:
                 via3(self.cell, spine, y)
@@ -371,43 +398,97 @@ SPACED = ["n1", "", "", "n2", "", "", "n3"]
 STRIP = {4: 50.25, 3: 25.05, 2: 12.45, 1: 6.15, 0: 3.0}
 
 
+# slices and stages
+# Each ring node has a slice of its own in the capacitor field, with its
+# fixed load and its five strips side by side, and its stage sits under the
+# field, so that a node's wires stay within its stage and its slice.
+STAGE   = 21.0                 # stage pitch, each node's spine under its own slice
+SLICE   = 38.75                # slice pitch in the capacitor field
+FIELD_X = 36.0                 # first slice, right of the vn capacitor
+RING_X  = 57.5                 # first stage
+PLATE_X = {4: 0.0, 3: 5.0, 2: 10.0, 1: 15.0, 0: 20.0}
+FIXED_X = 25.0
+LOAD    = {"n1": 9.35, "n2": 9.35, "n3": 9.2}
+
+
 def ring_bank(labels):
     plates = [f"{node}b{k}" for node in NODES for k in BITS]
     band = [f"band{k}" for k in BITS]
     on = [f"on{k}" for k in BITS]
     sink = [f"i{k}" for k in BITS]
+    stage = {node: RING_X + j * STAGE for j, node in enumerate(NODES)}
+    slice_x = {node: FIELD_X + j * SLICE for j, node in enumerate(NODES)}
+    spines = {node: stage[node] + 14.8 for node in NODES}
+    spines["s1"] = stage["n1"] + 4.6
+    for node in NODES:
+        for k in BITS:
+            spines[f"{node}b{k}"] = slice_x[node] + PLATE_X[k] + 1.5
     part = Part("dco_ring_bank", ["vss", "vdd", "vdco", "en", "ngate", "vn", "s1"] + SPACED
-                + band + on + sink + plates)
+                + band + on + sink + plates, spines=spines)
 
-    # ring sink and enable
+    # ring sink
     part.row("n", 2.5, [(0.5, 80, "vss", "ngate", "vn")], [], ["vn", "ngate"])
-    part.row("n", 10, [(0.15, 10, "vn", "en", "s1")], ["vn"], ["s1", "en"])
-
-    # ring stages
-    stages = [(0.3, 24, "s1", "n3", "n1"), (0.3, 24, "vn", "n1", "n2"), (0.3, 24, "vn", "n2", "n3")]
-    part.row("n", 5, stages, ["vn", "s1"], SPACED, flavour="lvtn")
-    stages = [(0.35, 20, "vdco", "n3", "n1"), (0.35, 20, "vdco", "n1", "n2"), (0.35, 20, "vdco", "n2", "n3")]
-    part.row("p", 5, stages, [], SPACED, flavour="lvtn", tap="vdco")
-    part.row("p", 1, [(0.15, 1, "vdco", "en", "n1")], [], ["n1", "en"], tap="vdco")
 
     # band current
     current = [(0.5, 2 ** k, "vss", "ngate", f"i{k}", 5) for k in BITS]
     current += [(0.15, 2 ** k, f"i{k}", f"band{k}", "vn", 2) for k in BITS]
     part.row("n", 5, current, sink, sink + ["ngate", "vn"] + band, gap=1.0)
 
-    # plate switches and bit drivers
-    switches = [(0.15, 1, "vss", f"band{k}", f"on{k}", 0.65) for k in BITS]
-    switches += [(0.15, 2 ** k, "vss", f"on{k}", f"{node}b{k}", 1.5) for node in NODES for k in BITS]
-    part.row("n", 1.5, switches, [], on + band + plates)
-    holds = [(0.5, 1, "vdco", f"on{k}", f"{node}b{k}") for node in NODES for k in BITS]
-    part.row("p", 0.42, holds, ["vdco"], on + plates, tap="vdd", gap=1.0)
+    # bit drivers, plate switches and holds, each slice under its plates
     drivers = [(0.15, 1, "vdd", f"band{k}", f"on{k}") for k in BITS]
-    part.row("p", 1.0, drivers, [], on + band, flavour="hvtp", tap="vdd")
+    part.row("p", 1.0, drivers, [], on + band, flavour="hvtp", tap="vdd", gap=1.0)
+    switches = [(0.15, 1, "vss", f"band{k}", f"on{k}", 0.65) for k in BITS]
+    starts = [None] * len(switches)
+    for node in NODES:
+        for k in BITS:
+            switches.append((0.15, 2 ** k, "vss", f"on{k}", f"{node}b{k}", 1.5))
+            starts.append(slice_x[node] + PLATE_X[k] + (1.0 if k == 4 else 3.0))
+    part.row("n", 1.5, switches, [], on + band + plates, starts=starts)
+    holds, starts = [], []
+    for node in NODES:
+        for k in BITS:
+            holds.append((0.5, 1, "vdco", f"on{k}", f"{node}b{k}"))
+            starts.append(slice_x[node] + PLATE_X[k] + 1.5 + 0.7)
+    part.row("p", 0.42, holds, ["vdco"], on + plates, tap="vdd", gap=1.0, starts=starts)
 
-    # ring loads, vn decoupling and the bank's plates
-    fixed = [(11.75, 11.75, node, "vss") for node in NODES] + [(31.5, 31.5, "vn", "vdco")]
-    capacitors(part, fixed)
-    capacitors(part, [(3.0, STRIP[k], node, f"{node}b{k}") for node in NODES for k in BITS])
+    # ring enable and stages
+    part.row("n", 10, [(0.15, 10, "vn", "en", "s1")], ["vn"], ["s1", "en"], starts=[stage["n1"]])
+    stages = [(0.3, 24, "s1", "n3", "n1"), (0.3, 24, "vn", "n1", "n2"), (0.3, 24, "vn", "n2", "n3")]
+    part.row("n", 5, stages, ["vn", "s1"], SPACED, flavour="lvtn", starts=list(stage.values()))
+    stages = [(0.35, 20, "vdco", "n3", "n1"), (0.35, 20, "vdco", "n1", "n2"), (0.35, 20, "vdco", "n2", "n3")]
+    part.row("p", 5, stages, [], SPACED, flavour="lvtn", tap="vdco", starts=list(stage.values()))
+    part.row("p", 1, [(0.15, 1, "vdco", "en", "n1")], [], ["n1", "en"], tap="vdco", starts=[stage["n1"]])
+
+    # capacitor field
+    # Bottoms are aligned and every top plate leaves downward to its node's
+    # m4 line, which meets the node's spine under the field. Plate spines
+    # rise straight into their strips.
+    base = part.top + 6.0
+    vss_line = base - 1.4
+    node_line = {node: base - 2.0 for node in NODES}
+    for node in NODES:
+        left = slice_x[node]
+        stubs = []
+        for k in BITS:
+            x = left + PLATE_X[k]
+            _, top = mim(part.cell, x, base, 3.0, STRIP[k], drop=0.6, rise=base - node_line[node], down=True)
+            stubs.append(top[0])
+            part.reach[f"{node}b{k}"].append(base)
+        size = LOAD[node]
+        _, top = mim(part.cell, left + FIXED_X, base, size, size, drop=1.4, rise=base - node_line[node], down=True)
+        stubs.append(top[0])
+        every = stubs + [spines[node]]
+        y = node_line[node]
+        rect(part.cell, "m4", min(every) - 0.3, y - 0.2, max(every) + 0.3, y + 0.2)
+        part.above[node].append(y)
+    part.join("vss", slice_x["n3"] + FIXED_X + LOAD["n3"] / 2, vss_line, "m2")
+
+    # vn decoupling, left of the slices
+    low, high = mim(part.cell, 2.0, base, 31.5, 31.5, drop=0.6, rise=1.0)
+    part.join("vdco", low[0], low[1], "m2")
+    part.join("vn", high[0], high[1], "m4")
+    part.top = base + STRIP[4] + 2.0
+    part.jumpers = {node: base - 3.0 - j for j, node in enumerate(NODES)}
     part.finish(labels, ["vss", "vdd", "vdco", "en", "ngate", "vn", "n1", "n2", "n3"] + band)
     return part
 
@@ -527,7 +608,7 @@ def fine_dac(labels):
 # level shifter
 #-------------------------------------------------------------------------------
 def level_shifter(labels):
-    part = Part("dco_level_shifter", ["vss", "vdd", "vdco"] + SPACED + ["a1", "a2", "a3", "b", "out"])
+    part = Part("dco_level_shifter", ["vss", "vdd", "vdco"] + SPACED + ["", "a1", "a2", "a3", "b", "out"])
     ring_side = [(0.15, 1, "vss", "n1", "a1"), (0.15, 1, "vss", "n2", "a2"), (0.15, 1, "vss", "n3", "a3")]
     vdd_side = [(0.15, 2, "vss", "a1", "b", 0.65), (0.15, 4, "vss", "b", "out", 0.65)]
     part.row("n", 1, ring_side + vdd_side, [], ["a1", "a2", "a3", "b", "out", ""] + SPACED)
@@ -614,7 +695,7 @@ def guard(cell, x1, y1, x2, y2):
 
 PORTS = ["vdd", "vdco", "vss", "en", "iref_dco", "band4", "band3", "band2", "band1", "band0",
          "fine7", "fine6", "fine5", "fine4", "fine3", "fine2", "fine1", "fine0", "dco", "psc_in", "mod", "psc_out"]
-INNER = ["ngate", "pgate", "vn", ""] + SPACED
+INNER = ["ngate", "pgate", "vn"]
 
 
 def top():
@@ -629,23 +710,41 @@ def top():
     lines = PORTS + INNER
     line_y = {net: -2.0 - 0.5 * j for j, net in enumerate(lines)}
     reach = {net: [] for net in lines}
+    placed = {}
     x = 0.0
     for part, rename in parts:
         (left, bottom), (right, high) = part.cell.bounding_box()
         origin = x - left + 3.0
-        cell.add(gdstk.Reference(part.cell, (origin, 0.0)))
+        lift = 0.0
+        if part.cell.name == "dco_level_shifter":
+            lift = placed["dco_ring_bank"][0].jumpers["n3"] - 1.5 - high
+        cell.add(gdstk.Reference(part.cell, (origin, lift)))
+        placed[part.cell.name] = (part, origin, lift)
         if part.cell.name in ("dco_ring_bank", "dco_mirror"):
             guard(cell, origin + left - 1.5, -0.8, origin + right + 1.5, high + 1.5)
             spine = origin + part.x("vss")
             via1(cell, spine, -0.8)
             via2(cell, spine, -0.8)
         for net in part.ports:
-            low, name = part.spans[net], rename.get(net, net)
+            if net in NODES:
+                continue
+            low, name = part.spans[net] + lift, rename.get(net, net)
             spine = origin + part.x(net)
             rect(cell, "m3", spine - 0.17, line_y[name] - 0.17, spine + 0.17, low)
             via2(cell, spine, line_y[name])
             reach[name].append(spine)
         x = origin + right + 3.0
+
+    # ring nodes to the level shifter on m4, over the ring bank's right side
+    ring, ring_x, ring_y = placed["dco_ring_bank"]
+    shifter, shifter_x, shifter_y = placed["dco_level_shifter"]
+    for node in NODES:
+        y = ring_y + ring.jumpers[node]
+        start, end = ring_x + ring.x(node), shifter_x + shifter.x(node)
+        rect(cell, "m4", start - 0.2, y - 0.2, end + 0.2, y + 0.2)
+        rect(cell, "m3", end - 0.17, shifter_y + shifter.spans[node], end + 0.17, y)
+        via3(cell, start, y)
+        via3(cell, end, y)
 
     # channel below the parts
     for net in lines:

@@ -28,12 +28,14 @@ xmp3     n3     n2     vdco   vdco  sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 m=20
 xmn3     n3     n2     vn     vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.3 m=24 mult=24     ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * fixed load, sets the top band
-* 276 fF (11.75 um square at 2 fF/um2) puts band 0, fine 0 at 423 MHz at
-* ff and band 31, fine 255 at 698 MHz at ss, with the 30 fF of wire below
-* (bench dco, settled readings).
-xcf1     n1     vss    sky130_fd_pr__cap_mim_m3_1 w=11.75 l=11.75
-xcf2     n2     vss    sky130_fd_pr__cap_mim_m3_1 w=11.75 l=11.75
-xcf3     n3     vss    sky130_fd_pr__cap_mim_m3_1 w=11.75 l=11.75
+* 276 fF (11.75 um square at 2 fF/um2) with the 30 fF of estimated wire put
+* band 0, fine 0 at 423 MHz at ff and band 31, fine 255 at 696 MHz at ss
+* (bench dco, schematic). The drawn nodes carry 131 to 137 fF of wire, so
+* each load gives up its wire beyond 30 fF and the node totals stay as they
+* were. n3 runs back from the third stage to the first and carries 5 fF more.
+xcf1     n1     vss    sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
+xcf2     n2     vss    sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
+xcf3     n3     vss    sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 
 * vn decoupling
 * Holds vn against the ring's current pulses, so the fine DAC switch nodes
