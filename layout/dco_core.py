@@ -185,12 +185,15 @@ class Row:
         # layout of the row, bottom up
         tap_y = y + 0.40
         first = tap_y + 0.60
-        for k, net in enumerate(reversed(below)):
-            self.tracks.setdefault(net, []).append(first + k * TRACK)
+        # A tuple of nets shares one track, each net on its own stretch.
+        for k, lane in enumerate(reversed(below)):
+            for net in lane if isinstance(lane, tuple) else (lane,):
+                self.tracks.setdefault(net, []).append(first + k * TRACK)
         diff_y = first + len(below) * TRACK + 0.40
         above_y = diff_y + w + 1.00
-        for k, net in enumerate(above):
-            self.tracks.setdefault(net, []).append(above_y + k * TRACK)
+        for k, lane in enumerate(above):
+            for net in lane if isinstance(lane, tuple) else (lane,):
+                self.tracks.setdefault(net, []).append(above_y + k * TRACK)
         self.top = above_y + len(above) * TRACK
         self.tap = tap
         self.tracks.setdefault(tap, []).append(tap_y)
@@ -202,19 +205,23 @@ class Row:
             if starts and starts[index] is not None:
                 cursor = max(cursor, x + starts[index])
             source_y = self.tracks[source][0] if source != tap else tap_y
+            drain_y, gate_y = self.track(drain, above_y), self.track(gate, above_y)
+            landed = []
             cursor = mos(cell, cursor, diff_y, kind, own[0] if own else w, l, count, source_y,
-                         self.track(drain, above_y), self.track(gate, above_y), tapped=source == tap, vias=vias) + GAP
+                         drain_y, gate_y, tapped=source == tap, vias=landed) + GAP
+            nets = {source_y: source, drain_y: drain, gate_y: gate}
+            vias += [(via_x, via_y, nets[via_y]) for via_x, via_y in landed]
         self.left, self.right = x, cursor
         tap_strip(cell, kind, x + 0.3, cursor - 0.3, tap_y)
         # where each track's vias lie
         self.ends = {}
         for net, heights in self.tracks.items():
             for height in heights:
-                ends = [via_x for via_x, via_y in vias if abs(via_y - height) < 1e-6]
+                ends = [via_x for via_x, via_y, via_net in vias if via_net == net and abs(via_y - height) < 1e-6]
                 if height == tap_y:
                     rect(cell, "m2", x + 0.3, height - 0.15, cursor - 0.3, height + 0.15)
                 elif net and ends:
-                    self.ends[height] = (min(ends) - 0.16, max(ends) + 0.16)
+                    self.ends[(net, height)] = (min(ends) - 0.16, max(ends) + 0.16)
         if flavour:
             rect(cell, flavour, x + 0.5, diff_y - 0.30, cursor - 0.5, diff_y + w + 0.30)
         if kind == "p":
@@ -336,17 +343,17 @@ class Part:
             for net, heights in row.tracks.items():
                 for y in heights:
                     if net in self.spines:
-                        if y in row.ends and net != row.tap:
-                            first, last = row.ends[y]
+                        if (net, y) in row.ends and net != row.tap:
+                            first, last = row.ends[(net, y)]
                             spine = self.spines[net]
                             rect(self.cell, "m2", min(first, spine - 0.3), y - 0.15, max(last, spine + 0.3), y + 0.15)
                             used[net].append(y)
                         continue
-                    if not net or y not in row.ends:
-                        if net and net not in local and y not in row.ends:
+                    if not net or (net, y) not in row.ends:
+                        if net and net not in local:
                             rect(self.cell, "m2", self.x(net) - 0.3, y - 0.15, row.left + 0.3, y + 0.15)
                         continue
-                    first, last = row.ends[y]
+                    first, last = row.ends[(net, y)]
                     start = first if net in local else self.x(net) - 0.3
                     rect(self.cell, "m2", start, y - 0.15, last, y + 0.15)
         for net in filter(None, self.nets):
@@ -554,52 +561,66 @@ def fingers(w):
     return count, w / count
 
 
+def width(l, count):
+    return count * l + (count + 1) * SD
+
+
+# unit array
+# Every row holds its units between two dummies and, left of them, the
+# steering and dump switches of those units, so that a unit node runs only
+# along its own row to a spine beside the switches.
+UNIT_ROWS = [[7], [7], [7], [7], [6], [6], [5], [4, 3, 2, 1, 0]]
+UNIT_X    = 70.0               # first dummy of every row
+SWITCH_TO = 63.0               # where the switches of every row end
+
+# Each bit's drivers and its six spines take one block of the driver rows.
+# The steering and dump spines stay left of the unit spines.
+BLOCK = {7: 1.0, 6: 18.9, 5: 33.8, 4: 47.3, 3: 60.4, 2: 73.4, 1: 86.5, 0: 99.6}
+
+
 def fine_dac(labels):
     bits = range(7, -1, -1)
     local = [f"{name}{k}" for k in bits for name in ("a", "x", "y", "z", "steer", "dump", "u")]
-    part = Part("dco_fine_dac", ["vss", "vdd", "vdco", "vn", "pgate"] + [f"fine{k}" for k in bits] + local)
-
-    # bit drivers
+    spines = {f"u{k}": UNIT_X - 1.0 - 0.7 * (7 - k) for k in bits}
     for k in bits:
-        names = [f"a{k}", f"x{k}", f"y{k}", f"z{k}", f"steer{k}", f"dump{k}", f"fine{k}"]
-        n, p = DRIVER[k]
-        gates = (f"fine{k}", f"a{k}", f"x{k}", None, f"y{k}", f"z{k}")
-        outs = (f"a{k}", f"x{k}", f"y{k}", f"z{k}", f"steer{k}", f"dump{k}")
-        for kind, widths, rail, other in (("n", n, "vss", "vdd"), ("p", p, "vdd", "vss")):
-            devices = []
-            for gate, out, w in zip(gates, outs, widths):
+        for j, name in enumerate(("steer", "dump", "a", "x", "y", "z")):
+            spines[f"{name}{k}"] = BLOCK[k] + 0.3 + 0.7 * j
+    part = Part("dco_fine_dac", ["vss", "vdd", "vdco", "vn", "pgate"] + [f"fine{k}" for k in bits] + local,
+                spines=spines)
+
+    # bit drivers, all bits side by side in one NMOS and one PMOS row
+    gates = ("fine{}", "a{}", "x{}", None, "y{}", "z{}")
+    outs = ("a{}", "x{}", "y{}", "z{}", "steer{}", "dump{}")
+    lanes = [tuple(name.format(k) for k in bits) for name in outs]
+    rows = {}
+    for kind, side, rail, other in (("n", 0, "vss", "vdd"), ("p", 1, "vdd", "vss")):
+        devices, starts = [], []
+        for k in bits:
+            for j, (gate, out, w) in enumerate(zip(gates, outs, DRIVER[k][side])):
                 count, each = fingers(w)
                 source = f"x{k}" if gate is None else rail
-                devices.append((0.15, count, source, gate or other, out, each))
-            part.row(kind, max(d[5] for d in devices), devices, [f"x{k}"], names + [other],
-                     flavour="", tap=rail)
+                devices.append((0.15, count, source, gate.format(k) if gate else other, out.format(k), each))
+                starts.append(BLOCK[k] if j == 0 else None)
+        rows[kind] = part.row(kind, 4, devices, [lanes[1]], lanes + [f"fine{k}" for k in bits] + [other],
+                              tap=rail, starts=starts)
 
-    # steering and dump switches
-    groups = [[(7, "s")], [(7, "d")], [(6, "s"), (6, "d")],
-              [(k, side) for k in range(5, -1, -1) for side in ("s", "d")]]
-    first = True
-    for group in groups:
-        devices = []
-        for k, side in group:
-            if side == "s":
-                devices.append((0.5, 2 ** k, f"u{k}", f"steer{k}", "vn"))
-            else:
-                devices.append((0.5, 2 ** k, f"u{k}", f"dump{k}", "vss"))
-        bits_here = sorted({k for k, side in group}, reverse=True)
-        gates = [f"{'steer' if side == 's' else 'dump'}{k}" for k, side in group]
-        part.row("p", 2, devices, [f"u{k}" for k in bits_here], ["vn", "vss"] + gates,
-                 tap="vdco", gap=3.0 if first else 0.0)
-        first = False
-
-    # units, dummies at both ends of every row
+    # switches and units, row by row
     dummy = (4, 1, "vdco", "vdco", "vdco")
-    rows = [[7], [7], [7], [7], [6], [6], [5], [4, 3, 2, 1, 0]]
-    for row in rows:
-        devices = [dummy]
+    first = True
+    for row in UNIT_ROWS:
+        count = {k: min(2 ** k, 32) for k in row}
+        switches = []
         for k in row:
-            devices.append((4, min(2 ** k, 32), "vdco", "pgate", f"u{k}"))
-        devices.append(dummy)
-        part.row("p", 2, devices, [], [f"u{k}" for k in row] + ["pgate", "vdco"], tap="vdco")
+            switches.append((0.5, count[k], f"u{k}", f"steer{k}", "vn"))
+            switches.append((0.5, count[k], f"u{k}", f"dump{k}", "vss"))
+        span = sum(width(0.5, d[1]) + GAP for d in switches)
+        units = [dummy] + [(4, count[k], "vdco", "pgate", f"u{k}") for k in row] + [dummy]
+        starts = [SWITCH_TO - span + 1.0] + [None] * (len(switches) - 1) + [UNIT_X] + [None] * (len(units) - 1)
+        gates = [f"{side}{k}" for k in row for side in ("steer", "dump")]
+        part.row("p", 2, switches + units, [f"u{k}" for k in row],
+                 [f"u{k}" for k in row] + ["vn", "vss"] + gates + ["", "pgate", "vdco"],
+                 tap="vdco", gap=3.0 if first else 0.0, starts=starts)
+        first = False
     part.finish(labels, ["vdd", "vdco", "vss", "vn", "pgate"] + [f"fine{k}" for k in bits])
     return part
 
