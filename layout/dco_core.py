@@ -717,14 +717,15 @@ def guard(cell, x1, y1, x2, y2):
 PORTS = ["vdd", "vdco", "vss", "en", "iref_dco", "band4", "band3", "band2", "band1", "band0",
          "fine7", "fine6", "fine5", "fine4", "fine3", "fine2", "fine1", "fine0", "dco", "psc_in", "mod", "psc_out"]
 INNER = ["ngate", "pgate", "vn"]
+GUTTER = 12.0                  # room for the DAC's port drops between the mirror and the ring
 
 
 def top():
     cell = gdstk.Cell("dco_core")
     parts = [
         (mirror(False),        {"iref": "iref_dco"}),
-        (fine_dac(False),      {}),
         (ring_bank(False),     {}),
+        (fine_dac(False),      {}),
         (level_shifter(False), {"out": "dco"}),
         (prescaler(False),     {"in": "psc_in", "out": "psc_out"}),
     ]
@@ -735,10 +736,18 @@ def top():
     x = 0.0
     for part, rename in parts:
         (left, bottom), (right, high) = part.cell.bounding_box()
-        origin = x - left + 3.0
-        lift = 0.0
+        origin, lift = x - left + 3.0, 0.0
+        if part.cell.name == "dco_ring_bank":
+            origin += GUTTER
         if part.cell.name == "dco_level_shifter":
             lift = placed["dco_ring_bank"][0].jumpers["n3"] - 1.5 - high
+
+        # The DAC sits over the ring bank, its port spines in the gutter
+        # left of the ring's guard ring.
+        if part.cell.name == "dco_fine_dac":
+            ring, ring_x, _ = placed["dco_ring_bank"]
+            (ring_left, _), (_, ring_high) = ring.cell.bounding_box()
+            origin, lift = ring_x + ring_left - 2.0, ring_high + 6.0 - bottom
         cell.add(gdstk.Reference(part.cell, (origin, lift)))
         placed[part.cell.name] = (part, origin, lift)
         if part.cell.name in ("dco_ring_bank", "dco_mirror"):
@@ -754,7 +763,8 @@ def top():
             rect(cell, "m3", spine - 0.17, line_y[name] - 0.17, spine + 0.17, low)
             via2(cell, spine, line_y[name])
             reach[name].append(spine)
-        x = origin + right + 3.0
+        if part.cell.name != "dco_fine_dac":
+            x = origin + right + 3.0
 
     # ring nodes to the level shifter on m4, over the ring bank's right side
     ring, ring_x, ring_y = placed["dco_ring_bank"]
