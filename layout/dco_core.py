@@ -415,7 +415,7 @@ FIELD_X = 36.0                 # first slice, right of the vn capacitor
 RING_X  = 57.5                 # first stage
 PLATE_X = {4: 0.0, 3: 5.0, 2: 10.0, 1: 15.0, 0: 20.0}
 FIXED_X = 25.0
-LOAD    = {"n1": 9.35, "n2": 9.35, "n3": 9.2}
+LOAD    = {"n1": 10.2, "n2": 10.2, "n3": 10.07}
 
 
 def ring_bank(labels):

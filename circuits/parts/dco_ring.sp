@@ -28,14 +28,16 @@ xmp3     n3     n2     vdco   vdco  sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 m=20
 xmn3     n3     n2     vn     vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.3 m=24 mult=24     ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * fixed load, sets the top band
-* 276 fF (11.75 um square at 2 fF/um2) with the 30 fF of estimated wire put
+* 276 fF (11.75 um square at 2 fF/um2) with 30 fF of estimated wire put
 * band 0, fine 0 at 423 MHz at ff and band 31, fine 255 at 696 MHz at ss
-* (bench dco, schematic). The drawn nodes carry 131 to 137 fF of wire, so
-* each load gives up its wire beyond 30 fF and the node totals stay as they
-* were. n3 runs back from the third stage to the first and carries 5 fF more.
-xcf1     n1     vss    sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
-xcf2     n2     vss    sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
-xcf3     n3     vss    sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+* (bench dco, schematic). The drawn nodes carry 126 to 132 fF of wire,
+* and 9.35 um squares ran 1.8 to 3.3 % above the schematic at tt (bench
+* dco, extracted), so 10.2 um squares keep the schematic's band ends.
+* n3 runs back from the third stage to the first and carries 5 fF more
+* wire, which its smaller load gives back.
+xcf1     n1     vss    sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+xcf2     n2     vss    sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+xcf3     n3     vss    sky130_fd_pr__cap_mim_m3_1 w=10.07 l=10.07
 
 * vn decoupling
 * Holds vn against the ring's current pulses, so the fine DAC switch nodes
