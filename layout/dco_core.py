@@ -585,7 +585,9 @@ def fine_dac(labels):
     for k in bits:
         for j, name in enumerate(("steer", "dump", "a", "x", "y", "z")):
             spines[f"{name}{k}"] = BLOCK[k] + 0.3 + 0.7 * j
-    part = Part("dco_fine_dac", ["vss", "vdd", "vdco", "vn", "pgate"] + [f"fine{k}" for k in bits] + local,
+    # pgate drops between two rails, away from the code lines, whose edges
+    # would kick every unit's gate at once.
+    part = Part("dco_fine_dac", ["vn", "vss", "pgate", "vdco", "vdd"] + [f"fine{k}" for k in bits] + local,
                 spines=spines)
 
     # bit drivers, all bits side by side in one NMOS and one PMOS row
@@ -618,7 +620,7 @@ def fine_dac(labels):
         starts = [SWITCH_TO - span + 1.0] + [None] * (len(switches) - 1) + [UNIT_X] + [None] * (len(units) - 1)
         gates = [f"{side}{k}" for k in row for side in ("steer", "dump")]
         part.row("p", 2, switches + units, [f"u{k}" for k in row],
-                 [f"u{k}" for k in row] + ["vn", "vss"] + gates + ["", "pgate", "vdco"],
+                 [f"u{k}" for k in row] + ["vn", "vss"] + gates + ["", "vdco", "pgate"],
                  tap="vdco", gap=3.0 if first else 0.0, starts=starts)
         first = False
     part.finish(labels, ["vdd", "vdco", "vss", "vn", "pgate"] + [f"fine{k}" for k in bits])
