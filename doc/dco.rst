@@ -288,3 +288,133 @@ schematic, commit 1153fa3, whose circuit is that of 9c7adda).
 The repeat error is not the filter's: the mirror gate held within 10 uV
 through every run, and the error is that of a reading taken 5 ns after a
 run's start, inside the ring's own start (Design failures, note 64).
+
+5. Layout
+---------
+
+layout/dco_core.py draws the core as one cell, 479.2 by 291.6 um (612.8 by
+275.7 um before the redraw). The mirror and its gate filter stand at the
+left, with the filter MIM over the MOS capacitor. The ring bank stands right
+of the mirror in a substrate guard ring, and the fine DAC's array over the
+ring bank, beside the filter. The level shifter and the prescaler stand
+right of the ring bank. Every port drops on m3 to an m2 channel under the
+parts, where the top cell labels it. The guard rings of the mirror and the
+ring bank join vss there, the cell's one substrate ground.
+
+Each ring node has a slice of the capacitor field, which holds its fixed
+load and its five band strips side by side with their bottoms aligned. The
+top plates leave downward on m4 to the node's line under its slice, and the
+line meets the node's m3 spine. The three stages stand under the field at a
+21 um pitch, so that each node's spine, between its stage's drains and the
+next stage's gates, lies under its own slice. The plate switches and holds
+stand under their strips, and each plate's spine rises straight into its
+strip. The ring nodes reach the level shifter on m4 across the bank's right
+side, not through the channel. n3 runs back from the third stage to the
+first across the ring rows and carries 4 to 6 fF more than n1 and n2,
+which its smaller fixed load gives back.
+
+The DAC's units fill eight rows of 32 places (four rows of bit 7, two of
+bit 6, one of bit 5 and one of bits 4 to 0), each row between two dummies.
+The steering and dump switches of a row's units stand left of its first
+dummy, and each unit node runs along its own row to a spine beside the
+switches. The bit drivers stand in one NMOS and one PMOS row under the
+array, where the bits' local nets share tracks. pgate drops between vss and
+vdco and runs on the top track of every unit row, away from the code lines.
+
+Table 5 gives the wiring of the nets that set the ring's frequency and the
+DAC's steps, as the sum of the extracted capacitors on each net (signoff
+extract signoff/dco_core.toml dco_core, extracted).
+
+.. list-table:: Table 5. Extracted wiring (fF)
+   :header-rows: 1
+
+   * - net
+     - commit 6802726
+     - commit b549bfe
+   * - n1, n2, n3
+     - 169.0, 178.7, 194.9
+     - 129.1, 127.3, 133.4
+   * - vn
+     - 474.1
+     - 450.3
+   * - u0, u1, u2, u3
+     - 64.7, 64.7, 64.2, 62.7
+     - 26.6, 36.7, 37.8, 39.3
+   * - u4, u5, u6, u7
+     - 57.0, 68.8, 129.1, 256.2
+     - 37.2, 53.5, 107.9, 216.6
+   * - pgate
+     - 782.6
+     - 822.5
+   * - ngate
+     - 2,388
+     - 2,355
+   * - whole cell
+     - 8,634
+     - 9,089
+
+About 100 fF of each ring node's wire lies inside the devices and the MIMs,
+in the drain strips beside their sources (22 to 28 fF to vdco and 15 to 19
+fF to vn or s1) and at the edges of the node's own strips (24 to 27 fF to
+their plates). A row of 32 units and their switches carries 53 fF of unit
+node, so u7 keeps four times that. The whole cell's wiring grew with the
+vss and vdco rails of the longer rows.
+
+The drawn nodes carry 100 fF more wire than the schematic's 30 fF
+estimates, and the fixed loads were cut from 11.75 um squares (276 fF) to
+10.2 um (10.07 um on n3), which keeps the band ends of the schematic. Table 6
+gives the rows on the extracted cell (signoff sim on a copy of
+signoff/pll.toml whose dco_core has its layout, parasitics "c" and the
+finger-merged netlist, nominal, extracted, commit b549bfe).
+
+.. list-table:: Table 6. DCO core figures on the extracted cell
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - tt
+     - ss
+     - ff
+   * - band-covered interval (MHz)
+     - dco
+     - 322.8 to 895.1
+     - 248.1 to 704.9
+     - FF_COVER
+   * - least band overlap (%)
+     - dco
+     - 50.7
+     - 44.3
+     - FF_OVERLAP
+   * - largest band step (%)
+     - dco
+     - 4.16
+     - 4.10
+     - FF_STEP
+   * - Kdco (MHz per fine LSB)
+     - dco
+     - 0.177
+     - 0.153
+     - FF_KDCO
+   * - vdco after three chained runs (V)
+     - dco
+     - 1.5063
+     - 1.5155
+     - FF_VDCO
+   * - dnl_max_lsb as read, and over five-period groups
+     - dac
+     - 1.001, 0.204
+     - SS_DAC
+     - FF_DAC
+   * - DCO shift for the 1.80 to 1.75 V step (%)
+     - supply
+     - 0.164
+     - SS_SUPPLY
+     - FF_SUPPLY
+
+The dac bench reads each code over whole cycles of four DCO periods, the
+prescaler's cycle with mod low. On the extracted cell the dco edges repeat
+a pattern every five periods, as the prescaler's kick on its input would
+in /5, so a four-period window reads up to 0.2 MHz off, and
+fine_dac_linearity misses at 1.001 LSB (Design failures, note 74). Read
+over whole groups of five periods, the same run gives 0.204 LSB with a
+repeat error of 0.126 LSB and an LSB of 0.184 MHz, as the schematic does.

@@ -1576,3 +1576,54 @@ the hop offset holds no term for the slower DCO while the LDO recovers; about
 0.3 ns of the 0.52 ns is what the offset is meant to cancel. Not yet mended.
 A longer run, the model with the LDO's recovery, and a run at ss and ff come
 next.
+
+74. DCO core wiring and range on the extracted cell
+---------------------------------------------------
+
+Failing case: the drawn cell of commit 6802726 carried 169.0, 178.7 and
+194.9 fF of wire on n1, n2 and n3 against the schematic's 30 fF, and 256 fF
+on the DAC's u7 against 32 (signoff extract signoff/dco_core.toml dco_core,
+extracted). On that cell the dco bench read 295.8 to 772.7 MHz at tt and
+228.1 to 608.0 MHz at ss with a least overlap of 24.9 %, so band_cover_high
+held by 1.3 % at ss, and the dac bench read 2.97 LSB at tt (signoff sim on a
+copy of signoff/pll.toml whose dco_core has its layout, parasitics "c" and
+the finger-merged netlist, benches dco and dac, nominal, extracted).
+
+Cause: every net of a part ran on m2 tracks to a riser at the part's left
+edge, so each ring node crossed the whole bank twice and the channel to the
+level shifter, and the bank's plates joined their node on m4 lines back to
+that edge. The DAC's unit nodes ran to switch rows far below the units.
+
+Attempts and fixes:
+
+1. The bank was redrawn as three slices, one a node, each node's wire within
+   its stage and its slice, with the ring nodes taken to the level shifter
+   on m4 (commit 607244b). n1, n2 and n3 fell to 127.9, 126.0 and 132.1 fF.
+   With the fixed loads cut by the 100 fF of added wire (9.35 um squares,
+   9.2 um on n3) the dco bench read 330.6 to 926.8 MHz at tt, 1.8 to 3.3 %
+   above the schematic's 324.6 to 896.8 MHz (bench dco, tt, extracted).
+2. 10.2 um squares (10.07 um on n3) gave 322.8 to 895.1 MHz at tt, 248.1 to
+   704.9 MHz at ss and 416.5 to 1115.9 MHz at ff, with least overlaps of
+   50.7, 44.3 and 59.8 % (bench dco, extracted, commit 3650896).
+3. The DAC's switches were put beside their units, row by row, and its
+   drivers into two rows on shared tracks, which cut u0 to u7 to 27 to
+   217 fF. The dac bench then read 1.273 LSB at tt (bench dac, tt,
+   extracted, commit 3650896). Re-read over whole
+   groups of five DCO periods, the same run gave 2.09 LSB, with the
+   mid-scale carry 3.1 LSB high. pgate's drop ran beside fine7's down the
+   gutter and took 19.3 fF from it, so fine7's edge at the carry kicked the
+   gate of every unit. pgate now drops between vss and vdco and runs on the
+   top track of the unit rows (commit b549bfe). The same re-read gives
+   0.204 LSB.
+4. Not mended: the dac bench reads each code over whole four-period
+   prescaler cycles, and on the extracted cell the dco edges repeat a
+   pattern every five periods with mod low, as the prescaler's kick on its
+   input would in /5. The bench reads 1.001 LSB at tt with a repeat error of
+   1.02 LSB (bench dac, tt, extracted, commit b549bfe), so
+   fine_dac_linearity misses on the extracted cell. The cell of commit
+   6802726 showed the same five-period pattern. The mend belongs to the
+   prescaler (note 72).
+
+The cell passes drc, lvs and pex at 479.2 by 291.6 um (signoff run
+signoff/dco_core.toml --only drc,lvs,pex, commit b549bfe). Its figures at
+tt, ss and ff are in DCO core, section 5.

@@ -320,7 +320,26 @@ reached when they were stopped.
      - 0.156
      - 0.076
 
-6. Verification
+6. Drawn array
+--------------
+
+The drawn units fill eight rows of 32 places between dummies, with each
+row's steering and dump switches beside its units, and the bit drivers
+stand in one NMOS and one PMOS row under the array (DCO core, section 5).
+The unit nodes carry 27 to 54 fF of wire up to bit 5, 108 fF on u6 and
+217 fF on u7, against the schematic's estimates of 2 to 32 fF. pgate runs
+away from the code lines. Beside fine7's drop it took 19 fF from that line,
+and the mid-scale carry read 3.1 LSB high (Design failures, note 74).
+
+On the extracted cell the dac bench reads 1.001 LSB at tt, above the row's
+0.9 LSB, because the prescaler's kick on the dco edges repeats every five
+periods against the bench's four-period windows. Read over five-period
+groups, the same run gives 0.204 LSB, a repeat error of 0.126 LSB and an
+LSB of 0.184 MHz (signoff sim on a copy of signoff/pll.toml whose dco_core
+has its layout and the finger-merged netlist, bench dac, tt, nominal,
+extracted, commit b549bfe).
+
+7. Verification
 ---------------
 
 Two rows judge the DAC through the dac bench, both at 0.9 LSB of DNL at

@@ -290,7 +290,7 @@ def resistor(cell, x, y, length):
 # part frame
 #-------------------------------------------------------------------------------
 class Part:
-    """rows of one part joined by m3 risers at its left edge"""
+    """rows of one part joined by m3 risers at its left edge or on spines of their own"""
 
     def __init__(self, name, nets, spines=None):
         self.cell = gdstk.Cell(name)

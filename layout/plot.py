@@ -19,7 +19,7 @@ def main():
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.save_image(PNG, 1200, 560)
+    view.save_image(PNG, 1200, 740)
 
 
 if __name__ == "__main__":
