@@ -379,42 +379,46 @@ finger-merged netlist, nominal, extracted, commit b549bfe).
      - dco
      - 322.8 to 895.1
      - 248.1 to 704.9
-     - FF_COVER
+     - 416.5 to 1115.9
    * - least band overlap (%)
      - dco
      - 50.7
      - 44.3
-     - FF_OVERLAP
+     - 59.8
    * - largest band step (%)
      - dco
      - 4.16
      - 4.10
-     - FF_STEP
+     - 4.02
    * - Kdco (MHz per fine LSB)
      - dco
      - 0.177
      - 0.153
-     - FF_KDCO
+     - 0.207
    * - vdco after three chained runs (V)
      - dco
      - 1.5063
      - 1.5155
-     - FF_VDCO
-   * - dnl_max_lsb as read, and over five-period groups
+     - 1.4944
+   * - dnl_max_lsb as read, and re-read over whole pattern groups (LSB)
      - dac
      - 1.001, 0.204
-     - SS_DAC
-     - FF_DAC
+     - 1.958, 1.042
+     - 0.354, 0.272
    * - DCO shift for the 1.80 to 1.75 V step (%)
      - supply
      - 0.164
-     - SS_SUPPLY
-     - FF_SUPPLY
+     - 0.186
+     - 0.112
 
 The dac bench reads each code over whole cycles of four DCO periods, the
 prescaler's cycle with mod low. On the extracted cell the dco edges repeat
-a pattern every five periods, as the prescaler's kick on its input would
-in /5, so a four-period window reads up to 0.2 MHz off, and
-fine_dac_linearity misses at 1.001 LSB (Design failures, note 74). Read
-over whole groups of five periods, the same run gives 0.204 LSB with a
-repeat error of 0.126 LSB and an LSB of 0.184 MHz, as the schematic does.
+a pattern every five periods at tt and every six at ss, as the prescaler's
+kick on its input would in /5 and /6, so a four-period window reads up to
+0.2 MHz off, and fine_dac_linearity misses at tt with 1.001 LSB (Design
+failures, note 74). Read over whole groups of five periods, the tt run gives
+0.204 LSB with a repeat error of 0.126 LSB and an LSB of 0.184 MHz, as the
+schematic does. Read over groups of six, the ss run still holds a mid-scale
+carry of -0.04 LSB, 1.04 LSB short, with a repeat error of 0.027 LSB, which
+is not yet explained. At ff the edges show no pattern and the bench's
+reading meets the row.

@@ -1621,8 +1621,12 @@ Attempts and fixes:
    input would in /5. The bench reads 1.001 LSB at tt with a repeat error of
    1.02 LSB (bench dac, tt, extracted, commit b549bfe), so
    fine_dac_linearity misses on the extracted cell. The cell of commit
-   6802726 showed the same five-period pattern. The mend belongs to the
-   prescaler (note 72).
+   6802726 showed the same five-period pattern. At ss the pattern repeats
+   every six periods and the bench reads 1.958 LSB. Re-read over groups of
+   six, that run keeps a mid-scale carry 1.04 LSB short with a repeat error
+   of 0.027 LSB, not yet explained. At ff the edges show no pattern and the
+   bench reads 0.354 LSB (bench dac, ss and ff, extracted, commit b549bfe).
+   The prescaler's part of the mend belongs to note 72.
 
 The cell passes drc, lvs and pex at 479.2 by 291.6 um (signoff run
 signoff/dco_core.toml --only drc,lvs,pex, commit b549bfe). Its figures at
