@@ -362,7 +362,11 @@ vss and vdco rails of the longer rows.
 
 The drawn nodes carry 100 fF more wire than the schematic's 30 fF
 estimates, and the fixed loads were cut from 11.75 um squares (276 fF) to
-10.2 um (10.07 um on n3), which keeps the band ends of the schematic. Table 6
+10.2 um (10.07 um on n3), which keeps the band ends of the schematic.
+signoff/pll.toml still simulates the schematic, which now holds these loads
+with only its 30 fF estimates, so its dco bench reads 340.5 to 965.8 MHz at
+tt (signoff sim signoff/pll.toml, bench dco, tt, schematic, commit
+b549bfe) until the configuration takes the drawn cell. Table 6
 gives the rows on the extracted cell (signoff sim on a copy of
 signoff/pll.toml whose dco_core has its layout, parasitics "c" and the
 finger-merged netlist, nominal, extracted, commit b549bfe).

@@ -1585,9 +1585,11 @@ Failing case: the drawn cell of commit 6802726 carried 169.0, 178.7 and
 on the DAC's u7 against 32 (signoff extract signoff/dco_core.toml dco_core,
 extracted). On that cell the dco bench read 295.8 to 772.7 MHz at tt and
 228.1 to 608.0 MHz at ss with a least overlap of 24.9 %, so band_cover_high
-held by 1.3 % at ss, and the dac bench read 2.97 LSB at tt (signoff sim on a
-copy of signoff/pll.toml whose dco_core has its layout, parasitics "c" and
-the finger-merged netlist, benches dco and dac, nominal, extracted).
+held by 1.3 % at ss. The dac bench read 2.97 LSB at tt, and at ss its search
+found only 290 to 578 MHz over bands 6 to 30 at mid code and gave no value
+(signoff sim on a copy of signoff/pll.toml whose dco_core has its layout,
+parasitics "c" and the finger-merged netlist, benches dco and dac, nominal,
+extracted).
 
 Cause: every net of a part ran on m2 tracks to a riser at the part's left
 edge, so each ring node crossed the whole bank twice and the channel to the
