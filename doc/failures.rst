@@ -1603,20 +1603,20 @@ Attempts and fixes:
    on m4 (commit 607244b). n1, n2 and n3 fell to 127.9, 126.0 and 132.1 fF.
    With the fixed loads cut by the 100 fF of added wire (9.35 um squares,
    9.2 um on n3) the dco bench read 330.6 to 926.8 MHz at tt, 1.8 to 3.3 %
-   above the schematic's 324.6 to 896.8 MHz (bench dco, tt, extracted).
+   above the schematic's 324.6 to 896.8 MHz (bench dco, tt, extracted,
+   commit 607244b).
 2. 10.2 um squares (10.07 um on n3) gave 322.8 to 895.1 MHz at tt, 248.1 to
    704.9 MHz at ss and 416.5 to 1115.9 MHz at ff, with least overlaps of
    50.7, 44.3 and 59.8 % (bench dco, extracted, commit 3650896).
 3. The DAC's switches were put beside their units, row by row, and its
-   drivers into two rows on shared tracks, which cut u0 to u7 to 27 to
-   217 fF. The dac bench then read 1.273 LSB at tt (bench dac, tt,
-   extracted, commit 3650896). Re-read over whole
-   groups of five DCO periods, the same run gave 2.09 LSB, with the
-   mid-scale carry 3.1 LSB high. pgate's drop ran beside fine7's down the
-   gutter and took 19.3 fF from it, so fine7's edge at the carry kicked the
-   gate of every unit. pgate now drops between vss and vdco and runs on the
-   top track of the unit rows (commit b549bfe). The same re-read gives
-   0.204 LSB.
+   drivers into two rows on shared tracks, which cut u0 to u7 to 27 to 217
+   fF. The dac bench then read 1.273 LSB at tt (bench dac, tt, extracted,
+   commit 3650896). Re-read over whole groups of five DCO periods, the same
+   run gave 2.09 LSB, with the mid-scale carry 3.1 LSB high. pgate's drop ran
+   beside fine7's down the gutter and took 19.3 fF from it, so fine7's edge
+   at the carry kicked the gate of every unit. pgate now drops between vss
+   and vdco and runs on the top track of the unit rows (commit b549bfe), and
+   the same re-read of that commit's tt run gives 0.204 LSB.
 4. Not mended: the dac bench reads each code over whole four-period
    prescaler cycles, and on the extracted cell the dco edges repeat a
    pattern every five periods with mod low, as the prescaler's kick on its
@@ -1626,10 +1626,15 @@ Attempts and fixes:
    6802726 showed the same five-period pattern. At ss the pattern repeats
    every six periods and the bench reads 1.958 LSB. Re-read over groups of
    six, that run keeps a mid-scale carry 1.04 LSB short with a repeat error
-   of 0.027 LSB, not yet explained. At ff the edges show no pattern and the
+   of 0.027 LSB. Its cause is not shown. A copy of the netlist without the
+   97 fF between pgate and the unit, steering and dump nodes read the same
+   1.044 LSB (bench dac, ss, extracted, scratch netlist), so it is not the
+   coupling into the units' gate. At ff the edges show no pattern and the
    bench reads 0.354 LSB (bench dac, ss and ff, extracted, commit b549bfe).
    The prescaler's part of the mend belongs to note 72.
 
-The cell passes drc, lvs and pex at 479.2 by 291.6 um (signoff run
-signoff/dco_core.toml --only drc,lvs,pex, commit b549bfe). Its figures at
-tt, ss and ff are in DCO core, section 5.
+With the mend, dco_supply held at 1.5063, 1.5155 and 1.4944 V and
+supply_step at 0.164, 0.186 and 0.112 % at tt, ss and ff (benches dco and
+supply, extracted, commit b549bfe). The cell passes drc, lvs and pex at
+479.2 by 291.6 um (signoff run signoff/dco_core.toml --only drc,lvs,pex,
+commit b549bfe). Its figures at tt, ss and ff are in DCO core, section 5.
