@@ -416,13 +416,14 @@ finger-merged netlist, nominal, extracted, commit b549bfe).
      - 0.112
 
 The dac bench reads each code over whole cycles of four DCO periods, the
-prescaler's cycle with mod low. On the extracted cell the dco edges repeat
-a pattern every five periods at tt and every six at ss, as the prescaler's
-kick on its input would in /5 and /6, so a four-period window reads up to
-0.2 MHz off, and fine_dac_linearity misses at tt with 1.001 LSB (Design
-failures, note 74). Read over whole groups of five periods, the tt run gives
-0.204 LSB with a repeat error of 0.126 LSB and an LSB of 0.184 MHz, as the
-schematic does. Read over groups of six, the ss run still holds a mid-scale
-carry of -0.04 LSB, 1.04 LSB short, with a repeat error of 0.027 LSB, which
-is not yet explained. At ff the edges show no pattern and the bench's
-reading meets the row.
+prescaler's cycle with mod low. On the extracted cell the dco edges repeat a
+pattern every five periods at tt and about every six at ss, as the
+prescaler's kick on its input would in /5 and /6, so a four-period window
+reads up to 0.2 MHz off, and fine_dac_linearity misses at tt with 1.001 LSB
+(Design failures, note 74). Read over whole groups of five periods, the tt
+run gives 0.204 LSB with a repeat error of 0.126 LSB and an LSB of 0.184
+MHz, as the schematic does. Read over groups of six, the ss run still holds
+a mid-scale carry of -0.04 LSB, 1.04 LSB short, with a repeat error of 0.027
+LSB. The ss pattern is not strictly periodic, and the shortfall is not yet
+explained. At ff the edges show no pattern and the bench's reading meets the
+row.

@@ -1624,9 +1624,10 @@ Attempts and fixes:
    1.02 LSB (bench dac, tt, extracted, commit b549bfe), so
    fine_dac_linearity misses on the extracted cell. The cell of commit
    6802726 showed the same five-period pattern. At ss the pattern repeats
-   every six periods and the bench reads 1.958 LSB. Re-read over groups of
-   six, that run keeps a mid-scale carry 1.04 LSB short with a repeat error
-   of 0.027 LSB. Its cause is not shown. A copy of the netlist without the
+   about every six periods, not strictly, and the bench reads 1.958 LSB.
+   Re-read over groups of six, that run keeps a mid-scale carry 1.04 LSB
+   short with a repeat error of 0.027 LSB. Its cause is not shown, and the
+   prescaler's uneven pattern may hold it. A copy of the netlist without the
    97 fF between pgate and the unit, steering and dump nodes read the same
    1.044 LSB (bench dac, ss, extracted, scratch netlist), so it is not the
    coupling into the units' gate. At ff the edges show no pattern and the
