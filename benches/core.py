@@ -83,11 +83,13 @@ wrdata {name}.dat {saved}
 # counting
 #-------------------------------------------------------------------------------
 def cycle_lengths(data, modulus, vdd):
-    """Lengths of the COUNT output cycles after SETTLE input cycles, in input cycles.
+    """Lengths of up to COUNT output cycles after SETTLE input cycles, in input cycles.
 
-    Refuses a record that can't be read: a missing or garbled trace, mod off
-    its rail, an irregular input, a psc_out that gives fewer than COUNT
-    cycles or one that misses a rail inside a counted cycle. Such a record
+    A prescaler that divides by more than modulus + 1, or stops, gives fewer
+    than COUNT cycles, and misses() counts each one not given. Refuses a
+    record that can't be read: a missing or garbled trace, one that ends
+    before COUNT cycles of modulus + 1, mod off its rail, an irregular input,
+    or a psc_out that misses a rail inside a counted cycle. Such a record
     says nothing about the division, so it never counts as zero.
     """
     if missing := [key for key in ("time", "v(psc_in)", "v(psc_out)", "v(mod)", "period") if key not in data]:
@@ -99,14 +101,16 @@ def cycle_lengths(data, modulus, vdd):
     _, out = measure.trace(t, data["v(psc_out)"])
     _, mod = measure.trace(t, data["v(mod)"])
     start = SETTLE * period
+    end = start + COUNT * (modulus + 1) * period
+    if t[-1] < end:
+        raise MeasureError(f"the record ends at {t[-1]:.4e} s, before {end:.4e} s")
 
     # output edges
     rises = measure.crossings(t, out, vdd / 2, "rise")
-    rises = rises[rises >= start]
-    if rises.size < COUNT + 1:
-        raise MeasureError(f"psc_out gave {max(rises.size - 1, 0)} of {COUNT} cycles after settling")
-    rises = rises[:COUNT + 1]
-    window = (t >= rises[0]) & (t <= rises[-1])
+    rises = rises[rises >= start][:COUNT + 1]
+    if rises.size == COUNT + 1:
+        end = rises[-1]
+    window = (t >= start) & (t <= end)
 
     # modulus held
     level = vdd if modulus == 5 else 0.0
@@ -115,21 +119,22 @@ def cycle_lengths(data, modulus, vdd):
 
     # input regular over the count
     inputs = measure.crossings(t, clock, vdd / 2, "rise")
-    inputs = inputs[(inputs >= rises[0] - period) & (inputs <= rises[-1] + period)]
+    inputs = inputs[(inputs >= start - period) & (inputs <= end + period)]
     steps = np.diff(inputs) / period
-    if inputs.size < COUNT * modulus or np.any(np.abs(steps - 1) > TOLERANCE):
+    if inputs.size < (end - start) / period or np.any(np.abs(steps - 1) > TOLERANCE):
         raise MeasureError("psc_in is not a regular clock over the counted cycles")
 
     # full swing in every cycle
-    for begin, end in zip(rises[:-1], rises[1:]):
-        inside = out[(t >= begin) & (t <= end)]
+    for begin, finish in zip(rises[:-1], rises[1:]):
+        inside = out[(t >= begin) & (t <= finish)]
         if inside.max() < (1 - RAIL) * vdd or inside.min() > RAIL * vdd:
             raise MeasureError(f"psc_out misses a rail in the cycle from {begin:.4e} s")
     return np.diff(rises) / period
 
 
 def misses(lengths, modulus):
-    return int(np.count_nonzero(np.abs(lengths - modulus) > TOLERANCE))
+    """Cycles of the wrong length, and each of the COUNT that the record did not give."""
+    return int(np.count_nonzero(np.abs(lengths - modulus) > TOLERANCE)) + COUNT - lengths.size
 
 
 def miscounts(data, modulus, vdd):
@@ -151,8 +156,9 @@ def main():
             missed = misses(lengths, modulus)
             total += missed
             ngspice.emit(f"div{modulus}_{mhz:.0f}mhz_miscounts", missed)
-            ngspice.emit(f"div{modulus}_{mhz:.0f}mhz_shortest", lengths.min())
-            ngspice.emit(f"div{modulus}_{mhz:.0f}mhz_longest", lengths.max())
+            if lengths.size:
+                ngspice.emit(f"div{modulus}_{mhz:.0f}mhz_shortest", lengths.min())
+                ngspice.emit(f"div{modulus}_{mhz:.0f}mhz_longest", lengths.max())
     ngspice.emit("psc_cycles", COUNT * len(MODULI) * len(INPUTS_MHZ))
     ngspice.emit("psc_miscounts", total)
 

@@ -56,6 +56,11 @@ def test_division_by_the_other_modulus_counts_every_cycle():
     assert miscounts(data, 4, VDD) == COUNT
 
 
+@pytest.mark.parametrize("modulus", [4, 5])
+def test_division_by_more_than_five_counts_every_cycle(modulus):
+    assert miscounts(record(modulus, [7] * (SETTLE // 7 + COUNT + SPARE)), modulus, VDD) == COUNT
+
+
 #-------------------------------------------------------------------------------
 # one edge wrong
 #-------------------------------------------------------------------------------
@@ -105,12 +110,22 @@ def test_time_running_backwards_fails():
         miscounts(data, 4, VDD)
 
 
-def test_stopped_output_fails():
+def test_stopped_output_counts_each_cycle_not_given():
     data = record(4)
     t = data["time"]
-    data["v(psc_out)"][t > t[-1] / 2] = 0.0
+    stop = t[-1] / 2
+    data["v(psc_out)"][t > stop] = 0.0
+    rises = PERIOD * (2 + LAG + 4 * np.arange(COUNT + SETTLE))
+    given = np.count_nonzero((rises >= SETTLE * PERIOD) & (rises + 2 * PERIOD < stop)) - 1
+    assert miscounts(data, 4, VDD) == COUNT - given
+
+
+def test_record_that_ends_early_fails():
+    data = record(5)
+    keep = data["time"] < data["time"][-1] / 2
+    short = {key: value[keep] for key, value in data.items() if key != "period"} | {"period": PERIOD}
     with pytest.raises(MeasureError):
-        miscounts(data, 4, VDD)
+        miscounts(short, 5, VDD)
 
 
 def test_output_that_misses_a_rail_fails():
