@@ -137,7 +137,7 @@ def mos(cell, x, y, kind, w, l, count, source_y, drain_y, gate_y, tapped=False, 
     rect(cell, "npc", pad - 0.185, bar - 0.01, right + 0.02, bar + 0.36)
     rect(cell, "li", pad - 0.165, bar + 0.05, right, bar + 0.30)
     box(cell, "mcon", pad, bar + 0.175, 0.17, 0.17)
-    rect(cell, "m1", pad - 0.115, bar + 0.03, pad + 0.115, gate_y)
+    rect(cell, "m1", pad - 0.115, min(bar + 0.03, gate_y), pad + 0.115, max(gate_y, bar + 0.32))
     via1(cell, pad, gate_y)
     landed = [(pad, gate_y)]
 
@@ -146,12 +146,12 @@ def mos(cell, x, y, kind, w, l, count, source_y, drain_y, gate_y, tapped=False, 
         centre = x + j * (l + SD) + SD / 2
         low, high = contacts(cell, centre, y, y + w)
         if j % 2 == 0:
-            rect(cell, "m1", centre - 0.115, source_y, centre + 0.115, high)
+            rect(cell, "m1", centre - 0.115, min(source_y, low), centre + 0.115, max(high, source_y))
             if not tapped:
                 via1(cell, centre, source_y)
                 landed.append((centre, source_y))
         else:
-            rect(cell, "m1", centre - 0.115, low, centre + 0.115, drain_y)
+            rect(cell, "m1", centre - 0.115, min(low, drain_y), centre + 0.115, max(high, drain_y))
             via1(cell, centre, drain_y)
             landed.append((centre, drain_y))
     if vias is not None:
@@ -178,19 +178,23 @@ def tap_strip(cell, kind, x1, x2, y):
 class Row:
     """devices of one kind side by side over m2 tracks, with a tap strip below"""
 
-    def __init__(self, cell, x, y, kind, w, devices, below, above, flavour="", tap="vss"):
+    def __init__(self, cell, x, y, kind, w, devices, below, above, flavour="", tap="vss", down=False):
         self.cell = cell
         self.tracks = {}
         self.bottom = y
         # layout of the row, bottom up
+        # A tuple in below or above puts its nets on one track, which only
+        # nets whose vias lie apart may share.
         tap_y = y + 0.40
         first = tap_y + 0.60
-        for k, net in enumerate(reversed(below)):
-            self.tracks.setdefault(net, []).append(first + k * TRACK)
+        for k, entry in enumerate(reversed(below)):
+            for net in shared(entry):
+                self.tracks.setdefault(net, []).append(first + k * TRACK)
         diff_y = first + len(below) * TRACK + 0.40
         above_y = diff_y + w + 1.00
-        for k, net in enumerate(above):
-            self.tracks.setdefault(net, []).append(above_y + k * TRACK)
+        for k, entry in enumerate(above):
+            for net in shared(entry):
+                self.tracks.setdefault(net, []).append(above_y + k * TRACK)
         self.top = above_y + len(above) * TRACK
         self.tap = tap
         self.tracks.setdefault(tap, []).append(tap_y)
@@ -200,19 +204,24 @@ class Row:
         vias = []
         for l, count, source, gate, drain, *own in devices:
             source_y = self.tracks[source][0] if source != tap else tap_y
+            drain_y, gate_y = (self.tracks[drain][0], self.tracks[gate][0]) if down else \
+                (self.track(drain, above_y), self.track(gate, above_y))
+            landed = []
             cursor = mos(cell, cursor, diff_y, kind, own[0] if own else w, l, count, source_y,
-                         self.track(drain, above_y), self.track(gate, above_y), tapped=source == tap, vias=vias) + GAP
+                         drain_y, gate_y, tapped=source == tap, vias=landed) + GAP
+            owners = [gate] + [drain if j % 2 else source for j in range(count + 1) if j % 2 or source != tap]
+            vias.extend((via_x, via_y, owner) for (via_x, via_y), owner in zip(landed, owners))
         self.left, self.right = x, cursor
         tap_strip(cell, kind, x + 0.3, cursor - 0.3, tap_y)
         # where each track's vias lie
         self.ends = {}
         for net, heights in self.tracks.items():
             for height in heights:
-                ends = [via_x for via_x, via_y in vias if abs(via_y - height) < 1e-6]
+                ends = [via_x for via_x, via_y, owner in vias if abs(via_y - height) < 1e-6 and owner == net]
                 if height == tap_y:
                     rect(cell, "m2", x + 0.3, height - 0.15, cursor - 0.3, height + 0.15)
                 elif net and ends:
-                    self.ends[height] = (min(ends) - 0.16, max(ends) + 0.16)
+                    self.ends[(net, height)] = (min(ends) - 0.16, max(ends) + 0.16)
         if flavour:
             rect(cell, flavour, x + 0.5, diff_y - 0.30, cursor - 0.5, diff_y + w + 0.30)
         if kind == "p":
@@ -220,6 +229,10 @@ class Row:
 
     def track(self, net, start):
         return [t for t in self.tracks[net] if t >= start][0]
+
+
+def shared(entry):
+    return (entry,) if isinstance(entry, str) else entry
 
 
 def riser(cell, x, heights, reach=()):
@@ -278,18 +291,21 @@ def resistor(cell, x, y, length):
 class Part:
     """rows of one part joined by m3 risers at its left edge"""
 
-    def __init__(self, name, nets):
+    def __init__(self, name, nets, risers=None, spines=None):
         self.cell = gdstk.Cell(name)
         self.nets = nets
         self.rows = []
         self.below = {net: [] for net in nets}
         self.above = {net: [] for net in nets}
-        self.left = -1.0 - len(nets) * SPINE
+        # nets whose riser stands at the given x among the devices
+        self.risers = dict(risers or {})
+        self.spines = spines or [net for net in nets if net not in self.risers]
+        self.left = -1.0 - len(self.spines) * SPINE
         self.top = 0.0
         self.spans = {}
 
     def x(self, net):
-        return self.left + 0.6 + self.nets.index(net) * SPINE
+        return self.risers[net] if net in self.risers else self.left + 0.6 + self.spines.index(net) * SPINE
 
     def row(self, *args, gap=0.0, **options):
         row = Row(self.cell, 0.0, self.top + gap, *args, **options)
@@ -318,12 +334,14 @@ class Part:
         for row in self.rows:
             for net, heights in row.tracks.items():
                 for y in heights:
-                    if not net or y not in row.ends:
-                        if net and net not in local and y not in row.ends:
+                    if not net or (net, y) not in row.ends:
+                        if net and net not in local and (net, y) not in row.ends:
                             rect(self.cell, "m2", self.x(net) - 0.3, y - 0.15, row.left + 0.3, y + 0.15)
                         continue
-                    first, last = row.ends[y]
+                    first, last = row.ends[(net, y)]
                     start = first if net in local else self.x(net) - 0.3
+                    if net in self.risers:
+                        start, last = min(first, self.x(net) - 0.19), max(last, self.x(net) + 0.19)
                     rect(self.cell, "m2", start, y - 0.15, last, y + 0.15)
         for net in filter(None, self.nets):
             if net in local:
@@ -542,54 +560,104 @@ def level_shifter(labels):
 #-------------------------------------------------------------------------------
 # prescaler
 #-------------------------------------------------------------------------------
+def via_spans(kind, w, devices, nets, tap, down):
+    """x span of each net's vias in a trial row with one track a net"""
+    row = Row(gdstk.Cell("trial"), 0.0, 0.0, kind, w, devices, nets if down else [], [] if down else nets,
+              tap=tap, down=down)
+    return {net: span for (net, height), span in row.ends.items()}
+
+
+def riser_places(spans, nets):
+    """x of each net's riser, where its tracks in every row meet, SPINE apart"""
+    places = {}
+    for net in nets:
+        low = max(span[net][0] for span in spans)
+        high = min(span[net][1] for span in spans)
+        middle = (low + high) / 2
+        trials = sorted((snap(middle + 0.05 * k) for k in range(-200, 201)), key=lambda x: abs(x - middle))
+        places[net] = next(x for x in trials if all(abs(x - other) >= SPINE for other in places.values()))
+    return places
+
+
+def packed(spans, places, ports, outer=()):
+    """tracks of one row, nets whose spans lie apart sharing one, the first nearest the devices"""
+    intervals = []
+    for net, (first, last) in spans.items():
+        if net in places:
+            first, last = min(first, places[net] - 0.19), max(last, places[net] + 0.19)
+        if net in ports:
+            first = -100.0
+        intervals.append((first, last, net))
+    tracks = []
+    for first, last, net in sorted(intervals):
+        for track in tracks:
+            if track[0] + 0.30 <= first:
+                track[0] = last
+                track[1].append(net)
+                break
+        else:
+            tracks.append([last, [net]])
+    tracks.sort(key=lambda track: any(net in outer for net in track[1]))
+    return [tuple(nets) for end, nets in tracks]
+
+
 def prescaler(labels):
     nets = ["vss", "vdd", "in", "mod", "out", "inb", "ck", "g1", "g2", "g3", "g4", "g5", "g4b",
             "n1", "n2", "n3", "n4", "n5", "s3", "p1", "p2", "p3", "p4", "p5"]
-    part = Part("prescaler45", nets)
+    ports = ["vdd", "vss", "in", "mod", "out"]
+    spines = ["in", "vss", "mod", "vdd", "out"]
+    near = ["ck", "inb", "g1", "g2", "g3", "g4", "g5", "g4b"]
 
-    # Series nodes land on one track with both of their devices, the rail
-    # ends of the stacks rising to a rail track instead, so that each series
-    # node is a short local wire.
+    # The ring is folded (stages 1, 5, 2, 4, 3), so that no stage's output
+    # runs past more than one other stage. Each stage's NMOS and PMOS stand
+    # in one column, the PMOS row's tracks face the NMOS row's, and each
+    # node rises on m3 at its devices.
     footers = [
         (0.15, 1, "vss", "in",  "inb", 1.26),
         (0.15, 1, "vss", "inb", "ck",  2.10),
+        (0.15, 1, "vss", "g5",  "n1",  0.84),
         (0.15, 1, "n1",  "ck",  "g1",  1.26),
-        (0.15, 1, "n1",  "g5",  "vss", 0.84),
-        (0.15, 1, "n2",  "ck",  "g2",  1.26),
-        (0.15, 1, "n2",  "g1",  "vss", 0.84),
-        (0.15, 1, "n3",  "ck",  "g3",  1.68),
-        (0.15, 1, "n3",  "g2",  "s3",  1.68),
-        (0.15, 1, "vss", "g2",  "s3",  1.68),
-        (0.15, 1, "n4",  "ck",  "g4",  1.26),
-        (0.15, 1, "n4",  "g3",  "vss", 0.84),
+        (0.15, 1, "vss", "g4",  "n5",  0.84),
         (0.15, 1, "n5",  "ck",  "g5",  1.26),
-        (0.15, 1, "n5",  "g4",  "vss", 0.84),
+        (0.15, 1, "vss", "g1",  "n2",  0.84),
+        (0.15, 1, "n2",  "ck",  "g2",  1.26),
+        (0.15, 1, "vss", "g3",  "n4",  0.84),
+        (0.15, 1, "n4",  "ck",  "g4",  1.26),
         (0.15, 1, "vss", "g4",  "g4b", 0.42),
         (0.15, 1, "vss", "g4b", "out", 1.26),
+        (0.15, 1, "vss", "g2",  "s3",  1.68),
+        (0.15, 1, "s3",  "g2",  "n3",  1.68),
+        (0.15, 1, "n3",  "ck",  "g3",  1.68),
     ]
-    part.row("n", 2.1, footers, ["n1", "n2", "n3", "n4", "n5"],
-             ["s3", "inb", "ck", "g1", "g2", "g3", "g4", "g5", "g4b", "out", "in", "vss"])
     headers = [
         (0.15, 1, "vdd", "in",  "inb", 1.26),
         (0.15, 1, "vdd", "inb", "ck",  4.20),
-        (0.15, 1, "p1",  "g5",  "vdd", 1.26),
+        (0.15, 1, "vdd", "g5",  "p1",  1.26),
         (0.15, 1, "p1",  "ck",  "g1",  1.68),
-        (0.15, 1, "p2",  "g1",  "vdd", 2.10),
+        (0.15, 1, "vdd", "g4",  "p5",  1.26),
+        (0.15, 1, "p5",  "ck",  "g5",  1.68),
+        (0.15, 1, "vdd", "g1",  "p2",  2.10),
         (0.15, 1, "p2",  "ck",  "g2",  1.68),
         (0.15, 1, "p2",  "mod", "g2",  3.36),
-        (0.15, 1, "p3",  "g2",  "vdd", 1.26),
-        (0.15, 1, "p3",  "ck",  "g3",  1.68),
-        (0.15, 1, "p4",  "g3",  "vdd", 1.26),
+        (0.15, 1, "vdd", "g3",  "p4",  1.26),
         (0.15, 1, "p4",  "ck",  "g4",  1.68),
-        (0.15, 1, "p5",  "g4",  "vdd", 1.26),
-        (0.15, 1, "p5",  "ck",  "g5",  1.68),
         (0.15, 1, "vdd", "g4",  "g4b", 0.84),
         (0.15, 1, "vdd", "g4b", "out", 2.52),
+        (0.15, 1, "vdd", "g2",  "p3",  1.26),
+        (0.15, 1, "p3",  "ck",  "g3",  1.68),
     ]
-    part.row("p", 4.2, headers, ["p1", "p2", "p3", "p4", "p5"],
-             ["inb", "ck", "g1", "g2", "g3", "g4", "g5", "g4b", "out", "in", "mod", "vdd"],
-             tap="vdd", gap=1.0)
-    part.finish(labels, ["vdd", "vss", "in", "mod", "out"])
+
+    # tracks and risers from a trial of each row
+    # mod takes the PMOS row's track beside the tap, away from ck's, and its
+    # spine stands between the rails', away from in and out, because the
+    # edges coupled onto it moved mod 0.28 V off its rail.
+    lower = via_spans("n", 2.1, footers, [net for net in nets if net != "vss"], "vss", False)
+    upper = via_spans("p", 4.2, headers, [net for net in nets if net != "vdd"], "vdd", True)
+    places = riser_places([lower, upper], near)
+    part = Part("prescaler45", nets, risers=places, spines=spines)
+    part.row("n", 2.1, footers, [], packed(lower, places, ports))
+    part.row("p", 4.2, headers, packed(upper, places, ports, outer=["mod"]), [], tap="vdd", gap=1.0, down=True)
+    part.finish(labels, ports)
     return part
 
 
