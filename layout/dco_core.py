@@ -175,6 +175,70 @@ def tap_strip(cell, kind, x1, x2, y):
     rect(cell, "m2", x1 + 0.01, y - 0.15, x2 - 0.01, y + 0.15)
 
 
+class Series:
+    """two devices on one diffusion, the node between them contacted only when named"""
+
+    def __init__(self, l, source, first, middle, second, drain):
+        self.l, self.source, self.middle, self.drain = l, source, middle, drain
+        self.first, self.second = first, second
+
+    def nets(self):
+        """source, first gate, middle, second gate and drain, in drawing order"""
+        return [self.source, self.first[0], self.middle or self.source, self.second[0], self.drain]
+
+    def owners(self, tap):
+        """the net of each via that series() lands"""
+        owners = [self.first[0], self.second[0]] + ([] if self.source == tap else [self.source])
+        return owners + ([self.middle] if self.middle else []) + [self.drain]
+
+
+def series(cell, x, y, kind, device, heights, tap, vias):
+    """a Series: pads out to the left and right, strips down or up to their tracks"""
+    l = device.l
+    source_y, first_y, middle_y, second_y, drain_y = heights
+    (first_gate, first_w), (second_gate, second_w) = device.first, device.second
+    middle = 0.34
+    width = 2 * SD + middle + 2 * l
+    tall, short = max(first_w, second_w), min(first_w, second_w)
+
+    # diffusion, stepped in the middle strip 0.25 from the wider gate
+    first_right = x + SD + l
+    second_left = first_right + middle
+    step = first_right + 0.25 if first_w > second_w else second_left - 0.25
+    rect(cell, "diff", x, y, step, y + first_w)
+    rect(cell, "diff", step, y, x + width, y + second_w)
+    rect(cell, "nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, x + width + 0.125, y + tall + 0.125)
+
+    # gates, each on its own bar out to its pad
+    bar = y + tall + 0.30
+    landed = []
+    for centre, pad, gate_y, side in ((first_right - l / 2, x - 0.60, first_y, -1),
+                                      (second_left + l / 2, x + width + 0.60, second_y, 1)):
+        rect(cell, "poly", centre - l / 2, y - 0.13, centre + l / 2, bar + 0.35)
+        rect(cell, "poly", pad + 0.16 * side, bar, centre - l / 2 * side, bar + 0.35)
+        box(cell, "licon", pad, bar + 0.175, 0.17, 0.17)
+        rect(cell, "npc", pad + 0.185 * side, bar - 0.01, centre - l / 2 * side, bar + 0.36)
+        box(cell, "li", pad, bar + 0.175, 0.33, 0.25)
+        box(cell, "mcon", pad, bar + 0.175, 0.17, 0.17)
+        rect(cell, "m1", pad - 0.115, min(bar + 0.03, gate_y), pad + 0.115, max(gate_y, bar + 0.32))
+        via1(cell, pad, gate_y)
+        landed.append((pad, gate_y))
+
+    # end strips, and the middle one when it is named
+    strips = [(x + SD / 2, first_w, source_y, device.source != tap)]
+    if device.middle:
+        strips.append(((first_right + second_left) / 2, short, middle_y, True))
+    strips.append((x + width - SD / 2, second_w, drain_y, True))
+    for centre, w, track, via in strips:
+        low, high = contacts(cell, centre, y, y + w)
+        rect(cell, "m1", centre - 0.115, min(track, low), centre + 0.115, max(high, track))
+        if via:
+            via1(cell, centre, track)
+            landed.append((centre, track))
+    vias.extend(landed)
+    return x + width + 1.0
+
+
 class Row:
     """devices of one kind side by side over m2 tracks, with a tap strip below"""
 
@@ -202,7 +266,14 @@ class Row:
         # devices
         cursor = x + 1.0
         vias = []
-        for l, count, source, gate, drain, *own in devices:
+        for device in devices:
+            if isinstance(device, Series):
+                landed, owners = [], device.owners(tap)
+                heights = [self.tracks[net][0] if net != tap else tap_y for net in device.nets()]
+                cursor = series(cell, cursor, diff_y, kind, device, heights, tap, landed) + GAP
+                vias.extend((via_x, via_y, owner) for (via_x, via_y), owner in zip(landed, owners))
+                continue
+            l, count, source, gate, drain, *own = device
             source_y = self.tracks[source][0] if source != tap else tap_y
             drain_y, gate_y = (self.tracks[drain][0], self.tracks[gate][0]) if down else \
                 (self.track(drain, above_y), self.track(gate, above_y))
@@ -611,40 +682,32 @@ def prescaler(labels):
     # The ring is folded (stages 1, 5, 2, 4, 3), so that no stage's output
     # runs past more than one other stage. Each stage's NMOS and PMOS stand
     # in one column, the PMOS row's tracks face the NMOS row's, and each
-    # node rises on m3 at its devices.
+    # node rises on m3 at its devices. A stage's clocked device shares one
+    # diffusion with its input device, so the node between them has neither
+    # contact nor wire. p2 alone is contacted, for xmc.
     footers = [
         (0.15, 1, "vss", "in",  "inb", 1.26),
         (0.15, 1, "vss", "inb", "ck",  2.10),
-        (0.15, 1, "vss", "g5",  "n1",  0.84),
-        (0.15, 1, "n1",  "ck",  "g1",  1.26),
-        (0.15, 1, "vss", "g4",  "n5",  0.84),
-        (0.15, 1, "n5",  "ck",  "g5",  1.26),
-        (0.15, 1, "vss", "g1",  "n2",  0.84),
-        (0.15, 1, "n2",  "ck",  "g2",  1.26),
-        (0.15, 1, "vss", "g3",  "n4",  0.84),
-        (0.15, 1, "n4",  "ck",  "g4",  1.26),
+        Series(0.15, "vss", ("g5", 0.84), None, ("ck", 1.26), "g1"),
+        Series(0.15, "vss", ("g4", 0.84), None, ("ck", 1.26), "g5"),
+        Series(0.15, "vss", ("g1", 0.84), None, ("ck", 1.26), "g2"),
+        Series(0.15, "vss", ("g3", 0.84), None, ("ck", 1.26), "g4"),
         (0.15, 1, "vss", "g4",  "g4b", 0.42),
         (0.15, 1, "vss", "g4b", "out", 1.26),
-        (0.15, 1, "vss", "g2",  "s3",  1.68),
-        (0.15, 1, "s3",  "g2",  "n3",  1.68),
+        Series(0.15, "vss", ("g2", 1.68), None, ("g2", 1.68), "n3"),
         (0.15, 1, "n3",  "ck",  "g3",  1.68),
     ]
     headers = [
         (0.15, 1, "vdd", "in",  "inb", 1.26),
         (0.15, 1, "vdd", "inb", "ck",  4.20),
-        (0.15, 1, "vdd", "g5",  "p1",  1.26),
-        (0.15, 1, "p1",  "ck",  "g1",  1.68),
-        (0.15, 1, "vdd", "g4",  "p5",  1.26),
-        (0.15, 1, "p5",  "ck",  "g5",  1.68),
-        (0.15, 1, "vdd", "g1",  "p2",  2.10),
-        (0.15, 1, "p2",  "ck",  "g2",  1.68),
+        Series(0.15, "vdd", ("g5", 1.26), None, ("ck", 1.68), "g1"),
+        Series(0.15, "vdd", ("g4", 1.26), None, ("ck", 1.68), "g5"),
+        Series(0.15, "vdd", ("g1", 2.10), "p2", ("ck", 1.68), "g2"),
         (0.15, 1, "p2",  "mod", "g2",  3.36),
-        (0.15, 1, "vdd", "g3",  "p4",  1.26),
-        (0.15, 1, "p4",  "ck",  "g4",  1.68),
+        Series(0.15, "vdd", ("g3", 1.26), None, ("ck", 1.68), "g4"),
         (0.15, 1, "vdd", "g4",  "g4b", 0.84),
         (0.15, 1, "vdd", "g4b", "out", 2.52),
-        (0.15, 1, "vdd", "g2",  "p3",  1.26),
-        (0.15, 1, "p3",  "ck",  "g3",  1.68),
+        Series(0.15, "vdd", ("g2", 1.26), None, ("ck", 1.68), "g3"),
     ]
 
     # tracks and risers from a trial of each row
