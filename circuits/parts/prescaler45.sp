@@ -42,10 +42,8 @@ xmn1    n1       g5       vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15
 * series with 0.42/1.5 on a rail, each side) lowered the ss 125 C limit from
 * 4.32 to 1.87 MHz, but either half alone stopped the division at 1181 MHz
 * at ss -40 C, where the bare ring divides (simulated, bench deck).
-* xmp2 and xmh2 share one p2 strip of the drawn cell, whose junction the
-* extraction gives as 0.3381 um2 and 2.44 um to each.
-xmp2    p2       g1       vdd   vdd  sky130_fd_pr__pfet_01v8      w=2.1   l=0.15 ad=0.3381 as=0.609  pd=2.44  ps=4.78
-xmh2    g2       ck       p2    vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15 ad=0.4872 as=0.3381 pd=3.94  ps=2.44
+xmp2    p2       g1       vdd   vdd  sky130_fd_pr__pfet_01v8      w=2.1   l=0.15 ad=0.609  as=0.609  pd=4.78  ps=4.78
+xmh2    g2       ck       p2    vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 xmc     g2       mod      p2    vdd  sky130_fd_pr__pfet_01v8      w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
 xmf2    g2       ck       n2    vss  sky130_fd_pr__nfet_01v8      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xmn2    n2       g1       vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
