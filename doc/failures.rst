@@ -1552,12 +1552,50 @@ corner counted 0 (signoff run signoff/dco_core.toml, bench core, extracted
 with parasitics c). On the schematic every corner and temperature counted 0
 in both moduli at 300 and 800 MHz (bench core, schematic, commit b7fb595).
 
-Cause, as far as the extraction shows: the dynamic nodes g1 to g5 carry 16 to
-24 fF of wire and the clock 26.7 fF, against the schematic's estimates of
-2 and 4 fF, so every stage's delay grows several times. Not yet mended; the
-prescaler part must be drawn compact, with its five stages abutted and its
-clock on one short track, and the ring's nodes (169 to 195 fF against 30)
-need the same before the extracted cell can join the loop.
+Cause: the part was drawn as two long rows whose nets all ran on m2 tracks to
+m3 risers at its left edge, so every gate node crossed the whole part. The
+dynamic nodes g1 to g5 carried 16 to 24 fF of wire and the clock 26.7 fF,
+against the schematic's estimates of 2 and 4 fF, and every stage's delay grew
+several times.
+
+Fix: the part is drawn compact (the document Prescaler, section 7). Each
+attempt was checked with signoff run signoff/dco_core.toml --only
+drc,lvs,pex and signoff extract, and run in the core bench on the merged
+netlist of layout/fingers.py (signoff sim on a copy of
+signoff/dco_core.toml that reads it, extracted):
+
+1. Compact rows (commit 6420711). The ring is folded in the order 1, 5, 2,
+   4, 3, the PMOS row's tracks face the NMOS row's, each inner node rises on
+   m3 at its devices, and nets whose vias lie apart share one track. g1 to g5
+   fell to 7.5 to 11.6 fF and ck to 20.4 fF, while the series nodes, now on
+   tracks of their own, rose from 1.0 to 2.6 fF to 1.7 to 4.2 fF. In the
+   first run the bench refused the record of /5 at 800 MHz at ss, because
+   mod, held high by its kit buffer, moved between 1.43 and 1.92 V. ck's
+   track lay beside mod's (1.3 fF), and mod's riser stood between those of
+   in and out (2.2 and 2.4 fF to psc_in and psc_out). With mod on the PMOS
+   row's outermost track and its riser between the rails', mod kept within
+   1.63 to 1.78 V, and psc_miscounts read 0 at tt, ss and ff, -40 and
+   125 C.
+2. Series pairs (commit a1113e9). Each stage's clocked device shares one
+   diffusion with its input device, so n1, n2, n4, n5, p1, p3 to p5 and s3
+   have no contact and 0.04 to 0.07 fF of wire, and the part shrank from
+   44.5 by 29.0 um to 30.0 by 17.7 um. g1 to g5 read 6.4 to 11.3 fF and ck
+   18.2 fF. psc_miscounts read 0 at tt, ss and ff, -40 and 125 C. The Magic
+   netlist gave the same 0 at ss, -40 and 125 C (signoff sim
+   signoff/dco_core.toml core --corner ss, 18.2 minutes against 2.3 for the
+   merged netlist).
+3. Shared p2 strip, the second attempt at the lower limit of note 66. In the
+   series pairs xmp2 and xmh2 share one p2 strip, so p2's junction falls
+   from 2.07 to 1.65 um2. With those junctions in the schematic the
+   prescaler bench read the same 4.32 MHz and 9.76 at ss 125 C and 1181 MHz
+   and 0.518 at ss -40 C (signoff sim signoff/pll.toml prescaler --corner ss
+   --samples 0, schematic, commit 17cd93b), so the circuit has its former
+   junctions again (commit c825ac2) and prescaler_leakage_equation stays
+   open.
+
+The cell passes drc in Magic's full rules and the kit's KLayout deck, lvs and
+pex with 8,533.6 fF of wiring, 598.3 by 275.7 um (signoff run
+signoff/dco_core.toml --only drc,lvs,pex, commit a1113e9, extracted).
 
 73. A hop in the transistor loop not settled in eleven cycles
 -------------------------------------------------------------

@@ -373,8 +373,119 @@ times the share of p2 in the capacitance of p2 and g2, a third today, and
 p2's estimate of 7.6 fF is mostly the separate junctions of xmp2, xmh2 and
 xmc. Drawn with p2 as one shared diffusion, those junctions would shrink
 without any load on the ring, and stage 2's /5 path would then be sized
-again from the layout's figures. That needs the drawn cell, which does not
-exist yet. With any keeper the row's target at ss is narrow as well. The equation
+again from the layout's figures. Section 8 gives that attempt on the drawn
+cell. With any keeper the row's target at ss is narrow as well. The equation
 then falls to about 0.34 MHz, so the limit must lie at the 1.52 or 1.23 MHz
 step, and a ring that divides at the bench's 1 MHz floor prints no ratio at
 all.
+
+7. Layout
+---------
+
+prescaler45 is drawn as one part of dco_core, 30.0 by 17.7 um, beside the
+level shifter (layout/dco_core.py). Its NMOS devices stand in one row over the
+substrate tap and its PMOS devices in a row above them over the well tap. The
+input buffer stands at the left, and the stages follow in the order 1, 5, 2,
+4, 3, with the output buffer between stages 4 and 3, so that no stage's
+output passes more than one other stage. Each stage's clocked device and its
+input device share one diffusion, and the node between them (n1, n2, n4, n5,
+p1, p3 to p5, and s3 under stage 3's two input devices) has neither contact
+nor wire. p2 is contacted, because xmc joins it, and xmp2 and xmh2 share its
+strip.
+
+The NMOS row's m2 tracks lie above its diffusion and the PMOS row's below its
+own, so that both face the gap between the rows. Each inner node (ck, inb,
+g1 to g5 and g4b) rises on m3 at its devices, and nets whose vias lie apart
+share one track. Only the ports run to risers at the part's left edge. mod
+takes the PMOS row's outermost track, away from ck, and its riser stands
+between those of the two rails, away from in and out.
+
+Table 8 gives the extracted capacitance of the prescaler's nets, ground and
+coupling together, for the first drawing and the two compact ones (signoff
+extract signoff/dco_core.toml dco_core, extracted with parasitics c).
+
+.. list-table:: Table 8. Extracted capacitance of the prescaler's nets (fF)
+   :header-rows: 1
+
+   * - net
+     - long rows, commit 6802726
+     - compact rows, commit 6420711
+     - series pairs, commit a1113e9
+   * - ck
+     - 26.7
+     - 20.4
+     - 18.2
+   * - g1
+     - 16.3
+     - 7.5
+     - 6.4
+   * - g2
+     - 20.2
+     - 11.3
+     - 11.3
+   * - g3
+     - 19.5
+     - 9.5
+     - 8.7
+   * - g4
+     - 24.2
+     - 11.6
+     - 10.9
+   * - g5
+     - 22.9
+     - 8.2
+     - 6.5
+   * - g4b
+     - 20.2
+     - 4.6
+     - 4.6
+   * - inb
+     - 11.1
+     - 4.0
+     - 3.9
+   * - p2
+     - 2.63
+     - 4.23
+     - 3.33
+   * - other series nodes
+     - 0.96 to 1.68
+     - 1.68 to 2.63
+     - 0.04 to 0.07 (n3 1.89)
+   * - mod
+     - 15.3
+     - 8.6
+     - 8.5
+   * - all inner nets
+     - 177.1
+     - 102.5
+     - 76.1
+
+The core bench drives the drawn cell's prescaler in both moduli at 300 and
+800 MHz and counts 32 output cycles in each case. With the series pairs every
+case counted 0 at tt, ss and ff, at -40 and 125 °C (signoff sim on a copy of
+signoff/dco_core.toml that reads the merged netlist of layout/fingers.py,
+bench core, commit a1113e9, extracted), as it had with the compact rows
+(commit 6420711). The Magic netlist, which the sign-off simulates, gave the
+same 0 at ss (signoff sim signoff/dco_core.toml core --corner ss, commit
+a1113e9, extracted). The first drawing missed at 800 MHz in /4 at every
+corner (the document Design failures, note 72).
+
+8. Shared p2 diffusion, attempt 2
+---------------------------------
+
+In the drawn cell xmp2 and xmh2 share one p2 strip, 0.34 um wide, and xmc
+keeps a strip of its own, since a straight diffusion gives each strip only
+two neighbouring gates. The extraction gives 0.3381 um2 and 2.44 um of that
+strip to each of xmp2 and xmh2, so p2's junction falls from 2.07 to 1.65 um2
+and its perimeter from 16.0 to 12.2 um against the schematic's separate
+strips.
+
+With those junctions in the schematic (xmp2's ad and pd and xmh2's as and
+ps), the prescaler bench at ss gave the same figures as before (signoff sim
+signoff/pll.toml prescaler --corner ss --samples 0, schematic, commit
+17cd93b). The lower limit stayed at the 4.32 MHz step at 125 °C,
+with 15.7 nA into 15.7 fF and low_vs_equation 9.76, and the upper limit at
+-40 °C stayed at 1181 MHz with high_vs_equation 0.518. A fifth less junction
+on p2 does not move the limit by one step of the search (a factor of 1.23),
+so the circuit has the junctions of commit bd1f5dd again (commit c825ac2),
+and the row stays open.
