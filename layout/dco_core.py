@@ -196,7 +196,7 @@ def series(cell, x, y, kind, device, heights, tap, vias):
     """a Series: pads out to the left and right, strips down or up to their tracks"""
     l = device.l
     source_y, first_y, middle_y, second_y, drain_y = heights
-    (first_gate, first_w), (second_gate, second_w) = device.first, device.second
+    first_w, second_w = device.first[1], device.second[1]
     middle = 0.34
     width = 2 * SD + middle + 2 * l
     tall, short = max(first_w, second_w), min(first_w, second_w)
@@ -275,6 +275,7 @@ class Row:
                 continue
             l, count, source, gate, drain, *own = device
             source_y = self.tracks[source][0] if source != tap else tap_y
+            # down turns drains and gates to the tracks below, as sources are
             drain_y, gate_y = (self.tracks[drain][0], self.tracks[gate][0]) if down else \
                 (self.track(drain, above_y), self.track(gate, above_y))
             landed = []
