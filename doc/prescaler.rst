@@ -391,7 +391,7 @@ output passes more than one other stage. Each stage's clocked device and its
 input device share one diffusion, and the node between them (n1, n2, n4, n5,
 p1, p3 to p5, and s3 under stage 3's two input devices) has neither contact
 nor wire. p2 is contacted, because xmc joins it, and xmp2 and xmh2 share its
-strip.
+strip. n3 is contacted as well, between stage 3's input pair and its footer.
 
 The NMOS row's m2 tracks lie above its diffusion and the PMOS row's below its
 own, so that both face the gap between the rows. Each inner node (ck, inb,
