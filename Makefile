@@ -92,17 +92,15 @@ clean:
 # layout of the DCO core
 #-------------------------------------------------------------------------------
 LAYOUT      := build/gds/dco_core.gds
-LVS_PARTS   := dco_mirror dco_ring band_bank fine_dac level_shifter prescaler45
-LVS_NETLIST := build/lvs/dco_core.sp
 EXTRACTED   := build/extracted/dco_core.merged.spice
 
-layout: $(LAYOUT) $(LVS_NETLIST) $(EXTRACTED)
+layout: $(LAYOUT) $(EXTRACTED)
 
 $(LAYOUT): layout/dco_core.py
 	$(PYTHON) layout/dco_core.py
 
 # Magic's netlist with its parallel fingers merged, which the benches simulate
-$(EXTRACTED): $(LAYOUT) $(LVS_NETLIST) layout/fingers.py
+$(EXTRACTED): $(LAYOUT) circuits/dco_core.sp $(wildcard circuits/parts/*.sp) layout/fingers.py
 	signoff extract layout/extract.toml dco_core
 	$(PYTHON) layout/fingers.py build/extracted/dco_core.spice $@
 
@@ -113,16 +111,6 @@ layout-parts: layout
 # KLayout's Python module draws the plot, outside CI.
 layout-plot: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot.py
-
-# LVS reads a copy of the schematic without the estimated wire loads (cw_) and
-# the band bank's bottom-plate estimates (cbp_): they are ideal capacitors,
-# which fail LVS, while the benches still simulate circuits/ with them.
-$(LVS_NETLIST): circuits/dco_core.sp $(LVS_PARTS:%=circuits/parts/%.sp)
-	mkdir -p build/lvs/parts
-	grep -v -E '^(cw|cbp)_' circuits/dco_core.sp > $@
-	for part in $(LVS_PARTS); do \
-	  grep -v -E '^(cw|cbp)_' circuits/parts/$$part.sp > build/lvs/parts/$$part.sp; \
-	done
 
 #-------------------------------------------------------------------------------
 # pll_ctrl for ngspice's d_cosim

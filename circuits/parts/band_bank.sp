@@ -26,23 +26,6 @@ xmp1     b1     on1    vdco   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.5   
 xc0      node   b0     sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xms0     b0     on0    vss    vss   sky130_fd_pr__nfet_01v8      w=1.5 l=0.15               ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmp0     b0     on0    vdco   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.5               ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* bottom plates
-* The MIM model leaves out the metal3 bottom plate's capacitance to the
-* substrate. From the kit's Magic technology (nominal): 12.37 aF/um2 of
-* area and 40.99 aF/um of perimeter, for the 3 um wide plates.
-cbp_b4      b4       vss 6.23f
-cbp_b3      b3       vss 3.23f
-cbp_b2      b2       vss 1.73f
-cbp_b1      b1       vss 0.98f
-cbp_b0      b0       vss 0.60f
-
-* wire loads
-cw_b0       b0       vss 2f
-cw_b1       b1       vss 2f
-cw_b2       b2       vss 2f
-cw_b3       b3       vss 2f
-cw_b4       b4       vss 2f
 .ends dco_band_node
 
 .subckt dco_band_bank vdd vdco vss band4 band3 band2 band1 band0 ngate vn n1 n2 n3
@@ -75,16 +58,4 @@ xmi1     i1     ngate  vss    vss   sky130_fd_pr__nfet_01v8      w=5 l=0.5    m=
 xmw1     vn     band1  i1     vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15 m=2 mult=2      ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi0     i0     ngate  vss    vss   sky130_fd_pr__nfet_01v8      w=5 l=0.5                  ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmw0     vn     band0  i0     vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15                 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads
-cw_on0      on0      vss 2f
-cw_on1      on1      vss 2f
-cw_on2      on2      vss 2f
-cw_on3      on3      vss 2f
-cw_on4      on4      vss 2f
-cw_i0       i0       vss 2f
-cw_i1       i1       vss 2f
-cw_i2       i2       vss 2f
-cw_i3       i3       vss 2f
-cw_i4       i4       vss 2f
 .ends dco_band_bank

@@ -25,10 +25,4 @@ xmc      pgate  ngate  vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=0.5    
 xmpd     uref   pgate  vdco   vdco  sky130_fd_pr__pfet_01v8      w=2 l=4 m=20 mult=20       ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpc     pgate  vss    uref   vdco  sky130_fd_pr__pfet_01v8      w=2 l=0.5 m=20 mult=20     ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcp      pgate  vdco   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* wire loads
-cw_iref     iref     vss 2f
-cw_ngate    ngate    vss 2f
-cw_pgate    pgate    vss 2f
-cw_uref     uref     vss 2f
 .ends dco_mirror

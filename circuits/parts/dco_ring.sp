@@ -28,13 +28,11 @@ xmp3     n3     n2     vdco   vdco  sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 m=20
 xmn3     n3     n2     vn     vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.3 m=24 mult=24     ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * fixed load, sets the top band
-* 276 fF (11.75 um square at 2 fF/um2) with 30 fF of estimated wire put
-* band 0, fine 0 at 423 MHz at ff and band 31, fine 255 at 696 MHz at ss
-* (bench dco, schematic). The drawn nodes carry 126 to 132 fF of wire,
-* and 9.35 um squares ran 1.8 to 3.3 % above the schematic at tt (bench
-* dco, extracted), so 10.2 um squares keep the schematic's band ends.
-* n3 runs back from the third stage to the first and carries 5 fF more
-* wire, which its smaller load gives back.
+* The drawn nodes carry 126 to 132 fF of wire (extracted), and 10.2 um
+* squares keep the band ends that 11.75 um squares with 30 fF of wire gave
+* before the drawing: band 0, fine 0 at 423 MHz at ff and band 31, fine 255
+* at 696 MHz at ss. n3 runs back from the third stage to the first and
+* carries 5 fF more wire, which its smaller load gives back.
 xcf1     n1     vss    sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
 xcf2     n2     vss    sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
 xcf3     n3     vss    sky130_fd_pr__cap_mim_m3_1 w=10.07 l=10.07
@@ -49,13 +47,4 @@ xcvn     vn     vdco   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * Mirror ratio 80 from the diode. Near gm/ID 10 at L 0.5 (nfet_01v8 table,
 * tt), so about 0.2 V of saturation voltage.
 xmsink   vn     ngate  vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=0.5 m=80 mult=80   ad=0.725 as=0.725 pd=5.58 ps=5.58
-
-* wire loads
-* Each ring node joins its stage's drains, the next stage's gates and the
-* bank's three MIM strips, about 30 fF of wire.
-cw_n1       n1       vss 30f
-cw_n2       n2       vss 30f
-cw_n3       n3       vss 30f
-cw_s1       s1       vss 2f
-cw_vn       vn       vss 10f
 .ends dco_ring

@@ -164,64 +164,4 @@ xgs0n    steer0  y0      vss     vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 xgs0p    steer0  y0      vdd     vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgd0n    dump0   z0      vss     vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgd0p    dump0   z0      vdd     vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire loads
-* A bit's u, steer and dump lines run along its units and switches, about
-* 20 um per 8 units, so they are 2 fF up to 8 units and binary above.
-cw_u0        u0       vss 2f
-cw_steer0    steer0   vss 2f
-cw_dump0     dump0    vss 2f
-cw_a0        a0       vss 2f
-cw_x0        x0       vss 2f
-cw_y0        y0       vss 2f
-cw_z0        z0       vss 2f
-cw_u1        u1       vss 2f
-cw_steer1    steer1   vss 2f
-cw_dump1     dump1    vss 2f
-cw_a1        a1       vss 2f
-cw_x1        x1       vss 2f
-cw_y1        y1       vss 2f
-cw_z1        z1       vss 2f
-cw_u2        u2       vss 2f
-cw_steer2    steer2   vss 2f
-cw_dump2     dump2    vss 2f
-cw_a2        a2       vss 2f
-cw_x2        x2       vss 2f
-cw_y2        y2       vss 2f
-cw_z2        z2       vss 2f
-cw_u3        u3       vss 2f
-cw_steer3    steer3   vss 2f
-cw_dump3     dump3    vss 2f
-cw_a3        a3       vss 2f
-cw_x3        x3       vss 2f
-cw_y3        y3       vss 2f
-cw_z3        z3       vss 2f
-cw_u4        u4       vss 4f
-cw_steer4    steer4   vss 4f
-cw_dump4     dump4    vss 4f
-cw_a4        a4       vss 2f
-cw_x4        x4       vss 2f
-cw_y4        y4       vss 2f
-cw_z4        z4       vss 2f
-cw_u5        u5       vss 8f
-cw_steer5    steer5   vss 8f
-cw_dump5     dump5    vss 8f
-cw_a5        a5       vss 2f
-cw_x5        x5       vss 2f
-cw_y5        y5       vss 2f
-cw_z5        z5       vss 2f
-cw_u6        u6       vss 16f
-cw_steer6    steer6   vss 16f
-cw_dump6     dump6    vss 16f
-cw_a6        a6       vss 2f
-cw_x6        x6       vss 2f
-cw_y6        y6       vss 2f
-cw_z6        z6       vss 2f
-cw_u7        u7       vss 32f
-cw_steer7    steer7   vss 32f
-cw_dump7     dump7    vss 32f
-cw_a7        a7       vss 2f
-cw_x7        x7       vss 2f
-cw_y7        y7       vss 2f
-cw_z7        z7       vss 2f
 .ends dco_fine_dac

@@ -15,10 +15,4 @@ xmp3     a3     n3     vdco   vdco  sky130_fd_pr__pfet_01v8      w=8 l=0.15     
 * A 1.5 V high level leaves the vdd PMOS at -0.3 V, below its threshold.
 xinv1    a1 vss vss vdd vdd b  sky130_fd_sc_hd__inv_2
 xinv2    b  vss vss vdd vdd out sky130_fd_sc_hd__inv_4
-
-* wire loads
-cw_a1       a1       vss 2f
-cw_a2       a2       vss 2f
-cw_a3       a3       vss 2f
-cw_b        b        vss 2f
 .ends dco_level_shifter

@@ -79,28 +79,4 @@ xmpo1   g4b      g4       vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15
 * delay_inverter table.
 xmno2   out      g4b      vss   vss  sky130_fd_pr__nfet_01v8      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xmpo2   out      g4b      vdd   vdd  sky130_fd_pr__pfet_01v8      w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-
-*------------------------------------------------------------------------------
-* wire loads
-*------------------------------------------------------------------------------
-* ck runs past all five stages, about 20 um
-cw_inb  inb  vss 2f
-cw_ck   ck   vss 4f
-cw_g1   g1   vss 2f
-cw_g2   g2   vss 2f
-cw_g3   g3   vss 2f
-cw_g4   g4   vss 2f
-cw_g5   g5   vss 2f
-cw_g4b  g4b  vss 2f
-cw_p1   p1   vss 2f
-cw_p2   p2   vss 2f
-cw_p3   p3   vss 2f
-cw_p4   p4   vss 2f
-cw_p5   p5   vss 2f
-cw_n1   n1   vss 2f
-cw_n2   n2   vss 2f
-cw_n3   n3   vss 2f
-cw_n4   n4   vss 2f
-cw_n5   n5   vss 2f
-cw_s3   s3   vss 2f
 .ends prescaler45
