@@ -54,7 +54,8 @@ def deck(old, new, state, vdd, step, name, length):
         lines.append(f"meas tran t_{key} when v({key})={vdd / 2:g} {edge}=1")
         if key.startswith("band"):
             inverted = "fall" if edge == "rise" else "rise"
-            lines.append(f"meas tran t_on{key[-1]} when v({ngspice.net(f"xdco.xbank.on{key[-1]}")})={vdd / 2:g} {inverted}=1")
+            switch = ngspice.net("xdco.xbank.on" + key[-1])
+            lines.append(f"meas tran t_on{key[-1]} when v({switch})={vdd / 2:g} {inverted}=1")
     lines += [f"wrdata {name}.txt {' '.join(SAVED)}", ".endc"]
     return "\n".join(lines), changed
 

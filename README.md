@@ -227,7 +227,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 | command     | what it does |
 |-------------|--------------|
 | `make loop` | the loop bench at the typical corner, through `signoff sim`: the transistor run in lock |
-| `make check`| the sizing tables, the logic build, the DCO core's layout, the pytest cases, `signoff run` on signoff/pll.toml and the drawn cell's drc, lvs and pex in signoff/dco_core.toml (the command that .ci/run calls) |
+| `make check`| the sizing tables, the logic build, the DCO core's layout, the pytest cases, `signoff run` on signoff/pll.toml and on signoff/dco_core.toml, the drawn cell's checks with its core bench and planted fault (the command that .ci/run calls) |
 
 `make dco`, `make tdc`, `make model` and the other bench targets run one bench
 at one corner (`CORNER=ss` for another), and `make settle` runs the settling
@@ -243,11 +243,12 @@ bench (Icarus reset test and the closed-loop bench in cocotb around the model)
 runs as `signoff sim signoff/pll.toml logic`.
 
 `make layout` draws the DCO core with layout/dco_core.py into
-build/gds/dco_core.gds and writes the schematic that LVS reads, without the
-estimated wire loads. `make core` runs the core bench on the extracted cell
-(the prescaler in both moduli at 300 and 800 MHz, 7 to 13 minutes a corner),
-which CI leaves out for its time, and `make layout-parts` checks each part of
-the cell alone. `make layout-plot` draws doc/plots/dco_core_layout.png through
+build/gds/dco_core.gds and writes Magic's extracted netlist with its parallel
+fingers merged (layout/fingers.py), which every bench of signoff/pll.toml
+simulates in place of the schematic. `make core` runs the drawn cell's core
+bench alone (the prescaler in both moduli at 300 and 800 MHz), which CI runs
+in signoff/dco_core.toml, and `make layout-parts` checks each part of the
+cell alone. `make layout-plot` draws doc/plots/dco_core_layout.png through
 KLayout's Python module.
 
 In a signoff run, the loop, settle, model and dco benches of one corner share
