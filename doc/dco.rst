@@ -292,8 +292,8 @@ run's start, inside the ring's own start (Design failures, note 64).
 5. Layout
 ---------
 
-layout/dco_core.py draws the core as one cell, 479.2 by 291.6 um (612.8 by
-275.7 um before the redraw). The mirror and its gate filter stand at the
+layout/dco_core.py draws the core as one cell, 464.7 by 291.6 um (612.8 by
+275.7 um in its first drawing). The mirror and its gate filter stand at the
 left, with the filter MIM over the MOS capacitor. The ring bank stands right
 of the mirror in a substrate guard ring, and the fine DAC's array over the
 ring bank, beside the filter. The level shifter and the prescaler stand
@@ -360,16 +360,13 @@ their plates). A row of 32 units and their switches carries 53 fF of unit
 node, so u7 keeps four times that. The whole cell's wiring grew with the
 vss and vdco rails of the longer rows.
 
-The drawn nodes carry 100 fF more wire than the schematic's 30 fF
+The drawn nodes carry 100 fF more wire than the schematic's former 30 fF
 estimates, and the fixed loads were cut from 11.75 um squares (276 fF) to
-10.2 um (10.07 um on n3), which keeps the band ends of the schematic.
-signoff/pll.toml still simulates the schematic, which now holds these loads
-with only its 30 fF estimates, so its dco bench reads 340.5 to 965.8 MHz at
-tt (signoff sim signoff/pll.toml, bench dco, tt, schematic, commit
-b549bfe) until the configuration takes the drawn cell. Table 6
-gives the rows on the extracted cell (signoff sim on a copy of
-signoff/pll.toml whose dco_core has its layout, parasitics "c" and the
-finger-merged netlist, nominal, extracted, commit b549bfe).
+10.2 um (10.07 um on n3), which keeps the band ends that the schematic had
+with those estimates. The schematic now holds no wire loads inside the core,
+and every configuration simulates the extracted cell. Table 6 gives the
+core's rows on it (signoff run signoff/pll.toml on a clone of commit
+fb0a748, extracted with parasitics c and the fingers merged).
 
 .. list-table:: Table 6. DCO core figures on the extracted cell
    :header-rows: 1
@@ -381,9 +378,9 @@ finger-merged netlist, nominal, extracted, commit b549bfe).
      - ff
    * - band-covered interval (MHz)
      - dco
-     - 322.8 to 895.1
-     - 248.1 to 704.9
-     - 416.5 to 1115.9
+     - 322.8 to 894.3
+     - 248.2 to 703.6
+     - 416.5 to 1115.8
    * - least band overlap (%)
      - dco
      - 50.7
@@ -391,39 +388,38 @@ finger-merged netlist, nominal, extracted, commit b549bfe).
      - 59.8
    * - largest band step (%)
      - dco
-     - 4.16
-     - 4.10
-     - 4.02
+     - 4.15
+     - 4.11
+     - 4.03
    * - Kdco (MHz per fine LSB)
      - dco
-     - 0.177
-     - 0.153
+     - 0.178
+     - 0.152
      - 0.207
    * - vdco after three chained runs (V)
      - dco
      - 1.5063
      - 1.5155
      - 1.4944
-   * - dnl_max_lsb as read, and re-read over whole pattern groups (LSB)
+   * - dnl_max_lsb (LSB)
      - dac
-     - 1.001, 0.204
-     - 1.958, 1.042
-     - 0.354, 0.272
+     - 0.220
+     - 0.878
+     - 0.249
    * - DCO shift for the 1.80 to 1.75 V step (%)
      - supply
-     - 0.164
-     - 0.186
-     - 0.112
+     - 0.121
+     - 0.133
+     - 0.094
 
 The dac bench reads each code over whole cycles of four DCO periods, the
-prescaler's cycle with mod low. On the extracted cell the dco edges repeat a
-pattern every five periods at tt and about every six at ss, as the
-prescaler's kick on its input would in /5 and /6, so a four-period window
-reads up to 0.2 MHz off, and fine_dac_linearity misses at tt with 1.001 LSB
-(Design failures, note 74). Read over whole groups of five periods, the tt
-run gives 0.204 LSB with a repeat error of 0.126 LSB and an LSB of 0.184
-MHz, as the schematic does. Read over groups of six, the ss run still holds
-a mid-scale carry of -0.04 LSB, 1.04 LSB short, with a repeat error of 0.027
-LSB. The ss pattern is not strictly periodic, and the shortfall is not yet
-explained. At ff the edges show no pattern and the bench's reading meets the
-row.
+prescaler's cycle with mod low. With the first drawing of the prescaler the
+dco edges repeated a pattern every five periods at tt and about every six at
+ss, as the prescaler's kick on its input would in /5 and /6, and
+fine_dac_linearity missed at tt (1.001 LSB) and ss (1.958 LSB) on the cell
+of commit b549bfe (Design failures, note 74). With the compact prescaler
+(the document Prescaler, section 7) the same bench reads 0.220, 0.878 and
+0.249 LSB at tt, ss and ff, and 0.175 to 0.556 LSB over the ten tt samples,
+so both DAC rows are met. The ss figure lies 0.02 LSB inside the row's
+0.9 LSB, closer than the bench's two readings of the mid-scale carry have
+agreed at every corner (signoff/pending, dac_bench_resolution).

@@ -1655,7 +1655,7 @@ Attempts and fixes:
    at the carry kicked the gate of every unit. pgate now drops between vss
    and vdco and runs on the top track of the unit rows (commit b549bfe), and
    the same re-read of that commit's tt run gives 0.204 LSB.
-4. Not mended: the dac bench reads each code over whole four-period
+4. The dac bench reads each code over whole four-period
    prescaler cycles, and on the extracted cell the dco edges repeat a
    pattern every five periods with mod low, as the prescaler's kick on its
    input would in /5. The bench reads 1.001 LSB at tt with a repeat error of
@@ -1671,9 +1671,15 @@ Attempts and fixes:
    coupling into the units' gate. At ff the edges show no pattern and the
    bench reads 0.354 LSB (bench dac, ss and ff, extracted, commit b549bfe).
    The prescaler's part of the mend belongs to note 72.
+5. With the compact prescaler of note 72 in the cell the dac bench reads
+   0.220, 0.878 and 0.249 LSB at tt, ss and ff, and at most 0.556 LSB over
+   ten tt samples, so fine_dac_linearity and fine_dac_mismatch are met on
+   the extracted cell (signoff run signoff/pll.toml on a clone of commit
+   fb0a748, bench dac, extracted). Whether the dco edges still repeat a
+   pattern was not examined.
 
 With the mend, dco_supply held at 1.5063, 1.5155 and 1.4944 V and
-supply_step at 0.164, 0.186 and 0.112 % at tt, ss and ff (benches dco and
-supply, extracted, commit b549bfe). The cell passes drc, lvs and pex at
-479.2 by 291.6 um (signoff run signoff/dco_core.toml --only drc,lvs,pex,
-commit b549bfe). Its figures at tt, ss and ff are in DCO core, section 5.
+supply_step at 0.121, 0.133 and 0.094 % at tt, ss and ff (benches dco and
+supply, extracted, same run of commit fb0a748). The cell passes drc, lvs and
+pex at 464.7 by 291.6 um (signoff run signoff/dco_core.toml, commit
+fb0a748). Its figures at tt, ss and ff are in DCO core, section 5.

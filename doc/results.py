@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
+CONFIG = ROOT / "signoff" / "pll.toml"
 README = ROOT / "README.md"
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 BEGIN = "<!-- results: written by doc/results.py -->"
@@ -109,7 +110,7 @@ def worst_place(name, figure, text, values):
     return places[0]
 
 
-def row_fields(row, items, stretches, figures, values, run):
+def row_fields(row, items, stretches, figures, values, run, drawn=None):
     """Row, limit, figure, where, run, source and status of one row of the limits."""
     name = row["name"]
     bench = row["figure"].split(".")[0]
@@ -138,6 +139,9 @@ def row_fields(row, items, stretches, figures, values, run):
         where = worst_place(name, figure, item["text"] if item else None, values)
         netlist = next(entry[3] for entry in values[name] if entry[0] == where)
         source = SOURCES.get(bench, netlist)
+        cells = (drawn or {}).get(bench)
+        if netlist == "schematic" and cells and bench not in SOURCES and bench != "settle":
+            source = f"{', '.join(cells)} extracted, other cells schematic"
     if bench in RUNS:
         source = RUNS[bench].format(source)
     if item and item.get("pending"):
@@ -145,27 +149,42 @@ def row_fields(row, items, stretches, figures, values, run):
     return [name, limit_text(row), shown, where, f"{run}, bench {bench}", source, status]
 
 
-def rows_of(folder, run, limits=LIMITS):
+# signoff names a run's netlist "schematic" unless every cell in it is
+# extracted, so the benches that hold a drawn cell say so themselves.
+def drawn_cells(config=CONFIG):
+    """Each bench of the configuration with the drawn cells that it simulates extracted."""
+    text = tomllib.loads(Path(config).read_text())
+    included = text.get("include", [])
+    drawn = set()
+    for name in [included] if isinstance(included, str) else included:
+        for cell in tomllib.loads((ROOT / name).read_text()).get("cell", []):
+            if cell.get("extracted") or cell.get("layout"):
+                drawn.add(cell["name"])
+    return {bench["name"]: sorted(drawn & set(bench.get("cell", []))) for bench in text.get("bench", [])}
+
+
+def rows_of(folder, run, limits=LIMITS, config=CONFIG):
     """Each row of the limits with its fields, and the row as the limits give it."""
     rows = tomllib.loads(Path(limits).read_text())["spec"]
     items, notes, figures = read_report(folder)
     values = read_values(folder)
     stretches = stretch_notes(notes)
-    return [(row, row_fields(row, items, stretches, figures, values, run)) for row in rows]
+    drawn = drawn_cells(config)
+    return [(row, row_fields(row, items, stretches, figures, values, run, drawn)) for row in rows]
 
 
-def table(folder, run, limits=LIMITS):
+def table(folder, run, limits=LIMITS, config=CONFIG):
     lines = ["| row | limit | figure | where | run | from | status |",
              "|-----|-------|--------|-------|-----|------|--------|"]
-    lines += ["| " + " | ".join(fields) + " |" for _, fields in rows_of(folder, run, limits)]
+    lines += ["| " + " | ".join(fields) + " |" for _, fields in rows_of(folder, run, limits, config)]
     return "\n".join(lines)
 
 
-def sheet_table(folder, run, limits=LIMITS):
+def sheet_table(folder, run, limits=LIMITS, config=CONFIG):
     """The same rows as a list-table of the datasheet, with each row's parameter."""
     lines = [".. list-table:: Table 8. Results", "   :header-rows: 1", ""]
     heads = ["row", "parameter", "limit", "figure", "corner", "run", "source", "status"]
-    for fields in [heads] + [[f[0], row.get("about", "")] + f[1:] for row, f in rows_of(folder, run, limits)]:
+    for fields in [heads] + [[f[0], row.get("about", "")] + f[1:] for row, f in rows_of(folder, run, limits, config)]:
         lines += [f"   {'*' if column == 0 else ' '} - {value}".rstrip() for column, value in enumerate(fields)]
     return "\n".join(lines)
 

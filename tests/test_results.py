@@ -13,6 +13,8 @@ ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 RUN   = CASES / "signoff_run"
 LIMITS = CASES / "results_limits.toml"
+CONFIG = CASES / "results_config.toml"
+DRAWN  = CASES / "results_config_drawn.toml"
 NAMED = "signoff run signoff/pll.toml (whole run of .ci/run on commit 0123abc)"
 
 spec = importlib.util.spec_from_file_location("results", ROOT / "doc" / "results.py")
@@ -37,7 +39,7 @@ def edit_report(folder, change):
 # table
 #-------------------------------------------------------------------------------
 def test_table_from_a_run():
-    lines = results.table(RUN, NAMED, LIMITS).splitlines()
+    lines = results.table(RUN, NAMED, LIMITS, CONFIG).splitlines()
     run = NAMED
     assert lines[2:] == [
         f"| band_cover_low | <= 480 MHz | 452.7 | ff | {run}, bench dco | schematic | met |",
@@ -50,7 +52,7 @@ def test_table_from_a_run():
 
 
 def test_datasheet_table_holds_the_same_rows():
-    lines = results.sheet_table(RUN, NAMED, LIMITS).splitlines()
+    lines = results.sheet_table(RUN, NAMED, LIMITS, CONFIG).splitlines()
     assert lines[:3] == [".. list-table:: Table 8. Results", "   :header-rows: 1", ""]
     rows = [lines[k:k + 8] for k in range(3, len(lines), 8)]
     assert [row[0] for row in rows] == ["   * - " + name for name in
@@ -60,6 +62,14 @@ def test_datasheet_table_holds_the_same_rows():
         "<= 0.9 LSB", "0.9482", "tt sample 3", f"{NAMED}, bench dac", "schematic", "missed, pending"]
 
 
+def test_drawn_cell_is_named():
+    # signoff calls a run with any cell from its schematic "schematic"
+    lines = results.table(RUN, NAMED, LIMITS, DRAWN).splitlines()
+    assert lines[2].endswith(f"bench dco | dco_core extracted, other cells schematic | met |")
+    assert lines[5].endswith(f"bench postdiv | schematic | met |")
+    assert lines[6].endswith(f"bench model | model | not measured, pending |")
+
+
 def test_status_is_signoff_s_own(tmp_path):
     # a verdict that the limits alone would not give shows as signoff gave it
     folder = copy_run(tmp_path)
@@ -67,7 +77,7 @@ def test_status_is_signoff_s_own(tmp_path):
     def fail_cover(report):
         report["checks"]["spec"]["items"][0]["status"] = "fail"
     edit_report(folder, fail_cover)
-    line = results.table(folder, NAMED, LIMITS).splitlines()[2]
+    line = results.table(folder, NAMED, LIMITS, CONFIG).splitlines()[2]
     assert line.endswith("| 452.7 | ff | " + NAMED + ", bench dco | schematic | missed |")
 
 
@@ -79,7 +89,7 @@ def test_figure_is_the_report_s_worst(tmp_path):
         report["figures"]["spec.band_cover_low"] = 431.2
         report["checks"]["spec"]["items"][0]["text"] = "431.2 MHz (at most 480) at tt; 3 values from 405.3 to 452.7"
     edit_report(folder, other_worst)
-    assert "| band_cover_low | <= 480 MHz | 431.2 | tt |" in results.table(folder, NAMED, LIMITS)
+    assert "| band_cover_low | <= 480 MHz | 431.2 | tt |" in results.table(folder, NAMED, LIMITS, CONFIG)
 
 
 def test_extracted_netlist_is_stated(tmp_path):
@@ -87,7 +97,7 @@ def test_extracted_netlist_is_stated(tmp_path):
     path = folder / "spec" / "values.csv"
     path.write_text(path.read_text().replace("band_cover_low,ff,452.7,MHz,schematic",
                                              "band_cover_low,ff,452.7,MHz,extracted"))
-    assert results.table(folder, NAMED, LIMITS).splitlines()[2].endswith("| extracted | met |")
+    assert results.table(folder, NAMED, LIMITS, CONFIG).splitlines()[2].endswith("| extracted | met |")
 
 
 #-------------------------------------------------------------------------------
@@ -98,7 +108,7 @@ def test_missing_file_fails(tmp_path, missing):
     folder = copy_run(tmp_path)
     (folder / missing).unlink()
     with pytest.raises(results.ResultsError, match="missing"):
-        results.table(folder, NAMED, LIMITS)
+        results.table(folder, NAMED, LIMITS, CONFIG)
 
 
 def test_row_missing_from_the_report_fails(tmp_path):
@@ -108,7 +118,7 @@ def test_row_missing_from_the_report_fails(tmp_path):
         del report["checks"]["spec"]["items"][2]
     edit_report(folder, drop)
     with pytest.raises(results.ResultsError, match="prescaler_high"):
-        results.table(folder, NAMED, LIMITS)
+        results.table(folder, NAMED, LIMITS, CONFIG)
 
 
 def test_stretch_row_missing_from_the_notes_fails(tmp_path):
@@ -118,7 +128,7 @@ def test_stretch_row_missing_from_the_notes_fails(tmp_path):
         report["checks"]["spec"]["notes"] = report["checks"]["spec"]["notes"][1:]
     edit_report(folder, drop)
     with pytest.raises(results.ResultsError, match="jitter_stretch"):
-        results.table(folder, NAMED, LIMITS)
+        results.table(folder, NAMED, LIMITS, CONFIG)
 
 
 def test_spec_check_not_run_fails(tmp_path):
@@ -128,7 +138,7 @@ def test_spec_check_not_run_fails(tmp_path):
         del report["checks"]["spec"]
     edit_report(folder, drop)
     with pytest.raises(results.ResultsError, match="can't be read"):
-        results.table(folder, NAMED, LIMITS)
+        results.table(folder, NAMED, LIMITS, CONFIG)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -143,7 +153,7 @@ def test_garbled_values_fail(tmp_path, old, new):
     path = folder / "spec" / "values.csv"
     path.write_text(path.read_text().replace(old, new))
     with pytest.raises(results.ResultsError):
-        results.table(folder, NAMED, LIMITS)
+        results.table(folder, NAMED, LIMITS, CONFIG)
 
 
 def test_garbled_report_fails(tmp_path):
@@ -151,7 +161,7 @@ def test_garbled_report_fails(tmp_path):
     path = folder / "report.json"
     path.write_text(path.read_text()[:-40])
     with pytest.raises(results.ResultsError, match="can't be read"):
-        results.table(folder, NAMED, LIMITS)
+        results.table(folder, NAMED, LIMITS, CONFIG)
 
 
 #-------------------------------------------------------------------------------

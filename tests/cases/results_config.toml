@@ -1,0 +1,17 @@
+#-------------------------------------------------------------------------------
+# results_config.toml  Benches of a configuration without a drawn cell
+#-------------------------------------------------------------------------------
+[[bench]]
+name    = "dco"
+command = "python3 -m benches.dco"
+cell    = ["bias", "ldo", "dco_core"]
+
+[[bench]]
+name    = "postdiv"
+command = "python3 -m benches.postdiv"
+cell    = ["postdiv"]
+
+[[bench]]
+name    = "model"
+command = "python3 -m benches.model"
+cell    = ["bias", "ldo", "dco_core"]
