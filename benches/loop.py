@@ -670,9 +670,20 @@ def hop_start(wave, edge, freq_edge, lock_lead, vdd):
 
 
 def hop_count_errors(ring, div, ref, hop):
-    """Divided cycles that do not count their N, with S taken at the reload before edge hop + 1."""
-    counts = loopcheck.cycle_counts(ring, div)
+    """Divided cycles that do not count their N, with S taken at the reload before edge hop + 1.
+
+    The DCO edges are counted between points half a DCO period after the
+    edges that make the divided edges, placed from the cycles before the hop.
+    On the extracted cell a divided edge follows its DCO edge by 1.65 ns at
+    600 MHz, within 20 ps of the next DCO edge, and the hop's fast cycle
+    moved that edge across it, so a count up to the divided edge itself read
+    16 and 14 where the counters counted 15 twice.
+    """
+    loopcheck.cycle_counts(ring, div)
     taken = np.count_nonzero(div <= ref[hop + 1] - T_REF / 2)
+    delay = np.median(div[:taken] - ring[np.searchsorted(ring, div[:taken]) - 1])
+    period = np.median(np.diff(ring[(ring > div[0]) & (ring <= div[taken - 1])]))
+    counts = loopcheck.cycle_counts(ring, div - (delay - period / 2))
     expected = np.where(np.arange(counts.size) < taken, HOP_FROM, HOP_TO)
     return int(np.count_nonzero(counts != expected))
 

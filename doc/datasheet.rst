@@ -815,47 +815,51 @@ divider jitter (0.3 ps) and the reference's phase-noise floor
 6. Plots
 --------
 
-The plots below were drawn by doc/plots.py from the tt runs of the whole run
-of .ci/run on commit 64bc5f3.
+The plots below were drawn by doc/plots.py from the runs of the whole run of
+.ci/run on commit @RUN@, in which every bench simulates the drawn DCO core
+extracted with its wiring capacitance and the other cells from their
+schematics.
 
-Figure 1 shows the band tuning curves at fine codes 0 and 255 and band 16 at
-mid code (bench dco, tt, schematic). The schematic range at each corner is
-given in Table 10.
+Figure 1 shows the band tuning curves at fine codes 0 and 255 at tt, ss and
+ff, and band 16 at mid code (bench dco, extracted). The interval that the
+bands cover at each corner is given in Table 10.
 
 .. figure:: plots/tuning.png
 
-   Figure 1. Band tuning curves at tt, schematic, whole run of commit 64bc5f3
+   Figure 1. Band tuning curves at tt, ss and ff, extracted, whole run of
+   commit @RUN@
 
-Figure 2 shows both lock runs at tt from the same run (schematic). The upper plot is the transistor run in lock with the
-reference step of 16 TDC steps, beside the model started from the state of
-the run. The lower plot is the settling run from a 1 ns phase error, with the
-DCO and divider behavioural and the TDC on transistors. The grey steps are
-the fine code.
+Figure 2 shows both lock runs at tt from the same run. The upper plot is the
+transistor run in lock with the reference step of 16 TDC steps, beside the
+model started from the state of the run. The lower plot is the settling run
+from a 1 ns phase error, with the DCO and divider behavioural and fitted to
+the extracted cell's dco bench, and the TDC on transistors. The grey steps
+are the fine code.
 
 .. figure:: plots/lock_transient.png
 
    Figure 2. Transistor run and settling run at tt, whole run of commit
-   64bc5f3, schematic
+   @RUN@, DCO core extracted
 
 Figure 3 shows the phase noise at 600 MHz by source, an estimate from the
-impulse sensitivity function and the .noise runs in the recorded tt set of
-the model bench, run through the model as the bench runs it (bench model,
-tt, model on schematic block figures). Its random total is 10.2 ps rms, of
-which the mirror's line is most. TDC and DAC quantisation are drawn for
-reference and are not in the total.
+impulse sensitivity function and the .noise runs of the model bench at tt,
+run through the model as the bench runs it (bench model, tt, model on block
+figures of the extracted DCO core). Its random total is @JITTER@ ps rms. TDC
+and DAC quantisation are drawn for reference and are not in the total.
 
 .. figure:: plots/phase_noise.png
 
    Figure 3. Phase noise by source at 600 MHz and tt, estimate, whole run of
-   commit 64bc5f3
+   commit @RUN@
 
 7. Drawn cell
 -------------
 
-The DCO core and the prescaler are drawn as the one cell dco_core by a gdstk
-script, checked by Magic for DRC and extraction and by netgen for LVS. The
-extracted netlist is not yet in the loop's benches, so the extracted range,
-tuning curves and the supply through a hop are not yet measured.
+The DCO core and the prescaler are drawn as the one cell dco_core by
+layout/dco_core.py, checked by Magic for DRC and extraction and by netgen for
+LVS. Every bench of the IP simulates Magic's netlist of the cell with its
+wiring capacitance, its parallel fingers merged into one device each. The
+schematic holds no wire estimates inside the cell.
 
 7.1 Tuning range, extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -864,67 +868,55 @@ Table 10 sets the band-covered interval and the least band overlap of the
 extracted cell beside those of its schematic at each corner, with the factor
 by which the extraction moves each end of the interval. Both come from the dco
 bench, the schematic figures from a run with signoff's --schematic option.
+The schematic carries no wire inside the cell, so the factors give the
+drawn wiring's whole effect.
 
 .. range: written by doc/results.py
 .. end of range
 
-The extracted tuning curves at tt, ss and ff will appear here as Figure 4.
-They are not yet measured.
-
 7.2 Layout
 ~~~~~~~~~~
 
-Figure 5 shows the drawn dco_core, 612.8 by 275.7 um, drawn from the GDS of
-layout/dco_core.py by layout/plot.py. From the left it holds the mirror with
-its MOS filter capacitor under the MIM, the fine DAC's array of 255 units
-with dummies at the row ends, the ring and band bank with the three stages
-side by side, and the level shifter beside the prescaler. The cell passes DRC
-in Magic's full rules and the kit's KLayout deck, LVS and extraction
-(signoff run signoff/dco_core.toml). The floorplan is
-still loose, and its extracted wiring lies far above the schematic's
-estimates (169 to 195 fF on the ring's nodes against 30), so the extracted
-cell is not yet in the loop's benches.
+Figure 4 shows the drawn dco_core, 464.7 by 291.6 um, drawn from the GDS of
+layout/dco_core.py by layout/plot.py. The mirror with its MOS filter
+capacitor under the MIM stands at the left. The ring and band bank stand in
+a guard ring right of it, as three slices side by side, one for each ring
+node, with the fine DAC's array of 255 units and its dummies above them. The
+level shifter and the prescaler stand right of the ring bank, the prescaler
+beside the level shifter's output. The cell passes DRC in Magic's full rules
+and the kit's KLayout deck, LVS and extraction, and its core bench divides
+without a miscount in both moduli at 300 and 800 MHz at tt, ss and ff, -40
+and 125 °C (signoff run signoff/dco_core.toml, whole run of commit @RUN@,
+extracted).
 
 .. figure:: plots/dco_core_layout.png
 
-   Figure 5. Layout of dco_core
+   Figure 4. Layout of dco_core
 
 7.3 DCO supply through a hop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-vdco through a hop from N = 12 to 15 and back, on the extracted cell fed by
-the LDO, will appear here as Figure 6, with its largest excursion from
-1.5 V in Table 11. It is not yet measured on the extracted cell. On the
-schematic at tt, vdco dipped 12.6 mV at the band change of a hop from 12 to
-15, lowest 27 ns after it (make hop-loop, commit bcc6db8, schematic), and
-that hop did not settle within the run's 11 cycles (the document Design
-failures, note 73).
+Figure 5 shows vdco through a hop from N = 12 to 15 in the whole transistor
+loop at tt, started in lock, with the LDO feeding the extracted cell (bench
+hop, whole run of commit @RUN@). Table 11 gives the hop's figures. The hop
+runs at tt alone, because the whole loop takes about half an hour a hop.
 
-.. list-table:: Table 11. vdco through a hop
-   :header-rows: 1
+.. figure:: plots/dvfs_vdco.png
 
-   * - figure
-     - tt
-     - ss
-     - ff
-   * - largest excursion of vdco, 12 to 15 (mV)
-     - not yet measured
-     - not yet measured
-     - not yet measured
-   * - largest excursion of vdco, 15 to 12 (mV)
-     - not yet measured
-     - not yet measured
-     - not yet measured
+   Figure 5. vdco through a hop from N = 12 to 15 at tt, extracted, whole
+   run of commit @RUN@
+
+@HOPTABLE@
 
 7.4 Area
 ~~~~~~~~
 
-The drawn cell covers 168,933 um2 (signoff's dco_core.area_um2, signoff run
-signoff/dco_core.toml, extracted), with its devices filling about a quarter
-of it. The area of the logic awaits its flow, which is not built. For the
-other five analog cells, Table 12 gives an estimate from their device areas,
-the sum of W x L over every transistor, MIM capacitor, poly resistor and PNP
-emitter in their schematics, times the multiplier of each device, with a MIM
+The drawn cell covers 1.3549e5 um2 (signoff's dco_core.area_um2, signoff run
+signoff/dco_core.toml, whole run of commit @RUN@). The area of the logic
+awaits its flow, which is not built. For the other five analog cells,
+Table 12 gives an estimate from their device areas, the sum of W x L over
+every transistor, MIM capacitor, poly resistor and PNP emitter in their
+schematics, times the multiplier of each device, with a MIM
 capacitor placed over a MOS capacitor counted once. It counts no diffusion
 beyond the gate, well spacing or wiring, so the drawn area will be larger,
 most of all for the counters, TDC and post-divider, whose devices are near

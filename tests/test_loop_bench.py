@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches import loop
-from clockgen import measure, ngspice
+from clockgen import loopcheck, measure, ngspice
 from clockgen.measure import MeasureError
 
 
@@ -147,6 +147,20 @@ def test_hop_count_finds_a_late_or_early_ratio():
     assert loop.hop_count_errors(dco, div, ref, 5) == 1
     dco, div, ref = hopped_clock([12] * 5 + [14] + [15] * 5, 5)
     assert loop.hop_count_errors(dco, div, ref, 4) == 1
+
+
+def test_hop_count_with_a_divided_edge_next_to_a_dco_edge():
+    # the divided edge 1.646 ns after the DCO edge that makes it; the DCO runs
+    # at 1.62 ns a period from one period into the first count of 15 to one
+    # period past it, so the next DCO edge passes the divided edge, and at
+    # 1.664 ns after that it trails it by 18 ps
+    old = 1e-9 + np.arange(12 * 5 + 2) * 25e-9 / 12
+    fast = old[-1] + np.arange(1, 16) * 1.62e-9
+    dco = np.concatenate([old, fast, fast[-1] + np.arange(1, 15 * 5 + 3) * 1.664e-9])
+    div = dco[np.concatenate([[0], np.cumsum([12] * 5 + [15] * 6)])] + 1.646e-9
+    ref = div + 0.22e-9
+    assert list(loopcheck.cycle_counts(dco, div))[5:7] == [16, 14]
+    assert loop.hop_count_errors(dco, div, ref, 4) == 0
 
 
 def test_hop_count_of_garbled_edges_fails():
