@@ -455,13 +455,12 @@ Crossing corners, sections 1 and 3).
 
 Table 8 holds each row of the specification with the worst figure of one
 signoff run, signoff run signoff/pll.toml in the whole run of .ci/run on
-commit 34c9bb1, which ended SIGNOFF OPEN. Table 8 is written by
-doc/results.py from that run's files. The run column names the commit
-and the bench that made each figure, and the limits are those of the
-specification. No layout is drawn yet, so no figure comes from an extracted
-layout. The band and prescaler rows, which the specification judges on the
-extracted layout, have schematic figures only. Jitter figures are estimates
-from simulated sensitivities and device noise.
+commit fb114c7, which ended @VERDICT@. Table 8 is written by doc/results.py
+from that run's files. The run column names the commit and the bench that
+made each figure, and the limits are those of the specification. Every bench
+that holds the DCO core simulates the drawn cell, extracted with its wiring
+capacitance, and the other cells from their schematics. Jitter figures are
+estimates from simulated sensitivities and device noise.
 
 .. results: written by doc/results.py
 
@@ -793,30 +792,29 @@ target 0.19 on the three corners' block figures, so the bandwidth lies within
 ff, model on schematic block figures, whole run of commit 34c9bb1). The former trim took the bandwidth at
 ss to 2.757 MHz (the document Design failures, note 70).
 
-prescaler_leakage_equation is not met at ss and 125 °C. The prescaler
-divides correctly down to 4.32 MHz there, where the leakage equation gives
-0.44 MHz, so its lower limit lies far below the 300 MHz of prescaler_low but
-9.76 times over the equation. The ratio is met at tt (4.81) and ff (3.05)
-(signoff sim signoff/pll.toml, bench prescaler, schematic, commit bd1f5dd).
-The cause is charge shared from the header node p2 into the low output g2 in
-a /5 cycle, which the equation does not count (the document Prescaler,
-section 4). A weak keeper on g2 read 5.46 but took prescaler_edge_equation at
-ss and -40 °C to 0.480 (same bench, commit f285de4), so it is not in the
-circuit. The second attempt draws p2 as one shared diffusion in the drawn
-cell, which is not drawn yet.
+prescaler_leakage_equation has no figure at ss and 125 °C. On the extracted
+cell the prescaler still divides at the bench's 1 MHz floor there, where the
+leakage equation gives 0.317 MHz, so the ratio lies below 3.16, but the
+row's lower end is not resolved. tt and ff read 1.93 and 1.52. On the
+schematic the ratio was 9.76 at ss (the document Prescaler, section 4).
+
+The hop from N = 12 to 15 in the whole transistor loop at tt (rows
+hop_transistor_cycles and hop_transistor_error of the project) does not
+settle within the run with the logic's hop offset. Refits of the offset to
+the extracted cell settled it in 5 cycles at tt but failed the logic bench,
+so the rows stay open (the document Design failures, note 73).
 
 The three rows of the logic flow have no figure, because the OpenROAD flow
-script of the logic is not built. The drawn DCO core with its DRC, LVS and
-extraction, its configuration of kind analog with the extracted rows, and
-the four planted faults are not built either. The jitter estimate takes the
-divider jitter (0.3 ps) and the reference's phase-noise floor
-(-150 dBc/Hz) as assumptions, not measurements.
+script of the logic is not built. Three of the four planted faults are not
+built either. The jitter estimate takes the divider jitter (0.3 ps) and the
+reference's phase-noise floor (-150 dBc/Hz) as assumptions, not
+measurements.
 
 6. Plots
 --------
 
 The plots below were drawn by doc/plots.py from the runs of the whole run of
-.ci/run on commit @RUN@, in which every bench simulates the drawn DCO core
+.ci/run on commit fb114c7, in which every bench simulates the drawn DCO core
 extracted with its wiring capacitance and the other cells from their
 schematics.
 
@@ -827,7 +825,7 @@ bands cover at each corner is given in Table 10.
 .. figure:: plots/tuning.png
 
    Figure 1. Band tuning curves at tt, ss and ff, extracted, whole run of
-   commit @RUN@
+   commit fb114c7
 
 Figure 2 shows both lock runs at tt from the same run. The upper plot is the
 transistor run in lock with the reference step of 16 TDC steps, beside the
@@ -839,18 +837,19 @@ are the fine code.
 .. figure:: plots/lock_transient.png
 
    Figure 2. Transistor run and settling run at tt, whole run of commit
-   @RUN@, DCO core extracted
+   fb114c7, DCO core extracted
 
 Figure 3 shows the phase noise at 600 MHz by source, an estimate from the
 impulse sensitivity function and the .noise runs of the model bench at tt,
 run through the model as the bench runs it (bench model, tt, model on block
-figures of the extracted DCO core). Its random total is @JITTER@ ps rms. TDC
-and DAC quantisation are drawn for reference and are not in the total.
+figures of the extracted DCO core). The jitter row reads 11.5 ps rms at tt
+in the same run (an estimate). TDC and DAC quantisation are drawn for
+reference and are not in the estimate.
 
 .. figure:: plots/phase_noise.png
 
    Figure 3. Phase noise by source at 600 MHz and tt, estimate, whole run of
-   commit @RUN@
+   commit fb114c7
 
 7. Drawn cell
 -------------
@@ -886,7 +885,7 @@ level shifter and the prescaler stand right of the ring bank, the prescaler
 beside the level shifter's output. The cell passes DRC in Magic's full rules
 and the kit's KLayout deck, LVS and extraction, and its core bench divides
 without a miscount in both moduli at 300 and 800 MHz at tt, ss and ff, -40
-and 125 °C (signoff run signoff/dco_core.toml, whole run of commit @RUN@,
+and 125 °C (signoff run signoff/dco_core.toml, whole run of commit fb114c7,
 extracted).
 
 .. figure:: plots/dco_core_layout.png
@@ -898,13 +897,13 @@ extracted).
 
 Figure 5 shows vdco through a hop from N = 12 to 15 in the whole transistor
 loop at tt, started in lock, with the LDO feeding the extracted cell (bench
-hop, whole run of commit @RUN@). Table 11 gives the hop's figures. The hop
+hop, whole run of commit fb114c7). Table 11 gives the hop's figures. The hop
 runs at tt alone, because the whole loop takes about half an hour a hop.
 
 .. figure:: plots/dvfs_vdco.png
 
    Figure 5. vdco through a hop from N = 12 to 15 at tt, extracted, whole
-   run of commit @RUN@
+   run of commit fb114c7
 
 @HOPTABLE@
 
@@ -912,7 +911,7 @@ runs at tt alone, because the whole loop takes about half an hour a hop.
 ~~~~~~~~
 
 The drawn cell covers 1.3549e5 um2 (signoff's dco_core.area_um2, signoff run
-signoff/dco_core.toml, whole run of commit @RUN@). The area of the logic
+signoff/dco_core.toml, whole run of commit fb114c7). The area of the logic
 awaits its flow, which is not built. For the other five analog cells,
 Table 12 gives an estimate from their device areas, the sum of W x L over
 every transistor, MIM capacitor, poly resistor and PNP emitter in their

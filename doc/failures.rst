@@ -1608,12 +1608,180 @@ saturated lag at eight edges in a row, and |e| was 3 at the last edge
 (make hop-loop, commit bcc6db8, schematic). The model gives 0.200 us, eight
 cycles, for the same hop at tt.
 
-Cause, not yet shown: vdco dipped 12.6 mV at the band change, lowest 27 ns
-after it and about 9 mV low over each of the next two reference periods, and
-the hop offset holds no term for the slower DCO while the LDO recovers; about
-0.3 ns of the 0.52 ns is what the offset is meant to cancel. Not yet mended.
-A longer run, the model with the LDO's recovery, and a run at ss and ff come
-next.
+The same run on commit b643841 gave the same figures: the divided edge at
+k+2 (the second edge after the hop's edge k) 298 ps after its reference edge,
+518 ps behind the lock point at -220 ps, eight saturated lags, ``|e|`` 3 at the
+last edge and vdco 12.63 mV low (signoff sim whole/loop.toml hop, tt,
+schematic, 23.1 minutes).
+
+Cause: the hop offset left out two of the three things that delay the first
+divided edge at the new N, and the model left out the same two, so the model
+settled the hop in 8 cycles where the transistors could not. Scratch runs
+separated the candidates (tt, schematic, commit b643841, each from the dco
+bench's settled states of the run):
+
+1. The DCO's own response. The hop bench's deck from the running state at
+   band 10 fine 145 to band 18 fine 98 put the DCO 1.05 % below its settled
+   600.08 MHz in the first window after the new code's arrival, 0.56 % at
+   22 ns, 0.29 % at 43 ns and 0.10 % at 63 ns, 193 ps of lag by 25 ns and
+   322 ps by 100 ns. To band 18 fine 139, the code of the hop's first cycle,
+   the relative deviation was the same, and a change of fine alone from 98
+   to 139 at band 18 was within 0.05 % of its level from the first window,
+   so the deviation belongs to the band change (vn settling in the core).
+   Back from band 18 to band 10 the DCO ran 0.49 % low at 10 ns and within
+   0.06 % by 35 ns, about 70 ps of lag. The model takes its response from
+   300 ns on, a 0.03 % overshoot, and held none of this.
+2. The stored entry. After the mended hop below, fine held 97 to 99 against
+   the entry 98 for ten cycles, with the edge drifting 5 to 9 ps a cycle
+   early at the end, so the entry lies within about one LSB of the code the
+   loop settles to.
+3. The LDO's dip. With vdco held by an ideal source at its running level the
+   same deck gave 0.99 % low at first, 178 ps of lag by 25 ns and 257 ps by
+   50 ns against 193 and 286 ps with the LDO, so the dip carries 15 to 30 ps.
+   The model bench's Kv of 38.6 MHz/V gives 29 ps for 9 mV over 50 ns, and
+   the supply_step row's 0.14 % for 50 mV of vdd, which the LDO mostly
+   rejects, cannot reach 0.5 ns either.
+4. The reload timing. The DCO edge that closed the last count of 12 lay
+   1.765 ns before edge k+1, with the divided edge 1.56 ns after it, where
+   the logic took the reload lead as 25.4 codes (0.63 ns): the counters'
+   reload is the prescaler's edge, 1.17 ns after the DCO edge that makes it
+   (psc_out against dco in the hop deck), and the new N counts from that DCO
+   edge. With the code delay of 1.30 ns at tt, where the logic held 36.0
+   codes (0.89 ns), the DCO ran 3.07 ns at 480 MHz into the first count of
+   15, which is 0.61 ns of lag; 0.18 ns more came from the band change and
+   0.29 ns back from the offset of 41, which leaves 0.50 ns against the
+   0.52 ns seen.
+
+The model with the count starting 1.765 ns before the edge and the band
+change's response, fitted as 1.21 % with 27 ns up and 0.43 % with 19 ns
+down, gave lags of 512, 561, 539, 485, 409, 329, 235, 139, 37 and -78 ps over
+the ten edges from k+2 against 518, 567, 538, 481, 403, 317, 226, 126, 22 and
+-88 ps in the transistor run, with the run's Kp and entries on the tt set of
+tests/cases (scratch run of loopmodel, model).
+
+Attempted fix, not in the logic: the hop offset counts the reload lead from
+the DCO edge (714 tenths of a code), the code delay of tt (526) and the band
+change's lag over the first count (367 up, -90 down), scaled up by
+T / (T - L), since only that share of a one-cycle offset acts on the first
+divided edge. Where the entry's fine code cannot take the whole offset, the
+rest goes on the old code at edge k, and the first relock edge adds a tail
+that cancels the offset's share on the second edge and the band change's
+later lag (commit e884be2, on a branch). The attempts below refit these
+terms.
+
+.. list-table:: Table 73. Attempts on the hop from 12 to 15 at tt
+   :header-rows: 1
+
+   * - attempt
+     - hop offset
+     - lag at k+2 and after (ps)
+     - hop_e_max, hop_cycles
+   * - 0, commit b643841
+     - 41, lead of 61.4 codes
+     - 518, 567, 538, 481, 403, 317, 226, 126, 22, -88
+     - 6, none in 11 cycles
+   * - 1, scratch build: leads of 183.2 and 131.1 codes, no pre-offset or tail
+     - 121
+     - 26, -18, 0, -3, -13, -22, -28, -37, -44, -50, -51
+     - 2, 1
+   * - 2, commit 6817d97: as 1, with the pre-offset and the tail, the terms
+       refitted (L_r 72.5, L_c 52.7, F 39.2 codes up), on the
+       extracted DCO core and the compact prescaler
+     - 125, tail 5
+     - 248, 147, 133, 74, 3, -43, -78, -108, -124
+     - 6, none in 10 cycles
+   * - 3, commit 86afc38, reverted in d158d18: as 2, with L_r 80.0 and
+       F 85.2 codes up
+     - 168, of which the entry took 142 and the old code 23, tail 2
+     - -9, -125, -93, -63, -48, -32, -14, -3, 7
+     - 5, 5
+
+Attempt 1 is the hop run alone from attempt 0's block figures and reference
+phase (scratch bench around benches.loop, tt, schematic, 11.5 minutes), with
+vdco 15.2 mV low at the band change and back within 1 mV of its level
+before in 285 ns.
+
+Attempt 2 is the whole hop bench on the extracted cell (signoff sim
+signoff/pll.toml hop --corner tt --samples 0, commit 6817d97, 17.7 minutes:
+block figures 5.2, phase run 3.7 and hop run 8.6). The preset was band 10,
+fine 166, the entry band 18, fine 113, and Kp 650. The divided edge at k+1
+lay 23 ps ahead of the lock point, so the hop moved it 271 ps late by k+2,
+the TDC read a saturated lag at k+2 to k+4, and the loop then overshot to
+a lead of e = 5 at the last edge. vdco dipped 15.6 mV at the band change and
+settled 1.24 mV below its level before the hop, within 1 mV of its last
+period's level from 142 ns after the change, so vdco_recovery_ns has no
+value. The bench stopped on two count errors, which came from its own count
+(see below), and so gave no row a value.
+
+The run's waveforms show where the lag came from on the extracted cell:
+
+1. The divided edge followed the DCO edge that made it by 1.758 ns at
+   480 MHz, so that DCO edge lay 1.978 ns before the reference edge at the
+   lock lead (80.0 codes, against 72.5 in the logic). At 600 MHz the same
+   delay was 1.646 ns, which moves the first divided edge at the new N
+   0.11 ns earlier.
+2. The DCO period in which the band switched lasted 2.149 ns (465 MHz)
+   against 2.083 ns before it, and the next one 1.730 ns. Taken as one step
+   from the old to the new frequency, the code reached the DCO 2.97 ns after
+   edge k+1, not 1.30 ns.
+3. With fine at 238 the DCO ran at 617.8 MHz rising to 619.2 MHz over the
+   first count, against about 622 MHz for 125 codes of 0.1775 MHz at band 18.
+   After k+2, with fine back at 118 to 122, it ran at 598.2 MHz and rose to
+   600.9 MHz by 70 ns after the change.
+4. The bench counted 16 and 14 DCO periods in the first two cycles at
+   N = 15. At 600 MHz the divided edge lay 16 to 20 ps before the next DCO
+   edge, and the fast first count moved that edge across it. Counted between
+   points half a DCO period after the edges that make the divided edges, the
+   same run gives 12 up to the hop and 15 after it. The bench now counts
+   that way (benches.loop.hop_count_errors).
+
+Attempt 3 refitted the two terms of a hop up to this run. RELOAD_LEAD took
+the measured 1.978 ns (800 tenths). FAST_UP took 852 tenths, the value at
+which the offset at Kp 650 would have cancelled the 271 ps, with the band
+switch, the fast response and the shorter divided-edge delay all held in
+it. The other terms stayed. The logic bench's plant took a fast response of
+3.5 % of the step with 16.1 ns, which gives FAST_UP and NEXT_UP as lags, and
+the crude loop of the Icarus tests took the same terms. The same bench
+(commit 86afc38, 17.4 minutes) met both rows at tt, with hop_cycles 5 and
+hop_e_max 5, and no count error. The edge at k+2 lay 9 ps ahead of the lock
+point. The one at k+3 lay 125 ps ahead, since the tail cancels the 0.148 ns
+of later lag that NEXT_UP holds from the schematic, and on the extracted cell
+that lag is only about 0.03 ns. vdco dipped 15.6 mV, was back within 1 mV of
+its level before the hop in 235 ns and settled 1.07 mV lower.
+
+The refit was reverted, because the tree failed its other checks with it:
+
+* pytest failed 6 of 933 tests. The model's hops at ss and ff settled in
+  0.25 and 0.50 us against 0.2, since F is held in TDC codes and the
+  plant's response in time. In the crude loop at 1/sqrt(3) of the fine gain,
+  Kp 1235 asks for an offset of 318 codes against the limit of 255, and at
+  sqrt(3) times |e| reached 4 after the hop. The typical set's hops settled
+  in 0.200 us against 0.125, and one model test assumed that the entry takes
+  all of the offset.
+* The logic bench read two failures: |e| reached 6 after the hop to 15 in
+  case R3 and 4 in the drift case's hop (signoff sim signoff/pll.toml logic
+  on a copy of that tree, model). D1 passed there.
+
+A hop up on the extracted cell thus needs an offset a third larger than
+attempt 2 gives (168 against 125 codes at Kp 650), which the offset's range
+does not hold at low fine gain, and a tail from the extracted cell's own
+later lag. Both, at the three corners, remain open.
+
+None of the refits stands in the logic. The tree of attempt 2 failed the
+logic bench at the gain trim of case D1 (ff, 1.5 times the fine gain), which
+reached its 32nd void pair at N = 13, and with the constants of commit
+e884be2 and again without the pre-offset's scaling the bench failed its case
+of a temperature drift followed by a hop, with |e| 3 after the hop (signoff
+sim signoff/pll.toml logic, model, scratch builds of the hop branch). The
+trim case sits at its void limit, so the plant's count start, which follows
+RELOAD_LEAD, decides it. Attempt 3's terms are tt figures of the extracted
+cell, and with them the model's hops at ss and ff took 0.25 and 0.5 us
+against 0.2, and at 1/sqrt(3) of the fine gain the offset would need 318
+codes against the 255 that it can take. pll_ctrl therefore keeps the offset
+of attempt 0, the hop bench runs in CI at tt on the extracted cell, and
+hop_transistor_cycles and hop_transistor_error stay open. Terms for each
+corner, a tail fitted to the extracted cell and a trim with margin to its
+void limit are needed.
 
 74. DCO core wiring and range on the extracted cell
 ---------------------------------------------------

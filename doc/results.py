@@ -199,6 +199,20 @@ def corner_value(values, row, corner, folder):
     return found[0]
 
 
+# A run cut off by its time-out writes no values for any corner, so the
+# schematic's figures may come from each corner's own log instead.
+PRINTED = {"band_cover_low": "cover_low_mhz", "band_cover_high": "cover_high_mhz", "band_overlap": "overlap_min_pct"}
+
+
+def printed_value(folder, row, corner):
+    """A dco run's figure as its bench printed it, or None where the run gave none."""
+    log = Path(folder) / "spec" / "dco" / corner / "command.log"
+    if not log.is_file():
+        return None
+    found = re.findall(rf"^{PRINTED[row]} = (\S+)$", log.read_text(), re.M)
+    return float(found[-1]) if found else None
+
+
 def range_table(extracted, extracted_run, schematic, schematic_run):
     """Band-covered interval and least overlap at each corner, with the extracted cell's factor."""
     drawn, bare = read_values(extracted), read_values(schematic)
@@ -208,11 +222,16 @@ def range_table(extracted, extracted_run, schematic, schematic_run):
              "factor, low and high end", "least overlap, schematic (%)", "least overlap, extracted (%)"]
     rows = [heads]
     for corner in CORNERS:
-        figures = {}
-        for name, values, folder in (("schematic", bare, schematic), ("extracted", drawn, extracted)):
-            figures[name] = [corner_value(values, row, corner, folder)
-                             for row in ("band_cover_low", "band_cover_high", "band_overlap")]
+        figures = {"extracted": [corner_value(drawn, row, corner, extracted) for row in PRINTED]}
+        if bare:
+            figures["schematic"] = [corner_value(bare, row, corner, schematic) for row in PRINTED]
+        else:
+            figures["schematic"] = [printed_value(schematic, row, corner) for row in PRINTED]
         (low, high, overlap), (low_x, high_x, overlap_x) = figures["schematic"], figures["extracted"]
+        if None in figures["schematic"]:
+            rows.append([corner, "not measured", f"{low_x:.1f} to {high_x:.1f}", "", "not measured",
+                         f"{overlap_x:.1f}"])
+            continue
         rows.append([corner, f"{low:.1f} to {high:.1f}", f"{low_x:.1f} to {high_x:.1f}",
                      f"{low_x / low:.3f} and {high_x / high:.3f}", f"{overlap:.1f}", f"{overlap_x:.1f}"])
     for fields in rows:

@@ -247,3 +247,13 @@ def test_range_table_needs_every_corner(tmp_path):
     values.write_text("\n".join(line for line in values.read_text().splitlines() if ",ff," not in line) + "\n")
     with pytest.raises(results.ResultsError, match="0 values of band_cover_low at ff"):
         results.range_table(folder, "run x", CASES / "range_schematic", "run s")
+
+
+def test_range_table_reads_a_cut_off_run_from_its_logs():
+    # the schematic run's ff corner timed out, so signoff wrote no values at all
+    lines = results.range_table(CASES / "range_extracted", "run x", CASES / "range_schematic_cut", "run s").splitlines()
+    rows = [lines[k:k + 6] for k in range(5, len(lines), 6)]
+    assert [value.strip("* -") for value in rows[1]] == [
+        "tt", "324.6 to 896.8", "300.0 to 800.0", "0.924 and 0.892", "55.4", "50.0"]
+    assert [value.strip("* -").strip() for value in rows[3]] == ["ff", "not measured", rows[3][2].strip("* -"), "",
+                                                                 "not measured", rows[3][5].strip("* -")]

@@ -48,25 +48,19 @@ cell.
 ## Results
 
 Table 2 holds every row of the specification's limits with the worst figure of
-a whole run, the corner that gave it, the run that made it and whether it
-comes from the schematic or the model. A row marked pending stands in
-signoff/pending with its reason. The DCO core is drawn, but the benches of
-Table 2 still simulate its schematic, so no figure of Table 2 comes from an
-extracted layout.
+a whole run, the corner that gave it, the run that made it and where it comes
+from. Every bench that holds the DCO core simulates the drawn cell, extracted
+with its wiring capacitance, and the other cells from their schematics. A row
+marked pending stands in signoff/pending with its reason.
 
 Table 2 comes from the whole run of .ci/run on a clean clone of commit
-34c9bb1 with an empty HOME, which took 47.8 minutes on 8 cores, signoff's run
-of the benches 45.4 of them, and ended SIGNOFF OPEN for signoff/pll.toml and
-SIGNOFF PARTIAL for the drawn cell's drc, lvs and pex, which passed. The run
-of commit 64bc5f3 gave the same figures in 44.4 minutes. The open rows are
-prescaler_leakage_equation at ss and 125 °C (9.76 against a window of 0.2 to
-5) and the three rows of the logic's flow, which is not built. With the gain
-trim of 32 pairs on a ladder of excursions (the document Loop control,
-section 5) the bandwidth lies within 1.91 to 2.02 MHz at tt, ss and ff, where
-the former trim took it to 2.757 MHz at ss. The project's own rows were met:
-dco_supply_mismatch held vdco within 1.485 to 1.520 V over ten samples at
-each of tt, ss and ff (bench vdco), and dco_hop_response read 0.043, 0.048 and
-0.042 % at tt, ss and ff against 0.05 % (bench model).
+fb114c7 with an empty HOME, which took @MIN@ minutes on 8 cores and ended
+@VERDICT@. The open rows are prescaler_leakage_equation at ss and 125 °C,
+where the divider still divides at the bench's 1 MHz floor and the row gets
+no figure, the two rows of the hop on transistors at tt (the document Design
+failures, note 73), and the three rows of the logic's flow, which is not
+built. The project's own rows dco_supply_mismatch and dco_hop_response are
+in the datasheet, section 5.
 
 <!-- results: written by doc/results.py -->
 | row | limit | figure | where | run | from | status |
@@ -123,32 +117,27 @@ closing edge. It holds 8 cycles in lock, steps the reference 16 TDC steps
 later and runs 10 cycles more. The model starts from the run's own state at
 the last edge before the step, its edge offset and the DCO frequency of its
 divided edges, not from the dco deck's reading. Table 3 gives both benches'
-figures from the whole run of .ci/run on commit 34c9bb1 (schematic), and the
-settling run from a divided edge 1 ns late from make settle-lag (signoff sim
-signoff/pll.toml settle with SETTLE_FROM=lag, commit 73a47a8, schematic TDC),
-in which every reading of the first cycles was a lag.
+figures from the whole run of .ci/run on commit fb114c7 (DCO core extracted, the
+other cells schematic).
 
 | figure | tt | ss | ff |
 |--------|----|----|----|
-| phase_pp_ps, settling run, last 20 of 75 cycles | 41.4 | 41.5 | 37.1 |
-| offset trend over those 20 cycles, settling run (ps) | -16.9 | -16.6 | -23.7 |
+| phase_pp_ps, settling run, last 20 of 75 cycles | 33.7 | 37.0 | 17.8 |
+| drift over those 20 cycles, settling run (ps) | 0.4 | -12.5 | -12.4 |
 | largest abs(e) over those 20 cycles, settling run | 2 | 1 | 2 |
-| phase_pp_ps, settling run from a 1 ns lag | 38.9 | 34.6 | 30.9 |
-| decks apart at the preset, transistor run (fine LSB) | -0.51 | -0.68 | -0.57 |
-| phase_pp_ps, transistor run, 8 cycles in lock | 3.5 | 24.0 | 23.2 |
+| decks apart at the preset, transistor run (fine LSB) | -0.48 | -0.35 | -0.40 |
+| phase_pp_ps, transistor run, 8 cycles in lock | 16.1 | 22.6 | 15.8 |
 | count_errors, transistor run | 0 | 0 | 0 |
-| sign_errors (judged cycles), transistor run | 0 (7) | 0 (7) | 0 (6) |
-| ref_spur_dbc, transistor run | -72.9 | -69.6 | -73.6 |
-| power_mw, transistor run | 5.82 | 5.30 | 6.23 |
-| model_error_pct, 10 cycles after the step | 2.1 | 7.9 | 11.5 |
-| settle bench time (min) | 9.9 | 7.2 | 11.6 |
-| loop bench time (min) | 25.6 | 21.2 | 29.8 |
+| sign_errors, transistor run | 0 | 0 | 0 |
+| ref_spur_dbc, transistor run | -77.3 | -69.7 | -67.1 |
+| power_mw, transistor run | 6.04 | 5.42 | 6.48 |
+| model_error_pct, 10 cycles after the step | 9.5 | 5.5 | 9.7 |
+| settle bench time (min) | 8.6 | 7.7 | 10.0 |
+| loop bench time (min) | 20.4 | 18.1 | 21.6 |
 
-The fine DAC's mended carry brought model_agreement at ff from 23.0 % to
-11.5 %. The loop bench took at most 29.8 minutes a corner beside the other
-benches, inside the 30 a corner by little (27.3 in the run of commit
-64bc5f3). doc/plots/lock_transient.png shows both runs
-at tt from the same whole run.
+On the extracted cell the loop bench took at most 21.6 minutes a corner
+beside the other benches, inside the specification's 30 a corner.
+doc/plots/lock_transient.png shows both runs at tt from the same whole run.
 
 `make loop-long` runs the whole transistor loop from lock through a 1 ns
 reference step and 75 cycles after it, outside CI. Table 4 gives its figures
@@ -319,13 +308,14 @@ equation, against the window of 0.2 to 5 that prescaler_leakage_equation now
 holds at every corner; its cause, charge shared into a dynamic node, and a
 first attempt stand in signoff/pending and the document Prescaler.
 
-The DCO core is drawn as one cell by layout/dco_core.py, 612.8 by 275.7 um,
-and passes DRC in Magic's full rules and the kit's KLayout deck, LVS and
-extraction (signoff run signoff/dco_core.toml). Its extracted wiring lies far
-above the schematic's estimates (169 to 195 fF on the ring's nodes against
-30), and on the extracted cell the prescaler misses at 800 MHz, so the cell
-is not yet in the loop's benches and the core bench's row stands in
-signoff/pending. The logic's flow and the planted faults are not built yet,
-and the datasheet lacks the sections that need the extracted cell in the
-loop. Everything not met or not built stands in signoff/pending
-with its reason.
+The DCO core is drawn as one cell by layout/dco_core.py, 464.7 by 291.6 um,
+and passes DRC in Magic's full rules and the kit's KLayout deck, LVS,
+extraction, its core bench and its planted layout fault (signoff run
+signoff/dco_core.toml). Every bench of signoff/pll.toml simulates its
+extracted netlist, with the parallel fingers merged. The hop bench runs the
+whole transistor loop through a hop from N = 12 to 15 at tt in CI, and its
+two rows stay open: refits of the hop offset to the extracted cell settled
+the hop at tt but failed the logic bench (the document Design failures,
+note 73). The logic's flow and three of the planted faults are not built
+yet. Everything not met or not built stands in signoff/pending with its
+reason.
