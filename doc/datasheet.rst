@@ -455,12 +455,13 @@ Crossing corners, sections 1 and 3).
 
 Table 8 holds each row of the specification with the worst figure of one
 signoff run, signoff run signoff/pll.toml in the whole run of .ci/run on
-commit fb114c7, which ended @VERDICT@. Table 8 is written by doc/results.py
-from that run's files. The run column names the commit and the bench that
-made each figure, and the limits are those of the specification. Every bench
-that holds the DCO core simulates the drawn cell, extracted with its wiring
-capacitance, and the other cells from their schematics. Jitter figures are
-estimates from simulated sensitivities and device noise.
+commit 34c9bb1, which ended SIGNOFF OPEN. In that run every cell was
+simulated from its schematic. Table 8 is written by doc/results.py from that
+run's files, and the limits are those of the specification. The DCO core's
+rows on the extracted cell are in section 7 and in the document DCO core,
+section 5. A whole run with the extracted cell in every bench had not ended
+when this was written. Jitter figures are estimates from simulated
+sensitivities and device noise.
 
 .. results: written by doc/results.py
 
@@ -871,6 +872,37 @@ The schematic carries no wire inside the cell, so the factors give the
 drawn wiring's whole effect.
 
 .. range: written by doc/results.py
+
+Extracted: signoff run signoff/pll.toml on a clone of commit fb0a748, bench dco, extracted. Schematic: signoff sim signoff/pll.toml dco --schematic --samples 0 on commit fb0a748, whose ff run did not end within its 60 minutes beside other runs.
+
+.. list-table:: Table 10. DCO range, schematic and extracted
+   :header-rows: 1
+
+   * - corner
+     - interval, schematic (MHz)
+     - interval, extracted (MHz)
+     - factor, low and high end
+     - least overlap, schematic (%)
+     - least overlap, extracted (%)
+   * - tt
+     - 348.0 to 1020.2
+     - 322.8 to 894.3
+     - 0.927 and 0.877
+     - 61.5
+     - 50.7
+   * - ss
+     - 264.4 to 791.5
+     - 248.2 to 703.6
+     - 0.938 and 0.889
+     - 54.7
+     - 44.3
+   * - ff
+     - not measured
+     - 416.5 to 1115.8
+     -
+     - not measured
+     - 59.8
+
 .. end of range
 
 7.2 Layout
@@ -885,7 +917,7 @@ level shifter and the prescaler stand right of the ring bank, the prescaler
 beside the level shifter's output. The cell passes DRC in Magic's full rules
 and the kit's KLayout deck, LVS and extraction, and its core bench divides
 without a miscount in both moduli at 300 and 800 MHz at tt, ss and ff, -40
-and 125 °C (signoff run signoff/dco_core.toml, whole run of commit fb114c7,
+and 125 °C (signoff run signoff/dco_core.toml on a clone of commit fb0a748,
 extracted).
 
 .. figure:: plots/dco_core_layout.png
@@ -895,23 +927,19 @@ extracted).
 7.3 DCO supply through a hop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Figure 5 shows vdco through a hop from N = 12 to 15 in the whole transistor
-loop at tt, started in lock, with the LDO feeding the extracted cell (bench
-hop, whole run of commit fb114c7). Table 11 gives the hop's figures. The hop
-runs at tt alone, because the whole loop takes about half an hour a hop.
-
-.. figure:: plots/dvfs_vdco.png
-
-   Figure 5. vdco through a hop from N = 12 to 15 at tt, extracted, whole
-   run of commit fb114c7
-
-@HOPTABLE@
+The hop bench runs the whole transistor loop at tt through a hop from
+N = 12 to 15, started in lock, with the LDO feeding the extracted cell, and
+writes vdco through the hop. Its run in the whole run of commit fb114c7 had
+not ended when this was written, so the plot of vdco through the hop and its
+figures are not yet here. In the bench's runs on the extracted cell outside
+CI (the document Design failures, note 73) vdco dipped 15.6 mV at the band
+change and settled 1.07 to 1.24 mV below its level before the hop.
 
 7.4 Area
 ~~~~~~~~
 
 The drawn cell covers 1.3549e5 um2 (signoff's dco_core.area_um2, signoff run
-signoff/dco_core.toml, whole run of commit fb114c7). The area of the logic
+signoff/dco_core.toml on a clone of commit fb0a748). The area of the logic
 awaits its flow, which is not built. For the other five analog cells,
 Table 12 gives an estimate from their device areas, the sum of W x L over
 every transistor, MIM capacitor, poly resistor and PNP emitter in their

@@ -53,14 +53,19 @@ from. Every bench that holds the DCO core simulates the drawn cell, extracted
 with its wiring capacitance, and the other cells from their schematics. A row
 marked pending stands in signoff/pending with its reason.
 
-Table 2 comes from the whole run of .ci/run on a clean clone of commit
-fb114c7 with an empty HOME, which took @MIN@ minutes on 8 cores and ended
-@VERDICT@. The open rows are prescaler_leakage_equation at ss and 125 °C,
-where the divider still divides at the bench's 1 MHz floor and the row gets
-no figure, the two rows of the hop on transistors at tt (the document Design
-failures, note 73), and the three rows of the logic's flow, which is not
-built. The project's own rows dco_supply_mismatch and dco_hop_response are
-in the datasheet, section 5.
+Table 2 still comes from the whole run of .ci/run on commit 34c9bb1, in which
+every cell was simulated from its schematic. A whole run of .ci/run on a
+clean clone of commit fb114c7, the first with the drawn cell in every bench
+and the hop bench in CI, was started and had not ended when these records
+were written, so its verdict and time are not known here. Table 3, the plots
+and the datasheet's sections on the drawn cell come from its benches that had
+ended. In a signoff run of the benches on a clone of commit fb0a748 (the
+same circuits, before the hop bench), every row with a figure was met but
+prescaler_leakage_equation at ss and 125 °C, where the divider still divides
+at the bench's 1 MHz floor and the row gets no figure; that run's model
+bench stopped on a syntax error, since mended. The hop's two rows at tt stay
+open (the document Design failures, note 73), and the three rows of the
+logic's flow wait for the flow.
 
 <!-- results: written by doc/results.py -->
 | row | limit | figure | where | run | from | status |
