@@ -455,13 +455,11 @@ Crossing corners, sections 1 and 3).
 
 Table 8 holds each row of the specification with the worst figure of one
 signoff run, signoff run signoff/pll.toml in the whole run of .ci/run on
-commit 34c9bb1, which ended SIGNOFF OPEN. In that run every cell was
-simulated from its schematic. Table 8 is written by doc/results.py from that
-run's files, and the limits are those of the specification. The DCO core's
-rows on the extracted cell are in section 7 and in the document DCO core,
-section 5. A whole run with the extracted cell in every bench had not ended
-when this was written. Jitter figures are estimates from simulated
-sensitivities and device noise.
+commit fb114c7, which ended SIGNOFF OPEN. Table 8 is written by
+doc/results.py from that run's files. Every bench that holds the DCO core
+simulates the drawn cell, extracted with its wiring capacitance, and the
+other cells from their schematics. Jitter figures are estimates from
+simulated sensitivities and device noise.
 
 .. results: written by doc/results.py
 
@@ -479,25 +477,25 @@ sensitivities and device noise.
    * - lock_typical
      - peak-to-peak divider-to-reference edge offset over the cycles in lock before the phase step, in the transistor run started in lock
      - <= 150 ps
-     - 3.461
+     - 16.1
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop
-     - transistor run, schematic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop
+     - transistor run, dco_core extracted, other cells schematic
      - met
    * - lock_corners
      - peak-to-peak divider-to-reference edge offset over the cycles in lock before the phase step, in the transistor run started in lock
      - <= 150 ps
-     - 24.04
+     - 22.61
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop
-     - transistor run, schematic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop
+     - transistor run, dco_core extracted, other cells schematic
      - met
    * - lock_settling
      - peak-to-peak edge offset over the last 20 cycles of the settling run from a 1 ns phase error, with the oscillator and dividers behavioural and fitted at the corner
      - <= 150 ps
-     - 41.54
+     - 37
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench settle
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench settle
      - settling run: TDC schematic, DCO and divider behavioural
      - met
    * - lock_count
@@ -505,191 +503,191 @@ sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop
-     - transistor run, schematic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop
+     - transistor run, dco_core extracted, other cells schematic
      - met
    * - lock_correction_sign
      - reference cycles of the transistor run started in lock whose fine-code correction has the wrong sign
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop
-     - transistor run, schematic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop
+     - transistor run, dco_core extracted, other cells schematic
      - met
    * - model_agreement
      - largest difference of model and transistor phase-step responses over the cycles after the step of the transistor run, in % of the step
      - <= 20 %
-     - 11.51
+     - 9.664
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop
-     - transistor run, schematic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop
+     - transistor run, dco_core extracted, other cells schematic
      - met
    * - reference_spur
      - reference spur of the locked DCO output at 600 MHz
      - <= -35 dBc
-     - -72.86
+     - -77.34
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop
-     - transistor run, schematic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop
+     - transistor run, dco_core extracted, other cells schematic
      - met
    * - power
      - supply power at 600 MHz, logic excluded
      - <= 36 mW
-     - 5.817
+     - 6.044
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop
-     - transistor run, schematic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop
+     - transistor run, dco_core extracted, other cells schematic
      - met
    * - loop_bandwidth_min
      - closed-loop -3 dB bandwidth after gain trim
      - >= 1.5 MHz
-     - 1.913
+     - 1.929
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model
      - model
      - met
    * - loop_bandwidth_max
      - closed-loop -3 dB bandwidth after gain trim
      - <= 2.5 MHz
-     - 1.942
-     - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model
+     - 1.98
+     - tt
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model
      - model
      - met
    * - loop_peaking
      - closed-loop peaking after gain trim
      - <= 1.5 dB
-     - 1.164
+     - 1.159
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model
      - model
      - met
    * - hop_settle
      - hop N=12 to 15 and back from stored bands, to within 0.1% of target
      - <= 2 us
-     - 0.2
-     - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model
+     - 0.5
+     - ss
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model
      - model
      - met
    * - hop_settle_stretch
      - hop settling, stretch goal
      - <= 1 us
-     - 0.2
-     - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model
+     - 0.5
+     - ss
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model
      - model
      - met on the schematic, stretch
    * - jitter
      - integrated rms jitter 10 kHz-20 MHz at 600 MHz (estimate from sensitivities and device noise)
      - <= 15 ps
-     - 12.48
+     - 12.41
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model
      - model
      - met
    * - jitter_stretch
      - integrated jitter at typical, stretch goal
      - <= 12 ps
-     - 11.42
+     - 11.54
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model
      - model
      - met on the schematic, stretch
    * - band_cover_low
      - lowest frequency of the band-covered interval around 540 MHz
      - <= 480 MHz
-     - 422.8
+     - 416.5
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dco
-     - schematic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dco
+     - dco_core extracted, other cells schematic
      - met
    * - band_cover_high
      - highest frequency of the band-covered interval around 540 MHz
      - >= 600 MHz
-     - 696.1
+     - 703.6
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dco
-     - schematic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dco
+     - dco_core extracted, other cells schematic
      - met
    * - band_overlap
      - least overlap of adjacent band codes reaching 480-600 MHz, in % of the narrower band's width
      - >= 10 %
-     - 53.58
+     - 44.34
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dco
-     - schematic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dco
+     - dco_core extracted, other cells schematic
      - met
    * - dco_supply
      - LDO output feeding the running DCO
      - >= 1.45 and <= 1.55 V
      - 1.516
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dco
-     - schematic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dco
+     - dco_core extracted, other cells schematic
      - met
    * - fine_dac_linearity
      - largest fine DAC step error; below 1 LSB the DAC is monotonic
      - <= 0.9 LSB
-     - 0.3883
-     - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dac
-     - schematic
+     - 0.8781
+     - ss
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dac
+     - dco_core extracted, other cells schematic
      - met
    * - fine_dac_mismatch
      - fine DAC step error over mismatch samples
      - <= 0.9 LSB
-     - 0.4012
-     - tt sample 6
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dac
-     - schematic
+     - 0.5557
+     - tt sample 2
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dac
+     - dco_core extracted, other cells schematic
      - met
    * - supply_step
      - peak DCO frequency shift at a fixed code, supply stepped 1.80 to 1.75 V with 10 ns edges
      - <= 0.2 %
-     - 0.1405
+     - 0.1332
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench supply
-     - schematic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench supply
+     - dco_core extracted, other cells schematic
      - met
    * - prescaler_low
      - lowest input frequency at which both moduli divide correctly
      - <= 300 MHz
-     - 52.93
+     - 18.63
      - ff temp=125
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench prescaler
-     - schematic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench prescaler
+     - dco_core extracted, other cells schematic
      - met
    * - prescaler_high
      - highest input frequency at which both moduli divide correctly
      - >= 800 MHz
-     - 1181
+     - 993.5
      - ss temp=-40
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench prescaler
-     - schematic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench prescaler
+     - dco_core extracted, other cells schematic
      - met
    * - prescaler_edge_equation
      - simulated upper limit over the edge-time equation's
      - >= 0.5 and <= 2
-     - 0.5179
-     - ss temp=-40
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench prescaler
-     - schematic
+     - 0.6595
+     - ss temp=125
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench prescaler
+     - dco_core extracted, other cells schematic
      - met
    * - prescaler_leakage_equation
      - simulated lower limit over the leakage equation's
      - >= 0.2 and <= 5
-     - 9.756
-     - ss temp=125
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench prescaler
+     - not measured
+     -
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench prescaler
      - schematic
-     - missed, pending
+     - not measured, pending
    * - tdc_linearity
      - largest TDC code width error; below 1 LSB no code is missing
      - <= 0.9 LSB
      - 0.2646
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench tdc
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench tdc
      - schematic
      - met
    * - tdc_mismatch
@@ -697,7 +695,7 @@ sensitivities and device noise.
      - <= 0.9 LSB
      - 0.4667
      - tt sample 3
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench tdc
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench tdc
      - schematic
      - met
    * - postdiv_ratio
@@ -705,7 +703,7 @@ sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench postdiv
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench postdiv
      - schematic
      - met
    * - postdiv_glitch
@@ -713,7 +711,7 @@ sensitivities and device noise.
      - >= 600 ps
      - 808.8
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench postdiv
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench postdiv
      - schematic
      - met
    * - logic_bench
@@ -721,7 +719,7 @@ sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench logic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench logic
      - RTL and model
      - met
    * - logic_reset
@@ -729,7 +727,7 @@ sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench logic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench logic
      - RTL and model
      - met
    * - flow_routing
@@ -737,7 +735,7 @@ sensitivities and device noise.
      - <= 0
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench flow
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench flow
      - logic flow
      - not measured, pending
    * - flow_setup
@@ -745,7 +743,7 @@ sensitivities and device noise.
      - >= 0 ns
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench flow
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench flow
      - logic flow
      - not measured, pending
    * - flow_hold
@@ -753,7 +751,7 @@ sensitivities and device noise.
      - >= 0 ns
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench flow
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench flow
      - logic flow
      - not measured, pending
 
@@ -873,7 +871,7 @@ drawn wiring's whole effect.
 
 .. range: written by doc/results.py
 
-Extracted: signoff run signoff/pll.toml on a clone of commit fb0a748, bench dco, extracted. Schematic: signoff sim signoff/pll.toml dco --schematic --samples 0 on commit fb0a748, whose ff run did not end within its 60 minutes beside other runs.
+Extracted: signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7). Schematic: signoff sim signoff/pll.toml dco --schematic --samples 0 on commit fb0a748, whose ff run did not end within its 60 minutes beside other runs.
 
 .. list-table:: Table 10. DCO range, schematic and extracted
    :header-rows: 1
@@ -927,13 +925,17 @@ extracted).
 7.3 DCO supply through a hop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The hop bench runs the whole transistor loop at tt through a hop from
-N = 12 to 15, started in lock, with the LDO feeding the extracted cell, and
-writes vdco through the hop. Its run in the whole run of commit fb114c7 had
-not ended when this was written, so the plot of vdco through the hop and its
-figures are not yet here. In the bench's runs on the extracted cell outside
-CI (the document Design failures, note 73) vdco dipped 15.6 mV at the band
-change and settled 1.07 to 1.24 mV below its level before the hop.
+Figure 5 shows vdco through a hop from N = 12 to 15 in the whole transistor
+loop at tt, started in lock, with the LDO feeding the extracted cell (bench
+hop, whole run of commit fb114c7). vdco dipped 12.9 mV at the band change
+and was back within 1 mV of its level before the hop in 261 ns. The hop
+itself did not settle within the run (hop_e_max 6), which the document
+Design failures, note 73, records with its attempts.
+
+.. figure:: plots/dvfs_vdco.png
+
+   Figure 5. vdco through a hop from N = 12 to 15 at tt, extracted, whole
+   run of commit fb114c7
 
 7.4 Area
 ~~~~~~~~

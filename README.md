@@ -53,58 +53,55 @@ from. Every bench that holds the DCO core simulates the drawn cell, extracted
 with its wiring capacitance, and the other cells from their schematics. A row
 marked pending stands in signoff/pending with its reason.
 
-Table 2 still comes from the whole run of .ci/run on commit 34c9bb1, in which
-every cell was simulated from its schematic. A whole run of .ci/run on a
-clean clone of commit fb114c7, the first with the drawn cell in every bench
-and the hop bench in CI, was started and had not ended when these records
-were written, so its verdict and time are not known here. Table 3, the plots
-and the datasheet's sections on the drawn cell come from its benches that had
-ended. In a signoff run of the benches on a clone of commit fb0a748 (the
-same circuits, before the hop bench), every row with a figure was met but
+Table 2 comes from the whole run of .ci/run on a clean clone of commit
+fb114c7 with an empty HOME, the first with the drawn cell in every bench and
+the hop bench in CI. signoff/pll.toml ended SIGNOFF OPEN after 43.1
+minutes from the start of .ci/run, and the whole run took 45.5 minutes on
+8 cores and ended SIGNOFF PASS for signoff/dco_core.toml. The open rows are
 prescaler_leakage_equation at ss and 125 °C, where the divider still divides
-at the bench's 1 MHz floor and the row gets no figure; that run's model
-bench stopped on a syntax error, since mended. The hop's two rows at tt stay
-open (the document Design failures, note 73), and the three rows of the
-logic's flow wait for the flow.
+at the bench's 1 MHz floor and the row gets no figure, the two rows of the
+hop on transistors at tt, where hop_e_max read 6 and the hop did not settle
+within the run (the document Design failures, note 73), and the three rows
+of the logic's flow, which is not built.
 
 <!-- results: written by doc/results.py -->
 | row | limit | figure | where | run | from | status |
 |-----|-------|--------|-------|-----|------|--------|
-| lock_typical | <= 150 ps | 3.461 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop | transistor run, schematic | met |
-| lock_corners | <= 150 ps | 24.04 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop | transistor run, schematic | met |
-| lock_settling | <= 150 ps | 41.54 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench settle | settling run: TDC schematic, DCO and divider behavioural | met |
-| lock_count | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop | transistor run, schematic | met |
-| lock_correction_sign | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop | transistor run, schematic | met |
-| model_agreement | <= 20 % | 11.51 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop | transistor run, schematic | met |
-| reference_spur | <= -35 dBc | -72.86 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop | transistor run, schematic | met |
-| power | <= 36 mW | 5.817 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench loop | transistor run, schematic | met |
-| loop_bandwidth_min | >= 1.5 MHz | 1.913 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model | model | met |
-| loop_bandwidth_max | <= 2.5 MHz | 1.942 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model | model | met |
-| loop_peaking | <= 1.5 dB | 1.164 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model | model | met |
-| hop_settle | <= 2 us | 0.2 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model | model | met |
-| hop_settle_stretch | <= 1 us | 0.2 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model | model | met on the schematic, stretch |
-| jitter | <= 15 ps | 12.48 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model | model | met |
-| jitter_stretch | <= 12 ps | 11.42 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench model | model | met on the schematic, stretch |
-| band_cover_low | <= 480 MHz | 422.8 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dco | schematic | met |
-| band_cover_high | >= 600 MHz | 696.1 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dco | schematic | met |
-| band_overlap | >= 10 % | 53.58 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dco | schematic | met |
-| dco_supply | >= 1.45 and <= 1.55 V | 1.516 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dco | schematic | met |
-| fine_dac_linearity | <= 0.9 LSB | 0.3883 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dac | schematic | met |
-| fine_dac_mismatch | <= 0.9 LSB | 0.4012 | tt sample 6 | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench dac | schematic | met |
-| supply_step | <= 0.2 % | 0.1405 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench supply | schematic | met |
-| prescaler_low | <= 300 MHz | 52.93 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench prescaler | schematic | met |
-| prescaler_high | >= 800 MHz | 1181 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench prescaler | schematic | met |
-| prescaler_edge_equation | >= 0.5 and <= 2 | 0.5179 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench prescaler | schematic | met |
-| prescaler_leakage_equation | >= 0.2 and <= 5 | 9.756 | ss temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench prescaler | schematic | missed, pending |
-| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench tdc | schematic | met |
-| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 3 | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench tdc | schematic | met |
-| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench postdiv | schematic | met |
-| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench postdiv | schematic | met |
-| logic_bench | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench logic | RTL and model | met |
-| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench logic | RTL and model | met |
-| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench flow | logic flow | not measured, pending |
-| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench flow | logic flow | not measured, pending |
-| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 34c9bb1), bench flow | logic flow | not measured, pending |
+| lock_typical | <= 150 ps | 16.1 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| lock_corners | <= 150 ps | 22.61 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| lock_settling | <= 150 ps | 37 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench settle | settling run: TDC schematic, DCO and divider behavioural | met |
+| lock_count | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| lock_correction_sign | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| model_agreement | <= 20 % | 9.664 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| reference_spur | <= -35 dBc | -77.34 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| power | <= 36 mW | 6.044 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| loop_bandwidth_min | >= 1.5 MHz | 1.929 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model | model | met |
+| loop_bandwidth_max | <= 2.5 MHz | 1.98 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model | model | met |
+| loop_peaking | <= 1.5 dB | 1.159 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model | model | met |
+| hop_settle | <= 2 us | 0.5 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model | model | met |
+| hop_settle_stretch | <= 1 us | 0.5 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model | model | met on the schematic, stretch |
+| jitter | <= 15 ps | 12.41 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model | model | met |
+| jitter_stretch | <= 12 ps | 11.54 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model | model | met on the schematic, stretch |
+| band_cover_low | <= 480 MHz | 416.5 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dco | dco_core extracted, other cells schematic | met |
+| band_cover_high | >= 600 MHz | 703.6 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dco | dco_core extracted, other cells schematic | met |
+| band_overlap | >= 10 % | 44.34 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dco | dco_core extracted, other cells schematic | met |
+| dco_supply | >= 1.45 and <= 1.55 V | 1.516 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dco | dco_core extracted, other cells schematic | met |
+| fine_dac_linearity | <= 0.9 LSB | 0.8781 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dac | dco_core extracted, other cells schematic | met |
+| fine_dac_mismatch | <= 0.9 LSB | 0.5557 | tt sample 2 | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dac | dco_core extracted, other cells schematic | met |
+| supply_step | <= 0.2 % | 0.1332 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench supply | dco_core extracted, other cells schematic | met |
+| prescaler_low | <= 300 MHz | 18.63 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench prescaler | dco_core extracted, other cells schematic | met |
+| prescaler_high | >= 800 MHz | 993.5 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench prescaler | dco_core extracted, other cells schematic | met |
+| prescaler_edge_equation | >= 0.5 and <= 2 | 0.6595 | ss temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench prescaler | dco_core extracted, other cells schematic | met |
+| prescaler_leakage_equation | >= 0.2 and <= 5 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench prescaler | schematic | not measured, pending |
+| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench tdc | schematic | met |
+| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 3 | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench tdc | schematic | met |
+| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench postdiv | schematic | met |
+| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench postdiv | schematic | met |
+| logic_bench | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench logic | RTL and model | met |
+| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench logic | RTL and model | met |
+| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench flow | logic flow | not measured, pending |
+| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench flow | logic flow | not measured, pending |
+| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench flow | logic flow | not measured, pending |
 <!-- end of results -->
 
 The whole transistor loop needs about 75 cycles after a 1 ns phase error to
@@ -180,30 +177,26 @@ change, so the run holds no recovery to within 1 mV of the level before.
 The run writes vdco through the hop to hop_vdco.csv in its folder.
 
 Table 5 gives each bench's runs in the same whole run of .ci/run on commit
-34c9bb1, in minutes from the start of signoff's run of the benches, which
-began 2.0 minutes into .ci/run and was followed by 0.4 minutes of the drawn
-cell's checks (written by doc/results.py). signoff starts
-the loop's corners first, with the settle and model benches; the loop bench
-at ff is the longest run, and the vdco bench's 30 samples, started when cores
-came free, set the end. The dco bench takes the running state at band 16
-that the loop bench's preset has already simulated, and the vdco bench's
-chained runs after the first step at 30 a period of the running frequency,
-which took 8 minutes off the run of commit 35cd672 (52.4 minutes).
+fb114c7, in minutes from the start of signoff's run of the benches (written
+by doc/results.py). signoff/pll.toml ended 43.1 minutes into .ci/run, and
+the drawn cell's checks, core bench and planted fault took the rest of the
+45.5 minutes.
 
 <!-- bench times: written by doc/results.py -->
 | bench | runs | first start (min) | longest run (min) | last end (min) |
 |-------|------|-------------------|-------------------|----------------|
-| settle | 3 | 0.0 | 11.7 (ff) | 11.7 |
-| model | 3 | 0.0 | 16.0 (ff) | 23.2 |
-| dco | 3 | 9.9 | 13.5 (ff) | 26.3 |
-| dac | 13 | 15.5 | 4.1 (ff) | 29.3 |
-| loop | 3 | 0.0 | 29.8 (ff) | 29.8 |
-| supply | 3 | 26.5 | 3.4 (ff) | 30.6 |
-| prescaler | 6 | 27.8 | 5.6 (tt_temp_-40) | 33.5 |
-| tdc | 13 | 29.8 | 3.1 (ff) | 36.5 |
-| postdiv | 3 | 35.1 | 1.7 (ff) | 36.9 |
-| logic | 1 | 35.3 | 3.9 (tt) | 39.2 |
-| vdco | 30 | 35.5 | 3.1 (ff_sample_6) | 45.4 |
+| settle | 3 | 0.0 | 10.0 (ff) | 10.0 |
+| model | 3 | 0.0 | 13.5 (tt) | 20.0 |
+| loop | 3 | 0.0 | 21.7 (ff) | 21.7 |
+| dco | 3 | 8.6 | 11.6 (tt) | 22.9 |
+| dac | 13 | 13.5 | 4.0 (tt) | 26.1 |
+| supply | 3 | 23.1 | 3.0 (ff) | 26.8 |
+| prescaler | 6 | 24.5 | 4.1 (ss_temp_125) | 30.0 |
+| tdc | 13 | 26.1 | 2.7 (ff) | 31.6 |
+| postdiv | 3 | 30.2 | 1.5 (ff) | 31.8 |
+| logic | 1 | 30.6 | 3.4 (tt) | 34.0 |
+| vdco | 30 | 31.2 | 2.3 (ff_sample_6) | 39.4 |
+| hop | 1 | 31.0 | 10.0 (tt) | 41.0 |
 <!-- end of bench times -->
 
 ## Using it
