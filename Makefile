@@ -6,11 +6,12 @@ CONFIG  := signoff/pll.toml
 CROSSINGS := crossings/crossings.toml
 WHOLE   := whole/loop.toml
 HOP     := whole/hop.toml
+DRIFT   := whole/drift.toml
 CORE    := signoff/dco_core.toml
 CORNER  ?= tt
 BENCHES := dco dac vdco supply prescaler tdc postdiv model settle
 
-.PHONY: setup all tables cosim layout layout-parts layout-plot benches $(BENCHES) loop loop-long settle-lag hop hop-loop core crossings test signoff check clean
+.PHONY: setup all tables cosim layout layout-parts layout-plot benches $(BENCHES) loop loop-long settle-lag hop hop-loop drift core crossings test signoff check clean
 
 all: cosim tables
 
@@ -53,6 +54,13 @@ settle-lag: setup
 hop: setup
 	$(MAKE) all
 	signoff sim $(HOP) hop --corner $(CORNER) --samples 0
+
+# The DCO at the 600 MHz preset of the corner, held, over the temperature
+# range, outside CI; tb/cocotb/make_cases.py turns the three corners' drift.csv
+# into the logic bench's tests/cases/logic_drift.json.
+drift: setup
+	$(MAKE) all layout
+	signoff sim $(DRIFT) drift --corner $(CORNER) --samples 0
 
 # The drawn DCO core's prescaler at both temperatures of its row
 core: setup

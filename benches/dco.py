@@ -153,9 +153,9 @@ def average(t, v, start):
     return float(np.sum(np.diff(t) * 0.5 * (v[1:] + v[:-1])) / (t[-1] - t[0]))
 
 
-def point_deck(codes, starts, stops, steps, name, held):
-    """One deck that runs every code from its own operating point and start state."""
-    lines = [f'.include "{CELLS}"', DECK.read_text().split("\n", 1)[1]]
+def point_deck(codes, starts, stops, steps, name, held, temp):
+    """One deck that runs every code from its own operating point and start state, at temp (C)."""
+    lines = [f'.include "{CELLS}"', DECK.read_text().split("\n", 1)[1], f".temp {temp:g}"]
     lines.append(".param " + " ".join(f"{key}_start={starts[0][key]:.6f}" for key in held))
     nodes = [f"v(xdco.n1)={{vdco_start}}" if "vdco" in held else "v(xdco.n1)=1.5"]
     nodes += [f"v({STATE[key]})={{{key}_start}}" for key in held]
@@ -172,7 +172,7 @@ def point_deck(codes, starts, stops, steps, name, held):
 
 def points(name, codes, corner, starts, stops, steps, held=HELD):
     """Waves of every code, each run from its own start state."""
-    text = point_deck(codes, starts, stops, steps, name, held)
+    text = point_deck(codes, starts, stops, steps, name, held, corner.temp)
     ngspice.run(text, name, title=DECK.read_text().split("\n", 1)[0], minutes=40)
     waves = []
     for index in range(len(codes)):
