@@ -17,14 +17,16 @@ def main():
         unknown = logic.figure(output, "reset_unknown")
         output = logic.closed_loop(CLOSED_LOOP, ngspice.folder(), minutes=15)
         failures = logic.figure(output, "failures")
+        drift_failures = logic.figure(output, "drift_failures")
     except logic.LogicError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
     for line in output.splitlines():
-        if line.startswith(("pass  ", "FAIL  ", "failing cases:")):
+        if line.startswith(("pass  ", "FAIL  ", "failing cases:", "failing drift cases:")):
             print(line)
     ngspice.emit("reset_unknown", unknown)
     ngspice.emit("failures", failures)
+    ngspice.emit("drift_failures", drift_failures)
     return 0
 
 
