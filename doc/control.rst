@@ -239,7 +239,11 @@ are given in Table 7.
    * - store
      - at the lock edge, TABLE[N] takes band and the integrator truncated
        to 8.3 bits, and Kp for N is kept
-     - next N
+     - band step
+   * - band step
+     - loop closed with the band alternating to a neighbour (section 6)
+     - 512 cycles, or 1024 where the far neighbour is measured as well;
+       next N
 
 The search begins at an entry edge that sets sel to 11 and S to the N being
 searched and leaves band and fine alone, so that the tile stops one edge
@@ -260,9 +264,10 @@ the kept band, fine 128, the integrator 128 and the sigma-delta accumulator
 clears, and the pull-in starts with the gear on.
 
 Lock must be declared within 2048 cycles of the edge that ends the search, or
-the attempt counts as a loss of lock (section 6). At the lock edge of N = 12,
-13 and 14 the search of the next N begins. At the lock edge of N = 15
-calibration done is set and a hop to the N of FREQ starts, the pending value
+the attempt counts as a loss of lock (section 6). The band step of section 6
+follows each lock. At its last edge for N = 12, 13 and 14 the search of the
+next N begins. At its last edge for N = 15 calibration done is set and a hop
+to the N of FREQ starts, the pending value
 if there is one, even when that N is 15. clk_tile starts with the select of
 FREQ once that hop has locked, so it stays stopped from reset to the first
 lock after calibration, and stays stopped while FREQ still holds its reset
@@ -351,10 +356,13 @@ In the locked state STATUS shows locked and the locked output is high. Every
 256 cycles in that state TABLE[N] of the current N is refreshed from the
 integrator (8.3 bits). The change since its last value, the drift d, is then
 carried to the other entries, one an edge over the four edges that follow,
-scaled for each entry as section 7 derives. An entry whose integer part would
-leave 16 to 239 is left as it was and marked stale instead, and is not moved
-again. A hop to a stale entry runs a search first, whose lock clears the
-mark.
+scaled for each entry as section 7 derives. The first refresh after a relock
+carries nothing, since its change is the error of the entry that the hop
+loaded and not a drift of the DCO. An entry whose integer part passes 32 or
+223 takes the next band, as the band steps below describe. Only an entry at
+band 0 or 31 whose integer part would leave 16 to 239 is left as it was and
+marked stale, and is not moved again. A hop to a stale entry runs a search
+first, whose lock clears the mark.
 
 A FREQ write in calibrated mode is held as pending, and STATUS shows a hop
 pending. A later write replaces a pending one. In the locked state a pending
@@ -398,12 +406,67 @@ pull-in, trim and lock step, or a hop's relock, that has not declared lock
 within 2048 cycles of its start counts as a loss of lock as well, at its
 2048th edge. At the edge of the loss STATUS shows lost lock, sel becomes 11,
 locked falls and the search of the current N begins. After that search the
-pull-in, trim and lock run again, and calibration then goes on with the next
-N, or the locked state returns with the sel of FREQ. A second loss at the
+pull-in, trim, lock and band step run again, and calibration then goes on
+with the next N, or the stored entry is loaded as in a hop to the same N,
+without an offset, and the locked state returns with the sel of FREQ after
+its relock. A second loss at the
 same N before lock is declared again, a failed search or a failed trim fails
 the calibration. The DCO is then parked at band 0 and fine 0 with clk_tile
 stopped and en_analog high, and only a CTRL write, or a VTRIM write in
 calibrated mode, leaves that state.
+
+The DCO's frequency at its 600 MHz code falls by 0.063 %/°C from 27 to
+40 °C and by 0.17 %/°C from 85 to 125 °C at tt, 14.6 % over -40 to 125 °C
+at tt and 24.7 % at ff (make drift at tt, ss and ff, dco_core extracted, bias
+and ldo schematic, commit 45d6dd8), against a fine range of about 6 %. The
+loop therefore follows a temperature drift across bands. A band step is a
+code shift S, the fine code in the next band that gives the frequency of a
+code in this one. The binary bank makes S differ from pair to pair, on the
+logic bench's sets by up to a quarter at the carry into bit 4.
+S is measured with the loop closed, and a table of 31 pairs (band b to b + 1)
+keeps each measured S, in 8.3 bits.
+
+At calibration, after the lock of each N, the loop stays closed for 512 more
+cycles with the band alternating every cycle between the stored band and the
+neighbour towards mid code (band + 1 at an integer part of 128 or more). The
+neighbour's cycles take fine less an offset towards mid code, 112 codes at
+first, and at each of them the offset moves by 4 Kp (e(k) - e(k-1)) / 1024
+codes, the rise of the error over the neighbour's last cycle, so that the
+alternation of the phase dies out. Over the last 256 cycles the sums of the
+two bands' codes give
+
+    S = 2 c0 - x - y
+
+with c0 the stored entry and x and y the mean codes of the own band and the
+neighbour. This holds as well where the neighbour's code rests at 0 or 255.
+The far neighbour is measured in the same way for another 512 cycles, from
+the first S, where its code would pass a rail by 16 codes at most. STEP0 to
+STEP3 take the S of each N towards mid code. An S outside 16 to 191 codes
+is not kept, and an N without its own S never steps its band in the locked
+state, so that only the tracking depends on the measurement.
+
+In the locked state, at a refresh whose integer part lies above 223 or below
+32, a handover to the band above or below starts. Over the next 255 cycles
+the band alternates as at calibration, on every eighth cycle over the first
+64 and every second cycle after, from the pair's measured S, or the current
+N's where the pair has none, set 12 codes to the slow side so that no cycle
+runs fast while the offset is learned. The integrator holds over the first
+32 cycles, so that the error of that first offset pulls the phase back
+through the proportional path alone and winds up nothing. At the next
+refresh the band, the integrator and fine take the offset that the
+alternation has left, in 8.10 bits, and the pair's table and the current N's
+S take it as well. Eight saturated readings in a row end a handover on the
+own band and move the pair's S by 16 codes the way the reading points, and
+the next refresh starts again from there. clk_tile runs on through a
+handover, and a pending FREQ starts its hop as at any other edge.
+
+A carried entry whose integer part passes 223 takes the band above and loses
+the pair's S, and one below 32 takes the band below and gains it, with the
+entry's own S where the pair has none. An entry thus moves across bands with
+the DCO, but its carried value grows less exact with every band it crosses,
+since the drift is scaled by gains measured at its calibrated code (section
+7). Section 9 gives the hops that follow a drift over the temperature range
+on the logic bench.
 
 7. Hop offset and drift scaling
 -------------------------------
@@ -533,6 +596,11 @@ listed read as zero.
      - TRIM
      - 15:0 S of the last trim, two's complement; read only
      - 0
+   * - 11-14
+     - STEP0-3
+     - 10:0 band step S of each N towards mid code (8.3 bits), 0 where none
+       was measured; read only
+     - 0
 
 With gain override set, Kp and Ki come from GAIN at once and the trim is
 skipped. A VTRIM write in calibrated mode clears calibration done and
@@ -572,6 +640,8 @@ Table 7 gives the state codes that STATUS bits 11:8 read.
      - locked
    * - 11
      - calibration failed, DCO parked
+   * - 12
+     - band step measurement after a lock
 
 9. Verification
 ---------------
@@ -603,8 +673,9 @@ transistor. Table 8 lists the Icarus tests.
        36.0 codes after the edge: the wait of 4096 cycles, one
        search, pull-in, trim and lock at each N with clk_tile stopped, bands
        within one of the nearest, FREQ written twice during a search with
-       the last write applied, the stored entries following a drift within
-       one code of the current entry's move times Kp_n / Kp_current, a hop
+       the last write applied, the stored entries following a drift, from
+       the second refresh after the relock, within one code of the current
+       entry's move times Kp_n / Kp_current, a hop
        from 12 to 15 with S one edge before band and no reading above
        ``|e|`` = 2, a loss of lock with the tile stopped and a new search, and a
        VTRIM write that restarts the wait
@@ -616,9 +687,10 @@ transistor. Table 8 lists the Icarus tests.
      - with the crude model's fine gain divided and multiplied by the square
        root of 3, S stays within 15% of 6144 g and Kp = round(1195377 / S)
    * - stale entry
-     - a slow drift carried in the ratio of the stored gains takes one entry
-       past 239 and marks it stale, with no other entry marked, and a hop to
-       it stops clk_tile, searches and locks with the mark cleared
+     - with one entry moved to band 31, a slow drift carried in the ratio of
+       the stored gains takes it past 239 and marks it stale, with no other
+       entry marked, and a hop to it stops clk_tile, searches and locks with
+       the mark cleared
    * - time limit
      - a DCO without fine range: two pull-ins reach their time limit and fail
        the calibration with the DCO parked
@@ -726,3 +798,55 @@ corner, model, with CODE_DELAY = 360, commit 90fce37).
      - band, fine, S, sel, locked, en_analog, tdc_clear and STATUS of
        loopmodel's copy equal the logic's at every edge of all the cases
      - met over 2,037,491 edges
+
+The temperature-range cases are counted apart, in drift_failures, which the
+row logic_drift judges. Each calibrates at a corner's temperature, moves the
+model's DCO over 2 ms by the drift of its 600 MHz code from the drift bench,
+linear between the bench's temperatures (tests/cases/logic_drift.json,
+written by tb/cocotb/make_cases.py from make drift at tt, ss and ff, commit
+45d6dd8), and then writes FREQ to N = 12, 13, 14 and 15 in turn at /1. A case
+fails when clk_tile stops or a hop does not stay within 0.1 % of N fref from
+2 us after the edge at which S moves. The cycles above the tile rate's 0.5 %
+margin are reported but not judged. Table 10 gives the cases and what the
+logic bench found (whole run of .ci/run on commit XXXXXXX, bench logic,
+model).
+
+.. list-table:: Table 10. Temperature-range cases of the closed-loop bench
+   :header-rows: 1
+
+   * - corner, temperatures
+     - DCO at the held code
+     - hops to 12, 13, 14 and 15 (us)
+     - cycles above the rate margin
+     - verdict
+   * - tt, 27 to -40 °C
+     - +3.46 %
+     - 0.05, 0.05, 0.05, 0.05
+     - none
+     - met
+   * - tt, 27 to 125 °C
+     - -11.17 %
+     - 0.62, 0.07, 0.82, 0.02
+     - one in the hop to 14, 0.54 % over the target
+     - met
+   * - ss, 125 to -40 °C
+     - +12.46 %
+     - 0.45, 0.20, 0.78, 0.05
+     - three in the hop to 14, 0.84 % over the target
+     - met
+   * - ff, -40 to 40 °C
+     - -4.83 %
+     - 0.05, 0.05, 0.40, 0.02
+     - none
+     - met
+   * - ff, -40 to 125 °C
+     - -24.68 %
+     - 354, 345, 367, 0.02: the hops to 12, 13 and 14 fall back to a band
+       search with clk_tile stopped
+     - eight in the hops to 13 and 14, 0.70 % over the target
+     - missed, pending
+
+In every case clk_tile ran through the whole drift, across 1 to 10 band
+handovers of N = 15. After the drift at ff to 125 °C the carried entries of
+N = 12, 13 and 14 lay further from the DCO's codes than a relock at ff takes
+up (Design failures, note 75).

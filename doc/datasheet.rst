@@ -101,7 +101,9 @@ mirror gate of the DCO to settle. It then runs, for N = 12, 13, 14 and 15 in tur
 a band search with the loop open (12481 cycles, 312 us), a pull-in, the gain
 trim and a lock step, and stores the locked band and integrator value of each
 N in TABLE0 to TABLE3. Lock is declared after 64 consecutive readings with
-an error of at most 2 TDC codes. clk_tile stays stopped through the
+an error of at most 2 TDC codes. After each lock the loop stays closed for
+512 or 1024 cycles more with the band alternating to a neighbour, which
+measures the band step of that pair in fine codes (STEP0 to STEP3). clk_tile stays stopped through the
 glitch-free stop code of the post-divider until the first lock after calibration
 at the N that FREQ selects, and while FREQ holds its reset value, whose sel
 is the stop code (the document Loop control, section 4).
@@ -115,10 +117,21 @@ The post-divider ratio is raised before N goes up and lowered only after
 lock, so the tile runs at most at the higher of its old and new rates (the
 document Loop control, section 6).
 
+The locked loop follows the DCO's temperature drift with the fine code and
+across bands. When the integrator passes 32 or 223 codes the band is handed
+over to its neighbour over 256 cycles, with the band alternating every cycle
+while the step is measured again, and clk_tile runs on. The stored entries of
+the other N follow the drift, scaled by their gains, and step their bands with
+the measured steps, so that a hop loads an entry in the band that now holds
+its frequency.
+
 Loss of lock is declared after 32 consecutive saturated readings, when the
 integrator comes within 8 codes of a rail, or when a pull-in, trim or relock
 has not locked within 2048 cycles. The sequencer then stops clk_tile and
-searches the band of the current N again. A second loss at the same N before
+searches the band of the current N again. A loss is a fault and not the
+response to a drift, which the band handover follows. A hop whose carried
+entry lies too far from the DCO's code for its relock loses lock in the same
+way and searches, as section 4 states for large temperature changes. A second loss at the same N before
 lock, a failed search or a failed trim sets calibration failed in STATUS, and
 the DCO is parked at band 0 and fine 0 with clk_tile stopped.
 
@@ -345,6 +358,12 @@ Every register is 16 bits wide, and bits not listed read as zero. Addresses
      - 15:0 sum S of the last gain trim, two's complement
      - 0x0000
      - read only
+   * - 11 to 14
+     - STEP0 to STEP3
+     - 10:0 band step of N = 12 to 15 towards mid code, in fine codes with
+       3 fractional bits, 0 where none was measured
+     - 0x0000
+     - read only
 
 CTRL selects the mode. With enable clear the IP is off. With enable and open
 loop set, band and fine follow PRESET. With enable set and open loop and
@@ -384,6 +403,8 @@ gives the state codes that STATUS bits 11:8 read.
      - locked
    * - 11
      - calibration failed, DCO parked
+   * - 12
+     - band step measurement after a lock
 
 4. Operating conditions
 -----------------------
@@ -409,6 +430,20 @@ The specification sets the operating conditions given in Table 6.
      - 1.5 V from the internal LDO, not a pin
    * - supply step at a fixed code
      - vdd from 1.80 to 1.75 V with 10 ns edges
+
+The temperature may change after calibration. In lock, clk_tile keeps
+running over the whole range, -40 to 125 °C, whatever the temperature of the
+calibration, as the loop hands its band over to the next as the DCO drifts.
+A hop after such a change settles within 0.1 % in 2 us for a change from
+27 °C to -40 or 125 °C at tt, from 125 to -40 °C at ss and from -40 to 40 °C
+at ff. After a change from -40 to 125 °C at ff, a hop to three of the four N
+falls back to a band search and stops clk_tile for 345 to 367 us. The largest
+change shown to keep every hop running at every corner is thus 80 K, at ff
+from -40 to 40 °C, and a larger one at ff can stop the tile for a band search
+at its next hop. The first cycles of a hop after the change at tt to 125 °C
+and at ss to -40 °C ran up to 0.84 % above the target rate. All these
+figures come from the logic bench around the model (the document Loop
+control, section 9, Table 10).
 
 Every row of the specification is judged at the three corners of Table 7.
 The prescaler rows are judged at -40 and 125 °C with the process and supply

@@ -635,3 +635,9 @@ dynamics.
      - 246 pF with 22 kohm.
      - dco_hop_response at tt, ss and ff; the code-change bench at the
        crossings is not run yet (pending, dco_hop_response).
+   * - D5
+     - A tile calibrated at 27 °C and warmed to 85 °C loses lock at a rail,
+       and its entries go stale.
+     - serious
+     - Band handover in lock; entries step bands by measured steps.
+     - Row logic_drift; ff, -40 to 125 °C, pending.

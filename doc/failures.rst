@@ -1851,3 +1851,62 @@ supply_step at 0.121, 0.133 and 0.094 % at tt, ss and ff (benches dco and
 supply, extracted, same run of commit fb0a748). The cell passes drc, lvs and
 pex at 464.7 by 291.6 um (signoff run signoff/dco_core.toml, commit
 fb0a748). Its figures at tt, ss and ff are in DCO core, section 5.
+
+75. Tile clock stopped by a temperature change after calibration
+----------------------------------------------------------------
+
+Failing case: with dco_core extracted at tt, the DCO held at band 18, fine
+113 runs 3.51 % fast at -40 °C and 11.2 % slow at 125 °C against 27 °C, and
+its fine range is about 6 %. pll_ctrl followed a drift with the fine code
+alone and searched the band at a rail, with clk_tile stopped. In the logic
+bench's temperature-range cases, calibrated at a corner's temperature and
+moved by the drift bench's drift over 2 ms, the logic of commit ce8f8c1
+stopped clk_tile for 12807, 54774, 67068 and 69106 cycles over the drift at tt
+to -40 °C, tt to 125 °C, ss to -40 °C and ff to 125 °C, and every hop after
+it searched (tb/cocotb/run.py, scenario_temperature_range, on the drift
+bench's ends, model). The drift bench gives 14.6 % over the range at tt,
+12.5 % from 125 to -40 °C at ss and 24.7 % from -40 to 125 °C at ff (make
+drift, commit 45d6dd8, dco_core extracted).
+
+Cause: a drift over the range spans three to four fine ranges, and the band
+was set only by a search. The stored entries of the other N had no way past
+a rail but to go stale. The logic bench's drift case moved the DCO by 0.4 %.
+
+Attempts and fixes, each run in scratch copies of the model's copy of the
+logic around the logic bench's plant, and the last in the logic bench:
+
+1. At a refresh past 32 or 223 codes the band stepped at once by the N's
+   step, measured at calibration by a closed loop that alternates the band
+   every cycle (Loop control, section 6), and the change at the next
+   refresh was taken as that step's error and learned. At ff the loop lost
+   lock in the locked state at 8.8 % of drift: the step from band 11 to 12
+   was 106 codes against the 87 learned from the pair below, as the binary
+   bank's steps differ by up to a quarter from pair to pair, and at ff a
+   code error of about 10 saturates the TDC for more than 32 cycles. Carried
+   entries, stepped with their own calibrated step, lay up to 93 codes off.
+2. The band is handed over instead: the alternation runs in the locked
+   state until the next refresh and measures the pair's step again, and the
+   band then commits with it. clk_tile ran through every drift, but the
+   entries, stepped with their own steps across up to ten bands, lay up to
+   130 codes off at ff, and hops after the drifts at tt to 125 °C, ss to
+   -40 °C and ff to 125 °C searched. The first refresh after a relock had
+   also carried the loaded entry's error to every other entry as drift.
+3. A table of the 31 pairs' steps, from both neighbours at calibration
+   where they can be reached and from every handover, serves the carried
+   entries; the first refresh after a relock carries nothing; a handover
+   starts 12 codes slow with the integrator held over its first 32 cycles
+   and the neighbour on every eighth cycle over its first 64, and ends after
+   eight saturated readings with the pair's step moved by 16 codes. With
+   these, every case kept clk_tile running over the drift, and the hops
+   after the drifts at tt to -40 and 125 °C, ss to -40 °C and ff to 40 °C
+   settled within 0.82 us. After ff to 125 °C the hops to 12, 13 and 14
+   searched, with the entries 18 to 29 codes above their codes on the plant
+   (scratch run of the copy), of which the drift scaling by the stored gains,
+   fixed at each entry's calibrated code, gave 14 to 20. Scaling the drift
+   by N_m / N_n instead met ff and missed ss, and a linear fit of the gains
+   over the bands missed ff, so neither is in the logic.
+
+The case at ff from -40 to 125 °C stays listed in signoff/pending. A carried
+entry can follow a drift of many bands only as well as the DCO's tuning is
+known between the four calibrated points, and the loop sees that only where
+the current N runs.

@@ -610,8 +610,10 @@ its outputs and STATUS equal the logic's code for code. The closed-loop logic
 bench steps it beside pll_ctrl in Verilator on the same TDC samples, div8
 levels and register writes, and compares band, fine, S, sel, locked,
 en_analog and STATUS at every edge of all its cases (loop control document,
-section 9). loopmodel.control.replay runs the copy on rows of TDC thermometer,
-lead, div8 and register writes.
+section 9). The band step measurement, the handover of the locked state and
+the table of pair steps of the loop control document, section 6, run in it
+with the same fixed-point offsets and sums. loopmodel.control.replay runs the
+copy on rows of TDC thermometer, lead, div8 and register writes.
 
 The model was written before the logic was finished, and its earlier readings
 of the loop control document differed from the logic in the points of Table
@@ -644,12 +646,13 @@ after the extra search trial already kept the trial of bit 0, as in the logic.
      - the same, and 2048 edges for a hop's relock
    * - table refresh
      - every 256 cycles from the lock, stale above entry 1912
-     - every 256 edges of the locked state, stale below 128 or above 1919
-       in 8.3 bits
+     - every 256 edges of the locked state; past 32 or 223 codes an entry
+       takes the next band, and one at band 0 or 31 goes stale below 128 or
+       above 1919 in 8.3 bits
    * - end of calibration
      - the FREQ value taken as a pending hop after N = 15 locked
-     - a hop to the FREQ target starts at the lock edge of N = 15, even when
-       that N is 15
+     - a hop to the FREQ target starts at the last edge of the band step
+       measurement after the lock of N = 15, even when that N is 15
    * - lock after a hop
      - stored the entry again
      - the relock declares lock at 64 small readings and stores nothing
@@ -658,7 +661,7 @@ after the extra search trial already kept the trial of bit 0, as in the logic.
      - act at the edge that takes them, over the sequencer's own updates
    * - state codes
      - ten, with one code for the locked state
-     - the logic's twelve of the loop control document, Table 7
+     - the logic's thirteen of the loop control document, Table 7
 
 8. What the model leaves out
 ----------------------------

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 # registers and constants
 #-------------------------------------------------------------------------------
 CTRL, FREQ, STATUS, PRESET, GAIN = 0, 1, 2, 3, 4
-TABLE0, VTRIM, TRIM = 5, 9, 10
+TABLE0, VTRIM, TRIM, STEP0 = 5, 9, 10, 11
 
 CTRL_ENABLE, CTRL_CALIBRATE, CTRL_OPEN_LOOP, CTRL_GAIN_OVERRIDE = 1, 2, 4, 8
 
@@ -69,13 +69,28 @@ SATURATED_LIMIT = 32
 RAIL_MARGIN     = 8
 STALE_MARGIN    = 16
 
+# band step
+STEP_CYCLES = 512               # measurement at calibration, sums over the second half
+STEP_GUESS  = 112               # first offset of the neighbour band's cycles, codes
+STEP_LOW    = 32                # integer parts past which the locked loop and the carry
+STEP_HIGH   = 223               # step the band
+STEP_MIN    = 16                # a measured step outside these is not kept, codes
+STEP_MAX    = 191
+GIVE_UP     = 8                 # saturated readings in a row that end a handover
+SPARSE      = 64                # first cycles of a handover, with every eighth on the neighbour
+SLOW_START  = 12                # codes by which a handover's first offset leaves the neighbour slow
+NUDGE       = 16                # codes by which its pair's step then moves
+OFFSET_TOP  = (1 << 18) - 1     # offset held in 8.10 bits
+REACH       = 16                # codes past a rail at which the far side is still measured
+PAIRS       = 31                # steps between band b and b + 1
+
 LOCK_CODE = 6
 STOP_SEL  = 3
 
 # state codes of STATUS bits 11:8
-OFF, OPEN, DIRECT, WAIT, SEARCH, PULL_IN, TRIM_STATE, LOCK, HOP, RELOCK, TRACK, FAILED = range(12)
+OFF, OPEN, DIRECT, WAIT, SEARCH, PULL_IN, TRIM_STATE, LOCK, HOP, RELOCK, TRACK, FAILED, STEP = range(13)
 STATE_NAMES = ("off", "open", "direct", "wait", "search", "pull_in", "trim", "lock", "hop", "relock",
-               "track", "failed")
+               "track", "failed", "step")
 
 # search phases
 START, SETTLE, COUNT = range(3)
@@ -172,6 +187,11 @@ class Controller:
         self.drift_held = self.carry_step = self.carry_from = 0
         self.carrying = False
         self.writes = []
+        self.table_step = [0] * 4
+        self.step_up = self.handing = self.fresh = self.far_side = False
+        self.pair_step, self.pair_known = [0] * PAIRS, [False] * PAIRS
+        self.step_band = self.step_offset = self.sum_own = self.sum_other = 0
+        self.error_held = 0
 
         self.lost_lock = False
         self.calibration_done = False
@@ -220,6 +240,8 @@ class Controller:
             return self.vtrim
         if address == TRIM:
             return self.trim_sum & 0xFFFF
+        if STEP0 <= address < STEP0 + 4:
+            return self.table_step[address - STEP0]
         return 0
 
     @property
@@ -307,6 +329,7 @@ class Controller:
         if self.carrying:
             self.carry()
         self.sequence(e, saturated, div8_rise, loop, good_next, lost)
+        self.error_held = e
 
         # loss of lock and the time limit
         if (lost or timed_out) and not (state in (LOCK, RELOCK) and lock_now):
@@ -365,7 +388,9 @@ class Controller:
                 self.lost_once = False
                 self.enter_track()
         elif state == TRACK:
-            self.track_step(loop, lost, integrator)
+            self.track_step(e, saturated, loop, lost, integrator)
+        elif state == STEP:
+            self.step_measure(e, saturated, loop)
         else:
             self.integrator = self.residue = self.band = self.fine = 0
             self.sel, self.locked = STOP_SEL, False
@@ -530,13 +555,97 @@ class Controller:
         self.drift_residue[n] = HALF_RATIO
         self.stale[n] = False
         self.lost_once = False
-        if not self.calibration_done and n != 3:
-            self.enter_search_at(n + 1)
-        elif not self.calibration_done:
-            self.calibration_done = True
-            self.start_hop(self.target)
+        self.enter_step(integrator)
+
+    #---------------------------------------------------------------------------
+    # band step
+    #---------------------------------------------------------------------------
+    def enter_step(self, integrator):
+        """Measurement of the step to the neighbour band towards mid code, or inside at an end band."""
+        band = self.band
+        self.step_up = band == 0 or (band != 31 and integrator >> FRAC >= 128)
+        self.step_band = band + 1 if self.step_up else band - 1
+        self.step_offset = STEP_GUESS << 10
+        self.sum_own = self.sum_other = 0
+        self.count, self.state = 0, STEP
+
+    def other_fine(self, fine):
+        """Code of a neighbour band's cycle: the loop's code less the offset towards mid code."""
+        offset = self.step_offset >> 10
+        return clamp_code(fine - offset if self.step_up else fine + offset)
+
+    def follow(self, e, saturated):
+        """The offset moves with the rise of the error over a neighbour band's cycle."""
+        change = (self.kp * (e - self.error_held)) << 2
+        offset = self.step_offset + (change if self.step_up else -change)
+        self.step_offset = min(max(offset, 0), OFFSET_TOP)
+
+    def step_found(self):
+        """Step in 8.3 bits, 2 c0 - x - y from the stored entry and the sums, or None outside its range."""
+        total = (self.table_integrator[self.current] << 5) - self.sum_own - self.sum_other
+        found = (total if self.step_up else -total) >> 4
+        return found if STEP_MIN << 3 <= found <= (STEP_MAX << 3) + 7 else None
+
+    def step_measure(self, e, saturated, loop):
+        """The loop closed with the band alternating: own band at odd counts, the neighbour at even ones.
+
+        The side towards mid code comes first, and the far side follows
+        where its code would pass a rail by REACH codes at most. A side whose
+        step lies outside STEP_MIN to STEP_MAX stores none, and an N without a
+        step of its own never steps its band in the locked state.
+        """
+        self.closed_loop(loop)
+        count, n = self.count, self.current
+        self.count = (count + 1) & 0xFFF
+        if count == STEP_CYCLES:
+            entry = self.table_integrator[n]
+            self.band, self.integrator, self.fine, self.residue = self.table_band[n], entry << TABLE_SHIFT, entry >> 3, 0
+            found = self.step_found()
+            if found is not None:
+                self.keep_pair(min(self.band, self.step_band), found)
+            if not self.far_side:
+                self.table_step[n] = found or 0
+                if found is not None and self.reaches_far_side(entry, found):
+                    self.far_side, self.step_up = True, not self.step_up
+                    self.step_band = self.band + 1 if self.step_up else self.band - 1
+                    self.step_offset, self.sum_own, self.sum_other, self.count = found << 7, 0, 0, 0
+                    return
+            self.far_side = False
+            if not self.calibration_done and n != 3:
+                self.enter_search_at(n + 1)
+            elif not self.calibration_done:
+                self.calibration_done = True
+                self.start_hop(self.target)
+            else:
+                self.relock_current()
+        elif count & 1 == 0:
+            fine = self.other_fine(self.fine)
+            self.band, self.fine = self.step_band, fine
+            if count >= 2:
+                self.follow(e, saturated)
+            if count >= STEP_CYCLES // 2:
+                self.sum_other += fine
         else:
-            self.enter_track()
+            self.band = self.table_band[n]
+            if count >= STEP_CYCLES // 2:
+                self.sum_own += self.fine
+
+    def reaches_far_side(self, entry, step):
+        """Whether the band on the far side of mid code exists and holds the entry within REACH of a rail."""
+        if self.step_up:
+            return self.band != 0 and (entry + step) >> 3 <= 255 + REACH
+        return self.band != 31 and (entry - step) >> 3 >= -REACH
+
+    def keep_pair(self, pair, step):
+        self.pair_step[pair], self.pair_known[pair] = step, True
+
+    def pair_or(self, pair, step):
+        """The measured step of a pair, or step where the pair has none."""
+        return self.pair_step[pair] if self.pair_known[pair] else step
+
+    def relock_current(self):
+        """Back to the stored entry of the current N through a relock, clk_tile stopped."""
+        self.hop_offset, self.locked, self.gear, self.state = 0, False, False, HOP
 
     def start_hop(self, word):
         """S moves at this edge, band and integrator at the next."""
@@ -563,13 +672,19 @@ class Controller:
         self.count = self.limit = self.good = 0
         self.state = RELOCK
 
-    def track_step(self, loop, lost, integrator):
-        self.closed_loop(loop)
+    def track_step(self, e, saturated, loop, lost, integrator):
+        refresh = self.count % REFRESH_CYCLES == REFRESH_CYCLES - 1
+        if self.handing and self.count % REFRESH_CYCLES < HOP_CYCLES:
+            self.held_loop(loop)
+        else:
+            self.closed_loop(loop)
         count = self.count
         self.count = (count + 1) & 0xFFF
-        refresh = count % REFRESH_CYCLES == REFRESH_CYCLES - 1
         if refresh:
             self.refresh(integrator >> TABLE_SHIFT)
+            self.band_step(integrator)
+        elif self.handing:
+            self.alternate(count, e, saturated)
         if self.pending and not lost and not (self.carrying or refresh):
             if self.freq_pending & 3 != self.freq_applied & 3:
                 self.start_hop(self.freq_pending)
@@ -578,12 +693,75 @@ class Controller:
                 self.freq_applied, self.pending = self.freq_pending, False
 
     def refresh(self, value):
-        """The current entry takes the integrator, and the carry of its drift starts at the next edge."""
+        """The current entry takes the integrator, and the carry of its drift starts at the next edge.
+
+        The first refresh after a relock carries nothing, as its change is the
+        error of the entry that the hop loaded.
+        """
         n = self.current
-        self.drift_held = value - self.table_integrator[n]
+        self.drift_held = 0 if self.fresh else value - self.table_integrator[n]
+        self.fresh = False
         self.table_integrator[n] = value
         self.drift_residue[n] = HALF_RATIO
         self.carry_from, self.carry_step = n, 1
+
+    def band_step(self, integrator):
+        """At a refresh: a handover starts past STEP_LOW or STEP_HIGH, or the one that ran commits.
+
+        Over a handover the band alternates as in the measurement at
+        calibration, from the measured step of the pair or the stored step of
+        the current N, with the integrator held, so that only the proportional
+        path answers the error that the first cycles of the neighbour leave.
+        The offset that the alternation leaves at the next refresh is the step
+        that the band and the integrator take there.
+        """
+        n = self.current
+        if self.handing:
+            self.handing = False
+            offset = self.step_offset
+            found = offset >> 7
+            if not STEP_MIN << 3 <= found <= (STEP_MAX << 3) + 7:
+                return
+            sign = -1 if self.step_up else 1
+            self.integrator = saturate(self.integrator + sign * (offset << 6))
+            self.fine = clamp_code(self.fine + sign * ((offset >> 10) + (offset >> 9 & 1)))
+            self.keep_pair(min(self.table_band[n], self.step_band), found)
+            self.band = self.step_band
+            self.table_band[n] = self.band
+            self.table_integrator[n] += sign * found
+            self.table_step[n] = found
+            return
+        step, whole = self.table_step[n], integrator >> FRAC
+        rise = whole > STEP_HIGH and self.band != 31 and step != 0
+        fall = whole < STEP_LOW and self.band != 0 and step != 0
+        if rise or fall:
+            self.handing, self.step_up = True, rise
+            self.step_band = self.band + 1 if rise else self.band - 1
+            start = (self.pair_or(min(self.band, self.step_band), step) << 7) + (SLOW_START << 10 if rise else -(SLOW_START << 10))
+            self.step_offset = min(max(start, 0), OFFSET_TOP)
+
+    def alternate(self, count, e, saturated):
+        """One edge of a handover: the neighbour band at even counts, the integrator held.
+
+        GIVE_UP saturated readings in a row end it with the own band, and the
+        pair's step moves by NUDGE codes the way the reading points, so that
+        the next refresh starts again nearer.
+        """
+        phase = count & REFRESH_CYCLES - 1
+        neighbour = (phase & 7) == 0 if phase < SPARSE else (phase & 1) == 0
+        if self.saturated_run >= GIVE_UP:
+            n = self.current
+            pair = min(self.table_band[n], self.step_band)
+            step = self.pair_or(pair, self.table_step[n]) + ((NUDGE << 3) if (e > 0) == self.step_up else -(NUDGE << 3))
+            self.keep_pair(pair, min(max(step, STEP_MIN << 3), (STEP_MAX << 3) + 7))
+            self.handing, self.band = False, self.table_band[n]
+            return
+        if neighbour:
+            self.band, self.fine = self.step_band, self.other_fine(self.fine)
+        else:
+            self.band = self.table_band[self.current]
+        if phase >= 2 and ((phase - 2 & 7) == 0 if phase - 2 < SPARSE else (phase & 1) == 0):
+            self.follow(e, saturated)
 
     def carry(self):
         """One entry a cycle moves by the held drift times Kp_m / Kp_current; hops wait for it."""
@@ -594,16 +772,24 @@ class Controller:
         move, residue = scaled_drift(self.drift_held, kp_ratio(self.table_kp[m], self.table_kp[n]),
                                      self.drift_residue[m])
         moved = self.table_integrator[m] + move
+
+        # past STEP_LOW or STEP_HIGH the entry takes the next band and its own step
+        band, step = self.table_band[m], self.table_step[m]
+        if moved > ((STEP_HIGH + 1) << 3) - 1 and band != 31 and step != 0:
+            band, moved = band + 1, moved - self.pair_or(band, step)
+        elif moved < STEP_LOW << 3 and band != 0 and step != 0:
+            band, moved = band - 1, moved + self.pair_or(band - 1, step)
         if not STALE_MARGIN << 3 <= moved <= ((256 - STALE_MARGIN) << 3) - 1:
             self.stale[m] = True
         else:
-            self.table_integrator[m], self.drift_residue[m] = moved, residue
+            self.table_band[m], self.table_integrator[m], self.drift_residue[m] = band, moved, residue
 
     #---------------------------------------------------------------------------
     # sequencer steps
     #---------------------------------------------------------------------------
     def enter_wait(self):
         self.state, self.current, self.s, self.sel, self.count = WAIT, 0, 0, STOP_SEL, 0
+        self.pair_known = [False] * PAIRS
         self.integrator, self.residue, self.band, self.fine = MID, 0, 16, 128
 
     def enter_search(self):
@@ -617,6 +803,7 @@ class Controller:
 
     def enter_track(self):
         self.state, self.locked, self.sel, self.count = TRACK, True, self.freq_applied >> 2, 0
+        self.handing, self.fresh = False, True
 
     def fail(self):
         self.state = FAILED

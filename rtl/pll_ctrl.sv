@@ -39,6 +39,10 @@ module pll_ctrl #(
   localparam logic [3:0] ADDR_TABLE3 = 4'd8;
   localparam logic [3:0] ADDR_VTRIM  = 4'd9;
   localparam logic [3:0] ADDR_TRIM   = 4'd10;
+  localparam logic [3:0] ADDR_STEP0  = 4'd11;
+  localparam logic [3:0] ADDR_STEP1  = 4'd12;
+  localparam logic [3:0] ADDR_STEP2  = 4'd13;
+  localparam logic [3:0] ADDR_STEP3  = 4'd14;
 
   //----------------------------------------------------------------------------
   // sequencer states, as STATUS reads them
@@ -55,6 +59,7 @@ module pll_ctrl #(
   localparam logic [3:0] RELOCK  = 4'd9;
   localparam logic [3:0] TRACK   = 4'd10;
   localparam logic [3:0] FAILED  = 4'd11;
+  localparam logic [3:0] STEP    = 4'd12;
 
   // search phases
   localparam logic [1:0] START  = 2'd0;
@@ -87,6 +92,18 @@ module pll_ctrl #(
   localparam int HOP_LIMIT       = 255;
   localparam int RATIO_FRAC      = 10;     // Kp_m / Kp_current in 2.10 bits
   localparam int RATIO_TOP       = 4095;
+  localparam int STEP_CYCLES     = 512;    // band step measurement, sums over the second half
+  localparam int STEP_GUESS      = 112;    // first offset of the neighbour band's cycles
+  localparam int STEP_LOW        = 32;     // the locked loop and the carry step the band
+  localparam int STEP_HIGH       = 223;    // outside these integer parts
+  localparam int STEP_MIN        = 16;     // a measured step outside these is not kept
+  localparam int STEP_MAX        = 191;
+  localparam int REACH           = 16;     // codes past a rail at which the far side is measured
+  localparam int PAIRS           = 31;     // steps between band b and b + 1
+  localparam int GIVE_UP         = 8;      // saturated readings in a row that end a handover
+  localparam int NUDGE           = 16;     // codes by which its pair's step then moves
+  localparam int SPARSE          = 64;     // first cycles of a handover, every eighth on the neighbour
+  localparam int SLOW_START      = 12;     // codes by which its first offset leaves the neighbour slow
 
   localparam int WIDTH = FRAC + 10;
 
@@ -111,6 +128,9 @@ module pll_ctrl #(
   logic [3:0][9:0]  drift_residue;
   logic [3:0]       stale;
   logic signed [8:0] hop_offset;
+  logic [3:0][10:0] table_step;
+  logic [PAIRS-1:0][10:0] pair_step;
+  logic [PAIRS-1:0]       pair_known;
 
   logic        lost_lock, cal_done, cal_failed, lost_once, gear;
   logic [3:0]  state;
@@ -258,8 +278,9 @@ module pll_ctrl #(
   //----------------------------------------------------------------------------
   // Each entry moves by the drift of the current one since its last refresh,
   // scaled by Kp_m / Kp_current, which is the ratio of the relative frequency
-  // of one code at the two entries. An entry that would come within
-  // STALE_MARGIN of a rail is left and marked.
+  // of one code at the two entries. The first refresh after a relock carries
+  // nothing, since its change is the error of the entry that the hop loaded.
+  // An entry that would come within STALE_MARGIN of a rail is left and marked.
   logic signed [12:0] drift, drift_held;
   logic [2:0]         carry_step;
   logic [1:0]         carry_entry, carry_from;
@@ -277,6 +298,8 @@ module pll_ctrl #(
 
   localparam logic signed [15:0] STALE_LOW  = 16'(8 * STALE_MARGIN);
   localparam logic signed [15:0] STALE_HIGH = 16'(8 * (256 - STALE_MARGIN) - 1);
+  localparam logic signed [15:0] STEP_LOW_WIDE  = 16'(8 * STEP_LOW);
+  localparam logic signed [15:0] STEP_HIGH_WIDE = 16'(8 * (STEP_HIGH + 1) - 1);
 
   // One entry a cycle in the four edges after a refresh, through one
   // multiplier. A hop waits for the carry, so that it loads a moved entry.
@@ -292,7 +315,24 @@ module pll_ctrl #(
   assign carry_busy   = carry_step != 3'd0 || count[7:0] == 8'hff;
   assign scaled_drift = shared_product[24:0] + $signed({15'd0, drift_residue[carry_entry]});
   assign moved        = $signed({5'b0, table_integrator[carry_entry]}) + 16'(scaled_drift >>> RATIO_FRAC);
-  assign move_stale   = moved < STALE_LOW || moved > STALE_HIGH;
+
+  // An entry that passes STEP_LOW or STEP_HIGH takes the next band and the
+  // measured step of that pair, or its own where the pair has none, and
+  // only an entry at an end band can go stale.
+  logic [4:0]         moved_band, moved_pair;
+  logic [10:0]        moved_step;
+  logic signed [15:0] relocated;
+  logic               move_rise, move_fall;
+
+  assign move_rise  = moved > STEP_HIGH_WIDE && table_band[carry_entry] != 5'd31 && table_step[carry_entry] != '0;
+  assign move_fall  = moved < STEP_LOW_WIDE && table_band[carry_entry] != 5'd0 && table_step[carry_entry] != '0;
+  assign moved_band = move_rise ? table_band[carry_entry] + 5'd1
+                    : move_fall ? table_band[carry_entry] - 5'd1 : table_band[carry_entry];
+  assign moved_pair = move_rise ? table_band[carry_entry] : table_band[carry_entry] - 5'd1;
+  assign moved_step = pair_known[moved_pair] ? pair_step[moved_pair] : table_step[carry_entry];
+  assign relocated  = move_rise ? moved - $signed({5'b0, moved_step})
+                    : move_fall ? moved + $signed({5'b0, moved_step}) : moved;
+  assign move_stale = relocated < STALE_LOW || relocated > STALE_HIGH;
 
   // Kp ratios, one restoring division in each 16-cycle slot of the first 64
   // cycles of every 256 in the locked state; the refresh at the 256th uses them.
@@ -310,6 +350,111 @@ module pll_ctrl #(
   assign ratio_numerator = {1'b0, table_kp[ratio_entry], 10'd0} + {12'd0, current_kp[12:1]};
   assign ratio_partial   = {ratio_remainder, ratio_shift[11]};
   assign ratio_bit       = ratio_partial >= {1'b0, ratio_divisor};
+
+  //----------------------------------------------------------------------------
+  // band step
+  //----------------------------------------------------------------------------
+  // After the lock of each N the loop stays closed for STEP_CYCLES with the
+  // band alternating each cycle between its own and the neighbour towards
+  // mid code, whose cycles take fine less the offset. The offset follows the
+  // rise of the phase error over those cycles. Over the second half the sums
+  // of the two bands' codes give the step in 8.3 bits as 2 c0 - x - y, with
+  // c0 the stored entry and x, y the mean codes, which holds as well where
+  // the neighbour's code rests at 0 or 255.
+  logic              step_up, handing, fresh, far_side;
+  logic [4:0]        step_band;
+  logic [17:0]       step_offset, offset_followed;   // 8.10 bits
+  logic [14:0]       sum_own, sum_other;
+  logic signed [4:0] error_held;
+  logic signed [5:0] error_rise;
+  logic signed [19:0] offset_change;
+  logic signed [19:0] offset_next;
+  logic signed [9:0]  other_wide;
+  logic [7:0]         other_fine;
+  logic signed [17:0] step_total, step_signed, step_shifted;
+  logic               step_valid;
+
+  assign error_rise    = 6'(error) - 6'(error_held);
+  assign offset_change = ($signed({1'b0, kp}) * 20'(error_rise)) <<< 2;
+  assign offset_next   = $signed({2'b0, step_offset}) + (step_up ? offset_change : -offset_change);
+  assign offset_followed = offset_next < 0 ? '0 : offset_next > 20'sh3ffff ? 18'h3ffff : offset_next[17:0];
+  assign other_wide    = step_up ? $signed({2'b0, loop_fine}) - $signed({2'b0, step_offset[17:10]})
+                                 : $signed({2'b0, loop_fine}) + $signed({2'b0, step_offset[17:10]});
+  assign other_fine    = clamp_code(other_wide);
+  assign step_total    = $signed({2'b0, table_integrator[current], 5'b0}) - $signed({3'b0, sum_own})
+                         - $signed({3'b0, sum_other});
+  assign step_signed   = step_up ? step_total : -step_total;
+  assign step_shifted  = step_signed >>> 4;
+  assign step_valid    = step_shifted >= 18'(8 * STEP_MIN) && step_shifted <= 18'(8 * STEP_MAX + 7);
+
+  // The side towards mid code comes first, and the far side follows where
+  // its code would pass a rail by REACH codes at most. A side whose step lies
+  // outside STEP_MIN to STEP_MAX stores none, and an N without a step of its
+  // own never steps its band in the locked state, so that only tracking
+  // depends on the measurement and calibration goes on without it.
+  logic [4:0]         step_pair;
+  logic signed [12:0] far_code;
+  logic               far_reached;
+
+  assign step_pair   = step_up ? table_band[current] : step_band;
+  assign far_code    = step_up ? $signed({2'b0, current_integrator}) + $signed({2'b0, step_shifted[10:0]})
+                               : $signed({2'b0, current_integrator}) - $signed({2'b0, step_shifted[10:0]});
+  assign far_reached = step_up ? table_band[current] != 5'd0 && far_code <= 13'(8 * (255 + REACH) + 7)
+                               : table_band[current] != 5'd31 && far_code >= -13'(8 * REACH);
+
+  // In the locked state, at a refresh, an integer part past STEP_LOW or
+  // STEP_HIGH starts a handover: the band alternates as above, every eighth
+  // cycle over the first SPARSE and every second after, until the next
+  // refresh, where the band and the integrator take the offset that the
+  // alternation has left. The first offset is the pair's measured step, or
+  // the current N's, SLOW_START codes to the slow side, and the integrator
+  // holds over the first HOP_CYCLES, so that the error of that first guess
+  // pulls the phase back through the proportional path alone and winds up
+  // nothing. GIVE_UP saturated readings in a row end the handover on the own
+  // band and move the pair's step by NUDGE codes the way the reading points,
+  // and the next refresh starts again from there.
+  logic [10:0]        current_step, offset_step, start_step, known_step;
+  logic [4:0]         start_pair;
+  logic [7:0]         phase, phase_before;
+  logic               neighbour, followed, nudge_up;
+  logic [17:0]        start_offset;
+  logic [19:0]        start_wide;
+  logic signed [12:0] nudged_wide;
+  logic [10:0]        nudged;
+  logic [7:0]         offset_code;
+  logic               step_rise, step_fall, offset_valid;
+  logic signed [WIDTH:0] offset_wide, committed_wide;
+  logic signed [WIDTH-1:0] committed;
+  logic signed [9:0]  committed_fine;
+
+  assign current_step   = table_step[current];
+  assign start_pair     = step_rise ? band : band - 5'd1;
+  assign start_step     = pair_known[start_pair] ? pair_step[start_pair] : current_step;
+  assign start_wide     = step_rise ? {2'b0, start_step, 7'd0} + 20'(SLOW_START << 10)
+                                    : {2'b0, start_step, 7'd0} - 20'(SLOW_START << 10);
+  assign start_offset   = start_wide[19] ? '0 : start_wide > 20'h3ffff ? 18'h3ffff : start_wide[17:0];
+  assign phase          = count[7:0];
+  assign phase_before   = phase - 8'd2;
+  assign neighbour      = phase < 8'(SPARSE) ? phase[2:0] == 3'd0 : !phase[0];
+  assign followed       = phase >= 8'd2 && (phase_before < 8'(SPARSE) ? phase_before[2:0] == 3'd0 : !phase[0]);
+  assign known_step     = pair_known[step_pair] ? pair_step[step_pair] : current_step;
+  assign nudge_up       = (error > 0) == step_up;
+  assign nudged_wide    = nudge_up ? $signed({2'b0, known_step}) + 13'(8 * NUDGE)
+                                   : $signed({2'b0, known_step}) - 13'(8 * NUDGE);
+  assign nudged         = nudged_wide < 13'(8 * STEP_MIN) ? 11'(8 * STEP_MIN)
+                        : nudged_wide > 13'(8 * STEP_MAX + 7) ? 11'(8 * STEP_MAX + 7) : nudged_wide[10:0];
+  assign step_rise      = integer_part > 8'(STEP_HIGH) && band != 5'd31 && current_step != '0;
+  assign step_fall      = integer_part < 8'(STEP_LOW) && band != 5'd0 && current_step != '0;
+  assign offset_step    = step_offset[17:7];
+  assign offset_code    = step_offset[17:10] + {7'd0, step_offset[9]};
+  assign offset_valid   = offset_step >= 11'(8 * STEP_MIN) && offset_step <= 11'(8 * STEP_MAX + 7);
+  assign offset_wide    = (WIDTH+1)'({step_offset, 6'd0});
+  assign committed_wide = step_up ? $signed({1'b0, integrator_next}) - offset_wide
+                                  : $signed({1'b0, integrator_next}) + offset_wide;
+  assign committed      = committed_wide < 0 ? '0 : committed_wide > (WIDTH+1)'(TOP) ? TOP
+                                                  : committed_wide[WIDTH-1:0];
+  assign committed_fine = step_up ? $signed({2'b0, loop_fine}) - $signed({2'b0, offset_code})
+                                  : $signed({2'b0, loop_fine}) + $signed({2'b0, offset_code});
 
   //----------------------------------------------------------------------------
   // trim arithmetic
@@ -560,6 +705,18 @@ module pll_ctrl #(
       ratio_shift        <= '0;
       ratio_over         <= 1'b0;
       hop_offset         <= '0;
+      table_step         <= '0;
+      pair_step          <= '0;
+      pair_known         <= '0;
+      far_side           <= 1'b0;
+      step_up            <= 1'b0;
+      handing            <= 1'b0;
+      fresh              <= 1'b0;
+      step_band          <= '0;
+      step_offset        <= '0;
+      sum_own            <= '0;
+      sum_other          <= '0;
+      error_held         <= '0;
       stale              <= '0;
       lost_lock          <= 1'b0;
       cal_done           <= 1'b0;
@@ -601,6 +758,7 @@ module pll_ctrl #(
       good          <= good_next;
       saturated_run <= saturated_run_next;
       clearing      <= {1'b0, clearing[1]};
+      error_held    <= error;
 
       //------------------------------------------------------------------------
       // drift carried to the other entries
@@ -610,7 +768,8 @@ module pll_ctrl #(
         if (carry_entry != carry_from && !stale[carry_entry]) begin
           if (move_stale) stale[carry_entry] <= 1'b1;
           else begin
-            table_integrator[carry_entry] <= moved[10:0];
+            table_band[carry_entry]       <= moved_band;
+            table_integrator[carry_entry] <= relocated[10:0];
             drift_residue[carry_entry]    <= scaled_drift[RATIO_FRAC-1:0];
           end
         end
@@ -763,13 +922,51 @@ module pll_ctrl #(
             drift_residue[current]    <= 10'd512;
             stale[current]            <= 1'b0;
             lost_once                 <= 1'b0;
-            if (!cal_done && current != 2'd3)
-              enter_search_at(current + 2'd1);
-            else if (!cal_done) begin
-              cal_done <= 1'b1;
-              start_hop(target);
-            end else
-              enter_track();
+            enter_step();
+          end
+        end
+
+        // own band at odd counts, the neighbour at even ones
+        STEP: begin
+          closed_loop();
+          count <= count + 12'd1;
+          if (count == 12'(STEP_CYCLES)) begin
+            band       <= table_band[current];
+            integrator <= WIDTH'({table_integrator[current], (FRAC-3)'(0)});
+            fine       <= current_integrator[10:3];
+            residue    <= '0;
+            if (step_valid) begin
+              pair_step[step_pair]  <= step_shifted[10:0];
+              pair_known[step_pair] <= 1'b1;
+            end
+            if (!far_side && step_valid && far_reached) begin
+              table_step[current] <= step_shifted[10:0];
+              far_side            <= 1'b1;
+              step_up             <= !step_up;
+              step_band           <= step_up ? table_band[current] - 5'd1 : table_band[current] + 5'd1;
+              step_offset         <= {step_shifted[10:0], 7'd0};
+              sum_own             <= '0;
+              sum_other           <= '0;
+              count               <= '0;
+            end else begin
+              if (!far_side) table_step[current] <= step_valid ? step_shifted[10:0] : '0;
+              far_side <= 1'b0;
+              if (!cal_done && current != 2'd3)
+                enter_search_at(current + 2'd1);
+              else if (!cal_done) begin
+                cal_done <= 1'b1;
+                start_hop(target);
+              end else
+                relock_current();
+            end
+          end else if (count[0] == 1'b0) begin
+            band <= step_band;
+            fine <= other_fine;
+            if (count >= 12'd2) step_offset <= offset_followed;
+            if (count >= 12'(STEP_CYCLES / 2)) sum_other <= sum_other + {7'd0, other_fine};
+          end else begin
+            band <= table_band[current];
+            if (count >= 12'(STEP_CYCLES / 2)) sum_own <= sum_own + {7'd0, loop_fine};
           end
         end
 
@@ -816,9 +1013,44 @@ module pll_ctrl #(
           if (count[7:0] == 8'hff) begin
             table_integrator[current] <= stored_integrator;
             drift_residue[current]    <= 10'd512;
-            drift_held                <= drift;
+            drift_held                <= fresh ? '0 : drift;
             carry_from                <= current;
             carry_step                <= 3'd1;
+            fresh                     <= 1'b0;
+            if (handing) begin
+              handing <= 1'b0;
+              if (offset_valid) begin
+                pair_step[step_pair]      <= offset_step;
+                pair_known[step_pair]     <= 1'b1;
+                band                      <= step_band;
+                integrator                <= committed;
+                fine                      <= clamp_code(committed_fine);
+                table_band[current]       <= step_band;
+                table_integrator[current] <= step_up ? stored_integrator - offset_step
+                                                     : stored_integrator + offset_step;
+                table_step[current]       <= offset_step;
+              end
+            end else if (step_rise || step_fall) begin
+              handing     <= 1'b1;
+              step_up     <= step_rise;
+              step_band   <= step_rise ? band + 5'd1 : band - 5'd1;
+              step_offset <= start_offset;
+            end
+          end else if (handing) begin
+            if (count[7:0] < 8'(HOP_CYCLES)) integrator <= integrator;
+            if (saturated_run_next >= 6'(GIVE_UP)) begin
+              pair_step[step_pair]  <= nudged;
+              pair_known[step_pair] <= 1'b1;
+              handing               <= 1'b0;
+              band                  <= table_band[current];
+            end else begin
+              if (followed) step_offset <= offset_followed;
+              if (neighbour) begin
+                band <= step_band;
+                fine <= other_fine;
+              end else
+                band <= table_band[current];
+            end
           end
           if (pending && !lost && !carry_busy) begin
             if (freq_pending[1:0] != freq_applied[1:0])
@@ -941,6 +1173,7 @@ module pll_ctrl #(
 
   task automatic enter_wait();
     state      <= WAIT;
+    pair_known <= '0;
     current    <= 2'd0;
     s          <= 2'd0;
     sel        <= 2'b11;
@@ -998,11 +1231,32 @@ module pll_ctrl #(
     voids            <= '0;
   endtask
 
+  // The neighbour towards mid code, or the one inside at an end band
+  task automatic enter_step();
+    state       <= STEP;
+    count       <= '0;
+    step_up     <= band == 5'd0 || (band != 5'd31 && integer_part >= 8'd128);
+    step_band   <= band == 5'd0 || (band != 5'd31 && integer_part >= 8'd128) ? band + 5'd1 : band - 5'd1;
+    step_offset <= 18'(STEP_GUESS) << 10;
+    sum_own     <= '0;
+    sum_other   <= '0;
+  endtask
+
+  // back to the stored entry of the current N through a relock, clk_tile stopped
+  task automatic relock_current();
+    hop_offset <= '0;
+    locked     <= 1'b0;
+    gear       <= 1'b0;
+    state      <= HOP;
+  endtask
+
   task automatic enter_track();
-    state  <= TRACK;
-    locked <= 1'b1;
-    sel    <= freq_applied[3:2];
-    count  <= '0;
+    state      <= TRACK;
+    locked     <= 1'b1;
+    sel        <= freq_applied[3:2];
+    count      <= '0;
+    handing    <= 1'b0;
+    fresh      <= 1'b1;
   endtask
 
   // S moves at this edge, band and integrator at the next.
@@ -1047,6 +1301,10 @@ module pll_ctrl #(
       ADDR_TABLE3: cfg_rdata = {table_band[3], table_integrator[3]};
       ADDR_VTRIM:  cfg_rdata = {12'd0, vtrim_code};
       ADDR_TRIM:   cfg_rdata = trim_sum;
+      ADDR_STEP0:  cfg_rdata = {5'd0, table_step[0]};
+      ADDR_STEP1:  cfg_rdata = {5'd0, table_step[1]};
+      ADDR_STEP2:  cfg_rdata = {5'd0, table_step[2]};
+      ADDR_STEP3:  cfg_rdata = {5'd0, table_step[3]};
       default:     cfg_rdata = 16'd0;
     endcase
 

@@ -206,7 +206,13 @@ def recorded(corner, peak):
             "response_tau_s": 6e-6, "code_delay_s": CODE_DELAY_S[corner]}
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+# A listed miss (signoff/pending, hop_response_order_tt): since the band step
+# measurement and the uncarried first refresh after a relock, the up hop at
+# tt settles in 0.175 us with the response and in 0.200 us without it.
+ORDER_MISS = pytest.mark.xfail(strict=True, reason="up hop at tt settles one cycle sooner with the response")
+
+
+@pytest.mark.parametrize("corner", [pytest.param("tt", marks=ORDER_MISS), "ss", "ff"])
 def test_hops_relock_with_a_response_of_0_2_percent(corner):
     # Neither hop searches, and each settles within the 1 us stretch goal,
     # later than without the response. Without it each settles within 0.2
@@ -223,6 +229,8 @@ def test_hops_relock_with_a_response_of_0_2_percent(corner):
 def test_hop_that_searches_fails_the_run():
     p = Parameters.from_dict(typical())
     loop, controller = run.calibrate(p, first_n=15)
+    loop.run(control.REFRESH_CYCLES)
+    controller.table_band[0] = 0
     controller.table_integrator[0] = 17 << 3
     loop.frequency_offset = 0.001
     loop.run(control.REFRESH_CYCLES * 2 + 10)

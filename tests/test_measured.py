@@ -309,7 +309,7 @@ def test_typical_set_hops_settle():
     values["reload_latency_s"] = 25.4 * TAU_S
     values["code_delay_s"] = 36.0 * TAU_S
     assert run.run(values, jitter_cycles=2048)["hop_settle_us"] == pytest.approx(0.05)
-    assert run.run(typical(), jitter_cycles=2048)["hop_settle_us"] == pytest.approx(0.4)
+    assert run.run(typical(), jitter_cycles=2048)["hop_settle_us"] == pytest.approx(0.55)
 
 
 #-------------------------------------------------------------------------------

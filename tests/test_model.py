@@ -430,6 +430,7 @@ def test_second_loss_at_one_n_fails():
 def test_refresh_moves_every_entry_by_the_drift():
     p = parameters()
     loop, controller = run.calibrate(p, first_n=15)
+    loop.run(control.REFRESH_CYCLES)
     before = list(controller.tables)
     loop.frequency_offset = 0.001
     loop.run(control.REFRESH_CYCLES * 2 + 10)
@@ -472,9 +473,39 @@ def test_hop_offset_known_answers():
         assert control.HOP_COEFFICIENT[target] == round(2 ** 16 * 61.4 / (control.TRIM_NUMERATOR / 6144) / n)
 
 
-def test_entry_near_a_rail_goes_stale_and_its_hop_searches():
+def test_first_refresh_after_a_relock_carries_nothing():
     p = parameters()
     loop, controller = run.calibrate(p, first_n=15)
+    before = list(controller.tables)
+    controller.table_integrator[3] += 5 << 3
+    loop.run(control.REFRESH_CYCLES + 10)
+    assert controller.tables[:3] == before[:3]
+    assert abs(controller.tables[3][1] - before[3][1]) <= 4
+
+
+def test_entry_past_step_low_takes_the_band_below_and_its_step():
+    p = parameters()
+    loop, controller = run.calibrate(p, first_n=15)
+    loop.run(control.REFRESH_CYCLES)
+    band, value = controller.tables[0]
+    pair = band - 1
+    step = controller.pair_step[pair] if controller.pair_known[pair] else controller.table_step[0]
+    controller.table_integrator[0] = (control.STEP_LOW << 3) + 2
+    loop.frequency_offset = 0.001
+    loop.run(control.REFRESH_CYCLES + 10)
+    moved_band, moved = controller.tables[0]
+    assert moved_band == band - 1 and not controller.stale[0]
+    # the drift of one refresh, about 3 codes, moves it as well
+    assert abs(moved - ((control.STEP_LOW << 3) + 2 + step)) <= 6 << 3
+
+
+def test_entry_near_a_rail_goes_stale_and_its_hop_searches():
+    # Only an entry at an end band can go stale, as any other takes the
+    # next band past STEP_LOW or STEP_HIGH.
+    p = parameters()
+    loop, controller = run.calibrate(p, first_n=15)
+    loop.run(control.REFRESH_CYCLES)
+    controller.table_band[0] = 0
     controller.table_integrator[0] = 17 << 3
     loop.frequency_offset = 0.001
     loop.run(control.REFRESH_CYCLES * 2 + 10)

@@ -276,7 +276,10 @@ module calibration_tb;
     $display("trim_sum = %0d (6144 g = %0.1f)", $signed(trim), trim_expected);
     check($signed(trim) > 0.85 * trim_expected && $signed(trim) < 1.15 * trim_expected, "trim sum off 6144 g");
 
-    // drift: every entry follows the current one, scaled by Kp_n / Kp_current
+    // drift: every entry follows the current one, scaled by Kp_n / Kp_current,
+    // from the second refresh after the relock, as the first carries nothing
+    repeat (300) @(negedge ref_clk);
+    for (int n = 0; n < 4; n++) read(4'd5 + 4'(n), entries[n]);
     drift = 0.002;
     repeat (6000) @(negedge ref_clk);
     for (int n = 0; n < 4; n++) read(4'd5 + 4'(n), entries_after[n]);
@@ -357,7 +360,9 @@ module calibration_tb;
 
   task hop_to_stale_entry();
     // A slow drift takes one other entry past 239, which marks it. Entry n
-    // moves by the current one's drift times Kp_n / Kp_current.
+    // moves by the current one's drift times Kp_n / Kp_current. Any entry
+    // below band 31 would take the next band at 223 instead, so the chosen
+    // entry is moved to band 31 first.
     int  highest, searches_before;
     real shift, reach;
     highest = -1;
@@ -371,6 +376,8 @@ module calibration_tb;
       end
     end
     check(entries[current][10:0] / 8.0 + shift < 230.0, "no entry can be made stale with the current one in range");
+    @(negedge ref_clk);
+    dut.table_band[highest] = 5'd31;
     for (int k = 0; k < 400; k++) begin
       drift = drift - shift * k_fine / 400.0;
       repeat (100) @(negedge ref_clk);

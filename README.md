@@ -296,8 +296,13 @@ takes its block figures from the model bench. Its gain trim runs 32 pairs
 on a ladder of excursions, each sample after a cycle at the locked code, so
 that the code delay and the TDC's quantisation no longer bias it. Bandwidth,
 peaking, hop settling and jitter (an estimate) are met at tt, ss and ff. No
-hop falls back to a band search at any corner, with the measured response or
-with a 0.2 % one (logic bench).
+hop right after calibration falls back to a band search at any corner, with
+the measured response or with a 0.2 % one (logic bench). The locked loop
+follows the DCO's temperature drift across bands by a handover that measures
+each band step again, and the stored entries step their bands with the
+measured steps, so clk_tile runs on over the whole temperature range in lock.
+After a drift from -40 to 125 °C at ff, hops to three of the four N still fall
+back to a band search (logic bench, row logic_drift, pending).
 
 Every block bench has run once at the four crossing corners, on an earlier
 form of the bias cell for some of them (signoff/pending, crossings_run). At ss
