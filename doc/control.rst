@@ -429,10 +429,11 @@ keeps each measured S, in 8.3 bits.
 At calibration, after the lock of each N, the loop stays closed for 512 more
 cycles with the band alternating every cycle between the stored band and the
 neighbour towards mid code (band + 1 at an integer part of 128 or more). The
-neighbour's cycles take fine less an offset towards mid code, 112 codes at
-first, and at each of them the offset moves by 4 Kp (e(k) - e(k-1)) / 1024
-codes, the rise of the error over the neighbour's last cycle, so that the
-alternation of the phase dies out. Over the last 256 cycles the sums of the
+neighbour's cycles take the loop's fine code moved towards mid code by an
+offset, 112 codes at first. At the reading that follows each of them the
+offset moves by Kp (e(k) - e(k-1)) / 256 codes, with Kp in units of 2^-10,
+the rise of the error over the neighbour's cycle, so that the alternation of
+the phase dies out. Over the last 256 cycles the sums of the
 two bands' codes give
 
     S = 2 c0 - x - y
@@ -441,7 +442,8 @@ with c0 the stored entry and x and y the mean codes of the own band and the
 neighbour. This holds as well where the neighbour's code rests at 0 or 255.
 The far neighbour is measured in the same way for another 512 cycles, from
 the first S, where its code would pass a rail by 16 codes at most. STEP0 to
-STEP3 take the S of each N towards mid code. An S outside 16 to 191 codes
+STEP3 take the S of each N towards mid code, which a handover of that N
+replaces. An S outside 16 to 191 codes
 is not kept, and an N without its own S never steps its band in the locked
 state, so that only the tracking depends on the measurement.
 
@@ -808,7 +810,7 @@ written by tb/cocotb/make_cases.py from make drift at tt, ss and ff, commit
 fails when clk_tile stops or a hop does not stay within 0.1 % of N fref from
 2 us after the edge at which S moves. The cycles above the tile rate's 0.5 %
 margin are reported but not judged. Table 10 gives the cases and what the
-logic bench found (whole run of .ci/run on commit XXXXXXX, bench logic,
+logic bench found (whole run of .ci/run on commit f2a854d, bench logic,
 model).
 
 .. list-table:: Table 10. Temperature-range cases of the closed-loop bench

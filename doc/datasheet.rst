@@ -490,7 +490,7 @@ Crossing corners, sections 1 and 3).
 
 Table 8 holds each row of the specification with the worst figure of one
 signoff run, signoff run signoff/pll.toml in the whole run of .ci/run on
-commit fb114c7, which ended SIGNOFF OPEN. Table 8 is written by
+commit f2a854d, which ended SIGNOFF OPEN. Table 8 is written by
 doc/results.py from that run's files. Every bench that holds the DCO core
 simulates the drawn cell, extracted with its wiring capacitance, and the
 other cells from their schematics. Jitter figures are estimates from
@@ -514,7 +514,7 @@ simulated sensitivities and device noise.
      - <= 150 ps
      - 16.1
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - lock_corners
@@ -522,7 +522,7 @@ simulated sensitivities and device noise.
      - <= 150 ps
      - 22.61
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - lock_settling
@@ -530,7 +530,7 @@ simulated sensitivities and device noise.
      - <= 150 ps
      - 37
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench settle
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench settle
      - settling run: TDC schematic, DCO and divider behavioural
      - met
    * - lock_count
@@ -538,7 +538,7 @@ simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - lock_correction_sign
@@ -546,7 +546,7 @@ simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - model_agreement
@@ -554,7 +554,7 @@ simulated sensitivities and device noise.
      - <= 20 %
      - 9.664
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - reference_spur
@@ -562,7 +562,7 @@ simulated sensitivities and device noise.
      - <= -35 dBc
      - -77.34
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - power
@@ -570,31 +570,31 @@ simulated sensitivities and device noise.
      - <= 36 mW
      - 6.044
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - loop_bandwidth_min
      - closed-loop -3 dB bandwidth after gain trim
      - >= 1.5 MHz
-     - 1.929
+     - 1.948
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench model
      - model
      - met
    * - loop_bandwidth_max
      - closed-loop -3 dB bandwidth after gain trim
      - <= 2.5 MHz
-     - 1.98
+     - 1.952
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench model
      - model
      - met
    * - loop_peaking
      - closed-loop peaking after gain trim
      - <= 1.5 dB
-     - 1.159
+     - 1.153
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench model
      - model
      - met
    * - hop_settle
@@ -602,7 +602,7 @@ simulated sensitivities and device noise.
      - <= 2 us
      - 0.5
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench model
      - model
      - met
    * - hop_settle_stretch
@@ -610,23 +610,23 @@ simulated sensitivities and device noise.
      - <= 1 us
      - 0.5
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench model
      - model
      - met on the schematic, stretch
    * - jitter
      - integrated rms jitter 10 kHz-20 MHz at 600 MHz (estimate from sensitivities and device noise)
      - <= 15 ps
-     - 12.41
+     - 12.27
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench model
      - model
      - met
    * - jitter_stretch
      - integrated jitter at typical, stretch goal
      - <= 12 ps
-     - 11.54
+     - 11.45
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench model
      - model
      - met on the schematic, stretch
    * - band_cover_low
@@ -634,7 +634,7 @@ simulated sensitivities and device noise.
      - <= 480 MHz
      - 416.5
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dco
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench dco
      - dco_core extracted, other cells schematic
      - met
    * - band_cover_high
@@ -642,7 +642,7 @@ simulated sensitivities and device noise.
      - >= 600 MHz
      - 703.6
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dco
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench dco
      - dco_core extracted, other cells schematic
      - met
    * - band_overlap
@@ -650,7 +650,7 @@ simulated sensitivities and device noise.
      - >= 10 %
      - 44.34
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dco
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench dco
      - dco_core extracted, other cells schematic
      - met
    * - dco_supply
@@ -658,7 +658,7 @@ simulated sensitivities and device noise.
      - >= 1.45 and <= 1.55 V
      - 1.516
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dco
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench dco
      - dco_core extracted, other cells schematic
      - met
    * - fine_dac_linearity
@@ -666,7 +666,7 @@ simulated sensitivities and device noise.
      - <= 0.9 LSB
      - 0.8781
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dac
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench dac
      - dco_core extracted, other cells schematic
      - met
    * - fine_dac_mismatch
@@ -674,7 +674,7 @@ simulated sensitivities and device noise.
      - <= 0.9 LSB
      - 0.5557
      - tt sample 2
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench dac
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench dac
      - dco_core extracted, other cells schematic
      - met
    * - supply_step
@@ -682,7 +682,7 @@ simulated sensitivities and device noise.
      - <= 0.2 %
      - 0.1332
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench supply
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench supply
      - dco_core extracted, other cells schematic
      - met
    * - prescaler_low
@@ -690,7 +690,7 @@ simulated sensitivities and device noise.
      - <= 300 MHz
      - 18.63
      - ff temp=125
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench prescaler
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench prescaler
      - dco_core extracted, other cells schematic
      - met
    * - prescaler_high
@@ -698,7 +698,7 @@ simulated sensitivities and device noise.
      - >= 800 MHz
      - 993.5
      - ss temp=-40
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench prescaler
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench prescaler
      - dco_core extracted, other cells schematic
      - met
    * - prescaler_edge_equation
@@ -706,7 +706,7 @@ simulated sensitivities and device noise.
      - >= 0.5 and <= 2
      - 0.6595
      - ss temp=125
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench prescaler
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench prescaler
      - dco_core extracted, other cells schematic
      - met
    * - prescaler_leakage_equation
@@ -714,7 +714,7 @@ simulated sensitivities and device noise.
      - >= 0.2 and <= 5
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench prescaler
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench prescaler
      - schematic
      - not measured, pending
    * - tdc_linearity
@@ -722,7 +722,7 @@ simulated sensitivities and device noise.
      - <= 0.9 LSB
      - 0.2646
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench tdc
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench tdc
      - schematic
      - met
    * - tdc_mismatch
@@ -730,7 +730,7 @@ simulated sensitivities and device noise.
      - <= 0.9 LSB
      - 0.4667
      - tt sample 3
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench tdc
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench tdc
      - schematic
      - met
    * - postdiv_ratio
@@ -738,7 +738,7 @@ simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench postdiv
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench postdiv
      - schematic
      - met
    * - postdiv_glitch
@@ -746,7 +746,7 @@ simulated sensitivities and device noise.
      - >= 600 ps
      - 808.8
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench postdiv
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench postdiv
      - schematic
      - met
    * - logic_bench
@@ -754,7 +754,7 @@ simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench logic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench logic
      - RTL and model
      - met
    * - logic_reset
@@ -762,7 +762,7 @@ simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench logic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench logic
      - RTL and model
      - met
    * - flow_routing
@@ -770,7 +770,7 @@ simulated sensitivities and device noise.
      - <= 0
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench flow
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench flow
      - logic flow
      - not measured, pending
    * - flow_setup
@@ -778,7 +778,7 @@ simulated sensitivities and device noise.
      - >= 0 ns
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench flow
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench flow
      - logic flow
      - not measured, pending
    * - flow_hold
@@ -786,7 +786,7 @@ simulated sensitivities and device noise.
      - >= 0 ns
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit fb114c7), bench flow
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit f2a854d), bench flow
      - logic flow
      - not measured, pending
 
