@@ -142,6 +142,16 @@ def kp_ratio(kp_entry, kp_current):
     return numerator // kp_current
 
 
+def kept(step):
+    """Whether a measured band step in 8.3 bits lies within STEP_MIN to STEP_MAX codes."""
+    return STEP_MIN << 3 <= step <= (STEP_MAX << 3) + 7
+
+
+def on_neighbour(phase):
+    """Whether a handover's cycle at this phase of its refresh period runs on the neighbour band."""
+    return (phase & 7) == 0 if phase < SPARSE else (phase & 1) == 0
+
+
 def scaled_drift(drift, ratio, residue=HALF_RATIO):
     """drift times ratio in entry LSB, and the fraction left for the next refresh.
 
@@ -388,9 +398,9 @@ class Controller:
                 self.lost_once = False
                 self.enter_track()
         elif state == TRACK:
-            self.track_step(e, saturated, loop, lost, integrator)
+            self.track_step(e, loop, lost, integrator)
         elif state == STEP:
-            self.step_measure(e, saturated, loop)
+            self.step_measure(e, loop)
         else:
             self.integrator = self.residue = self.band = self.fine = 0
             self.sel, self.locked = STOP_SEL, False
@@ -574,7 +584,7 @@ class Controller:
         offset = self.step_offset >> 10
         return clamp_code(fine - offset if self.step_up else fine + offset)
 
-    def follow(self, e, saturated):
+    def follow(self, e):
         """The offset moves with the rise of the error over a neighbour band's cycle."""
         change = (self.kp * (e - self.error_held)) << 2
         offset = self.step_offset + (change if self.step_up else -change)
@@ -584,9 +594,9 @@ class Controller:
         """Step in 8.3 bits, 2 c0 - x - y from the stored entry and the sums, or None outside its range."""
         total = (self.table_integrator[self.current] << 5) - self.sum_own - self.sum_other
         found = (total if self.step_up else -total) >> 4
-        return found if STEP_MIN << 3 <= found <= (STEP_MAX << 3) + 7 else None
+        return found if kept(found) else None
 
-    def step_measure(self, e, saturated, loop):
+    def step_measure(self, e, loop):
         """The loop closed with the band alternating: own band at odd counts, the neighbour at even ones.
 
         The side towards mid code comes first, and the far side follows
@@ -622,7 +632,7 @@ class Controller:
             fine = self.other_fine(self.fine)
             self.band, self.fine = self.step_band, fine
             if count >= 2:
-                self.follow(e, saturated)
+                self.follow(e)
             if count >= STEP_CYCLES // 2:
                 self.sum_other += fine
         else:
@@ -672,7 +682,7 @@ class Controller:
         self.count = self.limit = self.good = 0
         self.state = RELOCK
 
-    def track_step(self, e, saturated, loop, lost, integrator):
+    def track_step(self, e, loop, lost, integrator):
         refresh = self.count % REFRESH_CYCLES == REFRESH_CYCLES - 1
         if self.handing and self.count % REFRESH_CYCLES < HOP_CYCLES:
             self.held_loop(loop)
@@ -684,7 +694,7 @@ class Controller:
             self.refresh(integrator >> TABLE_SHIFT)
             self.band_step(integrator)
         elif self.handing:
-            self.alternate(count, e, saturated)
+            self.alternate(count, e)
         if self.pending and not lost and not (self.carrying or refresh):
             if self.freq_pending & 3 != self.freq_applied & 3:
                 self.start_hop(self.freq_pending)
@@ -720,7 +730,7 @@ class Controller:
             self.handing = False
             offset = self.step_offset
             found = offset >> 7
-            if not STEP_MIN << 3 <= found <= (STEP_MAX << 3) + 7:
+            if not kept(found):
                 return
             sign = -1 if self.step_up else 1
             self.integrator = saturate(self.integrator + sign * (offset << 6))
@@ -740,7 +750,7 @@ class Controller:
             start = (self.pair_or(min(self.band, self.step_band), step) << 7) + (SLOW_START << 10 if rise else -(SLOW_START << 10))
             self.step_offset = min(max(start, 0), OFFSET_TOP)
 
-    def alternate(self, count, e, saturated):
+    def alternate(self, count, e):
         """One edge of a handover: the neighbour band at even counts, the integrator held.
 
         GIVE_UP saturated readings in a row end it with the own band, and the
@@ -748,7 +758,6 @@ class Controller:
         the next refresh starts again nearer.
         """
         phase = count & REFRESH_CYCLES - 1
-        neighbour = (phase & 7) == 0 if phase < SPARSE else (phase & 1) == 0
         if self.saturated_run >= GIVE_UP:
             n = self.current
             pair = min(self.table_band[n], self.step_band)
@@ -756,12 +765,12 @@ class Controller:
             self.keep_pair(pair, min(max(step, STEP_MIN << 3), (STEP_MAX << 3) + 7))
             self.handing, self.band = False, self.table_band[n]
             return
-        if neighbour:
+        if on_neighbour(phase):
             self.band, self.fine = self.step_band, self.other_fine(self.fine)
         else:
             self.band = self.table_band[self.current]
-        if phase >= 2 and ((phase - 2 & 7) == 0 if phase - 2 < SPARSE else (phase & 1) == 0):
-            self.follow(e, saturated)
+        if phase >= 2 and on_neighbour(phase - 2):
+            self.follow(e)
 
     def carry(self):
         """One entry a cycle moves by the held drift times Kp_m / Kp_current; hops wait for it."""
@@ -773,7 +782,8 @@ class Controller:
                                      self.drift_residue[m])
         moved = self.table_integrator[m] + move
 
-        # past STEP_LOW or STEP_HIGH the entry takes the next band and its own step
+        # past STEP_LOW or STEP_HIGH the entry takes the next band and the
+        # pair's measured step, or its own where the pair has none
         band, step = self.table_band[m], self.table_step[m]
         if moved > ((STEP_HIGH + 1) << 3) - 1 and band != 31 and step != 0:
             band, moved = band + 1, moved - self.pair_or(band, step)

@@ -385,7 +385,16 @@ module pll_ctrl #(
                          - $signed({3'b0, sum_other});
   assign step_signed   = step_up ? step_total : -step_total;
   assign step_shifted  = step_signed >>> 4;
-  assign step_valid    = step_shifted >= 18'(8 * STEP_MIN) && step_shifted <= 18'(8 * STEP_MAX + 7);
+  assign step_valid    = step_kept(step_shifted);
+
+  function automatic logic step_kept(logic signed [17:0] value);
+    return value >= 18'(8 * STEP_MIN) && value <= 18'(8 * STEP_MAX + 7);
+  endfunction
+
+  // a handover's cycle at this phase of its refresh period on the neighbour
+  function automatic logic on_neighbour(logic [7:0] at);
+    return at < 8'(SPARSE) ? at[2:0] == 3'd0 : !at[0];
+  endfunction
 
   // The side towards mid code comes first, and the far side follows where
   // its code would pass a rail by REACH codes at most. A side whose step lies
@@ -435,8 +444,8 @@ module pll_ctrl #(
   assign start_offset   = start_wide[19] ? '0 : start_wide > 20'h3ffff ? 18'h3ffff : start_wide[17:0];
   assign phase          = count[7:0];
   assign phase_before   = phase - 8'd2;
-  assign neighbour      = phase < 8'(SPARSE) ? phase[2:0] == 3'd0 : !phase[0];
-  assign followed       = phase >= 8'd2 && (phase_before < 8'(SPARSE) ? phase_before[2:0] == 3'd0 : !phase[0]);
+  assign neighbour      = on_neighbour(phase);
+  assign followed       = phase >= 8'd2 && on_neighbour(phase_before);
   assign known_step     = pair_known[step_pair] ? pair_step[step_pair] : current_step;
   assign nudge_up       = (error > 0) == step_up;
   assign nudged_wide    = nudge_up ? $signed({2'b0, known_step}) + 13'(8 * NUDGE)
@@ -447,7 +456,7 @@ module pll_ctrl #(
   assign step_fall      = integer_part < 8'(STEP_LOW) && band != 5'd0 && current_step != '0;
   assign offset_step    = step_offset[17:7];
   assign offset_code    = step_offset[17:10] + {7'd0, step_offset[9]};
-  assign offset_valid   = offset_step >= 11'(8 * STEP_MIN) && offset_step <= 11'(8 * STEP_MAX + 7);
+  assign offset_valid   = step_kept($signed({7'd0, offset_step}));
   assign offset_wide    = (WIDTH+1)'({step_offset, 6'd0});
   assign committed_wide = step_up ? $signed({1'b0, integrator_next}) - offset_wide
                                   : $signed({1'b0, integrator_next}) + offset_wide;
@@ -1232,11 +1241,15 @@ module pll_ctrl #(
   endtask
 
   // The neighbour towards mid code, or the one inside at an end band
+  logic mid_above;
+
+  assign mid_above = band == 5'd0 || (band != 5'd31 && integer_part >= 8'd128);
+
   task automatic enter_step();
     state       <= STEP;
     count       <= '0;
-    step_up     <= band == 5'd0 || (band != 5'd31 && integer_part >= 8'd128);
-    step_band   <= band == 5'd0 || (band != 5'd31 && integer_part >= 8'd128) ? band + 5'd1 : band - 5'd1;
+    step_up     <= mid_above;
+    step_band   <= mid_above ? band + 5'd1 : band - 5'd1;
     step_offset <= 18'(STEP_GUESS) << 10;
     sum_own     <= '0;
     sum_other   <= '0;
