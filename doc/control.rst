@@ -421,8 +421,9 @@ at tt and 24.7 % at ff (make drift at tt, ss and ff, dco_core extracted, bias
 and ldo schematic, commit 45d6dd8), against a fine range of about 6 %. The
 loop therefore follows a temperature drift across bands. A band step is a
 code shift S, the fine code in the next band that gives the frequency of a
-code in this one. The binary bank makes S differ from pair to pair, on the
-logic bench's sets by up to a quarter at the carry into bit 4.
+code in this one. The binary bank makes S differ from pair to pair, by up to
+a quarter at the carry into bit 4 on the band tables of the logic bench's
+corner sets in tests/cases (model).
 S is measured with the loop closed, and a table of 31 pairs (band b to b + 1)
 keeps each measured S, in 8.3 bits.
 

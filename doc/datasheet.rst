@@ -442,8 +442,9 @@ change shown to keep every hop running at every corner is thus 80 K, at ff
 from -40 to 40 °C, and a larger one at ff can stop the tile for a band search
 at its next hop. The first cycles of a hop after the change at tt to 125 °C
 and at ss to -40 °C ran up to 0.84 % above the target rate. All these
-figures come from the logic bench around the model (the document Loop
-control, section 9, Table 10).
+figures come from the logic bench around the model (whole run of .ci/run on
+commit f2a854d, bench logic; the document Loop control, section 9,
+Table 10).
 
 Every row of the specification is judged at the three corners of Table 7.
 The prescaler rows are judged at -40 and 125 °C with the process and supply

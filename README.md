@@ -307,7 +307,8 @@ follows the DCO's temperature drift across bands by a handover that measures
 each band step again, and the stored entries step their bands with the
 measured steps, so clk_tile runs on over the whole temperature range in lock.
 After a drift from -40 to 125 °C at ff, hops to three of the four N still fall
-back to a band search (logic bench, row logic_drift, pending).
+back to a band search (logic bench, model, row logic_drift, pending; the
+document Loop control, section 9, Table 10).
 
 Every block bench has run once at the four crossing corners, on an earlier
 form of the bias cell for some of them (signoff/pending, crossings_run). At ss
