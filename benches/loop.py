@@ -191,6 +191,14 @@ def run_deck(deck, includes, edges, words, t_stop, start, vdd, name, saved, minu
              logic=None):
     folder = ngspice.folder()
     (folder / f"{name}_cfg.txt").write_text(register_text(edges[0], words, T_REF))
+
+    # ngspice lowers the case of the strings in sim_args, so the Icarus build
+    # is linked into the run folder under a lower-case name and given from there.
+    if logic is not None:
+        link = folder / "pll_ctrl_hop.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(Path(logic).resolve())
+        logic = f"./{link.name}"
     begin = time.time()
     ngspice.run(deck_body(deck, includes, edges, t_stop, start, vdd, name, saved, most, logic), name,
                 title="Tile clock generator closed loop", minutes=minutes)

@@ -1910,3 +1910,19 @@ The case at ff from -40 to 125 °C stays listed in signoff/pending. A carried
 entry can follow a drift of many bands only as well as the DCO's tuning is
 known between the four calibrated points, and the loop sees that only where
 the current N runs.
+
+76. Hop bench unable to open its logic build from some clone paths
+------------------------------------------------------------------
+
+Failing case: in the whole run of .ci/run on a clone at
+/tmp/tmp.yXzwdMPnB9 (commit 2aea9bf), the hop bench stopped at its first
+deck: ngspice reported the Icarus build
+/tmp/tmp.yxzwdmpnb9/main/build/cosim_hop/pll_ctrl_hop.vvp unable to open,
+so hop_transistor_cycles and hop_transistor_error got no value. Clones at
+paths in lower case, as in every earlier whole run, never showed it.
+
+Cause: ngspice lowers the case of the strings in a model's sim_args, and the
+bench wrote the build's absolute path there.
+
+Fix: the bench links the build into its run folder under a lower-case name
+and gives that name (benches/loop.py, run_deck).
