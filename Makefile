@@ -9,9 +9,10 @@ HOP     := whole/hop.toml
 DRIFT   := whole/drift.toml
 CORE    := signoff/dco_core.toml
 CORNER  ?= tt
+DRIFT_AT ?=
 BENCHES := dco dac vdco supply prescaler tdc postdiv model settle
 
-.PHONY: setup all tables cosim layout layout-parts layout-plot benches $(BENCHES) loop loop-long settle-lag hop hop-loop drift core crossings test signoff check clean
+.PHONY: setup all tables cosim layout layout-parts layout-plot benches $(BENCHES) loop loop-long settle-lag hop hop-loop drift drift-bands core crossings test signoff check clean
 
 all: cosim tables
 
@@ -61,6 +62,13 @@ hop: setup
 drift: setup
 	$(MAKE) all layout
 	signoff sim $(DRIFT) drift --corner $(CORNER) --samples 0
+
+# Bands of the DCO at mid code at one temperature, DRIFT_AT (C), outside CI;
+# make_cases.py takes each band's change from the runs at two temperatures.
+# Runs at other temperatures or corners need a run folder each.
+drift-bands: setup
+	$(MAKE) all layout
+	DRIFT_AT=$(DRIFT_AT) signoff sim $(DRIFT) drift_bands --corner $(CORNER) --samples 0
 
 # The drawn DCO core's prescaler at both temperatures of its row
 core: setup

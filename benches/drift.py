@@ -2,12 +2,16 @@
 # drift.py  DCO drift at a held code over the temperature range
 #-------------------------------------------------------------------------------
 import dataclasses
+import os
+import sys
 
 from benches import dco
 from clockgen import ngspice
 
 TARGET = 600e6
 GRID = (-40.0, 0.0, 40.0, 85.0, 125.0)     # the range's ends and points between
+SWEEP_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+SWEEP_FINE = 128                            # mid code, near which calibration leaves the entries
 
 
 def temperatures(corner):
@@ -45,5 +49,25 @@ def main():
             ngspice.emit(f"drift_{label}_pct", change)
 
 
+#-------------------------------------------------------------------------------
+# band sweep
+#-------------------------------------------------------------------------------
+# The drift at a held code grows with the band, since each band step adds
+# ring current of its own temperature coefficient. The sweep runs bands of
+# SWEEP_BANDS at mid code at one temperature, DRIFT_AT (C, the corner's own
+# when unset), each chained on from the band before; make_cases.py takes the
+# change of each band from the runs at two temperatures.
+def bands():
+    corner = ngspice.corner()
+    temp = float(os.environ.get("DRIFT_AT") or corner.temp)
+    at = dataclasses.replace(corner, temp=temp)
+    rows, state = ["band,fine,temp_c,mhz"], None
+    for band in SWEEP_BANDS:
+        state = dco.running_state(at, band, SWEEP_FINE, f"sweep_b{band}_{temp:+.0f}C", start=state)
+        rows.append(f"{band},{SWEEP_FINE},{temp:g},{state['f'] / 1e6:.3f}")
+        ngspice.emit(f"sweep_b{band}_mhz", state["f"] / 1e6)
+    (ngspice.folder() / "drift_bands.csv").write_text("\n".join(rows) + "\n")
+
+
 if __name__ == "__main__":
-    main()
+    bands() if sys.argv[1:] == ["bands"] else main()
