@@ -39,8 +39,9 @@ class Pins:
 class PlantLoop(Loop):
     """Time-step loop whose DCO has a scalable fine gain and a slow offset."""
 
-    def __init__(self, parameters, pins, fine_gain):
+    def __init__(self, parameters, pins, fine_gain, band_drift):
         self.fine_gain = fine_gain
+        self.band_drift = band_drift
         super().__init__(parameters, pins)
 
     def frequency(self, band, fine):
@@ -48,7 +49,7 @@ class PlantLoop(Loop):
         if key not in self.curve:
             code = 128 + (fine - 128) * self.fine_gain
             self.curve[key] = float(dco_frequency(self.p, band, code))
-        return self.curve[key] * (1 + self.frequency_offset)
+        return self.curve[key] * (1 + self.frequency_offset) * (1 + self.band_drift[band])
 
 
 class Plant:
@@ -56,8 +57,8 @@ class Plant:
 
     The DCO runs while en_analog is high; it starts CREEP slow and settles
     with CREEP_TIME, as bias, LDO and mirror gate do. offset adds a relative
-    shift (temperature, VTRIM, a forced start), and fine_gain scales the fine
-    DAC about mid code.
+    shift (VTRIM, a forced start), band_drift one more of each band
+    (temperature), and fine_gain scales the fine DAC about mid code.
     """
 
     def __init__(self, parameters):
@@ -66,6 +67,7 @@ class Plant:
         self.loop = None
         self.offset = 0.0
         self.fine_gain = 1.0
+        self.band_drift = [0.0] * 32
         self.creep = CREEP
         self.stuck = None
         self.cycles_on = 0
@@ -84,6 +86,11 @@ class Plant:
         self.fine_gain = gain
         if self.loop is not None:
             self.loop.fine_gain = gain
+
+    def set_band_drift(self, changes):
+        self.band_drift = list(changes)
+        if self.loop is not None:
+            self.loop.band_drift = self.band_drift
 
     def kick(self, shift_s):
         """Move the coming reference edge and all later ones against the divided edges."""
@@ -108,7 +115,7 @@ class Plant:
             self.loop, self.cycles_on, self.frequency_hz = None, 0, 0.0
             return []
         if self.loop is None:
-            self.loop = PlantLoop(self.p, self.pins, self.fine_gain)
+            self.loop = PlantLoop(self.p, self.pins, self.fine_gain, self.band_drift)
             self.loop.divided_count = 0 if self.div8 else 4
         loop = self.loop
         settled = 1 - self.creep * math.exp(-self.cycles_on * self.p.period_s / CREEP_TIME)
