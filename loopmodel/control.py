@@ -72,8 +72,10 @@ STALE_MARGIN    = 16
 # band step
 STEP_CYCLES = 512               # measurement at calibration, sums over the second half
 STEP_GUESS  = 112               # first offset of the neighbour band's cycles, codes
-STEP_LOW    = 32                # integer parts past which the locked loop and the carry
-STEP_HIGH   = 223               # step the band
+STEP_LOW    = 32                # integer parts past which the locked loop steps the band
+STEP_HIGH   = 223
+CARRY_LOW   = 48                # and the carry, so that a relock leaves an entry clear
+CARRY_HIGH  = 207               # of a handover
 STEP_MIN    = 16                # a measured step outside these is not kept, codes
 STEP_MAX    = 191
 GIVE_UP     = 8                 # saturated readings in a row that end a handover
@@ -83,6 +85,21 @@ NUDGE       = 16                # codes by which its pair's step then moves
 OFFSET_TOP  = (1 << 18) - 1     # offset held in 8.10 bits
 REACH       = 16                # codes past a rail at which the far side is still measured
 PAIRS       = 31                # steps between band b and b + 1
+# band slope of the drift
+# A band's drift at a held code grows with the band, by about 0.13 to 0.33 %
+# a band over the range (make drift-bands at tt, ss and ff, dco_core
+# extracted). The carry scales each entry's share of the drift by
+# 1 + SLOPE (b_m - b_current) / 1024, with SLOPE set by the drift since
+# calibration, summed as drift times Kp, which is the relative drift:
+#   warmer (codes rising): SLOPE_WARM up to KNEE_WARM, then none
+#   colder (codes falling): SLOPE_COLD up to KNEE_COLD, then SLOPE_COLDER
+# The knees lie at 120 and 110 codes of drift at Kp = 680, 3.8 and 3.5 %.
+SLOPE_WARM   = 32
+SLOPE_COLD   = 45
+SLOPE_COLDER = 23
+KNEE_WARM    = 652800
+KNEE_COLD    = 598400
+DRIFT_SUM_TOP = (1 << 23) - 1
 
 LOCK_CODE = 6
 STOP_SEL  = 3
@@ -152,6 +169,18 @@ def on_neighbour(phase):
     return (phase & 7) == 0 if phase < SPARSE else (phase & 1) == 0
 
 
+def band_slope(drift_sum):
+    """SLOPE of the carry, per band in 1/1024, from the drift since calibration."""
+    if drift_sum < 0:
+        return SLOPE_COLD if -drift_sum < KNEE_COLD else SLOPE_COLDER
+    return SLOPE_WARM if drift_sum < KNEE_WARM else 0
+
+
+def sloped_ratio(ratio, slope, bands):
+    """ratio (1 + slope bands / 1024) in 2.10 bits, held within 0 and RATIO_TOP."""
+    return min(max(ratio + (ratio * slope * bands >> RATIO_FRAC), 0), RATIO_TOP)
+
+
 def scaled_drift(drift, ratio, residue=HALF_RATIO):
     """drift times ratio in entry LSB, and the fraction left for the next refresh.
 
@@ -194,7 +223,7 @@ class Controller:
         self.stale = [False] * 4
         self.hop_offset = 0
         self.drift_residue = [HALF_RATIO] * 4
-        self.drift_held = self.carry_step = self.carry_from = 0
+        self.drift_held = self.carry_step = self.carry_from = self.drift_sum = 0
         self.carrying = False
         self.writes = []
         self.table_step = [0] * 4
@@ -710,6 +739,8 @@ class Controller:
         """
         n = self.current
         self.drift_held = 0 if self.fresh else value - self.table_integrator[n]
+        self.drift_sum = min(max(self.drift_sum + self.drift_held * self.table_kp[n], -DRIFT_SUM_TOP),
+                             DRIFT_SUM_TOP)
         self.fresh = False
         self.table_integrator[n] = value
         self.drift_residue[n] = HALF_RATIO
@@ -773,21 +804,22 @@ class Controller:
             self.follow(e)
 
     def carry(self):
-        """One entry a cycle moves by the held drift times Kp_m / Kp_current; hops wait for it."""
+        """One entry a cycle moves by the held drift times Kp_m / Kp_current and the band slope; hops wait for it."""
         m, n = self.carry_step - 1, self.carry_from
         self.carry_step = 0 if self.carry_step == 4 else self.carry_step + 1
         if m == n or self.stale[m]:
             return
-        move, residue = scaled_drift(self.drift_held, kp_ratio(self.table_kp[m], self.table_kp[n]),
-                                     self.drift_residue[m])
+        ratio = sloped_ratio(kp_ratio(self.table_kp[m], self.table_kp[n]), band_slope(self.drift_sum),
+                             self.table_band[m] - self.table_band[n])
+        move, residue = scaled_drift(self.drift_held, ratio, self.drift_residue[m])
         moved = self.table_integrator[m] + move
 
-        # past STEP_LOW or STEP_HIGH the entry takes the next band and the
+        # past CARRY_LOW or CARRY_HIGH the entry takes the next band and the
         # pair's measured step, or its own where the pair has none
         band, step = self.table_band[m], self.table_step[m]
-        if moved > ((STEP_HIGH + 1) << 3) - 1 and band != 31 and step != 0:
+        if moved > ((CARRY_HIGH + 1) << 3) - 1 and band != 31 and step != 0:
             band, moved = band + 1, moved - self.pair_or(band, step)
-        elif moved < STEP_LOW << 3 and band != 0 and step != 0:
+        elif moved < CARRY_LOW << 3 and band != 0 and step != 0:
             band, moved = band - 1, moved + self.pair_or(band - 1, step)
         if not STALE_MARGIN << 3 <= moved <= ((256 - STALE_MARGIN) << 3) - 1:
             self.stale[m] = True
@@ -799,7 +831,7 @@ class Controller:
     #---------------------------------------------------------------------------
     def enter_wait(self):
         self.state, self.current, self.s, self.sel, self.count = WAIT, 0, 0, STOP_SEL, 0
-        self.pair_known = [False] * PAIRS
+        self.pair_known, self.drift_sum = [False] * PAIRS, 0
         self.integrator, self.residue, self.band, self.fine = MID, 0, 16, 128
 
     def enter_search(self):

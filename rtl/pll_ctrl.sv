@@ -94,8 +94,10 @@ module pll_ctrl #(
   localparam int RATIO_TOP       = 4095;
   localparam int STEP_CYCLES     = 512;    // band step measurement, sums over the second half
   localparam int STEP_GUESS      = 112;    // first offset of the neighbour band's cycles
-  localparam int STEP_LOW        = 32;     // the locked loop and the carry step the band
+  localparam int STEP_LOW        = 32;     // the locked loop steps the band
   localparam int STEP_HIGH       = 223;    // outside these integer parts
+  localparam int CARRY_LOW       = 48;     // and the carry outside these, so that a relock
+  localparam int CARRY_HIGH      = 207;    // leaves an entry clear of a handover
   localparam int STEP_MIN        = 16;     // a measured step outside these is not kept
   localparam int STEP_MAX        = 191;
   localparam int REACH           = 16;     // codes past a rail at which the far side is measured
@@ -104,6 +106,12 @@ module pll_ctrl #(
   localparam int NUDGE           = 16;     // codes by which its pair's step then moves
   localparam int SPARSE          = 64;     // first cycles of a handover, every eighth on the neighbour
   localparam int SLOW_START      = 12;     // codes by which its first offset leaves the neighbour slow
+  localparam int SLOPE_WARM      = 32;     // band slope of the drift in 1/1024, codes rising
+  localparam int SLOPE_COLD      = 45;     // codes falling, up to KNEE_COLD
+  localparam int SLOPE_COLDER    = 23;     // codes falling, past KNEE_COLD
+  localparam int KNEE_WARM       = 652800; // 120 codes of drift at Kp = 680, 3.8 %
+  localparam int KNEE_COLD       = 598400; // 110 codes, 3.5 %
+  localparam int DRIFT_SUM_TOP   = (1 << 23) - 1;
 
   localparam int WIDTH = FRAC + 10;
 
@@ -282,6 +290,7 @@ module pll_ctrl #(
   // nothing, since its change is the error of the entry that the hop loaded.
   // An entry that would come within STALE_MARGIN of a rail is left and marked.
   logic signed [12:0] drift, drift_held;
+  logic signed [23:0] drift_sum;
   logic [2:0]         carry_step;
   logic [1:0]         carry_entry, carry_from;
   logic               carry_busy;
@@ -296,10 +305,34 @@ module pll_ctrl #(
 
   assign drift = $signed({2'b0, stored_integrator}) - $signed({2'b0, current_integrator});
 
+  // A band's drift at a held code grows with the band, by about 0.13 to
+  // 0.33 % a band over the range (make drift-bands at tt, ss and ff,
+  // dco_core extracted). The carry scales each entry's share of the drift by
+  // 1 + slope (b_m - b_current) / 1024, with the slope set by the drift
+  // since calibration, summed at each refresh as drift times Kp, which is
+  // the relative drift: SLOPE_WARM up to KNEE_WARM while the codes rise and
+  // none past it, SLOPE_COLD up to KNEE_COLD while they fall and
+  // SLOPE_COLDER past it.
+  logic signed [27:0] drift_sum_wide;
+  logic [5:0]         slope;
+  logic signed [5:0]  band_gap;
+  logic signed [25:0] slope_product;
+  logic signed [14:0] sloped_wide;
+  logic [11:0]        sloped_ratio;
+
+  assign drift_sum_wide = 28'(drift_sum) + 28'(drift) * 28'($signed({1'b0, current_kp}));
+  assign slope          = drift_sum < 0 ? (-drift_sum < 24'(KNEE_COLD) ? 6'(SLOPE_COLD) : 6'(SLOPE_COLDER))
+                                        : (drift_sum < 24'(KNEE_WARM) ? 6'(SLOPE_WARM) : 6'd0);
+  assign band_gap       = $signed({1'b0, table_band[carry_entry]}) - $signed({1'b0, table_band[carry_from]});
+  assign slope_product  = $signed({1'b0, ratio[carry_entry]}) * $signed({1'b0, slope}) * band_gap;
+  assign sloped_wide    = $signed({3'b0, ratio[carry_entry]}) + 15'(slope_product >>> RATIO_FRAC);
+  assign sloped_ratio   = sloped_wide < 0 ? 12'd0 : sloped_wide > 15'(RATIO_TOP) ? 12'(RATIO_TOP)
+                                                                                 : sloped_wide[11:0];
+
   localparam logic signed [15:0] STALE_LOW  = 16'(8 * STALE_MARGIN);
   localparam logic signed [15:0] STALE_HIGH = 16'(8 * (256 - STALE_MARGIN) - 1);
-  localparam logic signed [15:0] STEP_LOW_WIDE  = 16'(8 * STEP_LOW);
-  localparam logic signed [15:0] STEP_HIGH_WIDE = 16'(8 * (STEP_HIGH + 1) - 1);
+  localparam logic signed [15:0] CARRY_LOW_WIDE  = 16'(8 * CARRY_LOW);
+  localparam logic signed [15:0] CARRY_HIGH_WIDE = 16'(8 * (CARRY_HIGH + 1) - 1);
 
   // One entry a cycle in the four edges after a refresh, through one
   // multiplier. A hop waits for the carry, so that it loads a moved entry.
@@ -316,7 +349,7 @@ module pll_ctrl #(
   assign scaled_drift = shared_product[24:0] + $signed({15'd0, drift_residue[carry_entry]});
   assign moved        = $signed({5'b0, table_integrator[carry_entry]}) + 16'(scaled_drift >>> RATIO_FRAC);
 
-  // An entry that passes STEP_LOW or STEP_HIGH takes the next band and the
+  // An entry that passes CARRY_LOW or CARRY_HIGH takes the next band and the
   // measured step of that pair, or its own where the pair has none, and
   // only an entry at an end band can go stale.
   logic [4:0]         moved_band, moved_pair;
@@ -324,8 +357,8 @@ module pll_ctrl #(
   logic signed [15:0] relocated;
   logic               move_rise, move_fall;
 
-  assign move_rise  = moved > STEP_HIGH_WIDE && table_band[carry_entry] != 5'd31 && table_step[carry_entry] != '0;
-  assign move_fall  = moved < STEP_LOW_WIDE && table_band[carry_entry] != 5'd0 && table_step[carry_entry] != '0;
+  assign move_rise  = moved > CARRY_HIGH_WIDE && table_band[carry_entry] != 5'd31 && table_step[carry_entry] != '0;
+  assign move_fall  = moved < CARRY_LOW_WIDE && table_band[carry_entry] != 5'd0 && table_step[carry_entry] != '0;
   assign moved_band = move_rise ? table_band[carry_entry] + 5'd1
                     : move_fall ? table_band[carry_entry] - 5'd1 : table_band[carry_entry];
   assign moved_pair = move_rise ? table_band[carry_entry] : table_band[carry_entry] - 5'd1;
@@ -685,7 +718,7 @@ module pll_ctrl #(
   assign hop_target        = target[1:0];
   assign hop_gain          = ctrl_gain_override ? gain[12:0] : table_kp[hop_target];
   assign multiplicand      = carry_step != 3'd0 ? 14'(drift_held) : $signed({1'b0, hop_gain});
-  assign multiplier_factor = carry_step != 3'd0 ? $signed({1'b0, ratio[carry_entry]})
+  assign multiplier_factor = carry_step != 3'd0 ? $signed({1'b0, sloped_ratio})
                                                 : $signed({2'b0, hop_coefficient(hop_target)});
   assign shared_product    = multiplicand * multiplier_factor;
 
@@ -708,6 +741,7 @@ module pll_ctrl #(
       ratio              <= {4{12'd1024}};
       drift_residue      <= {4{10'd512}};
       drift_held         <= '0;
+      drift_sum          <= '0;
       carry_step         <= '0;
       carry_from         <= '0;
       ratio_remainder    <= '0;
@@ -1023,6 +1057,9 @@ module pll_ctrl #(
             table_integrator[current] <= stored_integrator;
             drift_residue[current]    <= 10'd512;
             drift_held                <= fresh ? '0 : drift;
+            if (!fresh)
+              drift_sum <= drift_sum_wide > 28'(DRIFT_SUM_TOP) ? 24'(DRIFT_SUM_TOP)
+                         : drift_sum_wide < -28'(DRIFT_SUM_TOP) ? -24'(DRIFT_SUM_TOP) : drift_sum_wide[23:0];
             carry_from                <= current;
             carry_step                <= 3'd1;
             fresh                     <= 1'b0;
@@ -1183,6 +1220,7 @@ module pll_ctrl #(
   task automatic enter_wait();
     state      <= WAIT;
     pair_known <= '0;
+    drift_sum  <= '0;
     current    <= 2'd0;
     s          <= 2'd0;
     sel        <= 2'b11;

@@ -232,8 +232,11 @@ def test_hop_that_searches_fails_the_run():
     loop.run(control.REFRESH_CYCLES)
     controller.table_band[0] = 0
     controller.table_integrator[0] = 17 << 3
-    loop.frequency_offset = 0.001
-    loop.run(control.REFRESH_CYCLES * 2 + 10)
+    # band 0 takes a thirteenth of the drift by the band slope, so the drift
+    # rises to 0.8 %
+    for k in range(1, 9):
+        loop.frequency_offset = 0.001 * k
+        loop.run(control.REFRESH_CYCLES)
     assert controller.stale[0]
     with pytest.raises(run.ModelError, match="band search"):
         run.hop_to(loop, controller, 12)

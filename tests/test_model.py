@@ -437,9 +437,13 @@ def test_refresh_moves_every_entry_by_the_drift():
     drifts = [after[1] - start[1] for after, start in zip(controller.tables, before)]
     # 0.1% fast is about 3 LSB low, in 8.3 bits
     assert drifts[3] == pytest.approx(-0.001 * F0 / p.kdco_hz[before[3][0]] * 8, rel=0.2, abs=0)
-    kp = controller.table_kp
+    # each scaled by Kp_n / Kp_current and the band slope of a DCO running faster
+    kp, bands = controller.table_kp, [entry[0] for entry in before]
+    slope = control.band_slope(controller.drift_sum)
+    assert slope == control.SLOPE_COLD
     for n in range(3):
-        assert drifts[n] == pytest.approx(drifts[3] * kp[n] / kp[3], abs=1)
+        assert drifts[n] == pytest.approx(drifts[3] * kp[n] / kp[3] * (1 + slope * (bands[n] - bands[3]) / 1024),
+                                          abs=1)
 
 
 def test_drift_scaling_known_answers():
@@ -483,36 +487,40 @@ def test_first_refresh_after_a_relock_carries_nothing():
     assert abs(controller.tables[3][1] - before[3][1]) <= 4
 
 
-def test_entry_past_step_low_takes_the_band_below_and_its_step():
+def test_entry_past_carry_low_takes_the_band_below_and_its_step():
     p = parameters()
     loop, controller = run.calibrate(p, first_n=15)
     loop.run(control.REFRESH_CYCLES)
     band, value = controller.tables[0]
     pair = band - 1
     step = controller.pair_step[pair] if controller.pair_known[pair] else controller.table_step[0]
-    controller.table_integrator[0] = (control.STEP_LOW << 3) + 2
+    controller.table_integrator[0] = (control.CARRY_LOW << 3) + 2
     loop.frequency_offset = 0.001
     loop.run(control.REFRESH_CYCLES + 10)
     moved_band, moved = controller.tables[0]
     assert moved_band == band - 1 and not controller.stale[0]
     # the drift of one refresh, about 3 codes, moves it as well
-    assert abs(moved - ((control.STEP_LOW << 3) + 2 + step)) <= 6 << 3
+    assert abs(moved - ((control.CARRY_LOW << 3) + 2 + step)) <= 6 << 3
 
 
 def test_entry_near_a_rail_goes_stale_and_its_hop_searches():
     # Only an entry at an end band can go stale, as any other takes the
-    # next band past STEP_LOW or STEP_HIGH.
+    # next band past CARRY_LOW or CARRY_HIGH. Band 0 lies 21 bands below the
+    # current entry, so the band slope leaves it a thirteenth of the drift,
+    # and the drift rises by 0.1 % a refresh to 0.8 % here.
     p = parameters()
     loop, controller = run.calibrate(p, first_n=15)
     loop.run(control.REFRESH_CYCLES)
     controller.table_band[0] = 0
     controller.table_integrator[0] = 17 << 3
-    loop.frequency_offset = 0.001
-    loop.run(control.REFRESH_CYCLES * 2 + 10)
-    assert controller.stale[0] and controller.tables[0][1] == 17 << 3
+    for k in range(1, 9):
+        loop.frequency_offset = 0.001 * k
+        loop.run(control.REFRESH_CYCLES)
+    assert controller.state == control.TRACK
+    assert controller.stale[0] and 16 << 3 <= controller.tables[0][1] <= 17 << 3
     assert controller.read(control.STATUS) >> 5 & 1
     controller.write(control.FREQ, 0)
-    loop.run(3)
+    loop.run(control.REFRESH_CYCLES, until=lambda _: controller.state != control.TRACK)
     assert controller.state == control.SEARCH and controller.s == 0
 
 

@@ -511,22 +511,28 @@ async def scenario_typical(bench, results, shared):
                 "S at edge k, band and fine from the entry and its phase-step offset at k+1, |e| <= 2 after, "
                 "no loss; " + "; ".join(found))
 
-    # temperature drift, then a hop
+    # temperature drift, then a hop: each band by its own drift at tt, to the
+    # temperature at which the 600 MHz code runs 0.4 % faster
+    table = DriftTable("tt")
+    cooler = table.own - 0.004 / table.held(0.0) * table.own
     before = await bench.tables()
     ramp = 4096
     for k in range(0, ramp, 64):
-        bench.plant.offset = 0.004 * (k + 64) / ramp
+        bench.plant.set_band_drift(table.at(table.own + (cooler - table.own) * (k + 64) / ramp))
         await bench.run(64)
     await bench.run(1024)
     after = await bench.tables()
     moved = [(a & 0x7FF) - (b & 0x7FF) for a, b in zip(after, before)]
-    expected = [-0.004 * (12 + n) * FREF_HZ / dco_slope(p, entry >> 11, (entry & 0x7FF) / 8) * 8
+    drifts = table.at(cooler)
+    expected = [-drifts[entry >> 11] * (12 + n) * FREF_HZ / dco_slope(p, entry >> 11, (entry & 0x7FF) / 8) * 8
                 for n, entry in enumerate(before)]
     problems = []
     if not abs(moved[0] - expected[0]) <= 0.3 * abs(expected[0]):
         problems.append(f"entry of N = 12 moved by {moved[0] / 8:.2f} codes, {expected[0] / 8:.2f} expected")
+    # The carry's band slope is one figure for the range, so an entry lands
+    # within two codes of its band's own change, which its relock takes up.
     for n in range(1, 4):
-        if abs(moved[n] - expected[n]) > 8:
+        if abs(moved[n] - expected[n]) > 16:
             problems.append(f"entry of N = {12 + n} moved by {moved[n] / 8:.2f} codes, {expected[n] / 8:.2f} "
                             "expected")
     start, k, table, reached, offset = await hop(bench, 15, 0)
@@ -536,7 +542,8 @@ async def scenario_typical(bench, results, shared):
     if abs(settled - ((table & 0x7FF) / 8)) > 2:
         problems.append(f"loop settled at {settled:.1f} against the entry's {(table & 0x7FF) / 8:.1f}")
     results.add("temperature drift after calibration, then a hop", problems,
-                "0.4 % drift moved the entries by " + ", ".join(f"{m / 8:.2f}" for m in moved) + " codes against "
+                f"a drift of {drifts[0] * 100:+.2f} % at band 0 to {drifts[31] * 100:+.2f} % at band 31 moved the "
+                "entries by " + ", ".join(f"{m / 8:.2f}" for m in moved) + " codes against "
                 + ", ".join(f"{x / 8:.2f}" for x in expected) + "; the hop to 15 loaded "
                 f"{(table & 0x7FF) / 8:.2f} against {(before[3] & 0x7FF) / 8:.2f} before the drift, read |e| of "
                 f"at most {worst_after_hop(bench, start, k)} and settled "
@@ -546,7 +553,7 @@ async def scenario_typical(bench, results, shared):
     await bench.run(300)
     start = len(bench.trace)
     faults = len(bench.rate_faults)
-    bench.plant.offset = 0.004 - 0.03
+    bench.plant.offset = -0.03
 
     def hold_fine(bench, previous, state):
         if state == control.PULL_IN:

@@ -276,8 +276,10 @@ module calibration_tb;
     $display("trim_sum = %0d (6144 g = %0.1f)", $signed(trim), trim_expected);
     check($signed(trim) > 0.85 * trim_expected && $signed(trim) < 1.15 * trim_expected, "trim sum off 6144 g");
 
-    // drift: every entry follows the current one, scaled by Kp_n / Kp_current,
-    // from the second refresh after the relock, as the first carries nothing
+    // drift: every entry follows the current one, scaled by Kp_n / Kp_current
+    // and by the band slope of a DCO running faster, 1 + 45 (b_n - b_current)
+    // / 1024, from the second refresh after the relock, as the first carries
+    // nothing
     repeat (300) @(negedge ref_clk);
     for (int n = 0; n < 4; n++) read(4'd5 + 4'(n), entries[n]);
     drift = 0.002;
@@ -286,7 +288,8 @@ module calibration_tb;
     for (int n = 0; n < 4; n++)
       moved[n] = $signed({1'b0, entries_after[n][10:0]}) - $signed({1'b0, entries[n][10:0]});
     for (int n = 0; n < 4; n++) begin
-      scaled_move = moved[current] * real'(dut.table_kp[n]) / real'(dut.table_kp[current]);
+      scaled_move = moved[current] * real'(dut.table_kp[n]) / real'(dut.table_kp[current])
+                    * (1.0 + 45.0 * (real'(entries[n][15:11]) - real'(entries[current][15:11])) / 1024.0);
       $display("TABLE%0d moved by %0.3f, %0.3f scaled from the current entry", n, moved[n] / 8.0, scaled_move / 8.0);
       check(moved[n] - scaled_move <= 8.0 && scaled_move - moved[n] <= 8.0,
             $sformatf("TABLE%0d did not move with the current entry", n));
