@@ -639,5 +639,6 @@ dynamics.
      - A tile calibrated at 27 °C and warmed to 85 °C loses lock at a rail,
        and its entries go stale.
      - serious
-     - Band handover in lock; entries step bands by measured steps.
-     - Row logic_drift; ff, -40 to 125 °C, pending.
+     - Band handover in lock; entries step bands by measured steps and
+       follow a band slope of the drift.
+     - Row logic_drift, met with each band moved by its own drift (note 77).

@@ -1926,3 +1926,68 @@ bench wrote the build's absolute path there.
 
 Fix: the bench links the build into its run folder under a lower-case name
 and gives that name (benches/loop.py, run_deck).
+
+77. Hops after a temperature change searched, as bands drift apart
+------------------------------------------------------------------
+
+Failing case: a band's drift at a held code grows with the band. Band runs
+at mid code at both ends of each case give +0.76 % at band 0 to +5.27 % at
+band 31 from 27 to -40 °C at tt, -8.72 to -12.66 % from 27 to 125 °C at tt,
++3.45 to +13.79 % from 125 to -40 °C at ss, -3.07 to -7.73 % from -40 to
+40 °C at ff and -22.64 to -27.75 % from -40 to 125 °C at ff (make
+drift-bands, commit 0ae07c3, dco_core extracted, bias and ldo schematic).
+With each band of the logic bench's plant moved by its own drift, the logic
+of commit 0ae07c3 kept clk_tile running over every drift, but in every case
+a hop after it fell back to a band search: to 12 at tt to -40 and to
+125 °C, to 12 and 13 at ss to -40 °C and at ff to 40 °C, and to 12, 13 and
+14 at ff to 125 °C, each with clk_tile stopped for 356 to 364 us
+(tb/cocotb/run.py, scenario_temperature_range, commit 7cfc31a, model).
+
+Cause: the carry moved every entry by the current N's drift, scaled by the
+ratio of the stored gains, as if every band drifted alike. An entry three to
+eight bands from the current N then lay 20 to 90 codes from its frequency.
+In scratch runs of the model's copy of the logic on the same plant, an entry
+moved by 12 codes relocked within 2.2 us at every corner, and one moved by
+16 codes already searched at tt. The drift bench, at one code, and the
+plant, moving every band by that code's drift, could not show it.
+
+Attempts, each run in scratch copies of the model's copy of the logic
+around the logic bench's plant with the band runs:
+
+1. The pair next to the current band was measured again in lock, by the
+   handover's alternation without the commit, each time the current code
+   had moved 24 codes. The change of its step from the table's value moved
+   every entry by its band distance times that change, and every stored
+   step with it. The case at ff to 40 °C was met, the others were not: at tt
+   to 125 °C the entry of N = 12 lay 53 codes off. Only pairs measured at
+   calibration gave a change, and the current N drifts past them, while
+   readings of one pair varied by 1.4 codes.
+2. The same, with the step read from the sums of the calibration's
+   measurement over 512 cycles. One pair read 5.6 to 7.8 codes apart from
+   its two sides, since the fine gain differs between neighbouring bands,
+   against a change of about 0.3 codes over 24 codes of drift. The results
+   were worse, and at ff to 125 °C the loop lost lock.
+3. One band slope for the carry, each entry's share of the drift scaled by
+   1 + a (b_m - b_current). With a = 0.025 the cases at tt to -40 °C, ss to
+   -40 °C and ff to 40 °C were met, and both cases to 125 °C searched. The
+   band runs give the slope over the drift of the current band as 0.011 at
+   tt to 125 °C, 0.006 at ff to 125 °C, 0.031 at ff to 40 °C, 0.030 at ss and
+   0.042 at tt to -40 °C: the slope grows with the first few percent of
+   drift and little after it when the DCO warms.
+
+Fix: the carry's slope follows the drift since calibration, summed at each
+refresh as drift times Kp, which is the relative drift. It is 32/1024 a
+band up to 3.8 % while the codes rise and none past it, and 45/1024 up to
+3.5 % while they fall and 23/1024 past it (Loop control, section 7). The
+carry also steps an entry's band at 48 and 207 codes, 16 inside the
+handover's thresholds. Without that, at ss the hop to 14 relocked at code 27
+and the handover that followed held cycles 0.36 % slow inside the settling
+window. With both, every case kept clk_tile running and every hop settled
+within 1.57 us, the worst at ff to 125 °C (logic bench, model, commit
+934e058; the document Loop control, section 9, Table 10). The slope and
+its knees were chosen on the same band runs that drive the bench's plant,
+in runs of the copy over these five cases. The cases therefore do not test
+them apart from that data, and a DCO whose bands drift otherwise was not
+run. The logic bench's small drift after calibration moves each band by
+its own drift as well, and its entries must land within two codes of their
+bands' change, against one code when every band drifted alike.

@@ -646,9 +646,9 @@ after the extra search trial already kept the trial of bit 0, as in the logic.
      - the same, and 2048 edges for a hop's relock
    * - table refresh
      - every 256 cycles from the lock, stale above entry 1912
-     - every 256 edges of the locked state; past 32 or 223 codes an entry
-       takes the next band, and one at band 0 or 31 goes stale below 128 or
-       above 1919 in 8.3 bits
+     - every 256 edges of the locked state, each entry's share scaled by the
+       band slope; past 48 or 207 codes an entry takes the next band, and one
+       at band 0 or 31 goes stale below 128 or above 1919 in 8.3 bits
    * - end of calibration
      - the FREQ value taken as a pending hop after N = 15 locked
      - a hop to the FREQ target starts at the last edge of the band step
