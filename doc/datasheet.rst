@@ -491,7 +491,7 @@ Crossing corners, sections 1 and 3).
 
 Table 8 holds each row of the specification with the worst figure of one
 signoff run, signoff run signoff/pll.toml in the whole run of .ci/run on
-commit 0a64adf, which ended SIGNOFF OPEN. Table 8 is written by
+commit 23eb877, which ended SIGNOFF OPEN. Table 8 is written by
 doc/results.py from that run's files. Every bench that holds the DCO core
 simulates the drawn cell, extracted with its wiring capacitance, and the
 other cells from their schematics. Jitter figures are estimates from
@@ -515,7 +515,7 @@ simulated sensitivities and device noise.
      - <= 150 ps
      - 16.1
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - lock_corners
@@ -523,7 +523,7 @@ simulated sensitivities and device noise.
      - <= 150 ps
      - 22.61
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - lock_settling
@@ -531,7 +531,7 @@ simulated sensitivities and device noise.
      - <= 150 ps
      - 37
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench settle
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench settle
      - settling run: TDC schematic, DCO and divider behavioural
      - met
    * - lock_count
@@ -539,7 +539,7 @@ simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - lock_correction_sign
@@ -547,7 +547,7 @@ simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - model_agreement
@@ -555,7 +555,7 @@ simulated sensitivities and device noise.
      - <= 20 %
      - 9.664
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - reference_spur
@@ -563,7 +563,7 @@ simulated sensitivities and device noise.
      - <= -35 dBc
      - -77.34
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - power
@@ -571,7 +571,7 @@ simulated sensitivities and device noise.
      - <= 36 mW
      - 6.044
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - loop_bandwidth_min
@@ -579,7 +579,7 @@ simulated sensitivities and device noise.
      - >= 1.5 MHz
      - 1.948
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model
      - model
      - met
    * - loop_bandwidth_max
@@ -587,7 +587,7 @@ simulated sensitivities and device noise.
      - <= 2.5 MHz
      - 1.952
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model
      - model
      - met
    * - loop_peaking
@@ -595,7 +595,7 @@ simulated sensitivities and device noise.
      - <= 1.5 dB
      - 1.153
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model
      - model
      - met
    * - hop_settle
@@ -603,7 +603,7 @@ simulated sensitivities and device noise.
      - <= 2 us
      - 0.5
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model
      - model
      - met
    * - hop_settle_stretch
@@ -611,23 +611,23 @@ simulated sensitivities and device noise.
      - <= 1 us
      - 0.5
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model
      - model
      - met on the schematic, stretch
    * - jitter
      - integrated rms jitter 10 kHz-20 MHz at 600 MHz (estimate from sensitivities and device noise)
      - <= 15 ps
-     - 12.27
+     - 12.23
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model
      - model
      - met
    * - jitter_stretch
      - integrated jitter at typical, stretch goal
      - <= 12 ps
-     - 11.45
+     - 11.52
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model
      - model
      - met on the schematic, stretch
    * - band_cover_low
@@ -635,7 +635,7 @@ simulated sensitivities and device noise.
      - <= 480 MHz
      - 416.5
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench dco
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dco
      - dco_core extracted, other cells schematic
      - met
    * - band_cover_high
@@ -643,7 +643,7 @@ simulated sensitivities and device noise.
      - >= 600 MHz
      - 703.6
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench dco
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dco
      - dco_core extracted, other cells schematic
      - met
    * - band_overlap
@@ -651,7 +651,7 @@ simulated sensitivities and device noise.
      - >= 10 %
      - 44.34
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench dco
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dco
      - dco_core extracted, other cells schematic
      - met
    * - dco_supply
@@ -659,7 +659,7 @@ simulated sensitivities and device noise.
      - >= 1.45 and <= 1.55 V
      - 1.516
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench dco
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dco
      - dco_core extracted, other cells schematic
      - met
    * - fine_dac_linearity
@@ -667,7 +667,7 @@ simulated sensitivities and device noise.
      - <= 0.9 LSB
      - 0.8781
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench dac
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dac
      - dco_core extracted, other cells schematic
      - met
    * - fine_dac_mismatch
@@ -675,7 +675,7 @@ simulated sensitivities and device noise.
      - <= 0.9 LSB
      - 0.5557
      - tt sample 2
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench dac
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dac
      - dco_core extracted, other cells schematic
      - met
    * - supply_step
@@ -683,7 +683,7 @@ simulated sensitivities and device noise.
      - <= 0.2 %
      - 0.1332
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench supply
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench supply
      - dco_core extracted, other cells schematic
      - met
    * - prescaler_low
@@ -691,7 +691,7 @@ simulated sensitivities and device noise.
      - <= 300 MHz
      - 18.63
      - ff temp=125
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench prescaler
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench prescaler
      - dco_core extracted, other cells schematic
      - met
    * - prescaler_high
@@ -699,7 +699,7 @@ simulated sensitivities and device noise.
      - >= 800 MHz
      - 993.5
      - ss temp=-40
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench prescaler
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench prescaler
      - dco_core extracted, other cells schematic
      - met
    * - prescaler_edge_equation
@@ -707,7 +707,7 @@ simulated sensitivities and device noise.
      - >= 0.5 and <= 2
      - 0.6595
      - ss temp=125
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench prescaler
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench prescaler
      - dco_core extracted, other cells schematic
      - met
    * - prescaler_leakage_equation
@@ -715,7 +715,7 @@ simulated sensitivities and device noise.
      - >= 0.2 and <= 5
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench prescaler
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench prescaler
      - schematic
      - not measured, pending
    * - tdc_linearity
@@ -723,7 +723,7 @@ simulated sensitivities and device noise.
      - <= 0.9 LSB
      - 0.2646
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench tdc
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench tdc
      - schematic
      - met
    * - tdc_mismatch
@@ -731,7 +731,7 @@ simulated sensitivities and device noise.
      - <= 0.9 LSB
      - 0.4667
      - tt sample 3
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench tdc
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench tdc
      - schematic
      - met
    * - postdiv_ratio
@@ -739,7 +739,7 @@ simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench postdiv
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench postdiv
      - schematic
      - met
    * - postdiv_glitch
@@ -747,7 +747,7 @@ simulated sensitivities and device noise.
      - >= 600 ps
      - 808.8
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench postdiv
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench postdiv
      - schematic
      - met
    * - logic_bench
@@ -755,7 +755,7 @@ simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench logic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench logic
      - RTL and model
      - met
    * - logic_reset
@@ -763,7 +763,7 @@ simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench logic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench logic
      - RTL and model
      - met
    * - flow_routing
@@ -771,7 +771,7 @@ simulated sensitivities and device noise.
      - <= 0
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench flow
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench flow
      - logic flow
      - not measured, pending
    * - flow_setup
@@ -779,7 +779,7 @@ simulated sensitivities and device noise.
      - >= 0 ns
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench flow
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench flow
      - logic flow
      - not measured, pending
    * - flow_hold
@@ -787,7 +787,7 @@ simulated sensitivities and device noise.
      - >= 0 ns
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench flow
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench flow
      - logic flow
      - not measured, pending
 

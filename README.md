@@ -54,13 +54,15 @@ with its wiring capacitance, and the other cells from their schematics. A row
 marked pending stands in signoff/pending with its reason.
 
 Table 2 comes from the whole run of .ci/run on a clean clone of commit
-0a64adf with an empty HOME and shared/ beside it. signoff/pll.toml ended
-SIGNOFF OPEN after 58.4 minutes from the start of .ci/run, and the whole run
-took 61.2 minutes on 8 cores and ended SIGNOFF PASS for
+23eb877 with an empty HOME and shared/ beside it. signoff/pll.toml ended
+SIGNOFF OPEN after 64.1 minutes from the start of .ci/run, and the whole run
+took 66.8 minutes on 8 cores and ended SIGNOFF PASS for
 signoff/dco_core.toml. Every transistor figure equals that of the run of
-commit fb114c7. The same sources took 48.7 to 61.2 minutes in whole runs on
-this machine, against 45.5 for commit fb114c7, as each bench ran up to about
-a third longer. The open rows are
+commit fb114c7; the model's jitter estimates moved by 0.04 and 0.07 ps with
+the logic's copy. Whole runs since commit fb114c7 took 48.7 to 66.8 minutes
+on this machine, against 45.5 for that commit, as each bench ran up to about
+a third longer: inside the 75 minutes allowed with the extracted cell in the
+loop, but close to it. The open rows are
 prescaler_leakage_equation at ss and 125 °C, where the divider still divides
 at the bench's 1 MHz floor and the row gets no figure, the two rows of the
 hop on transistors at tt, where hop_e_max read 6 and the hop did not settle
@@ -70,41 +72,41 @@ of the logic's flow, which is not built.
 <!-- results: written by doc/results.py -->
 | row | limit | figure | where | run | from | status |
 |-----|-------|--------|-------|-----|------|--------|
-| lock_typical | <= 150 ps | 16.1 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench loop | transistor run, dco_core extracted, other cells schematic | met |
-| lock_corners | <= 150 ps | 22.61 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench loop | transistor run, dco_core extracted, other cells schematic | met |
-| lock_settling | <= 150 ps | 37 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench settle | settling run: TDC schematic, DCO and divider behavioural | met |
-| lock_count | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench loop | transistor run, dco_core extracted, other cells schematic | met |
-| lock_correction_sign | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench loop | transistor run, dco_core extracted, other cells schematic | met |
-| model_agreement | <= 20 % | 9.664 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench loop | transistor run, dco_core extracted, other cells schematic | met |
-| reference_spur | <= -35 dBc | -77.34 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench loop | transistor run, dco_core extracted, other cells schematic | met |
-| power | <= 36 mW | 6.044 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench loop | transistor run, dco_core extracted, other cells schematic | met |
-| loop_bandwidth_min | >= 1.5 MHz | 1.948 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench model | model | met |
-| loop_bandwidth_max | <= 2.5 MHz | 1.952 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench model | model | met |
-| loop_peaking | <= 1.5 dB | 1.153 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench model | model | met |
-| hop_settle | <= 2 us | 0.5 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench model | model | met |
-| hop_settle_stretch | <= 1 us | 0.5 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench model | model | met on the schematic, stretch |
-| jitter | <= 15 ps | 12.27 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench model | model | met |
-| jitter_stretch | <= 12 ps | 11.45 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench model | model | met on the schematic, stretch |
-| band_cover_low | <= 480 MHz | 416.5 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench dco | dco_core extracted, other cells schematic | met |
-| band_cover_high | >= 600 MHz | 703.6 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench dco | dco_core extracted, other cells schematic | met |
-| band_overlap | >= 10 % | 44.34 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench dco | dco_core extracted, other cells schematic | met |
-| dco_supply | >= 1.45 and <= 1.55 V | 1.516 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench dco | dco_core extracted, other cells schematic | met |
-| fine_dac_linearity | <= 0.9 LSB | 0.8781 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench dac | dco_core extracted, other cells schematic | met |
-| fine_dac_mismatch | <= 0.9 LSB | 0.5557 | tt sample 2 | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench dac | dco_core extracted, other cells schematic | met |
-| supply_step | <= 0.2 % | 0.1332 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench supply | dco_core extracted, other cells schematic | met |
-| prescaler_low | <= 300 MHz | 18.63 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench prescaler | dco_core extracted, other cells schematic | met |
-| prescaler_high | >= 800 MHz | 993.5 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench prescaler | dco_core extracted, other cells schematic | met |
-| prescaler_edge_equation | >= 0.5 and <= 2 | 0.6595 | ss temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench prescaler | dco_core extracted, other cells schematic | met |
-| prescaler_leakage_equation | >= 0.2 and <= 5 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench prescaler | schematic | not measured, pending |
-| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench tdc | schematic | met |
-| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 3 | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench tdc | schematic | met |
-| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench postdiv | schematic | met |
-| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench postdiv | schematic | met |
-| logic_bench | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench logic | RTL and model | met |
-| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench logic | RTL and model | met |
-| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench flow | logic flow | not measured, pending |
-| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench flow | logic flow | not measured, pending |
-| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 0a64adf), bench flow | logic flow | not measured, pending |
+| lock_typical | <= 150 ps | 16.1 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| lock_corners | <= 150 ps | 22.61 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| lock_settling | <= 150 ps | 37 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench settle | settling run: TDC schematic, DCO and divider behavioural | met |
+| lock_count | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| lock_correction_sign | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| model_agreement | <= 20 % | 9.664 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| reference_spur | <= -35 dBc | -77.34 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| power | <= 36 mW | 6.044 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| loop_bandwidth_min | >= 1.5 MHz | 1.948 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model | model | met |
+| loop_bandwidth_max | <= 2.5 MHz | 1.952 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model | model | met |
+| loop_peaking | <= 1.5 dB | 1.153 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model | model | met |
+| hop_settle | <= 2 us | 0.5 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model | model | met |
+| hop_settle_stretch | <= 1 us | 0.5 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model | model | met on the schematic, stretch |
+| jitter | <= 15 ps | 12.23 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model | model | met |
+| jitter_stretch | <= 12 ps | 11.52 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model | model | met on the schematic, stretch |
+| band_cover_low | <= 480 MHz | 416.5 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dco | dco_core extracted, other cells schematic | met |
+| band_cover_high | >= 600 MHz | 703.6 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dco | dco_core extracted, other cells schematic | met |
+| band_overlap | >= 10 % | 44.34 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dco | dco_core extracted, other cells schematic | met |
+| dco_supply | >= 1.45 and <= 1.55 V | 1.516 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dco | dco_core extracted, other cells schematic | met |
+| fine_dac_linearity | <= 0.9 LSB | 0.8781 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dac | dco_core extracted, other cells schematic | met |
+| fine_dac_mismatch | <= 0.9 LSB | 0.5557 | tt sample 2 | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dac | dco_core extracted, other cells schematic | met |
+| supply_step | <= 0.2 % | 0.1332 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench supply | dco_core extracted, other cells schematic | met |
+| prescaler_low | <= 300 MHz | 18.63 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench prescaler | dco_core extracted, other cells schematic | met |
+| prescaler_high | >= 800 MHz | 993.5 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench prescaler | dco_core extracted, other cells schematic | met |
+| prescaler_edge_equation | >= 0.5 and <= 2 | 0.6595 | ss temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench prescaler | dco_core extracted, other cells schematic | met |
+| prescaler_leakage_equation | >= 0.2 and <= 5 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench prescaler | schematic | not measured, pending |
+| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench tdc | schematic | met |
+| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 3 | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench tdc | schematic | met |
+| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench postdiv | schematic | met |
+| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench postdiv | schematic | met |
+| logic_bench | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench logic | RTL and model | met |
+| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench logic | RTL and model | met |
+| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench flow | logic flow | not measured, pending |
+| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench flow | logic flow | not measured, pending |
+| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench flow | logic flow | not measured, pending |
 <!-- end of results -->
 
 The whole transistor loop needs about 75 cycles after a 1 ns phase error to
@@ -122,7 +124,7 @@ closing edge. It holds 8 cycles in lock, steps the reference 16 TDC steps
 later and runs 10 cycles more. The model starts from the run's own state at
 the last edge before the step, its edge offset and the DCO frequency of its
 divided edges, not from the dco deck's reading. Table 3 gives both benches'
-figures from the whole run of .ci/run on commit 0a64adf (DCO core extracted, the
+figures from the whole run of .ci/run on commit 23eb877 (DCO core extracted, the
 other cells schematic).
 
 | figure | tt | ss | ff |
@@ -137,11 +139,11 @@ other cells schematic).
 | ref_spur_dbc, transistor run | -77.3 | -69.7 | -67.1 |
 | power_mw, transistor run | 6.04 | 5.42 | 6.48 |
 | model_error_pct, 10 cycles after the step | 9.5 | 5.5 | 9.7 |
-| settle bench time (min) | 10.4 | 8.9 | 11.7 |
-| loop bench time (min) | 29.1 | 27.1 | 32.7 |
+| settle bench time (min) | 12.4 | 10.7 | 13.2 |
+| loop bench time (min) | 32.1 | 29.5 | 34.3 |
 
-On the extracted cell the loop bench took up to 32.7 minutes a corner beside
-the other benches: at ff, 17.0 minutes for its run of 18 cycles and 15.7 for
+On the extracted cell the loop bench took up to 34.3 minutes a corner beside
+the other benches: at ff, 17.8 minutes for its run of 18 cycles and 16.5 for
 the block figures and the phase run before it.
 doc/plots/lock_transient.png shows both runs at tt from the whole run of
 commit fb114c7, whose figures are the same.
@@ -182,27 +184,27 @@ change, so the run holds no recovery to within 1 mV of the level before.
 The run writes vdco through the hop to hop_vdco.csv in its folder.
 
 Table 5 gives each bench's runs in the same whole run of .ci/run on commit
-0a64adf, in minutes from the start of signoff's run of the benches (written
-by doc/results.py). signoff/pll.toml ended 58.4 minutes into .ci/run, and
+23eb877, in minutes from the start of signoff's run of the benches (written
+by doc/results.py). signoff/pll.toml ended 64.1 minutes into .ci/run, and
 the drawn cell's checks, core bench and planted fault took the rest of the
-61.2 minutes. The hop bench, whose rows follow the locked ones, starts last
+66.8 minutes. The hop bench, whose rows follow the locked ones, starts last
 and ends the run.
 
 <!-- bench times: written by doc/results.py -->
 | bench | runs | first start (min) | longest run (min) | last end (min) |
 |-------|------|-------------------|-------------------|----------------|
-| settle | 3 | 0.0 | 11.7 (ff) | 11.7 |
-| model | 3 | 0.0 | 19.1 (tt) | 26.6 |
-| dco | 3 | 10.4 | 15.5 (tt) | 29.9 |
-| loop | 3 | 0.0 | 32.8 (ff) | 32.8 |
-| dac | 13 | 19.1 | 4.8 (tt_sample_5) | 35.8 |
-| supply | 3 | 31.4 | 4.4 (tt) | 37.0 |
-| prescaler | 6 | 33.8 | 5.2 (ss_temp_125) | 40.3 |
-| tdc | 13 | 36.3 | 3.1 (ff) | 42.6 |
-| postdiv | 3 | 41.1 | 1.6 (ff) | 42.9 |
-| logic | 1 | 41.5 | 5.2 (tt) | 46.8 |
-| vdco | 30 | 42.1 | 3.0 (ff_sample_3) | 52.0 |
-| hop | 1 | 42.1 | 13.5 (tt) | 55.6 |
+| settle | 3 | 0.0 | 13.2 (ff) | 13.2 |
+| model | 3 | 0.0 | 20.1 (ss) | 29.8 |
+| dco | 3 | 12.4 | 15.9 (tt) | 33.6 |
+| loop | 3 | 0.0 | 34.3 (ff) | 34.3 |
+| dac | 13 | 20.1 | 5.9 (tt) | 38.1 |
+| supply | 3 | 34.2 | 4.4 (tt) | 38.7 |
+| prescaler | 6 | 35.8 | 6.6 (ss_temp_125) | 44.6 |
+| tdc | 13 | 38.6 | 4.0 (ff) | 46.2 |
+| postdiv | 3 | 44.5 | 1.8 (ff) | 46.4 |
+| logic | 1 | 45.1 | 5.8 (tt) | 50.9 |
+| vdco | 30 | 45.8 | 2.7 (ff_sample_6) | 55.7 |
+| hop | 1 | 45.7 | 15.0 (tt) | 60.7 |
 <!-- end of bench times -->
 
 ## Using it
