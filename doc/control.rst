@@ -474,8 +474,8 @@ handover's 32 and 223, so that a hop's relock leaves the entry clear of a
 handover. An entry thus moves across bands with the DCO, but its carried
 value grows less exact with every band it crosses, since the drift is scaled
 by gains measured at its calibrated code and by one band slope for the whole
-range (section 7). Section 9 gives the hops that follow a drift over the temperature range
-on the logic bench.
+range (section 7). Section 9 gives the hops that follow a drift over the
+temperature range on the logic bench.
 
 7. Hop offset and drift scaling
 -------------------------------
@@ -817,9 +817,10 @@ corner, model, with CODE_DELAY = 360, commit 90fce37).
        0 to +0.61 % at band 31); each entry moves within two codes of its
        band's change of N fref over its slope, and a hop then loads the moved
        entry and settles within 2 codes of it
-     - met (scenario_typical on commit 934e058): -8.00, -9.62, -11.25 and
-       -12.88 codes against -8.02, -10.17, -11.99 and -14.25; ``|e|`` at most
-       2 after the hop to 15, settled 1.17 codes below the entry
+     - met (whole run of .ci/run on commit 23eb877, bench logic): -8.00,
+       -9.62, -11.25 and -12.88 codes against -8.02, -10.17, -11.99 and
+       -14.25; ``|e|`` at most 2 after the hop to 15, settled 1.17 codes below
+       the entry
    * - TDC step
      - a 0.3 ns reference step: fine moves at the edge after the one that
        took the sample, by Kp times the change of e_p

@@ -1980,9 +1980,10 @@ refresh as drift times Kp, which is the relative drift. It is 32/1024 a
 band up to 3.8 % while the codes rise and none past it, and 45/1024 up to
 3.5 % while they fall and 23/1024 past it (Loop control, section 7). The
 carry also steps an entry's band at 48 and 207 codes, 16 inside the
-handover's thresholds. Without that, at ss the hop to 14 relocked at code 27
-and the handover that followed held cycles 0.36 % slow inside the settling
-window. With both, every case kept clk_tile running and every hop settled
+handover's thresholds. Without that, at ss the hop to 14 relocked at code 27,
+below the handover's 32, and with the handover that followed, whose first
+offset leaves the neighbour 12 codes (about 0.36 %) slow, the hop gave no
+settling within 0.1 %. With both, every case kept clk_tile running and every hop settled
 within 1.57 us, the worst at ff to 125 °C (logic bench, model, commit
 934e058; the document Loop control, section 9, Table 10). The slope and
 its knees were chosen on the same band runs that drive the bench's plant,

@@ -58,8 +58,8 @@ Table 2 comes from the whole run of .ci/run on a clean clone of commit
 SIGNOFF OPEN after 64.1 minutes from the start of .ci/run, and the whole run
 took 66.8 minutes on 8 cores and ended SIGNOFF PASS for
 signoff/dco_core.toml. Every transistor figure equals that of the run of
-commit fb114c7; the model's jitter estimates moved by 0.04 and 0.07 ps with
-the logic's copy. Whole runs since commit fb114c7 took 48.7 to 66.8 minutes
+commit fb114c7; the model's jitter estimates moved by 0.04 and 0.07 ps, a
+change whose cause was not traced. Whole runs since commit fb114c7 took 48.7 to 66.8 minutes
 on this machine, against 45.5 for that commit, as each bench ran up to about
 a third longer: inside the 75 minutes allowed with the extracted cell in the
 loop, but close to it. The open rows are
