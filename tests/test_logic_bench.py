@@ -120,8 +120,11 @@ def test_recorded_run_must_hold_its_corner(tmp_path):
 def test_committed_corner_files_are_current(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     recorded = [item for corner in make_cases.CORNERS
-                for item in (f"--{corner}", f"tests/cases/model_parameters_{corner}.json")]
-    make_cases.main([*recorded, "--folder", str(tmp_path)])
+                for item in (f"--{corner}", f"tests/cases/model_parameters_{corner}.json",
+                             f"--dco-{corner}", f"tests/cases/dco_bands_{corner}.csv")]
+    source = json.loads((ROOT / "tests/cases/logic_tt.json").read_text())["generated"]
+    run = source.split("with the band table of the dco_bands.csv of ")[1]
+    make_cases.main([*recorded, "--dco-run", run, "--folder", str(tmp_path)])
     for corner in make_cases.CORNERS:
         name = f"logic_{corner}.json"
         assert (tmp_path / name).read_text() == (ROOT / "tests/cases" / name).read_text(), name

@@ -47,7 +47,7 @@ LARGE_DOWN      = 0.002 / 0.25
 RESPONSE_TAU    = 6e-6
 
 # temperature range after calibration
-DRIFT_CASES   = (("tt", (-40.0, 125.0)), ("ss", (-40.0,)), ("ff", (40.0, 125.0)))
+DRIFT_CASES   = (("tt", (-40.0, 85.0, 125.0)), ("ss", (-40.0,)), ("ff", (40.0, 125.0)))
 DRIFT_CYCLES  = 80000       # 2 ms from the calibration's temperature to the far one
 DRIFT_SETTLE  = 2000
 DRIFT_HOP_US  = 2.0
