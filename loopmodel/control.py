@@ -51,7 +51,7 @@ HOP_LEAD        = RELOAD_LEAD + CODE_DELAY
 HOP_COEFFICIENT = tuple((1280 * HOP_LEAD + 19 * n) // (38 * n) for n in range(12, 16))
 HOP_SHIFT       = 16
 HOP_LIMIT       = 255
-RATIO_FRAC      = 10                     # Kp_m / Kp_current in 2.10 bits
+RATIO_FRAC      = 10                     # N_m / N_current in 2.10 bits
 RATIO_TOP       = 4095
 HALF_RATIO      = 1 << RATIO_FRAC - 1
 
@@ -85,6 +85,21 @@ NUDGE       = 16                # codes by which its pair's step then moves
 OFFSET_TOP  = (1 << 18) - 1     # offset held in 8.10 bits
 REACH       = 16                # codes past a rail at which the far side is still measured
 PAIRS       = 31                # steps between band b and b + 1
+CARRY_BITS  = 5                 # bits of the band bank into which a pair carries
+# A pair b to b + 1 switches on bit k of the band bank and off the k bits
+# below it, k the trailing ones of b. On the drawn cell a pair's step in fine
+# codes follows its k, 1.2 to 1.6 times the k = 0 steps beside it at k = 1 to
+# 4, and grows by about 1.8 % a band within one k (dco bench, dco_core
+# extracted, tt, ss and ff). A pair with no step of its own takes that of the
+# last measured pair of its k, grown by CLASS_GROWTH / 1024 a band.
+CLASS_GROWTH = 18
+# A pair's step in fine codes changes with temperature as its two bands
+# drift apart, by the band slope times the drift in codes: STEP_DRIFT sums
+# drift times SLOPE at each refresh, and the pair table holds each step as it
+# was at calibration, the sum's part in 8.3 bits added when it is kept and
+# taken off when it is used.
+STEP_DRIFT_TOP = (1 << 20) - 1
+STEP_TOP       = (1 << 11) - 1  # a kept step in 8.3 bits
 # band slope of the drift
 # A band's drift at a held code grows with the band, by about 0.13 to 0.33 %
 # a band over the range (make drift-bands at tt, ss and ff, dco_core
@@ -151,6 +166,11 @@ def hop_step_offset(source, target, kp):
     return min(max(scaled, -HOP_LIMIT), HOP_LIMIT)
 
 
+def n_ratio(m, n):
+    """N_m / N_n in 2.10 bits, rounded to nearest: the share of entry m in the current entry n's drift."""
+    return kp_ratio(12 + m, 12 + n)
+
+
 def kp_ratio(kp_entry, kp_current):
     """Kp_entry / Kp_current in 2.10 bits, rounded to nearest, held at RATIO_TOP."""
     numerator = (kp_entry << RATIO_FRAC) + (kp_current >> 1)
@@ -162,6 +182,19 @@ def kp_ratio(kp_entry, kp_current):
 def kept(step):
     """Whether a measured band step in 8.3 bits lies within STEP_MIN to STEP_MAX codes."""
     return STEP_MIN << 3 <= step <= (STEP_MAX << 3) + 7
+
+
+def carry_bit(pair):
+    """Bit of the band bank that the pair b to b + 1 switches on: the trailing ones of b."""
+    bit = 0
+    while bit < CARRY_BITS - 1 and pair >> bit & 1:
+        bit += 1
+    return bit
+
+
+def grown_step(step, bands):
+    """A step in 8.3 bits grown by CLASS_GROWTH / 1024 a band over bands, held within the kept range."""
+    return min(max(step + (step * CLASS_GROWTH * bands >> 10), STEP_MIN << 3), (STEP_MAX << 3) + 7)
 
 
 def on_neighbour(phase):
@@ -229,6 +262,9 @@ class Controller:
         self.table_step = [0] * 4
         self.step_up = self.handing = self.fresh = self.far_side = False
         self.pair_step, self.pair_known = [0] * PAIRS, [False] * PAIRS
+        self.class_step, self.class_pair = [0] * CARRY_BITS, [0] * CARRY_BITS
+        self.class_known = [False] * CARRY_BITS
+        self.step_drift = 0
         self.step_band = self.step_offset = self.sum_own = self.sum_other = 0
         self.error_held = 0
 
@@ -641,7 +677,7 @@ class Controller:
             self.band, self.integrator, self.fine, self.residue = self.table_band[n], entry << TABLE_SHIFT, entry >> 3, 0
             found = self.step_found()
             if found is not None:
-                self.keep_pair(min(self.band, self.step_band), found)
+                self.measured_pair(min(self.band, self.step_band), found)
             if not self.far_side:
                 self.table_step[n] = found or 0
                 if found is not None and self.reaches_far_side(entry, found):
@@ -675,12 +711,30 @@ class Controller:
             return self.band != 0 and (entry + step) >> 3 <= 255 + REACH
         return self.band != 31 and (entry - step) >> 3 >= -REACH
 
+    def step_change(self):
+        """Change of every pair's step since calibration, 8.3 bits."""
+        return self.step_drift >> 10
+
     def keep_pair(self, pair, step):
-        self.pair_step[pair], self.pair_known[pair] = step, True
+        """A step as it stands now, kept as it was at calibration."""
+        self.pair_step[pair], self.pair_known[pair] = min(max(step + self.step_change(), 0), STEP_TOP), True
+
+    def measured_pair(self, pair, step):
+        """A pair's measured step, kept also as the latest of its carry bit."""
+        self.keep_pair(pair, step)
+        bit = carry_bit(pair)
+        self.class_step[bit], self.class_pair[bit], self.class_known[bit] = self.pair_step[pair], pair, True
 
     def pair_or(self, pair, step):
-        """The measured step of a pair, or step where the pair has none."""
-        return self.pair_step[pair] if self.pair_known[pair] else step
+        """The step of a pair now: its own, else its carry bit's latest grown to it, else step."""
+        if self.pair_known[pair]:
+            kept_step = self.pair_step[pair]
+        elif self.class_known[carry_bit(pair)]:
+            bit = carry_bit(pair)
+            kept_step = grown_step(self.class_step[bit], pair - self.class_pair[bit])
+        else:
+            return step
+        return min(max(kept_step - self.step_change(), STEP_MIN << 3), (STEP_MAX << 3) + 7)
 
     def relock_current(self):
         """Back to the stored entry of the current N through a relock, clk_tile stopped."""
@@ -720,8 +774,10 @@ class Controller:
         count = self.count
         self.count = (count + 1) & 0xFFF
         if refresh:
+            slope = band_slope(self.drift_sum)
             self.refresh(integrator >> TABLE_SHIFT)
             self.band_step(integrator)
+            self.step_drift = min(max(self.step_drift + self.drift_held * slope, -STEP_DRIFT_TOP), STEP_DRIFT_TOP)
         elif self.handing:
             self.alternate(count, e)
         if self.pending and not lost and not (self.carrying or refresh):
@@ -766,7 +822,7 @@ class Controller:
             sign = -1 if self.step_up else 1
             self.integrator = saturate(self.integrator + sign * (offset << 6))
             self.fine = clamp_code(self.fine + sign * ((offset >> 10) + (offset >> 9 & 1)))
-            self.keep_pair(min(self.table_band[n], self.step_band), found)
+            self.measured_pair(min(self.table_band[n], self.step_band), found)
             self.band = self.step_band
             self.table_band[n] = self.band
             self.table_integrator[n] += sign * found
@@ -804,18 +860,19 @@ class Controller:
             self.follow(e)
 
     def carry(self):
-        """One entry a cycle moves by the held drift times Kp_m / Kp_current and the band slope; hops wait for it."""
+        """One entry a cycle moves by the held drift times N_m / N_current and the band slope; hops wait for it."""
         m, n = self.carry_step - 1, self.carry_from
         self.carry_step = 0 if self.carry_step == 4 else self.carry_step + 1
         if m == n or self.stale[m]:
             return
-        ratio = sloped_ratio(kp_ratio(self.table_kp[m], self.table_kp[n]), band_slope(self.drift_sum),
+        ratio = sloped_ratio(n_ratio(m, n), band_slope(self.drift_sum),
                              self.table_band[m] - self.table_band[n])
         move, residue = scaled_drift(self.drift_held, ratio, self.drift_residue[m])
         moved = self.table_integrator[m] + move
 
         # past CARRY_LOW or CARRY_HIGH the entry takes the next band and the
-        # pair's measured step, or its own where the pair has none
+        # pair's step now (pair_or), or its own where neither the pair nor
+        # its carry bit has one
         band, step = self.table_band[m], self.table_step[m]
         if moved > ((CARRY_HIGH + 1) << 3) - 1 and band != 31 and step != 0:
             band, moved = band + 1, moved - self.pair_or(band, step)
@@ -831,7 +888,7 @@ class Controller:
     #---------------------------------------------------------------------------
     def enter_wait(self):
         self.state, self.current, self.s, self.sel, self.count = WAIT, 0, 0, STOP_SEL, 0
-        self.pair_known, self.drift_sum = [False] * PAIRS, 0
+        self.pair_known, self.class_known, self.drift_sum, self.step_drift = [False] * PAIRS, [False] * CARRY_BITS, 0, 0
         self.integrator, self.residue, self.band, self.fine = MID, 0, 16, 128
 
     def enter_search(self):

@@ -90,7 +90,7 @@ module pll_ctrl #(
   localparam int TRIM_NUMERATOR  = 1195377;  // round(0.19 * 6144 * 1024)
   localparam int HOP_SHIFT       = 16;
   localparam int HOP_LIMIT       = 255;
-  localparam int RATIO_FRAC      = 10;     // Kp_m / Kp_current in 2.10 bits
+  localparam int RATIO_FRAC      = 10;     // N_m / N_current in 2.10 bits
   localparam int RATIO_TOP       = 4095;
   localparam int STEP_CYCLES     = 512;    // band step measurement, sums over the second half
   localparam int STEP_GUESS      = 112;    // first offset of the neighbour band's cycles
@@ -112,6 +112,10 @@ module pll_ctrl #(
   localparam int KNEE_WARM       = 652800; // 120 codes of drift at Kp = 680, 3.8 %
   localparam int KNEE_COLD       = 598400; // 110 codes, 3.5 %
   localparam int DRIFT_SUM_TOP   = (1 << 23) - 1;
+  localparam int CARRY_BITS      = 5;      // bits of the band bank into which a pair carries
+  localparam int CLASS_GROWTH    = 18;     // growth of a carry bit's step a band, in 1/1024
+  localparam int STEP_DRIFT_TOP  = (1 << 20) - 1;
+  localparam int STEP_TOP        = (1 << 11) - 1;   // a kept step in 8.3 bits
 
   localparam int WIDTH = FRAC + 10;
 
@@ -139,6 +143,10 @@ module pll_ctrl #(
   logic [3:0][10:0] table_step;
   logic [PAIRS-1:0][10:0] pair_step;
   logic [PAIRS-1:0]       pair_known;
+  logic [CARRY_BITS-1:0][10:0] class_step;
+  logic [CARRY_BITS-1:0][4:0]  class_pair;
+  logic [CARRY_BITS-1:0]       class_known;
+  logic signed [20:0]          step_drift;
 
   logic        lost_lock, cal_done, cal_failed, lost_once, gear;
   logic [3:0]  state;
@@ -285,8 +293,12 @@ module pll_ctrl #(
   // table drift
   //----------------------------------------------------------------------------
   // Each entry moves by the drift of the current one since its last refresh,
-  // scaled by Kp_m / Kp_current, which is the ratio of the relative frequency
-  // of one code at the two entries. The first refresh after a relock carries
+  // scaled by N_m / N_current: a code moves the DCO by nearly the same Hz in
+  // every band, so the ratio of the relative frequency of one code at the two
+  // entries is that of their frequencies, and the trimmed Kp of each N,
+  // up to 2.3 % apart from it, would carry that error into every entry. The
+  // rest of the gain's change over the bands goes with the band slope below.
+  // The first refresh after a relock carries
   // nothing, since its change is the error of the entry that the hop loaded.
   // An entry that would come within STALE_MARGIN of a rail is left and marked.
   logic signed [12:0] drift, drift_held;
@@ -321,6 +333,7 @@ module pll_ctrl #(
   logic [11:0]        sloped_ratio;
 
   assign drift_sum_wide = 28'(drift_sum) + 28'(drift) * 28'($signed({1'b0, current_kp}));
+
   assign slope          = drift_sum < 0 ? (-drift_sum < 24'(KNEE_COLD) ? 6'(SLOPE_COLD) : 6'(SLOPE_COLDER))
                                         : (drift_sum < 24'(KNEE_WARM) ? 6'(SLOPE_WARM) : 6'd0);
   assign band_gap       = $signed({1'b0, table_band[carry_entry]}) - $signed({1'b0, table_band[carry_from]});
@@ -328,6 +341,53 @@ module pll_ctrl #(
   assign sloped_wide    = $signed({3'b0, ratio[carry_entry]}) + 15'(slope_product >>> RATIO_FRAC);
   assign sloped_ratio   = sloped_wide < 0 ? 12'd0 : sloped_wide > 15'(RATIO_TOP) ? 12'(RATIO_TOP)
                                                                                  : sloped_wide[11:0];
+
+  // A pair b to b + 1 switches on bit k of the band bank and off the k bits
+  // below it, k the trailing ones of b. On the drawn cell a pair's step in
+  // fine codes follows its k, 1.2 to 1.6 times the k = 0 steps beside it at
+  // k = 1 to 4, and grows by about 1.8 % a band within one k (dco bench,
+  // dco_core extracted, tt, ss and ff). A pair with no step of its own takes
+  // that of the last measured pair of its k, grown by CLASS_GROWTH / 1024 a
+  // band. A pair's step also changes with temperature as its two bands
+  // drift apart, by the band slope times the drift in codes: step_drift sums
+  // drift times slope at each refresh, and the pair table holds each step as
+  // it was at calibration, step_drift's part in 8.3 bits added when it is
+  // kept and taken off when it is used.
+  logic signed [10:0] step_change;
+
+  assign step_change = 11'(step_drift >>> 10);
+
+  function automatic logic [2:0] carry_bit(logic [3:0] low);
+    return !low[0] ? 3'd0 : !low[1] ? 3'd1 : !low[2] ? 3'd2 : !low[3] ? 3'd3 : 3'd4;
+  endfunction
+
+  function automatic logic [10:0] kept_range(logic signed [12:0] value);
+    return value < 13'(8 * STEP_MIN) ? 11'(8 * STEP_MIN) : value > 13'(8 * STEP_MAX + 7) ? 11'(8 * STEP_MAX + 7)
+                                                                                          : value[10:0];
+  endfunction
+
+  // the step of a pair now: its own, else its carry bit's latest grown to it, else fallback
+  function automatic logic [10:0] pair_now(logic [4:0] pair, logic [10:0] fallback);
+    logic [2:0]         k;
+    logic signed [5:0]  bands;
+    logic signed [23:0] growth;
+    logic [10:0]        kept;
+    k      = carry_bit(pair[3:0]);
+    bands  = $signed({1'b0, pair}) - $signed({1'b0, class_pair[k]});
+    growth = $signed({13'd0, class_step[k]}) * 24'(CLASS_GROWTH) * 24'(bands);
+    kept   = pair_known[pair] ? pair_step[pair]
+                              : kept_range($signed({2'b0, class_step[k]}) + 13'(growth >>> 10));
+    if (!pair_known[pair] && !class_known[k])
+      return fallback;
+    return kept_range($signed({2'b0, kept}) - 13'(step_change));
+  endfunction
+
+  // a step as it stands now, as it was at calibration
+  function automatic logic [10:0] kept_now(logic [10:0] step);
+    logic signed [12:0] value;
+    value = $signed({2'b0, step}) + 13'(step_change);
+    return value < 0 ? 11'd0 : value > 13'(STEP_TOP) ? 11'(STEP_TOP) : value[10:0];
+  endfunction
 
   localparam logic signed [15:0] STALE_LOW  = 16'(8 * STALE_MARGIN);
   localparam logic signed [15:0] STALE_HIGH = 16'(8 * (256 - STALE_MARGIN) - 1);
@@ -350,8 +410,8 @@ module pll_ctrl #(
   assign moved        = $signed({5'b0, table_integrator[carry_entry]}) + 16'(scaled_drift >>> RATIO_FRAC);
 
   // An entry that passes CARRY_LOW or CARRY_HIGH takes the next band and the
-  // measured step of that pair, or its own where the pair has none, and
-  // only an entry at an end band can go stale.
+  // step of that pair now (pair_now), or its own where neither the pair nor
+  // its carry bit has one, and only an entry at an end band can go stale.
   logic [4:0]         moved_band, moved_pair;
   logic [10:0]        moved_step;
   logic signed [15:0] relocated;
@@ -362,12 +422,12 @@ module pll_ctrl #(
   assign moved_band = move_rise ? table_band[carry_entry] + 5'd1
                     : move_fall ? table_band[carry_entry] - 5'd1 : table_band[carry_entry];
   assign moved_pair = move_rise ? table_band[carry_entry] : table_band[carry_entry] - 5'd1;
-  assign moved_step = pair_known[moved_pair] ? pair_step[moved_pair] : table_step[carry_entry];
+  assign moved_step = pair_now(moved_pair, table_step[carry_entry]);
   assign relocated  = move_rise ? moved - $signed({5'b0, moved_step})
                     : move_fall ? moved + $signed({5'b0, moved_step}) : moved;
   assign move_stale = relocated < STALE_LOW || relocated > STALE_HIGH;
 
-  // Kp ratios, one restoring division in each 16-cycle slot of the first 64
+  // N ratios, one restoring division in each 16-cycle slot of the first 64
   // cycles of every 256 in the locked state; the refresh at the 256th uses them.
   logic [1:0]  ratio_entry;
   logic [3:0]  ratio_step;
@@ -379,8 +439,8 @@ module pll_ctrl #(
 
   assign ratio_entry     = count[5:4];
   assign ratio_step      = count[3:0];
-  assign ratio_divisor   = current_kp;
-  assign ratio_numerator = {1'b0, table_kp[ratio_entry], 10'd0} + {12'd0, current_kp[12:1]};
+  assign ratio_divisor   = 13'(5'd12 + 5'(current));
+  assign ratio_numerator = {9'd0, 5'd12 + 5'(ratio_entry), 10'd0} + 24'(ratio_divisor[12:1]);
   assign ratio_partial   = {ratio_remainder, ratio_shift[11]};
   assign ratio_bit       = ratio_partial >= {1'b0, ratio_divisor};
 
@@ -406,6 +466,14 @@ module pll_ctrl #(
   logic [7:0]         other_fine;
   logic signed [17:0] step_total, step_signed, step_shifted;
   logic               step_valid;
+
+  // step drift at a refresh, with the slope before it
+  logic signed [22:0] step_drift_wide;
+  logic signed [20:0] step_drift_next;
+
+  assign step_drift_wide = 23'(step_drift) + (fresh ? 23'd0 : 23'(drift) * 23'($signed({1'b0, slope})));
+  assign step_drift_next = step_drift_wide > 23'(STEP_DRIFT_TOP) ? 21'(STEP_DRIFT_TOP)
+                         : step_drift_wide < -23'(STEP_DRIFT_TOP) ? -21'(STEP_DRIFT_TOP) : step_drift_wide[20:0];
 
   assign error_rise    = 6'(error) - 6'(error_held);
   assign offset_change = ($signed({1'b0, kp}) * 20'(error_rise)) <<< 2;
@@ -448,7 +516,7 @@ module pll_ctrl #(
   // STEP_HIGH starts a handover: the band alternates as above, every eighth
   // cycle over the first SPARSE and every second after, until the next
   // refresh, where the band and the integrator take the offset that the
-  // alternation has left. The first offset is the pair's measured step, or
+  // alternation has left. The first offset is the pair's step now, or
   // the current N's, SLOW_START codes to the slow side, and the integrator
   // holds over the first HOP_CYCLES, so that the error of that first guess
   // pulls the phase back through the proportional path alone and winds up
@@ -471,7 +539,7 @@ module pll_ctrl #(
 
   assign current_step   = table_step[current];
   assign start_pair     = step_rise ? band : band - 5'd1;
-  assign start_step     = pair_known[start_pair] ? pair_step[start_pair] : current_step;
+  assign start_step     = pair_now(start_pair, current_step);
   assign start_wide     = step_rise ? {2'b0, start_step, 7'd0} + 20'(SLOW_START << 10)
                                     : {2'b0, start_step, 7'd0} - 20'(SLOW_START << 10);
   assign start_offset   = start_wide[19] ? '0 : start_wide > 20'h3ffff ? 18'h3ffff : start_wide[17:0];
@@ -479,7 +547,7 @@ module pll_ctrl #(
   assign phase_before   = phase - 8'd2;
   assign neighbour      = on_neighbour(phase);
   assign followed       = phase >= 8'd2 && on_neighbour(phase_before);
-  assign known_step     = pair_known[step_pair] ? pair_step[step_pair] : current_step;
+  assign known_step     = pair_now(step_pair, current_step);
   assign nudge_up       = (error > 0) == step_up;
   assign nudged_wide    = nudge_up ? $signed({2'b0, known_step}) + 13'(8 * NUDGE)
                                    : $signed({2'b0, known_step}) - 13'(8 * NUDGE);
@@ -751,6 +819,10 @@ module pll_ctrl #(
       table_step         <= '0;
       pair_step          <= '0;
       pair_known         <= '0;
+      class_step         <= '0;
+      class_pair         <= '0;
+      class_known        <= '0;
+      step_drift         <= '0;
       far_side           <= 1'b0;
       step_up            <= 1'b0;
       handing            <= 1'b0;
@@ -979,8 +1051,11 @@ module pll_ctrl #(
             fine       <= current_integrator[10:3];
             residue    <= '0;
             if (step_valid) begin
-              pair_step[step_pair]  <= step_shifted[10:0];
-              pair_known[step_pair] <= 1'b1;
+              pair_step[step_pair]                <= kept_now(step_shifted[10:0]);
+              pair_known[step_pair]               <= 1'b1;
+              class_step[carry_bit(step_pair[3:0])]    <= kept_now(step_shifted[10:0]);
+              class_pair[carry_bit(step_pair[3:0])]    <= step_pair;
+              class_known[carry_bit(step_pair[3:0])]   <= 1'b1;
             end
             if (!far_side && step_valid && far_reached) begin
               table_step[current] <= step_shifted[10:0];
@@ -1063,11 +1138,15 @@ module pll_ctrl #(
             carry_from                <= current;
             carry_step                <= 3'd1;
             fresh                     <= 1'b0;
+            step_drift                <= step_drift_next;
             if (handing) begin
               handing <= 1'b0;
               if (offset_valid) begin
-                pair_step[step_pair]      <= offset_step;
+                pair_step[step_pair]      <= kept_now(offset_step);
                 pair_known[step_pair]     <= 1'b1;
+                class_step[carry_bit(step_pair[3:0])]  <= kept_now(offset_step);
+                class_pair[carry_bit(step_pair[3:0])]  <= step_pair;
+                class_known[carry_bit(step_pair[3:0])] <= 1'b1;
                 band                      <= step_band;
                 integrator                <= committed;
                 fine                      <= clamp_code(committed_fine);
@@ -1085,7 +1164,7 @@ module pll_ctrl #(
           end else if (handing) begin
             if (count[7:0] < 8'(HOP_CYCLES)) integrator <= integrator;
             if (saturated_run_next >= 6'(GIVE_UP)) begin
-              pair_step[step_pair]  <= nudged;
+              pair_step[step_pair]  <= kept_now(nudged);
               pair_known[step_pair] <= 1'b1;
               handing               <= 1'b0;
               band                  <= table_band[current];
@@ -1220,7 +1299,9 @@ module pll_ctrl #(
   task automatic enter_wait();
     state      <= WAIT;
     pair_known <= '0;
+    class_known <= '0;
     drift_sum  <= '0;
+    step_drift <= '0;
     current    <= 2'd0;
     s          <= 2'd0;
     sel        <= 2'b11;

@@ -437,16 +437,20 @@ def test_refresh_moves_every_entry_by_the_drift():
     drifts = [after[1] - start[1] for after, start in zip(controller.tables, before)]
     # 0.1% fast is about 3 LSB low, in 8.3 bits
     assert drifts[3] == pytest.approx(-0.001 * F0 / p.kdco_hz[before[3][0]] * 8, rel=0.2, abs=0)
-    # each scaled by Kp_n / Kp_current and the band slope of a DCO running faster
-    kp, bands = controller.table_kp, [entry[0] for entry in before]
+    # each scaled by N_n / N_current and the band slope of a DCO running faster
+    bands = [entry[0] for entry in before]
     slope = control.band_slope(controller.drift_sum)
     assert slope == control.SLOPE_COLD
     for n in range(3):
-        assert drifts[n] == pytest.approx(drifts[3] * kp[n] / kp[3] * (1 + slope * (bands[n] - bands[3]) / 1024),
+        assert drifts[n] == pytest.approx(drifts[3] * (12 + n) / 15 * (1 + slope * (bands[n] - bands[3]) / 1024),
                                           abs=1)
 
 
 def test_drift_scaling_known_answers():
+    assert control.n_ratio(2, 2) == 1024
+    assert control.n_ratio(3, 0) == 1280                # 15 / 12
+    assert control.n_ratio(0, 3) == 819                 # 12 / 15 = 0.8 in 2.10 bits, 819.2 rounded
+    assert control.n_ratio(1, 2) == 951                 # 13 / 14, 950.86 rounded
     assert control.kp_ratio(696, 696) == 1024
     assert control.kp_ratio(835, 696) == 1229          # 1.19971 in 2.10 bits, 1228.51 rounded
     assert control.kp_ratio(696, 835) == 854
@@ -712,3 +716,37 @@ def test_garbled_parameters_fail(values):
 def test_parameters_must_be_a_dict():
     with pytest.raises(ParameterError):
         Parameters.from_dict([("corner", "tt")])
+
+
+def test_carry_bit_is_the_trailing_ones_of_the_lower_band():
+    assert [control.carry_bit(pair) for pair in (0, 1, 3, 7, 15, 14, 22, 23, 30)] == [0, 1, 2, 3, 4, 0, 0, 3, 0]
+
+
+def test_grown_step_known_answers():
+    assert control.grown_step(664, 0) == 664
+    assert control.grown_step(664, 2) == 687              # 664 (1 + 36 / 1024), 687.3 floored
+    assert control.grown_step(664, -2) == 640             # 640.7 floored
+    assert control.grown_step(1500, 10) == 8 * control.STEP_MAX + 7
+    assert control.grown_step(200, -30) == 8 * control.STEP_MIN
+
+
+def test_unmeasured_pair_takes_its_carry_bits_step_and_the_drift_since_calibration():
+    c = control.Controller()
+    c.measured_pair(14, 664)                               # 83 codes, a carry into bit 0
+    assert c.pair_or(14, 999) == 664
+    assert c.pair_or(16, 999) == 687                       # bit 0, two bands up
+    assert c.pair_or(15, 999) == 999                       # bit 4, never measured
+    c.measured_pair(15, 1000)
+    assert c.pair_or(15, 999) == 1000 and c.class_pair[4] == 15
+    # warmer: every step 8 codes smaller than at calibration, and kept as at calibration
+    c.step_drift = 64 << 10
+    assert c.pair_or(14, 999) == 600 and c.pair_or(16, 999) == 623
+    c.measured_pair(18, 700)
+    assert c.pair_step[18] == 764 and c.pair_or(18, 999) == 700
+    assert c.pair_or(20, 999) == grown_step_less(764, 2, 64)
+    c.enter_wait()
+    assert c.pair_or(14, 999) == 999 and c.step_drift == 0
+
+
+def grown_step_less(step, bands, change):
+    return min(max(control.grown_step(step, bands) - change, 8 * control.STEP_MIN), 8 * control.STEP_MAX + 7)

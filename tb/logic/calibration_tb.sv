@@ -12,7 +12,8 @@ module calibration_tb;
   // crude DCO, divider and TDC
   localparam real F_LOW  = 350e6;    // band 0 at mid code
   localparam real STEP   = 1.03;     // band to band
-  localparam real K_FINE = 3.3e-4;   // relative frequency a fine LSB
+  localparam real K_FINE = 3.3e-4;   // relative frequency a fine LSB at F_FINE
+  localparam real F_FINE = 540e6;    // a fine LSB adds K_FINE F_FINE in every band
   localparam real TAU    = 30e-12;
   localparam real RELOAD = 25.4 * TAU;  // reload to the next reference edge
   localparam real DELAY  = 27.1 * TAU;  // reference edge to the new code at the DCO
@@ -58,7 +59,7 @@ module calibration_tb;
   int  reading;                  // e that the TDC gives at the last edge
 
   function automatic real dco(input int band_code, input int fine_code);
-    return F_LOW * STEP ** band_code * (1.0 + k_fine * (fine_code - 128)) * (1.0 + drift);
+    return (F_LOW * STEP ** band_code + k_fine * F_FINE * (fine_code - 128)) * (1.0 + drift);
   endfunction
 
   always @(posedge ref_clk) begin
@@ -271,12 +272,12 @@ module calibration_tb;
             $sformatf("TABLE%0d band %0d, nearest %0d", n, entries[n][15:11], expected_band(12 + n)));
     end
     read(4'd10, trim);
-    g = T_REF * dco(entries[3][15:11], entries[3][10:3]) * k_fine / (15 * F_REF) / TAU;
+    g = T_REF * k_fine * F_FINE / (15 * F_REF) / TAU;
     trim_expected = 6144.0 * g;
     $display("trim_sum = %0d (6144 g = %0.1f)", $signed(trim), trim_expected);
     check($signed(trim) > 0.85 * trim_expected && $signed(trim) < 1.15 * trim_expected, "trim sum off 6144 g");
 
-    // drift: every entry follows the current one, scaled by Kp_n / Kp_current
+    // drift: every entry follows the current one, scaled by N_n / N_current
     // and by the band slope of a DCO running faster, 1 + 45 (b_n - b_current)
     // / 1024, from the second refresh after the relock, as the first carries
     // nothing
@@ -288,13 +289,15 @@ module calibration_tb;
     for (int n = 0; n < 4; n++)
       moved[n] = $signed({1'b0, entries_after[n][10:0]}) - $signed({1'b0, entries[n][10:0]});
     for (int n = 0; n < 4; n++) begin
-      scaled_move = moved[current] * real'(dut.table_kp[n]) / real'(dut.table_kp[current])
+      scaled_move = moved[current] * real'(12 + n) / real'(12 + current)
                     * (1.0 + 45.0 * (real'(entries[n][15:11]) - real'(entries[current][15:11])) / 1024.0);
       $display("TABLE%0d moved by %0.3f, %0.3f scaled from the current entry", n, moved[n] / 8.0, scaled_move / 8.0);
       check(moved[n] - scaled_move <= 8.0 && scaled_move - moved[n] <= 8.0,
             $sformatf("TABLE%0d did not move with the current entry", n));
     end
-    check(moved[current] < -24, "current entry did not follow a drift of -6 codes");
+    // 0.002 fast is 0.002 N F_REF / (K_FINE F_FINE) codes low, 5.4 at N = 12
+    check(moved[current] < -4.0 * 0.002 * (12 + current) * F_REF / (k_fine * F_FINE),
+          "current entry did not follow the drift by half its codes");
 
     // hop from 12 to 15
     write(4'd1, {12'd0, 2'b00, 2'd3});
@@ -363,7 +366,7 @@ module calibration_tb;
 
   task hop_to_stale_entry();
     // A slow drift takes one other entry past 239, which marks it. Entry n
-    // moves by the current one's drift times Kp_n / Kp_current. Any entry
+    // moves by the current one's drift times N_n / N_current. Any entry
     // below band 31 would take the next band at 223 instead, so the chosen
     // entry is moved to band 31 first.
     int  highest, searches_before;
@@ -372,7 +375,7 @@ module calibration_tb;
     shift = 1.0e9;
     for (int n = 0; n < 4; n++) read(4'd5 + 4'(n), entries[n]);
     for (int n = 0; n < 4; n++) begin
-      reach = (246.0 - entries[n][10:0] / 8.0) * real'(dut.table_kp[current]) / real'(dut.table_kp[n]);
+      reach = (246.0 - entries[n][10:0] / 8.0) * real'(12 + current) / real'(12 + n);
       if (n != current && reach < shift) begin
         shift = reach;
         highest = n;
@@ -382,7 +385,7 @@ module calibration_tb;
     @(negedge ref_clk);
     dut.table_band[highest] = 5'd31;
     for (int k = 0; k < 400; k++) begin
-      drift = drift - shift * k_fine / 400.0;
+      drift = drift - shift * k_fine * F_FINE / ((12 + current) * F_REF) / 400.0;
       repeat (100) @(negedge ref_clk);
     end
     read(4'd2, status);
