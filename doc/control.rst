@@ -425,11 +425,17 @@ rises by 3.45 % and band 31 by 13.79 % (make drift-bands at tt, ss and ff,
 commit 0ae07c3, dco_core extracted, bias and ldo schematic). The loop
 therefore follows a temperature drift across bands. A band step is a
 code shift S, the fine code in the next band that gives the frequency of a
-code in this one. The binary bank makes S differ from pair to pair, by up to
-a quarter at the carry into bit 4 on the band tables of the logic bench's
-corner sets in tests/cases (model).
-S is measured with the loop closed, and a table of 31 pairs (band b to b + 1)
-keeps each measured S, in 8.3 bits.
+code in this one. The binary bank makes S follow the bit k into which a pair
+carries, k the trailing ones of b for the pair b to b + 1. On the drawn cell
+at tt and 27 °C S runs from 76.7 to 110.1 codes over the pairs of k = 0
+(band 9 to 31), and the pairs of k = 1 to 4 take 1.2 to 1.6 times the k = 0
+steps beside them: 126.6 codes from band 15 to 16 (k = 4) against 82.1 and
+82.5 beside it, and 148.0 from 23 to 24 (k = 3) against 94.4 and 94.5 (the
+dco bench's settled band table, tests/cases/dco_bands_tt.csv, dco_core
+extracted, commit 578c566, steps at mid code). Within one k, S grows by
+about 1.8 % a band. S is measured with the loop closed, and a table of 31
+pairs (band b to b + 1) keeps each measured S, in 8.3 bits, and the latest
+measured S of each k with its pair.
 
 At calibration, after the lock of each N, the loop stays closed for 512 more
 cycles with the band alternating every cycle between the stored band and the
@@ -467,14 +473,29 @@ own band and move the pair's S by 16 codes the way the reading points, and
 the next refresh starts again from there. clk_tile runs on through a
 handover, and a pending FREQ starts its hop as at any other edge.
 
+A pair's S changes with temperature as its two bands drift apart: on the
+drawn cell's band table with the band runs, S at k = 0 is about 5.5 % smaller
+at 125 °C than at 27 °C at tt and 9 % smaller than at -40 °C at ff, and 11 %
+larger at -40 °C than at 125 °C at ss. The table therefore holds each S as it
+was at calibration. A sum E gains the drift d of the current entry times the
+band slope a of section 7 at each refresh, with the slope before that
+refresh, held within 2^20 - 1 and cleared when calibration starts; E >> 10
+is the change of every S since calibration in 8.3 bits. A measured S is
+kept with E >> 10 added, held to 0 to 2047, and taken with it subtracted,
+held to 16 to 191 codes.
+
 A carried entry whose integer part passes 207 takes the band above and loses
-the pair's S, and one below 48 takes the band below and gains it, with the
-entry's own S where the pair has none. These lie 16 codes inside the
-handover's 32 and 223, so that a hop's relock leaves the entry clear of a
-handover. An entry thus moves across bands with the DCO, but its carried
-value grows less exact with every band it crosses, since the drift is scaled
-by gains measured at its calibrated code and by one band slope for the whole
-range (section 7). Section 9 gives the hops that follow a drift over the
+the pair's S, and one below 48 takes the band below and gains it. The S is
+the pair's own where it was measured, else the latest measured S of its k,
+grown by 18/1024 a band from that pair, floored, and held to 16 to 191
+codes; an entry takes its own S only where no pair of that k was measured.
+These thresholds lie 16 codes inside the handover's 32 and 223, so that a
+hop's relock leaves the entry clear of a handover. An entry thus moves
+across bands with the DCO, but its carried value grows less exact with
+every band it crosses: the S of a k is another pair's measurement where the
+crossed pair has none, the change of S with temperature follows one band
+slope, and the drift is scaled by N and that slope for the whole range
+(section 7). Section 9 gives the hops that follow a drift over the
 temperature range on the logic bench.
 
 7. Hop offset and drift scaling
@@ -533,18 +554,24 @@ each corner, and CODE_DELAY is then set from that measurement.
 
 A drift of the DCO is a fraction of its frequency, not a number of codes.
 Since g = Kdco / (N fref^2 tau), the relative frequency of one code is
-g fref tau, and the drift d of the current entry n is a relative change of
-d g_n fref tau. Entry m then needs d g_n / g_m = d Kp_m / Kp_n codes, which
-holds the ratio N_m / N_n of the entries and the inverse ratio of their
-slopes, both taken from the stored gains. The ratio r_m = Kp_m / Kp_n is held
-in 2.10 bits,
+g fref tau = Kdco / (N fref), and the drift d of the current entry n is a
+relative change of d Kdco_n / (N_n fref). Entry m then needs
+d (N_m / N_n) (Kdco_n / Kdco_m) codes. A code of the current-steering fine
+DAC adds nearly the same frequency in every band, Kdco 52 to 58 MHz over 255
+codes from band 0 to 31 at ff (dco bench, dco_core extracted), so the carry
+takes the ratio of the N and leaves the rest of Kdco's change to the band
+slope below. The stored gains would give the same ratio as Kp_m / Kp_n, but
+the trimmed Kp lay up to 2.3 % from that ratio, and over the 400 to 900
+codes that an entry drifts across the temperature range that left entries 18
+to 29 codes off (Design failures, note 78). The ratio r_m = N_m / N_n is
+held in 2.10 bits,
 
-    r_m = min(floor((1024 Kp_m + floor(Kp_n / 2)) / Kp_n), 4095)
+    r_m = floor((1024 N_m + floor(N_n / 2)) / N_n)
 
 which rounds to nearest, by a restoring division in each 16-edge slot of the
 first 64 edges of every 256 in the locked state. The refresh at the 256th edge
-uses the ratios of its own period, since the stored gains and the current N
-do not change in that state. Each entry keeps a 10-bit residue q_m, and its
+uses the ratios of its own period, since the current N does not change in
+that state. Each entry keeps a 10-bit residue q_m, and its
 carry computes
 
     x = d r_m + q_m,   entry_m += x >> 10,   q_m = x mod 1024
@@ -574,9 +601,7 @@ current band's drift is 0.042 from 27 to -40 °C at tt, 0.030 from 125 to
 -40 °C at ss, 0.031 from -40 to 40 °C at ff, 0.011 from 27 to 125 °C at tt
 and 0.006 from -40 to 125 °C at ff; they were chosen on the temperature-range
 cases of section 9, which run on the same band runs (Design failures, note
-77). Under gain override every stored Kp is the default, each ratio is 1, and
-the drift moves every entry by the same number of codes before the band
-slope.
+77). The same slope moves every pair's S (section 6).
 
 8. Registers
 ------------
@@ -744,9 +769,11 @@ tb/cocotb/make_cases.py to tests/cases from the recorded model bench runs at
 tt, ss and ff (bench model, schematic block figures, with the counters'
 reload at the div edge). The sets carry no code delay, so the bench gives the
 model's DCO the logic's CODE_DELAY of 36.0 codes of each set's tau (0.89 ns
-at tt), over which the old codes hold after each edge. Table 9 lists its cases and what one run of the
-logic bench found on those sets (signoff sim signoff/pll.toml logic, no
-corner, model, with CODE_DELAY = 360, commit 90fce37).
+at tt), over which the old codes hold after each edge. The band table of
+each set is the drawn cell's, from the dco bench on the extracted dco_core
+(tests/cases/dco_bands_tt.csv, _ss and _ff, commit 578c566). Table 9 lists
+its cases and what one run of the logic bench found on those sets
+(tb/cocotb/run.py on the sources of commit cc1748e, model).
 
 .. list-table:: Table 9. Cases of the closed-loop bench
    :header-rows: 1
@@ -760,11 +787,11 @@ corner, model, with CODE_DELAY = 360, commit 90fce37).
      - met at each corner
    * - quiet tile
      - sel holds 11 from reset to the first lock
-     - met, first lock at edge 57,192 at tt
+     - met, first lock at edge 61,069 at tt
    * - bias settling
      - the first count opens after 100 us and every band is the nearest on
        the settled table
-     - met, 103.2 us with 0.01 % of the creep left
+     - met, 103.2 us with 0.0096 % of the creep left
    * - pull-in from +-2.6 %
      - the DCO is put 2.6 % off N fref at each pull-in, at every N and corner,
        and every N locks with its code on the correct side
@@ -772,23 +799,23 @@ corner, model, with CODE_DELAY = 360, commit 90fce37).
    * - gain trim
      - with the fine gain at g/sqrt(3), g and sqrt(3) g, a = Kp g lies within
        15 % of 0.19 at every N
-     - met, a from 0.180 to 0.193
+     - met, a from 0.184 to 0.195
    * - gain trim at ff
      - with the fine gain at 1.0, 1.3 and 1.5 times, no pair with a saturated
        reading enters S, and a lies within 10 % of 0.19 at every N
-     - met: a from 0.181 to 0.187, 0.180 to 0.191 and 0.178 to 0.189, with
-       15, 21 and 39 void pairs over the four trims
+     - met: a from 0.182 to 0.189, 0.185 to 0.187 and 0.184 to 0.191, with
+       14, 23 and 28 void pairs over the four trims
    * - hop
      - 12 to 15 and back: S at edge k, band from the entry and fine from the
        entry plus the hop offset at k+1, ``|e|`` <= 2 after, no loss
-     - met: offsets of 41.7 and -44.6 codes, ``|e|`` at most 1 after each hop
+     - met: offsets of 41.3 and -43.9 codes, ``|e|`` at most 1 after each hop
    * - hop with a code-change response
      - at tt, ss and ff, 12 to 15 and back with the DCO's deviation at each
        code change at 0.25 % of the relative change (0.05 % for 480 to
        600 MHz) and then at 0.2 % for either hop, decaying over 6 us: lock
        without a search or a stop of clk_tile
-     - met: lock 1.62 to 1.88 us after S with the first and 1.90 to 1.95 us
-       with the second, at most 9 saturated readings
+     - met: lock 1.62 us after S with the first and 1.85 to 2.15 us with the
+       second, at most 5 saturated readings
    * - FREQ writes
      - 37 writes in each search trial, during trims and one and two edges
        apart leave the tables of an undisturbed run, and the last one is
@@ -817,14 +844,13 @@ corner, model, with CODE_DELAY = 360, commit 90fce37).
        0 to +0.61 % at band 31); each entry moves within two codes of its
        band's change of N fref over its slope, and a hop then loads the moved
        entry and settles within 2 codes of it
-     - met (whole run of .ci/run on commit 23eb877, bench logic): -8.00,
-       -9.62, -11.25 and -12.88 codes against -8.02, -10.17, -11.99 and
-       -14.25; ``|e|`` at most 2 after the hop to 15, settled 1.17 codes below
-       the entry
+     - met: -8.12, -9.62, -11.50 and -13.25 codes against -8.16, -9.86,
+       -11.78 and -13.84; ``|e|`` at most 1 after the hop to 15, settled 0.52
+       codes below the entry
    * - TDC step
      - a 0.3 ns reference step: fine moves at the edge after the one that
        took the sample, by Kp times the change of e_p
-     - met, -6 against -6.6
+     - met, -7 against -6.5
    * - reset in every state
      - rst_n asserted in each of the twelve states returns every output and
        register to its reset value, and a whole calibration follows
@@ -832,24 +858,29 @@ corner, model, with CODE_DELAY = 360, commit 90fce37).
    * - model copy
      - band, fine, S, sel, locked, en_analog, tdc_clear and STATUS of
        loopmodel's copy equal the logic's at every edge of all the cases
-     - met over 2,037,491 edges
+     - met over 3,018,348 edges
 
 The temperature-range cases are counted apart, in drift_failures, which the
 row logic_drift judges. Each calibrates at a corner's temperature, moves each
 band of the model's DCO over 2 ms by its own drift, and then writes FREQ to
-N = 12, 13, 14 and 15 in turn at /1. A band's drift is that of the 600 MHz
-code at the temperature, from the drift bench's grid, times the band's ratio
-to it at the case's end, from the band runs at mid code, linear between the
-swept bands (tests/cases/logic_drift.json, written by
-tb/cocotb/make_cases.py from make drift at tt, ss and ff, commit 45d6dd8, and
-make drift-bands at each case's temperatures, commit 0ae07c3). A case fails
-when clk_tile stops or a hop does not stay within 0.1 % of N fref from 2 us
-after the edge at which S moves. The cycles above the tile rate's 0.5 %
+N = 12, 13, 14 and 15 in turn at /1. The plant's band table at each corner
+is the drawn cell's, from the dco bench's settled readings of every band at
+fine codes 0 and 255 on the extracted dco_core (tests/cases/dco_bands_tt.csv,
+_ss and _ff, commit 578c566), with the bow of the model bench's fine curve.
+A band's drift is that of the 600 MHz code at the temperature, from the
+drift bench's grid, times the band's ratio to it at the band runs'
+temperatures on the same side of calibration, from the band runs at mid
+code, linear between those temperatures and between the swept bands
+(tests/cases/logic_drift.json, written by tb/cocotb/make_cases.py from make
+drift at tt, ss and ff, commit 45d6dd8, make drift-bands at tt at 27, -40,
+85 and 125 °C, commit 578c566, and at ss and ff, commit 0ae07c3). A case
+fails when clk_tile stops or a hop does not stay within 0.1 % of N fref from
+2 us after the edge at which S moves. The cycles above the tile rate's 0.5 %
 margin are reported but not judged. Table 10 gives the cases and what the
-logic bench found (whole run of .ci/run on commit 23eb877, bench logic,
+logic bench found (tb/cocotb/run.py on the sources of commit cc1748e,
 model).
 
-.. list-table:: Table 10. Temperature-range cases of the closed-loop bench
+.. list-table:: Table 10. Temperature-range cases of the closed-loop bench, drawn cell's band table
    :header-rows: 1
 
    * - corner, temperatures
@@ -859,32 +890,40 @@ model).
      - verdict
    * - tt, 27 to -40 °C
      - +0.76 to +5.27 %
-     - 0.05, 0.35, 0.30, 0.05
+     - 0.25, 0.25, 0.22, 0.05
+     - none
+     - met
+   * - tt, 27 to 85 °C
+     - -2.85 to -5.75 %
+     - 0.32, 0.22, 0.20, 0.05
      - none
      - met
    * - tt, 27 to 125 °C
      - -8.72 to -12.65 %
-     - 0.68, 0.22, 0.62, 0.02
+     - 0.25, 0.28, 0.32, 0.05
      - none
      - met
    * - ss, 125 to -40 °C
      - +3.45 to +13.79 %
-     - 0.22, 0.90, 0.05, 0.38
-     - one in the hop to 15, 0.55 % over the target
+     - 1.32, 0.85, 0.22, 0.05
+     - two in the hop to 13 and one in the hop to 14, up to 0.81 % over
+       the target
      - met
    * - ff, -40 to 40 °C
      - -3.07 to -7.73 %
-     - 0.12, 0.32, 0.28, 0.02
+     - 0.05, 0.05, 0.02, 0.02
      - none
      - met
    * - ff, -40 to 125 °C
      - -22.64 to -27.75 %
-     - 0.05, 0.02, 1.57, 0.02
-     - two in the hop to 14, 0.53 % over the target
+     - 0.05, 0.02, 0.02, 0.02
+     - two over the drift, up to 1.07 % over the target
      - met
 
 In every case clk_tile ran through the whole drift, across the band
-handovers of N = 15. The carry's band slope was chosen on these cases, which
-run on the same band runs as the slope's fit, so they show that the carry
-follows this DCO's drift and not that it follows a DCO whose bands drift
-otherwise (Design failures, note 77).
+handovers of N = 15. The carry's band slope was chosen on cases that run on
+the same band runs as the slope's fit, on the schematic band table, so these
+cases show that the carry follows this DCO's drift and not that it follows a
+DCO whose bands drift otherwise (Design failures, notes 77 and 78). An entry
+that crosses a pair whose S calibration did not measure takes the S of its
+carry bit, another pair's measurement.

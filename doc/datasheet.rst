@@ -121,9 +121,11 @@ The locked loop follows the DCO's temperature drift with the fine code and
 across bands. When the integrator passes 32 or 223 codes the band is handed
 over to its neighbour over 256 cycles, with the band alternating every cycle
 while the step is measured again, and clk_tile runs on. The stored entries of
-the other N follow the drift, scaled by their gains and by a band slope, as
-a higher band drifts further, and step their bands with the measured steps,
-so that a hop loads an entry in the band that now holds its frequency.
+the other N follow the drift, scaled by their N and by a band slope, as a
+higher band drifts further, and step their bands with the measured steps, or
+with the step of a measured pair that carries into the same bit of the band
+bank, each moved with the drift since calibration, so that a hop loads an
+entry in the band that now holds its frequency.
 
 Loss of lock is declared after 32 consecutive saturated readings, when the
 integrator comes within 8 codes of a rail, or when a pull-in, trim or relock
@@ -434,17 +436,24 @@ The specification sets the operating conditions given in Table 6.
 The temperature may change after calibration. In lock, clk_tile keeps
 running over the whole range, -40 to 125 °C, whatever the temperature of the
 calibration, as the loop hands its band over to the next as the DCO drifts.
-With each band moved by its own drift, a hop after such a change settles
-within 0.1 % in 2 us, with clk_tile running, for a change from 27 °C to -40
-or 125 °C at tt, from 125 to -40 °C at ss and from -40 to 40 or 125 °C at
-ff; the slowest, to N = 14 after -40 to 125 °C at ff, settles in 1.57 us.
-The carry's band slope that this takes fits the band drift of this DCO's
-runs at tt, ss and ff, and was chosen on these same cases; a DCO whose bands
-drift otherwise, as mismatch may make them, was not run. One or two cycles
-of a hop after the change at ss to -40 °C and at ff to 125 °C ran up to
-0.55 % above the target rate. All these figures come from the logic bench
-around the model (whole run of .ci/run on commit 23eb877, bench logic; the
-document Loop control, section 9, Table 10).
+On the drawn cell's band table at each corner (the dco bench, dco_core
+extracted) with each band moved by its own drift, a hop after such a change
+settles within 0.1 % in 2 us, with clk_tile running, for a change from 27 °C
+to -40, 85 or 125 °C at tt, from 125 to -40 °C at ss and from -40 to 40 or
+125 °C at ff; the slowest, to N = 12 after 125 to -40 °C at ss, settles in
+1.32 us. An entry that crosses a band pair whose step calibration did not
+measure takes the step of a measured pair that carries into the same bit of
+the band bank, which on the drawn cell differs from bit to bit by up to half
+again; that is an estimate from another pair, not the crossed pair's own.
+The carry's band slope fits the band drift of this DCO's runs at tt, ss and
+ff, and was chosen on cases with the same drift runs; a DCO whose bands drift
+otherwise, as mismatch may make them, was not run. After the change at ss
+to -40 °C two cycles of the hop to 13 and one of the hop to 14 ran up to
+0.81 % above the target rate, and at ff to 125 °C two cycles over the drift
+ran up to 1.07 % above it. All
+these figures come from the logic bench around the model (tb/cocotb/run.py on
+the sources of commit cc1748e; the document Loop control, section 9,
+Table 10).
 
 Every row of the specification is judged at the three corners of Table 7.
 The prescaler rows are judged at -40 and 125 °C with the process and supply

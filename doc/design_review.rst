@@ -639,6 +639,7 @@ dynamics.
      - A tile calibrated at 27 °C and warmed to 85 °C loses lock at a rail,
        and its entries go stale.
      - serious
-     - Band handover in lock; entries step bands by measured steps and
-       follow a band slope of the drift.
-     - Row logic_drift, met with each band moved by its own drift (note 77).
+     - Band handover in lock; entries follow the drift by N ratio and band
+       slope, and step bands by measured steps, or their carry bit's.
+     - Row logic_drift, met on the drawn cell's band table with each band
+       moved by its own drift (notes 77, 78).

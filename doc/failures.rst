@@ -1992,3 +1992,54 @@ them apart from that data, and a DCO whose bands drift otherwise was not
 run. The logic bench's small drift after calibration moves each band by
 its own drift as well, and its entries must land within two codes of their
 bands' change, against one code when every band drifted alike.
+
+78. Hops after a temperature change searched on the drawn cell's band steps
+----------------------------------------------------------------------------
+
+Fault: with the band table of the drawn cell at each corner in the logic
+bench's plant (tests/cases/dco_bands_tt.csv, _ss and _ff, from the dco bench
+on the extracted dco_core, commit 578c566), four of six temperature-range
+cases fell back to a band search with clk_tile stopped for 348.6 to
+363.1 us: the hop to 14 after 27 to 85 °C and to 125 °C at tt, the hop to 12
+after 125 to -40 °C at ss, and at ff from -40 to 125 °C the hops to 12, 13
+and 14, with clk_tile stopped over the drift from 106.3 °C as well (logic
+bench, model, commit 3c1dc9f). The case from 27 to 85 °C at tt is new, with
+its own band run (make drift-bands at 85 °C, commit 578c566).
+
+Cause: a carried entry that crossed a pair whose step calibration had not
+measured took its own pair's step. On the drawn cell a pair's step follows
+the bit of the band bank into which it carries: at tt, 27 °C, 126.6 codes
+from band 15 to 16 (bit 4) against 82.1 and 82.5 beside it (bit 0), where
+the schematic corner sets that the bench had used held that step smaller
+than its neighbours. The entry of N = 14 at tt then landed about 40 codes
+off, where a relock takes up 12 to 16. Two further errors showed once the
+steps were right: a step measured at calibration is 5 to 9 % smaller at
+125 °C and 5 to 11 % larger at -40 °C, as the two bands drift apart, and the
+trimmed Kp of each N lay up to 2.3 % from the ratio of its code's relative
+frequency, which carried the entries of N = 13 at ff and 12 at tt 18 to 29
+codes off over 400 to 900 codes of drift.
+
+Attempts, each over the six cases in scratch runs of the model's copy of the
+logic around the bench's plant:
+
+1. A pair with no step took the latest measured step of a pair that carries
+   into the same bit, grown by 18/1024 a band. Five cases were met; at ff to
+   125 °C the entries of N = 12 and 14 lay 28.2 and 12.2 codes off and their
+   hops searched.
+2. Every step also moved by the band slope times the drift since
+   calibration. Four cases were met; at tt to 125 °C the hop to 12 took
+   2.10 us and at ff to 125 °C the hop to 13 searched.
+3. With the carry's share N_m / N_current in place of Kp_m / Kp_current, as a
+   fine code of the current-steering DAC adds nearly the same frequency in
+   every band (52 to 58 MHz over 255 codes from band 0 to 31 at ff), every
+   case was met.
+
+Fix: the three together in pll_ctrl and its copy (commit cc1748e; Loop
+control, sections 6 and 7). Every case keeps clk_tile running and every hop
+settles within 1.32 us, the slowest the hop to 12 after 125 to -40 °C at ss,
+whose entry lay 23.7 codes off (logic bench, model; Loop control, section 9,
+Table 10). The carry bit's step is still another pair's measurement, not
+the crossed pair's own, and its error was not traced pair by pair. The band
+slope and its knees are those of note 77, unchanged, and were chosen on the
+schematic band table with the same drift runs. The calibration bench's
+crude DCO now adds a fixed frequency a fine code, as the drawn cell does.

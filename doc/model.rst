@@ -646,8 +646,10 @@ after the extra search trial already kept the trial of bit 0, as in the logic.
      - the same, and 2048 edges for a hop's relock
    * - table refresh
      - every 256 cycles from the lock, stale above entry 1912
-     - every 256 edges of the locked state, each entry's share scaled by the
-       band slope; past 48 or 207 codes an entry takes the next band, and one
+     - every 256 edges of the locked state, each entry's share scaled by
+       N_m / N_current and the band slope; past 48 or 207 codes an entry takes
+       the next band with the pair's step, or its carry bit's, both moved with
+       the drift since calibration, and one
        at band 0 or 31 goes stale below 128 or above 1919 in 8.3 bits
    * - end of calibration
      - the FREQ value taken as a pending hop after N = 15 locked

@@ -310,15 +310,18 @@ peaking, hop settling and jitter (an estimate) are met at tt, ss and ff. No
 hop right after calibration falls back to a band search at any corner, with
 the measured response or with a 0.2 % one (logic bench). The locked loop
 follows the DCO's temperature drift across bands by a handover that measures
-each band step again, and the stored entries follow the drift with a band
-slope, as a higher band drifts further, and step their bands with the
-measured steps, so clk_tile runs on over the whole temperature range in lock.
-With each band moved by its own drift (make drift-bands, dco_core
-extracted), every hop after a change from 27 °C to -40 or 125 °C at tt, from
-125 to -40 °C at ss and from -40 to 40 or 125 °C at ff settles within
-1.57 us with clk_tile running (logic bench, model, row logic_drift; the
-document Loop control, section 9, Table 10). The band slope was chosen on
-those same cases (the document Design failures, note 77).
+each band step again, and the stored entries follow the drift by the ratio
+of their N and a band slope, as a higher band drifts further, and step their
+bands with the measured steps, or with the step of a measured pair that
+carries into the same bit of the band bank, each moved with the drift since
+calibration, so clk_tile runs on over the whole temperature range in lock.
+On the drawn cell's band table at each corner (dco bench, dco_core
+extracted), with each band moved by its own drift (make drift-bands), every
+hop after a change from 27 °C to -40, 85 or 125 °C at tt, from 125 to -40 °C
+at ss and from -40 to 40 or 125 °C at ff settles within 1.32 us with
+clk_tile running (logic bench, model, row logic_drift; the document Loop
+control, section 9, Table 10). The band slope was chosen on cases with the
+same drift runs (the document Design failures, notes 77 and 78).
 
 Every block bench has run once at the four crossing corners, on an earlier
 form of the bias cell for some of them (signoff/pending, crossings_run). At ss
