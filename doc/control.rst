@@ -724,14 +724,16 @@ transistor. Table 8 lists the Icarus tests.
        unknown after reset: reset_unknown = 0 (signoff sim signoff/pll.toml
        logic, Icarus); a planted copy with one flop left out of reset gives 8
    * - calibration
-     - on a crude DCO, divider and TDC model whose reload leads the
-       reference edge by 25.4 TDC codes and whose new code reaches the DCO
+     - on a crude DCO, whose fine code adds a fixed frequency in every band
+       as the drawn cell's DAC does, and a divider and TDC model whose
+       reload leads the reference edge by 25.4 TDC codes and whose new code
+       reaches the DCO
        36.0 codes after the edge: the wait of 4096 cycles, one
        search, pull-in, trim and lock at each N with clk_tile stopped, bands
        within one of the nearest, FREQ written twice during a search with
        the last write applied, the stored entries following a drift, from
        the second refresh after the relock, within one code of the current
-       entry's move times Kp_n / Kp_current and the band slope of a DCO
+       entry's move times N_n / N_current and the band slope of a DCO
        running faster, 1 + 45 (b_n - b_current) / 1024, a hop
        from 12 to 15 with S one edge before band and no reading above
        ``|e|`` = 2, a loss of lock with the tile stopped and a new search, and a
@@ -745,7 +747,7 @@ transistor. Table 8 lists the Icarus tests.
        root of 3, S stays within 15% of 6144 g and Kp = round(1195377 / S)
    * - stale entry
      - with one entry moved to band 31, a slow drift carried in the ratio of
-       the stored gains takes it past 239 and marks it stale, with no other
+       the N takes it past 239 and marks it stale, with no other
        entry marked, and a hop to it stops clk_tile, searches and locks with
        the mark cleared
    * - time limit

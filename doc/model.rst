@@ -685,8 +685,9 @@ tests/test_model.py holds the known answers: the closed-loop rows of Table 2
 and of the architecture's Table 3; a limit cycle without the sigma-delta whose
 12.5 ps peak to peak is derived in the test; the first design's limit cycle
 (19 cycles, about 52 ps); the phase step of a hop from the reload latency in
-both directions; the hop offset, the ratio of the stored gains and the drift
-residue of the copy, and a hop that loads its entry plus the offset; integrals of known densities, the ring's phase noise from the
+both directions; the hop offset, the ratio of the N and the drift
+residue of the copy, the carry bit of a band pair and the step it gives a
+pair without its own, and a hop that loads its entry plus the offset; integrals of known densities, the ring's phase noise from the
 impulse sensitivity function, white TDC noise through the loop against its
 impulse response, and white frequency noise accumulating in the divided edge;
 the trim at g/sqrt(3), g and sqrt(3) g; pull-in from +2.6% and -2.6% at every
