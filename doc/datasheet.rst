@@ -524,7 +524,7 @@ simulated sensitivities and device noise.
      - <= 150 ps
      - 16.1
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - lock_corners
@@ -532,7 +532,7 @@ simulated sensitivities and device noise.
      - <= 150 ps
      - 22.61
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - lock_settling
@@ -540,7 +540,7 @@ simulated sensitivities and device noise.
      - <= 150 ps
      - 37
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench settle
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench settle
      - settling run: TDC schematic, DCO and divider behavioural
      - met
    * - lock_count
@@ -548,7 +548,7 @@ simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - lock_correction_sign
@@ -556,7 +556,7 @@ simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - model_agreement
@@ -564,7 +564,7 @@ simulated sensitivities and device noise.
      - <= 20 %
      - 9.664
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - reference_spur
@@ -572,7 +572,7 @@ simulated sensitivities and device noise.
      - <= -35 dBc
      - -77.34
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - power
@@ -580,7 +580,7 @@ simulated sensitivities and device noise.
      - <= 36 mW
      - 6.044
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench loop
      - transistor run, dco_core extracted, other cells schematic
      - met
    * - loop_bandwidth_min
@@ -588,7 +588,7 @@ simulated sensitivities and device noise.
      - >= 1.5 MHz
      - 1.948
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench model
      - model
      - met
    * - loop_bandwidth_max
@@ -596,7 +596,7 @@ simulated sensitivities and device noise.
      - <= 2.5 MHz
      - 1.952
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench model
      - model
      - met
    * - loop_peaking
@@ -604,7 +604,7 @@ simulated sensitivities and device noise.
      - <= 1.5 dB
      - 1.153
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench model
      - model
      - met
    * - hop_settle
@@ -612,7 +612,7 @@ simulated sensitivities and device noise.
      - <= 2 us
      - 0.5
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench model
      - model
      - met
    * - hop_settle_stretch
@@ -620,7 +620,7 @@ simulated sensitivities and device noise.
      - <= 1 us
      - 0.5
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench model
      - model
      - met on the schematic, stretch
    * - jitter
@@ -628,7 +628,7 @@ simulated sensitivities and device noise.
      - <= 15 ps
      - 12.23
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench model
      - model
      - met
    * - jitter_stretch
@@ -636,7 +636,7 @@ simulated sensitivities and device noise.
      - <= 12 ps
      - 11.52
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench model
      - model
      - met on the schematic, stretch
    * - band_cover_low
@@ -644,7 +644,7 @@ simulated sensitivities and device noise.
      - <= 480 MHz
      - 416.5
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dco
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench dco
      - dco_core extracted, other cells schematic
      - met
    * - band_cover_high
@@ -652,7 +652,7 @@ simulated sensitivities and device noise.
      - >= 600 MHz
      - 703.6
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dco
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench dco
      - dco_core extracted, other cells schematic
      - met
    * - band_overlap
@@ -660,7 +660,7 @@ simulated sensitivities and device noise.
      - >= 10 %
      - 44.34
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dco
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench dco
      - dco_core extracted, other cells schematic
      - met
    * - dco_supply
@@ -668,7 +668,7 @@ simulated sensitivities and device noise.
      - >= 1.45 and <= 1.55 V
      - 1.516
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dco
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench dco
      - dco_core extracted, other cells schematic
      - met
    * - fine_dac_linearity
@@ -676,7 +676,7 @@ simulated sensitivities and device noise.
      - <= 0.9 LSB
      - 0.8781
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dac
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench dac
      - dco_core extracted, other cells schematic
      - met
    * - fine_dac_mismatch
@@ -684,7 +684,7 @@ simulated sensitivities and device noise.
      - <= 0.9 LSB
      - 0.5557
      - tt sample 2
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dac
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench dac
      - dco_core extracted, other cells schematic
      - met
    * - supply_step
@@ -692,7 +692,7 @@ simulated sensitivities and device noise.
      - <= 0.2 %
      - 0.1332
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench supply
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench supply
      - dco_core extracted, other cells schematic
      - met
    * - prescaler_low
@@ -700,7 +700,7 @@ simulated sensitivities and device noise.
      - <= 300 MHz
      - 18.63
      - ff temp=125
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench prescaler
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench prescaler
      - dco_core extracted, other cells schematic
      - met
    * - prescaler_high
@@ -708,7 +708,7 @@ simulated sensitivities and device noise.
      - >= 800 MHz
      - 993.5
      - ss temp=-40
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench prescaler
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench prescaler
      - dco_core extracted, other cells schematic
      - met
    * - prescaler_edge_equation
@@ -716,7 +716,7 @@ simulated sensitivities and device noise.
      - >= 0.5 and <= 2
      - 0.6595
      - ss temp=125
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench prescaler
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench prescaler
      - dco_core extracted, other cells schematic
      - met
    * - prescaler_leakage_equation
@@ -724,7 +724,7 @@ simulated sensitivities and device noise.
      - >= 0.2 and <= 5
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench prescaler
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench prescaler
      - schematic
      - not measured, pending
    * - tdc_linearity
@@ -732,7 +732,7 @@ simulated sensitivities and device noise.
      - <= 0.9 LSB
      - 0.2646
      - ff
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench tdc
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench tdc
      - schematic
      - met
    * - tdc_mismatch
@@ -740,7 +740,7 @@ simulated sensitivities and device noise.
      - <= 0.9 LSB
      - 0.4667
      - tt sample 3
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench tdc
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench tdc
      - schematic
      - met
    * - postdiv_ratio
@@ -748,7 +748,7 @@ simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench postdiv
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench postdiv
      - schematic
      - met
    * - postdiv_glitch
@@ -756,7 +756,7 @@ simulated sensitivities and device noise.
      - >= 600 ps
      - 808.8
      - ss
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench postdiv
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench postdiv
      - schematic
      - met
    * - logic_bench
@@ -764,7 +764,7 @@ simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench logic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench logic
      - RTL and model
      - met
    * - logic_reset
@@ -772,7 +772,7 @@ simulated sensitivities and device noise.
      - <= 0
      - 0
      - tt
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench logic
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench logic
      - RTL and model
      - met
    * - flow_routing
@@ -780,7 +780,7 @@ simulated sensitivities and device noise.
      - <= 0
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench flow
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench flow
      - logic flow
      - not measured, pending
    * - flow_setup
@@ -788,7 +788,7 @@ simulated sensitivities and device noise.
      - >= 0 ns
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench flow
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench flow
      - logic flow
      - not measured, pending
    * - flow_hold
@@ -796,7 +796,7 @@ simulated sensitivities and device noise.
      - >= 0 ns
      - not measured
      -
-     - signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench flow
+     - signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench flow
      - logic flow
      - not measured, pending
 
@@ -846,7 +846,8 @@ The hop from N = 12 to 15 in the whole transistor loop at tt (rows
 hop_transistor_cycles and hop_transistor_error of the project) does not
 settle within the run with the logic's hop offset. Refits of the offset to
 the extracted cell settled it in 5 cycles at tt but failed the logic bench,
-so the rows stay open (the document Design failures, note 73).
+so the rows stay open (the document Design failures, note 73). That run
+is outside CI for time (make hop-loop).
 
 The three rows of the logic flow have no figure, because the OpenROAD flow
 script of the logic is not built. Three of the four planted faults are not

@@ -1,5 +1,5 @@
 Design failures
-========
+===============
 
 Each failure met while building the clock generator is kept here with its
 cause and its fix, newest last.
@@ -1513,7 +1513,7 @@ model bench on this trim gave a bandwidth of 1.92 to 2.02, 1.94 to 1.97 and
 model on schematic block figures), so loop_bandwidth_max is met again.
 
 71. First drawing of the DCO core against DRC and LVS
-----------------------------------------------------
+-----------------------------------------------------
 
 Failing cases, met while layout/dco_core.py was drawn part by part
 (make layout-parts, then signoff run signoff/dco_core.toml --only drc,lvs,pex):
@@ -1604,7 +1604,7 @@ Failing case: the whole transistor loop, started in lock at N = 12 and hopped
 to N = 15 through FREQ, did not settle within the run's 11 cycles at tt. The
 hop loaded band 18 and fine 98 with an offset of 41, the divided edge reached
 the second edge after the hop 0.52 ns behind the lock point, the TDC read a
-saturated lag at eight edges in a row, and |e| was 3 at the last edge
+saturated lag at eight edges in a row, and ``|e|`` was 3 at the last edge
 (make hop-loop, commit bcc6db8, schematic). The model gives 0.200 us, eight
 cycles, for the same hop at tt.
 
@@ -1755,10 +1755,10 @@ The refit was reverted, because the tree failed its other checks with it:
   0.25 and 0.50 us against 0.2, since F is held in TDC codes and the
   plant's response in time. In the crude loop at 1/sqrt(3) of the fine gain,
   Kp 1235 asks for an offset of 318 codes against the limit of 255, and at
-  sqrt(3) times |e| reached 4 after the hop. The typical set's hops settled
+  sqrt(3) times ``|e|`` reached 4 after the hop. The typical set's hops settled
   in 0.200 us against 0.125, and one model test assumed that the entry takes
   all of the offset.
-* The logic bench read two failures: |e| reached 6 after the hop to 15 in
+* The logic bench read two failures: ``|e|`` reached 6 after the hop to 15 in
   case R3 and 4 in the drift case's hop (signoff sim signoff/pll.toml logic
   on a copy of that tree, model). D1 passed there.
 
@@ -1771,7 +1771,7 @@ None of the refits stands in the logic. The tree of attempt 2 failed the
 logic bench at the gain trim of case D1 (ff, 1.5 times the fine gain), which
 reached its 32nd void pair at N = 13, and with the constants of commit
 e884be2 and again without the pre-offset's scaling the bench failed its case
-of a temperature drift followed by a hop, with |e| 3 after the hop (signoff
+of a temperature drift followed by a hop, with ``|e|`` 3 after the hop (signoff
 sim signoff/pll.toml logic, model, scratch builds of the hop branch). The
 trim case sits at its void limit, so the plant's count start, which follows
 RELOAD_LEAD, decides it. Attempt 3's terms are tt figures of the extracted

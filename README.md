@@ -54,59 +54,60 @@ with its wiring capacitance, and the other cells from their schematics. A row
 marked pending stands in signoff/pending with its reason.
 
 Table 2 comes from the whole run of .ci/run on a clean clone of commit
-23eb877 with an empty HOME and shared/ beside it. signoff/pll.toml ended
-SIGNOFF OPEN after 64.1 minutes from the start of .ci/run, and the whole run
-took 66.8 minutes on 8 cores and ended SIGNOFF PASS for
-signoff/dco_core.toml. Every transistor figure equals that of the run of
-commit fb114c7; the model's jitter estimates moved by 0.04 and 0.07 ps, a
-change whose cause was not traced. Whole runs since commit fb114c7 took 48.7 to 66.8 minutes
-on this machine, against 45.5 for that commit, as each bench ran up to about
-a third longer: inside the 75 minutes allowed with the extracted cell in the
-loop, but close to it. The open rows are
+0953c83 with an empty HOME and shared/ beside it. signoff/pll.toml ended
+SIGNOFF OPEN, and the whole run took 84.1 minutes on 8 cores and ended
+SIGNOFF PASS for signoff/dco_core.toml. Every figure equals that of the run
+of commit 23eb877, but each bench ran about a quarter to a third longer (the
+loop bench 43.5 minutes at ff against 34.3), with no transistor bench
+changed between the two runs; the cause of the longer runs was not traced.
+That run lay over the 75 minutes allowed with the extracted cell in the
+loop, and the hop bench ran alone over its last 20 minutes, so the hop bench
+left CI for make hop-loop (commit 5b44398). A whole run of commit 5b44398
+was started on the same machine and had not ended when this was written. The open rows are
 prescaler_leakage_equation at ss and 125 °C, where the divider still divides
 at the bench's 1 MHz floor and the row gets no figure, the two rows of the
-hop on transistors at tt, where hop_e_max read 6 and the hop did not settle
-within the run (the document Design failures, note 73), and the three rows
-of the logic's flow, which is not built.
+hop on transistors, whose bench no longer runs in CI and which at tt read
+hop_e_max 6 and did not settle within the run (the document Design failures,
+note 73), and the three rows of the logic's flow, which is not built.
 
 <!-- results: written by doc/results.py -->
 | row | limit | figure | where | run | from | status |
 |-----|-------|--------|-------|-----|------|--------|
-| lock_typical | <= 150 ps | 16.1 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop | transistor run, dco_core extracted, other cells schematic | met |
-| lock_corners | <= 150 ps | 22.61 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop | transistor run, dco_core extracted, other cells schematic | met |
-| lock_settling | <= 150 ps | 37 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench settle | settling run: TDC schematic, DCO and divider behavioural | met |
-| lock_count | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop | transistor run, dco_core extracted, other cells schematic | met |
-| lock_correction_sign | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop | transistor run, dco_core extracted, other cells schematic | met |
-| model_agreement | <= 20 % | 9.664 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop | transistor run, dco_core extracted, other cells schematic | met |
-| reference_spur | <= -35 dBc | -77.34 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop | transistor run, dco_core extracted, other cells schematic | met |
-| power | <= 36 mW | 6.044 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench loop | transistor run, dco_core extracted, other cells schematic | met |
-| loop_bandwidth_min | >= 1.5 MHz | 1.948 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model | model | met |
-| loop_bandwidth_max | <= 2.5 MHz | 1.952 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model | model | met |
-| loop_peaking | <= 1.5 dB | 1.153 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model | model | met |
-| hop_settle | <= 2 us | 0.5 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model | model | met |
-| hop_settle_stretch | <= 1 us | 0.5 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model | model | met on the schematic, stretch |
-| jitter | <= 15 ps | 12.23 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model | model | met |
-| jitter_stretch | <= 12 ps | 11.52 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench model | model | met on the schematic, stretch |
-| band_cover_low | <= 480 MHz | 416.5 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dco | dco_core extracted, other cells schematic | met |
-| band_cover_high | >= 600 MHz | 703.6 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dco | dco_core extracted, other cells schematic | met |
-| band_overlap | >= 10 % | 44.34 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dco | dco_core extracted, other cells schematic | met |
-| dco_supply | >= 1.45 and <= 1.55 V | 1.516 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dco | dco_core extracted, other cells schematic | met |
-| fine_dac_linearity | <= 0.9 LSB | 0.8781 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dac | dco_core extracted, other cells schematic | met |
-| fine_dac_mismatch | <= 0.9 LSB | 0.5557 | tt sample 2 | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench dac | dco_core extracted, other cells schematic | met |
-| supply_step | <= 0.2 % | 0.1332 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench supply | dco_core extracted, other cells schematic | met |
-| prescaler_low | <= 300 MHz | 18.63 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench prescaler | dco_core extracted, other cells schematic | met |
-| prescaler_high | >= 800 MHz | 993.5 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench prescaler | dco_core extracted, other cells schematic | met |
-| prescaler_edge_equation | >= 0.5 and <= 2 | 0.6595 | ss temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench prescaler | dco_core extracted, other cells schematic | met |
-| prescaler_leakage_equation | >= 0.2 and <= 5 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench prescaler | schematic | not measured, pending |
-| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench tdc | schematic | met |
-| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 3 | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench tdc | schematic | met |
-| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench postdiv | schematic | met |
-| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench postdiv | schematic | met |
-| logic_bench | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench logic | RTL and model | met |
-| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench logic | RTL and model | met |
-| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench flow | logic flow | not measured, pending |
-| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench flow | logic flow | not measured, pending |
-| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 23eb877), bench flow | logic flow | not measured, pending |
+| lock_typical | <= 150 ps | 16.1 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| lock_corners | <= 150 ps | 22.61 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| lock_settling | <= 150 ps | 37 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench settle | settling run: TDC schematic, DCO and divider behavioural | met |
+| lock_count | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| lock_correction_sign | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| model_agreement | <= 20 % | 9.664 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| reference_spur | <= -35 dBc | -77.34 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| power | <= 36 mW | 6.044 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench loop | transistor run, dco_core extracted, other cells schematic | met |
+| loop_bandwidth_min | >= 1.5 MHz | 1.948 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench model | model | met |
+| loop_bandwidth_max | <= 2.5 MHz | 1.952 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench model | model | met |
+| loop_peaking | <= 1.5 dB | 1.153 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench model | model | met |
+| hop_settle | <= 2 us | 0.5 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench model | model | met |
+| hop_settle_stretch | <= 1 us | 0.5 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench model | model | met on the schematic, stretch |
+| jitter | <= 15 ps | 12.23 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench model | model | met |
+| jitter_stretch | <= 12 ps | 11.52 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench model | model | met on the schematic, stretch |
+| band_cover_low | <= 480 MHz | 416.5 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench dco | dco_core extracted, other cells schematic | met |
+| band_cover_high | >= 600 MHz | 703.6 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench dco | dco_core extracted, other cells schematic | met |
+| band_overlap | >= 10 % | 44.34 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench dco | dco_core extracted, other cells schematic | met |
+| dco_supply | >= 1.45 and <= 1.55 V | 1.516 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench dco | dco_core extracted, other cells schematic | met |
+| fine_dac_linearity | <= 0.9 LSB | 0.8781 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench dac | dco_core extracted, other cells schematic | met |
+| fine_dac_mismatch | <= 0.9 LSB | 0.5557 | tt sample 2 | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench dac | dco_core extracted, other cells schematic | met |
+| supply_step | <= 0.2 % | 0.1332 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench supply | dco_core extracted, other cells schematic | met |
+| prescaler_low | <= 300 MHz | 18.63 | ff temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench prescaler | dco_core extracted, other cells schematic | met |
+| prescaler_high | >= 800 MHz | 993.5 | ss temp=-40 | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench prescaler | dco_core extracted, other cells schematic | met |
+| prescaler_edge_equation | >= 0.5 and <= 2 | 0.6595 | ss temp=125 | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench prescaler | dco_core extracted, other cells schematic | met |
+| prescaler_leakage_equation | >= 0.2 and <= 5 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench prescaler | schematic | not measured, pending |
+| tdc_linearity | <= 0.9 LSB | 0.2646 | ff | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench tdc | schematic | met |
+| tdc_mismatch | <= 0.9 LSB | 0.4667 | tt sample 3 | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench tdc | schematic | met |
+| postdiv_ratio | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench postdiv | schematic | met |
+| postdiv_glitch | >= 600 ps | 808.8 | ss | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench postdiv | schematic | met |
+| logic_bench | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench logic | RTL and model | met |
+| logic_reset | <= 0 | 0 | tt | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench logic | RTL and model | met |
+| flow_routing | <= 0 | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench flow | logic flow | not measured, pending |
+| flow_setup | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench flow | logic flow | not measured, pending |
+| flow_hold | >= 0 ns | not measured |  | signoff run signoff/pll.toml (whole run of .ci/run on commit 0953c83), bench flow | logic flow | not measured, pending |
 <!-- end of results -->
 
 The whole transistor loop needs about 75 cycles after a 1 ns phase error to
@@ -124,7 +125,7 @@ closing edge. It holds 8 cycles in lock, steps the reference 16 TDC steps
 later and runs 10 cycles more. The model starts from the run's own state at
 the last edge before the step, its edge offset and the DCO frequency of its
 divided edges, not from the dco deck's reading. Table 3 gives both benches'
-figures from the whole run of .ci/run on commit 23eb877 (DCO core extracted, the
+figures from the whole run of .ci/run on commit 0953c83 (DCO core extracted, the
 other cells schematic).
 
 | figure | tt | ss | ff |
@@ -139,12 +140,12 @@ other cells schematic).
 | ref_spur_dbc, transistor run | -77.3 | -69.7 | -67.1 |
 | power_mw, transistor run | 6.04 | 5.42 | 6.48 |
 | model_error_pct, 10 cycles after the step | 9.5 | 5.5 | 9.7 |
-| settle bench time (min) | 12.4 | 10.7 | 13.2 |
-| loop bench time (min) | 32.1 | 29.5 | 34.3 |
+| settle bench time (min) | 10.2 | 9.7 | 12.3 |
+| loop bench time (min) | 38.6 | 35.2 | 43.5 |
 
-On the extracted cell the loop bench took up to 34.3 minutes a corner beside
-the other benches: at ff, 17.8 minutes for its run of 18 cycles and 16.5 for
-the block figures and the phase run before it.
+On the extracted cell the loop bench took up to 43.5 minutes a corner beside
+the other benches, at ff, with its block figures, its phase run and its run
+of 18 cycles.
 doc/plots/lock_transient.png shows both runs at tt from the whole run of
 commit fb114c7, whose figures are the same.
 
@@ -184,27 +185,27 @@ change, so the run holds no recovery to within 1 mV of the level before.
 The run writes vdco through the hop to hop_vdco.csv in its folder.
 
 Table 5 gives each bench's runs in the same whole run of .ci/run on commit
-23eb877, in minutes from the start of signoff's run of the benches (written
-by doc/results.py). signoff/pll.toml ended 64.1 minutes into .ci/run, and
-the drawn cell's checks, core bench and planted fault took the rest of the
-66.8 minutes. The hop bench, whose rows follow the locked ones, starts last
-and ends the run.
+0953c83, in minutes from the start of signoff's run of the benches (written
+by doc/results.py). The hop bench, whose rows follow the locked ones, started
+last and ran alone from 71.3 to 78.1 minutes; the drawn cell's checks, core
+bench and planted fault took the rest of the 84.1 minutes. The hop bench no
+longer runs in CI (make hop-loop).
 
 <!-- bench times: written by doc/results.py -->
 | bench | runs | first start (min) | longest run (min) | last end (min) |
 |-------|------|-------------------|-------------------|----------------|
-| settle | 3 | 0.0 | 13.2 (ff) | 13.2 |
-| model | 3 | 0.0 | 20.1 (ss) | 29.8 |
-| dco | 3 | 12.4 | 15.9 (tt) | 33.6 |
-| loop | 3 | 0.0 | 34.3 (ff) | 34.3 |
-| dac | 13 | 20.1 | 5.9 (tt) | 38.1 |
-| supply | 3 | 34.2 | 4.4 (tt) | 38.7 |
-| prescaler | 6 | 35.8 | 6.6 (ss_temp_125) | 44.6 |
-| tdc | 13 | 38.6 | 4.0 (ff) | 46.2 |
-| postdiv | 3 | 44.5 | 1.8 (ff) | 46.4 |
-| logic | 1 | 45.1 | 5.8 (tt) | 50.9 |
-| vdco | 30 | 45.8 | 2.7 (ff_sample_6) | 55.7 |
-| hop | 1 | 45.7 | 15.0 (tt) | 60.7 |
+| settle | 3 | 0.0 | 12.3 (ff) | 12.3 |
+| model | 3 | 0.0 | 26.5 (ff) | 36.2 |
+| dco | 3 | 10.2 | 22.2 (tt) | 41.4 |
+| loop | 3 | 0.0 | 43.5 (ff) | 43.5 |
+| dac | 13 | 22.1 | 9.4 (tt) | 48.6 |
+| supply | 3 | 42.9 | 7.0 (ff) | 51.7 |
+| prescaler | 6 | 44.7 | 9.0 (tt_temp_125) | 57.6 |
+| postdiv | 3 | 57.5 | 2.0 (ff) | 59.7 |
+| tdc | 13 | 49.4 | 5.3 (ff) | 59.9 |
+| logic | 1 | 57.8 | 6.3 (tt) | 64.1 |
+| vdco | 30 | 58.6 | 3.8 (ff_sample_6) | 71.3 |
+| hop | 1 | 58.1 | 19.9 (tt) | 78.1 |
 <!-- end of bench times -->
 
 ## Using it
@@ -335,8 +336,8 @@ and passes DRC in Magic's full rules and the kit's KLayout deck, LVS,
 extraction, its core bench and its planted layout fault (signoff run
 signoff/dco_core.toml). Every bench of signoff/pll.toml simulates its
 extracted netlist, with the parallel fingers merged. The hop bench runs the
-whole transistor loop through a hop from N = 12 to 15 at tt in CI, and its
-two rows stay open: refits of the hop offset to the extracted cell settled
+whole transistor loop through a hop from N = 12 to 15 at tt, outside CI for
+time (make hop-loop), and its two rows stay open: refits of the hop offset to the extracted cell settled
 the hop at tt but failed the logic bench (the document Design failures,
 note 73). The logic's flow and three of the planted faults are not built
 yet. Everything not met or not built stands in signoff/pending with its
