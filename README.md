@@ -56,7 +56,7 @@ marked pending stands in signoff/pending with its reason.
 Table 2 comes from the whole run of .ci/run on a clean clone of commit
 0953c83 with an empty HOME and shared/ beside it. signoff/pll.toml ended
 SIGNOFF OPEN, and the whole run took 84.1 minutes on 8 cores and ended
-SIGNOFF PASS for signoff/dco_core.toml. Every figure equals that of the run
+SIGNOFF PASS for signoff/dco_core.toml. Every figure of Table 2 equals that of the run
 of commit 23eb877, but each bench ran about a quarter to a third longer (the
 loop bench 43.5 minutes at ff against 34.3), with no transistor bench
 changed between the two runs; the cause of the longer runs was not traced.
