@@ -568,10 +568,7 @@ held in 2.10 bits,
 
     r_m = floor((1024 N_m + floor(N_n / 2)) / N_n)
 
-which rounds to nearest, by a restoring division in each 16-edge slot of the
-first 64 edges of every 256 in the locked state. The refresh at the 256th edge
-uses the ratios of its own period, since the current N does not change in
-that state. Each entry keeps a 10-bit residue q_m, and its
+which rounds to nearest, taken from a table of its 16 values, 819 to 1280. Each entry keeps a 10-bit residue q_m, and its
 carry computes
 
     x = d r_m + q_m,   entry_m += x >> 10,   q_m = x mod 1024

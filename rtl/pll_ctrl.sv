@@ -136,7 +136,6 @@ module pll_ctrl #(
   logic [3:0][4:0]  table_band;
   logic [3:0][10:0] table_integrator;
   logic [3:0][12:0] table_kp;
-  logic [3:0][11:0] ratio;
   logic [3:0][9:0]  drift_residue;
   logic [3:0]       stale;
   logic signed [8:0] hop_offset;
@@ -337,8 +336,8 @@ module pll_ctrl #(
   assign slope          = drift_sum < 0 ? (-drift_sum < 24'(KNEE_COLD) ? 6'(SLOPE_COLD) : 6'(SLOPE_COLDER))
                                         : (drift_sum < 24'(KNEE_WARM) ? 6'(SLOPE_WARM) : 6'd0);
   assign band_gap       = $signed({1'b0, table_band[carry_entry]}) - $signed({1'b0, table_band[carry_from]});
-  assign slope_product  = $signed({1'b0, ratio[carry_entry]}) * $signed({1'b0, slope}) * band_gap;
-  assign sloped_wide    = $signed({3'b0, ratio[carry_entry]}) + 15'(slope_product >>> RATIO_FRAC);
+  assign slope_product  = $signed({1'b0, n_ratio(carry_entry, carry_from)}) * $signed({1'b0, slope}) * band_gap;
+  assign sloped_wide    = $signed({3'b0, n_ratio(carry_entry, carry_from)}) + 15'(slope_product >>> RATIO_FRAC);
   assign sloped_ratio   = sloped_wide < 0 ? 12'd0 : sloped_wide > 15'(RATIO_TOP) ? 12'(RATIO_TOP)
                                                                                  : sloped_wide[11:0];
 
@@ -427,22 +426,16 @@ module pll_ctrl #(
                     : move_fall ? moved + $signed({5'b0, moved_step}) : moved;
   assign move_stale = relocated < STALE_LOW || relocated > STALE_HIGH;
 
-  // N ratios, one restoring division in each 16-cycle slot of the first 64
-  // cycles of every 256 in the locked state; the refresh at the 256th uses them.
-  logic [1:0]  ratio_entry;
-  logic [3:0]  ratio_step;
-  logic [23:0] ratio_numerator;
-  logic [12:0] ratio_divisor, ratio_remainder;
-  logic [13:0] ratio_partial;
-  logic [11:0] ratio_shift;
-  logic        ratio_over, ratio_bit;
-
-  assign ratio_entry     = count[5:4];
-  assign ratio_step      = count[3:0];
-  assign ratio_divisor   = 13'(5'd12 + 5'(current));
-  assign ratio_numerator = {9'd0, 5'd12 + 5'(ratio_entry), 10'd0} + 24'(ratio_divisor[12:1]);
-  assign ratio_partial   = {ratio_remainder, ratio_shift[11]};
-  assign ratio_bit       = ratio_partial >= {1'b0, ratio_divisor};
+  // N_m / N_n in 2.10 bits, floor((1024 N_m + floor(N_n / 2)) / N_n), for
+  // m = 0 to 3 at each n
+  function automatic logic [11:0] n_ratio(logic [1:0] m, logic [1:0] n);
+    case ({n, m})
+      4'h0: return 12'd1024;  4'h1: return 12'd1109;  4'h2: return 12'd1195;  4'h3: return 12'd1280;
+      4'h4: return 12'd945;   4'h5: return 12'd1024;  4'h6: return 12'd1103;  4'h7: return 12'd1182;
+      4'h8: return 12'd878;   4'h9: return 12'd951;   4'ha: return 12'd1024;  4'hb: return 12'd1097;
+      4'hc: return 12'd819;   4'hd: return 12'd887;   4'he: return 12'd956;   default: return 12'd1024;
+    endcase
+  endfunction
 
   //----------------------------------------------------------------------------
   // band step
@@ -806,15 +799,11 @@ module pll_ctrl #(
       table_band         <= '0;
       table_integrator   <= '0;
       table_kp           <= {4{KP_DEFAULT}};
-      ratio              <= {4{12'd1024}};
       drift_residue      <= {4{10'd512}};
       drift_held         <= '0;
       drift_sum          <= '0;
       carry_step         <= '0;
       carry_from         <= '0;
-      ratio_remainder    <= '0;
-      ratio_shift        <= '0;
-      ratio_over         <= 1'b0;
       hop_offset         <= '0;
       table_step         <= '0;
       pair_step          <= '0;
@@ -1051,11 +1040,7 @@ module pll_ctrl #(
             fine       <= current_integrator[10:3];
             residue    <= '0;
             if (step_valid) begin
-              pair_step[step_pair]                <= kept_now(step_shifted[10:0]);
-              pair_known[step_pair]               <= 1'b1;
-              class_step[carry_bit(step_pair[3:0])]    <= kept_now(step_shifted[10:0]);
-              class_pair[carry_bit(step_pair[3:0])]    <= step_pair;
-              class_known[carry_bit(step_pair[3:0])]   <= 1'b1;
+              measured_pair(step_shifted[10:0]);
             end
             if (!far_side && step_valid && far_reached) begin
               table_step[current] <= step_shifted[10:0];
@@ -1114,20 +1099,6 @@ module pll_ctrl #(
         TRACK: begin
           closed_loop();
           count <= count + 12'd1;
-          if (count[7:6] == 2'b00)
-            case (ratio_step)
-              4'd0: begin
-                ratio_remainder <= {1'b0, ratio_numerator[23:12]};
-                ratio_shift     <= ratio_numerator[11:0];
-                ratio_over      <= {1'b0, ratio_numerator[23:12]} >= ratio_divisor;
-              end
-              4'd13: ratio[ratio_entry] <= ratio_over ? 12'(RATIO_TOP) : ratio_shift;
-              4'd14, 4'd15: ;
-              default: begin
-                ratio_remainder <= ratio_bit ? 13'(ratio_partial - {1'b0, ratio_divisor}) : ratio_partial[12:0];
-                ratio_shift     <= {ratio_shift[10:0], ratio_bit};
-              end
-            endcase
           if (count[7:0] == 8'hff) begin
             table_integrator[current] <= stored_integrator;
             drift_residue[current]    <= 10'd512;
@@ -1142,11 +1113,7 @@ module pll_ctrl #(
             if (handing) begin
               handing <= 1'b0;
               if (offset_valid) begin
-                pair_step[step_pair]      <= kept_now(offset_step);
-                pair_known[step_pair]     <= 1'b1;
-                class_step[carry_bit(step_pair[3:0])]  <= kept_now(offset_step);
-                class_pair[carry_bit(step_pair[3:0])]  <= step_pair;
-                class_known[carry_bit(step_pair[3:0])] <= 1'b1;
+                measured_pair(offset_step);
                 band                      <= step_band;
                 integrator                <= committed;
                 fine                      <= clamp_code(committed_fine);
@@ -1294,6 +1261,15 @@ module pll_ctrl #(
   task automatic integrator_held_loop();
     residue <= sum[FRAC-1:0];
     fine    <= loop_fine;
+  endtask
+
+  // a measured step of step_pair, kept also as the latest of its carry bit
+  task automatic measured_pair(logic [10:0] found);
+    pair_step[step_pair]                   <= kept_now(found);
+    pair_known[step_pair]                  <= 1'b1;
+    class_step[carry_bit(step_pair[3:0])]  <= kept_now(found);
+    class_pair[carry_bit(step_pair[3:0])]  <= step_pair;
+    class_known[carry_bit(step_pair[3:0])] <= 1'b1;
   endtask
 
   task automatic enter_wait();

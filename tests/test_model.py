@@ -750,3 +750,17 @@ def test_unmeasured_pair_takes_its_carry_bits_step_and_the_drift_since_calibrati
 
 def grown_step_less(step, bands, change):
     return min(max(control.grown_step(step, bands) - change, 8 * control.STEP_MIN), 8 * control.STEP_MAX + 7)
+
+
+def test_logic_n_ratio_table_is_the_copys():
+    import re
+    from pathlib import Path
+    text = (Path(__file__).resolve().parents[1] / "rtl/pll_ctrl.sv").read_text()
+    body = text[text.index("function automatic logic [11:0] n_ratio"):]
+    body = body[:body.index("endfunction")]
+    table = {int(key, 16): int(value) for key, value in re.findall(r"4'h([0-9a-f]): return 12'd(\d+)", body)}
+    table[15] = int(re.search(r"default: return 12'd(\d+)", body).group(1))
+    assert len(table) == 16
+    for n in range(4):
+        for m in range(4):
+            assert table[n << 2 | m] == control.n_ratio(m, n), (m, n)
